@@ -1,0 +1,63 @@
+# opphase: make targets. `make` lists them.
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/opphase.toml
+CORNER ?= typ
+export MPLCONFIGDIR ?= /tmp/opphase-mpl
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.DEFAULT_GOAL := help
+.PHONY: help setup test pytest signoff loop ring mpd bench benches behavioural loop-design loop-values plots readme clean
+
+help:  ## list the targets
+	@echo "opphase make targets:"
+	@grep -E '^[a-z][a-z0-9_-]*:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | awk -F'\t' '{printf "  %-14s %s\n", $$1, $$2}'
+
+setup:  ## install the Python packages the project imports
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test: pytest signoff  ## the measurement code's tests, then signoff run on every configuration in signoff/
+
+pytest:  ## the measurement code's tests
+	$(PYTHON) -m pytest
+
+signoff:  ## signoff run, whole, on every configuration in signoff/ (its last line is the verdict)
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+loop:  ## the main job: the transistor loop run at the typical corner, printing its figures
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+ring:  ## the ring's tuning bench at CORNER (default typ)
+	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
+
+mpd:  ## the multiphase phase detector's reading at CORNER
+	$(SIGNOFF) sim $(CONFIG) mpd --corner $(CORNER)
+
+bench:  ## one bench: make bench BENCH=pfd [CORNER=slow]
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+benches:  ## every block bench at CORNER (they are not rows, so signoff run leaves them out)
+	@set -e; for b in bias refbuf pfd pump v2i div2 cml2cmos div5 buf ref2cml sampler; do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER); done
+
+behavioural:  ## the loop's behavioural phase-domain deck (bandwidth, peaking, step response)
+	cd benches && ngspice -b loop_behavioural.sp | grep -E '^[a-z_0-9]+ = '
+
+loop-design:  ## print the loop's values from the ring's measured gains: make loop-design K_INT=.. K_PROP=.. (MHz/V)
+	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP)
+
+loop-values:  ## write benches/loop_values.inc from the measured gains (generated; commit it with the gains used)
+	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --spice > benches/loop_values.inc
+
+plots:  ## copy the PNGs of the last typical-corner runs (signoff run or sim) into docs/img
+	$(PYTHON) docs/collect_plots.py
+
+readme:  ## render README's results table from the last signoff run's spec/values.csv
+	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md
+
+clean:  ## remove build/
+	rm -rf build

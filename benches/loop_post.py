@@ -1,0 +1,72 @@
+"""Figures of the transistor loop run (benches/loop.sp), from the loop_wave.txt that it writes.
+
+Prints start_err_ps, lock_err_ps, step_err_ps (largest error after the 50 ps step), min_pulse_pct and power_mw,
+and writes loop_lock.png (phase error, vint and vprop - vcm against time). The reference's timeline below is
+the deck's (benches/loop.sp, parameters td0, tref, dstep): the script checks the reference's edges against it
+and fails if they differ, so a changed deck can't be measured with a stale timeline.
+Usage: python3 benches/loop_post.py [RUN_FOLDER]   (default: $SIGNOFF_DIR)
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import lockmeas, waves  # noqa: E402
+
+TD0, TREF, TR, DSTEP = 20e-9, 10e-9, 200e-12, 50e-12
+EDGES, LOCK_FROM, STEP_AT = 130, 100, 110
+
+
+def main(folder):
+    data = waves.read(Path(folder) / "loop_wave.txt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    t = data["time"]
+    t_ref = waves.crossings(t, data["ref"], vdd / 2, "rise")
+    t_fb = waves.crossings(t, data["fbv"], vdd / 2, "rise")
+    if len(t_ref) != EDGES:
+        raise waves.WaveError(f"the reference has {len(t_ref)} rising edges at the PFD, the timeline {EDGES}")
+    grid = TD0 + TREF * np.arange(EDGES) + DSTEP * (np.arange(EDGES) >= STEP_AT)
+    lag = t_ref - grid
+    if np.ptp(lag) > 20e-12:
+        raise waves.WaveError("the reference's edges do not follow the timeline of benches/loop.sp")
+    t_pair, errors = lockmeas.phase_errors(t_ref, t_fb)
+    start = lockmeas.start_error(t_pair, errors)
+    lock = lockmeas.window_error(t_pair, errors, t_ref[LOCK_FROM] - 1e-9, t_ref[STEP_AT] - 1e-9, STEP_AT - LOCK_FROM)
+    step = lockmeas.window_error(t_pair, errors, t_ref[STEP_AT] - 1e-9, t_ref[-1] + 1e-9, EDGES - STEP_AT)
+    outputs = {f"ck{k}": data[f"d{k}"] for k in range(10)}
+    pulse = lockmeas.min_pulse_pct(t, outputs, TD0)
+    power = lockmeas.mean_power(t, [data["p25"], data["p12"]], t_ref[LOCK_FROM], t_ref[STEP_AT])
+    print(f"start_err_ps = {start * 1e12:.4g}")
+    print(f"lock_err_ps = {lock * 1e12:.4g}")
+    print(f"step_err_ps = {step * 1e12:.4g}")
+    print(f"min_pulse_pct = {pulse:.4g}")
+    print(f"power_mw = {power * 1e3:.4g}")
+    np.savetxt(Path(folder) / "loop_errors.txt", np.column_stack([t_pair, errors]), header="t_ref_s err_s")
+    plot(Path(folder) / "loop_lock.png", t, data, t_pair, errors)
+
+
+def plot(path, t, data, t_pair, errors):
+    os.environ.setdefault("MPLCONFIGDIR", "/tmp/opphase-mpl")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=80, sharex=True)
+    top.plot(t_pair * 1e6, errors * 1e12, ".-", ms=2, lw=0.8)
+    top.set_ylabel("fb - ref (ps)")
+    top.axhline(0, color="grey", lw=0.5)
+    top.set_title("opphase loop run (transistors, schematic)", fontsize=9)
+    bottom.plot(t * 1e6, data["vint"], lw=0.8, label="vint")
+    bottom.plot(t * 1e6, data["vprop"] - data["vcm"] + np.median(data["vint"]), lw=0.8,
+                label="vprop - vcm (offset to vint's median)")
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])

@@ -1,0 +1,35 @@
+"""Copy the plots that the benches' scripts drew in their last typical-corner runs into docs/img.
+
+Each PNG is drawn from a simulation by the bench's own post script (benches/*_post.py) in its run folder; this
+only copies the newest one of each name, from `signoff run` (build/signoff/opphase/spec/BENCH/typ) or
+`signoff sim` (build/signoff/opphase.sim.BENCH/spec/BENCH/typ), and says which. A plot that no run has drawn
+is reported and makes the exit status non-zero.
+"""
+
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PLOTS = {"ring_tuning.png": "ring", "loop_lock.png": "loop"}
+
+
+def main():
+    out = ROOT / "docs/img"
+    out.mkdir(parents=True, exist_ok=True)
+    missing = 0
+    for name, bench in PLOTS.items():
+        found = [p for p in (ROOT / f"build/signoff/opphase/spec/{bench}/typ/{name}",
+                             ROOT / f"build/signoff/opphase.sim.{bench}/spec/{bench}/typ/{name}") if p.is_file()]
+        if not found:
+            print(f"{name}: no run of bench {bench} at typ has drawn it")
+            missing += 1
+            continue
+        newest = max(found, key=lambda p: p.stat().st_mtime)
+        shutil.copyfile(newest, out / name)
+        print(f"{name}: from {newest.relative_to(ROOT)}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

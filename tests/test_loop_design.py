@@ -1,0 +1,73 @@
+"""The loop's design equations against answers known in closed form, and against the behavioural deck."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop_design as L
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def first_order(w_c):
+    """A loop with the integral path and the ripple pole made negligible: H = w_c / (s + w_c)."""
+    return {"n": 20, "k_int": 1.0, "k_prop": 1e8, "i_int": 1e-30, "i_prop": 1e-4, "c_int": 1.0,
+            "r": w_c * 20 / (1e-4 * 1e8), "c_p": 1e-30}
+
+
+def test_first_order_loop_has_its_crossover_as_bandwidth():
+    w_c = 2 * math.pi * 1e6
+    bw, peaking, margin = L.response(first_order(w_c))
+    # -3 dB (not -3.01 dB) of w_c / (s + w_c) lies at sqrt(10**0.3 - 1) times the crossover
+    assert bw == pytest.approx(1e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-5)
+    assert peaking == pytest.approx(0.0, abs=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.5)
+
+
+def test_design_meets_bandwidth_and_peaking():
+    p = L.design(800e6, 350e6)
+    assert p["bw"] == pytest.approx(2e6, rel=1e-3)
+    assert 0.5 < p["peaking_db"] < 1.5
+    assert p["w_c"] / p["w_z"] == pytest.approx(L.ALPHA)
+
+
+def test_more_proportional_gain_means_less_resistance():
+    low, high = L.design(800e6, 200e6), L.design(800e6, 400e6)
+    assert high["r"] == pytest.approx(low["r"] / 2, rel=1e-3)
+
+
+def test_step_error_starts_at_the_step_and_decays():
+    p = L.design(800e6, 350e6)
+    e = L.step_error(p, 50e-12, np.array([0.0, 50e-9, 3e-6]))
+    assert e[0] == pytest.approx(50e-12, rel=1e-6)
+    assert 0 < e[1] < 50e-12
+    assert abs(e[2]) < 1e-12
+    assert L.step_error(p, -50e-12, np.array([0.0]))[0] == pytest.approx(-50e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("k_int, k_prop", [(0.0, 350e6), (800e6, -1.0)])
+def test_design_refuses_gains_that_are_not_positive(k_int, k_prop):
+    with pytest.raises(ValueError):
+        L.design(k_int, k_prop)
+
+
+def test_behavioural_deck_agrees_with_the_equations():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    values = (ROOT / "benches/loop_values.inc").read_text()
+    p = {"n": 20}
+    names = {"kint": "k_int", "kprop": "k_prop", "iint": "i_int", "iprop": "i_prop", "rp": "r", "cint": "c_int", "cp": "c_p"}
+    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", values):
+        if name in names:
+            p[names[name]] = float(value)
+    bw, peaking, _ = L.response(p)
+    run = subprocess.run(["ngspice", "-b", "loop_behavioural.sp"], cwd=ROOT / "benches", capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    got = dict(re.findall(r"^(bw_mhz|peaking_db) = ([-+0-9.eE]+)$", run.stdout, re.M))
+    assert float(got["bw_mhz"]) == pytest.approx(bw / 1e6, rel=0.01)
+    assert float(got["peaking_db"]) == pytest.approx(peaking, abs=0.05)
