@@ -4,6 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/opphase.toml
 CORNER ?= typ
+# the pumps' currents at the nominal trim, from the pump bench at typ (uA)
+I_INT ?= 21.2
+I_PROP ?= 48.2
 export MPLCONFIGDIR ?= /tmp/opphase-mpl
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -48,10 +51,10 @@ behavioural:  ## the loop's behavioural phase-domain deck (bandwidth, peaking, s
 	cd benches && ngspice -b loop_behavioural.sp | grep -E '^[a-z_0-9]+ = '
 
 loop-design:  ## print the loop's values from the ring's measured gains: make loop-design K_INT=.. K_PROP=.. (MHz/V)
-	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP)
+	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP)
 
 loop-values:  ## write benches/loop_values.inc from the measured gains (generated; commit it with the gains used)
-	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --spice > benches/loop_values.inc
+	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP) --spice > benches/loop_values.inc
 
 plots:  ## copy the PNGs of the last typical-corner runs (signoff run or sim) into docs/img
 	$(PYTHON) docs/collect_plots.py

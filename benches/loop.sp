@@ -3,37 +3,57 @@
 *
 * Every block is the transistor subcircuit of blocks/ (the top blocks/opphase.sp); the only ideal elements are
 * the supplies, the reference source behind its 50 Ohm, and the preset logic levels.
-* Preset integral voltage: before the run, up to four short transients (18 ns, the divider held in reset and no
-* reference edge yet, so the pumps are idle) time the ring's p0 at the preset vint and move vint0 by a secant
-* step until the ring runs within 0.02% of 2.0 GHz: a frequency error left in the preset would be integrated
-* out over the loop's zero (0.7 us) and outlast the run. The run itself then starts from that vint.
-* Timeline (reference edge k at 20 ns + k x 10 ns, its 50% point 100 ps later):
-*   edges 0..99    settling from the preset vint and the start error set by the divider's release;
-*   edges 100..109 the lock window (lock_err_ps);
-*   edges 110..129 the reference 50 ps late (the phase step);
-*   edges 130..137 missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 5 ns after
-*                  the place of edge 137.
-* benches/loop_post.py reads loop_wave.txt and prints start_err_ps, lock_err_ps, min_pulse_pct, power_mw.
+* Start. The top's operating point does not converge (dozens of CML latches and the PFD's flip-flops sit at
+* balanced points; see the design-failure notes), so every run starts with both supplies ramped from 0 V in
+* 1 ns, the divider held in reset and the reference low. Preset voltages (.ic, released at t = 0): vint at
+* the preset, vcm and vprop at vdd/2 (where the bias holds vcm), the pumps' replica amplifiers' outputs near
+* their operating points, and the PFD's flip-flops idle (up and dn off).
+* Preset (.control, before the run): up to six tries of 17 ns, each the same circuit from t = 0 with the
+* reference still off, so the pumps are idle. A try times the ring's p0 from 9 to 16.9 ns (after the bias has
+* settled) and the divider's first output edge, released at trel. The first tries pick the band: the ring's
+* bands are about 11% apart, so the band moves by the rounded log of f / f_goal over log 1.11. Then secant
+* steps move vint until the ring is within 40 ppm of its goal. The goal is 2.0 GHz less a pull: with a start
+* error dt0 (fb late), the ring is preset slower by pullps x dt0 (model/loop_design.py, preset_pull), the
+* frequency that the integral pump adds while the start error is pulled in, so the error settles on the
+* loop's fast modes and not on the slow pole near its zero. The reference's first edge is then placed
+* 270 ps before the divider's first edge (start_err_ps), and the run starts from the last try's state.
+* Timeline (reference edge k at td0 + k x 10 ns; td0 set by the preset, near 16 ns):
+*   edges 0..39    settling from the preset vint and the 270 ps start error (the linear model of the loop,
+*                  from that start on its fast modes, is within 8 ps at edge 40);
+*   edges 40..49   the lock window (lock_err_ps);
+*   edges 50..69   the reference 50 ps late (the phase step);
+*   edges 70..77   missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 5 ns after
+*                  the place of edge 77.
+* benches/loop_post.py reads loop_wave.txt and prints start_err_ps, lock_err_ps, step_err_ps, min_pulse_pct
+* and power_mw, and draws loop_lock.png.
 *---- models
-* supplied by signoff: the kit's models at the corner and the cells; the top is a parent, included here
+* supplied by signoff: the kit's models at the corner and the cells; the top is a parent, included here;
+* the loop's design values (the preset pull)
 .include $ROOT/blocks/opphase.sp
+.include $ROOT/benches/loop_values.inc
 *---- parameters
-* band and preset integral voltage: the band holding 2.0 GHz at typ, and its vint, from the ring bench
-.param band2=0 band1=1 band0=1 vint0=0.60
+* band b2 b1 b0 (the preset's first guess; the preset moves it) and the preset integral voltage
+.param band=4 vint0=0.60
+.param band2={floor(band/4)} band1={floor(band/2)-2*floor(band/4)} band0={band-2*floor(band/2)}
 * proportional pump trim pc = 8 (nominal)
 .param pc3v={vdd} pc2v=0 pc1v=0 pc0v=0
-* reference: 10 ns period, 200 ps edges, first edge at 20 ns, 50 ps late from edge 110, stopped after edge 129
-.param tref=10n tr=200p td0=20n dstep=50p tstep={td0+109.5*tref} tcut={td0+129*tref+7n}
-* the divider's release: sets the phase error of the first edges (start_err_ps)
-.param trel=19.0n
+* reference: 10 ns period, 200 ps edges, first edge at td0 (set by the preset), 50 ps late from edge 50,
+* stopped after edge 69; ron = 0 keeps it off (the preset's tries)
+.param tref=10n tr=200p td0=16n dstep=50p ron=0
+.param tstep={td0+49.5*tref} tcut={td0+69*tref+7n}
+* the divider's release
+.param trel=11.9n
+* the pumps' replica amplifiers' outputs at each corner's supply (op of bias and pumps at typ, slow, fast)
+.param vbnp={vdd < 1.17 ? 0.412 : (vdd < 1.23 ? 0.398 : 0.370)}
+.param vbni={vdd < 1.17 ? 0.400 : (vdd < 1.23 ? 0.393 : 0.372)}
 .func refph(t) {t - td0 - dstep*u(t - tstep)}
 .func wrapref(x) {x - tref*floor(x/tref)}
 .func trapz(x) {min(max(x/tr, 0), 1) - min(max((x - tref/2)/tr, 0), 1)}
 *---- stimulus
-Vd25 vdd25 0 {vdd25}
-Vd12 vdd12 0 {vdd}
+Vd25 vdd25 0 pwl(0 0 1n {vdd25})
+Vd12 vdd12 0 pwl(0 0 1n {vdd})
 * the reference: an ideal source behind 50 Ohm with 100 fF of pad and wire
-Bref refsrc 0 V = {vdd}*u(tcut - time)*u(refph(time))*trapz(wrapref(refph(time)))
+Bref refsrc 0 V = {ron*vdd}*u(tcut - time)*u(refph(time))*trapz(wrapref(refph(time)))
 Rref refsrc ref_in 50
 Cpad ref_in 0 100f
 * preset logic levels
@@ -114,51 +134,93 @@ Xlq7 q7 vdd12 0 logic_in
 Xlq8 q8 vdd12 0 logic_in
 Xlq9 q9 vdd12 0 logic_in
 *---- measures
-.ic v(xdut.vint)={vint0}
+.ic v(xdut.vint)={vint0} v(xdut.vcm)={vdd/2} v(xdut.vprop)={vdd/2}
+.ic v(xdut.xcpp.vbn)={vbnp} v(xdut.xcpi.vbn)={vbni} v(xdut.xcpi.dum)={vint0}
+.ic v(xdut.xpfd.uy)={vdd} v(xdut.xpfd.dy)={vdd} v(xdut.xpfd.uq)=0 v(xdut.xpfd.dq)=0
 .csparam vint0c={vint0}
+.csparam bandc={band}
+.csparam pullc={pullps}
 .option method=trap
+.option klu
 .control
 set num_threads=1
-* --- preset: the vint at which the ring runs at 2.0 GHz, by secant steps on short transients
-let fgoal = 2e9
-let kguess = 8e8
-let vnow = 0
+* --- preset: band, then the vint at which the ring runs at its goal, by short transients
+let dt0 = 270e-12
+let fgoal = 2e9*(1 + pullc*270)
+let kguess = 9e8
+let vnow = vint0c
+let bnow = bandc
 let vprev = 0
 let fprev = 0
-let vnow = vint0c
 let tries = 0
+let secants = 0
 let ferr = 1
-while tries < 4
+let tfb = 0
+let fnow = 0
+* the run's reference start and end: made here, in the plot that outlives the tries' destroy
+let tdnew = 0
+let tend = 0
+while tries < 6
   alterparam vint0 = $&vnow
+  alterparam band = $&bnow
   reset
-  tran 10p 18n 0 10p
-  meas tran ta when v(xdut.p0)=v(xdut.p5) rise=4
-  meas tran tb when v(xdut.p0)=v(xdut.p5) rise=24
-  let fnow = 20/(tb - ta)
+  save v(xdut.p0) v(xdut.p5) v(fb)
+  tran 10p 17n 0 10p
+  meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=9n
+  meas tran tb when v(xdut.p0)=v(xdut.p5) rise=16 from=9n
+  meas tran tfb0 when v(fb)=0.6 rise=1
+  let fnow = 15/(tb - ta)
+  let tfb = tfb0
   let ferr = (fnow - fgoal)/fgoal
-  echo preset try $&tries: vint0 $&vnow V, ring $&fnow Hz
-  if abs(ferr) < 2e-4
+  echo preset try $&tries: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, divider edge $&tfb0 s
+  let tries = tries + 1
+  if abs(ferr) < 4e-5
     break
   end
-  if tries > 0
+  let bstep = floor(ln(fnow/fgoal)/ln(1.11) + 0.5)
+  if abs(bstep) >= 1 and secants = 0
+    let bnow = bnow + bstep
+    if bnow > 7
+      let bnow = 7
+    end
+    if bnow < 0
+      let bnow = 0
+    end
+    let vnow = vint0c
+    destroy all
+    continue
+  end
+  if secants > 0
     let kguess = (fnow - fprev)/(vnow - vprev)
   end
   let vprev = vnow
   let fprev = fnow
   let vnow = vnow + (fgoal - fnow)/kguess
-  let tries = tries + 1
+  let secants = secants + 1
+  if vnow > 0.9 or vnow < 0.3
+    echo preset vint $&vnow V lies outside the pump's range 0.3 to 0.9 V
+    quit 1
+  end
+  destroy all
 end
-if abs(ferr) >= 2e-4
+if abs(ferr) >= 4e-5
   echo preset did not converge
   quit 1
 end
+let tdnew = tfb - dt0 - 100e-12
 echo "vint_preset_v = $&vnow"
+echo "band_preset = $&bnow"
+echo "ring_preset_ghz = $&fnow"
 destroy all
 * --- the run
+alterparam td0 = $&tdnew
+alterparam ron = 1
+reset
 save v(xdut.ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd25) i(vd12)
 + v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n)
 + v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n) v(ck8p) v(ck8n) v(ck9p) v(ck9n)
-tran 10p 1.395u 0 10p
+let tend = tdnew + 77*10e-9 + 5e-9
+tran 10p $&tend 0 10p
 let ref = v(xdut.ref)
 let vint = v(xdut.vint)
 let vprop = v(xdut.vprop)

@@ -2,8 +2,9 @@
 
 Prints start_err_ps, lock_err_ps, step_err_ps (largest error after the 50 ps step), min_pulse_pct and power_mw,
 and writes loop_lock.png (phase error, vint and vprop - vcm against time). The reference's timeline below is
-the deck's (benches/loop.sp, parameters td0, tref, dstep): the script checks the reference's edges against it
-and fails if they differ, so a changed deck can't be measured with a stale timeline.
+the deck's (benches/loop.sp: edges every tref, the step of dstep from edge STEP_AT, EDGES edges in all, then
+none); the first edge's time is the deck's preset (td0), read from the run. The script checks every reference
+edge against that timeline and fails if they differ, so a changed deck can't be measured with a stale one.
 Usage: python3 benches/loop_post.py [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 """
 
@@ -16,8 +17,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import lockmeas, waves  # noqa: E402
 
-TD0, TREF, TR, DSTEP = 20e-9, 10e-9, 200e-12, 50e-12
-EDGES, LOCK_FROM, STEP_AT = 130, 100, 110
+TREF, DSTEP = 10e-9, 50e-12
+EDGES, LOCK_FROM, STEP_AT = 70, 40, 50
 
 
 def main(folder):
@@ -28,7 +29,7 @@ def main(folder):
     t_fb = waves.crossings(t, data["fbv"], vdd / 2, "rise")
     if len(t_ref) != EDGES:
         raise waves.WaveError(f"the reference has {len(t_ref)} rising edges at the PFD, the timeline {EDGES}")
-    grid = TD0 + TREF * np.arange(EDGES) + DSTEP * (np.arange(EDGES) >= STEP_AT)
+    grid = t_ref[0] + TREF * np.arange(EDGES) + DSTEP * (np.arange(EDGES) >= STEP_AT)
     lag = t_ref - grid
     if np.ptp(lag) > 20e-12:
         raise waves.WaveError("the reference's edges do not follow the timeline of benches/loop.sp")
@@ -37,7 +38,7 @@ def main(folder):
     lock = lockmeas.window_error(t_pair, errors, t_ref[LOCK_FROM] - 1e-9, t_ref[STEP_AT] - 1e-9, STEP_AT - LOCK_FROM)
     step = lockmeas.window_error(t_pair, errors, t_ref[STEP_AT] - 1e-9, t_ref[-1] + 1e-9, EDGES - STEP_AT)
     outputs = {f"ck{k}": data[f"d{k}"] for k in range(10)}
-    pulse = lockmeas.min_pulse_pct(t, outputs, TD0)
+    pulse = lockmeas.min_pulse_pct(t, outputs, t_ref[0] - 2 * TREF)
     power = lockmeas.mean_power(t, [data["p25"], data["p12"]], t_ref[LOCK_FROM], t_ref[STEP_AT])
     print(f"start_err_ps = {start * 1e12:.4g}")
     print(f"lock_err_ps = {lock * 1e12:.4g}")

@@ -1,3 +1,5 @@
-* loop values printed by model/loop_design.py --k-int 800 --k-prop 350 --i-int 20 --i-prop 48
-.param kint=8e+08 kprop=3.5e+08 iint=2e-05 iprop=4.8e-05
-.param rp=10673.3 cint=5.97156e-11 cp=1.7417e-12 nfb=20
+* loop values printed by model/loop_design.py --k-int 880 --k-prop 305 --i-int 21.2 --i-prop 48.2
+.param kint=8.8e+08 kprop=3.05e+08 iint=2.12e-05 iprop=4.82e-05
+.param rp=12197.2 cint=6.96284e-11 cp=1.5241e-12 nfb=20
+* preset pull: relative ring offset per ps of start error (fb late), for the fast-mode start
+.param pullps=-1.79003e-06

@@ -10,9 +10,9 @@
 *   cml_buf k takes pk, p(k+5) and en_k and drives ckkp/ckkn.
 * Equal loads: every ring phase drives one cml_buf input and one mpd_sampler input; p0 and p5 also drive the
 *   first cml_div2's clock input, and the other eight phases drive the clock inputs of four dummy cml_div2
-*   (pairs p1/p6, p2/p7, p3/p8, p4/p9) so every phase sees the same load. A dummy divides too and its outputs
-*   carry a copy of the next stage's input (a second cml_div2's load is the same as a real one's: its outputs
-*   are left without a next stage here, a known difference of a few fF that the layout will settle).
+*   (pairs p1/p6, p2/p7, p3/p8, p4/p9) so every phase sees the same load. A dummy is a whole cml_div2 (1.5 mW
+*   each, 6 mW for the four) and divides too; its outputs drive no next stage, where the real first divider
+*   drives the second: a difference of a few fF on the divider's outputs, not on the ring's phases.
 * Wires between blocks (estimate): the ring's phases run about 150 um to the buffers and samplers, counted in
 *   the ring's own wire loads; ref to pfd and ref2cml 100 um (10 fF); fb from div5 to pfd 100 um (10 fF);
 *   ckp/ckn to ten samplers 300 um (in ref2cml's load); vint, vprop, vcm 100 um (10 fF each).

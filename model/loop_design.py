@@ -105,6 +105,30 @@ def step_error(p, step_s, t):
     return step_s * e.real
 
 
+def preset_pull(p, start_s):
+    """Relative frequency offset of the preset ring that lets a start error of start_s settle on the fast modes.
+
+    State x = (phase error at the PFD in s, ring frequency offset from vint in Hz, vprop - vcm in V), with
+    x' = A x from the averaged pumps: vint gains I_int phi f_ref / C_int, vprop gains (I_prop phi f_ref -
+    v/R) / C_p, and phi falls at (f_int + K_prop v) / f_out. The loop's slowest mode, the pole near the zero,
+    would carry most of the run's settling; the preset frequency offset that gives it no share of the start
+    state (its left eigenvector orthogonal to x0) leaves only the fast modes. Positive start_s (fb late)
+    asks for a slower preset ring: the integral pump adds, while it pulls the error in, the frequency that
+    the preset took away. Returns the offset as a share of f_out (negative: slower).
+    """
+    f_out = N * F_REF
+    a = np.array([[0.0, -1.0 / f_out, -p["k_prop"] / f_out],
+                  [p["k_int"] * p["i_int"] * F_REF / p["c_int"], 0.0, 0.0],
+                  [p["i_prop"] * F_REF / p["c_p"], 0.0, -1.0 / (p["r"] * p["c_p"])]])
+    values, left = np.linalg.eig(a.T)
+    slow = np.argmin(np.abs(values.real))
+    w = left[:, slow]
+    if abs(w[1]) < 1e-30:
+        raise ValueError("the slow mode does not see the integral path")
+    df = -(w[0] * start_s / w[1])
+    return float(df.real) / f_out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--k-int", type=float, required=True, help="ring gain from vint, MHz/V")
@@ -119,6 +143,8 @@ def main(argv=None):
               f"--k-int {args.k_int:g} --k-prop {args.k_prop:g} --i-int {args.i_int:g} --i-prop {args.i_prop:g}")
         print(f".param kint={p['k_int']:.6g} kprop={p['k_prop']:.6g} iint={p['i_int']:.6g} iprop={p['i_prop']:.6g}")
         print(f".param rp={p['r']:.6g} cint={p['c_int']:.6g} cp={p['c_p']:.6g} nfb={N}")
+        print(f"* preset pull: relative ring offset per ps of start error (fb late), for the fast-mode start")
+        print(f".param pullps={preset_pull(p, 1e-12):.6g}")
         return 0
     print(f"targets: bandwidth {BW_TARGET / 1e6:g} MHz, zero at crossover/{ALPHA:g}, ripple pole at {BETA:g} x crossover")
     print(f"gains: K_int {args.k_int:g} MHz/V, K_prop {args.k_prop:g} MHz/V, N {N}")

@@ -71,3 +71,41 @@ def test_behavioural_deck_agrees_with_the_equations():
     got = dict(re.findall(r"^(bw_mhz|peaking_db) = ([-+0-9.eE]+)$", run.stdout, re.M))
     assert float(got["bw_mhz"]) == pytest.approx(bw / 1e6, rel=0.01)
     assert float(got["peaking_db"]) == pytest.approx(peaking, abs=0.05)
+
+
+def second_order(a, b):
+    """A loop whose ripple pole is negligible: phi' = -a phi - f_int / f_out, f_int' = b phi."""
+    k_prop, i_prop, i_int, c_int = 1e8, 1e-4, 1e-5, 1e-10
+    r = a * 20 * 100e6 / (k_prop * i_prop * 100e6)
+    return {"n": 20, "k_int": b * c_int / (i_int * 100e6), "k_prop": k_prop, "i_int": i_int, "i_prop": i_prop,
+            "c_int": c_int, "r": r, "c_p": 1e-22}
+
+
+def test_preset_pull_is_the_slow_pole_times_the_start_error():
+    # with the ripple pole out of the way the loop is second order: s^2 + a s + b / f_out = 0, and the start
+    # state on the fast mode has f_int(0) = f_out * slow_pole * phi0, a share slow_pole * phi0 of f_out
+    a, b, f_out = 2 * math.pi * 1.5e6, 2e19, 2e9
+    slow = (-a + math.sqrt(a * a - 4 * b / f_out)) / 2
+    p = second_order(a, b)
+    assert L.preset_pull(p, 300e-12) == pytest.approx(slow * 300e-12, rel=1e-3)
+    # fb late (positive start error) asks for a slower ring, and the pull scales with the start error
+    assert L.preset_pull(p, 300e-12) < 0 < L.preset_pull(p, -300e-12)
+    assert L.preset_pull(p, 600e-12) == pytest.approx(2 * L.preset_pull(p, 300e-12), rel=1e-9)
+
+
+def test_preset_pull_start_settles_without_the_slow_tail():
+    # the averaged loop of the design, stepped by Euler: from the pulled preset the error is under 2% of the
+    # start at 500 ns, where the unpulled start still carries its slow tail (over 8%)
+    p = L.design(880e6, 305e6, i_int=21.2e-6, i_prop=48.2e-6)
+    f_out, f_ref, dt = 2e9, 100e6, 0.05e-9
+
+    def error_at(t_end, pull):
+        phi, f_int, v = 300e-12, pull * f_out, 0.0
+        for _ in range(int(t_end / dt)):
+            f_int += p["k_int"] * p["i_int"] * phi * f_ref / p["c_int"] * dt
+            v += (p["i_prop"] * phi * f_ref - v / p["r"]) / p["c_p"] * dt
+            phi -= (f_int + p["k_prop"] * v) / f_out * dt
+        return phi
+
+    assert abs(error_at(500e-9, L.preset_pull(p, 300e-12))) < 0.02 * 300e-12
+    assert abs(error_at(500e-9, 0.0)) > 0.08 * 300e-12

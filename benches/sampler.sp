@@ -1,0 +1,425 @@
+* sampler: ten mpd_samplers on ref2cml's clock: where each decides, how sharply, that q holds, and the power
+*
+* The clock path is the IP's: a 100 MHz reference behind 50 Ohm (80 ps edges) -> refbuf -> ref2cml -> the ten
+* samplers, so ckp/ckn carry the load of ten samplers as in the top (ref also drives a logic input, the pfd's).
+* Each sampler's data is a ring-like phase: two sines in antiphase at the ring's level (high about 10 mV below
+* vdd25, 0.30 V single-ended swing, as the ring's phases stand in the mpd bench), each behind 50 Ohm. Each q
+* drives a logic input (an sg13_lv inverter 0.5u/1u) and 10 fF of wire, as in the top.
+* Start: no operating point. The supplies ramp from 0 in 1 ns and every run starts with uic (the circuit's
+*   power-up): the bench's operating point did not converge once the data inputs were unbalanced at t = 0
+*   (gmin and source stepping failed), as each sampler's two latches have a balanced operating point besides
+*   their two stable ones. The reference's first edge (2 ns) only settles the clock: at it ckp/ckn stood
+*   50 mV off their levels (ref2cml's level cap still charging). The edges used are the second (12 ns, the
+*   data rising), the third (22 ns, the data at its peak) and the fourth (32 ns, the data falling).
+* Offset: the data's crossing less the clock's (the ckp - ckn crossing at the samplers), measured in each run.
+* A sample "took the crossing" when it reads the data's value after it (1 at the second edge, 0 at the fourth).
+* The data runs 20.25 periods a reference cycle: at the edge before each crossing it stands a quarter period
+* away, so every sampler comes to its crossing holding the value from before it, as an MPD sampler does while
+* the ring's phase moves on (a held value biases the next decision: in a first version of this bench the
+* decision point for falling data moved by 4 to 20 ps with the held value the one after the crossing).
+* The sampler decides before its clock crossing (the master's outputs lag its input), so the decision point
+* is found first:
+*   run 1: the clock edge (the second rising ckp - ckn crossing);
+*   run 2: data at 2.025 GHz, its rising crossings at -110 .. +25 ps from the second edge in 15 ps steps, so
+*     the falling ones at the fourth edge (40.5 periods on) stand at the same offsets; in each direction the
+*     decision point lies between the latest offset that took the crossing and the earliest that did not;
+*   run 3: offsets -9 .. +9 ps in 2 ps steps about the rising decision point at the second edge, and the
+*     data's frequency set to 40.5 periods from there to the falling decision point at the fourth edge, so
+*     the falling crossings stand at the same offsets about theirs.
+* The phase of each sine is computed from the edge's time (a 50 Ohm source drives about 20 fF, 1 ps); the
+* figures use the offsets measured at the samplers' inputs.
+* Figures (run 3): sample_point_ps (the decision point, negative before the clock crossing: the mean over the
+* two directions of the midpoint between the latest offset that took the crossing and the earliest that did
+* not), rise_fall_ps (rising less falling decision point), aperture_ps (the wider of the two directions'
+* windows between those two offsets: a crossing further than this from the decision point resolves right),
+* misordered (samples that disagree with one decision point in their direction), bracketed (1 when both runs
+* found both answers in both directions; 0 makes the figures above meaningless), peak_errors (samples of the
+* data at its peak, third edge, that read low), unresolved (a q at 3 ns after an edge or at the end of a
+* cycle that is neither below 25% nor above 75% of vdd), hold_errors (q at the end of the second edge's
+* cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the second edge), resolve_ns (the latest
+* time after an edge at which a master's outputs first stand 0.3 V apart), edge_ns (the clock crossing after
+* the source's 50% point), power_mw of sampler 0 (power25_mw from vdd25, power12_mw from vdd12) over the
+* second edge's cycle.
+*---- models
+* supplied by signoff: the kit's models at the corner, and the cells
+*---- parameters
+.param fin=2.025e9
+.csparam vddc={vdd}
+* the phases' level: sines about vdd25 - 0.16 V, 0.15 V amplitude a side
+.param vdmid={vdd25-0.16} vdamp=0.15
+.param ph0=0
+.param ph1=0
+.param ph2=0
+.param ph3=0
+.param ph4=0
+.param ph5=0
+.param ph6=0
+.param ph7=0
+.param ph8=0
+.param ph9=0
+.option method=trap klu
+*---- stimulus
+* supplies ramp up in 1 ns (the power-up every run starts with)
+Vd25 vdd25 0 pwl(0 0 1n {vdd25})
+Vd12 vdd12 0 pwl(0 0 1n {vdd})
+* bias: enabled, ladder off; each current sink goes to its user's supply
+Xb vdd12 0 0 0 vcm vbcs vrefsw vdd25 vdd25 vdd12 vdd12 vdd25 vdd12 0 bias
+* reference: 100 MHz behind 50 Ohm, 80 ps edges, rising edges from 2 ns; refbuf and ref2cml make the clock
+Vref rs 0 pulse(0 {vdd} 2n 80p 80p 4.92n 10n)
+Rref rs ref_in 50
+Xrb ref_in ref vdd12 0 refbuf
+Xr2c ref ckp ckn vbcs vdd25 vdd12 0 ref2cml
+* the data: phase k's sines (phase set by the control section)
+Vdp0 dp0 0 sin({vdmid} {vdamp} {fin} 0 0 {ph0})
+Vdn0 dn0 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph0})
+Rdp0 dp0 ip0 50
+Rdn0 dn0 in0 50
+Vdp1 dp1 0 sin({vdmid} {vdamp} {fin} 0 0 {ph1})
+Vdn1 dn1 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph1})
+Rdp1 dp1 ip1 50
+Rdn1 dn1 in1 50
+Vdp2 dp2 0 sin({vdmid} {vdamp} {fin} 0 0 {ph2})
+Vdn2 dn2 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph2})
+Rdp2 dp2 ip2 50
+Rdn2 dn2 in2 50
+Vdp3 dp3 0 sin({vdmid} {vdamp} {fin} 0 0 {ph3})
+Vdn3 dn3 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph3})
+Rdp3 dp3 ip3 50
+Rdn3 dn3 in3 50
+Vdp4 dp4 0 sin({vdmid} {vdamp} {fin} 0 0 {ph4})
+Vdn4 dn4 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph4})
+Rdp4 dp4 ip4 50
+Rdn4 dn4 in4 50
+Vdp5 dp5 0 sin({vdmid} {vdamp} {fin} 0 0 {ph5})
+Vdn5 dn5 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph5})
+Rdp5 dp5 ip5 50
+Rdn5 dn5 in5 50
+Vdp6 dp6 0 sin({vdmid} {vdamp} {fin} 0 0 {ph6})
+Vdn6 dn6 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph6})
+Rdp6 dp6 ip6 50
+Rdn6 dn6 in6 50
+Vdp7 dp7 0 sin({vdmid} {vdamp} {fin} 0 0 {ph7})
+Vdn7 dn7 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph7})
+Rdp7 dp7 ip7 50
+Rdn7 dn7 in7 50
+Vdp8 dp8 0 sin({vdmid} {vdamp} {fin} 0 0 {ph8})
+Vdn8 dn8 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph8})
+Rdp8 dp8 ip8 50
+Rdn8 dn8 in8 50
+Vdp9 dp9 0 sin({vdmid} {vdamp} {fin} 0 0 {ph9})
+Vdn9 dn9 0 sin({vdmid} {-vdamp} {fin} 0 0 {ph9})
+Rdp9 dp9 ip9 50
+Rdn9 dn9 in9 50
+*---- DUT
+* sampler 0 on its own supply meters
+Vm25 vdd25 vd25s 0
+Vm12 vdd12 vd12s 0
+Xs0 ip0 in0 ckp ckn q0 vbcs vd25s vd12s 0 mpd_sampler
+Xs1 ip1 in1 ckp ckn q1 vbcs vdd25 vdd12 0 mpd_sampler
+Xs2 ip2 in2 ckp ckn q2 vbcs vdd25 vdd12 0 mpd_sampler
+Xs3 ip3 in3 ckp ckn q3 vbcs vdd25 vdd12 0 mpd_sampler
+Xs4 ip4 in4 ckp ckn q4 vbcs vdd25 vdd12 0 mpd_sampler
+Xs5 ip5 in5 ckp ckn q5 vbcs vdd25 vdd12 0 mpd_sampler
+Xs6 ip6 in6 ckp ckn q6 vbcs vdd25 vdd12 0 mpd_sampler
+Xs7 ip7 in7 ckp ckn q7 vbcs vdd25 vdd12 0 mpd_sampler
+Xs8 ip8 in8 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
+Xs9 ip9 in9 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
+*---- loads
+* each q: a logic input (a standard-cell-sized inverter) plus 10 fF of wire
+XMln0 qb0 q0 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp0 qb0 q0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq0 q0 0 10f
+XMln1 qb1 q1 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp1 qb1 q1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq1 q1 0 10f
+XMln2 qb2 q2 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp2 qb2 q2 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq2 q2 0 10f
+XMln3 qb3 q3 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp3 qb3 q3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq3 q3 0 10f
+XMln4 qb4 q4 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp4 qb4 q4 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq4 q4 0 10f
+XMln5 qb5 q5 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp5 qb5 q5 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq5 q5 0 10f
+XMln6 qb6 q6 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp6 qb6 q6 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq6 q6 0 10f
+XMln7 qb7 q7 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp7 qb7 q7 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq7 q7 0 10f
+XMln8 qb8 q8 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp8 qb8 q8 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq8 q8 0 10f
+XMln9 qb9 q9 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp9 qb9 q9 vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwq9 q9 0 10f
+* ref's other load in the top: the pfd's input, a logic input, and 10 fF of wire
+XMrn refl ref 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrp refl ref vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwref ref 0 10f
+*---- measures
+.control
+* meas results go to meas.log; values carried from one run to the next are variables (set)
+* --- run 1: the clock edge (the data's phase does not matter here)
+tran 2p 13n 0 2p uic
+let dck = v(ckp) - v(ckn)
+meas tran te when dck=0 rise=1 td=10n >> meas.log
+set te = "$&te"
+set cenr = 0
+set cenf = 0
+* --- run 2: coarse offsets at 2.025 GHz (the falling crossings at the fourth edge stand at the same offsets)
+let offs = vector(10)
+let offs[0] = -110e-12
+let offs[1] = -95e-12
+let offs[2] = -80e-12
+let offs[3] = -65e-12
+let offs[4] = -50e-12
+let offs[5] = -35e-12
+let offs[6] = -20e-12
+let offs[7] = -5e-12
+let offs[8] = 10e-12
+let offs[9] = 25e-12
+alterparam fin = 2.025e9
+let k = 0
+while k lt 10
+  let tx = $te + 0 + offs[k]
+  let phk = -360*2.025e9*tx
+  let phk = phk - 360*floor(phk/360)
+  alterparam ph{$&k} = $&phk
+  let k = k + 1
+end
+reset
+tran 2p 35.5n 0 2p uic
+let dck = v(ckp) - v(ckn)
+meas tran ta when dck=0 rise=1 td=10n >> meas.log
+meas tran tm when dck=0 rise=2 td=10n >> meas.log
+meas tran tb when dck=0 rise=3 td=10n >> meas.log
+let vh = vddc
+let vhalf = vh/2
+let lr = -1
+let sr = 1
+let lf = -1
+let sf = 1
+let okr = vector(2)*0
+let okf = vector(2)*0
+let o1s = vector(10)
+let o2s = vector(10)
+let t1s = vector(10)
+let t2s = vector(10)
+let k = 0
+while k lt 10
+  let dk = v(ip{$&k}) - v(in{$&k})
+  let qk = v(q{$&k})
+  let tsa = ta - 0.3/2.025e9 + $cenr
+  let tsb = tb - 0.3/2.025e9 + $cenf
+  meas tran c1 when dk=0 rise=1 td=$&tsa >> meas.log
+  meas tran c2 when dk=0 fall=1 td=$&tsb >> meas.log
+  let o1s[k] = c1 - ta
+  let o2s[k] = c2 - tb
+  let t13 = ta + 3n
+  let t23 = tb + 3n
+  meas tran q13 find qk at=$&t13 >> meas.log
+  meas tran q23 find qk at=$&t23 >> meas.log
+  let t1s[k] = q13 gt vhalf
+  let t2s[k] = q23 lt vhalf
+  let k = k + 1
+end
+* the brackets: lr (latest taken) and sr (earliest not taken), rising; lf and sf, falling
+let k = 0
+while k lt 10
+  if t1s[k] gt 0
+    if okr[0] eq 0 or o1s[k] gt lr
+      let lr = o1s[k]
+    end
+    let okr[0] = 1
+  else
+    if okr[1] eq 0 or o1s[k] lt sr
+      let sr = o1s[k]
+    end
+    let okr[1] = 1
+  end
+  if t2s[k] gt 0
+    if okf[0] eq 0 or o2s[k] gt lf
+      let lf = o2s[k]
+    end
+    let okf[0] = 1
+  else
+    if okf[1] eq 0 or o2s[k] lt sf
+      let sf = o2s[k]
+    end
+    let okf[1] = 1
+  end
+  let k = k + 1
+end
+let br = okr[0]*okr[1]*okf[0]*okf[1]
+let dr = (lr + sr)/2
+let df = (lf + sf)/2
+set br2 = "$&br"
+if br eq 0
+  let dr = 0
+  let df = 0
+end
+set cenr = "$&dr"
+set cenf = "$&df"
+* run 3's frequency: 40.5 periods from the rising decision point at the second edge to the falling one at the fourth
+let fd = 40.5/(20n + df - dr)
+set fd = "$&fd"
+echo run 2: decision point rising $&dr s, falling $&df s, bracketed $&br, run 3 at $&fd Hz
+* --- run 3: fine offsets about each direction's decision point
+let offs = vector(10)
+let offs[0] = -9e-12
+let offs[1] = -7e-12
+let offs[2] = -5e-12
+let offs[3] = -3e-12
+let offs[4] = -1e-12
+let offs[5] = 1e-12
+let offs[6] = 3e-12
+let offs[7] = 5e-12
+let offs[8] = 7e-12
+let offs[9] = 9e-12
+alterparam fin = $fd
+let k = 0
+while k lt 10
+  let tx = $te + $cenr + offs[k]
+  let phk = -360*$fd*tx
+  let phk = phk - 360*floor(phk/360)
+  alterparam ph{$&k} = $&phk
+  let k = k + 1
+end
+reset
+tran 2p 35.5n 0 2p uic
+let dck = v(ckp) - v(ckn)
+meas tran ta when dck=0 rise=1 td=10n >> meas.log
+meas tran tm when dck=0 rise=2 td=10n >> meas.log
+meas tran tb when dck=0 rise=3 td=10n >> meas.log
+let nunres = 0
+let npeak = 0
+let nhold = 0
+let qdel = 0
+let tres = 0
+let vh = vddc
+let vhalf = vh/2
+let lr = -1
+let sr = 1
+let lf = -1
+let sf = 1
+let okr = vector(2)*0
+let okf = vector(2)*0
+let o1s = vector(10)
+let o2s = vector(10)
+let t1s = vector(10)
+let t2s = vector(10)
+let k = 0
+while k lt 10
+  let dk = v(ip{$&k}) - v(in{$&k})
+  let qk = v(q{$&k})
+  let tsa = ta - 0.3/2.025e9 + $cenr
+  let tsb = tb - 0.3/2.025e9 + $cenf
+  meas tran c1 when dk=0 rise=1 td=$&tsa >> meas.log
+  meas tran c2 when dk=0 fall=1 td=$&tsb >> meas.log
+  let o1s[k] = c1 - ta
+  let o2s[k] = c2 - tb
+  let t13 = ta + 3n
+  let t23 = tb + 3n
+  meas tran q13 find qk at=$&t13 >> meas.log
+  meas tran q23 find qk at=$&t23 >> meas.log
+  let t1s[k] = q13 gt vhalf
+  let t2s[k] = q23 lt vhalf
+  let t1e = tm - 0.1n
+  let tm3 = tm + 3n
+  meas tran qm3 find qk at=$&tm3 >> meas.log
+  let npeak = npeak + (qm3 lt vhalf)
+  let nunres = nunres + ((qm3 gt 0.25*vh) and (qm3 lt 0.75*vh))
+  meas tran q1e find qk at=$&t1e >> meas.log
+  let nunres = nunres + ((q13 gt 0.25*vh) and (q13 lt 0.75*vh)) + ((q1e gt 0.25*vh) and (q1e lt 0.75*vh))
+  let nunres = nunres + ((q23 gt 0.25*vh) and (q23 lt 0.75*vh))
+  let nhold = nhold + ((q13 gt vhalf) ne (q1e gt vhalf))
+  * q's edge after the second edge, where a sampler that took the crossing rises
+  if q13 gt vhalf
+    meas tran tq when qk=$&vhalf rise=1 td=$&ta >> meas.log
+    if tq - ta gt qdel
+      let qdel = tq - ta
+    end
+  end
+  * the master's resolution after each edge
+  let dmk = abs(v(xs{$&k}.mp) - v(xs{$&k}.mn))
+  let tcl = ta
+  while tcl lt tb + 1n
+    let tend = tcl + 3n
+    meas tran dmin min dmk from=$&tcl to=$&tend >> meas.log
+    if dmin lt 0.3
+      meas tran tr3 when dmk=0.3 rise=1 td=$&tcl >> meas.log
+      if tr3 - tcl gt tres
+        let tres = tr3 - tcl
+      end
+    end
+    let tcl = tcl + 10n
+  end
+  let k = k + 1
+end
+* the brackets: lr (latest taken) and sr (earliest not taken), rising; lf and sf, falling
+let k = 0
+while k lt 10
+  if t1s[k] gt 0
+    if okr[0] eq 0 or o1s[k] gt lr
+      let lr = o1s[k]
+    end
+    let okr[0] = 1
+  else
+    if okr[1] eq 0 or o1s[k] lt sr
+      let sr = o1s[k]
+    end
+    let okr[1] = 1
+  end
+  if t2s[k] gt 0
+    if okf[0] eq 0 or o2s[k] gt lf
+      let lf = o2s[k]
+    end
+    let okf[0] = 1
+  else
+    if okf[1] eq 0 or o2s[k] lt sf
+      let sf = o2s[k]
+    end
+    let okf[1] = 1
+  end
+  let k = k + 1
+end
+let br = okr[0]*okr[1]*okf[0]*okf[1]
+let dr = (lr + sr)/2
+let df = (lf + sf)/2
+* samples that disagree with one decision point in each direction
+let nmis = 0
+let k = 0
+while k lt 10
+  let nmis = nmis + ((t1s[k] gt 0) and (o1s[k] gt sr)) + ((t1s[k] eq 0) and (o1s[k] lt lr))
+  let nmis = nmis + ((t2s[k] gt 0) and (o2s[k] gt sf)) + ((t2s[k] eq 0) and (o2s[k] lt lf))
+  let k = k + 1
+end
+let p25 = i(vm25)*v(vdd25)
+let p12 = i(vm12)*v(vdd12)
+meas tran pa25 avg p25 from=$&ta to=$&tm >> meas.log
+meas tran pa12 avg p12 from=$&ta to=$&tm >> meas.log
+let sample_point_ps = (dr + df)/2*1e12
+let rise_fall_ps = (dr - df)*1e12
+let aperture_ps = abs(sr - lr)*1e12
+if abs(sf - lf) gt abs(sr - lr)
+  let aperture_ps = abs(sf - lf)*1e12
+end
+let misordered = nmis
+let peak_errors = npeak
+let bracketed = br*$br2
+let unresolved = nunres
+let hold_errors = nhold
+let q_delay_ns = qdel*1e9
+let resolve_ns = tres*1e9
+let edge_ns = (ta - 12.04e-9)*1e9
+let power_mw = (pa25 + pa12)*1e3
+let power25_mw = pa25*1e3
+let power12_mw = pa12*1e3
+print sample_point_ps rise_fall_ps aperture_ps misordered bracketed
+print peak_errors unresolved hold_errors q_delay_ns resolve_ns edge_ns power_mw power25_mw power12_mw
+.endc
+.end

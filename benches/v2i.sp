@@ -1,0 +1,79 @@
+* v2i: both V-to-I converters into a copy of the ring's tail-mirror diode; gains and currents
+*---- models
+* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop)
+*---- parameters
+.param vint0=0.6
+*---- stimulus
+Vd25 vdd25 0 {vdd25}
+Vd12 vdd12 0 {vdd}
+Ven  en 0 {vdd}
+Vfor force 0 0
+Vtap tap 0 0
+* vint from a bench source (the integral node, a capacitor node in the IP); vprop = vcm + dv
+Vint vint 0 {vint0}
+Vdv  vprop vcm 0
+*---- DUT
+Xb en force tap vintb vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xvi vint ictli vdd25 vdd12 0 v2i_int
+Xvp vprop vcm ictlp ib_v2i vdd25 0 v2i_prop
+*---- loads
+* the ring's tail-mirror diode: npn13G2 Nx=1 with 2.0 kOhm rppd, its 0.5 pF cap_cmim; each V-to-I through a meter
+Vmi ictli ictl 0
+Vmp ictlp ictl 0
+XQd ictl ictl ed 0 npn13G2 Nx=1
+XRd ed 0 0 rppd w=1u l=7.42u
+XCd ictl 0 cap_cmim w=18.3u l=18.3u
+* the bias outputs that other blocks use, each at its user's diode voltage (as in the bias bench)
+Vr   vr 0 {vdd25-1.0}
+Vmr  vr ib_ring 0
+Vi   vi 0 {vdd-0.5}
+Vmip vi ib_int 0
+Vp   vp 0 {vdd-0.5}
+Vmpp vp ib_prop 0
+XCi  vintb 0 cap_cmim w=163u l=163u
+*---- measures
+* each point is its own operating point (alter, op): a dc sweep here converges loosely enough at the fast
+* corner to put 0.5 uA steps into the currents
+.control
+let vpts = vector(7)
+let ii = vector(7)
+let ip = vector(7)
+let vd = vector(7)
+let k = 0
+let vk = 0
+let dk = 0
+op
+let iint_ua = i(vmi)*1e6
+let iprop_ua = i(vmp)*1e6
+let ictl_ua = iint_ua + iprop_ua
+print iint_ua iprop_ua ictl_ua
+* vint 0.3 .. 0.9 V, vprop = vcm
+let k = 0
+while k < 7
+  let vk = 0.3 + 0.1*k
+  alter vint dc = $&vk
+  op
+  let ii[k] = i(vmi)
+  let vd[k] = v(xvi.nd)
+  let k = k + 1
+end
+let gint_ua_per_v = (ii[4] - ii[2])/0.2*1e6
+let iint_lo_ua = ii[0]*1e6
+let iint_hi_ua = ii[6]*1e6
+let vin_drain_max_v = vecmax(vd)
+print gint_ua_per_v iint_lo_ua iint_hi_ua vin_drain_max_v
+* vprop - vcm -0.15 .. +0.15 V, vint 0.6 V
+alter vint dc = 0.6
+let k = 0
+while k < 7
+  let dk = -0.15 + 0.05*k
+  alter vdv dc = $&dk
+  op
+  let ip[k] = i(vmp)
+  let k = k + 1
+end
+let gprop_ua_per_v = (ip[4] - ip[2])/0.1*1e6
+let gprop_wide_ua_per_v = (ip[6] - ip[0])/0.3*1e6
+print gprop_ua_per_v gprop_wide_ua_per_v
+.endc
+.end

@@ -1,0 +1,75 @@
+* cml_div2: CML divide-by-2, a master-slave pair of npn13G2 latches in a loop with one inversion
+*
+* Ports: inp inn | outp outn | vbcs | vdd25 vss
+*   inp, inn   : CML clock in, high level near vdd25, 0.3 to 0.45 V single-ended (the ring, or a cml_div2)
+*   outp, outn : CML out at half the input frequency, high level near vdd25, about 0.4 V single-ended
+* Bias pin: vbcs (the CML tail base bias of the bias block). The cell takes 4 unit tails, 0.4 mA.
+* One cell serves both stages of the feedback divider: 2 GHz to 1 GHz and 1 GHz to 500 MHz.
+*
+* Topology. Each latch: a clock pair on a tail, steering the current either into a track pair (follows
+* the data) or into a cross-coupled hold pair (keeps the state); both pairs share two rppd loads.
+* The master tracks while the input is high, the slave while it is low; the slave's outputs feed the
+* master's data inputs crossed (the inversion), so the slave toggles once per input period and its
+* duty cycle comes from whole input periods (50%, whatever the input's duty cycle).
+* Levels: the data pairs' bases sit at the loads' level (vdd25 high), so their emitters are one Vbe
+* below it; a clock pair under them must have its bases near that level or lower, which the input
+* (high at vdd25) is not. One emitter follower on each clock line drops the clock one Vbe; it is the
+* only follower of the cell (the data paths have none). Two levels of switching pairs and the tail fit
+* the 2.375 V of the slow corner: tail collector about 0.8 V, clock pair emitters there.
+*
+* Sizes.
+*   Latch tails 2 units (Nx=2, rppd 1.0 kOhm, 200 uA) and loads rppd 2.0 kOhm (w=1u l=7.42u): a
+*   swing of 2 x 100 uA x 2.0 kOhm = 0.4 V, a ratio of two rppd (the unit current goes as 1/R of the
+*   bias reference), about 0.40 V at slow and 0.44 V at fast in the div2 bench. With about 20 fF on
+*   a latch output the time constant is about 40 ps, and the div2 bench divides up to 6 GHz at the
+*   slow corner in a scratch run (the cell must work to 3.5 GHz).
+*   Clock followers 1 unit each (Nx=1, rppd 2.0 kOhm, 100 uA): each drives one clock base of each
+*   latch; 2 units gave no speed that the cell needs, for 0.5 mW more.
+*   Switching transistors Nx=1: at 100 to 200 uA the npn13G2 runs at 120 to 200 GHz fT (typical).
+*   One slave load (XRs2) is 1% longer than the others. The latch pair's symmetric balanced state is
+*   an operating point of the cell; with the imbalance the operating point is a resolved state, so a
+*   transient from the operating point divides from the first input edge (the div2 bench's start_ns),
+*   not from numerical noise. 1% of the load shifts no edge by a measurable amount.
+* Power: 0.4 mA from vdd25 (about 1.5 mW at typical, the div2 bench's power_mw); nothing from vdd12.
+* Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): master outputs 20 um each (2 fF), clock
+*   follower outputs to both latches 30 um (3 fF), the outputs to the next block 100 um (10 fF). The
+*   input wires are the driver's. Plain capacitors Cw*, dropped once the cell is drawn.
+.subckt cml_div2 inp inn outp outn vbcs vdd25 vss
+* --- clock followers: cp one Vbe below inp, cn one Vbe and 100 mV below inn
+XQfp  vdd25 inp cp vss npn13G2 Nx=1
+XQfn  vdd25 inn cnx vss npn13G2 Nx=1
+XRof  cnx cn vss rppd w=1u l=3.71u
+XQtfp cp vbcs efp vss npn13G2 Nx=1
+XRfp  efp vss vss rppd w=1u l=7.42u
+XQtfn cn vbcs efn vss npn13G2 Nx=1
+XRfn  efn vss vss rppd w=1u l=7.42u
+* --- master latch: tracks while cp is high; its data is the slave's output, crossed
+XQtm  tm vbcs etm vss npn13G2 Nx=2
+XRtm  etm vss vss rppd w=1u l=3.71u
+XQcm1 em cp tm vss npn13G2 Nx=1
+XQcm2 hm cn tm vss npn13G2 Nx=1
+XQm1  mn outn em vss npn13G2 Nx=1
+XQm2  mp outp em vss npn13G2 Nx=1
+XQm3  mn mp hm vss npn13G2 Nx=1
+XQm4  mp mn hm vss npn13G2 Nx=1
+XRm1  vdd25 mp vss rppd w=1u l=7.42u
+XRm2  vdd25 mn vss rppd w=1u l=7.49u
+* --- slave latch: tracks while cn is high
+XQts  ts vbcs ets vss npn13G2 Nx=2
+XRts  ets vss vss rppd w=1u l=3.71u
+XQcs1 es cn ts vss npn13G2 Nx=1
+XQcs2 hs cp ts vss npn13G2 Nx=1
+XQs1  outn mp es vss npn13G2 Nx=1
+XQs2  outp mn es vss npn13G2 Nx=1
+XQs3  outn outp hs vss npn13G2 Nx=1
+XQs4  outp outn hs vss npn13G2 Nx=1
+XRs1  vdd25 outp vss rppd w=1u l=7.42u
+XRs2  vdd25 outn vss rppd w=1u l=7.49u
+* --- estimated wire loads
+Cwm1 mp vss 2f
+Cwm2 mn vss 2f
+Cwcp cp vss 3f
+Cwcn cn vss 3f
+Cwop outp vss 10f
+Cwon outn vss 10f
+.ends cml_div2

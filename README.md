@@ -39,6 +39,31 @@ areas and estimated wire loads) or an extracted layout; nothing is drawn yet, so
 <!-- results:begin -->
 <!-- results:end -->
 
+## The loop run
+
+`benches/loop.sp` is the analog top `opphase` with every block as transistors (`blocks/*.sp`, 490 MOS, 539 HBTs,
+363 resistors): the logic's nets are held at preset codes by the bench (band, `pc` = 8, `hold` = 0, `force` = 0,
+outputs enabled), the reference comes from an ideal source behind 50 Ohm and 100 fF with 200 ps edges, each
+output pair drives 50 fF of cap_cmim a side plus 30 fF of wire, and `fb` and `q0..q9` each drive a logic input.
+The supplies ramp from 0 V (the top has no DC solution from which a transient could start: see
+`docs/failures/top-operating-point.md`). A preset in the deck picks the band and the integral voltage by short
+transients with the reference off, and presets the ring slower than 2.0 GHz by the frequency that the integral
+pump adds while the loop pulls in its 270 ps start error, so that the error settles on the loop's fast modes
+(`model/loop_design.py`, `preset_pull`; `docs/failures/loop-run-length.md`). The run then settles for 40
+reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs its
+last 8 cycles with the reference stopped. `benches/loop_post.py` prints `start_err_ps`, `lock_err_ps`,
+`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the lock transient:
+
+![lock transient](docs/img/loop_lock.png)
+
+The ring bench (`benches/ring.sp`) sweeps vint over 0.3 to 0.9 V in each band and draws the tuning curves:
+
+![tuning curves](docs/img/ring_tuning.png)
+
+Both plots are drawn by the benches' scripts from the typical-corner runs named under Results (transistor
+schematic, not extracted). A run of the loop takes about 90 minutes of one core at each corner; `signoff run`
+runs the three corners side by side, so CI takes about 100 minutes, not the 30 it aims at.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command installed on the machine (`signoff help`); the project needs it
