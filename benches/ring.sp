@@ -43,9 +43,11 @@
 *   than band 3, a band at 0.90 V faster than at 0.30 V by its range, the band of 2.0 GHz's points within 8%
 *   of it); each run is checked after it, and a run whose step was longer than 1/50 of its fastest measured
 *   period runs again with the step that needs. Half that step moved band 0's frequency by 0.1% at typical.
-* Run time: about 10 minutes a corner on one thread (9.7 at typical).
-* KLU solves the matrix (transient only). A point whose crossings can't be timed is written as "fail", which
-* the post refuses.
+* Run time on one thread: 7.8 min at slow, 9.9 at typical and 10.1 at fast (a shared machine; typical took 7.7
+* min in a quieter run).
+* KLU solves the matrix (transient only); rshunt (see measures) helps the operating points converge. A point
+* whose crossings can't be timed (a run with no operating point has none) is written as "fail", which the post
+* refuses.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2)
@@ -167,7 +169,9 @@ Vmp  vp ib_prop 0
 * estimated wire of the top on vcm (vint's is the bench source's)
 Cwvcm vcm 0 10f
 *---- measures
-.option method=trap klu
+* rshunt: 1 TOhm from every node to ground (2.6 pA at vdd25), a simulator aid: without it the operating point
+* of band 6 at vint 0.63 V failed at the fast corner (gmin and source stepping, NaN in the HBTs' self-heating)
+.option method=trap klu rshunt=1e12
 .control
 set tabfile = ring_table.txt
 set propfile = ring_prop.txt

@@ -1,6 +1,13 @@
-* v2i: both V-to-I converters into a copy of the ring's tail-mirror diode; gains and currents
+* v2i: both V-to-I converters into the ring's tail mirror (the ring itself, band 0); gains and currents
+*
+* Each V-to-I drives ictl through its own 0 V meter; the ring's tail-mirror diode takes the sum, and the ring's
+* tails and replica load ictl with their base currents, as in the top. Every point is an operating point (the
+* ring sits at its balanced point; its phases' loads draw no DC and are left off). Prints iint_ua, iprop_ua and
+* ictl_ua at vint 0.6 V, vprop = vcm; gint_ua_per_v (0.5 to 0.7 V), iint_lo_ua and iint_hi_ua (0.3 and 0.9 V),
+* vin_drain_max_v (the highest drain voltage of v2i_int's lv input device over 0.3 to 0.9 V), gprop_ua_per_v
+* (vprop - vcm from -0.05 to +0.05 V) and gprop_wide_ua_per_v (-0.15 to +0.15 V).
 *---- models
-* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop)
+* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring)
 *---- parameters
 .param vint0=0.6
 *---- stimulus
@@ -17,15 +24,11 @@ Xb en force tap vintb vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 
 Xvi vint ictli vdd25 vdd12 0 v2i_int
 Xvp vprop vcm ictlp ib_v2i vdd25 0 v2i_prop
 *---- loads
-* the ring's tail-mirror diode: npn13G2 Nx=1 with 2.0 kOhm rppd, its 0.5 pF cap_cmim; each V-to-I through a meter
+* the ring, band 0: its tail mirror takes ictl, its replica amplifier ib_ring; each V-to-I through a meter
 Vmi ictli ictl 0
 Vmp ictlp ictl 0
-XQd ictl ictl ed 0 npn13G2 Nx=1
-XRd ed 0 0 rppd w=1u l=7.42u
-XCd ictl 0 cap_cmim w=18.3u l=18.3u
-* the bias outputs that other blocks use, each at its user's diode voltage (as in the bias bench)
-Vr   vr 0 {vdd25-1.0}
-Vmr  vr ib_ring 0
+Xr   ictl 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefsw ib_ring vdd25 0 ring
+* the pumps' bias outputs, each at its user's diode voltage (as in the bias bench)
 Vi   vi 0 {vdd-0.5}
 Vmip vi ib_int 0
 Vp   vp 0 {vdd-0.5}

@@ -8,7 +8,8 @@
 *   v2i_int and v2i_prop summing into ictl - ring (band b2..b0) - p0..p9. p0/p5 - cml_div2 - cml_div2 -
 *   cml2cmos - div5 - fb. ref - ref2cml - ckp/ckn - ten mpd_samplers (sampler k takes pk, p(k+5)) - q0..q9.
 *   cml_buf k takes pk, p(k+5) and en_k and drives ckkp/ckkn.
-* Equal loads: every ring phase drives one cml_buf input and one mpd_sampler input; p0 and p5 also drive the
+* Equal loads: every ring phase drives two cml_buf inputs and two mpd_sampler inputs (pk is inp of buffer and
+*   sampler k and inn of buffer and sampler k+5); p0 and p5 also drive the
 *   first cml_div2's clock input, and the other eight phases drive the clock inputs of four dummy cml_div2
 *   (pairs p1/p6, p2/p7, p3/p8, p4/p9) so every phase sees the same load. A dummy is a whole cml_div2 (1.5 mW
 *   each, 6 mW for the four) and divides too; its outputs drive no next stage, where the real first divider

@@ -29,8 +29,9 @@
 * Sizes.
 *   Tails: Nx=7 with rppd w=7u l=7.42u (0.29 kOhm), seven units: 7 x ictl, 452 uA at typical at vint 0.6 V.
 *     Seven units put 2.0 GHz in band 4 at vint 0.59 V at typical with the top's loads (the ring bench);
-*     each unit more or less moves the frequency by about 13 to 15% (trials at vint 0.6 V, band 4). The
-*     emitter rppd (0.13 V at 452 uA) sets the mirror ratio and lowers the tails' noise.
+*     each unit more or less moves the frequency by about 13 to 15% (trials at vint 0.6 V, band 4, with
+*     5 fF of wire a phase). The emitter rppd (0.13 V at 452 uA) sets the mirror ratio and lowers the tails'
+*     noise.
 *   Diode XQd Nx=1, rppd w=1u l=7.42u (2.0 kOhm), the unit of the mirror.
 *   Switching pairs Nx=1: the least junction capacitance on the phases; at 0.45 mA an Nx=1 npn13G2 runs at
 *     an fT of about 280 GHz (typical, an ac run of the kit's model at Vce = 1 V).
@@ -47,21 +48,25 @@
 *     ib_ring's current through the 1:1 pmos mirror XMPb/XMPm, 4u/1u), mirror load 2u/0.45u; second stage
 *     XMP3 sg13_hv_pmos 32u/0.45u (ng=8) against XMN2s 16u/1u (ng=4, 8 x XMNd: 371 uA), which drives vpg:
 *     the gates of the ten load pmos and the replica's (18.5 fF each, about 190 fF) and 20 fF of wire.
-*     Rz rppd w=1u l=3u (0.8 kOhm) and Cc cap_cmim 7.2u x 7.2u (78 fF) from the first stage's output to vpg
+*     Rz rppd w=1u l=3u (0.8 kOhm) and Cc cap_cmim 7.2u x 7.2u (79 fF) from the first stage's output to vpg
 *     compensate it. After a step of ictl the frequency settles to about 0.1% in 3 to 5 ns at typical (the
-*     ring bench's runs start from the operating point and settle 5 ns); from a 1 ns ramp of the supplies
-*     from 0 V the loop rang (vpg swung by 0.8 V) for more than 15 ns.
+*     ring bench's runs start from the operating point and settle 4 to 4.5 ns); from a 1 ns ramp of the
+*     supplies from 0 V the loop rang (vpg swung by 0.8 V; 8 ns after it the frequency still moved by 2%).
 *   Bands: cap_cmim 2.7u, 3.8u and 5.4u square (11.4, 22.3 and 44.6 fF with their perimeter, 1:2:4 within
-*     2%) for b0, b1, b2; switches sg13_lv_nmos 0.75u, 1.5u and 3u (ng=2) at 0.13u, scaled with their
-*     capacitors so that every branch has the same on-resistance time constant: 0.23 kOhm on 44.6 fF, 10 ps,
-*     small against the 260 to 800 ps periods. Off, a capacitor hangs on its switch's drain junction. In the
-*     ring bench at typical band 0 runs 2.98 to 3.79 GHz and band 7 1.29 to 1.74 GHz over vint 0.3 to
-*     0.9 V; adjacent bands differ by 1.09 to 1.16 times and each band spans 1.27 (band 0) to 1.35 (band 7)
-*     times, so the least overlap is that of bands 0 and 1.
+*     2.5%) for b0, b1, b2; switches sg13_lv_nmos 0.75u, 1.5u and 3u (ng=2) at 0.13u, scaled with their
+*     capacitors so that every branch has about the same on-resistance time constant (0.23 kOhm on 44.6 fF,
+*     10 ps), small against the 220 to 960 ps periods. Off, a capacitor hangs on its switch's drain junction.
+*     In the ring bench at typical band 0 runs 2.98 to 3.79 GHz and band 7 1.29 to 1.74 GHz over vint 0.3
+*     to 0.9 V; adjacent bands differ by 1.09 to 1.16 times and each band spans 1.27 (band 0) to 1.35
+*     (band 7) times, so the least overlap is that of bands 0 and 1: 12.6% at typical, 14.9% at slow, 11.1%
+*     at fast. The bands reach 3.05, 3.79 and 4.60 GHz at slow, typical and fast (band 0, vint 0.9 V), so an
+*     extracted ring still reaches 2.2 GHz down to 0.72, 0.58 and 0.48 of this schematic's speed; the lowest
+*     band starts at 1.05, 1.29 and 1.58 GHz. 2.0 GHz lies in band 2 at slow, band 4 at typical and band 6
+*     at fast, at vint 0.51, 0.59 and 0.59 V.
 *   Junctions: as/ad/ps/pd from the kit's layout rule (ng=1: w*0.34u; ng=2, 4, 8 by the even-ng rule).
 * Power: from vdd25, five tails (2.26 mA), the replica (0.13 mA) and the amplifier (0.52 mA): 2.9 mA and
 *   7.3 mW at typical at 2.0 GHz; ictl itself is the V-to-Is'. The ring bench's power_mw (ring and both
-*   V-to-Is) is 7.7 mW there.
+*   V-to-Is, at 2.0 GHz) is 7.7 mW at typical, 5.2 mW at slow and 10.4 mW at fast.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): each phase 20 fF: about 150 um of route to the
 *   buffers, samplers and dividers it drives (15 fF) and 50 um inside the ring, stage to stage and to the
 *   band capacitors (5 fF); vpg 200 um along the ten loads (20 fF); ictl 200 um, the tails' base line and

@@ -10,7 +10,8 @@ signoff measured none of the three band rows.
 self-heating node) passed through a state where a device's power was not a number; gmin stepping could not leave
 it.
 
-**Fix (tried outside the whole runs, not yet committed).** `.option rshunt=1e12` in the bench: 1 TOhm from every
-node to ground, 2.6 pA at vdd25, far below any current of the circuit. On a working copy of the bench the same
-operating point then converged by true gmin stepping in 12 s. The committed bench does not have it yet, so the
-whole run of commit ef8f53d still leaves the fast corner's band rows unmeasured (`signoff/pending`).
+**Fix.** `.option rshunt=1e12` in the bench: 1 TOhm from every node to ground, 2.6 pA at vdd25, far below any
+current of the circuit. The same operating point then converged by true gmin stepping in 12 s. The whole run of
+commit e2e28c8 still had the bench without it and left the fast corner's band rows unmeasured; with it,
+`signoff sim signoff/opphase.toml ring --corner fast` (2026-12-19) measured all eight bands: fmin 1.579 GHz,
+fmax 4.599 GHz, least overlap 11.06%.

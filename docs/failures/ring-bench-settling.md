@@ -9,7 +9,9 @@ points against 1.02 GHz/V over the band.
 settled within the windows' settles: the point after a rising step read low and the point after a falling step
 read high, so the slope between them came out low.
 
-**Fix.** The four points of the band of 2.0 GHz (vint v2g -+ 0.05 V, vprop - vcm -+ 0.1 V) are now four runs, each
-from its own operating point with the same 5 ns settle, so that what is left of the settling is common to them and
-drops out of the gains. The band end points stay in runs that change only the band bits (the swing does not move
-with the band capacitors, and a band switch settles within a period).
+**Fix.** The points of the band of 2.0 GHz are now three runs, (v2g - 0.05 V, vprop = vcm), (v2g + 0.05 V,
+vprop = vcm) and (v2g, vprop - vcm = +0.1 V), each from its own operating point with the same 4 ns settle, so that
+what is left of the settling is common to them and drops out of the gains. At the slow corner the gain at the
+crossing is then 1.02 GHz/V, the band's mean over 0.3 to 0.9 V 1.02 GHz/V. The band end points stay in runs
+that change only the band bits (the swing does not move with the band capacitors, and a band switch settles
+within a period).
