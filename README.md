@@ -6,10 +6,12 @@ five-stage npn13G2 CML ring giving ten phases 36 degrees apart. A multiphase pha
 clocked by the reference, reads the ring's phase to a tenth of a period each reference cycle, so that the loop
 measures its own frequency and phase and can trim its own bandwidth.
 
-This is the first closed loop: every analog block is a first-cut transistor circuit on the kit's devices, the
-analog top `opphase` locks in ngspice at the typical corner, and the sign-off rows that are not met yet, and the
-parts not built yet (logic, loop model, jitter estimate, layout, flow, noise budget, datasheet, faults), stand in
-`signoff/pending`.
+This is the first closed loop: every analog block is a first-cut transistor circuit on the kit's devices, wired
+as the analog top `opphase` and run whole in ngspice. The loop run does not lock yet: in the whole run named
+under Results the typical corner was still 846 ps off after 0.8 us, because its preset timed a ring that was still
+settling from the supplies' ramp (`docs/failures/loop-typ-preset-drift.md`). That row, the others not met yet,
+and the parts not built yet (logic, loop model, jitter estimate, layout, flow, noise budget, datasheet, faults)
+stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -39,6 +41,11 @@ areas and estimated wire loads) or an extracted layout; nothing is drawn yet, so
 <!-- results:begin -->
 <!-- results:end -->
 
+After that run, commit 2d03e78 gave the ring bench `.option rshunt=1e12`, without which one operating point of
+the fast corner's run failed and the three band rows had no figure there; `signoff sim signoff/opphase.toml ring
+--corner fast` (2026-12-19, transistor schematic) then gave fmin 1.579 GHz, fmax 4.599 GHz and 11.06% least
+overlap, all met. That change is not in the whole run above.
+
 ## The loop run
 
 `benches/loop.sp` is the analog top `opphase` with every block as transistors (`blocks/*.sp`, 490 MOS, 539 HBTs,
@@ -52,7 +59,8 @@ pump adds while the loop pulls in its 270 ps start error, so that the error sett
 (`model/loop_design.py`, `preset_pull`; `docs/failures/loop-run-length.md`). The run then settles for 40
 reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs its
 last 8 cycles with the reference stopped. `benches/loop_post.py` prints `start_err_ps`, `lock_err_ps`,
-`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the lock transient:
+`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the transient (from the whole run's typical corner:
+the error went from 113 ps to -1020 ps and was coming back at about 12 ps a cycle when the run ended):
 
 ![lock transient](docs/img/loop_lock.png)
 
