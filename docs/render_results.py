@@ -105,7 +105,8 @@ def render(values_path, run, rev=None):
         unit = spec.get("unit", "")
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {cell(corners)} {unit} | {met(spec, corners)} | "
                      f"{source(spec, [c[2] for c in corners.values()])} | {kind} |")
-    lines += ["", "Not covered by these runs (no figure measured; each stands in `signoff/pending`):", ""]
+    lines += ["", "Not covered by these runs (no figure at every corner the row names; the open ones stand in "
+              "`signoff/pending`, and a later fix is said after the table):", ""]
     lines += missing or ["- none"]
     return "\n".join(lines)
 

@@ -47,7 +47,7 @@ Figures from `signoff run signoff/opphase.toml (.ci/run, clean clone, empty HOME
 | lock_typ | <= 20 ps | typ 846.3 ps | no at typ | schematic | binding |
 | power | <= 120 mW | typ 57.98 mW | yes | schematic | binding |
 
-Not covered by these runs (no figure measured; each stands in `signoff/pending`):
+Not covered by these runs (no figure at every corner the row names; the open ones stand in `signoff/pending`, and a later fix is said after the table):
 
 - `band_low` (ring.fmin_ghz, <= 1.8 GHz): Lowest frequency of the eight bands over the integral node's range (transistors, ring bench)
 - `band_high` (ring.fmax_ghz, >= 2.2 GHz): Highest frequency of the eight bands over the integral node's range (transistors, ring bench)
