@@ -8,24 +8,43 @@
 * 1 ns, the divider held in reset and the reference low. Preset voltages (.ic, released at t = 0): vint at
 * the preset, vcm and vprop at vdd/2 (where the bias holds vcm), the pumps' replica amplifiers' outputs near
 * their operating points, and the PFD's flip-flops idle (up and dn off).
-* Preset (.control, before the run): up to six tries of 17 ns, each the same circuit from t = 0 with the
-* reference still off, so the pumps are idle. A try times the ring's p0 from 9 to 16.9 ns (after the bias has
-* settled) and the divider's first output edge, released at trel. The first tries pick the band: the ring's
-* bands are about 11% apart, so the band moves by the rounded log of f / f_goal over log 1.11. Then secant
-* steps move vint until the ring is within 40 ppm of its goal. The goal is 2.0 GHz less a pull: with a start
-* error dt0 (fb late), the ring is preset slower by pullps x dt0 (model/loop_design.py, preset_pull), the
-* frequency that the integral pump adds while the start error is pulled in, so the error settles on the
-* loop's fast modes and not on the slow pole near its zero. The reference's first edge is then placed
-* 270 ps before the divider's first edge (start_err_ps), and the run starts from the last try's state.
-* Timeline (reference edge k at td0 + k x 10 ns; td0 set by the preset, near 16 ns):
-*   edges 0..39    settling from the preset vint and the 270 ps start error (the linear model of the loop,
-*                  from that start on its fast modes, is within 8 ps at edge 40);
-*   edges 40..49   the lock window (lock_err_ps);
-*   edges 50..69   the reference 50 ps late (the phase step);
-*   edges 70..77   missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 5 ns after
-*                  the place of edge 77.
+* Settling after power-up. Every npn13G2 heats itself with a thermal time constant of about 5 ns (the kit's
+* rth x cth, the same for every Nx), so the bias and the ring drift for about 25 ns after the ramp; the ring's
+* replica loop rings for its first 10 ns; vprop relaxes to vcm over rp x cp (19 ns). The divider is released
+* at trel = 30 ns, its first output edge comes 2.2 to 3.9 ns later, and the reference's first edge just before.
+* Preset (.control, before the run):
+*   Tries (36 ns each, the same circuit and time steps as the run up to its first reference edge): with the
+*     reference still off, so that the pumps are idle, the ring's frequency over 24 to 33 ns (whole periods
+*     from the first rising crossing of p0 - p5), mostly before the divider's first edge reaches the PFD
+*     (after it, with no reference, dn stays on). That edge comes 2.2 to 3.9 ns after the release (the divider's
+*     phase at release); at 2.2 ns (seen at slow and fast) the window's last 0.8 ns see vprop pulled down, and
+*     the vprop correction below takes that out to first order (the pull acts through vprop alone); then one reference edge at 34.5 ns, after the divider's edge, for the reference buffer's delay,
+*     which the placement of the run's first edge needs. The reading is corrected for vprop - vcm over the same
+*     window (still relaxing from the ramp; in lock its mean is the pumps' leak over rp, about zero):
+*     f - K_prop (vprop - vcm), K_prop taken as 0.34 K_int, their ratio in the ring bench, and K_int the
+*     secant's slope of the uncorrected readings (vprop - vcm is the same in every try to 0.1 mV, so the
+*     correction moves only with the slope). While the ring is half a band or more off its goal (bands are
+*     about 11% apart), the band moves by the rounded log of f / f_goal over log 1.11 (never back the way it
+*     came: a goal midway between two bands would swing between them), and the next vint is the first one
+*     moved by what is left of the error after the band's 11% a step, over K_int;
+*     then secant steps in vint until the corrected frequency is within 100 ppm of the goal. A
+*     vint outside the pump's range 0.3 to 0.9 V moves the band one step and starts the secant again.
+*   The goal is 2.0 GHz less a pull: with a start error dt0 (fb late), the ring is preset slower by pullps x dt0
+*   (model/loop_design.py, preset_pull), the frequency that the integral pump adds while the start error is
+*   pulled in, so the error settles on the loop's fast modes and not on the slow pole near its zero.
+*   The reference's first edge is then placed so that it reaches the PFD dt0 = 290 ps before the divider's first
+*   edge (start_err_ps): its source edge starts 100 ps (half its edge) plus the buffer's delay before that.
+* Timeline (reference edge k at td0 + k x 10 ns; td0 set by the preset, near 33 ns):
+*   edges 0..34    settling from the preset vint and the start error (the linear model of the loop, from that
+*                  start on its fast modes, is within 10 ps at edge 35, and 1e-4 of preset error adds about
+*                  7 ps); 35 and not 40 cycles, to keep the run inside CI's time;
+*   edges 35..44   the lock window (lock_err_ps);
+*   edges 45..64   the reference 50 ps late (the phase step);
+*   edges 65..72   missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 5 ns after
+*                  the place of edge 72.
 * benches/loop_post.py reads loop_wave.txt and prints start_err_ps, lock_err_ps, step_err_ps, min_pulse_pct
-* and power_mw, and draws loop_lock.png.
+* and power_mw (min_pulse_pct from the reference's first edge on: the outputs' pulses before it belong to the
+* power-up), and draws loop_lock.png.
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells; the top is a parent, included here;
 * the loop's design values (the preset pull)
@@ -37,12 +56,12 @@
 .param band2={floor(band/4)} band1={floor(band/2)-2*floor(band/4)} band0={band-2*floor(band/2)}
 * proportional pump trim pc = 8 (nominal)
 .param pc3v={vdd} pc2v=0 pc1v=0 pc0v=0
-* reference: 10 ns period, 200 ps edges, first edge at td0 (set by the preset), 50 ps late from edge 50,
-* stopped after edge 69; ron = 0 keeps it off (the preset's tries)
-.param tref=10n tr=200p td0=16n dstep=50p ron=0
-.param tstep={td0+49.5*tref} tcut={td0+69*tref+7n}
+* reference: 10 ns period, 200 ps edges, first edge at td0 (set by the preset), 50 ps late from edge 45,
+* stopped after edge 64; ron = 0 keeps it off until the tries turn it on
+.param tref=10n tr=200p td0=33n dstep=50p ron=0
+.param tstep={td0+44.5*tref} tcut={td0+64*tref+7n}
 * the divider's release
-.param trel=11.9n
+.param trel=30n
 * the pumps' replica amplifiers' outputs at each corner's supply (op of bias and pumps at typ, slow, fast)
 .param vbnp={vdd < 1.17 ? 0.412 : (vdd < 1.23 ? 0.398 : 0.370)}
 .param vbni={vdd < 1.17 ? 0.400 : (vdd < 1.23 ? 0.393 : 0.372)}
@@ -140,77 +159,116 @@ Xlq9 q9 vdd12 0 logic_in
 .csparam vint0c={vint0}
 .csparam bandc={band}
 .csparam pullc={pullps}
+.csparam vddc={vdd}
 .option method=trap
 .option klu
 .control
 set num_threads=1
-* --- preset: band, then the vint at which the ring runs at its goal, by short transients
-let dt0 = 270e-12
-let fgoal = 2e9*(1 + pullc*270)
-let kguess = 9e8
+* the preset's state: made before the tries, in the plot that outlives their destroy
+let dt0 = 290e-12
+let vhalf = vddc/2
+let fgoal = 2e9*(1 + pullc*290)
+let rkp = 0.34
+let kguess = 1e9
 let vnow = vint0c
 let bnow = bandc
 let vprev = 0
 let fprev = 0
 let tries = 0
 let secants = 0
+let bdir = 0
 let ferr = 1
 let tfb = 0
 let fnow = 0
-* the run's reference start and end: made here, in the plot that outlives the tries' destroy
+let fcor = 0
+let dvp = 0
+let dref = 0
 let tdnew = 0
 let tend = 0
-while tries < 6
+alterparam ron = 1
+* --- vint tries
+while tries < 7
   alterparam vint0 = $&vnow
   alterparam band = $&bnow
+  alterparam td0 = 34.5e-9
   reset
-  save v(xdut.p0) v(xdut.p5) v(fb)
-  tran 10p 17n 0 10p
-  meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=9n
-  meas tran tb when v(xdut.p0)=v(xdut.p5) rise=16 from=9n
-  meas tran tfb0 when v(fb)=0.6 rise=1
-  let fnow = 15/(tb - ta)
+  save v(xdut.p0) v(xdut.p5) v(fb) v(xdut.vprop) v(xdut.vcm) v(ref_in) v(xdut.ref)
+  tran 10p 36n 0 10p
+  meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=24n
+  meas tran t2 when v(xdut.p0)=v(xdut.p5) rise=2 from=24n
+  meas tran tl when v(xdut.p0)=v(xdut.p5) rise=last from=24n to=33n
+  meas tran tfb0 when v(fb)=$&vhalf rise=1
+  meas tran tri when v(ref_in)=$&vhalf rise=1 from=34n
+  meas tran tro when v(xdut.ref)=$&vhalf rise=1 from=34n
+  let dref = tro - tri
+  let dv = v(xdut.vprop) - v(xdut.vcm)
+  meas tran dvm avg dv from=$&ta to=$&tl
+  let nper = floor((tl - ta)/(t2 - ta) + 0.5)
+  let fnow = nper/(tl - ta)
+  let dvp = dvm
   let tfb = tfb0
-  let ferr = (fnow - fgoal)/fgoal
-  echo preset try $&tries: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, divider edge $&tfb0 s
+  if secants > 0
+    let kguess = (fnow - fprev)/(vnow - vprev)
+  end
+  let fcor = fnow - rkp*kguess*dvm
+  let ferr = (fcor - fgoal)/fgoal
+  echo preset try $&tries: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, vprop-vcm $&dvp V, corrected $&fcor Hz, divider edge $&tfb0 s, reference buffer $&dref s
   let tries = tries + 1
-  if abs(ferr) < 4e-5
+  if abs(ferr) < 1e-4
     break
   end
-  let bstep = floor(ln(fnow/fgoal)/ln(1.11) + 0.5)
-  if abs(bstep) >= 1 and secants = 0
-    let bnow = bnow + bstep
+  let xb = ln(fcor/fgoal)/ln(1.11)
+  let bs = floor(xb + 0.5)
+  if abs(xb) >= 0.5 and secants = 0 and bdir*bs >= 0
+    let bdir = bs
+    let bnow = bnow + bs
     if bnow > 7
       let bnow = 7
     end
     if bnow < 0
       let bnow = 0
     end
-    let vnow = vint0c
+    let vnow = vint0c + (fgoal - fcor*exp(-bs*ln(1.11)))/kguess
+    if vnow > 0.9
+      let vnow = 0.9
+    end
+    if vnow < 0.3
+      let vnow = 0.3
+    end
     destroy all
     continue
   end
-  if secants > 0
-    let kguess = (fnow - fprev)/(vnow - vprev)
-  end
   let vprev = vnow
   let fprev = fnow
-  let vnow = vnow + (fgoal - fnow)/kguess
+  let vnow = vnow + (fgoal - fcor)/kguess
   let secants = secants + 1
   if vnow > 0.9 or vnow < 0.3
-    echo preset vint $&vnow V lies outside the pump's range 0.3 to 0.9 V
-    quit 1
+    if vnow > 0.9
+      let bnow = bnow - 1
+    else
+      let bnow = bnow + 1
+    end
+    echo preset vint $&vnow V lies outside the pump's range 0.3 to 0.9 V: band $&bnow
+    if bnow > 7 or bnow < 0
+      quit 1
+    end
+    let vnow = vint0c
+    let secants = 0
+    let kguess = 1e9
   end
   destroy all
 end
-if abs(ferr) >= 4e-5
+if abs(ferr) >= 1e-4
   echo preset did not converge
   quit 1
 end
-let tdnew = tfb - dt0 - 100e-12
+let tdnew = tfb - dt0 - dref - 100e-12
 echo "vint_preset_v = $&vnow"
 echo "band_preset = $&bnow"
-echo "ring_preset_ghz = $&fnow"
+let fcg = fcor/1e9
+echo "ring_preset_ghz = $&fcg"
+echo "preset_tries = $&tries"
+echo "preset_fb_s = $&tfb"
 destroy all
 * --- the run
 alterparam td0 = $&tdnew
@@ -219,7 +277,7 @@ reset
 save v(xdut.ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd25) i(vd12)
 + v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n)
 + v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n) v(ck8p) v(ck8n) v(ck9p) v(ck9n)
-let tend = tdnew + 77*10e-9 + 5e-9
+let tend = tdnew + 72*10e-9 + 5e-9
 tran 10p $&tend 0 10p
 let ref = v(xdut.ref)
 let vint = v(xdut.vint)

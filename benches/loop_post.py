@@ -1,6 +1,7 @@
 """Figures of the transistor loop run (benches/loop.sp), from the loop_wave.txt that it writes.
 
-Prints start_err_ps, lock_err_ps, step_err_ps (largest error after the 50 ps step), min_pulse_pct and power_mw,
+Prints start_err_ps, lock_err_ps, step_err_ps (largest error after the 50 ps step), min_pulse_pct (from the
+reference's first edge to the end: before it the outputs belong to the power-up) and power_mw,
 and writes loop_lock.png (phase error, vint and vprop - vcm against time). The reference's timeline below is
 the deck's (benches/loop.sp: edges every tref, the step of dstep from edge STEP_AT, EDGES edges in all, then
 none); the first edge's time is the deck's preset (td0), read from the run. The script checks every reference
@@ -18,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import lockmeas, waves  # noqa: E402
 
 TREF, DSTEP = 10e-9, 50e-12
-EDGES, LOCK_FROM, STEP_AT = 70, 40, 50
+EDGES, LOCK_FROM, STEP_AT = 65, 35, 45
 
 
 def main(folder):
@@ -38,7 +39,7 @@ def main(folder):
     lock = lockmeas.window_error(t_pair, errors, t_ref[LOCK_FROM] - 1e-9, t_ref[STEP_AT] - 1e-9, STEP_AT - LOCK_FROM)
     step = lockmeas.window_error(t_pair, errors, t_ref[STEP_AT] - 1e-9, t_ref[-1] + 1e-9, EDGES - STEP_AT)
     outputs = {f"ck{k}": data[f"d{k}"] for k in range(10)}
-    pulse = lockmeas.min_pulse_pct(t, outputs, t_ref[0] - 2 * TREF)
+    pulse = lockmeas.min_pulse_pct(t, outputs, t_ref[0])
     power = lockmeas.mean_power(t, [data["p25"], data["p12"]], t_ref[LOCK_FROM], t_ref[STEP_AT])
     print(f"start_err_ps = {start * 1e12:.4g}")
     print(f"lock_err_ps = {lock * 1e12:.4g}")

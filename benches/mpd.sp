@@ -22,12 +22,16 @@
 *   included); an .ic of 0.2 V on p5 starts the ring in its first periods, and vcm starts at its level.
 * Search (.control), short runs (26 ns) of the same circuit (so a mismatch sample keeps its mismatch): the
 * ring's frequency from p0 - p5's rising crossings after 14 ns, over the whole ring periods within one reference
-* period (8 periods first, for their number). The window must hold a whole reference period: the samplers
-* load the ring more while their clock is low (mpd_sampler's header), so the ring runs about 1.1% slower in
-* that half, and an 8-period window read up to 7 MHz off. The ring is still settling at 14 to 24 ns: the final
-* run's window read 4.6 MHz (typical) and 5.0 MHz (slow) below the search's last run, so the reading is taken
-* at a 0.75% offset rather than 1%. The post script takes it only with the edge-timed frequency within 10 MHz
-* of a 1% offset from 2.0 GHz.
+* period (8 periods first, for their number). The window holds a whole reference period so that the reading
+* does not depend on the clock's state: with a master whose data pair sat on the clock-switched tail the
+* samplers loaded the ring more while their clock was low, the ring ran about 1.1% slower in that half, and an
+* 8-period window read up to 7 MHz off. The present mpd_sampler keeps its load the same in both halves (with
+* the reference held low and held high the ring in this circuit runs within 0.01% at every corner, the
+* sampler's header), so the whole-period window now costs nothing and is kept. The ring is still settling at
+* 14 to 24 ns: the final run's window read 4.6 MHz (typical) and 5.0 MHz (slow) below the search's last run
+* with that earlier sampler and 5.1 MHz (typical) with the present one, so the reading is taken at a 0.75%
+* offset rather than 1%. The post script takes it only with the edge-timed frequency within 10 MHz of a 1%
+* offset from 2.0 GHz.
 *   Band: from the parameter band, the ring runs at vint 0.30 V; if it is above 2.02 GHz there, the band moves
 *   up one (a higher band code is slower); else it runs at 0.90 V, and if it is below 2.02 GHz there, the band
 *   moves down one; at most three moves, one way. A ring that can't hold 2.02 GHz in vint 0.30 .. 0.90 V in

@@ -29,11 +29,10 @@
 *     on a lane's clock input, 50 fF a side (cap_cmim 5.72u x 5.72u; the 30 fF a side of route is in the
 *     cell);
 *   - the inp of mpd_sampler k and the inn of mpd_sampler k+5 (mod 10): ten samplers on ref2cml's clock, its
-*     ref held low (a preset level): ckp low, ckn high, every master latch transparent, so each sampler's
-*     data pair is on and follows its phase (the heavier of the sampler's two loads: mpd_sampler's header
-*     gives a ring 1.1% faster with the clock held high; in the IP the reference switches between the two
-*     every 5 ns, and the operating point with the masters holding did not converge here); each q on a
-*     logic input (sg13_lv inverter 0.5u/1u and 10 fF of wire);
+*     ref held low (a preset level): ckp low, ckn high, every master latch tracking. The sampler's data pair
+*     has a tail of its own, so its load on the phase is the same with the clock low or high (the ring's
+*     frequency moved by 0.007% between the two at typical: mpd_sampler's header); each q on a logic input
+*     (sg13_lv inverter 0.5u/1u and 10 fF of wire);
 *   - one cml_div2 clock input: p0/p5 the first divider, which drives the second; p1/p6 .. p4/p9 the four
 *     dummy dividers, their outputs left open, as in the top.
 *   The route from the ring to these blocks is in the ring's own wire load. All the loads, bias and ref2cml

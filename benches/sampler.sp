@@ -39,7 +39,13 @@
 * cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the second edge), resolve_ns (the latest
 * time after an edge at which a master's outputs first stand 0.3 V apart), edge_ns (the clock crossing after
 * the source's 50% point), power_mw of sampler 0 (power25_mw from vdd25, power12_mw from vdd12) over the
-* second edge's cycle.
+* second edge's cycle; the ring-side load in each clock state: load_q_hold_fc and load_q_track_fc, the charge
+* into sampler 0's inputs over a rising half-cycle of each (from its source's trough to its peak, the mean of
+* inp and inn) 2 ns after the second edge (clock high, the master holds) and 7 ns after it (clock low, the
+* master tracks), and load_step_pct, the track's less the hold's in percent of the hold's (a sampler whose
+* load changes with its clock moves the ring's frequency at every reference edge: the cell with one clocked
+* master tail read 43% here, 1.3 fC against 1.9 fC, and the ring in the mpd bench's circuit ran 1.05% slower
+* with the clock held low than held high).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells
 *---- parameters
@@ -402,6 +408,33 @@ let p25 = i(vm25)*v(vdd25)
 let p12 = i(vm12)*v(vdd12)
 meas tran pa25 avg p25 from=$&ta to=$&tm >> meas.log
 meas tran pa12 avg p12 from=$&ta to=$&tm >> meas.log
+* the ring-side load in each clock state: the charge into sampler 0's inputs over a rising half-cycle of each
+* input (from its source's trough to its peak), 2 ns after the second edge (clock high: the master holds) and
+* 7 ns after it (clock low: the master tracks)
+let tper = 1/$fd
+let qlh = 0
+let qll = 0
+let tw = ta + 2n
+let twe = tw + tper
+meas tran tl1 min_at v(dp0) from=$&tw to=$&twe >> meas.log
+let tle = tl1 + tper/2
+meas tran qa integ i(vdp0) from=$&tl1 to=$&tle >> meas.log
+meas tran tl2 min_at v(dn0) from=$&tw to=$&twe >> meas.log
+let tle = tl2 + tper/2
+meas tran qb integ i(vdn0) from=$&tl2 to=$&tle >> meas.log
+let qlh = -(qa + qb)/2
+let tw = ta + 7n
+let twe = tw + tper
+meas tran tl1 min_at v(dp0) from=$&tw to=$&twe >> meas.log
+let tle = tl1 + tper/2
+meas tran qa integ i(vdp0) from=$&tl1 to=$&tle >> meas.log
+meas tran tl2 min_at v(dn0) from=$&tw to=$&twe >> meas.log
+let tle = tl2 + tper/2
+meas tran qb integ i(vdn0) from=$&tl2 to=$&tle >> meas.log
+let qll = -(qa + qb)/2
+let load_q_hold_fc = qlh*1e15
+let load_q_track_fc = qll*1e15
+let load_step_pct = (qll - qlh)/qlh*100
 let sample_point_ps = (dr + df)/2*1e12
 let rise_fall_ps = (dr - df)*1e12
 let aperture_ps = abs(sr - lr)*1e12
@@ -421,5 +454,6 @@ let power25_mw = pa25*1e3
 let power12_mw = pa12*1e3
 print sample_point_ps rise_fall_ps aperture_ps misordered bracketed
 print peak_errors unresolved hold_errors q_delay_ns resolve_ns edge_ns power_mw power25_mw power12_mw
+print load_q_hold_fc load_q_track_fc load_step_pct
 .endc
 .end

@@ -5,14 +5,31 @@
 *   inp, inn : the ring phase pk and p(k+5), CML, high level near vdd25 (the ring's only load here: one pair)
 *   ckp, ckn : the sampling clock from ref2cml, at its level (high about 0.8 V below vdd25, 0.3 V swing)
 *   q        : 1.2 V CMOS, high when inp was above inn at the rising edge of ckp - ckn
-* Bias pin: vbcs (the CML tail base bias). The cell takes 2 unit tails.
+* Bias pin: vbcs (the CML tail base bias). The cell takes 2.5 unit tails.
 *
 * Topology.
-*   Master latch (npn13G2): its data pair is the ring's load; transparent while the clock is low, it holds
-*     (regenerates) from the rising edge on. Slave latch: transparent while the clock is high, it passes the
-*     master's decision at the rising edge and holds it through the low half, while the master tracks the
-*     ring again: sp/sn carry the sample for the whole cycle. Both latches take their clock straight from
-*     ref2cml, which delivers it at the level of a clock pair (no follower here).
+*   Master latch (npn13G2), built so that the ring's load does not depend on the clock:
+*     - the data pair XQm1/XQm2, the ring's only load, sits on a tail of its own (XQtd) that is always on,
+*       and its collectors go to taps (an, ap) 0.5 kOhm below vdd25 on the loads, not to the latch nodes;
+*     - the regeneration tail XQtm is steered by the clock: ck high, XQcm3 gives it to the cross-coupled pair
+*       XQm3/XQm4 on the latch nodes mp/mn (hold); ck low, XQcm1/XQcm2 split it equally into mp and mn
+*       (track), so each load carries the same current in both states and the taps' common mode does not
+*       move;
+*     - each load is 0.5 kOhm (vdd25 to the tap) over 3.0 kOhm (tap to the latch node). Tracking, the data
+*       pair's current makes the only difference between mp and mn; at the rising edge the latch regenerates
+*       from it, and holds against the data pair, which stays on but reaches the latch nodes only through
+*       the taps.
+*     Why taps: the data pair's base-collector charge depends on its collector's voltage. With its collectors
+*     on the latch nodes (a first try of this cell, 3.0 kOhm loads) the held state moved them by 0.15 V one
+*     way and the other, and the ring ran 0.27% slower with the clock held high than held low (mpd bench's
+*     circuit at typical, band 4, vint 0.563 V: 2005.6 against 2011.0 MHz). On the taps the held state moves
+*     them by 28 mV. Not chosen: emitter followers between the ring and the master would put the
+*     master's data pair 0.85 V lower, at the level of ref2cml's clock, whose pairs would then saturate; a
+*     cascode on the data pair with its base at vdd25 saturates the data pair itself (its base is near vdd25).
+*   Slave latch: transparent while the clock is high, it passes the master's decision at the rising edge and
+*     holds it through the low half, while the master tracks the ring again: sp/sn carry the sample for the
+*     whole cycle. Both latches take their clock straight from ref2cml, which delivers it at the level of a
+*     clock pair (no follower here).
 *   CML to CMOS: a 0.3 rhigh divider of each slave output (70 k / 30 k) puts sp/sn at about 0.7 V with 0.12 V
 *     between them, an sg13_lv nmos pair with a pmos mirror load and an rppd tail (about 20 uA) compares them,
 *     and two inverters give q. A static level needs a DC path across the supplies; the divider is the only
@@ -21,44 +38,70 @@
 *     imbalance makes the noiseless operating point lean to q low.
 *
 * Sizes.
-*   Latches: 1 unit each (Nx=1 tail, rppd 2.0 kOhm) with rppd 4.0 kOhm loads (w=0.5u l=7.42u): 0.4 V, a
-*     ratio of rppd. The master's regeneration time constant is about 10 ps (20 fF on a 1.9 mS pair). In the
-*     sampler bench at typical the cell decides 54 ps before the ckp - ckn crossing (the master's outputs lag
-*     its input), rising and falling data alike within 0.1 ps, and the decision changes within one 2 ps step
-*     of the data's crossing; the master's outputs stand 0.3 V apart within 0.23 ns of the edge and q settles
-*     within 0.67 ns, so the sample is held for the rest of the cycle.
+*   Master tails: XQtd (Nx=1) and XQtm (Nx=2) share one emitter rppd of 1.5 units (w=1.5u l=7.42u, 1.33 kOhm),
+*     so they split it 1:2 by emitter area: about 55 uA for the data pair, 110 uA for the regeneration.
+*     The regeneration current sets the held swing (110 uA on 3.5 kOhm); the data pair, which stays on,
+*     works against it only through the 0.5 kOhm taps (28 mV), so the held difference is at least 0.36 V,
+*     far above the 0.1 V that switches the cross-coupled pair fully. Half the regeneration current is enough
+*     for the data pair, whose only task is the imbalance the latch starts from. One resistor for both tails
+*     keeps the cell to two more HBTs and two more resistors than a master with one clocked tail.
+*   Loads: rppd w=1u l=1.66u (0.5 kOhm) over w=0.5u l=5.57u (3.0 kOhm): held, the latch nodes stand 0.40
+*     to 0.42 V apart (as the slave and the resolve figure of the sampler bench take them) and the taps at
+*     most 85 mV below vdd25, so the data pair's collectors stay within 0.1 V of its high base and the
+*     cross-coupled pair's base-collector is at most 0.42 V forward, as in a 0.4 V latch (typical, a single
+*     sampler on an ideal clock). The held state moves each tap by 28 mV from its tracking level (the latch
+*     nodes themselves by about 0.2 V). Tracking, mp - mn is at most 28 mV (the data pair's current on the tap):
+*     enough for the latch to regenerate from at a time constant near 10 ps (20 fF on a 2 mS pair).
+*   Clock pair: XQcm3 Nx=2 against XQcm1 + XQcm2 (Nx=1 each), so ckp and ckn each see the same junctions
+*     (with the slave's clock pair, three units of base a side).
+*   Measured (sampler bench): sample_point_ps -44.5 at typical, -35.5 at slow, -43.6 at fast (the decision
+*     before the ckp - ckn crossing; -53.7 at typical with one clocked master tail), rising and falling data
+*     alike within 0.1 ps at typical and slow and within 2 ps (one step of the fine run) at fast, aperture
+*     2 ps at every corner, no misordered, peak, unresolved or hold errors; resolve_ns 0.13 (fast) to 0.44
+*     (slow), q_delay_ns 0.49 to 1.00, so the sample is held for the rest of the cycle. The ring-side load
+*     (load_step_pct: the input charge per rising data half-cycle with the clock low against high) is
+*     -0.075% at typical and slow and -0.063% at fast; the cell with one clocked master tail read 43% at
+*     typical. In the mpd bench's circuit with the reference held low against held high, the ring runs at
+*     2014.44 against 2014.28 MHz at typical (band 4, vint 0.563 V), 2043.00 against 2042.84 MHz at slow
+*     (band 2, vint 0.51 V) and 2025.23 against 2025.08 MHz at fast (band 6, vint 0.59 V): within 0.008%.
 *   Divider rhigh w=0.5u l=21.5u (70 kOhm) over l=9.2u (30 kOhm): 4% of the slave's 4 kOhm load.
 *   Comparator nmos 1u/0.13u pair, pmos 1u/0.13u mirror, tail rppd w=0.5u l=22u (11 kOhm): about 20 uA, so
 *     the pair is switched by the 0.12 V difference; q settles in well under a nanosecond.
 *   Inverters 0.5u/1u and 1u/2u: q drives a logic input.
 *   Junctions: every MOS single finger, as/ad = w*0.34u, ps/pd = 2*(w+0.34u).
-* Power: 2 units and the dividers from vdd25, about 0.25 mA; the comparator from vdd12 (the sampler bench's
-*   power_mw: 0.63 mW at typical).
+* Power: 2.5 units and the dividers from vdd25, about 0.31 mA; the comparator from vdd12 (the sampler bench's
+*   power_mw: 0.79 mW at typical, 0.61 mW at slow, 1.01 mW at fast; the cell with one clocked master tail
+*   took 0.63 mW at typical).
 * Known limits (sampler and mpd benches):
 *   - The held sample biases the next decision: the slave's data pair hangs on the master's outputs, and the
 *     held value sets its collector-base voltages. Arriving at a crossing holding the value from after it, the
-*     decision point moved by 4 to 20 ps. An MPD sampler arrives holding the value from before the crossing
-*     while the ring's phase moves one way, so the bias is common to all ten samplers.
-*   - The data pair loads the ring more while the master tracks (clock low: the pair conducts, with its gain
-*     on its base-collector capacitance, the likely cause) than while it holds: in the mpd bench's circuit at
-*     typical (band 7, vint 0.638 V) the ring ran at 2015.5 MHz with the clock held low and 2037.3 MHz with
-*     it held high, so the ring's frequency steps by 1.1% at each reference edge. A data pair on a tail of
-*     its own, with only the regeneration pair switched by the clock, would keep the load the same in both
-*     halves.
-* Wire loads (estimate, Metal1 at 0.1 fF/um): latch outputs 20 um (2 fF each), q 50 um to the logic (5 fF).
-*   The clock route is in ref2cml's load. Plain capacitors Cw*, dropped once the cell is drawn.
+*     decision point moved by 4 to 20 ps (measured with the cell with one clocked master tail). An MPD
+*     sampler arrives holding the value from before the crossing while the ring's phase moves one way, so the
+*     bias is common to all ten samplers.
+*   - The ring's load is not exactly constant: the held state still moves the data pair's collectors by
+*     28 mV (the taps). The residual is the load_step_pct and ring figures above.
+*   - ckp and ckn each carry three units of clock base per sampler (two before this master): 10 more units a
+*     side on ref2cml's driver than ref2cml's header counts.
+* Wire loads (estimate, Metal1 at 0.1 fF/um): latch outputs 20 um (2 fF each), q 50 um to the logic (5 fF);
+*   the taps an/ap sit next to their loads (no wire load). The clock route is in ref2cml's load. Plain
+*   capacitors Cw*, dropped once the cell is drawn.
 .subckt mpd_sampler inp inn ckp ckn q vbcs vdd25 vdd12 vss
-* --- master latch: transparent while ck is low; mp follows inp
-XQtm  tm vbcs etm vss npn13G2 Nx=1
-XRtm  etm vss vss rppd w=1u l=7.42u
-XQcm1 em ckn tm vss npn13G2 Nx=1
-XQcm2 hm ckp tm vss npn13G2 Nx=1
-XQm1  mn inp em vss npn13G2 Nx=1
-XQm2  mp inn em vss npn13G2 Nx=1
+* --- master latch: the data pair on a tail of its own, always on; the clock steers the regeneration tail
+*     into the latch pair (ck high: hold) or split equally into both loads (ck low: track)
+XQtd  td vbcs etm vss npn13G2 Nx=1
+XQm1  an inp td vss npn13G2 Nx=1
+XQm2  ap inn td vss npn13G2 Nx=1
+XQtm  tm vbcs etm vss npn13G2 Nx=2
+XRtm  etm vss vss rppd w=1.5u l=7.42u
+XQcm1 mp ckn tm vss npn13G2 Nx=1
+XQcm2 mn ckn tm vss npn13G2 Nx=1
+XQcm3 hm ckp tm vss npn13G2 Nx=2
 XQm3  mn mp hm vss npn13G2 Nx=1
 XQm4  mp mn hm vss npn13G2 Nx=1
-XRm1  vdd25 mp vss rppd w=0.5u l=7.42u
-XRm2  vdd25 mn vss rppd w=0.5u l=7.42u
+XRa1  vdd25 ap vss rppd w=1u l=1.66u
+XRa2  vdd25 an vss rppd w=1u l=1.66u
+XRm1  ap mp vss rppd w=0.5u l=5.57u
+XRm2  an mn vss rppd w=0.5u l=5.57u
 * --- slave latch: transparent while ck is high; sp follows mp
 XQts  ts vbcs ets vss npn13G2 Nx=1
 XRts  ets vss vss rppd w=1u l=7.42u

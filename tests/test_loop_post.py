@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TD0, TREF, TR, DSTEP = 16.3e-9, 10e-9, 200e-12, 50e-12
-EDGES, STEP_AT, LAST = 70, 50, 77
+EDGES, STEP_AT, LAST = 65, 45, 72
 
 
 def trapezoid(t, edges, high=1.2, width=5e-9, tr=TR):
@@ -19,7 +19,7 @@ def trapezoid(t, edges, high=1.2, width=5e-9, tr=TR):
     return high * x
 
 
-def write_run(folder, fb_offsets, duty=0.5, edges=EDGES, stop_ref=True):
+def write_run(folder, fb_offsets, duty=0.5, edges=EDGES, stop_ref=True, runt_at=None):
     t = np.arange(0, TD0 + LAST * TREF + 5e-9, 10e-12)
     k = np.arange(edges)
     ref_edges = TD0 + TREF * k + DSTEP * (k >= STEP_AT)
@@ -29,6 +29,10 @@ def write_run(folder, fb_offsets, duty=0.5, edges=EDGES, stop_ref=True):
             "vint": 0.6 + 0 * t, "vprop": 0.6 + 0 * t, "vcm": 0.6 + 0 * t,
             "p25": np.full_like(t, 0.08), "p12": np.full_like(t, 0.002)}
     cols.update({f"d{j}": out for j in range(10)})
+    if runt_at is not None:
+        # one 100 ps high runt in the middle of a low half of output 3 (its low halves become about 80 ps)
+        start = 1e-9 + 500e-12 * np.ceil((runt_at - 1e-9) / 500e-12) + duty * 500e-12 + 80e-12
+        cols["d3"] = out + trapezoid(t, [start], high=0.8, width=100e-12, tr=20e-12)
     names = list(cols)
     np.savetxt(folder / "loop_wave.txt", np.column_stack([cols[n] for n in names]), header=" ".join(names), comments=" ")
     return folder
@@ -71,3 +75,11 @@ def test_a_garbled_run_is_refused(tmp_path):
     (tmp_path / "loop_wave.txt").write_text(" time ref fbv\n 0 0 0\n 1e-12 nan 0\n 2e-12 0 0\n")
     run = post(tmp_path)
     assert run.returncode != 0 and "lock_err_ps" not in run.stdout
+
+
+def test_pulses_count_from_the_first_reference_edge(tmp_path):
+    offsets = np.r_[-300e-12, np.full(LAST - 1, 5e-12)]
+    before = figures(post(write_run(tmp_path, offsets, duty=0.48, runt_at=5e-9)))
+    assert before["min_pulse_pct"] == pytest.approx(48, abs=0.5)
+    after = figures(post(write_run(tmp_path, offsets, duty=0.48, runt_at=TD0 + 100e-9)))
+    assert 12 < after["min_pulse_pct"] < 22

@@ -7,11 +7,13 @@ clocked by the reference, reads the ring's phase to a tenth of a period each ref
 measures its own frequency and phase and can trim its own bandwidth.
 
 This is the first closed loop: every analog block is a first-cut transistor circuit on the kit's devices, wired
-as the analog top `opphase` and run whole in ngspice. The loop run does not lock yet: in the whole run named
-under Results the typical corner was still 846 ps off after 0.8 us, because its preset timed a ring that was still
-settling from the supplies' ramp (`docs/failures/loop-typ-preset-drift.md`). That row, the others not met yet,
-and the parts not built yet (logic, loop model, jitter estimate, layout, flow, noise budget, datasheet, faults)
-stand in `signoff/pending`.
+as the analog top `opphase` and run whole in ngspice. The loop run does not lock yet. Its preset now times a
+settled ring and places a start error of 285 ps at the PFD, but in the run the ring runs about 0.17% slower than
+the preset's tries timed it, so the start error settles on the loop's slow mode: at the typical corner the
+error was 116.5 ps at the lock window (`signoff sim signoff/opphase.toml loop --corner typ`, 2026-12-19,
+transistor schematic; `docs/failures/loop-typ-preset-drift.md`). That row, the others not met yet, and the parts
+not built yet (logic, loop model, jitter estimate, layout, flow, noise budget, datasheet, faults) stand in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -85,29 +87,31 @@ overlap, all met. That change is not in the whole run above.
 
 ## The loop run
 
-`benches/loop.sp` is the analog top `opphase` with every block as transistors (`blocks/*.sp`, 490 MOS, 539 HBTs,
-363 resistors): the logic's nets are held at preset codes by the bench (band, `pc` = 8, `hold` = 0, `force` = 0,
-outputs enabled), the reference comes from an ideal source behind 50 Ohm and 100 fF with 200 ps edges, each
-output pair drives 50 fF of cap_cmim a side plus 30 fF of wire, and `fb` and `q0..q9` each drive a logic input.
-The supplies ramp from 0 V (the top has no DC solution from which a transient could start: see
-`docs/failures/top-operating-point.md`). A preset in the deck picks the band and the integral voltage by short
-transients with the reference off, and presets the ring slower than 2.0 GHz by the frequency that the integral
-pump adds while the loop pulls in its 270 ps start error, so that the error settles on the loop's fast modes
-(`model/loop_design.py`, `preset_pull`; `docs/failures/loop-run-length.md`). The run then settles for 40
-reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs its
-last 8 cycles with the reference stopped. `benches/loop_post.py` prints `start_err_ps`, `lock_err_ps`,
-`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the transient (from the whole run's typical corner:
-the error went from 113 ps to -1020 ps and was coming back at about 12 ps a cycle when the run ended):
+`benches/loop.sp` is the analog top `opphase` with every block as transistors (`blocks/*.sp`): the logic's nets
+are held at preset codes by the bench (band, `pc` = 8, `hold` = 0, `force` = 0, outputs enabled), the reference
+comes from an ideal source behind 50 Ohm and 100 fF with 200 ps edges, each output pair drives 50 fF of cap_cmim
+a side plus 30 fF of wire, and `fb` and `q0..q9` each drive a logic input. The supplies ramp from 0 V (the top has
+no DC solution from which a transient could start: see `docs/failures/top-operating-point.md`), and the divider
+is released at 30 ns, after the HBTs' self-heating and the ring's replica loop have settled. A preset in the
+deck picks the band and the integral voltage by tries of 36 ns with the reference off (each the same transient
+as the run up to its first reference edge), and presets the ring slower than 2.0 GHz by the frequency that the
+integral pump adds while the loop pulls in its 290 ps start error, so that the error would settle on the loop's
+fast modes (`model/loop_design.py`, `preset_pull`; `docs/failures/loop-run-length.md`). The run then settles
+for 35 reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs
+its last 8 cycles with the reference stopped. `benches/loop_post.py` prints `start_err_ps`, `lock_err_ps`,
+`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the transient. The plot below is from
+`signoff sim signoff/opphase.toml loop --corner typ` (2026-12-19, transistor schematic, the deck with 40
+settling cycles): the error falls from 285 ps on the slow mode, about 0.82 each 10 cycles.
 
 ![lock transient](docs/img/loop_lock.png)
 
-The ring bench (`benches/ring.sp`) sweeps vint over 0.3 to 0.9 V in each band and draws the tuning curves:
+The ring bench (`benches/ring.sp`) sweeps vint over 0.3 to 0.9 V in each band and draws the tuning curves
+(from the typical corner of the whole run of e2e28c8, transistor schematic, before the samplers' change):
 
 ![tuning curves](docs/img/ring_tuning.png)
 
-Both plots are drawn by the benches' scripts from the typical-corner runs named under Results (transistor
-schematic, not extracted). A run of the loop takes about 90 minutes of one core at each corner; `signoff run`
-runs the three corners side by side, so CI takes about 100 minutes, not the 30 it aims at.
+A run of the loop takes about 95 minutes of one core at each corner; `signoff run` runs the three corners side
+by side, so CI takes about 100 minutes, not the 30 it aims at (pending row ci-time).
 
 ## Sign-off
 

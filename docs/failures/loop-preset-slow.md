@@ -10,7 +10,9 @@ the slow corner the ring runs at about 1.6 GHz in band 4 at 0.6 V (the ring benc
 so the sixteenth edge fell outside the try, the measure failed, and ngspice kept the previous value, which the
 band step then used (a failed `meas` keeps its old value).
 
-**Fix (written down, not yet run).** Count the whole periods that fit the window from a first, coarse period
-(the first two edges after 9 ns) and time that many, so that a try measures any band from 1.0 to 4 GHz; list the
-coarse measure in the bench's `may_fail`; and start the band search from the band that the ring bench's curves
-give for the corner. Until a whole run shows it, the rows that the slow corner's loop run measures stay pending.
+**Fix.** A try now counts the whole periods that fit its window from its first two rising crossings and times
+them to the last crossing in the window (`meas ... rise=last`), so it reads any band from 1 to 4 GHz; the window
+is 24 to 33 ns, after the ring has settled from the ramp, and while the ring is half a band or more off its goal
+the band moves by the rounded log of the ratio before vint is searched (`benches/loop.sp`). A first try of the
+same band search over 6 to 11 ns read the slow corner's band 4 at 1.335 GHz (the ring there is still some 10%
+slow from the ramp) and would have moved four bands; it was dropped for the settled window.

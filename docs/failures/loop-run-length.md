@@ -15,3 +15,22 @@ KLU cut the time by about 20%.
 frequency that the integral pump will add while it pulls the start error in (`preset_pull`: the start state with
 no share in the slow mode's left eigenvector). The linear model then settles from 270 ps to under 8 ps in 400 ns,
 so the settle is 40 reference cycles and the whole run 0.8 us; the deck selects KLU (`.option klu`, transient only).
+
+## CI: the whole run went past its 7200 s
+
+**Seen.** The project's CI on commit 1fc46ca was stopped at 7200 s, while `signoff run` was still in its benches
+(its log ends after the lock check). The whole run of commit e2e28c8 on this machine (8 cores, `.ci/run` in a
+clean clone) had taken 111 minutes, its loop runs about 90 minutes of one core a corner.
+
+**Cause.** The loop run is most of the run: three corners of about 0.85 us of the whole top at 10 ps steps (about
+5.3 s of CPU a simulated ns at typical: 1215 steps and 4.3 Newton iterations a step in 12 ns, 9.2 ms of device
+evaluation an iteration; a 12 ns run with the ten output buffers left out took 34 s of load against 49 s, with the
+ten samplers left out 40 s, with the six CML dividers left out 44 s). Tolerances (`reltol`, `abstol`, `vntol`,
+`chgtol`) changed the iterations by under 10%. Where the loop's corners start after the other benches, the run
+is their sum, not the longest of them.
+
+**Fix.** The loop bench is listed first in `signoff/opphase.toml`, so that its three corners start with the run;
+`.ci/run` prints the machine's cores and the times at which it starts and ends. The preset's tries are now
+longer (three to five of 36 ns, for a ring that has settled from the ramp: docs/failures/loop-typ-preset-drift.md),
+so a corner's run is about 0.95 us and still takes well over an hour of one core: the pending row ci-time stays
+until the loop model takes over the long runs.

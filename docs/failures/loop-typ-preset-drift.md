@@ -9,16 +9,41 @@ to 50 mV under vcm, about 14 to 17 MHz (0.7 to 0.9%) of frequency that the prese
 57.98 mW. min_pulse_pct was 10.33, counted from 4 ns after t = 0, inside the supplies' ramp and the outputs'
 start.
 
-**Cause.** Two, both from starting every run at a ramp of the supplies from 0 V:
-1. The preset timed a ring that was still settling. After the ramp the ring's replica loop rings for more than
-   8 ns, and the bias and the pumps' replica amplifiers settle over tens of ns, so the ring's steady frequency at
-   the preset vint is about 0.7% above what the 9 to 17 ns window saw. A 0.7% error is 14 MHz, seven times the
-   loop's bandwidth: the loop has to pull it in, through its slow mode, for microseconds.
-2. The final run is not the same transient as the last try: its stop time differs, so its first time steps
-   differ, and the ring, which starts from numerical noise, came up with another phase. The divider's first edge
-   moved by 157 ps, and the start error with it.
+**Cause.** Read from three 60 ns runs of the loop deck's circuit with the reference off (band 4 at typical,
+band 2 at slow, band 6 at fast, vint 0.60 V; the ring's frequency from p0 - p5 in 1 and 4 ns windows, with vpg,
+the bias lines, vcm, vprop and vint), and from the reference buffer's bench. Four things, not the two that were
+first written here:
+1. The tries' window (9 to 17 ns) ran past the divider's first edge (about 15.5 ns). With no reference, that edge
+   sets dn and nothing resets it, so from then on the pumps pulled vint and vprop down (vprop - vcm reached
+   -0.19 V by 30 ns at slow) and the window's frequency read low.
+2. The start error missed the reference buffer's delay: the reference was placed 270 ps before fb at its source,
+   and the buffer's 153 ps (refbuf bench, typ, rising) came off it at the PFD: 270 - 153 = 117 ps, against the
+   112.9 ps seen. The runs' time steps did not differ: in the run after the fix below, the first fb edge came at
+   33.5929 ns, where the last try had put it (33.5929 ns).
+3. After the ramp the ring keeps drifting for about 25 ns: every npn13G2 heats itself with a thermal time
+   constant of about 5 ns (the kit's rth x cth, the same for every Nx), the ring's replica loop rings for its
+   first 10 ns (the ring stalled near 8 ns), and vprop - vcm starts about 25 mV up and relaxes over rp x cp
+   (19 ns). Between 11 and 15 ns the ring's frequency fell by 1.3% at typical.
+4. The MPD's samplers load the ring more while their clock is low: in the tries the reference is off and the ring
+   sees that load all the time; in the run it sees it half the time, so it runs about 0.5% faster than the tries
+   timed it (pending row mpd-ring-pull).
 
-**Fix (not yet run).** Time the ring after it has settled (tries of 40 ns with the window from 25 ns, or `.ic`
-on the bias and replica nodes so that the ramp settles in a few ns), run every try with the final run's stop
-time and stop it early (`stop when time=...`, so the tries and the run share their time steps), and count
-min_pulse_pct from the reference's first edge, after the outputs have started.
+**Fix.** In `benches/loop.sp`: the divider is released at 30 ns, the tries time the ring over 24 to 33 ns (before
+the divider's first edge, with the drift down to the thermal tail), correct the reading by K_prop (vprop - vcm)
+over the same window, and a band try at the start (12.5 ns) reads the reference buffer's delay, which the
+placement of the first edge now includes (290 ps at the PFD). min_pulse_pct counts from the reference's first
+edge. The samplers' clock-dependent load is fixed in the sampler (docs/failures/mpd-ring-pull.md).
+
+**After the fix (signoff sim signoff/opphase.toml loop --corner typ, 2026-12-19, transistor schematic; 40 settling
+cycles, the deck as it was before the settle was cut to 35).** The preset took band 4 at vint 0.56025 V in
+three tries (corrected reading 1.99898 GHz against a goal of 1.99896 GHz); start_err_ps 284.7, min_pulse_pct
+49.23, power_mw 59.23: met. The loop did not lock: the error fell from 285 ps to 116.5 ps at edge 40 and 96 ps at
+edge 49, a decay of about 0.82 each 10 cycles (the slow mode near the zero, about 500 ns), and after the 50 ps
+step it rose back onto the same slow curve (44 to 60 ps); lock_err_ps 116.5. Fitted on edges 20 to 49, the slow
+mode carried about 275 ps at the start, and the static offset under it is about -8 ps. Over the run vint rose
+from 0.5611 to 0.5639 V while vprop - vcm fell from 13 to 3.6 mV: at the tries' control voltages the ring ran
+about 0.17% (3.4 MHz) slower in the run than in the tries, which the preset's pull (0.05%) could not cover.
+The 0.17% is as large as the tries' vprop correction (0.34 K_int x 10.2 mV = 3.5 MHz), but in the tries
+vprop - vcm held 10.2 mV in every try, so it is not only a relaxing start; what moves the ring between the
+tries and the run (vcm, which settles from 0.596 to 0.599 V over the run; the divider and the reference
+starting; the last of the self-heating) was not found in this session.
