@@ -35,13 +35,13 @@
 *   The reference's first edge is then placed so that it reaches the PFD dt0 = 290 ps before the divider's first
 *   edge (start_err_ps): its source edge starts 100 ps (half its edge) plus the buffer's delay before that.
 * Timeline (reference edge k at td0 + k x 10 ns; td0 set by the preset, near 33 ns):
-*   edges 0..34    settling from the preset vint and the start error (the linear model of the loop, from that
-*                  start on its fast modes, is within 10 ps at edge 35, and 1e-4 of preset error adds about
-*                  7 ps); 35 and not 40 cycles, to keep the run inside CI's time;
-*   edges 35..44   the lock window (lock_err_ps);
-*   edges 45..64   the reference 50 ps late (the phase step);
-*   edges 65..72   missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 5 ns after
-*                  the place of edge 72.
+*   edges 0..29    settling from the preset vint and the start error (the linear model of the loop, from that
+*                  start on its fast modes, is within 15 ps at edge 30, and 1e-4 of preset error adds about
+*                  8 ps); 30 and not 40 cycles, to keep the run inside CI's time;
+*   edges 30..39   the lock window (lock_err_ps);
+*   edges 40..59   the reference 50 ps late (the phase step);
+*   edges 60..67   missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 5 ns after
+*                  the place of edge 67.
 * benches/loop_post.py reads loop_wave.txt and prints start_err_ps, lock_err_ps, step_err_ps, min_pulse_pct
 * and power_mw (min_pulse_pct from the reference's first edge on: the outputs' pulses before it belong to the
 * power-up), and draws loop_lock.png.
@@ -56,10 +56,10 @@
 .param band2={floor(band/4)} band1={floor(band/2)-2*floor(band/4)} band0={band-2*floor(band/2)}
 * proportional pump trim pc = 8 (nominal)
 .param pc3v={vdd} pc2v=0 pc1v=0 pc0v=0
-* reference: 10 ns period, 200 ps edges, first edge at td0 (set by the preset), 50 ps late from edge 45,
-* stopped after edge 64; ron = 0 keeps it off until the tries turn it on
+* reference: 10 ns period, 200 ps edges, first edge at td0 (set by the preset), 50 ps late from edge 40,
+* stopped after edge 59; ron = 0 keeps it off until the tries turn it on
 .param tref=10n tr=200p td0=33n dstep=50p ron=0
-.param tstep={td0+44.5*tref} tcut={td0+64*tref+7n}
+.param tstep={td0+39.5*tref} tcut={td0+59*tref+7n}
 * the divider's release
 .param trel=30n
 * the pumps' replica amplifiers' outputs at each corner's supply (op of bias and pumps at typ, slow, fast)
@@ -277,7 +277,7 @@ reset
 save v(xdut.ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd25) i(vd12)
 + v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n)
 + v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n) v(ck8p) v(ck8n) v(ck9p) v(ck9n)
-let tend = tdnew + 72*10e-9 + 5e-9
+let tend = tdnew + 67*10e-9 + 5e-9
 tran 10p $&tend 0 10p
 let ref = v(xdut.ref)
 let vint = v(xdut.vint)

@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import lockmeas, waves  # noqa: E402
 
 TREF, DSTEP = 10e-9, 50e-12
-EDGES, LOCK_FROM, STEP_AT = 65, 35, 45
+EDGES, LOCK_FROM, STEP_AT = 60, 30, 40
 
 
 def main(folder):

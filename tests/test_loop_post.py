@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TD0, TREF, TR, DSTEP = 16.3e-9, 10e-9, 200e-12, 50e-12
-EDGES, STEP_AT, LAST = 65, 45, 72
+EDGES, STEP_AT, LAST = 60, 40, 67
 
 
 def trapezoid(t, edges, high=1.2, width=5e-9, tr=TR):

@@ -97,7 +97,7 @@ deck picks the band and the integral voltage by tries of 36 ns with the referenc
 as the run up to its first reference edge), and presets the ring slower than 2.0 GHz by the frequency that the
 integral pump adds while the loop pulls in its 290 ps start error, so that the error would settle on the loop's
 fast modes (`model/loop_design.py`, `preset_pull`; `docs/failures/loop-run-length.md`). The run then settles
-for 35 reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs
+for 30 reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs
 its last 8 cycles with the reference stopped. `benches/loop_post.py` prints `start_err_ps`, `lock_err_ps`,
 `step_err_ps`, `min_pulse_pct` and `power_mw` and draws the transient. The plot below is from
 `signoff sim signoff/opphase.toml loop --corner typ` (2026-12-19, transistor schematic, the deck with 40

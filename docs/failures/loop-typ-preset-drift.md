@@ -43,7 +43,14 @@ step it rose back onto the same slow curve (44 to 60 ps); lock_err_ps 116.5. Fit
 mode carried about 275 ps at the start, and the static offset under it is about -8 ps. Over the run vint rose
 from 0.5611 to 0.5639 V while vprop - vcm fell from 13 to 3.6 mV: at the tries' control voltages the ring ran
 about 0.17% (3.4 MHz) slower in the run than in the tries, which the preset's pull (0.05%) could not cover.
-The 0.17% is as large as the tries' vprop correction (0.34 K_int x 10.2 mV = 3.5 MHz), but in the tries
-vprop - vcm held 10.2 mV in every try, so it is not only a relaxing start; what moves the ring between the
-tries and the run (vcm, which settles from 0.596 to 0.599 V over the run; the divider and the reference
-starting; the last of the self-heating) was not found in this session.
+Accounting at the run's end (vint 0.56386 V, vprop - vcm 3.6 mV of which about 3.2 mV is the pulses of a 55 ps
+error) from the last try (2.00245 GHz uncorrected at 0.56025 V and 10.16 mV) with the gains of the v2i bench's
+circuit (35.7 uA/V from vint and 12.2 uA/V from vprop - vcm at typ, a ratio of 0.342, K_int 1.005 GHz/V from the
+tries) predicts 2.0038 GHz where the loop holds 2.0000 GHz: the ring runs about 0.19% slower in the run than in
+the tries at the same control voltages. Checked and too small: vcm, which settles from 0.596 to 0.599 V over the
+run (a common-mode step of 3 mV moves v2i_prop's output by -4.2 nA, against +36.7 nA for 3 mV differential:
+about 0.1 MHz). Not checked yet, because the run saves neither: vbcs, the tail bias of every CML stage and of
+the ring's swing reference, which the reference's switching (ref2cml, the samplers' regeneration) may move on
+average (0.05 mV on a base line is 0.2% of a tail current), and a kick of the ring's phase at each reference
+edge by the samplers' regeneration, which the loop would see as a frequency offset. Next: save vbcs and the
+ring's period in the run, and time the tries with the reference running into the samplers.
