@@ -171,6 +171,10 @@ Cwvcm vcm 0 10f
 * rshunt: 1 TOhm from every node to ground (2.6 pA at vdd25), a simulator aid: without it the operating point
 * of band 6 at vint 0.63 V failed at the fast corner (gmin and source stepping, NaN in the HBTs' self-heating)
 .option method=trap klu rshunt=1e12
+* the ring's start: p0 and p5 held 0.1 V apart in every run's operating point and released at t = 0, so that the
+* ring starts in its first periods in every band (from its balanced point it grew from numerical noise alone:
+* with the present samplers, band 4 at typ had not started within its first window, 4.5 ns and three periods)
+.ic v(p0)={vdd25-0.15} v(p5)={vdd25-0.25}
 .control
 set tabfile = ring_table.txt
 set propfile = ring_prop.txt

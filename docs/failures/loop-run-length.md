@@ -29,8 +29,11 @@ ten samplers left out 40 s, with the six CML dividers left out 44 s). Tolerances
 `chgtol`) changed the iterations by under 10%. Where the loop's corners start after the other benches, the run
 is their sum, not the longest of them.
 
-**Fix.** The loop bench is listed first in `signoff/opphase.toml`, so that its three corners start with the run;
-`.ci/run` prints the machine's cores and the times at which it starts and ends. The preset's tries are now
-longer (three to five of 36 ns, for a ring that has settled from the ramp: docs/failures/loop-typ-preset-drift.md),
-so a corner's run is about 0.95 us and still takes well over an hour of one core: the pending row ci-time stays
-until the loop model takes over the long runs.
+**Fix.** The loop bench is listed first in `signoff/opphase.toml`, and `.ci/run` prints the machine's cores and
+the times at which it starts and ends. The listing did not decide the order: in the whole run of commit 869e4ae
+(stopped after 13 minutes) signoff started the ring and mpd benches' three corners each with the loop's slow
+and typical corners, eight runs, and the loop's fast corner 11 minutes later, when the ring's slow run ended.
+The preset's tries are now longer (three to five of 36 ns, for a ring that has settled from the ramp:
+docs/failures/loop-typ-preset-drift.md), so the run's settle was cut from 40 to 30 reference cycles; a corner's
+run is then about 0.85 us, 90 to 100 minutes of one core, and the whole CI run about 105 minutes. The pending
+row ci-time stays until the loop model takes over the long runs.

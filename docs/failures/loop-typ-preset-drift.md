@@ -49,8 +49,17 @@ circuit (35.7 uA/V from vint and 12.2 uA/V from vprop - vcm at typ, a ratio of 0
 tries) predicts 2.0038 GHz where the loop holds 2.0000 GHz: the ring runs about 0.19% slower in the run than in
 the tries at the same control voltages. Checked and too small: vcm, which settles from 0.596 to 0.599 V over the
 run (a common-mode step of 3 mV moves v2i_prop's output by -4.2 nA, against +36.7 nA for 3 mV differential:
-about 0.1 MHz). Not checked yet, because the run saves neither: vbcs, the tail bias of every CML stage and of
-the ring's swing reference, which the reference's switching (ref2cml, the samplers' regeneration) may move on
-average (0.05 mV on a base line is 0.2% of a tail current), and a kick of the ring's phase at each reference
-edge by the samplers' regeneration, which the loop would see as a frequency offset. Next: save vbcs and the
-ring's period in the run, and time the tries with the reference running into the samplers.
+about 0.1 MHz); the reference's switching (the MPD bench's circuit at typ, band 4, vint 0.563 V from a source,
+vprop on vcm: the ring ran at 2013.507 MHz over 26 to 56 ns with the reference held low and 2013.490 MHz with it
+running, and vbcs moved by 0.02 mV).
+Found (the same open-loop circuit, reference low, run to 200 ns, ring frequency over 16 ns windows): the ring
+is still drifting down after the tries' window, with a time constant of about 13 ns: 2015.07 MHz over 20 to
+36 ns, 2014.06 over 26 to 42, 2013.30 over 33 to 49, 2012.45 over 60 to 76, and 2012.32 to 2012.34 from 100 ns
+on. A window over 24 to 33 ns therefore reads about 2.5 MHz (0.12%) above the ring's settled frequency, most
+of the shift that the run showed. With it move vbcs (-0.07 mV), vrefsw (-0.15 mV), ictl (-0.08 mV), vpg (+1 mV)
+and vcm (+2 mV), all with time constants of 12 to 20 ns; which of them leads was not found. v2i_prop carries
+60 uA of the 74 uA in ictl at rest, on a tail mirrored from vbcs, so a tenth of a millivolt on vbcs is about
+0.2% of the ring's frequency.
+Next: time the ring where it has settled (a window from about 60 ns costs 36 ns more a try), or read it in two
+windows and take out the drift with its 13 ns time constant; and find the slow node (the bias's vbcs and the
+ring's replica loop are the first suspects).
