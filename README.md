@@ -10,8 +10,9 @@ This is the first closed loop: every analog block is a first-cut transistor circ
 as the analog top `opphase` and run whole in ngspice. The loop run does not lock yet. Its preset now times a
 settled ring and places a start error of 285 ps at the PFD, but in the run the ring runs about 0.17% slower than
 the preset's tries timed it, so the start error settles on the loop's slow mode: at the typical corner the
-error was 116.5 ps at the lock window (`signoff sim signoff/opphase.toml loop --corner typ`, 2026-12-19,
-transistor schematic; `docs/failures/loop-typ-preset-drift.md`). That row, the others not met yet, and the parts
+error was 147.2 ps at the lock window after 30 settling cycles (the whole run of f715923, transistor
+schematic; 116.5 ps after 40 in `signoff sim signoff/opphase.toml loop --corner typ`;
+`docs/failures/loop-typ-preset-drift.md`). That row, the others not met yet, and the parts
 not built yet (logic, loop model, jitter estimate, layout, flow, noise budget, datasheet, faults) stand in
 `signoff/pending`.
 
@@ -76,14 +77,18 @@ Not covered by these runs (no figure at every corner the row names; the open one
 - `flow_route` (flow.route_violations, <= 0 violations): Router violations in the routed logic (OpenROAD flow)
 <!-- results:end -->
 
-That run's verdict was SIGNOFF FAIL: lock_typ (846.3 ps at typ) and the fast corner's band rows failed outside the
-pending list of that commit. Both are in `signoff/pending` now, lock_typ as a miss with its attempt, the band rows
-fixed as below. The loop's fast corner gave start 146.4 ps, lock 527.5 ps, min pulse 10.18%, power 80.15 mW.
-
-After that run, commit 2d03e78 gave the ring bench `.option rshunt=1e12`, without which one operating point of
-the fast corner's run failed and the three band rows had no figure there; `signoff sim signoff/opphase.toml ring
---corner fast` (2026-12-19, transistor schematic) then gave fmin 1.579 GHz, fmax 4.599 GHz and 11.06% least
-overlap, all met. That change is not in the whole run above.
+The table above is still that of the whole run of e2e28c8 (SIGNOFF FAIL: lock_typ at 846.3 ps and the fast
+corner's band rows). The whole run of commit f715923 (`.ci/run` in a clean clone, empty HOME, started
+2026-12-19 08:42 UTC) had not ended when this was written; from its run folders (transistor schematic):
+mpd_reading 0.1183 / 0.1610 / 0.1811 MHz at typ / slow / fast; loop at typ start_err 284.7 ps, lock_err
+147.2 ps, min_pulse 49.24%, power 59.23 mW; at slow start_err 284.7 ps, lock_err 187.6 ps, min_pulse 49.29%;
+the fast loop run was still running. Its ring bench found no periods in band 4 at the typical corner (the ring
+did not start from its balanced operating point: `docs/failures/ring-bench-start.md`), so that run's three band
+rows have no typical figure and fail outside the pending list. Commit 61279d2 holds p0 and p5 apart in the ring
+bench's operating point; `signoff sim signoff/opphase.toml ring` at each corner (2026-12-19, transistor
+schematic) then gave fmin_ghz 1.2991 / 1.0613 / 1.5894, fmax_ghz 3.7755 / 3.0425 / 4.56 and overlap_pct
+12.52 / 15.34 / 11.09 at typ / slow / fast, all met. Commit 61279d2 and the edits after it have not had a whole
+run.
 
 ## The loop run
 
@@ -99,14 +104,14 @@ integral pump adds while the loop pulls in its 290 ps start error, so that the e
 fast modes (`model/loop_design.py`, `preset_pull`; `docs/failures/loop-run-length.md`). The run then settles
 for 30 reference cycles, holds lock for 10 (`lock_err_ps`), takes a 50 ps reference phase step for 20, and runs
 its last 8 cycles with the reference stopped. `benches/loop_post.py` prints `start_err_ps`, `lock_err_ps`,
-`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the transient. The plot below is from
-`signoff sim signoff/opphase.toml loop --corner typ` (2026-12-19, transistor schematic, the deck with 40
-settling cycles): the error falls from 285 ps on the slow mode, about 0.82 each 10 cycles.
+`step_err_ps`, `min_pulse_pct` and `power_mw` and draws the transient. The plot below is from the typical
+corner of the whole run of f715923 (transistor schematic): the error falls from 285 ps on the slow
+mode, about 0.82 each 10 cycles, and is 147 ps at the lock window.
 
 ![lock transient](docs/img/loop_lock.png)
 
 The ring bench (`benches/ring.sp`) sweeps vint over 0.3 to 0.9 V in each band and draws the tuning curves
-(from the typical corner of the whole run of e2e28c8, transistor schematic, before the samplers' change):
+(from `signoff sim signoff/opphase.toml ring --corner typ` of commit 61279d2, 2026-12-19, transistor schematic):
 
 ![tuning curves](docs/img/ring_tuning.png)
 
