@@ -31,7 +31,7 @@
 *   - the inp of mpd_sampler k and the inn of mpd_sampler k+5 (mod 10): ten samplers on ref2cml's clock, its
 *     ref held low (a preset level): ckp low, ckn high, every master latch tracking. The sampler's data pair
 *     has a tail of its own, so its load on the phase is the same with the clock low or high (the ring's
-*     frequency moved by 0.007% between the two at typical: mpd_sampler's header); each q on a logic input
+*     frequency moved by 0.008% between the two at typical: mpd_sampler's header); each q on a logic input
 *     (sg13_lv inverter 0.5u/1u and 10 fF of wire);
 *   - one cml_div2 clock input: p0/p5 the first divider, which drives the second; p1/p6 .. p4/p9 the four
 *     dummy dividers, their outputs left open, as in the top.
