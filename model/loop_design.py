@@ -117,10 +117,7 @@ def preset_pull(p, start_s):
     the preset took away. Returns the offset as a share of f_out (negative: slower).
     """
     f_out = N * F_REF
-    a = np.array([[0.0, -1.0 / f_out, -p["k_prop"] / f_out],
-                  [p["k_int"] * p["i_int"] * F_REF / p["c_int"], 0.0, 0.0],
-                  [p["i_prop"] * F_REF / p["c_p"], 0.0, -1.0 / (p["r"] * p["c_p"])]])
-    values, left = np.linalg.eig(a.T)
+    values, left = np.linalg.eig(_state_matrix(p).T)
     slow = np.argmin(np.abs(values.real))
     w = left[:, slow]
     if abs(w[1]) < 1e-30:
@@ -129,22 +126,71 @@ def preset_pull(p, start_s):
     return float(df.real) / f_out
 
 
+def _state_matrix(p):
+    """A of x' = A x for the state of preset_pull: (phase error at the PFD in s, ring offset from vint in Hz, vprop - vcm in V)."""
+    f_out = N * F_REF
+    return np.array([[0.0, -1.0 / f_out, -p["k_prop"] / f_out],
+                     [p["k_int"] * p["i_int"] * F_REF / p["c_int"], 0.0, 0.0],
+                     [p["i_prop"] * F_REF / p["c_p"], 0.0, -1.0 / (p["r"] * p["c_p"])]])
+
+
+def window_error(p, start_s, offset, first_edge, edges=10):
+    """Phase error at the PFD (s) at reference edges first_edge .. first_edge + edges - 1 (linear model).
+
+    The loop starts at edge 0 with start_s of phase error (fb late), its ring offset * f_out from the
+    frequency the reference asks for (offset a share, negative: slower), and vprop on vcm.
+    """
+    if edges < 1 or first_edge < 0:
+        raise ValueError("the window needs one edge or more, from edge 0 on")
+    values, vectors = np.linalg.eig(_state_matrix(p))
+    x0 = np.array([start_s, offset * N * F_REF, 0.0])
+    c = np.linalg.solve(vectors, x0)
+    t = (first_edge + np.arange(edges)) / F_REF
+    return (vectors[0, :] * c * np.exp(np.outer(t, values))).sum(axis=1).real
+
+
+def preset_aim(p, start_s, first_edge, edges=10):
+    """Ring offset (a share of f_out) that gives the least largest |error| over the lock window, from start_s.
+
+    The window's errors are e_k = a_k + offset * b_k (the model is linear), so the best offset is where two of
+    them meet with equal size, or one is zero: every such point is tried and the least largest kept. It is
+    proportional to start_s. preset_pull gives the slow mode no share at all; this one lets a little of it
+    cancel what the fast modes still carry in the window.
+    """
+    a = window_error(p, start_s, 0.0, first_edge, edges)
+    b = window_error(p, start_s, 1.0, first_edge, edges) - a
+    if np.all(b == 0):
+        raise ValueError("the window's errors do not depend on the ring's offset")
+    cands = [-a[i] / b[i] for i in range(edges) if b[i] != 0]
+    for i in range(edges):
+        for j in range(i + 1, edges):
+            for sign in (1.0, -1.0):
+                den = b[i] - sign * b[j]
+                if den != 0:
+                    cands.append(-(a[i] - sign * a[j]) / den)
+    worst = [np.max(np.abs(a + x * b)) for x in cands]
+    return float(cands[int(np.argmin(worst))])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--k-int", type=float, required=True, help="ring gain from vint, MHz/V")
     parser.add_argument("--k-prop", type=float, required=True, help="ring gain from vprop - vcm, MHz/V")
     parser.add_argument("--i-int", type=float, default=20.0, help="integral pump current, uA")
     parser.add_argument("--i-prop", type=float, default=48.0, help="proportional pump current at nominal trim, uA")
+    parser.add_argument("--settle", type=int, default=30, help="reference cycles before the lock window (preset aim)")
     parser.add_argument("--spice", action="store_true", help="print the values as .param lines for a deck")
     args = parser.parse_args(argv)
     p = design(args.k_int * 1e6, args.k_prop * 1e6, args.i_int * 1e-6, args.i_prop * 1e-6)
     if args.spice:
         print("* loop values printed by model/loop_design.py "
-              f"--k-int {args.k_int:g} --k-prop {args.k_prop:g} --i-int {args.i_int:g} --i-prop {args.i_prop:g}")
+              f"--k-int {args.k_int:g} --k-prop {args.k_prop:g} --i-int {args.i_int:g} --i-prop {args.i_prop:g} "
+              f"--settle {args.settle}")
         print(f".param kint={p['k_int']:.6g} kprop={p['k_prop']:.6g} iint={p['i_int']:.6g} iprop={p['i_prop']:.6g}")
         print(f".param rp={p['r']:.6g} cint={p['c_int']:.6g} cp={p['c_p']:.6g} nfb={N}")
-        print(f"* preset pull: relative ring offset per ps of start error (fb late), for the fast-mode start")
-        print(f".param pullps={preset_pull(p, 1e-12):.6g}")
+        print(f"* preset pull: relative ring offset per ps of start error (fb late), the least largest error over the")
+        print(f"* lock window, reference edges {args.settle} to {args.settle + 9} (preset_aim)")
+        print(f".param pullps={preset_aim(p, 1e-12, args.settle):.6g}")
         return 0
     print(f"targets: bandwidth {BW_TARGET / 1e6:g} MHz, zero at crossover/{ALPHA:g}, ripple pole at {BETA:g} x crossover")
     print(f"gains: K_int {args.k_int:g} MHz/V, K_prop {args.k_prop:g} MHz/V, N {N}")

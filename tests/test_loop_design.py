@@ -109,3 +109,52 @@ def test_preset_pull_start_settles_without_the_slow_tail():
 
     assert abs(error_at(500e-9, L.preset_pull(p, 300e-12))) < 0.02 * 300e-12
     assert abs(error_at(500e-9, 0.0)) > 0.08 * 300e-12
+
+
+def test_window_error_starts_at_the_start_error_and_refuses_an_empty_window():
+    p = L.design(800e6, 350e6)
+    e = L.window_error(p, 300e-12, 0.0, 0, 3)
+    assert e[0] == pytest.approx(300e-12, rel=1e-9)
+    assert abs(e[2]) < abs(e[0])
+    # a ring preset faster (positive offset) pulls the error in sooner: less error at edge 10
+    assert L.window_error(p, 300e-12, 1e-4, 10, 1)[0] < L.window_error(p, 300e-12, 0.0, 10, 1)[0]
+    with pytest.raises(ValueError):
+        L.window_error(p, 300e-12, 0.0, 0, 0)
+    with pytest.raises(ValueError):
+        L.window_error(p, 300e-12, 0.0, -1, 10)
+
+
+def test_preset_aim_is_the_least_largest_error_over_the_window():
+    p = L.design(800e6, 350e6)
+    aim = L.preset_aim(p, 290e-12, 30)
+    best = np.max(np.abs(L.window_error(p, 290e-12, aim, 30)))
+    # no other offset on a fine grid either side does better, and both neighbours do worse
+    for x in np.linspace(aim - 2e-4, aim + 2e-4, 401):
+        assert np.max(np.abs(L.window_error(p, 290e-12, x, 30))) >= best * (1 - 1e-9)
+    for d in (-2e-5, 2e-5):
+        assert np.max(np.abs(L.window_error(p, 290e-12, aim + d, 30))) > best
+    # better than the slow-mode-free start of preset_pull over the same window
+    pull = L.preset_pull(p, 290e-12)
+    assert best < np.max(np.abs(L.window_error(p, 290e-12, pull, 30)))
+
+
+def test_preset_aim_scales_with_the_start_error_and_follows_its_sign():
+    p = L.design(800e6, 350e6)
+    one = L.preset_aim(p, 300e-12, 30)
+    assert one < 0
+    assert L.preset_aim(p, 600e-12, 30) == pytest.approx(2 * one, rel=1e-6)
+    assert L.preset_aim(p, -300e-12, 30) == pytest.approx(-one, rel=1e-6)
+
+
+def test_deck_values_carry_the_aim_for_the_decks_lock_window():
+    values = (ROOT / "benches/loop_values.inc").read_text()
+    lock_from = int(re.search(r"--settle (\d+)", values).group(1))
+    post = (ROOT / "benches/loop_post.py").read_text()
+    assert int(re.search(r"^EDGES, LOCK_FROM, STEP_AT = \d+, (\d+), \d+$", post, re.M).group(1)) == lock_from
+    p = {"n": 20}
+    names = {"kint": "k_int", "kprop": "k_prop", "iint": "i_int", "iprop": "i_prop", "rp": "r", "cint": "c_int", "cp": "c_p"}
+    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", values):
+        if name in names:
+            p[names[name]] = float(value)
+    pullps = float(re.search(r"pullps=([-+0-9.eE]+)", values).group(1))
+    assert pullps == pytest.approx(L.preset_aim(p, 1e-12, lock_from), rel=1e-5)

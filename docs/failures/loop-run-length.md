@@ -37,3 +37,20 @@ The preset's tries are now longer (three to five of 36 ns, for a ring that has s
 docs/failures/loop-typ-preset-drift.md), so the run's settle was cut from 40 to 30 reference cycles; a corner's
 run is then about 0.85 us, 90 to 100 minutes of one core, and the whole CI run about 105 minutes. The pending
 row ci-time stays until the loop model takes over the long runs.
+
+## CI: the fast corner's loop run is the last to start and the slowest
+
+**Seen.** The project's CI on commit 062078a was stopped at 7200 s again (its log ends after the lock check). A
+scheduling run of `signoff run --only spec` with stand-in decks that print their start times (2026-12-19) showed
+the order: signoff starts the ring and mpd benches' three corners each and the loop's typical and slow corners
+(eight runs on eight cores), and the loop's fast corner when the first of them ends; listing the loop bench first
+in `signoff/opphase.toml`, or giving the ring and mpd benches longer `minutes`, did not change it. The fast corner
+is also the slowest: 14 ns of the top from the ramp took 7990 Newton iterations at fast against 6294 at typ (the
+same 1414 time steps; 7089 at the fast process with the temperature at 27 C), and an 87 ns try took 10.5 minutes
+at fast against 7.5 at typ with three runs on the machine. Tolerances (abstol, vntol, reltol, gmin) and the HBTs'
+self-heating (selft = 0, for the count only) moved the iterations by under 6%.
+
+**Fix.** The run no longer follows tries: it starts from a table of presets at each corner and checks them from
+its own first 82 ns (docs/failures/loop-typ-preset-drift.md), so a corner is one run of 0.76 us (about 75 to 95
+minutes of one core) and the tries run only when the table is stale. The pending row ci-time stays: CI takes
+well over the 30 minutes it aims at while the transistor loop runs at three corners.

@@ -63,3 +63,27 @@ and vcm (+2 mV), all with time constants of 12 to 20 ns; which of them leads was
 Next: time the ring where it has settled (a window from about 60 ns costs 36 ns more a try), or read it in two
 windows and take out the drift with its 13 ns time constant; and find the slow node (the bias's vbcs and the
 ring's replica loop are the first suspects).
+
+## The drift after the tries' window, and the aim
+
+**Seen.** Open-loop runs of the loop deck's circuit at typ (band 4, vint 0.60 V, the divider held in reset and the
+reference off, to 100 ns, the ring timed over 8 ns windows; 2026-12-19): 2042.36 MHz over 24 to 32 ns, 2038.08 over
+40 to 48, 2036.26 over 64 to 72 and 2035.79 over 88 to 96. vprop - vcm fell from 10.4 to 0.35 mV over the same
+windows (time constant 19 ns); taking 0.34 K_int of it out, 3.1 MHz (0.15%) of drift was left between 24 and 88 ns,
+falling by about half each 8 ns (a time constant of about 13 ns). vint held to 10 uV; vcm rose by 2.6 mV (its
+2 kOhm and 10 pF, recovering from the ramp); vpg rose by 3.8 mV; vbcs moved by 0.1 mV. A second run with the bias
+block's reference at ten units (1 mA, Nx=10, a tenth of the resistances; not kept) held vbcs 0.995 V instead of
+0.964 V, and the drift was the same (2.3 MHz between 24 and 88 ns): vbcs, whose sag was the first suspect, is not
+its node. Which node carries the 13 ns part was not found.
+The linear model of the loop (model/loop_design.py with the deck's design values) showed a second cause, which a
+perfect preset would not have removed: from 290 ps with the slow mode given no share (preset_pull), the error is
+still 23 ps at edge 30 and 10 ps at edge 39, because the fast modes take about 100 ns each e-fold; the limit is 20 ps.
+
+**Fix.** The divider is released at 82 ns, not 30 ns, and the ring is timed over 72 to 81 ns, where what is left
+of the drift is about 1e-4; the run itself starts from a table of presets (band, vint, the reference's first edge,
+at each corner) and checks them from its own first 82 ns, which are a try: if the ring there is more than 30 ppm off
+the goal or the start error more than 5 ps off 290 ps, the deck runs its tries (the same 82 ns, then the divider's
+first edge and the reference buffer's delay), prints the new table and runs again. The goal's offset is
+preset_aim's: the offset of the ring that gives the least largest error over the lock window in the same model
+(5.7 ps from 290 ps; 1e-5 of error in the preset adds about 0.8 ps, so the tries converge to 30 ppm, not 100 ppm).
+A corner whose circuit has not changed takes one run of 0.76 us and no tries.
