@@ -87,3 +87,13 @@ first edge and the reference buffer's delay), prints the new table and runs agai
 preset_aim's: the offset of the ring that gives the least largest error over the lock window in the same model
 (5.7 ps from 290 ps; 1e-5 of error in the preset adds about 0.8 ps, so the tries converge to 30 ppm, not 100 ppm).
 A corner whose circuit has not changed takes one run of 0.76 us and no tries.
+
+**After the fix (whole run of commit a8a854e: `.ci/run` in a clean clone, empty HOME, 8 cores, 2026-12-19 from
+14:07 UTC; transistor schematic).** Each corner's run passed its own check (preset_tries 0): at typ the ring read
+1.99936 GHz against a goal of 1.99935 GHz at band 4, vint 0.56355 V, and the start error was 290.1 ps. The error
+fell from 290 ps through zero at edge 28 and was -14.7 ps at edge 38: lock_err_ps 15.43 (met). At slow (band 3,
+vint 0.725206 V, start 289.9 ps) it fell more slowly than the model (71.7 ps at edge 20 against the model's 41 ps)
+and was 27.7 ps at edge 30: lock_err_ps 27.7, unmet (row lock_corners): at pc = 8 the slow corner's loop is
+slower than the design values say, and setting pc at each corner is the bandwidth trim's work (the logic). At
+fast (band 6, vint 0.582826 V, start 290.2 ps) the error crossed zero at edge 25 and was -17.3 ps at edge 38:
+lock_err_ps 17.57 (met). min_pulse_pct 49.21 / 49.01 / 49.37 and power_mw 59.23 at typ.
