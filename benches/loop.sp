@@ -66,7 +66,8 @@
 * the preset table (see the header): band b2 b1 b0, the integral voltage and the reference's first source edge
 * at each corner's supply, and K_int there (Hz/V, the tries' secant slope), from this deck's tries at typ, slow
 * and fast (2026-12-19; td0 from their fb edges and buffer delays, with 105.3 ps from the source's start to
-* ref_in's crossing, what the runs before read, for the tries then printed 100 ps)
+* ref_in's crossing, what the runs before read, for the tries then took 100 ps; the tries as they are now
+* printed the same td0 at typ)
 .param band={vdd < 1.17 ? 3 : (vdd < 1.23 ? 4 : 6)}
 .param vint0={vdd < 1.17 ? 0.725206 : (vdd < 1.23 ? 0.56355 : 0.582826)}
 .param td0={vdd < 1.17 ? 83.9686e-9 : (vdd < 1.23 ? 84.9788e-9 : 85.6366e-9)}

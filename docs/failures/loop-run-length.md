@@ -54,5 +54,6 @@ self-heating (selft = 0, for the count only) moved the iterations by under 6%.
 its own first 82 ns (docs/failures/loop-typ-preset-drift.md), so a corner is one run of 0.76 us (about 75 to 95
 minutes of one core) and the tries run only when the table is stale. The whole run of commit a8a854e (`.ci/run`
 in a clean clone, empty HOME, 8 cores, 2026-12-19) took 82 minutes: the ring and mpd benches' first run ended
-after 6.5 minutes, the loop's typical corner took 61 minutes, slow 56 and fast 75. The pending row ci-time stays:
+after 6.5 minutes, the loop's typical corner took 61 minutes, slow 56 and fast 75. The whole run of 3843c37 (the
+same benches) took 66.5 minutes and ended SIGNOFF OPEN. The pending row ci-time stays:
 CI takes well over the 30 minutes it aims at while the transistor loop runs at three corners.
