@@ -202,7 +202,6 @@ let bdir = 0
 let ferr = 1
 let fnow = 0
 let fcor = 0
-let dvp = 0
 let dref = 0
 let dsrc = 0
 let tfb = 0
@@ -273,13 +272,12 @@ while runs < 2
     let tfb = tfb0
     let nper = floor((tl - ta)/(t2 - ta) + 0.5)
     let fnow = nper/(tl - ta)
-    let dvp = dvm
     if secants > 0
       let kguess = (fnow - fprev)/(vnow - vprev)
     end
     let fcor = fnow - rkp*kguess*dvm
     let ferr = (fcor - fgoal)/fgoal
-    echo preset try $&tries: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, vprop-vcm $&dvp V, corrected $&fcor Hz, divider edge $&tfb0 s, reference buffer $&dref s
+    echo preset try $&tries: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, vprop-vcm $&dvm V, corrected $&fcor Hz, divider edge $&tfb0 s, reference buffer $&dref s
     let tries = tries + 1
     if abs(ferr) < 3e-5
       break

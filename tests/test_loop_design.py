@@ -20,6 +20,19 @@ def first_order(w_c):
             "r": w_c * 20 / (1e-4 * 1e8), "c_p": 1e-30}
 
 
+def deck_values():
+    """The loop values that benches/loop_values.inc gives the decks, under model/loop_design.py's names."""
+    values = (ROOT / "benches/loop_values.inc").read_text()
+    p = {"n": 20}
+    names = {"kint": "k_int", "kprop": "k_prop", "iint": "i_int", "iprop": "i_prop", "rp": "r", "cint": "c_int", "cp": "c_p"}
+    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", values):
+        if name in names:
+            p[names[name]] = float(value)
+    if len(p) != len(names) + 1:
+        raise ValueError("benches/loop_values.inc lacks a loop value")
+    return p
+
+
 def test_first_order_loop_has_its_crossover_as_bandwidth():
     w_c = 2 * math.pi * 1e6
     bw, peaking, margin = L.response(first_order(w_c))
@@ -59,12 +72,7 @@ def test_design_refuses_gains_that_are_not_positive(k_int, k_prop):
 def test_behavioural_deck_agrees_with_the_equations():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    values = (ROOT / "benches/loop_values.inc").read_text()
-    p = {"n": 20}
-    names = {"kint": "k_int", "kprop": "k_prop", "iint": "i_int", "iprop": "i_prop", "rp": "r", "cint": "c_int", "cp": "c_p"}
-    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", values):
-        if name in names:
-            p[names[name]] = float(value)
+    p = deck_values()
     bw, peaking, _ = L.response(p)
     run = subprocess.run(["ngspice", "-b", "loop_behavioural.sp"], cwd=ROOT / "benches", capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -151,10 +159,6 @@ def test_deck_values_carry_the_aim_for_the_decks_lock_window():
     lock_from = int(re.search(r"--settle (\d+)", values).group(1))
     post = (ROOT / "benches/loop_post.py").read_text()
     assert int(re.search(r"^EDGES, LOCK_FROM, STEP_AT = \d+, (\d+), \d+$", post, re.M).group(1)) == lock_from
-    p = {"n": 20}
-    names = {"kint": "k_int", "kprop": "k_prop", "iint": "i_int", "iprop": "i_prop", "rp": "r", "cint": "c_int", "cp": "c_p"}
-    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", values):
-        if name in names:
-            p[names[name]] = float(value)
+    p = deck_values()
     pullps = float(re.search(r"pullps=([-+0-9.eE]+)", values).group(1))
     assert pullps == pytest.approx(L.preset_aim(p, 1e-12, lock_from), rel=1e-5)
