@@ -7,10 +7,13 @@
 Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
 Ven  en 0 {vdd}
-Vtap tap 0 {vdd}
+Vtap0 tap0 0 {vdd}
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 Vfor force 0 {vdd}
 *------------------------------------------------------------ DUT
-Xb en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xb en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 *------------------------------------------------------------ loads
 * each sink is measured into a zero-volt source at its user's diode voltage:
 * ring replica and v2i tail mirrors are sg13_hv_pmos diodes (about vdd25-1.0), pump mirrors lv pmos diodes (about vdd-0.5)
@@ -41,7 +44,7 @@ let swing_mv = (v(vdd25)-v(vrefsw))*1e3
 let vcm_v = v(vcm)
 let tap1_v = v(vint)
 print itail_ua iring_ua iv2i_ua iint_ua iprop_ua swing_mv vcm_v tap1_v
-alter vtap dc = 0
+alter vtap0 dc = 0
 op
 let tap0_v = v(vint)
 print tap0_v

@@ -20,7 +20,7 @@
 Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
 * bias: enabled, ladder off; each current sink goes to its user's supply
-Xb vdd12 0 0 0 vcm vbcs vrefsw vdd25 vdd25 vdd12 vdd12 vdd25 vdd12 0 bias
+Xb vdd12 0 0 0 0 0 0 vcm vbcs vrefsw vdd25 vdd25 vdd12 vdd12 vdd25 vdd12 0 bias
 * stand-in CML source: a sine behind 50 Ohm into an npn13G2 pair; ip is high at t = 0
 Vsp sp 0 sin(1.5 0.5 {fin} 0 0 90)
 Vsn sn 0 sin(1.5 -0.5 {fin} 0 0 90)

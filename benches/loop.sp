@@ -105,12 +105,15 @@ Vpc1 pc1 0 {pc1v}
 Vpc0 pc0 0 {pc0v}
 Vhold hold 0 0
 Vforce force 0 0
-Vtap tap 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 Voen oen 0 {vdd}
 Vrst rstb 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 *---- DUT
 Xdut ref_in ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n
-+ fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap
++ fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap0 tap1 tap2 tap3
 + oen oen oen oen oen oen oen oen oen oen rstb vdd25 vdd12 0 opphase
 *---- loads
 * each output pair drives its lane's clock input, 50 fF a side (cap_cmim 5.72 um square), plus 30 fF of wire

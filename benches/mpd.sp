@@ -66,7 +66,10 @@ Vvint vint 0 0.6
 * preset logic levels: bias on, ladder off, band (set by the search)
 Ven en 0 pwl(0 0 1n {vdd})
 Vforce force 0 0
-Vtap tap 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -74,7 +77,7 @@ Vb2 b2 0 0
 * kit's cap_cmim; from 0 V its 10 pF would take 60 ns to settle)
 .ic v(p5)=0.2 v(vcm)={vdd/2} v(xbias.xcc.1)={vdd/2}
 *---- DUT
-Xbias en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xbias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 Xrefbuf ref_in ref vdd12 0 refbuf
 Xv2ii vint ictl vdd25 vdd12 0 v2i_int
 Xv2ip vcm vcm ictl ib_v2i vdd25 0 v2i_prop

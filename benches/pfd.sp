@@ -27,7 +27,10 @@ Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
 Ven en 0 {vdd}
 Vfor force 0 0
-Vtap tap 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 Vhold hold 0 0
 Vpc0 pc0 0 0
 Vpc1 pc1 0 0
@@ -58,7 +61,7 @@ Rfb fbs2 fb 50
 Xpfd ref fb up upb dn dnb vdd12 0 pfd
 *------------------------------------------------------------ loads
 * the pumps, with what they need: the bias block (ib_int, ib_prop, vcm) and the loop filter
-Xbias en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xbias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 Xcpi up upb dn dnb hold vint ib_int vdd12 0 cp_int
 Xcpp up upb dn dnb pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 0 cp_prop
 Xlf vint vprop vcm 0 lf

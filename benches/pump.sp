@@ -30,7 +30,10 @@ Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
 Ven en 0 {vdd}
 Vfor force 0 0
-Vtap tap 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 Vhold hold 0 pulse(0 {vdd} {thold} 100p 100p 1u 2u)
 Vpc0 pc0 0 {pc0v*vdd}
 Vpc1 pc1 0 {pc1v*vdd}
@@ -54,7 +57,7 @@ Vfb fbs 0 pwl(0 0
 Rfb fbs fb 50
 *------------------------------------------------------------ DUT
 Xpfd ref fb up upb dn dnb vdd12 0 pfd
-Xbias en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xbias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 Xcpi up upb dn dnb hold vint_cp ib_int vdd12 0 cp_int
 Xcpp up upb dn dnb pc0 pc1 pc2 pc3 vprop_cp vcm ib_prop vdd12 0 cp_prop
 Vmi vint_cp vint 0

@@ -30,7 +30,7 @@
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
 Vd12 vdd12 0 pwl(0 0 1n {vdd})
 * bias: enabled, ladder off; each current sink goes to its user's supply
-Xb vdd12 0 0 0 vcm vbcs vrefsw vdd25 vdd25 vdd12 vdd12 vdd25 vdd12 0 bias
+Xb vdd12 0 0 0 0 0 0 vcm vbcs vrefsw vdd25 vdd25 vdd12 vdd12 vdd25 vdd12 0 bias
 * reference: 100 MHz behind 50 Ohm, 200 ps edges, rising edges from 2 ns
 Vref rs 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
 Rref rs ref_in 50

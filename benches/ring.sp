@@ -74,7 +74,10 @@ Vd12 vdd12 0 {vdd}
 * preset logic levels: bias on, ladder off, outputs enabled, the samplers' reference low
 Ven  en 0 {vdd}
 Vfor force 0 0
-Vtap tap 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 Vbe  ben 0 {vdd}
 Vref refl 0 0
 Vb0  b0 0 pwl(0 {vdd*bit(c0,0)} {t1} {vdd*bit(c0,0)} {t1+50p} {vdd*bit(c1,0)} {t2} {vdd*bit(c1,0)}
@@ -92,7 +95,7 @@ Vint vint 0 pwl(0 {l0} {t1} {l0} {t1+50p} {l1} {t2} {l1} {t2+50p} {l2} {t3} {l2}
 Vdv  vprop vcm pwl(0 {d0} {t1} {d0} {t1+50p} {d1} {t2} {d1} {t2+50p} {d2} {t3} {d2} {t3+50p} {d3}
 + {t4} {d3} {t4+50p} {d4})
 *---- DUT
-Xb   en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xb   en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 * the ring and both V-to-Is through their own supply meters
 Vm25 vdd25 v25d 0
 Vm12 vdd12 v12d 0

@@ -15,12 +15,15 @@ Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
 Ven  en 0 {vdd}
 Vfor force 0 0
-Vtap tap 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
 * vint from a bench source (the integral node, a capacitor node in the IP); vprop = vcm + dv
 Vint vint 0 {vint0}
 Vdv  vprop vcm 0
 *---- DUT
-Xb en force tap vintb vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xb en force tap0 tap1 tap2 tap3 vintb vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 Xvi vint ictli vdd25 vdd12 0 v2i_int
 Xvp vprop vcm ictlp ib_v2i vdd25 0 v2i_prop
 *---- loads

@@ -54,23 +54,23 @@
 * --- input followers
 XQi1  vdd25 inp aip vss npn13G2 Nx=1
 XQi2  vdd25 inn ain vss npn13G2 Nx=1
-XQsi1 aip vbcs esi1 vss npn13G2 Nx=1
+XQsi1 aip vbcs esi1 vss npn13G2v Nx=1
 XRsi1 esi1 vss vss rppd w=1u l=7.42u
-XQsi2 ain vbcs esi2 vss npn13G2 Nx=1
+XQsi2 ain vbcs esi2 vss npn13G2v Nx=1
 XRsi2 esi2 vss vss rppd w=1u l=7.42u
 * --- enable to CML: e_p high while en is high
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMenp enb en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRe1  vdd25 e_n vss rppd w=1u l=15.1u
-XQe1  e_n vbcs ee1 vss npn13G2 Nx=1
+XQe1  e_n vbcs ee1 vss npn13G2v Nx=1
 XRee1 ee1 es1 vss rppd w=1u l=7.0u
 XMe1  es1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRe2  vdd25 e_p vss rppd w=1u l=15.1u
-XQe2  e_p vbcs ee2 vss npn13G2 Nx=1
+XQe2  e_p vbcs ee2 vss npn13G2v Nx=1
 XRee2 ee2 es2 vss rppd w=1u l=7.0u
 XMe2  es2 enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- master latch: transparent while the phase is high; mp follows e_p
-XQtm  tm vbcs etm vss npn13G2 Nx=1
+XQtm  tm vbcs etm vss npn13G2v Nx=1
 XRtm  etm vss vss rppd w=1u l=7.42u
 XQcm1 emm aip tm vss npn13G2 Nx=1
 XQcm2 hmm ain tm vss npn13G2 Nx=1
@@ -81,7 +81,7 @@ XQm4  mp mn hmm vss npn13G2 Nx=1
 XRm1  vdd25 mp vss rppd w=1u l=15.25u
 XRm2  vdd25 mn vss rppd w=1u l=15.1u
 * --- slave latch: transparent while the phase is low; qp follows mp
-XQts  ts vbcs ets vss npn13G2 Nx=3
+XQts  ts vbcs ets vss npn13G2v Nx=3
 XRts  ets vss vss rppd w=3u l=7.42u
 XQcs1 ess ain ts vss npn13G2 Nx=1
 XQcs2 hss aip ts vss npn13G2 Nx=1
@@ -92,7 +92,7 @@ XQs4  qp qn hss vss npn13G2 Nx=1
 XRs1  vdd25 qp vss rppd w=1.5u l=7.49u
 XRs2  vdd25 qn vss rppd w=1.5u l=7.42u
 * --- output: phase (lower pair) AND q (upper pair); the cascode XQd takes the low half to outp
-XQto  to vbcs eto vss npn13G2 Nx=6
+XQto  to vbcs eto vss npn13G2v Nx=6
 XRto  eto vss vss rppd w=6u l=7.42u
 XQa1  ua aip to vss npn13G2 Nx=1
 XQa2  ub ain to vss npn13G2 Nx=1

@@ -39,12 +39,12 @@
 XQfp  vdd25 inp cp vss npn13G2 Nx=1
 XQfn  vdd25 inn cnx vss npn13G2 Nx=1
 XRof  cnx cn vss rppd w=1u l=3.71u
-XQtfp cp vbcs efp vss npn13G2 Nx=1
+XQtfp cp vbcs efp vss npn13G2v Nx=1
 XRfp  efp vss vss rppd w=1u l=7.42u
-XQtfn cn vbcs efn vss npn13G2 Nx=1
+XQtfn cn vbcs efn vss npn13G2v Nx=1
 XRfn  efn vss vss rppd w=1u l=7.42u
 * --- master latch: tracks while cp is high; its data is the slave's output, crossed
-XQtm  tm vbcs etm vss npn13G2 Nx=2
+XQtm  tm vbcs etm vss npn13G2v Nx=2
 XRtm  etm vss vss rppd w=1u l=3.71u
 XQcm1 em cp tm vss npn13G2 Nx=1
 XQcm2 hm cn tm vss npn13G2 Nx=1
@@ -55,7 +55,7 @@ XQm4  mp mn hm vss npn13G2 Nx=1
 XRm1  vdd25 mp vss rppd w=1u l=7.42u
 XRm2  vdd25 mn vss rppd w=1u l=7.49u
 * --- slave latch: tracks while cn is high
-XQts  ts vbcs ets vss npn13G2 Nx=2
+XQts  ts vbcs ets vss npn13G2v Nx=2
 XRts  ets vss vss rppd w=1u l=3.71u
 XQcs1 es cn ts vss npn13G2 Nx=1
 XQcs2 hs cp ts vss npn13G2 Nx=1

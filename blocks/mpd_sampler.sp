@@ -88,10 +88,10 @@
 .subckt mpd_sampler inp inn ckp ckn q vbcs vdd25 vdd12 vss
 * --- master latch: the data pair on a tail of its own, always on; the clock steers the regeneration tail
 *     into the latch pair (ck high: hold) or split equally into both loads (ck low: track)
-XQtd  td vbcs etm vss npn13G2 Nx=1
+XQtd  td vbcs etm vss npn13G2v Nx=1
 XQm1  an inp td vss npn13G2 Nx=1
 XQm2  ap inn td vss npn13G2 Nx=1
-XQtm  tm vbcs etm vss npn13G2 Nx=2
+XQtm  tm vbcs etm vss npn13G2v Nx=2
 XRtm  etm vss vss rppd w=1.5u l=7.42u
 XQcm1 mp ckn tm vss npn13G2 Nx=1
 XQcm2 mn ckn tm vss npn13G2 Nx=1
@@ -103,7 +103,7 @@ XRa2  vdd25 an vss rppd w=1u l=1.66u
 XRm1  ap mp vss rppd w=0.5u l=5.57u
 XRm2  an mn vss rppd w=0.5u l=5.57u
 * --- slave latch: transparent while ck is high; sp follows mp
-XQts  ts vbcs ets vss npn13G2 Nx=1
+XQts  ts vbcs ets vss npn13G2v Nx=1
 XRts  ets vss vss rppd w=1u l=7.42u
 XQcs1 es ckp ts vss npn13G2 Nx=1
 XQcs2 hs ckn ts vss npn13G2 Nx=1

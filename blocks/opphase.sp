@@ -19,10 +19,10 @@
 *   ckp/ckn to ten samplers 300 um (in ref2cml's load); vint, vprop, vcm 100 um (10 fF each).
 
 .subckt opphase ref_in ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p
-+ ck8n ck9p ck9n fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap en0 en1 en2
++ ck8n ck9p ck9n fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap0 tap1 tap2 tap3 en0 en1 en2
 + en3 en4 en5 en6 en7 en8 en9 rstb vdd25 vdd12 vss
 * --- bias, reference and phase detector
-Xbias bias_en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss bias
+Xbias bias_en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss bias
 Xrefbuf ref_in ref vdd12 vss refbuf
 Xpfd ref fb up upb dn dnb vdd12 vss pfd
 * --- pumps, loop filter, V-to-Is

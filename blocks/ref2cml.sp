@@ -54,10 +54,10 @@ XMi3p r2 ref vdd12 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 XMtn refb vdd12 r2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtp refb vss r2 vdd12 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * --- converter: two 6-unit tails switched in their emitter legs; xp high while ref is high
-XQA  xn vbcs ea vss npn13G2 Nx=6
+XQA  xn vbcs ea vss npn13G2v Nx=6
 XRA  ea sa vss rppd w=6u l=6.4u
 XMA  sa refa vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-XQB  xp vbcs eb vss npn13G2 Nx=6
+XQB  xp vbcs eb vss npn13G2v Nx=6
 XRB  eb sb vss rppd w=6u l=6.4u
 XMB  sb refb vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XRs1 vdd25 top1 vss rppd w=1.5u l=7.42u
@@ -67,11 +67,11 @@ XRx2 top1 xn vss rppd w=3u l=7.42u
 * --- driver: ckp high while xp is high
 XQd1 ckn xp td vss npn13G2 Nx=2
 XQd2 ckp xn td vss npn13G2 Nx=2
-XQt1 td vbcs et1 vss npn13G2 Nx=8
+XQt1 td vbcs et1 vss npn13G2v Nx=8
 XRt1 et1 vss vss rppd w=8u l=7.42u
-XQt2 td vbcs et2 vss npn13G2 Nx=8
+XQt2 td vbcs et2 vss npn13G2v Nx=8
 XRt2 et2 vss vss rppd w=8u l=7.42u
-XQt3 td vbcs et3 vss npn13G2 Nx=8
+XQt3 td vbcs et3 vss npn13G2v Nx=8
 XRt3 et3 vss vss rppd w=8u l=7.42u
 XRs2 vdd25 top2 vss rppd w=6u l=7.42u
 XRd1 top2 ckp vss rppd w=16u l=7.42u

@@ -22,12 +22,15 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
 - In a deck the supplies are `{vdd25}` and `{vdd}` (the corner's parameters).
 - CML pairs are `NAMEp NAMEn`, referred to vdd25, 300 to 450 mV single-ended swing (600 to 900 mV
   differential), high level within 50 mV of vdd25 unless a block's header says otherwise.
-- Band bits `b0 b1 b2`, `pc0..pc3`, `hold`, `force`, `tap`, `en` are 1.2 V CMOS levels.
+- Band bits `b0 b1 b2`, `pc0..pc3`, `hold`, `force`, `tap0..tap3`, `en` are 1.2 V CMOS levels.
 
 ## Bias distribution (the `bias` block)
-`bias` has the ports `en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss`.
-- `vbcs`: every CML tail is an npn13G2 with its base on `vbcs` and its emitter to `vss` through rppd.
-  Unit tail: Nx=1 and rppd `w=1u l=7.42u` (2.0 kOhm) carry 100 uA. k units: Nx=k (k up to 8) with
+`bias` has the ports `en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss`.
+- `vbcs`: every CML tail and every sink on it is an npn13G2v (the kit's high-voltage HBT: it needs no speed,
+  and a tail's collector sits 1.4 to 1.7 V above its emitter at the fast corner, above npn13G2's BVCEO) with its
+  base on `vbcs` and its emitter to `vss` through rppd; the bias block's reference diode is an npn13G2v too, so
+  the ratio holds. Unit tail: Nx=1 and rppd `w=1u l=7.42u` (2.0 kOhm) carry 100 uA under the top's whole load
+  (every tail of every block on vbcs), at every corner; vbcs is buffered and decoupled in the bias block. k units: Nx=k (k up to 8) with
   rppd of 2.0/k kOhm (`w=1u l=7.42u/k` is close enough; or k unit tails in parallel). A CML block adds
   `vbcs` to its ports after the signal ports and before the supplies.
 - `vrefsw`: vdd25 less 0.40 V, the ring's replica amplifier's swing reference (a gate, no current).
@@ -38,14 +41,36 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
 - CML resistor loads are rppd: a swing is then a ratio of two rppd (the reference current goes as 1/R1)
   and holds over the resistor corners.
 
+## Decisions of the second revision
+- **Breakdown.** npn13G2's BVCEO is about 1.6 V, 1.4 V at least, and its model's base current
+  reverses near Vce 1.9 V (a dc sweep at Vbe 0.87 V, typical, in this revision: avalanche). Every npn13G2 stays at or below 1.4 V collector-emitter at every corner, at its operating point and at
+  the peaks of its normal switching; every tail and sink that needs no speed is an npn13G2v, whose model shows no
+  base-current reversal up to 3.0 V in the same sweep. Each block's header
+  states each HBT's worst Vce and the corner where it occurs.
+- **Reference.** The bias block's currents are referred to a supply-independent voltage over an rppd, so that a
+  swing (a current times an rppd) holds over the supplies, the temperature range and the resistor corners.
+- **Ladder and the bandwidth trim.** The ladder has 16 taps, tap_k = vdd12 x (0.3125 + 0.025 k): 0.375 to 0.825 V
+  in 30 mV steps at 1.2 V. `tap3..tap0` is the index k (tap0 its least bit); `force` high joins tap k to vint.
+  The logic chooses the pair of adjacent taps that brackets the chosen band's 2.0 GHz point, so each tap is at
+  most one step, K_int x 30 mV, from 2.0 GHz: 1.35% at K_int = 0.9 GHz/V, within the 2% of the specification's
+  row. The ring's gain at its 2.0 GHz point is 0.9 GHz/V or less at every corner, and at every corner some band
+  holds 2.0 GHz at a vint between 0.405 and 0.795 V (a step inside the taps). The forced node settles from one
+  tap to the next (30 mV) to 1 mV in under 0.6 us with the loop filter's C_int on it.
+- **Hold.** `hold` high steers both pumps' currents to their dummy sides (cp_int's switches open; cp_prop's
+  current returns to vcm), so vint floats on C_int and vprop rests on vcm through rp: the frequency holds when the
+  reference is lost, and the loop is open while the logic forces the taps and reads the MPD.
+- **Control current.** `ictl` is about 75 uA at vint 0.6 V with vprop = vcm (typical, the ring bench's circuit);
+  v2i_int moves it by 0.40 to 0.48 of itself per volt there and v2i_prop by about 0.16 of itself per volt, so
+  K_int and K_prop stay in the ratio of the two transconductances (two rppd), whatever the ring's own gain.
+
 ## Ports, in order (signal ports from the block table, then the bias pins, then supplies)
 | block | subcircuit line |
 |---|---|
-| bias | `.subckt bias en force tap vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss` |
+| bias | `.subckt bias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss` |
 | refbuf | `.subckt refbuf ref_in ref vdd12 vss` |
 | pfd | `.subckt pfd ref fb up upb dn dnb vdd12 vss` |
 | cp_int | `.subckt cp_int up upb dn dnb hold vint ib_int vdd12 vss` |
-| cp_prop | `.subckt cp_prop up upb dn dnb pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 vss` |
+| cp_prop | `.subckt cp_prop up upb dn dnb hold pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 vss` (hold as cp_int's) |
 | lf | `.subckt lf vint vprop vcm vss` |
 | v2i_int | `.subckt v2i_int vint ictl vdd25 vdd12 vss` (vdd12 biases its input device's cascode) |
 | v2i_prop | `.subckt v2i_prop vprop vcm ictl ib_v2i vdd25 vss` |
