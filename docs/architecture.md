@@ -105,7 +105,8 @@ each raise `ictl` and the ring's frequency. `up` high charges `vint` and raises 
   said in the header (Metal1/Metal2 about 0.1 fF/um, plus coupling where two wires run side by side). They are
   the parasitics a layout would add and go when the block is drawn. No other ideal element is in a block.
 - No ideal source, switch, delay or amplifier in a block or between blocks. Benches may use ideal supplies,
-  ideal reference sources behind a real source impedance (50 Ohm with 50 to 100 ps edges), preset logic levels
+  ideal reference sources behind a real source impedance (50 Ohm; the 100 MHz reference with 200 ps edges, as a
+  crystal oscillator's buffer gives them; test clocks and logic levels at the ring's rates with 50 to 60 ps edges), preset logic levels
   and ideal 0 V sources as current meters.
 - Every header: what the block does, its topology, the reason for each size, its bias pins, its wire-load estimate.
 
