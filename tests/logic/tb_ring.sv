@@ -1,0 +1,184 @@
+// tb_ring: a quick behavioural bench of opphase_ctrl around a behavioural ring (not the loop model).
+//
+// The ring: f(band, vint) = scale x 2.04 GHz x 1.12^(4 - band) x (1 + 0.4167/V x (vint - 0.6 V)), i.e.
+// 0.85 GHz/V at 2.04 GHz in band 4 at scale 1. vint follows the forced tap with a 0.176 us time constant (30 mV
+// to 1 mV in 0.6 us), holds when hold is high, and with the loop closed follows a type-2 phase loop (natural
+// frequency 1 MHz, damping 1; proportional part scaled by (4 + pc) / 12). The phase phi (ring periods) is
+// integrated every 10 ps; clk is high while phi mod 20 < 8 (the divider's 40% duty); q is the code of
+// floor(10 frac(phi)) at each reference edge, 0.7 ns after it, with a seeded bubble now and then.
+// Plusargs: +scale=R +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
+// Prints `name = number` lines that tests/test_logic_unit.py reads. About 1 s of Icarus a simulated microsecond.
+`timescale 1ns/1ps
+module tb_ring;
+  real scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
+  integer preset = 0, bubble_ppm = 0, seed = 1;
+
+  logic clk = 1'b0, rst_n, ref_in = 1'b0;
+  logic [9:0] q = 10'h01F;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic bias_en, hold, force_o, lock, lol, lor, cal_fail;
+  logic [2:0] band;
+  logic [3:0] pc, tap;
+  logic [9:0] out_en;
+
+  opphase_ctrl dut (.clk(clk), .rst_n(rst_n), .ref_in(ref_in), .q(q), .reg_we(reg_we), .reg_addr(reg_addr),
+                    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .band(band), .pc(pc),
+                    .hold(hold), .\force (force_o), .tap(tap), .out_en(out_en), .lock(lock), .lol(lol),
+                    .lor(lor), .cal_fail(cal_fail));
+
+  // ---- the ring --------------------------------------------------------------------------------------
+  real phi = 0.0, vint = 0.0, dfp = 0.0, phi_ref = 0.0, f = 0.0;
+  real t_ref_last = 0.0;
+  integer closed = 0;
+  localparam real DT = 0.01;                // ns
+  localparam real TAU = 176.0;              // ns
+  localparam real KP = 2.5e16;              // Hz per s of phase error, at (4 + pc) = 12
+  localparam real KI = 7.9e14;              // Hz per s of phase error, each reference cycle
+  function real fring(input integer b, input real v);
+    fring = scale * 2.04e9 * (1.12 ** (4 - b)) * (1.0 + 0.4167 * (v - 0.6));
+  endfunction
+  function real tapv(input integer k);
+    tapv = 1.2 * (0.3125 + 0.025 * k);
+  endfunction
+
+  always #(DT) begin
+    if (bias_en) begin
+      if (force_o) vint = vint + (tapv(tap) - vint) * DT / TAU;
+      f = fring(band, vint) + ((!hold && !force_o) ? dfp : 0.0);
+      phi = phi + f * DT * 1e-9;
+      clk = ((phi - 20.0 * $floor(phi / 20.0)) < 8.0);
+    end else begin
+      clk = 1'b0;
+    end
+  end
+
+  // the reference, 100 MHz, stopped from stop_us to resume_us
+  always #5 begin
+    if ($realtime < stop_us * 1000.0 || $realtime >= resume_us * 1000.0) ref_in = ~ref_in;
+    else ref_in = 1'b0;
+  end
+
+  // the MPD code and the loop's phase detector at each reference edge
+  integer m, k;
+  logic [9:0] code;
+  real err_s;
+  always @(posedge ref_in) begin
+    m = $rtoi($floor(10.0 * (phi - $floor(phi))));
+    if (m > 9) m = 9;
+    for (k = 0; k < 10; k++) code[k] = (((m - k) % 10 + 10) % 10) < 5;
+    if (bubble_ppm > 0 && ($urandom(seed) % 1000000) < bubble_ppm) begin
+      k = $urandom(seed) % 10;
+      code[k] = ~code[k];
+      seed = seed + 1;
+    end
+    q <= #0.7 code;
+    if (!hold && !force_o) begin
+      if (!closed) begin
+        closed = 1;
+        phi_ref = 20.0 * $floor(phi / 20.0 + 0.5);
+      end else begin
+        phi_ref = phi_ref + 20.0;
+      end
+      err_s = (phi - phi_ref) / 2.0e9;
+      dfp = -KP * err_s * (4.0 + pc) / 12.0;
+      vint = vint - KI * err_s * 10.0e-9 / (0.4167 * fring(band, 0.6));
+    end else begin
+      closed = 0;
+      dfp = 0.0;
+    end
+  end
+
+  // ---- the register port ---------------------------------------------------------------------------
+  task automatic wr(input logic [3:0] a, input logic [15:0] d);
+    @(posedge clk); #0.1; reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+    @(posedge clk); #0.1; reg_we = 1'b0;
+  endtask
+  task automatic rd(input logic [3:0] a, output logic [15:0] d);
+    @(posedge clk); #0.1; reg_addr = a;
+    @(posedge clk); @(posedge clk); #0.1; d = reg_rdata;
+  endtask
+
+  // ---- records -------------------------------------------------------------------------------------
+  real t_lock = -1.0, t_lor = -1.0, t_lock2 = -1.0, t_fail = -1.0, t_lastref = 0.0, t_lor_clear = -1.0;
+  integer n_lol = 0, unknown = 0;
+  logic [3:0] st_prev = 4'hF;
+  always @(posedge ref_in) t_lastref = $realtime;
+  always @(posedge lock) begin
+    if (t_lock < 0) t_lock = $realtime; else if (t_lor_clear > 0 && t_lock2 < 0) t_lock2 = $realtime;
+  end
+  always @(posedge lor) if (t_lor < 0) t_lor = $realtime - t_lastref;
+  always @(negedge lor) if (t_lor > 0 && t_lor_clear < 0) t_lor_clear = $realtime;
+  always @(posedge lol) n_lol = n_lol + 1;
+  always @(posedge cal_fail) if (t_fail < 0) t_fail = $realtime;
+
+  logic [15:0] r;
+  real t_rel = 0.0;
+  integer out_on_at_lor = 0, hold_at_lor = 0;
+  always @(posedge lor) #1 begin
+    out_on_at_lor = (out_en == 10'h3FF);
+    hold_at_lor = hold;
+  end
+
+  initial begin
+    void'($value$plusargs("scale=%f", scale));
+    void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("resume_us=%f", resume_us));
+    void'($value$plusargs("end_us=%f", end_us));
+    void'($value$plusargs("rst_us=%f", rst_us));
+    void'($value$plusargs("preset=%d", preset));
+    void'($value$plusargs("bubble_ppm=%d", bubble_ppm));
+    void'($value$plusargs("seed=%d", seed));
+    rst_n = 1'b0;
+    #200 rst_n = 1'b1;
+    t_rel = $realtime;
+    if (preset != 0) begin
+      vint = 0.6;
+      repeat (3) @(posedge clk);   // the reset release reaches the logic on the second rising edge
+      wr(4'd0, 16'h0841);          // preset, band 4, pc 8
+    end
+    if (rst_us < 1.0e8) begin
+      #(rst_us * 1000.0 - $realtime);
+      rst_n = 1'b0; #50 rst_n = 1'b1;
+      t_rel = $realtime; t_lock = -1.0;
+    end
+    #(end_us * 1000.0 - $realtime);
+    rd(4'd2, r);
+    $display("band = %0d", r[2:0]);
+    $display("k_lo = %0d", r[7:4]);
+    $display("pc = %0d", r[11:8]);
+    $display("cal_done = %0d", r[12]);
+    rd(4'd3, r);  $display("gain = %0d", $signed(r));
+    rd(4'd13, r); $display("r_lo = %0d", $signed(r));
+    rd(4'd14, r); $display("r_hi = %0d", $signed(r));
+    rd(4'd12, r); $display("count = %0d", r);
+    rd(4'd10, r); $display("bubbles = %0d", r);
+    rd(4'd11, r); $display("refused = %0d", r);
+    rd(4'd15, r); $display("id = %0d", r);
+    $display("f_end_mhz = %0.3f", f / 1.0e6);
+    $display("lock_us = %0.3f", (t_lock < 0) ? -1.0 : (t_lock - t_rel) / 1000.0);
+    $display("lock_again_us = %0.3f", (t_lock2 < 0) ? -1.0 : (t_lock2 - t_lor_clear) / 1000.0);
+    $display("lor_periods = %0.3f", (t_lor < 0) ? -1.0 : t_lor / 10.0);
+    $display("lor_clear = %0d", t_lor_clear > 0);
+    $display("hold_at_lor = %0d", hold_at_lor);
+    $display("out_on_at_lor = %0d", out_on_at_lor);
+    $display("lol_count = %0d", n_lol);
+    $display("fail_us = %0.3f", (t_fail < 0) ? -1.0 : (t_fail - t_rel) / 1000.0);
+    $display("lock_end = %0d", lock);
+    $display("hold_end = %0d", hold);
+    $display("force_end = %0d", force_o);
+    $display("out_en_end = %0d", out_en);
+    $display("cal_fail_end = %0d", cal_fail);
+    $display("lor_end = %0d", lor);
+    $finish;
+  end
+
+  // state trace
+  always @(posedge clk) if (dut.st !== st_prev) begin
+    st_prev = dut.st;
+    $display("trace %0.1f ns state %0d band %0d tap %0d f %0.2f MHz vint %0.4f", $realtime, dut.st, band, tap,
+             f / 1.0e6, vint);
+  end
+endmodule

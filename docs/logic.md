@@ -1,0 +1,190 @@
+# The logic: opphase_ctrl
+
+`opphase_ctrl` is the controller of opphase: the start-up sequencer, the MPD decoder and its phase accumulator,
+the lock, loss-of-lock and loss-of-reference detectors, sixteen 16-bit registers and a 128-word capture. It is
+synthesisable SystemVerilog in `logic/` (two files: `opphase_ctrl.sv`, the top, and `opphase_mpd_decode.sv`,
+the decoder it instantiates twice). Compile both, top `opphase_ctrl`; every parameter has its default for the
+chip, and the loop model uses the defaults.
+
+## Ports
+
+In this order:
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| `clk` | in | 1 | fb: the ring / 20 (100 MHz locked; 62 to about 120 MHz while the band search runs) |
+| `rst_n` | in | 1 | reset, active low: asserts every flop at once; its release is synchronised to clk inside |
+| `ref_in` | in | 1 | the reference, 1.2 V CMOS; clocks the 2-bit Gray counter that the logic counts |
+| `q` | in | 10 | the MPD samplers: q[k] high when p_k was above p_(k+5) at the last reference edge |
+| `reg_we` | in | 1 | register write strobe, synchronous to clk |
+| `reg_addr` | in | 4 | register address 0..15 |
+| `reg_wdata` | in | 16 | write data |
+| `reg_rdata` | out | 16 | read data: registered, the register at the `reg_addr` of the clk cycle before |
+| `bias_en` | out | 1 | bias on (high out of reset) |
+| `band` | out | 3 | ring band, 0 the fastest, 7 the slowest |
+| `pc` | out | 4 | proportional pump: I_prop = 4 uA x (4 + pc) |
+| `hold` | out | 1 | both pumps to their dummy sides (loop open, frequency held) |
+| `force` | out | 1 | join ladder tap `tap` to vint |
+| `tap` | out | 4 | ladder tap index k: tap_k = vdd12 x (0.3125 + 0.025 k), 0.375 .. 0.825 V |
+| `out_en` | out | 10 | the ten output buffers' enables (the buffers retime them) |
+| `lock`, `lol`, `lor`, `cal_fail` | out | 1 each | lock, loss of lock, loss of reference, calibration failed |
+
+`force` is a keyword of SystemVerilog, so the port is written as the escaped identifier `\force ` (a backslash,
+the name, then a space); its name in a netlist is `force`. Connect it by position or as `.\force (net)`.
+
+Every output is a flop's output. Writes are taken from the third rising edge of clk after `rst_n` rises (the
+reset synchroniser's two flops release the others at the second).
+
+### Reset and the first clock
+Nothing in the analog blocks runs without `bias_en`, and `clk` exists only while the ring runs. So the reset
+state is one in which the ring runs slowly enough to clock the logic: `bias_en` high, `force` and `hold` high,
+`tap` 7 (0.585 V at 1.2 V), `band` 7 (the slowest band: 1.2 to 1.55 GHz over the whole vint range at the typical
+corner, the ring bench's tuning curves), `pc` 8, `out_en`, `lock`, `lol`, `lor`, `cal_fail` low. The ring then
+runs below 2 GHz and clk below 100 MHz while `rst_n` is low and after it rises; every flop is reset
+asynchronously, so the outputs are known from the moment `rst_n` falls, with or without a clock.
+
+A power-down bit (CTRL[15]) drops `bias_en`; the ring and clk stop with it, so only `rst_n` (or a write while
+some clock still runs) brings them back.
+
+## Reference count
+
+The logic counts reference cycles to time its waits and to make each reading span M reference cycles. The
+reference clocks a 2-bit Gray counter (00, 01, 11, 10: two flops, the only ones outside the clk domain), and the
+logic samples its count on both edges of clk. A single toggle flop would not serve: its levels last one
+reference period (10 ns), and clk runs at 62 to 78 MHz in band 7 during the band search (period 13 to 16 ns), so
+a sample on each clk edge (with clk's 40% duty, 6.4 and 9.7 ns apart at 62 MHz) would see each level only
+barely and a sample on one edge would lose levels. The Gray count is read correctly while fewer than four
+reference edges fall between two samples: at any clk above 35 MHz.
+
+## Sampling q and the accumulator
+
+q and the Gray count are sampled together on every rising and every falling edge of clk (flops `p1`, `n1`);
+each sample settles for half a period (`ph`, `n1` into the rising-edge flops `smp_a`, `smp_b`). Each rising edge
+of clk thus brings two samples, the older first. In lock the fb edge sits at the reference edge, so the
+falling-edge sample (5 ns later) is settled and the rising-edge one reads the code before it changes (q moves
+0.5 to 1.0 ns after the reference edge). While the loop is open, a sample may catch a code mid-change; it
+is read like any other code.
+
+Each sample is decoded (`opphase_mpd_decode`, the model's MPD reading exactly: a rotation of 1111100000 is phase
+m with ones at q_(m-4)..q_m; a bubble is read as the nearest rotation in Hamming distance, ties to the lowest
+phase; a code more than 2 bits from every rotation is refused, counted, and the last phase kept). The step from
+the last phase is taken modulo 10 into -4..+5 and added to a 32-bit signed accumulator in tenths of a ring
+period: a 1% offset (2 tenths a reference cycle) takes 10.7 s to reach 2^31. A code sampled twice adds a step of
+0, so every code may be taken more than once; what matters is that none is skipped, and with two samples a clk
+period (at most 6 ns apart at 100 MHz with the 40% duty) no code, held 9.5 ns, is skipped. The accumulator after
+each rising edge is the unwrapped phase of the latest (falling-edge) sample.
+
+A frequency reading over M reference cycles runs from the first sample that shows a new reference cycle to the
+sample at which M more have been counted: f = (N M + R/10) / (M T_ref), R the accumulator's change. The sample
+that counts the last cycle may, for a sample taken in the 0.3 to 1 ns after a reference edge (count new, code
+not yet), hold the code before; such a reading spans M + 1 codes' steps over M cycles, an error of the offset / M
+(0.4 MHz at 27 MHz off and M = 64).
+
+## The sequence
+
+States (STATUS[3:0]): 0 bias, 1 band settle, 2 band count, 3 tap settle, 4 tap reading, 5 divide, 6 close,
+7 wait for lock, 8 locked, 9 holdover, 10 calibration failed, 11 power-down. Times are in reference cycles
+(10 ns), counted on the Gray count, and are module parameters (defaults below).
+
+1. **Bias** (`BIAS_CYC` = 50, 0.5 us): force at tap 7 in band 7, hold high; bias and ring settle, and vint from
+   the ladder (0 to 0.585 V with C_int's 0.176 us time constant: to 14 mV in 0.66 us, which the band search's
+   first count tolerates, as band 7 is far below 2.0 GHz). A state that needs reference cycles waits for them,
+   so with no reference the sequence waits here.
+2. **Band search**, from band 7 towards band 0: after a band step the ring settles for `BSET_CYC` = 16 cycles,
+   then the logic counts the samples (clk half-periods) over `BCNT_CYC` = 64 reference cycles: 128 at 2.0 GHz,
+   one count 15.625 MHz, +-1 count. The first band whose count is 128 or more brackets 2.0 GHz with the band
+   before it; of the two the one whose count lies nearer 128 is chosen (ties to the faster). If band 0 is still
+   below, band 0 is taken (and the trim then fails). The clk never runs far above 100 MHz: the fastest band
+   counted is the first at or above 2.0 GHz at the middle tap.
+3. **Bandwidth trim**: the start tap is predicted from the chosen band's count, k0 = 7 + round(5/8 x (128 -
+   count)) (15.625 MHz a count over 25.5 MHz a tap), held to 0..15. At each tap vint settles for `TSET_CYC` = 60
+   cycles (30 mV to 1 mV, 0.6 us) plus `TSET_STEP` = 16 for each further tap of the first jump (up to 4), then
+   the MPD reading R over M = `TRD_CYC` = 64 cycles is taken, with the half-period count over the same window.
+   The reading is trusted when it agrees with the count (|R - 100 x (count - 128)| <= 300 tenths; an alias is
+   640 tenths away); its sign says whether the tap is at or above 2.0 GHz (an untrusted reading takes its sign
+   from the count). The walk moves one tap towards 2.0 GHz until two adjacent taps with trusted readings of
+   opposite sign bracket it: k_lo below, k_lo + 1 at or above. The gain is R(k_lo + 1) - R(k_lo), in tenths of
+   a ring period over 64 reference cycles: 10 x 64 x 10 ns x 25.5 MHz = 163.2 at the nominal 0.85 GHz/V x
+   30 mV. Then (4 + pc) = round(TRIM_NUM / gain), with TRIM_NUM's reset value 1958 = 12 x 163.2 (4 + pc = 12,
+   pc = 8, at the nominal gain), by repeated subtraction (up to 20 clk cycles).
+   **cal_fail** (outputs stay off, force and hold high at tap 7): the walk leaves taps 0..15 or takes 16
+   readings without a bracket (no band brackets 2.0 GHz within the taps), the gain is 0 or negative, or (4 + pc)
+   falls outside 4..19 (pc outside 0..15).
+4. **Close the loop**: force the tap of the pair whose reading is nearer 0 (ties to k_lo), let it settle 60
+   cycles if it is not the tap read last, then release force and hold together.
+5. **Lock**: lock when the accumulator has stayed within +-`LOCK_WIN` = 2 tenths (+-100 ps of ring phase at
+   the reference edge) of a reference value for `LOCK_CYC` = 64 reference cycles; a step outside restarts the
+   count from the new value. 64 cycles within 4 tenths bound the frequency error to 4 / (10 x 64 x 10 ns) =
+   0.63 MHz (0.03%). **Loss of lock**: after lock, the accumulator more than `LOL_WIN` = 5 tenths (half a ring
+   period, 250 ps) from its value at lock: `lol` high, `lock` low, and the logic waits for lock again (`lol`
+   stays high until then; STATUS[13] keeps it until cleared). A 50 ps reference phase step moves it 1 tenth.
+6. **Outputs on**: `out_en` all high at the first lock; they stay on through loss of lock and holdover, and go
+   off at a reset, a restart, a power-down or cal_fail.
+
+The time of the sequence, with these defaults (reference cycles, = clk cycles in lock): reset release 2 clk,
+bias 51, the band search 65 for band 7 and 83 for each further band, the trim 264 for two readings with a
+one-tap start error (124 more for each further reading), divide up to 21, close 1 or 61, lock the loop's
+settling plus 64. The unit bench (behavioural ring, below; 2026-12-19) locked 7.25, 8.15 and 8.80 us after the
+reset release with the ring's curves scaled by 1.1, 1.0 and 0.92 (bands 5, 4 and 3 chosen, 3, 4 and 5 bands
+counted). The longest sequence the logic allows (eight bands, a four-tap first jump and four readings) is about
+1450 cycles plus the loop's settling, 14.5 us: the architecture's corners (bands 3 to 6 hold 2.0 GHz) are far
+from it.
+
+**Preset mode** (CTRL[0]): a write of CTRL with bit 0 set takes band and pc from CTRL[6:4] and CTRL[11:8] and
+closes the loop at once (force and hold low from the next clk edge; no search, no trim), then waits for lock
+as above. The parameter `CTRL_RESET` with bit 0 set leaves reset in that state (for a loop run that starts
+from preset codes and voltages: force never touches vint).
+
+## Detectors
+
+- **Loss of reference**: the Gray count's samples (both clk edges, half a period settled) are compared in order;
+  `lor` rises when `LOR_SIL` = 3 samples in a row show no new reference cycle. With clk at 100 MHz and its edges
+  at the reference edges, the flag rises 2 or 3 reference periods after the last reference edge (within the
+  specification's 4); the unit bench read 3.0 periods. Three samples span at least 1.4 clk periods (40% duty),
+  longer than a reference period while clk is below 140 MHz, so a running reference never sets it there.
+  `lor` sets `hold` in the same clk cycle (both pumps: the integral node floats, vprop rests on vcm) and keeps
+  the outputs on (holdover; `lock` goes low). During calibration the reference's loss restarts the sequence
+  from bias. The reference is back after `LOR_RET` = 8 reference cycles without a gap: `lor` falls, `hold` falls
+  and the logic waits for lock again (the unit bench: lock again 0.94 us after `lor` fell).
+- **Loss of lock**: as above (5 tenths from the lock phase).
+- **cal_fail**: as above.
+
+A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1 (restart) restarts the sequence
+(or the preset, with bit 0) and keeps the registers.
+
+## Registers
+
+16-bit, `reg_addr` 0..15. rw: read and write; ro: read only (a write does what is said, or nothing).
+
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL (rw, reset 0x0840) | [0] preset; [1] restart (write 1; reads 0); [6:4] preset band; [11:8] preset pc; [15] power-down. A write with [0] or [1] set starts the preset or the sequence; a write that clears [15] after a power-down restarts the sequence |
+| 1 | STATUS (ro) | [3:0] state; [4] out_en (all); [5] lock; [6] lol; [7] lor; [8] cal_fail; [9] force; [10] hold; [11] capture busy; [12] capture done; [13] lol seen (sticky); [14] lor seen (sticky); [15] preset mode. Write: [13] or [14] set clears that sticky bit, [15] set clears BUBBLES and REFUSED |
+| 2 | CAL (ro) | [2:0] band; [7:4] k_lo (the pair is k_lo, k_lo + 1); [11:8] pc; [12] calibration done |
+| 3 | GAIN (ro) | R(k_lo + 1) - R(k_lo), signed, tenths of a ring period over 64 reference cycles |
+| 4 | TRIM_NUM (rw, reset 1958) | (4 + pc) = round(TRIM_NUM / GAIN) |
+| 5 | ACC_LO (ro) | the accumulator's snapshot, bits 15:0; a write (any data) takes the snapshot |
+| 6 | ACC_HI (ro) | the snapshot's bits 31:16 |
+| 7 | CAP_CTRL (rw) | [5:0] D - 1 (store every D-th reference cycle's accumulator, D = 1..64); [13] done; [14] busy; write [15] = 1 starts a capture of 128 words |
+| 8 | CAP_PTR (rw) | [6:0] read pointer |
+| 9 | CAP_DATA (ro) | the capture word at CAP_PTR: the accumulator's bits 15:0; a write (any data) advances CAP_PTR by 1 |
+| 10 | BUBBLES (ro) | samples read as bubbles (1 or 2 bits off a rotation), saturating |
+| 11 | REFUSED (ro) | samples refused (more than 2 bits off every rotation), saturating |
+| 12 | SEARCH (ro) | [9:0] the chosen band's half-period count over 64 reference cycles (128 at 2.0 GHz) |
+| 13 | READ_LO (ro) | R(k_lo), signed tenths over 64 reference cycles |
+| 14 | READ_HI (ro) | R(k_lo + 1) |
+| 15 | ID (ro) | 0x0A01 |
+
+The capture stores the accumulator's low 16 bits every D-th reference cycle (counted on the Gray count) from the
+write that starts it until 128 words are stored; a host takes differences of consecutive words modulo 2^16
+(with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With D = 32 the 128 words span 40.96 us, more than
+a 31.5 kHz modulation period (31.7 us).
+
+## Checks
+
+- `make logic-lint`: Verilator `--lint-only -Wall` and Yosys `read_slang` + `synth -top opphase_ctrl`, no
+  latches; it prints the cell count.
+- The reset bench (`reset`, Icarus): every output bit checked for X or Z after the reset release;
+  `logic.reset_unknown`.
+- The unit bench (`tests/logic/`, run by pytest): the sequence around a behavioural ring, and the decoder
+  against the model's reading for all 1024 codes. It is not a row of the specification.
