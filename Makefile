@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test pytest signoff loop ring mpd bench benches behavioural loop-design loop-values plots readme clean
+.PHONY: help setup test pytest signoff loop ring mpd bench benches behavioural loop-design loop-values plots readme clean logic-lint
 
 help:  ## list the targets
 	@echo "opphase make targets:"
@@ -61,6 +61,13 @@ plots:  ## copy the PNGs of the last typical-corner runs (signoff run or sim) in
 
 readme:  ## render README's results table from the last signoff run's spec/values.csv
 	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md
+
+logic-lint:  ## the logic through Verilator -Wall and Yosys read_slang + synth (no latch); prints the cell count
+	verilator --lint-only -Wall --top-module opphase_ctrl logic/opphase_ctrl.sv logic/opphase_mpd_decode.sv
+	@mkdir -p build/work/logic-lint
+	yosys -q -l build/work/logic-lint/yosys.log logic/lint.ys
+	@! grep -E '^Warning:' build/work/logic-lint/yosys.log
+	@awk '/cells$$/ {print "logic.cells = " $$1; exit}' build/work/logic-lint/stat.txt
 
 clean:  ## remove build/
 	rm -rf build

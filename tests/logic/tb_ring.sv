@@ -5,29 +5,15 @@
 // to 1 mV in 0.6 us), holds when hold is high, and with the loop closed follows a type-2 phase loop (natural
 // frequency 1 MHz, damping 1; proportional part scaled by (4 + pc) / 12). The phase phi (ring periods) is
 // integrated every 10 ps; clk is high while phi mod 20 < 8 (the divider's 40% duty); q is the code of
-// floor(10 frac(phi)) at each reference edge, 0.7 ns after it, with a seeded bubble now and then.
-// Plusargs: +scale=R +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
+// floor(10 frac(phi)) at each reference edge, bit k 0.5 + 0.05 k ns after it, with a seeded bubble now and then.
+// Plusargs: +scale=R (all frequencies) +kgain=R (the slope) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
 // Prints `name = number` lines that tests/test_logic_unit.py reads. About 1 s of Icarus a simulated microsecond.
 `timescale 1ns/1ps
 module tb_ring;
-  real scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
+  real kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
   integer preset = 0, bubble_ppm = 0, seed = 1;
 
-  logic clk = 1'b0, rst_n, ref_in = 1'b0;
-  logic [9:0] q = 10'h01F;
-  logic reg_we = 1'b0;
-  logic [3:0] reg_addr = 4'd0;
-  logic [15:0] reg_wdata = 16'd0;
-  logic [15:0] reg_rdata;
-  logic bias_en, hold, force_o, lock, lol, lor, cal_fail;
-  logic [2:0] band;
-  logic [3:0] pc, tap;
-  logic [9:0] out_en;
-
-  opphase_ctrl dut (.clk(clk), .rst_n(rst_n), .ref_in(ref_in), .q(q), .reg_we(reg_we), .reg_addr(reg_addr),
-                    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .band(band), .pc(pc),
-                    .hold(hold), .\force (force_o), .tap(tap), .out_en(out_en), .lock(lock), .lol(lol),
-                    .lor(lor), .cal_fail(cal_fail));
+  `include "dut.svh"
 
   // ---- the ring --------------------------------------------------------------------------------------
   real phi = 0.0, vint = 0.0, dfp = 0.0, phi_ref = 0.0, f = 0.0;
@@ -38,7 +24,7 @@ module tb_ring;
   localparam real KP = 2.5e16;              // Hz per s of phase error, at (4 + pc) = 12
   localparam real KI = 7.9e14;              // Hz per s of phase error, each reference cycle
   function real fring(input integer b, input real v);
-    fring = scale * 2.04e9 * (1.12 ** (4 - b)) * (1.0 + 0.4167 * (v - 0.6));
+    fring = scale * 2.04e9 * (1.12 ** (4 - b)) * (1.0 + kgain * 0.4167 * (v - 0.6));
   endfunction
   function real tapv(input integer k);
     tapv = 1.2 * (0.3125 + 0.025 * k);
@@ -74,7 +60,7 @@ module tb_ring;
       code[k] = ~code[k];
       seed = seed + 1;
     end
-    q <= #0.7 code;
+    for (k = 0; k < 10; k++) q[k] <= #(0.5 + 0.05 * k) code[k];   // each sampler in its own time
     if (!hold && !force_o) begin
       if (!closed) begin
         closed = 1;
@@ -124,6 +110,7 @@ module tb_ring;
 
   initial begin
     void'($value$plusargs("scale=%f", scale));
+    void'($value$plusargs("kgain=%f", kgain));
     void'($value$plusargs("stop_us=%f", stop_us));
     void'($value$plusargs("resume_us=%f", resume_us));
     void'($value$plusargs("end_us=%f", end_us));
@@ -150,6 +137,8 @@ module tb_ring;
     $display("k_lo = %0d", r[7:4]);
     $display("pc = %0d", r[11:8]);
     $display("cal_done = %0d", r[12]);
+    $display("f_lo_mhz = %0.3f", fring(band, tapv(dut.k_lo)) / 1.0e6);
+    $display("f_hi_mhz = %0.3f", fring(band, tapv(dut.k_lo + 1)) / 1.0e6);
     rd(4'd3, r);  $display("gain = %0d", $signed(r));
     rd(4'd13, r); $display("r_lo = %0d", $signed(r));
     rd(4'd14, r); $display("r_hi = %0d", $signed(r));

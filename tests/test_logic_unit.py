@@ -1,0 +1,161 @@
+"""Unit tests of the logic opphase_ctrl in Icarus: its MPD decoder against the model's reading, the reset bench's
+script, and the start-up sequence around a behavioural ring (tests/logic/tb_ring.sv; not the loop model, and not
+a row of the specification). The sequence's cases take about 1.3 s of Icarus a simulated microsecond, some
+two minutes in all."""
+
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from benches.reset import run as reset_run
+from model import mpd
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LOGIC = [ROOT / "logic" / "opphase_ctrl.sv", ROOT / "logic" / "opphase_mpd_decode.sv"]
+CASES = ROOT / "tests" / "cases" / "logic_reset"
+
+
+
+
+def compile_(out, top, *sources):
+    image = out / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches" / "reset"), "-o", str(image),
+                    *map(str, sources)], check=True)
+    return image
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^([a-z_]+) = (-?[0-9.]+)\s*$", text, re.M)}
+
+
+# ---- the decoder ------------------------------------------------------------------------------------
+
+def test_decoder_agrees_with_the_model_on_every_code(tmp_path):
+    image = compile_(tmp_path, "tb_decode", ROOT / "tests" / "logic" / "tb_decode.sv", LOGIC[1])
+    lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout.split("\n")
+    assert "end" in lines
+    rows = [list(map(int, line.split())) for line in lines if re.fullmatch(r"\d+ \d+ \d \d", line)]
+    assert [row[0] for row in rows] == list(range(1024))
+    refused = bubbles = 0
+    for code, phase, valid, bubble in rows:
+        bits = [(code >> k) & 1 for k in range(10)]
+        try:
+            want_phase, want_bubble = mpd.decode(bits)
+        except mpd.MpdError:
+            assert valid == 0, f"code {code:010b}: the model refuses it, the logic reads phase {phase}"
+            refused += 1
+            continue
+        assert (valid, phase, bubble) == (1, want_phase, int(want_bubble)), f"code {code:010b}"
+        bubbles += bubble
+    # 10 rotations, 100 one-bit and 450 two-bit codes about them (no two rotations are closer than 2 bits apart,
+    # so some two-bit codes are shared); the rest is refused
+    assert refused > 0 and bubbles > 0 and refused + bubbles + 10 == 1024
+
+
+# ---- the reset bench's script ------------------------------------------------------------------------
+
+WHOLE = "reset_unknown = 3\nreset.checks = 1277\nreset.end = 1\n"
+
+
+def test_reset_parse_reads_the_count():
+    assert reset_run.parse(WHOLE) == 3
+    assert reset_run.parse(WHOLE.replace("= 3", "= 0")) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                     # nothing
+    WHOLE.replace("reset.end = 1\n", ""),                   # the run did not reach its end
+    WHOLE.replace("reset_unknown = 3", "reset_unknown = x"),  # garbled
+    WHOLE.replace("reset_unknown = 3", "reset_unknown = 46"),  # more bits than the outputs have
+    WHOLE + "reset_unknown = 0\n",                          # twice
+    WHOLE.replace("reset.checks = 1277", "reset.checks = 0"),  # no checks made
+])
+def test_reset_parse_refuses_what_is_not_whole(text):
+    with pytest.raises(reset_run.ResetBenchError):
+        reset_run.parse(text)
+
+
+def test_reset_bench_counts_unreset_and_undriven_outputs(tmp_path):
+    assert reset_run.run([CASES / "unreset.sv"], tmp_path) == 2
+    assert reset_run.run(LOGIC, tmp_path) == 0
+
+
+def test_reset_bench_fails_on_a_compile_error(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert reset_run.main([str(CASES / "broken.sv")]) == 1
+    assert "reset_unknown" not in capsys.readouterr().out
+
+
+def test_reset_bench_fails_without_icarus(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert reset_run.main([]) == 1
+    assert "reset_unknown" not in capsys.readouterr().out
+
+
+# ---- the sequence around a behavioural ring ----------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ring(tmp_path_factory):
+    out = tmp_path_factory.mktemp("logic_ring")
+    image = compile_(out, "tb_ring", ROOT / "tests" / "logic" / "tb_ring.sv", *LOGIC)
+
+    def simulate(*plusargs):
+        done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
+        return figures(done.stdout)
+    return simulate
+
+
+def calibrated(f, band, pc):
+    assert f["cal_done"] == 1 and f["cal_fail_end"] == 0
+    assert f["band"] == band and f["pc"] == pc
+    assert f["r_lo"] < 0 <= f["r_hi"]                       # the pair brackets 2.0 GHz
+    for name in ("f_lo_mhz", "f_hi_mhz"):                   # each tap within 2% of 2.0 GHz
+        assert abs(f[name] - 2000.0) < 40.0
+    assert f["f_lo_mhz"] < 2000.0 <= f["f_hi_mhz"]
+    assert 0 < f["lock_us"] < 15.0
+    assert f["lock_end"] == 1 and f["out_en_end"] == 1023 and f["hold_end"] == 0 and f["force_end"] == 0
+    assert abs(f["f_end_mhz"] - 2000.0) < 0.5
+
+
+@pytest.mark.parametrize("plusargs, band, pc", [
+    (("+scale=1.0",), 4, 8),             # nominal: 0.85 GHz/V, 25.5 MHz a tap, 4 + pc = 12
+    (("+scale=0.92",), 3, 8),            # a slow ring: one band more to search
+    (("+scale=1.1",), 5, 8),             # a fast ring
+    (("+kgain=0.7",), 4, 13),            # a gain of 0.7: 4 + pc = round(12 / 0.7) = 17
+    (("+kgain=1.3",), 4, 5),             # a gain of 1.3: 4 + pc = round(12 / 1.3) = 9
+    (("+bubble_ppm=30000", "+seed=7"), 4, 8),  # a sampler wrong in 3% of the codes
+])
+def test_sequence_calibrates_and_locks(ring, plusargs, band, pc):
+    f = ring(*plusargs, "+end_us=12")
+    calibrated(f, band, pc)
+
+
+def test_sequence_fails_calibration_when_no_band_reaches_2ghz(ring):
+    f = ring("+scale=0.5", "+end_us=12")
+    assert f["cal_fail_end"] == 1 and f["fail_us"] > 0
+    assert f["out_en_end"] == 0 and f["lock_end"] == 0 and f["lock_us"] < 0
+    assert f["force_end"] == 1 and f["hold_end"] == 1
+
+
+def test_loss_of_reference_holds_and_the_loop_locks_again(ring):
+    f = ring("+stop_us=11", "+resume_us=11.5", "+end_us=14")
+    assert 1.5 <= f["lor_periods"] <= 4.0
+    assert f["hold_at_lor"] == 1 and f["out_on_at_lor"] == 1
+    assert f["lor_clear"] == 1 and f["lor_end"] == 0
+    assert 0 < f["lock_again_us"] < 3.0
+    assert f["lock_end"] == 1 and f["out_en_end"] == 1023 and f["lol_count"] == 0
+
+
+def test_preset_closes_the_loop_at_once(ring):
+    f = ring("+preset=1", "+end_us=3")
+    assert f["band"] == 4 and f["pc"] == 8 and f["cal_done"] == 0
+    assert 0 < f["lock_us"] < 2.0
+    assert f["lock_end"] == 1 and f["force_end"] == 0 and f["hold_end"] == 0 and f["out_en_end"] == 1023
+
+
+def test_reset_in_mid_run_restarts_the_sequence(ring):
+    f = ring("+rst_us=6", "+end_us=16")
+    calibrated(f, 4, 8)                  # lock_us counts from the second release
