@@ -149,10 +149,32 @@ module opphase_ctrl #(
     end
 
   // ---- MPD decoder and the phase accumulator -----------------------------------------------------------
+  // Two stages, each a whole clk period: the two samples' codes are decoded and their reference-cycle
+  // increments taken (d_*), then their steps are added to the accumulator.
   logic [3:0] ph_a, ph_b;
   logic       val_a, val_b, bub_a, bub_b;
   opphase_mpd_decode u_dec_a (.code(smp_a[9:0]), .phase(ph_a), .valid(val_a), .bubble(bub_a));
   opphase_mpd_decode u_dec_b (.code(smp_b[9:0]), .phase(ph_b), .valid(val_b), .bubble(bub_b));
+
+  // each sample's decoding, registered: {phase[3:0], valid, bubble}; reset to phase 4, valid
+  logic [1:0] g_last;
+  logic [5:0] d_a, d_b;
+  logic [1:0] inc_a, inc_b;
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      g_last <= 2'b00;
+      {d_a, d_b, inc_a, inc_b} <= {6'b0100_10, 6'b0100_10, 2'd0, 2'd0};
+    end else begin
+      g_last <= smp_b[11:10];
+      d_a    <= {ph_a, val_a, bub_a};
+      d_b    <= {ph_b, val_b, bub_b};
+      inc_a  <= gray2bin(smp_a[11:10]) - gray2bin(g_last);
+      inc_b  <= gray2bin(smp_b[11:10]) - gray2bin(smp_a[11:10]);
+    end
+  logic [3:0] d_ph_a, d_ph_b;
+  logic       d_val_a, d_val_b, d_bub_a, d_bub_b;
+  assign {d_ph_a, d_val_a, d_bub_a} = d_a;
+  assign {d_ph_b, d_val_b, d_bub_b} = d_b;
 
   // A step from phase `from` to phase `to`, modulo 10 into -4 .. +5.
   function automatic logic signed [3:0] wrap_step(input logic [3:0] to, input logic [3:0] from);
@@ -163,22 +185,20 @@ module opphase_ctrl #(
     return dd[3:0];
   endfunction
 
-  logic [1:0]         g_last;
   logic [3:0]         ph_last;
   logic signed [31:0] acc;
-  logic [1:0]         inc_a, inc_b;
   logic signed [3:0]  step_a, step_b;
+  logic signed [4:0]  step_ab;
   logic [3:0]         ph_mid, ph_new;
-  logic signed [31:0] acc_a, acc_b;
+  logic [15:0]        acc_a16, acc_b16;
   always @* begin
-    inc_a  = gray2bin(smp_a[11:10]) - gray2bin(g_last);
-    inc_b  = gray2bin(smp_b[11:10]) - gray2bin(smp_a[11:10]);
-    step_a = val_a ? wrap_step(ph_a, ph_last) : 4'sd0;
-    ph_mid = val_a ? ph_a : ph_last;
-    step_b = val_b ? wrap_step(ph_b, ph_mid) : 4'sd0;
-    ph_new = val_b ? ph_b : ph_mid;
-    acc_a  = acc + 32'(step_a);
-    acc_b  = acc_a + 32'(step_b);
+    step_a  = d_val_a ? wrap_step(d_ph_a, ph_last) : 4'sd0;
+    ph_mid  = d_val_a ? d_ph_a : ph_last;
+    step_b  = d_val_b ? wrap_step(d_ph_b, ph_mid) : 4'sd0;
+    ph_new  = d_val_b ? d_ph_b : ph_mid;
+    step_ab = 5'(step_a) + 5'(step_b);
+    acc_a16 = acc[15:0] + 16'(step_a);
+    acc_b16 = acc[15:0] + 16'(step_ab);
   end
   logic [2:0] inc_ab;
   assign inc_ab = {1'b0, inc_a} + {1'b0, inc_b};
@@ -186,13 +206,11 @@ module opphase_ctrl #(
   logic [15:0] n_bubble, n_refused;
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      g_last    <= 2'b00;
-      ph_last   <= 4'd4;
-      acc       <= 32'sd0;
+      ph_last <= 4'd4;
+      acc     <= 32'sd0;
     end else begin
-      g_last    <= smp_b[11:10];
-      ph_last   <= ph_new;
-      acc       <= acc_b;
+      ph_last <= ph_new;
+      acc     <= acc + 32'(step_ab);
     end
 
   // ---- measurement window: a count of reference cycles, sample by sample --------------------------------
@@ -242,8 +260,8 @@ module opphase_ctrl #(
     w_now.acc0 = win_acc0;
     w_now.c    = win_c;
     w_now.r    = win_r;
-    w_a   = win_step(w_now, win_len, inc_a, acc_a[15:0]);
-    w_b   = win_step(w_a,   win_len, inc_b, acc_b[15:0]);
+    w_a   = win_step(w_now, win_len, inc_a, acc_a16);
+    w_b   = win_step(w_a,   win_len, inc_b, acc_b16);
   end
 
   // ---- registers written by the port ----------------------------------------------------------------------
@@ -295,17 +313,17 @@ module opphase_ctrl #(
   logic signed [15:0] rd_ctr, rd_dif;
   logic               rd_valid, rd_sign;
   always @* begin
-    rd_ctr   = 16'($signed({2'b00, w_b.c}) - CM) * 16'sd100;
-    rd_dif   = w_b.r - rd_ctr;
+    rd_ctr   = 16'($signed({2'b00, win_c}) - CM) * 16'sd100;
+    rd_dif   = win_r - rd_ctr;
     rd_valid = (rd_dif <= 16'sd300) && (rd_dif >= -16'sd300);
-    if (rd_valid)                          rd_sign = !w_b.r[15];           // at or above 2.0 GHz
-    else if ($signed({2'b00, w_b.c}) != CM) rd_sign = ($signed({2'b00, w_b.c}) > CM);
-    else                                   rd_sign = !w_b.r[15];
+    if (rd_valid)                          rd_sign = !win_r[15];           // at or above 2.0 GHz
+    else if ($signed({2'b00, win_c}) != CM) rd_sign = ($signed({2'b00, win_c}) > CM);
+    else                                   rd_sign = !win_r[15];
   end
 
   // lock: the phase against its reference value
   logic signed [15:0] lk_d;
-  assign lk_d = $signed(acc_b[15:0] - lk_ref);
+  assign lk_d = $signed(acc[15:0] - lk_ref);
 
   logic [9:0] jump_len;
   assign jump_len = TSET_N + TSTEP_N * {6'd0, (jump > 4'd4) ? 4'd4 : jump};
@@ -400,7 +418,7 @@ module opphase_ctrl #(
         cal_fail  <= 1'b0;
         cal_done  <= 1'b0;
         preset_on <= 1'b1;
-        lk_ref    <= acc_b[15:0];
+        lk_ref    <= acc[15:0];
         lk_cnt    <= 10'd0;
         win_st    <= W_IDLE;
       end else if (start_seq || (lor_next && cal_state)) begin
@@ -422,41 +440,41 @@ module opphase_ctrl #(
       end else begin
         case (st)
           S_BIAS: begin
-            if (w_b.st == W_IDLE) begin
+            if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= BIAS_N;
-            end else if (w_b.st == W_DONE && !lor_next) begin
+            end else if (win_st == W_DONE && !lor_next) begin
               st <= S_BCNT; win_st <= W_IDLE; have_prev <= 1'b0;
-            end else if (w_b.st == W_DONE) begin
+            end else if (win_st == W_DONE) begin
               win_st <= W_IDLE;
             end
           end
           S_BSET: begin
-            if (w_b.st == W_IDLE) begin
+            if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= BSET_N;
-            end else if (w_b.st == W_DONE) begin
+            end else if (win_st == W_DONE) begin
               st <= S_BCNT; win_st <= W_IDLE;
             end
           end
           S_BCNT: begin
-            if (w_b.st == W_IDLE) begin
+            if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= BCNT_N;
-            end else if (w_b.st == W_DONE) begin
+            end else if (win_st == W_DONE) begin
               win_st <= W_IDLE;
-              if ($signed({2'b00, w_b.c}) >= CT || band == 3'd0) begin
+              if ($signed({2'b00, win_c}) >= CT || band == 3'd0) begin
                 // this band's middle tap is at or above 2.0 GHz (or no faster band is left): take the
                 // nearer of this band and the one before it
-                if (have_prev && $signed({2'b00, w_b.c}) >= CT &&
-                    (CT - $signed({2'b00, c_prev})) < ($signed({2'b00, w_b.c}) - CT)) begin
+                if (have_prev && $signed({2'b00, win_c}) >= CT &&
+                    (CT - $signed({2'b00, c_prev})) < ($signed({2'b00, win_c}) - CT)) begin
                   band  <= band + 3'd1;
                   c_sel <= c_prev;
                 end else begin
-                  c_sel <= w_b.c;
+                  c_sel <= win_c;
                 end
                 st      <= S_TSET;
                 have_t  <= 1'b0;
                 n_reads <= 5'd0;
               end else begin
-                c_prev    <= w_b.c;
+                c_prev    <= win_c;
                 have_prev <= 1'b1;
                 band      <= band - 3'd1;
                 st        <= S_BSET;
@@ -465,7 +483,7 @@ module opphase_ctrl #(
           end
           S_TSET: begin
             // the first settling after the search goes to the start tap predicted from the count
-            if (w_b.st == W_IDLE) begin
+            if (win_st == W_IDLE) begin
               win_st <= W_WAIT;
               if (!have_t) begin
                 tap     <= k0;
@@ -473,30 +491,30 @@ module opphase_ctrl #(
               end else begin
                 win_len <= TSET_N;
               end
-            end else if (w_b.st == W_DONE) begin
+            end else if (win_st == W_DONE) begin
               st <= S_TRD; win_st <= W_IDLE;
             end
           end
           S_TRD: begin
-            if (w_b.st == W_IDLE) begin
+            if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= TRD_N;
-            end else if (w_b.st == W_DONE) begin
+            end else if (win_st == W_DONE) begin
               win_st  <= W_IDLE;
               n_reads <= n_reads + 5'd1;
               if (have_t && rd_valid && v_prev && (rd_sign != s_prev)) begin
                 // two adjacent taps on either side of 2.0 GHz
                 if (tap > k_prev) begin
-                  k_lo <= k_prev; r_lo <= r_prev; r_hi <= w_b.r; gain <= w_b.r - r_prev;
-                  div_rem <= {1'b0, trim_num, 1'b0} + {2'b00, w_b.r - r_prev};
+                  k_lo <= k_prev; r_lo <= r_prev; r_hi <= win_r; gain <= win_r - r_prev;
+                  div_rem <= {1'b0, trim_num, 1'b0} + {2'b00, win_r - r_prev};
                 end else begin
-                  k_lo <= tap; r_lo <= w_b.r; r_hi <= r_prev; gain <= r_prev - w_b.r;
-                  div_rem <= {1'b0, trim_num, 1'b0} + {2'b00, r_prev - w_b.r};
+                  k_lo <= tap; r_lo <= win_r; r_hi <= r_prev; gain <= r_prev - win_r;
+                  div_rem <= {1'b0, trim_num, 1'b0} + {2'b00, r_prev - win_r};
                 end
                 div_q <= 5'd0;
                 st    <= S_DIV;
               end else begin
                 k_prev <= tap;
-                r_prev <= w_b.r;
+                r_prev <= win_r;
                 v_prev <= rd_valid;
                 s_prev <= rd_sign;
                 have_t <= 1'b1;
@@ -525,19 +543,19 @@ module opphase_ctrl #(
           end
           S_CLOSE: begin
             // force the tap of the pair nearer 2.0 GHz, let it settle, then close the loop
-            if (w_b.st == W_IDLE) begin
+            if (win_st == W_IDLE) begin
               win_st <= W_WAIT;
               if (abs_lo <= abs_hi) begin
                 tap <= k_lo;      win_len <= (tap == k_lo) ? 10'd1 : TSET_N;
               end else begin
                 tap <= k_lo + 4'd1; win_len <= (tap == k_lo + 4'd1) ? 10'd1 : TSET_N;
               end
-            end else if (w_b.st == W_DONE) begin
+            end else if (win_st == W_DONE) begin
               win_st   <= W_IDLE;
               \force     <= 1'b0;
               hold     <= 1'b0;
               cal_done <= 1'b1;
-              lk_ref   <= acc_b[15:0];
+              lk_ref   <= acc[15:0];
               lk_cnt   <= 10'd0;
               st       <= S_LOCKW;
             end
@@ -546,7 +564,7 @@ module opphase_ctrl #(
             if (lor_next) begin
               st <= S_HOLD; hold <= 1'b1; lock <= 1'b0;
             end else if (lk_d > LOCK_W || lk_d < -LOCK_W) begin
-              lk_ref <= acc_b[15:0];
+              lk_ref <= acc[15:0];
               lk_cnt <= 10'd0;
             end else if (lk_cnt + {7'd0, inc_ab} >= LOCK_N) begin
               st     <= S_LOCKED;
@@ -565,7 +583,7 @@ module opphase_ctrl #(
               lock     <= 1'b0;
               lol      <= 1'b1;
               lol_seen <= 1'b1;
-              lk_ref   <= acc_b[15:0];
+              lk_ref   <= acc[15:0];
               lk_cnt   <= 10'd0;
             end
           end
@@ -574,7 +592,7 @@ module opphase_ctrl #(
             if (!lor_next) begin
               st     <= S_LOCKW;
               hold   <= 1'b0;
-              lk_ref <= acc_b[15:0];
+              lk_ref <= acc[15:0];
               lk_cnt <= 10'd0;
             end
           end
@@ -624,8 +642,8 @@ module opphase_ctrl #(
         n_bubble  <= 16'd0;
         n_refused <= 16'd0;
       end else begin
-        n_bubble  <= n_bubble  + ((n_bubble  >= 16'hFFFE) ? 16'd0 : {15'd0, bub_a} + {15'd0, bub_b});
-        n_refused <= n_refused + ((n_refused >= 16'hFFFE) ? 16'd0 : {15'd0, !val_a} + {15'd0, !val_b});
+        n_bubble  <= n_bubble  + ((n_bubble  >= 16'hFFFE) ? 16'd0 : {15'd0, d_bub_a} + {15'd0, d_bub_b});
+        n_refused <= n_refused + ((n_refused >= 16'hFFFE) ? 16'd0 : {15'd0, !d_val_a} + {15'd0, !d_val_b});
       end
       if (wr_capptr)       cap_rptr <= reg_wdata[6:0];
       else if (wr_capdata) cap_rptr <= cap_rptr + 7'd1;
@@ -656,7 +674,7 @@ module opphase_ctrl #(
     if (!arst_n) begin
       for (int i = 0; i < 128; i++) cap_mem[i] <= 16'd0;
     end else if (cap_tick) begin
-      cap_mem[cap_wptr[6:0]] <= acc_b[15:0];
+      cap_mem[cap_wptr[6:0]] <= acc[15:0];
     end
 
   // read data: registered, the register at reg_addr of the cycle before

@@ -60,10 +60,15 @@ reference edges fall between two samples: at any clk above 35 MHz.
 
 q and the Gray count are sampled together on every rising and every falling edge of clk (flops `p1`, `n1`);
 each sample settles for half a period (`ph`, `n1` into the rising-edge flops `smp_a`, `smp_b`). Each rising edge
-of clk thus brings two samples, the older first. In lock the fb edge sits at the reference edge, so the
-falling-edge sample (5 ns later) is settled and the rising-edge one reads the code before it changes (q moves
-0.5 to 1.0 ns after the reference edge). While the loop is open, a sample may catch a code mid-change; it
-is read like any other code.
+of clk thus brings two samples, the older first. The two are decoded in one clk period and added to the
+accumulator in the next (two pipeline stages, each a whole period, so that no path runs from a sampler through
+the decoder into the sequencer in one period). In lock the fb edge sits at the reference edge, so the
+falling-edge sample (5 ns later) is settled, and the rising-edge one reads the code before it changes (q moves
+0.5 to 1.0 ns after the reference edge) or, when clk reaches the flops later than that through its tree, a code
+mid-change. A code caught mid-change (while the loop is open, or that rising-edge sample in lock) is read like
+any other code: it moves the accumulator between two samples and the next settled sample puts it back, so the
+accumulator after each rising edge, the unwrapped phase of the latest (falling-edge) sample, is not moved by it;
+BUBBLES and REFUSED count such samples too.
 
 Each sample is decoded (`opphase_mpd_decode`, the model's MPD reading exactly: a rotation of 1111100000 is phase
 m with ones at q_(m-4)..q_m; a bubble is read as the nearest rotation in Hamming distance, ties to the lowest
@@ -122,13 +127,14 @@ States (STATUS[3:0]): 0 bias, 1 band settle, 2 band count, 3 tap settle, 4 tap r
    off at a reset, a restart, a power-down or cal_fail.
 
 The time of the sequence, with these defaults (reference cycles, = clk cycles in lock): reset release 2 clk,
-bias 51, the band search 65 for band 7 and 83 for each further band, the trim 264 for two readings with a
-one-tap start error (124 more for each further reading), divide up to 21, close 1 or 61, lock the loop's
-settling plus 64. The unit bench (behavioural ring, below; 2026-12-19) locked 7.25, 8.15 and 8.80 us after the
-reset release with the ring's curves scaled by 1.1, 1.0 and 0.92 (bands 5, 4 and 3 chosen, 3, 4 and 5 bands
-counted). The longest sequence the logic allows (eight bands, a four-tap first jump and four readings) is about
-1450 cycles plus the loop's settling, 14.5 us: the architecture's corners (bands 3 to 6 hold 2.0 GHz) are far
-from it.
+bias 52, the band search 66 for band 7 and 85 for each further band, the trim 270 for two readings with a
+one-tap start error (126 more for each further reading, 64 more for a four-tap first jump), divide up to 21
+clk, close 2 or 62, lock the loop's settling plus 64. The unit bench (behavioural ring with a 1 MHz, damping-1
+loop, below; 2026-12-19) locked 7.70, 8.27 and 9.42 us after the reset release with the ring's curves scaled by
+1.1, 1.0 and 0.92 (bands 5, 4 and 3 chosen after 4, 4 and 5 bands counted; 0.94 to 1.29 us from the loop's
+closing to lock). The longest sequence the logic allows (eight bands, a four-tap first jump and four readings)
+is about 1480 cycles plus the loop's settling, 14.8 us plus: the architecture's corners (bands 3 to 6 hold
+2.0 GHz) are far from it.
 
 **Preset mode** (CTRL[0]): a write of CTRL with bit 0 set takes band and pc from CTRL[6:4] and CTRL[11:8] and
 closes the loop at once (force and hold low from the next clk edge; no search, no trim), then waits for lock
@@ -140,7 +146,7 @@ from preset codes and voltages: force never touches vint).
 - **Loss of reference**: the Gray count's samples (both clk edges, half a period settled) are compared in order;
   `lor` rises when `LOR_SIL` = 3 samples in a row show no new reference cycle. With clk at 100 MHz and its edges
   at the reference edges, the flag rises 2 or 3 reference periods after the last reference edge (within the
-  specification's 4); the unit bench read 3.0 periods. Three samples span at least 1.4 clk periods (40% duty),
+  specification's 4); the unit bench read 3.0 periods (2026-12-19). Three samples span at least 1.4 clk periods (40% duty),
   longer than a reference period while clk is below 140 MHz, so a running reference never sets it there.
   `lor` sets `hold` in the same clk cycle (both pumps: the integral node floats, vprop rests on vcm) and keeps
   the outputs on (holdover; `lock` goes low). During calibration the reference's loss restarts the sequence
@@ -182,9 +188,18 @@ a 31.5 kHz modulation period (31.7 us).
 
 ## Checks
 
-- `make logic-lint`: Verilator `--lint-only -Wall` and Yosys `read_slang` + `synth -top opphase_ctrl`, no
-  latches; it prints the cell count.
-- The reset bench (`reset`, Icarus): every output bit checked for X or Z after the reset release;
-  `logic.reset_unknown`.
-- The unit bench (`tests/logic/`, run by pytest): the sequence around a behavioural ring, and the decoder
-  against the model's reading for all 1024 codes. It is not a row of the specification.
+- `make logic-lint`: Verilator `--lint-only -Wall` (no waiver) and Yosys `read_slang` + `synth -top
+  opphase_ctrl`: no latch, no cell but Yosys's own gates and flops, `check -assert`; it prints the cell count
+  (11064 generic cells on 2026-12-19, 2553 of them flops, 2048 of those the capture).
+- The reset bench (`reset`, Icarus, under a second): rst_n low from power-up with clk and the reference running
+  and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at
+  each edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr`
+  walking all sixteen registers. It prints `reset_unknown = N` (0 on 2026-12-19) and fails, with no figure,
+  when Icarus is missing, the compile or the run fails, or its output is not whole. A figure is BENCH.NAME, so
+  the specification's row (logic.reset_unknown) reads it from the bench named `logic`, the self-checking bench,
+  which runs the same script.
+- The unit bench (`tests/logic/`, run by pytest, about two minutes): the decoder against the model's reading
+  for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
+  source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
+  and 5), sampler bubbles in 3% of the codes, a ring that reaches no 2.0 GHz (cal_fail), the reference lost
+  and back, the preset, and a reset in mid-run. It is not a row of the specification.
