@@ -6,8 +6,8 @@ The deck (benches/mpd.sp) writes into its run folder:
 The codes are decoded with model/mpd.py into a frequency, f = (N*M + acc/10) / (M * T_ref); p0's rising
 differential crossings (p0 - p5 through zero) from the first sample time to the last give the edge-timed
 frequency. Prints freq_err_mhz (their absolute difference), mpd_freq_mhz, edge_freq_mhz and bubbles.
-The row is taken at a 1% offset from N * f_ref = 2.0 GHz (the bench holds the ring at 2.02 GHz): a run whose
-edge-timed frequency is more than OFFSET_TOL from 2.0 GHz +- 1% is refused.
+The row is taken at a 1% offset from N * f_ref = 2.0 GHz (the bench holds the ring within 0.05% of 2.02 GHz):
+a run whose edge-timed frequency is more than OFFSET_TOL (1 MHz) from 2.02 or 1.98 GHz is refused.
 
 Usage: python3 benches/mpd_post.py [RUN_DIR [VDD]]; by default $SIGNOFF_DIR and $SIGNOFF_VDD.
 Any missing, garbled or short input ends it with a non-zero exit and no figure.
@@ -24,7 +24,7 @@ from model import mpd, waves  # noqa: E402
 CYCLES = 32
 F_CENTRE = mpd.N / mpd.T_REF     # N * f_ref, 2.0 GHz
 OFFSET = 0.01 * F_CENTRE         # the row's 1% offset, either way
-OFFSET_TOL = 10e6                # the search holds the ring within a few MHz; 10 MHz is 0.5% of 2.0 GHz
+OFFSET_TOL = 1e6                 # the bench's search holds the ring within 0.05% of the offset: 1 MHz
 
 
 def measure(run, vdd):
@@ -64,7 +64,7 @@ def main(argv):
         print(f"mpd_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.10g}")
     return 0
 
 

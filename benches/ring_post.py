@@ -12,7 +12,10 @@ kprop_mhz_v, and power_mw at 2.0 GHz (interpolated along the band of 2.0 GHz; if
 point of the table nearest 2.0 GHz). Writes ring_tuning.png, the eight curves
 (under 100 kB).
 Every band's frequency must rise with vint (the deck's bands are read at their ends). A missing, garbled or
-short table, a falling curve or a missing plot ends it with a non-zero exit and no figure.
+short table, a falling curve or a missing plot ends it with a non-zero exit and no figure; so does a table
+without the rows its figures need: a band without its points at 0.30 and 0.90 V, or the band of the
+proportional sweep (the deck's band of 2.0 GHz) without a point either side of the sweep's vint between those
+ends (the deck's v2g -+ 0.05 V), or a crossing of 2.0 GHz in another band than the sweep's.
 
 Usage: python3 benches/ring_post.py [RUN_DIR]; by default $SIGNOFF_DIR.
 """
@@ -29,6 +32,8 @@ from model import tuning  # noqa: E402
 
 TARGET_GHZ = 2.0
 V_CENTRE = 0.6
+VINT_ENDS = (0.30, 0.90)         # every band's first and last point (the deck's runs 0 to 3)
+VINT_TOL = 1e-3                  # the deck prints vint to 1 mV or finer
 PNG_MAX_BYTES = 100_000
 
 
@@ -60,6 +65,23 @@ def plot(cv, path, crossing, corner):
         raise tuning.TuningError(f"{path}: {path.stat().st_size} bytes, more than {PNG_MAX_BYTES}")
 
 
+def check_rows(cv, band, vint):
+    """Raise unless every band has its points at the ends of vint's range and the band of the proportional
+    sweep has a point between the ends on either side of the sweep's vint."""
+    for k in sorted(cv):
+        v, _ = cv[k]
+        if abs(v[0] - VINT_ENDS[0]) > VINT_TOL or abs(v[-1] - VINT_ENDS[1]) > VINT_TOL:
+            raise tuning.TuningError(f"band {k}: its points run from {v[0]:.4g} to {v[-1]:.4g} V, not from "
+                                     f"{VINT_ENDS[0]} to {VINT_ENDS[1]} V")
+    if band not in cv:
+        raise tuning.TuningError(f"the proportional sweep's band {band} is not in ring_table.txt")
+    v, _ = cv[band]
+    inner = v[(v > VINT_ENDS[0] + VINT_TOL) & (v < VINT_ENDS[1] - VINT_TOL)]
+    if not (np.any(inner < vint) and np.any(inner > vint)):
+        raise tuning.TuningError(f"band {band}: ring_table.txt lacks the points of the band of {TARGET_GHZ} GHz "
+                                 f"either side of vint {vint:.4g} V (it has {', '.join(f'{x:.4g}' for x in v)} V)")
+
+
 def figures(run):
     """(lines to print, curves, crossing) of one run folder; raises TuningError on any bad input."""
     run = Path(run)
@@ -68,6 +90,7 @@ def figures(run):
     tuning.check_rising(cv)
     prop = tuning.read_table(run / "ring_prop.txt", ["band", "vint_v", "dvprop_v", "freq_ghz"])
     kprop = tuning.prop_gain(prop)
+    check_rows(cv, int(prop[0, 0]), float(prop[0, 1]))
 
     out = ["band   f(0.3 V)  f(0.9 V) GHz  mean gain MHz/V"]
     for band in sorted(cv):
@@ -85,11 +108,12 @@ def figures(run):
     if cross is None:
         out.append(f"no band holds {TARGET_GHZ} GHz over the vint range")
     else:
+        if cross[0] != prop_band:
+            raise tuning.TuningError(f"{TARGET_GHZ} GHz lies in band {cross[0]} (vint {cross[1]:.4g} V), but the "
+                                     f"deck's points of the band of {TARGET_GHZ} GHz are in band {prop_band}")
         out.append(f"band_2g = {cross[0]}")
         out.append(f"vint_2g_v = {cross[1]:.4g}")
         out.append(f"kint_2g_mhz_v = {tuning.gain(cv, cross[0], cross[1]) * 1e3:.5g}")
-        if cross[0] != prop_band:
-            out.append(f"note: the proportional sweep ran in band {prop_band}, not band {cross[0]}")
     out.append(f"proportional sweep at band {prop_band}, vint {prop[0, 1]:.4g} V")
     out.append(f"kprop_mhz_v = {kprop * 1e3:.5g}")
     if cross is not None:

@@ -1,5 +1,11 @@
-"""The MPD reading on synthetic rings of known frequency, bubbles, and records that must fail."""
+"""The MPD reading on synthetic rings of known frequency, bubbles, and records that must fail.
 
+The synthetic rings and run folders come from the generator of the stored case (tests/cases/mpd_2g02/generate.py).
+Frequencies are compared in Hz or MHz with an absolute tolerance a thousand times under the quantisation bound.
+"""
+
+import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -14,17 +20,21 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "mpd_2g02"
 CYCLES = 32
 BOUND = 0.1 / (CYCLES * 10e-9)        # one tenth of a ring period over 32 reference cycles: 312.5 kHz
+_spec = importlib.util.spec_from_file_location("mpd_case", CASE / "generate.py")
+gen = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(gen)
 
 
 def ring_codes(freq, cycles=CYCLES, t0=1.234e-9, lead=False):
-    """Codes of ten samplers of a ring at freq, at cycles + 1 reference edges 10 ns apart.
+    """Codes of ten samplers of a ring at freq at cycles + 1 reference edges 10 ns apart from t0."""
+    return gen.ring_codes(freq, cycles=cycles, t0=t0, lead=lead)
 
-    pk lags p0 by k tenths of a period (the ring's phase order), or leads it when lead is set;
-    p(k+5) is the complement of pk, so sampler k's bit is pk's sign.
-    """
-    t = t0 + 10e-9 * np.arange(cycles + 1)
-    k = np.arange(10) * (-1 if lead else 1)
-    return (np.sin(2 * np.pi * (freq * t[:, None] - k[None, :] / 10)) > 0).astype(int)
+
+def floor_reading(freq, t0, cycles=CYCLES, t_ref=10e-9):
+    """The MPD's reading of an ideal ring, worked out apart from the decoder: the whole tenths of a period the
+    ring makes from the first sample to the last (each sample reads the floor of its phase), over the time."""
+    tenths = math.floor(10 * freq * (t0 + cycles * t_ref)) - math.floor(10 * freq * t0)
+    return tenths / (10 * cycles * t_ref)
 
 
 def reading(codes):
@@ -40,9 +50,24 @@ def test_ring_reads_within_the_quantisation_bound(freq, t0):
     assert abs(reading(ring_codes(freq, t0=t0)) - freq) < BOUND
 
 
+@pytest.mark.parametrize("freq, t0", [(2.0196e9, gen.T0), (2.0203e9, gen.T0), (1.9793e9, gen.T0),
+                                      (1.9806e9, gen.T0), (2.0137e9, 1.234e-9)])
+def test_ring_reads_the_floor_of_its_phase(freq, t0):
+    # readings that are not the ring's frequency, above it and below it
+    assert reading(ring_codes(freq, t0=t0)) == pytest.approx(floor_reading(freq, t0), abs=1.0)
+
+
+@pytest.mark.parametrize("freq, read", [(2.0196e9, 2019.375e6), (2.0203e9, 2020.3125e6),
+                                        (1.9793e9, 1979.0625e6), (1.9806e9, 1980.625e6)])
+def test_floor_readings_by_hand(freq, read):
+    # e.g. 2019.6 MHz from 30.0123 ns: 10 f t goes from 606.128 to 7068.848, 6462 whole tenths in 320 ns
+    assert floor_reading(freq, gen.T0) == pytest.approx(read, abs=1.0)
+    assert reading(ring_codes(freq, t0=gen.T0)) == pytest.approx(read, abs=1.0)
+
+
 def test_bound_is_a_tenth_of_a_period_over_the_record():
-    assert mpd.bound(32) == pytest.approx(312.5e3)
-    assert mpd.bound(16) == pytest.approx(625e3)
+    assert mpd.bound(32) == pytest.approx(312.5e3, abs=1e-6)
+    assert mpd.bound(16) == pytest.approx(625e3, abs=1e-6)
 
 
 def test_faster_ring_raises_the_code_and_slower_lowers_it():
@@ -56,8 +81,8 @@ def test_faster_ring_raises_the_code_and_slower_lowers_it():
 def test_frequency_formula_on_a_known_accumulation():
     # 32 cycles, 64 tenths gained: (20*32 + 6.4) / 320 ns = 2.02 GHz exactly
     phases = [(2 * i) % 10 for i in range(33)]
-    assert mpd.frequency(phases) == pytest.approx(2.02e9, rel=1e-12)
-    assert mpd.frequency(phases[::-1]) == pytest.approx(1.98e9, rel=1e-12)
+    assert mpd.frequency(phases) == pytest.approx(2.02e9, abs=1e-3)
+    assert mpd.frequency(phases[::-1]) == pytest.approx(1.98e9, abs=1e-3)
 
 
 def test_reversed_phase_order_reads_the_mirror_frequency():
@@ -181,11 +206,7 @@ def test_bits_take_cmos_levels_and_refuse_a_middle_one():
 
 
 def write_codes(path, codes, t0=5e-9, spacing=10e-9, vdd=1.2, names=None):
-    names = names or [f"v(q{k})" for k in range(10)]
-    lines = [" time " + " ".join(names)]
-    for i, code in enumerate(codes):
-        lines.append(f" {t0 + i * spacing:.12e} " + " ".join(f"{vdd * b:.6e}" for b in code))
-    path.write_text("\n".join(lines) + "\n")
+    gen.write_codes(path, codes, t0=t0, spacing=spacing, vdd=vdd, names=names)
 
 
 def test_read_codes_reads_wrdata(tmp_path):
@@ -193,7 +214,7 @@ def test_read_codes_reads_wrdata(tmp_path):
     write_codes(tmp_path / "c.txt", codes)
     times, read = mpd.read_codes(tmp_path / "c.txt", 1.2)
     assert read.tolist() == codes.tolist()
-    assert times[1] - times[0] == pytest.approx(10e-9)
+    assert times[1] - times[0] == pytest.approx(10e-9, abs=1e-15)
 
 
 def test_read_codes_refuses_a_bad_file(tmp_path):
@@ -204,6 +225,10 @@ def test_read_codes_refuses_a_bad_file(tmp_path):
     write_codes(tmp_path / "s.txt", codes, names=swapped)
     with pytest.raises(mpd.MpdError):
         mpd.read_codes(tmp_path / "s.txt", 1.2)
+    (tmp_path / "m.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in
+                                              (tmp_path / "s.txt").read_text().splitlines()) + "\n")
+    with pytest.raises(mpd.MpdError):                    # q9's column missing
+        mpd.read_codes(tmp_path / "m.txt", 1.2)
     write_codes(tmp_path / "p.txt", codes, spacing=5e-9)
     with pytest.raises(mpd.MpdError):
         mpd.read_codes(tmp_path / "p.txt", 1.2)
@@ -217,17 +242,6 @@ def test_read_codes_refuses_a_bad_file(tmp_path):
 
 # ---- the bench's post script on synthetic runs --------------------------------------------------
 
-def write_p0(path, freq, t_start, t_stop, swing=0.4, vdd25=2.5):
-    """p0 and p5 of a ring at freq as triangles written at their corners (linear between, exact)."""
-    half = 0.5 / freq
-    corners = np.arange(np.floor(t_start / half) - 1, np.ceil(t_stop / half) + 2) * half + half / 2
-    sign = np.where(np.round((corners - half / 2) / half) % 2 == 0, 1.0, -1.0)
-    p0 = vdd25 - swing / 2 + sign * swing / 2
-    p5 = vdd25 - swing / 2 - sign * swing / 2
-    lines = [" time v(p0) v(p5)"] + [f" {t:.15e} {a:.9e} {b:.9e}" for t, a, b in zip(corners, p0, p5)]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def post(run, vdd="1.2"):
     env = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_VDD=vdd)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "mpd_post.py")], cwd=ROOT, env=env,
@@ -239,61 +253,75 @@ def post(run, vdd="1.2"):
     return done.returncode, figures
 
 
-def synthetic_run(run, freq, bubble=False):
-    """A run folder as the deck writes it: codes at 5 ns after each reference edge, and p0/p5."""
-    run.mkdir(exist_ok=True)
-    t0 = 30.0123e-9                     # off the ring's tenth boundaries, as a real edge is
-    # p0 - p5 rises through zero at t = 0 (mod its period), as the ring_codes sine does
-    codes = ring_codes(freq, t0=t0)
-    if bubble:
-        codes[10, 4] ^= 1
-    write_codes(run / "mpd_codes.txt", codes, t0=t0)
-    write_p0(run / "mpd_p0.txt", freq, t0 - 1e-9, t0 + CYCLES * 10e-9 + 1e-9)
+# rings whose reading is off their frequency by a known amount, the reading above (+) and below (-) it (MHz)
+KNOWN_ERRORS = [(2.0196e9, 0.225), (2.0203e9, 0.0125), (1.9793e9, 0.2375), (1.9806e9, 0.025)]
 
 
-@pytest.mark.parametrize("freq", [2.02e9, 1.98e9])
-def test_post_reads_a_synthetic_run(tmp_path, freq):
-    synthetic_run(tmp_path, freq, bubble=True)
+@pytest.mark.parametrize("freq, err", KNOWN_ERRORS)
+def test_post_reads_a_synthetic_run(tmp_path, freq, err):
+    gen.write_run(tmp_path, freq, bubble_at=(10, 4))
     code, figures = post(tmp_path)
     assert code == 0
-    assert figures["edge_freq_mhz"] == pytest.approx(freq / 1e6, abs=1e-3)
-    assert abs(figures["mpd_freq_mhz"] - freq / 1e6) < BOUND / 1e6
-    assert figures["freq_err_mhz"] == pytest.approx(abs(figures["mpd_freq_mhz"] - figures["edge_freq_mhz"]))
+    assert figures["edge_freq_mhz"] == pytest.approx(freq / 1e6, abs=1e-6)
+    assert figures["mpd_freq_mhz"] == pytest.approx(floor_reading(freq, gen.T0) / 1e6, abs=1e-6)
+    assert figures["freq_err_mhz"] == pytest.approx(err, abs=1e-6)
     assert figures["bubbles"] == 1
 
 
 def test_post_reads_the_stored_case():
+    # 2.02 GHz exactly: two tenths a cycle, so the reading is exact
     code, figures = post(CASE)
     assert code == 0
-    assert figures["edge_freq_mhz"] == pytest.approx(2020.0, abs=1e-3)
-    assert figures["freq_err_mhz"] < BOUND / 1e6
+    assert figures["edge_freq_mhz"] == pytest.approx(2020.0, abs=1e-6)
+    assert figures["mpd_freq_mhz"] == pytest.approx(2020.0, abs=1e-6)
+    assert figures["freq_err_mhz"] == pytest.approx(0.0, abs=1e-6)
     assert figures["bubbles"] == 0
 
 
-@pytest.mark.parametrize("freq", [2.035e9, 2.005e9, 1.965e9, 2.0e9])
-def test_post_refuses_a_ring_away_from_the_one_percent_offset(tmp_path, freq):
-    synthetic_run(tmp_path, freq)
+def test_the_generator_gives_the_stored_case(tmp_path):
+    gen.write_run(tmp_path)
+    for name in ("mpd_codes.txt", "mpd_p0.txt"):
+        assert (tmp_path / name).read_bytes() == (CASE / name).read_bytes(), name
+
+
+def test_post_times_p0_over_the_codes_window_alone(tmp_path):
+    # the ring at 2.4 GHz for 5 ns either side of the window: those edges are not the reading's
+    gen.write_run(tmp_path, 2.0196e9, outside=2.4e9, margin=5e-9)
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["edge_freq_mhz"] == pytest.approx(2019.6, abs=1e-6)
+    assert figures["freq_err_mhz"] == pytest.approx(0.225, abs=1e-6)
+
+
+@pytest.mark.parametrize("freq", [2.0211e9, 2.0189e9, 1.9811e9, 1.9789e9, 2.035e9, 2.005e9, 1.965e9, 2.0e9])
+def test_post_refuses_a_ring_more_than_1_mhz_off_the_one_percent_offset(tmp_path, freq):
+    gen.write_run(tmp_path, freq)
     code, figures = post(tmp_path)
     assert code != 0 and not figures
 
 
-@pytest.mark.parametrize("freq", [2.029e9, 2.011e9, 1.971e9])
-def test_post_takes_a_ring_near_the_one_percent_offset(tmp_path, freq):
-    synthetic_run(tmp_path, freq)
+@pytest.mark.parametrize("freq", [2.0209e9, 2.0191e9, 1.9809e9, 1.9791e9])
+def test_post_takes_a_ring_within_1_mhz_of_the_one_percent_offset(tmp_path, freq):
+    gen.write_run(tmp_path, freq)
     code, figures = post(tmp_path)
     assert code == 0
-    assert abs(figures["mpd_freq_mhz"] - freq / 1e6) < BOUND / 1e6
+    assert figures["edge_freq_mhz"] == pytest.approx(freq / 1e6, abs=1e-6)
+    assert figures["mpd_freq_mhz"] == pytest.approx(floor_reading(freq, gen.T0) / 1e6, abs=1e-6)
 
 
 def test_post_fails_on_a_missing_or_short_run(tmp_path):
     assert post(tmp_path)[0] != 0
-    synthetic_run(tmp_path, 2.02e9)
+    gen.write_run(tmp_path)
     lines = (tmp_path / "mpd_codes.txt").read_text().splitlines()
     (tmp_path / "mpd_codes.txt").write_text("\n".join(lines[:20]) + "\n")
     assert post(tmp_path)[0] != 0
-    synthetic_run(tmp_path, 2.02e9)
+    gen.write_run(tmp_path)
     (tmp_path / "mpd_p0.txt").unlink()
     assert post(tmp_path)[0] != 0
-    synthetic_run(tmp_path, 2.02e9)
-    write_p0(tmp_path / "mpd_p0.txt", 2.02e9, 40e-9, 300e-9)       # does not cover the window
+    gen.write_run(tmp_path)
+    gen.write_p0(tmp_path / "mpd_p0.txt", 2.02e9, 40e-9, 300e-9)       # does not cover the window
     assert post(tmp_path)[0] != 0
+    gen.write_run(tmp_path)
+    (tmp_path / "mpd_p0.txt").write_text("\n".join(line.rsplit(" ", 1)[0] for line in
+                                                  (tmp_path / "mpd_p0.txt").read_text().splitlines()) + "\n")
+    assert post(tmp_path)[0] != 0                                      # p5's column missing

@@ -102,6 +102,24 @@ def test_crossing_picks_the_band_nearest_the_centre():
     assert tuning.crossing(cv, 9.0) is None
 
 
+@pytest.mark.parametrize("flip", [False, True])
+def test_crossing_takes_the_nearest_band_not_the_first(flip):
+    # band 3 (2.15 at 0.6 V, 0.75 GHz/V) holds 2.0 GHz at 0.4 V, band 4 at 0.5286 V: band 4 is the nearer,
+    # whichever of the two codes comes first
+    centres = list(CENTRES)
+    centres[3] = 2.15
+    rows = table(centres, SLOPES)
+    if flip:
+        rows[:, 0] = 7 - rows[:, 0]
+    band, v = tuning.crossing(tuning.curves(rows), 2.0, 0.6)
+    assert band == (3 if flip else 4)
+    assert v == pytest.approx(0.6 - 0.05 / 0.7, abs=1e-9)
+    # with the centre at 0.35 V, band 3's crossing at 0.4 V is the nearer
+    band, v = tuning.crossing(tuning.curves(rows), 2.0, 0.35)
+    assert band == (4 if flip else 3)
+    assert v == pytest.approx(0.4, abs=1e-9)
+
+
 def test_prop_gain_is_the_slope_of_the_sweep():
     rows = np.array([(3, 0.55, dv, 2.0 + 0.25 * dv, 8.0) for dv in (-0.1, 0.0, 0.1)])
     assert tuning.prop_gain(rows) == pytest.approx(0.25)
@@ -206,33 +224,35 @@ def copy_case(tmp_path, case=KNOWN):
 
 
 def test_post_gives_the_known_figures(tmp_path):
-    # tests/cases/ring_known: bands 0..7 at 0.3 and 0.9 V (1.24 .. 4.125 GHz), band 4 also at 0.46 and
-    # 0.56 V (1.995 and 2.075 GHz), the proportional sweep 1.97 / 2.03 GHz at -0.1 / +0.1 V
+    # tests/cases/ring_known: bands 0..7 at 0.3 and 0.9 V (1.24 .. 4.125 GHz); band 4 (1.85 .. 2.3 GHz, whose
+    # line crosses 2.0 GHz at the deck's v2g = 0.5 V) also at 0.45 and 0.55 V (1.99 and 2.07 GHz); the
+    # proportional sweep at 0.5 V, 2.03 GHz (the mean of those two) at vprop - vcm = 0 and 2.06 GHz at +0.1 V
     status, figs, out = post(copy_case(tmp_path))
     assert status == 0, out
-    assert figs["fmin_ghz"] == pytest.approx(1.24)
-    assert figs["fmax_ghz"] == pytest.approx(4.125)
-    # least overlap: bands 4 and 5, (1.97 - 1.84) / 1.84
-    assert figs["overlap_pct"] == pytest.approx(100 * (1.97 - 1.84) / 1.84, rel=1e-3)
+    assert figs["fmin_ghz"] == pytest.approx(1.24, abs=1e-6)
+    assert figs["fmax_ghz"] == pytest.approx(4.125, abs=1e-6)
+    # least overlap: bands 4 and 5, (1.97 - 1.85) / 1.85 (bands 0 and 1 give 7.95 %)
+    assert figs["overlap_pct"] == pytest.approx(100 * (1.97 - 1.85) / 1.85, abs=1e-3)
     assert figs["band_2g"] == 4
-    assert figs["vint_2g_v"] == pytest.approx(0.46 + 0.005 / 0.8, abs=1e-4)
-    # the local gain between 0.46 and 0.56 V, not the band's mean (0.46 / 0.6 V)
-    assert figs["kint_2g_mhz_v"] == pytest.approx(800, rel=1e-4)
-    assert figs["kint_b4_mhz_v"] == pytest.approx(460 / 0.6, rel=1e-4)
-    assert figs["kint_b0_mhz_v"] == pytest.approx((4.125 - 3.3) / 0.6 * 1e3, rel=1e-4)
-    assert figs["kprop_mhz_v"] == pytest.approx(300, rel=1e-4)
-    # the power at the crossing, between band 4's 9.6 mW at 0.46 V and 10.0 mW at 0.56 V
-    assert figs["power_mw"] == pytest.approx(9.6 + 0.4 * 0.0625, rel=1e-3)
+    # the crossing through all of band 4's points, not the deck's line through its ends (0.5 V)
+    assert figs["vint_2g_v"] == pytest.approx(0.45 + 0.01 / 0.8, abs=1e-4)
+    # the local gain between 0.45 and 0.55 V, not the band's mean (0.45 / 0.6 V)
+    assert figs["kint_2g_mhz_v"] == pytest.approx(800, abs=0.01)
+    assert figs["kint_b4_mhz_v"] == pytest.approx(450 / 0.6, abs=0.01)
+    assert figs["kint_b0_mhz_v"] == pytest.approx((4.125 - 3.3) / 0.6 * 1e3, abs=0.01)
+    assert figs["kprop_mhz_v"] == pytest.approx(300, abs=0.01)
+    # the power at the crossing, an eighth of the way from band 4's 9.6 mW at 0.45 V to 10.0 mW at 0.55 V
+    assert figs["power_mw"] == pytest.approx(9.6 + 0.4 * 0.125, abs=1e-3)
     png = tmp_path / "ring_tuning.png"
     assert png.is_file() and 0 < png.stat().st_size < 100_000
 
 
 def test_post_kprop_keeps_its_sign(tmp_path):
     run = copy_case(tmp_path)
-    (run / "ring_prop.txt").write_text("band vint_v dvprop_v freq_ghz\n4 0.46625 0.1 1.97\n4 0.46625 -0.1 2.03\n")
+    (run / "ring_prop.txt").write_text("band vint_v dvprop_v freq_ghz\n4 0.5 0 2.03\n4 0.5 0.1 2.0\n")
     status, figs, out = post(run)
     assert status == 0, out
-    assert figs["kprop_mhz_v"] == pytest.approx(-300, rel=1e-4)
+    assert figs["kprop_mhz_v"] == pytest.approx(-300, abs=0.01)
 
 
 @pytest.mark.parametrize("name", TABLES)
@@ -247,17 +267,32 @@ def test_post_fails_on_a_missing_table(tmp_path, name):
 @pytest.mark.parametrize("name, old, new", [
     ("ring_table.txt", "7 0.3 1.24 9.0", "7 0.3 fail fail"),          # a point the deck could not time
     ("ring_table.txt", "7 0.3 1.24 9.0\n", ""),                       # band 7 has one point
+    ("ring_table.txt", "6 0.9 1.75 11.0\n", "6 0.6 1.6 10.0\n"),      # band 6 lacks its 0.9 V end
     ("ring_table.txt", "3 0.9 2.6625", "3 0.9 1.9"),                  # band 3 falls with vint
     ("ring_table.txt", "band vint_v", "band vint"),                   # wrong header
     ("ring_table.txt", "2 0.9 3.075 11.0", "2 0.9 3.075"),            # ragged row
-    ("ring_prop.txt", "4 0.46625 0.1 2.03", "4 0.46625 0.1 fail"),    # a proportional point not timed
-    ("ring_prop.txt", "4 0.46625 0.1 2.03", "5 0.46625 0.1 2.03"),    # two bands in the sweep
-    ("ring_prop.txt", "4 0.46625 0.1 2.03\n", ""),                    # one point only
+    ("ring_table.txt", "4 0.45 1.99 9.6\n4 0.55 2.07 10.0\n", ""),    # without the band of 2.0 GHz's rows
+    ("ring_table.txt", "4 0.55 2.07 10.0\n", ""),                     # one of them
+    ("ring_table.txt", "4 0.45 1.99 9.6\n", ""),                      # the other
+    ("ring_prop.txt", "4 0.5 0.1 2.06", "4 0.5 0.1 fail"),            # a proportional point not timed
+    ("ring_prop.txt", "4 0.5 0.1 2.06", "5 0.5 0.1 2.06"),            # two bands in the sweep
+    ("ring_prop.txt", "4 0.5 0.1 2.06\n", ""),                        # one point only
+    ("ring_prop.txt", "4 0.5 0 2.03\n4 0.5 0.1 2.06", "5 0.5 0 1.8\n5 0.5 0.1 1.83"),   # the sweep off 2.0 GHz's band
 ])
-def test_post_fails_on_a_garbled_table(tmp_path, name, old, new):
+def test_post_fails_on_a_garbled_or_short_table(tmp_path, name, old, new):
     run = copy_case(tmp_path)
     text = (run / name).read_text()
     assert old in text
     (run / name).write_text(text.replace(old, new))
     status, figs, _ = post(run)
+    assert status != 0 and not figs
+
+
+def test_post_fails_when_2g_lies_in_another_band_than_the_deck_s_points(tmp_path):
+    # band 5 given points either side of 0.5 V and the sweep, while 2.0 GHz lies in band 4 alone
+    run = copy_case(tmp_path)
+    with open(run / "ring_table.txt", "a") as table:
+        table.write("5 0.45 1.7 9.6\n5 0.55 1.8 10.0\n")
+    (run / "ring_prop.txt").write_text("band vint_v dvprop_v freq_ghz\n5 0.5 0 1.75\n5 0.5 0.1 1.78\n")
+    status, figs, out = post(run)
     assert status != 0 and not figs
