@@ -1,19 +1,28 @@
-"""Render README's results table from a signoff run's spec/values.csv and the locked limits.
+"""Render README's results table from a signoff run's own report (report.json) and figures (spec/values.csv).
 
 The table sits between the markers `<!-- results:begin -->` and `<!-- results:end -->` in README.md and is
-generated: edit this script, not the table. Each row of the specification gets its limit, its figure at each
-corner where the run measured it, where the figure comes from (the loop model, the transistor schematic or an
-extracted layout, from the run's netlist column and the row's bench), and the run that made it. Rows the run did
-not measure are listed under "Not covered by these runs".
+generated: edit this script, not the table. It judges nothing. For each row of the specification (in the order
+of the locked limits, whose limit and words it prints) it takes:
+  - Met: signoff's own item for the row in report.json (checks.spec.items: name, status, text, and pending when
+    the row stands in signoff/pending): "yes" for status pass; otherwise "no", or "open" when the item carries
+    pending, with signoff's text; a stretch row that signoff did not judge says so from the report's notes;
+  - Figure: the row's values at each corner from the run's spec/values.csv;
+  - From: what the run simulated, the values' netlist column (schematic, extracted, ...) as signoff wrote it; a
+    row whose values name no netlist says "not named by the run", never a guess.
+A missing or unreadable report or values file, a report without a spec check, a row of the limits that the
+report neither judged nor noted, a judged row with no verdict, or a row that signoff passed with a figure that is
+not a number makes it fail (exit 1) and leaves README.md as it was.
 
-Usage: python3 docs/render_results.py VALUES_CSV README.md [--run "signoff run signoff/opphase.toml"] [--commit REV]
-(--commit names the commit that the run was made of, when that is not this checkout's HEAD, as for a run in a
-clean clone.)
+Usage: python3 docs/render_results.py RUN README.md [--run "signoff run signoff/opphase.toml"] [--commit REV]
+RUN is the run's folder (build/signoff/opphase) or its spec/values.csv. --commit names the commit that the run
+was made of, when that is not this checkout's HEAD, as for a run in a clean clone; --limits another limits file.
 """
 
 import argparse
 import csv
 import datetime
+import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -24,15 +33,51 @@ BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 CORNERS = ("typ", "slow", "fast")
 
 
-def read_values(path):
-    """{row: {corner: (value, unit, netlist)}} from values.csv; a file without its header fails."""
+class RenderError(ValueError):
+    """A run whose report or figures can't be rendered."""
+
+
+def run_folder(path):
+    """The run's folder, from the folder itself or its spec/values.csv."""
+    path = Path(path)
+    if path.name == "values.csv":
+        return path.parent.parent
+    return path
+
+
+def read_report(folder):
+    """signoff's report.json of the run: {row: item}, the spec check's notes, the verdict and the checks not run."""
+    path = folder / "report.json"
+    if not path.is_file():
+        raise RenderError(f"{path}: no report (the run did not finish, or this is not a run folder)")
+    try:
+        report = json.loads(path.read_text())
+        spec = report["checks"]["spec"]
+        items = {item["name"]: item for item in spec["items"]}
+        verdict = report["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RenderError(f"{path}: not a signoff report with a spec check ({error!r})") from None
+    for name, item in items.items():
+        if not item.get("status"):
+            raise RenderError(f"{path}: row {name} has no status")
+    return {"items": items, "notes": list(spec.get("notes", [])), "verdict": verdict,
+            "not_run": list(report.get("not_run", [])), "spec_status": spec.get("status", "")}
+
+
+def read_values(folder):
+    """{row: {corner: (value, unit, netlist)}} from the run's spec/values.csv; a file without its header fails."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise RenderError(f"{path}: no values file")
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
         if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
-            raise SystemExit(f"{path}: not a signoff values.csv (row, where, value, unit, netlist)")
+            raise RenderError(f"{path}: not a signoff values.csv (row, where, value, unit, netlist)")
         values = {}
         for line in reader:
-            values.setdefault(line["row"], {})[line["where"]] = (line["value"], line["unit"], line["netlist"])
+            if not line["row"] or not line["where"]:
+                raise RenderError(f"{path}: a line without its row or corner")
+            values.setdefault(line["row"], {})[line["where"]] = (line["value"], line["unit"], line["netlist"] or "")
     return values
 
 
@@ -45,86 +90,112 @@ def limit_text(spec):
     return f"<= {spec['max']:g} {unit}"
 
 
-def source(spec, netlists):
-    bench = spec["figure"].split(".")[0]
-    if bench == "model":
-        return "model"
-    if bench in ("logic", "flow"):
-        return "logic (RTL bench / OpenROAD flow)"
-    kinds = sorted({n for n in netlists if n})
-    return ", ".join(kinds) if kinds else "schematic"
+def corner_order(corner):
+    return CORNERS.index(corner) if corner in CORNERS else len(CORNERS)
 
 
 def cell(corners):
-    parts = []
-    for corner in CORNERS:
-        if corner in corners:
-            parts.append(f"{corner} {corners[corner][0]}")
-    for corner, value in corners.items():
-        if corner not in CORNERS:
-            parts.append(f"{corner} {value[0]}")
-    return "; ".join(parts)
+    return "; ".join(f"{c} {corners[c][0]}" for c in sorted(corners, key=corner_order))
 
 
-def met(spec, corners):
-    """'yes', or 'no at CORNER, ...' where a figure lies outside the row's limit or a corner of the row has no
-    figure; a figure that is not a number counts as outside. signoff's verdict is the run's; this repeats it."""
-    bad = [c for c in spec.get("corners", CORNERS) if c not in corners]
-    for corner, (value, _unit, _netlist) in corners.items():
-        try:
-            x = float(value)
-        except ValueError:
-            bad.append(corner)
-            continue
-        if ("min" in spec and x < spec["min"]) or ("max" in spec and x > spec["max"]):
-            bad.append(corner)
-    return "yes" if not bad else "no at " + ", ".join(sorted(set(bad), key=lambda c: CORNERS.index(c) if c in CORNERS else len(CORNERS)))
+def is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
-    name = head.stdout.strip() or "no commit"
-    return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
+def verdict(item):
+    """The Met cell, from signoff's item alone."""
+    if item["status"] == "pass":
+        return "yes"
+    text = " ".join(str(item.get("text", "")).split())
+    word = "open" if item.get("pending") else ("no" if item["status"] == "fail" else item["status"])
+    return f"{word}: {text}" if text else word
 
 
-def render(values_path, run, rev=None):
-    limits = tomllib.loads((ROOT / "signoff/opphase.limits.toml").read_text())
-    values = read_values(values_path)
-    when = datetime.datetime.fromtimestamp(Path(values_path).stat().st_mtime, datetime.timezone.utc)
-    made = f"`{run}`, {when:%Y-%m-%d %H:%M} UTC, commit {rev or commit()}"
-    lines = [f"Figures from {made}. Generated by `docs/render_results.py` from that run's `spec/values.csv`.", "",
+def source(corners):
+    """What the run simulated for the row's figures: the netlist column's kinds, or that it names none."""
+    kinds = sorted({netlist for _value, _unit, netlist in corners.values() if netlist})
+    return ", ".join(kinds) if kinds else "not named by the run"
+
+
+def stretch_note(name, notes):
+    for note in notes:
+        if f"stretch row {name}" in note:
+            return note
+    return None
+
+
+def render(folder, run, rev=None, limits_path=None):
+    folder = run_folder(folder)
+    limits = tomllib.loads(Path(limits_path or ROOT / "signoff/opphase.limits.toml").read_text())
+    report = read_report(folder)
+    values = read_values(folder)
+    stamp = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
+    not_run = f"; checks not run: {', '.join(report['not_run'])}" if report["not_run"] else ""
+    lines = [f"Figures from `{run}`, {stamp:%Y-%m-%d %H:%M} UTC, commit {rev or commit()}: signoff's verdict "
+             f"SIGNOFF {report['verdict']}{not_run}. Generated by `docs/render_results.py` from that run's "
+             "`report.json` (Met: signoff's own item for each row) and `spec/values.csv` (Figure, and From: the "
+             "netlist the run simulated).", "",
              "| Row | Limit | Figure | Met | From | Binding |", "|---|---|---|---|---|---|"]
     missing = []
     for spec in limits["spec"]:
-        corners = values.get(spec["name"], {})
+        name = spec["name"]
         kind = "stretch" if spec.get("stretch") else "binding"
+        item = report["items"].get(name)
+        corners = values.get(name, {})
+        if item is None:
+            note = stretch_note(name, report["notes"]) if spec.get("stretch") else None
+            if note is None:
+                raise RenderError(f"row {name}: signoff's report neither judged nor noted it")
+            met = f"not judged: {note}"
+        else:
+            met = verdict(item)
+            bad = [c for c, (value, _u, _n) in corners.items() if not is_number(value)]
+            if item["status"] == "pass" and bad:
+                raise RenderError(f"row {name}: signoff passed it, but its figure at {', '.join(bad)} is not a number "
+                                  "in values.csv: the report and the values disagree")
         if not corners:
-            missing.append(f"- `{spec['name']}` ({spec['figure']}, {limit_text(spec)}): {spec['about']}")
+            missing.append(f"- `{name}` ({spec['figure']}, {limit_text(spec)}, {kind}): {spec['about']}. "
+                           f"Signoff: {met}")
             continue
         unit = spec.get("unit", "")
-        lines.append(f"| {spec['name']} | {limit_text(spec)} | {cell(corners)} {unit} | {met(spec, corners)} | "
-                     f"{source(spec, [c[2] for c in corners.values()])} | {kind} |")
-    lines += ["", "Not covered by these runs (no figure at every corner the row names; the open ones stand in "
-              "`signoff/pending`, and a later fix is said after the table):", ""]
+        lines.append(f"| {name} | {limit_text(spec)} | {cell(corners)} {unit} | {met} | {source(corners)} | {kind} |")
+    lines += ["", "Rows with no figure in this run (signoff's word for each; \"open\" rows stand in "
+              "`signoff/pending`):", ""]
     lines += missing or ["- none"]
     return "\n".join(lines)
 
 
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True)
+    name = head.stdout.strip() or "no commit"
+    return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("values")
+    parser.add_argument("run", help="the run's folder (build/signoff/opphase) or its spec/values.csv")
     parser.add_argument("readme")
-    parser.add_argument("--run", default="signoff run signoff/opphase.toml")
+    parser.add_argument("--run", dest="command", default="signoff run signoff/opphase.toml")
     parser.add_argument("--commit", default=None, help="the commit the run was made of (default: HEAD here)")
+    parser.add_argument("--limits", default=None, help="the limits file (default: signoff/opphase.limits.toml)")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{readme}: no results markers")
+    try:
+        text = readme.read_text()
+        if BEGIN not in text or END not in text:
+            raise RenderError(f"{readme}: no results markers")
+        table = render(args.run, args.command, args.commit, args.limits)
+    except (RenderError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"render_results: {error}", file=sys.stderr)
+        return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + render(args.values, args.run, args.commit) + "\n" + END + tail)
+    readme.write_text(head + BEGIN + "\n" + table + "\n" + END + tail)
     return 0
 
 

@@ -1,0 +1,164 @@
+"""docs/render_results.py on a made-up run folder (tests/cases/render_run) and on broken copies of it."""
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "render_run"
+
+
+def copy_case(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    return run
+
+
+def render(run, readme=None, limits=None):
+    """(exit status, the README after, stderr) of the renderer on a run folder."""
+    readme = readme or run / "README.md"
+    limits = limits or run / "limits.toml"
+    done = subprocess.run([sys.executable, str(ROOT / "docs/render_results.py"), str(run), str(readme),
+                           "--limits", str(limits), "--commit", "abc1234", "--run", "a test run"],
+                          capture_output=True, text=True)
+    return done.returncode, readme.read_text(), done.stderr
+
+
+def rows(text):
+    """{row: [cells]} of the rendered table."""
+    out = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| Row") and not line.startswith("|---"):
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            out[cells[0]] = cells
+    return out
+
+
+@pytest.fixture
+def rendered(tmp_path):
+    status, text, err = render(copy_case(tmp_path))
+    assert status == 0, err
+    return text
+
+
+def test_a_met_row_is_yes_with_its_figures(rendered):
+    row = rows(rendered)["met_row"]
+    assert row[1:] == [">= 2.2 GHz", "typ 3.7; slow 2.5; fast 4.5 GHz", "yes", "schematic", "binding"]
+
+
+def test_a_missed_row_is_no_with_signoff_s_words(rendered):
+    assert rows(rendered)["missed_row"][3] == "no: 27.7 ps (at most 20) at slow; 3 values from 15.43 to 27.7"
+
+
+def test_a_pending_row_is_open(rendered):
+    assert rows(rendered)["open_row"][3] == "open: 44 % (at least 45) at fast"
+
+
+def test_a_nan_figure_is_not_met(rendered):
+    row = rows(rendered)["nan_row"]
+    assert row[2] == "typ nan MHz" and row[3].startswith("no:")
+
+
+def test_a_negative_figure_under_a_lone_max_is_not_met(rendered):
+    row = rows(rendered)["negative_row"]
+    assert row[2] == "typ -5 mW" and row[3].startswith("no:")
+
+
+def test_a_status_other_than_pass_is_not_yes(rendered):
+    assert rows(rendered)["na_row"][3] == "n/a: nothing to judge: a made-up reason"
+
+
+def test_the_verdict_is_signoff_s_not_the_limits(rendered, tmp_path):
+    # 1.9 GHz lies over its 1.8 GHz max, yet signoff passed it: the table copies signoff
+    assert rows(rendered)["outside_passed"][3] == "yes"
+    # and in the other order: 15.43 ps lies under its 20 ps max at every corner, and signoff failed it
+    run = copy_case(tmp_path / "other")
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"][1]["text"] = "a made-up miss"
+    (run / "report.json").write_text(json.dumps(report))
+    (run / "spec/values.csv").write_text((run / "spec/values.csv").read_text().replace("27.7,ps", "15.0,ps"))
+    status, text, err = render(run)
+    assert status == 0, err
+    assert rows(text)["missed_row"][3] == "no: a made-up miss"
+
+
+def test_the_source_is_the_run_s_netlist_and_never_a_guess(rendered):
+    assert rows(rendered)["outside_passed"][4] == "extracted"
+    assert rows(rendered)["unnamed_row"][4] == "not named by the run"
+
+
+def test_rows_with_no_figure_are_listed_with_signoff_s_word(rendered):
+    assert "no_figure" not in rows(rendered) and "stretch_row" not in rows(rendered)
+    listed = rendered.split("Rows with no figure in this run", 1)[1]
+    assert "- `no_figure` (model.bw_mhz, 1.5 to 2.5 MHz, binding)" in listed
+    assert "Signoff: open: there is no [[bench]] named model yet" in listed
+    assert "- `stretch_row` (loop.spur_dbc, <= -35 dBc, stretch)" in listed
+    assert "not judged: stretch row stretch_row, not measured" in listed
+
+
+def test_the_header_names_the_run_its_commit_and_signoff_s_verdict(rendered):
+    assert "Figures from `a test run`" in rendered and "commit abc1234" in rendered
+    assert "signoff's verdict SIGNOFF FAIL; checks not run: lock, faults" in rendered
+    assert rendered.endswith("Text after the table stays.\n")
+
+
+def test_the_values_file_may_name_the_run(tmp_path):
+    run = copy_case(tmp_path)
+    status, text, err = render(run / "spec" / "values.csv", run / "README.md", run / "limits.toml")
+    assert status == 0, err
+    assert rows(text)["met_row"][3] == "yes"
+
+
+def broken(run, what):
+    report = run / "report.json"
+    if what == "no report":
+        report.unlink()
+    elif what == "no values":
+        (run / "spec/values.csv").unlink()
+    elif what == "garbled report":
+        report.write_text(report.read_text()[:200])
+    elif what == "no spec check":
+        data = json.loads(report.read_text())
+        del data["checks"]["spec"]
+        report.write_text(json.dumps(data))
+    elif what == "a row not judged":
+        data = json.loads(report.read_text())
+        data["checks"]["spec"]["items"] = [i for i in data["checks"]["spec"]["items"] if i["name"] != "missed_row"]
+        report.write_text(json.dumps(data))
+    elif what == "a stretch row neither judged nor noted":
+        data = json.loads(report.read_text())
+        data["checks"]["spec"]["notes"] = []
+        report.write_text(json.dumps(data))
+    elif what == "a row without a status":
+        data = json.loads(report.read_text())
+        del data["checks"]["spec"]["items"][0]["status"]
+        report.write_text(json.dumps(data))
+    elif what == "a nan row passed":
+        data = json.loads(report.read_text())
+        data["checks"]["spec"]["items"][3]["status"] = "pass"
+        report.write_text(json.dumps(data))
+    elif what == "garbled values":
+        (run / "spec/values.csv").write_text("row;where;value\nmet_row;typ;3.7\n")
+
+
+@pytest.mark.parametrize("what", ["no report", "no values", "garbled report", "no spec check", "a row not judged",
+                                  "a stretch row neither judged nor noted", "a row without a status",
+                                  "a nan row passed", "garbled values"])
+def test_a_broken_run_fails_and_leaves_the_readme(tmp_path, what):
+    run = copy_case(tmp_path)
+    before = (run / "README.md").read_text()
+    broken(run, what)
+    status, after, err = render(run)
+    assert status != 0 and err
+    assert after == before
+
+
+def test_a_readme_without_markers_fails(tmp_path):
+    run = copy_case(tmp_path)
+    (run / "README.md").write_text("no markers\n")
+    status, after, _ = render(run)
+    assert status != 0 and after == "no markers\n"
