@@ -180,12 +180,19 @@ def main(argv=None):
     parser.add_argument("--i-prop", type=float, default=48.0, help="proportional pump current at nominal trim, uA")
     parser.add_argument("--settle", type=int, default=30, help="reference cycles before the lock window (preset aim)")
     parser.add_argument("--spice", action="store_true", help="print the values as .param lines for a deck")
+    parser.add_argument("--source", default=None,
+                        help="the run the gains and currents come from (bench, corner, date or commit), written into "
+                             "the --spice header; --spice needs it")
     args = parser.parse_args(argv)
+    if args.spice and not (args.source and args.source.strip()):
+        parser.error("--spice needs --source: the run that measured the gains and currents, e.g. "
+                     "--source 'ring bench and pump bench, typ, signoff sim, 2026-12-19, commit abc1234'")
     p = design(args.k_int * 1e6, args.k_prop * 1e6, args.i_int * 1e-6, args.i_prop * 1e-6)
     if args.spice:
         print("* loop values printed by model/loop_design.py "
               f"--k-int {args.k_int:g} --k-prop {args.k_prop:g} --i-int {args.i_int:g} --i-prop {args.i_prop:g} "
               f"--settle {args.settle}")
+        print(f"* gains and currents from: {' '.join(args.source.split())}")
         print(f".param kint={p['k_int']:.6g} kprop={p['k_prop']:.6g} iint={p['i_int']:.6g} iprop={p['i_prop']:.6g}")
         print(f".param rp={p['r']:.6g} cint={p['c_int']:.6g} cp={p['c_p']:.6g} nfb={N}")
         print(f"* preset pull: relative ring offset per ps of start error (fb late), the least largest error over the")

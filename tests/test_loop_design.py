@@ -162,3 +162,20 @@ def test_deck_values_carry_the_aim_for_the_decks_lock_window():
     p = deck_values()
     pullps = float(re.search(r"pullps=([-+0-9.eE]+)", values).group(1))
     assert pullps == pytest.approx(L.preset_aim(p, 1e-12, lock_from), rel=1e-5)
+
+
+def test_spice_values_name_the_run_of_their_gains(capsys):
+    source = "ring bench and pump bench, typ, signoff sim, 2026-12-19, commit abc1234"
+    assert L.main(["--k-int", "880", "--k-prop", "305", "--spice", "--source", source]) == 0
+    header = capsys.readouterr().out.splitlines()[:2]
+    assert header[0].startswith("* loop values printed by model/loop_design.py --k-int 880 --k-prop 305")
+    assert header[1] == f"* gains and currents from: {source}"
+
+
+@pytest.mark.parametrize("source", [None, "", "  "])
+def test_spice_values_without_their_source_are_refused(capsys, source):
+    argv = ["--k-int", "880", "--k-prop", "305", "--spice"] + ([] if source is None else ["--source", source])
+    with pytest.raises(SystemExit) as stop:
+        L.main(argv)
+    assert stop.value.code != 0
+    assert ".param" not in capsys.readouterr().out

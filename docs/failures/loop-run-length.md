@@ -1,59 +1,71 @@
 # Loop run: the transistor loop was too slow to simulate for its settling time
 
-**Seen.** With every block as transistors the top has 490 MOS, 539 HBTs and 363 resistors (9274 circuit equations).
-At the 10 ps step that 50 steps a 2 GHz cycle need, the typical corner ran at 6.4 s of CPU a simulated nanosecond
-(60 ns in 382 s; about 5 Newton iterations a step, 80% of the time in the devices' evaluation: PSP103 about 9 us
-and VBIC about 6 us a device and iteration, measured on 200 copies of each). The deck of the behavioural loop
-settled for 100 reference cycles before its lock window (1.4 us of run): 2.5 hours a corner.
+Each figure below names its run; where a figure came from a trial run whose folder and log were not kept, it says
+so ("not recorded"). All simulations are of the transistor schematic unless a figure says model.
+
+**Seen.** With every block as transistors the top had 490 MOS, 539 HBTs and 363 resistors (9274 circuit
+equations; the blocks of commit af3efeb, 2026-12-19). At the 10 ps step that 50 steps a 2 GHz cycle need, the
+typical corner ran at 6.4 s of CPU a simulated nanosecond (60 ns in 382 s; about 5 Newton iterations a step, 80%
+of the time in the devices' evaluation: PSP103 about 9 us and VBIC about 6 us a device and iteration, measured on
+200 copies of each). These came from trial runs of the loop deck at typical and of a timing deck of 200 copies
+while af3efeb was written; they are not recorded. The deck of the behavioural loop of that time (commit b979ffa)
+settled for 100 reference cycles before its lock window (1.4 us of run): 2.5 hours a corner at that rate.
 
 **Cause.** The start error settled on the loop's slow pole, which lies near the zero (w_c / 6): a start with the
-ring exactly at 2.0 GHz and 300 ps of phase error still carried 30 ps after 0.6 us (linear model of
-`model/loop_design.py`). Neither a looser `reltol` nor `abstol`/`vntol`, `chgtol` or `trtol` cut the iterations;
-KLU cut the time by about 20%.
+ring exactly at 2.0 GHz and 300 ps of phase error still carried 30 ps after 0.6 us (model: the linear model of
+`model/loop_design.py` with the loop values of af3efeb's `benches/loop_values.inc`). Neither a looser `reltol`
+nor `abstol`/`vntol`, `chgtol` or `trtol` cut the iterations; KLU cut the time by about 20% (trial runs at
+typical, not recorded).
 
-**Fix.** The preset now starts the loop on its fast modes: the ring is preset slower than 2.0 GHz by the
-frequency that the integral pump will add while it pulls the start error in (`preset_pull`: the start state with
-no share in the slow mode's left eigenvector). The linear model then settles from 270 ps to under 8 ps in 400 ns,
-so the settle is 40 reference cycles and the whole run 0.8 us; the deck selects KLU (`.option klu`, transient only).
+**Fix, in commit af3efeb.** The preset started the loop on its fast modes: the ring was preset slower than
+2.0 GHz by the frequency that the integral pump would add while it pulled the start error in (`preset_pull`: the
+start state with no share in the slow mode's left eigenvector). The same linear model (model) then settled from
+270 ps to under 8 ps in 400 ns, so the settle was 40 reference cycles and the whole run 0.8 us; the deck selects
+KLU (`.option klu`, transient only). Commit a8a854e later replaced `preset_pull` by `preset_aim` and the settle
+by 30 cycles (the last section).
 
 ## CI: the whole run went past its 7200 s
 
 **Seen.** The project's CI on commit 1fc46ca was stopped at 7200 s, while `signoff run` was still in its benches
 (its log ends after the lock check). The whole run of commit e2e28c8 on this machine (8 cores, `.ci/run` in a
-clean clone) had taken 111 minutes, its loop runs about 90 minutes of one core a corner.
+clean clone, 2026-12-19) had taken 111 minutes, its loop runs about 90 minutes of one core a corner.
 
 **Cause.** The loop run is most of the run: three corners of about 0.85 us of the whole top at 10 ps steps (about
 5.3 s of CPU a simulated ns at typical: 1215 steps and 4.3 Newton iterations a step in 12 ns, 9.2 ms of device
 evaluation an iteration; a 12 ns run with the ten output buffers left out took 34 s of load against 49 s, with the
-ten samplers left out 40 s, with the six CML dividers left out 44 s). Tolerances (`reltol`, `abstol`, `vntol`,
-`chgtol`) changed the iterations by under 10%. Where the loop's corners start after the other benches, the run
-is their sum, not the longest of them.
+ten samplers left out 40 s, with the six CML dividers left out 44 s). These are from 12 ns trial runs of the loop
+deck at typical on the blocks of e2e28c8 (2026-12-19), not recorded. Tolerances (`reltol`, `abstol`, `vntol`,
+`chgtol`) changed the iterations by under 10% (the same trials). Where the loop's corners start after the other
+benches, the run is their sum, not the longest of them.
 
-**Fix.** The loop bench is listed first in `signoff/opphase.toml`, and `.ci/run` prints the machine's cores and
-the times at which it starts and ends. The listing did not decide the order: in the whole run of commit 869e4ae
-(stopped after 13 minutes) signoff started the ring and mpd benches' three corners each with the loop's slow
-and typical corners, eight runs, and the loop's fast corner 11 minutes later, when the ring's slow run ended.
-The preset's tries are now longer (three to five of 36 ns, for a ring that has settled from the ramp:
-docs/failures/loop-typ-preset-drift.md), so the run's settle was cut from 40 to 30 reference cycles; a corner's
-run is then about 0.85 us, 90 to 100 minutes of one core, and the whole CI run about 105 minutes. The pending
-row ci-time stays until the loop model takes over the long runs.
+**Fix, in commits 869e4ae and 61279d2.** The loop bench is listed first in `signoff/opphase.toml`, and `.ci/run`
+prints the machine's cores and the times at which it starts and ends. The listing did not decide the order: in
+the whole run of commit 869e4ae (`.ci/run`, 2026-12-19, stopped after 13 minutes) signoff started the ring and
+mpd benches' three corners each with the loop's slow and typical corners, eight runs, and the loop's fast corner
+11 minutes later, when the ring's slow run ended. The preset's tries of that revision were longer (three to five
+of 36 ns, for a ring that had settled from the ramp), so the run's settle, 40 reference cycles in af3efeb and
+35 in 869e4ae, was cut to 30 in commit f715923; a corner's run was then about 0.85 us, 90 to 100 minutes of one core, and the whole CI run
+about 105 minutes (an estimate from the times above, not a run).
 
 ## CI: the fast corner's loop run is the last to start and the slowest
 
 **Seen.** The project's CI on commit 062078a was stopped at 7200 s again (its log ends after the lock check). A
-scheduling run of `signoff run --only spec` with stand-in decks that print their start times (2026-12-19) showed
-the order: signoff starts the ring and mpd benches' three corners each and the loop's typical and slow corners
-(eight runs on eight cores), and the loop's fast corner when the first of them ends; listing the loop bench first
-in `signoff/opphase.toml`, or giving the ring and mpd benches longer `minutes`, did not change it. The fast corner
-is also the slowest: 14 ns of the top from the ramp took 7990 Newton iterations at fast against 6294 at typ (the
-same 1414 time steps; 7089 at the fast process with the temperature at 27 C), and an 87 ns try took 10.5 minutes
-at fast against 7.5 at typ with three runs on the machine. Tolerances (abstol, vntol, reltol, gmin) and the HBTs'
-self-heating (selft = 0, for the count only) moved the iterations by under 6%.
+scheduling run of `signoff run --only spec` with stand-in decks that print their start times (2026-12-19, not
+recorded beyond this order) showed the order: signoff starts the ring and mpd benches' three corners each and the
+loop's typical and slow corners (eight runs on eight cores), and the loop's fast corner when the first of them
+ends; listing the loop bench first in `signoff/opphase.toml`, or giving the ring and mpd benches longer
+`minutes`, did not change it. The fast corner is also the slowest: 14 ns of the top from the ramp took 7990
+Newton iterations at fast against 6294 at typ (the same 1414 time steps; 7089 at the fast process with the
+temperature at 27 C), and an 87 ns try took 10.5 minutes at fast against 7.5 at typ with three runs on the
+machine. These are trial runs of the loop deck of 062078a (2026-12-19), not recorded. Tolerances (abstol, vntol,
+reltol, gmin) and the HBTs' self-heating (selft = 0, for the count only) moved the iterations by under 6% (the
+same trials).
 
-**Fix.** The run no longer follows tries: it starts from a table of presets at each corner and checks them from
-its own first 82 ns (docs/failures/loop-typ-preset-drift.md), so a corner is one run of 0.76 us (about 75 to 95
-minutes of one core) and the tries run only when the table is stale. The whole run of commit a8a854e (`.ci/run`
-in a clean clone, empty HOME, 8 cores, 2026-12-19) took 82 minutes: the ring and mpd benches' first run ended
-after 6.5 minutes, the loop's typical corner took 61 minutes, slow 56 and fast 75. The whole run of 3843c37 (the
-same benches) took 66.5 minutes and ended SIGNOFF OPEN. The pending row ci-time stays:
-CI takes well over the 30 minutes it aims at while the transistor loop runs at three corners.
+**Fix, in commit a8a854e.** The run no longer follows tries: it starts from a table of presets at each corner and
+checks them from its own first 82 ns (the failure note "Loop run: the typical corner did not lock in the run's
+0.8 us"), so a corner is one run of 0.76 us (about 75 to 95 minutes of one core) and the tries run only when the
+table is stale. The whole run of commit a8a854e (`.ci/run` in a clean clone, empty HOME, 8 cores, 2026-12-19)
+took 82 minutes: the ring and mpd benches' first run ended after 6.5 minutes, the loop's typical corner took 61
+minutes, slow 56 and fast 75. The whole run of 3843c37 (the same benches, `.ci/run`, 2026-12-19 15:30 UTC) took
+66.5 minutes and ended SIGNOFF OPEN. The pending row ci-time stays: CI takes well over the 30 minutes it aims at
+while the transistor loop runs at three corners.

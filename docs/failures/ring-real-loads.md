@@ -13,6 +13,15 @@ stand-ins, not in the ring.
 
 **Fix.** The route is now the ring's own wire load (20 fF a phase: 150 um out and 50 um inside the ring), and each
 tail is seven units of ictl instead of eight (Nx=7, rppd w=7u), with the loads scaled to match (rppd w=1.75u,
-pmos 10.5u) so the replica, unchanged at 2/7 of a stage, still sets the swing. At typical the ring bench then gives
+pmos 10.5u) so the replica, unchanged at 2/7 of a stage, still sets the swing. At typical the ring bench then gave
 2.0 GHz in band 4 at vint 0.59 V, 1.29 to 3.79 GHz over the bands and 12.6% least overlap. The band capacitors
 are unchanged.
+
+**Runs.** No run is recorded for the figures above: they came from the ring bench at the typical corner
+(`signoff sim signoff/opphase.toml ring --corner typ`, transistor schematic), run while the blocks of commit
+af3efeb (2026-12-19 01:25 UTC, the first transistor blocks, which hold the fix) were written, and neither run
+folder nor log was kept. The first recorded figures of the fixed ring are those of the whole run of commit
+3843c37 (`signoff run signoff/opphase.toml`, 2026-12-19 16:36 UTC, transistor schematic; the README's results
+table of that run): 1.2991 to 3.7755 GHz and 12.52% least overlap at typical, on the same ring netlist (from
+af3efeb to 3843c37 only the ring's header changed) and a ring bench changed since by commits 2d03e78 (rshunt),
+869e4ae, 61279d2 (the start) and 062078a.
