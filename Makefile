@@ -1,6 +1,12 @@
 # opphase: make targets. `make` lists them.
 SHELL := /bin/bash
-PYTHON ?= python3
+# The project's Python packages live in a virtual environment under build/ (a distribution's own python3 refuses
+# pip installs); its bin comes first on PATH for every target, so that the benches' scripts, which signoff runs
+# as `python3 benches/...`, find them. BASE_PYTHON makes the environment.
+VENV ?= build/venv
+BASE_PYTHON ?= python3
+PYTHON ?= $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/opphase.toml
 CORNER ?= typ
@@ -18,12 +24,14 @@ help:  ## list the targets
 	@echo "opphase make targets:"
 	@grep -E '^[a-z][a-z0-9_-]*:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | awk -F'\t' '{printf "  %-14s %s\n", $$1, $$2}'
 
-setup:  ## install the Python packages the project imports
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+setup:  ## make the virtual environment build/venv and install the Python packages the project imports into it
+	@[ -x $(VENV)/bin/python3 ] || $(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir -q -r requirements.txt
 
 test: pytest signoff  ## the measurement code's tests, then signoff run on every configuration in signoff/
 
-pytest:  ## the measurement code's tests
+pytest:  ## the measurement code's tests (in the environment that make setup made)
+	@command -v $(PYTHON) >/dev/null || { echo "no $(PYTHON): run make setup first"; exit 1; }
 	$(PYTHON) -m pytest
 
 signoff:  ## signoff run, whole, on every configuration in signoff/ (its last line is the verdict)
