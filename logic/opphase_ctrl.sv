@@ -69,7 +69,8 @@ module opphase_ctrl #(
   // ---- states ----------------------------------------------------------------------------------------------
   typedef enum logic [3:0] {
     S_BIAS = 4'd0, S_BSET = 4'd1, S_BCNT = 4'd2, S_TSET = 4'd3, S_TRD = 4'd4, S_DIV = 4'd5,
-    S_CLOSE = 4'd6, S_LOCKW = 4'd7, S_LOCKED = 4'd8, S_HOLD = 4'd9, S_FAIL = 4'd10, S_PD = 4'd11
+    S_CLOSE = 4'd6, S_LOCKW = 4'd7, S_LOCKED = 4'd8, S_HOLD = 4'd9, S_FAIL = 4'd10, S_PD = 4'd11,
+    S_PRED = 4'd12
   } state_t;
 
   typedef enum logic [1:0] { W_IDLE = 2'd0, W_WAIT = 2'd1, W_RUN = 2'd2, W_DONE = 2'd3 } win_t;
@@ -185,42 +186,57 @@ module opphase_ctrl #(
     return dd[3:0];
   endfunction
 
+  // stage 2: each sample's step from the phase before it (a refused code keeps the last phase), registered
   logic [3:0]         ph_last;
-  logic signed [31:0] acc;
-  logic signed [3:0]  step_a, step_b;
-  logic signed [4:0]  step_ab;
+  logic signed [3:0]  step_a, step_b, s_a, s_b;
   logic [3:0]         ph_mid, ph_new;
-  logic [15:0]        acc_a16, acc_b16;
+  logic [1:0]         i_a, i_b;
   always @* begin
-    step_a  = d_val_a ? wrap_step(d_ph_a, ph_last) : 4'sd0;
-    ph_mid  = d_val_a ? d_ph_a : ph_last;
-    step_b  = d_val_b ? wrap_step(d_ph_b, ph_mid) : 4'sd0;
-    ph_new  = d_val_b ? d_ph_b : ph_mid;
-    step_ab = 5'(step_a) + 5'(step_b);
-    acc_a16 = acc[15:0] + 16'(step_a);
-    acc_b16 = acc[15:0] + 16'(step_ab);
+    step_a = d_val_a ? wrap_step(d_ph_a, ph_last) : 4'sd0;
+    ph_mid = d_val_a ? d_ph_a : ph_last;
+    step_b = d_val_b ? wrap_step(d_ph_b, ph_mid) : 4'sd0;
+    ph_new = d_val_b ? d_ph_b : ph_mid;
   end
-  logic [2:0] inc_ab;
-  assign inc_ab = {1'b0, inc_a} + {1'b0, inc_b};
-
-  logic [15:0] n_bubble, n_refused;
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
       ph_last <= 4'd4;
-      acc     <= 32'sd0;
+      {s_a, s_b, i_a, i_b} <= '0;
     end else begin
       ph_last <= ph_new;
-      acc     <= acc + 32'(step_ab);
+      s_a     <= step_a;
+      s_b     <= step_b;
+      i_a     <= inc_a;
+      i_b     <= inc_b;
     end
+
+  // stage 3: the accumulator, and its value at each of the two samples (low 16 bits) for the window
+  logic signed [31:0] acc;
+  logic signed [4:0]  step_ab;
+  logic [15:0]        acc_a16, acc_b16;
+  always @* begin
+    step_ab = 5'(s_a) + 5'(s_b);
+    acc_a16 = acc[15:0] + 16'(s_a);
+    acc_b16 = acc[15:0] + 16'(step_ab);
+  end
+  logic [2:0] inc_ab;
+  assign inc_ab = {1'b0, i_a} + {1'b0, i_b};
+
+  logic [15:0] n_bubble, n_refused;
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) acc <= 32'sd0;
+    else         acc <= acc + 32'(step_ab);
 
   // ---- measurement window: a count of reference cycles, sample by sample --------------------------------
   // It starts at the first sample that shows a new reference cycle, then counts reference cycles and samples
   // (half-periods of clk) until `len` reference cycles have passed; win_r is the accumulator's change over the
-  // window (tenths of a ring period) and win_c the number of samples.
+  // window (tenths of a ring period) and win_c the number of samples. win_r and the count's own reading of the
+  // same change (win_rc) are formed in the period after the window ends, and the sequencer acts on them one
+  // period later still (win_ok).
   win_t               win_st;
   logic [9:0]         win_len, win_cnt, win_ns, win_c;
-  logic [15:0]        win_acc0;
-  logic signed [15:0] win_r;
+  logic [15:0]        win_acc0, win_acc1;
+  logic signed [15:0] win_r, win_rc;
+  logic               win_ok, win_done;
 
   typedef struct packed {
     win_t               st;
@@ -228,7 +244,7 @@ module opphase_ctrl #(
     logic [9:0]         ns;
     logic [15:0]        acc0;
     logic [9:0]         c;
-    logic signed [15:0] r;
+    logic [15:0]        acc1;
   } wstate_t;
 
   function automatic wstate_t win_step(input wstate_t w, input logic [9:0] len, input logic [1:0] inc,
@@ -245,8 +261,8 @@ module opphase_ctrl #(
       n.ns  = w.ns + 10'd1;
       if (n.cnt >= len) begin
         n.st = W_DONE;
-        n.c  = n.ns;
-        n.r  = $signed(acc16 - w.acc0);
+        n.c    = n.ns;
+        n.acc1 = acc16;
       end
     end
     return n;
@@ -259,10 +275,21 @@ module opphase_ctrl #(
     w_now.ns   = win_ns;
     w_now.acc0 = win_acc0;
     w_now.c    = win_c;
-    w_now.r    = win_r;
-    w_a   = win_step(w_now, win_len, inc_a, acc_a16);
-    w_b   = win_step(w_a,   win_len, inc_b, acc_b16);
+    w_now.acc1 = win_acc1;
+    w_a   = win_step(w_now, win_len, i_a, acc_a16);
+    w_b   = win_step(w_a,   win_len, i_b, acc_b16);
   end
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      win_r  <= 16'sd0;
+      win_rc <= 16'sd0;
+      win_ok <= 1'b0;
+    end else begin
+      win_r  <= $signed(win_acc1 - win_acc0);
+      win_rc <= 16'($signed({2'b00, win_c}) - CM) * 16'sd100;   // 100 tenths a half-period over 64 cycles
+      win_ok <= (win_st == W_DONE);
+    end
+  assign win_done = (win_st == W_DONE) && win_ok;
 
   // ---- registers written by the port ----------------------------------------------------------------------
   logic [15:0] ctrl, trim_num;
@@ -290,6 +317,7 @@ module opphase_ctrl #(
   logic [4:0]         n_reads;
   logic [17:0]        div_rem;
   logic [4:0]         div_q;
+  logic               div_init;
   logic [15:0]        lk_ref;
   logic [9:0]         lk_cnt;
   logic               cal_done, lol_seen, lor_seen, preset_on;
@@ -308,13 +336,23 @@ module opphase_ctrl #(
     else               k0 = bk[3:0];
     jump = (k0 > MID) ? (k0 - MID) : (MID - k0);
   end
+  // registered: the state S_PRED gives them a period after the count is chosen
+  logic [3:0] k0_r;
+  logic [9:0] jump_len;
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      k0_r     <= MID;
+      jump_len <= TSET_N;
+    end else begin
+      k0_r     <= k0;
+      jump_len <= TSET_N + TSTEP_N * {6'd0, (jump > 4'd4) ? 4'd4 : jump};
+    end
 
   // trim reading: agreement of the MPD reading with the half-period count (100 tenths a count)
-  logic signed [15:0] rd_ctr, rd_dif;
+  logic signed [15:0] rd_dif;
   logic               rd_valid, rd_sign;
   always @* begin
-    rd_ctr   = 16'($signed({2'b00, win_c}) - CM) * 16'sd100;
-    rd_dif   = win_r - rd_ctr;
+    rd_dif   = win_r - win_rc;
     rd_valid = (rd_dif <= 16'sd300) && (rd_dif >= -16'sd300);
     if (rd_valid)                          rd_sign = !win_r[15];           // at or above 2.0 GHz
     else if ($signed({2'b00, win_c}) != CM) rd_sign = ($signed({2'b00, win_c}) > CM);
@@ -325,9 +363,6 @@ module opphase_ctrl #(
   logic signed [15:0] lk_d;
   assign lk_d = $signed(acc[15:0] - lk_ref);
 
-  logic [9:0] jump_len;
-  assign jump_len = TSET_N + TSTEP_N * {6'd0, (jump > 4'd4) ? 4'd4 : jump};
-
   logic signed [15:0] abs_lo, abs_hi;
   assign abs_lo = r_lo[15] ? -r_lo : r_lo;
   assign abs_hi = r_hi[15] ? -r_hi : r_hi;
@@ -336,7 +371,7 @@ module opphase_ctrl #(
   assign g2 = {1'b0, gain[15:0], 1'b0};
 
   logic cal_state;   // a calibration state after the bias wait: the reference lost here restarts the sequence
-  assign cal_state = (st == S_BSET) || (st == S_BCNT) || (st == S_TSET) || (st == S_TRD) ||
+  assign cal_state = (st == S_BSET) || (st == S_BCNT) || (st == S_PRED) || (st == S_TSET) || (st == S_TRD) ||
                      (st == S_DIV) || (st == S_CLOSE);
 
   localparam state_t ST_RESET = CTRL_RESET[0] ? S_LOCKW : S_BIAS;
@@ -360,7 +395,7 @@ module opphase_ctrl #(
       win_ns    <= 10'd0;
       win_acc0  <= 16'd0;
       win_c     <= 10'd0;
-      win_r     <= 16'sd0;
+      win_acc1  <= 16'd0;
       c_prev    <= 10'd0;
       c_sel     <= 10'd0;
       have_prev <= 1'b0;
@@ -376,6 +411,7 @@ module opphase_ctrl #(
       n_reads   <= 5'd0;
       div_rem   <= 18'd0;
       div_q     <= 5'd0;
+      div_init  <= 1'b0;
       lk_ref    <= 16'd0;
       lk_cnt    <= 10'd0;
       cal_done  <= 1'b0;
@@ -389,7 +425,7 @@ module opphase_ctrl #(
       win_ns   <= w_b.ns;
       win_acc0 <= w_b.acc0;
       win_c    <= w_b.c;
-      win_r    <= w_b.r;
+      win_acc1 <= w_b.acc1;
 
       if (lor_next) lor_seen <= 1'b1;
       if (wr_status && reg_wdata[13]) lol_seen <= 1'b0;
@@ -442,23 +478,23 @@ module opphase_ctrl #(
           S_BIAS: begin
             if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= BIAS_N;
-            end else if (win_st == W_DONE && !lor_next) begin
+            end else if (win_done && !lor_next) begin
               st <= S_BCNT; win_st <= W_IDLE; have_prev <= 1'b0;
-            end else if (win_st == W_DONE) begin
+            end else if (win_done) begin
               win_st <= W_IDLE;
             end
           end
           S_BSET: begin
             if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= BSET_N;
-            end else if (win_st == W_DONE) begin
+            end else if (win_done) begin
               st <= S_BCNT; win_st <= W_IDLE;
             end
           end
           S_BCNT: begin
             if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= BCNT_N;
-            end else if (win_st == W_DONE) begin
+            end else if (win_done) begin
               win_st <= W_IDLE;
               if ($signed({2'b00, win_c}) >= CT || band == 3'd0) begin
                 // this band's middle tap is at or above 2.0 GHz (or no faster band is left): take the
@@ -470,7 +506,7 @@ module opphase_ctrl #(
                 end else begin
                   c_sel <= win_c;
                 end
-                st      <= S_TSET;
+                st      <= S_PRED;
                 have_t  <= 1'b0;
                 n_reads <= 5'd0;
               end else begin
@@ -481,37 +517,37 @@ module opphase_ctrl #(
               end
             end
           end
+          S_PRED: st <= S_TSET;   // the start tap is predicted from the chosen count (k0_r)
           S_TSET: begin
             // the first settling after the search goes to the start tap predicted from the count
             if (win_st == W_IDLE) begin
               win_st <= W_WAIT;
               if (!have_t) begin
-                tap     <= k0;
+                tap     <= k0_r;
                 win_len <= jump_len;
               end else begin
                 win_len <= TSET_N;
               end
-            end else if (win_st == W_DONE) begin
+            end else if (win_done) begin
               st <= S_TRD; win_st <= W_IDLE;
             end
           end
           S_TRD: begin
             if (win_st == W_IDLE) begin
               win_st <= W_WAIT; win_len <= TRD_N;
-            end else if (win_st == W_DONE) begin
+            end else if (win_done) begin
               win_st  <= W_IDLE;
               n_reads <= n_reads + 5'd1;
               if (have_t && rd_valid && v_prev && (rd_sign != s_prev)) begin
                 // two adjacent taps on either side of 2.0 GHz
                 if (tap > k_prev) begin
                   k_lo <= k_prev; r_lo <= r_prev; r_hi <= win_r; gain <= win_r - r_prev;
-                  div_rem <= {1'b0, trim_num, 1'b0} + {2'b00, win_r - r_prev};
                 end else begin
                   k_lo <= tap; r_lo <= win_r; r_hi <= r_prev; gain <= r_prev - win_r;
-                  div_rem <= {1'b0, trim_num, 1'b0} + {2'b00, r_prev - win_r};
                 end
-                div_q <= 5'd0;
-                st    <= S_DIV;
+                div_q    <= 5'd0;
+                div_init <= 1'b1;
+                st       <= S_DIV;
               end else begin
                 k_prev <= tap;
                 r_prev <= win_r;
@@ -531,6 +567,9 @@ module opphase_ctrl #(
             // (4 + pc) = round(TRIM_NUM / gain) = floor((2 TRIM_NUM + gain) / (2 gain)), by subtraction
             if (gain <= 16'sd0) begin
               st <= S_FAIL;
+            end else if (div_init) begin
+              div_init <= 1'b0;
+              div_rem  <= {1'b0, trim_num, 1'b0} + {2'b00, gain};
             end else if (div_rem >= g2 && div_q < 5'd20) begin
               div_rem <= div_rem - g2;
               div_q   <= div_q + 5'd1;
@@ -550,7 +589,7 @@ module opphase_ctrl #(
               end else begin
                 tap <= k_lo + 4'd1; win_len <= (tap == k_lo + 4'd1) ? 10'd1 : TSET_N;
               end
-            end else if (win_st == W_DONE) begin
+            end else if (win_done) begin
               win_st   <= W_IDLE;
               \force     <= 1'b0;
               hold     <= 1'b0;

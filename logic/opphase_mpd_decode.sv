@@ -6,7 +6,7 @@
 // phase; a code more than 2 bits from every rotation is refused (valid low). This is the reading of the
 // model's MPD decoder (its docstring: code order, bubbles), bit for bit; a unit test compares all 1024 codes.
 //
-// Combinational; about 10 x (10 XOR + a 10-bit population count) and a 10-way least-of compare.
+// Combinational: 10 x (10 XOR + a 10-bit population count) and a 10-way tournament for the nearest.
 module opphase_mpd_decode (
   input  logic [9:0] code,
   output logic [3:0] phase,   // 0..9, tenths of a ring period (the nearest rotation)
@@ -25,19 +25,23 @@ module opphase_mpd_decode (
     return n;
   endfunction
 
+  // The ten distances in parallel, then the nearest by a tournament of contiguous ranges in which the lower
+  // range wins a tie: the lowest phase among the nearest. About 20 gate levels.
+  logic [3:0] hd [10];
+  logic [3:0] p1 [5], q1 [5];          // level 1: phases 2i, 2i+1
+  logic [3:0] p2a, q2a, p2b, q2b;      // level 2: 0..3, 4..7
+  logic [3:0] p3, q3;                  // level 3: 0..7
   logic [3:0] best_d;
-  logic [3:0] d;
   always @* begin
-    best_d = 4'd15;
-    phase  = 4'd0;
-    d      = 4'd0;
-    for (int m = 0; m < 10; m++) begin
-      d = ones(code ^ ROT[10*m +: 10]);
-      if (d < best_d) begin   // strictly less: the first of the nearest, the lowest phase
-        best_d = d;
-        phase  = 4'(m);
-      end
+    for (int m = 0; m < 10; m++) hd[m] = ones(code ^ ROT[10*m +: 10]);
+    for (int i = 0; i < 5; i++) begin
+      if (hd[2*i] <= hd[2*i+1]) begin p1[i] = 4'(2*i);     q1[i] = hd[2*i];   end
+      else                          begin p1[i] = 4'(2*i + 1); q1[i] = hd[2*i+1]; end
     end
+    if (q1[0] <= q1[1]) begin p2a = p1[0]; q2a = q1[0]; end else begin p2a = p1[1]; q2a = q1[1]; end
+    if (q1[2] <= q1[3]) begin p2b = p1[2]; q2b = q1[2]; end else begin p2b = p1[3]; q2b = q1[3]; end
+    if (q2a <= q2b)     begin p3  = p2a;   q3  = q2a;   end else begin p3  = p2b;   q3  = q2b;   end
+    if (q3 <= q1[4])    begin phase = p3;  best_d = q3; end else begin phase = p1[4]; best_d = q1[4]; end
     valid  = (best_d <= 4'd2);
     bubble = valid && (best_d != 4'd0);
   end

@@ -87,8 +87,9 @@ not yet), hold the code before; such a reading spans M + 1 codes' steps over M c
 
 ## The sequence
 
-States (STATUS[3:0]): 0 bias, 1 band settle, 2 band count, 3 tap settle, 4 tap reading, 5 divide, 6 close,
-7 wait for lock, 8 locked, 9 holdover, 10 calibration failed, 11 power-down. Times are in reference cycles
+States (STATUS[3:0]): 0 bias, 1 band settle, 2 band count, 12 start-tap prediction (one clk period), 3 tap
+settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover, 10 calibration failed,
+11 power-down. Times are in reference cycles
 (10 ns), counted on the Gray count, and are module parameters (defaults below).
 
 1. **Bias** (`BIAS_CYC` = 50, 0.5 us): force at tap 7 in band 7, hold high; bias and ring settle, and vint from
@@ -111,7 +112,7 @@ States (STATUS[3:0]): 0 bias, 1 band settle, 2 band count, 3 tap settle, 4 tap r
    opposite sign bracket it: k_lo below, k_lo + 1 at or above. The gain is R(k_lo + 1) - R(k_lo), in tenths of
    a ring period over 64 reference cycles: 10 x 64 x 10 ns x 25.5 MHz = 163.2 at the nominal 0.85 GHz/V x
    30 mV. Then (4 + pc) = round(TRIM_NUM / gain), with TRIM_NUM's reset value 1958 = 12 x 163.2 (4 + pc = 12,
-   pc = 8, at the nominal gain), by repeated subtraction (up to 20 clk cycles).
+   pc = 8, at the nominal gain), by repeated subtraction (up to 22 clk cycles).
    **cal_fail** (outputs stay off, force and hold high at tap 7): the walk leaves taps 0..15 or takes 16
    readings without a bracket (no band brackets 2.0 GHz within the taps), the gain is 0 or negative, or (4 + pc)
    falls outside 4..19 (pc outside 0..15).
@@ -126,15 +127,17 @@ States (STATUS[3:0]): 0 bias, 1 band settle, 2 band count, 3 tap settle, 4 tap r
 6. **Outputs on**: `out_en` all high at the first lock; they stay on through loss of lock and holdover, and go
    off at a reset, a restart, a power-down or cal_fail.
 
-The time of the sequence, with these defaults (reference cycles, = clk cycles in lock): reset release 2 clk,
-bias 52, the band search 66 for band 7 and 85 for each further band, the trim 270 for two readings with a
-one-tap start error (126 more for each further reading, 64 more for a four-tap first jump), divide up to 21
-clk, close 2 or 62, lock the loop's settling plus 64. The unit bench (behavioural ring with a 1 MHz, damping-1
-loop, below; 2026-12-19) locked 7.70, 8.27 and 9.42 us after the reset release with the ring's curves scaled by
-1.1, 1.0 and 0.92 (bands 5, 4 and 3 chosen after 4, 4 and 5 bands counted; 0.94 to 1.29 us from the loop's
-closing to lock). The longest sequence the logic allows (eight bands, a four-tap first jump and four readings)
-is about 1480 cycles plus the loop's settling, 14.8 us plus: the architecture's corners (bands 3 to 6 hold
-2.0 GHz) are far from it.
+The time of the sequence, with these defaults, in reference cycles (= clk cycles in lock; each wait or reading
+costs about 4 cycles more than its length: its start, its first reference cycle and two pipeline periods):
+bias and the reset's release 62, the band search 69 for band 7 and 88 for each further band, the start-tap
+prediction 1, the trim 293 for two readings with a one-tap start error (128 more for each further reading, 48
+more for a four-tap first jump), divide up to 22, close 5 or 64, lock the loop's settling plus 64 and 4. The
+unit bench (behavioural ring with a 1 MHz, damping-1 loop, below; 2026-12-19, RTL) locked 7.46, 8.51 and 9.23
+us after the reset release with the ring's curves scaled by 1.1, 1.0 and 0.92 (bands 5, 4 and 3 chosen after 4,
+4 and 5 bands counted; 0.9 to 1.0 us from the loop's closing to lock). With 2.0 GHz in band 3 (the slowest the
+architecture allows: bands 3 to 6 hold it at the corners) the sequence is about 1030 cycles with the loop's
+settling, 10.3 us. The longest the logic allows, eight bands counted and four readings after a four-tap
+jump, is about 1490 cycles plus the loop's settling, over 15 us: a ring whose 2.0 GHz point lies in band 0.
 
 **Preset mode** (CTRL[0]): a write of CTRL with bit 0 set takes band and pc from CTRL[6:4] and CTRL[11:8] and
 closes the loop at once (force and hold low from the next clk edge; no search, no trim), then waits for lock
@@ -186,11 +189,22 @@ write that starts it until 128 words are stored; a host takes differences of con
 (with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With D = 32 the 128 words span 40.96 us, more than
 a 31.5 kHz modulation period (31.7 us).
 
+## Timing
+
+Two clocks, asynchronous to each other: `clk` and `ref_in` (the Gray counter's two flops alone). `clk` runs at
+up to about 120 MHz during the band search (the first band at or above 2.0 GHz at the middle tap), so the
+logic is to be timed at 8.3 ns, with clk's 40% duty: the falling-edge flops make half-period paths of the high
+phase (p1 to ph: 3.3 ns at 120 MHz) and of the low phase (ph, n1 to the rising-edge flops and to the
+loss-of-reference logic: 5 ns). q and the Gray count are asynchronous inputs whose first flops (p1, n1) are
+synchronisers with half a period to settle; rst_n's release goes through the two-flop synchroniser. Every other
+path starts and ends on a rising-edge flop of clk and has a whole period: the decoder, the step and the
+accumulator are one stage each, and the sequencer acts on registered readings.
+
 ## Checks
 
 - `make logic-lint`: Verilator `--lint-only -Wall` (no waiver) and Yosys `read_slang` + `synth -top
   opphase_ctrl`: no latch, no cell but Yosys's own gates and flops, `check -assert`; it prints the cell count
-  (11064 generic cells on 2026-12-19, 2553 of them flops, 2048 of those the capture).
+  (10973 generic cells on 2026-12-19, 2604 of them flops, 2048 of those the capture).
 - The reset bench (`reset`, Icarus, under a second): rst_n low from power-up with clk and the reference running
   and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at
   each edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr`
