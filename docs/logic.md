@@ -209,9 +209,11 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at
   each edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr`
   walking all sixteen registers. It prints `reset_unknown = N` (0 on 2026-12-19) and fails, with no figure,
-  when Icarus is missing, the compile or the run fails, or its output is not whole. A figure is BENCH.NAME, so
-  the specification's row (logic.reset_unknown) reads it from the bench named `logic`, the self-checking bench,
-  which runs the same script.
+  when Icarus is missing, the compile or the run fails, or its output is not whole. `signoff sim
+  signoff/opphase.toml reset --corner typ` runs it. A figure is BENCH.NAME, so the specification's row
+  (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which is to
+  run the same script; until it does, `signoff run` leaves the bench `reset` out (no row reads
+  reset.reset_unknown) and the row stands unmeasured.
 - The unit bench (`tests/logic/`, run by pytest, about two minutes): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
