@@ -1,0 +1,232 @@
+"""The loop model's parameters, taken from what the block benches printed and wrote at one corner.
+
+Each function takes one bench's output (its `name = number` lines, or the ring bench's tables) and returns the
+model's values for that block, in SI units, under the names of the `.param m_NAME` lines that the model's
+netlist (model/loop_model.sp) reads. A figure that a bench did not print, or printed as no number, raises
+ParamError: the model never runs on a guessed value.
+
+  ring (benches/ring.sp tables): every band's curve F_b(v) = c0 + c1 (v - 0.6) + c2 (v - 0.6)^2. A band with three
+    points or more is the least-squares parabola through them; a band with two (the bench's 0.30 and 0.90 V) takes
+    the shape of the band with the most points, scaled to pass through its own two, so that each band keeps the
+    bend that the ring bench measured in the band of 2.0 GHz. rprop = K_prop / K_int at the proportional sweep's
+    point: the proportional path moves the ring as rprop volts of vint per volt of vprop - vcm.
+  pump (benches/pump.sp): cp_int's up and dn currents at vint 0.3, 0.6, 0.9 V; cp_prop's up and dn currents at
+    pc = 0 and with each bit alone (a bit's weight is its code's current less pc = 0's); the integral pump's
+    hold leakage (mV/us on lf's C_int) as a current.
+  pfd (benches/pfd.sp): the up-and-dn overlap at zero phase error (reset_delay_ps).
+  bias (benches/bias.sp): the sixteen tap voltages, vcm, the forced node's 30 mV settling time (to 1 mV: ln 30
+    time constants on C_int, which gives the ladder's Thevenin resistance with the force switch) and the
+    switch's off leakage (mV over 20 us on C_int).
+  divider chain and lf (sim/divchain.sp, sim/lf.sp): each stage's delay and div5's duty; C_int, rp, cp.
+"""
+
+import math
+import re
+
+import numpy as np
+
+from model import tuning
+
+V_CENTRE = 0.6
+BANDS = 8
+TAPS = 16
+TAP_SETTLE_STEPS = 30.0          # the bias bench's tap step (30 mV) over the 1 mV it settles to
+
+
+class ParamError(ValueError):
+    """A bench output that a model parameter can't be taken from."""
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures(text):
+    """{name: value} of every `name = number` line of a bench's output; a later line overrides an earlier."""
+    out = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def need(figs, name, bench):
+    """One printed figure; raises ParamError when it is missing or not finite."""
+    if name not in figs:
+        raise ParamError(f"{bench} bench: no figure {name}")
+    value = figs[name]
+    if not math.isfinite(value):
+        raise ParamError(f"{bench} bench: {name} is not finite")
+    return value
+
+
+# ---- ring -------------------------------------------------------------------------------------------------
+
+def band_curves(rows):
+    """{band: (c0, c1, c2)} in Hz of every band's curve about V_CENTRE, from rows of (band, vint, freq_ghz)."""
+    cv = tuning.curves(rows, BANDS)
+    tuning.check_rising(cv)
+    ref = max(cv, key=lambda b: (len(cv[b][0]), -b))
+    v_ref, f_ref = cv[ref]
+    if len(v_ref) < 3:
+        raise ParamError("ring bench: no band has three points, so no curve's bend is measured")
+    out = {}
+    for band, (v, f) in cv.items():
+        x, hz = v - V_CENTRE, f * 1e9
+        if len(v) >= 3:
+            c2, c1, c0 = np.polyfit(x, hz, 2)
+        else:
+            a2, a1, a0 = np.polyfit(v_ref - V_CENTRE, f_ref * 1e9, 2)
+            shape = np.polyval([a2, a1, a0], x)
+            if shape[1] == shape[0]:
+                raise ParamError(f"ring bench: band {band}'s points are at one frequency of the shape")
+            s = (hz[1] - hz[0]) / (shape[1] - shape[0])
+            c0, c1, c2 = hz[0] + s * (a0 - shape[0]), s * a1, s * a2
+        out[band] = (float(c0), float(c1), float(c2))
+    return out
+
+
+def curve(coef, v):
+    """F(v) in Hz of one band's (c0, c1, c2)."""
+    c0, c1, c2 = coef
+    x = np.asarray(v, float) - V_CENTRE
+    return c0 + c1 * x + c2 * x * x
+
+
+def slope(coef, v):
+    """dF/dv in Hz/V of one band's (c0, c1, c2)."""
+    _, c1, c2 = coef
+    return c1 + 2 * c2 * (np.asarray(v, float) - V_CENTRE)
+
+
+def ring_params(table_path, prop_path):
+    """The ring's model values from the ring bench's two tables: c0_b, c1_b, c2_b, rprop, vlo, vhi."""
+    rows = tuning.read_table(table_path, ["band", "vint_v", "freq_ghz", "power_mw"])
+    prop = tuning.read_table(prop_path, ["band", "vint_v", "dvprop_v", "freq_ghz"])
+    coefs = band_curves(rows[:, :3])
+    kprop = tuning.prop_gain(prop) * 1e9
+    band, v0 = int(prop[0, 0]), float(prop[0, 1])
+    kint = float(slope(coefs[band], v0))
+    if not (kint > 0 and kprop > 0):
+        raise ParamError(f"ring bench: the gains at band {band}, vint {v0:.4g} V are not positive "
+                         f"(K_int {kint:.4g}, K_prop {kprop:.4g} Hz/V)")
+    out = {"rprop": kprop / kint, "vlo": float(rows[:, 1].min()), "vhi": float(rows[:, 1].max())}
+    for b, (c0, c1, c2) in coefs.items():
+        out[f"c0_{b}"], out[f"c1_{b}"], out[f"c2_{b}"] = c0, c1, c2
+    return out
+
+
+def ring_curves(params):
+    """{band: (c0, c1, c2)} back from a parameter dict."""
+    return {b: (params[f"c0_{b}"], params[f"c1_{b}"], params[f"c2_{b}"]) for b in range(BANDS)}
+
+
+# ---- pumps, pfd, bias, divider, lf ------------------------------------------------------------------------
+
+def pump_params(figs, cint):
+    """cp_int's and cp_prop's currents (A) and the integral pump's hold leakage (A, into vint) from the pump bench."""
+    out = {}
+    for tag, v in (("3", "0p3"), ("6", "0p6"), ("9", "0p9")):
+        out[f"iiu{tag}"] = need(figs, f"ii_{v}_up_ua", "pump") * 1e-6
+        out[f"iid{tag}"] = need(figs, f"ii_{v}_dn_ua", "pump") * 1e-6
+    for side in ("up", "dn"):
+        base = need(figs, f"ip_pc0_{side}_ua", "pump") * 1e-6
+        out[f"ip{side[0]}0"] = base
+        for bit in (1, 2, 4, 8):
+            out[f"ip{side[0]}{bit}"] = need(figs, f"ip_pc{bit}_{side}_ua", "pump") * 1e-6 - base
+    for key, value in out.items():
+        if key.startswith("ii") and value <= 0:
+            raise ParamError(f"pump bench: {key} is not positive ({value:.4g} A)")
+    out["ileak"] = need(figs, "hold_leak_mv_us", "pump") * 1e-3 / 1e-6 * cint
+    return out
+
+
+def pfd_params(figs):
+    """The pfd's reset delay: the buffer delay that makes the model's up-and-dn overlap the bench's."""
+    overlap = need(figs, "reset_delay_ps", "pfd") * 1e-12
+    if not 20e-12 < overlap < 2e-9:
+        raise ParamError(f"pfd bench: reset_delay_ps {overlap * 1e12:.4g} is out of 20 .. 2000 ps")
+    return {"pfd_rst": overlap - 10e-12, "pfd_ck": 20e-12, "pfd_overlap": overlap}
+
+
+def bias_params(figs, cint):
+    """Tap voltages, vcm, the ladder's Thevenin resistance and the force switch's off leakage from the bias bench."""
+    out = {f"vt_{k}": need(figs, f"tap{k}_v", "bias") for k in range(TAPS)}
+    taps = np.array([out[f"vt_{k}"] for k in range(TAPS)])
+    if np.any(np.diff(taps) <= 0):
+        raise ParamError(f"bias bench: the taps do not rise with their index ({taps.tolist()} V)")
+    out["vcm"] = need(figs, "vcm_v", "bias")
+    settle = need(figs, "settle_step_us", "bias") * 1e-6
+    if settle <= 0:
+        raise ParamError("bias bench: settle_step_us is not positive")
+    out["rth"] = settle / (math.log(TAP_SETTLE_STEPS) * cint)
+    out["ioff"] = need(figs, "leak_mv_20us", "bias") * 1e-3 / 20e-6 * cint
+    return out
+
+
+def divider_params(figs):
+    """Stage delays (s) of the divider chain and div5's high cycles (of 5) from its deck."""
+    out = {}
+    for name in ("d2a", "d2b", "c2c", "d5"):
+        value = need(figs, f"dly_{name}_ps", "divider chain") * 1e-12
+        if not 0 < value < 2e-9:
+            raise ParamError(f"divider chain: dly_{name}_ps {value * 1e12:.4g} is out of 0 .. 2000 ps")
+        out[f"dly_{name}"] = value
+    duty = need(figs, "div5_duty_pct", "divider chain")
+    out["div5_high"] = int(min(4, max(1, round(5 * duty / 100))))
+    return out
+
+
+def lf_params(figs):
+    """C_int, rp and cp of the loop filter at the corner (SI units)."""
+    out = {"cint": need(figs, "lf_cint_pf", "lf") * 1e-12, "rp": need(figs, "lf_rp_kohm", "lf") * 1e3,
+           "cp": need(figs, "lf_cp_pf", "lf") * 1e-12}
+    for key, value in out.items():
+        if value <= 0:
+            raise ParamError(f"lf: {key} is not positive")
+    return out
+
+
+# ---- output ----------------------------------------------------------------------------------------------
+
+REQUIRED = (["rprop", "vlo", "vhi", "vlog", "cint", "rp", "cp", "rth", "ioff", "vcm", "ileak", "pfd_rst", "pfd_ck",
+             "dly_d2a", "dly_d2b", "dly_c2c", "dly_d5", "div5_high", "mpd_q"]
+            + [f"c{i}_{b}" for b in range(BANDS) for i in range(3)]
+            + [f"vt_{k}" for k in range(TAPS)]
+            + [f"ii{s}{v}" for s in "ud" for v in "369"]
+            + [f"ip{s}{b}" for s in "ud" for b in (0, 1, 2, 4, 8)])
+
+
+def spice(params):
+    """The `.param m_NAME = value` lines of a parameter dict; raises if a parameter the netlist reads is missing."""
+    missing = [name for name in REQUIRED if name not in params]
+    if missing:
+        raise ParamError(f"model parameters missing: {' '.join(missing)}")
+    lines = ["* the loop model's parameters (model/params.py)"]
+    for name in sorted(params):
+        value = params[name]
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ParamError(f"model parameter {name} is not a finite number")
+        lines.append(f".param m_{name} = {value:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+def report(params):
+    """`param_NAME = value` lines for the bench's output (every parameter the model used)."""
+    return [f"param_{name} = {params[name]:.6g}" for name in sorted(params)]
+
+
+def read_spice(text):
+    """A parameter dict back from `.param m_NAME = value` lines (a fixed parameter file)."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"^\.param\s+m_(\w+)\s*=\s*(\S+)\s*$", line.strip())
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise ParamError(f"parameter file: {m.group(1)} is not a number") from None
+    missing = [name for name in REQUIRED if name not in out]
+    if missing:
+        raise ParamError(f"parameter file: missing {' '.join(missing)}")
+    return out

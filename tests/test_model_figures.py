@@ -1,0 +1,84 @@
+"""The loop model's figures from a run's waveforms (model/figures.py)."""
+
+import numpy as np
+import pytest
+
+from model import figures as fg
+
+VL = 1.2
+
+
+def record(t, **signals):
+    return {"time": np.asarray(t, float), **{k: np.asarray(v, float) for k, v in signals.items()}}
+
+
+def test_lock_time_from_reset_release():
+    t = np.arange(0, 10e-6, 1e-9)
+    lock = np.where(t > 7.3e-6, VL, 0.0)
+    assert fg.lock_time(record(t, lock=lock), 0.1e-6, VL) == pytest.approx(7.2e-6, abs=2e-9)
+    # a flag already high at release (left from before a reset) counts only when it rises again
+    lock2 = np.where((t < 0.5e-6) | (t > 6e-6), VL, 0.0)
+    assert fg.lock_time(record(t, lock=lock2), 0.1e-6, VL) == pytest.approx(5.9e-6, abs=2e-9)
+    with pytest.raises(fg.FigureError):
+        fg.lock_time(record(t, lock=np.zeros_like(t)), 0.1e-6, VL)
+    with pytest.raises(fg.FigureError):
+        fg.lock_time(record(t), 0.1e-6, VL)
+
+
+def trim_record(f_by_tap, band=5):
+    """Forced stretches of 1 us at the taps of f_by_tap (Hz) in band, then the loop released."""
+    t = np.arange(0, (len(f_by_tap) + 1) * 1e-6, 1e-9)
+    n = len(t)
+    sig = {k: np.zeros(n) for k in ("frc", "hold", "b0", "b1", "b2", "tap0", "tap1", "tap2", "tap3")}
+    f = np.full(n, 2.0)
+    for i, (tap, fr) in enumerate(f_by_tap):
+        sel = (t >= i * 1e-6) & (t < (i + 1) * 1e-6)
+        sig["frc"][sel] = VL
+        sig["hold"][sel] = VL
+        for b in range(3):
+            sig[f"b{b}"][sel] = VL * ((band >> b) & 1)
+        for b in range(4):
+            sig[f"tap{b}"][sel] = VL * ((tap >> b) & 1)
+        f[sel] = fr / 1e9
+    return record(t, fghz=f, **sig)
+
+
+def test_trim_taps_pair_brackets_the_target_and_takes_the_worse():
+    data = trim_record([(6, 1.95e9), (7, 1.982e9), (8, 2.01e9)])
+    reads = fg.tap_readings(data, VL)
+    assert [(b, k) for b, k, _, _ in reads] == [(5, 6), (5, 7), (5, 8)]
+    err, pair, freqs = fg.trim_taps(reads, 5)
+    assert pair == (7, 8)
+    assert err == pytest.approx(0.9)          # 1.982 GHz is 0.9% off, 2.010 GHz 0.5%
+    data = trim_record([(8, 2.018e9), (7, 1.996e9)])
+    err, pair, _ = fg.trim_taps(fg.tap_readings(data, VL), 5)
+    assert pair == (7, 8) and err == pytest.approx(0.9)
+    with pytest.raises(fg.FigureError):
+        fg.trim_taps(fg.tap_readings(trim_record([(6, 1.95e9), (7, 1.98e9)]), VL), 5)
+    with pytest.raises(fg.FigureError):
+        fg.trim_taps(fg.tap_readings(data, VL), 4)
+
+
+def test_holdover_largest_drift_either_sign():
+    t = np.arange(0, 30e-6, 1e-9)
+    last = 5e-6
+    f = np.where(t < last, 2.0, 2.0 * (1 + 0.004 * np.clip((t - last) / 20e-6, 0, 1)))
+    drift, f_lock = fg.holdover(record(t, fghz=f), last)
+    assert f_lock == pytest.approx(2.0e9)
+    assert drift == pytest.approx(0.4, rel=0.01)
+    f2 = 2 * 2.0 - f
+    assert fg.holdover(record(t, fghz=f2), last)[0] == pytest.approx(0.4, rel=0.01)
+    with pytest.raises(fg.FigureError):
+        fg.holdover(record(t[t < 20e-6], fghz=f[t < 20e-6]), last)
+
+
+def test_locked_state_phase_modulo_n_and_unlocked_refused():
+    t = np.arange(0, 4e-6, 1e-9)
+    ph = -19.3 + 0.01 * np.sin(2 * np.pi * 1e6 * t)
+    st = fg.locked_state(record(t, pherr=ph, vint=np.full_like(t, 0.7), vprop=np.full_like(t, 0.61)),
+                         1e-6, 3e-6, 10e-9)
+    assert st["ph0"] == pytest.approx(0.7, abs=0.02)
+    assert st["vint"] == pytest.approx(0.7) and st["vprop"] == pytest.approx(0.61)
+    drifting = -19.3 + 3e6 * t
+    with pytest.raises(fg.FigureError):
+        fg.locked_state(record(t, pherr=drifting, vint=t, vprop=t), 1e-6, 3e-6, 10e-9)
