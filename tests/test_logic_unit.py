@@ -1,7 +1,7 @@
 """Unit tests of the logic opphase_ctrl in Icarus: its MPD decoder against the model's reading, the reset bench's
 script, and the start-up sequence around a behavioural ring (tests/logic/tb_ring.sv; not the loop model, and not
 a row of the specification). The sequence's cases take about 1.3 s of Icarus a simulated microsecond, some
-two minutes in all."""
+two and a half minutes in all."""
 
 import pathlib
 import re
@@ -34,7 +34,8 @@ def figures(text):
 
 def test_decoder_agrees_with_the_model_on_every_code(tmp_path):
     image = compile_(tmp_path, "tb_decode", ROOT / "tests" / "logic" / "tb_decode.sv", LOGIC[1])
-    lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True).stdout.split("\n")
+    lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True,
+                           timeout=60).stdout.split("\n")
     assert "end" in lines
     rows = [list(map(int, line.split())) for line in lines if re.fullmatch(r"\d+ \d+ \d \d", line)]
     assert [row[0] for row in rows] == list(range(1024))
@@ -103,7 +104,8 @@ def ring(tmp_path_factory):
     image = compile_(out, "tb_ring", ROOT / "tests" / "logic" / "tb_ring.sv", *LOGIC)
 
     def simulate(*plusargs):
-        done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
+        done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True,
+                              timeout=120)
         return figures(done.stdout)
     return simulate
 
@@ -159,3 +161,19 @@ def test_preset_closes_the_loop_at_once(ring):
 def test_reset_in_mid_run_restarts_the_sequence(ring):
     f = ring("+rst_us=6", "+end_us=16")
     calibrated(f, 4, 8)                  # lock_us counts from the second release
+
+
+@pytest.mark.parametrize("offset_mhz, d", [(12.0, 8), (-17.0, 3)])
+def test_capture_stores_every_dth_accumulator(ring, offset_mhz, d):
+    # a ring fixed at 2.0 GHz + offset gains offset / 10 MHz tenths each reference cycle (1.2 at +12 MHz)
+    f = ring(f"+open_mhz={offset_mhz}", f"+cap_d={d}", "+end_us=2")
+    step = offset_mhz / 10.0
+    assert f["cap_busy"] == 1 and f["cap_done"] == 1 and f["cap_d_read"] == d and f["cap_ptr_end"] == 127
+    assert f["cap_mean"] == pytest.approx(d * step, abs=0.05)
+    assert f["acc_rate"] == pytest.approx(100.0 * step, rel=0.01)   # tenths a microsecond
+
+
+def test_loss_of_lock_on_a_phase_jump_and_lock_again(ring):
+    f = ring("+kick_us=10", "+end_us=13")      # locked at about 8.5 us; the ring's phase jumps 10 tenths
+    assert f["lol_count"] == 1
+    assert f["lock_end"] == 1 and f["out_en_end"] == 1023

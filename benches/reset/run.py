@@ -59,7 +59,10 @@ def run(sources, workdir):
     sys.stderr.write(compile_.stdout + compile_.stderr)
     if compile_.returncode != 0 or not image.exists():
         raise ResetBenchError(f"the compile failed (iverilog exit {compile_.returncode})")
-    sim = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, cwd=workdir)
+    try:
+        sim = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, cwd=workdir, timeout=120)
+    except subprocess.TimeoutExpired as err:
+        raise ResetBenchError("the run did not end within 120 s (it takes under one)") from err
     (workdir / "tb_reset.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
         raise ResetBenchError(f"the run failed (vvp exit {sim.returncode})")

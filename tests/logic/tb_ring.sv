@@ -6,12 +6,13 @@
 // frequency 1 MHz, damping 1; proportional part scaled by (4 + pc) / 12). The phase phi (ring periods) is
 // integrated every 10 ps; clk is high while phi mod 20 < 8 (the divider's 40% duty); q is the code of
 // floor(10 frac(phi)) at each reference edge, bit k 0.5 + 0.05 k ns after it, with a seeded bubble now and then.
-// Plusargs: +scale=R (all frequencies) +kgain=R (the slope) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
+// Plusargs: +scale=R (all frequencies) +kgain=R (the slope) +open_mhz=X (the ring fixed at 2 GHz + X MHz)
+// +cap_d=D (a capture at 1 us) +kick_us=T (the ring's phase jumps a period) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
 // Prints `name = number` lines that tests/test_logic_unit.py reads. About 1 s of Icarus a simulated microsecond.
 `timescale 1ns/1ps
 module tb_ring;
-  real kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
-  integer preset = 0, bubble_ppm = 0, seed = 1;
+  real open_mhz = 0.0, kick_us = 1.0e9, kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
+  integer preset = 0, bubble_ppm = 0, seed = 1, cap_d = 0;
 
   `include "dut.svh"
 
@@ -34,6 +35,7 @@ module tb_ring;
     if (bias_en) begin
       if (force_o) vint = vint + (tapv(tap) - vint) * DT / TAU;
       f = fring(band, vint) + ((!hold && !force_o) ? dfp : 0.0);
+      if (open_mhz != 0.0) f = 2.0e9 + open_mhz * 1.0e6;   // an open ring at a fixed offset
       phi = phi + f * DT * 1e-9;
       clk = ((phi - 20.0 * $floor(phi / 20.0)) < 8.0);
     end else begin
@@ -87,6 +89,36 @@ module tb_ring;
     @(posedge clk); @(posedge clk); #0.1; d = reg_rdata;
   endtask
 
+  // a capture with decimation d from 1 us on; the accumulator's snapshot before and after it
+  task automatic capture(input integer d);
+    logic [15:0] w, w0, lo, hi;
+    integer n, sum, t0, t1;
+    logic signed [31:0] a0, a1;
+    if ($realtime < 1000.0) #(1000.0 - $realtime);
+    wr(4'd5, 16'd0); rd(4'd5, lo); rd(4'd6, hi); a0 = {hi, lo}; t0 = $rtoi($realtime);
+    wr(4'd7, 16'h8000 | 16'(d - 1));
+    rd(4'd7, w);
+    $display("cap_busy = %0d", w[14]);
+    $display("cap_d_read = %0d", w[5:0] + 1);
+    wait (dut.cap_done);
+    wr(4'd5, 16'd0); rd(4'd5, lo); rd(4'd6, hi); a1 = {hi, lo}; t1 = $rtoi($realtime);
+    rd(4'd7, w);
+    $display("cap_done = %0d", w[13]);
+    wr(4'd8, 16'd0);
+    rd(4'd9, w0);
+    sum = 0;
+    for (n = 1; n < 128; n++) begin
+      wr(4'd9, 16'd0);                   // the next word
+      rd(4'd9, w);
+      sum = sum + $signed(w - w0);
+      w0 = w;
+    end
+    rd(4'd8, w);
+    $display("cap_ptr_end = %0d", w);
+    $display("cap_mean = %0.4f", sum / 127.0);
+    $display("acc_rate = %0.4f", (a1 - a0) * 1000.0 / (t1 - t0));   // tenths a microsecond
+  endtask
+
   // ---- records -------------------------------------------------------------------------------------
   real t_lock = -1.0, t_lor = -1.0, t_lock2 = -1.0, t_fail = -1.0, t_lastref = 0.0, t_lor_clear = -1.0;
   integer n_lol = 0, unknown = 0;
@@ -118,6 +150,9 @@ module tb_ring;
     void'($value$plusargs("preset=%d", preset));
     void'($value$plusargs("bubble_ppm=%d", bubble_ppm));
     void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("open_mhz=%f", open_mhz));
+    void'($value$plusargs("kick_us=%f", kick_us));
+    void'($value$plusargs("cap_d=%d", cap_d));
     rst_n = 1'b0;
     #200 rst_n = 1'b1;
     t_rel = $realtime;
@@ -127,11 +162,16 @@ module tb_ring;
       wr(4'd0, 16'h0841);          // preset, band 4, pc 8
     end
     if (rst_us < 1.0e8) begin
-      #(rst_us * 1000.0 - $realtime);
+      if (rst_us * 1000.0 > $realtime) #(rst_us * 1000.0 - $realtime);
       rst_n = 1'b0; #50 rst_n = 1'b1;
       t_rel = $realtime; t_lock = -1.0;
     end
-    #(end_us * 1000.0 - $realtime);
+    if (cap_d > 0) capture(cap_d);
+    if (kick_us < 1.0e8) begin
+      if (kick_us * 1000.0 > $realtime) #(kick_us * 1000.0 - $realtime);
+      phi = phi + 1.0;                   // the ring's phase jumps a whole period: 10 tenths
+    end
+    if (end_us * 1000.0 > $realtime) #(end_us * 1000.0 - $realtime);   // (a negative delay would never end)
     rd(4'd2, r);
     $display("band = %0d", r[2:0]);
     $display("k_lo = %0d", r[7:4]);

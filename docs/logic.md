@@ -214,8 +214,10 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which is to
   run the same script; until it does, `signoff run` leaves the bench `reset` out (no row reads
   reset.reset_unknown) and the row stands unmeasured.
-- The unit bench (`tests/logic/`, run by pytest, about two minutes): the decoder against the model's reading
+- The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
   and 5), sampler bubbles in 3% of the codes, a ring that reaches no 2.0 GHz (cal_fail), the reference lost
-  and back, the preset, and a reset in mid-run. It is not a row of the specification.
+  and back, the preset, a reset in mid-run, a ring phase jump of a period (loss of lock, then lock again), and
+  captures of an open ring 12 MHz above and 17 MHz below 2.0 GHz (D = 8 and 3: 9.61 and -5.13 tenths a word
+  against 9.6 and -5.1). It is not a row of the specification (about two and a half minutes, 2026-12-19).
