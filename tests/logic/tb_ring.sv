@@ -8,7 +8,7 @@
 // floor(10 frac(phi)) at each reference edge, bit k 0.5 + 0.05 k ns after it, with a seeded bubble now and then.
 // Plusargs: +scale=R (all frequencies) +kgain=R (the slope) +open_mhz=X (the ring fixed at 2 GHz + X MHz)
 // +cap_d=D (a capture at 1 us) +kick_us=T (the ring's phase jumps a period) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
-// Prints `name = number` lines that tests/test_logic_unit.py reads. About 1 s of Icarus a simulated microsecond.
+// Prints `name = number` lines that tests/test_logic_unit.py reads. About 1.3 s of Icarus a simulated microsecond.
 `timescale 1ns/1ps
 module tb_ring;
   real open_mhz = 0.0, kick_us = 1.0e9, kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
