@@ -15,7 +15,7 @@
 // counting up by one with each byte), op 3 waits for the lock flag (then the next operation's wait counts from
 // there). Icarus inside d_cosim writes no files, so what the host read leaves the
 // model as these outputs.
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 module ctrl_wrap (
   input  logic [12:0] din,
@@ -23,7 +23,7 @@ module ctrl_wrap (
 );
   `include "host_prog.svh"
   localparam int READ_LAT = 2;
-  localparam int BYTE_HOLD = 3;
+  localparam int BYTE_HOLD = 2;
 
   logic clk, rst_n, ref_in;
   logic [9:0] q;

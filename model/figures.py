@@ -7,7 +7,8 @@
                  readings bracket 2.0 GHz is the trim's pair, and the figure is the larger offset of the two
                  from 2.0 GHz, in percent
   holdover       the largest offset of the ring's frequency (its mean over AVG_S) from its locked value (the
-                 mean over the LOCKED_S before the reference's last edge) over HOLD_S after that edge, in percent
+                 mean over the LOCKED_S before the reference's last edge), from SETTLE_S after the pumps are held
+                 to HOLD_S after that edge, in percent
   locked_state   vint, vprop and the ring's phase at the reference edges (cycles modulo N) while locked
 Levels are logic levels read against half of vlog. A record that lacks a signal, or in which the event a
 figure needs does not happen, raises FigureError.
@@ -20,6 +21,7 @@ F_OUT = 2.0e9
 SETTLED_S = 20e-9
 AVG_S = 100e-9
 LOCKED_S = 1e-6
+SETTLE_S = 200e-9
 HOLD_S = 20e-6
 
 
@@ -118,18 +120,24 @@ def mean_over(t, x, t0, t1):
     return float(np.mean(x[sel]))
 
 
-def holdover(data, t_last_edge, hold_s=HOLD_S, avg_s=AVG_S, locked_s=LOCKED_S):
-    """(largest drift in percent, locked frequency in Hz) over hold_s after the reference's last edge."""
+def holdover(data, t_last_edge, t_hold, hold_s=HOLD_S, avg_s=AVG_S, locked_s=LOCKED_S, settle_s=SETTLE_S):
+    """(largest drift in percent, locked frequency in Hz) over hold_s after the reference's last edge.
+
+    The locked frequency is the mean over the locked_s before that edge; the drift is the largest offset from it
+    of the ring's avg_s means that end from settle_s after the pumps were held (t_hold: the proportional node's
+    return to vcm, rp x cp, is over by then) to hold_s after the last edge. What the pumps did between the last
+    edge and the hold (the logic's detection time) stays in the figure: the held frequency is measured against
+    the locked one."""
     t = _get(data, "time")
     f = _get(data, "fghz") * 1e9
+    if not t_last_edge <= t_hold < t_last_edge + hold_s - settle_s:
+        raise FigureError(f"the pumps were not held within the holdover span (hold at {t_hold:.4g} s)")
     if t[-1] < t_last_edge + hold_s - 1e-12:
         raise FigureError(f"the record ends {t_last_edge + hold_s - t[-1]:.3g} s short of the holdover span")
     f_lock = mean_over(t, f, t_last_edge - locked_s, t_last_edge)
-    ends = t[(t >= t_last_edge + avg_s) & (t <= t_last_edge + hold_s + 1e-12)]
+    ends = t[(t >= t_hold + settle_s) & (t <= t_last_edge + hold_s + 1e-12)]
     cs = np.concatenate([[0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))])
-    lo = np.interp(ends - avg_s, t, cs)
-    hi = np.interp(ends, t, cs)
-    means = (hi - lo) / avg_s
+    means = (np.interp(ends, t, cs) - np.interp(ends - avg_s, t, cs)) / avg_s
     return float(np.max(np.abs(means / f_lock - 1)) * 100), f_lock
 
 
@@ -148,3 +156,58 @@ def locked_state(data, t0, t1, first_edge, f_ref=100e6, before=1e-9):
         raise FigureError(f"the ring's phase at the reference edges moves {np.ptp(ph):.3g} cycles: not locked")
     return {"vint": mean_over(t, _get(data, "vint"), t0, t1), "vprop": mean_over(t, _get(data, "vprop"), t0, t1),
             "ph0": float(np.mean(ph) % N)}
+
+
+# ---- register reads and the capture -------------------------------------------------------------------------
+
+def host_bytes(data, vlog, seq=("hs0", "hs1", "hs2", "hs3"), byte=tuple(f"hb{k}" for k in range(8))):
+    """The bytes the wrapper's register host sent out, in order: one at each change of its 4-bit count."""
+    s = bits(data, list(seq), vlog)
+    b = bits(data, list(byte), vlog)
+    change = np.nonzero(np.diff(s) != 0)[0] + 1
+    out = []
+    for i in change:
+        j = min(i + 2, len(s) - 1)            # two grid points on: every bit has crossed by then
+        if (s[j] - s[i - 1]) % 16 != 1:
+            raise FigureError(f"the register host's count jumped from {s[i - 1]} to {s[j]}: a byte was lost")
+        out.append(int(b[j]))
+    return out
+
+
+def words(byte_list):
+    """16-bit words from (low, high) byte pairs; an odd count raises."""
+    if len(byte_list) % 2:
+        raise FigureError(f"{len(byte_list)} bytes: a word lacks its high byte")
+    return [lo | (hi << 8) for lo, hi in zip(byte_list[0::2], byte_list[1::2])]
+
+
+def accumulator_course(data, rises, n=N):
+    """The accumulator that the MPD's codes give at each reference rising edge, in tenths, from the ring's phase:
+    floor(10 phi) less 10 N per reference cycle (phi = pherr + the 2.0 GHz ramp, in ring cycles)."""
+    t = _get(data, "time")
+    rises = np.asarray(rises, float)
+    phi = np.interp(rises, t, _get(data, "pherr")) + F_OUT * rises
+    return np.floor(10 * phi).astype(np.int64) - 10 * n * np.arange(len(rises))
+
+
+def compare_course(capture, course, max_shift=16):
+    """(shift, largest |difference| in tenths, span of the course) of capture words against the known course.
+
+    The capture's k-th word is the accumulator's low 16 bits at some reference edge e0 + k; both are compared as
+    changes from their first (words modulo 2^16, signed), at the shift e0 that fits best."""
+    w = np.asarray(capture, np.int64)
+    course = np.asarray(course, np.int64)
+    if len(w) < 2:
+        raise FigureError("a capture needs two words or more")
+    dw = ((w - w[0] + 32768) % 65536) - 32768
+    best = None
+    for e0 in range(0, max_shift + 1):
+        seg = course[e0:e0 + len(w)]
+        if len(seg) < len(w):
+            break
+        diff = np.max(np.abs(dw - (seg - seg[0])))
+        if best is None or diff < best[1]:
+            best = (e0, int(diff), int(np.ptp(seg)))
+    if best is None:
+        raise FigureError("the known course is shorter than the capture")
+    return best

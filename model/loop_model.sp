@@ -68,22 +68,26 @@ Adv5 dv3 fbd m_dv5
 * ---- clock-to-q in the flip-flop's clock delay)
 Amqa [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9] [md0 md1 md2 md3 md4 md5 md6 md7 md8 md9] m_mqadc
 .model m_mqadc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-Amq0 md0 refd NULL NULL q0d NULL m_mqff
-Amq1 md1 refd NULL NULL q1d NULL m_mqff
-Amq2 md2 refd NULL NULL q2d NULL m_mqff
-Amq3 md3 refd NULL NULL q3d NULL m_mqff
-Amq4 md4 refd NULL NULL q4d NULL m_mqff
-Amq5 md5 refd NULL NULL q5d NULL m_mqff
-Amq6 md6 refd NULL NULL q6d NULL m_mqff
-Amq7 md7 refd NULL NULL q7d NULL m_mqff
-Amq8 md8 refd NULL NULL q8d NULL m_mqff
-Amq9 md9 refd NULL NULL q9d NULL m_mqff
-.model m_mqff d_dff(clk_delay={m_mpd_q} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+* the samplers' clock 2 ps after the edge: the bridges, evaluated at the edge's own time point (brk.inc), have
+* passed the phases' levels on by then (1 ps)
+Amqck refd mqck m_mqck
+.model m_mqck d_buffer(rise_delay=2p fall_delay=2p input_load=0)
+Amq0 md0 mqck NULL NULL q0d NULL m_mqff
+Amq1 md1 mqck NULL NULL q1d NULL m_mqff
+Amq2 md2 mqck NULL NULL q2d NULL m_mqff
+Amq3 md3 mqck NULL NULL q3d NULL m_mqff
+Amq4 md4 mqck NULL NULL q4d NULL m_mqff
+Amq5 md5 mqck NULL NULL q5d NULL m_mqff
+Amq6 md6 mqck NULL NULL q6d NULL m_mqff
+Amq7 md7 mqck NULL NULL q7d NULL m_mqff
+Amq8 md8 mqck NULL NULL q8d NULL m_mqff
+Amq9 md9 mqck NULL NULL q9d NULL m_mqff
+.model m_mqff d_dff(clk_delay={m_mpd_q - 2e-12} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 
 * ---- observation: the samplers' codes as levels (qa0..qa9), for the measurements
 Amqo [q0d q1d q2d q3d q4d q5d q6d q7d q8d q9d] [qa0 qa1 qa2 qa3 qa4 qa5 qa6 qa7 qa8 qa9] m_obsdac
 .model m_obsdac dac_bridge(out_low=0 out_high={m_vlog} out_undef={m_vlog/2} input_load=0 t_rise=20p t_fall=20p)
-* ---- a time point 3 ps before each reference edge: the run deck's Vbrk (brk.inc, written with the reference),
-* ---- a PWL source whose corners are breakpoints. The samplers' inputs are then resolved just before the edge,
-* ---- whatever the time step between edges (a digital event alone places no analog time point)
+* ---- a time point at each reference edge: the run deck's Vbrk (brk.inc, written with the reference), a PWL
+* ---- source whose corners are breakpoints. The samplers' inputs are then resolved at the edge, whatever the
+* ---- time step between edges (a digital event alone places no analog time point)
 Rbrk brk 0 1meg

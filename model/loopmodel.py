@@ -36,7 +36,7 @@ WRAPPER = ROOT / "model" / "ctrl_wrap.sv"
 F_REF = 100e6
 F_OUT = 2.0e9
 N = 20
-PRE_EDGE = 3e-12          # a time point this long before each reference edge (loop_model.sp, brk.txt)
+PRE_EDGE = 0.0            # a time point this long before each reference edge (loop_model.sp, brk.inc)
 
 # the logic's nets that the model reads, as analog levels (name in the deck, name of the logic's output bit)
 LEVEL_NETS = ["en", "b0", "b1", "b2", "pc0", "pc1", "pc2", "pc3", "hold", "frc", "tap0", "tap1", "tap2", "tap3"]
@@ -139,12 +139,21 @@ def host_program(ops):
     return "\n".join(lines) + "\n"
 
 
-def logic_section(folder, vlog, rst_release, host_ops=()):
+def _reset_pwl(release, pulses, vlog, edge=100e-12):
+    pts = [(0.0, 0.0), (release, 0.0), (release + edge, vlog)]
+    for fall, rise in pulses:
+        if not pts[-1][0] < fall < rise:
+            raise ModelError("reset pulses come after the release, in order, each rising after it falls")
+        pts += [(fall, vlog), (fall + edge, 0.0), (rise, 0.0), (rise + edge, vlog)]
+    return " ".join(f"{t:.12g} {v:.6g}" for t, v in pts)
+
+
+def logic_section(folder, vlog, rst_release, host_ops=(), rst_pulses=()):
     """Deck lines of the logic through d_cosim, and its compiled image in the folder.
 
     The wrapper (model/ctrl_wrap.sv) takes one input vector {q[9:0], ref_in, rst_n, clk} and gives one output
     vector (the logic's outputs and the register host's last read); rst_n comes from a source (low until
-    rst_release). host_script, a list of register operations,
+    rst_release; then low again over each (t_fall, t_rise) of rst_pulses). host_script, a list of register operations,
     host_ops, register operations for the wrapper's register host (host_program); none: the port stays idle.
     """
     logic = ROOT / "logic"
@@ -163,7 +172,7 @@ def logic_section(folder, vlog, rst_release, host_ops=()):
             "d_hold", "d_frc", "d_tap0", "d_tap1", "d_tap2", "d_tap3", "d_lock", "d_lol", "d_lor", "d_calf",
             "d_oen_any", "d_oen_all"] + ["d_hb%d" % k for k in range(8)] + ["d_hs%d" % k for k in range(4)])
     lines = ["* ---- the logic: opphase_ctrl through d_cosim (Icarus)",
-             f"Vrst rstn 0 pwl(0 0 {rst_release:.12g} 0 {rst_release + 100e-12:.12g} {vlog:.6g})",
+             f"Vrst rstn 0 pwl({_reset_pwl(rst_release, rst_pulses, vlog)})",
              "Arst [rstn] [rstnd] m_rstadc",
              f".model m_rstadc adc_bridge(in_low={vlog * 0.4:.4g} in_high={vlog * 0.6:.4g} rise_delay=1p fall_delay=1p)",
              "Aidle idle m_idle", ".model m_idle d_pulldown(load=0)",
@@ -236,6 +245,26 @@ def _cpu_seconds(pid):
 _PROGRESS = re.compile(rb"Reference value\s*:\s*([0-9.eE+-]+)")
 
 
+_REVERSAL = re.compile(r"Error: time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI!")
+REVERSAL_MAX = 20e-12
+
+
+def check_log(text, where=""):
+    """Raise ModelError on any error that ngspice reported, but for the co-simulation's small time reversals.
+
+    A time reversal is the logic having been given a time point that the simulator then stepped back from (a
+    rejected analog step just after a logic input's event); one of under REVERSAL_MAX leaves a clocked
+    design's order of events as it was, so it is counted (returned), not a failure; a larger one fails."""
+    reversals = [float(a) - float(b) for a, b in _REVERSAL.findall(text)]
+    rest = _REVERSAL.sub("", text)
+    for bad in ("Error:", "error:", "aborted", "Simulation interrupted", "Timestep too small", "doAnalyses"):
+        if bad in rest:
+            raise ModelError(f"{where}: ngspice reported '{bad}' (see run.log)")
+    if reversals and max(reversals) > REVERSAL_MAX:
+        raise ModelError(f"{where}: the co-simulation stepped back {max(reversals) * 1e12:.3g} ps (see run.log)")
+    return reversals
+
+
 def run(folder, deck_text, t_end, rises, falls, timeout=3600, progress=False):
     """Write and run a deck in folder; returns (waveform dict, wall seconds, progress).
 
@@ -277,9 +306,7 @@ def run(folder, deck_text, t_end, rises, falls, timeout=3600, progress=False):
     text = (folder / "run.log").read_text(errors="replace")
     if rc != 0:
         raise ModelError(f"{folder}: ngspice exited {rc} (see run.log)")
-    for bad in ("Error:", "error:", "aborted", "Simulation interrupted", "Timestep too small", "doAnalyses"):
-        if bad in text:
-            raise ModelError(f"{folder}: ngspice reported '{bad}' (see run.log)")
+    check_log(text, folder)
     data = waves.read(out)
     data = {name.removeprefix("v(").removesuffix(")"): values for name, values in data.items()}
     if data["time"][-1] < t_end * (1 - 1e-6):

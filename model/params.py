@@ -99,6 +99,11 @@ def slope(coef, v):
     return c1 + 2 * c2 * (np.asarray(v, float) - V_CENTRE)
 
 
+def held(coef, v, vlo, vhi):
+    """F(v) in Hz as the model's ring has it: the parabola over vlo .. vhi, its end values beyond."""
+    return curve(coef, np.clip(np.asarray(v, float), vlo, vhi))
+
+
 def ring_params(table_path, prop_path):
     """The ring's model values from the ring bench's two tables: c0_b, c1_b, c2_b, rprop, vlo, vhi."""
     rows = tuning.read_table(table_path, ["band", "vint_v", "freq_ghz", "power_mw"])

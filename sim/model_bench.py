@@ -105,6 +105,11 @@ def tone_run(folder, p, band, pc, state, log):
     return closedloop.measure(data["time"], data["pherr"], tl, 0.0, first, t0, t1)
 
 
+def figures_rises(data, name, vlog):
+    """Times at which a level rises through half of vlog."""
+    return list(waves.crossings(data["time"], data[name], vlog / 2, "rise"))
+
+
 def code(data, names, t, vlog):
     """The integer code of logic levels at time t (names[0] the least bit)."""
     i = min(int(round(t / (data["time"][1] - data["time"][0]))), len(data["time"]) - 1)
@@ -163,7 +168,11 @@ def main(argv=None):
         err, pair, freqs = figures.trim_taps(figures.tap_readings(data, vlog), band)
         print(f"trim taps {pair[0]} and {pair[1]} in band {band}: {freqs[0] / 1e9:.5f} and {freqs[1] / 1e9:.5f} GHz")
         print(f"tap_err_pct = {err:.4g}")
-        hold_pct, f_lock = figures.holdover(data, last_edge)
+        held = [x for x in figures_rises(data, "hold", vlog) if x > last_edge]
+        if not held:
+            raise figures.FigureError("the pumps were never held after the reference's last edge")
+        print(f"hold_after_ns = {(held[0] - last_edge) * 1e9:.4g}")
+        hold_pct, f_lock = figures.holdover(data, last_edge, held[0])
         print(f"locked_ghz = {f_lock / 1e9:.6g}")
         print(f"holdover_pct = {hold_pct:.4g}")
         state = figures.locked_state(data, last_edge - 2e-6, last_edge - 0.1e-6, FIRST_EDGE)

@@ -63,13 +63,17 @@ def test_holdover_largest_drift_either_sign():
     t = np.arange(0, 30e-6, 1e-9)
     last = 5e-6
     f = np.where(t < last, 2.0, 2.0 * (1 + 0.004 * np.clip((t - last) / 20e-6, 0, 1)))
-    drift, f_lock = fg.holdover(record(t, fghz=f), last)
+    # a 30 ns dip before the hold at 5.03 us is left out; what it left behind stays in
+    f = np.where((t > last) & (t < last + 30e-9), 1.9, f) - np.where(t > last + 30e-9, 0.002, 0.0)
+    drift, f_lock = fg.holdover(record(t, fghz=f), last, last + 30e-9)
     assert f_lock == pytest.approx(2.0e9)
-    assert drift == pytest.approx(0.4, rel=0.01)
+    assert drift == pytest.approx(0.3, rel=0.02)
     f2 = 2 * 2.0 - f
-    assert fg.holdover(record(t, fghz=f2), last)[0] == pytest.approx(0.4, rel=0.01)
+    assert fg.holdover(record(t, fghz=f2), last, last + 30e-9)[0] == pytest.approx(0.3, rel=0.02)
     with pytest.raises(fg.FigureError):
-        fg.holdover(record(t[t < 20e-6], fghz=f[t < 20e-6]), last)
+        fg.holdover(record(t[t < 20e-6], fghz=f[t < 20e-6]), last, last + 30e-9)
+    with pytest.raises(fg.FigureError):
+        fg.holdover(record(t, fghz=f), last, last + 19.9e-6)
 
 
 def test_locked_state_phase_modulo_n_and_unlocked_refused():
@@ -82,3 +86,43 @@ def test_locked_state_phase_modulo_n_and_unlocked_refused():
     drifting = -19.3 + 3e6 * t
     with pytest.raises(fg.FigureError):
         fg.locked_state(record(t, pherr=drifting, vint=t, vprop=t), 1e-6, 3e-6, 10e-9)
+
+
+def host_record(byte_list, vlog=VL):
+    """A record of the host's outputs: each byte held 20 ns, the 4-bit count up by one with each."""
+    t = np.arange(0, (len(byte_list) + 2) * 20e-9, 1e-9)
+    sig = {f"hs{k}": np.zeros(len(t)) for k in range(4)}
+    sig.update({f"hb{k}": np.zeros(len(t)) for k in range(8)})
+    for i, b in enumerate(byte_list):
+        sel = t >= (i + 1) * 20e-9
+        for k in range(4):
+            sig[f"hs{k}"][sel] = vlog * (((i + 1) >> k) & 1)
+        for k in range(8):
+            sig[f"hb{k}"][sel] = vlog * ((b >> k) & 1)
+    return record(t, **sig)
+
+
+def test_host_bytes_and_words():
+    data = host_record([0x34, 0x12, 0xff, 0x00, 0x01, 0x80])
+    got = fg.host_bytes(data, VL)
+    assert got == [0x34, 0x12, 0xff, 0x00, 0x01, 0x80]
+    assert fg.words(got) == [0x1234, 0x00ff, 0x8001]
+    with pytest.raises(fg.FigureError):
+        fg.words(got[:-1])
+
+
+def test_accumulator_course_and_capture_compare():
+    # a ring 1.5 tenths a cycle ahead (2.0 GHz + 1.5 / (10 x 10 ns) = 2.015 GHz)
+    rises = 10e-9 + np.arange(200) * 10e-9
+    t = np.arange(0, 2.1e-6, 1e-9)
+    pherr = 15e6 * t
+    course = fg.accumulator_course(record(t, pherr=pherr), rises)
+    steps = np.diff(course)
+    assert set(steps.tolist()) <= {1, 2} and abs(np.mean(steps) - 1.5) < 0.02
+    cap = (course[5:5 + 128] + 65536 * 3 + 17) % 65536
+    assert fg.compare_course(cap, course) == (5, 0, int(np.ptp(course[5:133])))
+    wrong = cap.copy()
+    wrong[40] = (wrong[40] + 3) % 65536
+    assert fg.compare_course(wrong, course)[1] == 3
+    backwards = (-course[5:133]) % 65536
+    assert fg.compare_course(backwards, course)[1] > 10

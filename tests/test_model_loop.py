@@ -91,3 +91,16 @@ def test_standin_schedule_and_host_program():
     assert "HOST_N = 2" in text and "{2'd1, 4'd3, 16'd258, 20'd10}" in text
     with pytest.raises(lm.ModelError):
         lm.host_program([("w", 16, 0, 0)])
+
+
+def test_check_log_fails_on_errors_and_counts_small_reversals():
+    assert lm.check_log("all well\n") == []
+    small = "Error: time reversal (1.270006425e-05->1.270005783e-05) in Icarus Shim VPI!\n"
+    got = lm.check_log(small * 2)
+    assert len(got) == 2 and got[0] == pytest.approx(6.42e-12, rel=1e-3)
+    with pytest.raises(lm.ModelError):
+        lm.check_log("Error: time reversal (1.3e-05->1.2e-05) in Icarus Shim VPI!\n")
+    with pytest.raises(lm.ModelError):
+        lm.check_log(small + "Error: measure failed\n")
+    with pytest.raises(lm.ModelError):
+        lm.check_log("doAnalyses: TRAN:  Timestep too small\n")

@@ -120,3 +120,11 @@ def test_spice_round_trip_and_missing_parameter(tmp_path):
         mp.spice(p)
     with pytest.raises(mp.ParamError):
         mp.read_spice(".param m_cint = 1e-12\n")
+
+
+def test_held_curve_keeps_its_end_values():
+    coef = (2.0e9, 0.9e9, -0.2e9)
+    assert mp.held(coef, 0.6, 0.3, 0.9) == pytest.approx(2.0e9)
+    assert mp.held(coef, 1.0, 0.3, 0.9) == pytest.approx(mp.curve(coef, 0.9))
+    assert mp.held(coef, 0.1, 0.3, 0.9) == pytest.approx(mp.curve(coef, 0.3))
+    assert mp.held(coef, 0.1, 0.3, 0.9) < mp.held(coef, 0.31, 0.3, 0.9)

@@ -6,8 +6,9 @@
 //   band  b = b0 + 2 b1 + 4 b2 (inputs above half of vlog read as 1); code 0 the fastest band
 //   veff  = vint + rprop (vprop - vcm): the proportional path moves the ring as rprop volts of vint a volt
 //           (both V-to-Is sum into the ring's tail: K_prop = rprop x K_int wherever the ring is)
-//   f     = F_b(veff) en, F_b(v) = c0_b + c1_b (v - vc) + c2_b (v - vc)^2 for v in vlo .. vhi, continued
-//           linearly outside with the end slope; en = bias_en read as 0..1 (no bias: the ring stops)
+//   f     = F_b(veff) en, F_b(v) = c0_b + c1_b (v - vc) + c2_b (v - vc)^2 for v in vlo .. vhi (the ring
+//           bench's range), held at its end values outside it (the model knows the ring only there);
+//           en = bias_en read as 0..1 (no bias: the ring stops)
 //   phi   = fnom t + ph0 + idt(f - fnom)   (cycles; the integral of the offset keeps the state small)
 //   dk    = vmid + vamp tanh(s sin(2 pi (phi - k/10))): sampler k's input pk - p(k+5) as a level about
 //           vmid, high while the ring's phase lies in (k, k+5) tenths; d(k+5) is the complement of dk.
@@ -58,7 +59,7 @@ analog begin
   vv = veff;
   if (vv < vlo) vv = vlo;
   if (vv > vhi) vv = vhi;
-  fb = c0 + c1*(vv - vc) + c2*(vv - vc)*(vv - vc) + (c1 + 2*c2*(vv - vc))*(veff - vv);
+  fb = c0 + c1*(vv - vc) + c2*(vv - vc)*(vv - vc);
   enr = 0.5 + 0.5*tanh(20*(V(en)/vlog - 0.5));
   f = fb*enr;
   if (f < 0) f = 0;

@@ -1,0 +1,293 @@
+"""Command of the bench `logic`: the logic's self-checking bench, its loops closed around the loop model.
+
+The model's parameters are the fixed file sim/logic_params.inc (a typical-corner set, stated there with the run
+that made it): no transistor corner bears on this bench. Each case is one run of the model with opphase_ctrl
+through d_cosim (model/loopmodel.py), up to three at once (one ngspice thread each), and checks what the logic
+must do against the model's waveforms. A case that ran to its end counts in `cases`; every failed check counts
+in `failures`, and a case whose run failed counts as one failure. Cases:
+  cold     cold start to lock: lock within 15 us of reset release, no cal_fail, outputs on only at lock and
+           on at the end, no loss of lock, force and hold low and the ring within 0.05% of 2.0 GHz at the end
+  lor      the reference stops after lock: lor within 4 reference periods of its last rising edge, hold with
+           lor (within 20 ns), outputs kept on, the ring's 100 ns mean frequency within 0.5% of its locked
+           value over the rest of the run (about 4 us)
+  off5     a preset band (CTRL's preset mode) that holds 2.0 GHz inside the ring bench's vint range, and from
+           OFF_AT on the reference 5% off, outside that band's range: lock before, loss of lock within 3 us
+           after, no lock again, the ring more than 1% from 20 x the reference at the end
+  calfail  every band's curve scaled so that no band reaches 2.0 GHz at any tap: cal_fail set, no lock, the
+           outputs never on
+  reset    reset asserted for 0.2 us after lock: lock and the outputs off and the reset state (force, hold)
+           during it, lock again within 15 us of the second release, no cal_fail
+  capture  after lock the reference's phase carries a 5 MHz tone of 150 ps (about 3 tenths of a ring period at
+           the samplers, above the loop's bandwidth); the register host starts a 128-word capture (D = 1) and
+           reads it back through CAP_PTR and CAP_DATA: 128 words, whose changes match the accumulator's known
+           course (floor of ten times the model's ring phase at each reference edge, model/figures.py) within
+           one tenth at the best alignment, over a course that spans 4 tenths or more
+Prints `cases = N` and `failures = N`, and a line a check. It also runs the logic's reset test in Icarus
+(benches/reset/run.py, in its own folder) and passes on its `reset_unknown = N` (the specification's row reads it
+from this bench). Exits non-zero when the bench itself can't run (no parameter file, no logic) or the reset test
+gives no figure; a failing case is a failure, printed, not an exit.
+"""
+
+import concurrent.futures
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from model import figures as fg, loopmodel as lm, params as mparams  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS = ROOT / "sim" / "logic_params.inc"
+RST = 100e-9
+FIRST = 10e-9
+WORKERS = int(os.environ.get("LOGIC_BENCH_WORKERS", "3"))
+OFF_AT = 5e-6
+MOD_AT = 10.5e-6           # the capture case's tone starts here, after the cold start's lock (about 8.5 us)
+CTRL, CAP_CTRL, CAP_PTR, CAP_DATA = 0, 7, 8, 9
+
+
+class Case:
+    """One run and its checks."""
+
+    def __init__(self, name, folder, p):
+        self.name, self.folder, self.p = name, Path(folder), p
+        self.vlog = p["vlog"]
+        self.checks = []
+        self.notes = []
+
+    def check(self, what, ok, detail=""):
+        self.checks.append((what, bool(ok), detail))
+
+    def run(self, t_end, host_ops=(), rst_pulses=(), ics=None, **ref):
+        rises, falls = lm.reference_edges(t_end, first=FIRST, **ref)
+        ctl = lm.logic_section(self.folder, self.vlog, RST, host_ops, rst_pulses)
+        ics = ics or {"vint": 0.0, "vprop": self.p["vcm"], "vcm": self.p["vcm"]}
+        text = lm.deck(self.folder, self.p, ctl, t_end, ics=ics, title=f"logic bench: case {self.name}")
+        data, _, _ = lm.run(self.folder, text, t_end, rises, falls)
+        rev = lm.check_log((self.folder / "run.log").read_text(errors="replace"))
+        if rev:
+            self.notes.append(f"{len(rev)} co-simulation time reversals, the largest {max(rev) * 1e12:.3g} ps "
+                              f"(under {lm.REVERSAL_MAX * 1e12:.0f} ps: see docs/failures/model-cosim-reversal.md)")
+        return data, rises
+
+    def rises_of(self, data, name, after=0.0):
+        """Times at which a flag rises after `after`."""
+        t, x = data["time"], data[name] > self.vlog / 2
+        k = np.nonzero(~x[:-1] & x[1:])[0] + 1
+        return t[k][t[k] > after]
+
+    def high(self, data, name, t0, t1):
+        """Share of the grid points in [t0, t1] where a flag is high."""
+        t = data["time"]
+        sel = (t >= t0) & (t <= t1)
+        return float(np.mean(data[name][sel] > self.vlog / 2)) if np.any(sel) else float("nan")
+
+
+def mean_freq(data, t0, t1):
+    return fg.mean_over(data["time"], data["fghz"] * 1e9, t0, t1)
+
+
+def case_cold(c):
+    data, _ = c.run(16e-6)
+    lk = c.rises_of(data, "lock", RST)
+    c.check("lock rises after reset release", len(lk) > 0)
+    t_lock = lk[0] if len(lk) else None
+    if t_lock is not None:
+        c.check("lock within 15 us of reset release", t_lock - RST <= 15e-6, f"{(t_lock - RST) * 1e6:.3f} us")
+        on = c.rises_of(data, "oen_all", RST)
+        c.check("outputs on at lock, not before", len(on) > 0 and on[0] >= t_lock - 20e-9
+                and c.high(data, "oen_any", RST, t_lock - 20e-9) == 0,
+                f"on at {on[0] * 1e6:.3f} us" if len(on) else "never on")
+        c.check("no loss of lock after lock", c.high(data, "lol", t_lock, 16e-6) == 0)
+    c.check("cal_fail stays low", c.high(data, "calf", 0, 16e-6) == 0)
+    c.check("outputs on at the end", c.high(data, "oen_all", 15.9e-6, 16e-6) == 1)
+    c.check("loop closed at the end (force, hold low)",
+            c.high(data, "frc", 15e-6, 16e-6) == 0 and c.high(data, "hold", 15e-6, 16e-6) == 0)
+    f = mean_freq(data, 15e-6, 16e-6)
+    c.check("ring within 0.05% of 2.0 GHz at the end", abs(f / 2e9 - 1) < 5e-4, f"{f / 1e9:.6f} GHz")
+
+
+def case_lor(c):
+    t_stop = 12.005e-6
+    data, rises = c.run(16e-6, t_stop=t_stop)
+    last = rises[-1]
+    c.check("locked when the reference stops", c.high(data, "lock", last - 0.2e-6, last) == 1)
+    lr = c.rises_of(data, "lor", last)
+    c.check("lor rises after the last reference edge", len(lr) > 0)
+    if len(lr):
+        periods = (lr[0] - last) / 10e-9
+        c.check("lor within 4 reference periods", periods <= 4, f"{periods:.2f} periods")
+        hd = c.rises_of(data, "hold", last)
+        c.check("hold set with lor (within 20 ns)", len(hd) > 0 and abs(hd[0] - lr[0]) <= 20e-9,
+                f"hold at {hd[0] * 1e6:.4f} us, lor at {lr[0] * 1e6:.4f} us" if len(hd) else "hold never set")
+        c.check("outputs kept on in holdover", c.high(data, "oen_all", last, 16e-6) == 1)
+        drift, f_lock = fg.holdover(data, last, hd[0], hold_s=16e-6 - last - 0.05e-6) if len(hd) else (1e9, 0)
+        c.check("frequency held within 0.5%", drift < 0.5, f"{drift:.3f}% of {f_lock / 1e9:.5f} GHz")
+
+
+def preset_band(p):
+    """(band, sign, vint at 2.0 GHz): a band that holds 2.0 GHz inside the ring bench's vint range but can't
+    reach 2.0 GHz x (1 + sign 5%) anywhere (the model's ring holds its end values beyond that range); of such,
+    the one whose 2.0 GHz point lies farthest inside the range. None if no band does."""
+    cv = mparams.ring_curves(p)
+    v = np.linspace(p["vlo"], p["vhi"], 1201)
+    best = None
+    for band in range(8):
+        f = mparams.curve(cv[band], v)
+        if not f[0] <= 2e9 <= f[-1]:
+            continue
+        v2g = float(np.interp(2e9, f, v))
+        margin = min(v2g - p["vlo"], p["vhi"] - v2g)
+        for sign in (+1, -1):
+            if not f[0] <= 2e9 * (1 + 0.05 * sign) <= f[-1] and (best is None or margin > best[3]):
+                best = (band, sign, v2g, margin)
+    return best[:3] if best else None
+
+
+def case_off5(c):
+    pick = preset_band(c.p)
+    c.check("some band holds 2.0 GHz but not 5% off it", pick is not None)
+    if pick is None:
+        return
+    band, sign, v2g = pick
+    ctrl = 1 | (band << 4) | (8 << 8)
+    data, _ = c.run(10e-6, host_ops=[("w", CTRL, ctrl, 5)], step=(OFF_AT, 0.05 * sign),
+                    ics={"vint": v2g, "vprop": c.p["vcm"], "vcm": c.p["vcm"]})
+    c.check(f"preset band {band} locks before the reference moves", c.high(data, "lock", OFF_AT - 0.3e-6, OFF_AT) == 1)
+    ll = c.rises_of(data, "lol", OFF_AT)
+    c.check("loss of lock within 3 us of the reference moving", len(ll) > 0 and ll[0] - OFF_AT <= 3e-6,
+            f"lol at {ll[0] * 1e6:.3f} us" if len(ll) else "lol never set")
+    if len(ll):
+        c.check("no lock again after the loss", c.high(data, "lock", ll[0], 10e-6) == 0)
+    f = mean_freq(data, 9.5e-6, 10e-6)
+    want = 2e9 * (1 + 0.05 * sign)
+    c.check("the band can't follow: ring more than 1% from 20 x the reference", abs(f / want - 1) > 0.01,
+            f"{f / 1e9:.4f} GHz against {want / 1e9:.4f} GHz")
+
+
+def case_calfail(c):
+    p = dict(c.p)
+    cv = mparams.ring_curves(p)
+    top = float(mparams.curve(cv[0], p["vt_15"]))
+    s = 0.975 * 2e9 / top
+    for b in range(8):
+        for i in range(3):
+            p[f"c{i}_{b}"] = p[f"c{i}_{b}"] * s
+    c.p = p
+    data, _ = c.run(16e-6)
+    cf = c.rises_of(data, "calf", RST)
+    c.check("cal_fail set", len(cf) > 0, f"at {cf[0] * 1e6:.3f} us" if len(cf) else "never")
+    c.check("no lock", c.high(data, "lock", 0, 16e-6) == 0)
+    c.check("outputs never on", c.high(data, "oen_any", 0, 16e-6) == 0)
+
+
+def case_reset(c):
+    fall, rise = 11e-6, 11.2e-6
+    data, _ = c.run(22e-6, rst_pulses=[(fall, rise)])
+    c.check("locked before the reset", c.high(data, "lock", fall - 0.3e-6, fall) == 1)
+    c.check("reset: lock and outputs off, force and hold high",
+            c.high(data, "lock", fall + 30e-9, rise) == 0 and c.high(data, "oen_any", fall + 30e-9, rise) == 0
+            and c.high(data, "frc", fall + 30e-9, rise) == 1 and c.high(data, "hold", fall + 30e-9, rise) == 1)
+    lk = c.rises_of(data, "lock", rise)
+    c.check("lock again within 15 us of the second release", len(lk) > 0 and lk[0] - rise <= 15e-6,
+            f"{(lk[0] - rise) * 1e6:.3f} us" if len(lk) else "no lock again")
+    c.check("the sequence restarted (force high again after the release)", c.high(data, "frc", rise, rise + 0.4e-6) == 1)
+    c.check("cal_fail stays low", c.high(data, "calf", 0, 22e-6) == 0)
+
+
+def capture_ops():
+    ops = [("lock", 0, 0, 0), ("w", CAP_CTRL, 0x8000, 250), ("w", CAP_PTR, 0, 150)]
+    for _ in range(128):
+        ops += [("r", CAP_DATA, 0, 0), ("w", CAP_DATA, 0, 0)]
+    return ops
+
+
+def case_capture(c):
+    t_end = 26e-6
+    data, rises = c.run(t_end, host_ops=capture_ops(), tones=[(5e6, 150e-12)], t_mod=MOD_AT)
+    lk = c.rises_of(data, "lock", RST)
+    c.check("locked before the tone starts", len(lk) > 0 and lk[0] < MOD_AT, f"lock at {lk[0] * 1e6:.3f} us" if len(lk) else "")
+    try:
+        w = fg.words(fg.host_bytes(data, c.vlog))
+    except fg.FigureError as error:
+        c.check("the register reads came out whole", False, str(error))
+        return
+    c.check("128 capture words read back", len(w) == 128, f"{len(w)} words")
+    if len(w) < 2:
+        return
+    course = fg.accumulator_course(data, rises)
+    # the capture starts at the write after lock: compare against the course from just before the tone on
+    start = int(np.searchsorted(rises, MOD_AT))
+    shift, diff, span = fg.compare_course(w, course[start:], max_shift=len(course) - start - len(w))
+    c.check("capture words follow the accumulator's course within 1 tenth", diff <= 1,
+            f"largest difference {diff} tenths at reference edge {start + shift}")
+    c.check("the course spans 4 tenths or more (the tone is in it)", span >= 4, f"{span} tenths")
+
+
+CASES = {"cold": case_cold, "lor": case_lor, "off5": case_off5, "calfail": case_calfail, "reset": case_reset,
+         "capture": case_capture}
+
+
+def run_case(name, folder, p):
+    c = Case(name, Path(folder) / name, p)
+    try:
+        CASES[name](c)
+        return c, None
+    except Exception as error:  # a case whose run failed is a failure, reported, never dropped
+        return c, f"{type(error).__name__}: {error}\n{traceback.format_exc(limit=3)}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/logic_bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    names = argv or list(CASES)
+    try:
+        p = mparams.read_spice(PARAMS.read_text())
+    except (OSError, mparams.ParamError) as error:
+        print(f"logic bench: the parameter file: {error}", file=sys.stderr)
+        return 1
+    cases = failures = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_case, n, folder, p) for n in names]
+        for job in jobs:
+            c, crash = job.result()
+            for note in c.notes:
+                print(f"logic: {c.name}: note: {note}")
+            for what, ok, detail in c.checks:
+                print(f"logic: {c.name}: {'ok  ' if ok else 'FAIL'} {what}{': ' + detail if detail else ''}")
+                failures += 0 if ok else 1
+            if crash:
+                print(f"logic: {c.name}: FAIL the case did not run to its end: {crash}")
+                failures += 1
+            else:
+                cases += 1
+    print(f"cases = {cases}")
+    print(f"failures = {failures}")
+    return reset_test(folder / "reset")
+
+
+def reset_test(folder):
+    """Run the logic's reset test and pass its figure on; 1 when it gives none."""
+    import re
+    import subprocess
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "reset" / "run.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"^reset_unknown = (\d+)\s*$", done.stdout, flags=re.M)
+    if done.returncode != 0 or len(found) != 1:
+        print(f"logic bench: the reset test gave no figure (see {folder / 'run.log'})", file=sys.stderr)
+        return 1
+    print(f"reset_unknown = {found[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

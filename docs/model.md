@@ -1,0 +1,78 @@
+# The loop model
+
+The loop model is an ngspice deck of the whole loop in which each block is what its behaviour needs and no
+more: a Verilog-A oscillator, pumps, filter and ladder; XSPICE digital PFD, divider and samplers; and the logic,
+`opphase_ctrl`, itself, through d_cosim. Its numbers are not design values: every block's parameters come from
+the block's own bench, run in the same command at the same corner. It serves the rows that the transistor loop
+can't reach in its hour (the opphase specification, binding rows: cold start to lock, bandwidth and peaking
+after the trim; the trim's tap offsets; the holdover stretch row) and the logic's self-checking bench.
+
+## Structure
+
+| block | in the model | parameters, from |
+|---|---|---|
+| ring, v2i_int, v2i_prop | `model/va/ring_osc.va`: a phase integrator, phi = fnom t + ph0 + idt(f - fnom), f = F_b(vint + rprop (vprop - vcm)) x en; outputs d_k = 0.6 + 0.6 tanh(s sin(2 pi (phi - k/10))), sampler k's pk - p(k+5) | F_b for each band b: the ring bench's tuning table (below); rprop = K_prop / K_int at the bench's proportional point |
+| cp_int, cp_prop, lf | `model/va/pumps_lf.va`: cp_int's up and dn currents as parabolas in vint through 0.3, 0.6, 0.9 V; cp_prop's at pc = 0 plus each bit's weight, up and dn; hold: both off, cp_int's hold leakage in their place; C_int on vint, rp parallel cp from vprop to vcm | pump bench (`ii_0pN_up_ua`, `ii_0pN_dn_ua`, `ip_pcN_up_ua`, `ip_pcN_dn_ua`, `hold_leak_mv_us`); the loop filter's own deck (`sim/lf.sp`, ac at 1 MHz) |
+| bias (ladder, vcm) | `model/va/ladder.va`: while force is high, tap k's voltage drives vint through R_th; off, the switch's leakage; vcm behind 2 kOhm and 10 pF | bias bench (`tapK_v`, `vcm_v`; R_th = settle_step_us / (ln 30 C_int), the 30 mV step settling to 1 mV; `leak_mv_20us`) |
+| pfd | XSPICE: two d_dff set by ref and fb, reset by their AND through a buffer | pfd bench's `reset_delay_ps` (the up-and-dn overlap at zero error) |
+| cml_div2, cml_div2, cml2cmos, div5 | XSPICE: d_fdiv / 2, / 2, a buffer, d_fdiv / 5 | each stage's delay and div5's duty from the chain's own deck (`sim/divchain.sp`: a CML stand-in at 2.0 GHz through the real blocks into the pfd's fb input) |
+| ref2cml, mpd_sampler x 10 | XSPICE d_dff on the reference's rising edge, data from an adc_bridge on d_k | the samplers' clock-to-q, 0.7 ns (a model value: the sampler's q moves 0.5 to 1.0 ns after the edge; it shifts no figure here) |
+| opphase_ctrl | d_cosim (Icarus, `simulation="ivlng"`) of `model/ctrl_wrap.sv`: the logic with a register host, one 13-bit input and one 32-bit output vector; its outputs through dac_bridges | the logic's own defaults |
+| reference | an XSPICE d_source of exact edge times (100 MHz; tones, an offset step or a stop as a run needs) | the run |
+
+The tuning curves: the ring bench measures each band at vint 0.30 and 0.90 V and the band of 2.0 GHz also at
+two points near its crossing. That band's four points give a least-squares parabola; every other band takes its
+shape (the same bend), scaled to pass through the band's own two points (`model/params.py`). Outside 0.30 to
+0.90 V (of vint + rprop (vprop - vcm)) the model's ring holds the curve's end values: the model knows the ring
+only over the range that the ring bench measured.
+
+Every XSPICE delay is given (their default is 1 ns); the analog time step is at most 50 ps, and a PWL source
+puts a time point at each reference edge, with the samplers clocked 2 ps after it, so that they read the ring
+where it is at the edge (docs/failures/model-sampler-timing.md). The Verilog-A is compiled by openvaf into each run's folder; nothing
+compiled is committed. `.option method=trap`.
+
+Traps met on the way, each in a note: d_cosim with Icarus hangs with more than 32 output bits and lists a
+vector's bits from the highest down (model-dcosim-vector.md); an adc_bridge takes a high input at t = 0 as a
+rising edge (the tone run's start accounts for it); OpenVAF's idt ignored its initial condition here, so the
+ring's start phase is added outside the integral.
+
+## The bench `model` (command, `sim/model_bench.py`)
+
+1. The block benches, one after another on one core: `benches/ring.sp`, `benches/pump.sp`, `benches/pfd.sp`,
+   `benches/bias.sp`, `sim/lf.sp`, `sim/divchain.sp`, each with the corner's header and cells. Every parameter
+   the model then uses is printed as `param_NAME = value`.
+2. Cold start with the logic: reset released at 0.1 us, vint from 0 V. The reference stops after its falling
+   edge at 16.005 us, and the run goes on to 20.3 us after that.
+   - `lock_time_us`: reset release to the lock flag.
+   - `tap_err_pct`: of the stretches in which the logic forced a tap with hold high, in the band the search
+     chose, the adjacent pair whose readings (the model ring's mean frequency over the last 20 ns of each)
+     bracket 2.0 GHz; the larger offset of the two from 2.0 GHz. These are the ring bench's curves at the bias
+     bench's tap voltages, as the model's ring runs them.
+   - `holdover_pct`: the largest offset of the ring's 100 ns mean frequency from its locked value (the mean
+     over the 1 us before the reference's last edge), from 200 ns after the logic sets hold to 20 us after the
+     last edge (docs/failures/model-holdover-window.md). `hold_after_ns` is the logic's detection time.
+   - `coldstart_cpu_s`: the simulator's CPU seconds to the lock flag (read from its progress reports).
+3. Closed loop: a run with the stand-in controller (the deck's own sources) at the band and pc that the logic
+   chose, from the cold start's locked state (vint, vprop, and the ring's phase at the reference edges, which
+   sets the ring's start phase and the reference's first edge so that the run starts locked). The reference's
+   phase carries ten tones at once, each 80 ps: 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0 MHz, all
+   multiples of 0.25 MHz. After 3 us the ring's phase over N is read 1 ns before each nominal reference edge
+   for 4 us; a least-squares fit of a sine and cosine at each tone (with a line) gives each tone's phasor, and
+   its ratio to the reference's is H at that tone (`tone_NNNkhz_db`). The dual-path loop form
+   G(s) = e^(-sD) (k_i/s + k_p/(1 + s tau))/s, H = G/(1 + G), fitted to the ten complex points (scipy), gives
+   `bw_mhz` (-3 dB) and `peaking_db`; `fit_misfit_pct` is its largest miss of a point, and over 5% the
+   measurement is refused (`model/closedloop.py`).
+
+The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
+8 to 10 minutes, the other block benches' few minutes, and about 4 minutes of the model (below).
+
+## The bench `logic` (command, `sim/logic_bench.py`, no corners)
+
+Six cases, up to three at once, each a run of the model with the logic from the fixed parameter file
+`sim/logic_params.inc` (a typical-corner set, its source stated in it): `cold`, `lor`, `off5`, `calfail`,
+`reset` and `capture`, each checked against what the logic must do (the script's header lists every check).
+`cases` counts the cases that ran to their end, `failures` every failed check and every case that did not run.
+
+## Results
+
+Figures are filled in from the runs named with them.
