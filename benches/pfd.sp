@@ -1,7 +1,8 @@
 * pfd: transfer of the phase-frequency detector (up width less dn width against the input time
 * difference), its reset pulse, up/upb and dn/dnb alignment, the dead zone and the frequency detector
 *
-* Method. ref and fb come from 100 MHz sources behind 50 Ohm with 60 ps edges. The pfd drives its real
+* Method. ref and fb stand for refbuf's and div5's outputs: 100 MHz sources behind 50 Ohm with 60 ps edges
+* (logic-level edges, as those blocks give them). The pfd drives its real
 * next stages, cp_int and cp_prop (with the bias block and the loop filter), through 10 fF of wire on
 * each output. Run 1: cycle 0 has ref and fb together (any power-up state ends there); cycle k = 1..11
 * has fb delayed by ok: -2, -1, -0.5, -0.1, -0.01, 0, +0.01, +0.1, +0.5, +1, +2 ns. For each cycle the
@@ -11,11 +12,16 @@
 * dead_zone_ps: input span around zero lost by the output, 2*10 ps less the output change between the
 * -10 ps and +10 ps cycles (0 when the transfer has unit gain through zero; a dead zone of D ps shows
 * as about D). up_ps and dn_ps: both pulse widths with the inputs in phase; reset_ps the width of the
-* internal reset (rst above vdd/2) then. skew_ps: the largest time between the vdd/2 crossings of up
-* and upb, and of dn and dnb, on either edge, in phase.
+* internal reset (rst above vdd/2) then. reset_delay_ps: the width of the up-and-dn overlap pulse with the
+* inputs in phase (cycle 6), from the later of the two rising vdd/2 crossings to the earlier falling one: the
+* time both pumps are on at zero phase error, for the loop model. skew_ps: the largest time between the
+* vdd/2 crossings of up and upb, and of dn and dnb, on either edge, in phase.
 * Run 2 (frequency detector): ref at 100 MHz, fb at 80 MHz, then ref at 80 MHz and fb at 100 MHz, 130 ns
 * each: fd_ref_fast_pct and fd_fb_fast_pct are the mean of up less the mean of dn from 50 to 130 ns,
 * in % of vdd (positive: the pfd asks for more frequency).
+* p_pfd_uw: the pfd's mean power from vdd12 (its own 0 V meter) over run 1, 10 to 120 ns (both inputs at
+* 100 MHz, the pfd and its output drivers switching each cycle into the pumps).
+* Time: about 2.5 minutes of one core at each corner (signoff sim, 2026-12-19).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
@@ -58,12 +64,13 @@ Vfb fbs 0 pwl(0 0
 Vfb2 fbs2 fbs pulse(0 {run2*vdd} 2.5n {te} {te} {0.5/ff-te} {1/ff})
 Rfb fbs2 fb 50
 *------------------------------------------------------------ DUT
-Xpfd ref fb up upb dn dnb vdd12 0 pfd
+Xpfd ref fb up upb dn dnb vdd12f 0 pfd
+Vsf vdd12 vdd12f 0
 *------------------------------------------------------------ loads
 * the pumps, with what they need: the bias block (ib_int, ib_prop, vcm) and the loop filter
 Xbias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 Xcpi up upb dn dnb hold vint ib_int vdd12 0 cp_int
-Xcpp up upb dn dnb pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 0 cp_prop
+Xcpp up upb dn dnb hold pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 0 cp_prop
 Xlf vint vprop vcm 0 lf
 Vlr vdd25 ib_ring 1.0
 Vlv vdd25 ib_v2i 1.0
@@ -170,7 +177,18 @@ let sk[1] = abs(tu3-tu4)
 let sk[2] = abs(td1-td2)
 let sk[3] = abs(td3-td4)
 let skew_ps = vecmax(sk)*1e12
-print lin_err_ps dead_zone_ps up_ps dn_ps reset_ps skew_ps
+let ton = tu1
+if td1 > ton
+  let ton = td1
+end
+let toff = tu3
+if td3 < toff
+  let toff = td3
+end
+let reset_delay_ps = (toff - ton)*1e12
+meas tran ipfd avg i(vsf) from=10n to=120n
+let p_pfd_uw = ipfd*v(vdd12)[0]*1e6
+print lin_err_ps dead_zone_ps up_ps dn_ps reset_ps reset_delay_ps skew_ps p_pfd_uw
 print err_m2000_ps err_m1000_ps err_m500_ps err_m100_ps err_m10_ps err_0_ps err_p10_ps err_p100_ps err_p500_ps err_p1000_ps err_p2000_ps
 set sv_lin = "$&lin_err_ps"
 * ---- run 2: frequency detector

@@ -1,29 +1,63 @@
 * pump: cp_int and cp_prop with the loop filter and the bias block, driven by the pfd
-* Figures: pump currents as charge per pulse, up/dn mismatch over vint's range, hold leakage and the
-* static phase offset at vint = 0.6 V.
+* Figures: each pump's up and dn currents (the loop model's parameters), cp_prop's current at the codes the
+* bandwidth trim uses, up/dn mismatch over vint's and vprop's ranges, both pumps' hold (leakage, and vprop
+* held while up stays on), the static phase offset at vint = 0.6 V and the pumps' power.
 *
-* Method. ref and fb come from 100 MHz sources behind 50 Ohm (60 ps edges) into the real pfd, whose
-* outputs (with 10 fF of wire each) drive both pumps. cp_int's output goes through a 0 V meter into
-* lf's vint (40 pF, preset to vint0 by .ic and then free); cp_prop's through another into lf's vprop.
-* Each run has ten reference cycles: in cycle 0 ref and fb rise together (any power-up state of the
-* pfd ends there), then cycle k has fb delayed by dk from ref: 0 and 0 (settling), +0.1 and -0.1 ns,
-* +1, +2, -1 and -2 ns. The charge of a cycle is the meter current integrated from 2.5 ns before to
-* 7.5 ns after that cycle's ref edge. The up current is the charge difference between fb late by 2 ns
-* and by 1 ns, over 1 ns (the common reset pulse and any injection cancel); the dn current likewise
-* with fb early; I_int is their mean and the mismatch their difference over the mean. vint moves by
-* less than 1 mV in a run.
+* Method. ref and fb stand for refbuf's and div5's outputs: 100 MHz sources behind 50 Ohm with 60 ps edges
+* (logic-level edges, as those blocks give them) into the real pfd, whose outputs (with 10 fF of wire each)
+* drive both pumps. cp_int's output goes through a 0 V meter (Vmi) into lf's vint (69.6 pF, preset to vint0
+* by .ic and then free); cp_prop's through another (Vmp) into lf's vprop.
+* Pulse runs (charge per pulse over a known width, into lf). Ten reference cycles: in cycle 0 ref and fb rise
+* together (any power-up state of the pfd ends there), then cycle k has fb delayed by dk from ref: 0 and 0
+* (settling), +0.1 and -0.1 ns, +1, +2, -1 and -2 ns. The charge of a cycle is the meter current integrated
+* from 2.5 ns before to 7.5 ns after that cycle's ref edge. The up current is the charge difference between
+* fb late by 2 ns and by 1 ns, over 1 ns (the common reset pulse and any injection cancel); the dn current
+* likewise with fb early; the mismatch is their difference over their mean. vint moves by less than 1 mV.
+* Runs A (vint0 = 0.6 V, pc = 8), B (0.3 V, pc = 0), C (0.9 V, pc = 15), 200 ns each, then pc = 1, 2, 4 at
+* 0.6 V, 90 ns each (cycles 0 to 8). cp_prop's figures are its currents into lf as the loop drives it: vprop
+* starts near vcm and moves about 30 mV during a 1 ns pulse on lf's cp, which lowers the current by about
+* 8% from the held figures below (the switch node ps and the pump's own output capacitance follow vprop).
+* Figures: ii_0p6_up_ua, ii_0p6_dn_ua (and 0p3, 0p9), their means iint_0p6_ua (0p3, 0p9; iint_ua is A's),
+* mismatch_0p6_pct (0p3, 0p9); ip_pcN_up_ua, ip_pcN_dn_ua and their mean ip_pcN_ua for pc = 0, 1, 2, 4, 8,
+* 15 (each bit alone, the nominal 8 and the largest 15); iprop8_ua, iprop0_ua, iprop15_ua (the same means).
 * The static phase offset is the fb delay at which cp_int's net charge per cycle is zero: cycle 2's
 * charge over the slope from cycles 3 and 4 (positive: fb lags ref); prop_offset the same for cp_prop.
-* Runs: A at vint0 = 0.6 V and pc = 8, B at 0.3 V and pc = 0, C at 0.9 V and pc = 15 (I_prop does not
-* depend on vint: vprop sits at vcm).
-* Hold leakage: in each run hold goes high at 90 ns; the last fb edge is in cycle 8, so from cycle 9 on
-* up stays high (a reference without feedback); the figure is vint's slope from 110 to 200 ns, in mV/us,
-* the largest in size of the three runs (hold_leak_mv_us, signed).
+* Hold in A, B, C: hold goes high at 90 ns; the last fb edge is in cycle 8, so from cycle 9 on up stays high (a
+* reference without feedback), the case in which an unheld proportional pump runs vprop to its rail. ii_hold_na:
+* cp_int's mean current into vint over 150 to 200 ns (after 57 ns of hold, and 68 ns after the last pumped
+* pulse, whose settling tail of a few tenths of a nA has gone by then), the largest in size (signed) of the
+* three runs; hold_leak_mv_us: that current on lf's C_int (69.6 pF, the design value). leak_0p6, leak_0p3,
+* leak_0p9: vint's slope from 110 to 200 ns in each run, in mV/us; they are at the solver's resolution (about
+* 0.1 uV over the 90 ns, 0.001 mV/us) and include the tail. hold_vprop_mv: the largest |vprop - vcm| over 180 to
+* 200 ns, after 88 ns of up held high (the last pumped pulse has decayed through rp*cp, 18.5 ns, by then; an
+* unheld pump's 48 uA into rp, 12.2 kOhm, would give about 590 mV).
+* Held runs (DC currents into a held node), pc = 0, 8 and 15, vint0 = 0.6 V. vprop and vcm are held through
+* 1 Ohm (rhold) by bench sources: vcm at vdd/2 (the bias block's divider; holding it keeps the dummy side's
+* current, up to 76 uA into the divider's 2 kOhm, from moving it), vprop at vdd/2 - 0.2, vdd/2 and vdd/2 + 0.2 V
+* in turn (vprop's range, vcm +- 0.2 V). The pfd's inputs hold its states: ref alone rises at 12.5 ns (up high),
+* fb at 32 ns (reset) and 38 ns (dn high), ref at 58 ns (reset). Each level is held 6 ns and the meter's mean
+* taken over its last 2 ns (after a level step the source settles with about 1 ns and the sink's bias vbn drifts
+* by under 3 mV over 13 ns, a part in 100). Figures: ipdc_pcN_up_ua and ipdc_pcN_dn_ua at vprop = vcm;
+* ipdc_pcN_mm_lo_pct, _mid_pct, _hi_pct, (up - dn)/mean at the three levels, and ipdc_pcN_mm_pct the largest in
+* size (signed); ip_mm_pct the largest of those over the three codes.
+* Then hold goes high at 61 ns: ref rises at 64 ns (up high), fb at 72 ns (reset) and 74 ns (dn high):
+* ip_hold_na is the largest in size (signed) of the mean current into the held vprop over 66 to 70 and 76 to
+* 80 ns, over the three codes (both pumps' currents go to their dummy sides), and prop_hold_leak_mv_us that
+* current on lf's cp (1.52 pF, the design value).
+* Steering timing (run A, cycle 6's up pulse and cycle 8's dn pulse, vdd/2 crossings): prop_steer_skew_ps,
+* the largest time between a cp_prop steering switch's gate and its dummy's gate on either edge; prop_drive_ps,
+* the largest delay from the pfd's up or dn to one of those gates.
+* Power: each pump's vdd12 through its own 0 V meter, the mean over 20 to 90 ns of run A (pc = 8, the pfd
+* pulsing each cycle): p_cpi_uw, p_cpp_uw. The bias block's sinks (10 uA each) come out of the pumps' diodes
+* and are counted there.
 * Next stages: v2i_int and v2i_prop take vint and vprop on MOS gates (no DC load); not instantiated.
+* Time: about 5.5 minutes of one core at typical (three 200 ns, three 90 ns and three 82 ns runs); 6.5 to 7
+* minutes at each corner on a shared machine (signoff sim, 2026-12-19).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
-.param te=60p vint0=0.6 thold=90n pc0v=0 pc1v=0 pc2v=0 pc3v=1
+.param te=60p vint0=0.6 thold=90n pc0v=0 pc1v=0 pc2v=0 pc3v=1 held=0 rhold=1e12
+.param vh1={vdd*(1-held)} vh2={vdd*held}
 .param d1=0 d2=0 d3=0.1n d4=-0.1n d5=1n d6=2n d7=-1n d8=-2n
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
@@ -40,28 +74,37 @@ Vpc1 pc1 0 {pc1v*vdd}
 Vpc2 pc2 0 {pc2v*vdd}
 Vpc3 pc3 0 {pc3v*vdd}
 * reference: 100 MHz, rising at 2.5 ns + k*10 ns
-Vref refs 0 pulse(0 {vdd} 2.5n {te} {te} {5n-te} 10n)
+Vref refp 0 pulse(0 {vh1} 2.5n {te} {te} {5n-te} 10n)
+* held runs: ref rises at 2.5 (with fb), 12.5, 58 and 64 ns (Vref2 is 0 in the pulse runs, Vref in the held)
+Vref2 refs refp pwl(0 0 2.5n 0 {2.5n+te} {vh2} 7.5n {vh2} {7.5n+te} 0 12.5n 0 {12.5n+te} {vh2} 17.5n {vh2}
++ {17.5n+te} 0 58n 0 {58n+te} {vh2} 62n {vh2} {62n+te} 0 64n 0 {64n+te} {vh2} 68n {vh2} {68n+te} 0)
 Rref refs ref 50
 * feedback: cycle 0 in phase, cycle k delayed by dk
 Vfb fbs 0 pwl(0 0
-+ {2.5n} 0 {2.5n+te} {vdd} {2.5n+5n} {vdd} {2.5n+5n+te} 0
-+ {12.5n+d1} 0 {12.5n+d1+te} {vdd} {12.5n+d1+5n} {vdd} {12.5n+d1+5n+te} 0
-+ {22.5n+d2} 0 {22.5n+d2+te} {vdd} {22.5n+d2+5n} {vdd} {22.5n+d2+5n+te} 0
-+ {32.5n+d3} 0 {32.5n+d3+te} {vdd} {32.5n+d3+5n} {vdd} {32.5n+d3+5n+te} 0
-+ {42.5n+d4} 0 {42.5n+d4+te} {vdd} {42.5n+d4+5n} {vdd} {42.5n+d4+5n+te} 0
-+ {52.5n+d5} 0 {52.5n+d5+te} {vdd} {52.5n+d5+5n} {vdd} {52.5n+d5+5n+te} 0
-+ {62.5n+d6} 0 {62.5n+d6+te} {vdd} {62.5n+d6+5n} {vdd} {62.5n+d6+5n+te} 0
-+ {72.5n+d7} 0 {72.5n+d7+te} {vdd} {72.5n+d7+5n} {vdd} {72.5n+d7+5n+te} 0
-+ {82.5n+d8} 0 {82.5n+d8+te} {vdd} {82.5n+d8+5n} {vdd} {82.5n+d8+5n+te} 0
++ {2.5n} 0 {2.5n+te} {vh1} {2.5n+5n} {vh1} {2.5n+5n+te} 0
++ {12.5n+d1} 0 {12.5n+d1+te} {vh1} {12.5n+d1+5n} {vh1} {12.5n+d1+5n+te} 0
++ {22.5n+d2} 0 {22.5n+d2+te} {vh1} {22.5n+d2+5n} {vh1} {22.5n+d2+5n+te} 0
++ {32.5n+d3} 0 {32.5n+d3+te} {vh1} {32.5n+d3+5n} {vh1} {32.5n+d3+5n+te} 0
++ {42.5n+d4} 0 {42.5n+d4+te} {vh1} {42.5n+d4+5n} {vh1} {42.5n+d4+5n+te} 0
++ {52.5n+d5} 0 {52.5n+d5+te} {vh1} {52.5n+d5+5n} {vh1} {52.5n+d5+5n+te} 0
++ {62.5n+d6} 0 {62.5n+d6+te} {vh1} {62.5n+d6+5n} {vh1} {62.5n+d6+5n+te} 0
++ {72.5n+d7} 0 {72.5n+d7+te} {vh1} {72.5n+d7+5n} {vh1} {72.5n+d7+5n+te} 0
++ {82.5n+d8} 0 {82.5n+d8+te} {vh1} {82.5n+d8+5n} {vh1} {82.5n+d8+5n+te} 0
 + )
-Rfb fbs fb 50
+* held runs: fb rises at 2.5 (with ref), 32, 38, 72 and 74 ns (Vfb2 is 0 in the pulse runs, Vfb in the held)
+Vfb2 fbs2 fbs pwl(0 0 2.5n 0 {2.5n+te} {vh2} 7.5n {vh2} {7.5n+te} 0 32n 0 {32n+te} {vh2} 35n {vh2} {35n+te} 0
++ 38n 0 {38n+te} {vh2} 43n {vh2} {43n+te} 0 72n 0 {72n+te} {vh2} 73n {vh2} {73n+te} 0 74n 0 {74n+te} {vh2}
++ 78n {vh2} {78n+te} 0)
+Rfb fbs2 fb 50
 *------------------------------------------------------------ DUT
 Xpfd ref fb up upb dn dnb vdd12 0 pfd
 Xbias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
-Xcpi up upb dn dnb hold vint_cp ib_int vdd12 0 cp_int
-Xcpp up upb dn dnb pc0 pc1 pc2 pc3 vprop_cp vcm ib_prop vdd12 0 cp_prop
+Xcpi up upb dn dnb hold vint_cp ib_int vdd12i 0 cp_int
+Xcpp up upb dn dnb hold pc0 pc1 pc2 pc3 vprop_cp vcm ib_prop vdd12p 0 cp_prop
 Vmi vint_cp vint 0
 Vmp vprop_cp vprop 0
+Vsi vdd12 vdd12i 0
+Vsp vdd12 vdd12p 0
 Xlf vint vprop vcm 0 lf
 *------------------------------------------------------------ loads
 * the pfd's outputs run about 100 um to the two pumps
@@ -72,135 +115,253 @@ Cwdnb dnb 0 10f
 * the bias block's other outputs: ring and v2i sinks into diode-like loads, vbcs on one unit tail
 Vlr vdd25 ib_ring 1.0
 Vlv vdd25 ib_v2i 1.0
-XQt ct vbcs et 0 npn13G2 Nx=1
+XQt ct vbcs et 0 npn13G2v Nx=1
 XREt et 0 0 rppd w=1u l=7.42u
 Vct vdd25 ct 0.5
+* held runs: vcm and vprop held through rhold (1 TOhm, no load, in the pulse runs)
+Vhc vch 0 {vdd/2}
+Rhc vcm vch {rhold}
+Vhp vph 0 pwl(0 {vdd/2} 13n {vdd/2} 13.1n {vdd/2-0.2} 19n {vdd/2-0.2} 19.1n {vdd/2} 25n {vdd/2}
++ 25.1n {vdd/2+0.2} 31n {vdd/2+0.2} 31.1n {vdd/2} 39n {vdd/2} 39.1n {vdd/2-0.2} 45n {vdd/2-0.2} 45.1n {vdd/2}
++ 51n {vdd/2} 51.1n {vdd/2+0.2} 57n {vdd/2+0.2} 57.1n {vdd/2})
+Rhp vprop vph {rhold}
 .ic v(vint)={vint0}
 *------------------------------------------------------------ measures
 .option method=trap reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-* ---- run A: vint0 = 0.6 V, pc = 8
-tran 1p 200n 0 50p
-let vstart_a = v(vint)[0]
-meas tran qi2 integ i(vmi) from=20n to=30n
-meas tran qi3 integ i(vmi) from=30n to=40n
-meas tran qi4 integ i(vmi) from=40n to=50n
-meas tran qi5 integ i(vmi) from=50n to=60n
-meas tran qi6 integ i(vmi) from=60n to=70n
-meas tran qi7 integ i(vmi) from=70n to=80n
-meas tran qi8x integ i(vmi) from=80n to=90n
-meas tran qp2 integ i(vmp) from=20n to=30n
-meas tran qp3 integ i(vmp) from=30n to=40n
-meas tran qp4 integ i(vmp) from=40n to=50n
-meas tran qp5 integ i(vmp) from=50n to=60n
-meas tran qp6 integ i(vmp) from=60n to=70n
-meas tran qp7 integ i(vmp) from=70n to=80n
-meas tran qp8x integ i(vmp) from=80n to=90n
-meas tran vh1 find v(vint) at=110n
-meas tran vh2 find v(vint) at=200n
-let iup = (qi6-qi5)/1n
-let idn = (qi7-qi8x)/1n
-let iint_0p6_ua = (iup+idn)/2*1e6
-let mismatch_0p6_pct = (iup-idn)/(iup+idn)*200
-let slope = (qi3-qi4)/0.2n
-let offset_0p6_ps = -qi2/slope*1e12
-let pslope = (qp3-qp4)/0.2n
-let prop_offset_0p6_ps = -qp2/pslope*1e12
-let pup = (qp6-qp5)/1n
-let pdn = (qp7-qp8x)/1n
-let iprop8_ua = (pup+pdn)/2*1e6
-let leak_0p6 = (vh2-vh1)/90n*1e-3
-print vstart_a iint_0p6_ua mismatch_0p6_pct offset_0p6_ps iprop8_ua prop_offset_0p6_ps leak_0p6
-set sv_l6 = "$&leak_0p6"
-set sv_off = "$&offset_0p6_ps"
-set sv_iint = "$&iint_0p6_ua"
-alterparam vint0=0.3
-alterparam pc3v=0
-reset
-* ---- run B: vint0 = 0.3 V, pc = 0
-tran 1p 200n 0 50p
-let vstart_b = v(vint)[0]
-meas tran qi2 integ i(vmi) from=20n to=30n
-meas tran qi3 integ i(vmi) from=30n to=40n
-meas tran qi4 integ i(vmi) from=40n to=50n
-meas tran qi5 integ i(vmi) from=50n to=60n
-meas tran qi6 integ i(vmi) from=60n to=70n
-meas tran qi7 integ i(vmi) from=70n to=80n
-meas tran qi8x integ i(vmi) from=80n to=90n
-meas tran qp2 integ i(vmp) from=20n to=30n
-meas tran qp3 integ i(vmp) from=30n to=40n
-meas tran qp4 integ i(vmp) from=40n to=50n
-meas tran qp5 integ i(vmp) from=50n to=60n
-meas tran qp6 integ i(vmp) from=60n to=70n
-meas tran qp7 integ i(vmp) from=70n to=80n
-meas tran qp8x integ i(vmp) from=80n to=90n
-meas tran vh1 find v(vint) at=110n
-meas tran vh2 find v(vint) at=200n
-let iup = (qi6-qi5)/1n
-let idn = (qi7-qi8x)/1n
-let iint_0p3_ua = (iup+idn)/2*1e6
-let mismatch_0p3_pct = (iup-idn)/(iup+idn)*200
-let slope = (qi3-qi4)/0.2n
-let offset_0p3_ps = -qi2/slope*1e12
-let pslope = (qp3-qp4)/0.2n
-let prop_offset_0p3_ps = -qp2/pslope*1e12
-let pup = (qp6-qp5)/1n
-let pdn = (qp7-qp8x)/1n
-let iprop0_ua = (pup+pdn)/2*1e6
-let leak_0p3 = (vh2-vh1)/90n*1e-3
-print vstart_b iint_0p3_ua mismatch_0p3_pct offset_0p3_ps iprop0_ua prop_offset_0p3_ps leak_0p3
-set sv_l3 = "$&leak_0p3"
-alterparam vint0=0.9
-alterparam pc0v=1
-alterparam pc1v=1
-alterparam pc2v=1
-alterparam pc3v=1
-reset
-* ---- run C: vint0 = 0.9 V, pc = 15
-tran 1p 200n 0 50p
-let vstart_c = v(vint)[0]
-meas tran qi2 integ i(vmi) from=20n to=30n
-meas tran qi3 integ i(vmi) from=30n to=40n
-meas tran qi4 integ i(vmi) from=40n to=50n
-meas tran qi5 integ i(vmi) from=50n to=60n
-meas tran qi6 integ i(vmi) from=60n to=70n
-meas tran qi7 integ i(vmi) from=70n to=80n
-meas tran qi8x integ i(vmi) from=80n to=90n
-meas tran qp2 integ i(vmp) from=20n to=30n
-meas tran qp3 integ i(vmp) from=30n to=40n
-meas tran qp4 integ i(vmp) from=40n to=50n
-meas tran qp5 integ i(vmp) from=50n to=60n
-meas tran qp6 integ i(vmp) from=60n to=70n
-meas tran qp7 integ i(vmp) from=70n to=80n
-meas tran qp8x integ i(vmp) from=80n to=90n
-meas tran vh1 find v(vint) at=110n
-meas tran vh2 find v(vint) at=200n
-let iup = (qi6-qi5)/1n
-let idn = (qi7-qi8x)/1n
-let iint_0p9_ua = (iup+idn)/2*1e6
-let mismatch_0p9_pct = (iup-idn)/(iup+idn)*200
-let slope = (qi3-qi4)/0.2n
-let offset_0p9_ps = -qi2/slope*1e12
-let pslope = (qp3-qp4)/0.2n
-let prop_offset_0p9_ps = -qp2/pslope*1e12
-let pup = (qp6-qp5)/1n
-let pdn = (qp7-qp8x)/1n
-let iprop15_ua = (pup+pdn)/2*1e6
-let leak_0p9 = (vh2-vh1)/90n*1e-3
-print vstart_c iint_0p9_ua mismatch_0p9_pct offset_0p9_ps iprop15_ua prop_offset_0p9_ps leak_0p9
-let leak_0p6 = $sv_l6
-let leak_0p3 = $sv_l3
-let hold_leak_mv_us = leak_0p6
-if abs(leak_0p3) > abs(hold_leak_mv_us)
-  let hold_leak_mv_us = leak_0p3
+* ---- pulse runs: A (vint0 0.6 V, pc 8), B (0.3 V, pc 0), C (0.9 V, pc 15), 200 ns with the hold;
+*      then pc 1, 2 and 4 at 0.6 V, 90 ns (cycles 0 to 8)
+set hl = 0
+set vh = 0
+foreach run 1 2 3 4 5 6
+  if $run = 1
+    set code = 8
+  end
+  if $run = 2
+    set code = 0
+    alterparam vint0=0.3
+  end
+  if $run = 3
+    set code = 15
+    alterparam vint0=0.9
+  end
+  if $run = 4
+    set code = 1
+    alterparam vint0=0.6
+  end
+  if $run = 5
+    set code = 2
+  end
+  if $run = 6
+    set code = 4
+  end
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b3 = floor($code/8)
+  set s0 = "$&b0"
+  set s1 = "$&b1"
+  set s2 = "$&b2"
+  set s3 = "$&b3"
+  alterparam pc0v=$s0
+  alterparam pc1v=$s1
+  alterparam pc2v=$s2
+  alterparam pc3v=$s3
+  reset
+  if $run lt 4
+    tran 1p 200n 0 50p
+  else
+    tran 1p 90n 0 50p
+  end
+  let vstart = v(vint)[0]
+  meas tran qi2 integ i(vmi) from=20n to=30n
+  meas tran qi3 integ i(vmi) from=30n to=40n
+  meas tran qi4 integ i(vmi) from=40n to=50n
+  meas tran qi5 integ i(vmi) from=50n to=60n
+  meas tran qi6 integ i(vmi) from=60n to=70n
+  meas tran qi7 integ i(vmi) from=70n to=80n
+  meas tran qi8x integ i(vmi) from=80n to=90n
+  meas tran qp2 integ i(vmp) from=20n to=30n
+  meas tran qp3 integ i(vmp) from=30n to=40n
+  meas tran qp4 integ i(vmp) from=40n to=50n
+  meas tran qp5 integ i(vmp) from=50n to=60n
+  meas tran qp6 integ i(vmp) from=60n to=70n
+  meas tran qp7 integ i(vmp) from=70n to=80n
+  meas tran qp8x integ i(vmp) from=80n to=90n
+  let iup = (qi6-qi5)/1n
+  let idn = (qi7-qi8x)/1n
+  let slope = (qi3-qi4)/0.2n
+  let pslope = (qp3-qp4)/0.2n
+  let pup = (qp6-qp5)/1n
+  let pdn = (qp7-qp8x)/1n
+  let ip_pc{$code}_up_ua = pup*1e6
+  let ip_pc{$code}_dn_ua = pdn*1e6
+  let ip_pc{$code}_ua = (pup+pdn)/2*1e6
+  print ip_pc{$code}_up_ua ip_pc{$code}_dn_ua ip_pc{$code}_ua
+  if $run lt 4
+    meas tran vh1 find v(vint) at=110n
+    meas tran vh2 find v(vint) at=200n
+    meas tran ihl avg i(vmi) from=150n to=200n
+    let dvp = abs(v(vprop) - v(vcm))
+    meas tran dvpm max dvp from=180n to=200n
+    let leak = (vh2-vh1)/90n*1e-3
+    if abs(ihl*1e9) > abs($hl)
+      let hn = ihl*1e9
+      set hl = "$&hn"
+    end
+    if dvpm > $vh
+      set vh = "$&dvpm"
+    end
+  end
+  if $run = 1
+    let vstart_a = vstart
+    let ii_0p6_up_ua = iup*1e6
+    let ii_0p6_dn_ua = idn*1e6
+    let iint_0p6_ua = (iup+idn)/2*1e6
+    let mismatch_0p6_pct = (iup-idn)/(iup+idn)*200
+    let offset_0p6_ps = -qi2/slope*1e12
+    let prop_offset_0p6_ps = -qp2/pslope*1e12
+    let iprop8_ua = (pup+pdn)/2*1e6
+    let leak_0p6 = leak
+    print vstart_a ii_0p6_up_ua ii_0p6_dn_ua iint_0p6_ua mismatch_0p6_pct offset_0p6_ps iprop8_ua
+    print prop_offset_0p6_ps leak_0p6
+    meas tran pcpi avg i(vsi) from=20n to=90n
+    meas tran pcpp avg i(vsp) from=20n to=90n
+    let p_cpi_uw = pcpi*v(vdd12)[0]*1e6
+    let p_cpp_uw = pcpp*v(vdd12)[0]*1e6
+    print p_cpi_uw p_cpp_uw
+    let v50 = 0.5*v(vdd12)[0]
+    meas tran tg1 when v(up)=v50 rise=1 td=62n
+    meas tran tg2 when v(xcpp.gpi)=v50 fall=1 td=62n
+    meas tran tg3 when v(xcpp.gpdum)=v50 rise=1 td=62n
+    meas tran tg4 when v(up)=v50 fall=1 td=62n
+    meas tran tg5 when v(xcpp.gpi)=v50 rise=1 td=62n
+    meas tran tg6 when v(xcpp.gpdum)=v50 fall=1 td=62n
+    meas tran tg7 when v(dn)=v50 rise=1 td=80n
+    meas tran tg8 when v(xcpp.gni)=v50 rise=1 td=80n
+    meas tran tg9 when v(xcpp.gndum)=v50 fall=1 td=80n
+    meas tran tg10 when v(dn)=v50 fall=1 td=80n
+    meas tran tg11 when v(xcpp.gni)=v50 fall=1 td=80n
+    meas tran tg12 when v(xcpp.gndum)=v50 rise=1 td=80n
+    let sk = vector(4)
+    let sk[0] = abs(tg2-tg3)
+    let sk[1] = abs(tg5-tg6)
+    let sk[2] = abs(tg8-tg9)
+    let sk[3] = abs(tg11-tg12)
+    let prop_steer_skew_ps = vecmax(sk)*1e12
+    let dl = vector(8)
+    let dl[0] = tg2-tg1
+    let dl[1] = tg3-tg1
+    let dl[2] = tg5-tg4
+    let dl[3] = tg6-tg4
+    let dl[4] = tg8-tg7
+    let dl[5] = tg9-tg7
+    let dl[6] = tg11-tg10
+    let dl[7] = tg12-tg10
+    let prop_drive_ps = vecmax(dl)*1e12
+    print prop_steer_skew_ps prop_drive_ps
+    set sv_off = "$&offset_0p6_ps"
+    set sv_iint = "$&iint_0p6_ua"
+  end
+  if $run = 2
+    let vstart_b = vstart
+    let ii_0p3_up_ua = iup*1e6
+    let ii_0p3_dn_ua = idn*1e6
+    let iint_0p3_ua = (iup+idn)/2*1e6
+    let mismatch_0p3_pct = (iup-idn)/(iup+idn)*200
+    let offset_0p3_ps = -qi2/slope*1e12
+    let prop_offset_0p3_ps = -qp2/pslope*1e12
+    let iprop0_ua = (pup+pdn)/2*1e6
+    let leak_0p3 = leak
+    print vstart_b ii_0p3_up_ua ii_0p3_dn_ua iint_0p3_ua mismatch_0p3_pct offset_0p3_ps iprop0_ua
+    print prop_offset_0p3_ps leak_0p3
+  end
+  if $run = 3
+    let vstart_c = vstart
+    let ii_0p9_up_ua = iup*1e6
+    let ii_0p9_dn_ua = idn*1e6
+    let iint_0p9_ua = (iup+idn)/2*1e6
+    let mismatch_0p9_pct = (iup-idn)/(iup+idn)*200
+    let offset_0p9_ps = -qi2/slope*1e12
+    let prop_offset_0p9_ps = -qp2/pslope*1e12
+    let iprop15_ua = (pup+pdn)/2*1e6
+    let leak_0p9 = leak
+    print vstart_c ii_0p9_up_ua ii_0p9_dn_ua iint_0p9_ua mismatch_0p9_pct offset_0p9_ps iprop15_ua
+    print prop_offset_0p9_ps leak_0p9
+  end
 end
-if abs(leak_0p9) > abs(hold_leak_mv_us)
-  let hold_leak_mv_us = leak_0p9
-end
+let ii_hold_na = $hl
+let hold_leak_mv_us = $hl*1e-9/69.6p*1e-3
+let hold_vprop_mv = $vh*1e3
 let offset_ps = $sv_off
 let iint_ua = $sv_iint
-print iint_ua offset_ps hold_leak_mv_us
+print iint_ua offset_ps ii_hold_na hold_leak_mv_us hold_vprop_mv
+* ---- held runs: pc 0, 8 and 15, vprop and vcm held, the pfd's states held
+alterparam held=1
+alterparam rhold=1
+alterparam thold=61n
+set mm = 0
+set ih = 0
+alterparam vint0=0.6
+foreach code 0 8 15
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b3 = floor($code/8)
+  set s0 = "$&b0"
+  set s1 = "$&b1"
+  set s2 = "$&b2"
+  set s3 = "$&b3"
+  alterparam pc0v=$s0
+  alterparam pc1v=$s1
+  alterparam pc2v=$s2
+  alterparam pc3v=$s3
+  reset
+  tran 1p 82n 0 50p
+  meas tran ulo avg i(vmp) from=17n to=19n
+  meas tran umid avg i(vmp) from=23n to=25n
+  meas tran uhi avg i(vmp) from=29n to=31n
+  meas tran dlo avg i(vmp) from=43n to=45n
+  meas tran dmid avg i(vmp) from=49n to=51n
+  meas tran dhi avg i(vmp) from=55n to=57n
+  meas tran hup avg i(vmp) from=66n to=70n
+  meas tran hdn avg i(vmp) from=76n to=80n
+  let ipdc_pc{$code}_up_ua = umid*1e6
+  let ipdc_pc{$code}_dn_ua = -dmid*1e6
+  let m = vector(3)
+  let m[0] = (ulo+dlo)/(ulo-dlo)*200
+  let m[1] = (umid+dmid)/(umid-dmid)*200
+  let m[2] = (uhi+dhi)/(uhi-dhi)*200
+  let w = m[0]
+  if abs(m[1]) > abs(w)
+    let w = m[1]
+  end
+  if abs(m[2]) > abs(w)
+    let w = m[2]
+  end
+  let ipdc_pc{$code}_mm_lo_pct = m[0]
+  let ipdc_pc{$code}_mm_mid_pct = m[1]
+  let ipdc_pc{$code}_mm_hi_pct = m[2]
+  let ipdc_pc{$code}_mm_pct = w
+  print ipdc_pc{$code}_up_ua ipdc_pc{$code}_dn_ua ipdc_pc{$code}_mm_lo_pct ipdc_pc{$code}_mm_mid_pct
+  print ipdc_pc{$code}_mm_hi_pct ipdc_pc{$code}_mm_pct
+  if abs(w) > abs($mm)
+    set mm = "$&w"
+  end
+  let h = hup
+  if abs(hdn) > abs(h)
+    let h = hdn
+  end
+  if abs(h*1e9) > abs($ih)
+    let hn = h*1e9
+    set ih = "$&hn"
+  end
+end
+let ip_mm_pct = $mm
+let ip_hold_na = $ih
+let prop_hold_leak_mv_us = $ih*1e-9/1.52p*1e-3
+print ip_mm_pct ip_hold_na prop_hold_leak_mv_us
 .endc
 .end

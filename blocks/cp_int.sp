@@ -41,6 +41,9 @@
 * Static figures (ideal 10 uA into ib_int, vint forced, up or dn held on; these are not the bench's):
 *   typical 21.6/19.8/18.3 uA at vint 0.3/0.6/0.9 V, up/dn mismatch under 0.4 % over the range at all
 *   three corners.
+* HBTs: none. Power: 100 uW from vdd12 at typical with the pfd pulsing each cycle (84 slow, 124 fast; the pump
+*   bench's p_cpi_uw, 2026-12-19, schematic), the 10 uA of the bias diode included. Hold leakage into vint
+*   0.010 nA at typical (-0.017 slow, 0.026 fast; ii_hold_na), 0.0001 to 0.0004 mV/us on lf's C_int.
 * Junctions: as/ad/ps/pd from the kit's layout rule (single finger; m = k for k units).
 * Wire loads (estimate, 0.1 fF/um): vint inside the block 50 um: 5 fF; dum 50 um: 5 fF; vbn 50 um:
 *   5 fF; ps, ns, r 20 um: 2 fF. Plain capacitors Cw*: the parasitics a layout would add.

@@ -27,7 +27,7 @@ Xrefbuf ref_in ref vdd12 vss refbuf
 Xpfd ref fb up upb dn dnb vdd12 vss pfd
 * --- pumps, loop filter, V-to-Is
 Xcpi up upb dn dnb hold vint ib_int vdd12 vss cp_int
-Xcpp up upb dn dnb pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 vss cp_prop
+Xcpp up upb dn dnb hold pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 vss cp_prop
 Xlf vint vprop vcm vss lf
 Xv2ii vint ictl vdd25 vdd12 vss v2i_int
 Xv2ip vprop vcm ictl ib_v2i vdd25 vss v2i_prop

@@ -26,8 +26,14 @@
 * Sizes. Evaluate stack and y pull-up 3.2u: y switches in about 35 ps (typical), keeping every edge short
 *   against the 150 to 250 ps pulse so that a pulse's width does not depend on how long it lasted
 *   (the linearity of the transfer). x: 0.8u precharge PMOS, 2u reset NMOS. NAND 0.8u NMOS, 0.6u PMOS;
-*   reset inverter 1u/2u drives the four reset gates. Output inverters 2u/4u drive one TG gate pair in
-*   each pump (cp_int 1u/2u, cp_prop 3u/6u) and about 100 um of wire. All L = 0.13u except the keepers.
+*   reset inverter 1u/2u drives the four reset gates. Output inverters 2u/4u drive one switch-driver gate
+*   input in each pump (cp_int's NAND or NOR, 2u or 2.5u of gate; cp_prop's, 2.4u or 3u) and about 100 um
+*   of wire. All L = 0.13u except the keepers.
+* Figures (pfd bench, schematic, 2026-12-19): typical / slow / fast: up-and-dn overlap at zero phase
+*   error 216.5 / 299.6 / 159.1 ps (reset_delay_ps), transfer within 0.64 / 0.49 / 0.50 ps of the input time
+*   difference over -2 .. +2 ns (lin_err_ps), up/upb and dn/dnb within 8.7 / 10.5 / 5.8 ps (skew_ps).
+* HBTs: none. Power: 55 uW from vdd12 at typical with both inputs at 100 MHz (49 slow, 63 fast; the pfd bench's
+*   p_pfd_uw).
 * Junctions: every MOS has as/ad = w*0.34u, ps/pd = 2*(w+0.34u) (single finger, the kit's layout rule).
 * Wire loads (estimate, Metal1/Metal2 about 0.1 fF/um): rst runs to both flip-flops, 30 um: 3 fF;
 *   uq/dq to the NAND 20 um: 2 fF; ux/dx and uy/dy 15 um: 1.5 fF; the output wires to the pumps are
