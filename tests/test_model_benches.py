@@ -1,0 +1,40 @@
+"""Helpers of the benches' commands (sim/model_bench.py, sim/logic_bench.py) that pick what a run uses."""
+
+import numpy as np
+import pytest
+
+from model import params as mp
+from sim import logic_bench as lb
+from sim import model_bench as mb
+
+
+def curves(scale_by_band):
+    p = {"vlo": 0.3, "vhi": 0.9}
+    for b in range(8):
+        s = scale_by_band[b]
+        p[f"c0_{b}"], p[f"c1_{b}"], p[f"c2_{b}"] = s * 2.0e9, s * 0.9e9, 0.0
+    return p
+
+
+def test_preset_band_holds_2ghz_but_not_5_percent_off():
+    # band 3: 2.0 GHz at 0.32 V (its range 1.982 .. 2.522 GHz: 1.9 GHz is out of reach); band 4 holds both
+    p = curves([1.6, 1.4, 1.2, 1.0 / (1 - 0.28 * 0.45), 1.0, 0.8, 0.7, 0.6])
+    band, sign, v2g = lb.preset_band(p)
+    assert (band, sign) == (3, -1)
+    assert mp.curve((p["c0_3"], p["c1_3"], 0.0), v2g) == pytest.approx(2.0e9)
+    # every band wide enough for both offsets: none
+    assert lb.preset_band(curves([2.0, 1.6, 1.3, 1.2, 1.0, 0.8, 0.7, 0.6])) is None
+
+
+def test_cpu_at_interpolates_and_refuses_beyond():
+    prog = [(1e-6, 2.0), (2e-6, 4.0), (4e-6, 10.0)]
+    assert mb.cpu_at(prog, 3e-6) == pytest.approx(7.0)
+    assert mb.cpu_at(prog, 0.5e-6) == pytest.approx(2.0)
+    assert mb.cpu_at(prog, 5e-6) is None
+
+
+def test_code_reads_levels_least_bit_first():
+    t = np.arange(0, 10e-9, 1e-9)
+    data = {"time": t, "b0": np.where(t > 4e-9, 1.2, 0.0), "b1": np.zeros_like(t), "b2": np.full_like(t, 1.2)}
+    assert mb.code(data, ["b0", "b1", "b2"], 2e-9, 1.2) == 4
+    assert mb.code(data, ["b0", "b1", "b2"], 6e-9, 1.2) == 5
