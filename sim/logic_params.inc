@@ -1,5 +1,14 @@
-* The logic bench's fixed loop-model parameters (sim/logic_bench.py): a typical-corner set, no corner bears on
-* the bench. DEVELOPMENT SET, to be replaced by the bench model's typical run.
+* The logic bench's fixed loop-model parameters (sim/logic_bench.py): one typical-corner set, so that no transistor
+* corner bears on the bench. Where each value came from (runs of 2026-12-19, typical corner, schematic):
+*   ring (c0_b, c1_b, c2_b, rprop, vlo, vhi): the ring bench (benches/ring.sp) of the ring before its second
+*     revision, through model/params.py;
+*   pumps (iiu*, iid*, ipu*, ipd*, ileak): the pump bench (benches/pump.sp) as it stood before cp_prop's hold;
+*   lf (cint, rp, cp): sim/lf.sp; divider (dly_*, div5_high): sim/divchain.sp;
+*   ladder (vt_0 .. vt_15): the architecture page's design voltages, vdd12 x (0.3125 + 0.025 k) at 1.2 V, with
+*     rth 1.90 kOhm (a 0.45 us 30 mV settling) and no off leakage: the bias bench printed no taps then;
+*   pfd (pfd_rst): a 150 ps overlap; mpd_q: the model's 0.7 ns.
+* The logic's behaviour, not these values, is what the bench judges; the bench model measures every value anew
+* at each corner.
 .param m_c0_0 = 3346498091
 .param m_c0_1 = 2947149556
 .param m_c0_2 = 2600770066

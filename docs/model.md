@@ -75,4 +75,22 @@ Six cases, up to three at once, each a run of the model with the logic from the 
 
 ## Results
 
-Figures are filled in from the runs named with them.
+Model figures, from the runs named (schematic blocks' benches as parameters; the model itself is no circuit).
+
+**Development parameter set** (`sim/logic_params.inc`: the ring and pump benches at typ before their second
+revision, the design tap voltages; 2026-12-19), `python3 sim/model_bench.py --params ...`:
+lock_time_us 8.459 (band 4, pc 6), tap_err_pct 1.387 (taps 5 and 6: 1.97226 and 2.00234 GHz), holdover_pct 0.3296
+(hold 30.5 ns after the last edge), bw_mhz 2.166, peaking_db 1.071 (fit misfit 2.2%), coldstart_cpu_s 47.0 (a
+loaded machine; 38.7 s in another run). The design equations (`model/loop_design.py`, response) give 2.143 MHz
+and 1.01 dB for the same gains and currents (K_int 1.014 GHz/V at vint 0.552 V, K_prop 0.358 GHz/V, I_int 21.3 uA,
+I_prop 43.4 uA at pc 6): the measured loop is within 1.1% and 0.06 dB of them.
+
+**Logic bench** (`signoff sim signoff/opphase.toml logic`, 2026-12-19): cases 6, failures 0, reset_unknown 0; lock
+8.41 us after reset release (cold), lor 3.10 reference periods after the last edge with hold in the same
+nanosecond and the frequency held within 0.330% (lor), preset band 3 losing lock 0.10 us after the reference
+moved 5% down and staying at 1.9803 GHz against 1.9000 (off5), cal_fail at 9.99 us with no lock and no output
+(calfail), lock again 8.46 us after a mid-run reset (reset), 128 capture words matching the accumulator's course
+to 0 tenths over a 7-tenth course (capture). About 13 minutes with two cases at a time.
+
+**The fault in the logic** (`tests/faults/logic_unwrap_sign.patch`, the unwrap's sign): the cold case in a patched
+copy never locked and ended at 2.003335 GHz with the loop open (4 failures), so spec:logic_bench fails.
