@@ -42,7 +42,7 @@
 *
 * Sizes (typical, the v2i bench's circuit, schematic, 2026-12-19).
 *   XRg rppd w=1u l=230.8u (60 kOhm) against 2/gm of the pair (about 24 kOhm at 5 uA, weak inversion):
-*     gprop = 1/(Rg + 2/gm) = 10.9 uA/V, 0.145 of ictl per volt (the interface asks 0.14 to 0.18), 10.85 uA/V
+*     gprop = 1/(Rg + 2/gm) = 10.9 uA/V, 0.145 of ictl per volt (the interface's 0.14 to 0.18), 10.85 uA/V
 *     over +-0.15 V: linear. The pair's tails need only carry the swing, +-0.15 V x 10.9 uA/V = +-1.6 uA:
 *     5 uA each. A small tail puts little of its noise (and of the bias block's) into ictl.
 *   XM1, XM2 sg13_hv_pmos 20u/1u (ng=2), bulk to own source: weak inversion at 5 uA (Vsg 0.74 V), drains at
