@@ -24,4 +24,6 @@ discharging 10 pF that starts at vdd25, and the handover uses two slow complemen
 2.3 mV/us) opens XS1, tu (rising, across rhigh from a pmos on tq) closes XS2 first. Same transients: ictl within
 1e-4 of its final value by 73 ns into the diode (the former blocks: 66 ns), within 60 ppm over the first
 microsecond, and the handover at 475 us (typical), 378 us (fast) and 591 us (slow) moves ictl by 25 to 27 ppm
-over some 200 us. In every operating point the timer has run out and the filter is in place.
+over some 200 us. The ring itself (band 4, vint 0.6 V, both V-to-Is and the bias block, the same ramp): 11 ppm
+from its final frequency over 72 to 81 ns and 2 ppm over 82 to 91 ns (the former blocks: 9 and -10 ppm).
+In every operating point the timer has run out and the filter is in place.
