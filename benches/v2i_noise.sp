@@ -14,7 +14,8 @@
 * breaks .noise.
 * Writes v2i_noise.txt (every noise vector of the noise1 plot, and ictl_dc, the operating point's ictl, as a
 * column); benches/v2i_noise_post.py turns it into the jitter of the control path through the locked loop and
-* prints ctl_rj_ps with the largest sources. The deck prints ictl_ua. About 5 s a corner (one core).
+* prints ctl_rj_ps with the largest sources. The deck prints ictl_ua. About 8 s a corner with the post (one
+* core).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring)
 *---- parameters
