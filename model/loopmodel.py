@@ -7,9 +7,10 @@ model's netlist, the controller and the reference, and the control section. The 
     levels; or
   - the logic: opphase_ctrl through d_cosim (Icarus, `simulation="ivlng"`) in a wrapper with one input and one
     output vector (model/ctrl_wrap.sv), its outputs through dac_bridges onto the same nets.
-The reference is an XSPICE d_source of edge times (a file written here): its edges are exact, and the
-simulator steps onto each of them, so the samplers and the PFD see the reference edge where it is. Its phase may
-carry tones (small phase modulation), a frequency offset and a stop.
+The reference is an XSPICE d_source of edge times (a file written here): its edges are exact, and a PWL source
+written with it (brk.inc) puts an analog time point on each, so that the samplers read the ring where it is at
+the edge (a digital event alone places none). Its phase may carry tones (small phase modulation), a frequency
+step and a stop.
 
 The run writes its waveforms on a uniform grid (ngspice's linearize at the run's print step) to waves.txt:
 time, fghz (the ring's frequency), pherr (the ring's phase less 2.0 GHz x t, in ring cycles), vint, vprop, and
@@ -38,7 +39,8 @@ F_OUT = 2.0e9
 N = 20
 PRE_EDGE = 0.0            # a time point this long before each reference edge (loop_model.sp, brk.inc)
 
-# the logic's nets that the model reads, as analog levels (name in the deck, name of the logic's output bit)
+# the logic's outputs as the model's analog nets read them (bias_en, band, pc, hold, force, tap), its flags, and
+# the register host's byte and count
 LEVEL_NETS = ["en", "b0", "b1", "b2", "pc0", "pc1", "pc2", "pc3", "hold", "frc", "tap0", "tap1", "tap2", "tap3"]
 FLAG_NETS = ["lock", "lol", "lor", "calf", "oen_any", "oen_all"]
 HOST_NETS = ["hb%d" % k for k in range(8)] + ["hs%d" % k for k in range(4)]

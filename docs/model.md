@@ -85,6 +85,19 @@ loaded machine; 38.7 s in another run). The design equations (`model/loop_design
 and 1.01 dB for the same gains and currents (K_int 1.014 GHz/V at vint 0.552 V, K_prop 0.358 GHz/V, I_int 21.3 uA,
 I_prop 43.4 uA at pc 6): the measured loop is within 1.1% and 0.06 dB of them.
 
+**Slow corner, development** (the bench's block runs at slow, 2026-12-19, with the v2i blocks' final revision and
+the ring before its second, and the design tap voltages at 1.14 V in place of the bias bench's, which printed
+none): lock_time_us 11.33 (band 3, pc 10), tap_err_pct 0.9025 (taps 11 and 12: 1.99530 and 2.01805 GHz),
+holdover_pct 0.1042 (hold 20.5 ns after the last edge), bw_mhz 2.016, peaking_db 0.8053 (misfit 3.4%),
+coldstart_cpu_s 55.2; block benches 830 s (ring), 285 s (pump), 158 s (pfd), 154 s (divider chain) on a loaded
+machine. The same run at the fast corner stopped in the ring bench: its band-6 points near 2.0 GHz (vint 0.48
+to 0.58 V) had no whole periods to time (ring_failed_points = 3), and the command exited non-zero.
+
+**The circuit fault, development** (`tests/faults/cp_prop_pc2_weight.patch`: cp_prop's pc2 group sized as pc3's):
+the pump bench measured pc2's weight as 30.4 uA (15.8 uA unpatched), the trim still chose pc 6 (its gain reading
+does not see the pump), and the model's bandwidth at typ rose to 2.708 MHz (2.166 unpatched), outside the row's
+1.5 to 2.5 MHz (the typical ring tables of the run above, design taps, 2026-12-19).
+
 **Logic bench** (`signoff sim signoff/opphase.toml logic`, 2026-12-19): cases 6, failures 0, reset_unknown 0; lock
 8.41 us after reset release (cold), lor 3.10 reference periods after the last edge with hold in the same
 nanosecond and the frequency held within 0.330% (lor), preset band 3 losing lock 0.10 us after the reference
