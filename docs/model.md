@@ -85,6 +85,11 @@ loaded machine; 38.7 s in another run). The design equations (`model/loop_design
 and 1.01 dB for the same gains and currents (K_int 1.014 GHz/V at vint 0.552 V, K_prop 0.358 GHz/V, I_int 21.3 uA,
 I_prop 43.4 uA at pc 6): the measured loop is within 1.1% and 0.06 dB of them.
 
+**Typical corner, development** (the bench's block runs at typ, 2026-12-19, the v2i blocks' final revision, the
+ring before its second, the design tap voltages in place of the bias bench's): lock_time_us 9.75 (band 4, pc 9),
+tap_err_pct 1.135 (taps 4 and 5: 1.97729 and 2.00144 GHz), holdover_pct 0.2678 (hold 30.5 ns after the last
+edge), bw_mhz 2.061, peaking_db 0.9104 (misfit 2.67%), coldstart_cpu_s 41.1.
+
 **Slow corner, development** (the bench's block runs at slow, 2026-12-19, with the v2i blocks' final revision and
 the ring before its second, and the design tap voltages at 1.14 V in place of the bias bench's, which printed
 none): lock_time_us 11.33 (band 3, pc 10), tap_err_pct 0.9025 (taps 11 and 12: 1.99530 and 2.01805 GHz),
@@ -93,17 +98,23 @@ coldstart_cpu_s 55.2; block benches 830 s (ring), 285 s (pump), 158 s (pfd), 154
 machine. The same run at the fast corner stopped in the ring bench: its band-6 points near 2.0 GHz (vint 0.48
 to 0.58 V) had no whole periods to time (ring_failed_points = 3), and the command exited non-zero.
 
-**The circuit fault, development** (`tests/faults/cp_prop_pc2_weight.patch`: cp_prop's pc2 group sized as pc3's):
-the pump bench measured pc2's weight as 30.4 uA (15.8 uA unpatched), the trim still chose pc 6 (its gain reading
-does not see the pump), and the model's bandwidth at typ rose to 2.708 MHz (2.166 unpatched), outside the row's
-1.5 to 2.5 MHz (the typical ring tables of the run above, design taps, 2026-12-19).
+**The circuit fault** (`tests/faults/cp_prop_pc3_weight.patch`: cp_prop's pc3 group counted in 1 uA units, twice
+its weight). The trim chose pc 9 at typ and pc 10 at slow above: pc3 is the bit both use, so its weight moves
+the trimmed bandwidth at both (a first form doubled pc2's group: at the earlier typical set, which chose pc 6,
+the bandwidth rose from 2.166 to 2.708 MHz, but the sets above do not use pc2). In a patched copy with the typical
+ring tables above and the design taps (2026-12-19) the pump bench measured pc3's weight as 56.6 uA (up; about 30.5
+unpatched), the trim chose pc 9 as before, and the model's bandwidth was 3.195 MHz (2.061 unpatched), outside the
+row's 1.5 to 2.5 MHz. Its [[fault]] entry waits for the row to be met by the bench itself (the bias bench's taps).
 
 **Logic bench** (`signoff sim signoff/opphase.toml logic`, 2026-12-19): cases 6, failures 0, reset_unknown 0; lock
 8.41 us after reset release (cold), lor 3.10 reference periods after the last edge with hold in the same
 nanosecond and the frequency held within 0.330% (lor), preset band 3 losing lock 0.10 us after the reference
 moved 5% down and staying at 1.9803 GHz against 1.9000 (off5), cal_fail at 9.99 us with no lock and no output
 (calfail), lock again 8.46 us after a mid-run reset (reset), 128 capture words matching the accumulator's course
-to 0 tenths over a 7-tenth course (capture). About 13 minutes with two cases at a time.
+to 0 tenths over a 7-tenth course (capture). About 13 minutes with two cases at a time. The case off5 needs a
+band whose 2.0 GHz point lies within 5% of its range's end; in the typical set with the v2i blocks' final
+revision (above) no band's does (each covers 2.0 GHz x (1 +- 5%)), so the bench's fixed file stays the earlier set,
+in which band 3 holds 2.0 GHz at 0.318 V and reaches no lower than 1.980 GHz (at 0.30 V).
 
 **The fault in the logic** (`tests/faults/logic_unwrap_sign.patch`, the unwrap's sign): the cold case in a patched
 copy never locked and ended at 2.003335 GHz with the loop open (4 failures), so spec:logic_bench fails.
