@@ -61,8 +61,10 @@ behavioural:  ## the loop's behavioural phase-domain deck (bandwidth, peaking, s
 loop-design:  ## print the loop's values from the ring's measured gains: make loop-design K_INT=.. K_PROP=.. (MHz/V)
 	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP)
 
-loop-values:  ## write benches/loop_values.inc from the measured gains (generated; commit it with the gains used)
-	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP) --spice > benches/loop_values.inc
+loop-values:  ## write benches/loop_values.inc: make loop-values K_INT=.. K_PROP=.. SOURCE="the gains' run" (generated)
+	@[ -n "$(SOURCE)" ] || { echo "loop-values: give SOURCE, the run that measured the gains"; exit 2; }
+	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP) --spice --source "$(SOURCE)" > benches/loop_values.inc.new
+	mv benches/loop_values.inc.new benches/loop_values.inc
 
 plots:  ## copy the PNGs of the last typical-corner runs (signoff run or sim) into docs/img
 	$(PYTHON) docs/collect_plots.py
