@@ -1,8 +1,8 @@
 * buf: cml_buf from a CML stand-in for the ring, loaded by a lane's clock input; retimed enable, pulses, swing, duty, power
 *
-* The stand-in is an npn13G2 pair with rppd loads (4 unit tails, 1.0 kOhm: 0.4 V single-ended, as the ring gives)
-* fed by a sine behind 50 Ohm that switches it fully; the buffer loads it as the ring sees it (one npn13G2 pair)
-* and drives the lane's clock input, 50 fF a side (the 30 fF a side of wire is in the cell).
+* The stand-in is an npn13G2 pair with rppd loads (an npn13G2v tail of 4 units, 1.0 kOhm: 0.4 V single-ended, as
+* the ring gives) fed by a sine behind 50 Ohm that switches it fully; the buffer loads it as the ring sees it (one
+* npn13G2 pair) and drives the lane's clock input, 50 fF a side (the 30 fF a side of wire is in the cell).
 * Duty runs: 1.7, 2.0 and 3.0 GHz, en rises at 2 ns and stays high; duty cycle of outp-outn, single-ended swing
 * and power from 4 ns on. Toggle runs: 2.0 and 3.0 GHz, en (a 1.2 V logic level with 50 ps edges) toggles 16
 * times, every 4 1/16 periods, so its edges fall at 16 phases of the clock, 8 a direction. Every output pulse
@@ -10,6 +10,12 @@
 * of the period (held lows, longer than 1.5 periods, are not pulses), min_peak_pct the smallest peak of a pulse
 * as a share of the steady amplitude, held_margin_mv the least distance of outp-outn below zero while held.
 * Pulses are counted from 1 ns on.
+* The ring-side load: load_inp_ff and load_inn_ff, the charge into each input over a rising half-cycle of it at
+* 2 GHz (trough to peak, from 4 ns), over that half-cycle's swing. Breakdown: vce_NAME_v, each HBT's largest
+* collector-emitter voltage over the toggle runs; vce_max_v the largest of the npn13G2, vce_hv_max_v of the
+* npn13G2v.
+* Run time: 86 s at typical, 99 s at slow, 74 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
+* machine's other cores).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
@@ -28,7 +34,7 @@ Rsp sp bsp 50
 Rsn sn bsn 50
 XQsa in bsp st 0 npn13G2 Nx=1
 XQsb ip bsn st 0 npn13G2 Nx=1
-XQst st vbcs ste 0 npn13G2 Nx=4
+XQst st vbcs ste 0 npn13G2v Nx=4
 XRst ste 0 0 rppd w=4u l=7.42u
 XRla vdd25 ip 0 rppd w=2u l=7.42u
 XRlb vdd25 in 0 rppd w=2u l=7.42u
@@ -55,7 +61,10 @@ Ven en 0 pwl(0 0
 *------------------------------------------------------------ DUT
 Vm25 vdd25 vdb 0
 Vm12 vdd12 vdc 0
-Xbuf ip in en op on vbcs vdb vdc 0 cml_buf
+* the ring-side load: meters on the inputs
+Vmip ip ipd 0
+Vmin in ind 0
+Xbuf ipd ind en op on vbcs vdb vdc 0 cml_buf
 *------------------------------------------------------------ loads
 * the lane's clock input, 50 fF a side
 Clp op 0 50f
@@ -105,11 +114,42 @@ foreach f 1.7e9 2.0e9 3.0e9
     set p25 = $&pa25
     set p12 = $&pa12
     set amp2g = $&amp
+    * the ring-side load: the charge into each input over a rising half-cycle of it (trough to peak) from 4 ns,
+    * over that half-cycle's swing
+    let tw = 4n + 1/$f
+    meas tran tlp min_at v(ip) from=4n to=$&tw >> meas.log
+    meas tran thp max_at v(ip) from=$&tlp to=$&tw >> meas.log
+    meas tran qip integ i(vmip) from=$&tlp to=$&thp >> meas.log
+    meas tran vlp find v(ip) at=$&tlp >> meas.log
+    meas tran vhp find v(ip) at=$&thp >> meas.log
+    meas tran tln min_at v(in) from=4n to=$&tw >> meas.log
+    let tw = tln + 1/$f
+    meas tran thn max_at v(in) from=$&tln to=$&tw >> meas.log
+    meas tran qin integ i(vmin) from=$&tln to=$&thn >> meas.log
+    meas tran vln find v(in) at=$&tln >> meas.log
+    meas tran vhn find v(in) at=$&thn >> meas.log
+    let cip = qip/(vhp - vlp)
+    let cin = qin/(vhn - vln)
+    set cip = $&cip
+    set cin = $&cin
   end
   if $f = 3.0e9
     set amp3g = $&amp
   end
 end
+* each HBT of the cell: name, collector, emitter (the bench's nets), 1 for an npn13G2v; vce holds each one's
+* largest v(c) - v(e) over the toggle runs (their first point is the operating point; they hold the enabled and
+* disabled states and every kind of edge at 2 and 3 GHz)
+set hn = ( qi1 qi2 qsi1 qsi2 qk1 qk2 qe1 qe2 qtm qcm1 qcm2 qm1 qm2 qm3 qm4 qts qcs1 qcs2 qs1 qs2 qs3 qs4 qto1 qto2 qa1 qa2
++ qu1 qu2 qd )
+set hc = ( xbuf.ci xbuf.ci xbuf.aip xbuf.ain xbuf.e_n xbuf.e_p xbuf.ke1 xbuf.ke2 xbuf.tm xbuf.emm xbuf.hmm xbuf.mn xbuf.mp xbuf.mn
++ xbuf.mp xbuf.ts xbuf.ess xbuf.hss xbuf.qn xbuf.qp xbuf.qn xbuf.qp xbuf.to xbuf.to xbuf.ua xbuf.ub on op op )
+set he = ( xbuf.aip xbuf.ain xbuf.esi1 xbuf.esi2 xbuf.ke1 xbuf.ke2 xbuf.ee1 xbuf.ee2 xbuf.etm xbuf.tm xbuf.tm xbuf.emm xbuf.emm
++ xbuf.hmm xbuf.hmm xbuf.ets xbuf.ts xbuf.ts xbuf.ess xbuf.ess xbuf.hss xbuf.hss xbuf.eto1 xbuf.eto2 xbuf.to xbuf.to
++ xbuf.ua xbuf.ua xbuf.ub )
+set hv = ( 0 0 1 1 0 0 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 0 1 1 0 0 0 0 0 )
+set nh = 29
+set vce = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 * --- toggle runs
 set wmin_hi = 10
 set wmin_lo = 10
@@ -192,6 +232,22 @@ foreach f 2.0e9 3.0e9
   end
   let np = $npulses + nr
   set npulses = $&np
+  let vo = vector($nh)
+  let k = 0
+  foreach x $vce
+    let vo[k] = $x
+    let k = k + 1
+  end
+  let k = 1
+  while k le $nh
+    let vx = v($hc[$&k]) - v($he[$&k])
+    meas tran vn max vx >> meas.log
+    if vn gt vo[k-1]
+      let vo[k-1] = vn
+    end
+    let k = k + 1
+  end
+  set vce = ( $&vo )
 end
 let min_high_pct = $wmin_hi*100
 let min_low_pct = $wmin_lo*100
@@ -210,6 +266,24 @@ let power_mw = ($p25 + $p12)*1e3
 let power25_mw = $p25*1e3
 let power12_mw = $p12*1e3
 print min_pulse_pct min_high_pct min_low_pct min_peak_pct held_margin_mv pulses swing_mv duty_pct duty_min_pct duty_max_pct
-print power_mw power25_mw power12_mw
+let load_inp_ff = $cip*1e15
+let load_inn_ff = $cin*1e15
+print power_mw power25_mw power12_mw load_inp_ff load_inn_ff
+* each HBT's largest Vce, and the largest of each kind (vce_max_v: npn13G2, vce_hv_max_v: npn13G2v)
+let vce_max_v = 0
+let vce_hv_max_v = 0
+let k = 1
+while k le $nh
+  let vk = $vce[$&k]
+  echo vce_$hn[$&k]_v = $&vk
+  if $hv[$&k] eq 0 and vk gt vce_max_v
+    let vce_max_v = vk
+  end
+  if $hv[$&k] eq 1 and vk gt vce_hv_max_v
+    let vce_hv_max_v = vk
+  end
+  let k = k + 1
+end
+print vce_max_v vce_hv_max_v
 .endc
 .end

@@ -2,9 +2,11 @@
 *
 * The chain is the feedback divider's: a CML stand-in for the ring at 1.5, 2.0 and 3.5 GHz -> cml_div2 -> cml_div2
 * -> cml2cmos -> a copy of div5's input stage (an sg13_lv inverter 1u/2u) with 10 fF of wire. The stand-in is an
-* npn13G2 pair with rppd loads (4 unit tails, 1.0 kOhm: 0.4 V single-ended) fed by a sine behind 50 Ohm that
+* npn13G2 pair with rppd loads (an npn13G2v tail of 4 units, 1.0 kOhm: 0.4 V single-ended) fed by a sine behind 50 Ohm that
 * switches it fully (a pulse source stopped the div2 bench's transient at one of its corners). Duty cycle and
 * 10-90% edges are measured on two whole periods from 8 ns on; start_ns is the first edge of out (from the operating point).
+* Run time: 58 s at typical, 65 s at slow, 56 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
+* machine's other cores).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
@@ -22,7 +24,7 @@ Rsp sp bsp 50
 Rsn sn bsn 50
 XQsa in bsp st 0 npn13G2 Nx=1
 XQsb ip bsn st 0 npn13G2 Nx=1
-XQst st vbcs ste 0 npn13G2 Nx=4
+XQst st vbcs ste 0 npn13G2v Nx=4
 XRst ste 0 0 rppd w=1u l=1.855u
 XRla vdd25 ip 0 rppd w=1u l=3.71u
 XRlb vdd25 in 0 rppd w=1u l=3.71u

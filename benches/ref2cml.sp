@@ -3,20 +3,25 @@
 * The clock path is the IP's: an ideal 100 MHz pulse 0..vdd behind 50 Ohm with 200 ps edges -> refbuf -> ref ->
 * ref2cml -> ckp/ckn, loaded by ten mpd_samplers' clock inputs, the blocks themselves, as in the top (ref also
 * drives the pfd's input, a logic input, and 10 fF of wire). The samplers' data is a static CML pair from a kit
-* stage: an npn13G2 pair (Nx=1, 4-unit tail from vbcs, rppd loads of 1 kOhm, 0.4 V) whose bases sit 0.3 V apart
+* stage: an npn13G2 pair (Nx=1, an npn13G2v tail of 4 units from vbcs, rppd loads of 1 kOhm, 0.4 V) whose bases sit 0.3 V apart
 * on bench levels. Samplers 0..4 take it one way round and 5..9 the other, so five read 1 and five read 0 as
 * in an MPD code; every q drives a logic input and 10 fF of wire.
 * Start: no operating point. The supplies ramp from 0 in 1 ns and the run starts with uic (the circuit's
 * power-up: ten samplers' latches each have a balanced operating point besides their stable ones, and the
-* sampler bench's operating point did not converge). The reference's first edge (2 ns) only settles the
-* clock; the figures come from the second and third edges (rising at 12 and 22 ns, falling at 17 ns).
+* sampler bench's operating point did not converge). The reference's first two edges (2 and 12 ns) only
+* settle the circuit (a run of the first loop's cells, 2026-12-19, had vbcs 1% under its final value and ckn's
+* high level 30 mV above it at 12 ns at slow); the figures come from the third and fourth edges (rising at 22
+* and 32 ns, falling at 27 ns).
 * Figures: ckp_high_v, ckp_low_v, ckn_high_v, ckn_low_v (levels, the mean over 1 ns before each edge),
 * high_below_vdd25_mv (vdd25 less the lower of the two high levels), swing_mv (the smaller single-ended
 * swing), edge_ps (the slowest 20-80% edge of ckp and ckn, rising and falling, of its own levels), skew_ps
 * (the largest |t50(ckp) - t50(ckn)| at an edge: the two sides' 50% times), cross_mv (the ckp - ckn crossing's
 * level less the mean of the four levels, largest in size), delay_ps (ref's 50% to the ckp - ckn crossing,
 * rising edges; delay_fall_ps the falling), duty_pct (ckp above ckn, of the period), power_mw (ref2cml from both
-* supplies over a period; power25_mw and power12_mw each).
+* supplies over a period; power25_mw and power12_mw each). Breakdown: vce_NAME_v, each HBT's largest
+* collector-emitter voltage from 10 ns on; vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
+* Run time: 245 s at typical, 232 s at slow, 223 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
+* machine's other cores).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells
 *---- parameters
@@ -42,7 +47,7 @@ Rda da bda 50
 Rdb db bdb 50
 XQda dn bda dt 0 npn13G2 Nx=1
 XQdb dp bdb dt 0 npn13G2 Nx=1
-XQdt dt vbcs dte 0 npn13G2 Nx=4
+XQdt dt vbcs dte 0 npn13G2v Nx=4
 XRdt dte 0 0 rppd w=4u l=7.42u
 XRdp vdd25 dp 0 rppd w=2u l=7.42u
 XRdn vdd25 dn 0 rppd w=2u l=7.42u
@@ -85,17 +90,17 @@ Xlref ref vdd12 0 logic_in
 *---- measures
 .control
 * meas results go to meas.log
-tran 2p 24n 0 2p uic
+tran 2p 34n 0 2p uic
 let dck = v(ckp) - v(ckn)
 let vh = vddc
 let vhalf = vh/2
-* the edges: ref's 50% and the ckp - ckn crossings (rising at 12 and 22 ns, falling at 17 ns)
-meas tran tr1 when v(ref)=$&vhalf rise=1 td=10n >> meas.log
-meas tran tr2 when v(ref)=$&vhalf rise=2 td=10n >> meas.log
-meas tran tf1 when v(ref)=$&vhalf fall=1 td=10n >> meas.log
-meas tran tc1 when dck=0 rise=1 td=10n >> meas.log
-meas tran tc2 when dck=0 rise=2 td=10n >> meas.log
-meas tran tcf when dck=0 fall=1 td=10n >> meas.log
+* the edges: ref's 50% and the ckp - ckn crossings (rising at 22 and 32 ns, falling at 27 ns)
+meas tran tr1 when v(ref)=$&vhalf rise=1 td=20n >> meas.log
+meas tran tr2 when v(ref)=$&vhalf rise=2 td=20n >> meas.log
+meas tran tf1 when v(ref)=$&vhalf fall=1 td=20n >> meas.log
+meas tran tc1 when dck=0 rise=1 td=20n >> meas.log
+meas tran tc2 when dck=0 rise=2 td=20n >> meas.log
+meas tran tcf when dck=0 fall=1 td=20n >> meas.log
 * levels: the mean over the 1 ns before each edge (ckp low and ckn high before a rising edge)
 let a1 = tc1 - 1.2n
 let b1 = tc1 - 0.2n
@@ -118,7 +123,7 @@ let swing_mv = (ckp_hi - ckp_lo)*1e3
 if (ckn_hi - ckn_lo)*1e3 lt swing_mv
   let swing_mv = (ckn_hi - ckn_lo)*1e3
 end
-* 20-80% edges and 50% times, each side of its own levels, at the rising edge at 12 ns and the falling at 17 ns
+* 20-80% edges and 50% times, each side of its own levels, at the rising edge at 22 ns and the falling at 27 ns
 let p20 = ckp_lo + 0.2*(ckp_hi - ckp_lo)
 let p50 = ckp_lo + 0.5*(ckp_hi - ckp_lo)
 let p80 = ckp_lo + 0.8*(ckp_hi - ckp_lo)
@@ -184,5 +189,30 @@ let power12_mw = p12*1e3
 print ckp_high_v ckp_low_v ckn_high_v ckn_low_v high_below_vdd25_mv swing_mv
 print edge_ps ckp_rise_ps ckp_fall_ps ckn_rise_ps ckn_fall_ps skew_ps cross_mv
 print delay_ps delay_fall_ps duty_pct power_mw power25_mw power12_mw
+* each HBT of the cell: name, collector, emitter (the bench's nets), 1 for an npn13G2v; its largest v(c) - v(e)
+* from 20 ns on (both levels and both edges; the supplies' ramp and the first two edges' settling before it), and the
+* largest of each kind (vce_max_v: npn13G2, vce_hv_max_v: npn13G2v)
+set hn = ( qa1 qa2 qb1 qb2 qd1 qd2 qt1 qt2 qt3 qt4 qt5 qt6 qt7 )
+set hc = ( xr2c.xn xr2c.xn xr2c.xp xr2c.xp ckn ckp xr2c.td xr2c.td xr2c.td xr2c.td xr2c.td xr2c.td xr2c.td )
+set he = ( xr2c.ea1 xr2c.ea2 xr2c.eb1 xr2c.eb2 xr2c.td xr2c.td xr2c.et1 xr2c.et2 xr2c.et3 xr2c.et4 xr2c.et5 xr2c.et6
++ xr2c.et7 )
+set hv = ( 1 1 1 1 0 0 1 1 1 1 1 1 1 )
+set nh = 13
+let vce_max_v = 0
+let vce_hv_max_v = 0
+let k = 1
+while k le $nh
+  let vx = v($hc[$&k]) - v($he[$&k])
+  meas tran vk max vx from=20n >> meas.log
+  echo vce_$hn[$&k]_v = $&vk
+  if $hv[$&k] eq 0 and vk gt vce_max_v
+    let vce_max_v = vk
+  end
+  if $hv[$&k] eq 1 and vk gt vce_hv_max_v
+    let vce_hv_max_v = vk
+  end
+  let k = k + 1
+end
+print vce_max_v vce_hv_max_v
 .endc
 .end

@@ -8,23 +8,25 @@
 * Start: no operating point. The supplies ramp from 0 in 1 ns and every run starts with uic (the circuit's
 *   power-up): the bench's operating point did not converge once the data inputs were unbalanced at t = 0
 *   (gmin and source stepping failed), as each sampler's two latches have a balanced operating point besides
-*   their two stable ones. The reference's first edge (2 ns) only settles the clock: at it ckp/ckn stood
-*   50 mV off their levels (ref2cml's level cap still charging). The edges used are the second (12 ns, the
-*   data rising), the third (22 ns, the data at its peak) and the fourth (32 ns, the data falling).
+*   their two stable ones. The reference's first two edges (2 and 12 ns) only settle the circuit: a run of
+*   the first loop's cells (2026-12-19) found vbcs still 30% low at 2 ns and ref2cml's clock not yet there at
+*   typical, and the samplers' first sample was then their power-up state, which biased the next decision by
+*   over 25 ps. The edges used are the third (22 ns, the data rising), the fourth (32 ns, the data at its
+*   peak) and the fifth (42 ns, the data falling).
 * Offset: the data's crossing less the clock's (the ckp - ckn crossing at the samplers), measured in each run.
-* A sample "took the crossing" when it reads the data's value after it (1 at the second edge, 0 at the fourth).
+* A sample "took the crossing" when it reads the data's value after it (1 at the third edge, 0 at the fifth).
 * The data runs 20.25 periods a reference cycle: at the edge before each crossing it stands a quarter period
 * away, so every sampler comes to its crossing holding the value from before it, as an MPD sampler does while
 * the ring's phase moves on (a held value biases the next decision: in a first version of this bench the
 * decision point for falling data moved by 4 to 20 ps with the held value the one after the crossing).
 * The sampler decides before its clock crossing (the master's outputs lag its input), so the decision point
 * is found first:
-*   run 1: the clock edge (the second rising ckp - ckn crossing);
-*   run 2: data at 2.025 GHz, its rising crossings at -110 .. +25 ps from the second edge in 15 ps steps, so
-*     the falling ones at the fourth edge (40.5 periods on) stand at the same offsets; in each direction the
+*   run 1: the clock edge (the third rising ckp - ckn crossing);
+*   run 2: data at 2.025 GHz, its rising crossings at -110 .. +25 ps from the third edge in 15 ps steps, so
+*     the falling ones at the fifth edge (40.5 periods on) stand at the same offsets; in each direction the
 *     decision point lies between the latest offset that took the crossing and the earliest that did not;
-*   run 3: offsets -9 .. +9 ps in 2 ps steps about the rising decision point at the second edge, and the
-*     data's frequency set to 40.5 periods from there to the falling decision point at the fourth edge, so
+*   run 3: offsets -9 .. +9 ps in 2 ps steps about the rising decision point at the third edge, and the
+*     data's frequency set to 40.5 periods from there to the falling decision point at the fifth edge, so
 *     the falling crossings stand at the same offsets about theirs.
 * The phase of each sine is computed from the edge's time (a 50 Ohm source drives about 20 fF, 1 ps); the
 * figures use the offsets measured at the samplers' inputs.
@@ -34,18 +36,21 @@
 * windows between those two offsets: a crossing further than this from the decision point resolves right),
 * misordered (samples that disagree with one decision point in their direction), bracketed (1 when both runs
 * found both answers in both directions; 0 makes the figures above meaningless), peak_errors (samples of the
-* data at its peak, third edge, that read low), unresolved (a q at 3 ns after an edge or at the end of a
-* cycle that is neither below 25% nor above 75% of vdd), hold_errors (q at the end of the second edge's
-* cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the second edge), resolve_ns (the latest
+* data at its peak, fourth edge, that read low), unresolved (a q at 3 ns after an edge or at the end of a
+* cycle that is neither below 25% nor above 75% of vdd), hold_errors (q at the end of the third edge's
+* cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the third edge), resolve_ns (the latest
 * time after an edge at which a master's outputs first stand 0.3 V apart), edge_ns (the clock crossing after
 * the source's 50% point), power_mw of sampler 0 (power25_mw from vdd25, power12_mw from vdd12) over the
-* second edge's cycle; the ring-side load in each clock state: load_q_hold_fc and load_q_track_fc, the charge
+* third edge's cycle; the ring-side load in each clock state: load_q_hold_fc and load_q_track_fc, the charge
 * into sampler 0's inputs over a rising half-cycle of each (from its source's trough to its peak, the mean of
-* inp and inn) 2 ns after the second edge (clock high, the master holds) and 7 ns after it (clock low, the
+* inp and inn) 2 ns after the third edge (clock high, the master holds) and 7 ns after it (clock low, the
 * master tracks), and load_step_pct, the track's less the hold's in percent of the hold's (a sampler whose
 * load changes with its clock moves the ring's frequency at every reference edge: the cell with one clocked
 * master tail read 43% here, 1.3 fC against 1.9 fC, and the ring in the mpd bench's circuit ran 1.05% slower
-* with the clock held low than held high).
+* with the clock held low than held high). Breakdown: vce_NAME_v, each HBT's largest collector-emitter voltage
+* over the ten samplers in run 3 from 12 ns on; vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
+* Run time: 791 s at typical, 782 s at slow, 720 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
+* machine's other cores).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells
 *---- parameters
@@ -170,13 +175,13 @@ Cwref ref 0 10f
 .control
 * meas results go to meas.log; values carried from one run to the next are variables (set)
 * --- run 1: the clock edge (the data's phase does not matter here)
-tran 2p 13n 0 2p uic
+tran 2p 23n 0 2p uic
 let dck = v(ckp) - v(ckn)
-meas tran te when dck=0 rise=1 td=10n >> meas.log
+meas tran te when dck=0 rise=1 td=20n >> meas.log
 set te = "$&te"
 set cenr = 0
 set cenf = 0
-* --- run 2: coarse offsets at 2.025 GHz (the falling crossings at the fourth edge stand at the same offsets)
+* --- run 2: coarse offsets at 2.025 GHz (the falling crossings at the fifth edge stand at the same offsets)
 let offs = vector(10)
 let offs[0] = -110e-12
 let offs[1] = -95e-12
@@ -198,11 +203,11 @@ while k lt 10
   let k = k + 1
 end
 reset
-tran 2p 35.5n 0 2p uic
+tran 2p 45.5n 0 2p uic
 let dck = v(ckp) - v(ckn)
-meas tran ta when dck=0 rise=1 td=10n >> meas.log
-meas tran tm when dck=0 rise=2 td=10n >> meas.log
-meas tran tb when dck=0 rise=3 td=10n >> meas.log
+meas tran ta when dck=0 rise=1 td=20n >> meas.log
+meas tran tm when dck=0 rise=2 td=20n >> meas.log
+meas tran tb when dck=0 rise=3 td=20n >> meas.log
 let vh = vddc
 let vhalf = vh/2
 let lr = -1
@@ -270,7 +275,7 @@ if br eq 0
 end
 set cenr = "$&dr"
 set cenf = "$&df"
-* run 3's frequency: 40.5 periods from the rising decision point at the second edge to the falling one at the fourth
+* run 3's frequency: 40.5 periods from the rising decision point at the third edge to the falling one at the fifth
 let fd = 40.5/(20n + df - dr)
 set fd = "$&fd"
 echo run 2: decision point rising $&dr s, falling $&df s, bracketed $&br, run 3 at $&fd Hz
@@ -296,11 +301,11 @@ while k lt 10
   let k = k + 1
 end
 reset
-tran 2p 35.5n 0 2p uic
+tran 2p 45.5n 0 2p uic
 let dck = v(ckp) - v(ckn)
-meas tran ta when dck=0 rise=1 td=10n >> meas.log
-meas tran tm when dck=0 rise=2 td=10n >> meas.log
-meas tran tb when dck=0 rise=3 td=10n >> meas.log
+meas tran ta when dck=0 rise=1 td=20n >> meas.log
+meas tran tm when dck=0 rise=2 td=20n >> meas.log
+meas tran tb when dck=0 rise=3 td=20n >> meas.log
 let nunres = 0
 let npeak = 0
 let nhold = 0
@@ -343,7 +348,7 @@ while k lt 10
   let nunres = nunres + ((q13 gt 0.25*vh) and (q13 lt 0.75*vh)) + ((q1e gt 0.25*vh) and (q1e lt 0.75*vh))
   let nunres = nunres + ((q23 gt 0.25*vh) and (q23 lt 0.75*vh))
   let nhold = nhold + ((q13 gt vhalf) ne (q1e gt vhalf))
-  * q's edge after the second edge, where a sampler that took the crossing rises
+  * q's edge after the third edge, where a sampler that took the crossing rises
   if q13 gt vhalf
     meas tran tq when qk=$&vhalf rise=1 td=$&ta >> meas.log
     if tq - ta gt qdel
@@ -409,7 +414,7 @@ let p12 = i(vm12)*v(vdd12)
 meas tran pa25 avg p25 from=$&ta to=$&tm >> meas.log
 meas tran pa12 avg p12 from=$&ta to=$&tm >> meas.log
 * the ring-side load in each clock state: the charge into sampler 0's inputs over a rising half-cycle of each
-* input (from its source's trough to its peak), 2 ns after the second edge (clock high: the master holds) and
+* input (from its source's trough to its peak), 2 ns after the third edge (clock high: the master holds) and
 * 7 ns after it (clock low: the master tracks)
 let tper = 1/$fd
 let qlh = 0
@@ -448,12 +453,45 @@ let unresolved = nunres
 let hold_errors = nhold
 let q_delay_ns = qdel*1e9
 let resolve_ns = tres*1e9
-let edge_ns = (ta - 12.04e-9)*1e9
+let edge_ns = (ta - 22.04e-9)*1e9
 let power_mw = (pa25 + pa12)*1e3
 let power25_mw = pa25*1e3
 let power12_mw = pa12*1e3
 print sample_point_ps rise_fall_ps aperture_ps misordered bracketed
 print peak_errors unresolved hold_errors q_delay_ns resolve_ns edge_ns power_mw power25_mw power12_mw
 print load_q_hold_fc load_q_track_fc load_step_pct
+* each HBT of a sampler: name, collector, emitter (the cell's nets), 1 for an npn13G2v; its largest v(c) - v(e) in
+* run 3 from 12 ns on (the supplies' ramp and the first edge's settling before it) over all ten samplers, and the
+* largest of each kind
+* (vce_max_v: npn13G2, vce_hv_max_v: npn13G2v)
+set hn = ( qtd qm1 qm2 qtm qcm1 qcm2 qk1 qk2 qcm3 qm3 qm4 qts qcs1 qcs2 qs1 qs2 qs3 qs4 )
+set hc = ( td an ap tm k1 k2 mp mn hm mn mp ts es hs sn sp sn sp )
+set he = ( etm td td etm tm tm k1 k2 tm hm hm ets ts ts es es hs hs )
+set hv = ( 1 0 0 1 0 0 0 0 0 0 0 1 0 0 0 0 0 0 )
+set nh = 18
+let vce_max_v = 0
+let vce_hv_max_v = 0
+let k = 1
+while k le $nh
+  let vkm = 0
+  let j = 0
+  while j lt 10
+    let vx = v(xs{$&j}.$hc[$&k]) - v(xs{$&j}.$he[$&k])
+    meas tran vk max vx from=12n >> meas.log
+    if vk gt vkm
+      let vkm = vk
+    end
+    let j = j + 1
+  end
+  echo vce_$hn[$&k]_v = $&vkm
+  if $hv[$&k] eq 0 and vkm gt vce_max_v
+    let vce_max_v = vkm
+  end
+  if $hv[$&k] eq 1 and vkm gt vce_hv_max_v
+    let vce_hv_max_v = vkm
+  end
+  let k = k + 1
+end
+print vce_max_v vce_hv_max_v
 .endc
 .end

@@ -9,9 +9,11 @@
 *
 * Topology.
 *   Input: two emitter followers (the ring's only load, one npn13G2 pair) give the phase one Vbe down
-*     (aip, ain), the level at which it can clock a latch or drive the lower pair of a series gate.
+*     (aip, ain), the level at which it can clock a latch or drive the lower pair of a series gate. Their
+*     collectors share a node ci 0.15 V below vdd25 (a collector drop, decoupled to vdd25).
 *   Enable to CML: en and its inverse switch two unit tails (an sg13_lv_nmos in each tail's emitter leg,
-*     where it sees less than 0.6 V) under two 4 kOhm rppd loads: e_p, e_n, a CML pair at vdd25 level.
+*     where it sees less than 0.6 V) under two 4 kOhm rppd loads through npn13G2 cascodes (base on vdd25):
+*     e_p, e_n, a CML pair at vdd25 level.
 *   Retiming: a CML master-slave flip-flop clocked by the phase. The master is transparent while the
 *     phase is high, the slave while it is low, so q (qp, qn) changes only just after a falling edge of
 *     the phase, and is settled through the next high half.
@@ -23,37 +25,74 @@
 *     upper pair), so rising and falling output edges see the same stack and the duty cycle holds.
 *   The output stage is the gate itself: no further buffer, so the gate's load is the lane's.
 *
+* Breakdown (every npn13G2 at or below 1.4 V collector-emitter; the architecture page, decisions of the
+* second revision). Each fix, with the buf bench's figure at the fast corner before it (the cell of the first
+* loop with its tails on npn13G2v; 2026-12-19, transistor schematic):
+*   - Input followers: Vce = (vdd25 - inp) + Vbe, 1.36 V with the bench's 0.4 V input, 1.4 V at the 0.45 V
+*     the architecture page allows. XRci (rppd 0.75 kOhm) drops their collectors by 0.15 V (the two
+*     followers' 200 uA); XCci (cap_cmim 300 fF to vdd25) holds ci while one follower charges its output
+*     at an edge (with 100 fF the inn input's load rose 6% at fast, with 300 fF 2.5%).
+*   - Clock and lower pairs (XQcm1/2, XQcs1/2, XQa1/2): the off side's upper emitter node (emm or hmm, ess or
+*     hss, ua or ub) floated up towards its base less the Vbe of a leakage current, 0.45 V above its level
+*     when on: 1.42 V (XQcm2), 1.45 V (XQcs1), 1.43 V (XQa2). An rhigh between the two upper emitter nodes of
+*     each stage (XRbm, XRbs, XRbo) gives the off side a bleed of a few per cent of the tail, limited by
+*     itself (its voltage is the difference of the two Vbe): the node then stands about 0.1 V above its on
+*     level. Master 20 kOhm (w=0.5u l=6.1u), slave 10 kOhm (l=3.05u), output 40 kOhm (l=12.2u): the output's
+*     bleed flows through XQd or the upper pair into a load, and 10 kOhm there cost 13 mV of swing (typical),
+*     40 kOhm 4 mV.
+*   - Enable tails: off, the tail's emitter floats and its collector sits at vdd25; at each turn-on the
+*     current started with the collector still there: 2.41 V on an npn13G2v, whose model's vce_max is 2.2 V.
+*     The cascodes XQk1/XQk2 hold the tails' collectors one Vbe below vdd25.
+*   - npn13G2v is modelled for Nx = 1 to 4 (the kit's model file): the 6-unit output tail is two Nx=3 tails.
+*   Worst Vce of each HBT, its corner and the run (buf bench, every corner, operating point and all toggle
+*   runs; transistor schematic; (v): an npn13G2v):
+*     XQi1 1.19 V fast, XQi2 1.19 V fast, XQsi1 (v) 1.61 V fast, XQsi2 (v) 1.60 V fast,
+*     XQk1 0.82 V fast, XQk2 0.83 V fast, XQe1 (v) 1.89 V fast, XQe2 (v) 1.69 V fast,
+*     XQtm (v) 0.80 V slow, XQcm1 1.10 V fast, XQcm2 1.10 V fast, XQm1 1.14 V fast,
+*     XQm2 1.04 V fast, XQm3 0.84 V fast, XQm4 0.84 V fast, XQts (v) 0.75 V slow,
+*     XQcs1 1.10 V fast, XQcs2 1.09 V fast, XQs1 1.10 V fast, XQs2 1.06 V fast,
+*     XQs3 0.87 V fast, XQs4 0.87 V fast, XQto1 (v) 0.73 V fast, XQto2 (v) 0.73 V fast,
+*     XQa1 1.13 V fast, XQa2 1.09 V fast, XQu1 0.94 V fast, XQu2 0.89 V fast,
+*     XQd 0.87 V fast.
+*
 * Sizes.
 *   Input followers: 1 unit each (Nx=1 sink, rppd 2.0 kOhm): each drives three bases (master and slave
 *     clock pairs, the gate's lower pair), about 30 fF; 2 units each gave the same pulses and swing in
 *     the buf bench (within 0.2% and 4 mV) for 0.5 mW more.
 *   Enable tails: 1 unit (rppd 1.9 kOhm plus the switch, sg13_lv_nmos 2u, 0.35 kOhm at a 1.2 V gate at
 *     typical, so about 90 uA); loads rppd 4.0 kOhm (w=1u l=15.1u): e swings about 0.36 V, which steers
-*     the master's data pair fully. Only the active side draws.
+*     the master's data pair fully. Only the active side draws. Cascodes Nx=1 (90 uA).
 *   Master latch: 1 unit, loads 4.0 kOhm: it drives only the slave's data pair and has half a period to
 *     track en, which moves once per toggle.
 *   Slave latch: 3 units, loads 1.33 kOhm (rppd w=1.5u l=7.42u): q drives the 6-unit upper pair and must
 *     settle in the low half after the falling edge. With 2 units (2.0 kOhm) the first pulse after each
 *     enable was 47.4% of the period at 3 GHz at the slow corner (q still moving at the next rising
-*     edge); with 3 units it is 48.5% (the buf bench's min_pulse_pct), the steady pulses 50%.
-*   Output gate: 6 units (Nx=6, rppd w=6u l=7.42u, 0.33 kOhm) and loads of 0.67 kOhm (rppd w=3u
+*     edge); with 3 units it is 48.53% (the buf bench's min_pulse_pct), the steady pulses 50%.
+*   Output gate: 6 units (two Nx=3 tails, rppd w=3u l=7.42u each) and loads of 0.67 kOhm (rppd w=3u
 *     l=7.42u): 0.4 V single-ended at DC, a ratio of rppd; with 50 fF of lane input, 30 fF of wire and the
 *     collectors, about 95 fF a side, a time constant of about 63 ps. With 5 units and 0.8 kOhm the swing
-*     at 3 GHz at the slow corner was 298 mV; with 6 it is 320 mV (the buf bench's swing_mv).
+*     at 3 GHz at the slow corner was 298 mV; with 6 it is 317 mV (the buf bench's swing_mv).
 *   One load of each latch (XRm1, XRs1) is 1% longer: the latches' balanced state is an operating point,
 *     and the imbalance makes the noiseless operating point lean to q low (disabled); without it a run
 *     from the operating point started with a 9 ps runt at t = 0.
 *   All switching transistors Nx=1 (fT 120 to 250 GHz from 100 uA to 1 mA at typical).
 *   Junctions: every MOS single finger, as/ad = w*0.34u, ps/pd = 2*(w+0.34u).
-* Power: 13 units from vdd25, 1.35 mA and 3.4 mW at typical (the buf bench's power_mw), the same enabled
-*   or disabled; vdd12 only the en inverter's switching.
+* Ring-side load (the buf bench's load_inp_ff, load_inn_ff: the charge into an input over a rising half-cycle
+*   of it, over its swing): inp 2.81, 3.77 and 2.08 fF at typical, slow and fast, against 2.83, 3.74 and 2.07
+*   fF for the first loop's cell (-0.6%, +0.8%, +0.5%); inn 2.89, 3.77 and 2.14 fF at typical, slow and fast,
+*   against 2.86, 3.75 and 2.09 fF for the first loop's cell (+1.2%, +0.7%, +2.5%).
+* Power: 13 units from vdd25, 3.36 mW at typical (the buf bench's power_mw), the same enabled or disabled;
+*   vdd12 only the en inverter's switching. The collector drop, the bleeds and the cascodes draw nothing more.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): aip/ain 30 um (3 fF) to the three pairs they drive;
 *   qp/qn 30 um (3 fF); e_p/e_n 20 um (2 fF); outp/outn: the route to the lane's clock input, 30 fF a side
-*   (the lane's 50 fF input is the bench's load). Plain capacitors Cw*, dropped once the cell is drawn.
+*   (the lane's 50 fF input is the bench's load); ci none (it is decoupled by XCci), ke1/ke2 none (each
+*   cascode sits on its tail). Plain capacitors Cw*, dropped once the cell is drawn.
 .subckt cml_buf inp inn en outp outn vbcs vdd25 vdd12 vss
 * --- input followers
-XQi1  vdd25 inp aip vss npn13G2 Nx=1
-XQi2  vdd25 inn ain vss npn13G2 Nx=1
+XRci  vdd25 ci vss rppd w=1u l=2.78u
+XCci  vdd25 ci cap_cmim w=14.1u l=14.1u
+XQi1  ci inp aip vss npn13G2 Nx=1
+XQi2  ci inn ain vss npn13G2 Nx=1
 XQsi1 aip vbcs esi1 vss npn13G2v Nx=1
 XRsi1 esi1 vss vss rppd w=1u l=7.42u
 XQsi2 ain vbcs esi2 vss npn13G2v Nx=1
@@ -62,11 +101,13 @@ XRsi2 esi2 vss vss rppd w=1u l=7.42u
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMenp enb en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRe1  vdd25 e_n vss rppd w=1u l=15.1u
-XQe1  e_n vbcs ee1 vss npn13G2v Nx=1
+XQk1  e_n vdd25 ke1 vss npn13G2 Nx=1
+XQe1  ke1 vbcs ee1 vss npn13G2v Nx=1
 XRee1 ee1 es1 vss rppd w=1u l=7.0u
 XMe1  es1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRe2  vdd25 e_p vss rppd w=1u l=15.1u
-XQe2  e_p vbcs ee2 vss npn13G2v Nx=1
+XQk2  e_p vdd25 ke2 vss npn13G2 Nx=1
+XQe2  ke2 vbcs ee2 vss npn13G2v Nx=1
 XRee2 ee2 es2 vss rppd w=1u l=7.0u
 XMe2  es2 enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- master latch: transparent while the phase is high; mp follows e_p
@@ -80,6 +121,7 @@ XQm3  mn mp hmm vss npn13G2 Nx=1
 XQm4  mp mn hmm vss npn13G2 Nx=1
 XRm1  vdd25 mp vss rppd w=1u l=15.25u
 XRm2  vdd25 mn vss rppd w=1u l=15.1u
+XRbm  emm hmm vss rhigh w=0.5u l=6.1u
 * --- slave latch: transparent while the phase is low; qp follows mp
 XQts  ts vbcs ets vss npn13G2v Nx=3
 XRts  ets vss vss rppd w=3u l=7.42u
@@ -91,9 +133,12 @@ XQs3  qn qp hss vss npn13G2 Nx=1
 XQs4  qp qn hss vss npn13G2 Nx=1
 XRs1  vdd25 qp vss rppd w=1.5u l=7.49u
 XRs2  vdd25 qn vss rppd w=1.5u l=7.42u
+XRbs  ess hss vss rhigh w=0.5u l=3.05u
 * --- output: phase (lower pair) AND q (upper pair); the cascode XQd takes the low half to outp
-XQto  to vbcs eto vss npn13G2v Nx=6
-XRto  eto vss vss rppd w=6u l=7.42u
+XQto1 to vbcs eto1 vss npn13G2v Nx=3
+XRto1 eto1 vss vss rppd w=3u l=7.42u
+XQto2 to vbcs eto2 vss npn13G2v Nx=3
+XRto2 eto2 vss vss rppd w=3u l=7.42u
 XQa1  ua aip to vss npn13G2 Nx=1
 XQa2  ub ain to vss npn13G2 Nx=1
 XQu1  outn qp ua vss npn13G2 Nx=1
@@ -101,6 +146,7 @@ XQu2  outp qn ua vss npn13G2 Nx=1
 XQd   outp vdd25 ub vss npn13G2 Nx=1
 XRo1  vdd25 outp vss rppd w=3u l=7.42u
 XRo2  vdd25 outn vss rppd w=3u l=7.42u
+XRbo  ua ub vss rhigh w=0.5u l=12.2u
 * --- estimated wire loads
 Cwa1 aip vss 3f
 Cwa2 ain vss 3f
