@@ -30,7 +30,7 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
   and a tail's collector sits 1.4 to 1.7 V above its emitter at the fast corner, above npn13G2's BVCEO) with its
   base on `vbcs` and its emitter to `vss` through rppd; the bias block's reference diode is an npn13G2v too, so
   the ratio holds. Unit tail: Nx=1 and rppd `w=1u l=7.42u` (2.0 kOhm) carry 100 uA under the top's whole load
-  (every tail of every block on vbcs), at every corner; vbcs is buffered and decoupled in the bias block. k units: Nx=k (k up to 8) with
+  (every tail of every block on vbcs), at every corner; vbcs is buffered and decoupled in the bias block. k units: Nx=k (k up to 4; more as devices in parallel) with
   rppd of 2.0/k kOhm (`w=1u l=7.42u/k` is close enough; or k unit tails in parallel). A CML block adds
   `vbcs` to its ports after the signal ports and before the supplies.
 - `vrefsw`: vdd25 less 0.40 V, the ring's replica amplifier's swing reference (a gate, no current).
@@ -45,7 +45,9 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
 - **Breakdown.** npn13G2's BVCEO is about 1.6 V, 1.4 V at least, and its model's base current
   reverses near Vce 1.9 V (a dc sweep at Vbe 0.87 V, typical, in this revision: avalanche). Every npn13G2 stays at or below 1.4 V collector-emitter at every corner, at its operating point and at
   the peaks of its normal switching; every tail and sink that needs no speed is an npn13G2v, whose model shows no
-  base-current reversal up to 3.0 V in the same sweep. Each block's header
+  base-current reversal up to 3.0 V in the same sweep; it stays at or below 2.2 V, the limit its model card sets
+  (`vce_max`; npn13G2's card sets 1.6 V), and within the card's valid emitter counts (npn13G2v Nx = 1 to 4: a
+  larger device is several in parallel; npn13G2 Nx = 1 to 10). Each block's header
   states each HBT's worst Vce and the corner where it occurs.
 - **Reference.** The bias block's currents are referred to a supply-independent voltage over an rppd, so that a
   swing (a current times an rppd) holds over the supplies, the temperature range and the resistor corners.
