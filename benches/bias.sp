@@ -1,56 +1,449 @@
-* bias: reference currents, swing reference, vcm and the ladder's taps, each output loaded as its user loads it
-*------------------------------------------------------------ models
-* supplied by signoff: the kit's models at the corner, and the cells
-*------------------------------------------------------------ parameters
-.param cint=40p
-*------------------------------------------------------------ stimulus
-Vd25 vdd25 0 {vdd25}
-Vd12 vdd12 0 {vdd}
-Ven  en 0 {vdd}
-Vtap0 tap0 0 {vdd}
-Vtap1 tap1 0 0
-Vtap2 tap2 0 0
-Vtap3 tap3 0 0
-Vfor force 0 {vdd}
-*------------------------------------------------------------ DUT
+* bias: the reference currents, vbcs under the top's whole load, the swing reference, vcm, the ladder's taps
+*
+* What it measures. Operating points (dc sweeps of the load's emitter return, each point from the one before):
+*   itail_noload_ua, itail_ua  the unit tail (npn13G2v Nx=1, rppd w=1u l=7.42u, collector at vdd25 - 0.9 V)
+*                              without and with the top's whole load on vbcs; itail_ir_mv, its emitter voltage
+*                              (the current times the unit rppd, what a swing follows); vbcs_v, vbcs_load_pct
+*                              (vbcs's move from no load to the whole load); iload_ma (the load's collectors)
+*   iring_ua iv2i_ua iint_ua iprop_ua  each sink into its user's diode voltage (the ring replica's and v2i_prop's
+*                              sg13_hv_pmos diodes about vdd25 - 1.0 V, the pumps' lv pmos diodes vdd - 0.5 V)
+*   swing_mv (vdd25 - vrefsw), vcm_v, vbg_v (the bandgap node), power_mw (the block's two supplies, whole load)
+*   itail_lo_ua, itail_hi_ua, itail_vdd_pct  the unit tail at vdd25 = 2.375 and 2.625 V (alterparam), and their
+*                              difference over the corner's own itail_ua
+*   vce_*_v                    each HBT's collector-emitter voltage under the whole load; vce_npn13g2v_max_v, the
+*                              largest; npn13g2_count = 0 (the block has no npn13G2)
+*   tap0_v .. tap15_v          vint forced (force high) at each code tap3..tap0 = k, load off; tap_step_mv_min/max
+*   leak_na, leak_mv_20us      force low: the current the block puts on vint held at 0.3 V and at 0.9 V (the larger
+*                              magnitude), and the drift it gives on the loop filter's 69.6 pF in 20 us
+* Two transients from the supplies' ramp (0 to vdd in 1 ns, uic, en held at vdd as the loop bench holds it):
+*   start_ns      last time the unit tail is outside 0.5% of its final value after the ramp (0.2 ns steps)
+*   start_vbcs_ns last time vbcs is outside 0.1 mV of its final value (about 0.05% of the tail current)
+*   settle_step_us  the larger of the 30 mV steps tap 7 -> 8 and 8 -> 7 to 1 mV of the tap's own value
+*   settle_full_us  the larger of 0.375 -> 0.825 V (tap 0 -> 15) and back, to 1 mV
+*   itail_off_ua  the unit tail with en low; restart_ns, after en rises again, as start_ns
+*   start_ok      1 when the tail is within 0.5% of its operating point at the end of both starts, else 0
+*
+* The load on vbcs: the emitter area of every npn13G2v whose base is on vbcs, counted in each block file's
+*   netlist (as the files stood on 2026-12-19) times the block's instances in blocks/opphase.sp:
+*   cml_div2 Nx 1+1+2+2 = 6, six instances (two dividers, four dummies): 36; ref2cml Nx 3+3+3+3 and seven
+*   tails of 4: 40, one instance: 40; mpd_sampler Nx 1+2+1 = 4, ten: 40; cml_buf Nx 1+1+1+1+1+3+3+3 = 14, ten:
+*   140; cml2cmos none. 256 unit areas in all. Each block is stood in for by npn13G2v of its area (Nx up to 8)
+*   with rppd emitters of the unit tail's density (w = Nx um, l = 7.42 um), collectors at vdd25 - 0.9 V (a
+*   tail's collector is a pair's common emitter, a Vbe below the high level). Moving the load's emitter return
+*   to 1.0 V turns it off (no load); its capacitance stays.
+* Loads on the other outputs: vint carries the loop filter (the lf block: C_int 69.6 pF); vcm its resistor.
+* Time: 65 to 80 s a corner on one core (signoff sim, the three corners, 2026-12-19; the transients are most of it).
+*---- models
+* supplied by signoff: the kit's models at the corner, and the cells (bias, lf)
+*---- parameters
+.param cint=69.6p
+*---- stimulus
+* supplies ramp from 0 in 1 ns in the transient; their dc values serve the operating points
+Vd25 vdd25 0 dc {vdd25} pwl(0 0 1n {vdd25})
+Vd12 vdd12 0 dc {vdd} pwl(0 0 1n {vdd})
+* en high, low over 8.5 to 9.0 us (100 ps edges)
+Ven  en 0 dc {vdd} pwl(0 {vdd} 8.5u {vdd} 8.5001u 0 9.0u 0 9.0001u {vdd})
+Vfor force 0 dc {vdd}
+* tap code (tap3..tap0): 7, then 8 at 1.5 us, 7 at 2.3 us, 0 at 3.1 us, 15 at 4.5 us, 0 at 6.5 us (100 ps edges)
+Vt0 tap0 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
++ 6.5u {vdd} 6.5001u 0)
+Vt1 tap1 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
++ 6.5u {vdd} 6.5001u 0)
+Vt2 tap2 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
++ 6.5u {vdd} 6.5001u 0)
+Vt3 tap3 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 2.3u {vdd} 2.3001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
+*---- DUT
 Xb en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
-*------------------------------------------------------------ loads
-* each sink is measured into a zero-volt source at its user's diode voltage:
-* ring replica and v2i tail mirrors are sg13_hv_pmos diodes (about vdd25-1.0), pump mirrors lv pmos diodes (about vdd-0.5)
+*---- loads
+* the sinks, each through a meter into its user's diode voltage
 Vmr  vdd25r ib_ring 0
-Vr   vdd25r 0 {vdd25-1.0}
+Vr   vdd25r 0 dc {vdd25-1.0} pwl(0 0 1n {vdd25-1.0})
 Vmv  vdd25v ib_v2i 0
-Vv   vdd25v 0 {vdd25-1.0}
+Vv   vdd25v 0 dc {vdd25-1.0} pwl(0 0 1n {vdd25-1.0})
 Vmi  vdd12i ib_int 0
-Vi   vdd12i 0 {vdd-0.5}
+Vi   vdd12i 0 dc {vdd-0.5} pwl(0 0 1n {vdd-0.5})
 Vmp  vdd12p ib_prop 0
-Vp   vdd12p 0 {vdd-0.5}
-* one unit tail on vbcs, as every CML block has
-XQt  ct vbcs et 0 npn13G2 Nx=1
+Vp   vdd12p 0 dc {vdd-0.5} pwl(0 0 1n {vdd-0.5})
+* the unit tail
+XQt  ct vbcs et 0 npn13G2v Nx=1
 XREt et 0 0 rppd w=1u l=7.42u
 Vct  vdd25c ct 0
-Vc   vdd25c 0 {vdd25-0.5}
-* the integral capacitor on vint
-XCi  vint 0 cap_cmim w=163u l=163u
-*------------------------------------------------------------ measures
+Vc   vdd25c 0 dc {vdd25-0.9} pwl(0 0 1n {vdd25-0.9})
+* the top's load on vbcs, block by block (areas as counted above); emitters return to lret
+.subckt div2_tails c b r
+XQ1 c b e1 0 npn13G2v Nx=6
+XR1 e1 r 0 rppd w=6u l=7.42u
+.ends div2_tails
+.subckt ref2cml_tails c b r
+XQ1 c b e1 0 npn13G2v Nx=8
+XR1 e1 r 0 rppd w=8u l=7.42u
+XQ2 c b e2 0 npn13G2v Nx=8
+XR2 e2 r 0 rppd w=8u l=7.42u
+XQ3 c b e3 0 npn13G2v Nx=8
+XR3 e3 r 0 rppd w=8u l=7.42u
+XQ4 c b e4 0 npn13G2v Nx=8
+XR4 e4 r 0 rppd w=8u l=7.42u
+XQ5 c b e5 0 npn13G2v Nx=8
+XR5 e5 r 0 rppd w=8u l=7.42u
+.ends ref2cml_tails
+.subckt sampler_tails c b r
+XQ1 c b e1 0 npn13G2v Nx=4
+XR1 e1 r 0 rppd w=4u l=7.42u
+.ends sampler_tails
+.subckt buf_tails c b r
+XQ1 c b e1 0 npn13G2v Nx=8
+XR1 e1 r 0 rppd w=8u l=7.42u
+XQ2 c b e2 0 npn13G2v Nx=6
+XR2 e2 r 0 rppd w=6u l=7.42u
+.ends buf_tails
+Xld1 cl vbcs lret div2_tails
+Xld2 cl vbcs lret div2_tails
+Xld3 cl vbcs lret div2_tails
+Xld4 cl vbcs lret div2_tails
+Xld5 cl vbcs lret div2_tails
+Xld6 cl vbcs lret div2_tails
+Xlr  cl vbcs lret ref2cml_tails
+Xls0 cl vbcs lret sampler_tails
+Xls1 cl vbcs lret sampler_tails
+Xls2 cl vbcs lret sampler_tails
+Xls3 cl vbcs lret sampler_tails
+Xls4 cl vbcs lret sampler_tails
+Xls5 cl vbcs lret sampler_tails
+Xls6 cl vbcs lret sampler_tails
+Xls7 cl vbcs lret sampler_tails
+Xls8 cl vbcs lret sampler_tails
+Xls9 cl vbcs lret sampler_tails
+Xlb0 cl vbcs lret buf_tails
+Xlb1 cl vbcs lret buf_tails
+Xlb2 cl vbcs lret buf_tails
+Xlb3 cl vbcs lret buf_tails
+Xlb4 cl vbcs lret buf_tails
+Xlb5 cl vbcs lret buf_tails
+Xlb6 cl vbcs lret buf_tails
+Xlb7 cl vbcs lret buf_tails
+Xlb8 cl vbcs lret buf_tails
+Xlb9 cl vbcs lret buf_tails
+Vcl  vdd25l cl 0
+Vl   vdd25l 0 dc {vdd25-0.9} pwl(0 0 1n {vdd25-0.9})
+Vlret lret 0 dc 1.0 pwl(0 0 1u 0)
+* the loop filter on vint (its vcm end on the block's vcm)
+Xlf vint vprop vcm 0 lf
+* the leakage meter: vint held through Rlk, 1e15 Ohm (0.9 fA at 0.9 V) except in the leakage runs
+Vlk vlk 0 dc 0.3
+Rlk vint vlk 1e15
+*---- measures
+.option method=trap
 .control
+* values that later analyses use are kept in variables (a new analysis makes a new plot)
+* --- operating points: the load off (emitter return at 1.0 V) to the whole load (0 V), each from the last
+dc vlret 1.0 0 -0.25
+let n = length(v(vbcs)) - 1
+let vnom = v(vdd25)[n]
+let v12 = v(vdd12)[n]
+let itail_noload_ua = i(vct)[0]*1e6
+let itail_ua = i(vct)[n]*1e6
+let itail_ir_mv = v(et)[n]*1e3
+let vbcs_v = v(vbcs)[n]
+let vbcs_load_pct = (v(vbcs)[0] - v(vbcs)[n])/v(vbcs)[0]*100
+let iload_ma = i(vcl)[n]*1e3
+let iring_ua = i(vmr)[n]*1e6
+let iv2i_ua = i(vmv)[n]*1e6
+let iint_ua = i(vmi)[n]*1e6
+let iprop_ua = i(vmp)[n]*1e6
+let swing_mv = (v(vdd25)[n] - v(vrefsw)[n])*1e3
+let vcm_v = v(vcm)[n]
+let vbg_v = v(xb.vbg)[n]
+let power_mw = -(i(vd25)[n]*v(vdd25)[n] + i(vd12)[n]*v(vdd12)[n])*1e3
+let vce_q1_v = v(xb.k1)[n] - v(xb.e1)[n]
+let vce_q2_v = v(xb.k2)[n] - v(xb.e2)[n]
+let vce_q0_v = v(xb.c0)[n] - v(xb.e0)[n]
+let vce_qb_v = v(xb.cb)[n] - v(vbcs)[n]
+let vce_qsw_v = v(vrefsw)[n] - v(xb.esw)[n]
+let vce_qr_v = v(ib_ring)[n] - v(xb.er)[n]
+let vce_qv_v = v(ib_v2i)[n] - v(xb.ev)[n]
+let vce_qi_v = v(ib_int)[n] - v(xb.ei)[n]
+let vce_qp_v = v(ib_prop)[n] - v(xb.ep)[n]
+let vces = vector(9)
+let vces[0] = vce_q1_v
+let vces[1] = vce_q2_v
+let vces[2] = vce_q0_v
+let vces[3] = vce_qb_v
+let vces[4] = vce_qsw_v
+let vces[5] = vce_qr_v
+let vces[6] = vce_qv_v
+let vces[7] = vce_qi_v
+let vces[8] = vce_qp_v
+let vce_npn13g2v_max_v = vecmax(vces)
+let npn13g2_count = 0
+print itail_ua itail_noload_ua itail_ir_mv vbcs_v vbcs_load_pct iload_ma
+print iring_ua iv2i_ua iint_ua iprop_ua swing_mv vcm_v vbg_v power_mw
+print vce_q1_v vce_q2_v vce_q0_v vce_qb_v vce_qsw_v vce_qr_v vce_qv_v vce_qi_v vce_qp_v
+print vce_npn13g2v_max_v npn13g2_count
+set s_itail = "$&itail_ua"
+set s_vnom = "$&vnom"
+set s_v12 = "$&v12"
+* --- the supply: the unit tail at vdd25 = 2.375 and 2.625 V under the whole load
+alterparam vdd25 = 2.375
+reset
+dc vlret 1.0 0 -0.25
+let itail_lo_ua = i(vct)[length(i(vct))-1]*1e6
+set s_lo = "$&itail_lo_ua"
+alterparam vdd25 = 2.625
+reset
+dc vlret 1.0 0 -0.25
+let itail_hi_ua = i(vct)[length(i(vct))-1]*1e6
+let itail_lo_ua = $s_lo
+let itail_vdd_pct = (itail_hi_ua - itail_lo_ua)/$s_itail*100
+print itail_lo_ua itail_hi_ua itail_vdd_pct
+alterparam vdd25 = $s_vnom
+reset
+* --- the taps: vint forced at each code (tap3..tap0 = k), load off
+* code 0
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
 op
-let itail_ua = i(vct)*1e6
-let iring_ua = i(vmr)*1e6
-let iv2i_ua = i(vmv)*1e6
-let iint_ua = i(vmi)*1e6
-let iprop_ua = i(vmp)*1e6
-let swing_mv = (v(vdd25)-v(vrefsw))*1e3
-let vcm_v = v(vcm)
-let tap1_v = v(vint)
-print itail_ua iring_ua iv2i_ua iint_ua iprop_ua swing_mv vcm_v tap1_v
-alter vtap0 dc = 0
+let tapv = v(vint)
+set s_tap0 = "$&tapv"
+* code 1
+alter vt0 dc = $s_v12
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
 op
-let tap0_v = v(vint)
-print tap0_v
-alter ven dc = 0
+let tapv = v(vint)
+set s_tap1 = "$&tapv"
+* code 2
+alter vt0 dc = 0
+alter vt1 dc = $s_v12
+alter vt2 dc = 0
+alter vt3 dc = 0
 op
-let itail_off_ua = i(vct)*1e6
-print itail_off_ua
+let tapv = v(vint)
+set s_tap2 = "$&tapv"
+* code 3
+alter vt0 dc = $s_v12
+alter vt1 dc = $s_v12
+alter vt2 dc = 0
+alter vt3 dc = 0
+op
+let tapv = v(vint)
+set s_tap3 = "$&tapv"
+* code 4
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = $s_v12
+alter vt3 dc = 0
+op
+let tapv = v(vint)
+set s_tap4 = "$&tapv"
+* code 5
+alter vt0 dc = $s_v12
+alter vt1 dc = 0
+alter vt2 dc = $s_v12
+alter vt3 dc = 0
+op
+let tapv = v(vint)
+set s_tap5 = "$&tapv"
+* code 6
+alter vt0 dc = 0
+alter vt1 dc = $s_v12
+alter vt2 dc = $s_v12
+alter vt3 dc = 0
+op
+let tapv = v(vint)
+set s_tap6 = "$&tapv"
+* code 7
+alter vt0 dc = $s_v12
+alter vt1 dc = $s_v12
+alter vt2 dc = $s_v12
+alter vt3 dc = 0
+op
+let tapv = v(vint)
+set s_tap7 = "$&tapv"
+* code 8
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap8 = "$&tapv"
+* code 9
+alter vt0 dc = $s_v12
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap9 = "$&tapv"
+* code 10
+alter vt0 dc = 0
+alter vt1 dc = $s_v12
+alter vt2 dc = 0
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap10 = "$&tapv"
+* code 11
+alter vt0 dc = $s_v12
+alter vt1 dc = $s_v12
+alter vt2 dc = 0
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap11 = "$&tapv"
+* code 12
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = $s_v12
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap12 = "$&tapv"
+* code 13
+alter vt0 dc = $s_v12
+alter vt1 dc = 0
+alter vt2 dc = $s_v12
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap13 = "$&tapv"
+* code 14
+alter vt0 dc = 0
+alter vt1 dc = $s_v12
+alter vt2 dc = $s_v12
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap14 = "$&tapv"
+* code 15
+alter vt0 dc = $s_v12
+alter vt1 dc = $s_v12
+alter vt2 dc = $s_v12
+alter vt3 dc = $s_v12
+op
+let tapv = v(vint)
+set s_tap15 = "$&tapv"
+let taps = vector(16)
+let taps[0] = $s_tap0
+let taps[1] = $s_tap1
+let taps[2] = $s_tap2
+let taps[3] = $s_tap3
+let taps[4] = $s_tap4
+let taps[5] = $s_tap5
+let taps[6] = $s_tap6
+let taps[7] = $s_tap7
+let taps[8] = $s_tap8
+let taps[9] = $s_tap9
+let taps[10] = $s_tap10
+let taps[11] = $s_tap11
+let taps[12] = $s_tap12
+let taps[13] = $s_tap13
+let taps[14] = $s_tap14
+let taps[15] = $s_tap15
+let tap0_v = taps[0]
+let tap1_v = taps[1]
+let tap2_v = taps[2]
+let tap3_v = taps[3]
+let tap4_v = taps[4]
+let tap5_v = taps[5]
+let tap6_v = taps[6]
+let tap7_v = taps[7]
+let tap8_v = taps[8]
+let tap9_v = taps[9]
+let tap10_v = taps[10]
+let tap11_v = taps[11]
+let tap12_v = taps[12]
+let tap13_v = taps[13]
+let tap14_v = taps[14]
+let tap15_v = taps[15]
+let steps = vector(15)
+let k = 0
+while k < 15
+  let steps[k] = (taps[k+1] - taps[k])*1e3
+  let k = k + 1
+end
+let tap_step_mv_min = vecmin(steps)
+let tap_step_mv_max = vecmax(steps)
+print tap0_v tap1_v tap2_v tap3_v tap4_v tap5_v tap6_v tap7_v
+print tap8_v tap9_v tap10_v tap11_v tap12_v tap13_v tap14_v tap15_v
+print tap_step_mv_min tap_step_mv_max
+* --- leakage onto vint, force low: vint held at 0.3 V, then at 0.9 V
+alter vfor dc = 0
+alter rlk = 1e-3
+alter vlk dc = 0.3
+op
+let lk = i(vlk)
+set s_lk1 = "$&lk"
+alter vlk dc = 0.9
+op
+let lk1 = $s_lk1
+let lk2 = i(vlk)
+let leak_na = abs(lk1)*1e9
+if abs(lk2) > abs(lk1)
+  let leak_na = abs(lk2)*1e9
+end
+let leakmv = leak_na*1e-9*20e-6/69.6e-12*1e3
+print leak_na
+echo "leak_mv_20us = $&leakmv"
+alter rlk = 1e15
+alter vfor dc = $s_v12
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+* --- the start from the supplies' ramp (fine steps: the tail current is read to 0.05%)
+tran 0.2n 400n 0 0.2n uic
+let it = i(vct)*1e6
+meas tran it_end1 avg it from=350n to=400n
+meas tran vb_end1 avg v(vbcs) from=350n to=400n
+let er1 = abs(it/it_end1 - 1)
+meas tran t_s1 when er1=5m cross=last from=0 to=400n
+let ev1 = abs(v(vbcs) - vb_end1)
+meas tran t_f1 when ev1=0.1m cross=last from=0 to=400n
+let start_ns = t_s1*1e9
+let start_vbcs_ns = t_f1*1e9
+let itail_dc = $s_itail
+let start_ok1 = 0
+if abs(it_end1 - itail_dc) < 0.005*itail_dc
+  let start_ok1 = 1
+end
+set s_ok1 = "$&start_ok1"
+print start_ns start_vbcs_ns
+* --- the ladder's steps, then en low and high again (from the ramp once more)
+tran 2n 10.5u 0 2n uic
+let it = i(vct)*1e6
+meas tran it_end2 avg it from=10.2u to=10.45u
+meas tran it_off avg it from=8.9u to=8.99u
+let er2 = abs(it/it_end2 - 1)
+meas tran t_s2 when er2=5m cross=last from=9.0u to=10.45u
+let restart_ns = (t_s2 - 9.0e-6)*1e9
+let itail_off_ua = it_off
+let itail_dc = $s_itail
+let start_ok = 0
+if $s_ok1 > 0.5
+  if abs(it_end2 - itail_dc) < 0.005*itail_dc
+    let start_ok = 1
+  end
+end
+let e8 = abs(v(vint) - $s_tap8)
+let e7 = abs(v(vint) - $s_tap7)
+let e0 = abs(v(vint) - $s_tap0)
+let e15 = abs(v(vint) - $s_tap15)
+meas tran ts_up when e8=1m cross=last from=1.5u to=2.3u
+meas tran ts_dn when e7=1m cross=last from=2.3u to=3.1u
+meas tran tf_up when e15=1m cross=last from=4.5u to=6.5u
+meas tran tf_dn when e0=1m cross=last from=6.5u to=8.5u
+let settle_step_us = (ts_up - 1.5e-6)*1e6
+if (ts_dn - 2.3e-6) > (ts_up - 1.5e-6)
+  let settle_step_us = (ts_dn - 2.3e-6)*1e6
+end
+let settle_full_us = (tf_up - 4.5e-6)*1e6
+if (tf_dn - 6.5e-6) > (tf_up - 4.5e-6)
+  let settle_full_us = (tf_dn - 6.5e-6)*1e6
+end
+print restart_ns itail_off_ua start_ok settle_step_us settle_full_us
 .endc
 .end
