@@ -39,6 +39,12 @@
 *   K_prop / K_int = gprop / gint, the ratio of two transconductances each set by an rppd (XRg here, XRs and
 *   the 1/4 mirror in v2i_int): 0.346 at typical, 0.346 at slow, 0.344 at fast (the v2i bench's
 *   kprop_over_kint), a spread of 0.6%, whatever the ring's own gain.
+* With the bias block of commit 3868b1b (its currents referred to a bandgap; the v2i and v2i_noise benches,
+*   schematic, 2026-12-19): ictl 74.2 uA at typical (68.3 slow, 82.2 fast), gprop 0.147 of ictl per volt
+*   (0.136, 0.152), K_prop/K_int 0.345 (0.347, 0.340); the control path's jitter 3.27 ps (3.68, 2.90), of
+*   which this block 2.52 ps and the bias block 1.20 ps, most of that through the tails' unfiltered gate
+*   (the bandgap's resistors among its sources). The figures below are with the bias block of commit
+*   d2c7b42.
 *
 * Sizes (typical, the v2i bench's circuit, schematic, 2026-12-19).
 *   XRg rppd w=1u l=230.8u (60 kOhm) against 2/gm of the pair (about 24 kOhm at 5 uA, weak inversion):

@@ -19,4 +19,6 @@ the filter; the pair's output feeds ictl directly from 5 uA tails. v2i_int: a 1/
 four times the gain, its noise power divided by four) with 0.56 V of degeneration, its diode buffered so that
 the cascode keeps its headroom. Same bench after the fix (commit e9e68ad, schematic, 2026-12-19): ctl_rj_ps
 3.08 at typical, 3.57 at slow, 2.66 at fast; the noise at ictl 17.0, 1.75, 1.28 and 1.27 pA/rtHz at the same
-offsets. Still above 2 ps: see the note on the control path's thermal floor.
+offsets. With the bias block of commit 3868b1b (a bandgap reference): 3.27 ps at typical, 3.68 at slow, 2.90
+at fast, the bias block's share 1.20 ps (0.68 before), reaching ictl through the pair's unfiltered tails.
+Still above 2 ps: see the note on the control path's thermal floor.
