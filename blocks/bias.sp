@@ -12,7 +12,8 @@
 *   ib_ring 50 uA, ib_v2i 20 uA, ib_int 10 uA, ib_prop 10 uA: npn13G2v collectors
 *
 * Topology.
-* 1. Reference: a Brokaw cell of npn13G2v. Q1 (Nx=1) and Q2 (Nx=8) carry equal collector currents (pmos mirror
+* 1. Reference: a Brokaw cell of npn13G2v. Q1 (Nx=1) and Q2 (Nx=8: two Nx=4 in parallel, the model card's
+*   largest valid count) carry equal collector currents (pmos mirror
 *   M1 diode, M2); the mirror's imbalance at k2 drives Mo, which sets the bases' node vbg; R3 from vbg to vss
 *   turns the bandgap voltage into the current: I = vbg / R3 in Mo, copied four times by Mc into the reference
 *   diode Q0. A current that goes as 1/R(rppd) makes every CML swing (a current times an rppd) a ratio of rppd
@@ -93,7 +94,8 @@ XMl4  en25 lsa vdd25 vdd25 sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u
 XMsw  vsw lsa vdd25 vdd25 sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * --- bandgap reference (Brokaw): Q2 = 8 x Q1, equal collector currents from the mirror M1/M2; Mo drives vbg
 XQ1   k1 vbg e1 vss npn13G2v Nx=1
-XQ2   k2 vbg e2 vss npn13G2v Nx=8
+XQ2a  k2 vbg e2 vss npn13G2v Nx=4
+XQ2b  k2 vbg e2 vss npn13G2v Nx=4
 XR2   e2 e1 vss rppd w=1u l=20.8u
 XR1   e1 vss vss rppd w=1u l=63u
 XM1   k1 k1 vsw vdd25 sg13_hv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
