@@ -29,8 +29,10 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
 - `vbcs`: every CML tail and every sink on it is an npn13G2v (the kit's high-voltage HBT: it needs no speed,
   and a tail's collector sits 1.4 to 1.7 V above its emitter at the fast corner, above npn13G2's BVCEO) with its
   base on `vbcs` and its emitter to `vss` through rppd; the bias block's reference diode is an npn13G2v too, so
-  the ratio holds. Unit tail: Nx=1 and rppd `w=1u l=7.42u` (2.0 kOhm) carry 100 uA under the top's whole load
-  (every tail of every block on vbcs), at every corner; vbcs is buffered and decoupled in the bias block. k units: Nx=k (k up to 4; more as devices in parallel) with
+  the ratio holds. Unit tail: Nx=1 and rppd `w=1u l=7.42u` (2.0 kOhm) carry 100 uA at typical under the top's
+  whole load (every tail of every block on vbcs); the current goes as 1/R(rppd) (bandgap over rppd: 90 / 100 /
+  112 uA at slow / typical / fast), so that the tail's emitter drop, and every swing, is 0.20 V x a ratio of rppd
+  at every corner; vbcs is buffered and decoupled in the bias block. k units: Nx=k (k up to 4; more as devices in parallel) with
   rppd of 2.0/k kOhm (`w=1u l=7.42u/k` is close enough; or k unit tails in parallel). A CML block adds
   `vbcs` to its ports after the signal ports and before the supplies.
 - `vrefsw`: vdd25 less 0.40 V, the ring's replica amplifier's swing reference (a gate, no current).
@@ -62,7 +64,7 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
   current returns to vcm), so vint floats on C_int and vprop rests on vcm through rp: the frequency holds when the
   reference is lost, and the loop is open while the logic forces the taps and reads the MPD.
 - **Control current.** `ictl` is about 75 uA at vint 0.6 V with vprop = vcm (typical, the ring bench's circuit);
-  v2i_int moves it by 0.40 to 0.48 of itself per volt there and v2i_prop by about 0.16 of itself per volt, so
+  v2i_int moves it by about 0.42 of itself per volt there and v2i_prop by about 0.15 of itself per volt, so
   K_int and K_prop stay in the ratio of the two transconductances (two rppd), whatever the ring's own gain.
 
 ## Ports, in order (signal ports from the block table, then the bias pins, then supplies)
