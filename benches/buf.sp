@@ -21,7 +21,10 @@
 *------------------------------------------------------------ parameters
 .param fin=2e9
 .param te=1
-.option method=trap
+* rshunt: 100 MOhm from every node to ground (26 nA at vdd25, against currents of 100 uA and more), a simulator aid:
+* with the bandgap-referred bias the operating points at the slow and fast corners did not converge without it
+* (1 GOhm served slow, not fast; signoff sim, 2026-12-19)
+.option method=trap rshunt=1e8
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
