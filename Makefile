@@ -39,8 +39,10 @@ signoff:  ## signoff run, whole, on every configuration in signoff/ (its last li
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-loop:  ## the main job: the transistor loop run at the typical corner, printing its figures
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+loop:  ## the transistor loop run with the logic at CORNER (hours; not in signoff run yet: signoff/loop.bench)
+	@mkdir -p build
+	cat $(CONFIG) signoff/loop.bench > build/loop.toml
+	$(SIGNOFF) sim build/loop.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
 ring:  ## the ring's tuning bench at CORNER (default typ)
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

@@ -1,120 +1,135 @@
-* loop: the whole opphase loop on transistors, from preset codes and an integral voltage with a phase error,
-* settling, holding lock, a 50 ps reference phase step, and the reference stopped for the run's last 8 cycles
+* loop: the whole opphase loop on transistors with the logic acting, from the state of the loop that the logic's
+* calibration reached in the model: lock, a 50 ps reference phase step, and the reference stopped at the end
 *
-* Every block is the transistor subcircuit of blocks/ (the top blocks/opphase.sp); the only ideal elements are
-* the supplies, the reference source behind its 50 Ohm, and the preset logic levels.
-* Start. The top's operating point does not converge (dozens of CML latches and the PFD's flip-flops sit at
-* balanced points; see the design-failure notes), so every run starts with both supplies ramped from 0 V in
-* 1 ns, the divider held in reset and the reference low. Preset voltages (.ic, released at t = 0): vint at
-* the preset, vcm and vprop at vdd/2 (where the bias holds vcm), the pumps' replica amplifiers' outputs near
-* their operating points, and the PFD's flip-flops idle (up and dn off).
-* Settling after power-up. The ring's frequency drifts down for some 60 ns after the ramp (open-loop runs of
-* this circuit at typ, band 4, vint 0.60 V, the ring timed over 8 ns windows: 2042.4 MHz at 24 ns, 2038.1 at
-* 40, 2036.3 at 64, 2035.8 at 88): vprop - vcm relaxes from the ramp's kick over rp x cp (19 ns), and the HBTs'
-* self-heating moves it with a time constant of about 13 ns (a run with the kit's selft = 0 left only the
-* vprop part); the replica loop's ringing is over by 10 ns. So the divider is held in reset and the reference
-* off (the pumps idle, vint holding its preset) until trel = 82 ns, and the ring is timed over 72 to 81 ns,
-* where about 1e-4 of the drift is left. The divider's first output edge comes 2.5 to 4.2 ns after the release,
-* and the reference's first edge just before it (see the start). Timing the ring over 24 to 33 ns, with the
-* divider released at 30 ns, read it about 0.15% fast, and the loop settled on its slow mode
-* (docs/failures/loop-typ-preset-drift.md).
-* Preset: a verified table. The band, vint and the reference's first edge at each corner are parameters (the
-*   preset found by this deck's tries, which it prints); the run starts from them and checks them from its own
-*   first 82 ns, which are a try: the ring over 72 to 81 ns within 30 ppm of the goal, and the start error at
-*   the PFD within 5 ps of 290 ps. If either misses (the circuit has changed since the table was written), the
-*   deck prints what it read, runs the tries, prints the new table, and runs again from the tries' preset; the
-*   figures are that second run's. The run at each corner is then one of 0.76 us, not tries and a run.
-*   Try (93 ns): the run up to its first edges: at a band and vint, the ring timed over 72 to 81 ns (whole
-*     periods from the first rising crossing of p0 - p5), corrected for vprop - vcm over the same window (about
-*     1 mV there; in lock its mean is the pumps' leak over rp, about zero): f - K_prop (vprop - vcm), K_prop
-*     taken as 0.34 K_int (kprop/kint of the loop's design values, 0.347), and K_int the secant's slope of the
-*     uncorrected readings (the corner's value kint0 until there are two); then the divider's first edge
-*     after the release, and one reference edge at 92.5 ns, after it, for the reference buffer's delay.
-*     The first try is at the table's band and vint; while the ring is half a band or more off its goal (bands
-*     are about 11% apart), the band moves by the rounded log of f / f_goal over log 1.11 (never back the way it
-*     came: a goal midway between two bands would swing between them), and the next vint is the first one moved
-*     by what is left of the error after the band's 11% a step, over K_int; then secant steps in vint until the
-*     corrected frequency is within 30 ppm of the goal (1e-4 would cost up to 8 ps in the lock window; 3e-5
-*     about 2 ps). A vint outside the pump's range 0.3 to 0.9 V moves the band one step and starts the secant
-*     again. The tries and the run have the same circuit, stimulus and time steps up to the reference's first
-*     edge, so the run's first fb edge falls where the last try put it.
-*   The goal is 2.0 GHz less a pull: with a start error dt0 (fb late), the ring is preset slower by pullps x dt0
-*   (benches/loop_values.inc, from model/loop_design.py's preset_aim), the offset that gives the least largest
-*   error over the lock window in the loop's linear model (about 6 ps from 290 ps with the design values; 1e-5
-*   of preset error adds about 0.8 ps). A start with no share in the slow pole near the zero (preset_pull, the
-*   aim before) still carried 23 ps at edge 30 in the same model: the fast modes take about 100 ns each e-fold.
-*   The reference's first edge is placed so that it reaches the PFD dt0 = 290 ps before the divider's first
-*   edge (start_err_ps): its source edge starts before that by the buffer's delay and the time from the
-*   source's start to ref_in's half-supply crossing (half the 200 ps edge and the 50 Ohm into 100 fF), both
-*   read in the try.
-* Timeline (reference edge k at td0 + k x 10 ns; td0 from the table, near 84 ns):
-*   edges 0..29    settling from the preset vint and the start error (30 cycles: the preset's aim is for the
-*                  window after them);
-*   edges 30..39   the lock window (lock_err_ps);
-*   edges 40..59   the reference 50 ps late (the phase step);
-*   edges 60..67   missing: the reference is stopped, low, for the run's last 8 cycles; the run ends 1 ns after
-*                  the place of edge 67.
-* benches/loop_post.py reads loop_wave.txt and prints start_err_ps, lock_err_ps, step_err_ps, min_pulse_pct
-* and power_mw (min_pulse_pct from the reference's first edge on: the outputs' pulses before it belong to the
-* power-up), and draws loop_lock.png.
+* Run by the bench loop (sim/model_bench.py --loop, through sim/loop_run.py), which puts the corner's header and
+* cells after the title line and writes into the run folder what this deck includes from there:
+*   loop_preset.inc   .param lines: the preset (vint0, vprop0, vcm0 and the pumps' replica nodes), the slow
+*                     mode's start-error rule (e0c, e0a, e0b, e0min, e0max), the divider's and reference's
+*                     delays (dly5, dref, dsrc), K_prop, the timeline (nedge, stepat, lastedge) and a last time
+*                     (tlast, past the run's end): sim/loop_run.py says where each value comes from
+*   loop_ctrl.vvp     the logic (logic/*.sv in sim/loop_wrap.sv), compiled by iverilog with CTRL_RESET: the
+*                     control register's reset value with its preset bit, band and pc (the model's calibration)
+* Every block is the transistor subcircuit of blocks/ (the top blocks/opphase.sp). The logic opphase_ctrl runs
+* in Icarus through d_cosim: its inputs fb, ref and q0..q9 through adc_bridges from the top's nets, each net
+* still loaded by a logic input (an inverter and 10 fF); its outputs through dac_bridges (100 ps edges) into a
+* kit standard cell, sg13g2_buf_1 (its transistor netlist from the kit's sg13g2_stdcell spice), on each pin
+* that the top takes from the logic: bias_en, b0..b2, pc0..pc3, hold, force, tap0..tap3, en0..en9. The
+* buffers have a supply of their own (vddl, the same 1.2 V), so that the power figure is the top's.
+* The only other ideal elements: the supplies, the reference source behind its 50 Ohm, the divider's reset
+* level (rstb) and the logic's reset (rst_n), and two bench voltages that hold the times the run chooses.
+*
+* Start. The top has no operating point (the design-failure notes), so both supplies ramp from 0 V in 1 ns;
+* vint, vprop and vcm and the pumps' replica amplifiers' outputs are .ic values released at t = 0, and the
+* PFD's flip-flops start idle. The logic is in reset until 2 ns and leaves it in its preset mode: band and pc
+* from CTRL, force and hold low, the outputs disabled. The divider is held in reset and the reference is off
+* until the ring has settled from the ramp (the HBTs' self-heating and vprop - vcm relaxing over rp x cp).
+* At tmeas (81 ns) the run stops, and its control section:
+*   - times the ring over 72 to 81 ns (whole periods from the first rising crossing of p0 - p5) and takes out
+*     K_prop (vprop - vcm) over the same window: the ring's offset from 2.0 GHz that vint alone gives;
+*   - sets the start error e0 (fb late) that gives the loop's slowest mode no share of the start state
+*     (e0 = e0c + e0a x offset + e0b x (vprop - vcm): the model's state with no slow share and the linear
+*     model's slopes about it, at the corner's values), held to e0min .. e0max;
+*   - releases div5 at trel, midway between two rising edges of its 500 MHz clock (c500) after trelmin, so
+*     that fb's first rising edge is launched by the second c500 edge after it (div5's header), and places
+*     the reference so that its first edge reaches the PFD e0 before that fb edge: trel and the source's
+*     first edge td0 go into the bench voltages Vtrel and Vtd0 (ns), and the run resumes.
+* Timeline (reference edge k at the PFD at about tfb - e0 + k x 10 ns):
+*   edges 0 .. stepat-11      settling from the start state (no lock window is aimed at: the state has no
+*                             slow-mode share, and the run settles until the error no longer trends);
+*   edges stepat-10 .. stepat-1  the lock window (lock_err_ps; the logic's lock flag is to be high in it);
+*   edges stepat .. nedge-1   the reference 50 ps late (the phase step, for model_agreement);
+*   edges nedge .. lastedge   missing: the reference is stopped, low, for the run's last 8 cycles; the run
+*                             ends 1 ns after the place of edge lastedge (tlast from the stop).
+* The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
+* Time: 10 ps steps (50 a ring period); see sim/loop_run.py for each corner's run time.
 *---- models
-* supplied by signoff: the kit's models at the corner and the cells; the top is a parent, included here;
-* the loop's design values (the preset pull)
+* supplied by the bench's command: the kit's models at the corner and the cells; the top, the kit's standard
+* cells (sg13g2_buf_1), and the run's preset
 .include $ROOT/blocks/opphase.sp
-.include $ROOT/benches/loop_values.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include loop_preset.inc
 *---- parameters
-* the preset table (see the header): band b2 b1 b0, the integral voltage and the reference's first source edge
-* at each corner's supply, and K_int there (Hz/V, the tries' secant slope), from this deck's tries at typ, slow
-* and fast (2026-12-19; td0 from their fb edges and buffer delays, with 105.3 ps from the source's start to
-* ref_in's crossing, what the runs before read, for the tries then took 100 ps; the tries as they are now
-* printed the same td0 at typ)
-.param band={vdd < 1.17 ? 3 : (vdd < 1.23 ? 4 : 6)}
-.param vint0={vdd < 1.17 ? 0.725206 : (vdd < 1.23 ? 0.56355 : 0.582826)}
-.param td0={vdd < 1.17 ? 83.9686e-9 : (vdd < 1.23 ? 84.9788e-9 : 85.6366e-9)}
-.param kint0={vdd < 1.17 ? 0.953e9 : (vdd < 1.23 ? 1.0e9 : 0.96e9)}
-.param band2={floor(band/4)} band1={floor(band/2)-2*floor(band/4)} band0={band-2*floor(band/2)}
-* proportional pump trim pc = 8 (nominal)
-.param pc3v={vdd} pc2v=0 pc1v=0 pc0v=0
-* reference: 10 ns period, 200 ps edges, first edge at td0 (the table's), 50 ps late from edge 40, stopped
-* after edge 59
-.param tref=10n tr=200p dstep=50p ron=1
-.param tstep={td0+39.5*tref} tcut={td0+59*tref+7n}
-* the divider's release, after the ring has settled from the ramp
-.param trel=82n
-* the pumps' replica amplifiers' outputs at each corner's supply (op of bias and pumps at typ, slow, fast)
-.param vbnp={vdd < 1.17 ? 0.412 : (vdd < 1.23 ? 0.398 : 0.370)}
-.param vbni={vdd < 1.17 ? 0.400 : (vdd < 1.23 ? 0.393 : 0.372)}
-.func refph(t) {t - td0 - dstep*u(t - tstep)}
-.func wrapref(x) {x - tref*floor(x/tref)}
-.func trapz(x) {min(max(x/tr, 0), 1) - min(max((x - tref/2)/tr, 0), 1)}
+.param tref=10n tr=200p dstep=50p
+.param tmeas=81n tring0=72n trelmin=82n
+.csparam tmeasc={tmeas}
+.csparam tring0c={tring0}
+.csparam trelminc={trelmin}
+.csparam vddc={vdd}
+.csparam kpropc={kprop}
+.csparam e0ac={e0a}
+.csparam e0bc={e0b}
+.csparam e0cc={e0c}
+.csparam e0minc={e0min}
+.csparam e0maxc={e0max}
+.csparam dly5c={dly5}
+.csparam drefc={dref}
+.csparam dsrcc={dsrc}
+.csparam lastc={lastedge}
+.csparam tlastc={tlast}
+* the reference's phase in ns since its first source edge, 50 ps late from edge stepat on; stopped after edge
+* nedge - 1 (7 ns after it, in its low half)
+.param tstepn={(stepat - 0.5)*tref*1e9} tcutn={((nedge - 1)*tref + 7n)*1e9} trn={tr*1e9}
 *---- stimulus
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
 Vd12 vdd12 0 pwl(0 0 1n {vdd})
-* the reference: an ideal source behind 50 Ohm with 100 fF of pad and wire
-Bref refsrc 0 V = {ron*vdd}*u(tcut - time)*u(refph(time))*trapz(wrapref(refph(time)))
+Vdl vddl 0 pwl(0 0 1n {vdd})
+* the times the run chooses at tmeas (ns): the reference's first source edge and div5's release
+Vtd0 ntd0 0 dc 1e4
+Vtrel ntrel 0 dc 1e4
+Rtd0 ntd0 0 1meg
+Rtrel ntrel 0 1meg
+Bph rph 0 V = time*1e9 - v(ntd0) - 0.05*u(time*1e9 - v(ntd0) - tstepn)
+Rph rph 0 1meg
+* the reference: an ideal source behind 50 Ohm with 100 fF of pad and wire, 200 ps edges
+Bref refsrc 0 V = {vdd}*u(v(rph))*u(tcutn - v(rph))*(min(max((v(rph) - 10*floor(v(rph)/10))/trn, 0), 1)
++ - min(max((v(rph) - 10*floor(v(rph)/10) - 5)/trn, 0), 1))
 Rref refsrc ref_in 50
 Cpad ref_in 0 100f
-* preset logic levels
-Ven  bias_en 0 {vdd}
-Vb2  b2 0 {band2*vdd}
-Vb1  b1 0 {band1*vdd}
-Vb0  b0 0 {band0*vdd}
-Vpc3 pc3 0 {pc3v}
-Vpc2 pc2 0 {pc2v}
-Vpc1 pc1 0 {pc1v}
-Vpc0 pc0 0 {pc0v}
-Vhold hold 0 0
-Vforce force 0 0
-Vtap0 tap0 0 0
-Vtap1 tap1 0 0
-Vtap2 tap2 0 0
-Vtap3 tap3 0 0
-Voen oen 0 {vdd}
-Vrst rstb 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
+* div5's reset, released at trel with a 100 ps edge; the logic's reset, released at 2 ns
+Brst rstb 0 V = {vdd}*min(max((time*1e9 - v(ntrel))/0.1, 0), 1)
+Vrstn rstn 0 pwl(0 0 2n 0 2.1n {vdd})
 *---- DUT
 Xdut ref_in ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p ck8n ck9p ck9n
-+ fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap0 tap1 tap2 tap3
-+ oen oen oen oen oen oen oen oen oen oen rstb vdd25 vdd12 0 opphase
++ fb ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap0 tap1 tap2 tap3
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 rstb vdd25 vdd12 0 opphase
+* the logic: opphase_ctrl in Icarus (d_cosim, one input and one output vector: sim/loop_wrap.sv)
+Ain [fb ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 rstn] [d_fb d_ref d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_rstn]
++ m_lin
+.model m_lin adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+Actl [d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ref d_rstn d_fb]
++ [o_en9 o_en8 o_en7 o_en6 o_en5 o_en4 o_en3 o_en2 o_en1 o_en0 o_calf o_lor o_lol o_lock o_tap3 o_tap2 o_tap1
++ o_tap0 o_force o_hold o_pc3 o_pc2 o_pc1 o_pc0 o_b2 o_b1 o_b0 o_bias] m_ctl
+.model m_ctl d_cosim simulation="ivlng" sim_args=["loop_ctrl.vvp"] delay=1e-12
+Aout [o_bias o_b0 o_b1 o_b2 o_pc0 o_pc1 o_pc2 o_pc3 o_hold o_force o_tap0 o_tap1 o_tap2 o_tap3 o_en0 o_en1 o_en2
++ o_en3 o_en4 o_en5 o_en6 o_en7 o_en8 o_en9 o_lock o_lol o_lor o_calf]
++ [l_bias l_b0 l_b1 l_b2 l_pc0 l_pc1 l_pc2 l_pc3 l_hold l_force l_tap0 l_tap1 l_tap2 l_tap3 l_en0 l_en1 l_en2
++ l_en3 l_en4 l_en5 l_en6 l_en7 l_en8 l_en9 lock lol lor calf] m_lout
+.model m_lout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=100p t_fall=100p)
+* each logic output the top takes, through the kit's sg13g2_buf_1 (its output is the top's pin)
+Xgbias bias_en l_bias vddl 0 sg13g2_buf_1
+Xgb0 b0 l_b0 vddl 0 sg13g2_buf_1
+Xgb1 b1 l_b1 vddl 0 sg13g2_buf_1
+Xgb2 b2 l_b2 vddl 0 sg13g2_buf_1
+Xgpc0 pc0 l_pc0 vddl 0 sg13g2_buf_1
+Xgpc1 pc1 l_pc1 vddl 0 sg13g2_buf_1
+Xgpc2 pc2 l_pc2 vddl 0 sg13g2_buf_1
+Xgpc3 pc3 l_pc3 vddl 0 sg13g2_buf_1
+Xghold hold l_hold vddl 0 sg13g2_buf_1
+Xgforce force l_force vddl 0 sg13g2_buf_1
+Xgtap0 tap0 l_tap0 vddl 0 sg13g2_buf_1
+Xgtap1 tap1 l_tap1 vddl 0 sg13g2_buf_1
+Xgtap2 tap2 l_tap2 vddl 0 sg13g2_buf_1
+Xgtap3 tap3 l_tap3 vddl 0 sg13g2_buf_1
+Xgen0 en0 l_en0 vddl 0 sg13g2_buf_1
+Xgen1 en1 l_en1 vddl 0 sg13g2_buf_1
+Xgen2 en2 l_en2 vddl 0 sg13g2_buf_1
+Xgen3 en3 l_en3 vddl 0 sg13g2_buf_1
+Xgen4 en4 l_en4 vddl 0 sg13g2_buf_1
+Xgen5 en5 l_en5 vddl 0 sg13g2_buf_1
+Xgen6 en6 l_en6 vddl 0 sg13g2_buf_1
+Xgen7 en7 l_en7 vddl 0 sg13g2_buf_1
+Xgen8 en8 l_en8 vddl 0 sg13g2_buf_1
+Xgen9 en9 l_en9 vddl 0 sg13g2_buf_1
 *---- loads
 * each output pair drives its lane's clock input, 50 fF a side (cap_cmim 5.72 um square), plus 30 fF of wire
 XCl0p ck0p 0 cap_cmim w=5.72u l=5.72u
@@ -157,193 +172,87 @@ Cw8p ck8p 0 30f
 Cw8n ck8n 0 30f
 Cw9p ck9p 0 30f
 Cw9n ck9n 0 30f
-* the logic's inputs: fb (its clock) and q0..q9, each a standard-cell-sized inverter input plus 10 fF of wire
+* the logic's inputs: fb (its clock), ref and q0..q9, each a standard-cell-sized inverter input plus 10 fF of
+* wire (the adc_bridges that pass them to the logic draw nothing)
 .subckt logic_in a vdd vss
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cw a vss 10f
 .ends logic_in
-Xlfb fb vdd12 0 logic_in
-Xlq0 q0 vdd12 0 logic_in
-Xlq1 q1 vdd12 0 logic_in
-Xlq2 q2 vdd12 0 logic_in
-Xlq3 q3 vdd12 0 logic_in
-Xlq4 q4 vdd12 0 logic_in
-Xlq5 q5 vdd12 0 logic_in
-Xlq6 q6 vdd12 0 logic_in
-Xlq7 q7 vdd12 0 logic_in
-Xlq8 q8 vdd12 0 logic_in
-Xlq9 q9 vdd12 0 logic_in
+Xlfb fb vddl 0 logic_in
+Xlref ref vddl 0 logic_in
+Xlq0 q0 vddl 0 logic_in
+Xlq1 q1 vddl 0 logic_in
+Xlq2 q2 vddl 0 logic_in
+Xlq3 q3 vddl 0 logic_in
+Xlq4 q4 vddl 0 logic_in
+Xlq5 q5 vddl 0 logic_in
+Xlq6 q6 vddl 0 logic_in
+Xlq7 q7 vddl 0 logic_in
+Xlq8 q8 vddl 0 logic_in
+Xlq9 q9 vddl 0 logic_in
 *---- measures
-.ic v(xdut.vint)={vint0} v(xdut.vcm)={vdd/2} v(xdut.vprop)={vdd/2}
+.ic v(xdut.vint)={vint0} v(xdut.vcm)={vcm0} v(xdut.vprop)={vprop0}
 .ic v(xdut.xcpp.vbn)={vbnp} v(xdut.xcpi.vbn)={vbni} v(xdut.xcpi.dum)={vint0}
 .ic v(xdut.xpfd.uy)={vdd} v(xdut.xpfd.dy)={vdd} v(xdut.xpfd.uq)=0 v(xdut.xpfd.dq)=0
-.csparam vint0c={vint0}
-.csparam bandc={band}
-.csparam kint0c={kint0}
-.csparam td0c={td0}
-.csparam pullc={pullps}
-.csparam vddc={vdd}
 .option method=trap
 .option klu
 .control
 set num_threads=1
-* the preset's state: made before the runs, in the plot that outlives their destroy
-let dt0 = 290e-12
 let vhalf = vddc/2
-let fgoal = 2e9*(1 + pullc*290)
-let rkp = 0.34
-let kguess = kint0c
-let vnow = vint0c
-let bnow = bandc
-let tdnow = td0c
-let vprev = 0
-let fprev = 0
-let tries = 0
-let secants = 0
-let bdir = 0
-let ferr = 1
-let fnow = 0
-let fcor = 0
-let dref = 0
-let dsrc = 0
-let tfb = 0
-let start = 0
-let fcg = 0
-let runs = 0
-let tend = 0
-let stale = 1
-while runs < 2
-  * --- the run, from the table's preset (or, the second time, the tries')
-  alterparam vint0 = $&vnow
-  alterparam band = $&bnow
-  alterparam td0 = $&tdnow
-  reset
-  save v(xdut.ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd25) i(vd12)
-  + v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n)
-  + v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n) v(ck8p) v(ck8n) v(ck9p) v(ck9n) v(xdut.p0) v(xdut.p5)
-  let tend = tdnow + 67*10e-9 + 1e-9
-  tran 10p $&tend 0 10p
-  let runs = runs + 1
-  * --- its first 82 ns are a try: the ring over 72 to 81 ns and the start error at the PFD
-  meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=72n
-  meas tran t2 when v(xdut.p0)=v(xdut.p5) rise=2 from=72n
-  meas tran tl when v(xdut.p0)=v(xdut.p5) rise=last from=72n to=81n
-  let dv = v(xdut.vprop) - v(xdut.vcm)
-  meas tran dvm avg dv from=$&ta to=$&tl
-  meas tran tfbr when v(fb)=$&vhalf rise=1
-  meas tran trr when v(xdut.ref)=$&vhalf rise=1
-  let nper = floor((tl - ta)/(t2 - ta) + 0.5)
-  let fnow = nper/(tl - ta)
-  let fcor = fnow - rkp*kguess*dvm
-  let ferr = (fcor - fgoal)/fgoal
-  let start = tfbr - trr
-  echo preset check: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, vprop-vcm $&dvm V, corrected $&fcor Hz (goal $&fgoal Hz), start error $&start s
-  if abs(ferr) < 3e-5 and abs(start - dt0) < 5e-12
-    let stale = 0
-    break
-  end
-  if runs > 1
-    echo the run from the tries' preset missed its own check
-    quit 1
-  end
-  echo preset table stale: the run missed its check, the tries follow
-  destroy all
-  * --- tries: the run's first 93 ns, with one reference edge at 92.5 ns
-  let tries = 0
-  let secants = 0
-  let bdir = 0
-  let kguess = kint0c
-  let vint0t = vnow
-  while tries < 7
-    alterparam vint0 = $&vnow
-    alterparam band = $&bnow
-    alterparam td0 = 92.5e-9
-    reset
-    save v(xdut.p0) v(xdut.p5) v(xdut.vprop) v(xdut.vcm) v(fb) v(ref_in) v(xdut.ref)
-    tran 10p 93n 0 10p
-    meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=72n
-    meas tran t2 when v(xdut.p0)=v(xdut.p5) rise=2 from=72n
-    meas tran tl when v(xdut.p0)=v(xdut.p5) rise=last from=72n to=81n
-    let dv = v(xdut.vprop) - v(xdut.vcm)
-    meas tran dvm avg dv from=$&ta to=$&tl
-    meas tran tfb0 when v(fb)=$&vhalf rise=1
-    meas tran tri when v(ref_in)=$&vhalf rise=1 from=92n
-    meas tran tro when v(xdut.ref)=$&vhalf rise=1 from=92n
-    let dref = tro - tri
-    let dsrc = tri - 92.5e-9
-    let tfb = tfb0
-    let nper = floor((tl - ta)/(t2 - ta) + 0.5)
-    let fnow = nper/(tl - ta)
-    if secants > 0
-      let kguess = (fnow - fprev)/(vnow - vprev)
-    end
-    let fcor = fnow - rkp*kguess*dvm
-    let ferr = (fcor - fgoal)/fgoal
-    echo preset try $&tries: band $&bnow, vint0 $&vnow V, ring $&fnow Hz, vprop-vcm $&dvm V, corrected $&fcor Hz, divider edge $&tfb0 s, reference buffer $&dref s
-    let tries = tries + 1
-    if abs(ferr) < 3e-5
-      break
-    end
-    let xb = ln(fcor/fgoal)/ln(1.11)
-    let bs = floor(xb + 0.5)
-    if abs(xb) >= 0.5 and secants = 0 and bdir*bs >= 0
-      let bdir = bs
-      let bnow = bnow + bs
-      if bnow > 7
-        let bnow = 7
-      end
-      if bnow < 0
-        let bnow = 0
-      end
-      let vnow = vint0t + (fgoal - fcor*exp(-bs*ln(1.11)))/kguess
-      if vnow > 0.9
-        let vnow = 0.9
-      end
-      if vnow < 0.3
-        let vnow = 0.3
-      end
-      destroy all
-      continue
-    end
-    let vprev = vnow
-    let fprev = fnow
-    let vnow = vnow + (fgoal - fcor)/kguess
-    let secants = secants + 1
-    if vnow > 0.9 or vnow < 0.3
-      if vnow > 0.9
-        let bnow = bnow - 1
-      else
-        let bnow = bnow + 1
-      end
-      echo preset vint $&vnow V lies outside the pump's range 0.3 to 0.9 V: band $&bnow
-      if bnow > 7 or bnow < 0
-        quit 1
-      end
-      let vnow = vint0t
-      let secants = 0
-      let kguess = kint0c
-    end
-    destroy all
-  end
-  if abs(ferr) >= 3e-5
-    echo preset did not converge
-    quit 1
-  end
-  let tdnow = tfb - dt0 - dref - dsrc
-  echo preset table for this corner: band $&bnow, vint0 $&vnow, td0 $&tdnow, kint0 $&kguess
-  destroy all
+save v(ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd25) i(vd12)
++ v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n)
++ v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n) v(ck8p) v(ck8n) v(ck9p) v(ck9n) v(xdut.p0) v(xdut.p5)
++ v(xdut.c500) v(rstb) v(lock) v(lol) v(lor) v(hold) v(force) v(en0) v(en9)
+* --- the ramp and the ring's settling, to tmeas
+stop when time > $&tmeasc
+tran 10p $&tlastc 0 10p
+* --- the ring over tring0 .. tmeas, the start error, div5's release and the reference's first edge
+meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=$&tring0c
+meas tran t2 when v(xdut.p0)=v(xdut.p5) rise=2 from=$&tring0c
+meas tran tl when v(xdut.p0)=v(xdut.p5) rise=last from=$&tring0c to=$&tmeasc
+let dv = v(xdut.vprop) - v(xdut.vcm)
+meas tran dvm avg dv from=$&ta to=$&tl
+meas tran tc when v(xdut.c500)=$&vhalf rise=last from=$&tring0c to=$&tmeasc
+if tl - ta < 5n or tc < tring0c
+  echo the ring or div5's clock could not be timed over tring0 .. tmeas
+  quit 1
 end
-let fcg = fcor/1e9
-echo "vint_preset_v = $&vnow"
-echo "band_preset = $&bnow"
-echo "ring_preset_ghz = $&fcg"
-echo "preset_tries = $&tries"
-echo "preset_stale = $&stale"
-let ref = v(xdut.ref)
-let vint = v(xdut.vint)
-let vprop = v(xdut.vprop)
-let vcm = v(xdut.vcm)
+let nper = floor((tl - ta)/(t2 - ta) + 0.5)
+let fring = nper/(tl - ta)
+let foff = fring - kpropc*dvm - 2e9
+let e0 = e0cc + e0ac*foff + e0bc*dvm
+let e0set = e0
+if e0set < e0minc
+  let e0set = e0minc
+end
+if e0set > e0maxc
+  let e0set = e0maxc
+end
+let t4 = 4/fring
+let nrel = ceil((trelminc - tc)/t4 - 0.5)
+let trel = tc + (nrel + 0.5)*t4
+let tfbp = tc + (nrel + 2)*t4 + dly5c
+let td0 = tfbp - e0set - drefc - dsrcc
+let tend = td0 + drefc + dsrcc + lastc*10e-9 + 50e-12 + 1e-9
+let trelns = trel*1e9
+let td0ns = td0*1e9
+echo "preset_ring_hz = $&fring"
+echo "preset_dvprop_v = $&dvm"
+echo "preset_offset_hz = $&foff"
+echo "preset_e0_wanted_s = $&e0"
+echo "preset_e0_set_s = $&e0set"
+echo "preset_trel_s = $&trel"
+echo "preset_fb_predicted_s = $&tfbp"
+echo "preset_td0_s = $&td0"
+alter vtrel dc = $&trelns
+alter vtd0 dc = $&td0ns
+delete all
+stop when time > $&tend
+resume
+* --- the waveforms for benches/loop_post.py
+let tendrun = time[length(time)-1]
+echo "run_end_s = $&tendrun"
 let p25 = -v(vdd25)*i(vd25)
 let p12 = -v(vdd12)*i(vd12)
 let d0 = v(ck0p)-v(ck0n)
@@ -356,9 +265,17 @@ let d6 = v(ck6p)-v(ck6n)
 let d7 = v(ck7p)-v(ck7n)
 let d8 = v(ck8p)-v(ck8n)
 let d9 = v(ck9p)-v(ck9n)
+let refv = v(ref)
 let fbv = v(fb)
+let vint = v(xdut.vint)
+let vprop = v(xdut.vprop)
+let vcm = v(xdut.vcm)
+let lockv = v(lock)
+let lorv = v(lor)
+let holdv = v(hold)
+let en0v = v(en0)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_wave.txt ref fbv vint vprop vcm p25 p12 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+wrdata loop_wave.txt refv fbv vint vprop vcm p25 p12 lockv lorv holdv en0v d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 .endc
 .end

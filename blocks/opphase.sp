@@ -1,8 +1,9 @@
 * opphase: the analog top. Every block of the IP, wired as the block diagram draws it; a parent included by decks.
 *
 * Ports: ref_in, the ten output pairs ck0p ck0n .. ck9p ck9n, fb (the divided clock, also the logic's clock),
-*   q0..q9 (the samplers' codes, to the logic), then the logic's nets: bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold
-*   force tap en0..en9 rstb, then vdd25 vdd12 vss. Logic levels are 1.2 V CMOS.
+*   ref (the buffered reference, to the logic's reference input: its loss-of-reference count), q0..q9 (the
+*   samplers' codes, to the logic), then the logic's nets: bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force
+*   tap0..tap3 en0..en9 rstb, then vdd25 vdd12 vss. Logic levels are 1.2 V CMOS.
 *
 * Signal path: ref_in - refbuf - ref - pfd (ref, fb) - up/dn - cp_int (vint) and cp_prop (vprop) - lf -
 *   v2i_int and v2i_prop summing into ictl - ring (band b2..b0) - p0..p9. p0/p5 - cml_div2 - cml_div2 -
@@ -15,11 +16,11 @@
 *   each, 6 mW for the four) and divides too; its outputs drive no next stage, where the real first divider
 *   drives the second: a difference of a few fF on the divider's outputs, not on the ring's phases.
 * Wires between blocks (estimate): the ring's phases run about 150 um to the buffers and samplers, counted in
-*   the ring's own wire loads; ref to pfd and ref2cml 100 um (10 fF); fb from div5 to pfd 100 um (10 fF);
-*   ckp/ckn to ten samplers 300 um (in ref2cml's load); vint, vprop, vcm 100 um (10 fF each).
+*   the ring's own wire loads; ref to pfd, ref2cml and the logic's port 100 um (10 fF); fb from div5 to pfd
+*   100 um (10 fF); ckp/ckn to ten samplers 300 um (in ref2cml's load); vint, vprop, vcm 100 um (10 fF each).
 
 .subckt opphase ref_in ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n ck8p
-+ ck8n ck9p ck9n fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap0 tap1 tap2 tap3 en0 en1 en2
++ ck8n ck9p ck9n fb ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 bias_en b0 b1 b2 pc0 pc1 pc2 pc3 hold force tap0 tap1 tap2 tap3 en0 en1 en2
 + en3 en4 en5 en6 en7 en8 en9 rstb vdd25 vdd12 vss
 * --- bias, reference and phase detector
 Xbias bias_en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 vss bias

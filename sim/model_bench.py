@@ -22,16 +22,19 @@ printed first).
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import chain, closedloop, figures, loopmodel, params as mparams, waves  # noqa: E402
-from sim import blocks  # noqa: E402
+from model import chain, closedloop, figures, lockmeas, loopmodel, params as mparams, waves  # noqa: E402
+from sim import blocks, loop_run  # noqa: E402
 
 ROOT = blocks.ROOT
 RST_RELEASE = 100e-9
@@ -42,20 +45,32 @@ MPD_Q = 0.7e-9              # samplers' clock-to-q (ref2cml and mpd_sampler), a 
 TONE_SETTLE = 3e-6
 
 
-def measure_blocks(folder, header, cells, vlog, log):
-    """Run the block benches; returns the model's parameter dict."""
+BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
+              ("pump", "benches/pump.sp", []),
+              ("pfd", "benches/pfd.sp", ["reset_delay_ps"]),
+              ("bias", "benches/bias.sp", []),
+              ("lf", "sim/lf.sp", ["lf_cint_pf", "lf_rp_kohm", "lf_cp_pf"]),
+              ("divchain", "sim/divchain.sp", [])]
+
+
+def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=1):
+    """Run the block benches (BLOCK_PLAN and `extra`, on `workers` cores: the ring bench, the longest, on one and
+    the others in turn on the rest); returns (the model's parameter dict, every bench's figures)."""
     b = Path(folder) / "blocks"
     start = time.monotonic()
-    figs = {}
-    plan = [("ring", ROOT / "benches/ring.sp", ["ring_failed_points"]),
-            ("pump", ROOT / "benches/pump.sp", []),
-            ("pfd", ROOT / "benches/pfd.sp", ["reset_delay_ps"]),
-            ("bias", ROOT / "benches/bias.sp", []),
-            ("lf", ROOT / "sim/lf.sp", ["lf_cint_pf", "lf_rp_kohm", "lf_cp_pf"]),
-            ("divchain", ROOT / "sim/divchain.sp", [])]
-    for name, deck, want in plan:
-        figs[name], _, sec = blocks.run_bench(deck, b / name, header, cells, want)
+    plan = [(name, ROOT / deck, want) for name, deck, want in BLOCK_PLAN + list(extra)]
+
+    def one(item):
+        name, deck, want = item
+        figs, _, sec = blocks.run_bench(deck, b / name, header, cells, want)
         log(f"block bench {name}: {sec:.0f} s")
+        return name, figs
+
+    if workers > 1:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            figs = dict(pool.map(one, plan))
+    else:
+        figs = dict(one(item) for item in plan)
     if figs["ring"]["ring_failed_points"] != 0:
         raise mparams.ParamError("ring bench: some points had no whole periods to time")
     p = {"vlog": vlog, "mpd_q": MPD_Q}
@@ -66,7 +81,7 @@ def measure_blocks(folder, header, cells, vlog, log):
     p.update(mparams.bias_params(figs["bias"], p["cint"]))
     p.update(mparams.divider_params(chain.delays(b / "divchain" / "divchain.txt", vlog)))
     log(f"block benches: {time.monotonic() - start:.0f} s in all")
-    return p
+    return p, figs
 
 
 def cold_start(folder, p, log, t_stop=T_STOP, hold_s=HOLD_S, host_ops=()):
@@ -128,14 +143,125 @@ def cpu_at(progress, t_sim):
     return cs[k - 1] + (cs[k] - cs[k - 1]) * (t_sim - ts[k - 1]) / (ts[k] - ts[k - 1])
 
 
+# ---- the bench loop ------------------------------------------------------------------------------------------
+
+CAL_STOP = 14.3e-6          # the calibration's cold start: the reference runs to here (lock by about 12 us)
+LOOP_WORKERS = int(os.environ.get("LOOP_BENCH_WORKERS", "3"))
+REFBUF = [("refbuf", "benches/refbuf.sp", ["delay_rise_ps"])]
+
+
+def loop_post_module():
+    """benches/loop_post.py as a module (the transistor run's measurement script)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_post", ROOT / "benches" / "loop_post.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def calibrate(folder, p, log):
+    """The model's cold start with the logic, to its lock and 2 us beyond: (band, pc, tap pair, locked state)."""
+    data, _, _ = cold_start(folder, p, log, t_stop=CAL_STOP, hold_s=0.0)
+    vlog = p["vlog"]
+    t_lock = figures.lock_time(data, RST_RELEASE, vlog) + RST_RELEASE
+    if t_lock > CAL_STOP - 2.2e-6:
+        raise figures.FigureError(f"the calibration locked at {t_lock * 1e6:.3g} us, too late to read its state")
+    band = code(data, ["b0", "b1", "b2"], t_lock, vlog)
+    pc = code(data, ["pc0", "pc1", "pc2", "pc3"], t_lock, vlog)
+    _, pair, _ = figures.trim_taps(figures.tap_readings(data, vlog), band)
+    state = figures.locked_state(data, t_lock + 0.1e-6, CAL_STOP - 0.1e-6, FIRST_EDGE)
+    return t_lock, band, pc, pair, state
+
+
+def loop_main(args, log):
+    """The bench loop: blocks, the model's calibration, the transistor run with the logic, the model on its
+    timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails or a figure can't be
+    taken."""
+    t0 = time.monotonic()
+    times = {}
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vlog = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        _, header, cells = blocks.environment()
+        if args.params:
+            p = mparams.read_spice(Path(args.params).read_text())
+            bfigs, _, _ = blocks.run_bench(ROOT / REFBUF[0][1], folder / "blocks" / "refbuf", header, cells,
+                                           REFBUF[0][2])
+            figs = {"refbuf": bfigs}
+        else:
+            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF, workers=LOOP_WORKERS)
+        (folder / "params.inc").write_text(mparams.spice(p))
+        dref = mparams.need(figs["refbuf"], "delay_rise_ps", "refbuf") * 1e-12
+    except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
+        print(f"loop: the blocks: {error}", file=sys.stderr)
+        return 1
+    times["blocks"] = time.monotonic() - t0
+    try:
+        t1 = time.monotonic()
+        t_lock, band, pc, pair, state = calibrate(folder / "calibration", p, log)
+        print(f"cal_lock_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
+        print(f"cal_band = {band}")
+        print(f"cal_pc = {pc}")
+        print(f"cal_tap_lo = {pair[0]}")
+        print(f"cal_vint_v = {state['vint']:.6g}")
+        print(f"cal_dvprop_mv = {(state['vprop'] - p['vcm']) * 1e3:.4g}")
+        pre = loop_run.plan(p, band, pc, state["vint"], folder / "settled", log)
+        print(f"settled_err_ps = {pre['e_s'] * 1e12:.4g}")
+        print(f"preset_offset_linear_ppm = {pre['f_off_linear'] / 2e3:.4g}")
+        print(f"preset_vint_v = {pre['vint0']:.6g}")
+        print(f"preset_offset_plan_ppm = {pre['f_off_plan'] / 2e3:.4g}")
+        print(f"slow_mode_ns = {pre['tau_slow'] * 1e9:.4g}")
+        ics = loop_run.replica_ics(folder / "op", header, cells, pre["vint0"])
+        times["calibration"] = time.monotonic() - t1
+        t2 = time.monotonic()
+        run, _ = loop_run.run_transistors(folder / "transistors", header, cells, pre, ics,
+                                          {"dly5": p["dly_d5"], "dref": dref}, loop_run.ctrl_reset(band, pc), log)
+        times["transistors"] = time.monotonic() - t2
+        print(f"preset_ring_ppm = {(run['preset_ring_hz'] / 2e9 - 1) * 1e6:.4g}")
+        print(f"preset_offset_ppm = {run['preset_offset_hz'] / 2e3:.4g}")
+        print(f"preset_dvprop_mv = {run['preset_dvprop_v'] * 1e3:.4g}")
+        print(f"preset_e0_ps = {run['preset_e0_set_s'] * 1e12:.4g}")
+        post = loop_post_module()
+        tfigs, t_pair, errors, data = post.measure(folder / "transistors", vlog)
+        print(f"fb_prediction_ps = {(float(waves.crossings(data['time'], data['fbv'], vlog / 2, 'rise')[0]) - run['preset_fb_predicted_s']) * 1e12:.4g}")
+        for name, value in tfigs.items():
+            print(f"{name} = {value:.4g}")
+        t3 = time.monotonic()
+        start = {"e0": float(errors[0]), "f_off": run["preset_offset_hz"], "dv": run["preset_dvprop_v"]}
+        m_rises, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log)
+        times["model"] = time.monotonic() - t3
+        agree = lockmeas.step_agreement(m_err, errors, loop_run.STEP_AT - 1, loop_run.STEP_EDGES,
+                                        loop_run.DSTEP)
+        print(f"model_lock_err_ps = {np.max(np.abs(m_err[loop_run.LOCK_FROM:loop_run.STEP_AT])) * 1e12:.4g}")
+        print(f"agree_pct = {agree:.4g}")
+        np.savetxt(folder / "loop_errors.txt", np.column_stack([t_pair, errors, m_err]),
+                   header="t_ref_s err_s model_err_s")
+        post.plot(folder / "loop_lock.png", data, t_pair, errors, model=(t_pair, m_err))
+    except (loop_run.LoopError, loopmodel.ModelError, figures.FigureError, waves.WaveError, blocks.BlockError,
+            mparams.ParamError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    finally:
+        times["total"] = time.monotonic() - t0
+        for name, sec in times.items():
+            print(f"time_{name}_min = {sec / 60:.3g}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params", help="a parameter file (.param m_* lines) in place of the block benches")
+    ap.add_argument("--loop", action="store_true",
+                    help="the bench loop: the model's calibration, then the transistor loop run with the logic")
     args = ap.parse_args(argv)
     failed = []
 
     def log(msg):
-        print(f"model: {msg}", flush=True)
+        print(f"{'loop' if args.loop else 'model'}: {msg}", flush=True)
+
+    if args.loop:
+        return loop_main(args, log)
 
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model/bench"))
@@ -145,7 +271,7 @@ def main(argv=None):
             p = mparams.read_spice(Path(args.params).read_text())
         else:
             _, header, cells = blocks.environment()
-            p = measure_blocks(folder, header, cells, vlog, log)
+            p, _ = measure_blocks(folder, header, cells, vlog, log)
         (folder / "params.inc").write_text(mparams.spice(p))
         print("\n".join(mparams.report(p)), flush=True)
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:

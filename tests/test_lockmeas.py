@@ -111,3 +111,66 @@ def test_power_is_the_time_average():
     assert M.mean_power(t, [p25, p12], 6e-9, 10e-9) == pytest.approx(0.31, abs=1e-6)
     with pytest.raises(WaveError):
         M.mean_power(t, [p25], 20e-9, 30e-9)
+
+
+def test_trend_is_the_lines_change_over_the_window_in_either_direction():
+    ref = edges(10)
+    for slope in (1.5e-12, -0.7e-12):
+        wiggle = np.array([0.3, -0.3] * 5) * 1e-12           # alternating: no trend of its own
+        e = 8e-12 + slope * np.arange(10) + wiggle
+        t, err = M.phase_errors(ref, ref + e)
+        assert M.trend(t, err, ref[0], ref[-1] + 1e-9, 10) == pytest.approx(9 * slope, abs=0.2e-12)
+    t, err = M.phase_errors(ref, ref + 5e-12)
+    assert M.trend(t, err, ref[0], ref[-1] + 1e-9, 10) == pytest.approx(0, abs=FS)
+    with pytest.raises(WaveError):
+        M.trend(t, err, ref[0], ref[-1] + 1e-9, 9)
+
+
+def test_flag_periods_count_from_the_last_edge_to_the_flags_first_rise_after_it():
+    t = np.linspace(0, 100e-9, 100001)
+    flag = np.where((t > 10e-9) & (t < 20e-9), 1.2, 0.0) + np.where(t > 62.5e-9, 1.2, 0.0)
+    assert M.flag_periods(t, flag, 1.2, 31e-9) == pytest.approx(3.15, abs=1e-3)
+    assert M.flag_periods(t, flag, 1.2, 5e-9) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(WaveError):
+        M.flag_periods(t, flag, 1.2, 70e-9)
+
+
+def test_step_agreement_takes_each_run_from_its_own_value_before_the_step():
+    n = 30
+    e = np.full(n, 7e-12)
+    e[10:] = 7e-12 - 50e-12 * np.exp(-np.arange(n - 10) / 5)
+    m = e - 4e-12                                          # a constant offset: no difference in the response
+    assert M.step_agreement(m, e, 9, 20, 50e-12) == pytest.approx(0, abs=1e-9)
+    m2 = m.copy()
+    m2[13] -= 6e-12                                        # one edge 6 ps off: 12% of the step, either sign
+    assert M.step_agreement(m2, e, 9, 20, 50e-12) == pytest.approx(12, abs=1e-6)
+    assert M.step_agreement(e, m2, 9, 20, 50e-12) == pytest.approx(12, abs=1e-6)
+    m3 = m.copy()
+    m3[9] += 3e-12                                         # the reference value itself moves every difference
+    assert M.step_agreement(m3, e, 9, 20, 50e-12) == pytest.approx(6, abs=1e-6)
+    m4 = m.copy()
+    m4[29] += 9e-12                                        # the 20th edge after the step counts, the 21st not
+    assert M.step_agreement(m4, e, 9, 20, 50e-12) == pytest.approx(18, abs=1e-6)
+    assert M.step_agreement(m4, e, 9, 19, 50e-12) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(WaveError):
+        M.step_agreement(m[:25], e, 9, 20, 50e-12)
+
+
+@pytest.mark.parametrize("beta,side", [(0.02, 1), (0.004, -1)])
+def test_spur_of_a_phase_modulated_carrier(beta, side):
+    # 2.0 GHz with a phase modulation of beta rad at 100 MHz: each sideband beta/2 of the carrier; a tone in
+    # quadrature on one side only (0.05 of the carrier) makes that sideband the larger, hypot(0.05, beta/2)
+    t = np.arange(0, 110e-9, 1e-12)
+    x = np.sin(2 * np.pi * 2e9 * t + beta * np.sin(2 * np.pi * 100e6 * t))
+    assert M.spur_dbc(t, x, 5e-9, 105e-9, 2e9, 100e6) == pytest.approx(20 * np.log10(beta / 2), abs=0.2)
+    y = x + 0.05 * np.cos(2 * np.pi * (2e9 + side * 100e6) * t)
+    assert M.spur_dbc(t, y, 5e-9, 105e-9, 2e9, 100e6) == pytest.approx(20 * np.log10(np.hypot(0.05, beta / 2)), abs=0.2)
+
+
+def test_spur_refuses_a_window_outside_the_wave_or_too_short():
+    t = np.arange(0, 50e-9, 1e-12)
+    x = np.sin(2 * np.pi * 2e9 * t)
+    with pytest.raises(WaveError):
+        M.spur_dbc(t, x, 10e-9, 110e-9, 2e9, 100e6)
+    with pytest.raises(WaveError):
+        M.spur_dbc(t, x, 10e-9, 30e-9, 2e9, 100e6)

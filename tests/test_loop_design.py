@@ -154,16 +154,6 @@ def test_preset_aim_scales_with_the_start_error_and_follows_its_sign():
     assert L.preset_aim(p, -300e-12, 30) == pytest.approx(-one, rel=1e-6)
 
 
-def test_deck_values_carry_the_aim_for_the_decks_lock_window():
-    values = (ROOT / "benches/loop_values.inc").read_text()
-    lock_from = int(re.search(r"--settle (\d+)", values).group(1))
-    post = (ROOT / "benches/loop_post.py").read_text()
-    assert int(re.search(r"^EDGES, LOCK_FROM, STEP_AT = \d+, (\d+), \d+$", post, re.M).group(1)) == lock_from
-    p = deck_values()
-    pullps = float(re.search(r"pullps=([-+0-9.eE]+)", values).group(1))
-    assert pullps == pytest.approx(L.preset_aim(p, 1e-12, lock_from), rel=1e-5)
-
-
 def test_spice_values_name_the_run_of_their_gains(capsys):
     source = "ring bench and pump bench, typ, signoff sim, 2026-12-19, commit abc1234"
     assert L.main(["--k-int", "880", "--k-prop", "305", "--spice", "--source", source]) == 0

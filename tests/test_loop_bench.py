@@ -1,0 +1,184 @@
+"""The loop bench's preset and plumbing (sim/loop_run.py, benches/loop.sp, sim/loop_wrap.sv) on known answers.
+
+Pump currents, the ring's inverse and the control register's value are checked against numbers worked by hand
+with unequal parts (a swapped bit or side gives another answer); the slow-mode rule against the loop's linear
+model (model/loop_design.py), whose slow tail it must remove; the deck's parameters and the logic's bit lists
+against each other.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop_design as L
+from sim import loop_run as R
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def pumps():
+    p = {"iiu3": 21e-6, "iiu6": 20e-6, "iiu9": 17e-6, "iid3": 19e-6, "iid6": 22e-6, "iid9": 23e-6}
+    for side, scale in (("u", 1.0), ("d", 1.1)):
+        for bit, amps in ((0, 16e-6), (1, 4e-6), (2, 8e-6), (4, 16e-6), (8, 32e-6)):
+            p[f"ip{side}{bit}"] = scale * amps * (1 + 0.01 * bit)
+    return p
+
+
+def test_ctrl_reset_holds_the_preset_bit_band_and_pc():
+    assert R.ctrl_reset(4, 6) == 0x641
+    assert R.ctrl_reset(3, 9) == 0x931
+    assert R.ctrl_reset(0, 0) == 1
+    for band, pc in ((8, 0), (-1, 3), (2, 16)):
+        with pytest.raises(R.LoopError):
+            R.ctrl_reset(band, pc)
+
+
+def test_integral_pump_is_the_mean_of_up_and_dn_on_their_parabolas():
+    p = pumps()
+    assert R.pump_int(p, 0.6) == pytest.approx(21e-6, abs=1e-12)
+    assert R.pump_int(p, 0.3) == pytest.approx(20e-6, abs=1e-12)
+    assert R.pump_int(p, 0.9) == pytest.approx(20e-6, abs=1e-12)
+    # at 0.45 V (x = -0.5): up 20 + 0.5 (17 - 21)(-0.5) + 0.5 (17 + 21 - 40)(0.25) = 20.75 uA,
+    # dn 22 + 0.5 (23 - 19)(-0.5) + 0.5 (23 + 19 - 44)(0.25) = 20.75 uA; at 0.75 V (x = 0.5): 18.75 and 22.75 uA
+    assert R.pump_int(p, 0.45) == pytest.approx(20.75e-6, abs=1e-12)
+    assert R.pump_int(p, 0.75) == pytest.approx((18.75e-6 + 22.75e-6) / 2, abs=1e-12)
+    assert R.pump_int(p, 0.1) == pytest.approx(R.pump_int(p, 0.3), abs=1e-15)
+
+
+@pytest.mark.parametrize("pc", [0, 1, 6, 9, 15])
+def test_proportional_pump_sums_each_set_bit_on_both_sides(pc):
+    p = pumps()
+    want = 0.0
+    for side in "ud":
+        want += p[f"ip{side}0"] + sum(p[f"ip{side}{1 << k}"] for k in range(4) if pc >> k & 1)
+    assert R.pump_prop(p, pc) == pytest.approx(want / 2, abs=1e-15)
+    assert R.pump_prop(p, 9) != pytest.approx(R.pump_prop(p, 6), abs=1e-9)
+
+
+def ring_params():
+    p = {"vlo": 0.3, "vhi": 0.9}
+    for b in range(8):
+        p[f"c0_{b}"], p[f"c1_{b}"], p[f"c2_{b}"] = 2.0e9 * 1.1 ** (4 - b), 1.0e9, 0.1e9
+    return p
+
+
+def test_ring_point_inverts_the_band_curve():
+    p = ring_params()
+    # band 4: F = 2e9 + 1e9 x + 0.1e9 x^2, x = v - 0.6; F = 2.0011 GHz at x = 0.0011 - 0.1 x^2 ... solved below
+    x = (-1 + np.sqrt(1 + 4 * 0.1 * 1.1e-3)) / (2 * 0.1)
+    assert R.ring_point(p, 4, 2.0011e9) == pytest.approx(0.6 + x, abs=1e-9)
+    assert R.ring_point(p, 3, 2.2e9) == pytest.approx(0.6, abs=1e-9)
+    with pytest.raises(R.LoopError):
+        R.ring_point(p, 4, 3.0e9)
+
+
+def design_values():
+    p = L.design(1.0e9, 0.35e9, 20e-6, 40e-6)
+    return {k: p[k] for k in ("n", "k_int", "k_prop", "i_int", "i_prop", "r", "c_int", "c_p")}
+
+
+def test_slow_rule_leaves_no_slow_tail_in_the_linear_model():
+    v = design_values()
+    e0a, e0b, tau = R.slow_rule(v)
+    assert e0a < 0                         # fb late asks for a slower ring (the integral path adds while pulling in)
+    assert 300e-9 < tau < 800e-9
+    late = 150                             # reference edges: three slow time constants and more
+    for e0 in (260e-12, 400e-12):
+        ruled = L.window_error(v, e0, (e0 / e0a) / 2e9, late, 10)
+        bare = L.window_error(v, e0, 0.0, late, 10)
+        assert np.max(np.abs(ruled)) < 0.02 * np.max(np.abs(bare))
+    # its vprop slope: a start with vprop - vcm = dv and the rule's e0 also leaves none
+    dv = 5e-3
+    a = L._state_matrix(v)
+    lam, vec = np.linalg.eig(a)
+    c = np.linalg.solve(vec, np.array([e0b * dv, 0.0, dv]))
+    assert abs(c[np.argmin(np.abs(lam.real))]) < 1e-6 * np.max(np.abs(c))
+
+
+def test_tail_share_is_the_tails_mean_distance_from_the_settled_error():
+    k = np.arange(R.SETTLED_EDGES)
+    settled = -7e-12
+    for amp in (12e-12, -5e-12):
+        e = settled + amp * np.exp(-k / 50.0)
+        share, e_s = R.tail_share(e)
+        tail = e[R.TAIL_FROM:len(e) - R.SETTLED_TAIL]
+        assert share == pytest.approx(np.mean(tail) - np.mean(e[-R.SETTLED_TAIL:]), abs=1e-18)
+        assert np.sign(share) == np.sign(amp)
+        assert e_s == pytest.approx(settled, abs=abs(amp) * 0.05)
+
+
+def deck_params():
+    """Every name in a {...} expression of the deck (its .param, .csparam and .ic lines and its sources), less
+    what the deck sets itself and the corner's parameters: what it reads from loop_preset.inc."""
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    own = {m for line in re.findall(r"^\.param\s+(.*)$", text, re.M) for m in re.findall(r"(\w+)=", line)}
+    used = {name for expr in re.findall(r"\{([^}]*)\}", text)
+            for name in re.findall(r"(?<![\w.])[A-Za-z_]\w*", expr)}
+    return used - own - {"vdd", "vdd25", "e"}
+
+
+def test_the_preset_file_gives_every_parameter_the_deck_reads():
+    pre = {"vint0": 0.55, "vprop0": 0.6, "vcm0": 0.6, "e0a": -2e-16, "e0b": 3e-9, "e0c": 1e-12,
+           "values": {"k_prop": 3.5e8}}
+    text = R.preset_lines(pre, {"vbnp": 0.4, "vbni": 0.4}, {"dly5": 240e-12, "dref": 150e-12}, 1e-6)
+    given = set(re.findall(r"^\.param (\w+)=", text, re.M))
+    missing = deck_params() - given
+    assert not missing, missing
+
+
+def bit_list(line):
+    return re.findall(r"\b([a-z_0-9]+)\b", line)
+
+
+def test_the_logic_bit_lists_match_the_wrapper():
+    # the wrapper's output vector is 28 bits; the deck and the model list them highest first, so that bit 0
+    # (bias_en) is last and out_en[9] first
+    text = (ROOT / "sim" / "loop_wrap.sv").read_text()
+    assert "output logic [27:0] dout" in text
+    deck = re.sub(r"\n\+", " ", (ROOT / "benches" / "loop.sp").read_text())
+    m = re.search(r"^Actl \[([^\]]*)\]\s*\[([^\]]*)\] m_ctl", deck, re.M)
+    outs = m.group(2).split()
+    assert len(outs) == 28 and outs[0] == "o_en9" and outs[9] == "o_en0" and outs[-1] == "o_bias"
+    assert m.group(1).split() == [f"d_q{k}" for k in range(9, -1, -1)] + ["d_ref", "d_rstn", "d_fb"]
+    line = next(ln for ln in R.model_lines(ROOT / "x.vvp", 1.2) if ln.startswith("Actl "))
+    outs_m = line.split("] [")[1].split("]")[0].split()
+    assert len(outs_m) == 28 and outs_m[0] == "o_en9" and outs_m[9] == "o_en0" and outs_m[-1] == "o_en"
+    assert outs_m[10:17] == ["o_calf", "o_lor", "o_lol", "o_lock", "o_tap3", "o_tap2", "o_tap1"]
+    assert outs[10:17] == ["o_calf", "o_lor", "o_lol", "o_lock", "o_tap3", "o_tap2", "o_tap1"]
+
+
+def test_the_wrapper_compiles_with_a_preset_and_the_logic_leaves_reset_in_it(tmp_path):
+    # a reset, then four clk cycles with the reference 300 ps ahead of each rising edge: band 5 and pc 9 from
+    # CTRL_RESET, the loop closed (hold and force low), the outputs still off
+    image = R.compile_logic(tmp_path, R.ctrl_reset(5, 9))
+    bench = tmp_path / "tb.sv"
+    bench.write_text("""`timescale 1ps/1fs
+module tb;
+  logic [12:0] din;
+  logic [27:0] dout;
+  loop_wrap #(.CTRL_RESET(16'h0951)) dut (.din(din), .dout(dout));
+  initial begin
+    din = 13'h002;
+    #100 din[1] = 1'b0;
+    #1000 din[1] = 1'b1;
+    repeat (4) begin #4700 din[2] = 1'b1; #300 din[0] = 1'b1; #4700 din[2] = 1'b0; #300 din[0] = 1'b0; end
+    $display("band = %0d", dout[3:1]);
+    $display("pc = %0d", dout[7:4]);
+    $display("hold = %0d", dout[8]);
+    $display("force = %0d", dout[9]);
+    $display("out_en = %0d", dout[27:18]);
+    $finish;
+  end
+endmodule
+""")
+    assert image.is_file()
+    sources = sorted((ROOT / "logic").glob("*.sv"))
+    out = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", "tb", str(bench), str(ROOT / "sim" / "loop_wrap.sv"),
+                    *map(str, sources)], check=True)
+    text = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, check=True, timeout=60).stdout
+    got = dict(re.findall(r"^(\w+) = (\d+)$", text, re.M))
+    assert got == {"band": "5", "pc": "9", "hold": "0", "force": "0", "out_en": "0"}
