@@ -4,23 +4,36 @@
 * and every block the ring's phases drive, wired as in the top (see loads). vint and vprop - vcm come from
 * bench sources (the integral and proportional nodes, capacitor nodes in the IP; vcm is the bias block's), the
 * band bits b0 b1 b2 are preset logic levels. A point's frequency is that of p0 - p5, from the times of its
-* rising zero crossings (edge timing) over the whole periods of its window after the settle (three or more).
-* Runs (each from the operating point; a run changes the band bits or the levels at the start of each of its
-* windows, with 50 ps edges):
-*   runs 0 to 3: vint 0.30 V, bands 0..3 and 4..7, then vint 0.90 V, bands 0..3 and 4..7. The first window of
-*     a run settles 4.5 ns from the operating point (the replica amplifier's loop and the HBTs' self-heating),
-*     the next three 0.7 ns after a band switch (the swing is the replica's and does not move with the band
-*     capacitors; a switched band is at its frequency within a period).
-*   runs 4 to 6: the band of 2.0 GHz, the band whose line through its 0.30 V and 0.90 V points crosses
+* rising zero crossings (edge timing) over the whole periods of its window after the window's settle (three
+* or more).
+* Start: one transient from a 1 ns ramp of both supplies from 0 V, so that no operating point of the whole
+* circuit is needed (with the bandgap-referred bias block the operating points of this circuit failed at the
+* slow and fast corners, with rshunt of 1e12 down to 1e8 Ohm: gmin and source stepping and the transient
+* operating point). The preset logic levels rise with the supplies; a 20 uA, 100 ps current pulse into p0 at
+* 1.5 ns starts the ring the same way at every corner. The first window settles 60 ns: the bias block's unit
+* tail is within 0.5% of its operating point 22 to 31 ns after the ramp and vbcs settles in 32 to 57 ns (the
+* bias bench, three corners); the deck prints ring_settle_drift_pct, band 0's frequency over the periods of
+* 50 to 55 ns against its window's (after 60 ns).
+* Windows, one after another in the one transient (band bits and levels change at a window's start, 50 ps
+* edges):
+*   windows 0 to 15: vint 0.30 V, bands 0..7, then vint 0.90 V, bands 0..7. Window 0 settles 60 ns from the
+*     ramp, window 8 15 ns after the step of vint, the others 0.7 ns after a band switch (the swing is the
+*     replica's and does not move with the band capacitors; a switched band is at its frequency within a
+*     period).
+*   windows 16 to 20: the band of 2.0 GHz, the band whose line through its 0.30 V and 0.90 V points crosses
 *     2.0 GHz nearest vint 0.6 V (if none does, the band whose mean of the two lies nearest 2.0 GHz, at
-*     0.6 V), at that crossing v2g: one point a run, (v2g - 0.05 V, vprop = vcm), (v2g + 0.05 V, vprop = vcm)
-*     and (v2g, vprop - vcm = +0.1 V), each from its own operating point and a 4 ns settle, so that what is
-*     left of the settling is common to the three and drops out of the gains (a form that stepped vint from
-*     window to window read a kinked curve at the slow corner).
+*     0.6 V), at that crossing v2g; the transient stops after window 15, the deck finds the band and v2g and
+*     sets the sources of the windows after it (alter of their pwl), and the transient resumes. Vint steps up
+*     by 0.05 V a window: v2g - 0.10 V (15 ns settle after the band switch, not a point), v2g - 0.05, v2g (a
+*     check, not a point), v2g + 0.05 (8 ns settles), then (v2g, vprop - vcm = +0.1 V), 8 ns. Every point of
+*     the gain follows the same step of vint, so that what is left of the replica loop's settling is common to
+*     them and drops out of the gain (a form that stepped vint both ways with 3 to 5 ns settles read a kinked
+*     curve at the slow corner); the deck prints ring_2g_bend_mhz, the point at v2g less the mean of its two
+*     neighbours (the curve's bend and what the settling leaves).
 * Tables (in the run folder, read by benches/ring_post.py, which prints the figures):
-*   ring_table.txt (band vint_v freq_ghz power_mw): runs 0 to 5;
-*   ring_prop.txt (band vint_v dvprop_v freq_ghz): at v2g, the mean of runs 4 and 5 as the vprop = vcm point
-*     (the curve's bend puts it within about 0.3 MHz of the point itself) and run 6.
+*   ring_table.txt (band vint_v freq_ghz power_mw): windows 0 to 15 and the points at v2g -+ 0.05 V;
+*   ring_prop.txt (band vint_v dvprop_v freq_ghz): at v2g, the mean of the v2g -+ 0.05 V points as the
+*     vprop = vcm point (the curve's bend puts it within about 0.3 MHz of the point itself) and window 20.
 *   power_mw: ring, v2i_int and v2i_prop from both supplies (their own meters), over the timed periods.
 * A band's curve rises with vint (ictl does, and the ring's frequency with it), so its 0.30 V and 0.90 V points
 * are its lowest and highest frequencies; the post checks that every band's points rise.
@@ -37,21 +50,28 @@
 *     dummy dividers, their outputs left open, as in the top.
 *   The route from the ring to these blocks is in the ring's own wire load. All the loads, bias and ref2cml
 *   take vbcs from the bias block, so its base-current load is the top's (less cml2cmos, which draws none).
-* Time step: at most 1/50 of the fastest period of a run (.option method=trap). The first run's step comes from
-*   a high guess of band 0 at 0.30 V (fa0hi); each later run's from the points before it (band 4 is slower
-*   than band 3, a band at 0.90 V faster than at 0.30 V by its range, the band of 2.0 GHz's points within 8%
-*   of it); each run is checked after it, and a run whose step was longer than 1/50 of its fastest measured
-*   period runs again with the step that needs. Half that step moved band 0's frequency by 0.1% at typical.
-* Run time on one thread: 7.8 min at slow, 9.9 at typical and 10.1 at fast (a shared machine; typical took 7.7
-* min in a quieter run).
-* KLU solves the matrix (transient only); rshunt (see measures) helps the operating points converge. A point
-* whose crossings can't be timed (a run with no operating point has none) is written as "fail", which the post
-* refuses.
+* Time step: at most 1/50 of the fastest period (.option method=trap), from a high guess of band 0 at 0.90 V
+*   (fa0hi times 1.3); the transient is checked after it, and if its step was longer than 1/50 of its fastest
+*   measured period it runs again with the step that needs. Half that step moved band 0's frequency by 0.1%
+*   at typical (the former form of this bench).
+* Run time on one thread (2026-12-20, a machine loaded with 8 to 11 runs on 8 cores): 31 min of CPU at slow (37
+*   wall), 37 at typical (44 wall), 56 at fast (63 wall); the transient is 202, 189 and 181 ns long.
+* Figures (this bench, 2026-12-20, schematic, the ring as its cells ring_core and ring_replica, the same
+*   circuit; typical / slow / fast): fmin 1.3611 / 1.0684 / 1.7023 GHz, fmax
+*   3.7366 / 2.8237 / 4.5951 GHz, least overlap 5.327 / 2.479 / 5.734 % (bands 0 and 1 at each), 2.0 GHz in band
+*   4 / 2 / 7 at vint 0.5618 / 0.5673 / 0.6944 V, K_int there 786.1 / 668.1 / 858.5 MHz/V, K_prop 240.5 / 236.0 /
+*   277.2 MHz/V, power 8.41 / 6.96 / 10.56 mW; ring_settle_drift_pct 0.006 / -11.2 / 0.009 (slow: see the note
+*   "Ring bench: no operating point at the slow and fast corners"), ring_2g_bend_mhz -1.03 / -0.61 / -0.22.
+*   Room for extraction: the bands reach 2.2 GHz down to 0.589 / 0.779 / 0.479 of this schematic's speed
+*   (2.2 GHz over fmax). band_overlap misses its 3% at slow (2.479%).
+* KLU solves the matrix; rshunt (see measures) is kept from the form that started from operating points. A
+* point whose crossings can't be timed is written as "fail", which the post refuses, and counted in
+* ring_failed_points.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2)
 *---- parameters
-* guesses (they set only the first run's time step and its windows; every run is checked after it): band 0
+* guesses (they set only the time step and the windows' lengths; the transient is checked after it): band 0
 * at vint 0.30 V, from the corner's 2.5 V supply (2.36, 2.98 and 3.65 GHz at slow, typical and fast, whose
 * vdd25 are 2.375, 2.5 and 2.625 V), 8% over it for the step and 10% under it for the windows; a high guess of
 * the ratio of one band to the next slower one there (1.13 to 1.16 for bands 0..3 at every corner)
@@ -61,39 +81,28 @@
 * the supplies, for the power figures
 .csparam vddc={vdd}
 .csparam vdd25c={vdd25}
-* the windows of a run: starts t1..t4 (window 0 starts at 0), band codes c0..c4, vint l0..l4, vprop - vcm d0..d4
-.param t1=10n t2=20n t3=30n t4=40n
-.param c0=0 c1=1 c2=2 c3=3 c4=3
-.param l0=0.3 l1=0.3 l2=0.3 l3=0.3 l4=0.3
-.param d0=0 d1=0 d2=0 d3=0 d4=0
-* bit k of band code c
-.func bit(c,k) {floor(c/pow(2,k)+0.01) - 2*floor(c/pow(2,k+1)+0.01)}
 *---- stimulus
-Vd25 vdd25 0 {vdd25}
-Vd12 vdd12 0 {vdd}
+* both supplies and the preset logic levels ramp from 0 V in 1 ns
+Vd25 vdd25 0 pwl(0 0 1n {vdd25})
+Vd12 vdd12 0 pwl(0 0 1n {vdd})
 * preset logic levels: bias on, ladder off, outputs enabled, the samplers' reference low
-Ven  en 0 {vdd}
+Ven  en 0 pwl(0 0 1n {vdd})
 Vfor force 0 0
 Vtap0 tap0 0 0
 Vtap1 tap1 0 0
 Vtap2 tap2 0 0
 Vtap3 tap3 0 0
-Vbe  ben 0 {vdd}
+Vbe  ben 0 pwl(0 0 1n {vdd})
 Vref refl 0 0
-Vb0  b0 0 pwl(0 {vdd*bit(c0,0)} {t1} {vdd*bit(c0,0)} {t1+50p} {vdd*bit(c1,0)} {t2} {vdd*bit(c1,0)}
-+ {t2+50p} {vdd*bit(c2,0)} {t3} {vdd*bit(c2,0)} {t3+50p} {vdd*bit(c3,0)} {t4} {vdd*bit(c3,0)}
-+ {t4+50p} {vdd*bit(c4,0)})
-Vb1  b1 0 pwl(0 {vdd*bit(c0,1)} {t1} {vdd*bit(c0,1)} {t1+50p} {vdd*bit(c1,1)} {t2} {vdd*bit(c1,1)}
-+ {t2+50p} {vdd*bit(c2,1)} {t3} {vdd*bit(c2,1)} {t3+50p} {vdd*bit(c3,1)} {t4} {vdd*bit(c3,1)}
-+ {t4+50p} {vdd*bit(c4,1)})
-Vb2  b2 0 pwl(0 {vdd*bit(c0,2)} {t1} {vdd*bit(c0,2)} {t1+50p} {vdd*bit(c1,2)} {t2} {vdd*bit(c1,2)}
-+ {t2+50p} {vdd*bit(c2,2)} {t3} {vdd*bit(c2,2)} {t3+50p} {vdd*bit(c3,2)} {t4} {vdd*bit(c3,2)}
-+ {t4+50p} {vdd*bit(c4,2)})
-* the integral node and vprop = vcm + dv, a level a window
-Vint vint 0 pwl(0 {l0} {t1} {l0} {t1+50p} {l1} {t2} {l1} {t2+50p} {l2} {t3} {l2} {t3+50p} {l3}
-+ {t4} {l3} {t4+50p} {l4})
-Vdv  vprop vcm pwl(0 {d0} {t1} {d0} {t1+50p} {d1} {t2} {d1} {t2+50p} {d2} {t3} {d2} {t3+50p} {d3}
-+ {t4} {d3} {t4+50p} {d4})
+* the band bits, the integral node and vprop = vcm + dv: placeholders, each set window by window by the deck
+* (alter of the pwl); window 0 is band 0 (every bit low) at vint 0.30 V
+Vb0  b0 0 pwl(0 0 1 0)
+Vb1  b1 0 pwl(0 0 1 0)
+Vb2  b2 0 pwl(0 0 1 0)
+Vint vint 0 pwl(0 0.3 1 0.3)
+Vdv  vprop vcm pwl(0 0 1 0)
+* the ring's start
+Ikick 0 p0 pulse(0 20u 1.5n 20p 20p 60p 1)
 *---- DUT
 Xb   en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 * the ring and both V-to-Is through their own supply meters
@@ -163,54 +172,56 @@ Xq6 q6 vdd12 0 logic_in
 Xq7 q7 vdd12 0 logic_in
 Xq8 q8 vdd12 0 logic_in
 Xq9 q9 vdd12 0 logic_in
-* the pumps' bias sinks, into sources at their lv pmos diodes' voltage (as the bias bench takes them)
-Vi   vi 0 {vdd-0.5}
+* the pumps' bias sinks, into sources at their lv pmos diodes' voltage (as the bias bench takes them), rising
+* with the supplies
+Vi   vi 0 pwl(0 0 1n {vdd-0.5})
 Vmi  vi ib_int 0
-Vp   vp 0 {vdd-0.5}
+Vp   vp 0 pwl(0 0 1n {vdd-0.5})
 Vmp  vp ib_prop 0
 * estimated wire of the top on vcm (vint's is the bench source's)
 Cwvcm vcm 0 10f
 *---- measures
 * rshunt: 1 TOhm from every node to ground (2.6 pA at vdd25), a simulator aid: without it the operating point
-* of band 6 at vint 0.63 V failed at the fast corner (gmin and source stepping, NaN in the HBTs' self-heating)
+* of band 6 at vint 0.63 V failed at the fast corner in the form that started from operating points
 .option method=trap klu rshunt=1e12
-* the ring's start: p0 and p5 held 0.1 V apart in every run's operating point and released at t = 0, so that the
-* ring starts in its first periods in every band (from its balanced point it grew from numerical noise alone:
-* with the present samplers, band 4 at typ had not started within its first window, 4.5 ns and three periods)
-.ic v(p0)={vdd25-0.15} v(p5)={vdd25-0.25}
 .control
 set tabfile = ring_table.txt
 set propfile = ring_prop.txt
 echo "band vint_v freq_ghz power_mw" > $tabfile
 echo "band vint_v dvprop_v freq_ghz" > $propfile
 save v(p0) v(p5) i(vm25) i(vm12)
-* every vector that lasts from one run to the next is made here, before the first run, so that it lives in
-* the constant plot. Windows: cw (code), lw (vint), dw (vprop - vcm), sw (settle), flo (a low guess of the
-* frequency), kw (0: settle and check only, 1: a point of ring_table.txt, 2: of ring_prop.txt), tw (starts)
+* every vector that lasts from one pass to the next is made here, in the constant plot. Windows: cw (code),
+* lw (vint), dw (vprop - vcm), sw (settle), flo (a low guess of the frequency), kw (1: a point of
+* ring_table.txt, 2: of ring_prop.txt, 0: settle only, 3: the check at v2g), tw (starts; tw[21] the end)
 let np_min = 3
+let nwa = 16
+let nwt = 21
 let fa = vector(8)
 let fb = vector(8)
-let fm = vector(2)
-let fx0 = 0
-let okm = 0
-let j = 0
-let fw = vector(5)
-let pw = vector(5)
-let ok = vector(5)
-let flo = vector(5)
-let cw = vector(5)
-let lw = vector(5)
-let dw = vector(5)
-let sw = vector(5)
-let kw = vector(5)
-let tw = vector(6)
-let nw = 4
-let run = 0
-let again = 0
+let fw = vector(21)
+let pw = vector(21)
+let ok = vector(21)
+let flo = vector(21)
+let cw = vector(21)
+let lw = vector(21)
+let dw = vector(21)
+let sw = vector(21)
+let kw = vector(21)
+let tw = vector(22)
+let pv0 = vector(70)
+let pv1 = vector(70)
+let pv2 = vector(70)
+let pvi = vector(70)
+let pvd = vector(70)
+let again = 1
 let tmaxv = 1e-12
 let tstop = 0
+let tsa = 0
 let fhi = 0
 let k = 0
+let ka = 0
+let kb = 0
+let m = 0
 let c = 0
 let np = 0
 let wk = 0
@@ -225,157 +236,151 @@ let nearb = 0
 let neard = 1e30
 let vx = 0
 let fx = 0
-let rng = 0
+let fx0 = 0
 let pwk = 0
 let dv = 0
-while run < 7
-  * ---- the run's windows
-  if run < 4
-    let nw = 4
+let pass = 0
+let fd0 = 0
+let drift = 0
+let bend = 0
+* ---- windows 0 to 15: bands 0..7 at vint 0.30 V, then at 0.90 V
+let k = 0
+while k < 16
+  let cw[k] = k - 8*floor(k/8)
+  let lw[k] = 0.3 + 0.6*floor(k/8)
+  let dw[k] = 0
+  let sw[k] = 0.7e-9
+  let kw[k] = 1
+  let c = cw[k]
+  let flo[k] = fa0lo/rbhi^c*(1 + 0.2*floor(k/8))
+  let k = k + 1
+end
+let sw[0] = 60e-9
+let sw[8] = 15e-9
+* ---- windows 16 to 20: the band of 2.0 GHz (set after window 15), vint up by 0.05 V a window
+let k = 16
+while k < 21
+  let cw[k] = 0
+  let lw[k] = 0.6
+  let dw[k] = 0
+  let sw[k] = 8e-9
+  let flo[k] = 1.85e9
+  let kw[k] = 1
+  let k = k + 1
+end
+let sw[16] = 15e-9
+let kw[16] = 0
+let kw[18] = 3
+let kw[20] = 2
+let dw[20] = 0.1
+* ---- window times: the settle and np_min + 1.5 periods of the low guess
+let tw[0] = 0
+let k = 0
+while k < 21
+  let tw[k+1] = tw[k] + sw[k] + (np_min + 1.5)/flo[k]
+  let k = k + 1
+end
+let tsa = tw[16]
+let tstop = tw[21]
+let fhi = fa0hi*1.3
+let tmaxv = 1/(50*fhi)
+while again > 0
+  * ---- the sources' pwl: (0, window 0's level), then at each later window's start its level, a 50 ps edge
+  let m = 0
+  while m < 2
+    let ka = 16*m
+    let kb = 16 + 5*m
     let k = 0
-    while k < 5
-      let cw[k] = k + 4*(run - 2*floor(run/2))
-      let lw[k] = 0.3 + 0.6*floor(run/2)
-      let dw[k] = 0
-      let sw[k] = 0.7e-9
-      let kw[k] = 1
+    let pv0[0] = 0
+    let pv0[1] = vddc*(cw[ka] - 2*floor(cw[ka]/2))
+    let pv1[0] = 0
+    let pv1[1] = vddc*(floor(cw[ka]/2) - 2*floor(cw[ka]/4))
+    let pv2[0] = 0
+    let pv2[1] = vddc*floor(cw[ka]/4)
+    let pvi[0] = 0
+    let pvi[1] = lw[ka]
+    let pvd[0] = 0
+    let pvd[1] = dw[ka]
+    if m > 0
+      * the resumed sources hold window 15's levels until window 16
+      let c = cw[15]
+      let pv0[1] = vddc*(c - 2*floor(c/2))
+      let pv1[1] = vddc*(floor(c/2) - 2*floor(c/4))
+      let pv2[1] = vddc*floor(c/4)
+      let pvi[1] = lw[15]
+      let pvd[1] = dw[15]
+      let ka = 15
+    end
+    let j = 2
+    let k = ka + 1
+    while k < kb
+      let c = cw[k-1]
+      let pv0[j] = tw[k]
+      let pv0[j+1] = vddc*(c - 2*floor(c/2))
+      let pv1[j] = tw[k]
+      let pv1[j+1] = vddc*(floor(c/2) - 2*floor(c/4))
+      let pv2[j] = tw[k]
+      let pv2[j+1] = vddc*floor(c/4)
+      let pvi[j] = tw[k]
+      let pvi[j+1] = lw[k-1]
+      let pvd[j] = tw[k]
+      let pvd[j+1] = dw[k-1]
+      let c = cw[k]
+      let pv0[j+2] = tw[k] + 50e-12
+      let pv0[j+3] = vddc*(c - 2*floor(c/2))
+      let pv1[j+2] = tw[k] + 50e-12
+      let pv1[j+3] = vddc*(floor(c/2) - 2*floor(c/4))
+      let pv2[j+2] = tw[k] + 50e-12
+      let pv2[j+3] = vddc*floor(c/4)
+      let pvi[j+2] = tw[k] + 50e-12
+      let pvi[j+3] = lw[k]
+      let pvd[j+2] = tw[k] + 50e-12
+      let pvd[j+3] = dw[k]
+      let j = j + 4
       let k = k + 1
     end
-    let sw[0] = 4.5e-9
-  end
-  if run eq 0
-    let fhi = fa0hi
-    let k = 0
-    while k < 4
-      let flo[k] = fa0lo/rbhi^k
-      let k = k + 1
+    * the last level held to the end
+    let pv0[j] = 2*tstop
+    let pv0[j+1] = pv0[j-1]
+    let pv1[j] = 2*tstop
+    let pv1[j+1] = pv1[j-1]
+    let pv2[j] = 2*tstop
+    let pv2[j+1] = pv2[j-1]
+    let pvi[j] = 2*tstop
+    let pvi[j+1] = pvi[j-1]
+    let pvd[j] = 2*tstop
+    let pvd[j+1] = pvd[j-1]
+    let j = j + 2
+    let q0 = pv0[0,j-1]
+    let q1 = pv1[0,j-1]
+    let q2 = pv2[0,j-1]
+    let qi = pvi[0,j-1]
+    let qd = pvd[0,j-1]
+    if m eq 0
+      reset
+      alter @vb0[pwl] = q0
+      alter @vb1[pwl] = q1
+      alter @vb2[pwl] = q2
+      alter @vint[pwl] = qi
+      alter @vdv[pwl] = qd
+      delete all
+      stop when time = $&tsa
+      tran $&tmaxv $&tstop 0 $&tmaxv
+      let ka = 0
+      let kb = 16
+    else
+      alter @vb0[pwl] = q0
+      alter @vb1[pwl] = q1
+      alter @vb2[pwl] = q2
+      alter @vint[pwl] = qi
+      alter @vdv[pwl] = qd
+      resume
+      let ka = 16
+      let kb = 21
     end
-  end
-  if run eq 1
-    * band 4 is slower than band 3, by about the step from band 2 to band 3
-    let fhi = fa[3]*(1 - 0.5*(1 - fa[3]/fa[2]))
-    let k = 0
-    while k < 4
-      let flo[k] = fa[3]*(fa[3]/fa[2])^(k+1)
-      let k = k + 1
-    end
-  end
-  if run eq 2
-    * a band at 0.90 V: its 0.30 V frequency times its range, at most 1.32 (1.27 to 1.36 at typical)
-    let fhi = fa[0]*1.32
-    let k = 0
-    while k < 4
-      let flo[k] = fa[k]*1.2
-      let k = k + 1
-    end
-  end
-  if run eq 3
-    let rng = fb[3]/fa[3]
-    let fhi = fa[4]*rng*1.05
-    let k = 0
-    while k < 4
-      let flo[k] = fa[k+4]*rng*0.95
-      let k = k + 1
-    end
-  end
-  if run eq 4
-    * ---- the band of 2.0 GHz and its vint, from the lines through each band's two points
-    let k = 0
-    while k < 8
-      if fa[k] <= 2e9
-        if fb[k] >= 2e9
-          let vx = 0.3 + 0.6*(2e9 - fa[k])/(fb[k] - fa[k])
-          if abs(vx - 0.6) < best
-            let best = abs(vx - 0.6)
-            let band2g = k
-            let v2g = vx
-          end
-        end
-      end
-      let fx = abs((fa[k] + fb[k])/2 - 2e9)
-      if fx < neard
-        let neard = fx
-        let nearb = k
-      end
-      let k = k + 1
-    end
-    if band2g < 0
-      echo "ring bench: no band holds 2.0 GHz over vint 0.30 .. 0.90 V; band $&nearb at 0.6 V instead"
-      let band2g = nearb
-      let v2g = 0.6
-    end
-    if v2g < 0.35
-      let v2g = 0.35
-    end
-    if v2g > 0.85
-      let v2g = 0.85
-    end
-  end
-  if run > 3
-    * ---- one point a run, each from its own operating point with the same settle: (v2g - 0.05, 0),
-    * ---- (v2g + 0.05, 0), (v2g, +0.1); what is left of the settling is common to the three
-    let nw = 1
-    let k = 0
-    while k < 5
-      let cw[k] = band2g
-      let lw[k] = v2g
-      let dw[k] = 0
-      let sw[k] = 4e-9
-      let flo[k] = 1.85e9
-      let kw[k] = 1
-      let k = k + 1
-    end
-    if run eq 4
-      let lw[0] = v2g - 0.05
-    end
-    if run eq 5
-      let lw[0] = v2g + 0.05
-    end
-    if run eq 6
-      let dw[0] = 0.1
-      let kw[0] = 2
-    end
-    let fhi = 2.16e9
-  end
-  * ---- window times: the settle and np_min + 1 periods of the low guess; the windows after a run's last
-  * ---- (copies of it) start after its end
-  let tw[0] = 0
-  let k = 0
-  while k < nw
-    let tw[k+1] = tw[k] + sw[k] + (np_min + 1)/flo[k]
-    let k = k + 1
-  end
-  let tstop = tw[nw]
-  let k = nw
-  while k < 5
-    let tw[k+1] = tstop + (k + 1 - nw)*1e-9
-    let cw[k] = cw[nw-1]
-    let lw[k] = lw[nw-1]
-    let dw[k] = dw[nw-1]
-    let k = k + 1
-  end
-  let k = 0
-  while k < 5
-    let c = cw[k]
-    alterparam c$&k = $&c
-    let wk = lw[k]
-    alterparam l$&k = $&wk
-    let wk = dw[k]
-    alterparam d$&k = $&wk
-    if k > 0
-      let wk = tw[k]
-      alterparam t$&k = $&wk
-    end
-    let k = k + 1
-  end
-  let tmaxv = 1/(50*fhi)
-  let again = 1
-  while again > 0
-    reset
-    tran $&tmaxv $&tstop 0 $&tmaxv
-    let fmx = 0
-    let k = 0
-    while k < nw
+    * ---- the windows' frequencies and power
+    let k = ka
+    while k < kb
       let a0 = tw[k] + sw[k]
       let b0 = tw[k+1]
       let ta = -1
@@ -411,79 +416,136 @@ while run < 7
           end
         end
       end
+      let c = cw[k]
+      if k < 8
+        let fa[c] = fw[k]
+      end
+      if k > 7
+        if k < 16
+          let fb[c] = fw[k]
+        end
+      end
       let k = k + 1
     end
-    * the time step must be at most 1/50 of the run's fastest period: if the guess was low, run again
-    let again = 0
-    if tmaxv*fmx > 0.02
-      let tmaxv = 1/(50*1.02*fmx)
-      let again = 1
-      echo "ring bench: run $&run runs again, its time step was above 1/50 of its fastest period"
-    end
-    if again eq 0
-      * ---- the run's points
+    if m eq 0
+      * ---- band 0's settling: its frequency over the periods of 50 to 55 ns against window 0's
+      let ta = -1
+      let t2 = -1
+      let tl = -1
+      meas tran ta when v(p0)=v(p5) rise=1 from=50e-9 to=55e-9 > /dev/null
+      meas tran t2 when v(p0)=v(p5) rise=2 from=50e-9 to=55e-9 > /dev/null
+      meas tran tl when v(p0)=v(p5) rise=last from=50e-9 to=55e-9 > /dev/null
+      let drift = 100
+      if ta > 0
+        if t2 > ta
+          if tl > t2
+            let fd0 = floor((tl - ta)/(t2 - ta) + 0.5)/(tl - ta)
+            if fw[0] > 0
+              let drift = 100*(fd0/fw[0] - 1)
+            end
+          end
+        end
+      end
+      * ---- the band of 2.0 GHz and its vint, from the lines through each band's two points
+      let best = 1e3
+      let band2g = -1
+      let neard = 1e30
       let k = 0
-      while k < nw
-        let c = cw[k]
-        let wk = lw[k]
-        let fx = fw[k]/1e9
-        let pwk = pw[k]
-        let dv = dw[k]
-        if run < 2
-          let fa[c] = fw[k]
-        end
-        if run > 3
-          if run < 6
-            let j = run - 4
-            let fm[j] = fw[k]
-          end
-        end
-        if run > 1
-          if run < 4
-            let fb[c] = fw[k]
-          end
-        end
-        if ok[k] eq 0
-          let nfail = nfail + 1
-          echo "ring bench: run $&run, band $&c, vint $&wk V, vprop - vcm $&dv V: no whole periods to time"
-          if kw[k] eq 1
-            echo "$&c $&wk fail fail" >> $tabfile
-          end
-          if kw[k] eq 2
-            echo "$&c $&v2g 0 fail" >> $propfile
-            echo "$&c $&v2g $&dv fail" >> $propfile
-          end
-        else
-          echo "run $&run: band $&c vint $&wk V, vprop - vcm $&dv V: $&fx GHz, $&pwk mW"
-          if kw[k] eq 1
-            echo "$&c $&wk $&fx $&pwk" >> $tabfile
-          end
-          if kw[k] eq 2
-            * the sweep's vprop = vcm point: the mean of runs 4 and 5 (v2g -+ 0.05 V, the same band)
-            let okm = 0
-            if fm[0] > 0
-              if fm[1] > 0
-                let okm = 1
-              end
+      while k < 8
+        if fa[k] <= 2e9
+          if fb[k] >= 2e9
+            let vx = 0.3 + 0.6*(2e9 - fa[k])/(fb[k] - fa[k])
+            if abs(vx - 0.6) < best
+              let best = abs(vx - 0.6)
+              let band2g = k
+              let v2g = vx
             end
-            if okm eq 1
-              let fx0 = (fm[0] + fm[1])/2e9
-              echo "$&c $&v2g 0 $&fx0" >> $propfile
-            else
-              echo "$&c $&v2g 0 fail" >> $propfile
-            end
-            echo "$&c $&v2g $&dv $&fx" >> $propfile
           end
+        end
+        let fx = abs((fa[k] + fb[k])/2 - 2e9)
+        if fx < neard
+          let neard = fx
+          let nearb = k
         end
         let k = k + 1
       end
+      if band2g < 0
+        echo "ring bench: no band holds 2.0 GHz over vint 0.30 .. 0.90 V; band $&nearb at 0.6 V instead"
+        let band2g = nearb
+        let v2g = 0.6
+      end
+      if v2g < 0.35
+        let v2g = 0.35
+      end
+      if v2g > 0.85
+        let v2g = 0.85
+      end
+      let k = 16
+      while k < 21
+        let cw[k] = band2g
+        let lw[k] = v2g + 0.05*(k - 18)
+        let k = k + 1
+      end
+      let lw[20] = v2g
     end
-    destroy all
+    let m = m + 1
   end
-  let run = run + 1
+  * the time step must be at most 1/50 of the fastest period: if the guess was low, run again
+  let again = 0
+  if tmaxv*fmx > 0.02
+    let tmaxv = 1/(50*1.02*fmx)
+    let again = 1
+    let fmx = 0
+    echo "ring bench: the transient runs again, its time step was above 1/50 of its fastest period"
+  end
+  destroy all
+end
+* ---- the points
+let k = 0
+while k < 21
+  let c = cw[k]
+  let wk = lw[k]
+  let fx = fw[k]/1e9
+  let pwk = pw[k]
+  let dv = dw[k]
+  if kw[k] > 0
+    if ok[k] eq 0
+      let nfail = nfail + 1
+      echo "ring bench: window $&k, band $&c, vint $&wk V, vprop - vcm $&dv V: no whole periods to time"
+      if kw[k] eq 1
+        echo "$&c $&wk fail fail" >> $tabfile
+      end
+      if kw[k] eq 2
+        echo "$&c $&v2g 0 fail" >> $propfile
+        echo "$&c $&v2g $&dv fail" >> $propfile
+      end
+    else
+      echo "window $&k: band $&c vint $&wk V, vprop - vcm $&dv V: $&fx GHz, $&pwk mW"
+      if kw[k] eq 1
+        echo "$&c $&wk $&fx $&pwk" >> $tabfile
+      end
+      if kw[k] eq 2
+        * the sweep's vprop = vcm point: the mean of the v2g -+ 0.05 V points (windows 17 and 19)
+        if ok[17] + ok[19] eq 2
+          let fx0 = (fw[17] + fw[19])/2e9
+          echo "$&c $&v2g 0 $&fx0" >> $propfile
+        else
+          echo "$&c $&v2g 0 fail" >> $propfile
+        end
+        echo "$&c $&v2g $&dv $&fx" >> $propfile
+      end
+    end
+  end
+  let k = k + 1
+end
+let bend = 1e3
+if ok[17] + ok[18] + ok[19] eq 3
+  let bend = (fw[18] - (fw[17] + fw[19])/2)/1e6
 end
 echo "ring_failed_points = $&nfail"
 echo "ring_band_2g_run = $&band2g"
 echo "ring_vint_2g_run_v = $&v2g"
+echo "ring_settle_drift_pct = $&drift"
+echo "ring_2g_bend_mhz = $&bend"
 .endc
 .end
