@@ -26,15 +26,16 @@
 * Breakdown (the architecture page, decisions of the second revision). The npn13G2 here, the driver pair,
 *   stand at about 1.0 V collector-emitter (their collectors at the clock's level, their emitters one Vbe
 *   below xp/xn). The tails are npn13G2v on vbcs, as the architecture page has every tail on vbcs; the
-*   converter's, switched in their emitter legs, stand at 1.5 V (their collectors 0.8 V below vdd25),
+*   converter's, switched in their emitter legs, stand at 1.4 to 1.6 V (their collectors 0.8 V below vdd25),
 *   under the model's vce_max of 2.2 V. npn13G2v is modelled for Nx = 1 to 4 (the kit's model file), so the
 *   6-unit converter tails are two Nx=3 devices each and the driver's 28 units seven Nx=4 devices.
-*   Worst Vce of each HBT, its corner and the run (ref2cml bench, from 20 ns on; transistor schematic; (v): an
-*   npn13G2v):
-*     XQA1 (v) 1.53 V fast, XQA2 (v) 1.53 V fast, XQB1 (v) 1.53 V fast, XQB2 (v) 1.53 V fast,
-*     XQd1 1.08 V fast, XQd2 1.08 V fast, XQt1 (v) 0.72 V slow, XQt2 (v) 0.72 V slow,
-*     XQt3 (v) 0.72 V slow, XQt4 (v) 0.72 V slow, XQt5 (v) 0.72 V slow, XQt6 (v) 0.72 V slow,
-*     XQt7 (v) 0.72 V slow.
+*   Worst Vce of each HBT, its corner and the run (ref2cml bench, from 52 ns on, the bias settled; transistor
+*   schematic; 2026-12-20, the final bias block; (v): an npn13G2v):
+*     XQA1 (v) 1.62 V fast, XQA2 (v) 1.62 V fast, XQB1 (v) 1.62 V fast, XQB2 (v) 1.62 V fast,
+*     XQd1 1.07 V fast, XQd2 1.07 V fast, XQt1 .. XQt7 (v) 0.73 V fast.
+*   While the bias block starts (the first 20 to 30 ns after the supplies' ramp at slow) the tails are off
+*   with their bases near vss and their collectors pulled up: a run from 20 ns read 2.37 to 2.41 V on the
+*   converter's tails and 2.12 V on the driver's at slow (the same bench).
 *
 * Sizes.
 *   Driver current: the samplers' clock bases (ten samplers, three units of base a side each: XQcm1 and
@@ -52,15 +53,18 @@
 *     (w=3u l=6.4u a device, two to a switch).
 *   Inverters 2u/4u: they drive the 12u switch gates (about 20 fF) in about 20 ps.
 *   Junctions: single-finger MOS as/ad = w*0.34u, ps/pd = 2*(w+0.34u); the ng=4 switches by the kit's rule.
-* Power: 34 units from vdd25, 8.34 mW at typical (the ref2cml bench's power_mw); vdd12 only the inverters'
-*   switching at 100 MHz.
-* Measured (ref2cml bench, ten samplers on ckp/ckn, 2026-12-19, transistor schematic): the high level 787, 670
-*   and 870 mV below vdd25 at typical, slow and fast; the swing 343, 289 and 380 mV; the slowest 20-80% edge
-*   (edge_ps) 123, 173 and 95 ps, ckn falling each time, the others 68 to 98 ps at typical; ckp's and ckn's 50%
-*   times 18, 22 and 17 ps apart at an edge (skew_ps); ref to the ckp - ckn crossing 130, 175 and 100 ps
-*   (delay_ps); duty 50.4 to 50.7%. These runs use the first loop's bias block; at slow the swing is under
-*   300 mV with it (failure note "ref2cml: a swing under 300 mV for the samplers it drives"), open until the
-*   runs with the rebuilt bias block.
+* Power: 34 units from vdd25, 8.39 mW at typical (the ref2cml bench's power_mw, 2026-12-20); vdd12 only the
+*   inverters' switching at 100 MHz.
+* Measured (ref2cml bench, ten samplers on ckp/ckn, the final bias block, from the edges at 62 to 72 ns,
+*   2026-12-20, transistor schematic): the high level 790, 789 and 792 mV below vdd25 at typical, slow and fast;
+*   the swing 345, 343 and 346 mV (at least 300 mV at every corner: the swing is now a ratio of rppd, the
+*   unit current going as 1/R(rppd)); the slowest 20-80% edge (edge_ps) 79, 102 and 63 ps, ckp rising each
+*   time (ckn rising 77, 99, 62; the falling edges 37 to 59 ps); ckp's and ckn's 50% times 5.7, 7.0 and 5.4 ps
+*   apart at an edge (skew_ps); ref to the ckp - ckn crossing 126, 168 and 97 ps (delay_ps), 134, 182 and
+*   101 ps falling; duty 50.5, 50.7 and 50.4%; power 8.39, 7.16 and 9.83 mW; vbcs_drift_mv -0.006, -0.079
+*   and -0.005 across the window. With the first loop's bias block (2026-12-19) the swing was 343, 289 and
+*   380 mV and the edge 123, 173 and 95 ps (failure note "ref2cml: a swing under 300 mV for the samplers it
+*   drives").
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): ckp/ckn run about 300 um a side to the ten samplers,
 *   with the pair side by side: 150 fF a side (the figure the specification's block plan gives), in this cell
 *   because its driver is what sees it; xp/xn 30 um (3 fF). Plain capacitors Cw*, dropped once drawn.
