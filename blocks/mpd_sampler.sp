@@ -86,6 +86,12 @@
 *     ran the ring at 2014.44 against 2014.28 MHz at typical (band 4, vint 0.563 V), 2043.00 against 2042.84
 *     MHz at slow (band 2, vint 0.51 V) and 2025.23 against 2025.08 MHz at fast (band 6, vint 0.59 V): within
 *     0.008% (the first loop's mpd bench).
+*   With the final bias block (sampler bench measuring once the bias has settled, 2026-12-20, transistor
+*     schematic): sample_point_ps -31.1 at typical, rise_fall_ps -0.02, aperture_ps 2, bracketed 1, no
+*     misordered, peak, unresolved or hold errors, load_step_pct -0.078%, power_mw 0.78, worst Vce 1.16 V
+*     (XQcm1/XQcm2) and 1.51 V (XQtd, npn13G2v); at slow (the bench's version with three transients from the
+*     ramp) -28.9 ps, rise_fall_ps -2, aperture_ps 2, bracketed 1, no errors. The figures above are the
+*     first loop's bias block's.
 *   Divider rhigh w=0.5u l=21.5u (70 kOhm) over l=9.2u (30 kOhm): 4% of the slave's 4 kOhm load.
 *   Comparator nmos 1u/0.13u pair, pmos 1u/0.13u mirror, tail rppd w=0.5u l=22u (11 kOhm): about 20 uA, so
 *     the pair is switched by the 0.12 V difference; q settles in well under a nanosecond.
