@@ -8,10 +8,14 @@
 * in an MPD code; every q drives a logic input and 10 fF of wire.
 * Start: no operating point. The supplies ramp from 0 in 1 ns and the run starts with uic (the circuit's
 * power-up: ten samplers' latches each have a balanced operating point besides their stable ones, and the
-* sampler bench's operating point did not converge). The reference's first two edges (2 and 12 ns) only
-* settle the circuit (a run of the first loop's cells, 2026-12-19, had vbcs 1% under its final value and ckn's
-* high level 30 mV above it at 12 ns at slow); the figures come from the third and fourth edges (rising at 22
-* and 32 ns, falling at 27 ns).
+* sampler bench's operating point did not converge). The reference's first six edges (2 to 52 ns) only settle
+* the circuit: the bias block starts from the ramp and its vbcs settles to 0.1 mV 32 to 57 ns after it (the bias
+* bench, three corners, under the top's whole load); in this bench's circuit run on to 92 ns (2026-12-20,
+* schematic) vbcs stood within 1 mV of its final value from 36 ns at slow (21 ns at fast) and within 0.1 mV
+* from 51 ns, and ckp and ckn had their whole swing from the 32 ns edge on (failure note "mpd_sampler: the
+* sampler bench measured before the bias had settled"). The figures come from the seventh and eighth edges
+* (rising at 62 and 72 ns, falling at 67 ns); vbcs_drift_mv (vbcs's mean over the 4 ns before the eighth edge
+* less that before the seventh) shows what settling is left in the window.
 * Figures: ckp_high_v, ckp_low_v, ckn_high_v, ckn_low_v (levels, the mean over 1 ns before each edge),
 * high_below_vdd25_mv (vdd25 less the lower of the two high levels), swing_mv (the smaller single-ended
 * swing), edge_ps (the slowest 20-80% edge of ckp and ckn, rising and falling, of its own levels), skew_ps
@@ -19,8 +23,10 @@
 * level less the mean of the four levels, largest in size), delay_ps (ref's 50% to the ckp - ckn crossing,
 * rising edges; delay_fall_ps the falling), duty_pct (ckp above ckn, of the period), power_mw (ref2cml from both
 * supplies over a period; power25_mw and power12_mw each). Breakdown: vce_NAME_v, each HBT's largest
-* collector-emitter voltage from 10 ns on; vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
-* Run time: 245 s at typical, 232 s at slow, 223 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
+* collector-emitter voltage from 52 ns on, the settled circuit's (a run from 20 ns at slow read 2.37 to 2.41 V on
+* the converter's npn13G2v tails, 2.12 V on the driver's, while the bias was starting and the tails were off, their
+* bases low); vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
+* Run time: 724 s at typical, 723 s at slow, 752 s at fast (signoff sim, one core, 2026-12-20, with other runs on the
 * machine's other cores).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells
@@ -90,17 +96,17 @@ Xlref ref vdd12 0 logic_in
 *---- measures
 .control
 * meas results go to meas.log
-tran 2p 34n 0 2p uic
+tran 2p 74n 0 2p uic
 let dck = v(ckp) - v(ckn)
 let vh = vddc
 let vhalf = vh/2
-* the edges: ref's 50% and the ckp - ckn crossings (rising at 22 and 32 ns, falling at 27 ns)
-meas tran tr1 when v(ref)=$&vhalf rise=1 td=20n >> meas.log
-meas tran tr2 when v(ref)=$&vhalf rise=2 td=20n >> meas.log
-meas tran tf1 when v(ref)=$&vhalf fall=1 td=20n >> meas.log
-meas tran tc1 when dck=0 rise=1 td=20n >> meas.log
-meas tran tc2 when dck=0 rise=2 td=20n >> meas.log
-meas tran tcf when dck=0 fall=1 td=20n >> meas.log
+* the edges: ref's 50% and the ckp - ckn crossings (rising at 62 and 72 ns, falling at 67 ns)
+meas tran tr1 when v(ref)=$&vhalf rise=1 td=60n >> meas.log
+meas tran tr2 when v(ref)=$&vhalf rise=2 td=60n >> meas.log
+meas tran tf1 when v(ref)=$&vhalf fall=1 td=60n >> meas.log
+meas tran tc1 when dck=0 rise=1 td=60n >> meas.log
+meas tran tc2 when dck=0 rise=2 td=60n >> meas.log
+meas tran tcf when dck=0 fall=1 td=60n >> meas.log
 * levels: the mean over the 1 ns before each edge (ckp low and ckn high before a rising edge)
 let a1 = tc1 - 1.2n
 let b1 = tc1 - 0.2n
@@ -123,7 +129,7 @@ let swing_mv = (ckp_hi - ckp_lo)*1e3
 if (ckn_hi - ckn_lo)*1e3 lt swing_mv
   let swing_mv = (ckn_hi - ckn_lo)*1e3
 end
-* 20-80% edges and 50% times, each side of its own levels, at the rising edge at 22 ns and the falling at 27 ns
+* 20-80% edges and 50% times, each side of its own levels, at the rising edge at 62 ns and the falling at 67 ns
 let p20 = ckp_lo + 0.2*(ckp_hi - ckp_lo)
 let p50 = ckp_lo + 0.5*(ckp_hi - ckp_lo)
 let p80 = ckp_lo + 0.8*(ckp_hi - ckp_lo)
@@ -175,6 +181,15 @@ let cross_mv = (vx1 - vmid)*1e3
 if abs(vx2 - vmid) gt abs(vx1 - vmid)
   let cross_mv = (vx2 - vmid)*1e3
 end
+* vbcs across the measured window: its mean over 4 ns before the first measured edge and before the last (the same
+* phase of the reference), the latter less the former: the bias's settling left in the window
+let tw5 = tc1 - 5n
+let tw1 = tc1 - 1n
+meas tran vbwa avg v(vbcs) from=$&tw5 to=$&tw1 >> meas.log
+let tw5 = tc2 - 5n
+let tw1 = tc2 - 1n
+meas tran vbwb avg v(vbcs) from=$&tw5 to=$&tw1 >> meas.log
+let vbcs_drift_mv = (vbwb - vbwa)*1e3
 let delay_ps = (tc1 - tr1)*1e12
 let delay_fall_ps = (tcf - tf1)*1e12
 let duty_pct = (tcf - tc1)/(tc2 - tc1)*100
@@ -188,9 +203,10 @@ let power25_mw = p25*1e3
 let power12_mw = p12*1e3
 print ckp_high_v ckp_low_v ckn_high_v ckn_low_v high_below_vdd25_mv swing_mv
 print edge_ps ckp_rise_ps ckp_fall_ps ckn_rise_ps ckn_fall_ps skew_ps cross_mv
-print delay_ps delay_fall_ps duty_pct power_mw power25_mw power12_mw
+print delay_ps delay_fall_ps duty_pct power_mw power25_mw power12_mw vbcs_drift_mv
 * each HBT of the cell: name, collector, emitter (the bench's nets), 1 for an npn13G2v; its largest v(c) - v(e)
-* from 20 ns on (both levels and both edges; the supplies' ramp and the first two edges' settling before it), and the
+* from 52 ns on (both levels and both edges of the settled circuit; the supplies' ramp and the bias's start before
+* it), and the
 * largest of each kind (vce_max_v: npn13G2, vce_hv_max_v: npn13G2v)
 set hn = ( qa1 qa2 qb1 qb2 qd1 qd2 qt1 qt2 qt3 qt4 qt5 qt6 qt7 )
 set hc = ( xr2c.xn xr2c.xn xr2c.xp xr2c.xp ckn ckp xr2c.td xr2c.td xr2c.td xr2c.td xr2c.td xr2c.td xr2c.td )
@@ -203,7 +219,7 @@ let vce_hv_max_v = 0
 let k = 1
 while k le $nh
   let vx = v($hc[$&k]) - v($he[$&k])
-  meas tran vk max vx from=20n >> meas.log
+  meas tran vk max vx from=52n >> meas.log
   echo vce_$hn[$&k]_v = $&vk
   if $hv[$&k] eq 0 and vk gt vce_max_v
     let vce_max_v = vk

@@ -8,26 +8,36 @@
 * Start: no operating point. The supplies ramp from 0 in 1 ns and every run starts with uic (the circuit's
 *   power-up): the bench's operating point did not converge once the data inputs were unbalanced at t = 0
 *   (gmin and source stepping failed), as each sampler's two latches have a balanced operating point besides
-*   their two stable ones. The reference's first two edges (2 and 12 ns) only settle the circuit: a run of
-*   the first loop's cells (2026-12-19) found vbcs still 30% low at 2 ns and ref2cml's clock not yet there at
-*   typical, and the samplers' first sample was then their power-up state, which biased the next decision by
-*   over 25 ps. The edges used are the third (22 ns, the data rising), the fourth (32 ns, the data at its
-*   peak) and the fifth (42 ns, the data falling).
+*   their two stable ones. The figures come from the reference's edges at 52 ns and after: the bias block starts
+*   from the ramp and its vbcs settles to 0.1 mV 32 to 57 ns after it (the bias bench, three corners, under the
+*   top's whole load); in the ref2cml bench's circuit (ten samplers on ref2cml) vbcs rose from 20 ns at slow
+*   and stood within 1 mV of its final value from 36 ns, 0.1 mV from 51 ns (fast: 1 mV from 21 ns; a longer
+*   run of that bench's circuit, 2026-12-20, schematic). A first version measured at 22 to 42 ns, which was
+*   enough with the first loop's bias block (vbcs settled in about 11 ns); at slow with the final bias block it
+*   found no decision point (bracketed 0, 10 peak errors; failure note "mpd_sampler: the sampler bench
+*   measured before the bias had settled"). vbcs_drift_mv (vbcs's mean over the 4 ns before the last measured
+*   edge, 112 ns, less that before the first, 52 ns) shows what settling is left in the window.
+* One transient, paused twice (stop; the data sources altered; resume), so that the circuit settles once:
+*   pause 1 at 34.5 ns: the clock edge at 32 ns, 20 ns before run 2's first, places run 2's data;
+*   run 2: the edges at 52 ns (the data rising), 62 ns (at its peak) and 72 ns (falling); pause 2 at 76 ns;
+*   run 3: the same at 92, 102 and 112 ns; the end at 116 ns.
+* The edges at 42 and 82 ns, with each run's data, give the samplers the value from before the run's first
+* crossing. A version with three transients from the ramp (one for the clock edge, one for each run) ran over
+* the 30 minutes a run is given at typical.
 * Offset: the data's crossing less the clock's (the ckp - ckn crossing at the samplers), measured in each run.
-* A sample "took the crossing" when it reads the data's value after it (1 at the third edge, 0 at the fifth).
-* The data runs 20.25 periods a reference cycle: at the edge before each crossing it stands a quarter period
-* away, so every sampler comes to its crossing holding the value from before it, as an MPD sampler does while
-* the ring's phase moves on (a held value biases the next decision: in a first version of this bench the
-* decision point for falling data moved by 4 to 20 ps with the held value the one after the crossing).
-* The sampler decides before its clock crossing (the master's outputs lag its input), so the decision point
-* is found first:
-*   run 1: the clock edge (the third rising ckp - ckn crossing);
-*   run 2: data at 2.025 GHz, its rising crossings at -110 .. +25 ps from the third edge in 15 ps steps, so
-*     the falling ones at the fifth edge (40.5 periods on) stand at the same offsets; in each direction the
+* A sample "took the crossing" when it reads the data's value after it (1 after the run's first edge, 0 after
+* its third). The data runs 20.25 periods a reference cycle: at the edge before each crossing it stands a
+* quarter period away, so every sampler comes to its crossing holding the value from before it, as an MPD
+* sampler does while the ring's phase moves on (a held value biases the next decision: in a first version of
+* this bench the decision point for falling data moved by 4 to 20 ps with the held value the one after the
+* crossing). The sampler decides before its clock crossing (the master's outputs lag its input), so the
+* decision point is found first:
+*   run 2: data at 2.025 GHz, its rising crossings at -110 .. +25 ps from the 52 ns edge in 15 ps steps, so
+*     the falling ones at the 72 ns edge (40.5 periods on) stand at the same offsets; in each direction the
 *     decision point lies between the latest offset that took the crossing and the earliest that did not;
-*   run 3: offsets -9 .. +9 ps in 2 ps steps about the rising decision point at the third edge, and the
-*     data's frequency set to 40.5 periods from there to the falling decision point at the fifth edge, so
-*     the falling crossings stand at the same offsets about theirs.
+*   run 3: offsets -9 .. +9 ps in 2 ps steps about the rising decision point at the 92 ns edge (placed from
+*     run 2's edge, 40 ns on), and the data's frequency set to 40.5 periods from there to the falling decision
+*     point at the 112 ns edge, so the falling crossings stand at the same offsets about theirs.
 * The phase of each sine is computed from the edge's time (a 50 Ohm source drives about 20 fF, 1 ps); the
 * figures use the offsets measured at the samplers' inputs.
 * Figures (run 3): sample_point_ps (the decision point, negative before the clock crossing: the mean over the
@@ -36,19 +46,20 @@
 * windows between those two offsets: a crossing further than this from the decision point resolves right),
 * misordered (samples that disagree with one decision point in their direction), bracketed (1 when both runs
 * found both answers in both directions; 0 makes the figures above meaningless), peak_errors (samples of the
-* data at its peak, fourth edge, that read low), unresolved (a q at 3 ns after an edge or at the end of a
-* cycle that is neither below 25% nor above 75% of vdd), hold_errors (q at the end of the third edge's
-* cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the third edge), resolve_ns (the latest
+* data at its peak, 102 ns edge, that read low), unresolved (a q at 3 ns after an edge or at the end of a
+* cycle that is neither below 25% nor above 75% of vdd), hold_errors (q at the end of the 92 ns edge's
+* cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the 92 ns edge), resolve_ns (the latest
 * time after an edge at which a master's outputs first stand 0.3 V apart), edge_ns (the clock crossing after
 * the source's 50% point), power_mw of sampler 0 (power25_mw from vdd25, power12_mw from vdd12) over the
-* third edge's cycle; the ring-side load in each clock state: load_q_hold_fc and load_q_track_fc, the charge
+* 92 ns edge's cycle; the ring-side load in each clock state: load_q_hold_fc and load_q_track_fc, the charge
 * into sampler 0's inputs over a rising half-cycle of each (from its source's trough to its peak, the mean of
-* inp and inn) 2 ns after the third edge (clock high, the master holds) and 7 ns after it (clock low, the
+* inp and inn) 2 ns after the 92 ns edge (clock high, the master holds) and 7 ns after it (clock low, the
 * master tracks), and load_step_pct, the track's less the hold's in percent of the hold's (a sampler whose
 * load changes with its clock moves the ring's frequency at every reference edge: the cell with one clocked
 * master tail read 43% here, 1.3 fC against 1.9 fC, and the ring in the mpd bench's circuit ran 1.05% slower
 * with the clock held low than held high). Breakdown: vce_NAME_v, each HBT's largest collector-emitter voltage
-* over the ten samplers in run 3 from 12 ns on; vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
+* over the ten samplers from 52 ns on (runs 2 and 3), the settled circuit's (the bias's start before it: at
+* slow the ref2cml bench read its npn13G2v tails near 2.4 V while their bases were low); vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
 * Run time: 791 s at typical, 782 s at slow, 720 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
 * machine's other cores).
 *---- models
@@ -56,6 +67,7 @@
 *---- parameters
 .param fin=2.025e9
 .csparam vddc={vdd}
+.csparam vdmidc={vdd25-0.16}
 * the phases' level: sines about vdd25 - 0.16 V, 0.15 V amplitude a side
 .param vdmid={vdd25-0.16} vdamp=0.15
 .param ph0=0
@@ -173,15 +185,24 @@ XMrp refl ref vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 Cwref ref 0 10f
 *---- measures
 .control
-* meas results go to meas.log; values carried from one run to the next are variables (set)
-* --- run 1: the clock edge (the data's phase does not matter here)
-tran 2p 23n 0 2p uic
+* meas results go to meas.log; values carried from one pause to the next are variables (set)
+* One transient with two pauses (stop, then alter the data sources and resume): the clock edge at 32 ns places
+* run 2's data, run 2 takes the edges at 52, 62 and 72 ns, run 3 those at 92, 102 and 112 ns; the edges at 42
+* and 82 ns each give the samplers the held value from before the next crossing.
+let vdm = vdmidc
+let vda = 0.15
+let vdna = -0.15
+stop when time = 34.5n
+stop when time = 76n
+tran 2p 116n 0 2p uic
+* --- pause 1 (34.5 ns): the clock edge at 32 ns; run 2's edges stand 20, 30 and 40 ns after it
 let dck = v(ckp) - v(ckn)
-meas tran te when dck=0 rise=1 td=20n >> meas.log
-set te = "$&te"
+meas tran te0 when dck=0 rise=1 td=30n >> meas.log
+let te1 = te0 + 20n
+set te = "$&te1"
 set cenr = 0
 set cenf = 0
-* --- run 2: coarse offsets at 2.025 GHz (the falling crossings at the fifth edge stand at the same offsets)
+* --- run 2: coarse offsets at 2.025 GHz (the falling crossings at the 72 ns edge stand at the same offsets)
 let offs = vector(10)
 let offs[0] = -110e-12
 let offs[1] = -95e-12
@@ -193,21 +214,21 @@ let offs[6] = -20e-12
 let offs[7] = -5e-12
 let offs[8] = 10e-12
 let offs[9] = 25e-12
-alterparam fin = 2.025e9
 let k = 0
 while k lt 10
   let tx = $te + 0 + offs[k]
   let phk = -360*2.025e9*tx
   let phk = phk - 360*floor(phk/360)
-  alterparam ph{$&k} = $&phk
+  alter @vdp{$&k}[sin] = [ $&vdm $&vda 2.025e9 0 0 $&phk ]
+  alter @vdn{$&k}[sin] = [ $&vdm $&vdna 2.025e9 0 0 $&phk ]
   let k = k + 1
 end
-reset
-tran 2p 45.5n 0 2p uic
+resume
+* --- pause 2 (76 ns): run 2's brackets
 let dck = v(ckp) - v(ckn)
-meas tran ta when dck=0 rise=1 td=20n >> meas.log
-meas tran tm when dck=0 rise=2 td=20n >> meas.log
-meas tran tb when dck=0 rise=3 td=20n >> meas.log
+meas tran ta when dck=0 rise=1 td=50n >> meas.log
+meas tran tm when dck=0 rise=2 td=50n >> meas.log
+meas tran tb when dck=0 rise=3 td=50n >> meas.log
 let vh = vddc
 let vhalf = vh/2
 let lr = -1
@@ -275,11 +296,14 @@ if br eq 0
 end
 set cenr = "$&dr"
 set cenf = "$&df"
-* run 3's frequency: 40.5 periods from the rising decision point at the third edge to the falling one at the fifth
+* run 3's frequency: 40.5 periods from the rising decision point at its first edge to the falling one at its third
 let fd = 40.5/(20n + df - dr)
 set fd = "$&fd"
 echo run 2: decision point rising $&dr s, falling $&df s, bracketed $&br, run 3 at $&fd Hz
-* --- run 3: fine offsets about each direction's decision point
+echo clock edge: from pause 1 $te s, run 2 $&ta s
+* run 3 places its data from run 2's clock edge, 40 ns on
+set te2 = "$&ta"
+* --- run 3: fine offsets about each direction's decision point, at the edges 40 ns after run 2's
 let offs = vector(10)
 let offs[0] = -9e-12
 let offs[1] = -7e-12
@@ -291,21 +315,20 @@ let offs[6] = 3e-12
 let offs[7] = 5e-12
 let offs[8] = 7e-12
 let offs[9] = 9e-12
-alterparam fin = $fd
 let k = 0
 while k lt 10
-  let tx = $te + $cenr + offs[k]
+  let tx = $te2 + 40n + $cenr + offs[k]
   let phk = -360*$fd*tx
   let phk = phk - 360*floor(phk/360)
-  alterparam ph{$&k} = $&phk
+  alter @vdp{$&k}[sin] = [ $&vdm $&vda $fd 0 0 $&phk ]
+  alter @vdn{$&k}[sin] = [ $&vdm $&vdna $fd 0 0 $&phk ]
   let k = k + 1
 end
-reset
-tran 2p 45.5n 0 2p uic
+resume
 let dck = v(ckp) - v(ckn)
-meas tran ta when dck=0 rise=1 td=20n >> meas.log
-meas tran tm when dck=0 rise=2 td=20n >> meas.log
-meas tran tb when dck=0 rise=3 td=20n >> meas.log
+meas tran ta when dck=0 rise=1 td=90n >> meas.log
+meas tran tm when dck=0 rise=2 td=90n >> meas.log
+meas tran tb when dck=0 rise=3 td=90n >> meas.log
 let nunres = 0
 let npeak = 0
 let nhold = 0
@@ -348,7 +371,7 @@ while k lt 10
   let nunres = nunres + ((q13 gt 0.25*vh) and (q13 lt 0.75*vh)) + ((q1e gt 0.25*vh) and (q1e lt 0.75*vh))
   let nunres = nunres + ((q23 gt 0.25*vh) and (q23 lt 0.75*vh))
   let nhold = nhold + ((q13 gt vhalf) ne (q1e gt vhalf))
-  * q's edge after the third edge, where a sampler that took the crossing rises
+  * q's edge after the 92 ns edge, where a sampler that took the crossing rises
   if q13 gt vhalf
     meas tran tq when qk=$&vhalf rise=1 td=$&ta >> meas.log
     if tq - ta gt qdel
@@ -414,7 +437,7 @@ let p12 = i(vm12)*v(vdd12)
 meas tran pa25 avg p25 from=$&ta to=$&tm >> meas.log
 meas tran pa12 avg p12 from=$&ta to=$&tm >> meas.log
 * the ring-side load in each clock state: the charge into sampler 0's inputs over a rising half-cycle of each
-* input (from its source's trough to its peak), 2 ns after the third edge (clock high: the master holds) and
+* input (from its source's trough to its peak), 2 ns after the 92 ns edge (clock high: the master holds) and
 * 7 ns after it (clock low: the master tracks)
 let tper = 1/$fd
 let qlh = 0
@@ -440,6 +463,15 @@ let qll = -(qa + qb)/2
 let load_q_hold_fc = qlh*1e15
 let load_q_track_fc = qll*1e15
 let load_step_pct = (qll - qlh)/qlh*100
+* vbcs across the measured window: its mean over 4 ns before the first measured edge and before the last (the same
+* phase of the reference), the latter less the former: the bias's settling left in the window
+let tw5 = $te2 - 5n
+let tw1 = $te2 - 1n
+meas tran vbwa avg v(vbcs) from=$&tw5 to=$&tw1 >> meas.log
+let tw5 = tb - 5n
+let tw1 = tb - 1n
+meas tran vbwb avg v(vbcs) from=$&tw5 to=$&tw1 >> meas.log
+let vbcs_drift_mv = (vbwb - vbwa)*1e3
 let sample_point_ps = (dr + df)/2*1e12
 let rise_fall_ps = (dr - df)*1e12
 let aperture_ps = abs(sr - lr)*1e12
@@ -453,15 +485,15 @@ let unresolved = nunres
 let hold_errors = nhold
 let q_delay_ns = qdel*1e9
 let resolve_ns = tres*1e9
-let edge_ns = (ta - 22.04e-9)*1e9
+let edge_ns = (ta - 92.04e-9)*1e9
 let power_mw = (pa25 + pa12)*1e3
 let power25_mw = pa25*1e3
 let power12_mw = pa12*1e3
 print sample_point_ps rise_fall_ps aperture_ps misordered bracketed
 print peak_errors unresolved hold_errors q_delay_ns resolve_ns edge_ns power_mw power25_mw power12_mw
-print load_q_hold_fc load_q_track_fc load_step_pct
+print load_q_hold_fc load_q_track_fc load_step_pct vbcs_drift_mv
 * each HBT of a sampler: name, collector, emitter (the cell's nets), 1 for an npn13G2v; its largest v(c) - v(e) in
-* run 3 from 12 ns on (the supplies' ramp and the first edge's settling before it) over all ten samplers, and the
+* runs 2 and 3, from 52 ns on (the supplies' ramp and the bias's start before it), over all ten samplers, and the
 * largest of each kind
 * (vce_max_v: npn13G2, vce_hv_max_v: npn13G2v)
 set hn = ( qtd qm1 qm2 qtm qcm1 qcm2 qk1 qk2 qcm3 qm3 qm4 qts qcs1 qcs2 qs1 qs2 qs3 qs4 )
@@ -477,7 +509,7 @@ while k le $nh
   let j = 0
   while j lt 10
     let vx = v(xs{$&j}.$hc[$&k]) - v(xs{$&j}.$he[$&k])
-    meas tran vk max vx from=12n >> meas.log
+    meas tran vk max vx from=52n >> meas.log
     if vk gt vkm
       let vkm = vk
     end

@@ -21,8 +21,9 @@ keep the clock's high level 0.8 V below vdd25. The converter's 6-unit tails are 
 
 **After.** The ref2cml bench (2026-12-19, transistor schematic): swing_mv 343, 289, 380, edge_ps 123, 173, 95, high_below_vdd25_mv 787, 670, 870, skew_ps 18, 22, 17 (typical, slow, fast); the driver pair at or below 1.08 V, the converter's npn13G2v at or below 1.53 V.
 
-**Open.** At slow the swing is still 289 mV, under 300 mV. These runs use the first loop's bias block; its
-rebuild, which holds the unit current at 100 uA at every corner, was not in the tree when they ran. How much of
-the slow corner's shortfall is the unit current and how much the driver itself is not settled here; the runs
-with the rebuilt bias block are still to be made, and a driver of more units is the fix if they still read
-under 300 mV.
+**Open, then closed by the final bias block.** At slow the swing was still 289 mV with the first loop's bias
+block, under 300 mV. With the final bias block (its unit current goes as 1/R(rppd), so a swing is a ratio of
+rppd at every corner) and the bench measuring once the bias has settled (the edges at 62 to 72 ns; failure note
+"mpd_sampler: the sampler bench measured before the bias had settled"), the ref2cml bench (2026-12-20,
+transistor schematic) read swing_mv 345, 343 and 346, edge_ps 79, 102 and 63, skew_ps 5.7, 7.0 and 5.4
+(typical, slow, fast), with the cell unchanged.
