@@ -24,6 +24,11 @@
 * rshunt: 100 MOhm from every node to ground (26 nA at vdd25, against currents of 100 uA and more), a simulator aid:
 * with the bandgap-referred bias the operating points at the slow and fast corners did not converge without it
 * (1 GOhm served slow, not fast; signoff sim, 2026-12-19)
+* Open: at typical the operating point fails with 100 MOhm (signoff sim, 2026-12-20: gmin and source stepping,
+* then timestep too small); operating points alone of this deck converged at typical with 50 MOhm, 200 MOhm and
+* 1 GOhm, at slow with 50 and 200 MOhm, at fast with 100 MOhm but not within 2 minutes with 50 or 200 MOhm (ngspice
+* op, 2026-12-20):
+* no value tried serves all three (failure note "cml_buf: the buffer bench's operating point at typical")
 .option method=trap rshunt=1e8
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
