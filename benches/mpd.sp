@@ -8,52 +8,76 @@
 * The ring's other loads, so that every phase sees what it drives in the top:
 *   - the first cml_div2 on p0/p5 and the four dummy cml_div2 on the other pairs, the blocks themselves (the
 *     first divider's next stage is left off, as the dummies' is in the top);
-*   - for each cml_buf, its input stage (buf_in below): the cml_buf's two input followers and their sinks as
-*     in the block, each follower loaded by the three clock-pair bases it drives there (master 1 unit, slave
-*     3 units, output gate 6 units), lumped as one npn13G2 Nx=3 pair on a 10-unit tail, collectors on vdd25,
-*     plus the block's 3 fF of wire. The ring sees only the followers' bases, so the rest of the buffer (the
-*     enable, the retiming latches and the output gate, 36 of its 45 devices) is left out: it is no load on
-*     the ring; with the whole buffers a 14 ns run took 57 s against 36 s at typical, which would bring
-*     the bench to the 30 minutes that a bench run may take. The stand-in is a little lighter: at typical,
-*     band 4, vint 0.563 V, the ring ran at 2019.6 MHz with it and 2003.2 MHz with the ten whole cml_buf
-*     (enabled, 80 fF a side on each output), a 0.8% difference that the search's vint takes up.
-* Start: no operating point. The supplies ramp from 0 in 1 ns and every run starts with uic (the circuit's
+*   - for each cml_buf, its input stage (buf_in below), as in the block: the two input followers with their
+*     collectors on ci (the 0.75 kOhm drop and its 300 fF to vdd25) and their npn13G2v sinks, each follower
+*     loaded by the three clock pairs it drives there (master 1 unit, slave 3 units, output gate 6 units,
+*     with the block's devices and tails), plus the block's 3 fF of wire. The pairs' collectors sit on a
+*     bench supply at vdd25 - 0.9 V, the level of the emitters of the pairs above the clock pairs in the
+*     block, so that their Vce (about 0.9 V) and base-collector charge are the block's. (The three pairs
+*     lumped as one Nx=3 pair on four parallel tails stopped the fast corner's run at 292 ns: a tail's
+*     self-heating node went to NaN, time step too small.) The ring sees only the followers' bases,
+*     so the rest of the buffer (the enable, the retiming latches and the output gate) is left out: it is no
+*     load on the ring, and the whole buffers cost time (a 14 ns run took 57 s against 36 s at typical). At
+*     typical, band 4, vint 0.5521 V, 40 periods from 80 ns of a run from the power-up, the ring ran at
+*     2019.06 MHz with the stand-in and 2018.93 MHz with the ten whole cml_buf (enabled, 50 fF a side on each
+*     output beside the block's 30 fF of wire): 0.006% (2026-12-20, the blocks of commit 845746d, ngspice on
+*     this deck's circuit, schematic).
+* Start: no operating point. The supplies ramp from 0 in 1 ns and the run starts with uic (the circuit's
 *   power-up; the operating point of ten samplers and the ring did not converge, gmin and source stepping
 *   included); an .ic of 0.2 V on p5 starts the ring in its first periods, and vcm starts at its level.
-* Search (.control), short runs (26 ns) of the same circuit (so a mismatch sample keeps its mismatch): the
-* ring's frequency from p0 - p5's rising crossings after 14 ns, over the whole ring periods within one reference
-* period (8 periods first, for their number). The window holds a whole reference period so that the reading
-* does not depend on the clock's state: with a master whose data pair sat on the clock-switched tail the
-* samplers loaded the ring more while their clock was low, the ring ran about 1.1% slower in that half, and an
-* 8-period window read up to 7 MHz off. The present mpd_sampler keeps its load the same in both halves (with
-* the reference held low and held high the ring in this circuit runs within 0.01% at every corner, the
-* sampler's header), so the whole-period window now costs nothing and is kept. The ring is still settling at
-* 14 to 24 ns: the final run's window read 4.6 MHz (typical) and 5.0 MHz (slow) below the search's last run
-* with that earlier sampler and 5.1 MHz (typical) with the present one, so the reading is taken at a 0.75%
-* offset rather than 1%. The post script takes it only with the edge-timed frequency within 10 MHz of a 1%
-* offset from 2.0 GHz.
-*   Band: from the parameter band, the ring runs at vint 0.30 V; if it is above 2.02 GHz there, the band moves
-*   up one (a higher band code is slower); else it runs at 0.90 V, and if it is below 2.02 GHz there, the band
-*   moves down one; at most three moves, one way. A ring that can't hold 2.02 GHz in vint 0.30 .. 0.90 V in
-*   the bands tried ends the deck with search_reached = 0 and exit 1, and no reading.
-*   vint: secant steps from the two ends, kept inside 0.30 .. 0.90 V, until within 1 MHz of 2.02 GHz, at most
-*   five. The deck prints search_band, search_vint_v, search_ring_ghz, search_runs and search_reached.
-* Final run: reference edge k at tdr + k*tref; edges 0 and 1 are settling, then 32 cycles. The ten q are taken
-* 5 ns after each of the 33 source edges 2 .. 34 (q holds the sample of its edge for the cycle): mpd_codes.txt;
-* p0 and p5 over the same window: mpd_p0.txt. benches/mpd_post.py decodes the codes with model/mpd.py and
-* prints freq_err_mhz, mpd_freq_mhz, edge_freq_mhz and bubbles. The deck prints the supplies' power over the
-* window (p25_mw, p12_mw: this bench's circuit, not the IP's).
+* One transient (.control) from the power-up, stopped 3 ns after the end of each search window (stop, alter,
+*   resume; a window's whole periods may run past its end while the ring settles), so that the ring is never
+*   restarted and the reading follows the search's last window with nothing changed. A window is the whole
+*   ring periods within one reference period (from p0 - p5's rising crossings; 8 periods first, for their
+*   number), so that the reading does not depend on the clock's state.
+*   Earlier the search was short runs (26 ns) from the power-up each, read at 14 to 24 ns, and a separate
+*   final run: the ring was still settling from its power-up at 14 to 24 ns and the final window (27 to
+*   347 ns) read 10.4 MHz below the search's last window at typical (2009.8 against 2020.3 MHz; the failure
+*   note "MPD bench: the search read the ring before it had settled"). With the present V-to-Is the ring
+*   settles later still: at slow, band 3, vint 0.60 V, it ran 1614, 1392, 1670, 1895 and 1930 MHz over the
+*   reference periods from 10 to 60 ns and 1934.3 MHz +- 0.2 from 60 to 200 ns.
+*   Search: from a table by corner (the parameters band and vstart), the first window ending at 70 ns; each
+*   window not within 0.25 MHz of 2.02 GHz takes a secant step (the slope from the last two points of the
+*   band more than 10 mV apart, kept within 0.3 .. 3 GHz/V; at first 0.9 GHz/V, the architecture's gain at
+*   2.0 GHz), kept inside 0.30 .. 0.90 V, and the next window ends 19 ns after the step (6 ns of settling).
+*   A window at 0.30 V still above 2.02 GHz moves the band up one (a higher band code is slower), one at
+*   0.90 V still below moves it down one, and vint goes to 0.60 V; at most three moves, one way. A window
+*   within 0.25 MHz is followed by one with nothing changed, and the search ends on the second of two such
+*   windows. At most 16 windows. A ring that can't hold 2.02 GHz in vint 0.30 .. 0.90 V in the bands tried,
+*   or a search that does not end within 16 windows, ends the deck with search_reached = 0 and exit 1, and no
+*   reading. The deck prints search_band, search_vint_v, search_ring_ghz (the last window), search_runs
+*   (windows) and search_reached. A transient that ends before a window's stop or the reading's end (a
+*   simulator failure) ends the deck with exit 1 rather than read stale crossings.
+* Reading: reference edge k at tdr + k*tref; the ten q are taken 5 ns after each of the 33 source edges that
+*   follow the search's last window (q holds the sample of its edge for the cycle; window_start_ns is the
+*   first sample's time): mpd_codes.txt; p0 and p5 of the whole run: mpd_p0.txt. benches/mpd_post.py decodes
+*   the codes with model/mpd.py and prints freq_err_mhz, mpd_freq_mhz, edge_freq_mhz (over the samples'
+*   window) and bubbles, and refuses a run whose edge-timed frequency is more than 1 MHz from 2.02 GHz. The
+*   deck prints the supplies' power over the window (p25_mw, p12_mw: this bench's circuit, not the IP's;
+*   the stand-in's collector current, which the block draws from vdd25, is counted at vdd25).
 * Time step: at most 10 ps, 50 steps a period of the ring at 2.0 GHz. KLU solves the matrix (transient only).
+* Time (one thread, signoff sim, schematic, 2026-12-20, on a machine shared with about nine runs on eight
+*   cores): typical 37.6 minutes (3 windows, reading from 107 ns), slow 40.3 minutes (7 windows, from 177 ns),
+*   fast not measured: its run stopped at 292.345 ns after 34.0 minutes with 115 ns of its reading left
+*   (about 48 minutes whole at that pace, over the bench's 45). The 70 ns before the first window take about
+*   7 minutes, each further window about 1. At fast a NaN in a stand-in's output-gate pair or tail 0.345 ns
+*   after a reference edge has stopped every run (the failure note "MPD bench: the search read the ring
+*   before it had settled", its section "Open").
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters
-* the first band to try (the search moves it): the ring's header puts 2.0 GHz in band 4 at vint 0.59 V at
-* typical with the top's loads
-.csparam band=4
+* the search's start, a table by corner (slow, typical, fast by vdd), near where this deck's search ended
+* (signoff sim, schematic, 2026-12-20: typical ended at band 4, 0.5738 V; slow from band 3, 0.69 V ended at
+* band 2, 0.5700 V in 7 windows and 43.6 minutes; fast read 2024.06 MHz at band 6, 0.5197 V, and 2020.21 MHz
+* at 0.5155 V); the search moves from there, so a stale table costs windows, not the reading
+.csparam band={vdd < 1.17 ? 2 : (vdd < 1.23 ? 4 : 6)}
+.csparam vstart={vdd < 1.17 ? 0.5700 : (vdd < 1.23 ? 0.5731 : 0.5155)}
 .csparam ftarget=2.02e9
 .csparam vddc={vdd}
 * reference: 10 ns period, 200 ps edges, first rising edge at 2 ns
 .param tref=10n tr=200p tdr=2n
+.csparam trefc={tref}
+.csparam tdrc={tdr}
 *---- stimulus
 * supplies ramp up in 1 ns (the power-up every run starts with)
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
@@ -102,32 +126,47 @@ Xs8 p8 p3 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
 Xs9 p9 p4 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
 *---- loads
 * the input stage of a cml_buf (see the header): followers and sinks as in the block, their load lumped
-.subckt buf_in inp inn vbcs vdd25 vss
-XQi1  vdd25 inp aip vss npn13G2 Nx=1
-XQi2  vdd25 inn ain vss npn13G2 Nx=1
-XQsi1 aip vbcs esi1 vss npn13G2 Nx=1
+.subckt buf_in inp inn vbcs vcl vdd25 vss
+XRci  vdd25 ci vss rppd w=1u l=2.78u
+XCci  vdd25 ci cap_cmim w=14.1u l=14.1u
+XQi1  ci inp aip vss npn13G2 Nx=1
+XQi2  ci inn ain vss npn13G2 Nx=1
+XQsi1 aip vbcs esi1 vss npn13G2v Nx=1
 XRsi1 esi1 vss vss rppd w=1u l=7.42u
-XQsi2 ain vbcs esi2 vss npn13G2 Nx=1
+XQsi2 ain vbcs esi2 vss npn13G2v Nx=1
 XRsi2 esi2 vss vss rppd w=1u l=7.42u
-XQl1  vdd25 aip tl vss npn13G2 Nx=3
-XQl2  vdd25 ain tl vss npn13G2 Nx=3
-XQtl1 tl vbcs etl1 vss npn13G2 Nx=5
-XRtl1 etl1 vss vss rppd w=5u l=7.42u
-XQtl2 tl vbcs etl2 vss npn13G2 Nx=5
-XRtl2 etl2 vss vss rppd w=5u l=7.42u
+* the three clock pairs the followers drive in the block (master 1 unit, slave 3 units, output gate 6 units as
+* two 3-unit tails), their collectors on vcl
+XQcm1 vcl aip tm vss npn13G2 Nx=1
+XQcm2 vcl ain tm vss npn13G2 Nx=1
+XQtm  tm vbcs etm vss npn13G2v Nx=1
+XRtm  etm vss vss rppd w=1u l=7.42u
+XQcs1 vcl ain ts vss npn13G2 Nx=1
+XQcs2 vcl aip ts vss npn13G2 Nx=1
+XQts  ts vbcs ets vss npn13G2v Nx=3
+XRts  ets vss vss rppd w=3u l=7.42u
+XQa1  vcl aip to vss npn13G2 Nx=1
+XQa2  vcl ain to vss npn13G2 Nx=1
+XQto1 to vbcs eto1 vss npn13G2v Nx=3
+XRto1 eto1 vss vss rppd w=3u l=7.42u
+XQto2 to vbcs eto2 vss npn13G2v Nx=3
+XRto2 eto2 vss vss rppd w=3u l=7.42u
 Cwa1 aip vss 3f
 Cwa2 ain vss 3f
 .ends buf_in
-Xb0 p0 p5 vbcs vdd25 0 buf_in
-Xb1 p1 p6 vbcs vdd25 0 buf_in
-Xb2 p2 p7 vbcs vdd25 0 buf_in
-Xb3 p3 p8 vbcs vdd25 0 buf_in
-Xb4 p4 p9 vbcs vdd25 0 buf_in
-Xb5 p5 p0 vbcs vdd25 0 buf_in
-Xb6 p6 p1 vbcs vdd25 0 buf_in
-Xb7 p7 p2 vbcs vdd25 0 buf_in
-Xb8 p8 p3 vbcs vdd25 0 buf_in
-Xb9 p9 p4 vbcs vdd25 0 buf_in
+* the clock pairs' collectors in the block are the emitters of the pairs above them (the latches' data pairs
+* and the gate's upper pair), one Vbe below a level near vdd25: a bench supply at that level
+Vcl vcl 0 pwl(0 0 1n {vdd25-0.9})
+Xb0 p0 p5 vbcs vcl vdd25 0 buf_in
+Xb1 p1 p6 vbcs vcl vdd25 0 buf_in
+Xb2 p2 p7 vbcs vcl vdd25 0 buf_in
+Xb3 p3 p8 vbcs vcl vdd25 0 buf_in
+Xb4 p4 p9 vbcs vcl vdd25 0 buf_in
+Xb5 p5 p0 vbcs vcl vdd25 0 buf_in
+Xb6 p6 p1 vbcs vcl vdd25 0 buf_in
+Xb7 p7 p2 vbcs vcl vdd25 0 buf_in
+Xb8 p8 p3 vbcs vcl vdd25 0 buf_in
+Xb9 p9 p4 vbcs vcl vdd25 0 buf_in
 * the logic's inputs: q0..q9 and (at the pfd) ref, each a standard-cell-sized inverter input plus 10 fF of wire
 .subckt logic_in a vdd vss
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -155,143 +194,194 @@ Vsp ib_prop 0 {vdd-0.5}
 .option method=trap klu
 .control
 set num_threads=1
-save v(vdd25) v(vdd12) v(p0) v(p5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) i(vd25) i(vd12)
-* the search's state is kept in variables (set): a vector (let) belongs to the plot of the run it was made in
+save v(vdd25) v(vdd12) v(p0) v(p5) i(vd25) i(vd12) i(vcl)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
+* the search and the reading are one transient from the power-up, stopped 3 ns after each window's end
+* the search's state is kept in variables (set): numbers as text
 set vlo = 0.30
 set vhi = 0.90
+set v0 = 0.60
 set ft = "$&ftarget"
-set nruns = 0
-* ---- the band: the ring at the ends of the vint range; a higher band code is slower
 set bd = "$&band"
-set reached = 0
 set moves = 0
 set way = 0
-while $moves lt 4
-  let bit0 = $bd - 2*floor($bd/2)
-  let bit1 = floor($bd/2) - 2*floor($bd/4)
-  let bit2 = floor($bd/4)
-  let vb0v = bit0*vddc
-  let vb1v = bit1*vddc
-  let vb2v = bit2*vddc
-  alter vb0 dc = $&vb0v
-  alter vb1 dc = $&vb1v
-  alter vb2 dc = $&vb2v
-  alter vvint dc = $vlo
-  tran 10p 26n 0 10p uic
+set st = 3
+set done = 0
+set reached = 0
+set steps = 0
+set first = 1
+set move = 0
+set havea = 0
+set va = 0
+set fa = 0
+set vb = "$&vstart"
+set k0 = 0.9e9
+set k = $k0
+set tendv = 70e-9
+let tmin = 70n
+let tol = 0.25e6
+let settle = 6n
+let bit0 = $bd - 2*floor($bd/2)
+let bit1 = floor($bd/2) - 2*floor($bd/4)
+let bit2 = floor($bd/4)
+let vb0v = bit0*vddc
+let vb1v = bit1*vddc
+let vb2v = bit2*vddc
+alter vb0 dc = $&vb0v
+alter vb1 dc = $&vb1v
+alter vb2 dc = $&vb2v
+alter vvint dc = $vb
+while $done eq 0
+  let tstp = $tendv + 3n
+  delete all
+  stop when time > $&tstp
+  if $first eq 1
+    set first = 0
+    tran 10p 800n 0 10p uic
+  else
+    resume
+  end
+  let tend = $tendv
+  let tstp = tend + 3n
+  let tlast = time[length(time) - 1]
+  if tlast lt tstp
+    echo the transient ended at $&tlast s, before the window stop at $&tstp s
+    quit 1
+  end
+* ---- the ring's frequency over the whole periods within the reference period that ends at tend
   let dp = v(p0) - v(p5)
-  meas tran ta when dp=0 rise=1 td=14n >> meas.log
-  meas tran tb when dp=0 rise=9 td=14n >> meas.log
+  let tw = tend - 10n
+  meas tran ta when dp=0 rise=1 td=$&tw >> meas.log
+  meas tran tb when dp=0 rise=9 td=$&tw >> meas.log
   let nper = floor(8/(tb - ta)*10n + 0.5)
   let nlast = nper + 1
-  meas tran tb when dp=0 rise=$&nlast td=14n >> meas.log
+  meas tran tb when dp=0 rise=$&nlast td=$&tw >> meas.log
   let fr = nper/(tb - ta)
-  set flo = "$&fr"
-  let n = $nruns + 1
-  set nruns = "$&n"
-  echo band $bd: $flo Hz at vint $vlo V
-  if $flo gt $ft
-    if $way lt 0 or $bd ge 7
-      break
+  set fm = "$&fr"
+  let n = $steps + 1
+  set steps = "$&n"
+  echo window $steps to $&tend s: band $bd, vint $vb V: $fm Hz
+  let off = $fm - $ft
+  let tnext = tstp + settle + 10n
+  if abs(off) lt tol
+* ---- within tol: done on the second such window in a row with nothing changed, after tmin
+    if $st eq 4 and tend ge tmin
+      set done = 1
+      set reached = 1
+    else
+      set st = 4
+      let tnext = tend + 10n
     end
-    set way = 1
-    let n = $bd + 1
-    set bd = "$&n"
-    let n = $moves + 1
-    set moves = "$&n"
-    continue
-  end
-  alter vvint dc = $vhi
-  tran 10p 26n 0 10p uic
-  let dp = v(p0) - v(p5)
-  meas tran ta when dp=0 rise=1 td=14n >> meas.log
-  meas tran tb when dp=0 rise=9 td=14n >> meas.log
-  let nper = floor(8/(tb - ta)*10n + 0.5)
-  let nlast = nper + 1
-  meas tran tb when dp=0 rise=$&nlast td=14n >> meas.log
-  let fr = nper/(tb - ta)
-  set fhi = "$&fr"
-  let n = $nruns + 1
-  set nruns = "$&n"
-  echo band $bd: $fhi Hz at vint $vhi V
-  if $fhi lt $ft
-    if $way gt 0 or $bd le 0
-      break
+  else
+* ---- a secant step (the slope from the last two points of this band more than 10 mV apart, else the last
+*      slope, at first k0), or a band move when vint stands at an end and the ring is still on that side
+    set st = 3
+    if $havea eq 1 and abs($vb - $va) gt 10e-3
+      let kk = ($fm - $fa)/($vb - $va)
+      if kk lt 0.3e9
+        let kk = 0.3e9
+      end
+      if kk gt 3e9
+        let kk = 3e9
+      end
+      set k = "$&kk"
     end
-    set way = -1
-    let n = $bd - 1
-    set bd = "$&n"
-    let n = $moves + 1
-    set moves = "$&n"
-    continue
+    let vc = $vb + ($ft - $fm)/$k
+    if abs($vb - $vlo) lt 1e-6 and $fm gt $ft
+      if $way lt 0 or $bd ge 7 or $moves ge 3
+        set done = 1
+      else
+        set way = 1
+        let n = $bd + 1
+        set bd = "$&n"
+        set move = 1
+      end
+    end
+    if abs($vb - $vhi) lt 1e-6 and $fm lt $ft
+      if $way gt 0 or $bd le 0 or $moves ge 3
+        set done = 1
+      else
+        set way = -1
+        let n = $bd - 1
+        set bd = "$&n"
+        set move = 1
+      end
+    end
+    if vc lt $vlo
+      let vc = $vlo
+    end
+    if vc gt $vhi
+      let vc = $vhi
+    end
+    set havea = 1
+    set va = $vb
+    set fa = $fm
+    set vb = "$&vc"
   end
-  set reached = 1
-  break
-end
-if $reached eq 0
-  let search_band = $bd
-  let search_reached = 0
-  print search_band search_reached
-  echo the ring can not reach 2.02 GHz with vint in 0.30 .. 0.90 V in the bands tried
-  quit 1
-end
-* ---- vint: secant steps from the two ends, inside the range
-set va = $vlo
-set fa = $flo
-set vb = $vhi
-set fb = $fhi
-set k = 0
-while $k lt 5
-  let off = abs($fb - $ft)
-  if off lt 1e6
-    break
+  if $steps ge 16
+    set done = 1
   end
-  let vc = $vb + ($ft - $fb)*($vb - $va)/($fb - $fa)
-  if vc lt $vlo
-    let vc = $vlo
+  if $done eq 0
+    if $move eq 1
+      set move = 0
+      let n = $moves + 1
+      set moves = "$&n"
+      set havea = 0
+      set vb = $v0
+      set k = $k0
+    end
+    let bit0 = $bd - 2*floor($bd/2)
+    let bit1 = floor($bd/2) - 2*floor($bd/4)
+    let bit2 = floor($bd/4)
+    let vb0v = bit0*vddc
+    let vb1v = bit1*vddc
+    let vb2v = bit2*vddc
+    alter vb0 dc = $&vb0v
+    alter vb1 dc = $&vb1v
+    alter vb2 dc = $&vb2v
+    alter vvint dc = $vb
+    let tend = tnext
+    set tendv = "$&tend"
   end
-  if vc gt $vhi
-    let vc = $vhi
-  end
-  set va = $vb
-  set fa = $fb
-  set vb = "$&vc"
-  alter vvint dc = $vb
-  tran 10p 26n 0 10p uic
-  let dp = v(p0) - v(p5)
-  meas tran ta when dp=0 rise=1 td=14n >> meas.log
-  meas tran tb when dp=0 rise=9 td=14n >> meas.log
-  let nper = floor(8/(tb - ta)*10n + 0.5)
-  let nlast = nper + 1
-  meas tran tb when dp=0 rise=$&nlast td=14n >> meas.log
-  let fr = nper/(tb - ta)
-  set fb = "$&fr"
-  echo vint $vb V: $fb Hz
-  let n = $nruns + 1
-  set nruns = "$&n"
-  let n = $k + 1
-  set k = "$&n"
 end
 let search_band = $bd
 let search_vint_v = $vb
-let search_ring_ghz = $fb/1e9
-let search_runs = $nruns
+let search_ring_ghz = $fm/1e9
+let search_runs = $steps
 let search_reached = $reached
 print search_band search_vint_v search_ring_ghz search_runs search_reached
-* ---- final run: samples 5 ns after the source edges 2 .. 34 (32 cycles)
-alter vvint dc = $vb
-tran 10p 348n 26n 10p uic
+if $reached eq 0
+  echo the search did not hold the ring within 0.25 MHz of 2.02 GHz (vint 0.30 .. 0.90 V, the bands tried)
+  quit 1
+end
+* ---- the reading: the ten q 5 ns after the next 33 source edges (32 cycles), nothing changed from the
+*      search's last window on
+let kedge = floor((tend - tdrc)/trefc + 1e-3) + 1
+let tw0 = tdrc + kedge*trefc + 5n
+let tw1 = tw0 + 32*trefc
+let tstp = tw1 + 0.5n
+delete all
+stop when time > $&tstp
+resume
+let tlast = time[length(time) - 1]
+if tlast lt tstp
+  echo the transient ended at $&tlast s, before the reading end at $&tstp s
+  quit 1
+end
+let window_start_ns = tw0*1e9
+print window_start_ns
 set tplot = $curplot
-let pw25 = -v(vdd25)*i(vd25)
+let pw25 = -v(vdd25)*(i(vd25) + i(vcl))
 let pw12 = -v(vdd12)*i(vd12)
-meas tran p25 avg pw25 from=27n to=347n >> meas.log
-meas tran p12 avg pw12 from=27n to=347n >> meas.log
+meas tran p25 avg pw25 from=$&tw0 to=$&tw1 >> meas.log
+meas tran p12 avg pw12 from=$&tw0 to=$&tw1 >> meas.log
 let p25_mw = p25*1e3
 let p12_mw = p12*1e3
 print p25_mw p12_mw
 set wr_singlescale
 set wr_vecnames
 wrdata mpd_p0.txt v(p0) v(p5)
-let ts = 27n + 10n*vector(33)
+let ts = tw0 + trefc*vector(33)
 setplot new
 let time = {$tplot}.ts
 setscale time
