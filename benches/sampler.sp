@@ -60,8 +60,11 @@
 * with the clock held low than held high). Breakdown: vce_NAME_v, each HBT's largest collector-emitter voltage
 * over the ten samplers from 52 ns on (runs 2 and 3), the settled circuit's (the bias's start before it: at
 * slow the ref2cml bench read its npn13G2v tails near 2.4 V while their bases were low); vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
-* Run time: 791 s at typical, 782 s at slow, 720 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
-* machine's other cores).
+* Run time: 1146 s at typical, 1141 s at slow, 1150 s at fast (signoff sim, one core, 2026-12-20, with other runs on
+* the machine's other cores). Figures of those runs (typical / slow / fast, transistor schematic): sample_point_ps
+* -31.1 / -29.2 / -30.2, rise_fall_ps -0.02 / -0.01 / -2.03, aperture_ps 2, bracketed 1, no misordered, peak,
+* unresolved or hold errors, q_delay_ns 0.69 / 0.93 / 0.51, vbcs_drift_mv -0.025 / 0.048 / -0.017, vce_max_v
+* 1.16 / 1.18 / 1.15 (XQcm1/XQcm2), vce_hv_max_v 1.51 / 1.45 / 1.59 (XQtd).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells
 *---- parameters
