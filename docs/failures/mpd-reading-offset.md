@@ -68,6 +68,9 @@ self-heating (selft = 0, start 0.5155 V; then at the gate pair xb9.xqa2), and 29
 table above, 21 reference edges into its reading (the lumped stand-in's run had stopped at 292 ns too). The
 first run's point failed the same way with rshunt = 1e12, with Sparse in place of KLU and with gmin = 1e-10
 (ngspice on the run's deck), so it is a device evaluation, not the matrix solver; method = gear ran the ring
-0.8% slow at 70 ns (2008.23 against 2024.06 MHz at 0.5197 V) and was not kept. The cause is not found and
+0.8% slow at 70 ns (2008.23 against 2024.06 MHz at 0.5197 V) and was not kept. A run that saved xb9's nodes
+to the stop at 72.345 ns (start 0.5152 V, ngspice on the run's deck) shows nothing out of the way in the last
+accepted points: vbcs dips 8 mV at the clock edge (1.005 to 0.997 V), the gate's tail node at 0.87 V, both
+tails' emitters at 0.193 V; the NaN comes within a step's iterations. The cause is not found and
 the row is unmeasured at fast. That run also took 34.0 minutes to 292 ns of its 407: about 48 minutes whole
 at that pace, over the bench's 45.
