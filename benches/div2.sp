@@ -14,6 +14,8 @@
 * vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
 * Run time: 80 s at typical, 87 s at slow, 83 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
 * machine's other cores).
+* With the final bias block at typical: 346 s (signoff sim, 2026-12-20, with other runs on the machine), ratios
+* 2.000 and 1.998 to 2.000, swing_mv 413, duty_pct 50.05, power_mw 1.47, idle_toggles 0, vce_max_v 1.16.
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
