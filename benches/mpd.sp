@@ -59,7 +59,7 @@
 * Time (one thread, signoff sim, schematic, 2026-12-20, on a machine shared with about nine runs on eight
 *   cores): typical 37.6 minutes (3 windows, reading from 107 ns), slow 40.3 minutes (7 windows, from 177 ns),
 *   fast not measured: its run stopped at 292.345 ns after 34.0 minutes with 115 ns of its reading left
-*   (about 48 minutes whole at that pace, over the bench's 45). The 70 ns before the first window take about
+*   (about 48 minutes whole at that pace; the bench's entry gives it 60). The 70 ns before the first window take about
 *   7 minutes, each further window about 1. At fast a NaN in a stand-in's output-gate pair or tail 0.345 ns
 *   after a reference edge has stopped every run (the failure note "MPD bench: the search read the ring
 *   before it had settled", its section "Open").

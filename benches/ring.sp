@@ -50,20 +50,23 @@
 *     dummy dividers, their outputs left open, as in the top.
 *   The route from the ring to these blocks is in the ring's own wire load. All the loads, bias and ref2cml
 *   take vbcs from the bias block, so its base-current load is the top's (less cml2cmos, which draws none).
-* Time step: at most 1/50 of the fastest period (.option method=trap), from a high guess of band 0 at 0.90 V
-*   (fa0hi times 1.3); the transient is checked after it, and if its step was longer than 1/50 of its fastest
-*   measured period it runs again with the step that needs. Half that step moved band 0's frequency by 0.1%
-*   at typical (the former form of this bench).
-* Run time on one thread (2026-12-20, a machine loaded with 8 to 11 runs on 8 cores): 31 min of CPU at slow (37
-*   wall), 37 at typical (44 wall), 56 at fast (63 wall); the transient is 202, 189 and 181 ns long.
-* Figures (this bench, 2026-12-20, schematic, the ring as its cells ring_core and ring_replica, the same
-*   circuit; typical / slow / fast): fmin 1.3611 / 1.0684 / 1.7023 GHz, fmax
-*   3.7366 / 2.8237 / 4.5951 GHz, least overlap 5.327 / 2.479 / 5.734 % (bands 0 and 1 at each), 2.0 GHz in band
-*   4 / 2 / 7 at vint 0.5618 / 0.5673 / 0.6944 V, K_int there 786.1 / 668.1 / 858.5 MHz/V, K_prop 240.5 / 236.0 /
-*   277.2 MHz/V, power 8.41 / 6.96 / 10.56 mW; ring_settle_drift_pct 0.006 / -11.2 / 0.009 (slow: see the note
-*   "Ring bench: no operating point at the slow and fast corners"), ring_2g_bend_mhz -1.03 / -0.61 / -0.22.
-*   Room for extraction: the bands reach 2.2 GHz down to 0.589 / 0.779 / 0.479 of this schematic's speed
-*   (2.2 GHz over fmax). band_overlap misses its 3% at slow (2.479%).
+* Time step: at most 10 ps (.option method=trap), 1/50 of the 2.0 GHz period, the step of the loop bench's
+*   transistor run, so that the band of 2.0 GHz and its gain are timed as the loop runs them; the faster bands
+*   get fewer steps a period (22 at 4.6 GHz). Against a step of 1/50 of the fastest period (4.7 ps at typical,
+*   3.9 ps at fast; this bench at typical, 2026-12-20, schematic) the 10 ps step read fmin 1.3595 against
+*   1.3611 GHz (-0.12%), fmax 3.7185 against 3.7366 GHz (-0.48%), the least overlap 5.185 against 5.327%, the
+*   2.0 GHz point at vint 0.5664 against 0.5618 V (0.18% of frequency) and K_int there 777.5 against
+*   786.1 MHz/V, and took 25 minutes of wall time against 44 on the same loaded machine.
+* Run time on one thread (2026-12-20, 10 ps step, a machine running 8 to 14 runs on 8 cores): 25 minutes of
+*   wall time at typical, 27 at slow (in the model bench), 32 at fast; the transient is about 190 ns long.
+* Figures (this bench with the 10 ps step, 2026-12-20, schematic; typical and fast from signoff sim of the
+*   bench, slow from the model bench's run of it; typical / slow / fast): fmin 1.3595 / 1.0679 / 1.6992 GHz,
+*   fmax 3.7185 / 2.8173 / 4.5767 GHz, least overlap 5.185 / 2.457 / 5.523 % (bands 0 and 1 at each), 2.0 GHz
+*   in band 4 / 2 / 7 at vint 0.5664 / 0.5708 / 0.7002 V, K_int there 777.5 / 666.2 / 851.1 MHz/V, K_prop
+*   240 / 230 / 274.5 MHz/V, power 8.42 / 6.97 / 10.58 mW; ring_settle_drift_pct -0.004 / -11.1 / 0.016 (slow:
+*   see the note "Ring bench: no operating point at the slow and fast corners"), ring_2g_bend_mhz -1.09 /
+*   -0.87 / -0.22. Room for extraction: the bands reach 2.2 GHz down to 0.592 / 0.781 / 0.481 of this
+*   schematic's speed (2.2 GHz over fmax). band_overlap misses its 3% at slow (2.457%).
 * KLU solves the matrix; rshunt (see measures) is kept from the form that started from operating points. A
 * point whose crossings can't be timed is written as "fail", which the post refuses, and counted in
 * ring_failed_points.
@@ -71,11 +74,10 @@
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2)
 *---- parameters
-* guesses (they set only the time step and the windows' lengths; the transient is checked after it): band 0
+* guesses (they set only the windows' lengths): band 0
 * at vint 0.30 V, from the corner's 2.5 V supply (2.36, 2.98 and 3.65 GHz at slow, typical and fast, whose
-* vdd25 are 2.375, 2.5 and 2.625 V), 8% over it for the step and 10% under it for the windows; a high guess of
+* vdd25 are 2.375, 2.5 and 2.625 V), 10% under it for the windows; a high guess of
 * the ratio of one band to the next slower one there (1.13 to 1.16 for bands 0..3 at every corner)
-.csparam fa0hi={1.08*(3.0e9 + 5.2e9*(vdd25 - 2.5))}
 .csparam fa0lo={0.90*(3.0e9 + 5.2e9*(vdd25 - 2.5))}
 .csparam rbhi=1.17
 * the supplies, for the power figures
@@ -213,11 +215,9 @@ let pv1 = vector(70)
 let pv2 = vector(70)
 let pvi = vector(70)
 let pvd = vector(70)
-let again = 1
 let tmaxv = 1e-12
 let tstop = 0
 let tsa = 0
-let fhi = 0
 let k = 0
 let ka = 0
 let kb = 0
@@ -227,7 +227,6 @@ let np = 0
 let wk = 0
 let a0 = 0
 let b0 = 0
-let fmx = 0
 let nfail = 0
 let v2g = 0.6
 let band2g = -1
@@ -282,224 +281,210 @@ while k < 21
 end
 let tsa = tw[16]
 let tstop = tw[21]
-let fhi = fa0hi*1.3
-let tmaxv = 1/(50*fhi)
-while again > 0
-  * ---- the sources' pwl: (0, window 0's level), then at each later window's start its level, a 50 ps edge
-  let m = 0
-  while m < 2
-    let ka = 16*m
-    let kb = 16 + 5*m
+let tmaxv = 1/(50*2.0e9)
+* ---- the sources' pwl: (0, window 0's level), then at each later window's start its level, a 50 ps edge
+let m = 0
+while m < 2
+  let ka = 16*m
+  let kb = 16 + 5*m
+  let k = 0
+  let pv0[0] = 0
+  let pv0[1] = vddc*(cw[ka] - 2*floor(cw[ka]/2))
+  let pv1[0] = 0
+  let pv1[1] = vddc*(floor(cw[ka]/2) - 2*floor(cw[ka]/4))
+  let pv2[0] = 0
+  let pv2[1] = vddc*floor(cw[ka]/4)
+  let pvi[0] = 0
+  let pvi[1] = lw[ka]
+  let pvd[0] = 0
+  let pvd[1] = dw[ka]
+  if m > 0
+    * the resumed sources hold window 15's levels until window 16
+    let c = cw[15]
+    let pv0[1] = vddc*(c - 2*floor(c/2))
+    let pv1[1] = vddc*(floor(c/2) - 2*floor(c/4))
+    let pv2[1] = vddc*floor(c/4)
+    let pvi[1] = lw[15]
+    let pvd[1] = dw[15]
+    let ka = 15
+  end
+  let j = 2
+  let k = ka + 1
+  while k < kb
+    let c = cw[k-1]
+    let pv0[j] = tw[k]
+    let pv0[j+1] = vddc*(c - 2*floor(c/2))
+    let pv1[j] = tw[k]
+    let pv1[j+1] = vddc*(floor(c/2) - 2*floor(c/4))
+    let pv2[j] = tw[k]
+    let pv2[j+1] = vddc*floor(c/4)
+    let pvi[j] = tw[k]
+    let pvi[j+1] = lw[k-1]
+    let pvd[j] = tw[k]
+    let pvd[j+1] = dw[k-1]
+    let c = cw[k]
+    let pv0[j+2] = tw[k] + 50e-12
+    let pv0[j+3] = vddc*(c - 2*floor(c/2))
+    let pv1[j+2] = tw[k] + 50e-12
+    let pv1[j+3] = vddc*(floor(c/2) - 2*floor(c/4))
+    let pv2[j+2] = tw[k] + 50e-12
+    let pv2[j+3] = vddc*floor(c/4)
+    let pvi[j+2] = tw[k] + 50e-12
+    let pvi[j+3] = lw[k]
+    let pvd[j+2] = tw[k] + 50e-12
+    let pvd[j+3] = dw[k]
+    let j = j + 4
+    let k = k + 1
+  end
+  * the last level held to the end
+  let pv0[j] = 2*tstop
+  let pv0[j+1] = pv0[j-1]
+  let pv1[j] = 2*tstop
+  let pv1[j+1] = pv1[j-1]
+  let pv2[j] = 2*tstop
+  let pv2[j+1] = pv2[j-1]
+  let pvi[j] = 2*tstop
+  let pvi[j+1] = pvi[j-1]
+  let pvd[j] = 2*tstop
+  let pvd[j+1] = pvd[j-1]
+  let j = j + 2
+  let q0 = pv0[0,j-1]
+  let q1 = pv1[0,j-1]
+  let q2 = pv2[0,j-1]
+  let qi = pvi[0,j-1]
+  let qd = pvd[0,j-1]
+  if m eq 0
+    reset
+    alter @vb0[pwl] = q0
+    alter @vb1[pwl] = q1
+    alter @vb2[pwl] = q2
+    alter @vint[pwl] = qi
+    alter @vdv[pwl] = qd
+    delete all
+    stop when time = $&tsa
+    tran $&tmaxv $&tstop 0 $&tmaxv
+    let ka = 0
+    let kb = 16
+  else
+    alter @vb0[pwl] = q0
+    alter @vb1[pwl] = q1
+    alter @vb2[pwl] = q2
+    alter @vint[pwl] = qi
+    alter @vdv[pwl] = qd
+    resume
+    let ka = 16
+    let kb = 21
+  end
+  * ---- the windows' frequencies and power
+  let k = ka
+  while k < kb
+    let a0 = tw[k] + sw[k]
+    let b0 = tw[k+1]
+    let ta = -1
+    let t2 = -1
+    let tl = -1
+    meas tran ta when v(p0)=v(p5) rise=1 from=$&a0 to=$&b0 > /dev/null
+    meas tran t2 when v(p0)=v(p5) rise=2 from=$&a0 to=$&b0 > /dev/null
+    meas tran tl when v(p0)=v(p5) rise=last from=$&a0 to=$&b0 > /dev/null
+    let ok[k] = 0
+    let fw[k] = 0
+    let pw[k] = 0
+    if ta > 0
+      if t2 > ta
+        if tl > t2
+          let np = floor((tl - ta)/(t2 - ta) + 0.5)
+          if np >= 3
+            let fw[k] = np/(tl - ta)
+            let i25 = 1e3
+            let i12 = 1e3
+            meas tran i25 avg i(vm25) from=$&ta to=$&tl > /dev/null
+            meas tran i12 avg i(vm12) from=$&ta to=$&tl > /dev/null
+            * a current that stayed at its 1 kA sentinel was not measured
+            if i25 < 1
+              if i12 < 1
+                let ok[k] = 1
+                let pw[k] = (i25*vdd25c + i12*vddc)*1e3
+              end
+            end
+          end
+        end
+      end
+    end
+    let c = cw[k]
+    if k < 8
+      let fa[c] = fw[k]
+    end
+    if k > 7
+      if k < 16
+        let fb[c] = fw[k]
+      end
+    end
+    let k = k + 1
+  end
+  if m eq 0
+    * ---- band 0's settling: its frequency over the periods of 50 to 55 ns against window 0's
+    let ta = -1
+    let t2 = -1
+    let tl = -1
+    meas tran ta when v(p0)=v(p5) rise=1 from=50e-9 to=55e-9 > /dev/null
+    meas tran t2 when v(p0)=v(p5) rise=2 from=50e-9 to=55e-9 > /dev/null
+    meas tran tl when v(p0)=v(p5) rise=last from=50e-9 to=55e-9 > /dev/null
+    let drift = 100
+    if ta > 0
+      if t2 > ta
+        if tl > t2
+          let fd0 = floor((tl - ta)/(t2 - ta) + 0.5)/(tl - ta)
+          if fw[0] > 0
+            let drift = 100*(fd0/fw[0] - 1)
+          end
+        end
+      end
+    end
+    * ---- the band of 2.0 GHz and its vint, from the lines through each band's two points
+    let best = 1e3
+    let band2g = -1
+    let neard = 1e30
     let k = 0
-    let pv0[0] = 0
-    let pv0[1] = vddc*(cw[ka] - 2*floor(cw[ka]/2))
-    let pv1[0] = 0
-    let pv1[1] = vddc*(floor(cw[ka]/2) - 2*floor(cw[ka]/4))
-    let pv2[0] = 0
-    let pv2[1] = vddc*floor(cw[ka]/4)
-    let pvi[0] = 0
-    let pvi[1] = lw[ka]
-    let pvd[0] = 0
-    let pvd[1] = dw[ka]
-    if m > 0
-      * the resumed sources hold window 15's levels until window 16
-      let c = cw[15]
-      let pv0[1] = vddc*(c - 2*floor(c/2))
-      let pv1[1] = vddc*(floor(c/2) - 2*floor(c/4))
-      let pv2[1] = vddc*floor(c/4)
-      let pvi[1] = lw[15]
-      let pvd[1] = dw[15]
-      let ka = 15
-    end
-    let j = 2
-    let k = ka + 1
-    while k < kb
-      let c = cw[k-1]
-      let pv0[j] = tw[k]
-      let pv0[j+1] = vddc*(c - 2*floor(c/2))
-      let pv1[j] = tw[k]
-      let pv1[j+1] = vddc*(floor(c/2) - 2*floor(c/4))
-      let pv2[j] = tw[k]
-      let pv2[j+1] = vddc*floor(c/4)
-      let pvi[j] = tw[k]
-      let pvi[j+1] = lw[k-1]
-      let pvd[j] = tw[k]
-      let pvd[j+1] = dw[k-1]
-      let c = cw[k]
-      let pv0[j+2] = tw[k] + 50e-12
-      let pv0[j+3] = vddc*(c - 2*floor(c/2))
-      let pv1[j+2] = tw[k] + 50e-12
-      let pv1[j+3] = vddc*(floor(c/2) - 2*floor(c/4))
-      let pv2[j+2] = tw[k] + 50e-12
-      let pv2[j+3] = vddc*floor(c/4)
-      let pvi[j+2] = tw[k] + 50e-12
-      let pvi[j+3] = lw[k]
-      let pvd[j+2] = tw[k] + 50e-12
-      let pvd[j+3] = dw[k]
-      let j = j + 4
-      let k = k + 1
-    end
-    * the last level held to the end
-    let pv0[j] = 2*tstop
-    let pv0[j+1] = pv0[j-1]
-    let pv1[j] = 2*tstop
-    let pv1[j+1] = pv1[j-1]
-    let pv2[j] = 2*tstop
-    let pv2[j+1] = pv2[j-1]
-    let pvi[j] = 2*tstop
-    let pvi[j+1] = pvi[j-1]
-    let pvd[j] = 2*tstop
-    let pvd[j+1] = pvd[j-1]
-    let j = j + 2
-    let q0 = pv0[0,j-1]
-    let q1 = pv1[0,j-1]
-    let q2 = pv2[0,j-1]
-    let qi = pvi[0,j-1]
-    let qd = pvd[0,j-1]
-    if m eq 0
-      reset
-      alter @vb0[pwl] = q0
-      alter @vb1[pwl] = q1
-      alter @vb2[pwl] = q2
-      alter @vint[pwl] = qi
-      alter @vdv[pwl] = qd
-      delete all
-      stop when time = $&tsa
-      tran $&tmaxv $&tstop 0 $&tmaxv
-      let ka = 0
-      let kb = 16
-    else
-      alter @vb0[pwl] = q0
-      alter @vb1[pwl] = q1
-      alter @vb2[pwl] = q2
-      alter @vint[pwl] = qi
-      alter @vdv[pwl] = qd
-      resume
-      let ka = 16
-      let kb = 21
-    end
-    * ---- the windows' frequencies and power
-    let k = ka
-    while k < kb
-      let a0 = tw[k] + sw[k]
-      let b0 = tw[k+1]
-      let ta = -1
-      let t2 = -1
-      let tl = -1
-      meas tran ta when v(p0)=v(p5) rise=1 from=$&a0 to=$&b0 > /dev/null
-      meas tran t2 when v(p0)=v(p5) rise=2 from=$&a0 to=$&b0 > /dev/null
-      meas tran tl when v(p0)=v(p5) rise=last from=$&a0 to=$&b0 > /dev/null
-      let ok[k] = 0
-      let fw[k] = 0
-      let pw[k] = 0
-      if ta > 0
-        if t2 > ta
-          if tl > t2
-            let np = floor((tl - ta)/(t2 - ta) + 0.5)
-            if np >= 3
-              let fw[k] = np/(tl - ta)
-              if fw[k] > fmx
-                let fmx = fw[k]
-              end
-              let i25 = 1e3
-              let i12 = 1e3
-              meas tran i25 avg i(vm25) from=$&ta to=$&tl > /dev/null
-              meas tran i12 avg i(vm12) from=$&ta to=$&tl > /dev/null
-              * a current that stayed at its 1 kA sentinel was not measured
-              if i25 < 1
-                if i12 < 1
-                  let ok[k] = 1
-                  let pw[k] = (i25*vdd25c + i12*vddc)*1e3
-                end
-              end
-            end
+    while k < 8
+      if fa[k] <= 2e9
+        if fb[k] >= 2e9
+          let vx = 0.3 + 0.6*(2e9 - fa[k])/(fb[k] - fa[k])
+          if abs(vx - 0.6) < best
+            let best = abs(vx - 0.6)
+            let band2g = k
+            let v2g = vx
           end
         end
       end
-      let c = cw[k]
-      if k < 8
-        let fa[c] = fw[k]
-      end
-      if k > 7
-        if k < 16
-          let fb[c] = fw[k]
-        end
+      let fx = abs((fa[k] + fb[k])/2 - 2e9)
+      if fx < neard
+        let neard = fx
+        let nearb = k
       end
       let k = k + 1
     end
-    if m eq 0
-      * ---- band 0's settling: its frequency over the periods of 50 to 55 ns against window 0's
-      let ta = -1
-      let t2 = -1
-      let tl = -1
-      meas tran ta when v(p0)=v(p5) rise=1 from=50e-9 to=55e-9 > /dev/null
-      meas tran t2 when v(p0)=v(p5) rise=2 from=50e-9 to=55e-9 > /dev/null
-      meas tran tl when v(p0)=v(p5) rise=last from=50e-9 to=55e-9 > /dev/null
-      let drift = 100
-      if ta > 0
-        if t2 > ta
-          if tl > t2
-            let fd0 = floor((tl - ta)/(t2 - ta) + 0.5)/(tl - ta)
-            if fw[0] > 0
-              let drift = 100*(fd0/fw[0] - 1)
-            end
-          end
-        end
-      end
-      * ---- the band of 2.0 GHz and its vint, from the lines through each band's two points
-      let best = 1e3
-      let band2g = -1
-      let neard = 1e30
-      let k = 0
-      while k < 8
-        if fa[k] <= 2e9
-          if fb[k] >= 2e9
-            let vx = 0.3 + 0.6*(2e9 - fa[k])/(fb[k] - fa[k])
-            if abs(vx - 0.6) < best
-              let best = abs(vx - 0.6)
-              let band2g = k
-              let v2g = vx
-            end
-          end
-        end
-        let fx = abs((fa[k] + fb[k])/2 - 2e9)
-        if fx < neard
-          let neard = fx
-          let nearb = k
-        end
-        let k = k + 1
-      end
-      if band2g < 0
-        echo "ring bench: no band holds 2.0 GHz over vint 0.30 .. 0.90 V; band $&nearb at 0.6 V instead"
-        let band2g = nearb
-        let v2g = 0.6
-      end
-      if v2g < 0.35
-        let v2g = 0.35
-      end
-      if v2g > 0.85
-        let v2g = 0.85
-      end
-      let k = 16
-      while k < 21
-        let cw[k] = band2g
-        let lw[k] = v2g + 0.05*(k - 18)
-        let k = k + 1
-      end
-      let lw[20] = v2g
+    if band2g < 0
+      echo "ring bench: no band holds 2.0 GHz over vint 0.30 .. 0.90 V; band $&nearb at 0.6 V instead"
+      let band2g = nearb
+      let v2g = 0.6
     end
-    let m = m + 1
+    if v2g < 0.35
+      let v2g = 0.35
+    end
+    if v2g > 0.85
+      let v2g = 0.85
+    end
+    let k = 16
+    while k < 21
+      let cw[k] = band2g
+      let lw[k] = v2g + 0.05*(k - 18)
+      let k = k + 1
+    end
+    let lw[20] = v2g
   end
-  * the time step must be at most 1/50 of the fastest period: if the guess was low, run again
-  let again = 0
-  if tmaxv*fmx > 0.02
-    let tmaxv = 1/(50*1.02*fmx)
-    let again = 1
-    let fmx = 0
-    echo "ring bench: the transient runs again, its time step was above 1/50 of its fastest period"
-  end
-  destroy all
+  let m = m + 1
 end
+destroy all
 * ---- the points
 let k = 0
 while k < 21

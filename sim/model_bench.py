@@ -3,7 +3,7 @@
 Run by signoff (`signoff sim signoff/opphase.toml model --corner typ`) from the project's root, with the corner's
 header and cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR.
 
-1. Blocks, one after another on one core (the ring bench is the longest, 8 to 10 minutes): benches/ring.sp,
+1. Blocks, on BLOCK_WORKERS cores at once (the ring bench is the longest, on one): benches/ring.sp,
    benches/pump.sp, benches/pfd.sp, benches/bias.sp, sim/lf.sp and sim/divchain.sp, each in blocks/NAME. Their
    outputs become the model's parameters (model/params.py), printed as `param_NAME = value`.
 2. Cold start (model/loopmodel.py, the logic through d_cosim): reset released at RST_RELEASE; the reference
@@ -45,6 +45,9 @@ MPD_Q = 0.7e-9              # samplers' clock-to-q (ref2cml and mpd_sampler), a 
 TONE_SETTLE = 3e-6
 
 
+# the block benches run on this many cores at once: the ring bench (the longest, 25 to 32 minutes) on one and
+# the others in turn on the rest, so that the bench takes about the ring bench's time and the model's
+BLOCK_WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "3"))
 BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
               ("pump", "benches/pump.sp", []),
               ("pfd", "benches/pfd.sp", ["reset_delay_ps"]),
@@ -146,7 +149,6 @@ def cpu_at(progress, t_sim):
 # ---- the bench loop ------------------------------------------------------------------------------------------
 
 CAL_STOP = 14.3e-6          # the calibration's cold start: the reference runs to here (lock by about 12 us)
-LOOP_WORKERS = int(os.environ.get("LOOP_BENCH_WORKERS", "3"))
 REFBUF = [("refbuf", "benches/refbuf.sp", ["delay_rise_ps"])]
 
 
@@ -190,7 +192,7 @@ def loop_main(args, log):
                                            REFBUF[0][2])
             figs = {"refbuf": bfigs}
         else:
-            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF, workers=LOOP_WORKERS)
+            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF, workers=BLOCK_WORKERS)
         (folder / "params.inc").write_text(mparams.spice(p))
         dref = mparams.need(figs["refbuf"], "delay_rise_ps", "refbuf") * 1e-12
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
@@ -271,7 +273,7 @@ def main(argv=None):
             p = mparams.read_spice(Path(args.params).read_text())
         else:
             _, header, cells = blocks.environment()
-            p, _ = measure_blocks(folder, header, cells, vlog, log)
+            p, _ = measure_blocks(folder, header, cells, vlog, log, workers=BLOCK_WORKERS)
         (folder / "params.inc").write_text(mparams.spice(p))
         print("\n".join(mparams.report(p)), flush=True)
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:

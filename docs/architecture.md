@@ -121,4 +121,4 @@ temperature, `{vdd}`, `{vdd25}` and the cells; a deck includes a parent (`opphas
 `.include $ROOT/blocks/opphase.sp`. Figures print as `name = number`. Waveforms for scripts are written with
 `set wr_singlescale`, `set wr_vecnames`, `wrdata NAME.txt ...` (a relative name: each run has its own folder,
 `$SIGNOFF_DIR` to the bench's `post` script) and read with `model/waves.py`.
-`.option method=trap`; 50 time steps a cycle of the fastest clock or finer.
+`.option method=trap`; 50 time steps a cycle of the 2.0 GHz ring (10 ps) or finer, the step of the loop's transistor run; the ring bench's faster bands, up to 4.6 GHz, get fewer steps a period (its header gives what that moves: under 0.5% of frequency).

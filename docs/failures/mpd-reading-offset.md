@@ -73,4 +73,4 @@ to the stop at 72.345 ns (start 0.5152 V, ngspice on the run's deck) shows nothi
 accepted points: vbcs dips 8 mV at the clock edge (1.005 to 0.997 V), the gate's tail node at 0.87 V, both
 tails' emitters at 0.193 V; the NaN comes within a step's iterations. The cause is not found and
 the row is unmeasured at fast. That run also took 34.0 minutes to 292 ns of its 407: about 48 minutes whole
-at that pace, over the bench's 45.
+at that pace, over the 45 minutes that the bench's entry then gave it (it now gives 60).

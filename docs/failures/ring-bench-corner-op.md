@@ -38,6 +38,11 @@ weights, not of the bench. The former form's 9.18% at typical came from unsettle
 its next run, the same), so bands 0 and 1 seemed to overlap more than they do. (2) At slow band 0's frequency
 over 50 to 55 ns was 11.2% below window 0's (after 60 ns; 0.006% at typical, 0.009 % at fast): the slow corner
 starts late (the replica bench at slow: the ring within 1% of its final frequency from 52 ns, vpg within 10 mV
-from 51.9 ns), and a longer first settle there is untested. (3) The run is four to six times longer than the
-former form's: the bench's entry gives it 90 minutes (30 by default); the model bench, which runs it at its
-corner among the other block benches, has 45.
+from 51.9 ns), and a longer first settle there is untested. (3) The run was four to six times longer than the
+former form's, because its step was 1/50 of the fastest band's period (4.7 ps at typical, 3.9 ps at fast) over the
+whole transient. The bench now steps at most 10 ps, 1/50 of the 2.0 GHz period and the loop run's step: at
+typical it read fmin 1.3595 against 1.3611 GHz, fmax 3.7185 against 3.7366 GHz, the least overlap 5.185 against
+5.327% and K_int at 2.0 GHz 777.5 against 786.1 MHz/V, and at fast 1.6992 / 4.5767 GHz, 5.523% and 851.1 MHz/V
+against 1.7023 / 4.5951 GHz, 5.734% and 858.5 MHz/V (this bench, 2026-12-20, schematic), in 25 and 32 minutes of
+wall time against 44 and 63 on a machine as loaded. The model bench runs it among its block benches on three
+cores.
