@@ -68,8 +68,9 @@ loop-values:  ## write benches/loop_values.inc: make loop-values K_INT=.. K_PROP
 	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP) --spice --source "$(SOURCE)" > benches/loop_values.inc.new
 	mv benches/loop_values.inc.new benches/loop_values.inc
 
-plots:  ## copy the PNGs of the last typical-corner runs (signoff run or sim) into docs/img
+plots:  ## copy the ring's tuning curves and draw the model's cold start from the last typical-corner runs into docs/img
 	$(PYTHON) docs/collect_plots.py
+	$(PYTHON) docs/plot_coldstart.py build/signoff/opphase/spec/model/typ
 
 readme:  ## render README's results table from the last signoff run's spec/values.csv
 	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md

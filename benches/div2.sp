@@ -16,6 +16,9 @@
 * machine's other cores).
 * With the final bias block at typical: 346 s (signoff sim, 2026-12-20, with other runs on the machine), ratios
 * 2.000 and 1.998 to 2.000, swing_mv 413, duty_pct 50.05, power_mw 1.47, idle_toggles 0, vce_max_v 1.16.
+* At slow and fast (signoff sim, 2026-12-20, 367 and 386 s): ratios 2.000, swing_mv 399 and 420, duty_pct 50.07
+* and 50.04, power_mw 1.26 and 1.71, idle_toggles 0, vce_max_v 1.09 and 1.21, vce_hv_max_v 1.47 and 1.61; the
+* fast swing, 469 mV with the first bias block, is inside the architecture page's 300 to 450 mV.
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters

@@ -11,7 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PLOTS = {"ring_tuning.png": "ring", "loop_lock.png": "loop"}
+# the loop bench's loop_lock.png joins when the loop bench is in the run; the model's cold start is drawn by
+# docs/plot_coldstart.py from the model bench's waveforms
+PLOTS = {"ring_tuning.png": "ring"}
 
 
 def main():

@@ -8,7 +8,9 @@ of the locked limits, whose limit and words it prints) it takes:
     pending, with signoff's text; a stretch row that signoff did not judge says so from the report's notes;
   - Figure: the row's values at each corner from the run's spec/values.csv;
   - From: what the run simulated, the values' netlist column (schematic, extracted, ...) as signoff wrote it; a
-    row whose values name no netlist says "not named by the run", never a guess.
+    row whose values name no netlist says "not named by the run", never a guess; a row of the bench `model` says
+    that its figure is the loop model's, from block benches on those netlists, and one of the bench `logic` that
+    it is the logic's RTL around the model.
 A missing or unreadable report or values file, a report without a spec check, a row of the limits that the
 report neither judged nor noted, a judged row with no verdict, or a row that signoff passed with a figure that is
 not a number makes it fail (exit 1) and leaves README.md as it was.
@@ -114,10 +116,17 @@ def verdict(item):
     return f"{word}: {text}" if text else word
 
 
-def source(corners):
-    """What the run simulated for the row's figures: the netlist column's kinds, or that it names none."""
+def source(corners, bench=""):
+    """What the run simulated for the row's figures: the netlist column's kinds, or that it names none. The
+    figures of the bench `model` are the loop model's, from parameters that its block benches measured on those
+    netlists; those of the bench `logic` are the logic's RTL around the model from a fixed parameter file."""
     kinds = sorted({netlist for _value, _unit, netlist in corners.values() if netlist})
-    return ", ".join(kinds) if kinds else "not named by the run"
+    named = ", ".join(kinds) if kinds else "not named by the run"
+    if bench == "model":
+        return f"model (parameters from block benches: {named})"
+    if bench == "logic":
+        return "logic RTL in its own bench (the model from fixed parameters, Icarus)"
+    return named
 
 
 def stretch_note(name, notes):
@@ -161,8 +170,8 @@ def render(folder, run, rev=None, limits_path=None):
                            f"Signoff: {met}")
             continue
         unit = spec.get("unit", "")
-        lines.append(f"| {name} | {limit_text(spec)} | {cell(corners)} {unit} | {met} | {source(corners)} | {kind} |")
-    lines += ["", "Rows with no figure in this run (signoff's word for each; \"open\" rows stand in "
+        lines.append(f"| {name} | {limit_text(spec)} | {cell(corners)} {unit} | {met} | {source(corners, spec['figure'].split('.')[0])} | {kind} |")
+    lines += ["", "Not covered by these runs (rows with no figure in this run, with signoff's word for each; \"open\" rows stand in "
               "`signoff/pending`):", ""]
     lines += missing or ["- none"]
     return "\n".join(lines)

@@ -91,9 +91,15 @@ def test_the_source_is_the_run_s_netlist_and_never_a_guess(rendered):
     assert rows(rendered)["unnamed_row"][4] == "not named by the run"
 
 
+def test_a_model_row_says_model_and_a_logic_row_says_rtl(rendered):
+    assert rows(rendered)["model_row"][4] == "model (parameters from block benches: schematic)"
+    assert rows(rendered)["logic_row"][4] == "logic RTL in its own bench (the model from fixed parameters, Icarus)"
+    assert rows(rendered)["met_row"][4] == "schematic"
+
+
 def test_rows_with_no_figure_are_listed_with_signoff_s_word(rendered):
     assert "no_figure" not in rows(rendered) and "stretch_row" not in rows(rendered)
-    listed = rendered.split("Rows with no figure in this run", 1)[1]
+    listed = rendered.split("Not covered by these runs (rows with no figure in this run", 1)[1]
     assert "- `no_figure` (model.bw_mhz, 1.5 to 2.5 MHz, binding)" in listed
     assert "Signoff: open: there is no [[bench]] named model yet" in listed
     assert "- `stretch_row` (loop.spur_dbc, <= -35 dBc, stretch)" in listed

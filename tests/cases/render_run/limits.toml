@@ -74,3 +74,18 @@ figure = "ring.kint_mhz_v"
 max = 900
 unit = "MHz/V"
 about = "A row that signoff had nothing to judge on (status n/a)"
+
+[[spec]]
+name = "model_row"
+figure = "model.bw_mhz"
+min = 1.5
+max = 2.5
+unit = "MHz"
+about = "A row of the loop model's bench, whose parameters come from the block benches"
+
+[[spec]]
+name = "logic_row"
+figure = "logic.cases"
+min = 5
+unit = "cases"
+about = "A row of the logic's own bench"

@@ -38,7 +38,7 @@ ring's start phase is added outside the integral.
 
 ## The bench `model` (command, `sim/model_bench.py`)
 
-1. The block benches, one after another on one core: `benches/ring.sp`, `benches/pump.sp`, `benches/pfd.sp`,
+1. The block benches, on three cores at once (the ring bench, the longest, on one): `benches/ring.sp`, `benches/pump.sp`, `benches/pfd.sp`,
    `benches/bias.sp`, `sim/lf.sp`, `sim/divchain.sp`, each with the corner's header and cells. Every parameter
    the model then uses is printed as `param_NAME = value`.
 2. Cold start with the logic: reset released at 0.1 us, vint from 0 V. The reference stops after its falling
@@ -64,7 +64,9 @@ ring's start phase is added outside the integral.
    measurement is refused (`model/closedloop.py`).
 
 The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
-8 to 10 minutes, the other block benches' few minutes, and about 4 minutes of the model (below).
+(25 to 32 minutes a corner at its 10 ps step) or the pump bench's (about 14 minutes) and then the others', and
+about 4 to 6 minutes of the model: 34 minutes at typical, 33 at slow and 39 at fast on a machine running 8 to 14
+runs on 8 cores (2026-12-20).
 
 ## The bench `logic` (command, `sim/logic_bench.py`, no corners)
 
@@ -76,6 +78,31 @@ Six cases, up to three at once, each a run of the model with the logic from the 
 ## Results
 
 Model figures, from the runs named (schematic blocks' benches as parameters; the model itself is no circuit).
+
+**The second revision's blocks, three corners** (`signoff sim signoff/opphase.toml model --corner C` at each
+corner, 2026-12-20, on the blocks and benches of commit 0ff4e81: the bandgap-referred bias block, the final
+V-to-Is, the ring bench at its 10 ps step; every parameter from the bench's own block runs, the bias bench's
+tap voltages included; the whole run of the same commit, `.ci/run` in a clean clone, 2026-12-20, printed the same
+figures to the last digit but the CPU seconds, which a loaded machine moves: 38.14, 53.46 and 37.02):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| lock_time_us | 8.07 | 11.19 | 6.919 |
+| band, pc chosen | 4, 10 | 2, 15 | 7, 8 |
+| trim taps (their readings, GHz) | 6, 7 (1.98781, 2.00903) | 7, 8 (1.98722, 2.00363) | 9, 10 (1.98058, 2.00680) |
+| tap_err_pct | 0.6094 | 0.639 | 0.971 |
+| bw_mhz | 1.778 | 2.467 | 1.658 |
+| peaking_db | 0.9668 | 0.4002 | 1.431 |
+| fit_misfit_pct | 4.4 | 2.84 | 3.61 |
+| holdover_pct (stretch) | 0.1081 | 0.1457 | 0.1488 |
+| hold_after_ns | 20.5 | 30.5 | 20.5 |
+| coldstart_cpu_s | 45.69 | 66.29 | 30.15 |
+
+Every row the bench prints is met at every corner. Three figures lie near their limits: the slow corner's
+bandwidth (2.467 MHz against 2.5) with pc at its top code, 15, the fast corner's peaking (1.431 dB against 1.5),
+and the typical corner's fit misfit (4.4%, where the measurement refuses over 5%). The cold start takes 30 to 66
+s of CPU to the lock flag, inside the 2 minutes of one core that the model is to take.
+
 
 **Development parameter set** (`sim/logic_params.inc`: the ring and pump benches at typ before their second
 revision, the design tap voltages; 2026-12-19), `python3 sim/model_bench.py --params ...`:
@@ -104,7 +131,7 @@ the trimmed bandwidth at both (a first form doubled pc2's group: at the earlier 
 the bandwidth rose from 2.166 to 2.708 MHz, but the sets above do not use pc2). In a patched copy with the typical
 ring tables above and the design taps (2026-12-19) the pump bench measured pc3's weight as 56.6 uA (up; about 30.5
 unpatched), the trim chose pc 9 as before, and the model's bandwidth was 3.195 MHz (2.061 unpatched), outside the
-row's 1.5 to 2.5 MHz. Its [[fault]] entry waits for the row to be met by the bench itself (the bias bench's taps).
+row's 1.5 to 2.5 MHz. With the second revision's blocks the trims chose pc 10, 15 and 8 (typ, slow, fast), each with pc3 set. The row is now met by the bench itself at every corner (above), but the fault's [[fault]] entry is not written: its run would repeat the model bench at three corners after the main run (35 to 39 minutes), and CI has no room for it yet (signoff/pending, fault-circuit-model).
 
 **Logic bench** (`signoff sim signoff/opphase.toml logic`, 2026-12-19): cases 6, failures 0, reset_unknown 0; lock
 8.41 us after reset release (cold), lor 3.10 reference periods after the last edge with hold in the same
