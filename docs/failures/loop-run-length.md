@@ -69,3 +69,19 @@ took 82 minutes: the ring and mpd benches' first run ended after 6.5 minutes, th
 minutes, slow 56 and fast 75. The whole run of 3843c37 (the same benches, `.ci/run`, 2026-12-19 15:30 UTC) took
 66.5 minutes and ended SIGNOFF OPEN. The pending row ci-time stays: CI takes well over the 30 minutes it aims at
 while the transistor loop runs at three corners.
+
+## CI: the whole run of 157298c went past its 7200 s
+
+**Seen.** The project's CI on commit 157298c was stopped at 7200 s in `signoff run` (its log ends after the lock
+check). That commit still ran the former loop deck, whose preset table (band, vint, the reference's first edge at
+each corner) had been measured on the first bias block and V-to-Is; its blocks had since changed (the
+bandgap-referred bias block, the reworked V-to-Is), and it added the model bench (about 35 minutes a corner) and
+the logic bench.
+
+**Cause.** Not measured: the run's log was cut. With a stale table the deck runs its tries and then a second
+whole run (this note's section above), about twice a corner's 56 to 75 minutes, which alone passes 7200 s.
+
+**Fix, in commits b5ef33a and 0ff4e81.** The former deck is replaced by the loop bench with the logic acting,
+which is kept out of `signoff/opphase.toml` until its run fits (signoff/loop.bench); the ring bench steps at
+10 ps and the model bench runs its block benches on three cores. The whole run of 0ff4e81 (`.ci/run` in a clean
+clone, 2026-12-20) took 71.7 minutes.

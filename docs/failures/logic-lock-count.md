@@ -1,0 +1,19 @@
+# Logic: a 16-cycle lock count flagged lock while the loop still settled
+
+**Seen.** To let the transistor loop run (0.96 us) see the lock flag inside its lock window, the lock count
+`LOCK_CYC` was cut from 64 to 16 reference cycles in a working copy. In the loop bench's calibration (the loop
+model's cold start with the logic, typical corner, the blocks of b5ef33a, 2026-12-20, model) the logic then
+flagged lock 8.3 us after the reset's release, dropped it near 9.5 us (the phase had moved more than the loss-of-
+lock window from its value at lock while vint still rose from 0.559 to 0.569 V) and flagged it again near 10 us.
+The calibration, which reads the locked state from the first lock on, stopped: "the ring's phase at the reference
+edges moves 1.36 cycles: not locked".
+
+**Cause.** Sixteen cycles inside +-2 tenths bound the frequency error only to 2.5 MHz (0.125%); the loop's slow
+mode (about 0.7 us at typical) still moves the phase by more than half a ring period after that, so the flag
+came before the loop had settled and the loss-of-lock detector then fired on the loop's own settling. With 64
+cycles (0.63 MHz) the same cold start locked once, 9.91 us after the release, and stayed locked.
+
+**Fix.** `LOCK_CYC` stays 64 (logic/opphase_ctrl.sv, docs/logic.md unchanged). The loop bench's lock window
+therefore lies before the logic's flag can rise from the preset state; how the transistor run meets "the lock
+flag set within the lock window" (a longer run, or a lock count that a register sets) is open (signoff/pending,
+loop-lock-count).
