@@ -42,7 +42,9 @@
 * Sizes.
 *   Latch tails 2 units (Nx=2, rppd 1.0 kOhm, 200 uA) and loads rppd 2.0 kOhm (w=1u l=7.42u): a
 *   swing of 2 x 100 uA x 2.0 kOhm = 0.4 V, a ratio of two rppd (the unit current goes as 1/R of the
-*   bias reference), 432 at typical, 386 at slow, 469 at fast mV in the div2 bench. With about 20 fF on
+*   bias reference), 432 at typical, 386 at slow, 469 at fast mV in the div2 bench with the first loop's bias
+*   block, and 413, 399 and 420 mV with the bandgap-referred one (div2 bench, 2026-12-20, schematic; its worst
+*   Vce then 1.16, 1.09 and 1.21 V on the npn13G2, 1.53, 1.47 and 1.61 V on the npn13G2v). With about 20 fF on
 *   a latch output the time constant is about 40 ps, and the div2 bench divides up to 6 GHz at the
 *   slow corner in a scratch run (the cell must work to 3.5 GHz).
 *   Clock followers 1 unit each (Nx=1, rppd 2.0 kOhm, 100 uA): each drives one clock base of each
