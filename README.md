@@ -124,7 +124,18 @@ logic, and starts the transistor loop from that state: the band and `pc` that th
 register's reset value (its preset mode: the loop closed, the outputs off), vint at the model's 2.0 GHz point
 moved so that the loop's slowest mode has no share of the start. It then settles, holds a lock window, takes a
 50 ps reference step and stops the reference, and runs the model on the same timeline for the comparison. It has
-not yet run whole: its first run at the typical corner began on 2026-12-20 (its calibration in the model: band 4, pc 10, lock 9.91 us after the reset's release) and is not yet recorded.
+not yet run in the sign-off run. Its first run, at the typical corner (in a copy of the tree of b5ef33a, its
+parameters from the former form of the ring bench, 2026-12-20, 214 minutes beside other runs; transistor schematic and
+model): the calibration chose band 4 and pc 10; the start error was 260.4 ps, but the transistor ring ran 0.675% fast
+at the preset vint (the former ring bench read the ring slow from unsettled windows), so the loop was still pulling
+in over the lock window (lock_err_ps 479.5); lor_periods 1.984, min_pulse_pct 49.04, power_mw 67.91, spur_dbc
+-41.39, and the model on the same timeline within 6.68% of the step (agree_pct). These are one development run's
+figures, not the sign-off run's.
+The plot is that run's (drawn by `benches/loop_post.py`): the phase error at the PFD from the transistors and
+from the model on the same timeline, vint and vprop - vcm; the error swings to -600 ps as the loop pulls the fast
+ring in, the 50 ps step comes near 0.68 us and the reference stops near 0.88 us.
+
+![loop bench, first run at typical](docs/img/loop_lock.png)
 
 The former deck (the codes held by the bench and the preset aimed at the lock window, the first revision's
 blocks) locked at typical (15.43 ps) and fast (17.57 ps) and not at slow (27.7 ps) in the whole runs of a8a854e
