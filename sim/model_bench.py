@@ -56,7 +56,7 @@ BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
               ("divchain", "sim/divchain.sp", [])]
 
 
-def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=1):
+def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WORKERS):
     """Run the block benches (BLOCK_PLAN and `extra`, on `workers` cores: the ring bench, the longest, on one and
     the others in turn on the rest); returns (the model's parameter dict, every bench's figures)."""
     b = Path(folder) / "blocks"
@@ -69,11 +69,8 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=1):
         log(f"block bench {name}: {sec:.0f} s")
         return name, figs
 
-    if workers > 1:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            figs = dict(pool.map(one, plan))
-    else:
-        figs = dict(one(item) for item in plan)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        figs = dict(pool.map(one, plan))
     if figs["ring"]["ring_failed_points"] != 0:
         raise mparams.ParamError("ring bench: some points had no whole periods to time")
     p = {"vlog": vlog, "mpd_q": MPD_Q}
@@ -192,7 +189,7 @@ def loop_main(args, log):
                                            REFBUF[0][2])
             figs = {"refbuf": bfigs}
         else:
-            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF, workers=BLOCK_WORKERS)
+            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF)
         (folder / "params.inc").write_text(mparams.spice(p))
         dref = mparams.need(figs["refbuf"], "delay_rise_ps", "refbuf") * 1e-12
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
@@ -273,7 +270,7 @@ def main(argv=None):
             p = mparams.read_spice(Path(args.params).read_text())
         else:
             _, header, cells = blocks.environment()
-            p, _ = measure_blocks(folder, header, cells, vlog, log, workers=BLOCK_WORKERS)
+            p, _ = measure_blocks(folder, header, cells, vlog, log)
         (folder / "params.inc").write_text(mparams.spice(p))
         print("\n".join(mparams.report(p)), flush=True)
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
