@@ -41,7 +41,8 @@
 *   edges nedge .. lastedge   missing: the reference is stopped, low, for the run's last 8 cycles; the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
-* Time: 10 ps steps (50 a ring period); see sim/loop_run.py for each corner's run time.
+* Time: 10 ps steps (50 a ring period); 1.23 us of the whole top, at about 6.4 s of one core a simulated ns at
+* typical (a 30 ns piece of this deck after its ramp, 2026-12-20): about 2.2 hours at typical, more at fast.
 *---- models
 * supplied by the bench's command: the kit's models at the corner and the cells; the top, the kit's standard
 * cells (sg13g2_buf_1), and the run's preset

@@ -98,7 +98,7 @@ def main(folder):
     np.savetxt(Path(folder) / "loop_errors.txt", np.column_stack([t_pair, errors]), header="t_ref_s err_s")
     plot(Path(folder) / "loop_lock.png", data, t_pair, errors)
     for name, value in figs.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
 
 
 def plot(path, data, t_pair, errors, model=None):

@@ -39,7 +39,12 @@ WRAPPER = ROOT / "sim" / "loop_wrap.sv"
 OP_DECK = ROOT / "sim" / "loop_op.sp"
 T_REF = 10e-9
 DSTEP = 50e-12
-SETTLE, LOCK_EDGES, STEP_EDGES, STOP_EDGES = 50, 10, 20, 8
+# SETTLE: the logic's lock flag needs LOCK_CYC = 64 reference cycles with the MPD's phase inside its window
+# (+-2 tenths) after the phase has come within it; from 300 ps of start error the model on this timeline, with the
+# logic, flagged lock at edge 77 (79 from E0_MAX, 77 from E0_MIN; band 4, pc 10, the logic bench's typical
+# parameter file, 2026-12-20): 64 cycles after its phase came within the window by edge 13 to 15. The lock
+# window, edges 77 to 86, leaves the flag 7 edges for a slower loop (the model's bandwidth is 1.66 MHz at fast)
+SETTLE, LOCK_EDGES, STEP_EDGES, STOP_EDGES = 77, 10, 20, 8
 LOCK_FROM = SETTLE
 STEP_AT = SETTLE + LOCK_EDGES
 EDGES = STEP_AT + STEP_EDGES
@@ -57,7 +62,7 @@ PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # so that the edges carry up to a step of quantization (the model bench's 50 ps made a 30 ps sawtooth in the
 # PFD's error, and a settled error 20 ps off the ring's phase); at 5 ps it is within +-3 ps
 MODEL_TMAX = 5e-12
-RUN_TIMEOUT = 4 * 3600
+RUN_TIMEOUT = 6 * 3600     # a stop for a hung simulator, far past the run's own time
 
 
 class LoopError(RuntimeError):

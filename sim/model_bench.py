@@ -225,7 +225,7 @@ def loop_main(args, log):
         tfigs, t_pair, errors, data = post.measure(folder / "transistors", vlog)
         print(f"fb_prediction_ps = {(float(waves.crossings(data['time'], data['fbv'], vlog / 2, 'rise')[0]) - run['preset_fb_predicted_s']) * 1e12:.4g}")
         for name, value in tfigs.items():
-            print(f"{name} = {value:.4g}")
+            print(f"{name} = {value:.6g}")
         t3 = time.monotonic()
         start = {"e0": float(errors[0]), "f_off": run["preset_offset_hz"], "dv": run["preset_dvprop_v"]}
         m_rises, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log)
