@@ -8,20 +8,12 @@
 * The ring's other loads, so that every phase sees what it drives in the top:
 *   - the first cml_div2 on p0/p5 and the four dummy cml_div2 on the other pairs, the blocks themselves (the
 *     first divider's next stage is left off, as the dummies' is in the top);
-*   - for each cml_buf, its input stage (buf_in below), as in the block: the two input followers with their
-*     collectors on ci (the 0.75 kOhm drop and its 300 fF to vdd25) and their npn13G2v sinks, each follower
-*     loaded by the three clock pairs it drives there (master 1 unit, slave 3 units, output gate 6 units,
-*     with the block's devices and tails), plus the block's 3 fF of wire. The pairs' collectors sit on a
-*     bench supply at vdd25 - 0.9 V, the level of the emitters of the pairs above the clock pairs in the
-*     block, so that their Vce (about 0.9 V) and base-collector charge are the block's. (The three pairs
-*     lumped as one Nx=3 pair on four parallel tails stopped the fast corner's run at 292 ns: a tail's
-*     self-heating node went to NaN, time step too small.) The ring sees only the followers' bases,
-*     so the rest of the buffer (the enable, the retiming latches and the output gate) is left out: it is no
-*     load on the ring, and the whole buffers cost time (a 14 ns run took 57 s against 36 s at typical). At
-*     typical, band 4, vint 0.5521 V, 40 periods from 80 ns of a run from the power-up, the ring ran at
-*     2019.06 MHz with the stand-in and 2018.93 MHz with the ten whole cml_buf (enabled, 50 fF a side on each
-*     output beside the block's 30 fF of wire): 0.006% (2026-12-20, the blocks of commit 845746d, ngspice on
-*     this deck's circuit, schematic).
+*   - the ten cml_buf, the blocks themselves, enabled, each output pair on a lane's clock input (50 fF a side,
+*     cap_cmim 5.72u x 5.72u, beside the block's own 30 fF of route), as the ring bench and the top load them.
+*     An earlier form loaded the ring with a stand-in of each buffer's input stage (its followers, sinks and
+*     clock pairs on a bench supply), for time: every fast run of it stopped on a NaN in a stand-in's HBT
+*     (the failure note "MPD bench: the search read the ring before it had settled", its section on the
+*     fast corner), and the whole buffers ran the fast corner through (below).
 * Start: no operating point. The supplies ramp from 0 in 1 ns and the run starts with uic (the circuit's
 *   power-up; the operating point of ten samplers and the ring did not converge, gmin and source stepping
 *   included); an .ic of 0.2 V on p5 starts the ring in its first periods, and vcm starts at its level.
@@ -53,16 +45,14 @@
 *   first sample's time): mpd_codes.txt; p0 and p5 of the whole run: mpd_p0.txt. benches/mpd_post.py decodes
 *   the codes with model/mpd.py and prints freq_err_mhz, mpd_freq_mhz, edge_freq_mhz (over the samples'
 *   window) and bubbles, and refuses a run whose edge-timed frequency is more than 1 MHz from 2.02 GHz. The
-*   deck prints the supplies' power over the window (p25_mw, p12_mw: this bench's circuit, not the IP's;
-*   the stand-in's collector current, which the block draws from vdd25, is counted at vdd25).
+*   deck prints the supplies' power over the window (p25_mw, p12_mw: this bench's circuit, not the IP's).
 * Time step: at most 10 ps, 50 steps a period of the ring at 2.0 GHz. KLU solves the matrix (transient only).
-* Time (one thread, signoff sim, schematic, 2026-12-20, on a machine shared with about nine runs on eight
-*   cores): typical 37.6 minutes (3 windows, reading from 107 ns), slow 40.3 minutes (7 windows, from 177 ns),
-*   fast not measured: its run stopped at 292.345 ns after 34.0 minutes with 115 ns of its reading left
-*   (about 48 minutes whole at that pace; the bench's entry gives it 60). The 70 ns before the first window take about
-*   7 minutes, each further window about 1. At fast a NaN in a stand-in's output-gate pair or tail 0.345 ns
-*   after a reference edge has stopped every run (the failure note "MPD bench: the search read the ring
-*   before it had settled", its section "Open").
+* Time (one thread, signoff sim, schematic, 2026-12-20): with the ten whole buffers, fast 41.1 minutes (band 6,
+*   vint 0.5177 V, 3 windows, reading from 107 ns; freq_err_mhz 0.0483) on a machine running about ten runs on
+*   eight cores. With the stand-in, on a machine as loaded: typical 37.6 minutes (3 windows, reading from
+*   107 ns), slow 40.3 minutes (7 windows, from 177 ns); typical and slow are not yet timed with the whole
+*   buffers (a 14 ns piece of the circuit took 57 s with them against 36 s at typical). The 70 ns before the
+*   first window take about 7 minutes, each further window about 1.
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters
@@ -125,48 +115,32 @@ Xs7 p7 p2 ckp ckn q7 vbcs vdd25 vdd12 0 mpd_sampler
 Xs8 p8 p3 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
 Xs9 p9 p4 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
 *---- loads
-* the input stage of a cml_buf (see the header): followers and sinks as in the block, their load lumped
-.subckt buf_in inp inn vbcs vcl vdd25 vss
-XRci  vdd25 ci vss rppd w=1u l=2.78u
-XCci  vdd25 ci cap_cmim w=14.1u l=14.1u
-XQi1  ci inp aip vss npn13G2 Nx=1
-XQi2  ci inn ain vss npn13G2 Nx=1
-XQsi1 aip vbcs esi1 vss npn13G2v Nx=1
-XRsi1 esi1 vss vss rppd w=1u l=7.42u
-XQsi2 ain vbcs esi2 vss npn13G2v Nx=1
-XRsi2 esi2 vss vss rppd w=1u l=7.42u
-* the three clock pairs the followers drive in the block (master 1 unit, slave 3 units, output gate 6 units as
-* two 3-unit tails), their collectors on vcl
-XQcm1 vcl aip tm vss npn13G2 Nx=1
-XQcm2 vcl ain tm vss npn13G2 Nx=1
-XQtm  tm vbcs etm vss npn13G2v Nx=1
-XRtm  etm vss vss rppd w=1u l=7.42u
-XQcs1 vcl ain ts vss npn13G2 Nx=1
-XQcs2 vcl aip ts vss npn13G2 Nx=1
-XQts  ts vbcs ets vss npn13G2v Nx=3
-XRts  ets vss vss rppd w=3u l=7.42u
-XQa1  vcl aip to vss npn13G2 Nx=1
-XQa2  vcl ain to vss npn13G2 Nx=1
-XQto1 to vbcs eto1 vss npn13G2v Nx=3
-XRto1 eto1 vss vss rppd w=3u l=7.42u
-XQto2 to vbcs eto2 vss npn13G2v Nx=3
-XRto2 eto2 vss vss rppd w=3u l=7.42u
-Cwa1 aip vss 3f
-Cwa2 ain vss 3f
-.ends buf_in
-* the clock pairs' collectors in the block are the emitters of the pairs above them (the latches' data pairs
-* and the gate's upper pair), one Vbe below a level near vdd25: a bench supply at that level
-Vcl vcl 0 pwl(0 0 1n {vdd25-0.9})
-Xb0 p0 p5 vbcs vcl vdd25 0 buf_in
-Xb1 p1 p6 vbcs vcl vdd25 0 buf_in
-Xb2 p2 p7 vbcs vcl vdd25 0 buf_in
-Xb3 p3 p8 vbcs vcl vdd25 0 buf_in
-Xb4 p4 p9 vbcs vcl vdd25 0 buf_in
-Xb5 p5 p0 vbcs vcl vdd25 0 buf_in
-Xb6 p6 p1 vbcs vcl vdd25 0 buf_in
-Xb7 p7 p2 vbcs vcl vdd25 0 buf_in
-Xb8 p8 p3 vbcs vcl vdd25 0 buf_in
-Xb9 p9 p4 vbcs vcl vdd25 0 buf_in
+* the output buffers, the blocks themselves, enabled; each output on a lane's clock input, 50 fF a side
+Vben ben 0 pwl(0 0 1n {vdd})
+Xbf0 p0 p5 ben ck0p ck0n vbcs vdd25 vdd12 0 cml_buf
+Xbf1 p1 p6 ben ck1p ck1n vbcs vdd25 vdd12 0 cml_buf
+Xbf2 p2 p7 ben ck2p ck2n vbcs vdd25 vdd12 0 cml_buf
+Xbf3 p3 p8 ben ck3p ck3n vbcs vdd25 vdd12 0 cml_buf
+Xbf4 p4 p9 ben ck4p ck4n vbcs vdd25 vdd12 0 cml_buf
+Xbf5 p5 p0 ben ck5p ck5n vbcs vdd25 vdd12 0 cml_buf
+Xbf6 p6 p1 ben ck6p ck6n vbcs vdd25 vdd12 0 cml_buf
+Xbf7 p7 p2 ben ck7p ck7n vbcs vdd25 vdd12 0 cml_buf
+Xbf8 p8 p3 ben ck8p ck8n vbcs vdd25 vdd12 0 cml_buf
+Xbf9 p9 p4 ben ck9p ck9n vbcs vdd25 vdd12 0 cml_buf
+.subckt lane a b vss
+XCa a vss cap_cmim w=5.72u l=5.72u
+XCb b vss cap_cmim w=5.72u l=5.72u
+.ends lane
+Xln0 ck0p ck0n 0 lane
+Xln1 ck1p ck1n 0 lane
+Xln2 ck2p ck2n 0 lane
+Xln3 ck3p ck3n 0 lane
+Xln4 ck4p ck4n 0 lane
+Xln5 ck5p ck5n 0 lane
+Xln6 ck6p ck6n 0 lane
+Xln7 ck7p ck7n 0 lane
+Xln8 ck8p ck8n 0 lane
+Xln9 ck9p ck9n 0 lane
 * the logic's inputs: q0..q9 and (at the pfd) ref, each a standard-cell-sized inverter input plus 10 fF of wire
 .subckt logic_in a vdd vss
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -194,7 +168,7 @@ Vsp ib_prop 0 {vdd-0.5}
 .option method=trap klu
 .control
 set num_threads=1
-save v(vdd25) v(vdd12) v(p0) v(p5) i(vd25) i(vd12) i(vcl)
+save v(vdd25) v(vdd12) v(p0) v(p5) i(vd25) i(vd12)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
 * the search and the reading are one transient from the power-up, stopped 3 ns after each window's end
 * the search's state is kept in variables (set): numbers as text
@@ -371,7 +345,7 @@ end
 let window_start_ns = tw0*1e9
 print window_start_ns
 set tplot = $curplot
-let pw25 = -v(vdd25)*(i(vd25) + i(vcl))
+let pw25 = -v(vdd25)*i(vd25)
 let pw12 = -v(vdd12)*i(vd12)
 meas tran p25 avg pw25 from=$&tw0 to=$&tw1 >> meas.log
 meas tran p12 avg pw12 from=$&tw0 to=$&tw1 >> meas.log

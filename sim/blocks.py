@@ -156,9 +156,11 @@ def _cache_put(key, folder, stdout, stderr, seconds):
         shutil.rmtree(tmp, ignore_errors=True)
 
 
-def run_bench(deck, folder, header, cells, want=(), timeout=3600, cache=True):
+def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600, cache=True):
     """Run one bench deck, or take its run from the cache; returns (its `name = number` figures, its output text,
-    seconds of the run)."""
+    seconds of the run). timeout stops a simulator that hangs: three hours, far past any block bench's run (the
+    ring bench's, the longest, takes 25 to 40 minutes), so that a loaded machine never reaches it; the command's
+    own `minutes` in signoff's configuration is the bound that gates."""
     deck, folder = Path(deck), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().splitlines()

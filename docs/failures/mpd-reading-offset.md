@@ -61,7 +61,7 @@ in that former run, which had held band 3 at 0.86 to 0.90 V before: the ring's f
 the run's history for some 100 ns, and the search takes it up. The times are on a machine shared with about
 nine runs on eight cores; the 70 ns before the first window take about 7 minutes of each.
 
-**Open: the fast corner's NaN.** At fast every run stopped on a NaN 0.345 ns after a reference rising edge,
+**The fast corner's NaN.** At fast every run stopped on a NaN 0.345 ns after a reference rising edge,
 each time in xb9 (the stand-in on p9/p4): at 72.345 ns (start 0.5152 V, no step before it), 82.345 ns (the
 first run), 112.345 ns (start 0.5160 V), 122.345 ns with the stand-in's clock-pair tails without
 self-heating (selft = 0, start 0.5155 V; then at the gate pair xb9.xqa2), and 292.345 ns in the run of the
@@ -71,6 +71,13 @@ first run's point failed the same way with rshunt = 1e12, with Sparse in place o
 0.8% slow at 70 ns (2008.23 against 2024.06 MHz at 0.5197 V) and was not kept. A run that saved xb9's nodes
 to the stop at 72.345 ns (start 0.5152 V, ngspice on the run's deck) shows nothing out of the way in the last
 accepted points: vbcs dips 8 mV at the clock edge (1.005 to 0.997 V), the gate's tail node at 0.87 V, both
-tails' emitters at 0.193 V; the NaN comes within a step's iterations. The cause is not found and
-the row is unmeasured at fast. That run also took 34.0 minutes to 292 ns of its 407: about 48 minutes whole
-at that pace, over the 45 minutes that the bench's entry then gave it (it now gives 60).
+tails' emitters at 0.193 V; the NaN comes within a step's iterations. The cause within the stand-in is not
+found. That run also took 34.0 minutes to 292 ns of its 407: about 48 minutes whole at that pace, over the 45
+minutes that the bench's entry then gave it.
+
+**Fix.** The stand-in is gone: the bench loads the ring with the ten whole cml_buf, enabled, each output pair on
+a lane's 50 fF a side, as the ring bench and the top do (the ring bench had run them at fast with no NaN). At
+fast the reading then ran through: freq_err_mhz 0.0483 (mpd_freq_mhz and edge_freq_mhz 2020, no bubble), the
+search in band 6 at 0.5177 V after 3 windows, 41.1 minutes on a machine running about ten runs on eight cores
+(signoff sim of the mpd bench at fast, a copy of commit bed77c6 with this change, 2026-12-20, schematic). The
+bench's entry gives it 90 minutes.
