@@ -17,7 +17,11 @@ edges LOCK_FROM .. STEP_AT - 1. The first edge's time is the run's own (the star
   power_mw          both supplies of the top over the step's edges (locked, the outputs on since the lock flag;
                     the logic's buffers have a supply of their own)
   power_outputs_on_pct  the share of that window with the outputs enabled
-  spur_dbc          the larger reference sideband (2.0 GHz +- 100 MHz) of output 0 over the lock window
+  spur_dbc          the larger reference sideband (2.0 GHz +- 100 MHz) of output 0 over the lock window's
+                    reference periods that begin a period or more after its enable rose (the outputs start off
+                    and the logic turns them on at its lock flag); printed only when there are SPUR_MIN_PERIODS
+                    or more, so that a run whose outputs came on too late for it has no figure (its row fails)
+  spur_periods      the number of those periods
 and writes loop_errors.txt (each edge's time and error) and loop_lock.png. Every check of the input fails the run
 (WaveError): a column missing, the reference off the timeline, a waveform that stops before the run's end (ngspice
 exits 0 when wrdata fails or a run stops early), so the stopped-reference cycles are always measured.
@@ -37,6 +41,7 @@ from sim.loop_run import DSTEP, EDGES, END_EDGE, LOCK_FROM, STEP_AT, T_REF  # no
 OUTPUTS = [f"d{k}" for k in range(10)]
 COLUMNS = ["time", "refv", "fbv", "vint", "vprop", "vcm", "p25", "p12", "lockv", "lorv", "holdv", "en0v"] + OUTPUTS
 F_OUT, F_SPUR = 2.0e9, 100e6
+SPUR_MIN_PERIODS = 4       # reference periods: four bins between the carrier and a sideband (lockmeas needs 3)
 
 
 def read_run(folder):
@@ -88,7 +93,11 @@ def measure(folder, vdd):
     figs["power_mw"] = lockmeas.mean_power(t, [data["p25"], data["p12"]], t_ref[STEP_AT], t_ref[-1]) * 1e3
     pwin = (t >= t_ref[STEP_AT]) & (t <= t_ref[-1])
     figs["power_outputs_on_pct"] = 100 * float(np.mean(data["en0v"][pwin] > vdd / 2))
-    figs["spur_dbc"] = lockmeas.spur_dbc(t, data["d0"], t_ref[LOCK_FROM], t_ref[STEP_AT], F_OUT, F_SPUR)
+    t_on = lockmeas.first_rise(t, data["en0v"], vdd / 2, t[0])
+    first = next((k for k in range(LOCK_FROM, STEP_AT) if t_ref[k] >= t_on + T_REF), STEP_AT)
+    figs["spur_periods"] = STEP_AT - first
+    if figs["spur_periods"] >= SPUR_MIN_PERIODS:
+        figs["spur_dbc"] = lockmeas.spur_dbc(t, data["d0"], t_ref[first], t_ref[STEP_AT], F_OUT, F_SPUR)
     return figs, t_pair, errors, data
 
 

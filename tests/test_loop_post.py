@@ -44,7 +44,8 @@ def known_errors():
 _W = np.array([9, 2, 3, 6, 5, 4, 3, 2, 1, -4], float)
 KNOWN = {"start_err_ps": 300, "lock_err_ps": 9, "step_err_ps": 45, "min_pulse_pct": 48, "power_mw": 82,
          "lock_drift_ps": 9 * np.polyfit(np.arange(10), _W, 1)[0], "lock_flag_edge": LOCK_AT, "lock_flag_ok": 1,
-         "lor_periods": LOR_AFTER, "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2)}
+         "lor_periods": LOR_AFTER, "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2),
+         "spur_periods": 10}
 
 
 def trapezoid(t, edges, high=1.2, width=5e-9, tr=TR):
@@ -127,7 +128,7 @@ def known(tmp_path_factory):
 @pytest.mark.parametrize("name,tol", [("start_err_ps", 0.1), ("lock_err_ps", 0.1), ("step_err_ps", 0.1),
                                       ("min_pulse_pct", 0.5), ("power_mw", 0.05), ("lock_drift_ps", 0.05),
                                       ("lock_flag_edge", 0.01), ("lock_flag_ok", 0), ("lor_periods", 0.01),
-                                      ("power_outputs_on_pct", 0.01), ("spur_dbc", 0.3)])
+                                      ("power_outputs_on_pct", 0.01), ("spur_dbc", 0.3), ("spur_periods", 0)])
 def test_known_run(known, name, tol):
     assert known[0][name] == pytest.approx(KNOWN[name], abs=tol)
 
@@ -205,3 +206,15 @@ def test_a_missing_run_is_refused(tmp_path):
 def test_a_garbled_run_is_refused(tmp_path):
     (tmp_path / "loop_wave.txt").write_text(" time refv fbv\n 0 0 0\n 1e-12 nan 0\n 2e-12 0 0\n")
     assert refused(post(tmp_path))
+
+
+def test_the_spur_counts_only_periods_with_the_outputs_on(tmp_path):
+    # the enable rises 2.5 periods into the lock window: the spur is taken from the first edge a whole period
+    # after it, 6 periods (edges LOCK_FROM + 4 .. STEP_AT - 1), and still reads output 0's modulation
+    got = figures(post(write_run(tmp_path, lock_at=LOCK_FROM + 2.5)))
+    assert got["spur_periods"] == 6
+    assert got["spur_dbc"] == pytest.approx(20 * np.log10(BETA / 2), abs=0.5)
+    # the enable rises 1.5 periods before the step: no period is left, and no spur figure is printed
+    run = post(write_run(tmp_path, lock_at=STEP_AT - 1.5))
+    got = figures(run)
+    assert run.returncode == 0 and got["spur_periods"] == 0 and "spur_dbc" not in got
