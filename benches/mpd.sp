@@ -47,12 +47,11 @@
 *   window) and bubbles, and refuses a run whose edge-timed frequency is more than 1 MHz from 2.02 GHz. The
 *   deck prints the supplies' power over the window (p25_mw, p12_mw: this bench's circuit, not the IP's).
 * Time step: at most 10 ps, 50 steps a period of the ring at 2.0 GHz. KLU solves the matrix (transient only).
-* Time (one thread, signoff sim, schematic, 2026-12-20): with the ten whole buffers, fast 41.1 minutes (band 6,
-*   vint 0.5177 V, 3 windows, reading from 107 ns; freq_err_mhz 0.0483) on a machine running about ten runs on
-*   eight cores. With the stand-in, on a machine as loaded: typical 37.6 minutes (3 windows, reading from
-*   107 ns), slow 40.3 minutes (7 windows, from 177 ns); typical and slow are not yet timed with the whole
-*   buffers (a 14 ns piece of the circuit took 57 s with them against 36 s at typical). The 70 ns before the
-*   first window take about 7 minutes, each further window about 1.
+* Time (one thread, signoff sim, schematic, 2026-12-20, the former ring of commit bed77c6, on a machine running
+*   about eight to ten runs on eight cores): with the ten whole buffers typical 32.2 minutes (5 windows, reading
+*   from 137 ns; freq_err_mhz 0.0869), slow 29.0 minutes (4 windows, from 117 ns; 0.1196), fast 41.1 minutes
+*   (3 windows, from 107 ns; 0.0483). The 70 ns before the first window take about 7 minutes, each further
+*   window about 1.
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters

@@ -79,5 +79,6 @@ minutes that the bench's entry then gave it.
 a lane's 50 fF a side, as the ring bench and the top do (the ring bench had run them at fast with no NaN). At
 fast the reading then ran through: freq_err_mhz 0.0483 (mpd_freq_mhz and edge_freq_mhz 2020, no bubble), the
 search in band 6 at 0.5177 V after 3 windows, 41.1 minutes on a machine running about ten runs on eight cores
-(signoff sim of the mpd bench at fast, a copy of commit bed77c6 with this change, 2026-12-20, schematic). The
-bench's entry gives it 90 minutes.
+(signoff sim of the mpd bench at fast, a copy of commit bed77c6 with this change, 2026-12-20, schematic); in the
+same copy typical read 0.0869 MHz (band 4, 0.5773 V, 32.2 minutes) and slow 0.1196 MHz (band 2, 0.5697 V, one
+bubble, 29.0 minutes). The bench's entry gives it 90 minutes.
