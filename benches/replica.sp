@@ -23,27 +23,20 @@
 *   is above 8 mV), ring_final_ghz (the whole periods of p0 - p5 in the last 5 ns) and ring_start_ns (the end of
 *   the last period more than 1% from that frequency).
 * None of these figures is judged by a row; they are the replica loop's margins and start.
-* Cells: the deck needs the ring as its two cells ring_core and ring_replica, which the ring's file holds (the
+* Cells: the deck needs the ring as its two cells ring_core and ring_replica (the ring's file holds them, and the
 *   ring is one of each joined at vpg); the ring's own cell is named in a block never in the circuit, so that
-*   its file comes with the deck.
-* With the npn13G2v tails the return ratio is positive at low frequencies at every corner (phase -0.12 to
-*   -0.18 deg at 1 kHz). With the former npn13G2 tails it was negative at typical and fast (phase 180 deg at
-*   1 kHz): with the replica's gate held, the amplifier and the ring core formed a loop of their own (through
-*   the tails' base current into ictl, the replica tail's base, the tails near BVCEO), an open-loop pole in
-*   the right half plane; the margins are read against -1 either way (the note "Ring: the replica loop's
-*   margins").
-* Run time on one thread (2026-12-20, signoff sim beside three other runs of about 15 minutes, wall): 9.2 min
-*   at typical, 8.8 min at slow, 11.2 min at fast, nearly all of it the start's transient with the phases'
-*   loads (60 ns).
-* Figures (this bench, 2026-12-20, schematic, the ring with npn13G2v tails and Cc 12u x 12u; typical / slow /
-*   fast): replica_pm_deg 72.3 / 79.6 / 65.6, replica_gm_db 23.5 / 26.3 / 21.2, replica_ugf_mhz 69.1 / 39.6 /
-*   103.2, replica_dc_gain_db 45.5 / 37.9 / 49.3, replica_swing_err_mv 0.54 / 1.56 / 0.96, vpg_swing_mv
-*   1.01 / 96.4 / 2.41, vpg_settle_ns 49.98 / 60 / 39.21, ring_start_ns 49.82 / 59.88 / 39.40, ring_final_ghz
-*   2.074 / 1.441 / 2.616. At slow the start has not ended within the run: vpg was still more than 10 mV
-*   from its mean of the last 5 ns at 60 ns, and the ring's last period more than 1% from the last 5 ns'
-*   frequency ended at 59.9 ns (the figures that read 60 ns are the run's end), so the slow figures of the
-*   start are bounds, not settled values; the ring bench's first window, read from 60 ns, sees the same
-*   start (the note "Ring: the replica loop's margins").
+*   its file comes with the deck. The ring of commit ffb7e67 is one cell: this deck runs on the same circuit
+*   split in two.
+* The return ratio is negative at low frequencies at typical and fast (phase 180 deg at 1 kHz): with the
+*   replica's gate held, the amplifier and the ring core form a loop of their own (through the tails' base
+*   current into ictl, the replica tail's base), an open-loop pole in the right half plane; the closed loop is
+*   stable and the margins are read against -1 as usual (the note "Ring: the replica loop's margins").
+* Run time on one thread (2026-12-20, a loaded machine, wall): 16.9 min at slow, 22.3 min at typical, 23.5 min at
+*   fast, nearly all of it the start's transient with the phases' loads (60 ns); the loop-gain runs take
+*   about 30 s.
+* Figures (this bench, 2026-12-20, schematic; typical / slow / fast): replica_pm_deg 48.6 / 62.0 / 38.9,
+*   replica_gm_db 15.4 / 18.6 / 13.0, replica_ugf_mhz 155.7 / 96.0 / 215.5, replica_dc_gain_db 42.6 / 47.7 /
+*   38.8, vpg_swing_mv 1.29 / 0.28 / 0.79, vpg_settle_ns 41.7 / 51.9 / 36.5, ring_start_ns 41.8 / 52.0 / 36.4.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2); ring_core and ring_replica come with the ring's cell

@@ -43,7 +43,7 @@ GHz. The band weights alone do not reach it. The ring bench (its fixed form, bel
 that ring, 2026-12-20, schematic, 16.0 min); the fit had said 2.86%. Its fast corner was not run (fmin 1.739 GHz
 predicted).
 
-**What is in the ring.** b0 2.7u (11.37 fF), b1 3.9u (23.44 fF), b2 5.55u (47.09 fF), switches 0.75u, 1.58u and
+**Tried: b1 and b2 larger** (the rework's first sizes). b0 2.7u (11.37 fF), b1 3.9u (23.44 fF), b2 5.55u (47.09 fF), switches 0.75u, 1.58u and
 3.17u, all at ng=2 (one drain between two fingers: the off branches add 3.87 fF a phase at typical against 4.24 fF
 before). They came from a first fit on the 60 ns windows, which at slow predicted 5.3%; they keep fmin at fast at
 its former margin and raise fmax at slow. The ring bench (its first window now settled 100 ns and its proportional
@@ -66,6 +66,37 @@ The slow figure is the former ring's (2.457%) within 0.01 point: the tails' chan
 window had hidden it. fmax at slow is 2.8329 GHz against the former 2.8173 (fmax / 2.2 GHz 1.288 against 1.281),
 fmin at fast 1.6983 against 1.6992 GHz.
 
-**Open.** band_overlap at slow (2.46%, bands 0 and 1). What the weights cannot give needs wider fast bands at slow
-(a larger span of ictl over vint's range, which is the V-to-Is'), a fourth band bit, or fmin at fast allowed above
-1.75 GHz (the extracted ring runs slower, 0.45 to 0.8 of the schematic, which lowers fmin).
+**Tried: the fit's row for 1.80 GHz.** The sizes of the fit's row for fmin at fast at most 1.80 GHz (band_low's
+own bound; the extracted ring, 0.45 to 0.8 of the schematic's speed, starts lower still): b0 2.55u (10.17 fF),
+b1 3.7u (21.13 fF), b2 5.4u (44.60 fF), switches 0.67u, 1.42u and 3.0u at ng=2. The ring bench (signoff sim, a copy of commit 9a933bb
+with these sizes, 2026-12-20, schematic; typical / slow / fast):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| fmin_ghz (band_low, at most 1.8) | 1.4264 | 1.1018 | 1.7865 |
+| fmax_ghz (band_high, at least 2.2) | 3.882 | 2.8464 | 4.9002 |
+| overlap_pct (band_overlap, at least 3) | 6.066 (3/4) | 3.058 (3/4) | 7.566 (0/1) |
+| adjacent overlaps, bands 0/1 to 6/7, % | 7.36, 7.08, 9.74, 6.07, 13.53, 13.16, 15.71 | 3.88, 3.87, 7.06, 3.06, 10.25, 9.87, 12.32 | 7.57, 7.97, 11.23, 7.98, 15.07, 15.26, 17.68 |
+| band_2g, vint_2g_v | 5, 0.6989 | 3, 0.7731 | 7, 0.5789 |
+| kint_2g_mhz_v, kprop_mhz_v | 811.8, 275.2 | 676.3, 336.1 | 876.2, 281.9 |
+| fmax / 2.2 GHz | 1.765 | 1.294 | 2.227 |
+| wall time | 13.8 min | 13.4 min | 17.7 min |
+
+Every ring row is met, but with little room: the overlap at slow by 0.06 points (now at the b2 step, bands 3/4,
+where the fit had put it at 3.23%), fmin at fast 0.75% under 1.8 GHz. On the same ring (the same copy, signoff
+sim, 2026-12-20) the benches that the ring feeds did not hold:
+- the model bench at slow: the cold start never flagged lock (36.3 us of the model after reset release);
+- the model bench at typical: lock at 8.2 us (band 5, pc 9, tap_err_pct 1.017), but the closed-loop tones
+  missed the fitted loop form by 6.05% of |H| and the bench gave no bandwidth;
+- the MPD bench at fast: the search reached 2.02 GHz in band 7 at 0.6033 V in 4 windows, then the run stopped at
+  172.345 ns on a NaN in a buffer's HBT (xbf9.xqd: "The temperature limiting function received NaN"), as every
+  fast run with the buffers' stand-in had.
+The causes are not found yet (the ring's K_prop at slow, 336 MHz/V against the model bench's former 230 with the
+8 ns point, and 2.0 GHz moving to band 3 at 0.773 V at slow are the first suspects). So the ring in the block is
+still the first revision's (npn13G2 tails, Cc 7.2u, binary bands 2.7u / 3.8u / 5.4u) with its 2.457% at slow;
+the rework (the two cells ring_core and ring_replica, npn13G2v tails, Cc 12u, these bands, the ring bench's
+100 ns first window and 30 ns proportional point) is kept on the branch ring-rework.
+
+**Open.** band_overlap at slow. What would give room is wider fast bands at slow (a larger span of ictl over
+vint's range, which is the V-to-Is') or a fourth band bit, and the rework's ring has to pass the model and MPD
+benches at every corner before it goes into the block.

@@ -55,39 +55,6 @@ schematic; PM deg / GM dB / ugf MHz):
   point at fast: the stage tails 1.43 to 1.47 V, the replica tail 1.61 to 1.66 V (vint 0.9 to 0.3 V), within
   npn13G2v's 2.2 V and above npn13G2's 1.4 V.
 
-**Fix.** In the ring (`ring_core` and `ring_replica`): the five stage tails npn13G2v (Nx=4 and Nx=3 in parallel
-on each tail's rppd), the tail-mirror diode npn13G2v Nx=1, the replica tail npn13G2v Nx=2, and Cc cap_cmim
-12u x 12u (218 fF). The replica bench on the ring as committed with them (2026-12-20, schematic, `signoff sim`
-of a temporary copy of the configuration with a bench entry for `benches/replica.sp`; typical / slow / fast):
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| replica_pm_deg (least of vint 0.3, 0.6, 0.9 V) | 72.3 | 79.6 | 65.6 |
-| replica_gm_db | 23.5 | 26.3 | 21.2 |
-| replica_ugf_mhz (highest) | 69.1 | 39.6 | 103.2 |
-| replica_dc_gain_db (least) | 45.5 | 37.9 | 49.3 |
-| replica_swing_err_mv | 0.54 | 1.56 | 0.96 |
-| vpg_swing_mv | 1.01 | 96.4 | 2.41 |
-| vpg_settle_ns | 49.98 | 60 (the run's end) | 39.21 |
-| ring_start_ns | 49.82 | 59.88 | 39.40 |
-| ring_final_ghz (band 4, vint 0.6 V) | 2.074 | 1.441 | 2.616 |
-| run time (wall, beside three other runs) | 9.2 min | 8.8 min | 11.2 min |
-
-T at 1 kHz is now positive at every corner and vint (phase -0.12 to -0.18 degrees): the loop of its own through
-the tails' base current is gone with the tails' avalanche. The phase margin is 60 degrees or more at every
-corner. The worst collector-emitter voltages are in the ring's header (Breakdown).
-
-**Open.** (1) The start is later: the ring within 1% of its final frequency from 49.8 ns at typical (41.8 ns
-before) and 39.4 ns at fast (36.4); at slow it had not ended within the 60 ns run (vpg still more than 10 mV from
-its mean over the last 5 ns and passing it by 96 mV; the ring at 1.441 GHz over 55 to 60 ns, against about 1.58
-GHz that the ring bench's band 4 reads at vint 0.6 V), so the slow start's figures are bounds. The ring bench's
-first window, read from 60 ns, had therefore read the fast bands' bottoms at slow before the start had ended (band
-0 at vint 0.3 V 4.7% low: the note "Ring: band overlap under 3% at the slow corner"); it now settles 100 ns (band
-0 at slow within 0.01% of its window's frequency from about 85 ns). The replica bench's own start (60 ns) was not
-lengthened.
-(2) The slower loop (unity 40 to 103 MHz against 96 to 216 MHz) settles the swing more slowly after a step of
-ictl: the ring bench's proportional point (vint back to v2g with vprop - vcm +0.1 V, unlike the gain points'
-common +0.05 V steps) read K_prop 317.7 / 388.6 / 255.5 MHz/V (typical / slow / fast) after 8 ns and 304.4 / 337.1
-/ 269.6 MHz/V after 30 ns (copies of the bench, 2026-12-20, schematic); the bench now settles it 30 ns and prints
-301.6 / 337.1 / 271.1 MHz/V (signoff sim, 2026-12-20). At typical that is 301.6 against the former bench's 240
-MHz/V; the loop's design values take 305 MHz/V.
+**Open.** Neither change is in the ring: the ring bench (31 to 56 minutes of CPU a corner) and the replica
+bench's start were not run on them at the three corners. The slower loop (ugf 40 to 103 MHz with Cc 12u) also
+slows the swing's settling after a step of ictl, which the ring bench's gain points and the loop's dynamics see.
