@@ -97,7 +97,10 @@ Xdut ref_in ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6
 * the logic: opphase_ctrl in Icarus (d_cosim, one input and one output vector: sim/loop_wrap.sv)
 Ain [fb ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 rstn] [d_fb d_ref d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_rstn]
 + m_lin
-.model m_lin adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+* one threshold at half the supply: between in_low and in_high an adc_bridge gives the unknown state, and Icarus
+* takes 0 -> x -> 1 as two rising edges (every clock and reference edge counted twice: the note "Loop bench: the
+* logic saw every edge twice")
+.model m_lin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 Actl [d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_ref d_rstn d_fb]
 + [o_en9 o_en8 o_en7 o_en6 o_en5 o_en4 o_en3 o_en2 o_en1 o_en0 o_calf o_lor o_lol o_lock o_tap3 o_tap2 o_tap1
 + o_tap0 o_force o_hold o_pc3 o_pc2 o_pc1 o_pc0 o_b2 o_b1 o_b0 o_bias] m_ctl
