@@ -10,7 +10,8 @@ error or prints none of the figures asked of it raises BlockError.
 A finished run is kept in build/cache/blocks/KEY (its output and the files it wrote), and run_bench takes a later
 run of the same bench from there: KEY is a SHA-256 of everything the run reads, namely the deck, the corner's
 header, the definitions of every cell the deck instantiates (followed through the cells they instantiate) taken
-from the cells file, signoff's start-up file for ngspice, and the corner's SIGNOFF_* settings. The kit's own devices are named in the header's
+from the cells file, signoff's start-up file for ngspice, and the corner's SIGNOFF_* settings (less the three
+that name the run's folder, header and cells file, whose places differ from run to run). The kit's own devices are named in the header's
 libraries, whose text is not hashed (the kit does not change under a run). A cell file in which only cells the deck
 does not use differ (a planted fault in a pump, say) gives the same key for a bench that does not use them, so the
 fault's run re-runs only the benches that see it. A run that failed is not kept.
@@ -48,6 +49,9 @@ def environment():
 CACHE = ROOT / "build" / "cache" / "blocks"
 CACHE_FORMAT = "1"
 CACHE_MAX_BYTES = 50 * 2**20        # a run whose files are larger than this is not kept
+# signoff's settings that name files of one run (their text is in the key, their places are not: a fault's copy
+# of the project has its own)
+PATH_VARS = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
 def _logical_lines(text):
@@ -120,7 +124,7 @@ def run_key(deck_text, header_text, cells_text, env=None):
     h = hashlib.sha256()
     for part in ([CACHE_FORMAT, deck_text, header_text, _init_text(env)]
                  + [defs[n] for n in sorted(used_cells(deck_text, defs))]
-                 + [f"{k}={env[k]}" for k in sorted(env) if k.startswith("SIGNOFF_") and k != "SIGNOFF_DIR"]):
+                 + [f"{k}={env[k]}" for k in sorted(env) if k.startswith("SIGNOFF_") and k not in PATH_VARS]):
         h.update(part.encode())
         h.update(b"\0")
     return h.hexdigest()

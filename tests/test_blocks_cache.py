@@ -46,6 +46,9 @@ def test_the_key_moves_with_what_the_run_reads_and_nothing_else():
     key = blocks.run_key(DECK, "* typ\n.temp 27\n", CELLS, ENV)
     assert blocks.run_key(DECK, "* typ\n.temp 27\n", CELLS.replace("R1 in out 2k", "R1 in out 3k"), ENV) == key
     assert blocks.run_key(DECK, "* typ\n.temp 27\n", CELLS, dict(ENV, SIGNOFF_DIR="/elsewhere")) == key
+    # a fault's copy: the same header and cells in files of another run folder
+    moved = dict(ENV, SIGNOFF_HEADER="/copy/run/header.spice", SIGNOFF_NETLIST="/copy/run/cells.spice")
+    assert blocks.run_key(DECK, "* typ\n.temp 27\n", CELLS, moved) == key
     assert blocks.run_key(DECK, "* typ\n.temp 27\n", CELLS.replace("R1 in out 1k", "R1 in out 1.1k"), ENV) != key
     assert blocks.run_key(DECK, "* slow\n.temp 100\n", CELLS, ENV) != key
     assert blocks.run_key(DECK, "* typ\n.temp 27\n", CELLS, dict(ENV, SIGNOFF_CORNER="slow")) != key
