@@ -14,6 +14,6 @@ came before the loop had settled and the loss-of-lock detector then fired on the
 cycles (0.63 MHz) the same cold start locked once, 9.91 us after the release, and stayed locked.
 
 **Fix.** `LOCK_CYC` stays 64 (logic/opphase_ctrl.sv, docs/logic.md unchanged). The loop bench's lock window
-therefore lies before the logic's flag can rise from the preset state; how the transistor run meets "the lock
-flag set within the lock window" (a longer run, or a lock count that a register sets) is open (signoff/pending,
-loop-lock-count).
+then lay before the logic's flag could rise from the preset state. Commit 7568b3e lets the run settle 77 edges
+before its lock window, so that the flag (edge 77 to 79 in the model on the bench's timeline) comes inside it; the
+run is then 1.26 us, too long for CI (signoff/pending, loop-lock-count and loop-run-time).
