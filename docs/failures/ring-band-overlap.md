@@ -95,7 +95,8 @@ The causes are not found yet (the ring's K_prop at slow, 336 MHz/V against the m
 8 ns point, and 2.0 GHz moving to band 3 at 0.773 V at slow are the first suspects). So the ring in the block is
 still the first revision's (npn13G2 tails, Cc 7.2u, binary bands 2.7u / 3.8u / 5.4u) with its 2.457% at slow;
 the rework (the two cells ring_core and ring_replica, npn13G2v tails, Cc 12u, these bands, the ring bench's
-100 ns first window and 30 ns proportional point) is kept on the branch ring-rework.
+100 ns first window and 30 ns proportional point) is commit 6f3171b, reverted in 57614bb; the sizes above change
+only its band capacitors and switches (the as/ad/ps/pd of the switches by the kit's even-ng rule).
 
 **Open.** band_overlap at slow. What would give room is wider fast bands at slow (a larger span of ictl over
 vint's range, which is the V-to-Is') or a fourth band bit, and the rework's ring has to pass the model and MPD
