@@ -102,7 +102,7 @@ runs at once, so each is longer than alone):
 | model | the block benches (ring, pump, pfd, bias, loop filter, divider chain) on three cores, then the loop model from a cold start with the logic, and its closed loop from ten tones | lock_time, bandwidth, trim_taps, peaking, holdover | 18.9 (typ), 18.3 (slow), 17.4 (fast, started 16 minutes late, when a core came free) |
 | logic | the logic's self-checking bench: six cases of the model with the logic, from a fixed parameter file | logic_cases, logic_bench, logic_reset | about 2 minutes, no corners (the Icarus reset test within it) |
 | faults | the logic's fault (the logic bench) and the circuit fault (the model bench at three corners in a copy) | the faults check | 18.0 minutes after the benches (every block bench ran again in the copy; see above) |
-| loop (not in the run) | the model's calibration, then 1.26 us of the whole transistor top from its state with the logic acting through d_cosim, then the model on the same timeline | the loop rows | about 2 hours a corner (108 and 142 minutes of transistor run at slow and typical beside CI) |
+| loop (not in the run) | the model's calibration, then 1.26 us of the whole transistor top from its state with the logic acting through d_cosim, then the model on the same timeline | the loop rows | about 2 to 3.5 hours a corner (108, 142 and 197.5 minutes of transistor run at slow, typical and fast beside CI) |
 
 ## The model and the logic
 
@@ -137,7 +137,8 @@ same timeline for the comparison: 1.26 us of the whole top, about two hours of o
 the sign-off run.
 
 Development runs at the three corners (`make loop`'s command on commit 7568b3e in a copy, 2026-12-20, transistor
-schematic and model; 108 minutes of transistor run at slow and 142 at typical beside CI) found two things:
+schematic and model; 108 minutes of transistor run at slow, 142 at typical and 197.5 at fast beside CI) found
+two things:
 - the bridge that passed fb, ref and q0..q9 to the logic had two thresholds, and Icarus took each edge's pass
   through the unknown state between them as a second edge: the logic saw every edge twice, so its lock flag rose
   at edges 25.9 (typical) and 33.9 (slow), far sooner than its count allows (`docs/failures/loop-bench-double-edges.md`;
@@ -147,7 +148,10 @@ schematic and model; 108 minutes of transistor run at slow and 142 at typical be
   lock_err_ps 382.3 (typical) and 730.4 (slow), agree_pct 27.45 and 36.99. The cause is open (`signoff/pending`,
   loop-run-time).
 Their other figures, with the logic's edges doubled: start_err_ps 260.57 / 260.44, lor_periods 1.991 / 1.956,
-min_pulse_pct 48.97 / 48.80, power_mw 67.92 at typical, spur_dbc -42.57 / -41.34 (typical / slow). FASTLINE
+min_pulse_pct 48.97 / 48.80, power_mw 67.92 at typical, spur_dbc -42.57 / -41.34 (typical / slow). At fast
+(197.5 minutes of transistor run) the double-clocked logic flagged the reference lost at the start and held both
+pumps, so the loop never closed (the ring at its preset offset, -0.207%, the error growing 20.5 ps a cycle); that
+run's figures were not printed, as its lock flag never rose.
 The plot is the typical corner's development run (drawn by `benches/loop_post.py`): the phase error at the PFD
 from the transistors and from the model on the same timeline, vint and vprop - vcm; the error swings to -730 ps
 as the loop pulls the ring's 0.787% in on its slow mode, the 50 ps step comes near 0.95 us and the reference stops
