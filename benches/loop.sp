@@ -23,9 +23,8 @@
 * PFD's flip-flops start idle. The logic is in reset until 2 ns and leaves it in its preset mode: band and pc
 * from CTRL, force and hold low, the outputs disabled. The divider is held in reset and the reference is off
 * until the ring has settled from the ramp (the HBTs' self-heating and vprop - vcm relaxing over rp x cp).
-* At tmeas (111 ns: the ring's start from the ramp ends about 85 ns after it at slow, the ring bench's header)
-* the run stops, and its control section:
-*   - times the ring over 102 to 111 ns (whole periods from the first rising crossing of p0 - p5) and takes out
+* At tmeas (81 ns) the run stops, and its control section:
+*   - times the ring over 72 to 81 ns (whole periods from the first rising crossing of p0 - p5) and takes out
 *     K_prop (vprop - vcm) over the same window: the ring's offset from 2.0 GHz that vint alone gives;
 *   - sets the start error e0 (fb late) that gives the loop's slowest mode no share of the start state
 *     (e0 = e0c + e0a x offset + e0b x (vprop - vcm): the model's state with no slow share and the linear
@@ -42,7 +41,7 @@
 *   edges nedge .. lastedge   missing: the reference is stopped, low, for the run's last 8 cycles; the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
-* Time: 10 ps steps (50 a ring period); 1.26 us of the whole top, at about 6.4 s of one core a simulated ns at
+* Time: 10 ps steps (50 a ring period); 1.23 us of the whole top, at about 6.4 s of one core a simulated ns at
 * typical (a 30 ns piece of this deck after its ramp, 2026-12-20): about 2.2 hours at typical, more at fast.
 *---- models
 * supplied by the bench's command: the kit's models at the corner and the cells; the top, the kit's standard
@@ -52,7 +51,7 @@
 .include loop_preset.inc
 *---- parameters
 .param tref=10n tr=200p dstep=50p
-.param tmeas=111n tring0=102n trelmin=112n
+.param tmeas=81n tring0=72n trelmin=82n
 .csparam tmeasc={tmeas}
 .csparam tring0c={tring0}
 .csparam trelminc={trelmin}

@@ -2,7 +2,7 @@
 
 The timeline is the bench's (sim/loop_run.py): EDGES reference edges at the PFD, T_REF apart, DSTEP late from
 edge STEP_AT on, none after them to the run's end 1 ns after the place of edge END_EDGE; the lock window is
-edges LOCK_FROM .. STEP_AT - 1. The first edge's time is the run's own (the start it chose at 111 ns). Figures:
+edges LOCK_FROM .. STEP_AT - 1. The first edge's time is the run's own (the start it chose at 81 ns). Figures:
   start_err_ps      |fb - ref| at the first reference edge (the start state's error)
   lock_err_ps       the largest |fb - ref| over the lock window
   lock_drift_ps     the error's least-squares trend over the lock window, its change from the window's first

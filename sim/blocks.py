@@ -11,8 +11,8 @@ A finished run is kept in build/cache/blocks/KEY (its output and the files it wr
 run of the same bench from there: KEY is a SHA-256 of everything the run reads, namely the deck, the corner's
 header, the definitions of every cell the deck instantiates (followed through the cells they instantiate) taken
 from the cells file, signoff's start-up file for ngspice, and the corner's SIGNOFF_* settings (less the three
-that name the run's folder, header and cells file, whose places differ from run to run). The kit's own devices are named in the header's
-libraries, whose text is not hashed (the kit does not change under a run). A cell file in which only cells the deck
+that name the run's folder, header and cells file, whose places differ from run to run). The kit's own devices
+are named in the header's libraries, whose text is not hashed (the kit does not change under a run). A cell file in which only cells the deck
 does not use differ (a planted fault in a pump, say) gives the same key for a bench that does not use them, so the
 fault's run re-runs only the benches that see it. A run that failed is not kept.
 """

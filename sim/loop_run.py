@@ -8,7 +8,7 @@ The preset is a state of the loop, from the model's calibration at the corner (i
   vint       the model ring's 2.0 GHz point in that band (the ring bench's curve), moved by the offset that
              gives the loop's slowest mode no share of the start state with E0_PLAN of start error;
   vprop      vcm plus the model's locked vprop - vcm (it relaxes to vcm over rp x cp before the loop starts);
-  e0         the start error at the PFD (fb late), chosen by the run itself at 111 ns from the ring it times
+  e0         the start error at the PFD (fb late), chosen by the run itself at 81 ns from the ring it times
              there: the e0 that, with that ring offset and vprop - vcm, leaves the slowest mode no share
              (SLOW RULE below), held to E0_MIN .. E0_MAX.
 The slowest mode is that of the loop's linear model (model/loop_design.py's state matrix) at the corner's values:
@@ -56,7 +56,7 @@ SETTLED_EDGES, TAIL_FROM, SETTLED_TAIL = 300, 80, 100   # the model's long runs:
 # 100 fF and refbuf's input (105.3 ps in the loop runs of 2026-12-19); the reference's PFD arrival also takes
 # refbuf's rising delay, from the refbuf bench at the corner
 DSRC = 105e-12
-T_MEAS, T_REL_MIN = 111e-9, 112e-9    # benches/loop.sp's tmeas and trelmin
+T_MEAS, T_REL_MIN = 81e-9, 82e-9    # benches/loop.sp's tmeas and trelmin
 PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # the model's largest time step on the timeline: its divider's bridge puts fb's edges on the analog time points,
 # so that the edges carry up to a step of quantization (the model bench's 50 ps made a 30 ps sawtooth in the

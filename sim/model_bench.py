@@ -66,7 +66,8 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     def one(item):
         name, deck, want = item
         figs, _, sec = blocks.run_bench(deck, b / name, header, cells, want)
-        log(f"block bench {name}: {sec:.0f} s")
+        kept = (b / name / "cache.txt").is_file()
+        log(f"block bench {name}: {'taken from the cache, its run ' if kept else ''}{sec:.0f} s")
         return name, figs
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:

@@ -14,7 +14,7 @@ taps so that the bandwidth trim can place two of them near the chosen band's 2.0
 `opphase_ctrl`, and the loop model are built, each with its own bench: the model from a cold start with the logic
 (band search, trim, lock), and the logic's self-checking bench around the model. The transistor loop with the
 logic acting (`benches/loop.sp`, bench loop) has run whole at the three corners as development runs (`make loop`),
-but it is not in the sign-off run: 1.26 us of the whole top, which the logic's 64-cycle lock count needs, takes
+but it is not in the sign-off run: 1.23 us of the whole top, which the logic's 64-cycle lock count needs, takes
 about two hours of one core a corner. What is not met, or not built, stands in `signoff/pending`, printed by every
 CI run.
 
@@ -102,7 +102,7 @@ runs at once, so each is longer than alone):
 | model | the block benches (ring, pump, pfd, bias, loop filter, divider chain) on three cores, then the loop model from a cold start with the logic, and its closed loop from ten tones | lock_time, bandwidth, trim_taps, peaking, holdover | 16.5 (typ), 15.7 (slow), 16.5 (fast, started 15 minutes late, when a core came free) |
 | logic | the logic's self-checking bench: six cases of the model with the logic, from a fixed parameter file | logic_cases, logic_bench, logic_reset | about 2 minutes, no corners (the Icarus reset test within it) |
 | faults | the logic's fault (the logic bench) and the circuit fault (the model bench at three corners in a copy, its ring, bias, filter and divider runs taken from the main run's cache) | the faults check | 6.8 minutes after the benches |
-| loop (not in the run) | the model's calibration, then 1.26 us of the whole transistor top from its state with the logic acting through d_cosim, then the model on the same timeline | the loop rows | about 2 to 3.5 hours a corner (108, 142 and 197.5 minutes of transistor run at slow, typical and fast beside CI) |
+| loop (not in the run) | the model's calibration, then 1.23 us of the whole transistor top from its state with the logic acting through d_cosim, then the model on the same timeline | the loop rows | about 2 to 3.5 hours a corner (108, 142 and 197.5 minutes of transistor run at slow, typical and fast beside CI) |
 
 ## The model and the logic
 
@@ -133,7 +133,7 @@ register's reset value (its preset mode: the loop closed, the outputs off), vint
 moved so that the loop's slowest mode has no share of the start. It then settles 77 reference cycles (the logic's
 lock count needs 64 inside its window, so that the lock flag can rise inside the lock window), holds a 10-cycle
 lock window, takes a 50 ps reference step for 20 cycles and stops the reference for 8, and runs the model on the
-same timeline for the comparison: 1.26 us of the whole top, about two hours of one core a corner, so it is not in
+same timeline for the comparison: 1.23 us of the whole top, about two hours of one core a corner, so it is not in
 the sign-off run.
 
 Development runs at the three corners (`make loop`'s command on commit 7568b3e in a copy, 2026-12-20, transistor

@@ -16,4 +16,4 @@ cycles (0.63 MHz) the same cold start locked once, 9.91 us after the release, an
 **Fix.** `LOCK_CYC` stays 64 (logic/opphase_ctrl.sv, docs/logic.md unchanged). The loop bench's lock window
 then lay before the logic's flag could rise from the preset state. Commit 7568b3e lets the run settle 77 edges
 before its lock window, so that the flag (edge 77 to 79 in the model on the bench's timeline) comes inside it; the
-run is then 1.26 us, too long for CI (signoff/pending, loop-lock-count and loop-run-time).
+run is then 1.23 us, too long for CI (signoff/pending, loop-lock-count and loop-run-time).

@@ -86,7 +86,7 @@ which is kept out of `signoff/opphase.toml` until its run fits (signoff/loop.ben
 10 ps and the model bench runs its block benches on three cores. The whole run of 0ff4e81 (`.ci/run` in a clean
 clone, 2026-12-20) took 71.7 minutes.
 
-## The lock count makes the run 1.26 us
+## The lock count makes the run 1.23 us
 
 **Seen.** The loop bench's first run (the tree of b5ef33a, 2026-12-20) had its lock window at edges 50 to 59, before
 the logic's lock flag could rise: the flag needs LOCK_CYC = 64 reference cycles with the MPD's phase inside +-2
@@ -97,8 +97,9 @@ tenths, and from 300 ps of start error the model on the bench's timeline, with t
 count stays 64, and the run must hold the settling (about 13 edges to come inside the window), the 64 cycles, the
 lock window, the step's 20 edges and the 8 without a reference.
 
-**Fix, in commit 7568b3e.** The run settles 77 edges before its 10-edge lock window; with the ring timed at 102 to
-111 ns (commit 6f3171b, for a slower ring start) the run is 1.26 us. A 30 ns piece of the deck after its ramp took
+**Fix, in commit 7568b3e.** The run settles 77 edges before its 10-edge lock window; the run is 1.23 us (the ring
+timed at 72 to 81 ns; commit 6f3171b moved that to 102 to 111 ns for the reworked ring's slower start, and
+going back to the first revision's ring took it back). A 30 ns piece of the deck after its ramp took
 6.4 s of one core a simulated ns at typical (2026-12-20; with `set xtrtol=7`, which undoes XSPICE's trtol of 1,
 5.9 s; with a 20 ps step 3.1 s, but the ring then ran 0.62% slow: 2.0008 against 2.0131 GHz), and the
 development runs of 7568b3e took 142 (typical) and 108 (slow) minutes of transistor run beside CI. The run does
