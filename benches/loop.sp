@@ -33,6 +33,9 @@
 *     that fb's first rising edge is launched by the second c500 edge after it (div5's header), and places
 *     the reference so that its first edge reaches the PFD e0 before that fb edge: trel and the source's
 *     first edge td0 go into the bench voltages Vtrel and Vtd0 (ns), and the run resumes.
+*   With probe = 1 (loop_preset.inc) the run ends there, after its preset check: the bench runs the deck so
+*   once first, to time this ring at vint0, and moves vint0 by the offset's difference from the model's plan
+*   over K_int before the real run (sim/loop_run.py, trim_vint).
 * Timeline (reference edge k at the PFD at about tfb - e0 + k x 10 ns):
 *   edges 0 .. stepat-11      settling from the start state (no lock window is aimed at: the state has no
 *                             slow-mode share, and the run settles until the error no longer trends);
@@ -67,6 +70,7 @@
 .csparam dsrcc={dsrc}
 .csparam lastc={lastedge}
 .csparam tlastc={tlast}
+.csparam probec={probe}
 * the reference's phase in ns since its first source edge, 50 ps late from edge stepat on; stopped after edge
 * nedge - 1 (7 ns after it, in its low half)
 .param tstepn={(stepat - 0.5)*tref*1e9} tcutn={((nedge - 1)*tref + 7n)*1e9} trn={tr*1e9}
@@ -249,6 +253,11 @@ echo "preset_e0_set_s = $&e0set"
 echo "preset_trel_s = $&trel"
 echo "preset_fb_predicted_s = $&tfbp"
 echo "preset_td0_s = $&td0"
+* a probe run (probe = 1) ends here: the bench takes the ring's offset from it to trim vint0 for the real run
+if probec > 0
+  echo "probe_end_s = $&tmeasc"
+  quit 0
+end
 alter vtrel dc = $&trelns
 alter vtd0 dc = $&td0ns
 delete all

@@ -24,7 +24,10 @@ edges LOCK_FROM .. STEP_AT - 1. The first edge's time is the run's own (the star
   spur_periods      the number of those periods
 and writes loop_errors.txt (each edge's time and error) and loop_lock.png. Every check of the input fails the run
 (WaveError): a column missing, the reference off the timeline, a waveform that stops before the run's end (ngspice
-exits 0 when wrdata fails or a run stops early), so the stopped-reference cycles are always measured.
+exits 0 when wrdata fails or a run stops early), so the stopped-reference cycles are always measured. A whole run
+in which the logic's lock flag, its lor flag or the outputs' enable never rose still prints every other figure
+(lock_flag_ok 0 when the lock flag never rose); each figure it can't give is named on stderr with its reason, and
+the script then exits 1 (the spur, a stretch row, alone does not).
 Usage: python3 benches/loop_post.py [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 """
 
@@ -69,7 +72,12 @@ def reference_edges(t, ref, vdd):
 
 
 def measure(folder, vdd):
-    """(figures, reference edge times, errors at them, the waveforms) of a run folder."""
+    """(figures, gaps, reference edge times, errors at them, the waveforms) of a run folder.
+
+    The timeline's figures (the errors, the power) need the whole run and refuse one that is not (WaveError). The
+    figures of the logic's flags and the outputs need the flag or the pulses: a run whose lock flag, lor flag or
+    enable never rose, or whose outputs never ran, still gives the others, and each figure it can't give is in
+    gaps (name: reason), with lock_flag_ok 0 when the lock flag never rose."""
     data = read_run(folder)
     t = data["time"]
     t_ref = reference_edges(t, data["refv"], vdd)
@@ -83,31 +91,57 @@ def measure(folder, vdd):
             "lock_drift_ps": lockmeas.trend(t_pair, errors, lock0, lock1, STEP_AT - LOCK_FROM) * 1e12,
             "step_err_ps": lockmeas.window_error(t_pair, errors, t_ref[STEP_AT] - 1e-9, t_ref[-1] + 1e-9,
                                                  EDGES - STEP_AT) * 1e12}
-    t_lock = lockmeas.first_rise(t, data["lockv"], vdd / 2, t[0])
-    figs["lock_flag_edge"] = (t_lock - t_ref[0]) / T_REF
-    held = (t > t_lock + 0.1e-9) & (t <= t_ref[STEP_AT])
-    figs["lock_flag_ok"] = float(t_lock <= t_ref[STEP_AT - 1] and np.all(data["lockv"][held] > vdd / 2))
-    figs["lor_periods"] = lockmeas.flag_periods(t, data["lorv"], vdd, t_ref[-1])
+    gaps = {}
+    try:
+        t_lock = lockmeas.first_rise(t, data["lockv"], vdd / 2, t[0])
+    except waves.WaveError:
+        t_lock = None
+        gaps["lock_flag_edge"] = "the lock flag never rose"
+        figs["lock_flag_ok"] = 0.0
+    if t_lock is not None:
+        figs["lock_flag_edge"] = (t_lock - t_ref[0]) / T_REF
+        held = (t > t_lock + 0.1e-9) & (t <= t_ref[STEP_AT])
+        figs["lock_flag_ok"] = float(t_lock <= t_ref[STEP_AT - 1] and np.all(data["lockv"][held] > vdd / 2))
+    try:
+        figs["lor_periods"] = lockmeas.flag_periods(t, data["lorv"], vdd, t_ref[-1])
+    except waves.WaveError:
+        gaps["lor_periods"] = "the lor flag did not rise after the reference's last edge"
     outputs = {f"ck{name[1:]}": data[name] for name in OUTPUTS}
-    figs["min_pulse_pct"] = lockmeas.min_pulse_pct(t, outputs, t[0])
+    try:
+        figs["min_pulse_pct"] = lockmeas.min_pulse_pct(t, outputs, t[0])
+    except waves.WaveError as error:
+        gaps["min_pulse_pct"] = f"the outputs did not run ({error})"
     figs["power_mw"] = lockmeas.mean_power(t, [data["p25"], data["p12"]], t_ref[STEP_AT], t_ref[-1]) * 1e3
     pwin = (t >= t_ref[STEP_AT]) & (t <= t_ref[-1])
     figs["power_outputs_on_pct"] = 100 * float(np.mean(data["en0v"][pwin] > vdd / 2))
-    t_on = lockmeas.first_rise(t, data["en0v"], vdd / 2, t[0])
+    try:
+        t_on = lockmeas.first_rise(t, data["en0v"], vdd / 2, t[0])
+    except waves.WaveError:
+        t_on = t_ref[STEP_AT]      # never enabled: no period of the lock window has the outputs on
     first = next((k for k in range(LOCK_FROM, STEP_AT) if t_ref[k] >= t_on + T_REF), STEP_AT)
     figs["spur_periods"] = STEP_AT - first
     if figs["spur_periods"] >= SPUR_MIN_PERIODS:
         figs["spur_dbc"] = lockmeas.spur_dbc(t, data["d0"], t_ref[first], t_ref[STEP_AT], F_OUT, F_SPUR)
-    return figs, t_pair, errors, data
+    else:
+        gaps["spur_dbc"] = f"{figs['spur_periods']} lock-window periods with the outputs on (it needs {SPUR_MIN_PERIODS})"
+    return figs, gaps, t_pair, errors, data
+
+
+def report_gaps(gaps, who="loop_post"):
+    """Each figure a run could not give, on stderr; True when there is one other than the spur (a stretch row)."""
+    for name, why in gaps.items():
+        print(f"{who}: no {name}: {why}", file=sys.stderr)
+    return any(name != "spur_dbc" for name in gaps)
 
 
 def main(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    figs, t_pair, errors, data = measure(folder, vdd)
+    figs, gaps, t_pair, errors, data = measure(folder, vdd)
     np.savetxt(Path(folder) / "loop_errors.txt", np.column_stack([t_pair, errors]), header="t_ref_s err_s")
     plot(Path(folder) / "loop_lock.png", data, t_pair, errors)
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
+    return 1 if report_gaps(gaps) else 0
 
 
 def plot(path, data, t_pair, errors, model=None):
@@ -138,7 +172,7 @@ def plot(path, data, t_pair, errors, model=None):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))
     except (ValueError, KeyError) as error:
         print(f"loop_post: {error}", file=sys.stderr)
         sys.exit(1)

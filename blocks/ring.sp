@@ -24,11 +24,12 @@
 *     capacitor with a series rppd) drives vpg until the replica's output equals vrefsw: the swing is
 *     vdd25 - vrefsw whatever ictl, so ictl sets the delay (about C * swing / I) and the frequency.
 *   Bands: on every phase, three cap_cmim in binary weights, each to vss through an sg13_lv_nmos switch
-*     whose gate is its band bit: a bit high adds its capacitor to all ten phases.
+*     whose gate is its band bit: a bit high adds its capacitor to all ten phases. Each capacitor's bottom
+*     plate (the switch's drain) also has an rhigh to vss, which holds it at 0 V while the switch is off.
 *
 * Sizes.
 *   Tails: Nx=7 with rppd w=7u l=7.42u (0.29 kOhm), seven units: 7 x ictl, 452 uA at typical at vint 0.6 V.
-*     Seven units put 2.0 GHz in band 4 at vint 0.59 V at typical with the top's loads (the ring bench);
+*     Seven units put 2.0 GHz in band 4 at vint 0.63 V at typical with the top's loads (the ring bench);
 *     each unit more or less moves the frequency by about 13 to 15% (trials at vint 0.6 V, band 4, with
 *     5 fF of wire a phase). The emitter rppd (0.13 V at 452 uA) sets the mirror ratio and lowers the tails'
 *     noise.
@@ -55,18 +56,34 @@
 *   Bands: cap_cmim 2.7u, 3.8u and 5.4u square (11.4, 22.3 and 44.6 fF with their perimeter, 1:2:4 within
 *     2.5%) for b0, b1, b2; switches sg13_lv_nmos 0.75u, 1.5u and 3u (ng=2) at 0.13u, scaled with their
 *     capacitors so that every branch has about the same on-resistance time constant (0.23 kOhm on 44.6 fF,
-*     10 ps), small against the 220 to 960 ps periods. Off, a capacitor hangs on its switch's drain junction.
-*     In the ring bench at typical band 0 runs 2.98 to 3.79 GHz and band 7 1.29 to 1.74 GHz over vint 0.3
-*     to 0.9 V; adjacent bands differ by 1.09 to 1.16 times and each band spans 1.27 (band 0) to 1.35
-*     (band 7) times, so the least overlap is that of bands 0 and 1: 12.6% at typical, 14.9% at slow, 11.1%
-*     at fast. The bands reach 3.05, 3.79 and 4.60 GHz at slow, typical and fast (band 0, vint 0.9 V), so an
-*     extracted ring still reaches 2.2 GHz down to 0.72, 0.58 and 0.48 of this schematic's speed; the lowest
-*     band starts at 1.05, 1.29 and 1.58 GHz. 2.0 GHz lies in band 2 at slow, band 4 at typical and band 6
-*     at fast, at vint 0.51, 0.59 and 0.59 V.
+*     10 ps), small against the 220 to 960 ps periods. Off, a capacitor hangs on its switch's drain junction
+*     and its bottom-plate resistor.
+*   Bottom-plate resistors: rhigh w=0.5u l=36.8u (100 kOhm) from each bottom plate to vss. Without them an
+*     off capacitor's bottom plate floated: a band off from the supply ramp had its plates carried up with
+*     the phases to 2.19 V (the switch's drain-source, above the 1.2 V of an sg13_lv_nmos), a band switched
+*     off kept them at 0 V, and the drain junction's capacitance differs between the two, so that the ring
+*     ran 0.57% (typical) to 1.07% (slow) faster at the same vint in a fixed band than in the ring bench's
+*     windows, which reach each band by switching (the note "Ring: the band capacitors' floating bottom
+*     plates"). The resistor holds the plate at 0 V in every state, whatever the band's history: the off
+*     switch sees no drain-source voltage, and a plate carried up at power-up falls back with R C = 1.2 to
+*     4.7 ns (11.4 to 44.6 fF). Its own capacitance (about 1.8 fF at the plate's end, the kit's model) and
+*     the junction at 0 V add to each off branch, and the branch takes a conductance of about 10 uS at
+*     2 GHz (the phase's load is 0.83 mS): in band 4 at vint 0.574 V the ring ran 3.0% slower than with the
+*     plates floating up (a fixed-band run from the ramp, typical, 2026-12-20, schematic). 100 kOhm: a
+*     smaller resistor takes more of the phase's current (about 1/R), a larger one adds more capacitance
+*     and a slower fall.
+*     In the ring bench at typical (with the resistors; 10 ps step, 2026-12-20, schematic, the bench's run
+*     in the loop bench's block measurements) band 0 runs 2.876 to 3.503 GHz and band 7 1.361 to 1.714 GHz
+*     over vint 0.3 to 0.9 V; adjacent bands differ by 1.08 to 1.14 times at 0.3 V and each band spans 1.22
+*     (band 0) to 1.26 (band 7) times, so the least overlap is 8.633% at typical (bands 1 and 2), 5.798% at
+*     slow (bands 3 and 4) and 10.36% at fast (bands 1 and 2). The bands reach 2.667, 3.503 and 4.280 GHz at
+*     slow, typical and fast (band 0, vint 0.9 V), so an extracted ring still reaches 2.2 GHz down to 0.825,
+*     0.628 and 0.514 of this schematic's speed; the lowest band starts at 1.069, 1.361 and 1.701 GHz.
+*     2.0 GHz lies in band 2 at slow, band 4 at typical and band 7 at fast, at vint 0.658, 0.627 and 0.697 V.
 *   Junctions: as/ad/ps/pd from the kit's layout rule (ng=1: w*0.34u; ng=2, 4, 8 by the even-ng rule).
 * Power: from vdd25, five tails (2.26 mA), the replica (0.13 mA) and the amplifier (0.52 mA): 2.9 mA and
-*   7.3 mW at typical at 2.0 GHz; ictl itself is the V-to-Is'. The ring bench's power_mw (ring and both
-*   V-to-Is, at 2.0 GHz) is 7.7 mW at typical, 5.2 mW at slow and 10.4 mW at fast.
+*   7.3 mW at typical at vint 0.6 V; ictl itself is the V-to-Is'. The ring bench's power_mw (ring and both
+*   V-to-Is, at 2.0 GHz; the run above) is 8.605 mW at typical, 7.168 mW at slow and 10.57 mW at fast.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): each phase 20 fF: about 150 um of route to the
 *   buffers, samplers and dividers it drives (15 fF) and 50 um inside the ring, stage to stage and to the
 *   band capacitors (5 fF); vpg 200 um along the ten loads (20 fF); ictl 200 um, the tails' base line and
@@ -122,67 +139,98 @@ XMLp5 p5 vpg vdd25 vdd25 sg13_hv_pmos w=10.5u l=0.45u ng=2 as=3.57p ad=1.995p ps
 XRLp5 vdd25 p5 vss rppd w=1.75u l=7.8u
 XMLn5 p0 vpg vdd25 vdd25 sg13_hv_pmos w=10.5u l=0.45u ng=2 as=3.57p ad=1.995p ps=22.36u pd=11.26u
 XRLn5 vdd25 p0 vss rppd w=1.75u l=7.8u
-*---- bands: cap_cmim through an sg13_lv_nmos switch on every output, binary weights
+*---- bands: cap_cmim through an sg13_lv_nmos switch on every output, binary weights; each bottom plate
+*     held at 0 V by an rhigh while its switch is off
 XCb0_0 p0 s0_0 cap_cmim w=2.7u l=2.7u
 XMS0_0 s0_0 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_0 s0_0 vss vss rhigh w=0.5u l=36.8u
 XCb1_0 p0 s1_0 cap_cmim w=3.8u l=3.8u
 XMS1_0 s1_0 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_0 s1_0 vss vss rhigh w=0.5u l=36.8u
 XCb2_0 p0 s2_0 cap_cmim w=5.4u l=5.4u
 XMS2_0 s2_0 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_0 s2_0 vss vss rhigh w=0.5u l=36.8u
 XCb0_1 p1 s0_1 cap_cmim w=2.7u l=2.7u
 XMS0_1 s0_1 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_1 s0_1 vss vss rhigh w=0.5u l=36.8u
 XCb1_1 p1 s1_1 cap_cmim w=3.8u l=3.8u
 XMS1_1 s1_1 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_1 s1_1 vss vss rhigh w=0.5u l=36.8u
 XCb2_1 p1 s2_1 cap_cmim w=5.4u l=5.4u
 XMS2_1 s2_1 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_1 s2_1 vss vss rhigh w=0.5u l=36.8u
 XCb0_2 p2 s0_2 cap_cmim w=2.7u l=2.7u
 XMS0_2 s0_2 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_2 s0_2 vss vss rhigh w=0.5u l=36.8u
 XCb1_2 p2 s1_2 cap_cmim w=3.8u l=3.8u
 XMS1_2 s1_2 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_2 s1_2 vss vss rhigh w=0.5u l=36.8u
 XCb2_2 p2 s2_2 cap_cmim w=5.4u l=5.4u
 XMS2_2 s2_2 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_2 s2_2 vss vss rhigh w=0.5u l=36.8u
 XCb0_3 p3 s0_3 cap_cmim w=2.7u l=2.7u
 XMS0_3 s0_3 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_3 s0_3 vss vss rhigh w=0.5u l=36.8u
 XCb1_3 p3 s1_3 cap_cmim w=3.8u l=3.8u
 XMS1_3 s1_3 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_3 s1_3 vss vss rhigh w=0.5u l=36.8u
 XCb2_3 p3 s2_3 cap_cmim w=5.4u l=5.4u
 XMS2_3 s2_3 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_3 s2_3 vss vss rhigh w=0.5u l=36.8u
 XCb0_4 p4 s0_4 cap_cmim w=2.7u l=2.7u
 XMS0_4 s0_4 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_4 s0_4 vss vss rhigh w=0.5u l=36.8u
 XCb1_4 p4 s1_4 cap_cmim w=3.8u l=3.8u
 XMS1_4 s1_4 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_4 s1_4 vss vss rhigh w=0.5u l=36.8u
 XCb2_4 p4 s2_4 cap_cmim w=5.4u l=5.4u
 XMS2_4 s2_4 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_4 s2_4 vss vss rhigh w=0.5u l=36.8u
 XCb0_5 p5 s0_5 cap_cmim w=2.7u l=2.7u
 XMS0_5 s0_5 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_5 s0_5 vss vss rhigh w=0.5u l=36.8u
 XCb1_5 p5 s1_5 cap_cmim w=3.8u l=3.8u
 XMS1_5 s1_5 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_5 s1_5 vss vss rhigh w=0.5u l=36.8u
 XCb2_5 p5 s2_5 cap_cmim w=5.4u l=5.4u
 XMS2_5 s2_5 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_5 s2_5 vss vss rhigh w=0.5u l=36.8u
 XCb0_6 p6 s0_6 cap_cmim w=2.7u l=2.7u
 XMS0_6 s0_6 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_6 s0_6 vss vss rhigh w=0.5u l=36.8u
 XCb1_6 p6 s1_6 cap_cmim w=3.8u l=3.8u
 XMS1_6 s1_6 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_6 s1_6 vss vss rhigh w=0.5u l=36.8u
 XCb2_6 p6 s2_6 cap_cmim w=5.4u l=5.4u
 XMS2_6 s2_6 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_6 s2_6 vss vss rhigh w=0.5u l=36.8u
 XCb0_7 p7 s0_7 cap_cmim w=2.7u l=2.7u
 XMS0_7 s0_7 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_7 s0_7 vss vss rhigh w=0.5u l=36.8u
 XCb1_7 p7 s1_7 cap_cmim w=3.8u l=3.8u
 XMS1_7 s1_7 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_7 s1_7 vss vss rhigh w=0.5u l=36.8u
 XCb2_7 p7 s2_7 cap_cmim w=5.4u l=5.4u
 XMS2_7 s2_7 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_7 s2_7 vss vss rhigh w=0.5u l=36.8u
 XCb0_8 p8 s0_8 cap_cmim w=2.7u l=2.7u
 XMS0_8 s0_8 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_8 s0_8 vss vss rhigh w=0.5u l=36.8u
 XCb1_8 p8 s1_8 cap_cmim w=3.8u l=3.8u
 XMS1_8 s1_8 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_8 s1_8 vss vss rhigh w=0.5u l=36.8u
 XCb2_8 p8 s2_8 cap_cmim w=5.4u l=5.4u
 XMS2_8 s2_8 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_8 s2_8 vss vss rhigh w=0.5u l=36.8u
 XCb0_9 p9 s0_9 cap_cmim w=2.7u l=2.7u
 XMS0_9 s0_9 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XRS0_9 s0_9 vss vss rhigh w=0.5u l=36.8u
 XCb1_9 p9 s1_9 cap_cmim w=3.8u l=3.8u
 XMS1_9 s1_9 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XRS1_9 s1_9 vss vss rhigh w=0.5u l=36.8u
 XCb2_9 p9 s2_9 cap_cmim w=5.4u l=5.4u
 XMS2_9 s2_9 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XRS2_9 s2_9 vss vss rhigh w=0.5u l=36.8u
 *---- replica half-stage: on-side transistor with its base at the high level, tail and load scaled
 XQr vrep vdd25 er vss npn13G2 Nx=1
 XQrt er ictl ert vss npn13G2 Nx=2

@@ -6,7 +6,10 @@ The preset is a state of the loop, from the model's calibration at the corner (i
              as its reset value (CTRL_RESET, preset bit set: sim/loop_wrap.sv), so that the logic leaves reset
              with the loop closed and the outputs off;
   vint       the model ring's 2.0 GHz point in that band (the ring bench's curve), moved by the offset that
-             gives the loop's slowest mode no share of the start state with E0_PLAN of start error;
+             gives the loop's slowest mode no share of the start state with E0_PLAN of start error; then
+             trimmed on the transistors: a probe run of the deck to its preset check times the ring at that
+             vint, and vint moves by the offset's miss from the plan over K_int (trim_vint), since the slow
+             rule's start error moves by some 0.3 ps a kHz of the ring's offset;
   vprop      vcm plus the model's locked vprop - vcm (it relaxes to vcm over rp x cp before the loop starts);
   e0         the start error at the PFD (fb late), chosen by the run itself at 81 ns from the ring it times
              there: the e0 that, with that ring offset and vprop - vcm, leaves the slowest mode no share
@@ -197,9 +200,9 @@ def replica_ics(folder, header, cells, vint0):
     return {"vbnp": figs["vbnp_v"], "vbni": figs["vbni_v"]}
 
 
-def preset_lines(pre, ics, delays, tlast):
+def preset_lines(pre, ics, delays, tlast, probe=False):
     """loop_preset.inc: the .param lines that benches/loop.sp reads from the run folder."""
-    vals = {"vint0": pre["vint0"], "vprop0": pre["vprop0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
+    vals = {"probe": int(probe), "vint0": pre["vint0"], "vprop0": pre["vprop0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
             "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"], "e0c": pre["e0c"],
             "e0min": E0_MIN, "e0max": E0_MAX, "dly5": delays["dly5"], "dref": delays["dref"], "dsrc": DSRC,
             "nedge": EDGES, "stepat": STEP_AT, "lastedge": END_EDGE, "tlast": tlast}
@@ -217,13 +220,15 @@ _ECHO = ("preset_ring_hz", "preset_dvprop_v", "preset_offset_hz", "preset_e0_wan
          "preset_trel_s", "preset_fb_predicted_s", "preset_td0_s", "run_end_s")
 
 
-def run_transistors(folder, header, cells, pre, ics, delays, ctrl, log):
-    """Write and run the transistor deck in folder; returns (its echoed preset figures, wall seconds)."""
+def run_transistors(folder, header, cells, pre, ics, delays, ctrl, log, probe=False):
+    """Write and run the transistor deck in folder; returns (its echoed preset figures, wall seconds). A probe
+    run ends at the deck's preset check (T_MEAS): its figures are the ring's offset at vint0 and the rest of
+    the check."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, ctrl)
     tlast = T_REL_MIN + 6e-9 + (END_EDGE + 2) * T_REF
-    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, tlast))
+    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, tlast, probe))
     lines = DECK.read_text().splitlines()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = [ln.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk) for ln in lines[1:]]
@@ -243,11 +248,26 @@ def run_transistors(folder, header, cells, pre, ics, delays, ctrl, log):
     except loopmodel.ModelError as error:
         raise LoopError(str(error)) from None
     figs = mparams.figures(text)
-    missing = [n for n in _ECHO if n not in figs]
+    missing = [n for n in (_ECHO[:-1] + ("probe_end_s",) if probe else _ECHO) if n not in figs]
     if missing:
         raise LoopError(f"the transistor run printed no {' '.join(missing)} (see {folder / 'run.log'})")
-    log(f"transistor run: {sec / 60:.1f} minutes wall")
+    log(f"transistor {'probe' if probe else 'run'}: {sec / 60:.1f} minutes wall")
     return figs, sec
+
+
+def trim_vint(pre, offset_hz, limit=0.01):
+    """The preset with vint0 moved so that the transistor ring's offset from vint alone, offset_hz at vint0
+    (a probe run), comes onto the model's plan f_off_plan: by the difference over K_int at the preset. The
+    ring's curve is smooth and the move a few mV, so one step is enough; a move of more than `limit` of the
+    frequency (1%: the model's ring is then not this ring) is refused."""
+    miss = offset_hz - pre["f_off_plan"]
+    if abs(miss) > limit * loop_design.F_REF * loop_design.N:
+        raise LoopError(f"the transistor ring at the preset vint is {100 * miss / (loop_design.F_REF * loop_design.N):.4g}% "
+                        "off the model's plan")
+    k_int = pre["values"]["k_int"]
+    if not k_int > 0:
+        raise LoopError(f"K_int at the preset is {k_int:.4g} Hz/V")
+    return dict(pre, vint0=pre["vint0"] - miss / k_int, vint0_model=pre["vint0"], probe_miss_hz=miss)
 
 
 # ---- the model on the same timeline ----------------------------------------------------------------------------

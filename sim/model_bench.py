@@ -215,18 +215,28 @@ def loop_main(args, log):
         ics = loop_run.replica_ics(folder / "op", header, cells, pre["vint0"])
         times["calibration"] = time.monotonic() - t1
         t2 = time.monotonic()
-        run, _ = loop_run.run_transistors(folder / "transistors", header, cells, pre, ics,
-                                          {"dly5": p["dly_d5"], "dref": dref}, loop_run.ctrl_reset(band, pc), log)
+        delays = {"dly5": p["dly_d5"], "dref": dref}
+        probe, _ = loop_run.run_transistors(folder / "probe", header, cells, pre, ics, delays,
+                                            loop_run.ctrl_reset(band, pc), log, probe=True)
+        print(f"probe_offset_ppm = {probe['preset_offset_hz'] / 2e3:.4g}")
+        pre = loop_run.trim_vint(pre, probe["preset_offset_hz"])
+        print(f"preset_vint_trimmed_v = {pre['vint0']:.6g}")
+        ics = loop_run.replica_ics(folder / "op_trimmed", header, cells, pre["vint0"])
+        times["probe"] = time.monotonic() - t2
+        t2 = time.monotonic()
+        run, _ = loop_run.run_transistors(folder / "transistors", header, cells, pre, ics, delays,
+                                          loop_run.ctrl_reset(band, pc), log)
         times["transistors"] = time.monotonic() - t2
         print(f"preset_ring_ppm = {(run['preset_ring_hz'] / 2e9 - 1) * 1e6:.4g}")
         print(f"preset_offset_ppm = {run['preset_offset_hz'] / 2e3:.4g}")
         print(f"preset_dvprop_mv = {run['preset_dvprop_v'] * 1e3:.4g}")
         print(f"preset_e0_ps = {run['preset_e0_set_s'] * 1e12:.4g}")
         post = loop_post_module()
-        tfigs, t_pair, errors, data = post.measure(folder / "transistors", vlog)
+        tfigs, gaps, t_pair, errors, data = post.measure(folder / "transistors", vlog)
         print(f"fb_prediction_ps = {(float(waves.crossings(data['time'], data['fbv'], vlog / 2, 'rise')[0]) - run['preset_fb_predicted_s']) * 1e12:.4g}")
         for name, value in tfigs.items():
             print(f"{name} = {value:.6g}")
+        gapped = post.report_gaps(gaps, "loop")
         t3 = time.monotonic()
         start = {"e0": float(errors[0]), "f_off": run["preset_offset_hz"], "dv": run["preset_dvprop_v"]}
         m_rises, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log)
@@ -238,6 +248,8 @@ def loop_main(args, log):
         np.savetxt(folder / "loop_errors.txt", np.column_stack([t_pair, errors, m_err]),
                    header="t_ref_s err_s model_err_s")
         post.plot(folder / "loop_lock.png", data, t_pair, errors, model=(t_pair, m_err))
+        if gapped:
+            return 1
     except (loop_run.LoopError, loopmodel.ModelError, figures.FigureError, waves.WaveError, blocks.BlockError,
             mparams.ParamError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)

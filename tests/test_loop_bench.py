@@ -129,6 +129,24 @@ def test_the_preset_file_gives_every_parameter_the_deck_reads():
     assert not missing, missing
 
 
+def test_trim_vint_moves_vint_by_the_miss_over_k_int_in_both_directions():
+    pre = {"vint0": 0.6, "f_off_plan": -1.0e6, "values": {"k_int": 8.0e8}}
+    # the ring 1.2 MHz faster than planned: vint down by 1.5 mV; 0.4 MHz slower: up by 0.5 mV
+    fast = R.trim_vint(pre, 0.2e6)
+    assert fast["vint0"] == pytest.approx(0.6 - 1.5e-3, abs=1e-9)
+    assert fast["probe_miss_hz"] == pytest.approx(1.2e6) and fast["vint0_model"] == 0.6
+    assert R.trim_vint(pre, -1.4e6)["vint0"] == pytest.approx(0.6 + 0.5e-3, abs=1e-9)
+    assert pre["vint0"] == 0.6                  # the plan itself is left as it was
+
+
+def test_trim_vint_refuses_a_ring_far_off_the_plan_or_no_gain():
+    pre = {"vint0": 0.6, "f_off_plan": 0.0, "values": {"k_int": 8.0e8}}
+    with pytest.raises(R.LoopError):
+        R.trim_vint(pre, 25e6)                  # 1.25% off: the model's ring is not this ring
+    with pytest.raises(R.LoopError):
+        R.trim_vint(dict(pre, values={"k_int": 0.0}), 1e6)
+
+
 def bit_list(line):
     return re.findall(r"\b([a-z_0-9]+)\b", line)
 

@@ -73,10 +73,12 @@ def runt(t, out, at, duty, on):
     return out + trapezoid(t, [start], high=0.8, width=100e-12, tr=20e-12)
 
 
-def write_run(folder, errors=None, duty=0.48, edges=EDGES, runts=(), drop=(), cut=None, moved=None, lock_at=LOCK_AT):
+def write_run(folder, errors=None, duty=0.48, edges=EDGES, runts=(), drop=(), cut=None, moved=None, lock_at=LOCK_AT,
+              lor_after=LOR_AFTER):
     """A loop_wave.txt as the deck writes it. errors: fb - ref at each reference edge place (s); runts: times
     after which output 3 has a runt; drop: columns left out; cut: the time the file stops at; moved: (edge, s)
-    to displace one reference edge; lock_at: the lock flag's edge (None: never)."""
+    to displace one reference edge; lock_at: the lock flag's edge (None: never); lor_after: the lor flag's
+    periods after the last edge (None: never)."""
     errors = known_errors() if errors is None else errors
     t = np.arange(0, (cut or T_END) + 5e-12, 10e-12)
     k = np.arange(edges)
@@ -93,7 +95,8 @@ def write_run(folder, errors=None, duty=0.48, edges=EDGES, runts=(), drop=(), cu
     cols = {"time": t, "refv": trapezoid(t, ref_edges), "fbv": trapezoid(t, fb_edges),
             "vint": 0.6 + 0 * t, "vprop": 0.6 + 0 * t, "vcm": 0.6 + 0 * t,
             "p25": np.where(window, 0.08, 0.29), "p12": np.full_like(t, 0.002), "lockv": on,
-            "lorv": np.where(t > last + LOR_AFTER * TREF, 1.2, 0.0), "holdv": 0 * t, "en0v": on}
+            "lorv": np.where(t > last + (lor_after if lor_after is not None else 1e9) * TREF, 1.2, 0.0),
+            "holdv": 0 * t, "en0v": on}
     cols.update({f"d{j}": clock(t, duty, t_lock) for j in range(10)})
     cols["d0"] = clock(t, duty, t_lock, beta=BETA)
     for at in runts:
@@ -182,8 +185,23 @@ def test_a_run_cut_before_its_end_is_refused(tmp_path):
     assert refused(post(write_run(tmp_path, cut=T_END - 2e-9)))
 
 
-def test_a_lock_flag_that_never_rises_or_no_lor_is_refused(tmp_path):
-    assert refused(post(write_run(tmp_path, lock_at=None)))
+def test_a_run_whose_lock_flag_never_rises_gives_its_other_figures_and_fails(tmp_path):
+    # the outputs stay held (their enable is the lock flag here): no lock edge, no pulses, no spur, and the
+    # run exits 1 naming them; the timeline's figures are still the known run's
+    run = post(write_run(tmp_path, lock_at=None))
+    got = figures(run)
+    assert run.returncode == 1
+    assert got["lock_flag_ok"] == 0 and got["spur_periods"] == 0
+    assert "lock_flag_edge" not in got and "min_pulse_pct" not in got and "spur_dbc" not in got
+    for name in ("start_err_ps", "lock_err_ps", "step_err_ps", "power_mw", "lor_periods"):
+        assert got[name] == pytest.approx(KNOWN[name], abs=0.1), name
+    assert "no lock_flag_edge" in run.stderr and "no min_pulse_pct" in run.stderr
+
+
+def test_a_run_with_no_lor_flag_fails_and_names_it(tmp_path):
+    run = post(write_run(tmp_path, lor_after=None))
+    assert run.returncode == 1 and "lor_periods" not in figures(run) and "no lor_periods" in run.stderr
+    assert figures(run)["lock_flag_ok"] == 1
 
 
 @pytest.mark.parametrize("column", ["d7", "d0", "p12", "fbv", "vcm", "lockv", "lorv", "en0v"])

@@ -98,6 +98,12 @@ the rework (the two cells ring_core and ring_replica, npn13G2v tails, Cc 12u, th
 100 ns first window and 30 ns proportional point) is commit 6f3171b, reverted in 57614bb; the sizes above change
 only its band capacitors and switches (the as/ad/ps/pd of the switches by the kit's even-ng rule).
 
-**Open.** band_overlap at slow. What would give room is wider fast bands at slow (a larger span of ictl over
-vint's range, which is the V-to-Is') or a fourth band bit, and the rework's ring has to pass the model and MPD
-benches at every corner before it goes into the block.
+**Met, by another cause.** Part of the miss was the ring bench's reading, not the bands: an off capacitor's
+bottom plate floated, and the bench's first window (band 0 from the supply ramp, every plate carried up to
+2.19 V) ran band 0 faster than a band reached by switching (the note "Ring: the band capacitors' floating
+bottom plates"), so band 0's bottom, the denominator of its overlap with band 1, read high. With an rhigh of
+100 kOhm holding each plate at 0 V (first-revision ring otherwise) the ring bench (10 ps step, 2026-12-20,
+schematic, the runs in the loop bench's block measurements) gives least overlaps of 8.633% (typical, bands 1
+and 2), 5.798% (slow, bands 3 and 4) and 10.36% (fast, bands 1 and 2). The rework's other aims (npn13G2v
+tails, the replica's phase margin) stay open apart from this row (signoff/pending, ring-breakdown and
+replica-margin).
