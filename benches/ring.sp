@@ -17,15 +17,21 @@
 * Windows, one after another in the one transient (band bits and levels change at a window's start, 50 ps
 * edges):
 *   windows 0 to 15: vint 0.30 V, bands 0..7, then vint 0.90 V, bands 0..7. Window 0 settles 60 ns from the
-*     ramp, window 8 15 ns after the step of vint, the others 0.7 ns after a band switch (the swing is the
-*     replica's and does not move with the band capacitors; a switched band is at its frequency within a
-*     period).
+*     ramp, window 8 35 ns after the step of vint, the others 0.7 ns after a band switch (the swing is the
+*     replica's and does not move with the band capacitors, and each capacitor's bottom plate sits at 0 V
+*     on or off: a switched band is at its frequency within a period). After a step of vint the replica loop
+*     overshoots: in band 4 at typical from 0.3 to 0.9 V the ring ran 1.5% above its final frequency 12 ns
+*     after the step and 1.1% 16 ns after it, and was within 0.013% from 24 ns on; after a step of 0.05 V it
+*     was 0.07% above 8 ns after the step and within 0.01% from 12 ns (16 ns at slow) (the ring bench's
+*     circuit held in band 4 from the ramp, typical and slow, 2026-12-20, schematic). The settles were 15 ns
+*     and 8 ns before: by those runs they left about 1% and 0.07%.
 *   windows 16 to 20: the band of 2.0 GHz, the band whose line through its 0.30 V and 0.90 V points crosses
 *     2.0 GHz nearest vint 0.6 V (if none does, the band whose mean of the two lies nearest 2.0 GHz, at
 *     0.6 V), at that crossing v2g; the transient stops after window 15, the deck finds the band and v2g and
 *     sets the sources of the windows after it (alter of their pwl), and the transient resumes. Vint steps up
-*     by 0.05 V a window: v2g - 0.10 V (15 ns settle after the band switch, not a point), v2g - 0.05, v2g (a
-*     check, not a point), v2g + 0.05 (8 ns settles), then (v2g, vprop - vcm = +0.1 V), 8 ns. Every point of
+*     by 0.05 V a window: v2g - 0.10 V (35 ns settle after the band switch and the step from 0.90 V, not a
+*     point), v2g - 0.05, v2g (a check, not a point), v2g + 0.05 (16 ns settles), then (v2g, vprop - vcm =
+*     +0.1 V), 16 ns. Every point of
 *     the gain follows the same step of vint, so that what is left of the replica loop's settling is common to
 *     them and drops out of the gain (a form that stepped vint both ways with 3 to 5 ns settles read a kinked
 *     curve at the slow corner); the deck prints ring_2g_bend_mhz, the point at v2g less the mean of its two
@@ -53,20 +59,29 @@
 * Time step: at most 10 ps (.option method=trap), 1/50 of the 2.0 GHz period, the step of the loop bench's
 *   transistor run, so that the band of 2.0 GHz and its gain are timed as the loop runs them; the faster bands
 *   get fewer steps a period (22 at 4.6 GHz). Against a step of 1/50 of the fastest period (4.7 ps at typical,
-*   3.9 ps at fast; this bench at typical, 2026-12-20, schematic) the 10 ps step read fmin 1.3595 against
-*   1.3611 GHz (-0.12%), fmax 3.7185 against 3.7366 GHz (-0.48%), the least overlap 5.185 against 5.327%, the
-*   2.0 GHz point at vint 0.5664 against 0.5618 V (0.18% of frequency) and K_int there 777.5 against
-*   786.1 MHz/V, and took 25 minutes of wall time against 44 on the same loaded machine.
-* Run time on one thread (2026-12-20, 10 ps step, a machine running 8 to 14 runs on 8 cores): 25 minutes of
-*   wall time at typical, 27 at slow (in the model bench), 32 at fast; the transient is about 190 ns long.
-* Figures (this bench with the 10 ps step, 2026-12-20, schematic; typical and fast from signoff sim of the
-*   bench, slow from the model bench's run of it; typical / slow / fast): fmin 1.3595 / 1.0679 / 1.6992 GHz,
-*   fmax 3.7185 / 2.8173 / 4.5767 GHz, least overlap 5.185 / 2.457 / 5.523 % (bands 0 and 1 at each), 2.0 GHz
-*   in band 4 / 2 / 7 at vint 0.5664 / 0.5708 / 0.7002 V, K_int there 777.5 / 666.2 / 851.1 MHz/V, K_prop
-*   240 / 230 / 274.5 MHz/V, power 8.42 / 6.97 / 10.58 mW; ring_settle_drift_pct -0.004 / -11.1 / 0.016 (slow:
-*   see the note "Ring bench: no operating point at the slow and fast corners"), ring_2g_bend_mhz -1.09 /
-*   -0.87 / -0.22. Room for extraction: the bands reach 2.2 GHz down to 0.592 / 0.781 / 0.481 of this
-*   schematic's speed (2.2 GHz over fmax). band_overlap misses its 3% at slow (2.457%).
+*   3.9 ps at fast; this bench at typical, 2026-12-20, schematic, the ring before its bottom-plate resistors)
+*   the 10 ps step read fmin 1.3595 against 1.3611 GHz (-0.12%), fmax 3.7185 against 3.7366 GHz (-0.48%), the
+*   least overlap 5.185 against 5.327%, the 2.0 GHz point at vint 0.5664 against 0.5618 V (0.18% of
+*   frequency) and K_int there 777.5 against 786.1 MHz/V, and took 25 minutes of wall time against 44 on the
+*   same loaded machine.
+* Run time on one thread (2026-12-20, 10 ps step): with these settles 17, 17 and 22 minutes of wall time at
+*   typical, slow and fast (signoff sim, 6 to 9 runs on the machine's 8 cores); the transient is about 260 ns
+*   long. With the settles of 15 and 8 ns (about 190 ns): 25 minutes at typical, 27 at slow (in the model
+*   bench), 32 at fast with 8 to 14 runs on the machine, and 11.9, 11.7 and 14.3 minutes with 6 to 9.
+* Figures (this bench with the 10 ps step and these settles, the ring with its bottom-plate resistors,
+*   2026-12-20, schematic; signoff sim of the bench at each corner; typical / slow / fast): fmin 1.3612 / 1.0692
+*   / 1.7013 GHz, fmax 3.4495 / 2.6629 / 4.2721 GHz, least overlap 8.406 / 5.215 / 10.43 % (bands 1 and 2 at
+*   each), 2.0 GHz in band 4 / 2 / 7 at vint 0.6287 / 0.6594 / 0.6973 V, K_int there 790.6 / 683.4 / 856
+*   MHz/V, K_prop 262.6 / 226.8 / 281.1 MHz/V, power 8.608 / 7.165 / 10.57 mW; ring_settle_drift_pct -0.001 /
+*   -11.3 / -0.009 (slow: see the note "Ring bench: no operating point at the slow and fast corners"),
+*   ring_2g_bend_mhz -0.45 / -0.30 / +0.04. Room for extraction: the bands reach 2.2 GHz down to 0.638 / 0.826
+*   / 0.515 of this schematic's speed (2.2 GHz over fmax). With the settles of 15 and 8 ns (the same ring, the
+*   runs in the loop bench's block measurements of commit 74744b1) the bench read fmax 3.5032 / 2.6674 /
+*   4.2804 GHz, the least overlap 8.633 / 5.798 / 10.36 %, the 2.0 GHz point at 0.6265 / 0.658 / 0.697 V and
+*   K_prop 229.3 / 203.5 / 276.6 MHz/V: the vprop point, 8 ns after its step, had read K_prop 13% (typical) and
+*   10% (slow) low. Before the resistors (the same bench, 2026-12-20) the off capacitors' plates held the state
+*   their bits had reached them by, and the windows read 0.57% (typical) to 1.07% (slow) below a ring held in
+*   its band from the ramp (the note "Ring: the band capacitors' floating bottom plates").
 * KLU solves the matrix; rshunt (see measures) is kept from the form that started from operating points. A
 * point whose crossings can't be timed is written as "fail", which the post refuses, and counted in
 * ring_failed_points.
@@ -255,19 +270,19 @@ while k < 16
   let k = k + 1
 end
 let sw[0] = 60e-9
-let sw[8] = 15e-9
+let sw[8] = 35e-9
 * ---- windows 16 to 20: the band of 2.0 GHz (set after window 15), vint up by 0.05 V a window
 let k = 16
 while k < 21
   let cw[k] = 0
   let lw[k] = 0.6
   let dw[k] = 0
-  let sw[k] = 8e-9
+  let sw[k] = 16e-9
   let flo[k] = 1.85e9
   let kw[k] = 1
   let k = k + 1
 end
-let sw[16] = 15e-9
+let sw[16] = 35e-9
 let kw[16] = 0
 let kw[18] = 3
 let kw[20] = 2

@@ -72,18 +72,18 @@
 *     plates floating up (a fixed-band run from the ramp, typical, 2026-12-20, schematic). 100 kOhm: a
 *     smaller resistor takes more of the phase's current (about 1/R), a larger one adds more capacitance
 *     and a slower fall.
-*     In the ring bench at typical (with the resistors; 10 ps step, 2026-12-20, schematic, the bench's run
-*     in the loop bench's block measurements) band 0 runs 2.876 to 3.503 GHz and band 7 1.361 to 1.714 GHz
-*     over vint 0.3 to 0.9 V; adjacent bands differ by 1.08 to 1.14 times at 0.3 V and each band spans 1.22
-*     (band 0) to 1.26 (band 7) times, so the least overlap is 8.633% at typical (bands 1 and 2), 5.798% at
-*     slow (bands 3 and 4) and 10.36% at fast (bands 1 and 2). The bands reach 2.667, 3.503 and 4.280 GHz at
-*     slow, typical and fast (band 0, vint 0.9 V), so an extracted ring still reaches 2.2 GHz down to 0.825,
-*     0.628 and 0.514 of this schematic's speed; the lowest band starts at 1.069, 1.361 and 1.701 GHz.
-*     2.0 GHz lies in band 2 at slow, band 4 at typical and band 7 at fast, at vint 0.658, 0.627 and 0.697 V.
+*     In the ring bench at typical (with the resistors; the bench's 10 ps step and its settles of 35 and 16 ns,
+*     signoff sim of it at each corner, 2026-12-20, schematic) band 0 runs 2.876 to 3.450 GHz and band 7 1.361
+*     to 1.714 GHz over vint 0.3 to 0.9 V; adjacent bands differ by 1.08 to 1.14 times at 0.3 V and each band
+*     spans 1.20 (band 0) to 1.26 (band 7) times, so the least overlap is 8.406% at typical, 5.215% at slow and
+*     10.43% at fast (bands 1 and 2 at each). The bands reach 2.663, 3.450 and 4.272 GHz at slow, typical and
+*     fast (band 0, vint 0.9 V), so an extracted ring still reaches 2.2 GHz down to 0.826, 0.638 and 0.515 of
+*     this schematic's speed; the lowest band starts at 1.069, 1.361 and 1.701 GHz. 2.0 GHz lies in band 2 at
+*     slow, band 4 at typical and band 7 at fast, at vint 0.659, 0.629 and 0.697 V.
 *   Junctions: as/ad/ps/pd from the kit's layout rule (ng=1: w*0.34u; ng=2, 4, 8 by the even-ng rule).
 * Power: from vdd25, five tails (2.26 mA), the replica (0.13 mA) and the amplifier (0.52 mA): 2.9 mA and
 *   7.3 mW at typical at vint 0.6 V; ictl itself is the V-to-Is'. The ring bench's power_mw (ring and both
-*   V-to-Is, at 2.0 GHz; the run above) is 8.605 mW at typical, 7.168 mW at slow and 10.57 mW at fast.
+*   V-to-Is, at 2.0 GHz; the runs above) is 8.608 mW at typical, 7.165 mW at slow and 10.57 mW at fast.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): each phase 20 fF: about 150 um of route to the
 *   buffers, samplers and dividers it drives (15 fF) and 50 um inside the ring, stage to stage and to the
 *   band capacitors (5 fF); vpg 200 um along the ten loads (20 fF); ictl 200 um, the tails' base line and

@@ -1,7 +1,7 @@
 """The closed loop's response measured in the model: small phase tones on the reference, the ring's phase at each.
 
 Method. From the locked state, the reference's phase carries TONES at once (each AMP_S of the reference's
-time, about 2.9 degrees at 100 MHz: the PFD and pumps stay linear), 0.5 to 5 MHz, all whole multiples of 0.25 MHz,
+time, about 5.8 degrees at 100 MHz: the PFD and pumps stay linear), 0.5 to 5 MHz, all whole multiples of 0.25 MHz,
 so that a window of 4 us holds whole periods of every one. The ring's phase (the model's pherr, in ring cycles, over
 N: cycles of the reference) is read once a reference cycle, 1 ns before each nominal edge, over the window. A
 least-squares fit of a sine and a cosine at every tone, with a line for what is left of the settling, gives each
@@ -21,7 +21,11 @@ import numpy as np
 N = 20
 F_REF = 100e6
 TONES_HZ = (0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.0e6, 5.0e6)
-AMP_S = 80e-12
+# 160 ps: the model's own disturbance (the edges' quantization on its time steps, the pumps' mismatch) is a few
+# ps whatever the tones, so at 80 ps the points scattered by up to 6.5% of |H| about the loop form (typical, the
+# ring with its bottom-plate resistors, 2026-12-20) and 40 ps doubled that; at 160 ps and 240 ps the fits
+# missed by 0.9 to 2.0% and gave bandwidths within 0.6% of each other (docs/failures/model-tone-amplitude.md)
+AMP_S = 160e-12
 WINDOW_S = 4e-6
 FIT_LIMIT = 0.05
 

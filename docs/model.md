@@ -55,7 +55,7 @@ ring's start phase is added outside the integral.
 3. Closed loop: a run with the stand-in controller (the deck's own sources) at the band and pc that the logic
    chose, from the cold start's locked state (vint, vprop, and the ring's phase at the reference edges, which
    sets the ring's start phase and the reference's first edge so that the run starts locked). The reference's
-   phase carries ten tones at once, each 80 ps: 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0 MHz, all
+   phase carries ten tones at once, each 160 ps: 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0 MHz, all
    multiples of 0.25 MHz. After 3 us the ring's phase over N is read 1 ns before each nominal reference edge
    for 4 us; a least-squares fit of a sine and cosine at each tone (with a line) gives each tone's phasor, and
    its ratio to the reference's is H at that tone (`tone_NNNkhz_db`). The dual-path loop form

@@ -103,7 +103,10 @@ bottom plate floated, and the bench's first window (band 0 from the supply ramp,
 2.19 V) ran band 0 faster than a band reached by switching (the note "Ring: the band capacitors' floating
 bottom plates"), so band 0's bottom, the denominator of its overlap with band 1, read high. With an rhigh of
 100 kOhm holding each plate at 0 V (first-revision ring otherwise) the ring bench (10 ps step, 2026-12-20,
-schematic, the runs in the loop bench's block measurements) gives least overlaps of 8.633% (typical, bands 1
-and 2), 5.798% (slow, bands 3 and 4) and 10.36% (fast, bands 1 and 2). The rework's other aims (npn13G2v
+schematic) gave least overlaps of 8.633% (typical, bands 1 and 2), 5.798% (slow, bands 3 and 4) and 10.36% (fast,
+bands 1 and 2) with its former settles (the runs in the loop bench's block measurements of 74744b1), and 8.406,
+5.215 and 10.43% (bands 1 and 2 at each) with the settles of 35 and 16 ns that read the tops of the bands after
+the replica loop's overshoot (signoff sim of the bench, the note "Ring bench: its points after a step of vint
+read the replica loop's overshoot"). The rework's other aims (npn13G2v
 tails, the replica's phase margin) stay open apart from this row (signoff/pending, ring-breakdown and
 replica-margin).
