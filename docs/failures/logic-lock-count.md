@@ -17,3 +17,18 @@ cycles (0.63 MHz) the same cold start locked once, 9.91 us after the release, an
 then lay before the logic's flag could rise from the preset state. Commit 7568b3e lets the run settle 77 edges
 before its lock window, so that the flag (edge 77 to 79 in the model on the bench's timeline) comes inside it; the
 run is then 1.23 us, too long for CI (signoff/pending, loop-lock-count and loop-run-time).
+
+## The flag after the lock window at slow
+
+**Seen.** In the loop bench's development runs of commit 74744b1 (2026-12-20, transistor schematic, the logic
+through d_cosim, vint trimmed by the probe run) the error settled at both corners (lock_err_ps 4.549 at typical,
+8.803 at slow), but the lock flag rose at edge 83.0 at typical and 92.0 at slow, where the lock window is edges
+77 to 86.
+
+**Cause.** The count of 64 starts again whenever the accumulator's phase leaves +-2 tenths of its value at the
+count's start; from a start error of 312 ps, pulled in by the slower loop at slow (its slow mode 1.0 us against
+0.54 us at typical), the phase last left it at edge 28.
+
+**Open.** A longer settle (about 90 edges, a run of 1.36 us) would cover slow; a count that starts only once the
+phase has stopped moving, or a shorter start error within the lock row's 250 ps, are the other ways. Not changed
+yet (signoff/pending, loop-lock-count).
