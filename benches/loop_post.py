@@ -123,7 +123,8 @@ def measure(folder, vdd):
     if figs["spur_periods"] >= SPUR_MIN_PERIODS:
         figs["spur_dbc"] = lockmeas.spur_dbc(t, data["d0"], t_ref[first], t_ref[STEP_AT], F_OUT, F_SPUR)
     else:
-        gaps["spur_dbc"] = f"{figs['spur_periods']} lock-window periods with the outputs on (it needs {SPUR_MIN_PERIODS})"
+        gaps["spur_dbc"] = (f"{figs['spur_periods']} lock-window periods with the outputs on "
+                            f"(it needs {SPUR_MIN_PERIODS})")
     return figs, gaps, t_pair, errors, data
 
 

@@ -202,8 +202,8 @@ def replica_ics(folder, header, cells, vint0):
 
 def preset_lines(pre, ics, delays, tlast, probe=False):
     """loop_preset.inc: the .param lines that benches/loop.sp reads from the run folder."""
-    vals = {"probe": int(probe), "vint0": pre["vint0"], "vprop0": pre["vprop0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
-            "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"], "e0c": pre["e0c"],
+    vals = {"probe": int(probe), "vint0": pre["vint0"], "vprop0": pre["vprop0"], "vcm0": pre["vcm0"],
+            "vbnp": ics["vbnp"], "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"], "e0c": pre["e0c"],
             "e0min": E0_MIN, "e0max": E0_MAX, "dly5": delays["dly5"], "dref": delays["dref"], "dsrc": DSRC,
             "nedge": EDGES, "stepat": STEP_AT, "lastedge": END_EDGE, "tlast": tlast}
     lines = ["* the loop run's preset (sim/loop_run.py)"]
@@ -248,7 +248,9 @@ def run_transistors(folder, header, cells, pre, ics, delays, ctrl, log, probe=Fa
     except loopmodel.ModelError as error:
         raise LoopError(str(error)) from None
     figs = mparams.figures(text)
-    missing = [n for n in (_ECHO[:-1] + ("probe_end_s",) if probe else _ECHO) if n not in figs]
+    # a probe ends at the preset check: it prints probe_end_s there and never reaches run_end_s
+    wanted = [n for n in _ECHO if n != "run_end_s"] + ["probe_end_s"] if probe else list(_ECHO)
+    missing = [n for n in wanted if n not in figs]
     if missing:
         raise LoopError(f"the transistor run printed no {' '.join(missing)} (see {folder / 'run.log'})")
     log(f"transistor {'probe' if probe else 'run'}: {sec / 60:.1f} minutes wall")
@@ -261,9 +263,9 @@ def trim_vint(pre, offset_hz, limit=0.01):
     ring's curve is smooth and the move a few mV, so one step is enough; a move of more than `limit` of the
     frequency (1%: the model's ring is then not this ring) is refused."""
     miss = offset_hz - pre["f_off_plan"]
-    if abs(miss) > limit * loop_design.F_REF * loop_design.N:
-        raise LoopError(f"the transistor ring at the preset vint is {100 * miss / (loop_design.F_REF * loop_design.N):.4g}% "
-                        "off the model's plan")
+    f_out = loop_design.F_REF * loop_design.N
+    if abs(miss) > limit * f_out:
+        raise LoopError(f"the transistor ring at the preset vint is {100 * miss / f_out:.4g}% off the model's plan")
     k_int = pre["values"]["k_int"]
     if not k_int > 0:
         raise LoopError(f"K_int at the preset is {k_int:.4g} Hz/V")
