@@ -11,8 +11,10 @@
 // Synthesisable: no delays, no initial blocks, no latches; Verilator -Wall and Yosys read_slang clean
 // (make logic-lint).
 module opphase_ctrl #(
-  // Reset value of CTRL: [0] preset, [6:4] preset band, [11:8] preset pc, [15] power-down. With bit 0 set the
-  // logic leaves reset in the preset state (loop closed, force and hold low); the default runs the sequence.
+  // Reset value of CTRL: [0] preset, [2] outputs on in the preset, [6:4] preset band, [11:8] preset pc,
+  // [15] power-down. With bit 0 set the logic leaves reset in the preset state (loop closed, force and hold low);
+  // with bit 2 too its ten enables are high from there (the buffers retime them), so that a preset loop drives
+  // its outputs before its lock flag rises; the default runs the sequence, which turns them on at lock.
   parameter logic [15:0] CTRL_RESET     = 16'h0840,
   parameter logic [15:0] TRIM_NUM_RESET = 16'd1958,  // 12 x 163.2: (4 + pc) = 12 at the nominal gain
   // Times, in reference cycles (10 ns), and windows; "The logic: opphase_ctrl" gives the reason for each.
@@ -385,7 +387,7 @@ module opphase_ctrl #(
       tap       <= MID;
       \force      <= !CTRL_RESET[0];
       hold      <= !CTRL_RESET[0];
-      out_en    <= 10'd0;
+      out_en    <= (CTRL_RESET[0] && CTRL_RESET[2]) ? 10'h3FF : 10'd0;
       lock      <= 1'b0;
       lol       <= 1'b0;
       cal_fail  <= 1'b0;
@@ -448,7 +450,7 @@ module opphase_ctrl #(
         pc        <= reg_wdata[11:8];
         \force      <= 1'b0;
         hold      <= lor_next;
-        out_en    <= 10'd0;
+        out_en    <= reg_wdata[2] ? 10'h3FF : 10'd0;
         lock      <= 1'b0;
         lol       <= 1'b0;
         cal_fail  <= 1'b0;
@@ -662,7 +664,7 @@ module opphase_ctrl #(
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      ctrl      <= CTRL_RESET & 16'h8F71;
+      ctrl      <= CTRL_RESET & 16'h8F75;
       trim_num  <= TRIM_NUM_RESET;
       acc_snap  <= 32'd0;
       n_bubble  <= 16'd0;
@@ -674,7 +676,7 @@ module opphase_ctrl #(
       cap_wptr  <= 8'd0;
       cap_rptr  <= 7'd0;
     end else begin
-      if (wr_ctrl)                       ctrl <= reg_wdata & 16'h8F71;
+      if (wr_ctrl)                       ctrl <= reg_wdata & 16'h8F75;
       if (reg_we && reg_addr == 4'd4)    trim_num <= reg_wdata;
       if (wr_acclo)                      acc_snap <= acc;
       if (wr_status && reg_wdata[15]) begin

@@ -142,7 +142,9 @@ jump, is about 1490 cycles plus the loop's settling, over 15 us: a ring whose 2.
 **Preset mode** (CTRL[0]): a write of CTRL with bit 0 set takes band and pc from CTRL[6:4] and CTRL[11:8] and
 closes the loop at once (force and hold low from the next clk edge; no search, no trim), then waits for lock
 as above. The parameter `CTRL_RESET` with bit 0 set leaves reset in that state (for a loop run that starts
-from preset codes and voltages: force never touches vint).
+from preset codes and voltages: force never touches vint). With CTRL[2] set as well, the preset turns the ten
+outputs' enables on at its start (each buffer retimes its enable by its own phase), so that a preset loop drives
+its outputs before its lock flag rises; without it, and always in the sequence, they come on with the lock flag.
 
 ## Detectors
 
@@ -167,7 +169,7 @@ A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL (rw, reset 0x0840) | [0] preset; [1] restart (write 1; reads 0); [6:4] preset band; [11:8] preset pc; [15] power-down. A write with [0] or [1] set starts the preset or the sequence; a write that clears [15] after a power-down restarts the sequence |
+| 0 | CTRL (rw, reset 0x0840) | [0] preset; [1] restart (write 1; reads 0); [2] outputs on in the preset (with [0]: the ten enables high from the preset's start, not from the lock flag); [6:4] preset band; [11:8] preset pc; [15] power-down. A write with [0] or [1] set starts the preset or the sequence; a write that clears [15] after a power-down restarts the sequence |
 | 1 | STATUS (ro) | [3:0] state; [4] out_en (all); [5] lock; [6] lol; [7] lor; [8] cal_fail; [9] force; [10] hold; [11] capture busy; [12] capture done; [13] lol seen (sticky); [14] lor seen (sticky); [15] preset mode. Write: [13] or [14] set clears that sticky bit, [15] set clears BUBBLES and REFUSED |
 | 2 | CAL (ro) | [2:0] band; [7:4] k_lo (the pair is k_lo, k_lo + 1); [11:8] pc; [12] calibration done |
 | 3 | GAIN (ro) | R(k_lo + 1) - R(k_lo), signed, tenths of a ring period over 64 reference cycles |
