@@ -11,20 +11,22 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# the loop bench's loop_lock.png joins when the loop bench is in the run; the model's cold start is drawn by
-# docs/plot_coldstart.py from the model bench's waveforms
-PLOTS = {"ring_tuning.png": "ring"}
+# each plot: (the bench, its place inside that bench's run folder). The tuning curves are drawn in the ring bench
+# run that the model bench makes for its tuning curves (sim/model_bench.py, band_figures), or by the ring bench
+# itself (make ring); the model's cold start is drawn by docs/plot_coldstart.py from the model bench's waveforms
+PLOTS = {"ring_tuning.png": [("model", "blocks/ring/ring_tuning.png"), ("ring", "ring_tuning.png")]}
 
 
 def main():
     out = ROOT / "docs/img"
     out.mkdir(parents=True, exist_ok=True)
     missing = 0
-    for name, bench in PLOTS.items():
-        found = [p for p in (ROOT / f"build/signoff/opphase/spec/{bench}/typ/{name}",
-                             ROOT / f"build/signoff/opphase.sim.{bench}/spec/{bench}/typ/{name}") if p.is_file()]
+    for name, places in PLOTS.items():
+        found = [p for bench, inner in places
+                 for p in (ROOT / f"build/signoff/opphase/spec/{bench}/typ/{inner}",
+                           ROOT / f"build/signoff/opphase.sim.{bench}/spec/{bench}/typ/{inner}") if p.is_file()]
         if not found:
-            print(f"{name}: no run of bench {bench} at typ has drawn it")
+            print(f"{name}: no run of bench {' or '.join(b for b, _ in places)} at typ has drawn it")
             missing += 1
             continue
         newest = max(found, key=lambda p: p.stat().st_mtime)

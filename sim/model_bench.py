@@ -66,8 +66,7 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     def one(item):
         name, deck, want = item
         figs, _, sec = blocks.run_bench(deck, b / name, header, cells, want)
-        kept = (b / name / "cache.txt").is_file()
-        log(f"block bench {name}: {'taken from the cache, its run ' if kept else ''}{sec:.0f} s")
+        log(f"block bench {name}: {sec:.0f} s wall, {cpu_seconds(b / name):.0f} s CPU")
         return name, figs
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -83,6 +82,55 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     p.update(mparams.divider_params(chain.delays(b / "divchain" / "divchain.txt", vlog)))
     log(f"block benches: {time.monotonic() - start:.0f} s in all")
     return p, figs
+
+
+def cpu_seconds(run):
+    """The CPU seconds that sim/blocks.py recorded for the block bench run in folder run."""
+    figs = mparams.figures((Path(run) / "cpu.txt").read_text())
+    if "cpu_s" not in figs:
+        raise blocks.BlockError(f"{run}: cpu.txt has no cpu_s")
+    return figs["cpu_s"]
+
+
+def ring_post_module():
+    """benches/ring_post.py as a module (the ring bench's measurement script)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("ring_post", ROOT / "benches" / "ring_post.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+BAND_FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct")
+
+
+def band_figures(folder):
+    """The specification's band rows from the ring bench run that this bench made for the model's tuning curves
+    (folder/blocks/ring, measured by benches/ring_post.py as the ring bench's own post does), and its tuning-curve
+    plot drawn there: (lines to print, {figure: value})."""
+    post = ring_post_module()
+    run = Path(folder) / "blocks" / "ring"
+    try:
+        lines, cv, cross = post.figures(run)
+        post.plot(cv, run / "ring_tuning.png", cross, os.environ.get("SIGNOFF_CORNER", ""))
+    except post.tuning.TuningError as error:
+        raise mparams.ParamError(f"ring bench: {error}") from None
+    values = mparams.figures("\n".join(lines))
+    missing = [n for n in BAND_FIGURES if n not in values]
+    if missing:
+        raise mparams.ParamError(f"ring bench: ring_post gave no {' '.join(missing)}")
+    return [f"ring bench: {ln}" if " = " not in ln else f"ring_{ln}" for ln in lines
+            if not ln.startswith(BAND_FIGURES)] + [f"{n} = {values[n]:.5g}" for n in BAND_FIGURES], values
+
+
+def supply_v():
+    """The corner's 1.2 V supply from signoff's SIGNOFF_VDD; raises when it is unset or not a number."""
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise mparams.ParamError(f"SIGNOFF_VDD is {'unset' if text is None else repr(text)}: the corner's supply "
+                                 "comes from signoff") from None
 
 
 def cold_start(folder, p, log, t_stop=T_STOP, hold_s=HOLD_S, host_ops=()):
@@ -278,12 +326,14 @@ def main(argv=None):
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model/bench"))
         folder.mkdir(parents=True, exist_ok=True)
-        vlog = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vlog = supply_v()
         if args.params:
             p = mparams.read_spice(Path(args.params).read_text())
         else:
             _, header, cells = blocks.environment()
             p, _ = measure_blocks(folder, header, cells, vlog, log)
+            lines, _ = band_figures(folder)
+            print("\n".join(lines), flush=True)
         (folder / "params.inc").write_text(mparams.spice(p))
         print("\n".join(mparams.report(p)), flush=True)
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:

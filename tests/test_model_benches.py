@@ -38,3 +38,34 @@ def test_code_reads_levels_least_bit_first():
     data = {"time": t, "b0": np.where(t > 4e-9, 1.2, 0.0), "b1": np.zeros_like(t), "b2": np.full_like(t, 1.2)}
     assert mb.code(data, ["b0", "b1", "b2"], 2e-9, 1.2) == 4
     assert mb.code(data, ["b0", "b1", "b2"], 6e-9, 1.2) == 5
+
+
+def test_band_rows_come_from_the_model_benchs_own_ring_run(tmp_path, monkeypatch):
+    # the ring bench's tables of tests/cases/ring_known (its README gives the figures, worked in closed form)
+    import shutil
+    from pathlib import Path
+    monkeypatch.setenv("MPLCONFIGDIR", str(tmp_path / "mpl"))
+    run = tmp_path / "blocks" / "ring"
+    shutil.copytree(Path(__file__).parent / "cases" / "ring_known", run)
+    lines, values = mb.band_figures(tmp_path)
+    assert values["fmin_ghz"] == pytest.approx(1.24, abs=1e-6)
+    assert values["fmax_ghz"] == pytest.approx(4.125, abs=1e-6)
+    assert values["overlap_pct"] == pytest.approx(6.486, abs=1e-3)
+    printed = mp.figures("\n".join(lines))
+    assert printed["fmin_ghz"] == pytest.approx(1.24, abs=1e-4)
+    assert printed["ring_band_2g"] == 4
+    assert (run / "ring_tuning.png").is_file()
+    (run / "ring_prop.txt").unlink()
+    with pytest.raises(mp.ParamError, match="ring bench"):
+        mb.band_figures(tmp_path)
+
+
+def test_the_supply_comes_from_signoff_or_the_bench_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    assert mb.supply_v() == pytest.approx(1.14)
+    monkeypatch.setenv("SIGNOFF_VDD", "1v2")
+    with pytest.raises(mp.ParamError, match="SIGNOFF_VDD"):
+        mb.supply_v()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(mp.ParamError, match="unset"):
+        mb.supply_v()

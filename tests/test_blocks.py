@@ -1,0 +1,75 @@
+"""sim/blocks.py: a block bench run inside a command bench simulates every time, and fails plainly.
+
+The runs are real ngspice runs of a two-resistor divider cell in a deck written for these tests: 1 V over 1 kOhm
+and 1 kOhm gives 0.5 V at the middle, over 1 kOhm and 3 kOhm 0.75 V."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sim import blocks  # noqa: E402
+
+BENCH = """* divider bench
+V1 in 0 1
+Xa in out 0 half
+.control
+op
+let vout_v = v(out)
+print vout_v
+.endc
+.end
+"""
+HALF = ".subckt half in out vss\nR1 in out 1k\nR2 out vss 1k\n.ends half\n"
+
+
+def _setup(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* typ\n")
+    cells.write_text(HALF)
+    deck = tmp_path / "bench.sp"
+    deck.write_text(BENCH)
+    return deck, header, cells
+
+
+def test_a_run_gives_its_figure_its_log_and_its_cpu_time(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    figs, out, sec = blocks.run_bench(deck, tmp_path / "one", header, cells, ["vout_v"])
+    assert figs["vout_v"] == pytest.approx(0.5, rel=1e-6)
+    assert "vout_v" in (tmp_path / "one" / "run.log").read_text()
+    cpu = (tmp_path / "one" / "cpu.txt").read_text()
+    assert cpu.startswith("cpu_s = ") and "wall_s = " in cpu
+    assert sec >= 0
+
+
+def test_every_call_simulates_the_cells_it_is_given(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    blocks.run_bench(deck, tmp_path / "one", header, cells, ["vout_v"])
+    cells.write_text(HALF.replace("R2 out vss 1k", "R2 out vss 3k"))
+    figs, _, _ = blocks.run_bench(deck, tmp_path / "two", header, cells, ["vout_v"])
+    assert figs["vout_v"] == pytest.approx(0.75, rel=1e-6)
+    assert not (tmp_path.parent / "cache").exists() and not list(tmp_path.glob("**/cache.txt"))
+
+
+def test_a_missing_figure_a_missing_cell_or_a_missing_start_up_file_fails(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    with pytest.raises(blocks.BlockError, match="no figure gain_db"):
+        blocks.run_bench(deck, tmp_path / "one", header, cells, ["vout_v", "gain_db"])
+    bad = tmp_path / "bad.sp"
+    bad.write_text(BENCH.replace("Xa in out 0 half", "Xa in out 0 nosuchcell"))
+    with pytest.raises(blocks.BlockError):
+        blocks.run_bench(bad, tmp_path / "bad", header, cells, ["vout_v"])
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    with pytest.raises(blocks.BlockError, match="SPICE_USERINIT_DIR"):
+        blocks.run_bench(deck, tmp_path / "two", header, cells, ["vout_v"])
+
+
+def test_a_hung_child_is_stopped_and_reported(tmp_path):
+    code, _, _, _ = blocks.run_child(["sleep", "30"], tmp_path, dict(os.environ), timeout=1)
+    assert code is None
