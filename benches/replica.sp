@@ -23,10 +23,12 @@
 *   is above 8 mV), ring_final_ghz (the whole periods of p0 - p5 in the last 5 ns) and ring_start_ns (the end of
 *   the last period more than 1% from that frequency).
 * None of these figures is judged by a row; they are the replica loop's margins and start.
-* Cells: the deck needs the ring as its two cells ring_core and ring_replica (the ring's file holds them, and the
-*   ring is one of each joined at vpg); the ring's own cell is named in a block never in the circuit, so that
-*   its file comes with the deck. The ring of commit ffb7e67 is one cell: this deck runs on the same circuit
-*   split in two.
+* Cells: the deck needs the ring as two cells, ring_core and ring_replica. The committed ring (blocks/ring.sp)
+*   is one cell, ring, with no such subcircuits, so this deck does not run on it: it ran on a copy of the ring
+*   whose file held the two cells and the ring as one of each joined at vpg (the same circuit split in two, in
+*   a copy of commit ffb7e67's tree), and it is in no row until the ring is split (signoff/pending,
+*   replica_margin). The ring's own cell is named in a block never in the circuit, so that its file comes with
+*   the deck.
 * The return ratio is negative at low frequencies at typical and fast (phase 180 deg at 1 kHz): with the
 *   replica's gate held, the amplifier and the ring core form a loop of their own (through the tails' base
 *   current into ictl, the replica tail's base), an open-loop pole in the right half plane; the closed loop is

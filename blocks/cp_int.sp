@@ -26,8 +26,8 @@
 *   A1: two five-transistor amplifiers, outputs tied on dum, 10 uA tail each, 2 pF on dum (cap_cmim).
 *   A2: a five-transistor PMOS-input amplifier and an NMOS-input current-mirror amplifier whose outputs
 *   share vbn (an NMOS-input five-transistor stage cannot put its output near vbn = 0.4 V), 1 uA tails,
-*   compensated by 2 pF (cap_cmim) on vbn: loop unity gain gm_A2*gm_sink*r_out/C, by hand about 20 MHz,
-*   below the replica node's own pole (about 100 MHz by hand); the pump bench's steps show it settle.
+*   compensated by 2 pF (cap_cmim) on vbn: loop unity gain gm_A2*gm_sink*r_out/C, about 20 MHz in closed form,
+*   below the replica node's own pole (about 100 MHz in closed form); the pump bench's steps show it settle.
 *
 * Sizes. Current sources L = 0.26u (twice minimum). PMOS unit 2.5u/0.26u (5 uA): diode x2 (10 uA),
 *   source x4 (20 uA), replica x4, A1 PMOS tail x2, A2 tail 0.5u (1 uA), NMOS-tail bias x1.

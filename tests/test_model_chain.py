@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import chain
+from model.waves import WaveError
 
 
 def square(t, period, delay, high=1.0, low=-1.0, duty=0.5):
@@ -44,7 +45,7 @@ def test_an_output_not_locked_to_its_input_is_refused():
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "d.txt").write_text("time xin x1\n0 1 2\n1 2 x\n")
-    with pytest.raises(Exception):
+    with pytest.raises(WaveError, match="not a number"):
         chain.delays(tmp_path / "d.txt", 1.2)
-    with pytest.raises(Exception):
+    with pytest.raises(WaveError, match="no such waveform file"):
         chain.delays(tmp_path / "missing.txt", 1.2)

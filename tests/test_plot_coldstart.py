@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model.waves import WaveError
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("plot_coldstart", ROOT / "docs/plot_coldstart.py")
 pc = importlib.util.module_from_spec(spec)
@@ -41,5 +43,5 @@ def test_missing_column_fails(tmp_path):
 
 def test_short_file_fails(tmp_path):
     write(tmp_path, NAMES, rows=20)
-    with pytest.raises(Exception):
+    with pytest.raises(WaveError, match="too few"):
         pc.load(tmp_path)

@@ -1,6 +1,7 @@
 """The control path's jitter estimate (benches/v2i_noise_post.py) against closed forms and on broken input.
 
-The known case (tests/cases/v2i_noise_known) is a noise file in the deck's format, written for these tests:
+The known case (tests/cases/v2i_noise_known) is a noise file in the deck's format, generated for these tests by
+make_case.py beside it:
 a flat transimpedance of 2 kOhm, v2i_prop's XRc white at 0.6 pA/rtHz, v2i_int's XMPo a flicker of 0.4 pA/rtHz
 at 1 MHz, the ring's XQd white at 0.8 pA/rtHz, ictl_dc 75 uA, names with spaces and a repeated generator name
 as ngspice writes them.
@@ -51,6 +52,13 @@ def flicker_first_order(density_1mhz, f_c):
 
 
 FREQ = np.logspace(3, 8, 101)
+
+
+def test_the_known_case_is_what_its_generator_writes():
+    spec = importlib.util.spec_from_file_location("make_case", CASE / "make_case.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    assert (CASE / "v2i_noise.txt").read_text() == gen.text()
 
 
 def test_white_noise_without_a_loop_is_the_closed_form():

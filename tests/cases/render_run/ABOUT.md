@@ -1,6 +1,6 @@
 # render_run: a made-up signoff run folder for docs/render_results.py's tests
 
-Written by hand in the form of a signoff run folder (`report.json`, `spec/values.csv`), with `limits.toml` in the
+Written for these tests in the form of a signoff run folder (`report.json`, `spec/values.csv`), with `limits.toml` in the
 form of the locked limits and a `README.md` with the results markers. Its rows are made up, one for each case the
 renderer must get right: a row signoff passed, one it failed, one failed and pending (open), a figure that is not
 a number, -5 mW under a lone max (which signoff fails), a figure outside its limit that signoff passed (the
