@@ -116,12 +116,24 @@ def verdict(item):
     return f"{word}: {text}" if text else word
 
 
-def source(corners, bench=""):
+# figures that the bench `model` prints from the ring bench run it makes for the model's tuning curves: the
+# ring's own (transistor) figures, not the model's
+RING_IN_MODEL = ("model.fmin_ghz", "model.fmax_ghz", "model.overlap_pct")
+
+
+def source(corners, figure=""):
     """What the run simulated for the row's figures: the netlist column's kinds, or that it names none. The
     figures of the bench `model` are the loop model's, from parameters that its block benches measured on those
-    netlists; those of the bench `logic` are the logic's RTL around the model from a fixed parameter file."""
+    netlists, except the band rows, which are its ring bench run's; those of the bench `logic` are the logic's RTL
+    around the model from a fixed parameter file; the loop bench's agreement is the model against the
+    transistors."""
     kinds = sorted({netlist for _value, _unit, netlist in corners.values() if netlist})
     named = ", ".join(kinds) if kinds else "not named by the run"
+    bench = figure.split(".")[0]
+    if figure in RING_IN_MODEL:
+        return f"{named} (the ring bench run by the model bench)"
+    if figure == "loop.agree_pct":
+        return f"model against transistors ({named})"
     if bench == "model":
         return f"model (parameters from block benches: {named})"
     if bench == "logic":
@@ -170,7 +182,7 @@ def render(folder, run, rev=None, limits_path=None):
                            f"Signoff: {met}")
             continue
         unit = spec.get("unit", "")
-        lines.append(f"| {name} | {limit_text(spec)} | {cell(corners)} {unit} | {met} | {source(corners, spec['figure'].split('.')[0])} | {kind} |")
+        lines.append(f"| {name} | {limit_text(spec)} | {cell(corners)} {unit} | {met} | {source(corners, spec['figure'])} | {kind} |")
     lines += ["", "Not covered by these runs (rows with no figure in this run, with signoff's word for each; \"open\" rows stand in "
               "`signoff/pending`):", ""]
     lines += missing or ["- none"]

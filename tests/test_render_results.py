@@ -168,3 +168,18 @@ def test_a_readme_without_markers_fails(tmp_path):
     (run / "README.md").write_text("no markers\n")
     status, after, _ = render(run)
     assert status != 0 and after == "no markers\n"
+
+
+def test_the_band_rows_of_the_model_bench_are_the_ring_s_and_the_agreement_is_model_against_transistors(tmp_path):
+    run = copy_case(tmp_path)
+    limits = run / "limits.toml"
+    text = limits.read_text()
+    text = text.replace('figure = "ring.fmax_ghz"', 'figure = "model.fmax_ghz"')
+    text = text.replace('figure = "loop.min_pulse_pct"', 'figure = "loop.agree_pct"')
+    limits.write_text(text)
+    status, out, err = render(run)
+    assert status == 0, err
+    assert rows(out)["met_row"][4] == "schematic (the ring bench run by the model bench)"
+    assert rows(out)["open_row"][4] == "model against transistors (schematic)"
+    assert rows(out)["missed_row"][4] == "schematic"
+    assert rows(out)["model_row"][4] == "model (parameters from block benches: schematic)"
