@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ["bias", "refbuf", "pfd", "cp_int", "cp_prop", "lf", "v2i_int", "v2i_prop", "ring",
-          "cml_div2", "cml2cmos", "div5", "cml_buf", "ref2cml", "mpd_sampler"]
+          "cml_div2", "div_dummy", "cml2cmos", "div5", "cml_buf", "ref2cml", "mpd_sampler"]
 # The kit's corners as the limits file names them: (process, res, cap, hbt, vdd, vdd25, temp).
 CORNERS = {"typ": ("tt", "typ", "typ", "typ", 1.2, 2.5, 27),
            "slow": ("ss", "wcs", "wcs", "wcs", 1.14, 2.375, 100),

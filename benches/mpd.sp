@@ -6,8 +6,8 @@
 * takes pk, p(k+5)), each q on a logic input. The loop is open: vint is a bench source, vprop sits on vcm
 * (v2i_prop at its zero), and the pumps' bias sinks end in sources at their users' diode voltage.
 * The ring's other loads, so that every phase sees what it drives in the top:
-*   - the first cml_div2 on p0/p5 and the four dummy cml_div2 on the other pairs, the blocks themselves (the
-*     first divider's next stage is left off, as the dummies' is in the top);
+*   - the first cml_div2 on p0/p5 and a div_dummy (cml_div2's clock input alone) on each other pair, the blocks
+*     themselves (the first divider's next stage is left off: a few fF on its outputs, not on the phases);
 *   - the ten cml_buf, the blocks themselves, enabled, each output pair on a lane's clock input (50 fF a side,
 *     cap_cmim 5.72u x 5.72u, beside the block's own 30 fF of route), as the ring bench and the top load them.
 *     An earlier form loaded the ring with a stand-in of each buffer's input stage (its followers, sinks and
@@ -95,12 +95,12 @@ Xrefbuf ref_in ref vdd12 0 refbuf
 Xv2ii vint ictl vdd25 vdd12 0 v2i_int
 Xv2ip vcm vcm ictl ib_v2i vdd25 0 v2i_prop
 Xring ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefsw ib_ring vdd25 0 ring
-* the feedback divider's first stage on p0/p5 and its dummies on the other pairs: the phases' divider load
+* the feedback divider's first stage on p0/p5 and div_dummy on the other pairs: the phases' divider load
 Xd1 p0 p5 d1p d1n vbcs vdd25 0 cml_div2
-Xdd1 p1 p6 dd1p dd1n vbcs vdd25 0 cml_div2
-Xdd2 p2 p7 dd2p dd2n vbcs vdd25 0 cml_div2
-Xdd3 p3 p8 dd3p dd3n vbcs vdd25 0 cml_div2
-Xdd4 p4 p9 dd4p dd4n vbcs vdd25 0 cml_div2
+Xdd1 p1 p6 vbcs vdd25 0 div_dummy
+Xdd2 p2 p7 vbcs vdd25 0 div_dummy
+Xdd3 p3 p8 vbcs vdd25 0 div_dummy
+Xdd4 p4 p9 vbcs vdd25 0 div_dummy
 * the multiphase phase detector
 Xr2c ref ckp ckn vbcs vdd25 vdd12 0 ref2cml
 Xs0 p0 p5 ckp ckn q0 vbcs vdd25 vdd12 0 mpd_sampler

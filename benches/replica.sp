@@ -39,7 +39,7 @@
 *   38.8, vpg_swing_mv 1.29 / 0.28 / 0.79, vpg_settle_ns 41.7 / 51.9 / 36.5, ring_start_ns 41.8 / 52.0 / 36.4.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
-* mpd_sampler, ref2cml, cml_div2); ring_core and ring_replica come with the ring's cell
+* mpd_sampler, ref2cml, cml_div2, div_dummy); ring_core and ring_replica come with the ring's cell
 *---- parameters
 * lb, cb: the ac break (a very large inductor in the loop, the ac source through a very large capacitor); the
 * transient sets them small
@@ -127,10 +127,10 @@ Xln8 ck8p ck8n 0 lane
 Xln9 ck9p ck9n 0 lane
 Xd1  p0 p5 d1p d1n vbcs vdd25 0 cml_div2
 Xd2  d1p d1n d2p d2n vbcs vdd25 0 cml_div2
-Xdd1 p1 p6 dd1p dd1n vbcs vdd25 0 cml_div2
-Xdd2 p2 p7 dd2p dd2n vbcs vdd25 0 cml_div2
-Xdd3 p3 p8 dd3p dd3n vbcs vdd25 0 cml_div2
-Xdd4 p4 p9 dd4p dd4n vbcs vdd25 0 cml_div2
+Xdd1 p1 p6 vbcs vdd25 0 div_dummy
+Xdd2 p2 p7 vbcs vdd25 0 div_dummy
+Xdd3 p3 p8 vbcs vdd25 0 div_dummy
+Xdd4 p4 p9 vbcs vdd25 0 div_dummy
 Xr2c refl ckp ckn vbcs vdd25 vdd12 0 ref2cml
 Xs0  p0 p5 ckp ckn q0 vbcs vdd25 vdd12 0 mpd_sampler
 Xs1  p1 p6 ckp ckn q1 vbcs vdd25 vdd12 0 mpd_sampler

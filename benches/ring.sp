@@ -52,8 +52,9 @@
 *     has a tail of its own, so its load on the phase is the same with the clock low or high (the ring's
 *     frequency moved by 0.008% between the two at typical: mpd_sampler's header); each q on a logic input
 *     (sg13_lv inverter 0.5u/1u and 10 fF of wire);
-*   - one cml_div2 clock input: p0/p5 the first divider, which drives the second; p1/p6 .. p4/p9 the four
-*     dummy dividers, their outputs left open, as in the top.
+*   - one cml_div2 clock input: p0/p5 the first divider, which drives the second; p1/p6 .. p4/p9 a div_dummy
+*     each (cml_div2's clock input alone: its input stage, its latches' clock pairs and tails, the latches in a
+*     fixed state; no outputs), as in the top.
 *   The route from the ring to these blocks is in the ring's own wire load. All the loads, bias and ref2cml
 *   take vbcs from the bias block, so its base-current load is the top's (less cml2cmos, which draws none).
 * Time step: at most 10 ps (.option method=trap), 1/50 of the 2.0 GHz period, the step of the loop bench's
@@ -87,7 +88,7 @@
 * ring_failed_points.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
-* mpd_sampler, ref2cml, cml_div2)
+* mpd_sampler, ref2cml, cml_div2, div_dummy)
 *---- parameters
 * guesses (they set only the windows' lengths): band 0
 * at vint 0.30 V, from the corner's 2.5 V supply (2.36, 2.98 and 3.65 GHz at slow, typical and fast, whose
@@ -154,13 +155,13 @@ Xln6 ck6p ck6n 0 lane
 Xln7 ck7p ck7n 0 lane
 Xln8 ck8p ck8n 0 lane
 Xln9 ck9p ck9n 0 lane
-* the feedback divider's first two stages on p0/p5, the dummy dividers on the other pairs
+* the feedback divider's first two stages on p0/p5, the dummy dividers' loads (div_dummy) on the other pairs
 Xd1  p0 p5 d1p d1n vbcs vdd25 0 cml_div2
 Xd2  d1p d1n d2p d2n vbcs vdd25 0 cml_div2
-Xdd1 p1 p6 dd1p dd1n vbcs vdd25 0 cml_div2
-Xdd2 p2 p7 dd2p dd2n vbcs vdd25 0 cml_div2
-Xdd3 p3 p8 dd3p dd3n vbcs vdd25 0 cml_div2
-Xdd4 p4 p9 dd4p dd4n vbcs vdd25 0 cml_div2
+Xdd1 p1 p6 vbcs vdd25 0 div_dummy
+Xdd2 p2 p7 vbcs vdd25 0 div_dummy
+Xdd3 p3 p8 vbcs vdd25 0 div_dummy
+Xdd4 p4 p9 vbcs vdd25 0 div_dummy
 * the multiphase phase detector's samplers on ref2cml's clock, held (ref low: masters transparent)
 Xr2c refl ckp ckn vbcs vdd25 vdd12 0 ref2cml
 Xs0  p0 p5 ckp ckn q0 vbcs vdd25 vdd12 0 mpd_sampler

@@ -11,10 +11,12 @@
 *   cml_buf k takes pk, p(k+5) and en_k and drives ckkp/ckkn.
 * Equal loads: every ring phase drives two cml_buf inputs and two mpd_sampler inputs (pk is inp of buffer and
 *   sampler k and inn of buffer and sampler k+5); p0 and p5 also drive the
-*   first cml_div2's clock input, and the other eight phases drive the clock inputs of four dummy cml_div2
-*   (pairs p1/p6, p2/p7, p3/p8, p4/p9) so every phase sees the same load. A dummy is a whole cml_div2 (1.5 mW
-*   each, 6 mW for the four) and divides too; its outputs drive no next stage, where the real first divider
-*   drives the second: a difference of a few fF on the divider's outputs, not on the ring's phases.
+*   first cml_div2's clock input, and the other eight phases drive four div_dummy (pairs p1/p6, p2/p7, p3/p8,
+*   p4/p9), so every phase sees the same load. div_dummy is cml_div2's clock input alone: its followers and
+*   their tails as they are, the two latches' clock pairs and tails as one pair, the latches in a fixed state;
+*   9 HBTs against the divider's 18, no outputs, 1.47 mW at typical as the divider. Its load on each phase is
+*   within 0.10 fF of the first divider's (loaded by the second, as here) over both halves of the clock at
+*   every corner (the div_dummy bench, 2026-12-21, schematic: its header).
 * Wires between blocks (estimate): the ring's phases run about 150 um to the buffers and samplers, counted in
 *   the ring's own wire loads; ref to pfd, ref2cml and the logic's port 100 um (10 fF); fb from div5 to pfd
 *   100 um (10 fF); ckp/ckn to ten samplers 300 um (in ref2cml's load); vint, vprop, vcm 100 um (10 fF each).
@@ -39,11 +41,11 @@ Xd1 p0 p5 d1p d1n vbcs vdd25 vss cml_div2
 Xd2 d1p d1n d2p d2n vbcs vdd25 vss cml_div2
 Xc2c d2p d2n c500 vbcs vdd25 vdd12 vss cml2cmos
 Xd5 c500 rstb fb vdd12 vss div5
-* --- dummy divider inputs: every phase sees the same load
-Xdd1 p1 p6 dd1p dd1n vbcs vdd25 vss cml_div2
-Xdd2 p2 p7 dd2p dd2n vbcs vdd25 vss cml_div2
-Xdd3 p3 p8 dd3p dd3n vbcs vdd25 vss cml_div2
-Xdd4 p4 p9 dd4p dd4n vbcs vdd25 vss cml_div2
+* --- the dummy dividers' loads (div_dummy): every phase sees the same load
+Xdd1 p1 p6 vbcs vdd25 vss div_dummy
+Xdd2 p2 p7 vbcs vdd25 vss div_dummy
+Xdd3 p3 p8 vbcs vdd25 vss div_dummy
+Xdd4 p4 p9 vbcs vdd25 vss div_dummy
 * --- multiphase phase detector: ten samplers clocked by the reference
 Xr2c ref ckp ckn vbcs vdd25 vdd12 vss ref2cml
 Xs0 p0 p5 ckp ckn q0 vbcs vdd25 vdd12 vss mpd_sampler
