@@ -21,8 +21,9 @@
 *                         point is the operating point) and an idle run (the stand-ins' tails stopped at 0.5 ns, to
 *                         4 ns: both inputs at vdd25, as when the ring stops); vce_max_v the largest of the
 *                         npn13G2, vce_hv_max_v of the npn13G2v
-* Run time: 34, 40 and 55 s of CPU at typical, slow and fast (signoff sim, one core, 2026-12-21, the machine's
-*   other cores busy). Figures of those runs (transistor schematic, on commit dfa7aad with this bench and cell):
+* Run time: 39, 71 and 66 s of CPU at typical, slow and fast (signoff sim, one core, commit 8dfc045, 2026-12-21, the
+*   machine's other cores busy; 34, 40 and 55 s in an earlier run of the same files). Figures of those runs
+*   (transistor schematic):
 *   load_diff_max_ff 0.080, 0.095, 0.068; edge_diff_max_ff 0.16, 0.20, 0.13; power_mw 1.47, 1.26, 1.71;
 *   vce_max_v 1.12, 1.04, 1.17; vce_hv_max_v 1.52, 1.47, 1.60 (typical, slow, fast); each load figure is in
 *   div_dummy's header.

@@ -46,6 +46,7 @@
 *   2026-12-21, one core of a loaded machine; decks in build/, not benches of the project) 16 of these cells added
 *   12.4 and 8.9 s of CPU to the bare stand-in's 8.6 and 15.5 s, and 16 cml_div2 23.2 and 27.9 s: about half the
 *   divider's time (the first run's cell had single resistors of twice the width in place of XRt1/2, XRm1/2, XRb1/2).
+*   The top holds 583 HBTs with four of these, 619 with four cml_div2 (counted in the block files).
 * Self-heating: kept (selft not set), as in cml_div2, so that each junction runs at the divider's temperature.
 *   selft=0 on all nine took no measurable time off the same 16-copy run (12.8 s against 12.4 s).
 *
@@ -58,7 +59,7 @@
 *   XRm1, XRm2 rppd 2.0 kOhm (w=1u l=7.42u): the latches' loads, 400 uA in the two: m at vdd25 - 0.4 V.
 *   XRb1, XRb2 rhigh 10 kOhm (w=0.5u l=3.05u): the two latches' bleeds XRbm, XRbs.
 * Ring-side load (the div_dummy bench: signoff sim signoff/opphase.toml div_dummy --corner typ, slow, fast;
-*   2026-12-21; transistor schematic; this cell and bench on commit dfa7aad). The bench drives cml_div2 (loaded
+*   2026-12-21; transistor schematic; commit 8dfc045). The bench drives cml_div2 (loaded
 *   by a second cml_div2, as in the divider and the div2 bench) and this cell from two copies of the div2
 *   bench's stand-in at 2.0 GHz and takes the div2 bench's figure, the charge into an input over a half-cycle of
 *   it over its swing, over both halves (rise, fall) of two successive periods (the divider's two states).

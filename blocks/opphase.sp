@@ -16,7 +16,8 @@
 *   their tails as they are, the two latches' clock pairs and tails as one pair, the latches in a fixed state;
 *   9 HBTs against the divider's 18, no outputs, 1.47 mW at typical as the divider. Its load on each phase is
 *   within 0.10 fF of the first divider's (loaded by the second, as here) over both halves of the clock at
-*   every corner (the div_dummy bench, 2026-12-21, schematic: its header).
+*   every corner (the div_dummy bench, commit 8dfc045, 2026-12-21, schematic: its header). The top holds 583 HBTs
+*   and 677 MOSFETs (counted in the block files), 36 HBTs fewer than with four cml_div2 as dummies.
 * Wires between blocks (estimate): the ring's phases run about 150 um to the buffers and samplers, counted in
 *   the ring's own wire loads; ref to pfd, ref2cml and the logic's port 100 um (10 fF); fb from div5 to pfd
 *   100 um (10 fF); ckp/ckn to ten samplers 300 um (in ref2cml's load); vint, vprop, vcm 100 um (10 fF each).
