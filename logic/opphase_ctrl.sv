@@ -12,6 +12,7 @@
 // (make logic-lint).
 module opphase_ctrl #(
   // Reset value of CTRL: [0] preset, [2] outputs on in the preset, [6:4] preset band, [11:8] preset pc,
+  // [14:12] the lock count's code c (two's complement, -4..3: the count is LOCK_CYC x 2^c; 0 gives LOCK_CYC),
   // [15] power-down. With bit 0 set the logic leaves reset in the preset state (loop closed, force and hold low);
   // with bit 2 too its ten enables are high from there (the buffers retime them), so that a preset loop drives
   // its outputs before its lock flag rises; the default runs the sequence, which turns them on at lock.
@@ -24,9 +25,10 @@ module opphase_ctrl #(
   parameter int unsigned TSET_CYC  = 60,   // forced vint settles to 1 mV after a one-tap step
   parameter int unsigned TSET_STEP = 16,   // more settling for each further tap of a jump (up to 4)
   parameter int unsigned TRD_CYC   = 64,   // M: an MPD frequency reading's length
-  parameter int unsigned LOCK_CYC  = 64,   // lock: cycles with the phase inside the lock window
+  parameter int unsigned LOCK_CYC  = 64,   // the lock count at CTRL[14:12] = 0 (the reset value), cycles
   parameter int unsigned LOCK_WIN  = 2,    // lock window, tenths of a ring period (+-100 ps)
-  parameter int unsigned LOL_WIN   = 5,    // loss of lock: drift from the lock phase beyond this, tenths
+  parameter int unsigned LOCK_STILL = 1,   // lock: the phase at the count's end this near its start, tenths
+  parameter int unsigned LOL_WIN   = 5,    // loss of lock: the phase this far from its tracked value, tenths
   parameter int unsigned LOR_SIL   = 3,    // loss of reference: this many clk half-period samples unchanged
   parameter int unsigned LOR_RET   = 8,    // reference back: this many reference cycles without a gap
   parameter int unsigned MID_TAP   = 7,    // the band search's tap (0.585 V at 1.2 V)
@@ -57,8 +59,9 @@ module opphase_ctrl #(
   localparam logic [9:0]  TSET_N  = 10'(TSET_CYC);
   localparam logic [9:0]  TSTEP_N = 10'(TSET_STEP);
   localparam logic [9:0]  TRD_N   = 10'(TRD_CYC);
-  localparam logic [9:0]  LOCK_N  = 10'(LOCK_CYC);
+  localparam logic [11:0] LOCK_N  = 12'(LOCK_CYC);
   localparam logic signed [15:0] LOCK_W = 16'(LOCK_WIN);
+  localparam logic signed [15:0] LOCK_S = 16'(LOCK_STILL);
   localparam logic signed [15:0] LOL_W  = 16'(LOL_WIN);
   localparam logic [2:0]  LOR_S   = 3'(LOR_SIL);
   localparam logic [3:0]  LOR_R   = 4'(LOR_RET);
@@ -67,6 +70,9 @@ module opphase_ctrl #(
   // Half-periods of clk counted over BCNT_CYC reference cycles with the ring at 2.0 GHz (clk = f_ref).
   localparam logic signed [11:0] CT = 12'(2 * BCNT_CYC);
   localparam logic signed [11:0] CM = 12'(2 * TRD_CYC);
+  // The trim pair's limit: 2% of 2.0 GHz (40 MHz) in a reading over TRD_CYC cycles, 10 x TRD_CYC x 10 ns x
+  // 40 MHz = 4 x TRD_CYC tenths (256 at 64 cycles)
+  localparam logic signed [15:0] TAP2 = 16'(4 * TRD_CYC);
 
   // ---- states ----------------------------------------------------------------------------------------------
   typedef enum logic [3:0] {
@@ -293,6 +299,16 @@ module opphase_ctrl #(
     end
   assign win_done = (win_st == W_DONE) && win_ok;
 
+  // a step of half a ring period (+5 tenths) in the window: the codes moved 5 tenths from one reference cycle to
+  // the next, which a ring within 2% of 2.0 GHz (under 4 tenths a cycle) never does; beyond it a step of -5 is
+  // read as +5, so that the reading of a tap 2 to 2.5% below 2.0 GHz comes out small. The trim's pair is refused
+  // when either of its readings saw one.
+  logic win_h5;
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n)                                          win_h5 <= 1'b0;
+    else if (win_st == W_WAIT)                            win_h5 <= 1'b0;
+    else if (win_st == W_RUN && (s_a == 4'sd5 || s_b == 4'sd5)) win_h5 <= 1'b1;
+
   // ---- registers written by the port ----------------------------------------------------------------------
   logic [15:0] ctrl, trim_num;
   logic        wr_ctrl, wr_status, wr_acclo, wr_capctrl, wr_capptr, wr_capdata;
@@ -315,14 +331,15 @@ module opphase_ctrl #(
   logic               have_prev;
   logic [3:0]         k_prev, k_lo;
   logic signed [15:0] r_prev, r_lo, r_hi, gain;
-  logic               v_prev, s_prev, have_t;
+  logic               v_prev, s_prev, have_t, h_prev, h_lo, h_hi;
   logic [4:0]         n_reads;
   logic [17:0]        div_rem;
   logic [4:0]         div_q;
   logic               div_init;
   logic [15:0]        lk_ref;
-  logic [9:0]         lk_cnt;
+  logic [11:0]        lk_cnt;
   logic               cal_done, lol_seen, lor_seen, preset_on;
+  logic               pc_clamp, fail_tap, fail_gain;
 
   // band search: the start tap from the chosen band's count (15.625 MHz a count, 25.5 MHz a tap: 5/8 a count)
   logic signed [11:0] bd, bk;
@@ -361,9 +378,19 @@ module opphase_ctrl #(
     else                                   rd_sign = !win_r[15];
   end
 
-  // lock: the phase against its reference value
+  // lock: the phase against its reference value, over a count of lock_n reference cycles (CTRL[14:12]: c in
+  // two's complement, lock_n = LOCK_CYC x 2^c, 4 .. 512 cycles at LOCK_CYC = 64)
   logic signed [15:0] lk_d;
   assign lk_d = $signed(acc[15:0] - lk_ref);
+  logic [11:0] lock_n, lk_next;
+  logic        lk_end;
+  always @* begin
+    if (ctrl[14]) lock_n = LOCK_N >> (3'd0 - ctrl[14:12]);
+    else          lock_n = LOCK_N << ctrl[13:12];
+    if (lock_n == 12'd0) lock_n = 12'd1;
+    lk_next = lk_cnt + {9'd0, inc_ab};
+    lk_end  = (lk_next >= lock_n);
+  end
 
   logic signed [15:0] abs_lo, abs_hi;
   assign abs_lo = r_lo[15] ? -r_lo : r_lo;
@@ -371,6 +398,22 @@ module opphase_ctrl #(
 
   logic [17:0] g2;
   assign g2 = {1'b0, gain[15:0], 1'b0};
+
+  // the trim's checks on the pair, from registered values: a tap more than 2% from 2.0 GHz (its reading beyond
+  // 4 x TRD_CYC tenths, or a step of half a period seen in it: win_h5); the gain so far out
+  // that the clamp of pc to 0..15 would leave (4 + pc) x gain more than 25% from TRIM_NUM (the bandwidth more
+  // than 25% from its aim, outside the specification's bandwidth row): TRIM_NUM / gain below 4 / 1.25 = 3.2
+  // (5 TRIM_NUM < 16 gain) or above 19 x 1.25 = 23.75 (4 TRIM_NUM > 95 gain)
+  logic [23:0] g16, g95, t5, t4;
+  logic        tap_far, gain_far;
+  always @* begin
+    g16      = 24'(gain[14:0]) * 24'd16;
+    g95      = 24'(gain[14:0]) * 24'd95;
+    t5       = 24'(trim_num) * 24'd5;
+    t4       = 24'(trim_num) * 24'd4;
+    tap_far  = (abs_lo > TAP2) || (abs_hi > TAP2) || h_lo || h_hi;
+    gain_far = (t5 < g16) || (t4 > g95);
+  end
 
   logic cal_state;   // a calibration state after the bias wait: the reference lost here restarts the sequence
   assign cal_state = (st == S_BSET) || (st == S_BCNT) || (st == S_PRED) || (st == S_TSET) || (st == S_TRD) ||
@@ -408,6 +451,9 @@ module opphase_ctrl #(
       r_hi      <= 16'sd0;
       gain      <= 16'sd0;
       v_prev    <= 1'b0;
+      h_prev    <= 1'b0;
+      h_lo      <= 1'b0;
+      h_hi      <= 1'b0;
       s_prev    <= 1'b0;
       have_t    <= 1'b0;
       n_reads   <= 5'd0;
@@ -415,8 +461,11 @@ module opphase_ctrl #(
       div_q     <= 5'd0;
       div_init  <= 1'b0;
       lk_ref    <= 16'd0;
-      lk_cnt    <= 10'd0;
+      lk_cnt    <= 12'd0;
       cal_done  <= 1'b0;
+      pc_clamp  <= 1'b0;
+      fail_tap  <= 1'b0;
+      fail_gain <= 1'b0;
       lol_seen  <= 1'b0;
       lor_seen  <= 1'b0;
       preset_on <= CTRL_RESET[0];
@@ -455,9 +504,12 @@ module opphase_ctrl #(
         lol       <= 1'b0;
         cal_fail  <= 1'b0;
         cal_done  <= 1'b0;
+        pc_clamp  <= 1'b0;
+        fail_tap  <= 1'b0;
+        fail_gain <= 1'b0;
         preset_on <= 1'b1;
         lk_ref    <= acc[15:0];
-        lk_cnt    <= 10'd0;
+        lk_cnt    <= 12'd0;
         win_st    <= W_IDLE;
       end else if (start_seq || (lor_next && cal_state)) begin
         // the sequence from the start (a restart, or the reference lost during calibration)
@@ -472,6 +524,9 @@ module opphase_ctrl #(
         lol       <= 1'b0;
         cal_fail  <= 1'b0;
         cal_done  <= 1'b0;
+        pc_clamp  <= 1'b0;
+        fail_tap  <= 1'b0;
+        fail_gain <= 1'b0;
         preset_on <= 1'b0;
         have_prev <= 1'b0;
         win_st    <= W_IDLE;
@@ -544,8 +599,10 @@ module opphase_ctrl #(
                 // two adjacent taps on either side of 2.0 GHz
                 if (tap > k_prev) begin
                   k_lo <= k_prev; r_lo <= r_prev; r_hi <= win_r; gain <= win_r - r_prev;
+                  h_lo <= h_prev; h_hi <= win_h5;
                 end else begin
                   k_lo <= tap; r_lo <= win_r; r_hi <= r_prev; gain <= r_prev - win_r;
+                  h_lo <= win_h5; h_hi <= h_prev;
                 end
                 div_q    <= 5'd0;
                 div_init <= 1'b1;
@@ -554,6 +611,7 @@ module opphase_ctrl #(
                 k_prev <= tap;
                 r_prev <= win_r;
                 v_prev <= rd_valid;
+                h_prev <= win_h5;
                 s_prev <= rd_sign;
                 have_t <= 1'b1;
                 if ((rd_sign && tap == 4'd0) || (!rd_sign && tap == 4'd15) || (n_reads + 5'd1 >= MAXR)) begin
@@ -566,20 +624,36 @@ module opphase_ctrl #(
             end
           end
           S_DIV: begin
-            // (4 + pc) = round(TRIM_NUM / gain) = floor((2 TRIM_NUM + gain) / (2 gain)), by subtraction
+            // (4 + pc) = round(TRIM_NUM / gain) = floor((2 TRIM_NUM + gain) / (2 gain)), by subtraction; pc
+            // clamped to 0..15 (CAL[13]); cal_fail for a tap of the pair beyond 2% (CAL[14]) or a gain that is
+            // not positive or too far out for the clamp (CAL[15])
             if (gain <= 16'sd0) begin
-              st <= S_FAIL;
+              fail_gain <= 1'b1;
+              st        <= S_FAIL;
             end else if (div_init) begin
               div_init <= 1'b0;
               div_rem  <= {1'b0, trim_num, 1'b0} + {2'b00, gain};
+              if (tap_far) begin
+                fail_tap <= 1'b1;
+                st       <= S_FAIL;
+              end else if (gain_far) begin
+                fail_gain <= 1'b1;
+                st        <= S_FAIL;
+              end
             end else if (div_rem >= g2 && div_q < 5'd20) begin
               div_rem <= div_rem - g2;
               div_q   <= div_q + 5'd1;
-            end else if (div_q >= 5'd4 && div_q <= 5'd19) begin
-              pc <= 4'(div_q - 5'd4);
-              st <= S_CLOSE;
             end else begin
-              st <= S_FAIL;
+              if (div_q < 5'd4) begin
+                pc       <= 4'd0;
+                pc_clamp <= 1'b1;
+              end else if (div_q > 5'd19) begin
+                pc       <= 4'd15;
+                pc_clamp <= 1'b1;
+              end else begin
+                pc <= 4'(div_q - 5'd4);
+              end
+              st <= S_CLOSE;
             end
           end
           S_CLOSE: begin
@@ -597,26 +671,36 @@ module opphase_ctrl #(
               hold     <= 1'b0;
               cal_done <= 1'b1;
               lk_ref   <= acc[15:0];
-              lk_cnt   <= 10'd0;
+              lk_cnt   <= 12'd0;
               st       <= S_LOCKW;
             end
           end
           S_LOCKW: begin
+            // lock once the phase has stopped moving: a count of lock_n cycles within +-LOCK_WIN of its start,
+            // ending within +-LOCK_STILL of it; otherwise the count starts again from the phase now
             if (lor_next) begin
               st <= S_HOLD; hold <= 1'b1; lock <= 1'b0;
             end else if (lk_d > LOCK_W || lk_d < -LOCK_W) begin
               lk_ref <= acc[15:0];
-              lk_cnt <= 10'd0;
-            end else if (lk_cnt + {7'd0, inc_ab} >= LOCK_N) begin
+              lk_cnt <= 12'd0;
+            end else if (lk_end && (lk_d > LOCK_S || lk_d < -LOCK_S)) begin
+              lk_ref <= acc[15:0];
+              lk_cnt <= 12'd0;
+            end else if (lk_end) begin
               st     <= S_LOCKED;
               lock   <= 1'b1;
               lol    <= 1'b0;
               out_en <= 10'h3FF;
+              lk_ref <= acc[15:0];
+              lk_cnt <= 12'd0;
             end else begin
-              lk_cnt <= lk_cnt + {7'd0, inc_ab};
+              lk_cnt <= lk_next;
             end
           end
           S_LOCKED: begin
+            // loss of lock, with hysteresis: the reference follows the phase by one tenth at most at the end of
+            // each count, and the loss is the phase more than LOL_WIN from it (a jump, or a drift faster than a
+            // tenth a count that has added up to LOL_WIN)
             if (lor_next) begin
               st <= S_HOLD; hold <= 1'b1; lock <= 1'b0;
             end else if (lk_d > LOL_W || lk_d < -LOL_W) begin
@@ -625,7 +709,13 @@ module opphase_ctrl #(
               lol      <= 1'b1;
               lol_seen <= 1'b1;
               lk_ref   <= acc[15:0];
-              lk_cnt   <= 10'd0;
+              lk_cnt   <= 12'd0;
+            end else if (lk_end) begin
+              lk_cnt <= 12'd0;
+              if (lk_d > 16'sd0)      lk_ref <= lk_ref + 16'd1;
+              else if (lk_d < 16'sd0) lk_ref <= lk_ref - 16'd1;
+            end else begin
+              lk_cnt <= lk_next;
             end
           end
           S_HOLD: begin
@@ -634,7 +724,7 @@ module opphase_ctrl #(
               st     <= S_LOCKW;
               hold   <= 1'b0;
               lk_ref <= acc[15:0];
-              lk_cnt <= 10'd0;
+              lk_cnt <= 12'd0;
             end
           end
           S_FAIL: begin
@@ -664,7 +754,7 @@ module opphase_ctrl #(
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      ctrl      <= CTRL_RESET & 16'h8F75;
+      ctrl      <= CTRL_RESET & 16'hFF75;
       trim_num  <= TRIM_NUM_RESET;
       acc_snap  <= 32'd0;
       n_bubble  <= 16'd0;
@@ -676,7 +766,7 @@ module opphase_ctrl #(
       cap_wptr  <= 8'd0;
       cap_rptr  <= 7'd0;
     end else begin
-      if (wr_ctrl)                       ctrl <= reg_wdata & 16'h8F75;
+      if (wr_ctrl)                       ctrl <= reg_wdata & 16'hFF75;
       if (reg_we && reg_addr == 4'd4)    trim_num <= reg_wdata;
       if (wr_acclo)                      acc_snap <= acc;
       if (wr_status && reg_wdata[15]) begin
@@ -710,12 +800,13 @@ module opphase_ctrl #(
       end
     end
 
-  // the capture's words: acc[15:0] of every D-th reference cycle (D = CAP_CTRL[5:0] + 1)
+  // the capture's words: the accumulator's low 16 bits at every D-th reference cycle (D = CAP_CTRL[5:0] + 1),
+  // taken with the period's two samples added (acc_b16): the sample that shows the new cycle is in the word
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
       for (int i = 0; i < 128; i++) cap_mem[i] <= 16'd0;
     end else if (cap_tick) begin
-      cap_mem[cap_wptr[6:0]] <= acc[15:0];
+      cap_mem[cap_wptr[6:0]] <= acc_b16;   // the accumulator after this period's two samples: the newest
     end
 
   // read data: registered, the register at reg_addr of the cycle before
@@ -725,7 +816,7 @@ module opphase_ctrl #(
       4'd0:  rd_mux = ctrl;
       4'd1:  rd_mux = {preset_on, lor_seen, lol_seen, cap_done, cap_busy, hold, \force , cal_fail,
                        lor, lol, lock, out_en[0], st};
-      4'd2:  rd_mux = {3'd0, cal_done, pc, k_lo, 1'b0, band};
+      4'd2:  rd_mux = {fail_gain, fail_tap, pc_clamp, cal_done, pc, k_lo, 1'b0, band};
       4'd3:  rd_mux = gain;
       4'd4:  rd_mux = trim_num;
       4'd5:  rd_mux = acc_snap[15:0];

@@ -110,9 +110,10 @@ def ring(tmp_path_factory):
     return simulate
 
 
-def calibrated(f, band, pc):
+def calibrated(f, band, pc, clamped=0):
     assert f["cal_done"] == 1 and f["cal_fail_end"] == 0
     assert f["band"] == band and f["pc"] == pc
+    assert f["pc_clamp"] == clamped and f["fail_tap"] == 0 and f["fail_gain"] == 0
     assert f["r_lo"] < 0 <= f["r_hi"]                       # the pair brackets 2.0 GHz
     for name in ("f_lo_mhz", "f_hi_mhz"):                   # each tap within 2% of 2.0 GHz
         assert abs(f[name] - 2000.0) < 40.0
@@ -140,6 +141,46 @@ def test_sequence_fails_calibration_when_no_band_reaches_2ghz(ring):
     assert f["cal_fail_end"] == 1 and f["fail_us"] > 0
     assert f["out_en_end"] == 0 and f["lock_end"] == 0 and f["lock_us"] < 0
     assert f["force_end"] == 1 and f["hold_end"] == 1
+    assert f["fail_tap"] == 0 and f["fail_gain"] == 0       # no pair was found: neither reason bit
+
+
+# The clamp: the ring's gain and TRIM_NUM give TRIM_NUM / gain; round() outside 4..19 holds pc at 0 or 15 with
+# CAL[13], and a quotient below 4 / 1.25 = 3.2 or above 19 x 1.25 = 23.75 fails the calibration with CAL[15].
+# The quotient is worked here from the gain the logic read (GAIN) and the TRIM_NUM written.
+@pytest.mark.parametrize("plusargs, trim, pc, clamped", [
+    (("+kgain=0.55",), 1958, 15, 1),      # 1958 / 91 = 21.5: above 19, held at pc 15
+    (("+trim_num=540",), 540, 0, 1),      # 540 / 162 = 3.33: below 4, held at pc 0
+])
+def test_trim_clamps_pc_with_a_status_bit(ring, plusargs, trim, pc, clamped):
+    f = ring(*plusargs, "+end_us=14")
+    quotient = trim / f["gain"]
+    assert 3.2 <= quotient <= 23.75 and not 3.5 <= quotient < 19.5      # the case is the one it is meant to be
+    calibrated(f, 4, pc, clamped)
+
+
+@pytest.mark.parametrize("plusargs, trim", [
+    (("+kgain=0.45",), 1958),             # 1958 / 74 = 26.5: the clamp at 15 would leave 19 / 26.5 of the aim
+    (("+trim_num=480",), 480),            # 480 / 162 = 2.96: at 4, 4 / 2.96 of it
+])
+def test_trim_fails_a_gain_too_far_out_for_the_clamp(ring, plusargs, trim):
+    f = ring(*plusargs, "+end_us=12")
+    quotient = trim / f["gain"]
+    assert quotient < 3.2 or quotient > 23.75
+    assert f["cal_fail_end"] == 1 and f["fail_gain"] == 1 and f["fail_tap"] == 0 and f["pc_clamp"] == 0
+    assert f["lock_us"] < 0 and f["out_en_end"] == 0
+
+
+@pytest.mark.parametrize("plusargs, far", [
+    (("+kgain=2.3", "+scale=0.9875"), "hi"),   # taps at -14.5 and +43.5 MHz (2.17% above)
+    (("+kgain=2.2", "+scale=1.0"), "lo"),      # taps at -44.2 (2.21% below) and +11.9 MHz
+])
+def test_trim_fails_a_pair_with_a_tap_beyond_2_percent(ring, plusargs, far):
+    f = ring(*plusargs, "+end_us=12")
+    assert f["f_lo_mhz"] < 2000.0 <= f["f_hi_mhz"]
+    off = {"lo": 2000.0 - f["f_lo_mhz"], "hi": f["f_hi_mhz"] - 2000.0}
+    assert off[far] > 40.0 and off["hi" if far == "lo" else "lo"] < 40.0
+    assert f["cal_fail_end"] == 1 and f["fail_tap"] == 1 and f["fail_gain"] == 0
+    assert f["lock_us"] < 0 and f["out_en_end"] == 0
 
 
 def test_loss_of_reference_holds_and_the_loop_locks_again(ring):
@@ -149,6 +190,34 @@ def test_loss_of_reference_holds_and_the_loop_locks_again(ring):
     assert f["lor_clear"] == 1 and f["lor_end"] == 0
     assert 0 < f["lock_again_us"] < 3.0
     assert f["lock_end"] == 1 and f["out_en_end"] == 1023 and f["lol_count"] == 0
+
+
+# The lock count from CTRL[14:12], a two's-complement code c: 64 x 2^c reference cycles. An open ring 1 kHz above
+# 2.0 GHz holds its phase still, so that the lock flag comes one count after the preset's write.
+LOCK_COUNTS = {4: 4, 7: 32, 0: 64, 1: 128, 3: 512}
+
+
+def test_lock_count_follows_its_ctrl_code(ring):
+    t = {c: ring("+open_mhz=0.001", "+preset=1", f"+lock_code={c}", "+end_us=6")["lock_us"] for c in LOCK_COUNTS}
+    for c, n in LOCK_COUNTS.items():
+        assert t[c] - t[4] == pytest.approx((n - 4) * 0.01, abs=0.021), f"code {c}"
+
+
+def test_lock_holds_through_a_slow_drift_of_the_locked_phase(ring):
+    # the phase moves 1 tenth a microsecond (0.64 a count) from the loop's closing: 11 tenths by 20 us, which a
+    # loss of lock judged against the phase at lock (5 tenths) would have flagged
+    f = ring("+drift_tpu=1.0", "+end_us=20")
+    assert 0 < f["lock_us"] < 10.0
+    assert f["lol_count"] == 0 and f["lock_end"] == 1
+
+
+def test_loss_of_lock_on_a_fast_drift_and_no_lock_while_it_lasts(ring):
+    # from 10 us the phase moves 4 tenths a microsecond (2.56 a count): the tracked reference falls behind by
+    # 1.56 a count, so the loss comes within some 3.2 counts, and the moving phase never locks again
+    f = ring("+drift_tpu=4.0", "+drift_us=10", "+end_us=14")
+    assert 0 < f["lock_us"] < 10.0
+    assert f["lol_count"] == 1 and f["lock_end"] == 0 and f["out_en_end"] == 1023
+    assert 10.0 < f["lol_at_us"] < 10.0 + 5 * 0.64          # within five counts of the drift's start
 
 
 def test_preset_closes_the_loop_at_once(ring):

@@ -8,11 +8,15 @@
 // floor(10 frac(phi)) at each reference edge, bit k 0.5 + 0.05 k ns after it, with a seeded bubble now and then.
 // Plusargs: +scale=R (all frequencies) +kgain=R (the slope) +open_mhz=X (the ring fixed at 2 GHz + X MHz)
 // +cap_d=D (a capture at 1 us) +kick_us=T (the ring's phase jumps a period) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
+// +trim_num=N (TRIM_NUM written after the reset) +lock_code=C (CTRL[14:12], written with the preset or alone)
+// +drift_tpu=X +drift_us=T (from T on, the loop's phase target moves X tenths of a ring period a microsecond:
+// the loop follows it, so that the MPD sees the phase drift as a loop that still settles would show it)
 // Prints `name = number` lines that tests/test_logic_unit.py reads. About 1.3 s of Icarus a simulated microsecond.
 `timescale 1ns/1ps
 module tb_ring;
   real open_mhz = 0.0, kick_us = 1.0e9, kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
-  integer preset = 0, bubble_ppm = 0, seed = 1, cap_d = 0;
+  integer preset = 0, bubble_ppm = 0, seed = 1, cap_d = 0, trim_num = -1, lock_code = -1;
+  real drift_tpu = 0.0, drift_us = 0.0;
 
   `include "dut.svh"
 
@@ -68,7 +72,7 @@ module tb_ring;
         closed = 1;
         phi_ref = 20.0 * $floor(phi / 20.0 + 0.5);
       end else begin
-        phi_ref = phi_ref + 20.0;
+        phi_ref = phi_ref + 20.0 + (($realtime >= drift_us * 1000.0) ? drift_tpu * 1.0e-3 : 0.0);
       end
       err_s = (phi - phi_ref) / 2.0e9;
       dfp = -KP * err_s * (4.0 + pc) / 12.0;
@@ -120,7 +124,7 @@ module tb_ring;
   endtask
 
   // ---- records -------------------------------------------------------------------------------------
-  real t_lock = -1.0, t_lor = -1.0, t_lock2 = -1.0, t_fail = -1.0, t_lastref = 0.0, t_lor_clear = -1.0;
+  real t_lol = -1.0, t_lock = -1.0, t_lor = -1.0, t_lock2 = -1.0, t_fail = -1.0, t_lastref = 0.0, t_lor_clear = -1.0;
   integer n_lol = 0, unknown = 0;
   logic [3:0] st_prev = 4'hF;
   always @(posedge ref_in) t_lastref = $realtime;
@@ -129,7 +133,7 @@ module tb_ring;
   end
   always @(posedge lor) if (t_lor < 0) t_lor = $realtime - t_lastref;
   always @(negedge lor) if (t_lor > 0 && t_lor_clear < 0) t_lor_clear = $realtime;
-  always @(posedge lol) n_lol = n_lol + 1;
+  always @(posedge lol) begin n_lol = n_lol + 1; if (t_lol < 0) t_lol = $realtime; end
   always @(posedge cal_fail) if (t_fail < 0) t_fail = $realtime;
 
   logic [15:0] r;
@@ -153,13 +157,21 @@ module tb_ring;
     void'($value$plusargs("open_mhz=%f", open_mhz));
     void'($value$plusargs("kick_us=%f", kick_us));
     void'($value$plusargs("cap_d=%d", cap_d));
+    void'($value$plusargs("trim_num=%d", trim_num));
+    void'($value$plusargs("lock_code=%d", lock_code));
+    void'($value$plusargs("drift_tpu=%f", drift_tpu));
+    void'($value$plusargs("drift_us=%f", drift_us));
     rst_n = 1'b0;
     #200 rst_n = 1'b1;
     t_rel = $realtime;
+    if (preset != 0 || trim_num >= 0 || lock_code >= 0)
+      repeat (3) @(posedge clk);   // the reset release reaches the logic on the second rising edge
+    if (trim_num >= 0) wr(4'd4, 16'(trim_num));
     if (preset != 0) begin
       vint = 0.6;
-      repeat (3) @(posedge clk);   // the reset release reaches the logic on the second rising edge
-      wr(4'd0, 16'h0841);          // preset, band 4, pc 8
+      wr(4'd0, 16'h0841 | (16'((lock_code < 0) ? 0 : lock_code) << 12));   // preset, band 4, pc 8
+    end else if (lock_code >= 0) begin
+      wr(4'd0, 16'h0840 | (16'(lock_code) << 12));                          // the lock count alone
     end
     if (rst_us < 1.0e8) begin
       if (rst_us * 1000.0 > $realtime) #(rst_us * 1000.0 - $realtime);
@@ -177,6 +189,9 @@ module tb_ring;
     $display("k_lo = %0d", r[7:4]);
     $display("pc = %0d", r[11:8]);
     $display("cal_done = %0d", r[12]);
+    $display("pc_clamp = %0d", r[13]);
+    $display("fail_tap = %0d", r[14]);
+    $display("fail_gain = %0d", r[15]);
     $display("f_lo_mhz = %0.3f", fring(band, tapv(dut.k_lo)) / 1.0e6);
     $display("f_hi_mhz = %0.3f", fring(band, tapv(dut.k_lo + 1)) / 1.0e6);
     rd(4'd3, r);  $display("gain = %0d", $signed(r));
@@ -194,6 +209,7 @@ module tb_ring;
     $display("hold_at_lor = %0d", hold_at_lor);
     $display("out_on_at_lor = %0d", out_on_at_lor);
     $display("lol_count = %0d", n_lol);
+    $display("lol_at_us = %0.3f", (t_lol < 0) ? -1.0 : t_lol / 1000.0);
     $display("fail_us = %0.3f", (t_fail < 0) ? -1.0 : (t_fail - t_rel) / 1000.0);
     $display("lock_end = %0d", lock);
     $display("hold_end = %0d", hold);

@@ -113,17 +113,52 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    a ring period over 64 reference cycles: 10 x 64 x 10 ns x 25.5 MHz = 163.2 at the nominal 0.85 GHz/V x
    30 mV. Then (4 + pc) = round(TRIM_NUM / gain), with TRIM_NUM's reset value 1958 = 12 x 163.2 (4 + pc = 12,
    pc = 8, at the nominal gain), by repeated subtraction (up to 22 clk cycles).
+   **The pair's 2%**: the specification has the trim read the gain at two taps both within 2% of 2.0 GHz, and
+   the logic checks it on the pair itself: each reading within 4 x M = 256 tenths (2% of 2.0 GHz is 40 MHz;
+   over M cycles that is 10 x M x 10 ns x 40 MHz = 4 M tenths), and no step of half a ring period (+5 tenths
+   between two samples) seen in either reading. The second half is needed because the reading is right only
+   within 2%: a ring within 2% moves its codes under 4 tenths a reference cycle, so every step is -4..+4; beyond
+   it steps of 5 appear, and the unwrap (-4..+5) reads a step of -5 as +5, so that a tap 2 to 2.5% below 2.0 GHz
+   reads small (R/64 = -40 - 9 s for a true s of -4 to -5 tenths a cycle: a tap 2.2% below reads -0.4 a cycle)
+   and would pass a check of R alone. A pair that fails goes to cal_fail with CAL[14].
+   **The clamp**: where round(TRIM_NUM / gain) falls outside 4..19, pc is held at the end of its range (0 below,
+   15 above) and CAL[13] is set; the loop closes and locks with it. The trim's own rule makes the bandwidth
+   go with (4 + pc) x gain, so a clamped pc leaves it (4 + pc) x gain / TRIM_NUM of its aim; the clamp is kept
+   while that is within 25% (the specification's bandwidth row: 2 MHz within 25%), i.e. TRIM_NUM / gain from
+   4 / 1.25 = 3.2 to 19 x 1.25 = 23.75 (gains from 0.51 to 3.75 times the nominal 163.2 at the reset TRIM_NUM;
+   pc is clamped at 15 for gains below 0.62 of it). Farther out the gain is called far out: cal_fail with
+   CAL[15]. The compares are 5 TRIM_NUM < 16 gain and 4 TRIM_NUM > 95 gain, on registered values.
    **cal_fail** (outputs stay off, force and hold high at tap 7): the walk leaves taps 0..15 or takes 16
-   readings without a bracket (no band brackets 2.0 GHz within the taps), the gain is 0 or negative, or (4 + pc)
-   falls outside 4..19 (pc outside 0..15).
+   readings without a bracket (no band brackets 2.0 GHz within the taps: neither reason bit), a tap of the pair
+   beyond 2% (CAL[14]), or the gain 0 or negative or far out as above (CAL[15]).
 4. **Close the loop**: force the tap of the pair whose reading is nearer 0 (ties to k_lo), let it settle 60
    cycles if it is not the tap read last, then release force and hold together.
-5. **Lock**: lock when the accumulator has stayed within +-`LOCK_WIN` = 2 tenths (+-100 ps of ring phase at
-   the reference edge) of a reference value for `LOCK_CYC` = 64 reference cycles; a step outside restarts the
-   count from the new value. 64 cycles within 4 tenths bound the frequency error to 4 / (10 x 64 x 10 ns) =
-   0.63 MHz (0.03%). **Loss of lock**: after lock, the accumulator more than `LOL_WIN` = 5 tenths (half a ring
-   period, 250 ps) from its value at lock: `lol` high, `lock` low, and the logic waits for lock again (`lol`
-   stays high until then; STATUS[13] keeps it until cleared). A 50 ps reference phase step moves it 1 tenth.
+5. **Lock**, once the phase has stopped moving. A count of N reference cycles (the lock count: CTRL[14:12],
+   64 out of reset, below) starts from a reference value, the accumulator at its start. The count starts again
+   from the accumulator then when the accumulator leaves +-`LOCK_WIN` = 2 tenths (+-100 ps of ring phase at the
+   reference edge) of it, and also when, at the count's end, the accumulator is more than `LOCK_STILL` = 1 tenth
+   from it: the phase still moved over the count. A count that ends within 1 tenth of its start flags lock. So
+   the phase moved less than 2 tenths over the last N cycles (one tenth and a tenth of quantization: a phase
+   that stands on a code's edge reads two codes): a drift under 2 / (10 x N x 10 ns) = 0.31 MHz (0.016%) at
+   N = 64, where the window alone (4 tenths over the count) allowed 0.63 MHz. A loop that is still settling
+   (the model's cold start: its slow mode moves the phase 5 to 7 tenths over the 2 us after the loop closes)
+   locks only when that movement has slowed below a tenth a count.
+   **Loss of lock**, with hysteresis. In lock the reference value follows the phase: at the end of each count
+   of N cycles it steps one tenth towards the accumulator (if it differs). Loss of lock is the accumulator more
+   than `LOL_WIN` = 5 tenths (half a ring period, 250 ps) from that reference: a jump, or a drift faster than a
+   tenth a count (0.16 MHz at N = 64) that has added up to 5 tenths beyond what the reference followed. A slow
+   drift that the loop's own settling leaves (under a tenth a count) is followed and never flags; the flag's
+   entry (2 tenths, still to a tenth over the count) and exit (5 tenths from a tracked value) are apart, so it
+   does not chatter. At the loss `lol` is high, `lock` low, and the logic waits for lock again as above (`lol`
+   stays high until then; STATUS[13] keeps it until cleared). A 50 ps reference phase step moves the
+   accumulator 1 tenth.
+   **The lock count** N = 64 x 2^c for CTRL[14:12] = c read as a two's-complement number (-4..3): codes 4, 5, 6,
+   7, 0, 1, 2, 3 give 4, 8, 16, 32, 64, 128, 256, 512 reference cycles; code 0, the reset value, gives 64
+   (`LOCK_CYC`, the parameter, is the count at code 0). Zero is 64 so that a CTRL written with those bits clear
+   (as the loop bench's preset value, CTRL_RESET, is) keeps the count the logic had before the field; a shorter
+   count (code 7: 32) shortens every run that waits for the flag, at a coarser bound on the drift (1 tenth a
+   count: 0.63 MHz at 32). A write of CTRL that starts nothing (bits 0 and 1 clear, out of power-down) changes the
+   count alone; the count in progress compares with the new N from the next cycle.
 6. **Outputs on**: `out_en` all high at the first lock; they stay on through loss of lock and holdover, and go
    off at a reset, a restart, a power-down or cal_fail.
 
@@ -169,9 +204,9 @@ A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL (rw, reset 0x0840) | [0] preset; [1] restart (write 1; reads 0); [2] outputs on in the preset (with [0]: the ten enables high from the preset's start, not from the lock flag); [6:4] preset band; [11:8] preset pc; [15] power-down. A write with [0] or [1] set starts the preset or the sequence; a write that clears [15] after a power-down restarts the sequence |
+| 0 | CTRL (rw, reset 0x0840) | [0] preset; [1] restart (write 1; reads 0); [2] outputs on in the preset (with [0]: the ten enables high from the preset's start, not from the lock flag); [6:4] preset band; [11:8] preset pc; [14:12] the lock count's code c, two's complement: N = 64 x 2^c reference cycles (4 to 512; 0, the reset value, 64; see the sequence, Lock); [15] power-down. A write with [0] or [1] set starts the preset or the sequence; a write that clears [15] after a power-down restarts the sequence; any other write changes the fields alone |
 | 1 | STATUS (ro) | [3:0] state; [4] out_en (all); [5] lock; [6] lol; [7] lor; [8] cal_fail; [9] force; [10] hold; [11] capture busy; [12] capture done; [13] lol seen (sticky); [14] lor seen (sticky); [15] preset mode. Write: [13] or [14] set clears that sticky bit, [15] set clears BUBBLES and REFUSED |
-| 2 | CAL (ro) | [2:0] band; [7:4] k_lo (the pair is k_lo, k_lo + 1); [11:8] pc; [12] calibration done |
+| 2 | CAL (ro) | [2:0] band; [7:4] k_lo (the pair is k_lo, k_lo + 1); [11:8] pc; [12] calibration done; [13] pc clamped (round(TRIM_NUM / GAIN) outside 4..19: pc held at 0 or 15, which says the side); [14] cal_fail: a tap of the pair more than 2% from 2.0 GHz; [15] cal_fail: the gain not positive, or so far out that the clamp would leave the bandwidth more than 25% from its aim (all three cleared at a start of the sequence or the preset) |
 | 3 | GAIN (ro) | R(k_lo + 1) - R(k_lo), signed, tenths of a ring period over 64 reference cycles |
 | 4 | TRIM_NUM (rw, reset 1958) | (4 + pc) = round(TRIM_NUM / GAIN) |
 | 5 | ACC_LO (ro) | the accumulator's snapshot, bits 15:0; a write (any data) takes the snapshot |
@@ -187,7 +222,12 @@ A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1
 | 15 | ID (ro) | 0x0A01 |
 
 The capture stores the accumulator's low 16 bits every D-th reference cycle (counted on the Gray count) from the
-write that starts it until 128 words are stored; a host takes differences of consecutive words modulo 2^16
+write that starts it until 128 words are stored, and a start clears its write pointer, so that each capture, the
+first or a later one in the same run, fills words 0 to 127 and stops. The word stored is the accumulator with
+the clk period's two samples added, so that it holds the sample that showed the new reference cycle and, when
+that was the earlier one, the later one too (in lock the rising-edge sample may show the new count with the code
+before it; the falling-edge one, 5 ns on, has the new code). The accumulator before them, which the capture first
+stored, left both out: its word was the reference cycle before the one it counted; a host takes differences of consecutive words modulo 2^16
 (with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With D = 32 the 128 words span 40.96 us, more than
 a 31.5 kHz modulation period (31.7 us).
 
@@ -206,20 +246,24 @@ accumulator are one stage each, and the sequencer acts on registered readings.
 
 - `make logic-lint`: Verilator `--lint-only -Wall` (no waiver) and Yosys `read_slang` + `synth -top
   opphase_ctrl`: no latch, no cell but Yosys's own gates and flops, `check -assert`; it prints the cell count
-  (10973 generic cells on 2026-12-19, 2604 of them flops, 2048 of those the capture).
+  (11932 generic cells on 2026-12-21, 2614 of them flops, 2048 of those the capture).
 - The reset bench (`reset`, Icarus, under a second): rst_n low from power-up with clk and the reference running
   and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at
   each edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr`
   walking all sixteen registers. It prints `reset_unknown = N` (0 on 2026-12-19) and fails, with no figure,
   when Icarus is missing, the compile or the run fails, or its output is not whole. `signoff sim
   signoff/opphase.toml reset --corner typ` runs it. A figure is BENCH.NAME, so the specification's row
-  (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which is to
-  run the same script; until it does, `signoff run` leaves the bench `reset` out (no row reads
-  reset.reset_unknown) and the row stands unmeasured.
+  (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which runs
+  the same script in its own folder and passes its line on.
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
-  and 5), sampler bubbles in 3% of the codes, a ring that reaches no 2.0 GHz (cal_fail), the reference lost
-  and back, the preset, a reset in mid-run, a ring phase jump of a period (loss of lock, then lock again), and
-  captures of an open ring 12 MHz above and 17 MHz below 2.0 GHz (D = 8 and 3: 9.61 and -5.13 tenths a word
-  against 9.6 and -5.1). It is not a row of the specification (about two and a half minutes, 2026-12-19).
+  and 5), sampler bubbles in 3% of the codes, a ring that reaches no 2.0 GHz (cal_fail, neither reason bit),
+  the clamp at both ends (a gain of 0.55: 1958 / 91, pc 15; TRIM_NUM 540: 540 / 162, pc 0; CAL[13] each), a gain
+  too far out for it at both ends (0.45 of the gain, TRIM_NUM 480: cal_fail, CAL[15]), a pair with a tap beyond
+  2% on either side (2.17% above, 2.21% below: cal_fail, CAL[14]), the lock count at five codes (an open ring
+  1 kHz off: the flag one count after the preset's write, to 20 ns), a locked phase drifting 1 tenth a
+  microsecond for 11 us (no loss of lock) and one drifting 4 tenths a microsecond from 10 us (the loss 2.2 us
+  on, no lock again), the reference lost and back, the preset, a reset in mid-run, a ring phase jump of a period
+  (loss of lock, then lock again), and captures of an open ring 12 MHz above and 17 MHz below 2.0 GHz (D = 8 and
+  3: 9.61 and -5.13 tenths a word against 9.6 and -5.1). It is not a row of the specification (Icarus, RTL).
