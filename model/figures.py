@@ -1,6 +1,7 @@
 """The loop model's figures from a run's waveforms (model/loopmodel.py writes them on a uniform grid).
 
-  lock_time      reset release (rst_n rising) to the lock flag's first rise after it
+  lock_time      reset release (rst_n rising) to the lock that stays: the flag's last rise after the release
+                 from which it stays high to the reference's stop
   trim_taps      the ring's frequency at each tap that the bandwidth trim forced, in the band the search chose:
                  each stretch of constant (band, tap) with force and hold high ends in a reading (the mean
                  frequency over its last SETTLED_S); of the taps read in the chosen band, the adjacent pair whose
@@ -63,11 +64,36 @@ def first_rise(t, x, level, after=0.0):
     return float(t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i]))
 
 
-def lock_time(data, rst_release, vlog):
-    """Seconds from reset release to the lock flag's first rise after it."""
-    t_lock = first_rise(_get(data, "time"), _get(data, "lock"), vlog / 2, rst_release)
-    if t_lock is None:
-        raise FigureError("the lock flag did not rise after reset release")
+def lock_time(data, rst_release, vlog, t_stop=None):
+    """Seconds from reset release to the lock that stays: the lock flag's last rise after the release from which
+    it stays high to t_stop, the reference's stop.
+
+    Without t_stop, the stop is read from the record: the last rise of the loss-of-reference flag (lor) after the
+    release (the logic drops lock in the same clk cycle), or the record's end when it has no lor or lor never
+    rises. A flag that never rises after the release, or that is low at the stop (its last lock did not stay),
+    raises FigureError; a flag already high at the release (left from before a reset) counts only when it rises
+    again."""
+    t = _get(data, "time")
+    lock = _get(data, "lock")
+    if t_stop is None:
+        t_stop = float(t[-1])
+        if "lor" in data:
+            lor = _get(data, "lor")
+            k = np.nonzero((t[1:] > rst_release) & (lor[:-1] <= vlog / 2) & (lor[1:] > vlog / 2))[0]
+            if len(k):
+                t_stop = float(t[k[-1]])
+    span = np.nonzero((t >= rst_release) & (t <= t_stop))[0]
+    if len(span) < 2:
+        raise FigureError(f"the record holds no time from the reset release to the stop ({t_stop:.4g} s)")
+    high = lock[span] > vlog / 2
+    low = np.nonzero(~high)[0]
+    if len(low) == 0:
+        raise FigureError("the lock flag was high from the reset release on and never rose after it")
+    if low[-1] == len(span) - 1:
+        if first_rise(t, lock, vlog / 2, rst_release) is None:
+            raise FigureError("the lock flag did not rise after reset release")
+        raise FigureError(f"the lock flag is low at the reference's stop ({t_stop * 1e6:.4g} us): no lock stayed")
+    t_lock = first_rise(t, lock, vlog / 2, float(t[span[low[-1]]]))
     return t_lock - rst_release
 
 

@@ -1,9 +1,12 @@
 """The loop model's figures from a run's waveforms (model/figures.py)."""
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import figures as fg
+from model import figures as fg, waves
 
 VL = 1.2
 
@@ -19,10 +22,54 @@ def test_lock_time_from_reset_release():
     # a flag already high at release (left from before a reset) counts only when it rises again
     lock2 = np.where((t < 0.5e-6) | (t > 6e-6), VL, 0.0)
     assert fg.lock_time(record(t, lock=lock2), 0.1e-6, VL) == pytest.approx(5.9e-6, abs=2e-9)
-    with pytest.raises(fg.FigureError):
+    with pytest.raises(fg.FigureError, match="did not rise"):
         fg.lock_time(record(t, lock=np.zeros_like(t)), 0.1e-6, VL)
-    with pytest.raises(fg.FigureError):
+    with pytest.raises(fg.FigureError, match="no signal lock"):
         fg.lock_time(record(t), 0.1e-6, VL)
+
+
+CHATTER = Path(__file__).resolve().parent / "cases" / "lock_chatter"
+
+
+def chatter():
+    return {k: np.asarray(v) for k, v in waves.read(CHATTER / "waves.txt").items()}
+
+
+def test_lock_chatter_case_is_what_its_generator_writes(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("gen_lock_chatter", CHATTER / "generate.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    monkeypatch.setattr(gen, "__file__", str(tmp_path / "generate.py"))
+    gen.main()
+    assert (tmp_path / "waves.txt").read_text() == (CHATTER / "waves.txt").read_text()
+
+
+def test_lock_time_is_the_lock_that_stays_to_the_reference_stop():
+    data = chatter()
+    # lor's rise at 16.025 us is the stop: the flag's last rise before it, 11.875 us, stays to it
+    assert fg.lock_time(data, 0.1e-6, VL) == pytest.approx(11.775e-6, abs=1e-12)
+    assert fg.lock_time(data, 0.1e-6, VL, t_stop=16.0e-6) == pytest.approx(11.775e-6, abs=1e-12)
+    # a stop before the drop: the first lock stayed to it
+    assert fg.lock_time(data, 0.1e-6, VL, t_stop=11.0e-6) == pytest.approx(8.975e-6, abs=1e-12)
+    # no lor in the record: the stop is the record's end, where the flag is low: no lock stayed
+    with pytest.raises(fg.FigureError, match="no lock stayed"):
+        fg.lock_time({k: v for k, v in data.items() if k != "lor"}, 0.1e-6, VL)
+    # a stop inside the drop: the flag is low there
+    with pytest.raises(fg.FigureError, match="no lock stayed"):
+        fg.lock_time(data, 0.1e-6, VL, t_stop=11.6e-6)
+
+
+def test_lock_time_refuses_a_flag_that_never_stays_or_a_record_without_it():
+    data = chatter()
+    lost = dict(data, lock=np.where(data["time"] > 11.375e-6, 0.0, data["lock"]))    # never back after 11.375
+    with pytest.raises(fg.FigureError, match="no lock stayed"):
+        fg.lock_time(lost, 0.1e-6, VL)
+    with pytest.raises(fg.FigureError, match="did not rise"):
+        fg.lock_time(dict(data, lock=np.zeros_like(data["time"])), 0.1e-6, VL)
+    with pytest.raises(fg.FigureError, match="no signal lock"):
+        fg.lock_time({k: v for k, v in data.items() if k != "lock"}, 0.1e-6, VL)
+    with pytest.raises(fg.FigureError, match="no time"):
+        fg.lock_time(data, 0.1e-6, VL, t_stop=0.12e-6)
 
 
 def trim_record(f_by_tap, band=5):
