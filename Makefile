@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test pytest signoff loop ring mpd bench benches behavioural loop-design loop-values plots readme clean logic-lint
+.PHONY: help setup test pytest signoff loop ring mpd bench benches behavioural loop-design loop-values plots readme clean logic-lint logic-params
 
 help:  ## list the targets
 	@echo "opphase make targets:"
@@ -81,6 +81,10 @@ logic-lint:  ## the logic through Verilator -Wall and Yosys read_slang + synth (
 	yosys -q -l build/work/logic-lint/yosys.log logic/lint.ys
 	@! grep -E '^Warning:' build/work/logic-lint/yosys.log
 	@awk '/cells$$/ {print "logic.cells = " $$1; exit}' build/work/logic-lint/stat.txt
+
+logic-params:  ## write sim/logic_params.inc: make logic-params FROM=PARAMS.inc RUN="the run: command, date, corner" COMMIT=its-commit
+	@[ -n "$(FROM)" ] && [ -n "$(RUN)" ] && [ -n "$(COMMIT)" ] || { echo "logic-params: give FROM (a model bench run's params.inc), RUN and COMMIT"; exit 2; }
+	$(PYTHON) sim/logic_bench.py --write-params "$(FROM)" --run "$(RUN)" --commit "$(COMMIT)"
 
 clean:  ## remove build/
 	rm -rf build

@@ -1,87 +1,86 @@
-* The logic bench's fixed loop-model parameters (sim/logic_bench.py): one typical-corner set, so that no transistor
-* corner bears on the bench. Where each value came from (runs of 2026-12-19, typical corner, schematic):
-*   ring (c0_b, c1_b, c2_b, rprop, vlo, vhi): the ring bench (benches/ring.sp) of the ring before its second
-*     revision, through model/params.py;
-*   pumps (iiu*, iid*, ipu*, ipd*, ileak): the pump bench (benches/pump.sp) as it stood before cp_prop's hold;
-*   lf (cint, rp, cp): sim/lf.sp; divider (dly_*, div5_high): sim/divchain.sp;
-*   ladder (vt_0 .. vt_15): the architecture page's design voltages, vdd12 x (0.3125 + 0.025 k) at 1.2 V, with
-*     rth 1.90 kOhm (a 0.45 us 30 mV settling) and no off leakage: the bias bench printed no taps then;
-*   pfd (pfd_rst): a 150 ps overlap; mpd_q: the model's 0.7 ns.
-* The logic's behaviour, not these values, is what the bench judges; the bench model measures every value anew
-* at each corner.
-.param m_c0_0 = 3346498091
-.param m_c0_1 = 2947149556
-.param m_c0_2 = 2600770066
-.param m_c0_3 = 2309921559
-.param m_c0_4 = 2048437773
-.param m_c0_5 = 1848224727
-.param m_c0_6 = 1683489381
-.param m_c0_7 = 1542175683
-.param m_c1_0 = 1378683333
-.param m_c1_1 = 1314800000
-.param m_c1_2 = 1220233333
-.param m_c1_3 = 1126216667
-.param m_c1_4 = 1021971127
-.param m_c1_5 = 934050000
-.param m_c1_6 = 855350000
-.param m_c1_7 = 788750000
-.param m_c2_0 = 111854544.4
-.param m_c2_1 = 106671598.5
-.param m_c2_2 = 98999270.02
-.param m_c2_3 = 91371563.81
-.param m_c2_4 = 82913974.52
-.param m_c2_5 = 75780808.18
-.param m_c2_6 = 69395764.97
-.param m_c2_7 = 63992412.02
+* The logic bench's fixed loop-model parameters (sim/logic_bench.py): one typical-corner set, so that no
+* transistor corner bears on the bench. The logic's behaviour, not these values, is what the bench judges; the
+* bench model measures every value anew at each corner.
+* Written by `make logic-params` (sim/logic_bench.py --write-params) at commit d50094a94b1e on 2026-12-21, from
+* build/signoff/model-typ/spec/model/typ/params.inc.
+* The run: the bench model at the typical corner (signoff sim signoff/opphase.toml model --corner typ --out
+* build/signoff/model-typ, MODEL_BENCH_WORKERS=2), 2026-12-21: its block benches (ring, pump, pfd, bias with its
+* tap voltages, the loop filter, the divider chain) on the schematic blocks, through model/params.py
+* Its commit: dfa7aad (the blocks and benches that the parameters come from; the run's tree also held the
+* logic's changes of 457341f, on which no parameter bears)
+.param m_c0_0 = 3135705448
+.param m_c0_1 = 2822891776
+.param m_c0_2 = 2499584239
+.param m_c0_3 = 2256886834
+.param m_c0_4 = 1976874309
+.param m_c0_5 = 1807081096
+.param m_c0_6 = 1646541094
+.param m_c0_7 = 1521165697
+.param m_c1_0 = 955916666.7
+.param m_c1_1 = 932316666.7
+.param m_c1_2 = 871133333.3
+.param m_c1_3 = 823050000
+.param m_c1_4 = 734775929
+.param m_c1_5 = 685300000
+.param m_c1_6 = 629516666.7
+.param m_c1_7 = 588800000
+.param m_c2_0 = 299883906
+.param m_c2_1 = 292480268.9
+.param m_c2_2 = 273286234.9
+.param m_c2_3 = 258201847
+.param m_c2_4 = 230509084.5
+.param m_c2_5 = 214987820.6
+.param m_c2_6 = 197487839.2
+.param m_c2_7 = 184714473.6
 .param m_cint = 6.961e-11
-.param m_cp = 1.5334e-12
+.param m_cp = 1.533367139e-12
 .param m_div5_high = 2
-.param m_dly_c2c = 1.846814898e-10
-.param m_dly_d2a = 6.920163134e-11
-.param m_dly_d2b = 9.871396879e-11
-.param m_dly_d5 = 2.385025905e-10
-.param m_iid3 = 2.162503e-05
-.param m_iid6 = 2.139245e-05
-.param m_iid9 = 1.900651e-05
-.param m_iiu3 = 2.135181e-05
-.param m_iiu6 = 2.113081e-05
-.param m_iiu9 = 1.957376e-05
-.param m_ileak = -2.320331013e-10
-.param m_ioff = 0
-.param m_ipd0 = 1.78735e-05
-.param m_ipd1 = 4.36688e-06
-.param m_ipd2 = 8.70654e-06
-.param m_ipd4 = 1.732441e-05
-.param m_ipd8 = 3.439764e-05
-.param m_ipu0 = 1.730726e-05
-.param m_ipu1 = 4.28039e-06
-.param m_ipu2 = 8.54322e-06
-.param m_ipu4 = 1.700725e-05
-.param m_ipu8 = 3.364568e-05
+.param m_dly_c2c = 1.892696427e-10
+.param m_dly_d2a = 6.364115249e-11
+.param m_dly_d2b = 8.965755462e-11
+.param m_dly_d5 = 2.386436961e-10
+.param m_iid3 = 2.042474e-05
+.param m_iid6 = 2.015374e-05
+.param m_iid9 = 1.813844e-05
+.param m_iiu3 = 2.008471e-05
+.param m_iiu6 = 1.991907e-05
+.param m_iiu9 = 1.837904e-05
+.param m_ileak = 9.430564771e-12
+.param m_ioff = 1.905664243e-10
+.param m_ipd0 = 1.569051e-05
+.param m_ipd1 = 3.81301e-06
+.param m_ipd2 = 7.57679e-06
+.param m_ipd4 = 1.49388e-05
+.param m_ipd8 = 2.900054e-05
+.param m_ipu0 = 1.542535e-05
+.param m_ipu1 = 3.80609e-06
+.param m_ipu2 = 7.56024e-06
+.param m_ipu4 = 1.49099e-05
+.param m_ipu8 = 2.886559e-05
 .param m_mpd_q = 7e-10
 .param m_pfd_ck = 2e-11
-.param m_pfd_overlap = 1.5e-10
-.param m_pfd_rst = 1.4e-10
-.param m_rp = 12186.7
-.param m_rprop = 0.3525580212
-.param m_rth = 1900.680171
-.param m_vcm = 0.6
+.param m_pfd_overlap = 2.1652e-10
+.param m_pfd_rst = 2.0652e-10
+.param m_rp = 12186.72289
+.param m_rprop = 0.3566579045
+.param m_rth = 989.3040291
+.param m_vcm = 0.5999994394
 .param m_vhi = 0.9
 .param m_vlo = 0.3
 .param m_vlog = 1.2
-.param m_vt_0 = 0.375
-.param m_vt_1 = 0.405
-.param m_vt_10 = 0.675
-.param m_vt_11 = 0.705
-.param m_vt_12 = 0.735
-.param m_vt_13 = 0.765
-.param m_vt_14 = 0.795
-.param m_vt_15 = 0.825
-.param m_vt_2 = 0.435
-.param m_vt_3 = 0.465
-.param m_vt_4 = 0.495
-.param m_vt_5 = 0.525
-.param m_vt_6 = 0.555
-.param m_vt_7 = 0.585
-.param m_vt_8 = 0.615
-.param m_vt_9 = 0.645
+.param m_vt_0 = 0.375115
+.param m_vt_1 = 0.4051
+.param m_vt_10 = 0.674961
+.param m_vt_11 = 0.704946
+.param m_vt_12 = 0.73493
+.param m_vt_13 = 0.764915
+.param m_vt_14 = 0.794899
+.param m_vt_15 = 0.824884
+.param m_vt_2 = 0.435084
+.param m_vt_3 = 0.465069
+.param m_vt_4 = 0.495053
+.param m_vt_5 = 0.525038
+.param m_vt_6 = 0.555023
+.param m_vt_7 = 0.585007
+.param m_vt_8 = 0.614992
+.param m_vt_9 = 0.644976

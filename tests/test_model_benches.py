@@ -38,3 +38,30 @@ def test_code_reads_levels_least_bit_first():
     data = {"time": t, "b0": np.where(t > 4e-9, 1.2, 0.0), "b1": np.zeros_like(t), "b2": np.full_like(t, 1.2)}
     assert mb.code(data, ["b0", "b1", "b2"], 2e-9, 1.2) == 4
     assert mb.code(data, ["b0", "b1", "b2"], 6e-9, 1.2) == 5
+
+
+def test_write_params_keeps_the_values_and_names_the_run_and_commit(tmp_path):
+    out = tmp_path / "logic_params.inc"
+    p = lb.write_params(lb.PARAMS, "signoff sim model --corner typ, 2026-12-21", "0123abcd", out=out,
+                        head="feedbeef", date="2026-12-21")
+    text = out.read_text()
+    assert mp.read_spice(text) == mp.read_spice(lb.PARAMS.read_text()) == p
+    head = " ".join(line[2:] for line in text.splitlines() if line.startswith("* "))
+    assert "The run: signoff sim model --corner typ, 2026-12-21" in head and "Its commit: 0123abcd" in head
+    assert "at commit feedbeef on 2026-12-21" in head and str(lb.PARAMS) in head
+    assert all(len(line) <= 112 for line in text.splitlines())
+
+
+def test_write_params_refuses_a_source_or_record_that_is_not_whole(tmp_path):
+    out = tmp_path / "logic_params.inc"
+    with pytest.raises(mp.ParamError, match="the run and the commit"):
+        lb.write_params(lb.PARAMS, " ", "0123abcd", out=out)
+    with pytest.raises(mp.ParamError, match="the run and the commit"):
+        lb.write_params(lb.PARAMS, "a run", "", out=out)
+    short = tmp_path / "short.inc"
+    short.write_text("\n".join(line for line in lb.PARAMS.read_text().splitlines() if "m_rp " not in line))
+    with pytest.raises(mp.ParamError, match="missing rp"):
+        lb.write_params(short, "a run", "0123abcd", out=out)
+    with pytest.raises(FileNotFoundError):
+        lb.write_params(tmp_path / "none.inc", "a run", "0123abcd", out=out)
+    assert not out.exists()
