@@ -1,7 +1,7 @@
 """Unit tests of the logic opphase_ctrl in Icarus: its MPD decoder against the model's reading, the reset bench's
 script, and the start-up sequence around a behavioural ring (tests/logic/tb_ring.sv; not the loop model, and not
-a row of the specification). The sequence's cases take about 1.3 s of Icarus a simulated microsecond, some
-two and a half minutes in all."""
+a row of the specification). The sequence's cases take about 0.7 s of Icarus a simulated microsecond, some two
+minutes in all (2026-12-21)."""
 
 import pathlib
 import re

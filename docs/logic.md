@@ -141,8 +141,11 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    the phase moved less than 2 tenths over the last N cycles (one tenth and a tenth of quantization: a phase
    that stands on a code's edge reads two codes): a drift under 2 / (10 x N x 10 ns) = 0.31 MHz (0.016%) at
    N = 64, where the window alone (4 tenths over the count) allowed 0.63 MHz. A loop that is still settling
-   (the model's cold start: its slow mode moves the phase 5 to 7 tenths over the 2 us after the loop closes)
-   locks only when that movement has slowed below a tenth a count.
+   locks only when that movement has slowed below a tenth a count: in the model's cold starts at the typical
+   corner (the bench model's run of 2026-12-21, and the logic bench's cold case at dfa7aad on its former
+   parameter file) the slow mode moved the phase 5 and 7 tenths over the 1.5 to 2 us after the loop closed; the flag rose once, 10.27 us after the release in
+   the bench model's run (every row of it met), where the whole run of f831946 had shown it rise at 8.99 us,
+   fall and rise again.
    **Loss of lock**, with hysteresis. In lock the reference value follows the phase: at the end of each count
    of N cycles it steps one tenth towards the accumulator (if it differs). Loss of lock is the accumulator more
    than `LOL_WIN` = 5 tenths (half a ring period, 250 ps) from that reference: a jump, or a drift faster than a
@@ -157,22 +160,27 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    (`LOCK_CYC`, the parameter, is the count at code 0). Zero is 64 so that a CTRL written with those bits clear
    (as the loop bench's preset value, CTRL_RESET, is) keeps the count the logic had before the field; a shorter
    count (code 7: 32) shortens every run that waits for the flag, at a coarser bound on the drift (1 tenth a
-   count: 0.63 MHz at 32). A write of CTRL that starts nothing (bits 0 and 1 clear, out of power-down) changes the
-   count alone; the count in progress compares with the new N from the next cycle.
+   count: 0.63 MHz at 32). In the model on the loop bench's timeline (sim/loop_run.py's model run from the
+   loop bench's preset: band 4, pc 10, the typical parameter file of the logic bench, start errors 260, 300 and
+   420 ps; 2026-12-21, model) the flag rose at edges 85, 86 and 88 with the count of 64 (the bench's lock
+   window is edges 77 to 86) and at 53, 54 and 56 with 32. A write of CTRL with bits 0, 1 and 15 clear (out of
+   power-down) starts nothing and changes the fields, the count among them; a count in progress compares with
+   the new N from the next cycle.
 6. **Outputs on**: `out_en` all high at the first lock; they stay on through loss of lock and holdover, and go
    off at a reset, a restart, a power-down or cal_fail.
 
 The time of the sequence, with these defaults, in reference cycles (= clk cycles in lock; each wait or reading
-costs about 4 cycles more than its length: its start, its first reference cycle and two pipeline periods):
-bias and the reset's release 62, the band search 69 for band 7 and 88 for each further band, the start-tap
-prediction 1, the trim 293 for two readings with a one-tap start error (128 more for each further reading, 48
-more for a four-tap first jump), divide up to 22, close 5 or 64, lock the loop's settling plus 64 and 4. The
-unit bench (behavioural ring with a 1 MHz, damping-1 loop, below; 2026-12-19, RTL) locked 7.46, 8.51 and 9.23
-us after the reset release with the ring's curves scaled by 1.1, 1.0 and 0.92 (bands 5, 4 and 3 chosen after 4,
-4 and 5 bands counted; 0.9 to 1.0 us from the loop's closing to lock). With 2.0 GHz in band 3 (the slowest the
-architecture allows: bands 3 to 6 hold it at the corners) the sequence is about 1030 cycles with the loop's
-settling, 10.3 us. The longest the logic allows, eight bands counted and four readings after a four-tap
-jump, is about 1490 cycles plus the loop's settling, over 15 us: a ring whose 2.0 GHz point lies in band 0.
+costs about 4 cycles more than its length: its start, its first reference cycle and two pipeline periods): bias
+and the reset's release 62, the band search 69 for band 7 and 88 for each further band, the start-tap prediction
+1, the trim 293 for two readings with a one-tap start error (128 more for each further reading, 48 more for a
+four-tap first jump), divide up to 22, close 5 or 64, lock the loop's settling until a count of 64 ends still,
+plus 4. The unit bench (behavioural ring with a 1 MHz, damping-1 loop, below; 2026-12-21, RTL) locked 7.455,
+8.505 and 9.225 us after the reset release with the ring's curves scaled by 1.1, 1.0 and 0.92 (bands 5, 4 and 3
+chosen after 4, 4 and 5 bands counted; 0.9 to 1.0 us from the loop's closing to lock). With 2.0 GHz in band 3
+(the slowest the architecture allows: bands 3 to 6 hold it at the corners) the sequence is about 1030 cycles
+with the loop's settling, 10.3 us. The longest the logic allows, eight bands counted and four readings after a
+four-tap jump, is about 1490 cycles plus the loop's settling, over 15 us: a ring whose 2.0 GHz point lies in
+band 0.
 
 **Preset mode** (CTRL[0]): a write of CTRL with bit 0 set takes band and pc from CTRL[6:4] and CTRL[11:8] and
 closes the loop at once (force and hold low from the next clk edge; no search, no trim), then waits for lock
@@ -186,13 +194,13 @@ its outputs before its lock flag rises; without it, and always in the sequence, 
 - **Loss of reference**: the Gray count's samples (both clk edges, half a period settled) are compared in order;
   `lor` rises when `LOR_SIL` = 3 samples in a row show no new reference cycle. With clk at 100 MHz and its edges
   at the reference edges, the flag rises 2 or 3 reference periods after the last reference edge (within the
-  specification's 4); the unit bench read 3.0 periods (2026-12-19). Three samples span at least 1.4 clk periods (40% duty),
+  specification's 4); the unit bench read 3.0 periods (2026-12-21). Three samples span at least 1.4 clk periods (40% duty),
   longer than a reference period while clk is below 140 MHz, so a running reference never sets it there.
   `lor` sets `hold` in the same clk cycle (both pumps: the integral node floats, vprop rests on vcm) and keeps
   the outputs on (holdover; `lock` goes low). During calibration the reference's loss restarts the sequence
   from bias. The reference is back after `LOR_RET` = 8 reference cycles without a gap: `lor` falls, `hold` falls
-  and the logic waits for lock again (the unit bench: lock again 0.94 us after `lor` fell).
-- **Loss of lock**: as above (5 tenths from the lock phase).
+  and the logic waits for lock again (the unit bench: lock again 1.055 us after `lor` fell, 2026-12-21).
+- **Loss of lock**: as above (5 tenths from a reference that follows the phase a tenth a count).
 - **cal_fail**: as above.
 
 A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1 (restart) restarts the sequence
@@ -226,10 +234,10 @@ write that starts it until 128 words are stored, and a start clears its write po
 first or a later one in the same run, fills words 0 to 127 and stops. The word stored is the accumulator with
 the clk period's two samples added, so that it holds the sample that showed the new reference cycle and, when
 that was the earlier one, the later one too (in lock the rising-edge sample may show the new count with the code
-before it; the falling-edge one, 5 ns on, has the new code). The accumulator before them, which the capture first
-stored, left both out: its word was the reference cycle before the one it counted; a host takes differences of consecutive words modulo 2^16
-(with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With D = 32 the 128 words span 40.96 us, more than
-a 31.5 kHz modulation period (31.7 us).
+before it; the falling-edge one, 5 ns on, has the new code). The accumulator before them, which the capture
+first stored, left both out: its word was the reference cycle before the one it counted; a host takes
+differences of consecutive words modulo 2^16 (with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With
+D = 32 the 128 words span 40.96 us, more than a 31.5 kHz modulation period (31.7 us).
 
 ## Timing
 
@@ -248,13 +256,30 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   opphase_ctrl`: no latch, no cell but Yosys's own gates and flops, `check -assert`; it prints the cell count
   (11932 generic cells on 2026-12-21, 2614 of them flops, 2048 of those the capture).
 - The reset bench (`reset`, Icarus, under a second): rst_n low from power-up with clk and the reference running
-  and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at
-  each edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr`
-  walking all sixteen registers. It prints `reset_unknown = N` (0 on 2026-12-19) and fails, with no figure,
-  when Icarus is missing, the compile or the run fails, or its output is not whole. `signoff sim
-  signoff/opphase.toml reset --corner typ` runs it. A figure is BENCH.NAME, so the specification's row
-  (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which runs
-  the same script in its own folder and passes its line on.
+  and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at each
+  edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr` walking
+  all sixteen registers. It prints `reset_unknown = N` (0 on 2026-12-21, in the logic bench's run above) and
+  fails, with no figure, when Icarus is missing, the compile or the run fails, or its output is not whole.
+  `signoff sim signoff/opphase.toml reset --corner typ` runs it. A figure is BENCH.NAME, so the specification's
+  row (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which
+  runs the same script in its own folder and passes its line on.
+- The self-checking bench (`logic`: `sim/logic_bench.py`, six cases of the loop model with the logic through
+  d_cosim, its header lists every check; "The loop model", The bench logic). Its fixed typical-corner parameter
+  file `sim/logic_params.inc` is written by `make logic-params FROM=... RUN=... COMMIT=...` (the script's
+  `--write-params`), which names in it the run and the commit it came from; the file of commit 5af1b1f comes
+  from the bench model's run at the typical corner of 2026-12-21 (the blocks of dfa7aad). At 5af1b1f
+  (`signoff sim signoff/opphase.toml logic --out build/signoff/logic`, two cases at a time, 2026-12-21, model):
+  cases 6, failures 0, reset_unknown 0. cold: the lock flag rose once, 10.271 us after the release; lor: lor
+  3.10 reference periods after the last edge with hold in the same nanosecond, lock low and the outputs on in
+  holdover, the ring held within 0.228%, lor low 80 ns after the reference's return and lock again 1.561 us
+  after that; off5: preset band 5 locked, lost lock at 5.100 us (0.10 us after the reference moved 5% up) and
+  stayed at 2.0320 GHz against 2.1000; calfail: cal_fail at 9.919 us, no lock, no output; reset: lock again
+  9.611 us after the second release; capture: both captures (D = 3, then D = 1) matched the accumulator's
+  course to 0 tenths at the alignment their starts give, over a 7-tenth course. 387 s of CPU (292 user, 95
+  system), 4.0 minutes wall. The three capture slips of the logic failures page's capture note, each a
+  throwaway edit in a scratch copy, failed the capture case (1, 4 and 2 failures); the logic's fault
+  (`tests/faults/logic_unwrap_sign.patch`, applied with `patch -p1` in a copy) failed the cold case: no lock,
+  the loop still open at 1.972243 GHz at the end (4 failures).
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
