@@ -145,7 +145,8 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    corner (the bench model's run of 2026-12-21, and the logic bench's cold case at dfa7aad on its former
    parameter file) the slow mode moved the phase 5 and 7 tenths over the 1.5 to 2 us after the loop closed; the flag rose once, 10.27 us after the release in
    the bench model's run (every row of it met), where the whole run of f831946 had shown it rise at 8.99 us,
-   fall and rise again.
+   fall and rise again. At the slow corner (the bench model at 5b20d80, 2026-12-21, model: every row met) it rose
+   once, 12.38 us after the release (11.1 us in the whole run of f831946), 2.28 us after the loop closed.
    **Loss of lock**, with hysteresis. In lock the reference value follows the phase: at the end of each count
    of N cycles it steps one tenth towards the accumulator (if it differs). Loss of lock is the accumulator more
    than `LOL_WIN` = 5 tenths (half a ring period, 250 ps) from that reference: a jump, or a drift faster than a
