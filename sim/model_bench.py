@@ -8,7 +8,8 @@ header and cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it works in $SIGNOFF_D
    outputs become the model's parameters (model/params.py), printed as `param_NAME = value`.
 2. Cold start (model/loopmodel.py, the logic through d_cosim): reset released at RST_RELEASE; the reference
    runs from the start and stops at T_STOP (its last edge, a falling one, before it), and the run goes on
-   for HOLD_S (20 us) more. Figures: lock_time_us (reset release to the lock flag), tap_err_pct (the trim's
+   for HOLD_S (20 us) more. Figures: lock_time_us (reset release to the lock that stays: the flag's last
+   rise before the reference's last edge, from which it stays high to that edge), tap_err_pct (the trim's
    tap pair in the band the search chose, read from the model's ring while the logic forced them: the ring
    bench's tuning curves at the bias bench's tap voltages), holdover_pct (the largest drift of the ring's
    100 ns mean frequency from its locked value over the 20 us after the reference's last edge; the logic
@@ -344,7 +345,7 @@ def main(argv=None):
     try:
         run = folder / "coldstart"
         data, progress, last_edge = cold_start(run, p, log)
-        t_lock = figures.lock_time(data, RST_RELEASE, vlog) + RST_RELEASE
+        t_lock = figures.lock_time(data, RST_RELEASE, vlog, t_stop=last_edge) + RST_RELEASE
         print(f"lock_time_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
         cpu = cpu_at(progress, t_lock)
         if cpu is not None:
