@@ -1,7 +1,8 @@
 * pump: cp_int and cp_prop with the loop filter and the bias block, driven by the pfd
 * Figures: each pump's up and dn currents (the loop model's parameters), cp_prop's current at the codes the
-* bandwidth trim uses, up/dn mismatch over vint's and vprop's ranges, both pumps' hold (leakage, and vprop
-* held while up stays on), the static phase offset at vint = 0.6 V and the pumps' power.
+* bandwidth trim uses, up/dn mismatch over vint's range, both pumps' hold (cp_int's leakage, and vprop held while
+* up stays on), the static phase offset, the pumps' power; and, from benches/pump_post.py on this deck's output,
+* the two rows' figures: trim_err_pct (pump_trim) and mismatch_pct (pump_match).
 *
 * Method. ref and fb stand for refbuf's and div5's outputs: 100 MHz sources behind 50 Ohm with 60 ps edges
 * (logic-level edges, as those blocks give them) into the real pfd, whose outputs (with 10 fF of wire each)
@@ -13,13 +14,25 @@
 * from 2.5 ns before to 7.5 ns after that cycle's ref edge. The up current is the charge difference between
 * fb late by 2 ns and by 1 ns, over 1 ns (the common reset pulse and any injection cancel); the dn current
 * likewise with fb early; the mismatch is their difference over their mean. vint moves by less than 1 mV.
-* Runs A (vint0 = 0.6 V, pc = 8), B (0.3 V, pc = 0), C (0.9 V, pc = 15), 200 ns each, then pc = 1, 2, 4 at
-* 0.6 V, 90 ns each (cycles 0 to 8). cp_prop's figures are its currents into lf as the loop drives it: vprop
-* starts near vcm and moves about 30 mV during a 1 ns pulse on lf's cp, which lowers the current by about
-* 8% from the held figures below (the switch node ps and the pump's own output capacitance follow vprop).
+* Runs A (vint0 = 0.6 V, pc = 8), B (0.3 V, pc = 0), C (0.9 V, pc = 15), 200 ns each, then pc = 1, 2, 4, 0 and
+* 15 at 0.6 V, 61 ns each: every cp_prop code of the trim row at vint 0.6 V. The short runs need no offset
+* cycles, so their fb is +1, +2, -1 and -2 ns in cycles 2 to 5 (d2 to d5), right after the two settling cycles;
+* in A the same four pulses follow the offset cycles' 0.1 ns pulses, whose few mV on vprop have decayed through
+* rp*cp (18.5 ns) to well under a mV by then.
+* Time step: at most 20 ps. At 50 ps the up/dn mismatch read by the pulse pairs moved by up to 1.6 points with
+* the solver's time points alone (cp_prop at pc = 0: -0.18% in this deck, -1.70% in its revision of dfa7aad,
+* whose held runs' sources add breakpoints; -1.84% at 20 ps, -1.79% at 50 ps with trtol=1, -1.82% at 30 ps, -1.67% at 10 ps;
+* pc = 1 alike), while the means moved by 0.3% at most; 20 ps costs 1.6 times 50 ps' CPU time (typical,
+* 2026-12-21, runs of this deck's 90 ns pc = 1, 0, 15 runs at each step, schematic).
+* cp_prop's figures are its currents into lf as the loop drives it: vprop starts near vcm and moves
+* about 30 mV during a 1 ns pulse on lf's cp at pc = 8 (more at larger codes), which lowers the current from
+* its value into a node held at vcm (the switch node ps and the pump's own output capacitance follow vprop,
+* and the sources and sinks have no cascode; cp_prop's header gives the held figures of the bench's earlier
+* revision, 6 to 15% higher).
 * Figures: ii_0p6_up_ua, ii_0p6_dn_ua (and 0p3, 0p9), their means iint_0p6_ua (0p3, 0p9; iint_ua is A's),
 * mismatch_0p6_pct (0p3, 0p9); ip_pcN_up_ua, ip_pcN_dn_ua and their mean ip_pcN_ua for pc = 0, 1, 2, 4, 8,
-* 15 (each bit alone, the nominal 8 and the largest 15); iprop8_ua, iprop0_ua, iprop15_ua (the same means).
+* 15 at vint 0.6 V (each bit alone, the nominal 8 and the largest 15); iprop8_ua, iprop0_ua, iprop15_ua (the
+* same means); ip_pc0_vint0p3_up_ua, _dn_ua and ip_pc15_vint0p9_up_ua, _dn_ua: cp_prop in runs B and C.
 * The static phase offset is the fb delay at which cp_int's net charge per cycle is zero: cycle 2's
 * charge over the slope from cycles 3 and 4 (positive: fb lags ref); prop_offset the same for cp_prop.
 * Hold in A, B, C: hold goes high at 90 ns; the last fb edge is in cycle 8, so from cycle 9 on up stays high (a
@@ -31,19 +44,15 @@
 * 0.1 uV over the 90 ns, 0.001 mV/us) and include the tail. hold_vprop_mv: the largest |vprop - vcm| over 180 to
 * 200 ns, after 88 ns of up held high (the last pumped pulse has decayed through rp*cp, 18.5 ns, by then; an
 * unheld pump's 48 uA into rp, 12.2 kOhm, would give about 590 mV).
-* Held runs (DC currents into a held node), pc = 0, 8 and 15, vint0 = 0.6 V. vprop and vcm are held through
-* 1 Ohm (rhold) by bench sources: vcm at vdd/2 (the bias block's divider; holding it keeps the dummy side's
-* current, up to 76 uA into the divider's 2 kOhm, from moving it), vprop at vdd/2 - 0.2, vdd/2 and vdd/2 + 0.2 V
-* in turn (vprop's range, vcm +- 0.2 V). The pfd's inputs hold its states: ref alone rises at 12.5 ns (up high),
-* fb at 32 ns (reset) and 38 ns (dn high), ref at 58 ns (reset). Each level is held 6 ns and the meter's mean
-* taken over its last 2 ns (after a level step the source settles with about 1 ns and the sink's bias vbn drifts
-* by under 3 mV over 13 ns, a part in 100). Figures: ipdc_pcN_up_ua and ipdc_pcN_dn_ua at vprop = vcm;
-* ipdc_pcN_mm_lo_pct, _mid_pct, _hi_pct, (up - dn)/mean at the three levels, and ipdc_pcN_mm_pct the largest in
-* size (signed); ip_mm_pct the largest of those over the three codes.
-* Then hold goes high at 61 ns: ref rises at 64 ns (up high), fb at 72 ns (reset) and 74 ns (dn high):
-* ip_hold_na is the largest in size (signed) of the mean current into the held vprop over 66 to 70 and 76 to
-* 80 ns, over the three codes (both pumps' currents go to their dummy sides), and prop_hold_leak_mv_us that
-* current on lf's cp (1.52 pF, the design value).
+* Rows (benches/pump_post.py, from the pulse runs' currents above): trim_err_pct, the largest in size of cp_prop's
+* bit errors 100 ((I(pc) - I(0)) / (I(15) - I(0)) / (pc / 15) - 1) for pc = 1, 2, 4, 8, I the mean of up and
+* dn at vint 0.6 V, printed as its size (trim_err_signed_pct and trim_err_pcN_pct signed); mismatch_pct, the
+* largest in size of 200 (up - dn) / (up + dn) over cp_int at vint 0.3, 0.6, 0.9 V and cp_prop at pc 0, 8, 15,
+* printed as its size (mismatch_signed_pct, mismatch_int_V_pct and mismatch_prop_pcN_pct signed).
+* The bench's earlier revision also ran cp_prop into a vprop held at vcm +- 0.2 V (DC up/dn mismatch over vprop's
+* range, and the held vprop's current under hold): no row and nothing in the model read them, and they were a
+* fifth of the bench's time, which every sign-off corner and the fault's three reruns pay; cp_prop's header keeps
+* their figures of 2026-12-19.
 * Steering timing (run A, cycle 6's up pulse and cycle 8's dn pulse, vdd/2 crossings): prop_steer_skew_ps,
 * the largest time between a cp_prop steering switch's gate and its dummy's gate on either edge; prop_drive_ps,
 * the largest delay from the pfd's up or dn to one of those gates.
@@ -51,13 +60,13 @@
 * pulsing each cycle): p_cpi_uw, p_cpp_uw. The bias block's sinks (10 uA each) come out of the pumps' diodes
 * and are counted there.
 * Next stages: v2i_int and v2i_prop take vint and vprop on MOS gates (no DC load); not instantiated.
-* Time: about 5.5 minutes of one core at typical (three 200 ns, three 90 ns and three 82 ns runs); 6.5 to 7
-* minutes at each corner on a shared machine (signoff sim, 2026-12-19).
+* Time (three 200 ns and five 61 ns runs at 20 ps steps): 436 s of CPU at typical (`signoff sim
+* signoff/opphase.toml pump --corner typ`, 2026-12-21, 8 cores carrying about ten runs); the revision of
+* dfa7aad (three 200 ns, three 90 ns and three 82 ns runs at 50 ps) took 297 s there the same day.
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
-.param te=60p vint0=0.6 thold=90n pc0v=0 pc1v=0 pc2v=0 pc3v=1 held=0 rhold=1e12
-.param vh1={vdd*(1-held)} vh2={vdd*held}
+.param te=60p vint0=0.6 thold=90n pc0v=0 pc1v=0 pc2v=0 pc3v=1
 .param d1=0 d2=0 d3=0.1n d4=-0.1n d5=1n d6=2n d7=-1n d8=-2n
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
@@ -74,28 +83,21 @@ Vpc1 pc1 0 {pc1v*vdd}
 Vpc2 pc2 0 {pc2v*vdd}
 Vpc3 pc3 0 {pc3v*vdd}
 * reference: 100 MHz, rising at 2.5 ns + k*10 ns
-Vref refp 0 pulse(0 {vh1} 2.5n {te} {te} {5n-te} 10n)
-* held runs: ref rises at 2.5 (with fb), 12.5, 58 and 64 ns (Vref2 is 0 in the pulse runs, Vref in the held)
-Vref2 refs refp pwl(0 0 2.5n 0 {2.5n+te} {vh2} 7.5n {vh2} {7.5n+te} 0 12.5n 0 {12.5n+te} {vh2} 17.5n {vh2}
-+ {17.5n+te} 0 58n 0 {58n+te} {vh2} 62n {vh2} {62n+te} 0 64n 0 {64n+te} {vh2} 68n {vh2} {68n+te} 0)
-Rref refs ref 50
+Vref refp 0 pulse(0 {vdd} 2.5n {te} {te} {5n-te} 10n)
+Rref refp ref 50
 * feedback: cycle 0 in phase, cycle k delayed by dk
 Vfb fbs 0 pwl(0 0
-+ {2.5n} 0 {2.5n+te} {vh1} {2.5n+5n} {vh1} {2.5n+5n+te} 0
-+ {12.5n+d1} 0 {12.5n+d1+te} {vh1} {12.5n+d1+5n} {vh1} {12.5n+d1+5n+te} 0
-+ {22.5n+d2} 0 {22.5n+d2+te} {vh1} {22.5n+d2+5n} {vh1} {22.5n+d2+5n+te} 0
-+ {32.5n+d3} 0 {32.5n+d3+te} {vh1} {32.5n+d3+5n} {vh1} {32.5n+d3+5n+te} 0
-+ {42.5n+d4} 0 {42.5n+d4+te} {vh1} {42.5n+d4+5n} {vh1} {42.5n+d4+5n+te} 0
-+ {52.5n+d5} 0 {52.5n+d5+te} {vh1} {52.5n+d5+5n} {vh1} {52.5n+d5+5n+te} 0
-+ {62.5n+d6} 0 {62.5n+d6+te} {vh1} {62.5n+d6+5n} {vh1} {62.5n+d6+5n+te} 0
-+ {72.5n+d7} 0 {72.5n+d7+te} {vh1} {72.5n+d7+5n} {vh1} {72.5n+d7+5n+te} 0
-+ {82.5n+d8} 0 {82.5n+d8+te} {vh1} {82.5n+d8+5n} {vh1} {82.5n+d8+5n+te} 0
++ {2.5n} 0 {2.5n+te} {vdd} {2.5n+5n} {vdd} {2.5n+5n+te} 0
++ {12.5n+d1} 0 {12.5n+d1+te} {vdd} {12.5n+d1+5n} {vdd} {12.5n+d1+5n+te} 0
++ {22.5n+d2} 0 {22.5n+d2+te} {vdd} {22.5n+d2+5n} {vdd} {22.5n+d2+5n+te} 0
++ {32.5n+d3} 0 {32.5n+d3+te} {vdd} {32.5n+d3+5n} {vdd} {32.5n+d3+5n+te} 0
++ {42.5n+d4} 0 {42.5n+d4+te} {vdd} {42.5n+d4+5n} {vdd} {42.5n+d4+5n+te} 0
++ {52.5n+d5} 0 {52.5n+d5+te} {vdd} {52.5n+d5+5n} {vdd} {52.5n+d5+5n+te} 0
++ {62.5n+d6} 0 {62.5n+d6+te} {vdd} {62.5n+d6+5n} {vdd} {62.5n+d6+5n+te} 0
++ {72.5n+d7} 0 {72.5n+d7+te} {vdd} {72.5n+d7+5n} {vdd} {72.5n+d7+5n+te} 0
++ {82.5n+d8} 0 {82.5n+d8+te} {vdd} {82.5n+d8+5n} {vdd} {82.5n+d8+5n+te} 0
 + )
-* held runs: fb rises at 2.5 (with ref), 32, 38, 72 and 74 ns (Vfb2 is 0 in the pulse runs, Vfb in the held)
-Vfb2 fbs2 fbs pwl(0 0 2.5n 0 {2.5n+te} {vh2} 7.5n {vh2} {7.5n+te} 0 32n 0 {32n+te} {vh2} 35n {vh2} {35n+te} 0
-+ 38n 0 {38n+te} {vh2} 43n {vh2} {43n+te} 0 72n 0 {72n+te} {vh2} 73n {vh2} {73n+te} 0 74n 0 {74n+te} {vh2}
-+ 78n {vh2} {78n+te} 0)
-Rfb fbs2 fb 50
+Rfb fbs fb 50
 *------------------------------------------------------------ DUT
 Xpfd ref fb up upb dn dnb vdd12 0 pfd
 Xbias en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
@@ -118,13 +120,6 @@ Vlv vdd25 ib_v2i 1.0
 XQt ct vbcs et 0 npn13G2v Nx=1
 XREt et 0 0 rppd w=1u l=7.42u
 Vct vdd25 ct 0.5
-* held runs: vcm and vprop held through rhold (1 TOhm, no load, in the pulse runs)
-Vhc vch 0 {vdd/2}
-Rhc vcm vch {rhold}
-Vhp vph 0 pwl(0 {vdd/2} 13n {vdd/2} 13.1n {vdd/2-0.2} 19n {vdd/2-0.2} 19.1n {vdd/2} 25n {vdd/2}
-+ 25.1n {vdd/2+0.2} 31n {vdd/2+0.2} 31.1n {vdd/2} 39n {vdd/2} 39.1n {vdd/2-0.2} 45n {vdd/2-0.2} 45.1n {vdd/2}
-+ 51n {vdd/2} 51.1n {vdd/2+0.2} 57n {vdd/2+0.2} 57.1n {vdd/2})
-Rhp vprop vph {rhold}
 .ic v(vint)={vint0}
 *------------------------------------------------------------ measures
 .option method=trap reltol=1e-4
@@ -132,10 +127,10 @@ Rhp vprop vph {rhold}
 set wr_singlescale
 set wr_vecnames
 * ---- pulse runs: A (vint0 0.6 V, pc 8), B (0.3 V, pc 0), C (0.9 V, pc 15), 200 ns with the hold;
-*      then pc 1, 2 and 4 at 0.6 V, 90 ns (cycles 0 to 8)
+*      then pc 1, 2, 4, 0 and 15 at 0.6 V, 61 ns (cycles 0 to 5, fb +1, +2, -1 and -2 ns in cycles 2 to 5)
 set hl = 0
 set vh = 0
-foreach run 1 2 3 4 5 6
+foreach run 1 2 3 4 5 6 7 8
   if $run = 1
     set code = 8
   end
@@ -150,12 +145,25 @@ foreach run 1 2 3 4 5 6
   if $run = 4
     set code = 1
     alterparam vint0=0.6
+    alterparam d2=1n
+    alterparam d3=2n
+    alterparam d4=-1n
+    alterparam d5=-2n
+    alterparam d6=0
+    alterparam d7=0
+    alterparam d8=0
   end
   if $run = 5
     set code = 2
   end
   if $run = 6
     set code = 4
+  end
+  if $run = 7
+    set code = 0
+  end
+  if $run = 8
+    set code = 15
   end
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
@@ -171,35 +179,55 @@ foreach run 1 2 3 4 5 6
   alterparam pc3v=$s3
   reset
   if $run lt 4
-    tran 1p 200n 0 50p
+    tran 1p 200n 0 20p
+    let vstart = v(vint)[0]
+    meas tran qi2 integ i(vmi) from=20n to=30n
+    meas tran qi3 integ i(vmi) from=30n to=40n
+    meas tran qi4 integ i(vmi) from=40n to=50n
+    meas tran qi5 integ i(vmi) from=50n to=60n
+    meas tran qi6 integ i(vmi) from=60n to=70n
+    meas tran qi7 integ i(vmi) from=70n to=80n
+    meas tran qi8x integ i(vmi) from=80n to=90n
+    meas tran qp2 integ i(vmp) from=20n to=30n
+    meas tran qp3 integ i(vmp) from=30n to=40n
+    meas tran qp4 integ i(vmp) from=40n to=50n
+    meas tran qp5 integ i(vmp) from=50n to=60n
+    meas tran qp6 integ i(vmp) from=60n to=70n
+    meas tran qp7 integ i(vmp) from=70n to=80n
+    meas tran qp8x integ i(vmp) from=80n to=90n
+    let iup = (qi6-qi5)/1n
+    let idn = (qi7-qi8x)/1n
+    let slope = (qi3-qi4)/0.2n
+    let pslope = (qp3-qp4)/0.2n
+    let pup = (qp6-qp5)/1n
+    let pdn = (qp7-qp8x)/1n
   else
-    tran 1p 90n 0 50p
+    tran 1p 61n 0 20p
+    meas tran qp2 integ i(vmp) from=20n to=30n
+    meas tran qp3 integ i(vmp) from=30n to=40n
+    meas tran qp4 integ i(vmp) from=40n to=50n
+    meas tran qp5 integ i(vmp) from=50n to=60n
+    let pup = (qp3-qp2)/1n
+    let pdn = (qp4-qp5)/1n
   end
-  let vstart = v(vint)[0]
-  meas tran qi2 integ i(vmi) from=20n to=30n
-  meas tran qi3 integ i(vmi) from=30n to=40n
-  meas tran qi4 integ i(vmi) from=40n to=50n
-  meas tran qi5 integ i(vmi) from=50n to=60n
-  meas tran qi6 integ i(vmi) from=60n to=70n
-  meas tran qi7 integ i(vmi) from=70n to=80n
-  meas tran qi8x integ i(vmi) from=80n to=90n
-  meas tran qp2 integ i(vmp) from=20n to=30n
-  meas tran qp3 integ i(vmp) from=30n to=40n
-  meas tran qp4 integ i(vmp) from=40n to=50n
-  meas tran qp5 integ i(vmp) from=50n to=60n
-  meas tran qp6 integ i(vmp) from=60n to=70n
-  meas tran qp7 integ i(vmp) from=70n to=80n
-  meas tran qp8x integ i(vmp) from=80n to=90n
-  let iup = (qi6-qi5)/1n
-  let idn = (qi7-qi8x)/1n
-  let slope = (qi3-qi4)/0.2n
-  let pslope = (qp3-qp4)/0.2n
-  let pup = (qp6-qp5)/1n
-  let pdn = (qp7-qp8x)/1n
-  let ip_pc{$code}_up_ua = pup*1e6
-  let ip_pc{$code}_dn_ua = pdn*1e6
-  let ip_pc{$code}_ua = (pup+pdn)/2*1e6
-  print ip_pc{$code}_up_ua ip_pc{$code}_dn_ua ip_pc{$code}_ua
+  if $run = 2
+    let ip_pc0_vint0p3_up_ua = pup*1e6
+    let ip_pc0_vint0p3_dn_ua = pdn*1e6
+    print ip_pc0_vint0p3_up_ua ip_pc0_vint0p3_dn_ua
+  end
+  if $run = 3
+    let ip_pc15_vint0p9_up_ua = pup*1e6
+    let ip_pc15_vint0p9_dn_ua = pdn*1e6
+    print ip_pc15_vint0p9_up_ua ip_pc15_vint0p9_dn_ua
+  end
+  if $run ne 2
+    if $run ne 3
+      let ip_pc{$code}_up_ua = pup*1e6
+      let ip_pc{$code}_dn_ua = pdn*1e6
+      let ip_pc{$code}_ua = (pup+pdn)/2*1e6
+      print ip_pc{$code}_up_ua ip_pc{$code}_dn_ua ip_pc{$code}_ua
+    end
+  end
   if $run lt 4
     meas tran vh1 find v(vint) at=110n
     meas tran vh2 find v(vint) at=200n
@@ -273,9 +301,8 @@ foreach run 1 2 3 4 5 6
     let mismatch_0p3_pct = (iup-idn)/(iup+idn)*200
     let offset_0p3_ps = -qi2/slope*1e12
     let prop_offset_0p3_ps = -qp2/pslope*1e12
-    let iprop0_ua = (pup+pdn)/2*1e6
     let leak_0p3 = leak
-    print vstart_b ii_0p3_up_ua ii_0p3_dn_ua iint_0p3_ua mismatch_0p3_pct offset_0p3_ps iprop0_ua
+    print vstart_b ii_0p3_up_ua ii_0p3_dn_ua iint_0p3_ua mismatch_0p3_pct offset_0p3_ps
     print prop_offset_0p3_ps leak_0p3
   end
   if $run = 3
@@ -286,10 +313,17 @@ foreach run 1 2 3 4 5 6
     let mismatch_0p9_pct = (iup-idn)/(iup+idn)*200
     let offset_0p9_ps = -qi2/slope*1e12
     let prop_offset_0p9_ps = -qp2/pslope*1e12
-    let iprop15_ua = (pup+pdn)/2*1e6
     let leak_0p9 = leak
-    print vstart_c ii_0p9_up_ua ii_0p9_dn_ua iint_0p9_ua mismatch_0p9_pct offset_0p9_ps iprop15_ua
+    print vstart_c ii_0p9_up_ua ii_0p9_dn_ua iint_0p9_ua mismatch_0p9_pct offset_0p9_ps
     print prop_offset_0p9_ps leak_0p9
+  end
+  if $run = 7
+    let iprop0_ua = (pup+pdn)/2*1e6
+    print iprop0_ua
+  end
+  if $run = 8
+    let iprop15_ua = (pup+pdn)/2*1e6
+    print iprop15_ua
   end
 end
 let ii_hold_na = $hl
@@ -298,70 +332,5 @@ let hold_vprop_mv = $vh*1e3
 let offset_ps = $sv_off
 let iint_ua = $sv_iint
 print iint_ua offset_ps ii_hold_na hold_leak_mv_us hold_vprop_mv
-* ---- held runs: pc 0, 8 and 15, vprop and vcm held, the pfd's states held
-alterparam held=1
-alterparam rhold=1
-alterparam thold=61n
-set mm = 0
-set ih = 0
-alterparam vint0=0.6
-foreach code 0 8 15
-  let b0 = $code - 2*floor($code/2)
-  let b1 = floor($code/2) - 2*floor($code/4)
-  let b2 = floor($code/4) - 2*floor($code/8)
-  let b3 = floor($code/8)
-  set s0 = "$&b0"
-  set s1 = "$&b1"
-  set s2 = "$&b2"
-  set s3 = "$&b3"
-  alterparam pc0v=$s0
-  alterparam pc1v=$s1
-  alterparam pc2v=$s2
-  alterparam pc3v=$s3
-  reset
-  tran 1p 82n 0 50p
-  meas tran ulo avg i(vmp) from=17n to=19n
-  meas tran umid avg i(vmp) from=23n to=25n
-  meas tran uhi avg i(vmp) from=29n to=31n
-  meas tran dlo avg i(vmp) from=43n to=45n
-  meas tran dmid avg i(vmp) from=49n to=51n
-  meas tran dhi avg i(vmp) from=55n to=57n
-  meas tran hup avg i(vmp) from=66n to=70n
-  meas tran hdn avg i(vmp) from=76n to=80n
-  let ipdc_pc{$code}_up_ua = umid*1e6
-  let ipdc_pc{$code}_dn_ua = -dmid*1e6
-  let m = vector(3)
-  let m[0] = (ulo+dlo)/(ulo-dlo)*200
-  let m[1] = (umid+dmid)/(umid-dmid)*200
-  let m[2] = (uhi+dhi)/(uhi-dhi)*200
-  let w = m[0]
-  if abs(m[1]) > abs(w)
-    let w = m[1]
-  end
-  if abs(m[2]) > abs(w)
-    let w = m[2]
-  end
-  let ipdc_pc{$code}_mm_lo_pct = m[0]
-  let ipdc_pc{$code}_mm_mid_pct = m[1]
-  let ipdc_pc{$code}_mm_hi_pct = m[2]
-  let ipdc_pc{$code}_mm_pct = w
-  print ipdc_pc{$code}_up_ua ipdc_pc{$code}_dn_ua ipdc_pc{$code}_mm_lo_pct ipdc_pc{$code}_mm_mid_pct
-  print ipdc_pc{$code}_mm_hi_pct ipdc_pc{$code}_mm_pct
-  if abs(w) > abs($mm)
-    set mm = "$&w"
-  end
-  let h = hup
-  if abs(hdn) > abs(h)
-    let h = hdn
-  end
-  if abs(h*1e9) > abs($ih)
-    let hn = h*1e9
-    set ih = "$&hn"
-  end
-end
-let ip_mm_pct = $mm
-let ip_hold_na = $ih
-let prop_hold_leak_mv_us = $ih*1e-9/1.52p*1e-3
-print ip_mm_pct ip_hold_na prop_hold_leak_mv_us
 .endc
 .end
