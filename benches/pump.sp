@@ -21,9 +21,10 @@
 * rp*cp (18.5 ns) to well under a mV by then.
 * Time step: at most 20 ps. At 50 ps the up/dn mismatch read by the pulse pairs moved by up to 1.6 points with
 * the solver's time points alone (cp_prop at pc = 0: -0.18% in this deck, -1.70% in its revision of dfa7aad,
-* whose held runs' sources add breakpoints; -1.84% at 20 ps, -1.79% at 50 ps with trtol=1, -1.82% at 30 ps, -1.67% at 10 ps;
-* pc = 1 alike), while the means moved by 0.3% at most; 20 ps costs 1.6 times 50 ps' CPU time (typical,
-* 2026-12-21, runs of this deck's 90 ns pc = 1, 0, 15 runs at each step, schematic).
+* whose held runs' sources add breakpoints; -1.84% at 20 ps, -1.79% at 50 ps with trtol=1, -1.82% at 30 ps,
+* -1.67% at 10 ps; pc = 1 alike), while the means moved by 0.3% at most; 20 ps costs 1.6 times 50 ps' CPU time
+* (typical, 2026-12-21, runs of this deck's 90 ns pc = 1, 0, 15 runs at each step, schematic;
+* docs/failures/pump-bench-time-step.md).
 * cp_prop's figures are its currents into lf as the loop drives it: vprop starts near vcm and moves
 * about 30 mV during a 1 ns pulse on lf's cp at pc = 8 (more at larger codes), which lowers the current from
 * its value into a node held at vcm (the switch node ps and the pump's own output capacitance follow vprop,
@@ -49,6 +50,11 @@
 * dn at vint 0.6 V, printed as its size (trim_err_signed_pct and trim_err_pcN_pct signed); mismatch_pct, the
 * largest in size of 200 (up - dn) / (up + dn) over cp_int at vint 0.3, 0.6, 0.9 V and cp_prop at pc 0, 8, 15,
 * printed as its size (mismatch_signed_pct, mismatch_int_V_pct and mismatch_prop_pcN_pct signed).
+* Their figures (this deck at 6ba2484, `signoff sim signoff/opphase.toml pump --corner X`, 2026-12-21, schematic),
+* typical / slow / fast: trim_err_pct 8.59 / 7.35 / 11.86 (each pc = 1's, positive: the small bits read above
+* their binary share, as the pulse currents fall further below 4 uA x (4 + pc) at the larger codes: at typical
+* I(0) = 15.57 and I(15) = 67.99 uA against 16 and 76), over the row's 5; mismatch_pct 1.74 / 3.49 / 1.44
+* (cp_prop at pc = 15, -1.74; cp_prop at pc = 0, -3.49, over the row's 3; cp_int at vint 0.3 V, -1.44).
 * The bench's earlier revision also ran cp_prop into a vprop held at vcm +- 0.2 V (DC up/dn mismatch over vprop's
 * range, and the held vprop's current under hold): no row and nothing in the model read them, and they were a
 * fifth of the bench's time, which every sign-off corner and the fault's three reruns pay; cp_prop's header keeps
@@ -60,9 +66,9 @@
 * pulsing each cycle): p_cpi_uw, p_cpp_uw. The bias block's sinks (10 uA each) come out of the pumps' diodes
 * and are counted there.
 * Next stages: v2i_int and v2i_prop take vint and vprop on MOS gates (no DC load); not instantiated.
-* Time (three 200 ns and five 61 ns runs at 20 ps steps): 436 s of CPU at typical (`signoff sim
-* signoff/opphase.toml pump --corner typ`, 2026-12-21, 8 cores carrying about ten runs); the revision of
-* dfa7aad (three 200 ns, three 90 ns and three 82 ns runs at 50 ps) took 297 s there the same day.
+* Time (three 200 ns and five 61 ns runs at 20 ps steps): 436 s of CPU at typical, 459 s at slow, 398 s at fast
+* (`signoff sim signoff/opphase.toml pump --corner X`, 2026-12-21, 8 cores carrying about ten runs); the revision
+* of dfa7aad (three 200 ns, three 90 ns and three 82 ns runs at 50 ps) took 297 s at typical the same day.
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
