@@ -55,6 +55,10 @@
 * their binary share, as the pulse currents fall further below 4 uA x (4 + pc) at the larger codes: at typical
 * I(0) = 15.57 and I(15) = 67.99 uA against 16 and 76), over the row's 5; mismatch_pct 1.74 / 3.49 / 1.44
 * (cp_prop at pc = 15, -1.74; cp_prop at pc = 0, -3.49, over the row's 3; cp_int at vint 0.3 V, -1.44).
+* With vprop and vcm held at vdd/2 through 1 Ohm and the same pulses (a copy of the typical run's run.sp with the
+* short runs and pc = 8 alone, ngspice, 2026-12-21, schematic), trim_err_pct read 2.93 (pc = 1; I(0) = 16.60,
+* I(15) = 75.80 uA): about two thirds of the typical figure comes with vprop's own excursion on lf's cp during
+* the 1 and 2 ns pulses, which grows with the code's current (about 90 mV after 2 ns at pc = 15, 20 mV at pc = 0).
 * The bench's earlier revision also ran cp_prop into a vprop held at vcm +- 0.2 V (DC up/dn mismatch over vprop's
 * range, and the held vprop's current under hold): no row and nothing in the model read them, and they were a
 * fifth of the bench's time, which every sign-off corner and the fault's three reruns pay; cp_prop's header keeps
