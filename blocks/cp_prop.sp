@@ -10,19 +10,39 @@
 *                   76 uA at pc = 15, 48 uA at the nominal pc = 8
 *   vprop           the proportional node, within vcm +-0.2 V
 *   vcm             0.60 V from the bias block; the dummy side of the steering returns here
-* Bias pin: ib_prop, the drain and gate of this block's sg13_lv_pmos diode, into which the bias block
-*   sinks 10 uA.
+* Bias pin: ib_prop, into which the bias block sinks 10 uA: the drain of this block's cascoded sg13_lv_pmos
+*   diode (XMpd under its cascode XMpdc) and the gate of every source.
 *
 * Topology. Current steering as in cp_int: the sources stay on and transmission gates driven by the
 *   complementary pfd outputs steer them either to vprop or to vcm (the dummy side: vprop sits at vcm
-*   on average, so the drains ps and ns hardly move when they switch). The source is a fixed 16 uA
-*   (four 4 uA units) and four binary groups of 1, 2, 4, 8 units; each group's gates are switched
-*   statically by its pc bit: a transmission gate to the bias (vbp = ib_prop, or vbn) when the bit is
+*   on average, so the nodes ps and ns hardly move when they switch). The source is a fixed 16 uA
+*   (four 4 uA units) and four binary groups of 1, 2, 4, 8 units; each group's source gates are switched
+*   statically by its pc bit: a transmission gate to the bias (ib_prop, or vbn) when the bit is
 *   high, a switch to the rail (off) when it is low. The sink is the same in NMOS.
-*   Matching: a replica unit (one 4 uA PMOS and one NMOS, with always-on copies of the steering gate
-*   scaled to its current) has its middle node r held at vcm by amplifier A2, which sets vbn; every
-*   sink unit then carries its source unit's current at vcm. A2 is the same complementary amplifier as
-*   cp_int's (vcm moves with vdd12 over the corners), 1 uA tails, 2 pF (cap_cmim) on vbn.
+*   Cascodes. Each source group (pa, pa0..pa3) feeds ps through its own PMOS cascode (gate vcp), each sink
+*   group (na, na0..na3) ns through its own NMOS cascode (gate vcn), each cascode the size of its group, so
+*   every unit's drain sits at the same voltage whatever the code. Without them (the cell of 6ba2484) the
+*   sources' and sinks' drains moved with vprop during a pulse (about 90 mV at pc = 15 in 2 ns on lf's cp, 20 mV
+*   at pc = 0) and with the switches' drop, which both grow with the code's current: the current fell by
+*   the units' output conductance times an excursion proportional to the current, so the larger codes lost the
+*   most and the small bits read 8.6% above their binary share at typical (docs: cp_prop trim compression).
+*   The diode is cascoded the same way (its gate on its cascode's drain), so the sources copy it at the drain
+*   voltage they work at. The cascode gates come from the block's own diode branches: vcp from a PMOS diode
+*   (0.5u/1u) fed 2 uA by an NMOS copy of nb, vcn from an NMOS diode (0.25u/3.5u) fed 2 uA by a PMOS unit on
+*   ib_prop; their W/L are a tenth and a fiftieth of the cascodes', so the sources keep 0.15 to 0.16 V across
+*   them and the sinks 0.10 to 0.20 V (typical, slow, fast; static test below). Each cascode gate has
+*   0.5 pF (cap_cmim, to vdd12 and to vss): a diode's 1/gm alone let ps and ns pull the gates through the
+*   cascodes' Cgd, and the pump's output admittance at pc = 8 then rose and fell between 10 and 100 MHz
+*   (a small-signal test: 22 to 94 fF into vprop with dn on; 25 fF flat with the capacitors).
+*   Headroom at slow (vdd12 1.14 V, vcm 0.57 V): vprop at vcm + 0.2 V leaves the PMOS cascode 0.15 V at
+*   pc = 15 (pa 0.99 V, ps 0.84 V), vprop at vcm - 0.2 V the NMOS cascode 0.13 V (ns 0.31 V, na 0.18 V).
+*   Matching: a replica unit (one 4 uA PMOS and one NMOS, each under its cascode, with always-on copies of the
+*   steering gate scaled to its current) has its middle node r held at vcm by amplifier A2, which sets vbn;
+*   every sink unit then carries its source unit's current, and with the cascodes the sink and source match
+*   whatever the switches drop at each code (the cell of 6ba2484: the sink 3.5% stronger than the source at
+*   pc = 0 at slow, where its replica, switched for 48 uA, dropped more than the main switches at 16 uA).
+*   A2 is the same complementary amplifier as cp_int's (vcm moves with vdd12 over the corners), 1 uA tails,
+*   2 pF (cap_cmim) on vbn.
 *   Hold: the four switch drivers are gates, gpi = NAND(up, holdb), gpdum = NOR(upb, hold), gni =
 *   NOR(dnb, hold), gndum = NAND(dn, holdb), holdb from one inverter. hold high keeps gpi high and gni low
 *   (both vprop switches open) and gpdum low and gndum high (both dummy switches closed), so the source
@@ -34,79 +54,96 @@
 *
 * Sizes. Units of 2 uA, L = 0.26u (twice minimum): PMOS 1u, NMOS 0.5u. Diode 5 units (10 uA);
 *   fixed part 8 units; pc0..pc3 2, 4, 8, 16 units; replica 2 units. A2 tails 0.5u PMOS, 0.25u NMOS.
+*   Cascodes, one per unit of their group: PMOS 0.6u/0.13u, NMOS 0.5u/0.13u. Their drains on ps and ns are
+*   charged through vprop's excursion during a pulse and that charge never reaches vprop, the same fraction of
+*   the current at every code (a gain error, which the trim's shares do not see, and an up/dn mismatch where ps
+*   and ns differ): in a 30 mV/ns ramp of vprop at pc = 8, 2u cascodes lost 5.9% (up) and 7.2% (dn) of the
+*   current at typical, these lose 2.9% and 3.3% (the cell of 6ba2484: 6.8 and 5.7%); narrower cascodes need
+*   more gate drive and leave the sources and sinks less (static test below).
 *   Steering gates NMOS 3u, PMOS 6u (L = 0.13u) for up to 76 uA; replica gates 0.25u/0.5u (1/12,
 *   the replica's 4 uA to the nominal 48 uA). Bit switches and inverters: minimum-width single fingers.
 *   Switch drivers: each gate has the pull-down and pull-up of the 0.6u/1.2u inverter it replaces (NAND: two
 *   1.2u NMOS in series, 1.2u PMOS; NOR: 0.6u NMOS, two 2.4u PMOS in series), so the steering switch and its
 *   dummy still switch together: the pump bench's prop_steer_skew_ps, the largest time between a steering
-*   switch's gate and its dummy's, is 4.1 ps at typical (5.4 slow, 3.4 fast; 6.5 ps at typical with the
-*   inverters, the bench's run A with the earlier cell), and each gate switches 50 ps after the pfd's output at
-*   typical (prop_drive_ps; 73 slow, 37 fast; the inverters 32 to 47 ps at typical).
-* Figures (pump bench, schematic, 2026-12-19, typical / slow / fast): up and dn currents into lf as the pfd
-*   pulses them (charge per pulse over 1 ns of width): pc = 0 16.4/16.6, 14.9/15.4, 18.6/18.5 uA; pc = 8
-*   46.9/47.3, 43.2/43.9, 52.6/52.1 uA; pc = 15 71.3/72.4, 66.3/67.6, 79.1/78.5 uA (ip_pcN_up_ua, ip_pcN_dn_ua;
-*   pc = 1, 2, 4 there too). Into vprop held at vcm the currents are 6 to 15% higher (pc = 8: 51.2/51.1,
-*   45.9/47.3, 59.0/59.6 uA): in a pulse vprop moves about 30 mV a ns on lf's cp and the switch node ps and the
-*   output's own capacitance follow it. Up/dn mismatch over vprop = vcm +- 0.2 V, held: up to 11.2% at typical
-*   (10.7 slow, 14.7 fast); at vcm within 2.5% at typical (4.7% slow, 2.2% fast, both at pc = 0): the sinks and
-*   sources have no cascode, and the replica matches them at vcm only; near lock vprop stays within a few tens
-*   of mV of vcm. Hold: vprop within 0.46 mV of vcm (0.91, 0.18) after 88 ns of up held high under hold
-*   (hold_vprop_mv; 495 mV at typical without the hold gating), and 0.03 nA (0.10, -0.05) into vprop held at vcm
-*   (ip_hold_na).
-* HBTs: none. Power: 91 uW from vdd12 at typical and pc = 8 with the pfd pulsing each cycle (78 slow, 111 fast;
-*   the pump bench's p_cpp_uw), the 10 uA of the bias diode included.
+*   switch's gate and its dummy's, is SKEW, and each gate switches DRIVE after the pfd's output (prop_drive_ps);
+*   the cell of 6ba2484's figures of 2026-12-19 were 4.1, 5.4, 3.4 ps and 50, 73, 37 ps.
+* Static test (not a bench of the project: a deck written for this design, the cell alone with an ideal 10 uA
+*   into ib_prop, vcm = vdd/2, vprop forced, up or dn held on; ngspice, 2026-12-21, schematic, this netlist):
+*   at vprop = vcm up/dn 16.07/16.12 uA at pc = 0, 20.08/20.13 at pc = 1, 75.91/75.90 at pc = 15 at typical
+*   (16.01/16.06, 20.00/20.05, 75.43/75.56 slow; 16.13/16.18, 20.16/20.21, 76.35/76.23 fast); up/dn mismatch
+*   within 0.32% at vcm and within 2.8% over vcm +- 0.2 V (pc = 0 at fast, vcm - 0.2 V; 1.95 typical, 1.88 slow);
+*   the cell of 6ba2484 held at vcm read 2.5, 4.7 and 2.2% and over the range 11.2, 10.7, 14.7%.
+* Figures (pump bench): in the commit that follows this netlist's.
+* HBTs: none. Power: in the figures above.
 * Junctions: as/ad/ps/pd from the kit's layout rule (single finger; m = k for k units).
-* Wire loads (estimate, 0.1 fF/um): ps and ns run past 38 units, 30 um: 3 fF each; vbn and vbp to
-*   every unit's gate switch, 50 um: 5 fF; vprop inside the block 50 um: 5 fF; r 2 fF; holdb to the two
-*   NAND gates 20 um: 2 fF.
+* Wire loads (estimate, 0.1 fF/um): ps and ns run past 38 cascodes, 30 um: 3 fF each; pa and na (the fixed
+*   part's source and sink drains) 30 um: 3 fF; vbn and vbp to every unit's gate switch, 50 um: 5 fF; vcp and
+*   vcn to 40 cascode gates, 50 um: 5 fF; vprop inside the block 50 um: 5 fF; r 2 fF; holdb to the two NAND
+*   gates 20 um: 2 fF.
 *   Plain capacitors Cw*: the parasitics a layout would add, dropped once the block is drawn.
 .subckt cp_prop up upb dn dnb hold pc0 pc1 pc2 pc3 vprop vcm ib_prop vdd12 vss
-* --- bias: pmos diode on ib_prop (10 uA = 5 units of 2 uA)
-XMpd ib_prop ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* --- bias: the pmos diode on ib_prop (10 uA = 5 units of 2 uA), cascoded as the sources are (its gate on
+*     the cascode's drain), and the cascode gates vcp and vcn from their own diodes
+XMpd pd ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=5 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpdc ib_prop vcp pd vdd12 sg13_lv_pmos w=0.6u l=0.13u m=5 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMpt2 t2p ib_prop vdd12 vdd12 sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpb nb ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnb nb nb vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnt2 t2n nb vss vss sg13_lv_nmos w=0.25u l=0.26u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-* --- sources: base 4 x 4 uA, and pc0..pc3 = 1, 2, 4, 8 x 4 uA (units of 2 uA)
-XMps ps ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMns ns vbn vss vss sg13_lv_nmos w=0.5u l=0.26u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMncp vcp nb vss vss sg13_lv_nmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdcp vcp vcp vdd12 vdd12 sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpcn vcn ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdcn vcn vcn vss vss sg13_lv_nmos w=0.25u l=3.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* --- sources: base 4 x 4 uA, and pc0..pc3 = 1, 2, 4, 8 x 4 uA (units of 2 uA), each group with its cascode
+XMps pa ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpsc ps vcp pa vdd12 sg13_lv_pmos w=0.6u l=0.13u m=8 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMns na vbn vss vss sg13_lv_nmos w=0.5u l=0.26u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnsc ns vcn na vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi0n pcb0 pc0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi0p pcb0 pc0 vdd12 vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMps0 ps gp0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps0 pa0 gp0 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpsc0 ps vcp pa0 vdd12 sg13_lv_pmos w=0.6u l=0.13u m=2 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMgp0n gp0 pc0 ib_prop vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgp0p gp0 pcb0 ib_prop vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_p0 gp0 pc0 vdd12 vdd12 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMns0 ns gn0 vss vss sg13_lv_nmos w=0.5u l=0.26u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMns0 na0 gn0 vss vss sg13_lv_nmos w=0.5u l=0.26u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnsc0 ns vcn na0 vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgn0n gn0 pc0 vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgn0p gn0 pcb0 vbn vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_n0 gn0 pcb0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi1n pcb1 pc1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi1p pcb1 pc1 vdd12 vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMps1 ps gp1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps1 pa1 gp1 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpsc1 ps vcp pa1 vdd12 sg13_lv_pmos w=0.6u l=0.13u m=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMgp1n gp1 pc1 ib_prop vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgp1p gp1 pcb1 ib_prop vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_p1 gp1 pc1 vdd12 vdd12 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMns1 ns gn1 vss vss sg13_lv_nmos w=0.5u l=0.26u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMns1 na1 gn1 vss vss sg13_lv_nmos w=0.5u l=0.26u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnsc1 ns vcn na1 vss sg13_lv_nmos w=0.5u l=0.13u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgn1n gn1 pc1 vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgn1p gn1 pcb1 vbn vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_n1 gn1 pcb1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi2n pcb2 pc2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi2p pcb2 pc2 vdd12 vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMps2 ps gp2 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps2 pa2 gp2 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpsc2 ps vcp pa2 vdd12 sg13_lv_pmos w=0.6u l=0.13u m=8 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMgp2n gp2 pc2 ib_prop vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgp2p gp2 pcb2 ib_prop vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_p2 gp2 pc2 vdd12 vdd12 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMns2 ns gn2 vss vss sg13_lv_nmos w=0.5u l=0.26u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMns2 na2 gn2 vss vss sg13_lv_nmos w=0.5u l=0.26u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnsc2 ns vcn na2 vss sg13_lv_nmos w=0.5u l=0.13u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgn2n gn2 pc2 vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgn2p gn2 pcb2 vbn vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_n2 gn2 pcb2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi3n pcb3 pc3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMi3p pcb3 pc3 vdd12 vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMps3 ps gp3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps3 pa3 gp3 vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpsc3 ps vcp pa3 vdd12 sg13_lv_pmos w=0.6u l=0.13u m=16 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMgp3n gp3 pc3 ib_prop vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgp3p gp3 pcb3 ib_prop vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_p3 gp3 pc3 vdd12 vdd12 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMns3 ns gn3 vss vss sg13_lv_nmos w=0.5u l=0.26u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMns3 na3 gn3 vss vss sg13_lv_nmos w=0.5u l=0.26u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMnsc3 ns vcn na3 vss sg13_lv_nmos w=0.5u l=0.13u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgn3n gn3 pc3 vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMgn3p gn3 pcb3 vbn vdd12 sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMoff_n3 gn3 pcb3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -135,10 +172,12 @@ XMsu vprop gpi ps vdd12 sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd
 XMsud vcm gpdum ps vdd12 sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMsd vprop gni ns vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMsdd vcm gndum ns vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* --- replica (one 4 uA unit), its switches scaled to the nominal 48 uA
+* --- replica (one 4 uA unit with its cascodes), its switches scaled to the nominal 48 uA
 XMpr pr ib_prop vdd12 vdd12 sg13_lv_pmos w=1u l=0.26u m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr1 r vss pr vdd12 sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMr2 r vdd12 nr vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMprc prc vcp pr vdd12 sg13_lv_pmos w=0.6u l=0.13u m=2 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMr1 r vss prc vdd12 sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr2 r vdd12 nrc vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMnrc nrc vcn nr vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnr nr vbn vss vss sg13_lv_nmos w=0.5u l=0.26u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * --- A2: replica amplifier (r to vcm)
 XMb1 b1d r t2p vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -163,4 +202,13 @@ Cwbp ib_prop vss 5f
 Cwvp vprop vss 5f
 Cwr r vss 2f
 Cwhb holdb vss 2f
+* --- the cascode gates' decoupling (kit capacitors; listed here, after the wire loads above and below, in
+*     the order the runs of the header's figures had)
+XCcp vcp vdd12 cap_cmim w=18.3u l=18.3u
+XCcn vcn vss cap_cmim w=18.3u l=18.3u
+* --- estimated wire loads, continued
+Cwpa pa vss 3f
+Cwna na vss 3f
+Cwcp vcp vss 5f
+Cwcn vcn vss 5f
 .ends cp_prop
