@@ -27,9 +27,10 @@
 * docs/failures/pump-bench-time-step.md).
 * cp_prop's figures are its currents into lf as the loop drives it: vprop starts near vcm and moves
 * about 30 mV during a 1 ns pulse on lf's cp at pc = 8 (more at larger codes), which lowers the current from
-* its value into a node held at vcm (the switch node ps and the pump's own output capacitance follow vprop,
-* and the sources and sinks have no cascode; cp_prop's header gives the held figures of the bench's earlier
-* revision, 6 to 15% higher).
+* its value into a node held at vcm: the pump's capacitance on ps, ns and its output follows vprop, and that
+* charge does not reach lf, about 3% of the current at every code with the cascoded cell of c37527c (cp_prop's
+* header); the cell of 6ba2484, with no cascodes, also lost current to its units' output conductance, the more
+* the larger the code (the trim row's figures below).
 * Figures: ii_0p6_up_ua, ii_0p6_dn_ua (and 0p3, 0p9), their means iint_0p6_ua (0p3, 0p9; iint_ua is A's),
 * mismatch_0p6_pct (0p3, 0p9); ip_pcN_up_ua, ip_pcN_dn_ua and their mean ip_pcN_ua for pc = 0, 1, 2, 4, 8,
 * 15 at vint 0.6 V (each bit alone, the nominal 8 and the largest 15); iprop8_ua, iprop0_ua, iprop15_ua (the
@@ -55,14 +56,18 @@
 * their binary share, as the pulse currents fall further below 4 uA x (4 + pc) at the larger codes: at typical
 * I(0) = 15.57 and I(15) = 67.99 uA against 16 and 76), over the row's 5; mismatch_pct 1.74 / 3.49 / 1.44
 * (cp_prop at pc = 15, -1.74; cp_prop at pc = 0, -3.49, over the row's 3; cp_int at vint 0.3 V, -1.44).
+* With cp_prop's cascoded cell (the same deck with the cell of c37527c, the same command, 2026-12-21, schematic):
+* trim_err_pct 0.55 / 0.61 / 0.94 (pc = 1, 2, 1, each positive; at typical I(0) = 15.28 and I(15) = 72.64 uA);
+* mismatch_pct 1.29 / 0.87 / 2.19 (cp_int at vint 0.6 V, -1.29; cp_int at 0.3 V, -0.87; cp_prop at pc = 0, +2.19).
 * With vprop and vcm held at vdd/2 through 1 Ohm and the same pulses (a copy of the typical run's run.sp with the
 * short runs and pc = 8 alone, ngspice, 2026-12-21, schematic), trim_err_pct read 2.93 (pc = 1; I(0) = 16.60,
 * I(15) = 75.80 uA): about two thirds of the typical figure comes with vprop's own excursion on lf's cp during
-* the 1 and 2 ns pulses, which grows with the code's current (about 90 mV after 2 ns at pc = 15, 20 mV at pc = 0).
+* the 1 and 2 ns pulses, which grows with the code's current (about 90 mV after 2 ns at pc = 15, 20 mV at pc = 0),
+* on sources and sinks without cascodes (the failure note "cp_prop: the trim compressed at the larger codes").
 * The bench's earlier revision also ran cp_prop into a vprop held at vcm +- 0.2 V (DC up/dn mismatch over vprop's
 * range, and the held vprop's current under hold): no row and nothing in the model read them, and they were a
 * fifth of the bench's time, which every sign-off corner and the fault's three reruns pay; cp_prop's header keeps
-* their figures of 2026-12-19.
+* the earlier cell's mismatch figures of 2026-12-19 and the cascoded cell's in a static test of the cell alone.
 * Steering timing (run A, cycle 6's up pulse and cycle 8's dn pulse, vdd/2 crossings): prop_steer_skew_ps,
 * the largest time between a cp_prop steering switch's gate and its dummy's gate on either edge; prop_drive_ps,
 * the largest delay from the pfd's up or dn to one of those gates.
@@ -72,7 +77,9 @@
 * Next stages: v2i_int and v2i_prop take vint and vprop on MOS gates (no DC load); not instantiated.
 * Time (three 200 ns and five 61 ns runs at 20 ps steps): 436 s of CPU at typical, 459 s at slow, 398 s at fast
 * (`signoff sim signoff/opphase.toml pump --corner X`, 2026-12-21, 8 cores carrying about ten runs); the revision
-* of dfa7aad (three 200 ns, three 90 ns and three 82 ns runs at 50 ps) took 297 s at typical the same day.
+* of dfa7aad (three 200 ns, three 90 ns and three 82 ns runs at 50 ps) took 297 s at typical the same day. With
+* the cascoded cell of c37527c: 607 s at typical, 613 s at slow, 502 s at fast (user time of the same command,
+* 2026-12-21, the machine as loaded).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters

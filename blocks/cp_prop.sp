@@ -25,7 +25,8 @@
 *   sources' and sinks' drains moved with vprop during a pulse (about 90 mV at pc = 15 in 2 ns on lf's cp, 20 mV
 *   at pc = 0) and with the switches' drop, which both grow with the code's current: the current fell by
 *   the units' output conductance times an excursion proportional to the current, so the larger codes lost the
-*   most and the small bits read 8.6% above their binary share at typical (docs: cp_prop trim compression).
+*   most and the small bits read 8.6% above their binary share at typical (the failure note "cp_prop: the trim
+*   compressed at the larger codes").
 *   The diode is cascoded the same way (its gate on its cascode's drain), so the sources copy it at the drain
 *   voltage they work at. The cascode gates come from the block's own diode branches: vcp from a PMOS diode
 *   (0.5u/1u) fed 2 uA by an NMOS copy of nb, vcn from an NMOS diode (0.25u/3.5u) fed 2 uA by a PMOS unit on
@@ -33,14 +34,16 @@
 *   them and the sinks 0.10 to 0.20 V (typical, slow, fast; static test below). Each cascode gate has
 *   0.5 pF (cap_cmim, to vdd12 and to vss): a diode's 1/gm alone let ps and ns pull the gates through the
 *   cascodes' Cgd, and the pump's output admittance at pc = 8 then rose and fell between 10 and 100 MHz
-*   (a small-signal test: 22 to 94 fF into vprop with dn on; 25 fF flat with the capacitors).
+*   (a small-signal test of the cell alone at typical, pc = 8, dn on, ngspice, 2026-12-21: 22 to 94 fF into vprop
+*   without the capacitors, in a variant with vcn's diode 2.5u long; 24 to 26 fF with them, this netlist).
 *   Headroom at slow (vdd12 1.14 V, vcm 0.57 V): vprop at vcm + 0.2 V leaves the PMOS cascode 0.15 V at
 *   pc = 15 (pa 0.99 V, ps 0.84 V), vprop at vcm - 0.2 V the NMOS cascode 0.13 V (ns 0.31 V, na 0.18 V).
 *   Matching: a replica unit (one 4 uA PMOS and one NMOS, each under its cascode, with always-on copies of the
 *   steering gate scaled to its current) has its middle node r held at vcm by amplifier A2, which sets vbn;
 *   every sink unit then carries its source unit's current, and with the cascodes the sink and source match
 *   whatever the switches drop at each code (the cell of 6ba2484: the sink 3.5% stronger than the source at
-*   pc = 0 at slow, where its replica, switched for 48 uA, dropped more than the main switches at 16 uA).
+*   pc = 0 at slow; its replica's switches, scaled for 48 uA, drop more than the main ones at 16 uA, so without
+*   cascodes the replica's units worked at other drain voltages than the main ones at pc = 0).
 *   A2 is the same complementary amplifier as cp_int's (vcm moves with vdd12 over the corners), 1 uA tails,
 *   2 pF (cap_cmim) on vbn.
 *   Hold: the four switch drivers are gates, gpi = NAND(up, holdb), gpdum = NOR(upb, hold), gni =
@@ -58,23 +61,40 @@
 *   charged through vprop's excursion during a pulse and that charge never reaches vprop, the same fraction of
 *   the current at every code (a gain error, which the trim's shares do not see, and an up/dn mismatch where ps
 *   and ns differ): in a 30 mV/ns ramp of vprop at pc = 8, 2u cascodes lost 5.9% (up) and 7.2% (dn) of the
-*   current at typical, these lose 2.9% and 3.3% (the cell of 6ba2484: 6.8 and 5.7%); narrower cascodes need
+*   current at typical (a deck written for this design, the cell alone with vprop ramped, ngspice, 2026-12-21,
+*   schematic), these lose 2.9% and 2.7% (the cell of 6ba2484: 6.8 and 5.7%); narrower cascodes need
 *   more gate drive and leave the sources and sinks less (static test below).
 *   Steering gates NMOS 3u, PMOS 6u (L = 0.13u) for up to 76 uA; replica gates 0.25u/0.5u (1/12,
 *   the replica's 4 uA to the nominal 48 uA). Bit switches and inverters: minimum-width single fingers.
 *   Switch drivers: each gate has the pull-down and pull-up of the 0.6u/1.2u inverter it replaces (NAND: two
 *   1.2u NMOS in series, 1.2u PMOS; NOR: 0.6u NMOS, two 2.4u PMOS in series), so the steering switch and its
 *   dummy still switch together: the pump bench's prop_steer_skew_ps, the largest time between a steering
-*   switch's gate and its dummy's, is SKEW, and each gate switches DRIVE after the pfd's output (prop_drive_ps);
-*   the cell of 6ba2484's figures of 2026-12-19 were 4.1, 5.4, 3.4 ps and 50, 73, 37 ps.
+*   switch's gate and its dummy's, is 3.9 ps at typical, and each gate switches 50 ps after the pfd's output
+*   (prop_drive_ps; the three corners' figures below); the cell of 6ba2484's of 2026-12-19 were 4.1, 5.4, 3.4 ps
+*   and 50, 73, 37 ps.
 * Static test (not a bench of the project: a deck written for this design, the cell alone with an ideal 10 uA
 *   into ib_prop, vcm = vdd/2, vprop forced, up or dn held on; ngspice, 2026-12-21, schematic, this netlist):
 *   at vprop = vcm up/dn 16.07/16.12 uA at pc = 0, 20.08/20.13 at pc = 1, 75.91/75.90 at pc = 15 at typical
 *   (16.01/16.06, 20.00/20.05, 75.43/75.56 slow; 16.13/16.18, 20.16/20.21, 76.35/76.23 fast); up/dn mismatch
 *   within 0.32% at vcm and within 2.8% over vcm +- 0.2 V (pc = 0 at fast, vcm - 0.2 V; 1.95 typical, 1.88 slow);
-*   the cell of 6ba2484 held at vcm read 2.5, 4.7 and 2.2% and over the range 11.2, 10.7, 14.7%.
-* Figures (pump bench): in the commit that follows this netlist's.
-* HBTs: none. Power: in the figures above.
+*   the earlier cell in the pump bench's held runs of 2026-12-19 read 2.5, 4.7 and 2.2% at vcm and 11.2, 10.7 and
+*   14.7% over the range.
+* Figures (pump bench, `signoff sim signoff/opphase.toml pump --corner X`, 2026-12-21, schematic, this netlist as
+*   committed in c37527c; typical / slow / fast). pump_trim's trim_err_pct 0.55 / 0.61 / 0.94 (pc = 1, 2, 1, each
+*   positive; the cell of 6ba2484 read 8.59 / 7.35 / 11.86, the same day); pump_match's mismatch_pct 1.29 / 0.87 /
+*   2.19 (cp_int at vint 0.6 V, -1.29; cp_int at 0.3 V, -0.87; cp_prop at pc = 0, +2.19), cp_prop's own largest
+*   +1.12 / +0.78 / +2.19 (each at pc = 0; 6ba2484: -3.49 at slow, pc = 0). Up and dn currents into lf as the pfd
+*   pulses them (charge per pulse over 1 ns of width): pc = 0 15.36/15.19, 14.61/14.49, 16.55/16.19 uA; pc = 8
+*   46.10/45.75, 43.75/43.67, 49.59/48.61 uA; pc = 15 72.83/72.45, 69.14/69.12, 78.33/76.71 uA (ip_pcN_up_ua,
+*   ip_pcN_dn_ua; pc = 1, 2, 4 there too). They sit below the static test's by the drain charge above (about 3%)
+*   and by the bias block's current at the corner, which cp_int's pulsed mean follows as well (20.04 / 18.49 /
+*   22.30 uA at vint 0.6 V against its 20). Hold: vprop within 0.43 mV of vcm (0.88, 0.16) after 88 ns of up held
+*   high under hold (hold_vprop_mv). Steering: prop_steer_skew_ps 3.94 / 5.58 / 3.39, prop_drive_ps 50.2 / 73.0 /
+*   36.9. CPU time of the three runs 607 / 613 / 502 s (user time of the signoff command, 8 cores carrying about
+*   ten runs).
+* HBTs: none. Power: 93 uW from vdd12 at typical and pc = 8 with the pfd pulsing each cycle (82 slow, 108 fast;
+*   the pump bench's p_cpp_uw, the runs above; 91, 78, 111 with the cell of 6ba2484), the 10 uA of the bias diode
+*   and the cascode gates' two 2 uA branches included.
 * Junctions: as/ad/ps/pd from the kit's layout rule (single finger; m = k for k units).
 * Wire loads (estimate, 0.1 fF/um): ps and ns run past 38 cascodes, 30 um: 3 fF each; pa and na (the fixed
 *   part's source and sink drains) 30 um: 3 fF; vbn and vbp to every unit's gate switch, 50 um: 5 fF; vcp and
