@@ -15,7 +15,9 @@
 * internal reset (rst above vdd/2) then. reset_delay_ps: the width of the up-and-dn overlap pulse with the
 * inputs in phase (cycle 6), from the later of the two rising vdd/2 crossings to the earlier falling one: the
 * time both pumps are on at zero phase error, for the loop model. skew_ps: the largest time between the
-* vdd/2 crossings of up and upb, and of dn and dnb, on either edge, in phase.
+* vdd/2 crossings of up and upb, and of dn and dnb, on either edge, in phase. ref_up_ps and fb_dn_ps: in
+* phase (cycle 6), ref's rising vdd/2 crossing at the pfd's pin to up's, and fb's to dn's (the pfd's clock to
+* output delay, for the loop model's flip-flops).
 * Run 2 (frequency detector): ref at 100 MHz, fb at 80 MHz, then ref at 80 MHz and fb at 100 MHz, 130 ns
 * each: fd_ref_fast_pct and fd_fb_fast_pct are the mean of up less the mean of dn from 50 to 130 ns,
 * in % of vdd (positive: the pfd asks for more frequency).
@@ -186,9 +188,12 @@ if td3 < toff
   let toff = td3
 end
 let reset_delay_ps = (toff - ton)*1e12
+let ref_up_ps = (tu1 - tr6)*1e12
+let fb_dn_ps = (td1 - tf6)*1e12
 meas tran ipfd avg i(vsf) from=10n to=120n
 let p_pfd_uw = ipfd*v(vdd12)[0]*1e6
 print lin_err_ps dead_zone_ps up_ps dn_ps reset_ps reset_delay_ps skew_ps p_pfd_uw
+print ref_up_ps fb_dn_ps
 print err_m2000_ps err_m1000_ps err_m500_ps err_m100_ps err_m10_ps err_0_ps err_p10_ps err_p100_ps err_p500_ps err_p1000_ps err_p2000_ps
 set sv_lin = "$&lin_err_ps"
 * ---- run 2: frequency detector
