@@ -1,11 +1,16 @@
 """The closed loop's response measured in the model: small phase tones on the reference, the ring's phase at each.
 
 Method. From the locked state, the reference's phase carries TONES at once (each AMP_S of the reference's
-time, about 5.8 degrees at 100 MHz: the PFD and pumps stay linear), 0.5 to 5 MHz, all whole multiples of 0.25 MHz,
-so that a window of 4 us holds whole periods of every one. The ring's phase (the model's pherr, in ring cycles, over
-N: cycles of the reference) is read once a reference cycle, 1 ns before each nominal edge, over the window. A
-least-squares fit of a sine and a cosine at every tone, with a line for what is left of the settling, gives each
-tone's phasor in the output; over the reference's phasor it is the closed loop H(f) at that tone.
+time, about 5.8 degrees at 100 MHz), 0.25 to 5 MHz, all whole multiples of 0.25 MHz, so that the window of 8 us
+holds whole periods of every one (two of the lowest). The lowest, 0.25 MHz, lies below the response's peak (near
+0.5 to 1 MHz in every run so far), so that the fitted peak lies between measured points; a fit whose peak comes
+below the lowest tone is refused. The ring's phase (the model's pherr, in ring cycles, over N: cycles of the
+reference) is read once a reference cycle, 1 ns before each nominal edge, over the window. A least-squares fit of
+a sine and a cosine at every tone, with a line for what is left of the settling, gives each tone's phasor in the
+output; over the reference's phasor it is the closed loop H(f) at that tone.
+
+Linearity: a second run with every tone at LIN_AMP_S (twice AMP_S) must give the same |H| at LIN_TONE_HZ (the
+tone below the peak) within LIN_TOL_DB (linearity()); otherwise the figures are refused.
 
 The -3 dB bandwidth and the peaking are read from the loop form fitted to those points:
     G(s) = e^(-s D) (k_i / s + k_p / (1 + s tau)) / s,   H = G / (1 + G)
@@ -20,14 +25,21 @@ import numpy as np
 
 N = 20
 F_REF = 100e6
-TONES_HZ = (0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.0e6, 5.0e6)
+TONES_HZ = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.0e6, 5.0e6)
 # 160 ps: the model's own disturbance (the edges' quantization on its time steps, the pumps' mismatch) is a few
 # ps whatever the tones, so at 80 ps the points scattered by up to 6.5% of |H| about the loop form (typical, the
 # ring with its bottom-plate resistors, 2026-12-20) and 40 ps doubled that; at 160 ps and 240 ps the fits
 # missed by 0.9 to 2.0% and gave bandwidths within 0.6% of each other (docs/failures/model-tone-amplitude.md)
 AMP_S = 160e-12
-WINDOW_S = 4e-6
+WINDOW_S = 8e-6
 FIT_LIMIT = 0.05
+# the linearity check: the tone below the peak, the second run's amplitude, and the largest difference of its |H|
+# there. 0.1 dB: a tenth of the peaking's typical size and 7% of the peaking row's 1.5 dB; 160 and 320 ps gave
+# |H| 0.04 dB apart at 0.25 MHz with the logic bench's typical set (the model bench with --params
+# sim/logic_params.inc, 2026-12-21, model), a part of which is the model's own disturbance (above)
+LIN_TONE_HZ = 0.25e6
+LIN_AMP_S = 2 * AMP_S
+LIN_TOL_DB = 0.1
 
 
 class LoopError(ValueError):
@@ -114,6 +126,31 @@ def bandwidth(p, f_lo=1e4, f_hi=1e8, points=20000):
     return 10 ** ((lo + hi) / 2), max(0.0, 20 * math.log10(mag.max()))
 
 
+def peak(p, f_lo=1e4, f_hi=1e8, points=20000):
+    """(frequency in Hz, peaking in dB) of the largest |H| of the loop form p; (None, 0) when |H| never exceeds 1."""
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
+    mag = np.abs(loop_h(f, p))
+    k = int(np.argmax(mag))
+    if mag[k] <= 1:
+        return None, 0.0
+    return float(f[k]), float(20 * math.log10(mag[k]))
+
+
+def linearity(res_a, res_b, f=LIN_TONE_HZ, tol_db=LIN_TOL_DB):
+    """|H| at tone f of run b less that of run a, in dB (two runs' measure() dicts at two amplitudes); raises
+    LoopError when it is over tol_db in size or a run lacks the tone."""
+    def at(res):
+        hit = [db for fr, db in res["points"] if abs(fr - f) < 1e-3 * f]
+        if len(hit) != 1:
+            raise LoopError(f"a tone run has no point at {f / 1e6:g} MHz")
+        return hit[0]
+    diff = at(res_b) - at(res_a)
+    if not math.isfinite(diff) or abs(diff) > tol_db:
+        raise LoopError(f"|H| at {f / 1e6:g} MHz moves by {diff:.3g} dB between the two tone amplitudes "
+                        f"(more than {tol_db:g} dB: the loop is not linear there)")
+    return diff
+
+
 def sample_before_edges(t, x, first_edge, t0, t1, f_ref=F_REF, before=1e-9):
     """(times, values) of x 'before' ahead of each nominal reference edge first_edge + k / f_ref in [t0, t1]."""
     t, x = np.asarray(t, float), np.asarray(x, float)
@@ -136,6 +173,10 @@ def measure(t, pherr, tone_list, t_mod, first_edge, t0, t1):
     p, misfit = fit(freqs, h)
     if misfit > FIT_LIMIT:
         raise LoopError(f"the loop form misses a measured point by {100 * misfit:.3g}% of |H|")
-    bw, peak = bandwidth(p)
-    return {"bw_hz": bw, "peaking_db": peak, "misfit": misfit, "fit": p,
+    bw, peaking = bandwidth(p)
+    f_peak, _ = peak(p)
+    if f_peak is not None and f_peak <= freqs.min():
+        raise LoopError(f"the fitted response peaks at {f_peak / 1e6:.3g} MHz, at or below the lowest tone "
+                        f"({freqs.min() / 1e6:g} MHz): no measured point lies below the peak")
+    return {"bw_hz": bw, "peaking_db": peaking, "peak_hz": f_peak, "misfit": misfit, "fit": p,
             "points": [(f, 20 * math.log10(abs(x))) for f, x in zip(freqs, h)]}

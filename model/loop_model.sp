@@ -9,7 +9,8 @@
 *   bias: ladder, the bias bench's sixteen tap voltages, the force switch's Thevenin resistance and
 *     its off leakage, and vcm behind its Thevenin resistance
 *   pfd: XSPICE tri-state PFD (two flip-flops reset by their AND) whose up-and-dn overlap at zero phase
-*     error is the pfd bench's reset delay
+*     error is the pfd bench's reset delay and whose clock-to-output delay is the mean of the bench's ref to
+*     up and fb to dn; cp_int's overlap current (iov) sets its static offset to the pump bench's
 *   cml_div2, cml_div2, cml2cmos, div5: XSPICE dividers 2 x 2 x 5 (d_fdiv) and a buffer, each with the
 *     stage delay of the divider chain's deck
 *   ref2cml, mpd_sampler x10: XSPICE flip-flops clocked by the reference, q_k from sampler k's input
@@ -29,10 +30,15 @@ Nosc vint vprop vcm b0 b1 b2 en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 pherr fghz m_ring
 Npmp upa dna hold pc0 pc1 pc2 pc3 vint vprop vcm m_pumps
 .model m_pumps pumps_lf vlog={m_vlog} iiu3={m_iiu3} iiu6={m_iiu6} iiu9={m_iiu9}
 + iid3={m_iid3} iid6={m_iid6} iid9={m_iid9} ileak={m_ileak}
++ iov3={m_iov3} iov6={m_iov6} iov9={m_iov9}
 + ipu0={m_ipu0} ipu1={m_ipu1} ipu2={m_ipu2} ipu4={m_ipu4} ipu8={m_ipu8}
 + ipd0={m_ipd0} ipd1={m_ipd1} ipd2={m_ipd2} ipd4={m_ipd4} ipd8={m_ipd8}
 + cint={m_cint} rp={m_rp} cp={m_cp}
 
+* vcm's rcm and ccm are design values (docs/model.md, Structure): the bias block's divider of two 4.0 kOhm rppd
+* and its 10 pF cap_cmim, as its header gives them. The ring reads vprop - vcm, which cp_prop's current sets
+* across rp || cp alone, so vcm's impedance moves vprop and vcm together and enters no figure but vprop's
+* compliance, 0.15 V or more away
 Nlad frc tap0 tap1 tap2 tap3 vint vcm m_ladder
 .model m_ladder ladder vlog={m_vlog} rth={m_rth} ioff={m_ioff} vcmv={m_vcm} rcm=2e3 ccm=10e-12
 + vt_0={m_vt_0} vt_1={m_vt_1} vt_2={m_vt_2} vt_3={m_vt_3} vt_4={m_vt_4} vt_5={m_vt_5} vt_6={m_vt_6}

@@ -209,9 +209,11 @@ def compile_va(folder):
 
 
 def deck(folder, params, controller, t_end, t_print=1e-9, t_max=50e-12, ics=None, ph0=0.0, title="loop model",
-         codes=False):
+         codes=False, averages=()):
     """The run deck's text. controller: deck lines (standin or logic_section). ics: {node: volts}; ph0: the
-    ring's phase at t = 0 (cycles)."""
+    ring's phase at t = 0 (cycles). averages: [(name, node, t0, t1)], each the mean of v(node) over t0 .. t1 on
+    the simulator's own time points (before the waveforms go onto the print grid), printed as `name = value`
+    (run_averages reads them back)."""
     osdi = compile_va(folder)
     (Path(folder) / "params.inc").write_text(mparams.spice(params))
     lines = [f"* {title}", ".control"] + [f"pre_osdi {Path(p).name}" for p in osdi] + [".endc",
@@ -224,10 +226,26 @@ def deck(folder, params, controller, t_end, t_print=1e-9, t_max=50e-12, ics=None
     save = " ".join(f"v({n})" for n in ["fghz", "pherr", "vint", "vprop"]
                     + [n for n in FLAG_NETS + LEVEL_NETS + HOST_NETS if _drives(controller, n)]
                     + ([f"qa{k}" for k in range(10)] if codes else []))
+    meas = []
+    for name, node, t0, t1 in averages:
+        if not (re.fullmatch(r"[a-z][a-z0-9_]*", name) and 0 <= t0 < t1 <= t_end):
+            raise ModelError(f"an average {name} over {t0:.4g} .. {t1:.4g} s does not fit the run")
+        meas += [f"meas tran {name}_m avg v({node}) from={t0:.12g} to={t1:.12g}", f"let {name} = {name}_m",
+                 f"print {name}"]
     lines += [".option method=trap", ".control", "set num_threads=1",
-              f"tran {t_print:.6g} {t_end:.12g} 0 {t_max:.6g} uic", f"linearize {save}",
+              f"tran {t_print:.6g} {t_end:.12g} 0 {t_max:.6g} uic"] + meas + [f"linearize {save}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {save}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_averages(folder, names):
+    """{name: value} of the averages (deck's `averages`) that a run in folder printed; raises ModelError when one
+    is missing (a failed meas prints none)."""
+    figs = mparams.figures((Path(folder) / "run.log").read_text(errors="replace"))
+    missing = [n for n in names if n not in figs]
+    if missing:
+        raise ModelError(f"{folder}: the run printed no {' '.join(missing)} (see run.log)")
+    return {n: figs[n] for n in names}
 
 
 def _drives(controller, net):

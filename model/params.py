@@ -12,8 +12,11 @@ ParamError: the model never runs on a guessed value.
     point: the proportional path moves the ring as rprop volts of vint per volt of vprop - vcm.
   pump (benches/pump.sp): cp_int's up and dn currents at vint 0.3, 0.6, 0.9 V; cp_prop's up and dn currents at
     pc = 0 and with each bit alone (a bit's weight is its code's current less pc = 0's); the integral pump's
-    hold leakage (mV/us on lf's C_int) as a current.
-  pfd (benches/pfd.sp): the up-and-dn overlap at zero phase error (reset_delay_ps).
+    hold leakage (mV/us on lf's C_int) as a current; and cp_int's static phase offset with the real pfd at vint
+    0.3, 0.6, 0.9 V (offset_0pN_ps), as the current that the model's integral pump adds while up and dn are
+    both on (overlap_current): with it the model's pfd and pump settle where the bench's do.
+  pfd (benches/pfd.sp): the up-and-dn overlap at zero phase error (reset_delay_ps) and the clock-to-output
+    delays ref to up and fb to dn (ref_up_ps, fb_dn_ps), whose mean is the model's flip-flops' clock delay.
   bias (benches/bias.sp): the sixteen tap voltages, vcm, the forced node's 30 mV settling time (to 1 mV: ln 30
     time constants on C_int, which gives the ladder's Thevenin resistance with the force switch) and the
     switch's off leakage (mV over 20 us on C_int).
@@ -31,6 +34,8 @@ V_CENTRE = 0.6
 BANDS = 8
 TAPS = 16
 TAP_SETTLE_STEPS = 30.0          # the bias bench's tap step (30 mV) over the 1 mV it settles to
+PFD_RAMP = 20e-12                # the model pfd's dac_bridge edges (loop_model.sp, m_pfdac t_rise and t_fall)
+PFD_FF_RISE = 1e-12              # the model pfd's flip-flops' rise_delay (loop_model.sp, m_pfff)
 
 
 class ParamError(ValueError):
@@ -128,8 +133,35 @@ def ring_curves(params):
 
 # ---- pumps, pfd, bias, divider, lf ------------------------------------------------------------------------
 
-def pump_params(figs, cint):
-    """cp_int's and cp_prop's currents (A) and the integral pump's hold leakage (A, into vint) from the pump bench."""
+def overlap_area(t_ov, e, ramp=PFD_RAMP, step=0.01e-12):
+    """(up's width, dn's width, the integral of up x dn) in s over one comparison of the model's pfd, its outputs
+    as the pumps read them (shares 0..1 with linear edges of `ramp`, model/va/pumps_lf.va): up's half-level
+    rise at 0, dn's at e (fb late by e > 0), both falling t_ov after the later of the two."""
+    if not (t_ov > ramp and abs(e) < t_ov):
+        raise ParamError(f"an overlap of {t_ov * 1e12:.4g} ps with an offset of {e * 1e12:.4g} ps is out of range")
+    t_fall = max(0.0, e) + t_ov
+    t = np.arange(min(0.0, e) - ramp, t_fall + ramp + step, step)
+
+    def share(t_rise):
+        return np.clip(np.minimum((t - t_rise) / ramp, (t_fall - t) / ramp) + 0.5, 0.0, 1.0)
+    u, d = share(0.0), share(e)
+    return float(np.trapezoid(u, t)), float(np.trapezoid(d, t)), float(np.trapezoid(u * d, t))
+
+
+def overlap_current(i_up, i_dn, offset, t_ov, ramp=PFD_RAMP):
+    """The current (A, into vint) that the model's integral pump adds while up and dn are both on, so that its
+    charge per comparison is zero with fb late by `offset` (s): the pump bench's static offset, where the real
+    pfd and cp_int put no net charge on vint. With none (0 A) the model would settle where its up and dn
+    currents' mismatch over the overlap puts it, which leaves out what the bench's offset holds besides (the
+    pumps' switching charge, the pfd's own skew between ref to up and fb to dn)."""
+    w_up, w_dn, both = overlap_area(t_ov, offset, ramp)
+    return -(i_up * w_up - i_dn * w_dn) / both
+
+
+def pump_params(figs, cint, overlap):
+    """cp_int's and cp_prop's currents (A), the integral pump's hold leakage (A, into vint) and its overlap
+    currents (A, at vint 0.3, 0.6, 0.9 V: overlap_current from the bench's static offsets and the pfd's overlap
+    `overlap`, s) from the pump bench."""
     out = {}
     for tag, v in (("3", "0p3"), ("6", "0p6"), ("9", "0p9")):
         out[f"iiu{tag}"] = need(figs, f"ii_{v}_up_ua", "pump") * 1e-6
@@ -143,15 +175,27 @@ def pump_params(figs, cint):
         if key.startswith("ii") and value <= 0:
             raise ParamError(f"pump bench: {key} is not positive ({value:.4g} A)")
     out["ileak"] = need(figs, "hold_leak_mv_us", "pump") * 1e-3 / 1e-6 * cint
+    for tag, v in (("3", "0p3"), ("6", "0p6"), ("9", "0p9")):
+        offset = need(figs, f"offset_{v}_ps", "pump") * 1e-12
+        out[f"iov{tag}"] = overlap_current(out[f"iiu{tag}"], out[f"iid{tag}"], offset, overlap)
     return out
 
 
 def pfd_params(figs):
-    """The pfd's reset delay: the buffer delay that makes the model's up-and-dn overlap the bench's."""
+    """The model pfd's delays from the pfd bench: the reset buffer's (pfd_rst) that makes its up-and-dn overlap
+    the bench's, and its flip-flops' clock delay (pfd_ck) that makes its ref-to-up and fb-to-dn delay the mean of
+    the bench's two, less what the model adds after the clock (the flip-flop's rise delay and half of the
+    bridge's edge, at which the pumps see the output cross half of vlog)."""
     overlap = need(figs, "reset_delay_ps", "pfd") * 1e-12
     if not 20e-12 < overlap < 2e-9:
         raise ParamError(f"pfd bench: reset_delay_ps {overlap * 1e12:.4g} is out of 20 .. 2000 ps")
-    return {"pfd_rst": overlap - 10e-12, "pfd_ck": 20e-12, "pfd_overlap": overlap}
+    up = need(figs, "ref_up_ps", "pfd") * 1e-12
+    dn = need(figs, "fb_dn_ps", "pfd") * 1e-12
+    ck = (up + dn) / 2 - PFD_FF_RISE - PFD_RAMP / 2
+    if not (0 < ck < 1e-9 and up > 0 and dn > 0):
+        raise ParamError(f"pfd bench: ref_up_ps {up * 1e12:.4g} and fb_dn_ps {dn * 1e12:.4g} leave the model's "
+                         f"flip-flops a clock delay of {ck * 1e12:.4g} ps, out of 0 .. 1000 ps")
+    return {"pfd_rst": overlap - 10e-12, "pfd_ck": ck, "pfd_overlap": overlap, "pfd_skew": up - dn}
 
 
 def bias_params(figs, cint):
@@ -198,7 +242,7 @@ REQUIRED = (["rprop", "vlo", "vhi", "vlog", "cint", "rp", "cp", "rth", "ioff", "
              "dly_d2a", "dly_d2b", "dly_c2c", "dly_d5", "div5_high", "mpd_q"]
             + [f"c{i}_{b}" for b in range(BANDS) for i in range(3)]
             + [f"vt_{k}" for k in range(TAPS)]
-            + [f"ii{s}{v}" for s in "ud" for v in "369"]
+            + [f"ii{s}{v}" for s in "ud" for v in "369"] + [f"iov{v}" for v in "369"]
             + [f"ip{s}{b}" for s in "ud" for b in (0, 1, 2, 4, 8)])
 
 

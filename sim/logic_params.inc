@@ -6,7 +6,10 @@
 *   lf (cint, rp, cp): sim/lf.sp; divider (dly_*, div5_high): sim/divchain.sp;
 *   ladder (vt_0 .. vt_15): the architecture page's design voltages, vdd12 x (0.3125 + 0.025 k) at 1.2 V, with
 *     rth 1.90 kOhm (a 0.45 us 30 mV settling) and no off leakage: the bias bench printed no taps then;
-*   pfd (pfd_rst): a 150 ps overlap; mpd_q: the model's 0.7 ns.
+*   pfd (pfd_rst): a 150 ps overlap, and the flip-flops' clock delay pfd_ck 20 ps; mpd_q: the model's 0.7 ns;
+*   iov3, iov6, iov9 (the integral pump's added current while up and dn are both on, model/params.py): 0, as
+*     the model had it when this set was made (its static offset then comes from the pumps' up and dn
+*     currents over the overlap alone): the pump run of this set is not at hand for its offsets.
 * The logic's behaviour, not these values, is what the bench judges; the bench model measures every value anew
 * at each corner.
 .param m_c0_0 = 3346498091
@@ -48,6 +51,9 @@
 .param m_iiu9 = 1.957376e-05
 .param m_ileak = -2.320331013e-10
 .param m_ioff = 0
+.param m_iov3 = 0
+.param m_iov6 = 0
+.param m_iov9 = 0
 .param m_ipd0 = 1.78735e-05
 .param m_ipd1 = 4.36688e-06
 .param m_ipd2 = 8.70654e-06

@@ -13,10 +13,13 @@ header and cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it works in $SIGNOFF_D
    bench's tuning curves at the bias bench's tap voltages), holdover_pct (the largest drift of the ring's
    100 ns mean frequency from its locked value over the 20 us after the reference's last edge; the logic
    holds the pumps when it flags the loss). coldstart_cpu_s: the CPU seconds the simulator took to reach the
-   lock flag (sampled at its progress reports).
+   lock flag (sampled at its progress reports). static_err_ps: the pfd's static phase error while locked (fb
+   late positive), up's mean width less dn's over the STATIC_EDGES reference periods before the last rising edge.
 3. Closed loop (model/closedloop.py): a run of the model with the stand-in controller at the band and pc that
    the logic chose, from the locked state of run 2 (vint, vprop and the ring's phase at the reference edges),
-   with phase tones on the reference. Figures: bw_mhz, peaking_db, and each tone's |H| (tone_KHZ_db).
+   with phase tones on the reference, 0.25 to 5 MHz, the lowest below the response's peak. Figures: bw_mhz,
+   peaking_db, peak_mhz, and each tone's |H| (tone_KHZ_db); a second run with the tones at twice their
+   amplitude must give |H| at 0.25 MHz within closedloop.LIN_TOL_DB (lin_diff_db), or the figures are refused.
 Exits non-zero when a simulation fails or a figure can't be measured (the figures that were measured are
 printed first).
 """
@@ -41,7 +44,13 @@ RST_RELEASE = 100e-9
 FIRST_EDGE = 10e-9
 T_STOP = 16.005e-6          # after the reference's falling edge at 16.005 us minus a quarter period
 HOLD_S = figures.HOLD_S
-MPD_Q = 0.7e-9              # samplers' clock-to-q (ref2cml and mpd_sampler), a model value: see docs/model.md
+# the samplers' clock-to-q, a design value (docs/model.md, Structure): the sampler bench's q_delay_ns at typical
+# (0.69 ns; 0.93 slow, 0.51 fast: signoff sim, 2026-12-20, schematic). The logic takes q on both edges of fb
+# (clk): locked, fb's rising edge comes within picoseconds of the reference's and the falling one 5 ns after it,
+# so any clock-to-q from a few ps to some 4.5 ns gives the logic the same samples; unlocked (the band search), it
+# moves the edge at which a new code is first taken by at most one, the same for the start and the end of a
+# reading. No figure moves with it over the corners' 0.51 to 0.93 ns, so no bench is run for it
+MPD_Q = 0.7e-9
 TONE_SETTLE = 3e-6
 
 
@@ -49,8 +58,8 @@ TONE_SETTLE = 3e-6
 # the others in turn on the rest, so that the bench takes about the ring bench's time and the model's
 BLOCK_WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "3"))
 BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
-              ("pump", "benches/pump.sp", []),
-              ("pfd", "benches/pfd.sp", ["reset_delay_ps"]),
+              ("pump", "benches/pump.sp", ["offset_0p3_ps", "offset_0p6_ps", "offset_0p9_ps"]),
+              ("pfd", "benches/pfd.sp", ["reset_delay_ps", "ref_up_ps", "fb_dn_ps"]),
               ("bias", "benches/bias.sp", []),
               ("lf", "sim/lf.sp", ["lf_cint_pf", "lf_rp_kohm", "lf_cp_pf"]),
               ("divchain", "sim/divchain.sp", [])]
@@ -76,8 +85,8 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     p = {"vlog": vlog, "mpd_q": MPD_Q}
     p.update(mparams.lf_params(figs["lf"]))
     p.update(mparams.ring_params(b / "ring" / "ring_table.txt", b / "ring" / "ring_prop.txt"))
-    p.update(mparams.pump_params(figs["pump"], p["cint"]))
     p.update(mparams.pfd_params(figs["pfd"]))
+    p.update(mparams.pump_params(figs["pump"], p["cint"], p["pfd_overlap"]))
     p.update(mparams.bias_params(figs["bias"], p["cint"]))
     p.update(mparams.divider_params(chain.delays(b / "divchain" / "divchain.txt", vlog)))
     log(f"block benches: {time.monotonic() - start:.0f} s in all")
@@ -133,21 +142,52 @@ def supply_v():
                                  "comes from signoff") from None
 
 
+STATIC_EDGES = 100          # the static error's span: this many reference periods before the last rising edge
+
+
+def static_span(rises, edges=STATIC_EDGES):
+    """(t0, t1): the last `edges` whole reference periods before the last rising edge, from mid-period to
+    mid-period (the pfd's pulses, at the rising edges, lie inside it whole)."""
+    rises = np.asarray(rises, float)
+    if len(rises) < edges + 1:
+        raise figures.FigureError(f"the run has {len(rises)} reference edges, fewer than {edges + 1}")
+    half = 0.5 / loopmodel.F_REF
+    return float(rises[-edges - 1] - half), float(rises[-1] - half)
+
+
+def static_error(up_mean, dn_mean, vlog, f_ref=loopmodel.F_REF):
+    """The pfd's static phase error (s, fb late positive) from its up and dn outputs' means over whole reference
+    periods: the mean width of up less that of dn (the model's pfd clocks ref and fb alike)."""
+    if not vlog > 0:
+        raise figures.FigureError(f"vlog {vlog:.4g} V is not positive")
+    return (up_mean - dn_mean) / vlog / f_ref
+
+
 def cold_start(folder, p, log, t_stop=T_STOP, hold_s=HOLD_S, host_ops=()):
-    """Run the cold start with the logic; returns (data, cpu seconds to each simulated time, the last edge)."""
+    """Run the cold start with the logic; returns (data, cpu seconds to each simulated time, the last edge). The
+    run also prints its pfd outputs' means over static_span (cold_static reads them)."""
     t_end = t_stop + hold_s + 0.3e-6
     rises, falls = loopmodel.reference_edges(t_end, first=FIRST_EDGE, t_stop=t_stop)
+    t0, t1 = static_span(rises)
     ctl = loopmodel.logic_section(folder, p["vlog"], RST_RELEASE, host_ops)
     text = loopmodel.deck(folder, p, ctl, t_end, ics={"vint": 0.0, "vprop": p["vcm"], "vcm": p["vcm"]},
-                          title="loop model: cold start with the logic")
+                          title="loop model: cold start with the logic",
+                          averages=[("static_up", "upa", t0, t1), ("static_dn", "dna", t0, t1)])
     data, sec, progress = loopmodel.run(folder, text, t_end, rises, falls, progress=True)
     log(f"cold start run: {sec:.0f} s wall, {progress[-1][1]:.0f} s CPU for {t_end * 1e6:.3g} us")
     return data, progress, float(rises[-1])
 
 
-def tone_run(folder, p, band, pc, state, log):
-    """The closed loop's response with the stand-in at (band, pc) from the locked state; returns measure()'s dict."""
-    tl = closedloop.tones()
+def cold_static(folder, vlog):
+    """The static phase error (s, fb late positive) of the cold start run in folder, over its static_span."""
+    av = loopmodel.run_averages(folder, ["static_up", "static_dn"])
+    return static_error(av["static_up"], av["static_dn"], vlog)
+
+
+def tone_run(folder, p, band, pc, state, log, amp_s=closedloop.AMP_S):
+    """The closed loop's response with the stand-in at (band, pc) from the locked state, every tone amp_s (s);
+    returns measure()'s dict."""
+    tl = closedloop.tones(amp_s)
     t0, t1 = TONE_SETTLE, TONE_SETTLE + closedloop.WINDOW_S
     t_end = t1 + 0.2e-6
     c = state["ph0"] % figures.N
@@ -344,6 +384,7 @@ def main(argv=None):
     try:
         run = folder / "coldstart"
         data, progress, last_edge = cold_start(run, p, log)
+        e_static = cold_static(run, vlog)
         t_lock = figures.lock_time(data, RST_RELEASE, vlog) + RST_RELEASE
         print(f"lock_time_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
         cpu = cpu_at(progress, t_lock)
@@ -363,6 +404,7 @@ def main(argv=None):
         hold_pct, f_lock = figures.holdover(data, last_edge, held[0])
         print(f"locked_ghz = {f_lock / 1e9:.6g}")
         print(f"holdover_pct = {hold_pct:.4g}")
+        print(f"static_err_ps = {e_static * 1e12:.4g}")
         state = figures.locked_state(data, last_edge - 2e-6, last_edge - 0.1e-6, FIRST_EDGE)
     except (loopmodel.ModelError, figures.FigureError, waves.WaveError) as error:
         print(f"model: cold start: {error}", file=sys.stderr)
@@ -374,6 +416,14 @@ def main(argv=None):
         for f, db in res["points"]:
             print(f"tone_{f / 1e3:.0f}khz_db = {db:.4g}")
         print(f"fit_misfit_pct = {100 * res['misfit']:.3g}")
+        lin = tone_run(folder / "tones_lin", p, band, pc, state, log, amp_s=closedloop.LIN_AMP_S)
+        print(f"lin_tone_{closedloop.LIN_TONE_HZ / 1e3:.0f}khz_db = "
+              f"{dict(lin['points'])[closedloop.LIN_TONE_HZ]:.4g}")
+        print(f"lin_bw_mhz = {lin['bw_hz'] / 1e6:.4g}")
+        print(f"lin_peaking_db = {lin['peaking_db']:.4g}")
+        print(f"lin_diff_db = {closedloop.linearity(res, lin):.3g}")
+        if res["peak_hz"] is not None:
+            print(f"peak_mhz = {res['peak_hz'] / 1e6:.4g}")
         print(f"bw_mhz = {res['bw_hz'] / 1e6:.4g}")
         print(f"peaking_db = {res['peaking_db']:.4g}")
     except (loopmodel.ModelError, closedloop.LoopError, waves.WaveError) as error:

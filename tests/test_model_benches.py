@@ -69,3 +69,20 @@ def test_the_supply_comes_from_signoff_or_the_bench_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(mp.ParamError, match="unset"):
         mb.supply_v()
+
+
+def test_static_span_is_whole_periods_before_the_last_edge():
+    rises = 10e-9 + 10e-9 * np.arange(150)
+    t0, t1 = mb.static_span(rises)
+    assert t1 == pytest.approx(rises[-1] - 5e-9) and t1 - t0 == pytest.approx(1e-6)
+    with pytest.raises(mb.figures.FigureError):
+        mb.static_span(rises[:100])
+
+
+def test_static_error_is_up_width_less_dn_width():
+    # up 160 ps and dn 150 ps wide each 10 ns period at 1.2 V: fb late by 10 ps; swapped, early by 10 ps
+    up, dn = 1.2 * 160e-12 / 10e-9, 1.2 * 150e-12 / 10e-9
+    assert mb.static_error(up, dn, 1.2) == pytest.approx(10e-12)
+    assert mb.static_error(dn, up, 1.2) == pytest.approx(-10e-12)
+    with pytest.raises(mb.figures.FigureError):
+        mb.static_error(up, dn, 0.0)

@@ -104,3 +104,55 @@ def test_check_log_fails_on_errors_and_counts_small_reversals():
         lm.check_log(small + "Error: measure failed\n")
     with pytest.raises(lm.ModelError):
         lm.check_log("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_measure_refuses_a_fit_without_a_tone_below_its_peak():
+    # the design loop peaks near 0.6 MHz (|H| rises from 0.25 to 0.5 MHz there); tones from 1 MHz up have none
+    # below the peak
+    _, form = design_form()
+    f_peak, peaking = cl.peak(form)
+    assert 0.25e6 < f_peak < 1.0e6 and peaking > 0.5
+    t, pherr = synthetic(form)
+    high = [(f, a) for f, a in cl.tones() if f >= 1.0e6]
+    out = 0.3 * np.ones_like(t)
+    for f, a in high:
+        h = cl.loop_h(f, form)
+        out = out + abs(h) * a * cl.F_REF * np.sin(2 * math.pi * f * (t - 0.3e-6) + np.angle(h))
+    with pytest.raises(cl.LoopError, match="below the peak"):
+        cl.measure(t, out * cl.N, high, 0.3e-6, 10e-9, 3e-6, 7e-6)
+    res = cl.measure(t, pherr, cl.tones(), 0.3e-6, 10e-9, 3e-6, 7e-6)
+    assert res["peak_hz"] == pytest.approx(f_peak, rel=0.05)
+
+
+def test_peak_of_a_loop_without_peaking_is_none():
+    # a first-order loop k/(s + k): |H| never above 1
+    assert cl.peak((1e6, 1e6, 1e-12, 1e-12))[1] < 0.01
+
+
+def test_linearity_compares_the_tone_below_the_peak_in_both_orders():
+    a = {"points": [(0.25e6, 0.40), (0.5e6, 0.80)]}
+    b = {"points": [(0.25e6, 0.45), (0.5e6, 2.00)]}
+    assert cl.linearity(a, b) == pytest.approx(0.05)
+    assert cl.linearity(b, a) == pytest.approx(-0.05)
+    c = {"points": [(0.25e6, 0.55), (0.5e6, 0.80)]}
+    with pytest.raises(cl.LoopError, match="not linear"):
+        cl.linearity(a, c)
+    with pytest.raises(cl.LoopError, match="not linear"):
+        cl.linearity(c, a)
+    with pytest.raises(cl.LoopError, match="no point"):
+        cl.linearity(a, {"points": [(0.5e6, 0.8)]})
+
+
+def test_deck_averages_go_before_the_print_grid(tmp_path, monkeypatch):
+    monkeypatch.setattr(lm, "compile_va", lambda folder: [tmp_path / "x.osdi"])
+    p = {name: 1.0 for name in lm.mparams.REQUIRED}
+    text = lm.deck(tmp_path, p, [], 2e-6, averages=[("static_up", "upa", 1e-6, 1.5e-6)])
+    lines = text.splitlines()
+    k = lines.index("meas tran static_up_m avg v(upa) from=1e-06 to=1.5e-06")
+    assert lines[k - 1].startswith("tran ") and lines[k + 3].startswith("linearize")
+    with pytest.raises(lm.ModelError):
+        lm.deck(tmp_path, p, [], 2e-6, averages=[("static_up", "upa", 1.5e-6, 3e-6)])
+    (tmp_path / "run.log").write_text("static_up = 1.5e-02\nstatic_dn = nan\n")
+    assert lm.run_averages(tmp_path, ["static_up"]) == {"static_up": pytest.approx(0.015)}
+    with pytest.raises(lm.ModelError, match="static_dn"):
+        lm.run_averages(tmp_path, ["static_up", "static_dn"])

@@ -68,11 +68,61 @@ def pump_figs():
         figs[f"ip_pc{code}_up_ua"] = 4.0 * (4 + code)
         figs[f"ip_pc{code}_dn_ua"] = 4.0 * (4 + code) * 1.01
     figs["hold_leak_mv_us"] = -0.5
+    # static offsets: 0 ps at 0.3 V, +30 ps at 0.6 V, -30 ps at 0.9 V (fb late positive)
+    figs.update(offset_0p3_ps=0.0, offset_0p6_ps=30.0, offset_0p9_ps=-30.0)
     return figs
 
 
+def test_overlap_area_worked_in_closed_form():
+    # linear edges of r = 20 ps about each half-level time, overlap T = 150 ps: with up and dn together the
+    # product's integral loses r/3 (two edges of t^2 / r^2, each r/3 against the r/2 a width counts); with dn
+    # an edge or more later, up is already on through dn's rise (r/2 against r/2) and only the common fall
+    # loses: T - r/6
+    w_up, w_dn, both = mp.overlap_area(150e-12, 0.0, ramp=20e-12)
+    assert (w_up, w_dn) == pytest.approx((150e-12, 150e-12), abs=1e-16)
+    assert both == pytest.approx(150e-12 - 20e-12 / 3, abs=1e-16)
+    w_up, w_dn, both = mp.overlap_area(150e-12, 30e-12, ramp=20e-12)
+    assert (w_up, w_dn) == pytest.approx((180e-12, 150e-12), abs=1e-16)
+    assert both == pytest.approx(150e-12 - 20e-12 / 6, abs=1e-16)
+    # fb early: the widths swap
+    w_up, w_dn, both = mp.overlap_area(150e-12, -30e-12, ramp=20e-12)
+    assert (w_up, w_dn) == pytest.approx((150e-12, 180e-12), abs=1e-16)
+    with pytest.raises(mp.ParamError):
+        mp.overlap_area(10e-12, 0.0, ramp=20e-12)
+
+
+def test_overlap_current_known_cases_and_sign():
+    # equal pumps, fb late by 30 ps: 20 uA x 30 ps of net up charge, taken back over 150 - 20/6 ps of overlap
+    x = mp.overlap_current(20e-6, 20e-6, 30e-12, 150e-12, ramp=20e-12)
+    assert x == pytest.approx(-20e-6 * 30e-12 / (150e-12 - 20e-12 / 6), rel=1e-6)
+    assert mp.overlap_current(20e-6, 20e-6, -30e-12, 150e-12, ramp=20e-12) == pytest.approx(-x, rel=1e-6)
+    # the mismatch's own offset, T (i_dn - i_up) / i_up = 3.75 ps: nothing to add
+    assert mp.overlap_current(20e-6, 20.5e-6, 3.75e-12, 150e-12, ramp=20e-12) == pytest.approx(0.0, abs=1e-12)
+    # no offset with dn 2.5% stronger: up's share made up over the overlap, 0.5 uA x 150 / (150 - 20/3)
+    assert mp.overlap_current(20e-6, 20.5e-6, 0.0, 150e-12, ramp=20e-12) == pytest.approx(
+        0.5e-6 * 150 / (150 - 20 / 3), rel=1e-6)
+
+
+def test_pump_params_overlap_currents_from_the_offsets():
+    p = mp.pump_params(pump_figs(), cint=70e-12, overlap=150e-12)
+    # 0.3 V: 20.0 up, 19.5 dn, no offset: dn's 0.5 uA short over the overlap
+    assert p["iov3"] == pytest.approx(-0.5e-6 * 150 / (150 - 20 / 3), rel=1e-6)
+    # 0.6 V: 21.0 up, 20.5 dn, fb 30 ps late: (21 x 180 - 20.5 x 150) uA ps over 150 - 20/6 ps
+    assert p["iov6"] == pytest.approx(-(21.0 * 180 - 20.5 * 150) / (150 - 20 / 6) * 1e-6, rel=1e-6)
+    # 0.9 V: 22.0 up, 21.5 dn, fb 30 ps early: (22 x 150 - 21.5 x 180) uA ps
+    assert p["iov9"] == pytest.approx(-(22.0 * 150 - 21.5 * 180) / (150 - 20 / 6) * 1e-6, rel=1e-6)
+    assert p["iov6"] < 0 < p["iov9"]
+
+
+def test_pump_params_missing_offset_fails():
+    figs = pump_figs()
+    del figs["offset_0p9_ps"]
+    with pytest.raises(mp.ParamError, match="offset_0p9_ps"):
+        mp.pump_params(figs, cint=70e-12, overlap=150e-12)
+
+
 def test_pump_params_bit_weights_and_leak():
-    p = mp.pump_params(pump_figs(), cint=70e-12)
+    p = mp.pump_params(pump_figs(), cint=70e-12, overlap=150e-12)
     assert p["iiu6"] == pytest.approx(21e-6) and p["iid3"] == pytest.approx(19.5e-6)
     assert p["ipu0"] == pytest.approx(16e-6)
     assert [p[f"ipu{b}"] for b in (1, 2, 4, 8)] == pytest.approx([4e-6, 8e-6, 16e-6, 32e-6])
@@ -85,7 +135,7 @@ def test_pump_params_missing_figure_fails():
     figs = pump_figs()
     del figs["ip_pc4_dn_ua"]
     with pytest.raises(mp.ParamError, match="ip_pc4_dn_ua"):
-        mp.pump_params(figs, cint=70e-12)
+        mp.pump_params(figs, cint=70e-12, overlap=150e-12)
 
 
 def test_bias_params_thevenin_from_settling_and_taps_must_rise():
@@ -100,9 +150,21 @@ def test_bias_params_thevenin_from_settling_and_taps_must_rise():
 
 
 def test_pfd_and_divider_params():
-    assert mp.pfd_params({"reset_delay_ps": 150.0})["pfd_rst"] == pytest.approx(140e-12)
+    figs = {"reset_delay_ps": 150.0, "ref_up_ps": 140.0, "fb_dn_ps": 130.0}
+    p = mp.pfd_params(figs)
+    assert p["pfd_rst"] == pytest.approx(140e-12)
+    # the flip-flops' clock delay: the mean 135 ps less the model's 1 ps rise delay and half its 20 ps edge
+    assert p["pfd_ck"] == pytest.approx(124e-12)
+    assert p["pfd_skew"] == pytest.approx(10e-12)
+    q = mp.pfd_params(dict(figs, ref_up_ps=130.0, fb_dn_ps=140.0))
+    assert q["pfd_ck"] == pytest.approx(124e-12) and q["pfd_skew"] == pytest.approx(-10e-12)
     with pytest.raises(mp.ParamError):
-        mp.pfd_params({"reset_delay_ps": 5.0})
+        mp.pfd_params(dict(figs, reset_delay_ps=5.0))
+    with pytest.raises(mp.ParamError, match="fb_dn_ps"):
+        mp.pfd_params({"reset_delay_ps": 150.0, "ref_up_ps": 140.0})
+    # delays shorter than the model's own 11 ps after the clock leave no clock delay
+    with pytest.raises(mp.ParamError):
+        mp.pfd_params(dict(figs, ref_up_ps=8.0, fb_dn_ps=8.0))
     d = mp.divider_params({"dly_d2a_ps": 30, "dly_d2b_ps": 35, "dly_c2c_ps": 90, "dly_d5_ps": 160,
                            "div5_duty_pct": 41})
     assert d["dly_d5"] == pytest.approx(160e-12) and d["div5_high"] == 2
