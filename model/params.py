@@ -181,6 +181,14 @@ def pump_params(figs, cint, overlap):
     return out
 
 
+def pump_point(params, name, v):
+    """One of cp_int's model values (name "iiu", "iid" or "iov") at vint v: the parabola through its values at
+    0.3, 0.6 and 0.9 V, vint held to that range, as model/va/pumps_lf.va has it."""
+    x = (min(max(float(v), 0.3), 0.9) - 0.6) / 0.3
+    a3, a6, a9 = (params[f"{name}{k}"] for k in "369")
+    return a6 + 0.5 * (a9 - a3) * x + 0.5 * (a9 + a3 - 2 * a6) * x * x
+
+
 def pfd_params(figs):
     """The model pfd's delays from the pfd bench: the reset buffer's (pfd_rst) that makes its up-and-dn overlap
     the bench's, and its flip-flops' clock delay (pfd_ck) that makes its ref-to-up and fb-to-dn delay the mean of

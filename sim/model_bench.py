@@ -14,7 +14,8 @@ header and cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it works in $SIGNOFF_D
    100 ns mean frequency from its locked value over the 20 us after the reference's last edge; the logic
    holds the pumps when it flags the loss). coldstart_cpu_s: the CPU seconds the simulator took to reach the
    lock flag (sampled at its progress reports). static_err_ps: the pfd's static phase error while locked (fb
-   late positive), up's mean width less dn's over the STATIC_EDGES reference periods before the last rising edge.
+   late positive), up's mean width less dn's over the STATIC_EDGES reference periods before the last rising edge,
+   less the share that charged C_int as vint still drifted there (static_vint_drift_uv, over the span).
 3. Closed loop (model/closedloop.py): a run of the model with the stand-in controller at the band and pc that
    the logic chose, from the locked state of run 2 (vint, vprop and the ring's phase at the reference edges),
    with phase tones on the reference, 0.25 to 5 MHz, the lowest below the response's peak. Figures: bw_mhz,
@@ -155,33 +156,49 @@ def static_span(rises, edges=STATIC_EDGES):
     return float(rises[-edges - 1] - half), float(rises[-1] - half)
 
 
-def static_error(up_mean, dn_mean, vlog, f_ref=loopmodel.F_REF):
-    """The pfd's static phase error (s, fb late positive) from its up and dn outputs' means over whole reference
-    periods: the mean width of up less that of dn (the model's pfd clocks ref and fb alike)."""
-    if not vlog > 0:
-        raise figures.FigureError(f"vlog {vlog:.4g} V is not positive")
-    return (up_mean - dn_mean) / vlog / f_ref
+DRIFT_S = 50e-9             # vint's mean over this long at each end of the static span gives its drift there
+
+
+def static_error(up_mean, dn_mean, vlog, dq=0.0, i_up=1.0, f_ref=loopmodel.F_REF):
+    """The pfd's static phase error (s, fb late positive): the mean width of up less that of dn (from their means
+    over whole reference periods; the model's pfd clocks ref and fb alike), less the share of it that charged
+    C_int while the loop still settled: dq, the net charge per period that the span's vint drift took (C), over
+    cp_int's up current i_up (A). What is left is where cp_int puts no net charge on vint."""
+    if not vlog > 0 or not i_up > 0:
+        raise figures.FigureError(f"vlog {vlog:.4g} V or the up current {i_up:.4g} A is not positive")
+    return (up_mean - dn_mean) / vlog / f_ref - dq / i_up
+
+
+def cold_edges(t_stop=T_STOP, hold_s=HOLD_S):
+    """(the run's end, the reference's rising and falling edges) of a cold start."""
+    t_end = t_stop + hold_s + 0.3e-6
+    return (t_end,) + loopmodel.reference_edges(t_end, first=FIRST_EDGE, t_stop=t_stop)
 
 
 def cold_start(folder, p, log, t_stop=T_STOP, hold_s=HOLD_S, host_ops=()):
     """Run the cold start with the logic; returns (data, cpu seconds to each simulated time, the last edge). The
-    run also prints its pfd outputs' means over static_span (cold_static reads them)."""
-    t_end = t_stop + hold_s + 0.3e-6
-    rises, falls = loopmodel.reference_edges(t_end, first=FIRST_EDGE, t_stop=t_stop)
+    run also prints its pfd outputs' and vint's means over static_span (cold_static reads them)."""
+    t_end, rises, falls = cold_edges(t_stop, hold_s)
     t0, t1 = static_span(rises)
     ctl = loopmodel.logic_section(folder, p["vlog"], RST_RELEASE, host_ops)
     text = loopmodel.deck(folder, p, ctl, t_end, ics={"vint": 0.0, "vprop": p["vcm"], "vcm": p["vcm"]},
                           title="loop model: cold start with the logic",
-                          averages=[("static_up", "upa", t0, t1), ("static_dn", "dna", t0, t1)])
+                          averages=[("static_up", "upa", t0, t1), ("static_dn", "dna", t0, t1),
+                                    ("static_va", "vint", t0, t0 + DRIFT_S), ("static_vb", "vint", t1 - DRIFT_S, t1)])
     data, sec, progress = loopmodel.run(folder, text, t_end, rises, falls, progress=True)
     log(f"cold start run: {sec:.0f} s wall, {progress[-1][1]:.0f} s CPU for {t_end * 1e6:.3g} us")
     return data, progress, float(rises[-1])
 
 
-def cold_static(folder, vlog):
-    """The static phase error (s, fb late positive) of the cold start run in folder, over its static_span."""
-    av = loopmodel.run_averages(folder, ["static_up", "static_dn"])
-    return static_error(av["static_up"], av["static_dn"], vlog)
+def cold_static(folder, p, rises):
+    """(the static phase error in s, fb late positive, vint's drift in V over the span) of the cold start run in
+    folder, over its static_span (rises: the run's reference rising edges)."""
+    av = loopmodel.run_averages(folder, ["static_up", "static_dn", "static_va", "static_vb"])
+    t0, t1 = static_span(rises)
+    drift = (av["static_vb"] - av["static_va"]) * (t1 - t0) / (t1 - t0 - DRIFT_S)
+    vint = (av["static_va"] + av["static_vb"]) / 2
+    dq = p["cint"] * drift / ((t1 - t0) * loopmodel.F_REF)
+    return static_error(av["static_up"], av["static_dn"], p["vlog"], dq, mparams.pump_point(p, "iiu", vint)), drift
 
 
 def tone_run(folder, p, band, pc, state, log, amp_s=closedloop.AMP_S):
@@ -384,7 +401,7 @@ def main(argv=None):
     try:
         run = folder / "coldstart"
         data, progress, last_edge = cold_start(run, p, log)
-        e_static = cold_static(run, vlog)
+        e_static, drift = cold_static(run, p, cold_edges()[1])
         t_lock = figures.lock_time(data, RST_RELEASE, vlog) + RST_RELEASE
         print(f"lock_time_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
         cpu = cpu_at(progress, t_lock)
@@ -404,6 +421,7 @@ def main(argv=None):
         hold_pct, f_lock = figures.holdover(data, last_edge, held[0])
         print(f"locked_ghz = {f_lock / 1e9:.6g}")
         print(f"holdover_pct = {hold_pct:.4g}")
+        print(f"static_vint_drift_uv = {drift * 1e6:.4g}")
         print(f"static_err_ps = {e_static * 1e12:.4g}")
         state = figures.locked_state(data, last_edge - 2e-6, last_edge - 0.1e-6, FIRST_EDGE)
     except (loopmodel.ModelError, figures.FigureError, waves.WaveError) as error:

@@ -86,3 +86,26 @@ def test_static_error_is_up_width_less_dn_width():
     assert mb.static_error(dn, up, 1.2) == pytest.approx(-10e-12)
     with pytest.raises(mb.figures.FigureError):
         mb.static_error(up, dn, 0.0)
+
+
+def test_static_error_takes_out_what_charged_c_int():
+    # 10 ps measured while vint rose 0.1 mV over 100 periods on 70 pF: 70 aC a period, 3.5 ps of 20 uA
+    up, dn = 1.2 * 160e-12 / 10e-9, 1.2 * 150e-12 / 10e-9
+    dq = 70e-12 * 0.1e-3 / 100
+    assert mb.static_error(up, dn, 1.2, dq, 20e-6) == pytest.approx(6.5e-12)
+    assert mb.static_error(up, dn, 1.2, -dq, 20e-6) == pytest.approx(13.5e-12)
+    with pytest.raises(mb.figures.FigureError):
+        mb.static_error(up, dn, 1.2, dq, 0.0)
+
+
+def test_cold_static_reads_its_run(tmp_path):
+    # a span of 100 periods: up 160 ps, dn 150 ps, vint 0.6 V flat: 10 ps; vint missing: the figure fails
+    _, rises, _ = mb.cold_edges()
+    p = {"vlog": 1.2, "cint": 70e-12, "iiu3": 20e-6, "iiu6": 20e-6, "iiu9": 20e-6}
+    (tmp_path / "run.log").write_text(f"static_up = {1.2 * 0.016}\nstatic_dn = {1.2 * 0.015}\n"
+                                      "static_va = 0.6\nstatic_vb = 0.6\n")
+    e, drift = mb.cold_static(tmp_path, p, rises)
+    assert e == pytest.approx(10e-12) and drift == 0
+    (tmp_path / "run.log").write_text("static_up = 0.0192\nstatic_dn = 0.018\nstatic_va = 0.6\n")
+    with pytest.raises(mb.loopmodel.ModelError, match="static_vb"):
+        mb.cold_static(tmp_path, p, rises)

@@ -190,3 +190,13 @@ def test_held_curve_keeps_its_end_values():
     assert mp.held(coef, 1.0, 0.3, 0.9) == pytest.approx(mp.curve(coef, 0.9))
     assert mp.held(coef, 0.1, 0.3, 0.9) == pytest.approx(mp.curve(coef, 0.3))
     assert mp.held(coef, 0.1, 0.3, 0.9) < mp.held(coef, 0.31, 0.3, 0.9)
+
+
+def test_pump_point_is_the_parabola_through_the_three_values():
+    # 20, 21, 23 uA at 0.3, 0.6, 0.9 V: the parabola 21 + 1.5 x + 0.5 x^2 (x = (v - 0.6) / 0.3), held beyond
+    p = {"iiu3": 20e-6, "iiu6": 21e-6, "iiu9": 23e-6}
+    assert mp.pump_point(p, "iiu", 0.45) == pytest.approx((21 - 0.75 + 0.125) * 1e-6)
+    assert mp.pump_point(p, "iiu", 0.9) == pytest.approx(23e-6)
+    assert mp.pump_point(p, "iiu", 1.1) == pytest.approx(23e-6)
+    with pytest.raises(KeyError):
+        mp.pump_point(p, "iid", 0.6)
