@@ -35,7 +35,7 @@ Npmp upa dna hold pc0 pc1 pc2 pc3 vint vprop vcm m_pumps
 + ipd0={m_ipd0} ipd1={m_ipd1} ipd2={m_ipd2} ipd4={m_ipd4} ipd8={m_ipd8}
 + cint={m_cint} rp={m_rp} cp={m_cp}
 
-* vcm's rcm and ccm are design values (docs/model.md, Structure): the bias block's divider of two 4.0 kOhm rppd
+* vcm's rcm and ccm are design values ("The loop model", Structure): the bias block's divider of two 4.0 kOhm rppd
 * and its 10 pF cap_cmim, as its header gives them. The ring reads vprop - vcm, which cp_prop's current sets
 * across rp || cp alone, so vcm's impedance moves vprop and vcm together and enters no figure but vprop's
 * compliance, 0.15 V or more away

@@ -45,7 +45,7 @@ RST_RELEASE = 100e-9
 FIRST_EDGE = 10e-9
 T_STOP = 16.005e-6          # after the reference's falling edge at 16.005 us minus a quarter period
 HOLD_S = figures.HOLD_S
-# the samplers' clock-to-q, a design value (docs/model.md, Structure): the sampler bench's q_delay_ns at typical
+# the samplers' clock-to-q, a design value ("The loop model", Structure): the sampler bench's q_delay_ns at typical
 # (0.69 ns; 0.93 slow, 0.51 fast: signoff sim, 2026-12-20, schematic). The logic takes q on both edges of fb
 # (clk): locked, fb's rising edge comes within picoseconds of the reference's and the falling one 5 ns after it,
 # so any clock-to-q from a few ps to some 4.5 ns gives the logic the same samples; unlocked (the band search), it

@@ -12,13 +12,47 @@ after the trim; the trim's tap offsets; the holdover stretch row) and the logic'
 | block | in the model | parameters, from |
 |---|---|---|
 | ring, v2i_int, v2i_prop | `model/va/ring_osc.va`: a phase integrator, phi = fnom t + ph0 + idt(f - fnom), f = F_b(vint + rprop (vprop - vcm)) x en; outputs d_k = 0.6 + 0.6 tanh(s sin(2 pi (phi - k/10))), sampler k's pk - p(k+5) | F_b for each band b: the ring bench's tuning table (below); rprop = K_prop / K_int at the bench's proportional point |
-| cp_int, cp_prop, lf | `model/va/pumps_lf.va`: cp_int's up and dn currents as parabolas in vint through 0.3, 0.6, 0.9 V; cp_prop's at pc = 0 plus each bit's weight, up and dn; hold: both off, cp_int's hold leakage in their place; C_int on vint, rp parallel cp from vprop to vcm | pump bench (`ii_0pN_up_ua`, `ii_0pN_dn_ua`, `ip_pcN_up_ua`, `ip_pcN_dn_ua`, `hold_leak_mv_us`); the loop filter's own deck (`sim/lf.sp`, ac at 1 MHz) |
-| bias (ladder, vcm) | `model/va/ladder.va`: while force is high, tap k's voltage drives vint through R_th; off, the switch's leakage; vcm behind 2 kOhm and 10 pF | bias bench (`tapK_v`, `vcm_v`; R_th = settle_step_us / (ln 30 C_int), the 30 mV step settling to 1 mV; `leak_mv_20us`) |
-| pfd | XSPICE: two d_dff set by ref and fb, reset by their AND through a buffer | pfd bench's `reset_delay_ps` (the up-and-dn overlap at zero error) |
+| cp_int, cp_prop, lf | `model/va/pumps_lf.va`: cp_int's up and dn currents as parabolas in vint through 0.3, 0.6, 0.9 V, and the current it adds while up and dn are both on (the overlap current, a parabola through the same points); cp_prop's at pc = 0 plus each bit's weight, up and dn; hold: both off, cp_int's hold leakage in their place; C_int on vint, rp parallel cp from vprop to vcm; compliance (below) | pump bench (`ii_0pN_up_ua`, `ii_0pN_dn_ua`, `ip_pcN_up_ua`, `ip_pcN_dn_ua`, `hold_leak_mv_us`; the overlap current from `offset_0pN_ps`, below); the loop filter's own deck (`sim/lf.sp`, ac at 1 MHz) |
+| bias (ladder, vcm) | `model/va/ladder.va`: while force is high, tap k's voltage drives vint through R_th; off, the switch's leakage; vcm behind 2 kOhm and 10 pF | bias bench (`tapK_v`, `vcm_v`; R_th = settle_step_us / (ln 30 C_int), the 30 mV step settling to 1 mV; `leak_mv_20us`); vcm's 2 kOhm and 10 pF are design values (below) |
+| pfd | XSPICE: two d_dff set by ref and fb, reset by their AND through a buffer | pfd bench's `reset_delay_ps` (the up-and-dn overlap at zero error) and `ref_up_ps`, `fb_dn_ps` (the clock delay, below) |
 | cml_div2, cml_div2, cml2cmos, div5 | XSPICE: d_fdiv / 2, / 2, a buffer, d_fdiv / 5 | each stage's delay and div5's duty from the chain's own deck (`sim/divchain.sp`: a CML stand-in at 2.0 GHz through the real blocks into the pfd's fb input) |
-| ref2cml, mpd_sampler x 10 | XSPICE d_dff on the reference's rising edge, data from an adc_bridge on d_k | the samplers' clock-to-q, 0.7 ns (a model value: the sampler's q moves 0.5 to 1.0 ns after the edge; it shifts no figure here) |
+| ref2cml, mpd_sampler x 10 | XSPICE d_dff on the reference's rising edge, data from an adc_bridge on d_k | the samplers' clock-to-q, 0.7 ns, a design value (below) |
 | opphase_ctrl | d_cosim (Icarus, `simulation="ivlng"`) of `model/ctrl_wrap.sv`: the logic with a register host, one 13-bit input and one 32-bit output vector; its outputs through dac_bridges | the logic's own defaults |
 | reference | an XSPICE d_source of exact edge times (100 MHz; tones, an offset step or a stop as a run needs) | the run |
+
+**The pfd and cp_int's static offset.** The model's pfd and integral pump settle where the pump bench's real pfd
+and cp_int put no net charge on vint: the pump bench's `offset_0p3_ps`, `offset_0p6_ps` and `offset_0p9_ps` (fb
+late positive, at vint 0.3, 0.6 and 0.9 V). Its up and dn currents alone, over the pfd's overlap, do not give that
+offset: the bench's holds the pumps' switching charge and the pfd's own skew besides, and at typical they differ
+by up to 11.6 ps (at 0.9 V; failure note "The model's static phase error was not its benches'"). So cp_int adds,
+while up and dn are both on, the current that makes the model's charge per comparison zero at the bench's offset,
+worked out over the model's own edges (20 ps, linear: `model/params.py`, overlap_current): iov at each of the
+three points, a parabola in vint between them as the currents are. The proportional pump needs none: its net
+charge moves vprop's mean, which the integral path takes up, and no phase. The model bench prints the static error
+that results (`static_err_ps`, below).
+
+**The pfd's clock delay.** The flip-flops' clock delay makes the model's ref-to-up and fb-to-dn delay the mean of
+the pfd bench's two (`ref_up_ps`, `fb_dn_ps`, in phase, pin to output at half the supply), less the 11 ps that the
+model adds after the clock (the flip-flop's 1 ps and half of its bridge's 20 ps edge): 126.6 ps at typical
+(137.64 and 137.61 ps, pfd bench below). It was a fixed 20 ps before. Their difference is in the static offset
+above (the pump bench's pfd has it), so the model keeps one delay for both.
+
+**Design values, each with its reason** (no bench measures them; each is in the code's comment too):
+- Pump compliance (`model/va/pumps_lf.va`): each pump's current falls to 0 about vomin = 0.25 V and vomax = 0.95 V
+  over vsat = 0.01 V. The pump bench measures cp_int at vint 0.3 to 0.9 V and cp_prop at vcm +- 0.2 V (the pumps'
+  stated ranges) and nothing beyond, so the fall is put 0.05 V outside vint's range (0.15 V outside vprop's), where
+  at 0.3 and 0.9 V the current is within 5e-5 of the bench's (vsat was 0.02 V, 0.7% low at the range's ends). It
+  acts only on a node outside its measured range: vint at the cold start's start from 0 V, before the logic forces
+  a tap, or a node run to a rail.
+- vcm's 2 kOhm and 10 pF (`model/loop_model.sp`, the ladder's rcm and ccm): the bias block's divider (two 4.0 kOhm
+  rppd) and its cap_cmim, as its header gives them. The ring reads vprop - vcm, which cp_prop's current sets across
+  rp parallel cp alone, and the ladder forces vint against its taps: vcm's own impedance moves vprop and vcm together
+  and enters no figure but the compliance of vprop, which stays 0.15 V or more inside it.
+- The samplers' clock-to-q, 0.7 ns (`sim/model_bench.py`, MPD_Q): the sampler bench's `q_delay_ns` at typical (0.69
+  ns; 0.93 slow, 0.51 fast; signoff sim, 2026-12-20, schematic). The logic takes q on both edges of fb: locked, fb's
+  rising edge comes within picoseconds of the reference's and its falling one 5 ns later, so any clock-to-q from a
+  few ps to some 4.5 ns gives the logic the same samples; unlocked, it moves the edge at which a new code is first
+  taken by at most one, alike at a reading's start and end. No figure moves with it over 0.51 to 0.93 ns.
 
 The tuning curves: the ring bench measures each band at vint 0.30 and 0.90 V and the band of 2.0 GHz also at
 two points near its crossing. That band's four points give a least-squares parabola; every other band takes its
@@ -52,16 +86,22 @@ ring's start phase is added outside the integral.
      over the 1 us before the reference's last edge), from 200 ns after the logic sets hold to 20 us after the
      last edge (docs/failures/model-holdover-window.md). `hold_after_ns` is the logic's detection time.
    - `coldstart_cpu_s`: the simulator's CPU seconds to the lock flag (read from its progress reports).
+   - `static_err_ps`: the pfd's static phase error while locked (fb late positive): up's mean width less dn's, from
+     their means (the simulator's own time points) over the 100 reference periods before the last rising edge.
 3. Closed loop: a run with the stand-in controller (the deck's own sources) at the band and pc that the logic
    chose, from the cold start's locked state (vint, vprop, and the ring's phase at the reference edges, which
    sets the ring's start phase and the reference's first edge so that the run starts locked). The reference's
-   phase carries ten tones at once, each 160 ps: 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0 MHz, all
-   multiples of 0.25 MHz. After 3 us the ring's phase over N is read 1 ns before each nominal reference edge
-   for 4 us; a least-squares fit of a sine and cosine at each tone (with a line) gives each tone's phasor, and
-   its ratio to the reference's is H at that tone (`tone_NNNkhz_db`). The dual-path loop form
-   G(s) = e^(-sD) (k_i/s + k_p/(1 + s tau))/s, H = G/(1 + G), fitted to the ten complex points (scipy), gives
-   `bw_mhz` (-3 dB) and `peaking_db`; `fit_misfit_pct` is its largest miss of a point, and over 5% the
-   measurement is refused (`model/closedloop.py`).
+   phase carries eleven tones at once, each 160 ps: 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0
+   MHz, all multiples of 0.25 MHz; the lowest lies below the response's peak (0.48 MHz in the runs below), so that
+   the peak is measured between points, not extrapolated below the lowest. After 3 us the ring's phase over N is
+   read 1 ns before each nominal reference edge for 8 us (two periods of the lowest tone); a least-squares fit of
+   a sine and cosine at each tone (with a line) gives each tone's phasor, and its ratio to the reference's is H
+   at that tone (`tone_NNNkhz_db`). The dual-path loop form G(s) = e^(-sD) (k_i/s + k_p/(1 + s tau))/s,
+   H = G/(1 + G), fitted to the eleven complex points (scipy), gives `bw_mhz` (-3 dB), `peaking_db` and
+   `peak_mhz`; `fit_misfit_pct` is its largest miss of a point, and over 5% the measurement is refused, as it is
+   when the fitted peak lies at or below the lowest tone (`model/closedloop.py`). Linearity: a second run with
+   every tone at 320 ps must give |H| at 0.25 MHz within 0.1 dB of the first (`lin_diff_db`; the second run's
+   `lin_tone_250khz_db`, `lin_bw_mhz`, `lin_peaking_db` are printed with it), or bandwidth and peaking are refused.
 
 The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
 (25 to 32 minutes a corner at its 10 ps step) or the pump bench's (about 14 minutes) and then the others', and
@@ -78,6 +118,43 @@ Six cases, up to three at once, each a run of the model with the logic from the 
 ## Results
 
 Model figures, from the runs named (schematic blocks' benches as parameters; the model itself is no circuit).
+
+**Static error and peaking, typical corner** (`SIGNOFF_VDD=1.2 python3 sim/model_bench.py --params FILE`,
+2026-12-21, model: the code of commit 291094f, and the former code of commit 1c85982 with its tones). The
+parameter files were made by `model/params.py` from the typical block runs of one model bench run (`signoff sim
+signoff/opphase.toml model --corner typ` of commit dfa7aad, whose blocks and benches are 1c85982's: ring, pump,
+bias, filter and divider chain) and the pfd bench (`signoff sim signoff/opphase.toml pfd --corner typ` of commit
+169f0f7, for ref_up_ps 137.64 and fb_dn_ps 137.61 ps; reset_delay_ps 216.52 as in the model bench's run); the
+former parameters are the same with no overlap current and the 20 ps clock delay. The pump bench's offsets
+there: -0.340, +1.878 and +8.718 ps at vint 0.3, 0.6 and 0.9 V, which give the overlap currents 383.7, 63.6 and
+-998.8 nA. The loop's timeline: the bench loop's model run alone (`sim/loop_run.py`, model_run: from 300 ps of
+start error at the linear model's slow-rule offset, no step, 300 edges, 5 ps steps), with up's and dn's means
+taken over its last 100 periods as in the cold start. The transistors settle near -9 ps (the whole run of
+f831946, schematic).
+
+| figure | former code and parameters | this code, former pfd and pump parameters | this code and parameters |
+|---|---|---|---|
+| static_err_ps (cold start, 50 ps steps) | not printed | 1.865 (2.256 less 0.39 of drift) | 2.397 (1.787 plus 0.61) |
+| the pfd's static error on the loop's timeline, ps | | 2.19 | 2.32 |
+| that timeline's own reading (its last 100 errors, as `settled_err_ps`), ps | | 11.70 | 11.72 |
+| lock_time_us (band 4, pc 10, locked vint 0.631 V) | 8.99 | 8.95 | 8.95 |
+| hold_after_ns, holdover_pct | 30.5, 0.2245 | 30.5, 0.2263 | 20.5, 0.1111 |
+| bw_mhz | 1.87 | 1.863 | 1.873 |
+| peaking_db (peak_mhz) | 0.881 (tones from 0.5 MHz) | 0.877 (0.376) | 0.9156 (0.390) |
+| fit_misfit_pct | 1.87 | 1.35 | 1.38 |
+| tone_250khz_db at 160 and 320 ps (lin_diff_db) | | 0.7315, 0.7896 (0.058) | 0.8039, 0.8062 (0.0023) |
+| lin_bw_mhz, lin_peaking_db (320 ps) | | 1.876, 0.875 | 1.878, 0.8715 |
+
+At the typical lock (vint 0.631 V, in both runs) the pump bench's offset, 2.37 ps (the parabola through its
+three), and the former model's, 2.46 ps (its currents over the overlap, worked in closed form; 2.59 ps for this
+model's, whose overlap current is a parabola of its own), lie close, so the static error moves little here: the
+runs read it within 0.6 ps of those closed forms at 50 ps steps and within 0.3 ps at 5 ps. At vint 0.3 and 0.9 V
+the former model was 4.0 and 11.6 ps off the bench. The timeline reads 10 ps more than the pfd settles at (failure
+note "The model's static phase error was not its benches'"). The model's fitted peak lies at 0.38 to 0.39 MHz,
+below the former lowest tone (0.5 MHz): the former figures extrapolated it. The detection time and the holdover
+figure moved with the locked phase by under a picosecond (the logic's reference count sampled on fb's rising edge,
+which comes within picoseconds of the reference's: 20.5 or 30.5 ns); the compliance's narrower fall moved the lock
+time by 0.04 us.
 
 **The second revision's blocks, three corners** (`signoff sim signoff/opphase.toml model --corner C` at each
 corner, 2026-12-20, on the blocks and benches of commit 0ff4e81: the bandgap-referred bias block, the final
