@@ -149,12 +149,14 @@ At the typical lock (vint 0.631 V, in both runs) the pump bench's offset, 2.37 p
 three), and the former model's, 2.46 ps (its currents over the overlap, worked in closed form; 2.59 ps for this
 model's, whose overlap current is a parabola of its own), lie close, so the static error moves little here: the
 runs read it within 0.6 ps of those closed forms at 50 ps steps and within 0.3 ps at 5 ps. At vint 0.3 and 0.9 V
-the former model was 4.0 and 11.6 ps off the bench. The timeline reads 10 ps more than the pfd settles at (failure
-note "The model's static phase error was not its benches'"). The model's fitted peak lies at 0.38 to 0.39 MHz,
-below the former lowest tone (0.5 MHz): the former figures extrapolated it. The detection time and the holdover
-figure moved with the locked phase by under a picosecond (the logic's reference count sampled on fb's rising edge,
-which comes within picoseconds of the reference's: 20.5 or 30.5 ns); the compliance's narrower fall moved the lock
-time by 0.04 us.
+the former model was 4.0 and 11.6 ps off the bench. Where it matters: the same typical sets on the loop's timeline
+in band 5 (pc 10), which locks at vint 0.860 V, put the pfd's static error at -1.68 ps with the former parameters
+and +7.16 ps with these, against the pump bench's +7.54 ps there (the timeline's own readings 9.77 and 17.55 ps).
+The timeline reads 10 ps more than the pfd settles at (failure note "The model's static phase error was not its
+benches'"). The model's fitted peak lies at 0.38 to 0.39 MHz, below the former lowest tone (0.5 MHz): the former
+figures extrapolated it. The detection time and the holdover figure moved with the locked phase by under a
+picosecond (the logic's reference count sampled on fb's rising edge, which comes within picoseconds of the
+reference's: 20.5 or 30.5 ns); the compliance's narrower fall moved the lock time by 0.04 us.
 
 **The second revision's blocks, three corners** (`signoff sim signoff/opphase.toml model --corner C` at each
 corner, 2026-12-20, on the blocks and benches of commit 0ff4e81: the bandgap-referred bias block, the final

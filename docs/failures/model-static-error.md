@@ -34,7 +34,8 @@ is the model's clock delay. The model bench prints the static error that its col
 **What is left.** With both benches in the model, its static error is the pump bench's offset at the locked vint.
 At typical the loop locks at vint 0.631 V, where the bench's offset (2.37 ps) and the former model's (2.46 ps)
 happen to lie close: the model's pfd settles at +2.19 ps on the timeline before the fix and +2.32 ps after it
-("The loop model", Results), and the timeline still reads +11.7 ps until its 10 ps is taken out. The
+("The loop model", Results), and the timeline still reads +11.7 ps until its 10 ps is taken out. In band 5 of
+the same sets (vint 0.860 V) the fix moves it from -1.68 to +7.16 ps, against the bench's +7.54 ps there. The
 transistors' -9 ps lies some 11 ps from the pump bench's own offset: it is in neither block bench, whose pfd sees
 60 ps edges behind 50 Ohm on both inputs, where the loop's comes from refbuf and div5. That difference is on the
 open list for the pfd's and the loop's benches.
