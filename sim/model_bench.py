@@ -184,7 +184,8 @@ def cold_start(folder, p, log, t_stop=T_STOP, hold_s=HOLD_S, host_ops=()):
     text = loopmodel.deck(folder, p, ctl, t_end, ics={"vint": 0.0, "vprop": p["vcm"], "vcm": p["vcm"]},
                           title="loop model: cold start with the logic",
                           averages=[("static_up", "upa", t0, t1), ("static_dn", "dna", t0, t1),
-                                    ("static_va", "vint", t0, t0 + DRIFT_S), ("static_vb", "vint", t1 - DRIFT_S, t1)])
+                                    ("static_va", "vint", t0, t0 + DRIFT_S),
+                                    ("static_vb", "vint", t1 - DRIFT_S, t1)])
     data, sec, progress = loopmodel.run(folder, text, t_end, rises, falls, progress=True)
     log(f"cold start run: {sec:.0f} s wall, {progress[-1][1]:.0f} s CPU for {t_end * 1e6:.3g} us")
     return data, progress, float(rises[-1])
@@ -401,7 +402,6 @@ def main(argv=None):
     try:
         run = folder / "coldstart"
         data, progress, last_edge = cold_start(run, p, log)
-        e_static, drift = cold_static(run, p, cold_edges()[1])
         t_lock = figures.lock_time(data, RST_RELEASE, vlog) + RST_RELEASE
         print(f"lock_time_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
         cpu = cpu_at(progress, t_lock)
@@ -421,6 +421,7 @@ def main(argv=None):
         hold_pct, f_lock = figures.holdover(data, last_edge, held[0])
         print(f"locked_ghz = {f_lock / 1e9:.6g}")
         print(f"holdover_pct = {hold_pct:.4g}")
+        e_static, drift = cold_static(run, p, cold_edges()[1])
         print(f"static_vint_drift_uv = {drift * 1e6:.4g}")
         print(f"static_err_ps = {e_static * 1e12:.4g}")
         state = figures.locked_state(data, last_edge - 2e-6, last_edge - 0.1e-6, FIRST_EDGE)
