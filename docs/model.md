@@ -154,9 +154,10 @@ in band 5 (pc 10), which locks at vint 0.860 V, put the pfd's static error at -1
 and +7.16 ps with these, against the pump bench's +7.54 ps there (the timeline's own readings 9.77 and 17.55 ps).
 The timeline reads 10 ps more than the pfd settles at (failure note "The model's static phase error was not its
 benches'"). The model's fitted peak lies at 0.38 to 0.39 MHz, below the former lowest tone (0.5 MHz): the former
-figures extrapolated it. The detection time and the holdover figure moved with the locked phase by under a
-picosecond (the logic's reference count sampled on fb's rising edge, which comes within picoseconds of the
-reference's: 20.5 or 30.5 ns); the compliance's narrower fall moved the lock time by 0.04 us.
+figures extrapolated it. The detection time (20.5 or 30.5 ns), and the holdover figure with it, changed between
+runs whose locked phase differs by under a picosecond: the logic samples the reference's count on fb's rising edge
+too, which lies within the model's 50 ps time step of the reference's, so which of the two comes first at the last
+edges is the time step's (on the open list). The compliance's narrower fall moved the lock time by 0.04 us.
 
 **The second revision's blocks, three corners** (`signoff sim signoff/opphase.toml model --corner C` at each
 corner, 2026-12-20, on the blocks and benches of commit 0ff4e81: the bandgap-referred bias block, the final
