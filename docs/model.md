@@ -223,5 +223,10 @@ band whose 2.0 GHz point lies within 5% of its range's end; in the typical set w
 revision (above) no band's does (each covers 2.0 GHz x (1 +- 5%)), so the bench's fixed file stays the earlier set,
 in which band 3 holds 2.0 GHz at 0.318 V and reaches no lower than 1.980 GHz (at 0.30 V).
 
+**Logic bench with the overlap current and the tones' changes** (`LOGIC_BENCH_WORKERS=1 SIGNOFF_VDD=1.2 python3
+sim/logic_bench.py`, commit 7391b8e, 2026-12-21, model; its fixed file with no overlap current and the 20 ps
+clock delay, as stated there): cases 6, failures 0, reset_unknown 0; lock 8.460 us after reset release (cold),
+lor 2.10 reference periods after the last edge, the frequency held within 0.161%; 309 s of wall time on one core.
+
 **The fault in the logic** (`tests/faults/logic_unwrap_sign.patch`, the unwrap's sign): the cold case in a patched
 copy never locked and ended at 2.003335 GHz with the loop open (4 failures), so spec:logic_bench fails.
