@@ -1,16 +1,17 @@
 """The closed loop's response measured in the model: small phase tones on the reference, the ring's phase at each.
 
-Method. From the locked state, the reference's phase carries TONES at once (each AMP_S of the reference's
-time, about 5.8 degrees at 100 MHz), 0.25 to 5 MHz, all whole multiples of 0.25 MHz, so that the window of 8 us
-holds whole periods of every one (two of the lowest). The lowest, 0.25 MHz, lies below the response's peak (near
-0.5 to 1 MHz in every run so far), so that the fitted peak lies between measured points; a fit whose peak comes
-below the lowest tone is refused. The ring's phase (the model's pherr, in ring cycles, over N: cycles of the
-reference) is read once a reference cycle, 1 ns before each nominal edge, over the window. A least-squares fit of
-a sine and a cosine at every tone, with a line for what is left of the settling, gives each tone's phasor in the
-output; over the reference's phasor it is the closed loop H(f) at that tone.
+Method. From the locked state, the reference's phase carries TONES at once (each AMP_S of the reference's time,
+about 5.8 degrees at 100 MHz, the lowest LOW_GAIN times that), 0.25 to 5 MHz, all whole multiples of 0.25 MHz, so
+that the window of 8 us holds whole periods of every one (two of the lowest). The lowest, 0.25 MHz, lies below the
+response's peak (0.38 to 0.48 MHz in the typical runs of 2026-12-21), so that the fitted peak lies between
+measured points; a fit whose peak comes at or below the lowest tone is refused. The ring's phase (the model's
+pherr, in ring cycles, over N: cycles of the reference) is read once a reference cycle, 1 ns before each nominal
+edge, over the window. A least-squares fit of a sine and a cosine at every tone, with a line for what is left of
+the settling, gives each tone's phasor in the output; over the reference's phasor it is the closed loop H(f) at
+that tone.
 
-Linearity: a second run with every tone at LIN_AMP_S (twice AMP_S) must give the same |H| at LIN_TONE_HZ (the
-tone below the peak) within LIN_TOL_DB (linearity()); otherwise the figures are refused.
+Linearity: a second run with every tone at twice its amplitude (LIN_AMP_S for AMP_S) must give the same |H| at
+LIN_TONE_HZ (the tone below the peak) within LIN_TOL_DB (linearity()); otherwise the figures are refused.
 
 The -3 dB bandwidth and the peaking are read from the loop form fitted to those points:
     G(s) = e^(-s D) (k_i / s + k_p / (1 + s tau)) / s,   H = G / (1 + G)
@@ -33,13 +34,17 @@ TONES_HZ = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 4.
 AMP_S = 160e-12
 WINDOW_S = 8e-6
 FIT_LIMIT = 0.05
-# the linearity check: the tone below the peak, the second run's amplitude, and the largest difference of its |H|
-# there. 0.1 dB: a tenth of the peaking's typical size and 7% of the peaking row's 1.5 dB; 160 and 320 ps gave
-# |H| 0.04 dB apart at 0.25 MHz with the logic bench's typical set (the model bench with --params
-# sim/logic_params.inc, 2026-12-21, model), a part of which is the model's own disturbance (above)
+# the linearity check: the tone below the peak, the second run's amplitude (every tone's doubled), and the largest
+# difference of its |H| there: 0.1 dB, a tenth of the peaking's typical size and 7% of the peaking row's 1.5 dB
 LIN_TONE_HZ = 0.25e6
 LIN_AMP_S = 2 * AMP_S
 LIN_TOL_DB = 0.1
+# the lowest tone at LOW_GAIN x AMP_S (640 ps): the loop tracks there (|1 - H| about 0.14 in the design loop, so
+# the pfd sees some 90 ps of it), and its point's share of the model's disturbance falls by four. At 160 ps, |H|
+# at 0.25 MHz read 0.727 to 0.827 dB from three cold starts' locked states (the typical set with the samplers'
+# clock-to-q at 0.51, 0.70 and 0.93 ns, 2026-12-21, model) and twice the amplitude moved it by up to 0.109 dB; at
+# 640 ps it read 0.751 to 0.778 dB and twice that moved it by 0.004 to 0.030 dB
+LOW_GAIN = 4
 
 
 class LoopError(ValueError):
@@ -47,8 +52,8 @@ class LoopError(ValueError):
 
 
 def tones(amp_s=AMP_S):
-    """The tone list: (frequency in Hz, amplitude in seconds of the reference)."""
-    return [(f, amp_s) for f in TONES_HZ]
+    """The tone list: (frequency in Hz, amplitude in seconds of the reference), the lowest at LOW_GAIN x amp_s."""
+    return [(f, amp_s * (LOW_GAIN if f == min(TONES_HZ) else 1)) for f in TONES_HZ]
 
 
 def phasors(t, x, freqs, trend=1):

@@ -50,7 +50,9 @@ HOLD_S = figures.HOLD_S
 # (clk): locked, fb's rising edge comes within picoseconds of the reference's and the falling one 5 ns after it,
 # so any clock-to-q from a few ps to some 4.5 ns gives the logic the same samples; unlocked (the band search), it
 # moves the edge at which a new code is first taken by at most one, the same for the start and the end of a
-# reading. No figure moves with it over the corners' 0.51 to 0.93 ns, so no bench is run for it
+# reading. With 0.51 and 0.93 ns in its place (the typical set, 2026-12-21, model) the cold start kept its lock time
+# (8.95, 8.94 us against 8.95), band, pc and taps; its detection time moved between 20.5 and 30.5 ns as with any
+# sub-picosecond change of the run (docs: "The loop model", Results), so no bench is run for it
 MPD_Q = 0.7e-9
 TONE_SETTLE = 3e-6
 

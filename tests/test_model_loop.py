@@ -156,3 +156,10 @@ def test_deck_averages_go_before_the_print_grid(tmp_path, monkeypatch):
     assert lm.run_averages(tmp_path, ["static_up"]) == {"static_up": pytest.approx(0.015)}
     with pytest.raises(lm.ModelError, match="static_dn"):
         lm.run_averages(tmp_path, ["static_up", "static_dn"])
+
+
+def test_tones_put_the_lowest_at_four_times_the_amplitude():
+    got = cl.tones(100e-12)
+    assert got[0] == (0.25e6, pytest.approx(400e-12))
+    assert all(a == pytest.approx(100e-12) for _, a in got[1:])
+    assert [f for f, _ in got] == sorted(f for f, _ in got) and len(got) == 11

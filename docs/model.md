@@ -52,7 +52,10 @@ above (the pump bench's pfd has it), so the model keeps one delay for both.
   ns; 0.93 slow, 0.51 fast; signoff sim, 2026-12-20, schematic). The logic takes q on both edges of fb: locked, fb's
   rising edge comes within picoseconds of the reference's and its falling one 5 ns later, so any clock-to-q from a
   few ps to some 4.5 ns gives the logic the same samples; unlocked, it moves the edge at which a new code is first
-  taken by at most one, alike at a reading's start and end. No figure moves with it over 0.51 to 0.93 ns.
+  taken by at most one, alike at a reading's start and end. With 0.51 and 0.93 ns in its place (the typical set
+  below, `--params`, 2026-12-21, model) the cold start kept its lock time (8.95 and 8.94 us against 8.95), band,
+  pc and taps, and its static error stayed within the 0.6 ps that its 50 ps steps give (2.397 and 2.062 ps); the
+  detection time moved between 20.5 and 30.5 ns as it does with any sub-picosecond change of the run (below).
 
 The tuning curves: the ring bench measures each band at vint 0.30 and 0.90 V and the band of 2.0 GHz also at
 two points near its crossing. That band's four points give a least-squares parabola; every other band takes its
@@ -89,19 +92,21 @@ ring's start phase is added outside the integral.
    - `static_err_ps`: the pfd's static phase error while locked (fb late positive): up's mean width less dn's, from
      their means (the simulator's own time points) over the 100 reference periods before the last rising edge.
 3. Closed loop: a run with the stand-in controller (the deck's own sources) at the band and pc that the logic
-   chose, from the cold start's locked state (vint, vprop, and the ring's phase at the reference edges, which
-   sets the ring's start phase and the reference's first edge so that the run starts locked). The reference's
-   phase carries eleven tones at once, each 160 ps: 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0
-   MHz, all multiples of 0.25 MHz; the lowest lies below the response's peak (0.48 MHz in the runs below), so that
-   the peak is measured between points, not extrapolated below the lowest. After 3 us the ring's phase over N is
-   read 1 ns before each nominal reference edge for 8 us (two periods of the lowest tone); a least-squares fit of
-   a sine and cosine at each tone (with a line) gives each tone's phasor, and its ratio to the reference's is H
-   at that tone (`tone_NNNkhz_db`). The dual-path loop form G(s) = e^(-sD) (k_i/s + k_p/(1 + s tau))/s,
-   H = G/(1 + G), fitted to the eleven complex points (scipy), gives `bw_mhz` (-3 dB), `peaking_db` and
-   `peak_mhz`; `fit_misfit_pct` is its largest miss of a point, and over 5% the measurement is refused, as it is
-   when the fitted peak lies at or below the lowest tone (`model/closedloop.py`). Linearity: a second run with
-   every tone at 320 ps must give |H| at 0.25 MHz within 0.1 dB of the first (`lin_diff_db`; the second run's
-   `lin_tone_250khz_db`, `lin_bw_mhz`, `lin_peaking_db` are printed with it), or bandwidth and peaking are refused.
+   chose, from the cold start's locked state (vint, vprop, and the ring's phase at the reference edges, which sets
+   the ring's start phase and the reference's first edge so that the run starts locked). The reference's phase
+   carries eleven tones at once: 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0 MHz, all multiples of
+   0.25 MHz, each 160 ps but the lowest. The lowest lies below the response's peak (0.38 to 0.48 MHz in the runs
+   below), so that the peak is measured between points, not extrapolated below the lowest; it is 640 ps, because
+   the loop tracks it (the pfd sees some 90 ps of it) and the model's own disturbance of a few ps weighs most
+   there. After 3 us the ring's phase over N is read 1 ns before each nominal reference edge for 8 us (two periods
+   of the lowest tone); a least-squares fit of a sine and cosine at each tone (with a line) gives each tone's
+   phasor, and its ratio to the reference's is H at that tone (`tone_NNNkhz_db`). The dual-path loop form G(s) =
+   e^(-sD) (k_i/s + k_p/(1 + s tau))/s, H = G/(1 + G), fitted to the eleven complex points (scipy), gives `bw_mhz`
+   (-3 dB), `peaking_db` and `peak_mhz`; `fit_misfit_pct` is its largest miss of a point, and over 5% the
+   measurement is refused, as it is when the fitted peak lies at or below the lowest tone (`model/closedloop.py`).
+   Linearity: a second run with every tone at twice its amplitude must give |H| at 0.25 MHz within 0.1 dB of the
+   first (`lin_diff_db`; the second run's `lin_tone_250khz_db`, `lin_bw_mhz`, `lin_peaking_db` are printed with
+   it), or bandwidth and peaking are refused.
 
 The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
 (25 to 32 minutes a corner at its 10 ps step) or the pump bench's (about 14 minutes) and then the others', and
