@@ -95,18 +95,18 @@ ring's start phase is added outside the integral.
    chose, from the cold start's locked state (vint, vprop, and the ring's phase at the reference edges, which sets
    the ring's start phase and the reference's first edge so that the run starts locked). The reference's phase
    carries eleven tones at once: 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 and 5.0 MHz, all multiples of
-   0.25 MHz, each 160 ps but the lowest. The lowest lies below the response's peak (0.38 to 0.48 MHz in the runs
-   below), so that the peak is measured between points, not extrapolated below the lowest; it is 640 ps, because
-   the loop tracks it (the pfd sees some 90 ps of it) and the model's own disturbance of a few ps weighs most
-   there. After 3 us the ring's phase over N is read 1 ns before each nominal reference edge for 8 us (two periods
-   of the lowest tone); a least-squares fit of a sine and cosine at each tone (with a line) gives each tone's
-   phasor, and its ratio to the reference's is H at that tone (`tone_NNNkhz_db`). The dual-path loop form G(s) =
-   e^(-sD) (k_i/s + k_p/(1 + s tau))/s, H = G/(1 + G), fitted to the eleven complex points (scipy), gives `bw_mhz`
-   (-3 dB), `peaking_db` and `peak_mhz`; `fit_misfit_pct` is its largest miss of a point, and over 5% the
-   measurement is refused, as it is when the fitted peak lies at or below the lowest tone (`model/closedloop.py`).
-   Linearity: a second run with every tone at twice its amplitude must give |H| at 0.25 MHz within 0.1 dB of the
-   first (`lin_diff_db`; the second run's `lin_tone_250khz_db`, `lin_bw_mhz`, `lin_peaking_db` are printed with
-   it), or bandwidth and peaking are refused.
+   0.25 MHz, each 160 ps but the lowest. The lowest lies below the response's peak (0.38 to 0.39 MHz in the
+   typical runs below), so that the peak is measured between points, not extrapolated below the lowest; it is 640
+   ps, because the loop tracks it (the pfd sees some 90 ps of it) and the model's own disturbance of a few ps
+   weighs most there. After 3 us the ring's phase over N is read 1 ns before each nominal reference edge for 8 us
+   (two periods of the lowest tone); a least-squares fit of a sine and cosine at each tone (with a line) gives
+   each tone's phasor, and its ratio to the reference's is H at that tone (`tone_NNNkhz_db`). The dual-path loop
+   form G(s) = e^(-sD) (k_i/s + k_p/(1 + s tau))/s, H = G/(1 + G), fitted to the eleven complex points (scipy),
+   gives `bw_mhz` (-3 dB), `peaking_db` and `peak_mhz`; `fit_misfit_pct` is its largest miss of a point, and over
+   5% the measurement is refused, as it is when the fitted peak lies at or below the lowest tone
+   (`model/closedloop.py`). Linearity: a second run with every tone at twice its amplitude must give |H| at 0.25
+   MHz within 0.1 dB of the first (`lin_diff_db`; the second run's `lin_tone_250khz_db`, `lin_bw_mhz`,
+   `lin_peaking_db` are printed with it), or bandwidth and peaking are refused.
 
 The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
 (25 to 32 minutes a corner at its 10 ps step) or the pump bench's (about 14 minutes) and then the others', and
@@ -125,7 +125,7 @@ Six cases, up to three at once, each a run of the model with the logic from the 
 Model figures, from the runs named (schematic blocks' benches as parameters; the model itself is no circuit).
 
 **Static error and peaking, typical corner** (`SIGNOFF_VDD=1.2 python3 sim/model_bench.py --params FILE`,
-2026-12-21, model: the code of commit 291094f, and the former code of commit 1c85982 with its tones). The
+2026-12-21, model: the code of commit 466a149, and the former code of commit 1c85982 with its tones). The
 parameter files were made by `model/params.py` from the typical block runs of one model bench run (`signoff sim
 signoff/opphase.toml model --corner typ` of commit dfa7aad, whose blocks and benches are 1c85982's: ring, pump,
 bias, filter and divider chain) and the pfd bench (`signoff sim signoff/opphase.toml pfd --corner typ` of commit
@@ -144,11 +144,19 @@ f831946, schematic).
 | that timeline's own reading (its last 100 errors, as `settled_err_ps`), ps | | 11.70 | 11.72 |
 | lock_time_us (band 4, pc 10, locked vint 0.631 V) | 8.99 | 8.95 | 8.95 |
 | hold_after_ns, holdover_pct | 30.5, 0.2245 | 30.5, 0.2263 | 20.5, 0.1111 |
-| bw_mhz | 1.87 | 1.863 | 1.873 |
-| peaking_db (peak_mhz) | 0.881 (tones from 0.5 MHz) | 0.877 (0.376) | 0.9156 (0.390) |
-| fit_misfit_pct | 1.87 | 1.35 | 1.38 |
-| tone_250khz_db at 160 and 320 ps (lin_diff_db) | | 0.7315, 0.7896 (0.058) | 0.8039, 0.8062 (0.0023) |
-| lin_bw_mhz, lin_peaking_db (320 ps) | | 1.876, 0.875 | 1.878, 0.8715 |
+| bw_mhz | 1.87 | 1.865 | 1.865 |
+| peaking_db (peak_mhz) | 0.881 (tones from 0.5 MHz) | 0.8885 (0.380) | 0.8925 (0.381) |
+| fit_misfit_pct | 1.87 | 1.12 | 1.45 |
+| tone_250khz_db at 640 and 1280 ps (lin_diff_db) | | 0.7628, 0.7814 (0.0186) | 0.7515, 0.7812 (0.0297) |
+| lin_bw_mhz, lin_peaking_db (every tone twice) | | 1.878, 0.8727 | 1.880, 0.8688 |
+
+The whole model bench at typical with this model (`MODEL_BENCH_WORKERS=1 signoff sim signoff/opphase.toml model
+--corner typ`, commit 749947b, 2026-12-21, one core: 42.1 minutes of wall time, 2,462 s of CPU, of which the block
+benches 2,378 s: ring 1,488, pump 450, pfd 207, divider chain 173, bias 60) wrote the same parameter file as the
+one above and printed the same cold-start figures; its tones were the former amplitude at 0.25 MHz (160 ps, as
+every tone): peaking_db 0.9156, bw_mhz 1.873, lin_diff_db 0.0023, every model row met. Runs of the same set at
+160 ps from three locked states (the samplers' clock-to-q at 0.51, 0.70 and 0.93 ns) read |H| at 0.25 MHz 0.727
+to 0.827 dB and refused one of them (0.109 dB between the two amplitudes); the lowest tone is 640 ps since.
 
 At the typical lock (vint 0.631 V, in both runs) the pump bench's offset, 2.37 ps (the parabola through its
 three), and the former model's, 2.46 ps (its currents over the overlap, worked in closed form; 2.59 ps for this
