@@ -1,13 +1,13 @@
 * The logic bench's fixed loop-model parameters (sim/logic_bench.py): one typical-corner set, so that no
 * transistor corner bears on the bench. The logic's behaviour, not these values, is what the bench judges; the
 * bench model measures every value anew at each corner.
-* Written by `make logic-params` (sim/logic_bench.py --write-params) at commit d50094a94b1e on 2026-12-21, from
-* build/signoff/model-typ/spec/model/typ/params.inc.
-* The run: the bench model at the typical corner (signoff sim signoff/opphase.toml model --corner typ --out
-* build/signoff/model-typ, MODEL_BENCH_WORKERS=2), 2026-12-21: its block benches (ring, pump, pfd, bias with its
-* tap voltages, the loop filter, the divider chain) on the schematic blocks, through model/params.py
-* Its commit: dfa7aad (the blocks and benches that the parameters come from; the run's tree also held the
-* logic's changes of 457341f, on which no parameter bears)
+* Written by `make logic-params` (sim/logic_bench.py --write-params) at commit 732b923b9f53 on 2026-12-21, from
+* build/signoff/model-typ-749947b/params.inc.
+* The run: the bench model at the typical corner (signoff sim signoff/opphase.toml model --corner typ,
+* MODEL_BENCH_WORKERS=1), 2026-12-21, 42 minutes: its block benches (ring, pump with cp_prop before its
+* cascodes, pfd, bias with its tap voltages, the loop filter, the divider chain) on the schematic blocks,
+* through model/params.py
+* Its commit: 749947b
 .param m_c0_0 = 3135705448
 .param m_c0_1 = 2822891776
 .param m_c0_2 = 2499584239
@@ -47,6 +47,9 @@
 .param m_iiu9 = 1.837904e-05
 .param m_ileak = 9.430564771e-12
 .param m_ioff = 1.905664243e-10
+.param m_iov3 = 3.836539534e-07
+.param m_iov6 = 6.356646862e-08
+.param m_iov9 = -9.987526091e-07
 .param m_ipd0 = 1.569051e-05
 .param m_ipd1 = 3.81301e-06
 .param m_ipd2 = 7.57679e-06
@@ -58,9 +61,10 @@
 .param m_ipu4 = 1.49099e-05
 .param m_ipu8 = 2.886559e-05
 .param m_mpd_q = 7e-10
-.param m_pfd_ck = 2e-11
+.param m_pfd_ck = 1.26625e-10
 .param m_pfd_overlap = 2.1652e-10
 .param m_pfd_rst = 2.0652e-10
+.param m_pfd_skew = 3e-14
 .param m_rp = 12186.72289
 .param m_rprop = 0.3566579045
 .param m_rth = 989.3040291
