@@ -155,9 +155,12 @@ set hc = ( xbuf.ci xbuf.ci xbuf.aip xbuf.ain xbuf.e_n xbuf.e_p xbuf.ke1 xbuf.ke2
 set he = ( xbuf.aip xbuf.ain xbuf.esi1 xbuf.esi2 xbuf.ke1 xbuf.ke2 xbuf.ee1 xbuf.ee2 xbuf.etm xbuf.tm xbuf.tm xbuf.emm xbuf.emm
 + xbuf.hmm xbuf.hmm xbuf.ets xbuf.ts xbuf.ts xbuf.ess xbuf.ess xbuf.hss xbuf.hss xbuf.eto1 xbuf.eto2 xbuf.to xbuf.to
 + xbuf.ua xbuf.ua xbuf.ub )
+set hb = ( ipd ind vbcs vbcs xbuf.vt xbuf.vt vbcs vbcs vbcs xbuf.aip xbuf.ain xbuf.e_p xbuf.e_n xbuf.mp xbuf.mn vbcs
++ xbuf.ain xbuf.aip xbuf.mp xbuf.mn xbuf.qp xbuf.qn vbcs vbcs xbuf.aip xbuf.ain xbuf.qp xbuf.qn xbuf.vt )
 set hv = ( 0 0 1 1 0 0 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 0 1 1 0 0 0 0 0 )
 set nh = 29
 set vce = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set vbc = ( -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 )
 * --- toggle runs
 set wmin_hi = 10
 set wmin_lo = 10
@@ -241,9 +244,15 @@ foreach f 2.0e9 3.0e9
   let np = $npulses + nr
   set npulses = $&np
   let vo = vector($nh)
+  let vb = vector($nh)
   let k = 0
   foreach x $vce
     let vo[k] = $x
+    let k = k + 1
+  end
+  let k = 0
+  foreach x $vbc
+    let vb[k] = $x
     let k = k + 1
   end
   let k = 1
@@ -253,9 +262,15 @@ foreach f 2.0e9 3.0e9
     if vn gt vo[k-1]
       let vo[k-1] = vn
     end
+    let vx = v($hb[$&k]) - v($hc[$&k])
+    meas tran vn max vx >> meas.log
+    if vn gt vb[k-1]
+      let vb[k-1] = vn
+    end
     let k = k + 1
   end
   set vce = ( $&vo )
+  set vbc = ( $&vb )
 end
 let min_high_pct = $wmin_hi*100
 let min_low_pct = $wmin_lo*100
@@ -293,5 +308,12 @@ while k le $nh
   let k = k + 1
 end
 print vce_max_v vce_hv_max_v
+* each HBT's largest base-collector voltage v(b) - v(c) over the toggle runs (positive: the junction forward)
+let k = 1
+while k le $nh
+  let vk = $vbc[$&k]
+  echo vbc_$hn[$&k]_v = $&vk
+  let k = k + 1
+end
 .endc
 .end

@@ -97,16 +97,19 @@ XQsi1 aip vbcs esi1 vss npn13G2v Nx=1
 XRsi1 esi1 vss vss rppd w=1u l=7.42u
 XQsi2 ain vbcs esi2 vss npn13G2v Nx=1
 XRsi2 esi2 vss vss rppd w=1u l=7.42u
+* --- the top of the logic's loads: vt, 0.2 V below vdd25 (five units through rppd)
+XRt   vdd25 vt vss rppd w=4u l=3.64u
+XCt   vdd25 vt cap_cmim w=14.1u l=14.1u
 * --- enable to CML: e_p high while en is high
 XMenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMenp enb en vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRe1  vdd25 e_n vss rppd w=1u l=15.1u
-XQk1  e_n vdd25 ke1 vss npn13G2 Nx=1
+XRe1  vt e_n vss rppd w=1u l=10.5u
+XQk1  e_n vt ke1 vss npn13G2 Nx=1
 XQe1  ke1 vbcs ee1 vss npn13G2v Nx=1
 XRee1 ee1 es1 vss rppd w=1u l=7.0u
 XMe1  es1 en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRe2  vdd25 e_p vss rppd w=1u l=15.1u
-XQk2  e_p vdd25 ke2 vss npn13G2 Nx=1
+XRe2  vt e_p vss rppd w=1u l=10.5u
+XQk2  e_p vt ke2 vss npn13G2 Nx=1
 XQe2  ke2 vbcs ee2 vss npn13G2v Nx=1
 XRee2 ee2 es2 vss rppd w=1u l=7.0u
 XMe2  es2 enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -119,8 +122,8 @@ XQm1  mn e_p emm vss npn13G2 Nx=1
 XQm2  mp e_n emm vss npn13G2 Nx=1
 XQm3  mn mp hmm vss npn13G2 Nx=1
 XQm4  mp mn hmm vss npn13G2 Nx=1
-XRm1  vdd25 mp vss rppd w=1u l=15.25u
-XRm2  vdd25 mn vss rppd w=1u l=15.1u
+XRm1  vt mp vss rppd w=1u l=9.37u
+XRm2  vt mn vss rppd w=1u l=9.28u
 XRbm  emm hmm vss rhigh w=0.5u l=6.1u
 * --- slave latch: transparent while the phase is low; qp follows mp
 XQts  ts vbcs ets vss npn13G2v Nx=3
@@ -131,8 +134,8 @@ XQs1  qn mp ess vss npn13G2 Nx=1
 XQs2  qp mn ess vss npn13G2 Nx=1
 XQs3  qn qp hss vss npn13G2 Nx=1
 XQs4  qp qn hss vss npn13G2 Nx=1
-XRs1  vdd25 qp vss rppd w=1.5u l=7.49u
-XRs2  vdd25 qn vss rppd w=1.5u l=7.42u
+XRs1  vt qp vss rppd w=1.5u l=4.69u
+XRs2  vt qn vss rppd w=1.5u l=4.64u
 XRbs  ess hss vss rhigh w=0.5u l=3.05u
 * --- output: phase (lower pair) AND q (upper pair); the cascode XQd takes the low half to outp
 XQto1 to vbcs eto1 vss npn13G2v Nx=3
@@ -143,7 +146,7 @@ XQa1  ua aip to vss npn13G2 Nx=1
 XQa2  ub ain to vss npn13G2 Nx=1
 XQu1  outn qp ua vss npn13G2 Nx=1
 XQu2  outp qn ua vss npn13G2 Nx=1
-XQd   outp vdd25 ub vss npn13G2 Nx=1
+XQd   outp vt ub vss npn13G2 Nx=1
 XRo1  vdd25 outp vss rppd w=3u l=7.42u
 XRo2  vdd25 outn vss rppd w=3u l=7.42u
 XRbo  ua ub vss rhigh w=0.5u l=12.2u
