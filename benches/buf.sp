@@ -13,9 +13,10 @@
 * The ring-side load: load_inp_ff and load_inn_ff, the charge into each input over a rising half-cycle of it at
 * 2 GHz (trough to peak, from 4 ns), over that half-cycle's swing. Breakdown: vce_NAME_v, each HBT's largest
 * collector-emitter voltage over the toggle runs; vce_max_v the largest of the npn13G2, vce_hv_max_v of the
-* npn13G2v.
-* Run time: 86 s at typical, 99 s at slow, 74 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
-* machine's other cores).
+* npn13G2v. Saturation: vbc_NAME_v, each HBT's largest base-collector voltage over the toggle runs (positive:
+* the junction forward; the cell's header gives the model's forward-active range).
+* Run time: 192 s at typical, 168 s at slow, 194 s at fast (CPU, signoff sim, the cell of commit f8108da,
+* 2026-12-21, with about eight other runs on the machine's eight cores).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
@@ -24,11 +25,11 @@
 * rshunt: 100 MOhm from every node to ground (26 nA at vdd25, against currents of 100 uA and more), a simulator aid:
 * with the bandgap-referred bias the operating points at the slow and fast corners did not converge without it
 * (1 GOhm served slow, not fast; signoff sim, 2026-12-19)
-* Open: at typical the operating point fails with 100 MOhm (signoff sim, 2026-12-20: gmin and source stepping,
-* then timestep too small); operating points alone of this deck converged at typical with 50 MOhm, 200 MOhm and
-* 1 GOhm, at slow with 50 and 200 MOhm, at fast with 100 MOhm but not within 2 minutes with 50 or 200 MOhm (ngspice
-* op, 2026-12-20):
-* no value tried serves all three (failure note "cml_buf: the buffer bench's operating point at typical")
+* With the cell of commit 845746d the operating point failed at typical with 100 MOhm (signoff sim, 2026-12-20,
+* and ngspice on this deck with that cell, 2026-12-21: gmin and source stepping, then timestep too small at the
+* bias block's xq1);
+* with the cell of commit f8108da (vt) it converges at all three corners with 100 MOhm (signoff sim, 2026-12-21).
+* The cause is not found (failure note "cml_buf: the buffer bench's operating point at typical")
 .option method=trap rshunt=1e8
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
@@ -145,9 +146,9 @@ foreach f 1.7e9 2.0e9 3.0e9
     set amp3g = $&amp
   end
 end
-* each HBT of the cell: name, collector, emitter (the bench's nets), 1 for an npn13G2v; vce holds each one's
+* each HBT of the cell: name, collector, emitter, base (the bench's nets), 1 for an npn13G2v; vce holds each one's
 * largest v(c) - v(e) over the toggle runs (their first point is the operating point; they hold the enabled and
-* disabled states and every kind of edge at 2 and 3 GHz)
+* disabled states and every kind of edge at 2 and 3 GHz), vbc its largest v(b) - v(c)
 set hn = ( qi1 qi2 qsi1 qsi2 qk1 qk2 qe1 qe2 qtm qcm1 qcm2 qm1 qm2 qm3 qm4 qts qcs1 qcs2 qs1 qs2 qs3 qs4 qto1 qto2 qa1 qa2
 + qu1 qu2 qd )
 set hc = ( xbuf.ci xbuf.ci xbuf.aip xbuf.ain xbuf.e_n xbuf.e_p xbuf.ke1 xbuf.ke2 xbuf.tm xbuf.emm xbuf.hmm xbuf.mn xbuf.mp xbuf.mn

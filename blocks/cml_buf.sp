@@ -12,18 +12,57 @@
 *     (aip, ain), the level at which it can clock a latch or drive the lower pair of a series gate. Their
 *     collectors share a node ci 0.15 V below vdd25 (a collector drop, decoupled to vdd25).
 *   Enable to CML: en and its inverse switch two unit tails (an sg13_lv_nmos in each tail's emitter leg,
-*     where it sees less than 0.6 V) under two 4 kOhm rppd loads through npn13G2 cascodes (base on vdd25):
-*     e_p, e_n, a CML pair at vdd25 level.
+*     where it sees less than 0.6 V) under two 2.8 kOhm rppd loads through npn13G2 cascodes (base on vt):
+*     e_p, e_n, a CML pair at vt level.
+*   vt: the enable stage's and both latches' loads hang from vt, 0.12 V below vdd25 (XRt, below), so that
+*     q's high level, and the base of the output cascode, stand below the output's high level (Levels).
 *   Retiming: a CML master-slave flip-flop clocked by the phase. The master is transparent while the
 *     phase is high, the slave while it is low, so q (qp, qn) changes only just after a falling edge of
 *     the phase, and is settled through the next high half.
 *   Output: a series-gated AND of the phase (lower pair) and q (upper pair) on one 6-unit tail, loaded by
-*     rppd. While the phase is low its current goes through a cascode (XQd, base on vdd25, the high level
+*     rppd. While the phase is low its current goes through a cascode (XQd, base on vt, the high level
 *     of q) to outp, whatever q is, so q changes while the output does not move: the first pulse after en
 *     rises and the last before it falls are whole. While q is low the current goes to outp in both
 *     halves (held state). Both paths of the phase go through two transistors (the cascode matches the
 *     upper pair), so rising and falling output edges see the same stack and the duty cycle holds.
 *   The output stage is the gate itself: no further buffer, so the gate's load is the lane's.
+*
+* Levels (every HBT forward-active at every corner). The model's forward-active range, from one npn13G2 Nx=1
+*   at a forced emitter current of 100 uA to 1.3 mA, base at 0 V, collector swept (ngspice dc with the kit's
+*   corner models, 2026-12-21; the failure note "MPD bench: the fast run stopped on a time step in an output
+*   buffer's cascode"): its collector current stays within 0.1% of its forward value up to about 0.30 V of
+*   base-collector forward voltage at slow (100 C; 0.40 V costs 1.2 to 2.3% of it, 0.45 V 4 to 10%), 0.45 V
+*   at typical and 0.55 V at fast; an npn13G2v the same. Every HBT of the cell stays at or below 0.31 V
+*   forward at every corner (the table below).
+*   The output's low level is 0.4 V below its high level, vdd25; a base at vdd25 on the gate's top level
+*   stands 0.4 V forward whenever its side carries the current. Before vt (the cell of commit 845746d, the
+*   same bench, 2026-12-21, slow and fast) XQd and XQu1/XQu2 stood 0.39 to 0.42 V forward, the latches'
+*   pairs (their collectors one 0.4 V swing below their bases' high level) 0.43 to 0.46 V, the enable
+*   cascodes (base on vdd25) 0.38 V. In the output gate the forward voltages of the top level, the lower
+*   pair and the tail add up to a sum that the supply, the output's swing, three Vbe and the tail's 0.2 V
+*   set (about 0.8 V at fast, less at slow); vt shares it between the top level (0.4 V less vt's drop) and
+*   the lower and clock pairs (their collectors one Vbe below vt): with 0.12 V both stand at 0.31 V or
+*   less; with 0.2 V (a development run) the top level stood at 0.21 V and the lower and clock pairs at
+*   up to 0.38 V (XQcm1 at fast, XQa1 and XQcs1 0.37 V at slow). The tails take the rest (0.21 V at most).
+*   Worst Vbc (v(b) - v(c), positive: forward) and worst Vce of each HBT at each corner (buf bench, the
+*   operating point and all toggle runs, every HBT; signoff sim signoff/opphase.toml buf --corner typ, slow,
+*   fast; the cell of commit f8108da, 2026-12-21; transistor schematic; (v): an npn13G2v):
+*     HBT        Vbc typ  slow  fast    Vce typ  slow  fast | HBT        Vbc typ  slow  fast    Vce typ  slow  fast
+*     XQi1       0.18  0.18  0.18    1.09  0.99  1.14 | XQi2       0.18  0.18  0.17    1.09  1.00  1.14
+*     XQsi1 (v) -0.30 -0.34 -0.33    1.53  1.47  1.61 | XQsi2 (v) -0.30 -0.34 -0.33    1.53  1.47  1.61
+*     XQk1       0.28  0.28  0.28    0.76  0.68  0.81 | XQk2       0.28  0.28  0.28    0.76  0.69  0.81
+*     XQe1  (v) -0.62 -0.63 -0.66    1.53  1.51  1.59 | XQe2  (v) -0.62 -0.64 -0.66    1.51  1.46  1.58
+*     XQtm  (v)  0.14  0.05  0.15    0.74  0.75  0.78 | XQcm1      0.29  0.28  0.31    0.90  0.84  0.94
+*     XQcm2      0.24  0.25  0.24    0.89  0.83  0.94 | XQm1       0.28  0.28  0.28    0.99  0.91  1.04
+*     XQm2       0.28  0.28  0.28    0.90  0.82  0.95 | XQm3       0.28  0.28  0.28    0.80  0.73  0.84
+*     XQm4       0.29  0.28  0.29    0.80  0.73  0.84 | XQts  (v)  0.18  0.10  0.19    0.70  0.70  0.75
+*     XQcs1      0.28  0.29  0.26    0.90  0.83  0.94 | XQcs2      0.18  0.22  0.26    0.89  0.82  0.93
+*     XQs1       0.30  0.30  0.29    0.95  0.88  0.97 | XQs2       0.31  0.30  0.30    0.95  0.89  1.00
+*     XQs3       0.29  0.29  0.29    0.84  0.78  0.87 | XQs4       0.28  0.28  0.28    0.84  0.78  0.87
+*     XQto1 (v)  0.20  0.13  0.21    0.67  0.67  0.72 | XQto2 (v)  0.20  0.13  0.21    0.67  0.67  0.72
+*     XQa1       0.21  0.25  0.28    0.94  0.87  0.97 | XQa2       0.21  0.22  0.20    0.92  0.86  0.96
+*     XQu1       0.27  0.27  0.28    1.03  0.97  1.06 | XQu2       0.29  0.29  0.28    0.98  0.92  1.01
+*     XQd        0.28  0.28  0.28    0.94  0.88  0.98
 *
 * Breakdown (every npn13G2 at or below 1.4 V collector-emitter; the architecture page, decisions of the
 * second revision). Each fix, with the buf bench's figure at the fast corner before it (the cell of the first
@@ -42,51 +81,56 @@
 *     40 kOhm 4 mV.
 *   - Enable tails: off, the tail's emitter floats and its collector sits at vdd25; at each turn-on the
 *     current started with the collector still there: 2.41 V on an npn13G2v, whose model's vce_max is 2.2 V.
-*     The cascodes XQk1/XQk2 hold the tails' collectors one Vbe below vdd25.
+*     The cascodes XQk1/XQk2 hold the tails' collectors one Vbe below vt.
 *   - npn13G2v is modelled for Nx = 1 to 4 (the kit's model file): the 6-unit output tail is two Nx=3 tails.
-*   Worst Vce of each HBT, its corner and the run (buf bench, every corner, operating point and all toggle
-*   runs; transistor schematic; (v): an npn13G2v):
-*     XQi1 1.19 V fast, XQi2 1.19 V fast, XQsi1 (v) 1.61 V fast, XQsi2 (v) 1.60 V fast,
-*     XQk1 0.82 V fast, XQk2 0.83 V fast, XQe1 (v) 1.89 V fast, XQe2 (v) 1.69 V fast,
-*     XQtm (v) 0.80 V slow, XQcm1 1.10 V fast, XQcm2 1.10 V fast, XQm1 1.14 V fast,
-*     XQm2 1.04 V fast, XQm3 0.84 V fast, XQm4 0.84 V fast, XQts (v) 0.75 V slow,
-*     XQcs1 1.10 V fast, XQcs2 1.09 V fast, XQs1 1.10 V fast, XQs2 1.06 V fast,
-*     XQs3 0.87 V fast, XQs4 0.87 V fast, XQto1 (v) 0.73 V fast, XQto2 (v) 0.73 V fast,
-*     XQa1 1.13 V fast, XQa2 1.09 V fast, XQu1 0.94 V fast, XQu2 0.89 V fast,
-*     XQd 0.87 V fast.
+*   Worst Vce of each HBT: the table under Levels (npn13G2 1.14 V at most, npn13G2v 1.61 V).
 *
 * Sizes.
 *   Input followers: 1 unit each (Nx=1 sink, rppd 2.0 kOhm): each drives three bases (master and slave
 *     clock pairs, the gate's lower pair), about 30 fF; 2 units each gave the same pulses and swing in
 *     the buf bench (within 0.2% and 4 mV) for 0.5 mW more.
 *   Enable tails: 1 unit (rppd 1.9 kOhm plus the switch, sg13_lv_nmos 2u, 0.35 kOhm at a 1.2 V gate at
-*     typical, so about 90 uA); loads rppd 4.0 kOhm (w=1u l=15.1u): e swings about 0.36 V, which steers
-*     the master's data pair fully. Only the active side draws. Cascodes Nx=1 (90 uA).
-*   Master latch: 1 unit, loads 4.0 kOhm: it drives only the slave's data pair and has half a period to
-*     track en, which moves once per toggle.
-*   Slave latch: 3 units, loads 1.33 kOhm (rppd w=1.5u l=7.42u): q drives the 6-unit upper pair and must
-*     settle in the low half after the falling edge. With 2 units (2.0 kOhm) the first pulse after each
-*     enable was 47.4% of the period at 3 GHz at the slow corner (q still moving at the next rising
-*     edge); with 3 units it is 48.53% (the buf bench's min_pulse_pct), the steady pulses 50%.
+*     typical, so about 90 uA); loads rppd 2.8 kOhm (w=1u l=10.5u): e swings about 0.25 V, which steers
+*     the master's data pair fully (tanh(0.25 V / 2 Vt) is 0.999 at 100 C). Only the active side draws.
+*     Cascodes Nx=1 (90 uA).
+*   Master latch: 1 unit, loads 2.5 kOhm (w=1u l=9.28u; 0.25 V): it drives only the slave's data pair and
+*     has half a period to track en, which moves once per toggle.
+*   Slave latch: 3 units, loads 0.83 kOhm (rppd w=1.5u l=4.64u; 0.25 V): q drives the 6-unit upper pair and
+*     must settle in the low half after the falling edge. With 2 units (then 2.0 kOhm, a 0.4 V swing) the
+*     first pulse after each enable was 47.4% of the period at 3 GHz at the slow corner (q still moving at
+*     the next rising edge); with 3 units it was 48.53%, and with the 0.25 V swing it is 48.14% (the buf
+*     bench's min_pulse_pct at slow), the steady pulses 50%.
+*   The latches' and the enable stage's swing, 0.25 V (0.4 V before vt): a latch's regenerating pair has
+*     its base at the high level and its collector at the low one, so it stands one swing forward; 0.25 V
+*     keeps it in the forward-active range at slow (Levels). Its loop gain at the balance point,
+*     0.25 V / 2 Vt, is 3.9 at 100 C.
+*   vt: XRt rppd w=4u l=3.64u (0.25 kOhm) carries the five units of the enable stage (the active side),
+*     the master and the slave, about 490 uA at typical: 0.12 V, a ratio of rppd at every corner. XCt
+*     (cap_cmim 300 fF to vdd25) holds vt while the enable current moves from one tail to the other and
+*     the cascode's base current switches with the phase.
 *   Output gate: 6 units (two Nx=3 tails, rppd w=3u l=7.42u each) and loads of 0.67 kOhm (rppd w=3u
 *     l=7.42u): 0.4 V single-ended at DC, a ratio of rppd; with 50 fF of lane input, 30 fF of wire and the
 *     collectors, about 95 fF a side, a time constant of about 63 ps. With 5 units and 0.8 kOhm the swing
-*     at 3 GHz at the slow corner was 298 mV; with 6 it is 317 mV (the buf bench's swing_mv).
-*   One load of each latch (XRm1, XRs1) is 1% longer: the latches' balanced state is an operating point,
-*     and the imbalance makes the noiseless operating point lean to q low (disabled); without it a run
-*     from the operating point started with a 9 ps runt at t = 0.
+*     at 3 GHz at the slow corner was 298 mV; with 6 it was 317 mV (the buf bench's swing_mv, 2026-12-19),
+*     and it is 322 mV with the cell of commit f8108da.
+*   One load of each latch (XRm1 l=9.37u, XRs1 l=4.69u) is 1% longer: the latches' balanced state is an
+*     operating point, and the imbalance makes the noiseless operating point lean to q low (disabled);
+*     without it a run from the operating point started with a 9 ps runt at t = 0.
 *   All switching transistors Nx=1 (fT 120 to 250 GHz from 100 uA to 1 mA at typical).
 *   Junctions: every MOS single finger, as/ad = w*0.34u, ps/pd = 2*(w+0.34u).
 * Ring-side load (the buf bench's load_inp_ff, load_inn_ff: the charge into an input over a rising half-cycle
-*   of it, over its swing): inp 2.81, 3.77 and 2.08 fF at typical, slow and fast, against 2.83, 3.74 and 2.07
-*   fF for the first loop's cell (-0.6%, +0.8%, +0.5%); inn 2.89, 3.77 and 2.14 fF at typical, slow and fast,
-*   against 2.86, 3.75 and 2.09 fF for the first loop's cell (+1.2%, +0.7%, +2.5%).
-* Power: 13 units from vdd25, 3.36 mW at typical (the buf bench's power_mw), the same enabled or disabled;
-*   vdd12 only the en inverter's switching. The collector drop, the bleeds and the cascodes draw nothing more.
+*   of it, over its swing; buf bench, transistor schematic, the cell of commit f8108da, 2026-12-21):
+*   inp 3.151, 3.981 and 2.479 fF at typical, slow and fast; inn 3.208, 4.052 and 2.551 fF. The cell before vt
+*   (commit 845746d) in the same deck (with the Vbc figures added, 2026-12-21; slow and fast; at typical its
+*   operating point failed): inp 3.958 and 2.468 fF, inn 4.040 and 2.543 fF at slow and fast, so vt moved
+*   the load by +0.6% and +0.5% (inp), +0.3% and +0.3% (inn).
+* Power: 13 units from vdd25, 3.22 mW at typical (the buf bench's power_mw, the run above), the same enabled
+*   or disabled; vdd12 only the en inverter's switching. The collector drop, vt, the bleeds and the cascodes
+*   draw nothing more.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): aip/ain 30 um (3 fF) to the three pairs they drive;
 *   qp/qn 30 um (3 fF); e_p/e_n 20 um (2 fF); outp/outn: the route to the lane's clock input, 30 fF a side
 *   (the lane's 50 fF input is the bench's load); ci none (it is decoupled by XCci), ke1/ke2 none (each
-*   cascode sits on its tail). Plain capacitors Cw*, dropped once the cell is drawn.
+*   cascode sits on its tail), vt none (decoupled by XCt). Plain capacitors Cw*, dropped once the cell is drawn.
 .subckt cml_buf inp inn en outp outn vbcs vdd25 vdd12 vss
 * --- input followers
 XRci  vdd25 ci vss rppd w=1u l=2.78u
