@@ -15,22 +15,21 @@
 * collector-emitter voltage over the toggle runs; vce_max_v the largest of the npn13G2, vce_hv_max_v of the
 * npn13G2v. Saturation: vbc_NAME_v, each HBT's largest base-collector voltage over the toggle runs (positive:
 * the junction forward; the cell's header gives the model's forward-active range).
-* Run time: 192 s at typical, 168 s at slow, 194 s at fast (CPU, signoff sim, the cell of commit f8108da,
+* Run time: 270 s at typical, 318 s at slow, 289 s at fast (CPU, signoff sim, the cell of commit f8108da,
 * 2026-12-21, with about eight other runs on the machine's eight cores).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
 .param fin=2e9
 .param te=1
-* rshunt: 100 MOhm from every node to ground (26 nA at vdd25, against currents of 100 uA and more), a simulator aid:
-* with the bandgap-referred bias the operating points at the slow and fast corners did not converge without it
-* (1 GOhm served slow, not fast; signoff sim, 2026-12-19)
-* With the cell of commit 845746d the operating point failed at typical with 100 MOhm (signoff sim, 2026-12-20,
-* and ngspice on this deck with that cell, 2026-12-21: gmin and source stepping, then timestep too small at the
-* bias block's xq1);
-* with the cell of commit f8108da (vt) it converges at all three corners with 100 MOhm (signoff sim, 2026-12-21).
-* The cause is not found (failure note "cml_buf: the buffer bench's operating point at typical")
-.option method=trap rshunt=1e8
+* No rshunt. The deck had 100 MOhm from every node to ground, a simulator aid added when the operating points
+* with the bandgap-referred bias did not converge at slow and fast (signoff sim, 2026-12-19); with the cell of
+* commit 845746d the operating point then failed at typical (signoff sim, 2026-12-20). Operating points alone of
+* this deck (ngspice op, 2026-12-21) with no shunt and with 50 MOhm, 100 MOhm, 200 MOhm and 1 GOhm: the cell of
+* 845746d reached none in 5 of the 15 (failed, or no result in 90 s: typical 100 MOhm; slow none; fast 50 MOhm,
+* 200 MOhm, 1 GOhm); the cell of f8108da (vt, no HBT saturated) converged in all 15, and with 1 TOhm at every
+* corner too (failure note "cml_buf: the buffer bench's operating point at typical")
+.option method=trap
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}

@@ -51,7 +51,10 @@
 *   about eight to ten runs on eight cores): with the ten whole buffers typical 32.2 minutes (5 windows, reading
 *   from 137 ns; freq_err_mhz 0.0869), slow 29.0 minutes (4 windows, from 117 ns; 0.1196), fast 41.1 minutes
 *   (3 windows, from 107 ns; 0.0483). The 70 ns before the first window take about 7 minutes, each further
-*   window about 1.
+*   window about 1. On the present ring with the buffers of commit f8108da (signoff sim, schematic, 2026-12-21,
+*   about eight other runs on eight cores): typical 2,049 s of CPU, 37.0 minutes (band 4, 0.6544 V, 5 windows,
+*   reading from 147 ns; freq_err_mhz 0.0211); fast stopped at 412.345 ns on a time step, no reading (2,181 s;
+*   the failure note "MPD bench: the fast run stopped on a time step in an output buffer's cascode").
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters

@@ -46,21 +46,23 @@
 *   up to 0.38 V (XQcm1 at fast, XQa1 and XQcs1 0.37 V at slow). The tails take the rest (0.21 V at most).
 *   Worst Vbc (v(b) - v(c), positive: forward) and worst Vce of each HBT at each corner (buf bench, the
 *   operating point and all toggle runs, every HBT; signoff sim signoff/opphase.toml buf --corner typ, slow,
-*   fast; the cell of commit f8108da, 2026-12-21; transistor schematic; (v): an npn13G2v):
+*   fast; the cell of commit f8108da in the bench without rshunt, 2026-12-21; transistor schematic; (v): an
+*   npn13G2v). With the bench's former 100 MOhm shunt every figure was within 0.02 V of these but XQe1's Vce,
+*   then 1.53 / 1.51 / 1.59 V (its emitter floats while its tail is off, and the shunt moved it):
 *     HBT        Vbc typ  slow  fast    Vce typ  slow  fast | HBT        Vbc typ  slow  fast    Vce typ  slow  fast
 *     XQi1       0.18  0.18  0.18    1.09  0.99  1.14 | XQi2       0.18  0.18  0.17    1.09  1.00  1.14
 *     XQsi1 (v) -0.30 -0.34 -0.33    1.53  1.47  1.61 | XQsi2 (v) -0.30 -0.34 -0.33    1.53  1.47  1.61
-*     XQk1       0.28  0.28  0.28    0.76  0.68  0.81 | XQk2       0.28  0.28  0.28    0.76  0.69  0.81
-*     XQe1  (v) -0.62 -0.63 -0.66    1.53  1.51  1.59 | XQe2  (v) -0.62 -0.64 -0.66    1.51  1.46  1.58
-*     XQtm  (v)  0.14  0.05  0.15    0.74  0.75  0.78 | XQcm1      0.29  0.28  0.31    0.90  0.84  0.94
-*     XQcm2      0.24  0.25  0.24    0.89  0.83  0.94 | XQm1       0.28  0.28  0.28    0.99  0.91  1.04
-*     XQm2       0.28  0.28  0.28    0.90  0.82  0.95 | XQm3       0.28  0.28  0.28    0.80  0.73  0.84
-*     XQm4       0.29  0.28  0.29    0.80  0.73  0.84 | XQts  (v)  0.18  0.10  0.19    0.70  0.70  0.75
-*     XQcs1      0.28  0.29  0.26    0.90  0.83  0.94 | XQcs2      0.18  0.22  0.26    0.89  0.82  0.93
-*     XQs1       0.30  0.30  0.29    0.95  0.88  0.97 | XQs2       0.31  0.30  0.30    0.95  0.89  1.00
+*     XQk1       0.28  0.28  0.28    0.77  0.69  0.81 | XQk2       0.28  0.28  0.28    0.76  0.69  0.81
+*     XQe1  (v) -0.62 -0.64 -0.66    1.74  1.74  1.78 | XQe2  (v) -0.62 -0.64 -0.66    1.51  1.47  1.58
+*     XQtm  (v)  0.14  0.05  0.15    0.74  0.75  0.78 | XQcm1      0.29  0.28  0.30    0.90  0.84  0.94
+*     XQcm2      0.24  0.25  0.24    0.90  0.83  0.94 | XQm1       0.28  0.28  0.28    0.99  0.91  1.04
+*     XQm2       0.28  0.28  0.28    0.90  0.82  0.95 | XQm3       0.28  0.27  0.28    0.80  0.73  0.84
+*     XQm4       0.29  0.28  0.29    0.80  0.73  0.84 | XQts  (v)  0.18  0.10  0.18    0.70  0.71  0.75
+*     XQcs1      0.27  0.29  0.26    0.90  0.83  0.95 | XQcs2      0.18  0.20  0.26    0.89  0.82  0.93
+*     XQs1       0.30  0.30  0.29    0.95  0.88  0.96 | XQs2       0.31  0.30  0.30    0.95  0.89  0.99
 *     XQs3       0.29  0.29  0.29    0.84  0.78  0.87 | XQs4       0.28  0.28  0.28    0.84  0.78  0.87
-*     XQto1 (v)  0.20  0.13  0.21    0.67  0.67  0.72 | XQto2 (v)  0.20  0.13  0.21    0.67  0.67  0.72
-*     XQa1       0.21  0.25  0.28    0.94  0.87  0.97 | XQa2       0.21  0.22  0.20    0.92  0.86  0.96
+*     XQto1 (v)  0.20  0.12  0.20    0.67  0.67  0.72 | XQto2 (v)  0.20  0.12  0.20    0.67  0.67  0.72
+*     XQa1       0.21  0.24  0.28    0.94  0.87  0.97 | XQa2       0.21  0.22  0.19    0.92  0.86  0.96
 *     XQu1       0.27  0.27  0.28    1.03  0.97  1.06 | XQu2       0.29  0.29  0.28    0.98  0.92  1.01
 *     XQd        0.28  0.28  0.28    0.94  0.88  0.98
 *
@@ -83,7 +85,7 @@
 *     current started with the collector still there: 2.41 V on an npn13G2v, whose model's vce_max is 2.2 V.
 *     The cascodes XQk1/XQk2 hold the tails' collectors one Vbe below vt.
 *   - npn13G2v is modelled for Nx = 1 to 4 (the kit's model file): the 6-unit output tail is two Nx=3 tails.
-*   Worst Vce of each HBT: the table under Levels (npn13G2 1.14 V at most, npn13G2v 1.61 V).
+*   Worst Vce of each HBT: the table under Levels (npn13G2 1.14 V at most, npn13G2v 1.78 V, XQe1 at fast).
 *
 * Sizes.
 *   Input followers: 1 unit each (Nx=1 sink, rppd 2.0 kOhm): each drives three bases (master and slave
@@ -98,8 +100,8 @@
 *   Slave latch: 3 units, loads 0.83 kOhm (rppd w=1.5u l=4.64u; 0.25 V): q drives the 6-unit upper pair and
 *     must settle in the low half after the falling edge. With 2 units (then 2.0 kOhm, a 0.4 V swing) the
 *     first pulse after each enable was 47.4% of the period at 3 GHz at the slow corner (q still moving at
-*     the next rising edge); with 3 units it was 48.53%, and with the 0.25 V swing it is 48.14% (the buf
-*     bench's min_pulse_pct at slow), the steady pulses 50%.
+*     the next rising edge); with 3 units it was 48.53% (2026-12-19), and with the 0.25 V swing it is
+*     48.53% (the buf bench's min_pulse_pct at slow, the run of the table), the steady pulses 50%.
 *   The latches' and the enable stage's swing, 0.25 V (0.4 V before vt): a latch's regenerating pair has
 *     its base at the high level and its collector at the low one, so it stands one swing forward; 0.25 V
 *     keeps it in the forward-active range at slow (Levels). Its loop gain at the balance point,
@@ -112,19 +114,19 @@
 *     l=7.42u): 0.4 V single-ended at DC, a ratio of rppd; with 50 fF of lane input, 30 fF of wire and the
 *     collectors, about 95 fF a side, a time constant of about 63 ps. With 5 units and 0.8 kOhm the swing
 *     at 3 GHz at the slow corner was 298 mV; with 6 it was 317 mV (the buf bench's swing_mv, 2026-12-19),
-*     and it is 322 mV with the cell of commit f8108da.
+*     and it is 321 mV with the cell of commit f8108da (the run of the table).
 *   One load of each latch (XRm1 l=9.37u, XRs1 l=4.69u) is 1% longer: the latches' balanced state is an
 *     operating point, and the imbalance makes the noiseless operating point lean to q low (disabled);
 *     without it a run from the operating point started with a 9 ps runt at t = 0.
 *   All switching transistors Nx=1 (fT 120 to 250 GHz from 100 uA to 1 mA at typical).
 *   Junctions: every MOS single finger, as/ad = w*0.34u, ps/pd = 2*(w+0.34u).
 * Ring-side load (the buf bench's load_inp_ff, load_inn_ff: the charge into an input over a rising half-cycle
-*   of it, over its swing; buf bench, transistor schematic, the cell of commit f8108da, 2026-12-21):
-*   inp 3.151, 3.981 and 2.479 fF at typical, slow and fast; inn 3.208, 4.052 and 2.551 fF. The cell before vt
-*   (commit 845746d) in the same deck (with the Vbc figures added, 2026-12-21; slow and fast; at typical its
-*   operating point failed): inp 3.958 and 2.468 fF, inn 4.040 and 2.543 fF at slow and fast, so vt moved
-*   the load by +0.6% and +0.5% (inp), +0.3% and +0.3% (inn).
-* Power: 13 units from vdd25, 3.22 mW at typical (the buf bench's power_mw, the run above), the same enabled
+*   of it, over its swing; the runs of the table): inp 3.113, 3.947 and 2.437 fF at typical, slow and fast; inn
+*   3.154, 4.003 and 2.491 fF. vt's own effect, cell against cell in the bench with its former 100 MOhm shunt
+*   (2026-12-21; slow and fast, where the cell of commit 845746d reached its operating point): inp 3.958 and
+*   2.468 fF before, 3.981 and 2.479 fF after (+0.6%, +0.5%); inn 4.040 and 2.543 fF before, 4.052 and 2.551
+*   fF after (+0.3%, +0.3%). The shunt itself had read the load 0.9 to 2.4% high.
+* Power: 13 units from vdd25, 3.21 mW at typical (the buf bench's power_mw, the run of the table), the same enabled
 *   or disabled; vdd12 only the en inverter's switching. The collector drop, vt, the bleeds and the cascodes
 *   draw nothing more.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): aip/ain 30 um (3 fF) to the three pairs they drive;
