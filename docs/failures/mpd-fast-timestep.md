@@ -77,12 +77,17 @@ xbias.xq0 named, and a sampler's node in the singular-matrix warnings. The same 
 time points at the reference's path, which switches just after its edge (refbuf, ref2cml, the ten samplers, and vbcs
 under their tails), rather than at one device: the device that the simulator names is the one whose step failed
 last, not necessarily the event's source (not measured here). The saturating cascode was a fault of the cell
-(fixed), but its fix did not end the stop. Two copies of the fast deck, for diagnosis only (not fixes; ngspice on
-the deck signoff wrote, 2026-12-21): with rshunt 1e12, which had stopped the former cell at 32.345 ns (2026-12-20),
-the cell of f8108da ran past the first window at 70 ns and was stopped there to free the core; two more copies, one with selft=0 on the ten samplers' HBTs and one with selft=0 on every HBT of the
-deck (the kit's answer to such stops, in the known traps of this machine; a model change, so a diagnosis and not a
-fix), had not reached 412 ns when this note was written.
+(fixed); in one form of the run the former cell stopped and the new one did not, but the fix did not end the stop of
+the bench as it stands. Copies of the fast deck, for diagnosis only (not fixes; ngspice on the deck signoff wrote
+for the run above, 2026-12-21): with rshunt 1e12 added, the former cell (845746d) in place of the new one stopped at
+32.345 ns on xbf9.xqd (175 s of CPU), as the copy of 2026-12-20 had, and the cell of f8108da ran past the first
+window at 70 ns (695 s; stopped there to free the core). A copy with selft=0 on the ten samplers' HBTs (the kit's
+answer to such stops, in the known traps of this machine; a model change, so a diagnosis and not a fix) had reached
+its fourth window (127 ns) after 27 minutes and could not reach 412 ns before this note was written; one with
+selft=0 on every HBT of the deck was stopped unfinished for the same reason.
 
 **Open.** mpd_reading at fast has no figure. Next: the samplers' and ref2cml's HBTs at the clock edge (their
-base-collector voltages, as the buf bench now prints them for the buffer; mpd_sampler's cascodes XQk1/XQk2 have
-their bases on vdd25 and their collectors on the latch nodes, as XQd had), and which device first returns NaN.
+base-collector voltages, as the buf bench now prints them for the buffer), and which device first returns NaN. By
+construction (read from the netlists, not simulated here) mpd_sampler's cascodes XQk1/XQk2 have their bases on vdd25
+and their collectors on the latch nodes, as XQd had, and each ring stage's on transistor has its base at the
+previous stage's high level and its collector at its own low level: both stand about one swing (0.4 V) forward.
