@@ -81,10 +81,12 @@ last, not necessarily the event's source (not measured here). The saturating cas
 the bench as it stands. Copies of the fast deck, for diagnosis only (not fixes; ngspice on the deck signoff wrote
 for the run above, 2026-12-21): with rshunt 1e12 added, the former cell (845746d) in place of the new one stopped at
 32.345 ns on xbf9.xqd (175 s of CPU), as the copy of 2026-12-20 had, and the cell of f8108da ran past the first
-window at 70 ns (695 s; stopped there to free the core). A copy with selft=0 on the ten samplers' HBTs (the kit's
-answer to such stops, in the known traps of this machine; a model change, so a diagnosis and not a fix) had reached
-its fourth window (127 ns) after 27 minutes and could not reach 412 ns before this note was written; one with
-selft=0 on every HBT of the deck was stopped unfinished for the same reason.
+window at 70 ns (695 s; stopped there to free the core); the former cell with selft=0 on its XQd alone (its
+self-heating node off) ran past 70 ns too (stopped there, 638 s), so in that form the stop was in the saturating
+cascode's thermal node. A copy with selft=0 on the ten samplers' HBTs (the kit's answer to such stops, in the known
+traps of this machine; a model change, so a diagnosis and not a fix) had reached its fourth window (127 ns) after 27
+minutes and no further window in the next 18 (45 minutes of CPU where the run above reached 412 ns in 36), and was
+stopped unfinished; one with selft=0 on every HBT of the deck was stopped unfinished for the same reason.
 
 **Open.** mpd_reading at fast has no figure. Next: the samplers' and ref2cml's HBTs at the clock edge (their
 base-collector voltages, as the buf bench now prints them for the buffer), and which device first returns NaN. By
