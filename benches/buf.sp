@@ -13,23 +13,23 @@
 * The ring-side load: load_inp_ff and load_inn_ff, the charge into each input over a rising half-cycle of it at
 * 2 GHz (trough to peak, from 4 ns), over that half-cycle's swing. Breakdown: vce_NAME_v, each HBT's largest
 * collector-emitter voltage over the toggle runs; vce_max_v the largest of the npn13G2, vce_hv_max_v of the
-* npn13G2v.
-* Run time: 86 s at typical, 99 s at slow, 74 s at fast (signoff sim, one core, 2026-12-19, with other runs on the
-* machine's other cores).
+* npn13G2v. Saturation: vbc_NAME_v, each HBT's largest base-collector voltage over the toggle runs (positive:
+* the junction forward; the cell's header gives the model's forward-active range).
+* Run time: 270 s at typical, 318 s at slow, 289 s at fast (CPU, signoff sim, the cell of commit f8108da,
+* 2026-12-21, with about eight other runs on the machine's eight cores).
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells
 *------------------------------------------------------------ parameters
 .param fin=2e9
 .param te=1
-* rshunt: 100 MOhm from every node to ground (26 nA at vdd25, against currents of 100 uA and more), a simulator aid:
-* with the bandgap-referred bias the operating points at the slow and fast corners did not converge without it
-* (1 GOhm served slow, not fast; signoff sim, 2026-12-19)
-* Open: at typical the operating point fails with 100 MOhm (signoff sim, 2026-12-20: gmin and source stepping,
-* then timestep too small); operating points alone of this deck converged at typical with 50 MOhm, 200 MOhm and
-* 1 GOhm, at slow with 50 and 200 MOhm, at fast with 100 MOhm but not within 2 minutes with 50 or 200 MOhm (ngspice
-* op, 2026-12-20):
-* no value tried serves all three (failure note "cml_buf: the buffer bench's operating point at typical")
-.option method=trap rshunt=1e8
+* No rshunt. The deck had 100 MOhm from every node to ground, a simulator aid added when the operating points
+* with the bandgap-referred bias did not converge at slow and fast (signoff sim, 2026-12-19); with the cell of
+* commit 845746d the operating point then failed at typical (signoff sim, 2026-12-20). Operating points alone of
+* this deck (ngspice op, 2026-12-21) with no shunt and with 50 MOhm, 100 MOhm, 200 MOhm and 1 GOhm: the cell of
+* 845746d reached none in 5 of the 15 (failed, or no result in 90 s: typical 100 MOhm; slow none; fast 50 MOhm,
+* 200 MOhm, 1 GOhm); the cell of f8108da (vt, no HBT saturated) converged in all 15, and with 1 TOhm at every
+* corner too (failure note "cml_buf: the buffer bench's operating point at typical")
+.option method=trap
 *------------------------------------------------------------ stimulus
 Vd25 vdd25 0 {vdd25}
 Vd12 vdd12 0 {vdd}
@@ -145,9 +145,9 @@ foreach f 1.7e9 2.0e9 3.0e9
     set amp3g = $&amp
   end
 end
-* each HBT of the cell: name, collector, emitter (the bench's nets), 1 for an npn13G2v; vce holds each one's
+* each HBT of the cell: name, collector, emitter, base (the bench's nets), 1 for an npn13G2v; vce holds each one's
 * largest v(c) - v(e) over the toggle runs (their first point is the operating point; they hold the enabled and
-* disabled states and every kind of edge at 2 and 3 GHz)
+* disabled states and every kind of edge at 2 and 3 GHz), vbc its largest v(b) - v(c)
 set hn = ( qi1 qi2 qsi1 qsi2 qk1 qk2 qe1 qe2 qtm qcm1 qcm2 qm1 qm2 qm3 qm4 qts qcs1 qcs2 qs1 qs2 qs3 qs4 qto1 qto2 qa1 qa2
 + qu1 qu2 qd )
 set hc = ( xbuf.ci xbuf.ci xbuf.aip xbuf.ain xbuf.e_n xbuf.e_p xbuf.ke1 xbuf.ke2 xbuf.tm xbuf.emm xbuf.hmm xbuf.mn xbuf.mp xbuf.mn
@@ -155,9 +155,12 @@ set hc = ( xbuf.ci xbuf.ci xbuf.aip xbuf.ain xbuf.e_n xbuf.e_p xbuf.ke1 xbuf.ke2
 set he = ( xbuf.aip xbuf.ain xbuf.esi1 xbuf.esi2 xbuf.ke1 xbuf.ke2 xbuf.ee1 xbuf.ee2 xbuf.etm xbuf.tm xbuf.tm xbuf.emm xbuf.emm
 + xbuf.hmm xbuf.hmm xbuf.ets xbuf.ts xbuf.ts xbuf.ess xbuf.ess xbuf.hss xbuf.hss xbuf.eto1 xbuf.eto2 xbuf.to xbuf.to
 + xbuf.ua xbuf.ua xbuf.ub )
+set hb = ( ipd ind vbcs vbcs xbuf.vt xbuf.vt vbcs vbcs vbcs xbuf.aip xbuf.ain xbuf.e_p xbuf.e_n xbuf.mp xbuf.mn vbcs
++ xbuf.ain xbuf.aip xbuf.mp xbuf.mn xbuf.qp xbuf.qn vbcs vbcs xbuf.aip xbuf.ain xbuf.qp xbuf.qn xbuf.vt )
 set hv = ( 0 0 1 1 0 0 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 0 1 1 0 0 0 0 0 )
 set nh = 29
 set vce = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set vbc = ( -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 -9 )
 * --- toggle runs
 set wmin_hi = 10
 set wmin_lo = 10
@@ -241,9 +244,15 @@ foreach f 2.0e9 3.0e9
   let np = $npulses + nr
   set npulses = $&np
   let vo = vector($nh)
+  let vb = vector($nh)
   let k = 0
   foreach x $vce
     let vo[k] = $x
+    let k = k + 1
+  end
+  let k = 0
+  foreach x $vbc
+    let vb[k] = $x
     let k = k + 1
   end
   let k = 1
@@ -253,9 +262,15 @@ foreach f 2.0e9 3.0e9
     if vn gt vo[k-1]
       let vo[k-1] = vn
     end
+    let vx = v($hb[$&k]) - v($hc[$&k])
+    meas tran vn max vx >> meas.log
+    if vn gt vb[k-1]
+      let vb[k-1] = vn
+    end
     let k = k + 1
   end
   set vce = ( $&vo )
+  set vbc = ( $&vb )
 end
 let min_high_pct = $wmin_hi*100
 let min_low_pct = $wmin_lo*100
@@ -293,5 +308,12 @@ while k le $nh
   let k = k + 1
 end
 print vce_max_v vce_hv_max_v
+* each HBT's largest base-collector voltage v(b) - v(c) over the toggle runs (positive: the junction forward)
+let k = 1
+while k le $nh
+  let vk = $vbc[$&k]
+  echo vbc_$hn[$&k]_v = $&vk
+  let k = k + 1
+end
 .endc
 .end
