@@ -149,36 +149,12 @@ def window_error(p, start_s, offset, first_edge, edges=10):
     return (vectors[0, :] * c * np.exp(np.outer(t, values))).sum(axis=1).real
 
 
-def preset_aim(p, start_s, first_edge, edges=10):
-    """Ring offset (a share of f_out) that gives the least largest |error| over the lock window, from start_s.
-
-    The window's errors are e_k = a_k + offset * b_k (the model is linear), so the best offset is where two of
-    them meet with equal size, or one is zero: every such point is tried and the least largest kept. It is
-    proportional to start_s. preset_pull gives the slow mode no share at all; this one lets a little of it
-    cancel what the fast modes still carry in the window.
-    """
-    a = window_error(p, start_s, 0.0, first_edge, edges)
-    b = window_error(p, start_s, 1.0, first_edge, edges) - a
-    if np.all(b == 0):
-        raise ValueError("the window's errors do not depend on the ring's offset")
-    cands = [-a[i] / b[i] for i in range(edges) if b[i] != 0]
-    for i in range(edges):
-        for j in range(i + 1, edges):
-            for sign in (1.0, -1.0):
-                den = b[i] - sign * b[j]
-                if den != 0:
-                    cands.append(-(a[i] - sign * a[j]) / den)
-    worst = [np.max(np.abs(a + x * b)) for x in cands]
-    return float(cands[int(np.argmin(worst))])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--k-int", type=float, required=True, help="ring gain from vint, MHz/V")
     parser.add_argument("--k-prop", type=float, required=True, help="ring gain from vprop - vcm, MHz/V")
     parser.add_argument("--i-int", type=float, default=20.0, help="integral pump current, uA")
     parser.add_argument("--i-prop", type=float, default=48.0, help="proportional pump current at nominal trim, uA")
-    parser.add_argument("--settle", type=int, default=30, help="reference cycles before the lock window (preset aim)")
     parser.add_argument("--spice", action="store_true", help="print the values as .param lines for a deck")
     parser.add_argument("--source", default=None,
                         help="the run the gains and currents come from (bench, corner, date or commit), written into "
@@ -190,14 +166,10 @@ def main(argv=None):
     p = design(args.k_int * 1e6, args.k_prop * 1e6, args.i_int * 1e-6, args.i_prop * 1e-6)
     if args.spice:
         print("* loop values printed by model/loop_design.py "
-              f"--k-int {args.k_int:g} --k-prop {args.k_prop:g} --i-int {args.i_int:g} --i-prop {args.i_prop:g} "
-              f"--settle {args.settle}")
+              f"--k-int {args.k_int:g} --k-prop {args.k_prop:g} --i-int {args.i_int:g} --i-prop {args.i_prop:g}")
         print(f"* gains and currents from: {' '.join(args.source.split())}")
         print(f".param kint={p['k_int']:.6g} kprop={p['k_prop']:.6g} iint={p['i_int']:.6g} iprop={p['i_prop']:.6g}")
         print(f".param rp={p['r']:.6g} cint={p['c_int']:.6g} cp={p['c_p']:.6g} nfb={N}")
-        print(f"* preset pull: relative ring offset per ps of start error (fb late), the least largest error over the")
-        print(f"* lock window, reference edges {args.settle} to {args.settle + 9} (preset_aim)")
-        print(f".param pullps={preset_aim(p, 1e-12, args.settle):.6g}")
         return 0
     print(f"targets: bandwidth {BW_TARGET / 1e6:g} MHz, zero at crossover/{ALPHA:g}, ripple pole at {BETA:g} x crossover")
     print(f"gains: K_int {args.k_int:g} MHz/V, K_prop {args.k_prop:g} MHz/V, N {N}")

@@ -132,28 +132,6 @@ def test_window_error_starts_at_the_start_error_and_refuses_an_empty_window():
         L.window_error(p, 300e-12, 0.0, -1, 10)
 
 
-def test_preset_aim_is_the_least_largest_error_over_the_window():
-    p = L.design(800e6, 350e6)
-    aim = L.preset_aim(p, 290e-12, 30)
-    best = np.max(np.abs(L.window_error(p, 290e-12, aim, 30)))
-    # no other offset on a fine grid either side does better, and both neighbours do worse
-    for x in np.linspace(aim - 2e-4, aim + 2e-4, 401):
-        assert np.max(np.abs(L.window_error(p, 290e-12, x, 30))) >= best * (1 - 1e-9)
-    for d in (-2e-5, 2e-5):
-        assert np.max(np.abs(L.window_error(p, 290e-12, aim + d, 30))) > best
-    # better than the slow-mode-free start of preset_pull over the same window
-    pull = L.preset_pull(p, 290e-12)
-    assert best < np.max(np.abs(L.window_error(p, 290e-12, pull, 30)))
-
-
-def test_preset_aim_scales_with_the_start_error_and_follows_its_sign():
-    p = L.design(800e6, 350e6)
-    one = L.preset_aim(p, 300e-12, 30)
-    assert one < 0
-    assert L.preset_aim(p, 600e-12, 30) == pytest.approx(2 * one, rel=1e-6)
-    assert L.preset_aim(p, -300e-12, 30) == pytest.approx(-one, rel=1e-6)
-
-
 def test_spice_values_name_the_run_of_their_gains(capsys):
     source = "ring bench and pump bench, typ, signoff sim, 2026-12-19, commit abc1234"
     assert L.main(["--k-int", "880", "--k-prop", "305", "--spice", "--source", source]) == 0
