@@ -39,7 +39,7 @@ signoff:  ## signoff run, whole, on every configuration in signoff/ (its last li
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-loop:  ## the transistor loop run with the logic at CORNER (hours; not in signoff run yet: signoff/loop.bench)
+loop:  ## the transistor loop bench (its pieces side by side) at CORNER (not in signoff run yet: signoff/loop.bench)
 	@mkdir -p build
 	cat $(CONFIG) signoff/loop.bench > build/loop.toml
 	$(SIGNOFF) sim build/loop.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)

@@ -1,14 +1,17 @@
-* loop: the whole opphase loop on transistors with the logic acting, from the state of the loop that the logic's
-* calibration reached in the model: lock, a 50 ps reference phase step, and the reference stopped at the end
+* loop: the whole opphase loop on transistors with the logic acting, one piece of the bench's timeline a run: the
+* pieces run side by side, each from the supply ramp and the state of the loop that the logic's calibration
+* reached in the model
 *
 * Run by the bench loop (sim/model_bench.py --loop, through sim/loop_run.py), which puts the corner's header and
-* cells after the title line and writes into the run folder what this deck includes from there:
+* cells after the title line and writes into each piece's run folder what this deck includes from there:
 *   loop_preset.inc   .param lines: the preset (vint0, vprop0, vcm0 and the pumps' replica nodes), the slow
-*                     mode's start-error rule (e0c, e0a, e0b, e0min, e0max), the divider's and reference's
-*                     delays (dly5, dref, dsrc), K_prop, the timeline (nedge, stepat, lastedge) and a last time
-*                     (tlast, past the run's end): sim/loop_run.py says where each value comes from
+*                     mode's start-error rule about the piece's planned state (e0c, e0a, e0b, e0min, e0max),
+*                     the divider's and reference's delays (dly5, dref, dsrc), K_prop, the piece's timeline
+*                     (nedge, stepat, lastedge) and a last time (tlast, past the run's end): sim/loop_run.py says
+*                     where each value comes from
 *   loop_ctrl.vvp     the logic (logic/*.sv in sim/loop_wrap.sv), compiled by iverilog with CTRL_RESET: the
-*                     control register's reset value with its preset bit, band and pc (the model's calibration)
+*                     control register's reset value with its preset bit, its outputs-on bit (CTRL[2]: the ten
+*                     enables high from the preset's start), band and pc (the model's calibration)
 * Every block is the transistor subcircuit of blocks/ (the top blocks/opphase.sp). The logic opphase_ctrl runs
 * in Icarus through d_cosim: its inputs fb, ref and q0..q9 through adc_bridges from the top's nets, each net
 * still loaded by a logic input (an inverter and 10 fF); its outputs through dac_bridges (100 ps edges) into a
@@ -21,31 +24,29 @@
 * Start. The top has no operating point (the design-failure notes), so both supplies ramp from 0 V in 1 ns;
 * vint, vprop and vcm and the pumps' replica amplifiers' outputs are .ic values released at t = 0, and the
 * PFD's flip-flops start idle. The logic is in reset until 2 ns and leaves it in its preset mode: band and pc
-* from CTRL, force and hold low, the outputs disabled. The divider is held in reset and the reference is off
-* until the ring has settled from the ramp (the HBTs' self-heating and vprop - vcm relaxing over rp x cp).
-* At tmeas (81 ns) the run stops, and its control section:
-*   - times the ring over 72 to 81 ns (whole periods from the first rising crossing of p0 - p5) and takes out
+* from CTRL, force and hold low, the ten enables high (CTRL[2]). The divider is held in reset and the
+* reference is off until the ring has settled from the ramp (the bias block's start near 25 ns, vcm's 20 ns
+* recovery, the HBTs' self-heating and vprop - vcm relaxing over rp x cp: with the outputs on from the start,
+* the ring at typical moved 380 ppm between 75 and 135 ns and 57 ppm between 105 and 135 ns, a run of this
+* deck's circuit to 160 ns with the divider held, 2026-12-21). At tmeas (99 ns) the run stops, and its control
+* section:
+*   - times the ring over 90 to 99 ns (whole periods from the first rising crossing of p0 - p5) and takes out
 *     K_prop (vprop - vcm) over the same window: the ring's offset from 2.0 GHz that vint alone gives;
-*   - sets the start error e0 (fb late) that gives the loop's slowest mode no share of the start state
-*     (e0 = e0c + e0a x offset + e0b x (vprop - vcm): the model's state with no slow share and the linear
-*     model's slopes about it, at the corner's values), held to e0min .. e0max;
+*   - sets the start error e0 (fb late) that gives the loop's slowest mode no share of the start state about
+*     the piece's planned state (e0 = e0c + e0a x offset + e0b x (vprop - vcm): the model's values and the
+*     linear model's slopes, at the corner's values), held to e0min .. e0max;
 *   - releases div5 at trel, midway between two rising edges of its 500 MHz clock (c500) after trelmin, so
 *     that fb's first rising edge is launched by the second c500 edge after it (div5's header), and places
 *     the reference so that its first edge reaches the PFD e0 before that fb edge: trel and the source's
 *     first edge td0 go into the bench voltages Vtrel and Vtd0 (ns), and the run resumes.
-*   With probe = 1 (loop_preset.inc) the run ends there, after its preset check: the bench runs the deck so
-*   once first, to time this ring at vint0, and moves vint0 by the offset's difference from the model's plan
-*   over K_int before the real run (sim/loop_run.py, trim_vint).
-* Timeline (reference edge k at the PFD at about tfb - e0 + k x 10 ns):
-*   edges 0 .. stepat-11      settling from the start state (no lock window is aimed at: the state has no
-*                             slow-mode share, and the run settles until the error no longer trends);
-*   edges stepat-10 .. stepat-1  the lock window (lock_err_ps; the logic's lock flag is to be high in it);
-*   edges stepat .. nedge-1   the reference 50 ps late (the phase step, for model_agreement);
-*   edges nedge .. lastedge   missing: the reference is stopped, low, for the run's last 8 cycles; the run
+* A piece's timeline (reference edge k at the PFD at about tfb - e0 + k x 10 ns):
+*   edges 0 .. stepat-1       the reference on its grid;
+*   edges stepat .. nedge-1   the reference 50 ps late (the phase step; none when stepat = nedge);
+*   edges nedge .. lastedge   missing: the reference is stopped, low (none when lastedge = nedge - 1); the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
-* Time: 10 ps steps (50 a ring period); 1.23 us of the whole top, at about 6.4 s of one core a simulated ns at
-* typical (a 30 ns piece of this deck after its ramp, 2026-12-20): about 2.2 hours at typical, more at fast.
+* Time: 10 ps steps (50 a ring period); about 5 to 6.5 s of one core a simulated ns at typical (the former
+* single-run deck, 2026-12-20), about 30% more at fast.
 *---- models
 * supplied by the bench's command: the kit's models at the corner and the cells; the top, the kit's standard
 * cells (sg13g2_buf_1), and the run's preset
@@ -54,7 +55,7 @@
 .include loop_preset.inc
 *---- parameters
 .param tref=10n tr=200p dstep=50p
-.param tmeas=81n tring0=72n trelmin=82n
+.param tmeas=99n tring0=90n trelmin=100n
 .csparam tmeasc={tmeas}
 .csparam tring0c={tring0}
 .csparam trelminc={trelmin}
@@ -70,7 +71,6 @@
 .csparam dsrcc={dsrc}
 .csparam lastc={lastedge}
 .csparam tlastc={tlast}
-.csparam probec={probe}
 * the reference's phase in ns since its first source edge, 50 ps late from edge stepat on; stopped after edge
 * nedge - 1 (7 ns after it, in its low half)
 .param tstepn={(stepat - 0.5)*tref*1e9} tcutn={((nedge - 1)*tref + 7n)*1e9} trn={tr*1e9}
@@ -253,11 +253,6 @@ echo "preset_e0_set_s = $&e0set"
 echo "preset_trel_s = $&trel"
 echo "preset_fb_predicted_s = $&tfbp"
 echo "preset_td0_s = $&td0"
-* a probe run (probe = 1) ends here: the bench takes the ring's offset from it to trim vint0 for the real run
-if probec > 0
-  echo "probe_end_s = $&tmeasc"
-  quit 0
-end
 alter vtrel dc = $&trelns
 alter vtd0 dc = $&td0ns
 delete all

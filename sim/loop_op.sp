@@ -1,10 +1,10 @@
-* loop_op: the pumps' replica amplifiers' outputs at the corner, for the loop run's .ic (sim/loop_run.py)
+* loop_op: the pumps' replica amplifiers' outputs at the corner, for the .ic of the loop bench's pieces (sim/loop_run.py)
 *
 * The bias block, both pumps idle (up and dn low, hold low, pc at 8) and the loop filter, with vint held at the
-* loop run's preset {VINT0} (written in by the command) and vprop on vcm through rp, as they are before the loop
-* run's divider starts. The operating point's vbn of each pump (cp_prop's and cp_int's sinks' gate, set by its
+* loop run's preset {VINT0} (written in by the command) and vprop on vcm through rp, as they are before a piece's
+* divider starts. The operating point's vbn of each pump (cp_prop's and cp_int's sinks' gate, set by its
 * replica amplifier A2, whose 1 uA tails and 2 pF would take about a microsecond to slew there from a supply
-* ramp) becomes the loop run's .ic. Time: a second or two.
+* ramp) becomes each piece's .ic. Time: a second or two.
 *---- models
 * supplied by the command (the corner's header and the cells)
 *---- parameters

@@ -1,26 +1,31 @@
-"""The bench loop's two runs on one timeline: the transistor loop (benches/loop.sp) with the logic acting, and the
-loop model from the same start state; the preset that both start from and the comparison of the two.
+"""The bench loop's runs: the transistor loop (benches/loop.sp) with the logic acting, in pieces of the timeline
+side by side, and the loop model on the step piece's timeline from the same start state; the preset that they
+start from and the comparison of the two.
 
 The preset is a state of the loop, from the model's calibration at the corner (its cold start with the logic):
   band, pc   the logic's choice (the band search and the bandwidth trim), into the logic's control register
-             as its reset value (CTRL_RESET, preset bit set: sim/loop_wrap.sv), so that the logic leaves reset
-             with the loop closed and the outputs off;
-  vint       the model ring's 2.0 GHz point in that band (the ring bench's curve), moved by the offset that
-             gives the loop's slowest mode no share of the start state with E0_PLAN of start error; then
-             trimmed on the transistors: a probe run of the deck to its preset check times the ring at that
-             vint, and vint moves by the offset's miss from the plan over K_int (trim_vint), since the slow
-             rule's start error moves by some 0.3 ps a kHz of the ring's offset;
-  vprop      vcm plus the model's locked vprop - vcm (it relaxes to vcm over rp x cp before the loop starts);
-  e0         the start error at the PFD (fb late), chosen by the run itself at 81 ns from the ring it times
+             as its reset value (CTRL_RESET, preset bit and outputs-on bit set: sim/loop_wrap.sv), so that the
+             logic leaves reset with the loop closed and the ten outputs enabled;
+  vint       piece A (the pull-in): the model ring's 2.0 GHz point in that band (the ring bench's curve),
+             moved by the offset that gives the loop's slowest mode no share of the start state with E0_PLAN of
+             start error; piece B (the step): the model's locked state (the ring at 2.0 GHz with the locked
+             vprop - vcm). Neither is trimmed on the transistors: each piece times its own ring before it
+             starts and its start error takes the ring's miss (SLOW RULE), within the piece's e0 range;
+  vprop      vcm plus the piece's planned vprop - vcm (it relaxes to vcm over rp x cp before the piece starts);
+  e0         the start error at the PFD (fb late), chosen by the piece itself at 99 ns from the ring it times
              there: the e0 that, with that ring offset and vprop - vcm, leaves the slowest mode no share
-             (SLOW RULE below), held to E0_MIN .. E0_MAX.
+             about the piece's planned state, held to the piece's e0 range.
 The slowest mode is that of the loop's linear model (model/loop_design.py's state matrix) at the corner's values:
 K_int the model ring's slope at the preset vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean
 up and dn currents at that vint and pc, C_int, rp and cp the loop filter's (sim/lf.sp). Its left eigenvector w
 gives the mode's share w . (e0, f_int offset, vprop - vcm); the rule sets it to zero:
-  e0 = e0a f_off + e0b dv,  e0a = -w1 / w0,  e0b = -w2 / w0.
-Timeline (reference edges at the PFD, T_REF apart; edge 0 is the start): SETTLE edges of settling, the lock
-window of LOCK_EDGES, the 50 ps step for STEP_EDGES (model_agreement's 20 cycles), then STOP_EDGES missing.
+  e0 = e0c + e0a f_off + e0b dv,  e0a = -w1 / w0,  e0b = -w2 / w0.
+Each piece is one run of benches/loop.sp from the supply ramp (PIECES, reference edges at the PFD T_REF apart,
+edge 0 each piece's start):
+  A  the start error to the lock window: A_SETTLE edges of pull-in, then the LOCK_EDGES-edge lock window
+     (lock_err_ps, the power and the spur over it, the outputs on since the preset's start);
+  B  the settled state to the step and the stopped reference: B_PRE edges from the locked state, the 50 ps
+     step for STEP_EDGES edges (model_agreement's 20 cycles), then STOP_EDGES edges missing (lor_flag).
 """
 
 import concurrent.futures
@@ -28,6 +33,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -42,31 +48,38 @@ WRAPPER = ROOT / "sim" / "loop_wrap.sv"
 OP_DECK = ROOT / "sim" / "loop_op.sp"
 T_REF = 10e-9
 DSTEP = 50e-12
-# SETTLE: the logic's lock flag needs LOCK_CYC = 64 reference cycles with the MPD's phase inside its window
-# (+-2 tenths) after the phase has come within it; from 300 ps of start error the model on this timeline, with the
-# logic, flagged lock at edge 77 (79 from E0_MAX, 77 from E0_MIN; band 4, pc 10, the logic bench's typical
-# parameter file, 2026-12-20): 64 cycles after its phase came within the window by edge 13 to 15. The lock
-# window, edges 77 to 86, leaves the flag 7 edges for a slower loop (the model's bandwidth is 1.66 MHz at fast)
-SETTLE, LOCK_EDGES, STEP_EDGES, STOP_EDGES = 77, 10, 20, 8
-LOCK_FROM = SETTLE
-STEP_AT = SETTLE + LOCK_EDGES
-EDGES = STEP_AT + STEP_EDGES
-END_EDGE = EDGES + STOP_EDGES - 1
-E0_PLAN, E0_MIN, E0_MAX = 300e-12, 260e-12, 420e-12
+# the pieces' timelines (reference edges at the PFD from each piece's edge 0). A: with the slowest mode given no
+# share, the linear model at typical (band 4, pc 10, vint 0.630 V: the model bench's blocks at typical,
+# development run of 2026-12-21) keeps modes of 23 and 111 ns, which bring 300 ps to 20 ps by edge 33; the
+# transistors, faster there than the model, were under 10 ps from about edge 31 in the single-run bench's
+# development run of 74744b1 at typical (2026-12-20), so the lock window is edges 32 to 41.
+# B: ten edges from the locked state before the step, the step's 20 edges, the reference's 8 missing cycles
+A_SETTLE, LOCK_EDGES = 32, 10
+B_PRE, STEP_EDGES, STOP_EDGES = 10, 20, 8
+PIECES = {
+    "A": {"edges": A_SETTLE + LOCK_EDGES, "step_at": A_SETTLE + LOCK_EDGES, "end_edge": A_SETTLE + LOCK_EDGES - 1,
+          "lock_from": A_SETTLE},
+    "B": {"edges": B_PRE + STEP_EDGES, "step_at": B_PRE, "end_edge": B_PRE + STEP_EDGES + STOP_EDGES - 1,
+          "lock_from": 0},
+}
+E0_PLAN, E0_MIN, E0_MAX = 300e-12, 255e-12, 600e-12    # piece A's start error: planned, least, most
+B_E0_SPAN = 40e-12          # piece B's start error is held within this of the model's settled error
 SETTLED_EDGES, TAIL_FROM, SETTLED_TAIL = 300, 80, 100   # the model's long runs: edges, the slow tail's first
                                                         # edge, and the settled error's last edges
 # the source's start to ref_in's half-supply crossing: half the 200 ps edge, and the 50 Ohm into the pad's
 # 100 fF and refbuf's input (105.3 ps in the loop runs of 2026-12-19); the reference's PFD arrival also takes
 # refbuf's rising delay, from the refbuf bench at the corner
 DSRC = 105e-12
-T_MEAS, T_REL_MIN = 81e-9, 82e-9    # benches/loop.sp's tmeas and trelmin
+T_MEAS, T_REL_MIN = 99e-9, 100e-9    # benches/loop.sp's tmeas and trelmin
 PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # the model's largest time step on the timeline: its divider's bridge puts fb's edges on the analog time points,
 # so that the edges carry up to a step of quantization (the model bench's 50 ps made a 30 ps sawtooth in the
 # PFD's error, and a settled error 20 ps off the ring's phase); at 5 ps it is within +-3 ps
 MODEL_TMAX = 5e-12
-RUN_TIMEOUT = 6 * 3600     # a stop for a hung simulator, far past the run's own time
-
+RUN_TIMEOUT = 4 * 3600     # a stop for a hung simulator, far past a piece's own time
+# the bench's simulator runs at once: signoff runs the three corners of a bench side by side, each with up to
+# this many ngspice runs of its own (the pieces)
+WORKERS = int(os.environ.get("LOOP_WORKERS", "0")) or max(1, min(len(PIECES), (os.cpu_count() or 1) // 3))
 
 class LoopError(RuntimeError):
     """A loop run that failed, or a preset or comparison that can't be made."""
@@ -75,10 +88,11 @@ class LoopError(RuntimeError):
 # ---- the preset ---------------------------------------------------------------------------------------------
 
 def ctrl_reset(band, pc):
-    """CTRL's value for the preset mode with band and pc (bit 0 preset, [6:4] band, [11:8] pc)."""
+    """CTRL's value for the preset mode with band and pc (bit 0 preset, bit 2 outputs on in the preset, [6:4] band,
+    [11:8] pc)."""
     if not (0 <= band <= 7 and 0 <= pc <= 15):
         raise LoopError(f"band {band} or pc {pc} is out of range")
-    return 1 | (band << 4) | (pc << 8)
+    return 1 | 4 | (band << 4) | (pc << 8)
 
 
 def pump_int(p, v):
@@ -143,8 +157,8 @@ def tail_share(errors, tail_from=TAIL_FROM, settled=SETTLED_TAIL):
     return float(np.mean(errors[tail_from:len(errors) - settled])) - e_s, e_s
 
 
-def plan(p, band, pc, vint_cal, folder, log, workers=2):
-    """The preset's values (dict) for the transistor run: vint0 and the start-error rule.
+def plan(p, band, pc, vint_cal, dv_cal, folder, log, workers=2):
+    """The preset's values (dict) for the pieces: piece A's vint0 and start-error rule, piece B's.
 
     The state with no slow-mode share is found in the model itself, at the corner: two long runs of the model
     (SETTLED_EDGES reference edges, no step) from E0_PLAN of start error, with the ring preset at two offsets
@@ -152,7 +166,10 @@ def plan(p, band, pc, vint_cal, folder, log, workers=2):
     distance from the settled error (edges TAIL_FROM on, against the last SETTLED_TAIL); the tail is linear in
     the offset, and f_plan is where it is zero. The settled error e_s (the pumps' mismatch and the PFD's
     overlap set it) is the runs' last SETTLED_TAIL edges'. About f_plan the linear model gives the rule's
-    slopes: e0 = E0_PLAN + e0a (f_off - f_plan) + e0b dv (dv = vprop - vcm), i.e. e0c = E0_PLAN - e0a f_plan."""
+    slopes: e0 = E0_PLAN + e0a (f_off - f_plan) + e0b dv (dv = vprop - vcm), i.e. e0c = E0_PLAN - e0a f_plan.
+    Piece B starts from the model's locked state: vprop - vcm at dv_cal (the calibration's), the ring from vint
+    alone at f_s = -K_prop dv_cal (2.0 GHz in all), e_s of error; its rule is the same about that state:
+    e0c = e_s - e0a f_s - e0b dv_cal."""
     values = loop_values(p, band, pc, vint_cal)
     e0a, e0b, tau = slow_rule(values)
     f1 = E0_PLAN / e0a
@@ -167,13 +184,16 @@ def plan(p, band, pc, vint_cal, folder, log, workers=2):
     if tb == ta:
         raise LoopError("the model's slow tail does not move with the ring's preset offset")
     f_plan = offs[0] - ta * (offs[1] - offs[0]) / (tb - ta)
-    v = ring_point(p, band, 2e9 + f_plan)
-    return {"vint0": v, "vprop0": p["vcm"], "vcm0": p["vcm"], "f_off_plan": f_plan, "f_off_linear": f1,
-            "e0a": e0a, "e0b": e0b, "e0c": E0_PLAN - e0a * f_plan, "e_s": e_s, "tails": (ta, tb),
-            "tau_slow": tau, "values": values}
+    f_s = -values["k_prop"] * dv_cal
+    a = {"vint0": ring_point(p, band, 2e9 + f_plan), "f_plan": f_plan, "dv0": 0.0,
+         "e0c": E0_PLAN - e0a * f_plan, "e0min": E0_MIN, "e0max": E0_MAX}
+    b = {"vint0": ring_point(p, band, 2e9 + f_s), "f_plan": f_s, "dv0": dv_cal,
+         "e0c": e_s - e0a * f_s - e0b * dv_cal, "e0min": e_s - B_E0_SPAN, "e0max": e_s + B_E0_SPAN}
+    return {"A": a, "B": b, "vcm0": p["vcm"], "f_off_linear": f1, "e0a": e0a, "e0b": e0b, "e_s": e_s,
+            "tails": (ta, tb), "tau_slow": tau, "values": values}
 
 
-# ---- the transistor run --------------------------------------------------------------------------------------
+# ---- the transistor runs -------------------------------------------------------------------------------------
 
 def compile_logic(folder, ctrl, name="loop_ctrl.vvp"):
     """logic/*.sv in sim/loop_wrap.sv, CTRL_RESET = ctrl, compiled by iverilog into folder/name."""
@@ -200,13 +220,17 @@ def replica_ics(folder, header, cells, vint0):
     return {"vbnp": figs["vbnp_v"], "vbni": figs["vbni_v"]}
 
 
-def preset_lines(pre, ics, delays, tlast, probe=False):
-    """loop_preset.inc: the .param lines that benches/loop.sp reads from the run folder."""
-    vals = {"probe": int(probe), "vint0": pre["vint0"], "vprop0": pre["vprop0"], "vcm0": pre["vcm0"],
-            "vbnp": ics["vbnp"], "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"], "e0c": pre["e0c"],
-            "e0min": E0_MIN, "e0max": E0_MAX, "dly5": delays["dly5"], "dref": delays["dref"], "dsrc": DSRC,
-            "nedge": EDGES, "stepat": STEP_AT, "lastedge": END_EDGE, "tlast": tlast}
-    lines = ["* the loop run's preset (sim/loop_run.py)"]
+def preset_lines(pre, ics, delays, piece):
+    """loop_preset.inc of a piece (its name in PIECES, whose preset is pre[piece]): the .param lines that
+    benches/loop.sp reads from its run folder."""
+    rule, line = pre[piece], PIECES[piece]
+    tlast = T_REL_MIN + 6e-9 + (line["end_edge"] + 2) * T_REF
+    vals = {"vint0": rule["vint0"], "vprop0": pre["vcm0"] + rule["dv0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
+            "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"],
+            "e0c": rule["e0c"], "e0min": rule["e0min"], "e0max": rule["e0max"], "dly5": delays["dly5"],
+            "dref": delays["dref"], "dsrc": DSRC, "nedge": line["edges"], "stepat": line["step_at"],
+            "lastedge": line["end_edge"], "tlast": tlast}
+    lines = [f"* the loop run's preset, piece {piece} (sim/loop_run.py)"]
     lines += [f".param {k}={v:.12g}" for k, v in vals.items()]
     return "\n".join(lines) + "\n"
 
@@ -216,60 +240,58 @@ def preset_lines(pre, ics, delays, tlast, probe=False):
 # interruption; no failure, and taken out before the log is checked
 _STOPS = re.compile(r"^\d+: condition met: stop +when time > \S+\s*\n(doAnalyses: [^\n]*\n)?\s*\n?"
                     r"(tran )?simulation interrupted\s*$", re.MULTILINE)
-_ECHO = ("preset_ring_hz", "preset_dvprop_v", "preset_offset_hz", "preset_e0_wanted_s", "preset_e0_set_s",
-         "preset_trel_s", "preset_fb_predicted_s", "preset_td0_s", "run_end_s")
+PIECE_ECHO = ("preset_ring_hz", "preset_dvprop_v", "preset_offset_hz", "preset_e0_wanted_s", "preset_e0_set_s",
+              "preset_trel_s", "preset_fb_predicted_s", "preset_td0_s", "run_end_s")
 
 
-def run_transistors(folder, header, cells, pre, ics, delays, ctrl, log, probe=False):
-    """Write and run the transistor deck in folder; returns (its echoed preset figures, wall seconds). A probe
-    run ends at the deck's preset check (T_MEAS): its figures are the ring's offset at vint0 and the rest of
-    the check."""
+def ngspice(folder, deck, timeout=RUN_TIMEOUT):
+    """Run `ngspice -b deck` in folder (output in run.log); returns (exit code, wall s, CPU s of the simulator)."""
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise LoopError("no SPICE_USERINIT_DIR: the kit's start-up file (its OSDI models) comes from signoff")
+    start = time.monotonic()
+    with open(Path(folder) / "run.log", "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, ROOT=str(ROOT)))
+        timer = threading.Timer(timeout, proc.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, time.monotonic() - start, usage.ru_utime + usage.ru_stime
+
+
+def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece):
+    """Write benches/loop.sp with its includes into folder and run it as a piece; returns (its echoed preset
+    figures, wall s, CPU s). Raises LoopError when ngspice fails, reports an error or prints none of PIECE_ECHO."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, ctrl)
-    tlast = T_REL_MIN + 6e-9 + (END_EDGE + 2) * T_REF
-    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, tlast, probe))
+    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, piece))
     lines = DECK.read_text().splitlines()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = [ln.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk) for ln in lines[1:]]
     (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n")
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        raise LoopError("no SPICE_USERINIT_DIR: the kit's start-up file (its OSDI models) comes from signoff")
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=RUN_TIMEOUT, env=dict(os.environ, ROOT=str(ROOT)))
-    sec = time.monotonic() - start
+    code, wall, cpu = ngspice(folder, "run.sp")
     text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise LoopError(f"the transistor run: ngspice exited {done.returncode} (see {folder / 'run.log'})")
+    what = f"piece {piece}"
+    if code != 0:
+        raise LoopError(f"{what}: ngspice exited {code} (see {folder / 'run.log'})")
     try:
         loopmodel.check_log(_STOPS.sub("", text), folder)
     except loopmodel.ModelError as error:
-        raise LoopError(str(error)) from None
+        raise LoopError(f"{what}: {error}") from None
     figs = mparams.figures(text)
-    # a probe ends at the preset check: it prints probe_end_s there and never reaches run_end_s
-    wanted = [n for n in _ECHO if n != "run_end_s"] + ["probe_end_s"] if probe else list(_ECHO)
-    missing = [n for n in wanted if n not in figs]
+    missing = [n for n in PIECE_ECHO if n not in figs]
     if missing:
-        raise LoopError(f"the transistor run printed no {' '.join(missing)} (see {folder / 'run.log'})")
-    log(f"transistor {'probe' if probe else 'run'}: {sec / 60:.1f} minutes wall")
-    return figs, sec
+        raise LoopError(f"{what} printed no {' '.join(missing)} (see {folder / 'run.log'})")
+    return figs, wall, cpu
 
 
-def trim_vint(pre, offset_hz, limit=0.01):
-    """The preset with vint0 moved so that the transistor ring's offset from vint alone, offset_hz at vint0
-    (a probe run), comes onto the model's plan f_off_plan: by the difference over K_int at the preset. The
-    ring's curve is smooth and the move a few mV, so one step is enough; a move of more than `limit` of the
-    frequency (1%: the model's ring is then not this ring) is refused."""
-    miss = offset_hz - pre["f_off_plan"]
-    f_out = loop_design.F_REF * loop_design.N
-    if abs(miss) > limit * f_out:
-        raise LoopError(f"the transistor ring at the preset vint is {100 * miss / f_out:.4g}% off the model's plan")
-    k_int = pre["values"]["k_int"]
-    if not k_int > 0:
-        raise LoopError(f"K_int at the preset is {k_int:.4g} Hz/V")
-    return dict(pre, vint0=pre["vint0"] - miss / k_int, vint0_model=pre["vint0"], probe_miss_hz=miss)
+def miss(pre, figs, piece):
+    """A piece's ring miss (Hz): its timed offset from vint alone less its plan (the model's ring at its vint)."""
+    return figs["preset_offset_hz"] - pre[piece]["f_plan"]
 
 
 # ---- the model on the same timeline ----------------------------------------------------------------------------
@@ -295,14 +317,14 @@ def model_lines(image, vlog, rst_release=2e-9):
             "t_rise=20p t_fall=20p)"]
 
 
-def model_edges(t0, edges=EDGES, step_at=STEP_AT):
+def model_edges(t0, edges, step_at):
     """Rising and falling reference edges of the timeline from the first rising edge t0 (the model's PFD)."""
     k = np.arange(edges)
     rises = t0 + k * T_REF + DSTEP * (k >= step_at)
     return rises, rises + T_REF / 2
 
 
-def model_run(folder, p, band, pc, start, log, edges=EDGES, step_at=STEP_AT, end_edge=END_EDGE):
+def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge):
     """The model from the transistor run's start state; returns (ref edges, the model's errors at them in s).
 
     start: {"e0": the start error (s), "f_off": the ring's offset from vint alone (Hz), "dv": vprop - vcm (V)}.

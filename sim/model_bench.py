@@ -25,6 +25,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -173,16 +174,54 @@ def calibrate(folder, p, log):
     return t_lock, band, pc, pair, state
 
 
+def signoff_vdd():
+    """The corner's 1.2 V supply (SIGNOFF_VDD, which signoff sets); raises ParamError when it is unset or unparsed."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise mparams.ParamError("SIGNOFF_VDD is unset: the corner's supply comes from signoff")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise mparams.ParamError(f"SIGNOFF_VDD = {text!r} is not a number") from None
+    if not 0.5 < vdd < 2.0:
+        raise mparams.ParamError(f"SIGNOFF_VDD = {text} is not a 1.2 V supply")
+    return vdd
+
+
+def loop_figures(a, b):
+    """The bench's figures from piece A's and piece B's (loop_post's names; {} for a piece without figures): the
+    rows' own and each piece's.
+
+    start_err_ps, the spur and the power are piece A's (the pull-in, its lock window with the outputs on);
+    lor_periods is B's; lock_err_ps the larger of A's lock window and B's edges before its step (both lie
+    before a step, or the lock window, that the rows name); min_pulse_pct the narrower of the two pieces'. A
+    figure that needs a piece it lacks is left out."""
+    out = {}
+    for tag, figs in (("a", a), ("b", b)):
+        out.update({f"{tag}_{name}": value for name, value in figs.items()})
+    for name in ("start_err_ps", "power_mw", "power_outputs_on_pct", "spur_dbc", "spur_periods"):
+        if name in a:
+            out[name] = a[name]
+    if "lor_periods" in b:
+        out["lor_periods"] = b["lor_periods"]
+    if "lock_err_ps" in a and "lock_err_ps" in b:
+        out["lock_err_ps"] = max(a["lock_err_ps"], b["lock_err_ps"])
+    if "min_pulse_pct" in a and "min_pulse_pct" in b:
+        out["min_pulse_pct"] = min(a["min_pulse_pct"], b["min_pulse_pct"])
+    return out
+
+
 def loop_main(args, log):
-    """The bench loop: blocks, the model's calibration, the transistor run with the logic, the model on its
-    timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails or a figure can't be
-    taken."""
+    """The bench loop: blocks, the model's calibration, the pieces side by side with the logic,
+    the model on piece B's timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails
+    or a figure can't be taken (printing what it could first)."""
     t0 = time.monotonic()
     times = {}
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/bench"))
     folder.mkdir(parents=True, exist_ok=True)
-    vlog = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    failed = False
     try:
+        vlog = signoff_vdd()
         _, header, cells = blocks.environment()
         if args.params:
             p = mparams.read_spice(Path(args.params).read_text())
@@ -196,69 +235,102 @@ def loop_main(args, log):
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
         print(f"loop: the blocks: {error}", file=sys.stderr)
         return 1
-    times["blocks"] = time.monotonic() - t0
+    times["blocks"] = (time.monotonic() - t0, None)
+    post = loop_post_module()
     try:
         t1 = time.monotonic()
         t_lock, band, pc, pair, state = calibrate(folder / "calibration", p, log)
+        dv_cal = state["vprop"] - p["vcm"]
         print(f"cal_lock_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
         print(f"cal_band = {band}")
         print(f"cal_pc = {pc}")
         print(f"cal_tap_lo = {pair[0]}")
         print(f"cal_vint_v = {state['vint']:.6g}")
-        print(f"cal_dvprop_mv = {(state['vprop'] - p['vcm']) * 1e3:.4g}")
-        pre = loop_run.plan(p, band, pc, state["vint"], folder / "settled", log)
+        print(f"cal_dvprop_mv = {dv_cal * 1e3:.4g}")
+        pre = loop_run.plan(p, band, pc, state["vint"], dv_cal, folder / "settled", log)
         print(f"settled_err_ps = {pre['e_s'] * 1e12:.4g}")
         print(f"preset_offset_linear_ppm = {pre['f_off_linear'] / 2e3:.4g}")
-        print(f"preset_vint_v = {pre['vint0']:.6g}")
-        print(f"preset_offset_plan_ppm = {pre['f_off_plan'] / 2e3:.4g}")
+        print(f"preset_offset_plan_ppm = {pre['A']['f_plan'] / 2e3:.4g}")
         print(f"slow_mode_ns = {pre['tau_slow'] * 1e9:.4g}")
-        ics = loop_run.replica_ics(folder / "op", header, cells, pre["vint0"])
-        times["calibration"] = time.monotonic() - t1
-        t2 = time.monotonic()
+        ics = loop_run.replica_ics(folder / "op", header, cells, pre["A"]["vint0"])
+        times["calibration"] = (time.monotonic() - t1, None)
+        ctrl = loop_run.ctrl_reset(band, pc)
         delays = {"dly5": p["dly_d5"], "dref": dref}
-        probe, _ = loop_run.run_transistors(folder / "probe", header, cells, pre, ics, delays,
-                                            loop_run.ctrl_reset(band, pc), log, probe=True)
-        print(f"probe_offset_ppm = {probe['preset_offset_hz'] / 2e3:.4g}")
-        pre = loop_run.trim_vint(pre, probe["preset_offset_hz"])
-        print(f"preset_vint_trimmed_v = {pre['vint0']:.6g}")
-        ics = loop_run.replica_ics(folder / "op_trimmed", header, cells, pre["vint0"])
-        times["probe"] = time.monotonic() - t2
-        t2 = time.monotonic()
-        run, _ = loop_run.run_transistors(folder / "transistors", header, cells, pre, ics, delays,
-                                          loop_run.ctrl_reset(band, pc), log)
-        times["transistors"] = time.monotonic() - t2
-        print(f"preset_ring_ppm = {(run['preset_ring_hz'] / 2e9 - 1) * 1e6:.4g}")
-        print(f"preset_offset_ppm = {run['preset_offset_hz'] / 2e3:.4g}")
-        print(f"preset_dvprop_mv = {run['preset_dvprop_v'] * 1e3:.4g}")
-        print(f"preset_e0_ps = {run['preset_e0_set_s'] * 1e12:.4g}")
-        post = loop_post_module()
-        tfigs, gaps, t_pair, errors, data = post.measure(folder / "transistors", vlog)
-        print(f"fb_prediction_ps = {(float(waves.crossings(data['time'], data['fbv'], vlog / 2, 'rise')[0]) - run['preset_fb_predicted_s']) * 1e12:.4g}")
-        for name, value in tfigs.items():
+        for name in loop_run.PIECES:
+            print(f"{name.lower()}_vint_v = {pre[name]['vint0']:.6g}")
+
+        def piece(name):
+            figs_, wall_, cpu_ = loop_run.piece_run(folder / name, header, cells, pre, ics, delays, ctrl, name)
+            log(f"piece {name}: {wall_ / 60:.1f} minutes wall, {cpu_ / 60:.1f} minutes CPU")
+            return figs_, wall_, cpu_
+        log(f"the pieces {' '.join(loop_run.PIECES)} on {loop_run.WORKERS} cores")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=loop_run.WORKERS) as pool:
+            futures = {name: pool.submit(piece, name) for name in loop_run.PIECES}
+            runs, errors_ = {}, []
+            for name, fut in futures.items():
+                try:
+                    runs[name] = fut.result()
+                except loop_run.LoopError as error:
+                    errors_.append(str(error))
+            for name, (_, wall_, cpu_) in runs.items():
+                times[f"piece_{name}"] = (wall_, cpu_)
+        for error in errors_:
+            print(f"loop: {error}", file=sys.stderr)
+            failed = True
+        measured = {}
+        for name, (rfigs, _, _) in runs.items():
+            tag = name.lower()
+            print(f"{tag}_miss_ppm = {loop_run.miss(pre, rfigs, name) / 2e3:.4g}")
+            print(f"{tag}_preset_ring_ppm = {(rfigs['preset_ring_hz'] / 2e9 - 1) * 1e6:.4g}")
+            print(f"{tag}_preset_offset_ppm = {rfigs['preset_offset_hz'] / 2e3:.4g}")
+            print(f"{tag}_preset_dvprop_mv = {rfigs['preset_dvprop_v'] * 1e3:.4g}")
+            print(f"{tag}_preset_e0_ps = {rfigs['preset_e0_set_s'] * 1e12:.4g}")
+            try:
+                pf, gaps, t_pair, errs, data = post.measure(folder / name, vlog, name)
+            except waves.WaveError as error:
+                print(f"loop: piece {name}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            t_fb = waves.crossings(data["time"], data["fbv"], vlog / 2, "rise")
+            print(f"{tag}_fb_prediction_ps = {(float(t_fb[0]) - rfigs['preset_fb_predicted_s']) * 1e12:.4g}")
+            failed = post.report_gaps(gaps, f"loop: piece {name}") or failed
+            measured[name] = (pf, t_pair, errs, data, rfigs)
+        for name, value in loop_figures(*(measured[n][0] if n in measured else {} for n in ("A", "B"))).items():
             print(f"{name} = {value:.6g}")
-        gapped = post.report_gaps(gaps, "loop")
-        t3 = time.monotonic()
-        start = {"e0": float(errors[0]), "f_off": run["preset_offset_hz"], "dv": run["preset_dvprop_v"]}
-        m_rises, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log)
-        times["model"] = time.monotonic() - t3
-        agree = lockmeas.step_agreement(m_err, errors, loop_run.STEP_AT - 1, loop_run.STEP_EDGES,
-                                        loop_run.DSTEP)
-        print(f"model_lock_err_ps = {np.max(np.abs(m_err[loop_run.LOCK_FROM:loop_run.STEP_AT])) * 1e12:.4g}")
-        print(f"agree_pct = {agree:.4g}")
-        np.savetxt(folder / "loop_errors.txt", np.column_stack([t_pair, errors, m_err]),
-                   header="t_ref_s err_s model_err_s")
-        post.plot(folder / "loop_lock.png", data, t_pair, errors, model=(t_pair, m_err))
-        if gapped:
-            return 1
+        m_err = None
+        if "B" in measured:
+            _, t_b, err_b, _, r_b = measured["B"]
+            t3 = time.monotonic()
+            start = {"e0": float(err_b[0]), "f_off": r_b["preset_offset_hz"], "dv": r_b["preset_dvprop_v"]}
+            line = loop_run.PIECES["B"]
+            _, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log, line["edges"],
+                                             line["step_at"], line["end_edge"])
+            times["model"] = (time.monotonic() - t3, None)
+            agree = lockmeas.step_agreement(m_err, err_b, line["step_at"] - 1, loop_run.STEP_EDGES, loop_run.DSTEP)
+            print(f"model_pre_err_ps = {np.max(np.abs(m_err[:line['step_at']])) * 1e12:.4g}")
+            print(f"agree_pct = {agree:.4g}")
+        for name, (pf, t_pair, errs, data, _) in measured.items():
+            with_model = name == "B" and m_err is not None
+            cols = [t_pair, errs] + ([m_err] if with_model else [])
+            np.savetxt(folder / name / "loop_errors.txt", np.column_stack(cols),
+                       header="t_ref_s err_s" + (" model_err_s" if with_model else ""))
+            post.plot(folder / f"loop_{name}.png", data, t_pair, errs, model=(t_pair, m_err) if with_model else None,
+                      title=f"opphase loop, piece {name} (transistors, schematic, with the logic)")
+        if set(measured) != set(loop_run.PIECES):
+            failed = True
     except (loop_run.LoopError, loopmodel.ModelError, figures.FigureError, waves.WaveError, blocks.BlockError,
             mparams.ParamError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
-        return 1
+        failed = True
     finally:
-        times["total"] = time.monotonic() - t0
-        for name, sec in times.items():
-            print(f"time_{name}_min = {sec / 60:.3g}")
-    return 0
+        times["total"] = (time.monotonic() - t0, None)
+        for name, (wall, cpu) in times.items():
+            print(f"time_{name}_min = {wall / 60:.3g}")
+            if cpu is not None:
+                print(f"cpu_{name}_min = {cpu / 60:.3g}")
+        child = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_all_min = {(child.ru_utime + child.ru_stime) / 60:.3g}")
+    return 1 if failed else 0
 
 
 def main(argv=None):

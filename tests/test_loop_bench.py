@@ -27,10 +27,10 @@ def pumps():
     return p
 
 
-def test_ctrl_reset_holds_the_preset_bit_band_and_pc():
-    assert R.ctrl_reset(4, 6) == 0x641
-    assert R.ctrl_reset(3, 9) == 0x931
-    assert R.ctrl_reset(0, 0) == 1
+def test_ctrl_reset_holds_the_preset_and_outputs_on_bits_band_and_pc():
+    assert R.ctrl_reset(4, 6) == 0x645
+    assert R.ctrl_reset(3, 9) == 0x935
+    assert R.ctrl_reset(0, 0) == 5
     for band, pc in ((8, 0), (-1, 3), (2, 16)):
         with pytest.raises(R.LoopError):
             R.ctrl_reset(band, pc)
@@ -120,31 +120,52 @@ def deck_params():
     return used - own - {"vdd", "vdd25", "e"}
 
 
-def test_the_preset_file_gives_every_parameter_the_deck_reads():
-    pre = {"vint0": 0.55, "vprop0": 0.6, "vcm0": 0.6, "e0a": -2e-16, "e0b": 3e-9, "e0c": 1e-12,
-           "values": {"k_prop": 3.5e8}}
-    text = R.preset_lines(pre, {"vbnp": 0.4, "vbni": 0.4}, {"dly5": 240e-12, "dref": 150e-12}, 1e-6)
+def preset():
+    rule = {"vint0": 0.55, "f_plan": -0.3e6, "dv0": 0.0, "e0c": 1e-12, "e0min": 2.55e-10, "e0max": 6e-10}
+    return {"A": rule, "B": dict(rule, vint0=0.5503, f_plan=-0.45e6, dv0=2e-3, e0min=-5e-11, e0max=3e-11),
+            "vcm0": 0.6, "e0a": -2e-16, "e0b": 3e-9, "values": {"k_prop": 3.5e8, "k_int": 8.0e8}}
+
+
+ICS, DELAYS = {"vbnp": 0.4, "vbni": 0.41}, {"dly5": 240e-12, "dref": 150e-12}
+
+
+@pytest.mark.parametrize("piece", ["A", "B"])
+def test_the_preset_file_gives_every_parameter_the_deck_reads(piece):
+    text = R.preset_lines(preset(), ICS, DELAYS, piece)
     given = set(re.findall(r"^\.param (\w+)=", text, re.M))
     missing = deck_params() - given
     assert not missing, missing
 
 
-def test_trim_vint_moves_vint_by_the_miss_over_k_int_in_both_directions():
-    pre = {"vint0": 0.6, "f_off_plan": -1.0e6, "values": {"k_int": 8.0e8}}
-    # the ring 1.2 MHz faster than planned: vint down by 1.5 mV; 0.4 MHz slower: up by 0.5 mV
-    fast = R.trim_vint(pre, 0.2e6)
-    assert fast["vint0"] == pytest.approx(0.6 - 1.5e-3, abs=1e-9)
-    assert fast["probe_miss_hz"] == pytest.approx(1.2e6) and fast["vint0_model"] == 0.6
-    assert R.trim_vint(pre, -1.4e6)["vint0"] == pytest.approx(0.6 + 0.5e-3, abs=1e-9)
-    assert pre["vint0"] == 0.6                  # the plan itself is left as it was
+def test_the_preset_file_holds_each_pieces_preset_timeline_and_range():
+    vals = {piece: {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)$",
+                                                       R.preset_lines(preset(), ICS, DELAYS, piece), re.M)}
+            for piece in ("A", "B")}
+    # A: 42 edges, no step, ends after edge 41; B: the step at edge 10, 20 edges after it, 8 missing
+    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (42, 42, 41)
+    assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (30, 10, 37)
+    assert vals["B"]["e0min"] == -5e-11 and vals["A"]["e0max"] == 6e-10
+    assert vals["A"]["vint0"] == 0.55 and vals["B"]["vint0"] == 0.5503
+    assert vals["A"]["vprop0"] == 0.6 and vals["B"]["vprop0"] == pytest.approx(0.602, abs=1e-12)
+    assert (vals["A"]["vbnp"], vals["A"]["vbni"]) == (0.4, 0.41)
+    assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 39 * 10e-9)
 
 
-def test_trim_vint_refuses_a_ring_far_off_the_plan_or_no_gain():
-    pre = {"vint0": 0.6, "f_off_plan": 0.0, "values": {"k_int": 8.0e8}}
-    with pytest.raises(R.LoopError):
-        R.trim_vint(pre, 25e6)                  # 1.25% off: the model's ring is not this ring
-    with pytest.raises(R.LoopError):
-        R.trim_vint(dict(pre, values={"k_int": 0.0}), 1e6)
+def test_a_pieces_miss_is_its_timed_offset_less_its_plan():
+    pre = preset()
+    assert R.miss(pre, {"preset_offset_hz": -0.1e6}, "A") == pytest.approx(0.2e6)
+    assert R.miss(pre, {"preset_offset_hz": -0.1e6}, "B") == pytest.approx(0.35e6)
+
+
+def test_the_pieces_rule_gives_the_settled_error_at_the_settled_state():
+    # piece B's rule e0 = e0c + e0a f + e0b dv, with e0c = e_s - e0a f_s - e0b dv_s (plan's), is e_s at
+    # (f_s, dv_s) and moves by e0a and e0b about it; worked for e_s = -9 ps, dv_s = 4 mV, K_prop = 350 MHz/V
+    e0a, e0b, e_s, dv_s, k_prop = -3.9e-16, 3.4e-9, -9e-12, 4e-3, 3.5e8
+    f_s = -k_prop * dv_s                              # -1.4 MHz: the ring at 2.0 GHz with vprop's share
+    e0c = e_s - e0a * f_s - e0b * dv_s
+    assert e0c == pytest.approx(-9e-12 - 5.46e-10 - 1.36e-11, abs=1e-15)
+    assert e0c + e0a * f_s + e0b * dv_s == pytest.approx(e_s, abs=1e-18)
+    assert e0c + e0a * (f_s + 10e3) + e0b * dv_s == pytest.approx(e_s - 3.9e-12, abs=1e-18)
 
 
 def bit_list(line):
@@ -168,16 +189,17 @@ def test_the_logic_bit_lists_match_the_wrapper():
     assert outs[10:17] == ["o_calf", "o_lor", "o_lol", "o_lock", "o_tap3", "o_tap2", "o_tap1"]
 
 
-def test_the_wrapper_compiles_with_a_preset_and_the_logic_leaves_reset_in_it(tmp_path):
+@pytest.mark.parametrize("ctrl,out_en", [(0x0951, "0"), (0x0955, "1023")])
+def test_the_wrapper_compiles_with_a_preset_and_the_logic_leaves_reset_in_it(tmp_path, ctrl, out_en):
     # a reset, then four clk cycles with the reference 300 ps ahead of each rising edge: band 5 and pc 9 from
-    # CTRL_RESET, the loop closed (hold and force low), the outputs still off
+    # CTRL_RESET, the loop closed (hold and force low), the outputs off, or on with CTRL[2] (the bench's value)
     image = R.compile_logic(tmp_path, R.ctrl_reset(5, 9))
     bench = tmp_path / "tb.sv"
     bench.write_text("""`timescale 1ps/1fs
 module tb;
   logic [12:0] din;
   logic [27:0] dout;
-  loop_wrap #(.CTRL_RESET(16'h0951)) dut (.din(din), .dout(dout));
+  loop_wrap #(.CTRL_RESET(16'h@CTRL@)) dut (.din(din), .dout(dout));
   initial begin
     din = 13'h002;
     #100 din[1] = 1'b0;
@@ -191,7 +213,7 @@ module tb;
     $finish;
   end
 endmodule
-""")
+""".replace("@CTRL@", f"{ctrl:04x}"))
     assert image.is_file()
     sources = sorted((ROOT / "logic").glob("*.sv"))
     out = tmp_path / "tb.vvp"
@@ -199,4 +221,37 @@ endmodule
                     *map(str, sources)], check=True)
     text = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, check=True, timeout=60).stdout
     got = dict(re.findall(r"^(\w+) = (\d+)$", text, re.M))
-    assert got == {"band": "5", "pc": "9", "hold": "0", "force": "0", "out_en": "0"}
+    assert got == {"band": "5", "pc": "9", "hold": "0", "force": "0", "out_en": out_en}
+    assert R.ctrl_reset(5, 9) == 0x0955
+
+
+def test_signoff_vdd_is_required_and_parsed(monkeypatch):
+    from model import params as P
+    from sim import model_bench as M
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(P.ParamError):
+        M.signoff_vdd()
+    for bad in ("", "1,2", "12"):
+        monkeypatch.setenv("SIGNOFF_VDD", bad)
+        with pytest.raises(P.ParamError):
+            M.signoff_vdd()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    assert M.signoff_vdd() == 1.14
+
+
+def test_the_bench_figures_take_each_row_from_its_piece_and_the_worse_of_both():
+    from sim import model_bench as M
+    a = {"start_err_ps": 291.0, "lock_err_ps": 7.5, "min_pulse_pct": 49.2, "power_mw": 68.1, "spur_dbc": -52.0,
+         "spur_periods": 9, "power_outputs_on_pct": 100.0}
+    b = {"start_err_ps": 11.0, "lock_err_ps": 12.5, "min_pulse_pct": 48.7, "power_mw": 66.0, "lor_periods": 3.05}
+    got = M.loop_figures(a, b)
+    assert (got["start_err_ps"], got["power_mw"], got["spur_dbc"], got["lor_periods"]) == (291.0, 68.1, -52.0, 3.05)
+    assert got["lock_err_ps"] == 12.5 and got["min_pulse_pct"] == 48.7
+    assert got["a_lock_err_ps"] == 7.5 and got["b_start_err_ps"] == 11.0
+    # the other way round: A the worse of both
+    swapped = M.loop_figures(dict(a, lock_err_ps=14.0, min_pulse_pct=47.9), dict(b, lock_err_ps=3.0,
+                                                                                min_pulse_pct=49.9))
+    assert swapped["lock_err_ps"] == 14.0 and swapped["min_pulse_pct"] == 47.9
+    # a piece without figures: the rows that need it are left out
+    alone = M.loop_figures(a, {})
+    assert "lock_err_ps" not in alone and "lor_periods" not in alone and alone["start_err_ps"] == 291.0
