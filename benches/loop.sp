@@ -44,6 +44,9 @@
 *   edges stepat .. nedge-1   the reference 50 ps late (the phase step; none when stepat = nedge);
 *   edges nedge .. lastedge   missing: the reference is stopped, low (none when lastedge = nedge - 1); the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
+*   With probe = 1 (loop_preset.inc) the run ends there, after its preset check: the bench runs the deck so
+*   once first, at piece A's preset, to time this ring at its vint0, and moves each piece's vint0 by the
+*   offset's miss from the model's plan over K_int before the pieces run (sim/loop_run.py, trim_vint).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
 * Time: 10 ps steps (50 a ring period); about 5 to 6.5 s of one core a simulated ns at typical (the former
 * single-run deck, 2026-12-20), about 30% more at fast.
@@ -71,6 +74,7 @@
 .csparam dsrcc={dsrc}
 .csparam lastc={lastedge}
 .csparam tlastc={tlast}
+.csparam probec={probe}
 * the reference's phase in ns since its first source edge, 50 ps late from edge stepat on; stopped after edge
 * nedge - 1 (7 ns after it, in its low half)
 .param tstepn={(stepat - 0.5)*tref*1e9} tcutn={((nedge - 1)*tref + 7n)*1e9} trn={tr*1e9}
@@ -253,6 +257,11 @@ echo "preset_e0_set_s = $&e0set"
 echo "preset_trel_s = $&trel"
 echo "preset_fb_predicted_s = $&tfbp"
 echo "preset_td0_s = $&td0"
+* a probe run (probe = 1) ends here: the bench takes the ring's offset from it to trim each piece's vint0
+if probec > 0
+  echo "probe_end_s = $&tmeasc"
+  quit 0
+end
 alter vtrel dc = $&trelns
 alter vtd0 dc = $&td0ns
 delete all

@@ -9,8 +9,11 @@ The preset is a state of the loop, from the model's calibration at the corner (i
   vint       piece A (the pull-in): the model ring's 2.0 GHz point in that band (the ring bench's curve),
              moved by the offset that gives the loop's slowest mode no share of the start state with E0_PLAN of
              start error; piece B (the step): the model's locked state (the ring at 2.0 GHz with the locked
-             vprop - vcm). Neither is trimmed on the transistors: each piece times its own ring before it
-             starts and its start error takes the ring's miss (SLOW RULE), within the piece's e0 range;
+             vprop - vcm). Both are trimmed on the transistors: a probe run of the deck to its preset check
+             (99 ns) times the ring at piece A's vint, and each piece's vint moves by the offset's miss from the
+             plan over K_int (trim_vint). Without it the transistor ring at typical ran 174 ppm faster than the
+             model's plan (a development run of commit eee200a, 2026-12-21), which moved both pieces' start
+             errors to the ends of their ranges;
   vprop      vcm plus the piece's planned vprop - vcm (it relaxes to vcm over rp x cp before the piece starts);
   e0         the start error at the PFD (fb late), chosen by the piece itself at 99 ns from the ring it times
              there: the e0 that, with that ring offset and vprop - vcm, leaves the slowest mode no share
@@ -220,17 +223,17 @@ def replica_ics(folder, header, cells, vint0):
     return {"vbnp": figs["vbnp_v"], "vbni": figs["vbni_v"]}
 
 
-def preset_lines(pre, ics, delays, piece):
-    """loop_preset.inc of a piece (its name in PIECES, whose preset is pre[piece]): the .param lines that
-    benches/loop.sp reads from its run folder."""
+def preset_lines(pre, ics, delays, piece, probe=False):
+    """loop_preset.inc of a piece (its name in PIECES, whose preset is pre[piece]; probe: the run ends at its preset
+    check): the .param lines that benches/loop.sp reads from its run folder."""
     rule, line = pre[piece], PIECES[piece]
     tlast = T_REL_MIN + 6e-9 + (line["end_edge"] + 2) * T_REF
     vals = {"vint0": rule["vint0"], "vprop0": pre["vcm0"] + rule["dv0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
             "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"],
             "e0c": rule["e0c"], "e0min": rule["e0min"], "e0max": rule["e0max"], "dly5": delays["dly5"],
             "dref": delays["dref"], "dsrc": DSRC, "nedge": line["edges"], "stepat": line["step_at"],
-            "lastedge": line["end_edge"], "tlast": tlast}
-    lines = [f"* the loop run's preset, piece {piece} (sim/loop_run.py)"]
+            "lastedge": line["end_edge"], "tlast": tlast, "probe": int(probe)}
+    lines = [f"* the loop run's preset, piece {piece}{' (probe)' if probe else ''} (sim/loop_run.py)"]
     lines += [f".param {k}={v:.12g}" for k, v in vals.items()]
     return "\n".join(lines) + "\n"
 
@@ -262,20 +265,21 @@ def ngspice(folder, deck, timeout=RUN_TIMEOUT):
     return proc.returncode, time.monotonic() - start, usage.ru_utime + usage.ru_stime
 
 
-def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece):
-    """Write benches/loop.sp with its includes into folder and run it as a piece; returns (its echoed preset
-    figures, wall s, CPU s). Raises LoopError when ngspice fails, reports an error or prints none of PIECE_ECHO."""
+def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece, probe=False):
+    """Write benches/loop.sp with its includes into folder and run it as a piece (or as a probe, to its preset
+    check); returns (its echoed preset figures, wall s, CPU s). Raises LoopError when ngspice fails, reports an
+    error or prints none of the figures it must (PIECE_ECHO; a probe has probe_end_s in place of run_end_s)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, ctrl)
-    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, piece))
+    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, piece, probe))
     lines = DECK.read_text().splitlines()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = [ln.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk) for ln in lines[1:]]
     (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n")
     code, wall, cpu = ngspice(folder, "run.sp")
     text = (folder / "run.log").read_text(errors="replace")
-    what = f"piece {piece}"
+    what = f"piece {piece}{' (probe)' if probe else ''}"
     if code != 0:
         raise LoopError(f"{what}: ngspice exited {code} (see {folder / 'run.log'})")
     try:
@@ -283,7 +287,8 @@ def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece):
     except loopmodel.ModelError as error:
         raise LoopError(f"{what}: {error}") from None
     figs = mparams.figures(text)
-    missing = [n for n in PIECE_ECHO if n not in figs]
+    wanted = [n for n in PIECE_ECHO if n != "run_end_s"] + ["probe_end_s"] if probe else list(PIECE_ECHO)
+    missing = [n for n in wanted if n not in figs]
     if missing:
         raise LoopError(f"{what} printed no {' '.join(missing)} (see {folder / 'run.log'})")
     return figs, wall, cpu
@@ -292,6 +297,23 @@ def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece):
 def miss(pre, figs, piece):
     """A piece's ring miss (Hz): its timed offset from vint alone less its plan (the model's ring at its vint)."""
     return figs["preset_offset_hz"] - pre[piece]["f_plan"]
+
+
+def trim_vint(pre, miss_hz, limit=0.01):
+    """The preset with each piece's vint0 moved by the probe's miss (Hz: the transistor ring's offset from vint
+    alone at piece A's vint0, less A's plan) over K_int at the preset. The ring's curve is smooth and the move a
+    fraction of a mV to a few mV, so one step is enough; a miss of more than `limit` of the frequency (1%: the
+    model's ring is then not this ring) is refused."""
+    f_out = loop_design.F_REF * loop_design.N
+    if abs(miss_hz) > limit * f_out:
+        raise LoopError(f"the transistor ring at the preset vint is {100 * miss_hz / f_out:.4g}% off the model's plan")
+    k_int = pre["values"]["k_int"]
+    if not k_int > 0:
+        raise LoopError(f"K_int at the preset is {k_int:.4g} Hz/V")
+    out = dict(pre)
+    for name in PIECES:
+        out[name] = dict(pre[name], vint0=pre[name]["vint0"] - miss_hz / k_int, vint0_model=pre[name]["vint0"])
+    return out
 
 
 # ---- the model on the same timeline ----------------------------------------------------------------------------

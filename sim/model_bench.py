@@ -212,8 +212,8 @@ def loop_figures(a, b):
 
 
 def loop_main(args, log):
-    """The bench loop: blocks, the model's calibration, the pieces side by side with the logic,
-    the model on piece B's timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails
+    """The bench loop: blocks, the model's calibration, a probe run that trims vint, the pieces side by side with
+    the logic, the model on piece B's timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails
     or a figure can't be taken (printing what it could first)."""
     t0 = time.monotonic()
     times = {}
@@ -256,7 +256,15 @@ def loop_main(args, log):
         times["calibration"] = (time.monotonic() - t1, None)
         ctrl = loop_run.ctrl_reset(band, pc)
         delays = {"dly5": p["dly_d5"], "dref": dref}
+        probe, wall, cpu = loop_run.piece_run(folder / "probe", header, cells, pre, ics, delays, ctrl, "A", probe=True)
+        times["probe"] = (wall, cpu)
+        log(f"probe: {wall / 60:.1f} minutes wall, {cpu / 60:.1f} minutes CPU")
+        probe_miss = loop_run.miss(pre, probe, "A")
+        print(f"probe_offset_ppm = {probe['preset_offset_hz'] / 2e3:.4g}")
+        print(f"probe_miss_ppm = {probe_miss / 2e3:.4g}")
+        pre = loop_run.trim_vint(pre, probe_miss)
         for name in loop_run.PIECES:
+            print(f"{name.lower()}_vint_model_v = {pre[name]['vint0_model']:.6g}")
             print(f"{name.lower()}_vint_v = {pre[name]['vint0']:.6g}")
 
         def piece(name):

@@ -151,6 +151,31 @@ def test_the_preset_file_holds_each_pieces_preset_timeline_and_range():
     assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 39 * 10e-9)
 
 
+def test_trim_vint_moves_each_pieces_vint_by_the_miss_over_k_int_in_both_directions():
+    pre = preset()
+    # the ring 1.2 MHz faster than planned: vint down by 1.5 mV; 0.4 MHz slower: up by 0.5 mV
+    fast = R.trim_vint(pre, 1.2e6)
+    assert fast["A"]["vint0"] == pytest.approx(0.55 - 1.5e-3, abs=1e-9)
+    assert fast["B"]["vint0"] == pytest.approx(0.5503 - 1.5e-3, abs=1e-9)
+    assert fast["A"]["vint0_model"] == 0.55 and fast["B"]["e0c"] == pre["B"]["e0c"]
+    assert R.trim_vint(pre, -0.4e6)["B"]["vint0"] == pytest.approx(0.5503 + 0.5e-3, abs=1e-9)
+    assert pre["A"]["vint0"] == 0.55 and "vint0_model" not in pre["A"]       # the plan itself is left as it was
+
+
+def test_trim_vint_refuses_a_ring_far_off_the_plan_or_no_gain():
+    pre = preset()
+    with pytest.raises(R.LoopError):
+        R.trim_vint(pre, 25e6)                  # 1.25% off: the model's ring is not this ring
+    with pytest.raises(R.LoopError):
+        R.trim_vint(dict(pre, values={"k_int": 0.0, "k_prop": 3.5e8}), 1e6)
+
+
+def test_a_probe_preset_ends_at_its_check():
+    vals = dict(re.findall(r"^\.param (\w+)=(\S+)$", R.preset_lines(preset(), ICS, DELAYS, "A", probe=True), re.M))
+    assert vals["probe"] == "1"
+    assert dict(re.findall(r"^\.param (\w+)=(\S+)$", R.preset_lines(preset(), ICS, DELAYS, "A"), re.M))["probe"] == "0"
+
+
 def test_a_pieces_miss_is_its_timed_offset_less_its_plan():
     pre = preset()
     assert R.miss(pre, {"preset_offset_hz": -0.1e6}, "A") == pytest.approx(0.2e6)
