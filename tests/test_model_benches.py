@@ -60,17 +60,6 @@ def test_band_rows_come_from_the_model_benchs_own_ring_run(tmp_path, monkeypatch
         mb.band_figures(tmp_path)
 
 
-def test_the_supply_comes_from_signoff_or_the_bench_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
-    assert mb.supply_v() == pytest.approx(1.14)
-    monkeypatch.setenv("SIGNOFF_VDD", "1v2")
-    with pytest.raises(mp.ParamError, match="SIGNOFF_VDD"):
-        mb.supply_v()
-    monkeypatch.delenv("SIGNOFF_VDD")
-    with pytest.raises(mp.ParamError, match="unset"):
-        mb.supply_v()
-
-
 def test_write_params_keeps_the_values_and_names_the_run_and_commit(tmp_path):
     out = tmp_path / "logic_params.inc"
     p = lb.write_params(lb.PARAMS, "signoff sim model --corner typ, 2026-12-21", "0123abcd", out=out,

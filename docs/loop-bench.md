@@ -1,0 +1,73 @@
+# The transistor loop bench: its development runs
+
+The bench `loop` (`sim/model_bench.py --loop`, `signoff/loop.bench`, `make loop CORNER=typ`) runs the whole
+analog top `opphase` as transistors with the logic `opphase_ctrl` acting through d_cosim (Icarus). It is not in
+the sign-off run yet (its time a corner is past its share of CI: `signoff/pending`, loop-run-time). This page
+keeps the record of its development runs, newest first; each figure names its run, and all are from the
+transistor schematic (and the loop model, for the comparison), none from an extracted layout.
+
+## The single-run bench (1.23 us, until commit 6243a57)
+
+`benches/loop.sp` is the analog top `opphase` with every block as transistors; `opphase_ctrl` runs in Icarus
+through d_cosim, its outputs through bridges into the kit's sg13g2_buf_1 cells. The bench loop
+(`sim/model_bench.py --loop`, `make loop CORNER=typ`) measures the blocks, runs the model's calibration with the
+logic, and starts the transistor loop from that state: the band and `pc` that the logic chose, in its control
+register's reset value (its preset mode: the loop closed, the outputs off), vint at the model's 2.0 GHz point
+moved so that the loop's slowest mode has no share of the start, then trimmed by a probe run of the deck to its
+preset check (81 ns) that times the transistor ring there. It then settles 77 reference cycles (the logic's
+lock count needs 64 inside its window, so that the lock flag can rise inside the lock window), holds a 10-cycle
+lock window, takes a 50 ps reference step for 20 cycles and stops the reference for 8, and runs the model on the
+same timeline for the comparison: 1.23 us of the whole top, about two hours of one core a corner, so it is not in
+the sign-off run.
+
+Development runs at the three corners (`make loop`'s command on commit 7568b3e in a copy, 2026-12-20, transistor
+schematic and model) found two things:
+- the bridge that passed fb, ref and q0..q9 to the logic had two thresholds, and Icarus took each edge's pass
+  through the unknown state between them as a second edge: the logic saw every edge twice
+  (`docs/failures/loop-bench-double-edges.md`; the deck now has one threshold at half the supply);
+- at the preset vint the transistor ring ran 0.787% (typical) and 1.326% (slow) faster than the model's ring
+  curve, so the loop was still pulling that offset in at the step (lock_err_ps 382.3 and 730.4). The offset had
+  two causes. The band capacitors' bottom plates floated: a band off from the supply ramp, as in the loop run,
+  had them carried up to 2.19 V (its lv switches then above their 1.2 V), a band reached by switching, as in the
+  ring bench, kept them at 0 V, and the ring ran 0.57 to 1.07% apart between the two; each plate now has a
+  100 kOhm rhigh to vss (`docs/failures/ring-floating-plates.md`). And the ring bench read its points 8 and
+  15 ns after steps of vint, inside the replica loop's overshoot (K_prop 10 to 13% low, the bands' tops about
+  1% high); its settles are now 16 and 35 ns (`docs/failures/ring-bench-step-settle.md`). What is left between
+  the model's ring and the transistors' is taken out by a probe run of the deck to its preset check, which trims
+  vint before the real run (`sim/loop_run.py`, trim_vint).
+
+Development runs of commit 74744b1 (`make loop`'s command in a copy, 2026-12-20, transistor schematic and model,
+beside CI; the ring with its resistors, the ring bench still with its former settles): the probe put the ring's
+offset within 0.003% of the model's plan and the start error at 292 (typical) and 312 (slow) ps, and the loop
+settled:
+
+| figure | typical | slow | row |
+|---|---|---|---|
+| start_err_ps | 292.3 | 312.4 | lock_start, >= 250 |
+| lock_err_ps (its drift over the window) | 4.549 (+0.35) | 8.803 (-0.76) | lock_typ, lock_corners, <= 20 |
+| lock_flag_edge (lock window: edges 77 to 86) | 83.0 | 92.0 (after the window) | the logic's flag, repair 6 |
+| lor_periods | 3.053 | 3.043 | lor_flag, <= 4 |
+| min_pulse_pct | 49.10 | 48.80 | min_pulse, >= 45 |
+| power_mw (outputs on over the step window) | 68.15 (100%) | 58.02 (73.6%) | power, <= 120 at typical |
+| agree_pct | 16.47 | 9.278 | model_agreement, <= 20 |
+| transistor run | 149 minutes | 126 minutes | |
+
+At slow the logic's lock flag rose at edge 92, six edges after the lock window, though the error had settled: its
+64-cycle count began at edge 28, where the accumulator's phase last left its window while the start error was
+pulled in (`signoff/pending`, loop-lock-count). The outputs came on with the flag, so the spur had 2 of the 4
+lock-window periods it needs at typical and none at slow. The fast corner's run had not ended when this was
+written. These runs are not the sign-off run: the loop bench stays out of it while it takes over two hours a
+corner (`signoff/pending`, loop-run-time).
+The plot is the typical corner's development run of 74744b1 (drawn by `sim/model_bench.py` through
+`benches/loop_post.py`): the phase error at the PFD from the transistors and from the model on the same
+timeline, vint and vprop - vcm; the 50 ps step comes near 0.95 us and the reference stops near 1.15 us.
+
+![loop bench, development run at typical](img/loop_lock.png)
+
+The former deck (the codes held by the bench and the preset aimed at the lock window, the first revision's
+blocks) locked at typical (15.43 ps) and fast (17.57 ps) and not at slow (27.7 ps) in the whole runs of a8a854e
+and 3843c37 (2026-12-19); the design review found that its lock was a transient crossing the window, not lock
+(`docs/failures/loop-typ-preset-drift.md`).
+
+The ring bench (`benches/ring.sp`) draws the tuning curves (typical corner, the whole run of f831946, transistor schematic):
+
