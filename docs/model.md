@@ -80,7 +80,9 @@ ring's start phase is added outside the integral.
    the model then uses is printed as `param_NAME = value`.
 2. Cold start with the logic: reset released at 0.1 us, vint from 0 V. The reference stops after its falling
    edge at 16.005 us, and the run goes on to 20.3 us after that.
-   - `lock_time_us`: reset release to the lock flag.
+   - `lock_time_us`: reset release to the lock that stays: the lock flag's last rise before the reference's
+     last edge, from which it stays high to that edge (model/figures.py lock_time; the logic's lock flag no
+     longer chatters: docs/logic.md).
    - `tap_err_pct`: of the stretches in which the logic forced a tap with hold high, in the band the search
      chose, the adjacent pair whose readings (the model ring's mean frequency over the last 20 ns of each)
      bracket 2.0 GHz; the larger offset of the two from 2.0 GHz. These are the ring bench's curves at the bias
@@ -109,7 +111,8 @@ ring's start phase is added outside the integral.
    `lin_peaking_db` are printed with it), or bandwidth and peaking are refused.
 
 The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
-(25 to 32 minutes a corner at its 10 ps step) or the pump bench's (about 14 minutes) and then the others', and
+(17 to 32 minutes a corner at its 10 ps step) or the pump bench's (8 to 10 minutes of CPU since its held runs went,
+2026-12-21) and then the others', and
 about 4 to 6 minutes of the model: 34 minutes at typical, 33 at slow and 39 at fast on a machine running 8 to 14
 runs on 8 cores (2026-12-20).
 
@@ -224,7 +227,7 @@ the trimmed bandwidth at both (a first form doubled pc2's group: at the earlier 
 the bandwidth rose from 2.166 to 2.708 MHz, but the sets above do not use pc2). In a patched copy with the typical
 ring tables above and the design taps (2026-12-19) the pump bench measured pc3's weight as 56.6 uA (up; about 30.5
 unpatched), the trim chose pc 9 as before, and the model's bandwidth was 3.195 MHz (2.061 unpatched), outside the
-row's 1.5 to 2.5 MHz. With the second revision's blocks the trims chose pc 10, 15 and 8 (typ, slow, fast), each with pc3 set. The row is now met by the bench itself at every corner (above). The fault's [[fault]] entry (`cp_prop_pc3_weight`, fails `spec:bandwidth`) runs the model bench at the three corners in the fault's copy after the main run; the block benches that do not hold cp_prop (the ring's, the bias block's, the filter's and the divider chain's) are taken from the main run's cache of block runs (sim/blocks.py: a run is kept under a hash of its deck, the corner's header and the cells it instantiates), so only the pump and PFD benches and the model run again. In the whole run of 5f1dbb2 (`.ci/run`, 2026-12-20) the fault was caught: the trims chose pc 10, 15 and 8 as unpatched and the bandwidth read 2.618, 3.55 and 2.394 MHz (typ, slow, fast; 1.778, 2.467 and 1.658 unpatched). In that run the cache's key still held signoff's paths of the header and cells files, which a fault's copy has its own of, so the copy ran every block bench again (18.0 minutes after the benches); commit ac1b708 leaves the paths out, and in the whole run of 45ceb9b the fault's copy took the ring, bias, filter and divider runs from the cache and the fault ran 6.8 minutes after the benches, with the same figures.
+row's 1.5 to 2.5 MHz. With the second revision's blocks the trims chose pc 10, 15 and 8 (typ, slow, fast), each with pc3 set. The row is now met by the bench itself at every corner (above). The fault's [[fault]] entry (`cp_prop_pc3_weight`) first aimed at this row; it now aims at `spec:pump_trim`, the pump bench's own row on each trim bit's weight (its copy runs the pump bench alone at the three corners, and nothing is taken from the main run: block runs are no longer kept between runs), and the record above of what it did to the bandwidth stays as the reason the row would move.
 
 **Logic bench** (`signoff sim signoff/opphase.toml logic`, 2026-12-19): cases 6, failures 0, reset_unknown 0; lock
 8.41 us after reset release (cold), lor 3.10 reference periods after the last edge with hold in the same
