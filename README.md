@@ -4,20 +4,17 @@ opphase is a ten-phase 2.0 GHz clock IP on IHP SG13G2: the shared receive clock 
 It is a charge-pump PLL with a 100 MHz reference, N = 20 and a 2 MHz loop bandwidth; its oscillator is a
 five-stage npn13G2 CML ring giving ten phases 36 degrees apart. A multiphase phase detector (MPD), ten samplers
 clocked by the reference, reads the ring's phase to a tenth of a period each reference cycle, so that the loop
-measures its own frequency and phase and can trim its own bandwidth.
+measures its own frequency and phase and trims its own bandwidth: the logic `opphase_ctrl` searches the band,
+reads the ring's gain at two ladder taps, sets the proportional pump's current, closes the loop and flags lock,
+loss of lock and loss of reference.
 
-This is the loop's second revision. A design review of the first closed loop (every block a first-cut
-transistor circuit, locking at the typical and fast corners) found blockers in the blocks, and they were
-reworked: the bias block is referred to a bandgap and buffers the CML tails' bias against the top's load; the
-CML blocks' and the bias block's HBTs stay under their breakdown; the V-to-Is are quieter; the bias ladder has 16
-taps so that the bandwidth trim can place two of them near the chosen band's 2.0 GHz point. The logic,
-`opphase_ctrl`, and the loop model are built, each with its own bench: the model from a cold start with the logic
-(band search, trim, lock), and the logic's self-checking bench around the model. The transistor loop with the
-logic acting (`benches/loop.sp`, bench loop) has run whole as development runs (`make loop`); at the typical and
-slow corners its figures were within every binding loop row's limit (below; the fast run had not ended), but it
-is not in the sign-off run: 1.23 us of the whole top,
-which the logic's 64-cycle lock count needs, takes over two hours of one core a corner. What is not met, or not built, stands in `signoff/pending`, printed by every
-CI run.
+Status. Every analog block is a transistor schematic on the kit's devices; the logic, its self-checking bench and
+the loop model (parameterised at each corner from the block benches) are built. The sign-off run meets the band,
+pump, model and logic rows at every corner and the MPD row at typical and slow (results below). The transistor
+loop with the logic acting runs as its own bench (`make loop`), in two pieces, but is not in the sign-off run yet:
+it needs about 170 CPU minutes a corner against its share of 120. Not built yet: the jitter estimate, the drawn
+ring and its mismatch run, the logic's OpenROAD flow, the noise budget, the host code and the datasheet. Every
+open item is in `signoff/pending`, printed by every CI run.
 
 ## Block diagram
 
@@ -26,18 +23,25 @@ ref_in ─ refbuf ─ ref ─┬─ pfd ─ up/dn ─┬─ cp_int ── vint �
                        │    ▲          └─ cp_prop ─ vprop ─ v2i_prop ─┤ (sum)
                        │    fb                 lf: C on vint,          ▼
                        │    │                  R ∥ C on vprop      ring (5 CML stages, band[2:0])
-                       │  div5 ◄ cml2cmos ◄ cml_div2 ◄ cml_div2 ◄──── p0/p5
+                       │  div5 ◄ cml2cmos ◄ cml_div2 ◄ cml_div2 ◄──── p0/p5  (div_dummy on the other 8 phases)
                        │  (fb = 100 MHz, also the logic's clock)      p0..p9 ─┬─ cml_buf ×10 ─ ckNp/ckNn
                        └─ ref2cml ─ ckp/ckn ─ mpd_sampler ×10 ◄──────────────┘
                                                q0..q9 ─► logic (opphase_ctrl): band, pc, hold, force, tap, enables
 bias: bandgap-referred currents, CML tail bias vbcs, vcm; its 16-tap ladder forces vint to the tap the logic picks
 ```
 
-Blocks are in `blocks/` (one SPICE subcircuit a file; each header gives its topology and the reasons for its
-sizes), their benches in `benches/`, the logic in `logic/` (SystemVerilog; `docs/logic.md`), the loop model and
-the loop's design equations in `model/` (`docs/model.md`), the command benches' scripts in `sim/`, tests in
-`tests/`, design-failure notes in `docs/failures/`. `docs/architecture.md` fixes the ports, levels and bias
-distribution that the blocks share, and the decisions of the second revision.
+## Where things live
+
+| folder | what |
+|---|---|
+| `blocks/` | one SPICE subcircuit a block (its header: ports, topology, the reason for each size, its figures with their run); `opphase.sp` is the analog top |
+| `benches/` | one ngspice deck a bench, named by what it measures, with its post script where it has one |
+| `logic/` | `opphase_ctrl` and its MPD decoder (SystemVerilog); `docs/logic.md` |
+| `model/` | the loop model (Verilog-A ring, pumps and filter, XSPICE digital, the logic through d_cosim) and the loop's design equations; `docs/model.md` |
+| `sim/` | the command benches' scripts: the model bench, the logic bench, the loop bench |
+| `signoff/` | the sign-off configuration, the locked limits' copies, the open items (`pending`) |
+| `tests/` | the measurement code's tests (pytest), their cases, the planted faults |
+| `docs/` | the architecture page, the model and logic pages, the loop bench's record, design-failure notes, the scripts that draw the plots and this table |
 
 ## Results
 
@@ -81,116 +85,33 @@ Not covered by these runs (rows with no figure in this run, with signoff's word 
 - `flow_route` (flow.route_violations, <= 0 violations, binding): Router violations in the routed logic (OpenROAD flow). Signoff: open: there is no [[bench]] named flow yet
 <!-- results:end -->
 
-The table is from the whole run of commit f831946 (`.ci/run` in a clean clone with an empty HOME, 8 cores,
-2026-12-20 17:26 to 18:33 UTC, 67.3 minutes, beside two of the loop bench's development runs): SIGNOFF OPEN,
-with every miss in `signoff/pending`, and both faults caught (the logic's unwrap sign in the logic bench; cp_prop's
-pc3 group at twice its weight on the trimmed bandwidth). The ring and MPD rows are from the transistor schematic;
-the model's rows are the loop model's figures, its parameters measured by the block benches on the schematic in
-the same run; the logic's rows are from its own bench. No figure is from an extracted layout (nothing is drawn).
-Against the run before (45ceb9b): band_overlap is met at slow (5.215% against 2.457%) since the ring's band
-capacitors have bottom-plate resistors and the ring bench settles longer; the same change left the MPD bench's
-fast corner stopped at 442 ns on a time step in an output buffer's HBT, so mpd_reading has no figure at fast
-(`signoff/pending`).
+RUNNOTE
 
-## Benches and their times
+## Benches, their time and their share of CI
 
-The benches that the rows read, with their wall time a corner in the whole run above (8 cores carrying up to 9
-runs at once and two loop development runs, so each is longer than alone):
+BENCHTABLE
 
-| bench | what it runs | rows | time a corner |
-|---|---|---|---|
-| ring | the ring in its eight bands with bias, both V-to-Is and every block its phases drive, one transient from a supply ramp, 10 ps steps | band_low, band_high, band_overlap | 30 (typ), 29 (slow), 37 (fast) minutes |
-| mpd | the ring, ref2cml, the ten samplers and the ten output buffers: a search for 2.02 GHz, then 32 reference cycles decoded by `model/mpd.py` | mpd_reading | 44 (typ), 44 (slow), 53 (fast, stopped at 442 ns) minutes |
-| model | the block benches (ring, pump, pfd, bias, loop filter, divider chain) on three cores, then the loop model from a cold start with the logic, and its closed loop from ten tones | lock_time, bandwidth, trim_taps, peaking, holdover | 32 (typ), 31 (slow), 27 (fast, started late, when a core came free) |
-| logic | the logic's self-checking bench: six cases of the model with the logic, from a fixed parameter file | logic_cases, logic_bench, logic_reset | about 2 minutes, no corners (the Icarus reset test within it) |
-| faults | the logic's fault (the logic bench) and the circuit fault (the model bench at three corners in a copy, its ring, bias, filter and divider runs taken from the main run's cache) | the faults check | 7.4 minutes after the benches |
-| loop (not in the run) | the model's calibration, then 1.23 us of the whole transistor top from its state with the logic acting through d_cosim, then the model on the same timeline | the loop rows | over two hours a corner (126 and 149 minutes of transistor run at slow and typical beside CI, and a 6 to 10 minute probe run before it) |
+## Plots
 
-## The model and the logic
+The ring's tuning curves, from the ring bench run that the model bench makes at the typical corner (transistor
+schematic; PLOTRUN):
 
-The loop model (`docs/model.md`) is an ngspice deck with a Verilog-A ring (a phase integrator), pumps, filter and
-ladder, XSPICE PFD, dividers and samplers, and the logic itself through d_cosim (Icarus). Its parameters come
-from the block benches run in the same command at the same corner, and it prints every one. The plot below is
-its cold start at the typical corner (model, not transistors; drawn by `docs/plot_coldstart.py` from the run
-named under it): the band search counts the ring in bands 7 down to the one that holds 2.0 GHz, the trim forces
-vint to ladder taps with the loop held (force, hold), the loop closes and the logic flags lock.
+![tuning curves](docs/img/ring_tuning.png)
+
+The loop model's cold start at the typical corner (model, not transistors; drawn by `docs/plot_coldstart.py`
+from PLOTRUN): the band search counts the ring in bands 7 down to the one that holds 2.0 GHz, the trim forces
+vint to ladder taps with the loop held (force, hold), the loop closes and the logic flags lock once.
 
 ![model cold start](docs/img/model_coldstart.png)
 
-Plot: the model bench at the typical corner in the whole run of f831946 (above). Both faults were caught in that
-run: the logic's (a sign slip in the MPD unwrap, `tests/faults/logic_unwrap_sign.patch`) and the circuit's
-(cp_prop's pc3 group at twice its weight, `tests/faults/cp_prop_pc3_weight.patch`).
+The transistor loop, from a development run of the loop bench at the typical corner (commit 79a5471's bench,
+2026-12-21, transistor schematic with the logic through d_cosim; not the sign-off run, which does not hold the
+loop bench yet): piece A pulls a 326 ps start error in (its lock window the last ten edges), piece B takes the
+50 ps reference step from the locked state, beside the model on the same timeline, then the reference stops.
+The logic's lock flag does not rise in either piece (its count is 64 cycles; the outputs are on from the preset).
+`docs/loop-bench.md` has the record of this bench's runs.
 
-The logic (`docs/logic.md`) is the start-up sequencer, the MPD decoder and phase accumulator, the lock,
-loss-of-lock and loss-of-reference detectors, sixteen registers and a 128-word capture. `make logic-lint` runs
-Verilator's lint and Yosys (read_slang, synth) over it.
-
-## The loop run
-
-`benches/loop.sp` is the analog top `opphase` with every block as transistors; `opphase_ctrl` runs in Icarus
-through d_cosim, its outputs through bridges into the kit's sg13g2_buf_1 cells. The bench loop
-(`sim/model_bench.py --loop`, `make loop CORNER=typ`) measures the blocks, runs the model's calibration with the
-logic, and starts the transistor loop from that state: the band and `pc` that the logic chose, in its control
-register's reset value (its preset mode: the loop closed, the outputs off), vint at the model's 2.0 GHz point
-moved so that the loop's slowest mode has no share of the start, then trimmed by a probe run of the deck to its
-preset check (81 ns) that times the transistor ring there. It then settles 77 reference cycles (the logic's
-lock count needs 64 inside its window, so that the lock flag can rise inside the lock window), holds a 10-cycle
-lock window, takes a 50 ps reference step for 20 cycles and stops the reference for 8, and runs the model on the
-same timeline for the comparison: 1.23 us of the whole top, about two hours of one core a corner, so it is not in
-the sign-off run.
-
-Development runs at the three corners (`make loop`'s command on commit 7568b3e in a copy, 2026-12-20, transistor
-schematic and model) found two things:
-- the bridge that passed fb, ref and q0..q9 to the logic had two thresholds, and Icarus took each edge's pass
-  through the unknown state between them as a second edge: the logic saw every edge twice
-  (`docs/failures/loop-bench-double-edges.md`; the deck now has one threshold at half the supply);
-- at the preset vint the transistor ring ran 0.787% (typical) and 1.326% (slow) faster than the model's ring
-  curve, so the loop was still pulling that offset in at the step (lock_err_ps 382.3 and 730.4). The offset had
-  two causes. The band capacitors' bottom plates floated: a band off from the supply ramp, as in the loop run,
-  had them carried up to 2.19 V (its lv switches then above their 1.2 V), a band reached by switching, as in the
-  ring bench, kept them at 0 V, and the ring ran 0.57 to 1.07% apart between the two; each plate now has a
-  100 kOhm rhigh to vss (`docs/failures/ring-floating-plates.md`). And the ring bench read its points 8 and
-  15 ns after steps of vint, inside the replica loop's overshoot (K_prop 10 to 13% low, the bands' tops about
-  1% high); its settles are now 16 and 35 ns (`docs/failures/ring-bench-step-settle.md`). What is left between
-  the model's ring and the transistors' is taken out by a probe run of the deck to its preset check, which trims
-  vint before the real run (`sim/loop_run.py`, trim_vint).
-
-Development runs of commit 74744b1 (`make loop`'s command in a copy, 2026-12-20, transistor schematic and model,
-beside CI; the ring with its resistors, the ring bench still with its former settles): the probe put the ring's
-offset within 0.003% of the model's plan and the start error at 292 (typical) and 312 (slow) ps, and the loop
-settled:
-
-| figure | typical | slow | row |
-|---|---|---|---|
-| start_err_ps | 292.3 | 312.4 | lock_start, >= 250 |
-| lock_err_ps (its drift over the window) | 4.549 (+0.35) | 8.803 (-0.76) | lock_typ, lock_corners, <= 20 |
-| lock_flag_edge (lock window: edges 77 to 86) | 83.0 | 92.0 (after the window) | the logic's flag, repair 6 |
-| lor_periods | 3.053 | 3.043 | lor_flag, <= 4 |
-| min_pulse_pct | 49.10 | 48.80 | min_pulse, >= 45 |
-| power_mw (outputs on over the step window) | 68.15 (100%) | 58.02 (73.6%) | power, <= 120 at typical |
-| agree_pct | 16.47 | 9.278 | model_agreement, <= 20 |
-| transistor run | 149 minutes | 126 minutes | |
-
-At slow the logic's lock flag rose at edge 92, six edges after the lock window, though the error had settled: its
-64-cycle count began at edge 28, where the accumulator's phase last left its window while the start error was
-pulled in (`signoff/pending`, loop-lock-count). The outputs came on with the flag, so the spur had 2 of the 4
-lock-window periods it needs at typical and none at slow. The fast corner's run had not ended when this was
-written. These runs are not the sign-off run: the loop bench stays out of it while it takes over two hours a
-corner (`signoff/pending`, loop-run-time).
-The plot is the typical corner's development run of 74744b1 (drawn by `sim/model_bench.py` through
-`benches/loop_post.py`): the phase error at the PFD from the transistors and from the model on the same
-timeline, vint and vprop - vcm; the 50 ps step comes near 0.95 us and the reference stops near 1.15 us.
-
-![loop bench, development run at typical](docs/img/loop_lock.png)
-
-The former deck (the codes held by the bench and the preset aimed at the lock window, the first revision's
-blocks) locked at typical (15.43 ps) and fast (17.57 ps) and not at slow (27.7 ps) in the whole runs of a8a854e
-and 3843c37 (2026-12-19); the design review found that its lock was a transient crossing the window, not lock
-(`docs/failures/loop-typ-preset-drift.md`).
-
-The ring bench (`benches/ring.sp`) draws the tuning curves (typical corner, the whole run of f831946, transistor schematic):
-
-![tuning curves](docs/img/ring_tuning.png)
+![loop bench, piece A](docs/img/loop_piece_a.png) ![loop bench, piece B](docs/img/loop_piece_b.png)
 
 ## Sign-off
 
@@ -203,11 +124,15 @@ the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everyt
 
 The configuration is of kind `models`, which does not check that the corners are present, that the blocks are
 transistors, or that a script's figure comes from a simulation. The project makes sure of these itself: the
-transistor rows' benches are decks of the kit's devices (`benches/ring.sp`, `benches/mpd.sp`), the model's
-bench runs the block benches at the corner that signoff gives it before the model (`sim/model_bench.py`), signoff
-supplies the corner's models to each, and each script (`benches/*_post.py`, `sim/*.py`) reads only what its
-runs wrote in the same run and fails on a missing or garbled input. The drawn ring's locked limits,
-`signoff/ring.limits.toml` (copied from the specification's lock), are included by no configuration yet.
+transistor rows' benches are decks of the kit's devices (`benches/mpd.sp`, `benches/pump.sp`, and the ring bench
+that the model bench runs), the model's bench runs its block benches at the corner that signoff gives it before
+the model (`sim/model_bench.py`), signoff supplies the corner's models to each, every bench simulates what it
+prints in its own folder (no run is kept or taken from another), and each script (`benches/*_post.py`,
+`sim/*.py`) reads only what its runs wrote in the same run and fails on a missing or garbled input. Two faults are
+planted in copies by the run: a sign slip in the logic's MPD unwrap (`tests/faults/logic_unwrap_sign.patch`,
+caught by the logic bench) and cp_prop's pc3 group at twice its units (`tests/faults/cp_prop_pc3_weight.patch`,
+caught by the pump bench's trim row). The drawn ring's locked limits, `signoff/ring.limits.toml`, are included by
+no configuration yet.
 
 ## Use
 
@@ -215,7 +140,7 @@ On a fresh machine of this kind (the kit, ngspice, OpenVAF, Icarus and `signoff`
 root:
 
     make setup test     # the virtual environment build/venv, the tests, then signoff run on signoff/*.toml
-    make loop           # the transistor loop run with the logic at the typical corner (hours)
+    make loop           # the transistor loop bench with the logic at the typical corner (about 2 hours)
 
 `make` lists every target; `make ring`, `make mpd` and `make bench BENCH=pfd CORNER=slow` run one bench at one
 corner, `make benches` every block bench. `make setup` makes a virtual environment under `build/venv` and
@@ -223,3 +148,11 @@ installs the Python packages into it (a distribution's own python3 refuses pip i
 it. CI (`.ci/run`) installs what it uses, runs `make setup test` and prints `signoff/pending`.
 
 Python packages: numpy, scipy, matplotlib, pytest (`requirements.txt`).
+
+## What is open
+
+`signoff/pending` lists every row, part and find not met or not built, each with its runs and attempts. In short:
+the loop bench's time (out of the run), the MPD reading at fast (the run stops on a time step 345 ps after a
+reference edge), the jitter estimate and the ring's bias for noise and breakdown, the ring's replica margin (its
+bench needs the ring split in two cells), the drawn ring and its phase spacing, the logic's flow, the noise
+budget, the host code, the datasheet, two more faults, and CI's time.

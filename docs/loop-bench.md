@@ -6,6 +6,43 @@ the sign-off run yet (its time a corner is past its share of CI: `signoff/pendin
 keeps the record of its development runs, newest first; each figure names its run, and all are from the
 transistor schematic (and the loop model, for the comparison), none from an extracted layout.
 
+## The bench in two pieces (commits eee200a to e4a36c9)
+
+The timeline is set by the rows, not by the logic's lock count: the logic's CTRL[2] turns the ten outputs on from
+the preset (`docs/logic.md`), so power and min_pulse need no lock flag. After the block benches and the model's
+calibration with the logic (band, pc and the locked state at the corner), a probe of piece A to 99 ns times the
+transistor ring and trims both pieces' vint; then two pieces of the whole top run side by side, each one ngspice
+run from the supply ramp on its own core:
+- A: the start error (the slow-mode rule's e0, fb late) pulled in over 42 reference edges, its lock window the
+  last ten (edges 32 to 41): lock_start, lock_err (its part), power and the spur over the window;
+- B: from the model's locked state, ten edges, the 50 ps reference step and its 20 edges (the model on the same
+  timeline, each error from its own pre-step value: model_agreement), then the reference stopped for 8 edges:
+  lor_flag; lock_err's other part is B's ten edges before the step; min_pulse over both pieces.
+`docs/failures/loop-run-pieces.md` gives the reasons, what was tried and dropped (a start from a snapshot of node
+voltages), and what sets the pieces' length.
+
+Development run at typical (commit 79a5471's loop_main, 2026-12-21, transistor schematic with the logic through
+d_cosim; the model's parameters from a model bench run of the same blocks at typical, and the trim from an
+earlier probe's ring miss, +347 kHz at B's vint; a loaded machine):
+
+| figure | value | row |
+|---|---|---|
+| start_err_ps | 326.3 | lock_start, >= 250: met |
+| lock_err_ps | 20.0008 (A's window 6.92; B's ten edges before the step 20.0008) | lock_typ, <= 20: missed by 0.0008 |
+| lor_periods | 2.015 | lor_flag, <= 4: met |
+| min_pulse_pct | 49.52 | min_pulse, >= 45: met |
+| power_mw | 68.15 | power, <= 120: met |
+| agree_pct | 24.48 | model_agreement, <= 20: missed |
+| spur_dbc | -52.86 | ref_spur (stretch), <= -35 |
+| CPU minutes | A 62.1, B 57.0, probe 11.7, block benches and calibration 36.6 (of its sign-off attempt at eee200a) | about 170 a corner |
+
+Piece B starts at the model's settled error as the model's timeline reads it (+17.6 ps at B's start), which
+takes lock_err to the limit and the agreement past its own: the model run reads fb's first edge through a
+dac_bridge with 20 ps edges, 10 ps late (`signoff/pending`, loop-model-fb). Slow and fast were not run with
+this bench. Its sign-off attempt (`signoff sim` at eee200a, 2026-12-21) ran its block benches and calibration
+(27.2 and 2.8 minutes of wall) and then stopped: its deck was edited in the tree while it ran, and the pieces
+read the edited deck ("Undefined parameter [probe]").
+
 ## The single-run bench (1.23 us, until commit 6243a57)
 
 `benches/loop.sp` is the analog top `opphase` with every block as transistors; `opphase_ctrl` runs in Icarus
