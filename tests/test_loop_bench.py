@@ -1,7 +1,7 @@
 """The loop bench's preset and plumbing (sim/loop_run.py, benches/loop.sp, sim/loop_wrap.sv) on known answers.
 
-Pump currents, the ring's inverse and the control register's value are checked against numbers worked in closed form
-with unequal parts (a swapped bit or side gives another answer); the slow-mode rule against the loop's linear
+Pump currents, the ring's inverse and the control register's value are checked against numbers worked in closed
+form with unequal parts (a swapped bit or side gives another answer); the slow-mode rule against the loop's linear
 model (model/loop_design.py), whose slow tail it must remove; the deck's parameters and the logic's bit lists
 against each other.
 """
