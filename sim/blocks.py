@@ -11,6 +11,7 @@ Every call simulates: nothing is kept between runs or taken from another bench's
 results and write no cache).
 """
 
+import importlib.util
 import os
 import subprocess
 import time
@@ -21,6 +22,16 @@ from model import params as mparams
 ROOT = Path(__file__).resolve().parents[1]
 BAD = ("Error:", "ERROR:", "simulation(s) aborted", "Simulation interrupted", "Timestep too small",
        "doAnalyses: TRAN", "incomplete or empty netlist")
+
+
+def script(path):
+    """A script of the project that is not in a package (a bench's post script, a test case's generator), loaded
+    as a module from its path (relative to the project's root, or absolute)."""
+    path = ROOT / path
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 class BlockError(RuntimeError):

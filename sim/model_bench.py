@@ -107,12 +107,8 @@ def cpu_seconds(run):
 
 
 def ring_post_module():
-    """benches/ring_post.py as a module (the ring bench's measurement script)."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("ring_post", ROOT / "benches" / "ring_post.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """benches/ring_post.py as a module."""
+    return blocks.script("benches/ring_post.py")
 
 
 BAND_FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct")
@@ -251,12 +247,8 @@ REFBUF = [("refbuf", "benches/refbuf.sp", ["delay_rise_ps"])]
 
 
 def loop_post_module():
-    """benches/loop_post.py as a module (the transistor run's measurement script)."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("loop_post", ROOT / "benches" / "loop_post.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """benches/loop_post.py as a module."""
+    return blocks.script("benches/loop_post.py")
 
 
 def calibrate(folder, p, log):

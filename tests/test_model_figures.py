@@ -1,12 +1,12 @@
 """The loop model's figures from a run's waveforms (model/figures.py)."""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import figures as fg, waves
+from sim import blocks
 
 VL = 1.2
 
@@ -36,9 +36,7 @@ def chatter():
 
 
 def test_lock_chatter_case_is_what_its_generator_writes(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("gen_lock_chatter", CHATTER / "generate.py")
-    gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gen)
+    gen = blocks.script(CHATTER / "generate.py")
     monkeypatch.setattr(gen, "__file__", str(tmp_path / "generate.py"))
     gen.main()
     assert (tmp_path / "waves.txt").read_text() == (CHATTER / "waves.txt").read_text()

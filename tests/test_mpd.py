@@ -4,7 +4,6 @@ The synthetic rings and run folders come from the generator of the stored case (
 Frequencies are compared in Hz or MHz with an absolute tolerance a thousand times under the quantisation bound.
 """
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -15,14 +14,13 @@ import numpy as np
 import pytest
 
 from model import mpd, waves
+from sim import blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "mpd_2g02"
 CYCLES = 32
 BOUND = 0.1 / (CYCLES * 10e-9)        # one tenth of a ring period over 32 reference cycles: 312.5 kHz
-_spec = importlib.util.spec_from_file_location("mpd_case", CASE / "generate.py")
-gen = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(gen)
+gen = blocks.script(CASE / "generate.py")
 
 
 def ring_codes(freq, cycles=CYCLES, t0=1.234e-9, lead=False):

@@ -1,17 +1,12 @@
 """docs/plot_coldstart.py: it draws a cold start's columns, and fails on a missing or incomplete waveform."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from model.waves import WaveError
+from sim import blocks
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("plot_coldstart", ROOT / "docs/plot_coldstart.py")
-pc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(pc)
+pc = blocks.script("docs/plot_coldstart.py")
 
 NAMES = ["time", "v(fghz)", "v(vint)", "v(b0)", "v(b1)", "v(b2)", "v(frc)", "v(hold)", "v(lock)"]
 

@@ -9,17 +9,16 @@ pc 0, 8, 15. Runs B and C's cp_prop lines (ip_pc0_vint0p3_*, ip_pc15_vint0p9_*) 
 rows must not read.
 """
 
-import importlib.util
 import shutil
 from pathlib import Path
 
 import pytest
 
+from sim import blocks
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/pump_known"
-_spec = importlib.util.spec_from_file_location("pump_post", ROOT / "benches/pump_post.py")
-post = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(post)
+post = blocks.script("benches/pump_post.py")
 
 
 def currents(prop, integ):

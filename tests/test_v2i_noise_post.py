@@ -7,7 +7,6 @@ at 1 MHz, the ring's XQd white at 0.8 pA/rtHz, ictl_dc 75 uA, names with spaces 
 as ngspice writes them.
 """
 
-import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -16,12 +15,11 @@ import numpy as np
 import pytest
 
 from model.waves import WaveError
+from sim import blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/v2i_noise_known"
-_spec = importlib.util.spec_from_file_location("v2i_noise_post", ROOT / "benches/v2i_noise_post.py")
-post = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(post)
+post = blocks.script("benches/v2i_noise_post.py")
 
 F1, F2 = 1e4, 50e6
 K = 2.0e9 / 75e-6
@@ -55,9 +53,7 @@ FREQ = np.logspace(3, 8, 101)
 
 
 def test_the_known_case_is_what_its_generator_writes():
-    spec = importlib.util.spec_from_file_location("make_case", CASE / "make_case.py")
-    gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(gen)
+    gen = blocks.script(CASE / "make_case.py")
     assert (CASE / "v2i_noise.txt").read_text() == gen.text()
 
 
