@@ -76,13 +76,16 @@ def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600):
     return _figures(deck, folder, out, stdout, want), out, seconds
 
 
-def run_child(cmd, folder, env, timeout):
+def run_child(cmd, folder, env, timeout, log=None):
     """Run cmd in folder; returns (exit code, stdout, stderr, CPU seconds of the child), the code None when it ran
     past timeout (it is then killed). The CPU time (user and system) is the kernel's for that child alone, taken
-    as it is reaped (os.wait4), so that runs in threads side by side each get their own."""
+    as it is reaped (os.wait4), so that runs in threads side by side each get their own. With log (a path) the
+    child's stdout and stderr go into that file as they come, in their order, and are returned as stdout."""
     folder = Path(folder)
-    with open(folder / ".stdout", "w+") as out, open(folder / ".stderr", "w+") as err:
-        proc = subprocess.Popen(cmd, cwd=folder, env=env, stdout=out, stderr=err)
+    out_path = Path(log) if log else folder / ".stdout"
+    with open(out_path, "w+") as out, open(folder / ".stderr", "w+") as err:
+        proc = subprocess.Popen(cmd, cwd=folder, env=env, stdout=out,
+                                stderr=subprocess.STDOUT if log else err)
         deadline = time.monotonic() + timeout
         while True:
             pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
@@ -98,7 +101,8 @@ def run_child(cmd, folder, env, timeout):
         out.seek(0)
         err.seek(0)
         stdout, stderr = out.read(), err.read()
-    (folder / ".stdout").unlink()
+    if not log:
+        out_path.unlink()
     (folder / ".stderr").unlink()
     return proc.returncode, stdout, stderr, usage.ru_utime + usage.ru_stime
 

@@ -36,7 +36,6 @@ import math
 import os
 import re
 import subprocess
-import threading
 import time
 from pathlib import Path
 
@@ -252,17 +251,11 @@ def ngspice(folder, deck, timeout=RUN_TIMEOUT):
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise LoopError("no SPICE_USERINIT_DIR: the kit's start-up file (its OSDI models) comes from signoff")
     start = time.monotonic()
-    with open(Path(folder) / "run.log", "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, ROOT=str(ROOT)))
-        timer = threading.Timer(timeout, proc.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(proc.pid, 0)
-        finally:
-            timer.cancel()
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    return proc.returncode, time.monotonic() - start, usage.ru_utime + usage.ru_stime
+    code, _, _, cpu = blocks.run_child(["ngspice", "-b", deck], folder, dict(os.environ, ROOT=str(ROOT)), timeout,
+                                       log=Path(folder) / "run.log")
+    if code is None:
+        raise LoopError(f"{Path(folder) / deck}: ngspice ran past {timeout} s")
+    return code, time.monotonic() - start, cpu
 
 
 def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece, probe=False):

@@ -73,3 +73,12 @@ def test_a_missing_figure_a_missing_cell_or_a_missing_start_up_file_fails(tmp_pa
 def test_a_hung_child_is_stopped_and_reported(tmp_path):
     code, _, _, _ = blocks.run_child(["sleep", "30"], tmp_path, dict(os.environ), timeout=1)
     assert code is None
+
+
+def test_a_child_with_a_log_writes_both_streams_there_in_their_order(tmp_path):
+    script = "import sys; print('one', flush=True); print('two', file=sys.stderr, flush=True); print('three')"
+    code, out, err, cpu = blocks.run_child([sys.executable, "-c", script], tmp_path, dict(os.environ), 60,
+                                           log=tmp_path / "run.log")
+    assert code == 0 and err == "" and cpu >= 0
+    assert (tmp_path / "run.log").read_text().split() == ["one", "two", "three"] == out.split()
+    assert not (tmp_path / ".stderr").exists() and not (tmp_path / ".stdout").exists()
