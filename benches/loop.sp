@@ -1,14 +1,15 @@
 * loop: the whole opphase loop on transistors with the logic acting, one piece of the bench's timeline a run: the
-* pieces run side by side, each from the supply ramp and the state of the loop that the logic's calibration
-* reached in the model
+* pieces run side by side, each from the supply ramp and a state of the loop planned from the logic's
+* calibration in the model
 *
 * Run by the bench loop (sim/model_bench.py --loop, through sim/loop_run.py), which puts the corner's header and
 * cells after the title line and writes into each piece's run folder what this deck includes from there:
-*   loop_preset.inc   .param lines: the preset (vint0, vprop0, vcm0 and the pumps' replica nodes), the slow
-*                     mode's start-error rule about the piece's planned state (e0c, e0a, e0b, e0min, e0max),
-*                     the divider's and reference's delays (dly5, dref, dsrc), K_prop, the piece's timeline
-*                     (nedge, stepat, lastedge) and a last time (tlast, past the run's end): sim/loop_run.py says
-*                     where each value comes from
+*   loop_preset.inc   .param lines: the .ic preset (vint0, vprop0, vcm0 and the pumps' replica nodes), the
+*                     piece's planned start state at its first reference edge (e0t, fofft, dvt: the phase
+*                     error, the ring's offset from vint alone, vprop - vcm), the loop's values that set it (kint,
+*                     kprop, cint, cpf, taup), the divider's and reference's delays (dly5, dref, dsrc), the
+*                     start's times (tdz, tmeas, tring0, trelmin), the piece's timeline (nedge, stepat, lastedge)
+*                     and a last time (tlast, past the run's end): sim/loop_run.py says where each comes from
 *   loop_ctrl.vvp     the logic (logic/*.sv in sim/loop_wrap.sv), compiled by iverilog with CTRL_RESET: the
 *                     control register's reset value with its preset bit, its outputs-on bit (CTRL[2]: the ten
 *                     enables high from the preset's start), band and pc (the model's calibration)
@@ -19,34 +20,39 @@
 * that the top takes from the logic: bias_en, b0..b2, pc0..pc3, hold, force, tap0..tap3, en0..en9. The
 * buffers have a supply of their own (vddl, the same 1.2 V), so that the power figure is the top's.
 * The only other ideal elements: the supplies, the reference source behind its 50 Ohm, the divider's reset
-* level (rstb) and the logic's reset (rst_n), and two bench voltages that hold the times the run chooses.
+* level (rstb) and the logic's reset (rst_n), the bench voltages that hold the times and charges the run
+* chooses, and the two preset pulses below (Btrim, Bkick), which are 0 A outside their 1 ns windows (an ideal
+* current source at 0 A loads nothing).
 *
 * Start. The top has no operating point (the design-failure notes), so both supplies ramp from 0 V in 1 ns;
 * vint, vprop and vcm and the pumps' replica amplifiers' outputs are .ic values released at t = 0, and the
 * PFD's flip-flops start idle. The logic is in reset until 2 ns and leaves it in its preset mode: band and pc
 * from CTRL, force and hold low, the ten enables high (CTRL[2]). The divider is held in reset and the
-* reference is off until the ring has settled from the ramp (the bias block's start near 25 ns, vcm's 20 ns
-* recovery, the HBTs' self-heating and vprop - vcm relaxing over rp x cp: with the outputs on from the start,
-* the ring at typical moved 380 ppm between 75 and 135 ns and 57 ppm between 105 and 135 ns, a run of this
-* deck's circuit to 160 ns with the divider held, 2026-12-21). At tmeas (99 ns) the run stops, and its control
-* section:
-*   - times the ring over 90 to 99 ns (whole periods from the first rising crossing of p0 - p5) and takes out
-*     K_prop (vprop - vcm) over the same window: the ring's offset from 2.0 GHz that vint alone gives;
-*   - sets the start error e0 (fb late) that gives the loop's slowest mode no share of the start state about
-*     the piece's planned state (e0 = e0c + e0a x offset + e0b x (vprop - vcm): the model's values and the
-*     linear model's slopes, at the corner's values), held to e0min .. e0max;
+* reference is off until the ring has settled from the ramp (the bias block's start, vcm's recovery, the
+* HBTs' self-heating; tmeas and what the ring does before it: sim/loop_run.py). At tmeas the run stops, and
+* its control section:
+*   - (at tdz, before it) sets vprop - vcm to 0: the pumps' start leaves some mV on cp (10 mV near 50 ns at
+*     typical), which would otherwise still relax over rp x cp while the ring is timed, and Bzero takes the
+*     mean of the last 2 ns off it in 1 ns;
+*   - times the ring over tring0 .. tmeas (the least-squares period of the rising crossings of p0 - p5) and
+*     takes out K_prop (vprop - vcm) over the same window: the ring's offset from 2.0 GHz that vint alone gives;
+*   - trims vint to the piece's planned offset fofft: Btrim puts C_int x (fofft - offset) / K_int on vint
+*     in 1 ns from tmeas + 0.2 ns (a fraction of a mV: the model's ring curve and the top's ring differ by
+*     some 150 ppm), refused past 20 mV;
 *   - releases div5 at trel, midway between two rising edges of its 500 MHz clock (c500) after trelmin, so
-*     that fb's first rising edge is launched by the second c500 edge after it (div5's header), and places
-*     the reference so that its first edge reaches the PFD e0 before that fb edge: trel and the source's
-*     first edge td0 go into the bench voltages Vtrel and Vtd0 (ns), and the run resumes.
-* A piece's timeline (reference edge k at the PFD at about tfb - e0 + k x 10 ns):
+*     that fb's first rising edge is launched by the second c500 edge after it (div5's header);
+*   - presets vprop - vcm: Bkick puts charge on vprop in the 1 ns before trel (through cp into vcm's 10 pF:
+*     vprop - vcm moves by the charge over cp) so that vprop - vcm, relaxing over rp x cp (taup), is dvt at
+*     the first reference edge;
+*   - places the reference so that its first edge reaches the PFD e0t before fb's first edge, the edge's
+*     place moved by the phase that the trim adds to the ring before it: trel, the source's first
+*     edge td0 and the pulses' amplitudes go into the bench voltages (Vtrel, Vtd0 in ns; Vqi, Vqp in uA), and
+*     the run resumes.
+* A piece's timeline (reference edge k at the PFD at about tfb - e0t + k x 10 ns):
 *   edges 0 .. stepat-1       the reference on its grid;
 *   edges stepat .. nedge-1   the reference 50 ps late (the phase step; none when stepat = nedge);
 *   edges nedge .. lastedge   missing: the reference is stopped, low (none when lastedge = nedge - 1); the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
-*   With probe = 1 (loop_preset.inc) the run ends there, after its preset check: the bench runs the deck so
-*   once first, at piece A's preset, to time this ring at its vint0, and moves each piece's vint0 by the
-*   offset's miss from the model's plan over K_int before the pieces run (sim/loop_run.py, trim_vint).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
 * Time: 10 ps steps (50 a ring period); about 5 to 6.5 s of one core a simulated ns at typical (the former
 * single-run deck, 2026-12-20), about 30% more at fast.
@@ -58,23 +64,26 @@
 .include loop_preset.inc
 *---- parameters
 .param tref=10n tr=200p dstep=50p
-.param tmeas=99n tring0=90n trelmin=100n
+.csparam tdzc={tdz}
 .csparam tmeasc={tmeas}
 .csparam tring0c={tring0}
 .csparam trelminc={trelmin}
 .csparam vddc={vdd}
 .csparam kpropc={kprop}
-.csparam e0ac={e0a}
-.csparam e0bc={e0b}
-.csparam e0cc={e0c}
-.csparam e0minc={e0min}
-.csparam e0maxc={e0max}
+.csparam kintc={kint}
+.csparam cintc={cint}
+.csparam cpfc={cpf}
+.csparam taupc={taup}
+.csparam e0tc={e0t}
+.csparam fofftc={fofft}
+.csparam dvtc={dvt}
 .csparam dly5c={dly5}
 .csparam drefc={dref}
 .csparam dsrcc={dsrc}
 .csparam lastc={lastedge}
 .csparam tlastc={tlast}
-.csparam probec={probe}
+* the pulses' starts (ns): the zeroing of vprop - vcm, the trim
+.param tqzn={tdz*1e9 + 0.2} tqin={tmeas*1e9 + 0.2}
 * the reference's phase in ns since its first source edge, 50 ps late from edge stepat on; stopped after edge
 * nedge - 1 (7 ns after it, in its low half)
 .param tstepn={(stepat - 0.5)*tref*1e9} tcutn={((nedge - 1)*tref + 7n)*1e9} trn={tr*1e9}
@@ -82,11 +91,24 @@
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
 Vd12 vdd12 0 pwl(0 0 1n {vdd})
 Vdl vddl 0 pwl(0 0 1n {vdd})
-* the times the run chooses at tmeas (ns): the reference's first source edge and div5's release
+* the times and pulses the run chooses at tmeas: the reference's first source edge and div5's release (ns),
+* the trim's and the kick's currents (uA)
 Vtd0 ntd0 0 dc 1e4
 Vtrel ntrel 0 dc 1e4
+Vqi nqi 0 dc 0
+Vqp nqp 0 dc 0
+Vqz nqz 0 dc 0
 Rtd0 ntd0 0 1meg
 Rtrel ntrel 0 1meg
+Rqi nqi 0 1meg
+Rqp nqp 0 1meg
+Rqz nqz 0 1meg
+* the preset pulses, 1 ns each with 0.1 ns edges (their charge is the current times 1 ns): vprop - vcm set to 0
+* from tdz + 0.2 ns, vint's trim from tmeas + 0.2 ns, vprop's kick in the 1 ns before trel
+Bzero 0 xdut.vprop I = v(nqz)*1e-6*(min(max((time*1e9 - tqzn)/0.1, 0), 1) - min(max((time*1e9 - tqzn - 1)/0.1, 0), 1))
+Btrim 0 xdut.vint I = v(nqi)*1e-6*(min(max((time*1e9 - tqin)/0.1, 0), 1) - min(max((time*1e9 - tqin - 1)/0.1, 0), 1))
+Bkick 0 xdut.vprop I = v(nqp)*1e-6*(min(max((time*1e9 - v(ntrel) + 1)/0.1, 0), 1)
++ - min(max((time*1e9 - v(ntrel))/0.1, 0), 1))
 Bph rph 0 V = time*1e9 - v(ntd0) - 0.05*u(time*1e9 - v(ntd0) - tstepn)
 Rph rph 0 1meg
 * the reference: an ideal source behind 50 Ohm with 100 fF of pad and wire, 200 ps edges
@@ -216,10 +238,21 @@ save v(ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd2
 + v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(ck2p) v(ck2n) v(ck3p) v(ck3n) v(ck4p) v(ck4n)
 + v(ck5p) v(ck5n) v(ck6p) v(ck6n) v(ck7p) v(ck7n) v(ck8p) v(ck8n) v(ck9p) v(ck9n) v(xdut.p0) v(xdut.p5)
 + v(xdut.c500) v(rstb) v(lock) v(lol) v(lor) v(hold) v(force) v(en0) v(en9)
-* --- the ramp and the ring's settling, to tmeas
-stop when time > $&tmeasc
+* --- the ramp, to tdz: vprop - vcm, which the pumps' start leaves at some mV, set to 0 (Bzero)
+stop when time > $&tdzc
 tran 10p $&tlastc 0 10p
-* --- the ring over tring0 .. tmeas, the start error, div5's release and the reference's first edge
+let dv = v(xdut.vprop) - v(xdut.vcm)
+let tdz0 = tdzc - 2e-9
+meas tran dvz avg dv from=$&tdz0 to=$&tdzc
+let dvz1 = dvz*exp(-1.7e-9/taupc)
+let iqz = -cpfc*dvz1/1e-9*1e6
+echo "preset_zeroed_v = $&dvz"
+alter vqz dc = $&iqz
+delete all
+* --- the ring's settling, to tmeas
+stop when time > $&tmeasc
+resume
+* --- the ring over tring0 .. tmeas, the trim and the kick, div5's release and the reference's first edge
 meas tran ta when v(xdut.p0)=v(xdut.p5) rise=1 from=$&tring0c
 meas tran t2 when v(xdut.p0)=v(xdut.p5) rise=2 from=$&tring0c
 meas tran tl when v(xdut.p0)=v(xdut.p5) rise=last from=$&tring0c to=$&tmeasc
@@ -231,37 +264,62 @@ if tl - ta < 5n or tc < tring0c
   quit 1
 end
 let nper = floor((tl - ta)/(t2 - ta) + 0.5)
-let fring = nper/(tl - ta)
+* the period: the least-squares slope of every rising crossing's time against its count (a crossing's time is
+* interpolated between 10 ps steps; one crossing at each end of the window would leave some 50 ppm)
+let sk = 0
+let st = 0
+let skk = 0
+let skt = 0
+let k = 1
+while k <= nper + 1
+  meas tran tk when v(xdut.p0)=v(xdut.p5) rise=$&k from=$&tring0c
+  let sk = sk + k
+  let st = st + tk
+  let skk = skk + k*k
+  let skt = skt + k*tk
+  let k = k + 1
+end
+let nk = nper + 1
+let tper = (nk*skt - sk*st)/(nk*skk - sk*sk)
+let fring = 1/tper
 let foff = fring - kpropc*dvm - 2e9
-let e0 = e0cc + e0ac*foff + e0bc*dvm
-let e0set = e0
-if e0set < e0minc
-  let e0set = e0minc
+let dvint = (fofftc - foff)/kintc
+if abs(dvint) > 0.02
+  echo "the ring's offset from vint alone, $&foff Hz, is more than 20 mV of vint from the plan's $&fofftc Hz"
+  quit 1
 end
-if e0set > e0maxc
-  let e0set = e0maxc
-end
+let iqi = cintc*dvint/1e-9*1e6
 let t4 = 4/fring
 let nrel = ceil((trelminc - tc)/t4 - 0.5)
 let trel = tc + (nrel + 0.5)*t4
-let tfbp = tc + (nrel + 2)*t4 + dly5c
-let td0 = tfbp - e0set - drefc - dsrcc
+let tfb0 = tc + (nrel + 2)*t4 + dly5c
+* vprop - vcm: what is left of dvm at the kick, and the kick that leaves dvt at the first reference edge
+let tmid = (ta + tl)/2
+let dvnow = dvm*exp(-(trel - 0.5e-9 - tmid)/taupc)
+let dvk = dvtc*exp((tfb0 - e0tc - trel + 0.5e-9)/taupc) - dvnow
+let iqp = cpfc*dvk/1e-9*1e6
+* the ring's added phase (cycles) before fb's first edge: the trim's offset from 0.7 ns after tmeas; fb's edge
+* comes that much of a period earlier. The kick adds none that counts: fb's first edge is launched by the c500
+* edge 1.5 c500 periods after trel, and the ring follows vprop - vcm through v2i_prop and the ring's tail some 3
+* ns late (a kick of 114 mV, whose share at once would have been 48.6 ps, moved fb's first edge by 3.5 ps: piece
+* A's development run at typical, 2026-12-21, schematic)
+let dphi = (fofftc - foff)*(tfb0 - tmeasc - 0.7e-9)
+let tfbp = tfb0 - dphi/fring
+let td0 = tfbp - e0tc - drefc - dsrcc
 let tend = td0 + drefc + dsrcc + lastc*10e-9 + 50e-12 + 1e-9
 let trelns = trel*1e9
 let td0ns = td0*1e9
 echo "preset_ring_hz = $&fring"
 echo "preset_dvprop_v = $&dvm"
 echo "preset_offset_hz = $&foff"
-echo "preset_e0_wanted_s = $&e0"
-echo "preset_e0_set_s = $&e0set"
+echo "preset_trim_v = $&dvint"
+echo "preset_kick_v = $&dvk"
+echo "preset_phase_cycles = $&dphi"
 echo "preset_trel_s = $&trel"
 echo "preset_fb_predicted_s = $&tfbp"
 echo "preset_td0_s = $&td0"
-* a probe run (probe = 1) ends here: the bench takes the ring's offset from it to trim each piece's vint0
-if probec > 0
-  echo "probe_end_s = $&tmeasc"
-  quit 0
-end
+alter vqi dc = $&iqi
+alter vqp dc = $&iqp
 alter vtrel dc = $&trelns
 alter vtd0 dc = $&td0ns
 delete all

@@ -126,7 +126,7 @@ def measure(folder, vdd, piece):
         t_on = t_ref[step_at - 1] + T_REF      # never enabled: no period of the window has the outputs on
     last = step_at - 1
     first = next((k for k in range(lock_from, last) if t_ref[k] >= t_on + T_REF), last)
-    # the spur's periods: from edge `first` to the window's last edge (piece A ends 1 ns after it)
+    # the spur's periods: from edge `first` to the window's last edge
     figs["spur_periods"] = last - first
     if figs["spur_periods"] >= SPUR_MIN_PERIODS:
         figs["spur_dbc"] = lockmeas.spur_dbc(t, data["d0"], t_ref[first], t_ref[last], F_OUT, F_SPUR)
@@ -165,13 +165,15 @@ def main(folder, piece):
 
 
 def plot(path, data, t_pair, errors, model=None, title="opphase loop run (transistors, schematic, with the logic)"):
-    """The error at each edge (and the model's, when given as (times, errors)), vint and vprop - vcm."""
+    """The error at each edge (and the model's, when given as (times, errors)), vint and vprop - vcm, and the
+    logic's flags (lock, lor, hold) with output 0's enable, each offset so that they do not overlap."""
     os.environ.setdefault("MPLCONFIGDIR", "/tmp/opphase-mpl")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     t = data["time"]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=80, sharex=True)
+    fig, (top, mid, bottom) = plt.subplots(3, 1, figsize=(6, 5), dpi=80, sharex=True,
+                                           gridspec_kw={"height_ratios": [3, 2, 1.4]})
     top.plot(t_pair * 1e6, errors * 1e12, ".-", ms=2, lw=0.8, label="transistors")
     if model is not None:
         top.plot(model[0] * 1e6, model[1] * 1e12, "-", lw=0.8, label="model")
@@ -179,12 +181,16 @@ def plot(path, data, t_pair, errors, model=None, title="opphase loop run (transi
     top.set_ylabel("fb - ref (ps)")
     top.axhline(0, color="grey", lw=0.5)
     top.set_title(title, fontsize=9)
-    bottom.plot(t * 1e6, data["vint"], lw=0.8, label="vint")
-    bottom.plot(t * 1e6, data["vprop"] - data["vcm"] + np.median(data["vint"]), lw=0.8,
-                label="vprop - vcm (offset to vint's median)")
-    bottom.set_ylabel("V")
+    mid.plot(t * 1e6, data["vint"], lw=0.8, label="vint")
+    mid.plot(t * 1e6, data["vprop"] - data["vcm"] + np.median(data["vint"]), lw=0.8,
+             label="vprop - vcm (offset to vint's median)")
+    mid.set_ylabel("V")
+    mid.legend(fontsize=7)
+    vmax = max(float(np.max(data["en0v"])), 1e-3)
+    for k, (name, label) in enumerate((("en0v", "en0"), ("holdv", "hold"), ("lorv", "lor"), ("lockv", "lock"))):
+        bottom.plot(t * 1e6, 1.5 * k + data[name] / vmax, lw=0.8, label=label)
+    bottom.set_yticks([1.5 * k + 0.5 for k in range(4)], ["en0", "hold", "lor", "lock"], fontsize=7)
     bottom.set_xlabel("time (us)")
-    bottom.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -1,34 +1,34 @@
 """The bench loop's runs: the transistor loop (benches/loop.sp) with the logic acting, in pieces of the timeline
-side by side, and the loop model on the step piece's timeline from the same start state; the preset that they
-start from and the comparison of the two.
+side by side, and the loop model on the step piece's timeline from the same start state; the start state that
+they are planned to and the comparison of the two.
 
 The preset is a state of the loop, from the model's calibration at the corner (its cold start with the logic):
   band, pc   the logic's choice (the band search and the bandwidth trim), into the logic's control register
              as its reset value (CTRL_RESET, preset bit and outputs-on bit set: sim/loop_wrap.sv), so that the
              logic leaves reset with the loop closed and the ten outputs enabled;
-  vint       piece A (the pull-in): the model ring's 2.0 GHz point in that band (the ring bench's curve),
-             moved by the offset that gives the loop's slowest mode no share of the start state with E0_PLAN of
-             start error; piece B (the step): the model's locked state (the ring at 2.0 GHz with the locked
-             vprop - vcm). Both are trimmed on the transistors: a probe run of the deck to its preset check
-             (99 ns) times the ring at piece A's vint, and each piece's vint moves by the offset's miss from the
-             plan over K_int (trim_vint). Without it the transistor ring at typical ran 174 ppm faster than the
-             model's plan (a development run of commit eee200a, 2026-12-21), which moved both pieces' start
-             errors to the ends of their ranges;
-  vprop      vcm plus the piece's planned vprop - vcm (it relaxes to vcm over rp x cp before the piece starts);
-  e0         the start error at the PFD (fb late), chosen by the piece itself at 99 ns from the ring it times
-             there: the e0 that, with that ring offset and vprop - vcm, leaves the slowest mode no share
-             about the piece's planned state, held to the piece's e0 range.
-The slowest mode is that of the loop's linear model (model/loop_design.py's state matrix) at the corner's values:
-K_int the model ring's slope at the preset vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean
-up and dn currents at that vint and pc, C_int, rp and cp the loop filter's (sim/lf.sp). Its left eigenvector w
-gives the mode's share w . (e0, f_int offset, vprop - vcm); the rule sets it to zero:
-  e0 = e0c + e0a f_off + e0b dv,  e0a = -w1 / w0,  e0b = -w2 / w0.
+  the start  each piece's planned state at its first reference edge: (e0t, fofft, dvt), the phase error at the
+             PFD (fb late), the ring's offset from 2.0 GHz that vint alone gives, and vprop - vcm. The deck
+             sets it at tmeas: it times the ring there and trims vint to fofft (a charge of C_int x (fofft -
+             the offset) / K_int), kicks vprop so that vprop - vcm is dvt at the first edge (it relaxes over rp x
+             cp, taup), and places the reference's first edge e0t before fb's. vint0 and vprop0 (the .ic values)
+             are the model ring's points for the plan, so the trim is small (the top's ring runs some 150 ppm
+             off the model's curve: loop-ring-offset in signoff/pending).
+The linear model (model/loop_design.py's state matrix, at the corner's values: K_int the model ring's slope at
+the calibration's vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean up and dn currents at that
+vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 105 and 707 ns at
+typical, the model bench's blocks of 2026-12-21). Piece A's start lies on the fastest one's eigenvector: with
+E0_PLAN of start error the other two get no share, and the error falls as that mode does, under 12 ps within
+7 edges in the linear model and within 15 with the gains 10% off (so A_SETTLE edges hold the rest of the
+transistors' differences); a start with vprop on vcm needs 27 edges whatever the ring's offset. Piece B starts
+at the model's settled state: the error e_s the model settles to (a long run from the calibration's locked
+state), the ring from vint alone at f_s = -K_prop dv_cal and dv_cal (2.0 GHz in all).
 Each piece is one run of benches/loop.sp from the supply ramp (PIECES, reference edges at the PFD T_REF apart,
 edge 0 each piece's start):
-  A  the start error to the lock window: A_SETTLE edges of pull-in, then the LOCK_EDGES-edge lock window
-     (lock_err_ps, the power and the spur over it, the outputs on since the preset's start);
-  B  the settled state to the step and the stopped reference: B_PRE edges from the locked state, the 50 ps
-     step for STEP_EDGES edges (model_agreement's 20 cycles), then STOP_EDGES edges missing (lor_flag).
+  A  the start error pulled in: A_SETTLE edges, then A_WINDOW edges under 20 ps (lock_err_ps's part), then the
+     reference stopped for STOP_EDGES edges with the outputs on (lor_flag);
+  B  the settled state to the step: B_PRE edges locked (lock_err_ps's part: the row's ten cycles before the
+     step; the power and the spur over them, the outputs on since the preset's start), then the 50 ps step for
+     STEP_EDGES edges (model_agreement's 20 cycles).
 """
 
 import concurrent.futures
@@ -50,29 +50,40 @@ WRAPPER = ROOT / "sim" / "loop_wrap.sv"
 OP_DECK = ROOT / "sim" / "loop_op.sp"
 T_REF = 10e-9
 DSTEP = 50e-12
-# the pieces' timelines (reference edges at the PFD from each piece's edge 0). A: with the slowest mode given no
-# share, the linear model at typical (band 4, pc 10, vint 0.630 V: the model bench's blocks at typical,
-# development run of 2026-12-21) keeps modes of 23 and 111 ns, which bring 300 ps to 20 ps by edge 33; the
-# transistors, faster there than the model, were under 10 ps from about edge 31 in the single-run bench's
-# development run of 74744b1 at typical (2026-12-20), so the lock window is edges 32 to 41.
-# B: ten edges from the locked state before the step, the step's 20 edges, the reference's 8 missing cycles
-A_SETTLE, LOCK_EDGES = 32, 10
-B_PRE, STEP_EDGES, STOP_EDGES = 10, 20, 8
+# the pieces' timelines (reference edges at the PFD from each piece's edge 0). A: the fast mode's start, A_SETTLE
+# edges of pull-in (the linear model's 7 to 15 edges to 12 ps, with the gains as the model has them or 10% off;
+# the transistors' development runs of 2026-12-21 from 344 and 332 ps of start error: under 20 ps from edge 7 at
+# typical and edge 9 at slow, 5.1 and 8.1 ps at edge 11), then A_WINDOW edges under 20 ps, then the reference
+# stopped for STOP_EDGES edges (lor_flag's 8 cycles); B: B_PRE edges from the settled state (the row's ten cycles
+# before the step), the step's STEP_EDGES edges
+A_SETTLE, A_WINDOW, STOP_EDGES = 11, 4, 8
+B_PRE, STEP_EDGES = 10, 20
 PIECES = {
-    "A": {"edges": A_SETTLE + LOCK_EDGES, "step_at": A_SETTLE + LOCK_EDGES, "end_edge": A_SETTLE + LOCK_EDGES - 1,
-          "lock_from": A_SETTLE},
-    "B": {"edges": B_PRE + STEP_EDGES, "step_at": B_PRE, "end_edge": B_PRE + STEP_EDGES + STOP_EDGES - 1,
-          "lock_from": 0},
+    "A": {"edges": A_SETTLE + A_WINDOW, "step_at": A_SETTLE + A_WINDOW,
+          "end_edge": A_SETTLE + A_WINDOW + STOP_EDGES - 1, "lock_from": A_SETTLE},
+    "B": {"edges": B_PRE + STEP_EDGES, "step_at": B_PRE, "end_edge": B_PRE + STEP_EDGES - 1, "lock_from": 0},
 }
-E0_PLAN, E0_MIN, E0_MAX = 300e-12, 255e-12, 600e-12    # piece A's start error: planned, least, most
-B_E0_SPAN = 40e-12          # piece B's start error is held within this of the model's settled error
-SETTLED_EDGES, TAIL_FROM, SETTLED_TAIL = 300, 80, 100   # the model's long runs: edges, the slow tail's first
-                                                        # edge, and the settled error's last edges
+E0_PLAN = 300e-12           # piece A's planned start error (the row: 250 ps or more)
+SETTLED_EDGES, SETTLED_TAIL = 300, 100     # the model's long run to its settled error: edges, and the last edges
+                                           # whose mean is the settled error
 # the source's start to ref_in's half-supply crossing: half the 200 ps edge, and the 50 Ohm into the pad's
 # 100 fF and refbuf's input (105.3 ps in the loop runs of 2026-12-19); the reference's PFD arrival also takes
 # refbuf's rising delay, from the refbuf bench at the corner
 DSRC = 105e-12
-T_MEAS, T_REL_MIN = 99e-9, 100e-9    # benches/loop.sp's tmeas and trelmin
+# the start (benches/loop.sp, through loop_preset.inc): the ring timed over T_RING0 .. T_MEAS, div5 released
+# after T_REL_MIN (the trim's pulse ends 1.2 ns after T_MEAS, the kick needs the 1 ns before the release). From
+# the ramp (the deck's circuit to 160 ns with the divider held, typical, 2026-12-21, schematic) vbcs is within
+# 0.1% of its value from 30 ns and vint holds within 0.1 mV; vprop - vcm, which the pumps' start leaves at 10 mV
+# near 50 ns, relaxes over rp x cp (2.3, 1.3 and 0.8 mV at 80, 90 and 100 ns), and the ring's offset from vint
+# alone (the ring less K_prop x (vprop - vcm), 10 ns windows) read +700, +330, +205, +145, -45 and -5 ppm in the
+# windows from 50, 60, 70, 80, 90 and 100 ns, then within +-100 ppm (the end crossings' interpolation): the
+# ring is timed from 72 ns, after the settling that the windows resolve
+T_MEAS, T_RING0 = 90e-9, 72e-9
+# vprop - vcm is set to 0 at T_DZ (after the pumps' start, before the ring is timed): piece B at slow, whose ring
+# was timed with 4.8 mV of vprop - vcm still relaxing (its K_prop share 545 ppm, taken out by the model's K_prop),
+# drifted 7.3 ps over its ten edges before the step (development run, 2026-12-21, schematic)
+T_DZ = 60e-9
+T_REL_MIN = T_MEAS + 4e-9
 PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # the model's largest time step on the timeline: its divider's bridge puts fb's edges on the analog time points,
 # so that the edges carry up to a step of quantization (the model bench's 50 ps made a 30 ps sawtooth in the
@@ -137,62 +148,50 @@ def loop_values(p, band, pc, vint):
             "i_prop": pump_prop(p, pc), "r": p["rp"], "c_int": p["cint"], "c_p": p["cp"]}
 
 
-def slow_rule(values):
-    """(e0a in s/Hz, e0b in s/V, the slow mode's time constant in s): e0 = e0a f_off + e0b dv gives the loop's
-    slowest mode no share of the start state (phase error e0 at the PFD, fb late; ring offset f_off from vint
-    alone; dv = vprop - vcm)."""
+def fast_start(values):
+    """(r1 in Hz/s, r2 in V/s, the fast mode's time constant in s, every mode's time constant in s, slowest
+    last): the start (e0, r1 e0, r2 e0) lies on the loop's fastest mode's eigenvector, so that the two slower
+    modes get no share of it (e0 the phase error at the PFD, fb late; r1 e0 the ring's offset from vint alone;
+    r2 e0 = vprop - vcm)."""
     a = loop_design._state_matrix(values)
-    lam, left = np.linalg.eig(a.T)
-    k = int(np.argmin(np.abs(lam.real)))
-    if abs(lam[k].imag) > 1e-6 * abs(lam[k].real) or lam[k].real >= 0:
-        raise LoopError(f"the loop's slowest mode is not a decaying real one ({lam[k]:.4g} /s)")
-    w = left[:, k].real
-    if abs(w[0]) < 1e-30:
-        raise LoopError("the slow mode does not see the start error")
-    return -w[1] / w[0], -w[2] / w[0], -1 / lam[k].real
+    lam, right = np.linalg.eig(a)
+    if np.any(np.abs(lam.imag) > 1e-6 * np.abs(lam.real)) or np.any(lam.real >= 0):
+        raise LoopError(f"the loop's modes are not three decaying real ones ({', '.join(f'{x:.4g}' for x in lam)} /s)")
+    k = int(np.argmax(np.abs(lam.real)))
+    r = right[:, k].real
+    if r[0] == 0:
+        raise LoopError("the loop's fastest mode does not move the phase error")
+    return r[1] / r[0], r[2] / r[0], -1 / lam[k].real, sorted(-1 / lam.real)
 
 
-def tail_share(errors, tail_from=TAIL_FROM, settled=SETTLED_TAIL):
-    """(the slow tail's mean distance from the settled error, the settled error) of a long run's errors (s)."""
-    errors = np.asarray(errors, float)
-    e_s = float(np.mean(errors[-settled:]))
-    return float(np.mean(errors[tail_from:len(errors) - settled])) - e_s, e_s
+def plan(p, band, pc, vint_cal, folder, log):
+    """The pieces' planned start states (dict): for each piece its e0t, fofft, dvt and its .ic point vint0, and
+    the loop's values at the calibration's vint.
 
-
-def plan(p, band, pc, vint_cal, dv_cal, folder, log, workers=2):
-    """The preset's values (dict) for the pieces: piece A's vint0 and start-error rule, piece B's.
-
-    The state with no slow-mode share is found in the model itself, at the corner: two long runs of the model
-    (SETTLED_EDGES reference edges, no step) from E0_PLAN of start error, with the ring preset at two offsets
-    near the linear model's (loop_design's state matrix, from the same values), give the slow tail's mean
-    distance from the settled error (edges TAIL_FROM on, against the last SETTLED_TAIL); the tail is linear in
-    the offset, and f_plan is where it is zero. The settled error e_s (the pumps' mismatch and the PFD's
-    overlap set it) is the runs' last SETTLED_TAIL edges'. About f_plan the linear model gives the rule's
-    slopes: e0 = E0_PLAN + e0a (f_off - f_plan) + e0b dv (dv = vprop - vcm), i.e. e0c = E0_PLAN - e0a f_plan.
-    Piece B starts from the model's locked state: vprop - vcm at dv_cal (the calibration's), the ring from vint
-    alone at f_s = -K_prop dv_cal (2.0 GHz in all), e_s of error; its rule is the same about that state:
-    e0c = e_s - e0a f_s - e0b dv_cal."""
+    A: E0_PLAN on the fast mode's eigenvector (fast_start), vint0 the model ring's point for its offset. B: the
+    model's settled state, from a long run of the model (SETTLED_EDGES reference edges, no step) from A's start:
+    over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's overlap set
+    it), vprop - vcm (dv_s) and vint (vint_s, B's vint0), and the model ring's offset at vint_s. The
+    calibration's own state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still
+    settles (at slow its vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to
+    -96 ps before it turned: the model at slow, 2026-12-21)."""
     values = loop_values(p, band, pc, vint_cal)
-    e0a, e0b, tau = slow_rule(values)
-    f1 = E0_PLAN / e0a
-    offs = [f1, 1.25 * f1]
-
-    def one(k):
-        _, err, _ = model_run(Path(folder) / f"offset{k}", p, band, pc, {"e0": E0_PLAN, "f_off": offs[k], "dv": 0.0},
-                              log, edges=SETTLED_EDGES, step_at=SETTLED_EDGES, end_edge=SETTLED_EDGES)
-        return tail_share(err)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        (ta, e_s), (tb, _) = list(pool.map(one, range(2)))
-    if tb == ta:
-        raise LoopError("the model's slow tail does not move with the ring's preset offset")
-    f_plan = offs[0] - ta * (offs[1] - offs[0]) / (tb - ta)
-    f_s = -values["k_prop"] * dv_cal
-    a = {"vint0": ring_point(p, band, 2e9 + f_plan), "f_plan": f_plan, "dv0": 0.0,
-         "e0c": E0_PLAN - e0a * f_plan, "e0min": E0_MIN, "e0max": E0_MAX}
-    b = {"vint0": ring_point(p, band, 2e9 + f_s), "f_plan": f_s, "dv0": dv_cal,
-         "e0c": e_s - e0a * f_s - e0b * dv_cal, "e0min": e_s - B_E0_SPAN, "e0max": e_s + B_E0_SPAN}
-    return {"A": a, "B": b, "vcm0": p["vcm"], "f_off_linear": f1, "e0a": e0a, "e0b": e0b, "e_s": e_s,
-            "tails": (ta, tb), "tau_slow": tau, "values": values}
+    r1, r2, tau_fast, taus = fast_start(values)
+    a = {"e0t": E0_PLAN, "fofft": r1 * E0_PLAN, "dvt": r2 * E0_PLAN}
+    a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
+    rises, err, data = model_run(Path(folder) / "settled", p, band, pc,
+                                 {"e0": a["e0t"], "f_off": a["fofft"], "dv": a["dvt"]}, log,
+                                 edges=SETTLED_EDGES, step_at=SETTLED_EDGES, end_edge=SETTLED_EDGES - 1)
+    t = data["time"]
+    tail = (t >= rises[-SETTLED_TAIL]) & (t <= rises[-1])
+    e_s = float(np.mean(err[-SETTLED_TAIL:]))
+    dv_s = float(np.mean(data["vprop"][tail])) - p["vcm"]
+    vint_s = float(np.mean(data["vint"][tail]))
+    f_s = float(mparams.curve(mparams.ring_curves(p)[band], vint_s)) - loop_design.F_REF * loop_design.N
+    b = {"e0t": e_s, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
+    edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
+    return {"A": a, "B": b, "vcm0": p["vcm"], "e_s": e_s, "tau_fast": tau_fast, "taus": taus, "values": values,
+            "cint": p["cint"], "cp": p["cp"], "taup": p["rp"] * p["cp"], "model_a_edges": edge_20}
 
 
 # ---- the transistor runs -------------------------------------------------------------------------------------
@@ -222,17 +221,18 @@ def replica_ics(folder, header, cells, vint0):
     return {"vbnp": figs["vbnp_v"], "vbni": figs["vbni_v"]}
 
 
-def preset_lines(pre, ics, delays, piece, probe=False):
-    """loop_preset.inc of a piece (its name in PIECES, whose preset is pre[piece]; probe: the run ends at its preset
-    check): the .param lines that benches/loop.sp reads from its run folder."""
+def preset_lines(pre, ics, delays, piece):
+    """loop_preset.inc of a piece (its name in PIECES, whose planned start is pre[piece]): the .param lines that
+    benches/loop.sp reads from its run folder."""
     rule, line = pre[piece], PIECES[piece]
     tlast = T_REL_MIN + 6e-9 + (line["end_edge"] + 2) * T_REF
-    vals = {"vint0": rule["vint0"], "vprop0": pre["vcm0"] + rule["dv0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
-            "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "e0a": pre["e0a"], "e0b": pre["e0b"],
-            "e0c": rule["e0c"], "e0min": rule["e0min"], "e0max": rule["e0max"], "dly5": delays["dly5"],
-            "dref": delays["dref"], "dsrc": DSRC, "nedge": line["edges"], "stepat": line["step_at"],
-            "lastedge": line["end_edge"], "tlast": tlast, "probe": int(probe)}
-    lines = [f"* the loop run's preset, piece {piece}{' (probe)' if probe else ''} (sim/loop_run.py)"]
+    vals = {"vint0": rule["vint0"], "vprop0": pre["vcm0"], "vcm0": pre["vcm0"], "vbnp": ics["vbnp"],
+            "vbni": ics["vbni"], "kprop": pre["values"]["k_prop"], "kint": pre["values"]["k_int"],
+            "cint": pre["cint"], "cpf": pre["cp"], "taup": pre["taup"], "e0t": rule["e0t"],
+            "fofft": rule["fofft"], "dvt": rule["dvt"], "dly5": delays["dly5"], "dref": delays["dref"],
+            "dsrc": DSRC, "tdz": T_DZ, "tmeas": T_MEAS, "tring0": T_RING0, "trelmin": T_REL_MIN, "nedge": line["edges"],
+            "stepat": line["step_at"], "lastedge": line["end_edge"], "tlast": tlast}
+    lines = [f"* the loop run's preset, piece {piece} (sim/loop_run.py)"]
     lines += [f".param {k}={v:.12g}" for k, v in vals.items()]
     return "\n".join(lines) + "\n"
 
@@ -242,8 +242,8 @@ def preset_lines(pre, ics, delays, piece, probe=False):
 # interruption; no failure, and taken out before the log is checked
 _STOPS = re.compile(r"^\d+: condition met: stop +when time > \S+\s*\n(doAnalyses: [^\n]*\n)?\s*\n?"
                     r"(tran )?simulation interrupted\s*$", re.MULTILINE)
-PIECE_ECHO = ("preset_ring_hz", "preset_dvprop_v", "preset_offset_hz", "preset_e0_wanted_s", "preset_e0_set_s",
-              "preset_trel_s", "preset_fb_predicted_s", "preset_td0_s", "run_end_s")
+PIECE_ECHO = ("preset_zeroed_v", "preset_ring_hz", "preset_dvprop_v", "preset_offset_hz", "preset_trim_v", "preset_kick_v",
+              "preset_phase_cycles", "preset_trel_s", "preset_fb_predicted_s", "preset_td0_s", "run_end_s")
 
 
 def ngspice(folder, deck, timeout=RUN_TIMEOUT):
@@ -258,21 +258,21 @@ def ngspice(folder, deck, timeout=RUN_TIMEOUT):
     return code, time.monotonic() - start, cpu
 
 
-def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece, probe=False):
-    """Write benches/loop.sp with its includes into folder and run it as a piece (or as a probe, to its preset
-    check); returns (its echoed preset figures, wall s, CPU s). Raises LoopError when ngspice fails, reports an
-    error or prints none of the figures it must (PIECE_ECHO; a probe has probe_end_s in place of run_end_s)."""
+def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece):
+    """Write benches/loop.sp with its includes into folder and run it as a piece; returns (its echoed preset
+    figures, wall s, CPU s). Raises LoopError when ngspice fails, reports an error or prints none of the figures it
+    must (PIECE_ECHO)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     compile_logic(folder, ctrl)
-    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, piece, probe))
+    (folder / "loop_preset.inc").write_text(preset_lines(pre, ics, delays, piece))
     lines = DECK.read_text().splitlines()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = [ln.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk) for ln in lines[1:]]
     (folder / "run.sp").write_text("\n".join([lines[0], f".include {header}", f".include {cells}"] + body) + "\n")
     code, wall, cpu = ngspice(folder, "run.sp")
     text = (folder / "run.log").read_text(errors="replace")
-    what = f"piece {piece}{' (probe)' if probe else ''}"
+    what = f"piece {piece}"
     if code != 0:
         raise LoopError(f"{what}: ngspice exited {code} (see {folder / 'run.log'})")
     try:
@@ -280,33 +280,10 @@ def piece_run(folder, header, cells, pre, ics, delays, ctrl, piece, probe=False)
     except loopmodel.ModelError as error:
         raise LoopError(f"{what}: {error}") from None
     figs = mparams.figures(text)
-    wanted = [n for n in PIECE_ECHO if n != "run_end_s"] + ["probe_end_s"] if probe else list(PIECE_ECHO)
-    missing = [n for n in wanted if n not in figs]
+    missing = [n for n in PIECE_ECHO if n not in figs]
     if missing:
         raise LoopError(f"{what} printed no {' '.join(missing)} (see {folder / 'run.log'})")
     return figs, wall, cpu
-
-
-def miss(pre, figs, piece):
-    """A piece's ring miss (Hz): its timed offset from vint alone less its plan (the model's ring at its vint)."""
-    return figs["preset_offset_hz"] - pre[piece]["f_plan"]
-
-
-def trim_vint(pre, miss_hz, limit=0.01):
-    """The preset with each piece's vint0 moved by the probe's miss (Hz: the transistor ring's offset from vint
-    alone at piece A's vint0, less A's plan) over K_int at the preset. The ring's curve is smooth and the move a
-    fraction of a mV to a few mV, so one step is enough; a miss of more than `limit` of the frequency (1%: the
-    model's ring is then not this ring) is refused."""
-    f_out = loop_design.F_REF * loop_design.N
-    if abs(miss_hz) > limit * f_out:
-        raise LoopError(f"the transistor ring at the preset vint is {100 * miss_hz / f_out:.4g}% off the model's plan")
-    k_int = pre["values"]["k_int"]
-    if not k_int > 0:
-        raise LoopError(f"K_int at the preset is {k_int:.4g} Hz/V")
-    out = dict(pre)
-    for name in PIECES:
-        out[name] = dict(pre[name], vint0=pre[name]["vint0"] - miss_hz / k_int, vint0_model=pre[name]["vint0"])
-    return out
 
 
 # ---- the model on the same timeline ----------------------------------------------------------------------------
@@ -327,9 +304,14 @@ def model_lines(image, vlog, rst_release=2e-9):
             f'.model m_ctl d_cosim simulation="ivlng" sim_args=["{Path(image).name}"] delay=1e-12',
             "Alvl [" + " ".join(level) + "] [" + " ".join(loopmodel.LEVEL_NETS) + "] m_lvdac",
             "Aflg [o_lock o_lol o_lor o_calf] [lock lol lor calf] m_lvdac",
-            "Afbo [fbd] [fbo] m_lvdac",
             f".model m_lvdac dac_bridge(out_low=0 out_high={vlog:.6g} out_undef={vlog / 2:.6g} input_load=0 "
-            "t_rise=20p t_fall=20p)"]
+            "t_rise=20p t_fall=20p)",
+            # fb for the bench alone (its first edge places the reference): 1 ps edges, so that fbo crosses half
+            # of vlog within 0.5 ps of the digital edge that clocks the model's PFD (with the 20 ps edges of
+            # m_lvdac it crossed 10 ps late, and every error on the timeline read 10 ps late)
+            "Afbo [fbd] [fbo] m_fbdac",
+            f".model m_fbdac dac_bridge(out_low=0 out_high={vlog:.6g} out_undef={vlog / 2:.6g} input_load=0 "
+            "t_rise=1p t_fall=1p)"]
 
 
 def model_edges(t0, edges, step_at):

@@ -243,6 +243,9 @@ def cpu_at(progress, t_sim):
 # ---- the bench loop ------------------------------------------------------------------------------------------
 
 CAL_STOP = 14.3e-6          # the calibration's cold start: the reference runs to here (lock by about 12 us)
+# the bench loop's block benches on two cores: the ring bench (about 19 CPU minutes at typical) on one, the others
+# in turn (about 16 together) on the other, so that its two pieces then take the same two cores
+LOOP_BLOCK_WORKERS = int(os.environ.get("LOOP_BLOCK_WORKERS", "2"))
 REFBUF = [("refbuf", "benches/refbuf.sp", ["delay_rise_ps"])]
 
 
@@ -283,18 +286,19 @@ def loop_figures(a, b):
     """The bench's figures from piece A's and piece B's (loop_post's names; {} for a piece without figures): the
     rows' own and each piece's.
 
-    start_err_ps, the spur and the power are piece A's (the pull-in, its lock window with the outputs on);
-    lor_periods is B's; lock_err_ps the larger of A's lock window and B's edges before its step (both lie
-    before a step, or the lock window, that the rows name); min_pulse_pct the narrower of the two pieces'. A
-    figure that needs a piece it lacks is left out."""
+    start_err_ps and lor_periods are piece A's (the pull-in, then the stopped reference); the power and the spur
+    are piece B's, over its edges before the step (locked, the outputs on); lock_err_ps the larger of A's window
+    after its pull-in and B's edges before its step (the row's ten cycles); min_pulse_pct the narrower of the two
+    pieces'. A figure that needs a piece it lacks is left out."""
     out = {}
     for tag, figs in (("a", a), ("b", b)):
         out.update({f"{tag}_{name}": value for name, value in figs.items()})
-    for name in ("start_err_ps", "power_mw", "power_outputs_on_pct", "spur_dbc", "spur_periods"):
+    for name in ("start_err_ps", "lor_periods"):
         if name in a:
             out[name] = a[name]
-    if "lor_periods" in b:
-        out["lor_periods"] = b["lor_periods"]
+    for name in ("power_mw", "power_outputs_on_pct", "spur_dbc", "spur_periods"):
+        if name in b:
+            out[name] = b[name]
     if "lock_err_ps" in a and "lock_err_ps" in b:
         out["lock_err_ps"] = max(a["lock_err_ps"], b["lock_err_ps"])
     if "min_pulse_pct" in a and "min_pulse_pct" in b:
@@ -303,8 +307,8 @@ def loop_figures(a, b):
 
 
 def loop_main(args, log):
-    """The bench loop: blocks, the model's calibration, a probe run that trims vint, the pieces side by side with
-    the logic, the model on piece B's timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails
+    """The bench loop: blocks, the model's calibration and the pieces' plan, the pieces side by side with the
+    logic (each trims its own vint at its start), the model on piece B's timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails
     or a figure can't be taken (printing what it could first)."""
     t0 = time.monotonic()
     times = {}
@@ -320,7 +324,7 @@ def loop_main(args, log):
                                            REFBUF[0][2])
             figs = {"refbuf": bfigs}
         else:
-            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF)
+            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF, workers=LOOP_BLOCK_WORKERS)
         (folder / "params.inc").write_text(mparams.spice(p))
         dref = mparams.need(figs["refbuf"], "delay_rise_ps", "refbuf") * 1e-12
     except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
@@ -338,25 +342,21 @@ def loop_main(args, log):
         print(f"cal_tap_lo = {pair[0]}")
         print(f"cal_vint_v = {state['vint']:.6g}")
         print(f"cal_dvprop_mv = {dv_cal * 1e3:.4g}")
-        pre = loop_run.plan(p, band, pc, state["vint"], dv_cal, folder / "settled", log)
+        pre = loop_run.plan(p, band, pc, state["vint"], folder / "plan", log)
         print(f"settled_err_ps = {pre['e_s'] * 1e12:.4g}")
-        print(f"preset_offset_linear_ppm = {pre['f_off_linear'] / 2e3:.4g}")
-        print(f"preset_offset_plan_ppm = {pre['A']['f_plan'] / 2e3:.4g}")
-        print(f"slow_mode_ns = {pre['tau_slow'] * 1e9:.4g}")
+        if pre["model_a_edges"] is not None:
+            print(f"model_pull_in_edges = {pre['model_a_edges']}")
+        print(f"modes_ns = {' '.join(f'{x * 1e9:.4g}' for x in pre['taus'])}")
+        for name in loop_run.PIECES:
+            tag = name.lower()
+            print(f"{tag}_plan_e0_ps = {pre[name]['e0t'] * 1e12:.4g}")
+            print(f"{tag}_plan_offset_ppm = {pre[name]['fofft'] / 2e3:.4g}")
+            print(f"{tag}_plan_dvprop_mv = {pre[name]['dvt'] * 1e3:.4g}")
+            print(f"{tag}_vint_model_v = {pre[name]['vint0']:.6g}")
         ics = loop_run.replica_ics(folder / "op", header, cells, pre["A"]["vint0"])
         times["calibration"] = (time.monotonic() - t1, None)
         ctrl = loop_run.ctrl_reset(band, pc)
         delays = {"dly5": p["dly_d5"], "dref": dref}
-        probe, wall, cpu = loop_run.piece_run(folder / "probe", header, cells, pre, ics, delays, ctrl, "A", probe=True)
-        times["probe"] = (wall, cpu)
-        log(f"probe: {wall / 60:.1f} minutes wall, {cpu / 60:.1f} minutes CPU")
-        probe_miss = loop_run.miss(pre, probe, "A")
-        print(f"probe_offset_ppm = {probe['preset_offset_hz'] / 2e3:.4g}")
-        print(f"probe_miss_ppm = {probe_miss / 2e3:.4g}")
-        pre = loop_run.trim_vint(pre, probe_miss)
-        for name in loop_run.PIECES:
-            print(f"{name.lower()}_vint_model_v = {pre[name]['vint0_model']:.6g}")
-            print(f"{name.lower()}_vint_v = {pre[name]['vint0']:.6g}")
 
         def piece(name):
             figs_, wall_, cpu_ = loop_run.piece_run(folder / name, header, cells, pre, ics, delays, ctrl, name)
@@ -379,11 +379,12 @@ def loop_main(args, log):
         measured = {}
         for name, (rfigs, _, _) in runs.items():
             tag = name.lower()
-            print(f"{tag}_miss_ppm = {loop_run.miss(pre, rfigs, name) / 2e3:.4g}")
             print(f"{tag}_preset_ring_ppm = {(rfigs['preset_ring_hz'] / 2e9 - 1) * 1e6:.4g}")
             print(f"{tag}_preset_offset_ppm = {rfigs['preset_offset_hz'] / 2e3:.4g}")
+            print(f"{tag}_miss_ppm = {(rfigs['preset_offset_hz'] - pre[name]['fofft']) / 2e3:.4g}")
             print(f"{tag}_preset_dvprop_mv = {rfigs['preset_dvprop_v'] * 1e3:.4g}")
-            print(f"{tag}_preset_e0_ps = {rfigs['preset_e0_set_s'] * 1e12:.4g}")
+            print(f"{tag}_trim_mv = {rfigs['preset_trim_v'] * 1e3:.4g}")
+            print(f"{tag}_kick_mv = {rfigs['preset_kick_v'] * 1e3:.4g}")
             try:
                 pf, gaps, t_pair, errs, data = post.measure(folder / name, vlog, name)
             except waves.WaveError as error:
@@ -392,6 +393,8 @@ def loop_main(args, log):
                 continue
             t_fb = waves.crossings(data["time"], data["fbv"], vlog / 2, "rise")
             print(f"{tag}_fb_prediction_ps = {(float(t_fb[0]) - rfigs['preset_fb_predicted_s']) * 1e12:.4g}")
+            dv_first = float(np.interp(t_pair[0], data["time"], data["vprop"] - data["vcm"]))
+            print(f"{tag}_first_dvprop_mv = {dv_first * 1e3:.4g}")
             failed = post.report_gaps(gaps, f"loop: piece {name}") or failed
             measured[name] = (pf, t_pair, errs, data, rfigs)
         for name, value in loop_figures(*(measured[n][0] if n in measured else {} for n in ("A", "B"))).items():
@@ -400,7 +403,11 @@ def loop_main(args, log):
         if "B" in measured:
             _, t_b, err_b, _, r_b = measured["B"]
             t3 = time.monotonic()
-            start = {"e0": float(err_b[0]), "f_off": r_b["preset_offset_hz"], "dv": r_b["preset_dvprop_v"]}
+            # the transistors' start: the error read at B's first edge, the ring's offset as trimmed (its timed
+            # offset plus the trim's planned move) and vprop - vcm as kicked, read at that edge
+            dv_b = float(np.interp(t_b[0], measured["B"][3]["time"],
+                                   measured["B"][3]["vprop"] - measured["B"][3]["vcm"]))
+            start = {"e0": float(err_b[0]), "f_off": pre["B"]["fofft"], "dv": dv_b}
             line = loop_run.PIECES["B"]
             _, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log, line["edges"],
                                              line["step_at"], line["end_edge"])

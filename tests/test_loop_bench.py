@@ -1,9 +1,9 @@
 """The loop bench's preset and plumbing (sim/loop_run.py, benches/loop.sp, sim/loop_wrap.sv) on known answers.
 
 Pump currents, the ring's inverse and the control register's value are checked against numbers worked in closed
-form with unequal parts (a swapped bit or side gives another answer); the slow-mode rule against the loop's linear
-model (model/loop_design.py), whose slow tail it must remove; the deck's parameters and the logic's bit lists
-against each other.
+form with unequal parts (a swapped bit or side gives another answer); the fast-mode start against the loop's
+linear model (model/loop_design.py), whose two slower modes it must leave without a share; the deck's parameters
+and the logic's bit lists against each other.
 """
 
 import re
@@ -80,34 +80,32 @@ def design_values():
     return {k: p[k] for k in ("n", "k_int", "k_prop", "i_int", "i_prop", "r", "c_int", "c_p")}
 
 
-def test_slow_rule_leaves_no_slow_tail_in_the_linear_model():
+def test_fast_start_gives_the_two_slower_modes_no_share():
     v = design_values()
-    e0a, e0b, tau = R.slow_rule(v)
-    assert e0a < 0                         # fb late asks for a slower ring (the integral path adds while pulling in)
-    assert 300e-9 < tau < 800e-9
-    late = 150                             # reference edges: three slow time constants and more
-    for e0 in (260e-12, 400e-12):
-        ruled = L.window_error(v, e0, (e0 / e0a) / 2e9, late, 10)
-        bare = L.window_error(v, e0, 0.0, late, 10)
-        assert np.max(np.abs(ruled)) < 0.02 * np.max(np.abs(bare))
-    # its vprop slope: a start with vprop - vcm = dv and the rule's e0 also leaves none
-    dv = 5e-3
+    r1, r2, tau, taus = R.fast_start(v)
+    assert tau == pytest.approx(taus[0]) and taus[0] < taus[1] < taus[2]
+    # fb late (e0 > 0) and the ring slow from vint alone; vprop up (its pump charges it while fb is late)
+    assert r1 < 0 and r2 > 0
     a = L._state_matrix(v)
     lam, vec = np.linalg.eig(a)
-    c = np.linalg.solve(vec, np.array([e0b * dv, 0.0, dv]))
-    assert abs(c[np.argmin(np.abs(lam.real))]) < 1e-6 * np.max(np.abs(c))
+    for e0 in (260e-12, 400e-12):
+        c = np.linalg.solve(vec, np.array([e0, r1 * e0, r2 * e0]))
+        fast = int(np.argmax(np.abs(lam.real)))
+        others = [k for k in range(3) if k != fast]
+        assert max(abs(c[k] * vec[0, k]) for k in others) < 1e-9 * e0
+        # the error falls as the fast mode alone: e0 exp(-t / tau) at every edge
+        t = np.arange(12) * 10e-9
+        err = (vec[0, :] * c * np.exp(np.outer(t, lam))).sum(axis=1).real
+        assert err == pytest.approx(e0 * np.exp(-t / tau), rel=1e-6, abs=1e-18)
+    # the same start with vprop on vcm leaves a slow tail: over 12 ps still at edges 12 to 21
+    bare = L.window_error(v, 300e-12, (r1 * 300e-12) / 2e9, 12, 10)
+    assert np.max(np.abs(bare)) > 12e-12
 
 
-def test_tail_share_is_the_tails_mean_distance_from_the_settled_error():
-    k = np.arange(R.SETTLED_EDGES)
-    settled = -7e-12
-    for amp in (12e-12, -5e-12):
-        e = settled + amp * np.exp(-k / 50.0)
-        share, e_s = R.tail_share(e)
-        tail = e[R.TAIL_FROM:len(e) - R.SETTLED_TAIL]
-        assert share == pytest.approx(np.mean(tail) - np.mean(e[-R.SETTLED_TAIL:]), abs=1e-18)
-        assert np.sign(share) == np.sign(amp)
-        assert e_s == pytest.approx(settled, abs=abs(amp) * 0.05)
+def test_fast_start_refuses_a_loop_with_a_growing_mode():
+    v = dict(design_values(), k_int=-1.0e9)
+    with pytest.raises(R.LoopError):
+        R.fast_start(v)
 
 
 def deck_params():
@@ -121,9 +119,9 @@ def deck_params():
 
 
 def preset():
-    rule = {"vint0": 0.55, "f_plan": -0.3e6, "dv0": 0.0, "e0c": 1e-12, "e0min": 2.55e-10, "e0max": 6e-10}
-    return {"A": rule, "B": dict(rule, vint0=0.5503, f_plan=-0.45e6, dv0=2e-3, e0min=-5e-11, e0max=3e-11),
-            "vcm0": 0.6, "e0a": -2e-16, "e0b": 3e-9, "values": {"k_prop": 3.5e8, "k_int": 8.0e8}}
+    a = {"vint0": 0.55, "e0t": 3e-10, "fofft": -0.15e6, "dvt": 96e-3}
+    return {"A": a, "B": {"vint0": 0.5503, "e0t": 2e-12, "fofft": -0.45e6, "dvt": 1.3e-3}, "vcm0": 0.6,
+            "values": {"k_prop": 3.5e8, "k_int": 8.0e8}, "cint": 69.6e-12, "cp": 1.53e-12, "taup": 18.7e-9}
 
 
 ICS, DELAYS = {"vbnp": 0.4, "vbni": 0.41}, {"dly5": 240e-12, "dref": 150e-12}
@@ -137,60 +135,24 @@ def test_the_preset_file_gives_every_parameter_the_deck_reads(piece):
     assert not missing, missing
 
 
-def test_the_preset_file_holds_each_pieces_preset_timeline_and_range():
+def test_the_preset_file_holds_each_pieces_start_and_timeline():
     vals = {piece: {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)$",
                                                        R.preset_lines(preset(), ICS, DELAYS, piece), re.M)}
             for piece in ("A", "B")}
-    # A: 42 edges, no step, ends after edge 41; B: the step at edge 10, 20 edges after it, 8 missing
-    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (42, 42, 41)
-    assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (30, 10, 37)
-    assert vals["B"]["e0min"] == -5e-11 and vals["A"]["e0max"] == 6e-10
+    # A: 15 edges, no step, 8 missing after them (ends after edge 22); B: the step at edge 10, 20 edges after it
+    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (15, 15, 22)
+    assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (30, 10, 29)
+    assert (vals["A"]["e0t"], vals["A"]["fofft"], vals["A"]["dvt"]) == (3e-10, -0.15e6, 0.096)
+    assert (vals["B"]["e0t"], vals["B"]["fofft"], vals["B"]["dvt"]) == (2e-12, -0.45e6, 0.0013)
     assert vals["A"]["vint0"] == 0.55 and vals["B"]["vint0"] == 0.5503
-    assert vals["A"]["vprop0"] == 0.6 and vals["B"]["vprop0"] == pytest.approx(0.602, abs=1e-12)
+    assert vals["A"]["vprop0"] == 0.6 and vals["B"]["vprop0"] == 0.6      # vprop - vcm comes from the kick
+    assert (vals["A"]["kint"], vals["A"]["kprop"]) == (8.0e8, 3.5e8)
+    assert (vals["B"]["cint"], vals["B"]["cpf"], vals["B"]["taup"]) == (69.6e-12, 1.53e-12, 18.7e-9)
     assert (vals["A"]["vbnp"], vals["A"]["vbni"]) == (0.4, 0.41)
-    assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 39 * 10e-9)
-
-
-def test_trim_vint_moves_each_pieces_vint_by_the_miss_over_k_int_in_both_directions():
-    pre = preset()
-    # the ring 1.2 MHz faster than planned: vint down by 1.5 mV; 0.4 MHz slower: up by 0.5 mV
-    fast = R.trim_vint(pre, 1.2e6)
-    assert fast["A"]["vint0"] == pytest.approx(0.55 - 1.5e-3, abs=1e-9)
-    assert fast["B"]["vint0"] == pytest.approx(0.5503 - 1.5e-3, abs=1e-9)
-    assert fast["A"]["vint0_model"] == 0.55 and fast["B"]["e0c"] == pre["B"]["e0c"]
-    assert R.trim_vint(pre, -0.4e6)["B"]["vint0"] == pytest.approx(0.5503 + 0.5e-3, abs=1e-9)
-    assert pre["A"]["vint0"] == 0.55 and "vint0_model" not in pre["A"]       # the plan itself is left as it was
-
-
-def test_trim_vint_refuses_a_ring_far_off_the_plan_or_no_gain():
-    pre = preset()
-    with pytest.raises(R.LoopError):
-        R.trim_vint(pre, 25e6)                  # 1.25% off: the model's ring is not this ring
-    with pytest.raises(R.LoopError):
-        R.trim_vint(dict(pre, values={"k_int": 0.0, "k_prop": 3.5e8}), 1e6)
-
-
-def test_a_probe_preset_ends_at_its_check():
-    vals = dict(re.findall(r"^\.param (\w+)=(\S+)$", R.preset_lines(preset(), ICS, DELAYS, "A", probe=True), re.M))
-    assert vals["probe"] == "1"
-    assert dict(re.findall(r"^\.param (\w+)=(\S+)$", R.preset_lines(preset(), ICS, DELAYS, "A"), re.M))["probe"] == "0"
-
-
-def test_a_pieces_miss_is_its_timed_offset_less_its_plan():
-    pre = preset()
-    assert R.miss(pre, {"preset_offset_hz": -0.1e6}, "A") == pytest.approx(0.2e6)
-    assert R.miss(pre, {"preset_offset_hz": -0.1e6}, "B") == pytest.approx(0.35e6)
-
-
-def test_the_pieces_rule_gives_the_settled_error_at_the_settled_state():
-    # piece B's rule e0 = e0c + e0a f + e0b dv, with e0c = e_s - e0a f_s - e0b dv_s (plan's), is e_s at
-    # (f_s, dv_s) and moves by e0a and e0b about it; worked for e_s = -9 ps, dv_s = 4 mV, K_prop = 350 MHz/V
-    e0a, e0b, e_s, dv_s, k_prop = -3.9e-16, 3.4e-9, -9e-12, 4e-3, 3.5e8
-    f_s = -k_prop * dv_s                              # -1.4 MHz: the ring at 2.0 GHz with vprop's share
-    e0c = e_s - e0a * f_s - e0b * dv_s
-    assert e0c == pytest.approx(-9e-12 - 5.46e-10 - 1.36e-11, abs=1e-15)
-    assert e0c + e0a * f_s + e0b * dv_s == pytest.approx(e_s, abs=1e-18)
-    assert e0c + e0a * (f_s + 10e3) + e0b * dv_s == pytest.approx(e_s - 3.9e-12, abs=1e-18)
+    assert vals["A"]["tmeas"] == R.T_MEAS and vals["A"]["trelmin"] == pytest.approx(R.T_REL_MIN, rel=1e-9)
+    assert R.T_REL_MIN > R.T_MEAS > vals["A"]["tring0"]
+    assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 31 * 10e-9)
+    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 24 * 10e-9)
 
 
 def bit_list(line):
@@ -266,17 +228,18 @@ def test_signoff_vdd_is_required_and_parsed(monkeypatch):
 
 def test_the_bench_figures_take_each_row_from_its_piece_and_the_worse_of_both():
     from sim import model_bench as M
-    a = {"start_err_ps": 291.0, "lock_err_ps": 7.5, "min_pulse_pct": 49.2, "power_mw": 68.1, "spur_dbc": -52.0,
+    a = {"start_err_ps": 291.0, "lock_err_ps": 7.5, "min_pulse_pct": 49.2, "power_mw": 60.0, "lor_periods": 3.05}
+    b = {"start_err_ps": 11.0, "lock_err_ps": 12.5, "min_pulse_pct": 48.7, "power_mw": 68.1, "spur_dbc": -52.0,
          "spur_periods": 9, "power_outputs_on_pct": 100.0}
-    b = {"start_err_ps": 11.0, "lock_err_ps": 12.5, "min_pulse_pct": 48.7, "power_mw": 66.0, "lor_periods": 3.05}
     got = M.loop_figures(a, b)
     assert (got["start_err_ps"], got["power_mw"], got["spur_dbc"], got["lor_periods"]) == (291.0, 68.1, -52.0, 3.05)
     assert got["lock_err_ps"] == 12.5 and got["min_pulse_pct"] == 48.7
-    assert got["a_lock_err_ps"] == 7.5 and got["b_start_err_ps"] == 11.0
+    assert got["a_lock_err_ps"] == 7.5 and got["b_start_err_ps"] == 11.0 and got["a_power_mw"] == 60.0
     # the other way round: A the worse of both
     swapped = M.loop_figures(dict(a, lock_err_ps=14.0, min_pulse_pct=47.9), dict(b, lock_err_ps=3.0,
                                                                                 min_pulse_pct=49.9))
     assert swapped["lock_err_ps"] == 14.0 and swapped["min_pulse_pct"] == 47.9
     # a piece without figures: the rows that need it are left out
     alone = M.loop_figures(a, {})
-    assert "lock_err_ps" not in alone and "lor_periods" not in alone and alone["start_err_ps"] == 291.0
+    assert "lock_err_ps" not in alone and "power_mw" not in alone and alone["lor_periods"] == 3.05
+    assert "start_err_ps" not in M.loop_figures({}, b) and M.loop_figures({}, b)["power_mw"] == 68.1

@@ -26,7 +26,7 @@ LOR_AFTER = 3.1                    # the lor flag rises this many periods after 
 BETA = 0.02                        # output 0's phase modulation at 100 MHz, rad: a spur of 20 log10(BETA/2)
 MPLCONFIG = tempfile.mkdtemp(prefix="opphase-mpl-")     # one font cache for all the runs here
 A, B = PIECES["A"], PIECES["B"]
-WINDOW = np.array([9, 2, 3, 6, 5, 4, 3, 2, 1, -4], float)
+WINDOW = np.array([9, 2, 3, -4], float)       # piece A's window after its pull-in: 9 ps at its first edge
 
 
 def t_end(line):
@@ -51,11 +51,11 @@ def known_errors(piece):
 
 
 KNOWN = {
-    "A": {"start_err_ps": 300, "lock_err_ps": 9, "lock_drift_ps": 9 * np.polyfit(np.arange(10), WINDOW, 1)[0],
-          "min_pulse_pct": 48, "power_mw": 82, "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2),
-          "spur_periods": 9, "lock_flag_edge": 33.6},
-    "B": {"start_err_ps": 12, "lock_err_ps": 12, "step_err_ps": 45, "lor_periods": LOR_AFTER, "min_pulse_pct": 48,
-          "power_mw": 82, "power_outputs_on_pct": 100, "spur_periods": 9,
+    "A": {"start_err_ps": 300, "lock_err_ps": 9, "lock_drift_ps": 3 * np.polyfit(np.arange(4), WINDOW, 1)[0],
+          "lor_periods": LOR_AFTER, "min_pulse_pct": 48, "power_mw": 82, "power_outputs_on_pct": 100,
+          "spur_periods": 3, "lock_flag_edge": 16.6},
+    "B": {"start_err_ps": 12, "lock_err_ps": 12, "step_err_ps": 45, "min_pulse_pct": 48, "power_mw": 82,
+          "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2), "spur_periods": 9, "lock_flag_edge": 16.6,
           "lock_drift_ps": 9 * np.polyfit(np.arange(10), [-12, -8, -7, -6, -5, -5, -5, -5, -5, -4], 1)[0]},
 }
 
@@ -82,7 +82,7 @@ def runt(t, out, at, duty, on):
 
 
 def write_run(folder, piece, errors=None, duty=0.48, edges=None, runts=(), drop=(), cut=None, moved=None,
-              on_at=None, lock_at=33.6, lor_after=LOR_AFTER):
+              on_at=None, lock_at=16.6, lor_after=LOR_AFTER):
     """A loop_wave.txt as the deck writes it for a piece. errors: fb - ref at each reference edge place (s); runts:
     times after which output 3 has a runt; drop: columns left out; cut: the time the file stops at; moved:
     (edge, s) to displace one reference edge; on_at: the outputs' enable, in edges from edge 0 (None: on from
@@ -159,8 +159,10 @@ def test_known_piece(known, piece, name):
 
 
 def test_each_piece_prints_only_its_own_figures(known):
-    assert "step_err_ps" not in known["A"][0] and "lor_periods" not in known["A"][0]
-    assert "step_err_ps" in known["B"][0] and "lor_periods" in known["B"][0]
+    assert "step_err_ps" not in known["A"][0] and "lor_periods" in known["A"][0]
+    assert "step_err_ps" in known["B"][0] and "lor_periods" not in known["B"][0]
+    # piece A's window is too short for the spur (a stretch row: a gap, not a failure); B's gives it
+    assert "spur_dbc" not in known["A"][0] and "spur_dbc" in known["B"][0]
 
 
 def test_known_run_draws_its_plot(known):
@@ -186,26 +188,26 @@ def test_the_windows_follow_the_errors_edge_by_edge(tmp_path):
 def test_the_trend_has_its_sign(tmp_path):
     e = known_errors("A")
     w = slice(A["lock_from"], A["step_at"])
-    e[w] = (-10 + 2 * np.arange(10)) * PS       # rising 2 ps a period: +18 ps over the window
-    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(18, abs=0.05)
-    e[w] = (10 - 1 * np.arange(10)) * PS
-    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(-9, abs=0.05)
+    e[w] = (-10 + 2 * np.arange(4)) * PS        # rising 2 ps a period: +6 ps over the window's four edges
+    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(6, abs=0.05)
+    e[w] = (10 - 1 * np.arange(4)) * PS
+    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(-3, abs=0.05)
 
 
 def test_pulses_count_from_the_first_reference_edge(tmp_path):
     # a runt 2 ns before the first edge is the snapshot's start, not the timeline: it does not count
     assert figures(post(write_run(tmp_path, "A", runts=[TD0 - 2e-9]), "A"))["min_pulse_pct"] == pytest.approx(48, abs=0.5)
-    for piece, at in (("A", TD0 + 0.5e-9), ("A", TD0 + 35 * TREF), ("B", TD0 + (B["end_edge"] - 3) * TREF)):
+    for piece, at in (("A", TD0 + 0.5e-9), ("A", TD0 + (A["end_edge"] - 3) * TREF), ("B", TD0 + 25 * TREF)):
         got = figures(post(write_run(tmp_path, piece, runts=[at]), piece))
         assert 12 < got["min_pulse_pct"] < 22, (piece, at)
 
 
 def test_a_run_cut_before_its_end_is_refused(tmp_path):
     # whole, a runt in the stopped-reference cycles gives about 17%; cut after the last edge, the file lacks it
-    at = TD0 + (B["end_edge"] - 3) * TREF
-    assert figures(post(write_run(tmp_path, "B", runts=[at]), "B"))["min_pulse_pct"] < 22
-    assert refused(post(write_run(tmp_path, "B", runts=[at], cut=TD0 + B["edges"] * TREF), "B"))
-    assert refused(post(write_run(tmp_path, "A", cut=t_end(A) - 2e-9), "A"))
+    at = TD0 + (A["end_edge"] - 3) * TREF
+    assert figures(post(write_run(tmp_path, "A", runts=[at]), "A"))["min_pulse_pct"] < 22
+    assert refused(post(write_run(tmp_path, "A", runts=[at], cut=TD0 + A["edges"] * TREF), "A"))
+    assert refused(post(write_run(tmp_path, "B", cut=t_end(B) - 2e-9), "B"))
 
 
 def test_a_piece_whose_lock_flag_never_rises_gives_its_figures(tmp_path):
@@ -227,9 +229,9 @@ def test_a_piece_whose_outputs_never_run_gives_its_other_figures_and_fails(tmp_p
 
 
 def test_a_run_with_no_lor_flag_fails_and_names_it(tmp_path):
-    run = post(write_run(tmp_path, "B", lor_after=None), "B")
+    run = post(write_run(tmp_path, "A", lor_after=None), "A")
     assert run.returncode == 1 and "lor_periods" not in figures(run) and "no lor_periods" in run.stderr
-    assert figures(run)["step_err_ps"] == pytest.approx(45, abs=0.1)
+    assert figures(run)["lock_err_ps"] == pytest.approx(9, abs=0.1)
 
 
 @pytest.mark.parametrize("column", ["d7", "d0", "p12", "fbv", "vcm", "lockv", "lorv", "en0v"])
@@ -238,7 +240,7 @@ def test_a_missing_column_is_refused(tmp_path, column):
 
 
 def test_a_reference_that_never_stops_is_refused(tmp_path):
-    assert refused(post(write_run(tmp_path, "B", edges=B["end_edge"] + 1), "B"))
+    assert refused(post(write_run(tmp_path, "A", edges=A["end_edge"] + 1), "A"))
 
 
 def test_a_reference_off_the_timeline_is_refused(tmp_path):
@@ -265,10 +267,10 @@ def test_an_unknown_piece_or_no_supply_is_refused(tmp_path):
 def test_the_spur_counts_only_periods_with_the_outputs_on(tmp_path):
     # the enable rises 2.5 periods into the lock window: the spur is taken from the first edge a whole period
     # after it, 5 periods (edges lock_from + 4 .. step_at - 1), and still reads output 0's modulation
-    got = figures(post(write_run(tmp_path, "A", on_at=A["lock_from"] + 2.5), "A"))
+    got = figures(post(write_run(tmp_path, "B", on_at=B["lock_from"] + 2.5), "B"))
     assert got["spur_periods"] == 5
     assert got["spur_dbc"] == pytest.approx(20 * np.log10(BETA / 2), abs=0.5)
     # the enable rises 1.5 periods before the window's last edge: no period is left, and no spur figure
-    run = post(write_run(tmp_path, "A", on_at=A["step_at"] - 2.5), "A")
+    run = post(write_run(tmp_path, "B", on_at=B["step_at"] - 2.5), "B")
     got = figures(run)
     assert got["spur_periods"] == 0 and "spur_dbc" not in got

@@ -1,12 +1,26 @@
 # The transistor loop bench: its development runs
 
-The bench `loop` (`sim/model_bench.py --loop`, `signoff/loop.bench`, `make loop CORNER=typ`) runs the whole
-analog top `opphase` as transistors with the logic `opphase_ctrl` acting through d_cosim (Icarus). It is not in
-the sign-off run yet (its time a corner is past its share of CI: `signoff/pending`, loop-run-time). This page
+The bench `loop` (`sim/model_bench.py --loop`, in `signoff/opphase.toml`, `make loop CORNER=typ`) runs the whole
+analog top `opphase` as transistors with the logic `opphase_ctrl` acting through d_cosim (Icarus). This page
 keeps the record of its development runs, newest first; each figure names its run, and all are from the
 transistor schematic (and the loop model, for the comparison), none from an extracted layout.
 
-## The bench in two pieces (commits eee200a to e4a36c9)
+## The bench in the sign-off run: a start on the fast mode, set in each piece
+
+After the block benches (on two cores) and the model's calibration with the logic (band, pc), the bench plans
+each piece's state at its first reference edge from the loop's linear model and the model at the corner
+(sim/loop_run.py, plan), and runs the two pieces side by side, each one ngspice run from the supply ramp:
+- A: 300 ps of start error, with the ring's offset from vint alone and vprop - vcm on the fastest mode's
+  eigenvector, so that the error falls with that mode alone (23 ns at typical); 11 edges of pull-in, 4 edges
+  (lock_err_ps's part), then the reference stopped for 8 edges with the outputs on (lor_flag);
+- B: the model's settled state (a 300-edge run of the model from A's start), its ten edges before the 50 ps step
+  (the row's ten cycles: lock_err_ps, the power and the spur) and the step's 20 (model_agreement, with the
+  model on B's timeline from B's own start state).
+Each piece sets its own start at 90 ns (benches/loop.sp): it times the ring over 72 to 90 ns and trims vint by a
+charge pulse, kicks vprop - vcm by a charge pulse before div5's release, and places the reference's first edge.
+No probe run. `docs/failures/loop-run-pieces.md` gives the reasons and the development runs.
+
+## The bench in two pieces with a probe (commits eee200a to 5b7cd48)
 
 The timeline is set by the rows, not by the logic's lock count: the logic's CTRL[2] turns the ten outputs on from
 the preset (`docs/logic.md`), so power and min_pulse need no lock flag. After the block benches and the model's

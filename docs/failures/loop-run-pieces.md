@@ -55,3 +55,43 @@ come under 20 ps. Taking out the 111 ns mode as well needs vprop - vcm of some +
 the start cannot hold (it relaxes over rp x cp, 19 ns, while the ring settles). A start that settles in a few
 ns (a faster bias start, or a start state that ngspice can load) would shorten every piece and would let A
 start with that vprop; it is not done.
+
+## The two-piece bench was still 170 CPU minutes a corner, and its piece B did not start settled
+
+**Seen.** The two-piece bench of commit 79a5471 took 62.1 (A) and 57.0 (B) CPU minutes for its pieces, 11.7 for
+the probe and 36.6 for the block benches and the calibration at typical (2026-12-21): about 170 a corner against
+the 120 that CI's share gives it (360 for three). Its piece B read a lock error at the limit (20.0008 ps).
+
+**Causes.**
+1. Piece A was 42 edges long because its start, with vprop on vcm, left the loop's middle mode (105 ns at
+   typical) a share: 27 edges to 12 ps whatever the ring's offset (the linear model at typical).
+2. The probe was a third run from the supply ramp (99 ns of the whole top) only to time the ring.
+3. Piece B started from the calibration's state, which is not settled: the calibration's cold start locks while
+   its slowest mode (0.7 us at typical, 1.3 us at slow) still moves, so its mean vprop - vcm over the span after
+   lock is not the locked loop's. At slow it read -9.4 mV where the settled model holds +0.05 mV, and the model
+   run from that state went to -96 ps before it turned (the model alone at slow, 2026-12-21; at typical, with
+   +1.0 mV, the transistors' piece B drifted 16 ps over its ten edges before the step, lock_err 18.84 ps, in the
+   development run of the tree before this fix, 2026-12-21).
+
+**Fix.**
+1. Piece A starts on the fastest mode's eigenvector (sim/loop_run.py, fast_start): E0_PLAN of error, the ring's
+   offset from vint alone and vprop - vcm in the ratio of that eigenvector (at typical -76 ppm and +96 mV for 300
+   ps), so that the two slower modes get no share and the error falls with the fast mode alone. The deck sets
+   vprop - vcm with a bench charge pulse into vprop in the 1 ns before div5's release (Bkick, 0 A outside it).
+2. Each piece trims its own vint: at tmeas (90 ns) the deck times the ring (the least-squares period of its
+   crossings over 72 to 90 ns) and puts C_int x (planned offset - timed offset) / K_int on vint in 1 ns (Btrim). No
+   probe run.
+3. Piece B starts from the model's settled state: a 300-edge run of the model from piece A's start gives the error,
+   vprop - vcm and vint it settles to.
+4. The timeline is set by the rows: A, 11 edges of pull-in, 4 edges under 20 ps, the reference stopped for 8; B,
+   the ten edges before the step and the step's 20 (the power and the spur over B's ten).
+
+**After.** The development run at typical of this bench with the fixes 1, 2 and 4 (`signoff sim` with the block
+benches' parameters from the model bench of the whole run of 5b7cd48, transistor schematic, 2026-12-21): piece A's
+error at its edges was 344.5, 233.1, 151.2, 98.4, 63.4, 40.7, 26.7, 17.4, 12.1, 8.4, 6.2, 5.1 ps and then 3.9 to 4.2 ps
+(a ratio of 0.65 an edge: the fast mode's 23 ns), lor 3.06 periods, min_pulse 49.13%, 68.16 mW; its start error
+came 44.5 ps above the planned 300: the deck had counted 48.6 ps of phase that the kick would add to the ring
+before fb's first edge, and fb's edge moved by 3.5 ps (the ring follows vprop - vcm some 3 ns late, and fb's
+first edge is launched 3.5 ns after the kick's middle); the deck now counts only the trim's phase there. vprop -
+vcm at the first edge read 94.2 mV against the planned 95.8. Piece A took 34.3 CPU minutes, piece B 40.4; B, from
+the calibration's state (the fix 3 was not in that run), drifted 16 ps over its ten edges before the step.
