@@ -20,6 +20,27 @@ Each piece sets its own start at 90 ns (benches/loop.sp): it times the ring over
 charge pulse, kicks vprop - vcm by a charge pulse before div5's release, and places the reference's first edge.
 No probe run. `docs/failures/loop-run-pieces.md` gives the reasons and the development runs.
 
+Development runs of this bench before the sign-off run (`signoff sim` of the bench with the model's parameters from
+the model bench of the whole run of 5b7cd48 at each corner, in place of the block benches; transistor schematic
+and model; 2026-12-21, a machine carrying 8 to 10 simulations). Piece A ran 14 edges of pull-in (now 11) and its
+start error carried the kick's phase estimate that the deck has since dropped; at typical B ran from the
+calibration's state in its first run (lock_err 18.84 ps, a 16 ps drift) and from the model's settled state in its
+second (below); neither run had vprop - vcm zeroed before the ring was timed (commit 68cb24c has it):
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| start_err_ps (A) | 344.5 | 332.0 | 360.7 | lock_start, >= 250 |
+| A's error under 20 ps from edge | 7 | 9 | 6 | |
+| A's last edges (its settled error) | 4.1 ps | 3.6 ps | -3.7 ps | |
+| lock_err_ps (B's ten edges before the step) | 11.38 | 13.03 | 11.53 | lock_typ, lock_corners, <= 20 |
+| B's drift over those edges | 6.78 ps | 7.34 ps | -3.32 ps | |
+| lor_periods (A) | 3.057 | 2.013 | 3.060 | lor_flag, <= 4 |
+| min_pulse_pct | 49.13 | 49.15 | 48.77 | min_pulse, >= 45 |
+| power_mw | 68.16 | 58.03 | 80.54 | power, <= 120 at typical |
+| agree_pct | 8.459 | 3.738 | 7.861 | model_agreement, <= 20 |
+| spur_dbc (B) | -53.24 | -52.63 | -55.41 | ref_spur (stretch), <= -35 |
+| CPU minutes, A / B | 34.3 and 41.8 / 46.4 | 34.1 / 38.2 | 53.0 / 59.2 | |
+
 ## The bench in two pieces with a probe (commits eee200a to 5b7cd48)
 
 The timeline is set by the rows, not by the logic's lock count: the logic's CTRL[2] turns the ten outputs on from

@@ -95,3 +95,16 @@ before fb's first edge, and fb's edge moved by 3.5 ps (the ring follows vprop - 
 first edge is launched 3.5 ns after the kick's middle); the deck now counts only the trim's phase there. vprop -
 vcm at the first edge read 94.2 mV against the planned 95.8. Piece A took 34.3 CPU minutes, piece B 40.4; B, from
 the calibration's state (the fix 3 was not in that run), drifted 16 ps over its ten edges before the step.
+
+## At 10 ps steps the fast corner's pieces would have ended past CI's 120 minutes
+
+**Seen.** The clean-clone `.ci/run` of commit 9e4d86a (2026-12-21, stopped by hand after 13 minutes) started the
+model bench's three corners, the pump bench's three and the MPD bench's typical and slow corners (eight runs,
+signoff's order follows the rows of the locked limits, in which the loop's come after those), and no loop corner.
+With the loop's corners started as runs end (the pump bench's at about 15 minutes, the model bench's at about 30),
+the fast corner's block benches (its ring bench 23.5 CPU minutes) and its piece B (59.2 CPU minutes at 10 ps in
+its development run) would end near 120 minutes, before the faults run.
+
+**Fix.** The pieces step at most 20 ps (benches/loop.sp, its header gives the cost and the accuracy): a 30 ns run
+of the deck's circuit took 103 s of one core against 176 s at 10 ps (typical, 2026-12-21). The ring's offset that
+the coarser step adds (about 0.4% slow) is taken out by each piece's vint trim, whose refusal moves from 20 to 30 mV.
