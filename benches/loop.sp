@@ -37,8 +37,8 @@
 *   - times the ring over tring0 .. tmeas (the least-squares period of the rising crossings of p0 - p5) and
 *     takes out K_prop (vprop - vcm) over the same window: the ring's offset from 2.0 GHz that vint alone gives;
 *   - trims vint to the piece's planned offset fofft: Btrim puts C_int x (fofft - offset) / K_int on vint
-*     in 1 ns from tmeas + 0.2 ns (some mV: the model's ring curve, from the ring bench at 10 ps steps, and this
-*     run's ring at 20 ps differ by the step's share and by what the top adds), refused past 30 mV;
+*     in 1 ns from tmeas + 0.2 ns (fractions of a mV to 2.7 mV in the development runs: the model's ring curve
+*     and the top's ring differ), refused past 30 mV;
 *   - releases div5 at trel, midway between two rising edges of its 500 MHz clock (c500) after trelmin, so
 *     that fb's first rising edge is launched by the second c500 edge after it (div5's header);
 *   - presets vprop - vcm: Bkick puts charge on vprop in the 1 ns before trel (through cp into vcm's 10 pF:
@@ -54,14 +54,11 @@
 *   edges nedge .. lastedge   missing: the reference is stopped, low (none when lastedge = nedge - 1); the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
-* Time: steps of at most 20 ps (25 a ring period at 2.0 GHz), trap. A 30 ns run of this deck's circuit from the
-* ramp took 103 s of one core at 20 ps against 176 s at 10 ps (typical, 2026-12-21): at 10 ps the pieces took
-* 34 to 42 (A) and 38 to 59 (B) CPU minutes a corner in their development runs, which put the run's fast corner,
-* the last that signoff starts, past CI's 120 minutes. The cost is the ring's timing: trap's phase error,
-* about (2 pi / 25)^2 / 12 = 0.5% of the frequency at 25 steps a period against 0.13% at 50, so the ring runs
-* some 0.4% slower than at 10 ps (the 30 ns runs, the ring still starting at 1.34 GHz: -0.27%), which each
-* piece's vint trim takes out; what it does to K_int and K_prop (the model takes them from the ring bench at 10
-* ps) shows in model_agreement.
+* Time: 10 ps steps (50 a ring period), trap; 34 to 42 (A) and 38 to 59 (B) CPU minutes a corner in the
+* development runs of 2026-12-21 (8 to 10 simulations on the machine). At 20 ps (a 30 ns run of this circuit took
+* 103 s against 176 s) two of four pieces stopped on "Timestep too small" in the bias block's reference HBTs
+* (xbias.xq0, xbias.xq1) just after the reference's first edges (the clean-clone .ci/run of d7d7f33, 2026-12-21),
+* so the step stays at 10 ps.
 *---- models
 * supplied by the bench's command: the kit's models at the corner and the cells; the top, the kit's standard
 * cells (sg13g2_buf_1), and the run's preset
@@ -246,7 +243,7 @@ save v(ref) v(fb) v(xdut.vint) v(xdut.vprop) v(xdut.vcm) v(vdd25) v(vdd12) i(vd2
 + v(xdut.c500) v(rstb) v(lock) v(lol) v(lor) v(hold) v(force) v(en0) v(en9)
 * --- the ramp, to tdz: vprop - vcm, which the pumps' start leaves at some mV, set to 0 (Bzero)
 stop when time > $&tdzc
-tran 20p $&tlastc 0 20p
+tran 10p $&tlastc 0 10p
 let dv = v(xdut.vprop) - v(xdut.vcm)
 let tdz0 = tdzc - 2e-9
 meas tran dvz avg dv from=$&tdz0 to=$&tdzc

@@ -57,8 +57,8 @@
 *     fixed state; no outputs), as in the top.
 *   The route from the ring to these blocks is in the ring's own wire load. All the loads, bias and ref2cml
 *   take vbcs from the bias block, so its base-current load is the top's (less cml2cmos, which draws none).
-* Time step: at most 10 ps (.option method=trap), 1/50 of the 2.0 GHz period (the loop bench's pieces step at
-*   most 20 ps for their time, and trim their ring's offset in the run: benches/loop.sp); the faster bands
+* Time step: at most 10 ps (.option method=trap), 1/50 of the 2.0 GHz period, the step of the loop bench's
+*   transistor run, so that the band of 2.0 GHz and its gain are timed as the loop runs them; the faster bands
 *   get fewer steps a period (22 at 4.6 GHz). Against a step of 1/50 of the fastest period (4.7 ps at typical,
 *   3.9 ps at fast; this bench at typical, 2026-12-20, schematic, the ring before its bottom-plate resistors)
 *   the 10 ps step read fmin 1.3595 against 1.3611 GHz (-0.12%), fmax 3.7185 against 3.7366 GHz (-0.48%), the

@@ -11,10 +11,11 @@ loss of lock and loss of reference.
 Status. Every analog block is a transistor schematic on the kit's devices; the logic, its self-checking bench and
 the loop model (parameterised at each corner from the block benches) are built. The sign-off run meets the band,
 pump, model and logic rows at every corner and the MPD row at typical and slow (results below). The transistor
-loop with the logic acting runs as its own bench (`make loop`), in two pieces, but is not in the sign-off run yet:
-it needs about 170 CPU minutes a corner against its share of 120. Not built yet: the jitter estimate, the drawn
-ring and its mismatch run, the logic's OpenROAD flow, the noise budget, the host code and the datasheet. Every
-open item is in `signoff/pending`, printed by every CI run.
+loop with the logic acting runs as its own bench (`make loop`), in two pieces, and met every loop row at the three
+corners in its development runs (`docs/loop-bench.md`), but is not in the sign-off run yet: signoff starts its
+corners after the other benches' nine runs, and its fast corner would end past CI's 120 minutes. Not built yet:
+the jitter estimate, the drawn ring and its mismatch run, the logic's OpenROAD flow, the noise budget, the host
+code and the datasheet. Every open item is in `signoff/pending`, printed by every CI run.
 
 ## Block diagram
 
@@ -165,7 +166,7 @@ On a fresh machine of this kind (the kit, ngspice, OpenVAF, Icarus and `signoff`
 root:
 
     make setup test     # the virtual environment build/venv, the tests, then signoff run on signoff/*.toml
-    make loop           # the transistor loop bench with the logic at the typical corner (about 2 hours)
+    make loop           # the transistor loop bench with the logic at the typical corner (about an hour)
 
 `make` lists every target; `make ring`, `make mpd` and `make bench BENCH=pfd CORNER=slow` run one bench at one
 corner, `make benches` every block bench. `make setup` makes a virtual environment under `build/venv` and

@@ -108,3 +108,9 @@ its development run) would end near 120 minutes, before the faults run.
 **Fix.** The pieces step at most 20 ps (benches/loop.sp, its header gives the cost and the accuracy): a 30 ns run
 of the deck's circuit took 103 s of one core against 176 s at 10 ps (typical, 2026-12-21). The ring's offset that
 the coarser step adds (about 0.4% slow) is taken out by each piece's vint trim, whose refusal moves from 20 to 30 mV.
+
+**After, and undone.** In that run (the clean-clone `.ci/run` of d7d7f33, 2026-12-21) two of the four pieces that
+ran at 20 ps stopped on "Timestep too small" in the bias block's reference HBTs (xbias.xq0 at typical, piece B,
+98.6 ns; xbias.xq1 at slow, piece A, 138.5 ns), each just after the reference's first edges; signoff had started the
+loop's corners at 23 and 38 minutes. The step is back at 10 ps (commit after d7d7f33) and the bench back out of
+the run until its time fits (signoff/pending, loop-run-time).
