@@ -112,10 +112,10 @@ does not record a deck bench's CPU, so for the MPD and pump benches the wall tim
 | pump | cp_int and cp_prop with the loop filter and the bias block, pulsed by the pfd | pump_trim, pump_match | not recorded in the run; 8.4 to 10.2 in signoff sim runs (c37527c) | about 15 / 15 / 15 | 40, with the logic, reset and block benches |
 | logic | the logic's self-checking bench: six cases of the model with the logic, from a fixed parameter file, and the Icarus reset test | logic_cases, logic_bench, logic_reset | about 6.5 (387 s in a signoff sim run of 5af1b1f) | 3.5, no corners | (as pump) |
 | faults | the logic's fault (the logic bench in a copy) and the circuit fault (the pump bench at three corners in a copy) | the faults check | | 7.4 after the benches | 25 |
-| loop (not in the run) | two pieces of the whole transistor top side by side with the logic acting, after the block benches, the model's calibration and a probe (`docs/loop-bench.md`) | the loop rows | about 170 at typ (a development run, 2026-12-21) | about 108 | 360 |
+| loop (not in the run) | two pieces of the whole transistor top side by side with the logic acting, after the block benches (on two cores) and the model's calibration (`docs/loop-bench.md`) | the loop rows | about 113 (typ), 110 (slow), 150 (fast) in its development runs of 2026-12-21 (the pieces 34 to 59 each) | about 45 (typ) to 65 (fast) for the pieces, after 25 to 30 of block benches | 360 |
 
 The pump bench and its fault are over their shares (`signoff/pending`, pump-share); the loop bench is out of the
-run for its time (loop-run-time).
+run for its time (loop-run-time): signoff starts its corners after the other benches' nine runs.
 
 ## Plots
 
@@ -130,12 +130,14 @@ vint to ladder taps with the loop held (force, hold), the loop closes and the lo
 
 ![model cold start](docs/img/model_coldstart.png)
 
-The transistor loop, from a development run of the loop bench at the typical corner (commit 79a5471's bench,
-2026-12-21, transistor schematic with the logic through d_cosim; not the sign-off run, which does not hold the
-loop bench yet): piece A pulls a 326 ps start error in (its lock window the last ten edges), piece B takes the
-50 ps reference step from the locked state, beside the model on the same timeline, then the reference stops.
-The logic's lock flag does not rise in either piece (its count is 64 cycles; the outputs are on from the preset).
-`docs/loop-bench.md` has the record of this bench's runs.
+The transistor loop, from a development run of the loop bench at the typical corner (2026-12-21, the bench of
+commit 68cb24c before its zeroing of vprop - vcm at 60 ns, its block parameters from the model bench of the whole
+run of 5b7cd48; transistor schematic with the logic through d_cosim; not the sign-off run, which does not hold the
+loop bench yet): piece A pulls a 344 ps start error in on the loop's fastest mode (under 20 ps from its seventh
+edge), then the reference stops and the logic flags its loss; piece B starts from the model's settled state and
+takes the 50 ps reference step, beside the model on the same timeline (agreement 8.46%). The logic's lock flag does
+not rise in either piece (its count is 64 cycles; the outputs are on from the preset). `docs/loop-bench.md` has the
+record of this bench's runs at the three corners.
 
 ![loop bench, piece A](docs/img/loop_piece_a.png) ![loop bench, piece B](docs/img/loop_piece_b.png)
 
@@ -166,7 +168,7 @@ On a fresh machine of this kind (the kit, ngspice, OpenVAF, Icarus and `signoff`
 root:
 
     make setup test     # the virtual environment build/venv, the tests, then signoff run on signoff/*.toml
-    make loop           # the transistor loop bench with the logic at the typical corner (about an hour)
+    make loop           # the transistor loop bench with the logic at the typical corner (about an hour and a half)
 
 `make` lists every target; `make ring`, `make mpd` and `make bench BENCH=pfd CORNER=slow` run one bench at one
 corner, `make benches` every block bench. `make setup` makes a virtual environment under `build/venv` and
@@ -178,7 +180,8 @@ Python packages: numpy, scipy, matplotlib, pytest (`requirements.txt`).
 ## What is open
 
 `signoff/pending` lists every row, part and find not met or not built, each with its runs and attempts. In short:
-the loop bench's time (out of the run), the MPD reading at fast (the run stops on a time step 345 ps after a
-reference edge), the jitter estimate and the ring's bias for noise and breakdown, the ring's replica margin (its
-bench needs the ring split in two cells), the drawn ring and its phase spacing, the logic's flow, the noise
-budget, the host code, the datasheet, two more faults, and CI's time.
+the loop bench's time (out of the run: its corners start last and the fast one ends past CI's limit), the MPD
+reading at fast (the run stops on a time step 345 ps after a reference edge), the jitter estimate and the ring's
+bias for noise and breakdown, the ring's replica margin (its bench needs the ring split in two cells), the drawn
+ring and its phase spacing, the logic's flow, the noise budget, the host code, the datasheet, two more faults, and
+CI's time.

@@ -1,11 +1,11 @@
 # The transistor loop bench: its development runs
 
-The bench `loop` (`sim/model_bench.py --loop`, in `signoff/opphase.toml`, `make loop CORNER=typ`) runs the whole
+The bench `loop` (`sim/model_bench.py --loop`, `signoff/loop.bench`, `make loop CORNER=typ`) runs the whole
 analog top `opphase` as transistors with the logic `opphase_ctrl` acting through d_cosim (Icarus). This page
 keeps the record of its development runs, newest first; each figure names its run, and all are from the
 transistor schematic (and the loop model, for the comparison), none from an extracted layout.
 
-## The bench in the sign-off run: a start on the fast mode, set in each piece
+## The bench today: a start on the fast mode, set in each piece (commits 68cb24c on)
 
 After the block benches (on two cores) and the model's calibration with the logic (band, pc), the bench plans
 each piece's state at its first reference edge from the loop's linear model and the model at the corner
@@ -18,9 +18,12 @@ each piece's state at its first reference edge from the loop's linear model and 
   model on B's timeline from B's own start state).
 Each piece sets its own start at 90 ns (benches/loop.sp): it times the ring over 72 to 90 ns and trims vint by a
 charge pulse, kicks vprop - vcm by a charge pulse before div5's release, and places the reference's first edge.
-No probe run. `docs/failures/loop-run-pieces.md` gives the reasons and the development runs.
+No probe run. `docs/failures/loop-run-pieces.md` gives the reasons and the development runs. The bench is not
+in the sign-off run: signoff starts its corners after the model, pump and MPD benches' nine runs, and its fast
+corner would end past CI's 120 minutes (`signoff/pending`, loop-run-time); at 20 ps steps, tried for that, two of
+its pieces stopped on a time step in the bias block.
 
-Development runs of this bench before the sign-off run (`signoff sim` of the bench with the model's parameters from
+Development runs of this bench (`signoff sim` of the bench with the model's parameters from
 the model bench of the whole run of 5b7cd48 at each corner, in place of the block benches; transistor schematic
 and model; 2026-12-21, a machine carrying 8 to 10 simulations). Piece A ran 14 edges of pull-in (now 11) and its
 start error carried the kick's phase estimate that the deck has since dropped; at typical B ran from the
