@@ -308,8 +308,8 @@ def loop_figures(a, b):
 
 def loop_main(args, log):
     """The bench loop: blocks, the model's calibration and the pieces' plan, the pieces side by side with the
-    logic (each trims its own vint at its start), the model on piece B's timeline, the comparison. Prints the loop's figures; exits non-zero when a run fails
-    or a figure can't be taken (printing what it could first)."""
+    logic (each trims its own vint at its start), the model on piece B's timeline, the comparison. Prints the
+    loop's figures; exits non-zero when a run fails or a figure can't be taken (printing what it could first)."""
     t0 = time.monotonic()
     times = {}
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/bench"))
@@ -396,17 +396,15 @@ def loop_main(args, log):
             dv_first = float(np.interp(t_pair[0], data["time"], data["vprop"] - data["vcm"]))
             print(f"{tag}_first_dvprop_mv = {dv_first * 1e3:.4g}")
             failed = post.report_gaps(gaps, f"loop: piece {name}") or failed
-            measured[name] = (pf, t_pair, errs, data, rfigs)
+            measured[name] = (pf, t_pair, errs, data, dv_first)
         for name, value in loop_figures(*(measured[n][0] if n in measured else {} for n in ("A", "B"))).items():
             print(f"{name} = {value:.6g}")
         m_err = None
         if "B" in measured:
-            _, t_b, err_b, _, r_b = measured["B"]
+            _, _, err_b, _, dv_b = measured["B"]
             t3 = time.monotonic()
             # the transistors' start: the error read at B's first edge, the ring's offset as trimmed (its timed
             # offset plus the trim's planned move) and vprop - vcm as kicked, read at that edge
-            dv_b = float(np.interp(t_b[0], measured["B"][3]["time"],
-                                   measured["B"][3]["vprop"] - measured["B"][3]["vcm"]))
             start = {"e0": float(err_b[0]), "f_off": pre["B"]["fofft"], "dv": dv_b}
             line = loop_run.PIECES["B"]
             _, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log, line["edges"],
