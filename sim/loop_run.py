@@ -11,8 +11,8 @@ The preset is a state of the loop, from the model's calibration at the corner (i
              sets it at tmeas: it times the ring there and trims vint to fofft (a charge of C_int x (fofft -
              the offset) / K_int), kicks vprop so that vprop - vcm is dvt at the first edge (it relaxes over rp x
              cp, taup), and places the reference's first edge e0t before fb's. vint0 and vprop0 (the .ic values)
-             are the model ring's points for the plan, so the trim is small (the top's ring runs some 150 ppm
-             off the model's curve: loop-ring-offset in signoff/pending).
+             are the model ring's points for the plan, so the trim is small (the top's ring runs off the
+             model's curve by tens to some thousand ppm: loop-ring-offset in signoff/pending).
 The linear model (model/loop_design.py's state matrix, at the corner's values: K_int the model ring's slope at
 the calibration's vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean up and dn currents at that
 vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 105 and 707 ns at
@@ -20,8 +20,8 @@ typical, the model bench's blocks of 2026-12-21). Piece A's start lies on the fa
 E0_PLAN of start error the other two get no share, and the error falls as that mode does, under 12 ps within
 7 edges in the linear model and within 15 with the gains 10% off (so A_SETTLE edges hold the rest of the
 transistors' differences); a start with vprop on vcm needs 27 edges whatever the ring's offset. Piece B starts
-at the model's settled state: the error e_s the model settles to (a long run from the calibration's locked
-state), the ring from vint alone at f_s = -K_prop dv_cal and dv_cal (2.0 GHz in all).
+at the model's settled state: the error e_s, vprop - vcm and vint that a long run of the model from piece A's
+start settles to, and the model ring's offset at that vint (plan).
 Each piece is one run of benches/loop.sp from the supply ramp (PIECES, reference edges at the PFD T_REF apart,
 edge 0 each piece's start):
   A  the start error pulled in: A_SETTLE edges, then A_WINDOW edges under 20 ps (lock_err_ps's part), then the
