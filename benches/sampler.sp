@@ -30,9 +30,11 @@
 * quarter period away, so every sampler comes to its crossing holding the value from before it, as an MPD
 * sampler does while the ring's phase moves on (a held value biases the next decision: in a first version of
 * this bench the decision point for falling data moved by 4 to 20 ps with the held value the one after the
-* crossing). The sampler decides before its clock crossing (the master's outputs lag its input), so the
-* decision point is found first:
-*   run 2: data at 2.025 GHz, its rising crossings at -110 .. +25 ps from the 52 ns edge in 15 ps steps, so
+* crossing). The sampler does not decide at its clock crossing (its master's outputs lag its input, and its
+* regeneration takes some ps; the cell of commit 5b7cd48 decided about 30 ps before the crossing, the
+* cell with degenerated latches 7 to 29 ps after it), so the decision point is found first:
+*   run 2: data at 2.025 GHz, its rising crossings at -50 .. +85 ps from the 52 ns edge in 15 ps steps (-110 ..
+*     +25 ps for the former cell, which left the slow corner's decision point of the present one unbracketed), so
 *     the falling ones at the 72 ns edge (40.5 periods on) stand at the same offsets; in each direction the
 *     decision point lies between the latest offset that took the crossing and the earliest that did not;
 *   run 3: offsets -9 .. +9 ps in 2 ps steps about the rising decision point at the 92 ns edge (placed from
@@ -49,7 +51,8 @@
 * data at its peak, 102 ns edge, that read low), unresolved (a q at 3 ns after an edge or at the end of a
 * cycle that is neither below 25% nor above 75% of vdd), hold_errors (q at the end of the 92 ns edge's
 * cycle differs from q at 3 ns), q_delay_ns (the latest q edge after the 92 ns edge), resolve_ns (the latest
-* time after an edge at which a master's outputs first stand 0.3 V apart), edge_ns (the clock crossing after
+* time after an edge at which a master's outputs first stand 0.18 V apart, about three quarters of its held swing;
+* 0.3 V for the former cell, which held 0.4 V), edge_ns (the clock crossing after
 * the source's 50% point), power_mw of sampler 0 (power25_mw from vdd25, power12_mw from vdd12) over the
 * 92 ns edge's cycle; the ring-side load in each clock state: load_q_hold_fc and load_q_track_fc, the charge
 * into sampler 0's inputs over a rising half-cycle of each (from its source's trough to its peak, the mean of
@@ -59,12 +62,13 @@
 * master tail read 43% here, 1.3 fC against 1.9 fC, and the ring in the mpd bench's circuit ran 1.05% slower
 * with the clock held low than held high). Breakdown: vce_NAME_v, each HBT's largest collector-emitter voltage
 * over the ten samplers from 52 ns on (runs 2 and 3), the settled circuit's (the bias's start before it: at
-* slow the ref2cml bench read its npn13G2v tails near 2.4 V while their bases were low); vce_max_v the largest of the npn13G2, vce_hv_max_v of the npn13G2v.
-* Run time: 1146 s at typical, 1141 s at slow, 1150 s at fast (signoff sim, one core, 2026-12-20, with other runs on
-* the machine's other cores). Figures of those runs (typical / slow / fast, transistor schematic): sample_point_ps
-* -31.1 / -29.2 / -30.2, rise_fall_ps -0.02 / -0.01 / -2.03, aperture_ps 2, bracketed 1, no misordered, peak,
-* unresolved or hold errors, q_delay_ns 0.69 / 0.93 / 0.51, vbcs_drift_mv -0.025 / 0.048 / -0.017, vce_max_v
-* 1.16 / 1.18 / 1.15 (XQcm1/XQcm2), vce_hv_max_v 1.51 / 1.45 / 1.59 (XQtd).
+* slow the ref2cml bench read its npn13G2v tails near 2.4 V while their bases were low); vce_max_v the largest
+* of the npn13G2, vce_hv_max_v of the npn13G2v. Saturation: vbc_NAME_v, each HBT's largest base-collector
+* voltage v(b) - v(c) over the same window (positive: the junction forward; the cell's header gives the
+* model's forward-active range), vbc_max_v the largest of all.
+* Run time (signoff sim, one core, 2026-12-21, the cell with degenerated latches, 7 to 11 runs on the machine's
+* eight cores): 842 s at typical, 736 s at slow, 786 s at fast; the former cell in the former bench on the same
+* machine, later that day, 762, 364 and 721 s (1146, 1141 and 1150 s on 2026-12-20). Figures: the cell's header.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells
 *---- parameters
@@ -207,16 +211,16 @@ set cenr = 0
 set cenf = 0
 * --- run 2: coarse offsets at 2.025 GHz (the falling crossings at the 72 ns edge stand at the same offsets)
 let offs = vector(10)
-let offs[0] = -110e-12
-let offs[1] = -95e-12
-let offs[2] = -80e-12
-let offs[3] = -65e-12
-let offs[4] = -50e-12
-let offs[5] = -35e-12
-let offs[6] = -20e-12
-let offs[7] = -5e-12
-let offs[8] = 10e-12
-let offs[9] = 25e-12
+let offs[0] = -50e-12
+let offs[1] = -35e-12
+let offs[2] = -20e-12
+let offs[3] = -5e-12
+let offs[4] = 10e-12
+let offs[5] = 25e-12
+let offs[6] = 40e-12
+let offs[7] = 55e-12
+let offs[8] = 70e-12
+let offs[9] = 85e-12
 let k = 0
 while k lt 10
   let tx = $te + 0 + offs[k]
@@ -387,8 +391,8 @@ while k lt 10
   while tcl lt tb + 1n
     let tend = tcl + 3n
     meas tran dmin min dmk from=$&tcl to=$&tend >> meas.log
-    if dmin lt 0.3
-      meas tran tr3 when dmk=0.3 rise=1 td=$&tcl >> meas.log
+    if dmin lt 0.18
+      meas tran tr3 when dmk=0.18 rise=1 td=$&tcl >> meas.log
       if tr3 - tcl gt tres
         let tres = tr3 - tcl
       end
@@ -501,14 +505,18 @@ print load_q_hold_fc load_q_track_fc load_step_pct vbcs_drift_mv
 * (vce_max_v: npn13G2, vce_hv_max_v: npn13G2v)
 set hn = ( qtd qm1 qm2 qtm qcm1 qcm2 qk1 qk2 qcm3 qm3 qm4 qts qcs1 qcs2 qs1 qs2 qs3 qs4 )
 set hc = ( td an ap tm k1 k2 mp mn hm mn mp ts es hs sn sp sn sp )
-set he = ( etm td td etm tm tm k1 k2 tm hm hm ets ts ts es es hs hs )
+set he = ( etm td td etm tm tm k1 k2 tm hm3 hm4 ets ts ts es es hs3 hs4 )
+set hb = ( vbcs ip in vbcs ckn ckn vdd25 vdd25 ckp mp mn vbcs ckp ckn mp mn sp sn )
+set hk = ( 1 2 3 1 1 1 1 1 1 0 0 1 1 1 0 0 0 0 )
 set hv = ( 1 0 0 1 0 0 0 0 0 0 0 1 0 0 0 0 0 0 )
 set nh = 18
 let vce_max_v = 0
 let vce_hv_max_v = 0
+let vbc_max_v = -9
 let k = 1
 while k le $nh
   let vkm = 0
+  let vbm = -9
   let j = 0
   while j lt 10
     let vx = v(xs{$&j}.$hc[$&k]) - v(xs{$&j}.$he[$&k])
@@ -516,17 +524,37 @@ while k le $nh
     if vk gt vkm
       let vkm = vk
     end
+    if $hk[$&k] eq 0
+      let vx = v(xs{$&j}.$hb[$&k]) - v(xs{$&j}.$hc[$&k])
+    end
+    if $hk[$&k] eq 1
+      let vx = v($hb[$&k]) - v(xs{$&j}.$hc[$&k])
+    end
+    if $hk[$&k] eq 2
+      let vx = v(ip{$&j}) - v(xs{$&j}.$hc[$&k])
+    end
+    if $hk[$&k] eq 3
+      let vx = v(in{$&j}) - v(xs{$&j}.$hc[$&k])
+    end
+    meas tran vk max vx from=52n >> meas.log
+    if vk gt vbm
+      let vbm = vk
+    end
     let j = j + 1
   end
   echo vce_$hn[$&k]_v = $&vkm
+  echo vbc_$hn[$&k]_v = $&vbm
   if $hv[$&k] eq 0 and vkm gt vce_max_v
     let vce_max_v = vkm
   end
   if $hv[$&k] eq 1 and vkm gt vce_hv_max_v
     let vce_hv_max_v = vkm
   end
+  if vbm gt vbc_max_v
+    let vbc_max_v = vbm
+  end
   let k = k + 1
 end
-print vce_max_v vce_hv_max_v
+print vce_max_v vce_hv_max_v vbc_max_v
 .endc
 .end
