@@ -54,7 +54,11 @@
 *   window about 1. On the present ring with the buffers of commit f8108da (signoff sim, schematic, 2026-12-21,
 *   about eight other runs on eight cores): typical 2,049 s of CPU, 37.0 minutes (band 4, 0.6544 V, 5 windows,
 *   reading from 147 ns; freq_err_mhz 0.0211); fast stopped at 412.345 ns on a time step, no reading (2,181 s;
-*   the failure note "MPD bench: the fast run stopped on a time step in an output buffer's cascode").
+*   the failure note "MPD bench: the fast run stopped on a time step at the samplers' clock edge"). With the
+*   sampler's degenerated latches (signoff sim, schematic, 2026-12-21, 7 to 11 runs on eight cores; that note):
+*   typical 2,135 s of CPU, 35.8 minutes (band 4, 0.6543 V, 5 windows, from 147 ns; 0.0411 MHz), slow 1,711 s,
+*   28.6 minutes (band 2, 0.6889 V, 5 windows, from 147 ns; 0.1494 MHz), fast 2,955 s, 50.2 minutes (band 6,
+*   0.5437 V, 5 windows, from 147 ns; 0.00055 MHz).
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters

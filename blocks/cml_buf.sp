@@ -29,11 +29,11 @@
 *
 * Levels (every HBT forward-active at every corner). The model's forward-active range, from one npn13G2 Nx=1
 *   at a forced emitter current of 100 uA to 1.3 mA, base at 0 V, collector swept (ngspice dc with the kit's
-*   corner models, 2026-12-21; the failure note "MPD bench: the fast run stopped on a time step in an output
-*   buffer's cascode"): its collector current stays within 0.1% of its forward value up to about 0.30 V of
-*   base-collector forward voltage at slow (100 C; 0.40 V costs 1.2 to 2.3% of it, 0.45 V 4 to 10%), 0.45 V
-*   at typical and 0.55 V at fast; an npn13G2v the same. Every HBT of the cell stays at or below 0.31 V
-*   forward at every corner (the table below).
+*   corner models, 2026-12-21; the failure note "MPD bench: the fast run stopped on a time step at the samplers'
+*   clock edge", its section on the output buffer): its collector current stays within 0.1% of its forward
+*   value up to about 0.30 V of base-collector forward voltage at slow (100 C; 0.40 V costs 1.2 to 2.3% of it,
+*   0.45 V 4 to 10%), 0.45 V at typical and 0.55 V at fast; an npn13G2v the same. Every HBT of the cell stays
+*   at or below 0.31 V forward at every corner (the table below).
 *   The output's low level is 0.4 V below its high level, vdd25; a base at vdd25 on the gate's top level
 *   stands 0.4 V forward whenever its side carries the current. Before vt (the cell of commit 845746d, the
 *   same bench, 2026-12-21, slow and fast) XQd and XQu1/XQu2 stood 0.39 to 0.42 V forward, the latches'

@@ -54,7 +54,9 @@ HOLD_S = figures.HOLD_S
 # moves the edge at which a new code is first taken by at most one, the same for the start and the end of a
 # reading. With 0.51 and 0.93 ns in its place (the typical set, 2026-12-21, model) the cold start kept its lock time
 # (8.95, 8.94 us against 8.95), band, pc and taps; its detection time moved between 20.5 and 30.5 ns as with any
-# sub-picosecond change of the run (docs: "The loop model", Results), so no bench is run for it
+# sub-picosecond change of the run (docs: "The loop model", Results), so no bench is run for it. The sampler with
+# degenerated latches reads 0.79 / 1.09 / 0.59 ns (typical / slow / fast; signoff sim, 2026-12-21, schematic),
+# inside the few ps to 4.5 ns above: the model keeps 0.7 ns
 MPD_Q = 0.7e-9
 TONE_SETTLE = 3e-6
 

@@ -92,8 +92,11 @@ The table is from the whole run of commit 0be82fa (`.ci/run` in a clean clone wi
 bench, 15 failures; cp_prop's pc3 group at twice its units by the pump bench's trim row, 33.67 to 34.06 %), every
 miss in `signoff/pending`. The MPD bench read 0.0131 (typ) and 0.0843 (slow) MHz in that run (its post's
 figures, schematic); signoff gives the row no figure while a corner has none, and at fast the run stopped at
-122.345 ns on a time step in an output buffer's cascode HBT (`docs/failures/mpd-fast-timestep.md`). The commits
-after 0be82fa change only this page and `docs/`.
+122.345 ns on a time step: the solver diverged on a sampler's latch regenerating from balance, and the message
+named an output buffer's HBT (`docs/failures/mpd-fast-timestep.md`). The commits after 0be82fa change this page,
+`docs/`, the scripts' loaders and child runner under `sim/` with their tests, and the sampler (degenerated
+latches with smaller swings, for that stop: the MPD bench ran whole at the three corners in `signoff sim` runs,
+that note); no whole run has been made since.
 
 ## Benches, their time and their share of CI
 
@@ -177,7 +180,6 @@ Python packages: numpy, scipy, matplotlib, pytest (`requirements.txt`).
 ## What is open
 
 `signoff/pending` lists every row, part and find not met or not built, each with its runs and attempts. In short:
-the loop bench's time (out of the run), the MPD reading at fast (the run stops on a time step 345 ps after a
-reference edge), the jitter estimate and the ring's bias for noise and breakdown, the ring's replica margin (its
-bench needs the ring split in two cells), the drawn ring and its phase spacing, the logic's flow, the noise
-budget, the host code, the datasheet, two more faults, and CI's time.
+the loop bench's time (out of the run), the jitter estimate and the ring's bias for noise and breakdown, the
+ring's replica margin (its bench needs the ring split in two cells), the drawn ring and its phase spacing, the
+logic's flow, the noise budget, the host code, the datasheet, two more faults, and CI's time.

@@ -56,6 +56,8 @@ above (the pump bench's pfd has it), so the model keeps one delay for both.
   below, `--params`, 2026-12-21, model) the cold start kept its lock time (8.95 and 8.94 us against 8.95), band,
   pc and taps, and its static error stayed within the 0.6 ps that its 50 ps steps give (2.397 and 2.062 ps); the
   detection time moved between 20.5 and 30.5 ns as it does with any sub-picosecond change of the run (below).
+  The sampler with degenerated latches (its header; signoff sim of the sampler bench, 2026-12-21, schematic) reads
+  0.79 ns at typical, 1.09 slow and 0.59 fast, inside the few ps to 4.5 ns above: the model keeps 0.7 ns.
 
 The tuning curves: the ring bench measures each band at vint 0.30 and 0.90 V and the band of 2.0 GHz also at
 two points near its crossing. That band's four points give a least-squares parabola; every other band takes its

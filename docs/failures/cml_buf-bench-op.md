@@ -18,7 +18,7 @@ deck signoff writes, with no shunt and with 50 MOhm, 100 MOhm, 200 MOhm and 1 GO
 cell of commit 845746d 5 of the 15 reached no operating point (failed, or no result within 90 s: typical with
 100 MOhm; slow with none; fast with 50 MOhm, 200 MOhm and 1 GOhm); with the cell of commit f8108da, in which no
 HBT stands more than 0.31 V forward base-collector (the failure note "MPD bench: the fast run stopped on a time
-step in an output buffer's cascode"), all 15 converged, and with 1 TOhm at every corner as well. The former
+step at the samplers' clock edge"), all 15 converged, and with 1 TOhm at every corner as well. The former
 cell had its output cascode, its output gate's upper pair and both latches' pairs 0.38 to 0.46 V forward, a few
 per cent into saturation at slow; why that made the solver's path to the bias block's operating point depend
 on the shunt was not traced.
