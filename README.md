@@ -91,9 +91,12 @@ Not covered by these runs (rows with no figure in this run, with signoff's word 
 
 The table is from the whole run of commit adb09e8 (`.ci/run` in a clean clone with an empty HOME, 8 cores,
 2026-12-21 09:48 to 10:40 UTC): 51.3 minutes, SIGNOFF OPEN, pytest 469 passed, both faults caught, every miss in
-`signoff/pending`. The commits after adb09e8 change the README, `docs/`, `signoff/pending`'s text and the loop
-bench's command (`sim/model_bench.py --loop`, which that run does not hold). The bench times below are still those
-of the whole run of 0be82fa, whose benches were the same.
+`signoff/pending`. In that run the MPD bench's fast corner stopped on a time step: the solver diverged on a
+sampler's latch regenerating from balance (`docs/failures/mpd-fast-timestep.md`). The commits after adb09e8 change
+the README, `docs/`, `signoff/pending`'s text, the loop bench's command (`sim/model_bench.py --loop`, which that run
+does not hold) and the sampler (degenerated latches with smaller swings, for that stop: the MPD bench ran whole at
+the three corners in `signoff sim` runs, that note); no whole run has been made since. The bench times below are
+still those of the whole run of 0be82fa, whose benches were the same.
 
 ## Benches, their time and their share of CI
 
@@ -179,8 +182,7 @@ Python packages: numpy, scipy, matplotlib, pytest (`requirements.txt`).
 ## What is open
 
 `signoff/pending` lists every row, part and find not met or not built, each with its runs and attempts. In short:
-the loop bench's time (out of the run: its corners start last and the fast one ends past CI's limit), the MPD
-reading at fast (the run stops on a time step 345 ps after a reference edge), the jitter estimate and the ring's
-bias for noise and breakdown, the ring's replica margin (its bench needs the ring split in two cells), the drawn
-ring and its phase spacing, the logic's flow, the noise budget, the host code, the datasheet, two more faults, and
-CI's time.
+the loop bench's time (out of the run: its corners start last and the fast one ends past CI's limit), the jitter
+estimate and the ring's bias for noise and breakdown, the ring's replica margin (its bench needs the ring split in
+two cells), the drawn ring and its phase spacing, the logic's flow, the noise budget, the host code, the datasheet,
+two more faults, and CI's time.
