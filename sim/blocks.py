@@ -47,9 +47,10 @@ def environment():
     return tuple(Path(os.environ[n]) for n in names)
 
 
-def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600):
+def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600, params=None):
     """Run one bench deck in folder; returns (its `name = number` figures, its output text, wall seconds of the
-    run). The simulator's CPU seconds (user and system, from the kernel's accounting of the child) go into
+    run). params ({name: number}) become `.param` lines just before the deck's first `.control` line (or its
+    `.end`), after the deck's own: ngspice takes a parameter's last definition, so they set the deck's values. The simulator's CPU seconds (user and system, from the kernel's accounting of the child) go into
     folder/cpu.txt beside its log. timeout stops a simulator that hangs: three hours, far past any block bench's
     run (the ring bench's, the longest, takes 17 to 40 minutes), so that a loaded machine never reaches it; the
     command's own `minutes` in signoff's configuration is the bound that gates."""
@@ -58,7 +59,13 @@ def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600):
     lines = deck.read_text().splitlines()
     if not lines:
         raise BlockError(f"{deck}: empty")
-    text = [lines[0], f".include {header}", f".include {cells}"] + lines[1:]
+    body = lines[1:]
+    if params:
+        at = next((k for k, ln in enumerate(body) if ln.split()[:1] in ([".control"], [".end"])), None)
+        if at is None:
+            raise BlockError(f"{deck}: no .control or .end line to set its parameters before")
+        body = body[:at] + [f".param {name}={value:.12g}" for name, value in params.items()] + body[at:]
+    text = [lines[0], f".include {header}", f".include {cells}"] + body
     (folder / "run.sp").write_text("\n".join(text) + "\n")
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise BlockError("no SPICE_USERINIT_DIR: the kit's start-up file (its OSDI models) comes from signoff")

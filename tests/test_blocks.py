@@ -48,6 +48,40 @@ def test_a_run_gives_its_figure_its_log_and_its_cpu_time(tmp_path, monkeypatch):
     assert sec >= 0
 
 
+PBENCH = """* divider bench with a parameter
+.param vin=1
+V1 in 0 {vin}
+Xa in out 0 half
+.subckt unused a
+R9 a 0 1k
+.ends unused
+.control
+op
+let vout_v = v(out)
+print vout_v
+.endc
+.end
+"""
+
+
+def test_a_parameter_given_to_the_run_sets_the_decks_own(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    deck.write_text(PBENCH)
+    figs, _, _ = blocks.run_bench(deck, tmp_path / "own", header, cells, ["vout_v"])
+    assert figs["vout_v"] == pytest.approx(0.5, rel=1e-6)
+    figs, _, _ = blocks.run_bench(deck, tmp_path / "set", header, cells, ["vout_v"], params={"vin": 3.0})
+    assert figs["vout_v"] == pytest.approx(1.5, rel=1e-6)
+    run = (tmp_path / "set" / "run.sp").read_text().splitlines()
+    assert run.index(".param vin=3") == run.index(".control") - 1      # after .ends, before .control
+
+
+def test_parameters_for_a_deck_with_no_control_or_end_line_fail(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    deck.write_text("* no end\nV1 in 0 1\n")
+    with pytest.raises(blocks.BlockError, match="no .control or .end line"):
+        blocks.run_bench(deck, tmp_path / "bad", header, cells, params={"vin": 3.0})
+
+
 def test_every_call_simulates_the_cells_it_is_given(tmp_path, monkeypatch):
     deck, header, cells = _setup(tmp_path, monkeypatch)
     blocks.run_bench(deck, tmp_path / "one", header, cells, ["vout_v"])
