@@ -1,0 +1,116 @@
+* jitter_noise: the ring's device noise sources for the jitter estimate, from .noise at one operating point:
+* the current noise that the tails copy (ictl), the swing reference's (vrefsw and the replica's vpg) and a
+* stage's own noise at its output pair (p1, p6)
+*
+* Circuit: the v2i bench's around the ring, as the top has it: the bias block, both V-to-Is into ictl, the ring
+* in band `band` (b0 b1 b2 from it, 1.2 V levels), its tail mirror taking ictl and its replica amplifier
+* ib_ring; vint held at vint0 by a bench source (the integral node sits on the loop filter's C_int: its own
+* noise belongs to the pumps and the filter) and vprop = vcm (a 0 V source: vcm's noise is common to both gates
+* of v2i_prop's pair). vbcs carries the top's load (benches/vbcs_load.inc: the other blocks' tails, 256 unit
+* areas), which draws it down as in the top; the pumps' bias outputs sit at their users' diode voltage through
+* 0 V meters. The phases' loads (buffers, samplers, dividers) are left off: they draw no DC at the balanced
+* point, and their own noise is theirs. rshunt (1e12 Ohm a node, 4kT/R = 1.7e-32 A^2/Hz) lets the operating
+* point converge. The default sparse solver: KLU breaks .noise.
+* Operating point: vint = vint0, vprop = vcm, the ring at its balanced DC point (every phase at the same
+* level; v2i_prop's start-up timer has run out in an operating point: its bias filter is in place). Prints
+* ictl_a (A, the sum of both V-to-Is' meters) and vpg_v (V, the replica amplifier's output).
+* Analyses (each .noise from 1 kHz, 20 points a decade, every noise vector of its plot written by wrdata; the
+* test sources carry no DC, and ngspice refers each analysis to its own named input alone):
+*   ictl_noise.txt    v(ictl), input Itest (a current into ictl, ac 1), to 100 MHz; column ictl_dc (A). The
+*                     input-referred spectrum is the current at ictl that makes the same noise there: the noise
+*                     of the current the tails copy; each device's share over the transimpedance is its own.
+*   swing_noise.txt   v(xr.vpg) (the replica amplifier's output inside the ring: ngspice takes the hierarchical
+*                     node as a noise output), input Vsw (0 V, ac 1, in series between the bias block's vrefsw
+*                     and the ring's vrefsw pin), to 100 MHz; column vpg_dc (V). A device's share over the gain
+*                     from Vsw is the swing-reference noise that would make the same vpg noise (V^2/Hz). The
+*                     replica amplifier's and the replica half stage's shares are swing noise; the control
+*                     path's (the V-to-Is, the ring's tail mirror and the bias block through ib_v2i) move vpg
+*                     only because the amplifier holds the swing while ictl moves: that noise is ictl's.
+*   vrefsw_noise.txt  v(vrefsw) (the bias block's output), input Ivr (a current into vrefsw, ac 1), to 100 MHz:
+*                     each device's output noise is its share of the swing reference itself (V^2/Hz), so that
+*                     the bias block's devices, which reach vpg both through vrefsw and through ictl, are counted
+*                     at vrefsw alone.
+*   stage_noise.txt   v(p1, p6), input Ist (a current from p1 to p6 through the source, ac 1), to 10 GHz (past
+*                     the ring's frequency and its second harmonic). A device's share over the transimpedance is
+*                     its equivalent differential current at stage 1's outputs (A^2/Hz). A current i into p1
+*                     alone is i/2 of a differential current (and i/2 of common mode, which v(p1, p6) does not
+*                     see), so a resistor from p1 to vdd25 reads 4kT/R / 4 = kT/R. Only the devices local to the
+*                     pair are stage 1's own: its pair XQa1/XQb1 and tail XQt1/XRt1, the loads XRLp1/XRLn1 and
+*                     XMLp1/XMLn1, and the band switches and bottom-plate resistors on p1 and p6; the other
+*                     stages' devices reach p1/p6 through the linearized ring's loop gain (a voltage noise at
+*                     stage 2's input comes back through four stages) and are each their own stage's.
+* The ring at its balanced point: linearized, the five stages make a loop whose differential gain at DC is a
+*   negative feedback (about A^5) that holds p1 - p6: the test's transimpedance is a fraction of an Ohm at low
+*   frequencies and rises towards the ring's frequency, where the linearized loop has its gain (its poles lie
+*   in the right half plane; an AC solution exists at every real frequency). The ratio method uses one
+*   transimpedance for every device at each frequency, so the equivalent currents stand whatever it is.
+*   Checked (the run below): XRLp1's equivalent current against kT/R.
+*---- models
+* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring)
+*---- parameters
+.param vint0=0.6 band=4
+.option rshunt=1e12
+*---- stimulus
+Vd25 vdd25 0 {vdd25}
+Vd12 vdd12 0 {vdd}
+Ven  en 0 {vdd}
+Vfor force 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
+* the band bits from band = 4*b2 + 2*b1 + b0
+Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
+Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+Vb2 b2 0 {vdd*floor(band/4)}
+* vint from a bench source (the integral node, a capacitor node in the IP); vprop = vcm
+Vint vint 0 {vint0}
+Vdv  vprop vcm 0
+* the noise analyses' inputs, no DC
+Itest 0 ictl dc 0 ac 1
+Vsw  vrefsw vrefswr dc 0 ac 1
+Ivr  0 vrefsw dc 0 ac 1
+Ist  p1 p6 dc 0 ac 1
+*---- DUT
+Xb en force tap0 tap1 tap2 tap3 vintb vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+Xvi vint ictli vdd25 vdd12 0 v2i_int
+Xvp vprop vcm ictlp ib_v2i vdd25 0 v2i_prop
+Xr  ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefswr ib_ring vdd25 0 ring
+*---- loads
+* each V-to-I into the ring's ictl through a meter
+Vmi ictli ictl 0
+Vmp ictlp ictl 0
+* the pumps' bias outputs, each at its user's diode voltage (as in the bias bench); the ladder's node on a cap
+Vi   vi 0 {vdd-0.5}
+Vmip vi ib_int 0
+Vp   vp 0 {vdd-0.5}
+Vmpp vp ib_prop 0
+XCi  vintb 0 cap_cmim w=163u l=163u
+* the top's load on vbcs
+.include $ROOT/benches/vbcs_load.inc
+*---- measures
+.control
+op
+let ictl_a = i(vmi) + i(vmp)
+let vpg_v = v(xr.vpg)
+print ictl_a vpg_v
+set ictl_s = "$&ictl_a"
+set vpg_s = "$&vpg_v"
+set wr_singlescale
+set wr_vecnames
+noise v(ictl) itest dec 20 1k 100meg 1
+setplot previous
+let ictl_dc = frequency*0 + $ictl_s
+wrdata ictl_noise.txt all
+noise v(xr.vpg) vsw dec 20 1k 100meg 1
+setplot previous
+let vpg_dc = frequency*0 + $vpg_s
+wrdata swing_noise.txt all
+noise v(vrefsw) ivr dec 20 1k 100meg 1
+setplot previous
+wrdata vrefsw_noise.txt all
+noise v(p1,p6) ist dec 20 1k 10g 1
+setplot previous
+wrdata stage_noise.txt all
+.endc
+.end
