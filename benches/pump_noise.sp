@@ -24,6 +24,15 @@
 * DC currents (operating points, Rhi and Rhp altered to 1 mOhm so that vint = vint0 and vprop = vcm): up alone
 *   on (dn, upb low), then dn alone on; the meters' currents into each node: iint_up_a, iprop_up_a (sourced into
 *   the node, A) and iint_dn_a, iprop_dn_a (sunk from it, A; both positive).
+* Figures (this deck at commit a2c5187 as a bench of a copy of the configuration, `signoff sim ... --corner typ`,
+*   2026-12-21, schematic, pc 8, vint 0.6 V; model/noise_sources.py on its files; at 10 kHz, 100 kHz, 1 MHz,
+*   10 MHz): iint_up_a 20.04 uA, iint_dn_a 20.03 uA, iprop_up_a 48.00 uA, iprop_dn_a 48.06 uA (with both on,
+*   vint_v 0.60107 V, vprop_vcm_mv -0.66: the pumps' mismatch through Rhi and rp). cp_int 73, 24, 8.6, 5.1 pA/rtHz into vint (its
+*   source XMps and its replica's XMpr, 4.7 each at 1 MHz, and the sinks XMns and XMnr, 3.8 each: the replica's
+*   noise reaches the sink through A2); cp_prop 271, 88, 33, 22 pA/rtHz into vprop (the replica's XMpr and XMnr,
+*   24 and 19 at 1 MHz, which A2 hands to all twelve sink units through vbn; then the pc3 group's gate switches
+*   XMgp3p and XMgn3n, white at 7.5 and 5.5 up to 100 MHz, and its sources XMps3); lf's rp 1.17 pA/rtHz, its
+*   4kT/rp. Time: 10.5 s of CPU (user time of the signoff command).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, cp_int, cp_prop, lf)
 *---- parameters
@@ -74,7 +83,11 @@ XCi  vintb 0 cap_cmim w=163u l=163u
 .control
 set wr_singlescale
 set wr_vecnames
-* ---- noise with up and dn both on
+* ---- noise with up and dn both on, at the operating point printed first
+op
+let vint_v = v(vint)
+let vprop_vcm_mv = (v(vprop) - v(vcm))*1e3
+print vint_v vprop_vcm_mv
 noise v(vint) itint dec 20 1k 100meg 1
 setplot previous
 wrdata pump_int_noise.txt all

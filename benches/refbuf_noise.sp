@@ -20,6 +20,14 @@
 *   their highest gain together: ref's noise there carries every upstream device through the whole chain's DC
 *   gain (a figure of volts), which an edge that crosses in tens of ps does not see; a stage's own noise at its
 *   own node sees only its own gain. An estimate from .noise at the switching point.
+* Figures (this deck at commit a2c5187 as a bench of a copy of the configuration, `signoff sim ... --corner typ`,
+*   2026-12-21, schematic; model/noise_sources.py on its files): refbuf_slew_v_per_s 4.127e10 (ref; at a2c5187
+*   the deck also timed its 40 to 60% crossings: 4.10e10), r1 1.792e10, r2 3.053e10, r3 2.952e10 V/s; the input at 0.597526 V puts ref at
+*   0.5965 V (the chain's DC gain there is 8.7e4, the last sweep's steps 4 nV). Each stage's own noise at its node,
+*   1 kHz to 100 GHz: 2.04, 1.37, 0.98, 0.79 mV rms, over the slews 114, 45, 33, 19 fs; the edge's jitter 128 fs
+*   rms (stage 1's pmos XM1p the largest, its flicker most of it). The source's 50 Ohm at r1 would add 12 fs.
+*   ref's whole output noise integrates to 8.1 V rms (the first stage's noise through the DC gain), which over
+*   ref's slew would read 196 ps: not an edge's jitter. Time: 8.6 s of CPU (user time of the signoff command).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (refbuf, pfd)
 *---- parameters
@@ -57,10 +65,6 @@ meas tran s_ref find d_ref when v(ref)=$&v50 rise=1
 meas tran s_r1 find d_r1 when v(xdut.r1)=$&v50 fall=1
 meas tran s_r2 find d_r2 when v(xdut.r2)=$&v50 rise=1
 meas tran s_r3 find d_r3 when v(xdut.r3)=$&v50 fall=1
-meas tran t40 when v(ref)=0.48 rise=1
-meas tran t60 when v(ref)=0.72 rise=1
-let chk = 0.24/(t60-t40)
-print chk
 let refbuf_slew_v_per_s = abs(s_ref)
 let slew_r1_v_per_s = abs(s_r1)
 let slew_r2_v_per_s = abs(s_r2)
