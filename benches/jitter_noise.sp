@@ -52,18 +52,19 @@
 *   vrefsw_noise.txt against swing_noise.txt: XRsw and XREsw, which reach vpg through vrefsw alone, read the
 *   same in both; the bandgap's devices read 8 to 22% lower at vpg, where their path through ictl takes part
 *   of it back.
-* Figures (this deck at commit a2c5187 as a bench of a copy of the configuration, `signoff sim ... --corner typ`,
-*   2026-12-21, schematic, band 4, vint 0.6 V; model/noise_sources.py on its files; at 10 kHz, 100 kHz, 1 MHz,
-*   10 MHz): ictl_a 74.13 uA, vpg_v 1.2076 V. Control path (V-to-Is and bias) 18.6, 1.85, 1.34, 1.34 pA/rtHz at
-*   ictl (at 10 kHz v2i_prop's XNs and XNd, 10.4 each, and XRf; above, v2i_prop's XRc, 0.76, v2i_int's XRo and
-*   v2i_prop's XMPc); the ring's tail mirror 5.15, 3.12, 2.83, 2.80 (XRd 2.4, XQd 1.0, each tail's base 0.45);
-*   the vbcs load under 0.004. Swing reference: at vrefsw 122, 54, 45, 45 nV/rtHz (the bandgap: its mirror
-*   XM1/XM2 in flicker, 69 each at 10 kHz, and R2, 24, Q1, 14); the replica amplifier 191, 58, 21, 13 (XM1 and
-*   XM2 12.5 each at 1 MHz); the replica half stage 113, 34, 18, 17 (XMLr in flicker, XRrt 12); the swing
-*   53 nV/rtHz at 1 MHz. Stage 1's own differential current 27.8, 12.1, 9.9, 9.8 pA/rtHz and 9.9 at 2 and 4 GHz
-*   (XQa1 and XQb1 6.5 each, XMLp1/XMLn1 17 each at 10 kHz in flicker and 1.6 white, XRLp1/XRLn1 1.87).
-*   The first operating point prints the kit's VBIC message "The temperature limiting function received NaN"
-*   and converges by gmin stepping. Time: 18.7 s of CPU (user time of the signoff command), 19 s of wall time.
+* Figures (this deck at commits a2c5187 and 567e370, the same figures, each as a bench of a copy of the
+*   configuration, `signoff sim ... --corner typ`, 2026-12-21, schematic, band 4, vint 0.6 V;
+*   model/noise_sources.py on its files; at 10 kHz, 100 kHz, 1 MHz, 10 MHz): ictl_a 74.13 uA, vpg_v 1.2076 V.
+*   Control path (V-to-Is and bias) 18.6, 1.85, 1.34, 1.34 pA/rtHz at ictl (at 10 kHz v2i_prop's XNs and XNd, 10.4
+*   each, and XRf; above, v2i_prop's XRc, 0.76, v2i_int's XRo and v2i_prop's XMPc); the ring's tail mirror 5.15,
+*   3.12, 2.83, 2.80 (XRd 2.4, XQd 1.0, each tail's base 0.45); the vbcs load under 0.004. Swing reference: at
+*   vrefsw 122, 54, 45, 45 nV/rtHz (the bandgap: its mirror XM1/XM2 in flicker, 69 each at 10 kHz, and R2, 24, Q1,
+*   14); the replica amplifier 191, 58, 21, 13 (XM1 and XM2 12.5 each at 1 MHz); the replica half stage 113, 34,
+*   18, 17 (XMLr in flicker, XRrt 12); the swing 53 nV/rtHz at 1 MHz. Stage 1's own differential current 27.8,
+*   12.1, 9.9, 9.8 pA/rtHz and 9.9 at 2 and 4 GHz (XQa1 and XQb1 6.5 each, XMLp1/XMLn1 17 each at 10 kHz in
+*   flicker and 1.6 white, XRLp1/XRLn1 1.87). The first operating point prints the kit's VBIC message "The
+*   temperature limiting function received NaN" and converges by gmin stepping. Time: 16.4 and 18.7 s of CPU (user
+*   time of the signoff command), 17 and 19 s of wall time.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring)
 *---- parameters

@@ -18,21 +18,23 @@
 *   pump_prop_noise.txt  v(vprop, vcm) (what v2i_prop's pair sees), input Itprop (a current into vprop, ac 1):
 *                        the same for cp_prop; vcm's own noise moves both ends alike and drops out, except
 *                        where it reaches the pump's current (its replica amplifier holds r at vcm). lf's rp is
-*                        in this file as a current into vprop (4kT/rp): the filter's, there whatever the pumps do.
+*                        in this file as a current into vprop (4kT/rp): the filter's, there whatever the
+*                        pumps do.
 *   The pumps carry their noise into the filter only while their switches conduct; the jitter estimate scales
 *   it by the overlap's share of the reference period (model/noise_sources.py gives the densities).
 * DC currents (operating points, Rhi and Rhp altered to 1 mOhm so that vint = vint0 and vprop = vcm): up alone
 *   on (dn, upb low), then dn alone on; the meters' currents into each node: iint_up_a, iprop_up_a (sourced into
 *   the node, A) and iint_dn_a, iprop_dn_a (sunk from it, A; both positive).
-* Figures (this deck at commit a2c5187 as a bench of a copy of the configuration, `signoff sim ... --corner typ`,
-*   2026-12-21, schematic, pc 8, vint 0.6 V; model/noise_sources.py on its files; at 10 kHz, 100 kHz, 1 MHz,
-*   10 MHz): iint_up_a 20.04 uA, iint_dn_a 20.03 uA, iprop_up_a 48.00 uA, iprop_dn_a 48.06 uA (with both on,
-*   vint_v 0.60107 V, vprop_vcm_mv -0.66: the pumps' mismatch through Rhi and rp). cp_int 73, 24, 8.6, 5.1 pA/rtHz into vint (its
-*   source XMps and its replica's XMpr, 4.7 each at 1 MHz, and the sinks XMns and XMnr, 3.8 each: the replica's
-*   noise reaches the sink through A2); cp_prop 271, 88, 33, 22 pA/rtHz into vprop (the replica's XMpr and XMnr,
-*   24 and 19 at 1 MHz, which A2 hands to all twelve sink units through vbn; then the pc3 group's gate switches
-*   XMgp3p and XMgn3n, white at 7.5 and 5.5 up to 100 MHz, and its sources XMps3); lf's rp 1.17 pA/rtHz, its
-*   4kT/rp. Time: 10.5 s of CPU (user time of the signoff command).
+* Figures (this deck at commits a2c5187 and 567e370, the same figures, each as a bench of a copy of the
+*   configuration, `signoff sim ... --corner typ`, 2026-12-21, schematic, pc 8, vint 0.6 V; model/noise_sources.py
+*   on its files; at 10 kHz, 100 kHz, 1 MHz, 10 MHz): iint_up_a 20.04 uA, iint_dn_a 20.03 uA, iprop_up_a 48.00 uA,
+*   iprop_dn_a 48.06 uA (with both on, vint_v 0.60107 V, vprop_vcm_mv -0.66: the pumps' mismatch through Rhi and
+*   rp). cp_int 73, 24, 8.6, 5.1 pA/rtHz into vint (its source XMps and its replica's XMpr, 4.7 each at 1 MHz, and
+*   the sinks XMns and XMnr, 3.8 each: the replica's noise reaches the sink through A2); cp_prop 271, 88, 33, 22
+*   pA/rtHz into vprop (the replica's XMpr and XMnr, 24 and 19 at 1 MHz, which A2 hands to every sink unit
+*   through vbn, twelve times the replica's current; then the pc3 group's gate switches XMgp3p and XMgn3n, white
+*   at 7.5 and 5.5 up to 100 MHz, and its sources XMps3); lf's rp 1.17 pA/rtHz, its 4kT/rp. Time: 10.5 and 9.7 s
+*   of CPU (user time of the signoff command).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, cp_int, cp_prop, lf)
 *---- parameters

@@ -20,14 +20,15 @@
 *   their highest gain together: ref's noise there carries every upstream device through the whole chain's DC
 *   gain (a figure of volts), which an edge that crosses in tens of ps does not see; a stage's own noise at its
 *   own node sees only its own gain. An estimate from .noise at the switching point.
-* Figures (this deck at commit a2c5187 as a bench of a copy of the configuration, `signoff sim ... --corner typ`,
-*   2026-12-21, schematic; model/noise_sources.py on its files): refbuf_slew_v_per_s 4.127e10 (ref; at a2c5187
-*   the deck also timed its 40 to 60% crossings: 4.10e10), r1 1.792e10, r2 3.053e10, r3 2.952e10 V/s; the input at 0.597526 V puts ref at
-*   0.5965 V (the chain's DC gain there is 8.7e4, the last sweep's steps 4 nV). Each stage's own noise at its node,
-*   1 kHz to 100 GHz: 2.04, 1.37, 0.98, 0.79 mV rms, over the slews 114, 45, 33, 19 fs; the edge's jitter 128 fs
-*   rms (stage 1's pmos XM1p the largest, its flicker most of it). The source's 50 Ohm at r1 would add 12 fs.
-*   ref's whole output noise integrates to 8.1 V rms (the first stage's noise through the DC gain), which over
-*   ref's slew would read 196 ps: not an edge's jitter. Time: 8.6 s of CPU (user time of the signoff command).
+* Figures (this deck at commits a2c5187 and 567e370, the same figures, each as a bench of a copy of the
+*   configuration, `signoff sim ... --corner typ`, 2026-12-21, schematic; model/noise_sources.py on its files):
+*   refbuf_slew_v_per_s 4.127e10 (ref; at a2c5187 the deck also timed its 40 to 60% crossings: 4.10e10), r1
+*   1.792e10, r2 3.053e10, r3 2.952e10 V/s; the input at 0.597526 V puts ref at 0.5965 V (the chain's DC gain
+*   there is 8.7e4, the last sweep's steps 4 nV). Each stage's own noise at its node, 1 kHz to 100 GHz: 2.04,
+*   1.37, 0.98, 0.79 mV rms, over the slews 114, 45, 33, 19 fs; the edge's jitter 128 fs rms (stage 1's pmos XM1p
+*   the largest, its flicker most of it). The source's 50 Ohm at r1 would add 12 fs. ref's whole output noise
+*   integrates to 8.1 V rms (the first stage's noise through the DC gain), which over ref's slew would read 196
+*   ps: not an edge's jitter. Time: 8.6 and 10.3 s of CPU (user time of the signoff command).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (refbuf, pfd)
 *---- parameters

@@ -23,8 +23,8 @@ referred to the input is
 
 the density of a source at the input that makes the same noise at the output; the devices' shares add (they are
 uncorrelated) to inoise_spectrum^2, which the reader checks to 1% (a lost or garbled column fails). A device's
-share is the sum over its generators, and an instance's (the leading x... parts of the path: xr.xqd is the ring's
-XQd, xvl1.xq1 a tail of the vbcs load) the sum over its devices. Where the output itself is the quantity
+share is its own vector's (its generators' sum), and an instance's (the leading x... parts of the path: xr.xqd is
+the ring's XQd, xvl1.xq1 a tail of the vbcs load) the sum over its devices. Where the output itself is the quantity
 (vrefsw_noise.txt and the refbuf files), a device's share is its output noise, S_dev = onoise_dev^2 (V^2/Hz).
 
 Groups (each a Group: its density, its instances' densities, its unit and what it refers to):
@@ -342,13 +342,16 @@ def _amplitude(group, value):
 
 
 def summary(groups, top=5):
-    """Lines: each group's density at OFFSETS and its largest instances (by density at 1 MHz)."""
+    """Lines: each group's density at OFFSETS and its largest instances (the top largest at any of OFFSETS, in
+    the order of their density at 1 MHz)."""
     lines = []
     for group in groups.values():
         _, unit = _amplitude(group, 1.0)
         lines.append(f"{group.name} ({group.where}; {unit} at 10 kHz, 100 kHz, 1 MHz, 10 MHz):")
-        lines.append(f"  {'total':18s} " + "  ".join(f"{_amplitude(group, group.at(f0))[0]:9.4g}" for f0 in OFFSETS))
-        for name in group.ranked()[:top]:
+        dens = [f"{_amplitude(group, group.at(f0))[0]:9.4g}" for f0 in OFFSETS]
+        lines.append(f"  {'total':18s} " + "  ".join(dens))
+        largest = {name for f0 in OFFSETS for name in group.ranked(f0)[:top]}
+        for name in [n for n in group.ranked() if n in largest]:
             lines.append(f"  {name:18s} "
                          + "  ".join(f"{_amplitude(group, group.at(f0, name))[0]:9.4g}" for f0 in OFFSETS))
     return lines
