@@ -75,6 +75,14 @@ def test_a_parameter_given_to_the_run_sets_the_decks_own(tmp_path, monkeypatch):
     assert run.index(".param vin=3") == run.index(".control") - 1      # after .ends, before .control
 
 
+def test_root_in_a_deck_is_the_projects(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    deck.write_text(BENCH.replace("op\n", "op\necho root_at $ROOT/sim\n"))
+    _, out, _ = blocks.run_bench(deck, tmp_path / "root", header, cells, ["vout_v"])
+    assert f"root_at {blocks.ROOT}/sim" in out
+    assert "$ROOT" not in (tmp_path / "root" / "run.sp").read_text()
+
+
 def test_parameters_for_a_deck_with_no_control_or_end_line_fail(tmp_path, monkeypatch):
     deck, header, cells = _setup(tmp_path, monkeypatch)
     deck.write_text("* no end\nV1 in 0 1\n")

@@ -1,0 +1,512 @@
+* jitter_ring: the ring's impulse sensitivity (charge kicks into p1) and its gains at its 2.0 GHz operating point
+*
+* What it measures, in one transient:
+*   - the ring at 2.0 GHz: a secant search of vint in a fixed band (band, default 4: 2.0 GHz lies in band 4 at
+*     typical) to within 0.05% of 2.0 GHz; f_op_hz, v2g_v and ictl_a there;
+*   - the gains at that point: kint_hz_per_v (two points vint -+ 15 mV about v2g, 30 mV apart), kictl_hz_per_a
+*     (the same two points' frequency difference over their ictl difference, ictl from the meter Vmctl),
+*     kprop_hz_per_v (vprop - vcm at +50 mV), ksw_hz_per_v (the ring's vrefsw moved +10 mV by the series source
+*     Vsw: vrefsw up is a smaller swing and a faster ring), each against the nominal point just before the kicks;
+*   - the impulse sensitivity of p1: nkick charge kicks of qkick into p1, one every kgap periods, kick k at phase
+*     (k + 0.5)/nkick of the period, then nlin kicks of twice the charge (the linearity check) at phases
+*     (j + 0.5)/nlin. The deck writes kicks.txt (each kick's pulse start, s, and charge, C) and wave.txt (time,
+*     v(p1), v(p6), v(p0), v(p5) over the kick section); model/isf.py turns them into the ISF (its docstring has
+*     the equations).
+* The circuit is the ring bench's (benches/ring.sp, its loads section says what each phase drives and why): bias,
+*   v2i_int and v2i_prop into ictl through a 0 V meter (Vmctl), the ring, the ten enabled cml_buf on their 50 fF
+*   lanes, the ten mpd_samplers on ref2cml's held clock with their logic inputs, cml_div2 on p0/p5 driving a
+*   second, div_dummy on the other four pairs. vint and vprop - vcm are bench sources, as there; a 0 V source
+*   (Vsw) sits in series between the bias block's vrefsw output and the ring's vrefsw pin.
+* Start: a 1 ns ramp of both supplies from 0 V with no operating point, a 20 uA 100 ps pulse into p0 at 1.5 ns
+*   (the ring bench's start); the band bits rise with the supplies to their levels from the parameter band and
+*   stay there.
+* Windows (one transient, stopped at each window's end: stop, alter, resume). A window is the whole periods of
+*   p0 - p5 (rising zero crossings) within 9 periods of 1.9 GHz after its settle; its ictl is the meter's mean
+*   over them.
+*   a. window 0 settles 60 ns from the ramp (the ring bench's first window: the bias block's tail and vbcs
+*      settle in 22 to 57 ns), at vint0;
+*   b. the search: each window not within 0.05% of 2.0 GHz takes a secant step of vint (the slope of its last
+*      two windows, at first 0.79 GHz/V, the ring bench's K_int at 2.0 GHz at typical; kept within 0.2 to 3
+*      GHz/V and vint within 0.30 to 0.90 V) and the next window settles 16 ns after it (the replica loop is
+*      within 0.01% 12 to 16 ns after a 0.05 V step of vint: the ring bench's settles); at most 5 windows, or
+*      the deck ends with search_reached = 0 and exit 1. The point: v2g_v, the last window's vint;
+*   c. the gains, each window 16 ns after its step: vint v2g - 15 mV, v2g + 15 mV; then vint v2g with vprop -
+*      vcm +50 mV (16 ns: the ring bench read K_prop 13% low 8 ns after its vprop step); then vprop back and the
+*      ring's vrefsw +10 mV; then everything nominal (the reference of K_prop and K_sw);
+*   d. the kicks: the largest step goes to 2.5 ps (below) 1 ns before a last nominal window, whose p1 crossings
+*      (at p1's mid level) give the period and the phase for the kicks' placement; the kick section starts at
+*      least 2.2 ns after that window's end (the kick source's corners are read in 2 ns after it is set, below).
+*      The ring ends kgap periods after the last kick. wave.txt runs from the last nominal window's start.
+* Time step. method=trap. Parts a to c at a largest step of 10 ps (50 a period, the ring bench's and the loop
+*   bench's step, known-traps); the kick section and the window before it at 2.5 ps (200 a period, for jitter).
+*   ngspice's tran takes one TMAX for the whole run, so the deck runs tran at 10 ps and bounds the step with a
+*   bench element: step_bound (benches/step_bound.va, compiled into the run folder by openvaf at the start), a
+*   1 mS conductance on a node of its own, driven by the source Vbs, nothing of the IP; while Vbs is 1 V it asks
+*   for a step of at most 2.5 ps ($bound_step), a truncation-error bound that keeps trap's order. The other
+*   route, a source whose PWL corners fall every 2.5 ps, forces a breakpoint at each corner, and ngspice cuts
+*   the step after a breakpoint to a tenth of the smaller of the step before and the gap to the next: 4.4 time
+*   points every 2.5 ps, each first one at order 1 (a toy circuit, ngspice-45), with the costs below.
+* Kicks. Each is a trapezoid current into p1 (single ended), 2 ps up, 2 ps flat, 2 ps down: its charge is the
+*   current times 4 ps, symmetric about 3 ps after its start (model/isf.py's PULSE_CENTRE), short against the
+*   stage delay of 50 ps. A VCCS (Gk, 1 mS) from a bench PWL (Vk on a 1 kOhm node of its own) gives the current;
+*   its corners are breakpoints, so that trap integrates the piecewise-linear current exactly (the deck prints
+*   the first kick's charge as integrated, qkick_meas_c). ngspice reads an altered PWL's corners only at its next
+*   breakpoint of the waveform it had: Vk starts as a 2 ns PWL repeated (r=0), a breakpoint every 2 ns (1% more
+*   time points at 10 ps), so that the kicks' corners are read within 2 ns of the alter.
+*   qkick = 0.72 fC: 2% of the phase's charge swing (about 100 fF with band 4's 44.6 fF and the loads, times the
+*   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (checked by the doubled kicks) and large
+*   enough to time: at the ISF's peak it moves the crossings by about 1 ps, against a fit's residual of a few fs.
+*   kgap = 5 periods: the kick's disturbance of the amplitude (on p1 and its neighbours, and the replica's vpg
+*   through the load's gate capacitance) dies within ... (model/isf.py skips the first 2 periods after each
+*   kick's start; each fit then has 3 periods, 8 crossing series, each side).
+* Prints (name = number): the search's windows as it goes (search_window_*), f_op_hz, v2g_v, ictl_a, kint_hz_per_v,
+*   kictl_hz_per_a, kprop_hz_per_v, ksw_hz_per_v, f_kick_hz (the nominal window at 2.5 ps), qkick_c, nkick,
+*   nlin, kgap, qkick_meas_c.
+* Run time: (filled in from the runs)
+*---- models
+* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
+* mpd_sampler, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)
+.model step_bound_m step_bound tmax=2.5p
+*---- parameters
+* band: 0..7 (code 4*b2 + 2*b1 + b0); vint0: the search's start; nkick, qkick (C), kgap (periods between
+* kicks): see the header; nlin: kicks of twice the charge after the others (the linearity check; 0, none, by
+* default), at phases linph0 + j/nlin of the period
+.param band=4 vint0=0.6 nkick=24 qkick=0.72e-15 kgap=4 nlin=0 linph0=0
+.csparam bandc={band}
+.csparam vint0c={vint0}
+.csparam nkickc={nkick}
+.csparam qkickc={qkick}
+.csparam kgapc={kgap}
+.csparam nlinc={nlin}
+.csparam linph0c={linph0}
+.csparam vddc={vdd}
+*---- stimulus
+* both supplies and the preset logic levels ramp from 0 V in 1 ns
+Vd25 vdd25 0 pwl(0 0 1n {vdd25})
+Vd12 vdd12 0 pwl(0 0 1n {vdd})
+* preset logic levels: bias on, ladder off, outputs enabled, the samplers' reference low; the band bits
+Ven  en 0 pwl(0 0 1n {vdd})
+Vfor force 0 0
+Vtap0 tap0 0 0
+Vtap1 tap1 0 0
+Vtap2 tap2 0 0
+Vtap3 tap3 0 0
+Vbe  ben 0 pwl(0 0 1n {vdd})
+Vref refl 0 0
+Vb0  b0 0 pwl(0 0 1n {vdd*(band - 2*floor(band/2))})
+Vb1  b1 0 pwl(0 0 1n {vdd*(floor(band/2) - 2*floor(band/4))})
+Vb2  b2 0 pwl(0 0 1n {vdd*floor(band/4)})
+* the integral node, vprop - vcm and the ring's vrefsw less the bias block's: set window by window (alter)
+Vint vint 0 dc {vint0}
+Vdv  vprop vcm dc 0
+Vsw  vrefsw_r vrefsw dc 0
+* the ring's start
+Ikick 0 p0 pulse(0 20u 1.5n 20p 20p 60p 1)
+* the kicks: Gk's current into p1 is 1 mS times v(nk); Vk's PWL is set before the kick section (see the header)
+Vk  nk 0 pwl(0 0 2n 0) r=0
+Rk  nk 0 1k
+Gk  0 p1 nk 0 1m
+* the step bound's enable (see the header)
+Vbs nbs 0 dc 0
+Nbs nbs step_bound_m
+*---- DUT
+Xb   en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+* the ring and both V-to-Is through their own supply meters; ictl through its meter
+Vm25 vdd25 v25d 0
+Vm12 vdd12 v12d 0
+Xvi  vint ictl_s v25d v12d 0 v2i_int
+Xvp  vprop vcm ictl_s ib_v2i v25d 0 v2i_prop
+Vmctl ictl_s ictl 0
+Xr   ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefsw_r ib_ring v25d 0 ring
+*---- loads
+* the output buffers, enabled; each output on a lane's clock input, 50 fF a side
+Xbf0 p0 p5 ben ck0p ck0n vbcs vdd25 vdd12 0 cml_buf
+Xbf1 p1 p6 ben ck1p ck1n vbcs vdd25 vdd12 0 cml_buf
+Xbf2 p2 p7 ben ck2p ck2n vbcs vdd25 vdd12 0 cml_buf
+Xbf3 p3 p8 ben ck3p ck3n vbcs vdd25 vdd12 0 cml_buf
+Xbf4 p4 p9 ben ck4p ck4n vbcs vdd25 vdd12 0 cml_buf
+Xbf5 p5 p0 ben ck5p ck5n vbcs vdd25 vdd12 0 cml_buf
+Xbf6 p6 p1 ben ck6p ck6n vbcs vdd25 vdd12 0 cml_buf
+Xbf7 p7 p2 ben ck7p ck7n vbcs vdd25 vdd12 0 cml_buf
+Xbf8 p8 p3 ben ck8p ck8n vbcs vdd25 vdd12 0 cml_buf
+Xbf9 p9 p4 ben ck9p ck9n vbcs vdd25 vdd12 0 cml_buf
+.subckt lane a b vss
+XCa a vss cap_cmim w=5.72u l=5.72u
+XCb b vss cap_cmim w=5.72u l=5.72u
+.ends lane
+Xln0 ck0p ck0n 0 lane
+Xln1 ck1p ck1n 0 lane
+Xln2 ck2p ck2n 0 lane
+Xln3 ck3p ck3n 0 lane
+Xln4 ck4p ck4n 0 lane
+Xln5 ck5p ck5n 0 lane
+Xln6 ck6p ck6n 0 lane
+Xln7 ck7p ck7n 0 lane
+Xln8 ck8p ck8n 0 lane
+Xln9 ck9p ck9n 0 lane
+* the feedback divider's first two stages on p0/p5, the dummy dividers' loads (div_dummy) on the other pairs
+Xd1  p0 p5 d1p d1n vbcs vdd25 0 cml_div2
+Xd2  d1p d1n d2p d2n vbcs vdd25 0 cml_div2
+Xdd1 p1 p6 vbcs vdd25 0 div_dummy
+Xdd2 p2 p7 vbcs vdd25 0 div_dummy
+Xdd3 p3 p8 vbcs vdd25 0 div_dummy
+Xdd4 p4 p9 vbcs vdd25 0 div_dummy
+* the multiphase phase detector's samplers on ref2cml's clock, held (ref low: masters transparent)
+Xr2c refl ckp ckn vbcs vdd25 vdd12 0 ref2cml
+Xs0  p0 p5 ckp ckn q0 vbcs vdd25 vdd12 0 mpd_sampler
+Xs1  p1 p6 ckp ckn q1 vbcs vdd25 vdd12 0 mpd_sampler
+Xs2  p2 p7 ckp ckn q2 vbcs vdd25 vdd12 0 mpd_sampler
+Xs3  p3 p8 ckp ckn q3 vbcs vdd25 vdd12 0 mpd_sampler
+Xs4  p4 p9 ckp ckn q4 vbcs vdd25 vdd12 0 mpd_sampler
+Xs5  p5 p0 ckp ckn q5 vbcs vdd25 vdd12 0 mpd_sampler
+Xs6  p6 p1 ckp ckn q6 vbcs vdd25 vdd12 0 mpd_sampler
+Xs7  p7 p2 ckp ckn q7 vbcs vdd25 vdd12 0 mpd_sampler
+Xs8  p8 p3 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
+Xs9  p9 p4 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
+* the logic's inputs: each q on a standard-cell-sized inverter input plus 10 fF of wire
+.subckt logic_in a vdd vss
+XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw a vss 10f
+.ends logic_in
+Xq0 q0 vdd12 0 logic_in
+Xq1 q1 vdd12 0 logic_in
+Xq2 q2 vdd12 0 logic_in
+Xq3 q3 vdd12 0 logic_in
+Xq4 q4 vdd12 0 logic_in
+Xq5 q5 vdd12 0 logic_in
+Xq6 q6 vdd12 0 logic_in
+Xq7 q7 vdd12 0 logic_in
+Xq8 q8 vdd12 0 logic_in
+Xq9 q9 vdd12 0 logic_in
+* the pumps' bias sinks, into sources at their lv pmos diodes' voltage (as the bias bench takes them), rising
+* with the supplies
+Vi   vi 0 pwl(0 0 1n {vdd-0.5})
+Vmi  vi ib_int 0
+Vp   vp 0 pwl(0 0 1n {vdd-0.5})
+Vmp  vp ib_prop 0
+* estimated wire of the top on vcm (vint's is the bench source's)
+Cwvcm vcm 0 10f
+*---- measures
+* rshunt: the ring bench's simulator aid (1 TOhm from every node to ground)
+.option method=trap klu rshunt=1e12
+.control
+pre_shell openvaf $ROOT/benches/step_bound.va -o step_bound.osdi
+pre_osdi step_bound.osdi
+set num_threads=1
+set numdgt=12
+save v(p0) v(p5) v(p1) v(p6) i(vmctl) v(nk)
+* ---- constants: the target, the tolerance, the windows' spans and settles, the gain steps
+let ft = 2.0e9
+let tol = 0.0005*ft
+let twin = 9/1.9e9
+let settle0 = 60n
+let settle = 16n
+let k0 = 0.79e9
+let dvk = 0.015
+let dvprop = 0.05
+let dvsw = 0.01
+let nsmax = 5
+* ---- the run's state
+let kind = 0
+let nw = 0
+let ns = 0
+let tnow = 0
+let ts = settle0
+let vb = vint0c
+let va = 0
+let fa = 0
+let havea = 0
+let done = 0
+let first = 1
+let v2g = 0
+let fop = 0
+let iop = 0
+let flo = 0
+let ilo = 0
+let fhi = 0
+let ihi = 0
+let fpr = 0
+let fsw = 0
+let fnom = 0
+let fk = 0
+let ta = -1
+let t2 = -1
+let tl = -1
+let ictla = 0
+let wa = 0
+let wb = 0
+alter vint dc = vb
+while done eq 0
+  let wst = tnow + ts
+  let wen = wst + twin
+  let tstp = wen + 20p
+  delete all
+  stop when time > $&tstp
+  if first eq 1
+    let first = 0
+    tran 10p 2u 0 10p
+  else
+    resume
+  end
+  let tlast = time[length(time) - 1]
+  if tlast lt tstp - 1p
+    echo "jitter ring: the transient ended at $&tlast s, before the window's end at $&tstp s"
+    quit 1
+  end
+  echo "jitter ring: window $&nw (kind $&kind) ends at $&tlast s"
+  rusage trantime tranpoints
+* ---- the window's frequency (whole periods of p0 - p5) and ictl
+  let ta = -1
+  let t2 = -1
+  let tl = -1
+  meas tran ta when v(p0)=v(p5) rise=1 from=$&wst to=$&wen > /dev/null
+  meas tran t2 when v(p0)=v(p5) rise=2 from=$&wst to=$&wen > /dev/null
+  meas tran tl when v(p0)=v(p5) rise=last from=$&wst to=$&wen > /dev/null
+  let np = 0
+  if ta > 0
+    if t2 > ta
+      if tl > t2
+        let np = floor((tl - ta)/(t2 - ta) + 0.5)
+      end
+    end
+  end
+  if np < 3
+    echo "jitter ring: window $&nw (kind $&kind, vint $&vb V): fewer than three whole periods to time"
+    quit 1
+  end
+  let fw = np/(tl - ta)
+  let ictla = 1
+  meas tran ictla avg i(vmctl) from=$&ta to=$&tl > /dev/null
+  if ictla > 0.9
+    echo "jitter ring: window $&nw: ictl not measured"
+    quit 1
+  end
+  let wa = ta
+  let wb = tl
+  echo "jitter ring: window $&nw (kind $&kind): vint $&vb V, $&np periods, $&fw Hz, ictl $&ictla A"
+* ---- what the window was for, and the next one's sources
+  let ts = settle
+  if kind eq 0
+    let ns = ns + 1
+    let search_window = ns
+    let search_vint_v = vb
+    let search_hz = fw
+    print search_window search_vint_v search_hz
+    if abs(fw - ft) < tol
+      let search_reached = 1
+      print search_reached
+      let v2g = vb
+      let fop = fw
+      let iop = ictla
+      let kind = 1
+      let vb = v2g - dvk
+      alter vint dc = vb
+    else
+      if ns ge nsmax
+        echo "jitter ring: the search did not reach 2.0 GHz within 0.05% in $&nsmax windows"
+        echo "search_reached = 0"
+        quit 1
+      end
+      let kk = k0
+      if havea eq 1
+        if abs(vb - va) > 2e-3
+          let kk = (fw - fa)/(vb - va)
+        end
+      end
+      if kk < 0.2e9
+        let kk = 0.2e9
+      end
+      if kk > 3e9
+        let kk = 3e9
+      end
+      let vc = vb + (ft - fw)/kk
+      if vc < 0.3
+        let vc = 0.3
+      end
+      if vc > 0.9
+        let vc = 0.9
+      end
+      let havea = 1
+      let va = vb
+      let fa = fw
+      let vb = vc
+      alter vint dc = vb
+    end
+  else
+    if kind eq 1
+      let flo = fw
+      let ilo = ictla
+      let kind = 2
+      let vb = v2g + dvk
+      alter vint dc = vb
+    else
+      if kind eq 2
+        let fhi = fw
+        let ihi = ictla
+        let kind = 3
+        let vb = v2g
+        alter vint dc = vb
+        alter vdv dc = dvprop
+      else
+        if kind eq 3
+          let fpr = fw
+          let kind = 4
+          alter vdv dc = 0
+          alter vsw dc = dvsw
+        else
+          if kind eq 4
+            let fsw = fw
+            let kind = 5
+            alter vsw dc = 0
+          else
+            if kind eq 5
+* ---- the nominal point at 10 ps; the step bound on, 1 ns before the window at 2.5 ps
+              let fnom = fw
+              let kind = 6
+              let ts = 1n
+              alter vbs dc = 1
+            else
+              let fk = fw
+              let done = 1
+            end
+          end
+        end
+      end
+    end
+  end
+  let nw = nw + 1
+  let tnow = tstp
+end
+* ---- the gains
+let f_op_hz = fop
+let v2g_v = v2g
+let ictl_a = iop
+let kint_hz_per_v = (fhi - flo)/(2*dvk)
+let kictl_hz_per_a = (fhi - flo)/(ihi - ilo)
+let kprop_hz_per_v = (fpr - fnom)/dvprop
+let ksw_hz_per_v = (fsw - fnom)/dvsw
+let f_nominal_hz = fnom
+let f_kick_hz = fk
+print f_op_hz v2g_v ictl_a kint_hz_per_v kictl_hz_per_a kprop_hz_per_v ksw_hz_per_v f_nominal_hz f_kick_hz
+* ---- the kicks' placement, from p1's rising crossings of its mid level in the last window
+let p1max = 0
+let p1min = 0
+meas tran p1max max v(p1) from=$&wa to=$&wb > /dev/null
+meas tran p1min min v(p1) from=$&wa to=$&wb > /dev/null
+let p1mid = (p1max + p1min)/2
+let r1 = -1
+let r2 = -1
+let rl = -1
+meas tran r1 when v(p1)=$&p1mid rise=1 from=$&wa to=$&wen > /dev/null
+meas tran r2 when v(p1)=$&p1mid rise=2 from=$&wa to=$&wen > /dev/null
+meas tran rl when v(p1)=$&p1mid rise=last from=$&wa to=$&wen > /dev/null
+if r1 < 0
+  echo "jitter ring: no rising crossing of p1 in the last window"
+  quit 1
+end
+let npr = floor((rl - r1)/(r2 - r1) + 0.5)
+let tper = (rl - r1)/npr
+* the kick section's base: a rising crossing of p1 at least 2.2 ns after this stop
+let mb = ceil((tnow + 2.2n - rl)/tper)
+let tbase = rl + mb*tper
+let nkt = nkickc + nlinc
+let ks = vector(nkt)
+let kq = vector(nkt)
+* kick k at cycle c + phase ph after tbase; the next kick kgap cycles on, one more if its phase is the smaller
+let c = 0
+let phprev = 0
+let k = 0
+while k < nkt
+  if k < nkickc
+    let ph = (k + 0.5)/nkickc
+    let kq[k] = qkickc
+  else
+    let ph = linph0c + (k - nkickc)/nlinc
+    let ph = ph - floor(ph)
+    let kq[k] = 2*qkickc
+  end
+  if k > 0
+    if ph < phprev
+      let c = c + 1
+    end
+  end
+  let ks[k] = tbase + (c + ph)*tper
+  let phprev = ph
+  let c = c + kgapc
+  let k = k + 1
+end
+* each pulse starts 3 ps before its phase's time (its centre there)
+let ks = ks - 3p
+* the PWL of Vk: (0, 0), then four corners a kick (0, up 2 ps, flat 2 ps, down 2 ps; 1 mS of Gk: v = q/4 ps/1 mS),
+* then 0 until 1 s
+let pv = vector(8*nkt + 4)
+let pv[0] = 0
+let pv[1] = 0
+let m = 2
+let k = 0
+while k < nkt
+  let vk = kq[k]/4p/1m
+  let pv[m] = ks[k]
+  let pv[m+1] = 0
+  let pv[m+2] = ks[k] + 2p
+  let pv[m+3] = vk
+  let pv[m+4] = ks[k] + 4p
+  let pv[m+5] = vk
+  let pv[m+6] = ks[k] + 6p
+  let pv[m+7] = 0
+  let m = m + 8
+  let k = k + 1
+end
+let pv[m] = 1
+let pv[m+1] = 0
+alter @vk[pwl] = pv
+let tend = ks[nkt-1] + kgapc*tper
+delete all
+stop when time > $&tend
+resume
+let tlast = time[length(time) - 1]
+if tlast lt tend - 1p
+  echo "jitter ring: the transient ended at $&tlast s, before the kick section's end at $&tend s"
+  quit 1
+end
+rusage trantime tranpoints
+* ---- the first kick's charge as delivered: 1 mS times the trapezoid sum of v(nk) over its pulse's time points
+let nt = length(time)
+let ia = nt - floor(mean(time ge (ks[0] - 1p))*nt + 0.5)
+let ib = nt - floor(mean(time gt (ks[0] + 7p))*nt + 0.5) - 1
+let tq = time[ia, ib]
+let vq = v(nk)[ia, ib]
+let nq = length(tq)
+let qkick_meas_c = 1m*mean((tq[1, nq - 1] - tq[0, nq - 2])*(vq[1, nq - 1] + vq[0, nq - 2]))*(nq - 1)/2
+let qkick_c = qkickc
+let nkick = nkickc
+let nlin = nlinc
+let kgap = kgapc
+let op_drift_hz = fnom - fop
+print qkick_c qkick_meas_c nkick nlin kgap op_drift_hz
+* ---- kicks.txt and wave.txt (from the last nominal window's start to the end)
+set wr_singlescale
+set wr_vecnames
+let i0 = nt - floor(mean(time ge wst)*nt + 0.5)
+set tplot = $curplot
+let wt = time[i0, nt - 1]
+let w1 = v(p1)[i0, nt - 1]
+let w6 = v(p6)[i0, nt - 1]
+let wz = v(p0)[i0, nt - 1]
+let w5 = v(p5)[i0, nt - 1]
+setplot new
+let t_start_s = {$tplot}.ks
+let q_c = {$tplot}.kq
+setscale t_start_s
+wrdata kicks.txt q_c
+setplot new
+let time = {$tplot}.wt
+let p1 = {$tplot}.w1
+let p6 = {$tplot}.w6
+let p0 = {$tplot}.wz
+let p5 = {$tplot}.w5
+setscale time
+wrdata wave.txt p1 p6 p0 p5
+.endc
+.end
