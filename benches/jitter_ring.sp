@@ -2,16 +2,17 @@
 *
 * What it measures, in one transient:
 *   - the ring at 2.0 GHz: a secant search of vint in a fixed band (band, default 4: 2.0 GHz lies in band 4 at
-*     typical) to within 0.05% of 2.0 GHz; f_op_hz, v2g_v and ictl_a there;
+*     typical) to within 0.05% of 2.0 GHz; f_op_hz, v2g_v and ictl_a (the meter's mean) there;
 *   - the gains at that point: kint_hz_per_v (two points vint -+ 15 mV about v2g, 30 mV apart), kictl_hz_per_a
 *     (the same two points' frequency difference over their ictl difference, ictl from the meter Vmctl),
 *     kprop_hz_per_v (vprop - vcm at +50 mV), ksw_hz_per_v (the ring's vrefsw moved +10 mV by the series source
-*     Vsw: vrefsw up is a smaller swing and a faster ring), each against the nominal point just before the kicks;
+*     Vsw: vrefsw up is a smaller swing and a faster ring), the last two against the nominal point measured
+*     after them (f_nominal_hz);
 *   - the impulse sensitivity of p1: nkick charge kicks of qkick into p1, one every kgap periods, kick k at phase
-*     (k + 0.5)/nkick of the period, then nlin kicks of twice the charge (the linearity check) at phases
-*     (j + 0.5)/nlin. The deck writes kicks.txt (each kick's pulse start, s, and charge, C) and wave.txt (time,
-*     v(p1), v(p6), v(p0), v(p5) over the kick section); model/isf.py turns them into the ISF (its docstring has
-*     the equations).
+*     (k + 0.5)/nkick of the period, then nlin kicks of twice the charge (the linearity check; none by default)
+*     at phases linph0 + j/nlin. The deck writes kicks.txt (a header line, then each kick's pulse start, s, and
+*     charge, C) and wave.txt (columns time, p1, p6, p0, p5: those phases' voltages over the kick section, from
+*     the last nominal window's start); model/isf.py turns them into the ISF (its docstring has the equations).
 * The circuit is the ring bench's (benches/ring.sp, its loads section says what each phase drives and why): bias,
 *   v2i_int and v2i_prop into ictl through a 0 V meter (Vmctl), the ring, the ten enabled cml_buf on their 50 fF
 *   lanes, the ten mpd_samplers on ref2cml's held clock with their logic inputs, cml_div2 on p0/p5 driving a
@@ -32,37 +33,51 @@
 *      the deck ends with search_reached = 0 and exit 1. The point: v2g_v, the last window's vint;
 *   c. the gains, each window 16 ns after its step: vint v2g - 15 mV, v2g + 15 mV; then vint v2g with vprop -
 *      vcm +50 mV (16 ns: the ring bench read K_prop 13% low 8 ns after its vprop step); then vprop back and the
-*      ring's vrefsw +10 mV; then everything nominal (the reference of K_prop and K_sw);
-*   d. the kicks: the largest step goes to 2.5 ps (below) 1 ns before a last nominal window, whose p1 crossings
-*      (at p1's mid level) give the period and the phase for the kicks' placement; the kick section starts at
-*      least 2.2 ns after that window's end (the kick source's corners are read in 2 ns after it is set, below).
-*      The ring ends kgap periods after the last kick. wave.txt runs from the last nominal window's start.
+*      ring's vrefsw +10 mV; then everything nominal (f_nominal_hz; op_drift_hz is it less f_op_hz, the ring's
+*      drift over the gains' 100 ns);
+*   d. the kicks: the largest step goes to 2.5 ps (below) 0.5 ns before a last nominal window of 6 periods of
+*      1.9 GHz (f_kick_hz), whose p1 crossings (at p1's mid level, the mean of its highest and lowest there) give
+*      the period and the phase for the kicks' placement; the kick section starts at least 2.2 ns after that
+*      window's end (the kick source reads its corners within 2 ns, below); kick k at cycle c_k + its phase,
+*      c_(k+1) = c_k + kgap (one more when the next phase is the smaller). The ring ends kgap periods after the
+*      last kick's start.
 * Time step. method=trap. Parts a to c at a largest step of 10 ps (50 a period, the ring bench's and the loop
-*   bench's step, known-traps); the kick section and the window before it at 2.5 ps (200 a period, for jitter).
-*   ngspice's tran takes one TMAX for the whole run, so the deck runs tran at 10 ps and bounds the step with a
-*   bench element: step_bound (benches/step_bound.va, compiled into the run folder by openvaf at the start), a
-*   1 mS conductance on a node of its own, driven by the source Vbs, nothing of the IP; while Vbs is 1 V it asks
-*   for a step of at most 2.5 ps ($bound_step), a truncation-error bound that keeps trap's order. The other
-*   route, a source whose PWL corners fall every 2.5 ps, forces a breakpoint at each corner, and ngspice cuts
-*   the step after a breakpoint to a tenth of the smaller of the step before and the gap to the next: 4.4 time
-*   points every 2.5 ps, each first one at order 1 (a toy circuit, ngspice-45), with the costs below.
+*   bench's step, known-traps); the last nominal window and the kick section at 2.5 ps (200 a period, for
+*   jitter). ngspice's tran takes one TMAX for the whole run and no command changes it while the run is stopped,
+*   so the deck runs tran at 10 ps and bounds the step with a bench element: step_bound (benches/step_bound.va,
+*   compiled into the run folder by openvaf at the start), a 1 mS conductance on a node of its own, driven by
+*   the source Vbs, nothing of the IP; while Vbs is 1 V it asks for a step of at most 2.5 ps ($bound_step), a
+*   truncation-error bound: the steps are a uniform 2.5 ps, trap's order is kept. The other route, a source on
+*   a resistor with PWL corners every 2.5 ps, makes each corner a breakpoint, after which ngspice cuts the step
+*   to a tenth of the smaller of the step before and the gap to the next, at order 1: 4.4 time points every
+*   2.5 ps. On this circuit at typical from the same state at 60 to 85 ns (2026-12-21, schematic, 4 to 5 runs on
+*   the machine's 8 cores): 10 ps 4.0 s of CPU a simulated ns (101 time points a ns), step_bound at 2.5 ps
+*   10.1 s/ns (400 points a ns), a TMAX of 2.5 ps for the whole run 10.9 to 11.6 s/ns, the PWL corners 47 s/ns
+*   (1,780 points a ns). The 2.5 ps step runs the ring 0.22% faster than 10 ps (f_kick_hz against
+*   f_nominal_hz); the search and the gains are at 10 ps, as the loop bench runs the ring.
 * Kicks. Each is a trapezoid current into p1 (single ended), 2 ps up, 2 ps flat, 2 ps down: its charge is the
 *   current times 4 ps, symmetric about 3 ps after its start (model/isf.py's PULSE_CENTRE), short against the
 *   stage delay of 50 ps. A VCCS (Gk, 1 mS) from a bench PWL (Vk on a 1 kOhm node of its own) gives the current;
 *   its corners are breakpoints, so that trap integrates the piecewise-linear current exactly (the deck prints
-*   the first kick's charge as integrated, qkick_meas_c). ngspice reads an altered PWL's corners only at its next
-*   breakpoint of the waveform it had: Vk starts as a 2 ns PWL repeated (r=0), a breakpoint every 2 ns (1% more
-*   time points at 10 ps), so that the kicks' corners are read within 2 ns of the alter.
+*   the first kick's charge from the trapezoid sum of its time points, qkick_meas_c). ngspice reads an altered
+*   PWL's corners only at its next breakpoint of the waveform it had (an altered PWL that does not repeat sets
+*   none: a toy run), so Vk starts as a 2 ns PWL repeated (r=0), a breakpoint every 2 ns (0.8% more time points
+*   at 10 ps), and reads the kicks' corners within 2 ns of the alter.
 *   qkick = 0.72 fC: 2% of the phase's charge swing (about 100 fF with band 4's 44.6 fF and the loads, times the
-*   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (checked by the doubled kicks) and large
-*   enough to time: at the ISF's peak it moves the crossings by about 1 ps, against a fit's residual of a few fs.
-*   kgap = 5 periods: the kick's disturbance of the amplitude (on p1 and its neighbours, and the replica's vpg
-*   through the load's gate capacitance) dies within ... (model/isf.py skips the first 2 periods after each
-*   kick's start; each fit then has 3 periods, 8 crossing series, each side).
-* Prints (name = number): the search's windows as it goes (search_window_*), f_op_hz, v2g_v, ictl_a, kint_hz_per_v,
-*   kictl_hz_per_a, kprop_hz_per_v, ksw_hz_per_v, f_kick_hz (the nominal window at 2.5 ps), qkick_c, nkick,
-*   nlin, kgap, qkick_meas_c.
-* Run time: (filled in from the runs)
+*   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (the doubled kicks check it) and large
+*   enough to time: at the ISF's peak it moves the crossings by 1.5 ps, against a fit's residual of 3 to 5 fs.
+*   kgap = 4 periods: a kick's disturbance of the amplitude dies within 2 periods. In a run with kicks 6 periods
+*   apart (at 2.5 ps, typical, 2026-12-21) the crossings one period after a kick lay 30 to 40 fs off their line
+*   of the periods 2 to 5 (of a shift of 0.5 to 1 ps) and within about 10 fs of it from 2 periods on; the rising
+*   and falling crossings of p1 and p6 stayed apart by up to 30 fs for 5 periods and more (a slow change of the
+*   levels, through the replica loop), which their pairs cancel (the mean of a pair agreed within 5 fs between
+*   the series). model/isf.py skips 2 periods after each kick's start and fits the 2 periods left on each side
+*   with its eight crossing series (32 crossings a kick, one slope); skipping 1.5 periods moves the mean square
+*   of h by 1.5% (the run below).
+* Prints (name = number): each search window as it goes (search_window, search_vint_v, search_hz), search_reached,
+*   f_op_hz, v2g_v, ictl_a, kint_hz_per_v, kictl_hz_per_a, kprop_hz_per_v, ksw_hz_per_v, f_nominal_hz, f_kick_hz,
+*   qkick_c, qkick_meas_c, nkick, nlin, kgap, op_drift_hz; the simulator's CPU time so far at each window's end.
+* FIGURES
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)
@@ -200,6 +215,7 @@ save v(p0) v(p5) v(p1) v(p6) i(vmctl) v(nk)
 let ft = 2.0e9
 let tol = 0.0005*ft
 let twin = 9/1.9e9
+let twin6 = 6/1.9e9
 let settle0 = 60n
 let settle = 16n
 let k0 = 0.79e9
@@ -240,6 +256,9 @@ alter vint dc = vb
 while done eq 0
   let wst = tnow + ts
   let wen = wst + twin
+  if kind eq 6
+    let wen = wst + twin6
+  end
   let tstp = wen + 20p
   delete all
   stop when time > $&tstp
@@ -361,10 +380,10 @@ while done eq 0
             alter vsw dc = 0
           else
             if kind eq 5
-* ---- the nominal point at 10 ps; the step bound on, 1 ns before the window at 2.5 ps
+* ---- the nominal point at 10 ps; the step bound on, 0.5 ns before the window at 2.5 ps
               let fnom = fw
               let kind = 6
-              let ts = 1n
+              let ts = 0.5n
               alter vbs dc = 1
             else
               let fk = fw
@@ -407,7 +426,8 @@ if r1 < 0
 end
 let npr = floor((rl - r1)/(r2 - r1) + 0.5)
 let tper = (rl - r1)/npr
-* the kick section's base: a rising crossing of p1 at least 2.2 ns after this stop
+* the kick section's base: a rising crossing of p1 at least 2.2 ns after this stop (Vk reads its new corners at
+* its next breakpoint, within the 2 ns its PWL repeats)
 let mb = ceil((tnow + 2.2n - rl)/tper)
 let tbase = rl + mb*tper
 let nkt = nkickc + nlinc
@@ -438,8 +458,8 @@ while k < nkt
 end
 * each pulse starts 3 ps before its phase's time (its centre there)
 let ks = ks - 3p
-* the PWL of Vk: (0, 0), then four corners a kick (0, up 2 ps, flat 2 ps, down 2 ps; 1 mS of Gk: v = q/4 ps/1 mS),
-* then 0 until 1 s
+* the PWL of Vk: (0, 0), then four corners a kick (0, up 2 ps, flat 2 ps, down 2 ps;
+* 1 mS of Gk: v = q/4 ps/1 mS), then 0 until 1 s
 let pv = vector(8*nkt + 4)
 let pv[0] = 0
 let pv[1] = 0
@@ -447,13 +467,14 @@ let m = 2
 let k = 0
 while k < nkt
   let vk = kq[k]/4p/1m
-  let pv[m] = ks[k]
+  let tk0 = ks[k]
+  let pv[m] = tk0
   let pv[m+1] = 0
-  let pv[m+2] = ks[k] + 2p
+  let pv[m+2] = tk0 + 2p
   let pv[m+3] = vk
-  let pv[m+4] = ks[k] + 4p
+  let pv[m+4] = tk0 + 4p
   let pv[m+5] = vk
-  let pv[m+6] = ks[k] + 6p
+  let pv[m+6] = tk0 + 6p
   let pv[m+7] = 0
   let m = m + 8
   let k = k + 1

@@ -300,3 +300,24 @@ def linearity(result, q_nominal, rel=1e-6):
         raise IsfError("no kick of another charge than the nominal one")
     s = _periodic(spline(result.phase[nom], result.h[nom]))
     return result.phase[~nom], result.h[~nom] / s(result.phase[~nom])
+
+
+def summary(folder, skip=2.0):
+    """The ISF figures of a run folder's kicks.txt and wave.txt, as {name: number}: over the kicks of the first
+    kick's charge (the nominal ones) h's mean and mean square over the cycle (h_mean_rad_per_c, h_ms_rad2_per_c2),
+    the differential ones (hd_mean_rad_per_c, hd_ms_rad2_per_c2), h's largest and smallest point, the kicks'
+    number and period, and the fits' largest residual (fit_rms_max_s); with kicks of another charge, their
+    ratios of h to the nominal h at their phase (linearity_min, linearity_max)."""
+    folder = Path(folder)
+    r = isf(folder / "kicks.txt", folder / "wave.txt", skip=skip)
+    nom = np.abs(r.q / r.q[0] - 1) <= 1e-6
+    ph, h = r.phase[nom], r.h[nom]
+    out = {"nkick_fit": int(np.count_nonzero(nom)), "period_s": float(np.mean(r.period)),
+           "h_mean_rad_per_c": mean(ph, h), "h_ms_rad2_per_c2": mean_square(ph, h),
+           "hd_mean_rad_per_c": diff_mean(ph, h), "hd_ms_rad2_per_c2": diff_mean_square(ph, h),
+           "h_max_rad_per_c": float(np.max(h)), "h_min_rad_per_c": float(np.min(h)),
+           "fit_rms_max_s": float(np.max(r.rms))}
+    if not np.all(nom):
+        _, ratios = linearity(r, r.q[0])
+        out["linearity_min"], out["linearity_max"] = float(np.min(ratios)), float(np.max(ratios))
+    return out

@@ -111,7 +111,7 @@ def test_fit_step_needs_cycles_after_the_kick():
 
 # ---- over the cycle ------------------------------------------------------------------------------------------
 
-C, A, B = -0.3e13, 2.5e13, 0.6e13
+C, A, B = gen.H_C, gen.H_A, gen.H_B      # the case's h: C + A sin(2 pi tau) + B cos(4 pi tau + 0.3)
 
 
 def known(tau):
@@ -224,3 +224,15 @@ def test_garbled_wave_files_fail(tmp_path, text):
 def test_kicks_too_close_for_the_skip_fail():
     with pytest.raises(isf.IsfError):
         isf.isf(CASE / "kicks.txt", CASE / "wave.txt", skip=5.0)
+
+
+def test_summary_of_the_case():
+    got = isf.summary(CASE)
+    assert got["nkick_fit"] == gen.NKICK
+    assert got["period_s"] == pytest.approx(gen.PERIOD, rel=1e-9)
+    assert got["h_mean_rad_per_c"] == pytest.approx(C, rel=1e-3)
+    assert got["h_ms_rad2_per_c2"] == pytest.approx(C ** 2 + A ** 2 / 2 + B ** 2 / 2, rel=1e-3)
+    assert abs(got["hd_mean_rad_per_c"]) < 1e-4 * A
+    assert got["hd_ms_rad2_per_c2"] == pytest.approx(2 * A ** 2, rel=1e-3)
+    assert got["linearity_min"] == pytest.approx(1.0, abs=1e-3)
+    assert got["linearity_max"] == pytest.approx(1.0, abs=1e-3)

@@ -34,10 +34,14 @@ HIGH, SWING = 2.5, 0.36
 CORNERS = np.array([0.0, 0.1, 0.3, 0.4, 0.5, 0.6, 0.8, 0.9])
 
 
+# the case's ISF (rad/C): a constant, a fundamental and a second harmonic
+H_C, H_A, H_B = -0.3e13, 2.5e13, 0.6e13
+
+
 def h_true(tau):
-    """The case's ISF (rad/C): a constant, a fundamental and a second harmonic."""
+    """H_C + H_A sin(2 pi tau) + H_B cos(4 pi tau + 0.3)."""
     tau = np.asarray(tau, float)
-    return -0.3e13 + 2.5e13 * np.sin(2 * np.pi * tau) + 0.6e13 * np.cos(4 * np.pi * tau + 0.3)
+    return H_C + H_A * np.sin(2 * np.pi * tau) + H_B * np.cos(4 * np.pi * tau + 0.3)
 
 
 def trapezoid(u):
