@@ -98,7 +98,7 @@ the calibration's state (the fix 3 was not in that run), drifted 16 ps over its 
 
 ## At 10 ps steps the fast corner's pieces would have ended past CI's 120 minutes
 
-**Seen.** The clean-clone `.ci/run` of commit 9e4d86a (2026-12-21, stopped by hand after 13 minutes) started the
+**Seen.** The clean-clone `.ci/run` of commit 9e4d86a (2026-12-21, stopped after 13 minutes, before its end) started the
 model bench's three corners, the pump bench's three and the MPD bench's typical and slow corners (eight runs,
 signoff's order follows the rows of the locked limits, in which the loop's come after those), and no loop corner.
 With the loop's corners started as runs end (the pump bench's at about 15 minutes, the model bench's at about 30),
@@ -114,3 +114,30 @@ ran at 20 ps stopped on "Timestep too small" in the bias block's reference HBTs 
 98.6 ns; xbias.xq1 at slow, piece A, 138.5 ns), each just after the reference's first edges; signoff had started the
 loop's corners at 23 and 38 minutes. The step is back at 10 ps (commit after d7d7f33) and the bench back out of
 the run until its time fits (signoff/pending, loop-run-time).
+
+## The run's time is set by the fast corner's start and its longest piece, not by the step
+
+**Seen.** signoff starts a bench's runs in the order of the locked limits' rows, a run a core: the model bench's
+three corners, the pump bench's three and the MPD bench's typical and slow corners take the first eight cores,
+and the loop's fast corner starts at the fourth of those runs' ends: at 38 minutes in the clean-clone `.ci/run` of
+d7d7f33 (2026-12-21). From there its block benches (its ring bench alone 23.5 CPU minutes at fast, and 1,920 s of
+wall time inside the model bench of the whole run of adb09e8, on a loaded machine), its calibration and plan
+(about 4 minutes) and its longer piece (B, 59.2 CPU minutes at 10 ps in its development run of 2026-12-21) end
+near 128 minutes, and the faults run after the rows (7 minutes in the run of adb09e8). With no block benches at
+all the same corner would end near 38 + 4 + 60 = 102 minutes, and CI (with its 4 minutes of tests and the faults)
+near 113: the start and the longest piece alone are past the 90 minutes that leave room for the jitter bench, the
+drawn ring and the flow.
+
+**Tried: 20 ps again, with the sampler's degenerated latches** (a copy of commit 1b9642b's tree with the deck's
+step at 20 ps, `signoff sim` of the loop bench at fast with the block benches' parameters from the model bench of
+the whole run of 5b7cd48, 2026-12-21): both pieces stopped on 'Timestep too small' naming the bias block's xq1 (A
+at 246.85 ns, B at 362.03 ns), after 'singular matrix' warnings at an output buffer's node (xb0.ee1), as at d7d7f33. The MPD bench at 20 ps (a copy of the same tree,
+`signoff sim` at fast, 2026-12-21) stopped at 86.96 ns on a time step. The machine's trap notes ask for 50 steps a
+cycle where a run times a frequency (10 ps at 2.0 GHz), which every loop and MPD figure does: the step stays at
+10 ps.
+
+**What would fit.** Piece B holds the rows' 30 edges (ten before the step, the step's twenty) after 94 ns of start
+from the supply ramp; 394 ns at about 9 s of one core a simulated ns at fast is the floor at 10 ps. A start in a
+fraction of those 94 ns (the bias block, vbcs, the replica loop and the HBTs' heating settling from the ramp: a
+product change of the bias block, with the ring's bias rework) and a loop bench whose block measurements take no
+ring bench (the band of 2.0 GHz, K_int and K_prop from a short ring run) are the two levers; neither is made yet.
