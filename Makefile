@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test pytest signoff loop ring mpd bench benches behavioural loop-design loop-values plots readme clean logic-lint logic-params
+.PHONY: help setup test pytest signoff loop ring mpd jitter bench benches behavioural loop-design loop-values plots readme clean logic-lint logic-params
 
 help:  ## list the targets
 	@echo "opphase make targets:"
@@ -49,6 +49,9 @@ ring:  ## the ring's tuning bench at CORNER (default typ)
 
 mpd:  ## the multiphase phase detector's reading at CORNER
 	$(SIGNOFF) sim $(CONFIG) mpd --corner $(CORNER)
+
+jitter:  ## the jitter estimate at typical (the ring's ISF and the devices' .noise through the locked loop; half an hour)
+	$(SIGNOFF) sim $(CONFIG) jitter --corner typ
 
 bench:  ## one bench: make bench BENCH=pfd [CORNER=slow]
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
