@@ -67,17 +67,37 @@
 *   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (the doubled kicks check it) and large
 *   enough to time: at the ISF's peak it moves the crossings by 1.5 ps, against a fit's residual of 3 to 5 fs.
 *   kgap = 4 periods: a kick's disturbance of the amplitude dies within 2 periods. In a run with kicks 6 periods
-*   apart (at 2.5 ps, typical, 2026-12-21) the crossings one period after a kick lay 30 to 40 fs off their line
+*   apart (the PWL route's steps, typical, 2026-12-21) the crossings one period after a kick lay 30 to 40 fs off their line
 *   of the periods 2 to 5 (of a shift of 0.5 to 1 ps) and within about 10 fs of it from 2 periods on; the rising
 *   and falling crossings of p1 and p6 stayed apart by up to 30 fs for 5 periods and more (a slow change of the
 *   levels, through the replica loop), which their pairs cancel (the mean of a pair agreed within 5 fs between
 *   the series). model/isf.py skips 2 periods after each kick's start and fits the 2 periods left on each side
 *   with its eight crossing series (32 crossings a kick, one slope); skipping 1.5 periods moves the mean square
-*   of h by 1.5% (the run below).
+*   of h by 1.7% (the run below).
 * Prints (name = number): each search window as it goes (search_window, search_vint_v, search_hz), search_reached,
 *   f_op_hz, v2g_v, ictl_a, kint_hz_per_v, kictl_hz_per_a, kprop_hz_per_v, ksw_hz_per_v, f_nominal_hz, f_kick_hz,
 *   qkick_c, qkick_meas_c, nkick, nlin, kgap, op_drift_hz; the simulator's CPU time so far at each window's end.
-* FIGURES
+* Figures (signoff sim of this deck at commit 5d6e30f, typical, 2026-12-21, schematic; 3 of its runs and 1 to 2
+*   others on the machine's 8 cores): the search's 2 windows (0.6 V: 1.97649 GHz; 0.62976 V: 2.000373 GHz);
+*   f_op_hz 2.000373e9 at v2g_v 0.62976, ictl_a 75.07e-6; kint_hz_per_v 800.8e6 (the ring bench: 790.6e6 at
+*   0.6287 V), kictl_hz_per_a 2.476e13 (24.8 MHz/uA), kprop_hz_per_v 273.0e6 (the ring bench: 262.6e6),
+*   ksw_hz_per_v 4.050e9 (+10 mV of vrefsw, 2.8% less swing, runs the ring 2.0% faster); f_nominal_hz 2.000267e9
+*   (op_drift_hz -107e3 over the gains), f_kick_hz 2.004651e9 (+0.22% at 2.5 ps); qkick_meas_c 0.72e-15. The ISF
+*   (model/isf.py, skip 2): h from +2.15e13 rad/C (phase 0.98, p1 rising) to -2.55e13 (0.48, p1 falling), each
+*   fit's residual 3.2 to 5.3 fs rms; <h> 7.83e11 rad/C, <h^2> 1.382e26 (rad/C)^2 (rms 1.18e13: Gamma_rms 0.42
+*   with a charge swing of 36 fC), <h_d> 0, <h_d^2> 5.456e26 (3.95 <h^2>: h is close to h(tau + 1/2) = -h(tau)).
+*   Linearity: the same run with qkick 0.36e-15 and 1.44e-15 (copies of this deck, otherwise alike) read
+*   <h^2> 1.393e26 and 1.383e26, <h_d^2> 5.505e26 and 5.456e26, <h> 7.32e11 and 7.71e11; each kick's h
+*   against the nominal run's spline at its phase: 1.44 fC within 3% at 19 of the 24 kicks, 5 to 7% at the
+*   others (phases 0.02, 0.11, 0.15, where h is small or steep, 0.51 on the falling crossing, 0.59); 0.36 fC
+*   within 3% at 17, 5 to 9% at six more and 23% at 0.56, where h is 0.9e12 rad/C. Skipping
+*   1.5 periods instead of 2 read <h^2> 1.406e26 (+1.7%). The spline's sampling: linear interpolation through the
+*   same 24 points gives a mean square 3.4% lower, and either half of the points (12) gives 12% lower or higher.
+* Run time (the run above): 1,559 s of the simulator's CPU for the transient (rusage), 26.4 minutes of CPU for the
+*   whole signoff sim (1,578 s user, 9 s system), 26.4 minutes of wall time; the 10 ps part (0 to 189.3 ns) 829
+*   s (4.4 s/ns), the 2.5 ps part (189.3 to 243.6 ns: the last nominal window 52 s, the 24 kicks 678 s) 730 s
+*   (13.4 s/ns). At the rates of the costs above (4.0 and 10.1 s/ns, fewer runs on the machine) the same
+*   timeline takes about 1,320 s (22 minutes).
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)

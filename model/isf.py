@@ -33,7 +33,7 @@ Over the cycle h(tau) is the periodic cubic spline through the points (tau_k, h_
 A current into p1 and out of p6 (a differential source across the pair; p6 is p1's complement, half a period
 later, so a charge into p6 at tau acts as one into p1 at tau + 1/2) sees the differential ISF
     h_d(tau) = h(tau) - h(tau + 1/2),
-with <h_d> and <h_d^2> over the cycle as above (<h_d> is zero for any h up to the spline's error). The
+with <h_d> and <h_d^2> over the cycle as above (<h_d> is zero for any periodic h, up to rounding). The
 integrals are exact for the spline (Gauss-Legendre on each piece between knots).
 """
 
