@@ -42,8 +42,8 @@
 *      c_(k+1) = c_k + kgap (one more when the next phase is the smaller). The ring ends kgap periods after the
 *      last kick's start.
 * Time step. method=trap. Parts a to c at a largest step of 10 ps (50 a period, the ring bench's and the loop
-*   bench's step, known-traps); the last nominal window and the kick section at 2.5 ps (200 a period, for
-*   jitter). ngspice's tran takes one TMAX for the whole run and no command changes it while the run is stopped,
+*   bench's step; "Known traps", its ngspice section: 50 steps a cycle for frequency, 200 for jitter); the last
+*   nominal window and the kick section at 2.5 ps (200 a period). ngspice's tran takes one TMAX for the whole run and no command changes it while the run is stopped,
 *   so the deck runs tran at 10 ps and bounds the step with a bench element: step_bound (benches/step_bound.va,
 *   compiled into the run folder by openvaf at the start), a 1 mS conductance on a node of its own, driven by
 *   the source Vbs, nothing of the IP; while Vbs is 1 V it asks for a step of at most 2.5 ps ($bound_step), a
