@@ -43,18 +43,18 @@
 *      last kick's start.
 * Time step. method=trap. Parts a to c at a largest step of 10 ps (50 a period, the ring bench's and the loop
 *   bench's step; "Known traps", its ngspice section: 50 steps a cycle for frequency, 200 for jitter); the last
-*   nominal window and the kick section at 2.5 ps (200 a period). ngspice's tran takes one TMAX for the whole run and no command changes it while the run is stopped,
-*   so the deck runs tran at 10 ps and bounds the step with a bench element: step_bound (benches/step_bound.va,
-*   compiled into the run folder by openvaf at the start), a 1 mS conductance on a node of its own, driven by
-*   the source Vbs, nothing of the IP; while Vbs is 1 V it asks for a step of at most 2.5 ps ($bound_step), a
-*   truncation-error bound: the steps are a uniform 2.5 ps, trap's order is kept. The other route, a source on
-*   a resistor with PWL corners every 2.5 ps, makes each corner a breakpoint, after which ngspice cuts the step
-*   to a tenth of the smaller of the step before and the gap to the next, at order 1: 4.4 time points every
-*   2.5 ps. On this circuit at typical from the same state at 60 to 85 ns (2026-12-21, schematic, 4 to 5 runs on
-*   the machine's 8 cores): 10 ps 4.0 s of CPU a simulated ns (101 time points a ns), step_bound at 2.5 ps
-*   10.1 s/ns (400 points a ns), a TMAX of 2.5 ps for the whole run 10.9 to 11.6 s/ns, the PWL corners 47 s/ns
-*   (1,780 points a ns). The 2.5 ps step runs the ring 0.22% faster than 10 ps (f_kick_hz against
-*   f_nominal_hz); the search and the gains are at 10 ps, as the loop bench runs the ring.
+*   nominal window and the kick section at 2.5 ps (200 a period). ngspice's tran takes one TMAX for the whole run
+*   and no command changes it while the run is stopped, so the deck runs tran at 10 ps and bounds the step with a
+*   bench element: step_bound (benches/step_bound.va, compiled into the run folder by openvaf at the start), a 1 mS
+*   conductance on a node of its own, driven by the source Vbs, nothing of the IP; while Vbs is 1 V it asks for a
+*   step of at most 2.5 ps ($bound_step), a truncation-error bound: the steps are a uniform 2.5 ps, trap's order is
+*   kept. The other route, a source on a resistor with PWL corners every 2.5 ps, makes each corner a breakpoint,
+*   after which ngspice cuts the step to a tenth of the smaller of the step before and the gap to the next, at
+*   order 1: 4.4 time points every 2.5 ps. On this circuit at typical from the same state at 60 to 85 ns
+*   (2026-12-21, schematic, 4 to 5 runs on the machine's 8 cores): 10 ps 4.0 s of CPU a simulated ns (101 time
+*   points a ns), step_bound at 2.5 ps 10.1 s/ns (400 points a ns), a TMAX of 2.5 ps for the whole run 10.9 to 11.6
+*   s/ns, the PWL corners 47 s/ns (1,780 points a ns). The 2.5 ps step runs the ring 0.22% faster than 10 ps
+*   (f_kick_hz against f_nominal_hz); the search and the gains are at 10 ps, as the loop bench runs the ring.
 * Kicks. Each is a trapezoid current into p1 (single ended), 2 ps up, 2 ps flat, 2 ps down: its charge is the
 *   current times 4 ps, symmetric about 3 ps after its start (model/isf.py's PULSE_CENTRE), short against the
 *   stage delay of 50 ps. A VCCS (Gk, 1 mS) from a bench PWL (Vk on a 1 kOhm node of its own) gives the current;
@@ -64,16 +64,16 @@
 *   none: a toy run), so Vk starts as a 2 ns PWL repeated (r=0), a breakpoint every 2 ns (0.8% more time points
 *   at 10 ps), and reads the kicks' corners within 2 ns of the alter.
 *   qkick = 0.72 fC: 2% of the phase's charge swing (about 100 fF with band 4's 44.6 fF and the loads, times the
-*   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (the doubled kicks check it) and large
+*   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (checked at 0.36 and 1.44 fC, below) and large
 *   enough to time: at the ISF's peak it moves the crossings by 1.5 ps, against a fit's residual of 3 to 5 fs.
 *   kgap = 4 periods: a kick's disturbance of the amplitude dies within 2 periods. In a run with kicks 6 periods
-*   apart (the PWL route's steps, typical, 2026-12-21) the crossings one period after a kick lay 30 to 40 fs off their line
-*   of the periods 2 to 5 (of a shift of 0.5 to 1 ps) and within about 10 fs of it from 2 periods on; the rising
-*   and falling crossings of p1 and p6 stayed apart by up to 30 fs for 5 periods and more (a slow change of the
-*   levels, through the replica loop), which their pairs cancel (the mean of a pair agreed within 5 fs between
-*   the series). model/isf.py skips 2 periods after each kick's start and fits the 2 periods left on each side
-*   with its eight crossing series (32 crossings a kick, one slope); skipping 1.5 periods moves the mean square
-*   of h by 1.7% (the run below).
+*   apart (the PWL route's steps, typical, 2026-12-21) the crossings one period after a kick lay 30 to 40 fs off
+*   their line of the periods 2 to 5 (of a shift of 0.5 to 1 ps) and within about 10 fs of it from 2 periods on;
+*   the rising and falling crossings of p1 and p6 stayed apart by up to 30 fs for 5 periods and more (a slow change
+*   of the levels, its cause not traced), which their pairs cancel (the mean of a pair agreed within 5 fs
+*   between the series). model/isf.py skips 2 periods after each kick's start and fits the 2 periods left on each
+*   side with its eight crossing series (32 crossings a kick, one slope); skipping 1.5 periods moves the mean
+*   square of h by 1.7% (the run below).
 * Prints (name = number): each search window as it goes (search_window, search_vint_v, search_hz), search_reached,
 *   f_op_hz, v2g_v, ictl_a, kint_hz_per_v, kictl_hz_per_a, kprop_hz_per_v, ksw_hz_per_v, f_nominal_hz, f_kick_hz,
 *   qkick_c, qkick_meas_c, nkick, nlin, kgap, op_drift_hz; the simulator's CPU time so far at each window's end.
