@@ -1,5 +1,5 @@
-"""benches/jitter_ring.sp's control on a stand-in DUT (tests/cases/jitter_ring_mock): the search, the gains' arithmetic,
-the step bound, the kicks' placement and charge, and the files model/isf.py reads.
+"""benches/jitter_ring.sp's control on a stand-in DUT (tests/cases/jitter_ring_mock): the search, the gains'
+arithmetic, the step bound, the kicks' placement and charge, and the files model/isf.py reads.
 
 The deck runs whole (ngspice, openvaf for its step bound) with its DUT and loads replaced by ten behavioural stages
 whose speed follows vint + 0.3 (vprop - vcm) + 0.5 (the ring's vrefsw less the bias block's), and an ictl that is
