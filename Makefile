@@ -10,6 +10,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/opphase.toml
 CORNER ?= typ
+# the words that name a run, for the README tables that make readme renders from it
+RUN ?= the last signoff run in build/signoff/opphase
 # the pumps' currents at the nominal trim, from the pump bench at typ (uA)
 I_INT ?= 21.2
 I_PROP ?= 48.2
@@ -75,8 +77,9 @@ plots:  ## copy the ring's tuning curves and draw the model's cold start from th
 	$(PYTHON) docs/collect_plots.py
 	$(PYTHON) docs/plot_coldstart.py build/signoff/opphase/spec/model/typ
 
-readme:  ## render README's results table from the last signoff run's spec/values.csv
+readme:  ## render README's results table and jitter table from the last signoff run (RUN="its words" for the jitter table)
 	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md
+	$(PYTHON) docs/render_jitter.py build/signoff/opphase README.md --run "$(RUN)"
 
 logic-lint:  ## the logic through Verilator -Wall and Yosys read_slang + synth (no latch); prints the cell count
 	verilator --lint-only -Wall --top-module opphase_ctrl logic/opphase_ctrl.sv logic/opphase_mpd_decode.sv

@@ -13,9 +13,10 @@ the loop model (parameterised at each corner from the block benches) are built. 
 pump, model and logic rows at every corner and the MPD row at typical and slow (results below). The transistor
 loop with the logic acting runs as its own bench (`make loop`), in two pieces, and met every loop row at the three
 corners in its development runs (`docs/loop-bench.md`), but is not in the sign-off run yet: signoff starts its
-corners after the other benches' nine runs, and its fast corner would end past CI's 120 minutes. Not built yet:
-the jitter estimate, the drawn ring and its mismatch run, the logic's OpenROAD flow, the noise budget, the host
-code and the datasheet. Every open item is in `signoff/pending`, printed by every CI run.
+corners after the other benches' nine runs, and its fast corner would end past CI's 120 minutes. The jitter
+estimate (`docs/jitter.md`) is built and puts today's design at about 22 ps against the row's 5, most of it the
+ring's swing reference. Not built yet: the drawn ring and its mismatch run, the logic's OpenROAD flow, the jitter
+FoM, the host code and the datasheet. Every open item is in `signoff/pending`, printed by every CI run.
 
 ## Block diagram
 
@@ -38,8 +39,8 @@ bias: bandgap-referred currents, CML tail bias vbcs, vcm; its 16-tap ladder forc
 | `blocks/` | one SPICE subcircuit a block (its header: ports, topology, the reason for each size, its figures with their run); `opphase.sp` is the analog top |
 | `benches/` | one ngspice deck a bench, named by what it measures, with its post script where it has one |
 | `logic/` | `opphase_ctrl` and its MPD decoder (SystemVerilog); `docs/logic.md` |
-| `model/` | the loop model (Verilog-A ring, pumps and filter, XSPICE digital, the logic through d_cosim) and the loop's design equations; `docs/model.md` |
-| `sim/` | the command benches' scripts: the model bench, the logic bench, the loop bench |
+| `model/` | the loop model (Verilog-A ring, pumps and filter, XSPICE digital, the logic through d_cosim) and the loop's design equations; the jitter estimate's ISF, noise sources and budget (`isf.py`, `noise_sources.py`, `jitter.py`); `docs/model.md`, `docs/jitter.md` |
+| `sim/` | the command benches' scripts: the model bench, the logic bench, the loop bench, the jitter bench |
 | `signoff/` | the sign-off configuration, the locked limits' copies, the open items (`pending`) |
 | `tests/` | the measurement code's tests (pytest), their cases, the planted faults |
 | `docs/` | the architecture page, the model and logic pages, the loop bench's record, design-failure notes, the scripts that draw the plots and this table |
@@ -143,6 +144,18 @@ record of this bench's runs at the three corners.
 
 ![loop bench, piece A](docs/img/loop_piece_a.png) ![loop bench, piece B](docs/img/loop_piece_b.png)
 
+## Jitter (estimate)
+
+The jitter bench (`make jitter`, `docs/jitter.md`) at the typical corner: the ring at 2.0 GHz loaded as in the top,
+its impulse sensitivity from charge kicks, the devices' `.noise` at the operating point, each source through the
+locked loop's transfer functions, 10 kHz to 50 MHz. An estimate from simulated sensitivities and device noise, not
+a simulated jitter.
+
+<!-- jitter:begin -->
+<!-- jitter:end -->
+
+![phase noise by source](docs/img/jitter_phase_noise.png)
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command installed on the machine (`signoff help`); the project needs it
@@ -182,7 +195,8 @@ Python packages: numpy, scipy, matplotlib, pytest (`requirements.txt`).
 ## What is open
 
 `signoff/pending` lists every row, part and find not met or not built, each with its runs and attempts. In short:
-the loop bench's time (out of the run: its corners start last and the fast one ends past CI's limit), the jitter
-estimate and the ring's bias for noise and breakdown, the ring's replica margin (its bench needs the ring split in
-two cells), the drawn ring and its phase spacing, the logic's flow, the noise budget, the host code, the datasheet,
+the loop bench's time (out of the run: its corners start last and the fast one ends past CI's limit; a faster
+start of the top from its supply ramp is the lever), the jitter (about 22 ps against 5: the swing reference, the
+ring's own devices and its tail mirror) and the ring's bias for noise and breakdown, the ring's replica margin (its bench needs the ring split in
+two cells), the drawn ring and its phase spacing, the logic's flow, the jitter FoM, the host code, the datasheet,
 two more faults, and CI's time.
