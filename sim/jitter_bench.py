@@ -180,16 +180,21 @@ def budget(m):
     return b, info
 
 
-def plot(path, b, title):
-    """Phase noise at 2.0 GHz by group (L = S_phi / 2, dBc/Hz) against offset, and the total."""
+TITLE = "opphase phase noise by source, 2.0 GHz, typical, schematic (an estimate)"
+
+
+def plot(path, f, groups, total, title=TITLE):
+    """Phase noise at 2.0 GHz by group (L = S_phi / 2, dBc/Hz) against offset, and the total: groups maps a group
+    to (its jitter in ps, its output timing density on f in s^2/Hz)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     w0 = 2 * math.pi * loop_design.N * loop_design.F_REF
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for group, (rj, dens) in b.by_group().items():
-        ax.semilogx(b.f, 10 * np.log10(dens * w0 ** 2 / 2), label=f"{group} ({rj:.2f} ps)")
-    ax.semilogx(b.f, 10 * np.log10(b.total() * w0 ** 2 / 2), "k", lw=2, label=f"total ({b.rj_ps():.2f} ps)")
+    for group, (rj, dens) in groups.items():
+        ax.semilogx(f, 10 * np.log10(np.maximum(dens, 1e-300) * w0 ** 2 / 2), label=f"{group} ({rj:.2f} ps)")
+    ax.semilogx(f, 10 * np.log10(total * w0 ** 2 / 2), "k", lw=2,
+                label=f"total ({jitter.rj_ps(f, total):.2f} ps)")
     ax.set_xlabel("offset from 2.0 GHz (Hz)")
     ax.set_ylabel("L(f), dBc/Hz (estimate)")
     ax.set_title(title, fontsize=9)
@@ -200,9 +205,33 @@ def plot(path, b, title):
     plt.close(fig)
 
 
+def replot(sources, path):
+    """The plot again from a run's jitter_sources.txt (its header names the groups, its columns f_hz, each
+    group's density and the total); raises ValueError on a garbled file."""
+    lines = Path(sources).read_text().splitlines()
+    if not lines or not lines[0].startswith("#") or "f_hz" not in lines[0]:
+        raise ValueError(f"{sources}: no header naming f_hz and the groups")
+    names = lines[0].split("f_hz", 1)[1].replace("tail mirror", "tail_mirror").split()
+    data = np.loadtxt(sources, ndmin=2)
+    if data.shape[1] != len(names) + 1 or names[-1] != "total" or len(data) < 10:
+        raise ValueError(f"{sources}: its columns are not f_hz, the groups and the total")
+    f = data[:, 0]
+    groups = {n.replace("_", " "): (jitter.rj_ps(f, data[:, k + 1]), data[:, k + 1]) for k, n in enumerate(names[:-1])}
+    plot(path, f, groups, data[:, -1])
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.parse_args(argv)
+    ap.add_argument("--plot", nargs=2, metavar=("SOURCES", "PNG"),
+                    help="draw the plot again from a run's jitter_sources.txt, and run nothing")
+    args = ap.parse_args(argv)
+    if args.plot:
+        try:
+            replot(*args.plot)
+        except (ValueError, OSError) as error:
+            print(f"jitter: {error}", file=sys.stderr)
+            return 1
+        return 0
     t0 = time.monotonic()
 
     def log(msg):
@@ -250,10 +279,9 @@ def main(argv=None):
     rows = np.column_stack([b.f] + [d for _, d in groups.values()] + [b.total()])
     np.savetxt(folder / "jitter_sources.txt", rows,
                header="the output's timing density (s^2/Hz), an estimate, by group: f_hz "
-                      + " ".join(groups) + " total")
+                      + " ".join(g.replace(" ", "_") for g in groups) + " total")
     try:
-        plot(folder / "phase_noise.png", b, "opphase phase noise by source at 2.0 GHz, typical, schematic "
-                                            "(estimate: .noise and the ring's ISF)")
+        plot(folder / "phase_noise.png", b.f, groups, b.total())
     except (ImportError, OSError) as error:
         print(f"jitter: the plot: {error}", file=sys.stderr)
         return 1

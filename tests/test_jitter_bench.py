@@ -69,3 +69,16 @@ def test_a_missing_run_file_fails(tmp_path):
     (tmp_path / "noise" / "stage_noise.txt").unlink()
     with pytest.raises(WaveError, match="stage_noise.txt"):
         jitter_bench.budget(m)
+
+
+def test_the_plot_is_drawn_again_from_a_runs_sources_and_a_garbled_file_fails(tmp_path):
+    import numpy as np
+    f = np.logspace(4, np.log10(50e6), 50)
+    rows = np.column_stack([f, 1e-30 / f, 2e-30 / f, 3e-30 / f])
+    src = tmp_path / "jitter_sources.txt"
+    np.savetxt(src, rows, header="densities by group: f_hz ring tail mirror total")
+    assert jitter_bench.main(["--plot", str(src), str(tmp_path / "p.png")]) == 0
+    assert (tmp_path / "p.png").stat().st_size > 1000
+    np.savetxt(src, rows[:, :3], header="densities by group: f_hz ring tail mirror total")
+    assert jitter_bench.main(["--plot", str(src), str(tmp_path / "q.png")]) == 1
+    assert not (tmp_path / "q.png").exists()

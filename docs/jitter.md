@@ -33,9 +33,9 @@ proportional path is off.
 
 ## Today's design (baseline)
 
-`signoff sim signoff/opphase.toml jitter --corner typ` on the tree of commit 64c1e98 with the jitter bench
-(2026-12-21, schematic, 26.6 minutes of wall time, 29 of CPU; the ring deck 1,554 s of it): **22.37 ps**, an
-estimate, against the row's 5. The operating point: 2.0004 GHz at vint 0.6298 V in band 4, ictl 75.08 uA, pc 9
+The whole run of commit e46b08e (`.ci/run` in a clean clone, 2026-12-21, typical, schematic; the bench 30.9
+minutes of wall time and 33.1 of CPU, the ring deck 1,762 s of it), and the same figures in a `signoff sim` run of
+the bench the same day (26.6 minutes alone): **22.37 ps**, an estimate, against the row's 5. The operating point: 2.0004 GHz at vint 0.6298 V in band 4, ictl 75.08 uA, pc 9
 (the trim's rule from K_int), K_int 800.8 MHz/V, K_prop 273.0 MHz/V, I_int 19.97 uA, I_prop 52.01 uA, the
 loop's bandwidth 1.90 MHz; K_ictl 24.76 GHz/mA, K_sw 4.05 GHz/V; the ISF's rms 1.18e13 rad/C (0.42 of a 36 fC
 charge swing), its mean 7.8e11 rad/C; stage 1's own white noise 9.9 pA/rtHz (differential); the pumps conduct
