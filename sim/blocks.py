@@ -50,9 +50,9 @@ def environment():
 def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600, params=None):
     """Run one bench deck in folder; returns (its `name = number` figures, its output text, wall seconds of the
     run). params ({name: number}) become `.param` lines just before the deck's first `.control` line (or its
-    `.end`), after the deck's own: ngspice takes a parameter's last definition, so they set the deck's values. $ROOT in
-    the deck is written out as the project's root, as signoff does for a deck bench. The simulator's CPU seconds (user and system, from the kernel's accounting of the child) go into
-    folder/cpu.txt beside its log. timeout stops a simulator that hangs: three hours, far past any block bench's
+    `.end`), after the deck's own: ngspice takes a parameter's last definition, so they set the deck's values.
+    $ROOT in the deck is written out as the project's root, as signoff does for a deck bench. The simulator's CPU
+    seconds (user and system, from the kernel's accounting of the child) go into folder/cpu.txt beside its log. timeout stops a simulator that hangs: three hours, far past any block bench's
     run (the ring bench's, the longest, takes 17 to 40 minutes), so that a loaded machine never reaches it; the
     command's own `minutes` in signoff's configuration is the bound that gates."""
     deck, folder = Path(deck), Path(folder)
