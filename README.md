@@ -94,8 +94,8 @@ The table is from the whole run of commit e46b08e (`.ci/run` in a clean clone wi
 2026-12-21 13:23 to 14:41 UTC): 77.9 minutes, exit 0, SIGNOFF OPEN, pytest 561 passed, the spec check 13 of 27
 items, both faults caught, every miss in `signoff/pending`. The MPD row has its figure at every corner for the
 first time (the sampler's degenerated latches); the jitter row has its first figure, 22.37 ps against 5. The
-commits after e46b08e change the README, `docs/`, `signoff/pending`'s text, the Makefile's readme target, a test's
-docstring and the jitter bench's plot (its title, and a `--plot` that draws it again from a run's
+commits after e46b08e change the README, `docs/`, `signoff/pending`'s text, the Makefile's readme target, two
+docstrings and the jitter bench's plot (its title, and a `--plot` that draws it again from a run's
 `jitter_sources.txt`: the plot below was drawn so from this run's).
 
 ## Benches, their time and their share of CI
