@@ -86,6 +86,18 @@ def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600, params=Non
     return _figures(deck, folder, out, stdout, want), out, seconds
 
 
+def cpu_seconds(run):
+    """The CPU seconds that run_bench recorded for the block bench run in folder run (its cpu.txt); raises
+    BlockError when the file or its figure is missing."""
+    path = Path(run) / "cpu.txt"
+    if not path.is_file():
+        raise BlockError(f"{run}: no cpu.txt")
+    figs = mparams.figures(path.read_text())
+    if "cpu_s" not in figs:
+        raise BlockError(f"{run}: cpu.txt has no cpu_s")
+    return figs["cpu_s"]
+
+
 def run_child(cmd, folder, env, timeout, log=None):
     """Run cmd in folder; returns (exit code, stdout, stderr, CPU seconds of the child), the code None when it ran
     past timeout (it is then killed). The CPU time (user and system) is the kernel's for that child alone, taken

@@ -80,8 +80,7 @@ def trim_pc(k_int, vdd):
 
 def run(deck, folder, header, cells, want, params=None, log=print):
     figs, _, sec = blocks.run_bench(ROOT / deck, folder, header, cells, want, params=params)
-    cpu = mparams.figures((Path(folder) / "cpu.txt").read_text()).get("cpu_s", float("nan"))
-    log(f"{Path(deck).name}: {sec:.0f} s wall, {cpu:.0f} s CPU")
+    log(f"{Path(deck).name}: {sec:.0f} s wall, {blocks.cpu_seconds(folder):.0f} s CPU")
     return figs
 
 

@@ -82,7 +82,7 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     def one(item):
         name, deck, want = item
         figs, _, sec = blocks.run_bench(deck, b / name, header, cells, want)
-        log(f"block bench {name}: {sec:.0f} s wall, {cpu_seconds(b / name):.0f} s CPU")
+        log(f"block bench {name}: {sec:.0f} s wall, {blocks.cpu_seconds(b / name):.0f} s CPU")
         return name, figs
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -98,14 +98,6 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     p.update(mparams.divider_params(chain.delays(b / "divchain" / "divchain.txt", vlog)))
     log(f"block benches: {time.monotonic() - start:.0f} s in all")
     return p, figs
-
-
-def cpu_seconds(run):
-    """The CPU seconds that sim/blocks.py recorded for the block bench run in folder run."""
-    figs = mparams.figures((Path(run) / "cpu.txt").read_text())
-    if "cpu_s" not in figs:
-        raise blocks.BlockError(f"{run}: cpu.txt has no cpu_s")
-    return figs["cpu_s"]
 
 
 def ring_post_module():

@@ -124,3 +124,15 @@ def test_a_child_with_a_log_writes_both_streams_there_in_their_order(tmp_path):
     assert code == 0 and err == "" and cpu >= 0
     assert (tmp_path / "run.log").read_text().split() == ["one", "two", "three"] == out.split()
     assert not (tmp_path / ".stderr").exists() and not (tmp_path / ".stdout").exists()
+
+
+def test_a_runs_cpu_time_is_read_back_and_a_missing_record_fails(tmp_path, monkeypatch):
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    blocks.run_bench(deck, tmp_path / "one", header, cells, ["vout_v"])
+    assert blocks.cpu_seconds(tmp_path / "one") >= 0
+    (tmp_path / "two").mkdir()
+    with pytest.raises(blocks.BlockError, match="no cpu.txt"):
+        blocks.cpu_seconds(tmp_path / "two")
+    (tmp_path / "two" / "cpu.txt").write_text("wall_s = 3\n")
+    with pytest.raises(blocks.BlockError, match="no cpu_s"):
+        blocks.cpu_seconds(tmp_path / "two")
