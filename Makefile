@@ -12,9 +12,6 @@ CONFIG := signoff/opphase.toml
 CORNER ?= typ
 # the words that name a run, for the README tables that make readme renders from it
 RUN ?= the last signoff run in build/signoff/opphase
-# the pumps' currents at the nominal trim, from the pump bench at typ (uA)
-I_INT ?= 21.2
-I_PROP ?= 48.2
 export MPLCONFIGDIR ?= /tmp/opphase-mpl
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -65,11 +62,14 @@ benches:  ## every block bench at CORNER (they are not rows, so signoff run leav
 behavioural:  ## the loop's behavioural phase-domain deck (bandwidth, peaking, step response)
 	cd benches && ngspice -b loop_behavioural.sp | grep -E '^[a-z_0-9]+ = '
 
+# loop-design and loop-values take the ring's gains (K_INT, K_PROP, MHz/V) and the pumps' currents (I_INT, I_PROP,
+# uA) of one run; loop-design without I_INT and I_PROP takes the design's 20 and 48 uA (model/loop_design.py)
 loop-design:  ## print the loop's values from the ring's measured gains: make loop-design K_INT=.. K_PROP=.. (MHz/V)
-	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP)
+	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) $(if $(I_INT),--i-int $(I_INT)) $(if $(I_PROP),--i-prop $(I_PROP))
 
-loop-values:  ## write benches/loop_values.inc: make loop-values K_INT=.. K_PROP=.. SOURCE="the gains' run" (generated)
-	@[ -n "$(SOURCE)" ] || { echo "loop-values: give SOURCE, the run that measured the gains"; exit 2; }
+loop-values:  ## write benches/loop_values.inc: make loop-values K_INT=.. K_PROP=.. I_INT=.. I_PROP=.. SOURCE="their run"
+	@[ -n "$(SOURCE)" ] || { echo "loop-values: give SOURCE, the run that measured the gains and currents"; exit 2; }
+	@[ -n "$(K_INT)" ] && [ -n "$(K_PROP)" ] && [ -n "$(I_INT)" ] && [ -n "$(I_PROP)" ] || { echo "loop-values: give K_INT, K_PROP, I_INT and I_PROP from that run"; exit 2; }
 	$(PYTHON) -m model.loop_design --k-int $(K_INT) --k-prop $(K_PROP) --i-int $(I_INT) --i-prop $(I_PROP) --spice --source "$(SOURCE)" > benches/loop_values.inc.new
 	mv benches/loop_values.inc.new benches/loop_values.inc
 

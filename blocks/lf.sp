@@ -7,9 +7,14 @@
 * Bias pins: none.
 *
 * Values (subcircuit parameters, so the loop can be resized in one place; the instance sizes follow). The
-*   defaults are the loop's design values of benches/loop_values.inc, printed by model/loop_design.py from
-*   the ring bench's gains (K_int 880 MHz/V, K_prop 305 MHz/V) and the pump bench's currents (21.2 uA,
-*   48.2 uA): 2 MHz bandwidth, 0.97 dB peaking with the ripple pole.
+*   defaults are model/loop_design.py's values (2 MHz bandwidth, 0.97 dB peaking with the ripple pole) for
+*   the gains and currents of the first-cut blocks in benches/loop_values.inc of commit af3efeb (2026-12-19:
+*   K_int 880 MHz/V, K_prop 305 MHz/V, 21.2 and 48.2 uA; that file names no run of them). The loop's gains
+*   and currents of the whole run of e46b08e (the jitter bench at typ, 2026-12-21, schematic: K_int 800.8,
+*   K_prop 273.0 MHz/V, 19.97 and 52.01 uA at pc 9), which benches/loop_values.inc now holds, give these
+*   values 1.897 MHz of bandwidth and 0.90 dB of peaking at that pc (model/loop_design.py's response, the
+*   model; the jitter bench printed 1.90 MHz); 2.0 MHz exactly would take C_int 59.7 pF, rp 12.63 kOhm and
+*   C_p 1.47 pF, and the bandwidth trim (pc) is what moves the loop's bandwidth at a corner.
 *   cint = 69.6 pF  C_int, cap_cmim from vint to vss, four in parallel, each w = l = 107.7u (17.4 pF:
 *                 1.5 fF/um^2 of area plus 0.04 fF/um of edge). 46400 um^2 of MIM in all.
 *   rp   = 12.2 kOhm  rppd from vprop to vcm, w = 1u, l = 47.15u. Body (bn) to vss.
