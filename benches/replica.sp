@@ -33,12 +33,16 @@
 *   replica's gate held, the amplifier and the ring core form a loop of their own (through the tails' base
 *   current into ictl, the replica tail's base), an open-loop pole in the right half plane; the closed loop is
 *   stable and the margins are read against -1 as usual (the note "Ring: the replica loop's margins").
-* Run time on one thread (2026-12-20, a loaded machine, wall): 16.9 min at slow, 22.3 min at typical, 23.5 min at
-*   fast, nearly all of it the start's transient with the phases' loads (60 ns); the loop-gain runs take
-*   about 30 s.
-* Figures (this bench, 2026-12-20, schematic; typical / slow / fast): replica_pm_deg 48.6 / 62.0 / 38.9,
-*   replica_gm_db 15.4 / 18.6 / 13.0, replica_ugf_mhz 155.7 / 96.0 / 215.5, replica_dc_gain_db 42.6 / 47.7 /
-*   38.8, vpg_swing_mv 1.29 / 0.28 / 0.79, vpg_settle_ns 41.7 / 51.9 / 36.5, ring_start_ns 41.8 / 52.0 / 36.4.
+* The figures below are not of this deck: it can't run on the committed ring, and it has not run since the four
+*   dummy dividers became div_dummy (commit ee0705a, 2026-12-21). Its runs (2026-12-20, schematic, each corner,
+*   four whole cml_div2 as the dummy dividers' loads): the bench as committed in a1b4e40, on the ring of commit
+*   ffb7e67 split in two in a copy that is not in the project: run time on one thread (a loaded machine, wall) 16.9
+*   min at slow, 22.3 min at typical, 23.5 min at fast, nearly all of it the start's transient with the phases'
+*   loads (60 ns), the loop-gain runs about 30 s; typical / slow / fast: replica_pm_deg 48.6 / 62.0 / 38.9,
+*   replica_gm_db 15.4 / 18.6 / 13.0, replica_ugf_mhz 155.7 / 96.0 / 215.5, replica_dc_gain_db 42.6 / 47.7 / 38.8,
+*   vpg_swing_mv 1.29 / 0.28 / 0.79, vpg_settle_ns 41.7 / 51.9 / 36.5, ring_start_ns 41.8 / 52.0 / 36.4. The bench
+*   of commit 6f3171b, on that commit's ring (two cells, npn13G2v tails, Cc 12u; reverted in 57614bb):
+*   replica_pm_deg 72.3 / 79.6 / 65.6.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2, div_dummy); ring_core and ring_replica come with the ring's cell
