@@ -2,8 +2,9 @@
 * tunes the frequency, three switched-capacitor band bits set its range
 *
 * Ports: ictl | b0 b1 b2 | p0 .. p9 | vrefsw ib_ring | vdd25 vss
-*   ictl     : current into the tail-mirror diode, the sum of v2i_int's and v2i_prop's (about 65 uA at vint
-*              0.6 V, vprop = vcm, typical, in the ring bench); the node is the diode's base-collector
+*   ictl     : current into the tail-mirror diode, the sum of v2i_int's and v2i_prop's (74.13 uA at vint
+*              0.6 V, vprop = vcm, typical, band 4, with the top's load on vbcs; the operating point below);
+*              the node is the diode's base-collector
 *   b0 b1 b2 : band bits, 1.2 V CMOS; code = 4*b2 + 2*b1 + b0, code 0 the fastest band, code 7 the slowest
 *   p0 .. p9 : the phases, CML, high level at vdd25 (the load's drop is the swing), p(k+1) lagging pk by a
 *              tenth of a period and p(k+5) the complement of pk; each pair drives what the top wires to it
@@ -27,12 +28,18 @@
 *     whose gate is its band bit: a bit high adds its capacitor to all ten phases. Each capacitor's bottom
 *     plate (the switch's drain) also has an rhigh to vss, which holds it at 0 V while the switch is off.
 *
+* The operating point that the currents and power here come from: benches/jitter_noise.sp's (the bias block,
+*   both V-to-Is and this ring in band 4 at vint 0.6 V, vprop = vcm, the top's vbcs load; the ring at its
+*   balanced DC point), `signoff sim` of a command that runs that deck through sim/blocks.py, and an .op of a
+*   copy of its run deck with a 0 V meter in each tail's emitter resistor and in the ring's vdd25 (ngspice,
+*   1.5 s of CPU); the blocks and deck of commit 0bbd6f7, typical, 2026-12-21, schematic.
 * Sizes.
-*   Tails: Nx=7 with rppd w=7u l=7.42u (0.29 kOhm), seven units: 7 x ictl, 452 uA at typical at vint 0.6 V.
+*   Tails: Nx=7 with rppd w=7u l=7.42u (0.29 kOhm), seven units: about 7 x ictl, 497.8 uA (6.71 x ictl) at
+*   typical at vint 0.6 V.
 *     Seven units put 2.0 GHz in band 4 at vint 0.63 V at typical with the top's loads (the ring bench);
 *     each unit more or less moves the frequency by about 13 to 15% (trials at vint 0.6 V, band 4, with
-*     5 fF of wire a phase). The emitter rppd (0.13 V at 452 uA) sets the mirror ratio and lowers the tails'
-*     noise.
+*     5 fF of wire a phase). The emitter rppd (0.142 V at 497.8 uA) sets the mirror ratio and lowers the
+*     tails' noise.
 *   Diode XQd Nx=1, rppd w=1u l=7.42u (2.0 kOhm), the unit of the mirror.
 *   Switching pairs Nx=1: the least junction capacitance on the phases; at 0.45 mA an Nx=1 npn13G2 runs at
 *     an fT of about 280 GHz (typical, an ac run of the kit's model at Vce = 1 V).
@@ -81,9 +88,10 @@
 *     this schematic's speed; the lowest band starts at 1.069, 1.361 and 1.701 GHz. 2.0 GHz lies in band 2 at
 *     slow, band 4 at typical and band 7 at fast, at vint 0.659, 0.629 and 0.697 V.
 *   Junctions: as/ad/ps/pd from the kit's layout rule (ng=1: w*0.34u; ng=2, 4, 8 by the even-ng rule).
-* Power: from vdd25, five tails (2.26 mA), the replica (0.13 mA) and the amplifier (0.52 mA): 2.9 mA and
-*   7.3 mW at typical at vint 0.6 V; ictl itself is the V-to-Is'. The ring bench's power_mw (ring and both
-*   V-to-Is, at 2.0 GHz; the runs above) is 8.608 mW at typical, 7.165 mW at slow and 10.57 mW at fast.
+* Power: from vdd25, five tails (2.489 mA), the replica's tail (0.143 mA) and the amplifier with ib_ring's
+*   diode (0.522 mA): 3.154 mA and 7.885 mW at typical at vint 0.6 V (the operating point above); ictl itself
+*   is the V-to-Is'. The ring bench's power_mw (ring and both V-to-Is, at 2.0 GHz; the runs above) is 8.608 mW
+*   at typical, 7.165 mW at slow and 10.57 mW at fast.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): each phase 20 fF: about 150 um of route to the
 *   buffers, samplers and dividers it drives (15 fF) and 50 um inside the ring, stage to stage and to the
 *   band capacitors (5 fF); vpg 200 um along the ten loads (20 fF); ictl 200 um, the tails' base line and

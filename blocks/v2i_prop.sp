@@ -39,12 +39,10 @@
 *   K_prop / K_int = gprop / gint, the ratio of two transconductances each set by an rppd (XRg here, XRs and
 *   the 1/4 mirror in v2i_int): 0.346 at typical, 0.346 at slow, 0.344 at fast (the v2i bench's
 *   kprop_over_kint), a spread of 0.6%, whatever the ring's own gain.
-* With the bias block of commit 3868b1b (its currents referred to a bandgap; the v2i and v2i_noise benches,
-*   schematic, 2026-12-19): ictl 74.2 uA at typical (68.3 slow, 82.2 fast), gprop 0.147 of ictl per volt
-*   (0.136, 0.152), K_prop/K_int 0.345 (0.347, 0.340); the control path's jitter 3.27 ps (3.68, 2.90), of
-*   which this block 2.52 ps and the bias block 1.20 ps, most of that through the tails' unfiltered gate
-*   (the bandgap's resistors among its sources). The figures below are with the bias block of commit
-*   d2c7b42.
+* With the bias block of commit 3868b1b (its currents referred to a bandgap; the v2i bench, schematic,
+*   2026-12-19): ictl 74.2 uA at typical (68.3 slow, 82.2 fast), gprop 0.147 of ictl per volt (0.136, 0.152),
+*   K_prop/K_int 0.345 (0.347, 0.340). The sizes' figures below are with the bias block of commit d2c7b42; the
+*   noise is the committed circuit's (Noise, below).
 *
 * Sizes (typical, the v2i bench's circuit, schematic, 2026-12-19).
 *   XRg rppd w=1u l=230.8u (60 kOhm) against 2/gm of the pair (about 24 kOhm at 5 uA, weak inversion):
@@ -69,24 +67,31 @@
 *   Filter: rhigh w=0.5u l=1471u (1360 Ohm/sq x 1471/0.46 = 4.35 MOhm) and cap_cmim 57.7u x 57.7u (5 pF):
 *     7.3 kHz. The resistor's own noise, 4kT R, reaches the gate only above the corner divided by (f/fc)^2.
 *   Switches: XS2 sg13_hv_nmos 4u/0.45u (its on-resistance, about 0.3 kOhm, is in series with the gate line:
-*     its noise is 0.12 pA/rtHz at ictl, 0.30 ps); XS1 0.5u/0.45u and XS1p sg13_hv_pmos 4u/0.45u (the pmos
-*     passes the high node levels of a start).
+*     its noise is 0.129 pA/rtHz at ictl, 0.29 ps: Noise, below); XS1 0.5u/0.45u and XS1p sg13_hv_pmos
+*     4u/0.45u (the pmos passes the high node levels of a start).
 *   Timer: XPq 0.5u/4u (about 1.5 uA), XNq1 4u/2u, XNq2 0.5u/16u (1/64 of XNq1), XCq cap_cmim 81.6u x 81.6u
 *     (10 pF): tq falls from vdd25 to XS1's threshold in about 450 us, 20 times the filter's R C. XPu 0.5u/2u
 *     and rhigh XRu 1 MOhm (l=367.6u): tu rises as tq falls below vdd25 - |Vth|.
 *   Junctions: as/ad/ps/pd from the kit's layout rule (ng=1: w*0.34u; ng=2, 4, 8 by the even-ng rule).
-* Noise (.noise of the v2i_noise bench at typical, schematic, 2026-12-19: the current noise at ictl and its
-*   jitter through the locked loop, 10 kHz to 50 MHz; 1 pA/rtHz of white current there is 2.39 ps).
+* Noise (benches/jitter_noise.sp alone at typical, band 4, vint 0.6298 V and vprop = vcm, the jitter bench's
+*   operating point in the whole run of e46b08e; the blocks and deck of commit 0bbd6f7, `signoff sim` of a
+*   command that runs the deck through sim/blocks.py, 2026-12-21, schematic, 16 s of CPU; model/noise_sources.py
+*   on its files, each share at ictl carried to jitter through the locked loop of that run's jitter bench:
+*   K_ictl 24.76 GHz/mA, K_int 800.8 and K_prop 273.0 MHz/V, pumps 19.97 and 52.01 uA, lf at its design values,
+*   model/jitter.py, 10 kHz to 50 MHz; 1 pA/rtHz of white current at ictl is 2.25 ps there).
 *   The fixed current's own resistor sets the floor: 4kT/XRc = 1.66e-20/18.4k = 9.0e-25 A^2/Hz, 0.95 pA/rtHz,
-*   of which 0.83 reaches ictl (XMPc's gm R = 4.9): 0.77 pA/rtHz, 1.83 ps alone; XMPc's own channel 0.40
-*   pA/rtHz at 1 MHz (0.97 ps). The largest drop XRc can take (1.04 V) is what the headroom between vdd25 and
-*   the ring's diode (0.92 V) leaves: a current I set by a resistor with V across it has at least 4kT I/V,
-*   so 75 uA of ictl from 2.375 V (slow) cannot be quieter than about 1 pA/rtHz, 2.4 ps.
-*   XRg: 4kT gprop = 1.8e-25 (0.34 pA/rtHz, 0.82 ps); the tail XMT2 and its resistor 0.47 and 0.52 ps; the
-*   bias block's ib_v2i sink through the unfiltered tails 0.63 ps. Through the filter, the reference chain
-*   (XNd, XNs at 10 pA/rtHz at 10 kHz) is below 0.4 pA/rtHz from 100 kHz on and 0.15 ps each.
-*   This block's share of the control path: 2.50 ps of 3.08 ps at typical (the v2i_noise bench); at slow and
-*   fast the control path is 3.57 and 2.66 ps.
+*   of which about 0.83 reaches ictl (XMPc's gm R = 4.9): XRc read 0.764 pA/rtHz at ictl at 1 MHz, 1.72 ps
+*   alone; XMPc's own channel 0.403 pA/rtHz at 1 MHz (1.20 at 10 kHz), 0.92 ps. The largest drop XRc can take
+*   (1.04 V) is what the headroom between vdd25 and the ring's diode (0.92 V) leaves: a current I set by a
+*   resistor with V across it has at least 4kT I/V, so 75 uA of ictl from 2.375 V (slow) cannot be quieter
+*   than about 1 pA/rtHz.
+*   XRg (4kT gprop = 1.8e-25 A^2/Hz) 0.342 pA/rtHz, 0.77 ps; the tail XMT2 and its resistor XRt2 0.44 and 0.48
+*   ps; the pair XM1, XM2 0.39 and 0.40 ps; the switch XS2 0.29 ps. The bias block reaches ictl through ib_v2i
+*   alone (v2i_int takes none of its pins): 1.12 ps in all (its XRev 0.60, XR2 0.51 ps). Through the filter,
+*   the reference chain (XNd, XNs, 10.4 pA/rtHz each at 10 kHz) is 0.43 pA/rtHz at 100 kHz and 0.16 ps each,
+*   the filter's XRf 0.31 ps.
+*   This block's share of the control path: 1.032 pA/rtHz at 1 MHz, 2.36 ps of 3.06 ps at typical (the run
+*   above); slow and fast were not run with this deck.
 * Power (typical): from vdd25, XMPb 20 (ib_v2i's own), tails 10, XMPm 20, XMDc 20, XFc 16, XMPc 57, XM2 into
 *   ictl 5 (of the tails), timer 1.6 and XRu 2.5 uA: about 147 uA, 0.37 mW; 62 uA of it is ictl itself.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): ngc, the gate line of XMPc and the switches, 40 um
