@@ -16,7 +16,7 @@ cycles (0.63 MHz) the same cold start locked once, 9.91 us after the release, an
 **Fix.** `LOCK_CYC` stays 64 (logic/opphase_ctrl.sv, docs/logic.md unchanged). The loop bench's lock window
 then lay before the logic's flag could rise from the preset state. Commit 7568b3e lets the run settle 77 edges
 before its lock window, so that the flag (edge 77 to 79 in the model on the bench's timeline) comes inside it; the
-run is then 1.23 us, too long for CI (signoff/pending, loop-lock-count and loop-run-time).
+run is then 1.23 us, too long for CI (the loop bench's run time: signoff/pending, loop-run-time).
 
 ## The flag after the lock window at slow
 
@@ -29,6 +29,11 @@ through d_cosim, vint trimmed by the probe run) the error settled at both corner
 count's start; from a start error of 312 ps, pulled in by the slower loop at slow (its slow mode 1.0 us against
 0.54 us at typical), the phase last left it at edge 28.
 
-**Open.** A longer settle (about 90 edges, a run of 1.36 us) would cover slow; a count that starts only once the
-phase has stopped moving, or a shorter start error within the lock row's 250 ps, are the other ways. Not changed
-yet (signoff/pending, loop-lock-count).
+**Open then.** A longer settle (about 90 edges, a run of 1.36 us) would cover slow; a count that starts only once
+the phase has stopped moving, or a shorter start error within the lock row's 250 ps, were the other ways.
+
+**Since.** The logic flags lock once the phase has stopped moving (a count that ends within a tenth of its start:
+commit 457341f; "The logic: opphase_ctrl", The sequence), and no loop row waits for the flag: CTRL[2] turns the ten
+outputs on from the preset (commit dfa7aad) and the loop bench runs in two pieces (commit eee200a), neither 64
+cycles long, so no transistor run shows the flag rise; the model's cold starts do (signoff/pending,
+loop-lock-flag).

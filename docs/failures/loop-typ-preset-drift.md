@@ -26,7 +26,8 @@ first written here:
    (19 ns). Between 11 and 15 ns the ring's frequency fell by 1.3% at typical.
 4. The MPD's samplers load the ring more while their clock is low: in the tries the reference is off and the ring
    sees that load all the time; in the run it sees it half the time, so it runs about 0.5% faster than the tries
-   timed it (pending row mpd-ring-pull).
+   timed it (fixed in the sampler of commit 869e4ae: the master's data pair on its own always-on tail, the ring's
+   pull between the clock's states 0.008% at typical against 1.06%).
 
 **Fix.** In `benches/loop.sp`: the divider is released at 30 ns, the tries time the ring over 24 to 33 ns (before
 the divider's first edge, with the drift down to the thermal tail), correct the reading by K_prop (vprop - vcm)
