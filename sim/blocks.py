@@ -52,9 +52,12 @@ def run_bench(deck, folder, header, cells, want=(), timeout=3 * 3600, params=Non
     run). params ({name: number}) become `.param` lines just before the deck's first `.control` line (or its
     `.end`), after the deck's own: ngspice takes a parameter's last definition, so they set the deck's values.
     $ROOT in the deck is written out as the project's root, as signoff does for a deck bench. The simulator's CPU
-    seconds (user and system, from the kernel's accounting of the child) go into folder/cpu.txt beside its log. timeout stops a simulator that hangs: three hours, far past any block bench's
-    run (the ring bench's, the longest, takes 17 to 40 minutes), so that a loaded machine never reaches it; the
-    command's own `minutes` in signoff's configuration is the bound that gates."""
+    seconds (user and system, from the kernel's accounting of the child) go into folder/cpu.txt beside its log.
+    timeout stops a simulator that hangs: three hours, far past any block bench's run (the ring bench's, the
+    longest: 22.4, 21.3 and 28.1 minutes of CPU at typ, slow and fast inside the model bench of the whole run of
+    e46b08e, 2026-12-21, and 1,920 s of wall at fast inside that of adb09e8, 2026-12-21, on loaded machines), so
+    that a loaded machine never reaches it; the command's own `minutes` in signoff's configuration is the bound
+    that gates."""
     deck, folder = Path(deck), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = deck.read_text().splitlines()
