@@ -57,7 +57,7 @@ def test_ring_reads_the_floor_of_its_phase(freq, t0):
 
 @pytest.mark.parametrize("freq, read", [(2.0196e9, 2019.375e6), (2.0203e9, 2020.3125e6),
                                         (1.9793e9, 1979.0625e6), (1.9806e9, 1980.625e6)])
-def test_floor_readings_by_hand(freq, read):
+def test_floor_readings_worked_out_from_the_whole_tenths(freq, read):
     # e.g. 2019.6 MHz from 30.0123 ns: 10 f t goes from 606.128 to 7068.848, 6462 whole tenths in 320 ns
     assert floor_reading(freq, gen.T0) == pytest.approx(read, abs=1.0)
     assert reading(ring_codes(freq, t0=gen.T0)) == pytest.approx(read, abs=1.0)

@@ -4,6 +4,6 @@
 bias block, the V-to-Is, the ring and its loads) with ten behavioural first-order stages in a loop (B sources and
 capacitors, p0 inverted), about 2.0 GHz at vint 0.63 V, whose speed follows vint + 0.3 (vprop - vcm) + 0.5 (the
 ring's vrefsw less the bias block's), and an ictl of 65 uA at 0.6 V, proportional to vint, through the deck's
-meter. Written by hand for tests/test_jitter_ring_deck.py, which runs the deck's whole control (the search, the
-gains, the step bound, the kicks and the files) on it in a few seconds: a check of the deck's logic and
-arithmetic, not of the ring.
+meter. Written for tests/test_jitter_ring_deck.py (not generated, not simulated: its stages and their figures are
+the ones above), which runs the deck's whole control (the search, the gains, the step bound, the kicks and the
+files) on it in a few seconds: a check of the deck's logic and arithmetic, not of the ring.
