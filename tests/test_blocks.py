@@ -1,7 +1,8 @@
 """sim/blocks.py: a block bench run inside a command bench simulates every time, and fails plainly.
 
 The runs are real ngspice runs of a two-resistor divider cell in a deck written for these tests: 1 V over 1 kOhm
-and 1 kOhm gives 0.5 V at the middle, over 1 kOhm and 3 kOhm 0.75 V."""
+and 1 kOhm gives 0.5 V at the middle, over 1 kOhm and 3 kOhm 0.75 V. The CPU time is checked on children whose
+CPU is known: a Python child that spins until its own CPU time reaches a second, and one that sleeps as long."""
 
 import os
 import sys
@@ -136,3 +137,38 @@ def test_a_runs_cpu_time_is_read_back_and_a_missing_record_fails(tmp_path, monke
     (tmp_path / "two" / "cpu.txt").write_text("wall_s = 3\n")
     with pytest.raises(blocks.BlockError, match="no cpu_s"):
         blocks.cpu_seconds(tmp_path / "two")
+
+
+# a child that spins until its own CPU time (user and system, as the kernel counts it for the process) reaches
+# SPIN seconds, then prints a figure as a deck would
+SPIN = 1.0
+SPINNER = f"import time\nwhile time.process_time() < {SPIN}:\n    pass\nprint('vout_v = 0.5')\n"
+
+
+def test_a_childs_cpu_time_is_the_kernels_count_for_that_child(tmp_path):
+    code, out, _, cpu = blocks.run_child([sys.executable, "-c", SPINNER], tmp_path, dict(os.environ), 60)
+    assert code == 0 and "vout_v = 0.5" in out
+    # the spin and the interpreter's own start, which takes well under half a second of CPU
+    assert SPIN - 0.01 <= cpu < SPIN + 0.5
+    # a child that sleeps as long uses next to no CPU: the figure is CPU time, not wall time
+    code, _, _, cpu = blocks.run_child([sys.executable, "-c", f"import time; time.sleep({SPIN})"], tmp_path,
+                                       dict(os.environ), 60)
+    assert code == 0 and 0 <= cpu < 0.5
+
+
+def test_a_runs_cpu_record_is_its_simulators_cpu_time(tmp_path, monkeypatch):
+    # the simulator here is a stand-in named ngspice, first on PATH, that spins for SPIN seconds of CPU
+    deck, header, cells = _setup(tmp_path, monkeypatch)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!{sys.executable}\n{SPINNER}")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    figs, _, _ = blocks.run_bench(deck, tmp_path / "one", header, cells, ["vout_v"])
+    assert figs["vout_v"] == 0.5
+    # cpu.txt keeps a tenth of a second
+    assert SPIN - 0.05 <= blocks.cpu_seconds(tmp_path / "one") < SPIN + 0.55
+    # a stand-in that sleeps as long: its record is next to no CPU, not the run's wall time
+    fake.write_text(f"#!{sys.executable}\nimport time\ntime.sleep({SPIN})\nprint('vout_v = 0.5')\n")
+    blocks.run_bench(deck, tmp_path / "two", header, cells, ["vout_v"])
+    assert 0 <= blocks.cpu_seconds(tmp_path / "two") < 0.5

@@ -7,6 +7,7 @@ h for h, 1e-4 relative for the means over the cycle.
 """
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -34,8 +35,31 @@ def test_generator_gives_the_stored_files(tmp_path):
         assert (tmp_path / name).read_bytes() == (CASE / name).read_bytes(), name
 
 
-def test_pulse_centre_is_the_generators():
-    assert isf.PULSE_CENTRE == gen.PULSE_CENTRE
+def _deck_pulse():
+    """One kick's corners as benches/jitter_ring.sp writes them into Vk's PWL: (time after the pulse's start in s,
+    the share of the kick's level), read from the deck's `let pv[m+N] = tk0 ...` and `let pv[m+N] = vk` lines."""
+    text = (ROOT / "benches" / "jitter_ring.sp").read_text()
+    # the lines inside the deck's kick loop (indented); pv[m] is the corner at the pulse's start
+    times = {int(n or 0): float(d or 0) * 1e-12
+             for n, d in re.findall(r"^\s+let pv\[m(?:\+(\d))?\] = tk0(?: \+ ([0-9.]+)p)?$", text, re.M)}
+    levels = {int(n): (1.0 if v == "vk" else float(v))
+              for n, v in re.findall(r"^\s+let pv\[m\+(\d)\] = (vk|0)$", text, re.M)}
+    return [(times[n], levels[n + 1]) for n in sorted(times)]
+
+
+def test_pulse_centre_is_the_decks_charge_centroid():
+    # the kick is a trapezoid of the deck's corners; its charge centroid, integrated here on a fine grid, is the
+    # time after the pulse's start at which model/isf.py takes its charge as delivered (and the generator too)
+    corners = _deck_pulse()
+    assert len(corners) == 4 and corners[0] == (0.0, 0.0) and corners[-1][1] == 0.0
+    assert all(a[0] < b[0] for a, b in zip(corners, corners[1:]))
+    t = np.linspace(corners[0][0], corners[-1][0], 60001)
+    i = np.interp(t, [c[0] for c in corners], [c[1] for c in corners])
+    centroid = np.sum(t * i) / np.sum(i)
+    # (abs=0: pytest's default absolute tolerance, 1e-12, is a third of the answer here)
+    assert centroid == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert isf.PULSE_CENTRE == pytest.approx(centroid, rel=1e-6, abs=0)
+    assert gen.PULSE_CENTRE == pytest.approx(centroid, rel=1e-6, abs=0)
 
 
 # ---- the kicks' phases and shifts ----------------------------------------------------------------------------

@@ -91,12 +91,25 @@ def test_each_loop_source_follows_the_loops_state_equations(kind):
     assert np.allclose(got, want, rtol=1e-6)
 
 
+def _timing_disturbance(p, f):
+    """From the loop's state equations: H = s e1' (sI - A)^-1 e1, what the output keeps of a timing disturbance d at
+    fb (it enters the error at the PFD as s d); a reference's timing reaches the output as 1 - H."""
+    a = loop_design._state_matrix(p)
+    out = []
+    for fk in f:
+        s = 2j * math.pi * fk
+        out.append(s * np.linalg.solve(s * np.eye(3) - a, np.array([1.0, 0.0, 0.0]))[0])
+    return np.array(out)
+
+
 def test_the_reference_is_low_passed_and_the_ring_high_passed_by_the_loop():
-    f = np.array([1e4, 1e5, 20e6, 50e6])
+    f = np.logspace(4, math.log10(50e6), 37)
+    h = _timing_disturbance(P, f)
     ref = jitter.timing_gain(f, "ref_timing", P)
-    assert np.allclose(ref, loop_design.closed_loop(f, P) ** 2, rtol=1e-9)
+    assert np.allclose(ref, np.abs(1 - h) ** 2, rtol=1e-6)
     assert ref[0] == pytest.approx(1.0, abs=1e-3) and ref[-1] < 0.01
     ring = jitter.timing_gain(f, "phase", P) * (2 * math.pi * 2.0e9) ** 2
+    assert np.allclose(ring, np.abs(h) ** 2, rtol=1e-6)
     assert ring[-1] == pytest.approx(1.0, rel=0.02) and ring[0] < 1e-4
     # a frequency source of density S_f is the phase source S_f / f^2
     assert np.allclose(jitter.timing_gain(f, "freq", P) * 1.0,

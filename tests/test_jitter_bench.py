@@ -10,7 +10,9 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy import integrate
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -82,3 +84,77 @@ def test_the_plot_is_drawn_again_from_a_runs_sources_and_a_garbled_file_fails(tm
     np.savetxt(src, rows[:, :3], header="densities by group: f_hz ring tail mirror total")
     assert jitter_bench.main(["--plot", str(src), str(tmp_path / "q.png")]) == 1
     assert not (tmp_path / "q.png").exists()
+
+
+# ---- absolute answers of two terms, worked apart from the code -----------------------------------------------
+# The loop of _measurements (K_int 790, K_prop 263 MHz/V, 20 and 48 uA, C_int 69.6 pF, rp 12.2 kOhm, C_p 1.52 pF)
+# as its state equations written out here (state: the error at the PFD in s, the ring's offset from vint in Hz,
+# vprop - vcm in V): a timing disturbance d at fb enters the error as s d, so the output keeps H = s e1' (sI - A)^-1
+# e1 of the ring's own timing and 1 - H of the reference's. The sources' densities are the known cases' closed
+# forms (tests/cases/noise_sources_known/README.md, tests/cases/isf_known/README.md), and each term is the
+# integral over 10 kHz to 50 MHz by scipy's quad in ln f (the code sums trapezoids on a grid of its own).
+KT = 1.380649e-23 * 300.15
+PA2, NV2 = 1e-24, 1e-18
+F_REF, F0 = 100e6, 20 * 100e6
+LOOP = {"k_int": 790e6, "k_prop": 263e6, "i_int": 20e-6, "i_prop": 48e-6, "r": 12.2e3, "c_int": 69.6e-12,
+        "c_p": 1.52e-12}
+
+
+def _high_pass(f, p=LOOP):
+    a = np.array([[0.0, -1 / F0, -p["k_prop"] / F0],
+                  [p["k_int"] * p["i_int"] * F_REF / p["c_int"], 0.0, 0.0],
+                  [p["i_prop"] * F_REF / p["c_p"], 0.0, -1 / (p["r"] * p["c_p"])]])
+    s = 2j * math.pi * f
+    return s * np.linalg.solve(s * np.eye(3) - a, np.array([1.0, 0.0, 0.0]))[0]
+
+
+def _rj_ps(density):
+    value, _ = integrate.quad(lambda u: density(math.exp(u)) * math.exp(u), math.log(1e4), math.log(50e6),
+                              limit=400, epsrel=1e-10)
+    return math.sqrt(value) * 1e12
+
+
+def test_the_ring_term_is_its_closed_form_through_the_loop(tmp_path):
+    # stage 1's own differential current in the known case: its two load resistors at kT/R each, the pair's 40.96
+    # pA^2/Hz each, a load pmos at 2.56 pA^2/Hz plus 289 pA^2/Hz of flicker at 10 kHz, a band switch rising as f^2
+    # towards 10 GHz and a silent tail
+    def stage(f):
+        return (2 * KT / 1190.966 + (2 * 40.96 + 2.56 + 1e-20) * PA2 + 289 * PA2 * 1e4 / f
+                + 4 * PA2 * (f / 1e10) ** 2 / (1 + (f / 1e10) ** 2))
+
+    # the bench's white level: the least of the file's points (20 a decade from 1 kHz) from 10 MHz to 1 GHz
+    points = np.logspace(3, 10, 141)
+    white = min(stage(points[(points > 0.99e7) & (points < 1.01e9)]))
+    # the case's ISF, -0.3e13 + 2.5e13 sin(2 pi tau) + 0.6e13 cos(4 pi tau + 0.3) rad/C: its mean and mean square
+    h_mean, h_ms = -0.3e13, 0.3e13 ** 2 + 2.5e13 ** 2 / 2 + 0.6e13 ** 2 / 2
+
+    def timing(f):
+        # five stages, each single-ended current into p1 and p6 4 S_d, white through <h^2>, the rest through <h>^2
+        s_phi = 5 * 4 * (h_ms * white + h_mean ** 2 * max(stage(f) - white, 0.0)) / (2 * math.pi * f) ** 2
+        return abs(_high_pass(f)) ** 2 * s_phi / (2 * math.pi * F0) ** 2
+
+    want = _rj_ps(timing)
+    assert 11.5 < want < 12.5
+    b, _ = jitter_bench.budget(_measurements(tmp_path))
+    assert b.by_group()["ring"][0] == pytest.approx(want, rel=1e-3)
+
+
+def test_refbuf_folds_its_noise_above_half_the_reference_into_a_white_floor(tmp_path):
+    # each stage's own devices at its own node (single poles) over that stage's slew, as the known case has them
+    own = [((400 * NV2, 2e9), (625 * NV2, 2e9), 1.8e10), ((225 * NV2, 3e9), (324 * NV2, 3e9), 3e10),
+           ((144 * NV2, 4e9), (196 * NV2, 4e9), 3e10), ((100 * NV2, 3e9), (144 * NV2, 3e9), 4e10)]
+
+    def density(f):
+        return sum((a1 / (1 + (f / f1) ** 2) + a2 / (1 + (f / f2) ** 2)) / slew ** 2
+                   for (a1, f1), (a2, f2), slew in own)
+
+    # the variance above F_REF / 2 (to the files' last frequency, 100 GHz), integrated in closed form, is sampled
+    # by each reference edge: a white floor of 2 sigma^2 / F_REF below F_REF / 2
+    above = sum(a / slew ** 2 * fp * (math.atan(1e11 / fp) - math.atan(F_REF / 2 / fp))
+                for pole1, pole2, slew in own for a, fp in (pole1, pole2))
+    floor = 2 * above / F_REF
+    want = _rj_ps(lambda f: abs(1 - _high_pass(f)) ** 2 * (density(f) + floor))
+    in_band = _rj_ps(lambda f: abs(1 - _high_pass(f)) ** 2 * density(f))
+    assert want > 5 * in_band          # the floor carries most of it
+    b, _ = jitter_bench.budget(_measurements(tmp_path))
+    assert b.by_group()["reference"][0] == pytest.approx(want, rel=1e-3)

@@ -3,9 +3,11 @@ arithmetic, the step bound, the kicks' placement and charge, and the files model
 
 The deck runs whole (ngspice, openvaf for its step bound) with its DUT and loads replaced by ten behavioural stages
 whose speed follows vint + 0.3 (vprop - vcm) + 0.5 (the ring's vrefsw less the bias block's), and an ictl that is
-65 uA/0.6 V times vint. Known answers: K_ictl is K_int over 65 uA/0.6 V exactly; K_prop and K_sw are 0.3 and 0.5
-of K_int within the stand-in's bend (10%); every kick has the deck's charge; the 2.5 ps window has 400 time points
-a ns.
+65 uA/0.6 V times vint. Known answers: the stages' currents scale with that speed, so in continuous time the
+stand-in's frequency is proportional to vint and K_int is f / vint at the operating point (the deck's 10 ps steps
+on the stages' 29 ps time constant bend it: 2.85% high in the run of 2026-12-21, within the 5% allowed); K_ictl
+is K_int over 65 uA/0.6 V exactly; K_prop and K_sw are 0.3 and 0.5 of K_int within the stand-in's bend (10%);
+every kick has the deck's charge; the 2.5 ps window has 400 time points a ns.
 """
 
 import numpy as np
@@ -59,7 +61,9 @@ def test_the_search_reaches_2ghz(run):
 
 def test_the_gains(run):
     figs, _, _ = run
-    assert figs["kint_hz_per_v"] > 0
+    # the frequency proportional to vint: K_int = f / vint (3.17 GHz/V at 2.0 GHz and about 0.63 V)
+    assert figs["kint_hz_per_v"] == pytest.approx(figs["f_op_hz"] / figs["v2g_v"], rel=0.05)
+    assert 0.60 < figs["v2g_v"] < 0.66
     assert figs["kictl_hz_per_a"] == pytest.approx(figs["kint_hz_per_v"] * 0.6 / 65e-6, rel=1e-6)
     assert figs["ictl_a"] == pytest.approx(65e-6 * figs["v2g_v"] / 0.6, rel=1e-6)
     assert figs["kprop_hz_per_v"] == pytest.approx(0.3 * figs["kint_hz_per_v"], rel=0.1)

@@ -1,11 +1,14 @@
 """The loop model's parameters from bench outputs (model/params.py)."""
 
-import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import params as mp
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def ring_rows(bend=-0.2e9):
@@ -142,22 +145,47 @@ def test_bias_params_thevenin_from_settling_and_taps_must_rise():
     figs = {f"tap{k}_v": 0.375 + 0.03 * k for k in range(16)}
     figs.update(vcm_v=0.6, settle_step_us=0.4, leak_mv_20us=0.2)
     p = mp.bias_params(figs, cint=70e-12)
-    assert p["rth"] == pytest.approx(0.4e-6 / (math.log(30) * 70e-12))
+    # the bench's settle: vint on C_int through the ladder's Thevenin resistance, from tap 7 to tap 8 (30 mV here)
+    # until it is within 1 mV of tap 8. That RC stepped by Euler at a ten-thousandth of its time constant must take
+    # the bench's 0.4 us to get there with the resistance the code gives.
+    tau = p["rth"] * 70e-12
+    dt, t, v = tau / 1e4, 0.0, 0.0
+    while figs["tap8_v"] - figs["tap7_v"] - v > 1e-3:
+        v += (figs["tap8_v"] - figs["tap7_v"] - v) / tau * dt
+        t += dt
+    assert t == pytest.approx(0.4e-6, rel=1e-3)
     assert p["ioff"] == pytest.approx(0.2e-3 / 20e-6 * 70e-12)
     figs["tap7_v"], figs["tap8_v"] = figs["tap8_v"], figs["tap7_v"]
     with pytest.raises(mp.ParamError):
         mp.bias_params(figs, cint=70e-12)
 
 
+def _model_pfd_delays():
+    """The model pfd's delays after its flip-flops' clock, read from the loop model's deck (model/loop_model.sp): the
+    flip-flops' rise_delay and the dac_bridge's t_rise, in s."""
+    text = (ROOT / "model" / "loop_model.sp").read_text()
+    ff = re.search(r"^\.model m_pfff d_dff\((.*)\)", text, re.M).group(1)
+    dac = re.search(r"^\.model m_pfdac dac_bridge\((.*)\)", text, re.M).group(1)
+    rise = float(re.search(r"\brise_delay=([0-9.]+)p", ff).group(1)) * 1e-12
+    ramp = float(re.search(r"\bt_rise=([0-9.]+)p", dac).group(1)) * 1e-12
+    return rise, ramp
+
+
 def test_pfd_and_divider_params():
     figs = {"reset_delay_ps": 150.0, "ref_up_ps": 140.0, "fb_dn_ps": 130.0}
     p = mp.pfd_params(figs)
-    assert p["pfd_rst"] == pytest.approx(140e-12)
-    # the flip-flops' clock delay: the mean 135 ps less the model's 1 ps rise delay and half its 20 ps edge
-    assert p["pfd_ck"] == pytest.approx(124e-12)
-    assert p["pfd_skew"] == pytest.approx(10e-12)
+    assert p["pfd_rst"] == pytest.approx(140e-12, rel=1e-9, abs=0)
+    # the model's ref-to-up delay at half the bridge's swing is its clock delay, the flip-flop's rise delay and half
+    # the bridge's edge, as the loop model's deck sets them (1 ps, 20 ps): with pfd_ck it must be the bench's mean of
+    # ref-to-up and fb-to-dn, 135 ps
+    # (abs=0 throughout: pytest's default absolute tolerance, 1e-12, is a picosecond)
+    rise, ramp = _model_pfd_delays()
+    assert (rise, ramp) == (pytest.approx(1e-12, abs=0), pytest.approx(20e-12, abs=0))
+    assert p["pfd_ck"] + rise + ramp / 2 == pytest.approx(135e-12, rel=1e-9, abs=0)
+    assert p["pfd_skew"] == pytest.approx(10e-12, rel=1e-9, abs=0)
     q = mp.pfd_params(dict(figs, ref_up_ps=130.0, fb_dn_ps=140.0))
-    assert q["pfd_ck"] == pytest.approx(124e-12) and q["pfd_skew"] == pytest.approx(-10e-12)
+    assert q["pfd_ck"] + rise + ramp / 2 == pytest.approx(135e-12, rel=1e-9, abs=0)
+    assert q["pfd_skew"] == pytest.approx(-10e-12, rel=1e-9, abs=0)
     with pytest.raises(mp.ParamError):
         mp.pfd_params(dict(figs, reset_delay_ps=5.0))
     with pytest.raises(mp.ParamError, match="fb_dn_ps"):

@@ -217,7 +217,7 @@ def test_read_codes_reads_wrdata(tmp_path):
 
 def test_read_codes_refuses_a_bad_file(tmp_path):
     codes = ring_codes(2.02e9)
-    with pytest.raises(ValueError):
+    with pytest.raises(waves.WaveError, match=r"none\.txt: no such waveform file"):
         mpd.read_codes(tmp_path / "none.txt", 1.2)
     swapped = [f"v(q{k})" for k in (1, 0, 2, 3, 4, 5, 6, 7, 8, 9)]
     write_codes(tmp_path / "s.txt", codes, names=swapped)
