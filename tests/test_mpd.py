@@ -57,7 +57,7 @@ def test_ring_reads_the_floor_of_its_phase(freq, t0):
 
 @pytest.mark.parametrize("freq, read", [(2.0196e9, 2019.375e6), (2.0203e9, 2020.3125e6),
                                         (1.9793e9, 1979.0625e6), (1.9806e9, 1980.625e6)])
-def test_floor_readings_by_hand(freq, read):
+def test_floor_readings_worked_out_from_the_whole_tenths(freq, read):
     # e.g. 2019.6 MHz from 30.0123 ns: 10 f t goes from 606.128 to 7068.848, 6462 whole tenths in 320 ns
     assert floor_reading(freq, gen.T0) == pytest.approx(read, abs=1.0)
     assert reading(ring_codes(freq, t0=gen.T0)) == pytest.approx(read, abs=1.0)
@@ -217,7 +217,7 @@ def test_read_codes_reads_wrdata(tmp_path):
 
 def test_read_codes_refuses_a_bad_file(tmp_path):
     codes = ring_codes(2.02e9)
-    with pytest.raises(ValueError):
+    with pytest.raises(waves.WaveError, match=r"none\.txt: no such waveform file"):
         mpd.read_codes(tmp_path / "none.txt", 1.2)
     swapped = [f"v(q{k})" for k in (1, 0, 2, 3, 4, 5, 6, 7, 8, 9)]
     write_codes(tmp_path / "s.txt", codes, names=swapped)
