@@ -1,0 +1,86 @@
+"""docs/render_times.py: each bench's CPU and wall minutes from its runs' logs."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "docs"))
+
+import render_times  # noqa: E402
+
+
+def make_run(folder, bench, corner, cpu_text, wall_s, log="run.log"):
+    """A run folder spec/BENCH/CORNER with its log (its last sim_cpu_s line cpu_text) written wall_s after its
+    command line."""
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    cmd = run / f"{log}.cmd"
+    cmd.write_text("ngspice -b run.sp\n")
+    body = f"x = 1\n\nsim_cpu_s = {cpu_text}\n" if cpu_text else "x = 1\n"
+    (run / log).write_text(body)
+    os.utime(cmd, (1000.0, 1000.0))
+    os.utime(run / log, (1000.0 + wall_s, 1000.0 + wall_s))
+    return run
+
+
+def test_cpu_and_wall_of_a_run(tmp_path):
+    run = make_run(tmp_path, "mpd", "typ", "1234.50", 600.0)
+    cpu, wall = render_times.run_time(run)
+    assert cpu == pytest.approx(1234.5, abs=1e-9)
+    assert wall == pytest.approx(600.0, abs=1e-6)
+
+
+def test_the_table_gives_minutes_a_corner_their_sum_and_the_share(tmp_path):
+    make_run(tmp_path, "mpd", "typ", "600", 900.0)
+    make_run(tmp_path, "mpd", "slow", "1200", 1800.0)
+    make_run(tmp_path, "mpd", "fast", "2400", 3000.0)
+    make_run(tmp_path, "pump", "typ", "60", 90.0)
+    make_run(tmp_path, "logic", "typ", "180", 300.0, log="command.log")
+    table = render_times.render(tmp_path, "a test run")
+    line = next(ln for ln in table.splitlines() if ln.startswith("| mpd |"))
+    # 600, 1200, 2400 s: 10, 20, 40 minutes, 70 in all, in the corners' order whatever the folders' order
+    assert line == "| mpd | typ 10.0; slow 20.0; fast 40.0 | 70.0 | 70 | typ 15.0; slow 30.0; fast 50.0 | 30 |"
+    # the shared share: pump 1 + logic 3 minutes
+    assert "took 4.0 in all" in table
+    assert "the whole run's simulator CPU is 74.0 minutes" in table
+
+
+def test_a_log_without_its_cpu_time_fails(tmp_path):
+    make_run(tmp_path, "mpd", "typ", "", 10.0)
+    with pytest.raises(render_times.RenderError, match="no sim_cpu_s"):
+        render_times.read_runs(tmp_path)
+
+
+def test_a_garbled_cpu_time_fails(tmp_path):
+    make_run(tmp_path, "mpd", "typ", "1.2.3", 10.0)
+    with pytest.raises(render_times.RenderError, match="not a number"):
+        render_times.read_runs(tmp_path)
+
+
+def test_a_run_without_its_command_line_or_log_fails(tmp_path):
+    run = make_run(tmp_path, "mpd", "typ", "5", 10.0)
+    (run / "run.log.cmd").unlink()
+    with pytest.raises(render_times.RenderError, match="no run.log.cmd"):
+        render_times.read_runs(tmp_path)
+    (run / "run.log").unlink()
+    with pytest.raises(render_times.RenderError, match="no run log"):
+        render_times.read_runs(tmp_path)
+    with pytest.raises(render_times.RenderError, match="no spec folder"):
+        render_times.read_runs(tmp_path / "elsewhere")
+
+
+def test_readme_is_left_alone_when_the_run_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("a\n<!-- times:begin -->\nold\n<!-- times:end -->\nb\n")
+    make_run(tmp_path / "run", "mpd", "typ", "", 10.0)
+    assert render_times.main([str(tmp_path / "run"), str(readme)]) == 1
+    assert "old" in readme.read_text()
+    (tmp_path / "run" / "spec" / "mpd" / "typ" / "run.log").write_text("sim_cpu_s = 120\n")
+    os.utime(tmp_path / "run" / "spec" / "mpd" / "typ" / "run.log", (1060.0, 1060.0))
+    os.utime(tmp_path / "run" / "spec" / "mpd" / "typ" / "run.log.cmd", (1000.0, 1000.0))
+    assert render_times.main([str(tmp_path / "run"), str(readme)]) == 0
+    text = readme.read_text()
+    assert "old" not in text and "| mpd | typ 2.0 | 2.0 | 70 | typ 1.0 | 30 |" in text
