@@ -13,6 +13,7 @@ results and write no cache).
 
 import importlib.util
 import os
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -99,6 +100,15 @@ def cpu_seconds(run):
     if "cpu_s" not in figs:
         raise BlockError(f"{run}: cpu.txt has no cpu_s")
     return figs["cpu_s"]
+
+
+def children_cpu_s():
+    """The CPU seconds (user and system) of every child process that this process has waited for so far, and of
+    theirs (the kernel's account: getrusage of RUSAGE_CHILDREN): a command bench's simulator runs, Icarus and
+    the post scripts. A command bench prints it at its end as `sim_cpu_s`, the figure that the README's table of
+    the benches' time reads (docs/render_times.py)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_child(cmd, folder, env, timeout, log=None):

@@ -26,7 +26,8 @@ in `failures`, and a case whose run failed counts as one failure. Cases:
            reference edge, model/figures.py) at every D-th edge within one tenth, at an alignment within
            CAP_SLACK edges of the one its start gives (the start's edge, from the host's cycle count), over a
            course that spans 4 tenths or more
-Prints `cases = N` and `failures = N`, and a line a check. It also runs the logic's reset test in Icarus
+Prints `cases = N` and `failures = N`, and a line a check, and at its end `sim_cpu_s`, the CPU seconds of its
+simulator and Icarus runs (sim/blocks.py children_cpu_s). It also runs the logic's reset test in Icarus
 (benches/reset/run.py, in its own folder) and passes on its `reset_unknown = N` (the specification's row reads it
 from this bench). Exits non-zero when the bench itself can't run (no parameter file, no logic) or the reset test
 gives no figure; a failing case is a failure, printed, not an exit. LOGIC_BENCH_WORKERS sets how many cases run at
@@ -419,4 +420,7 @@ def reset_test(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from sim import blocks
+    code = main()
+    print(f"sim_cpu_s = {blocks.children_cpu_s():.1f}")
+    sys.exit(code)

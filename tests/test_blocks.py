@@ -5,6 +5,7 @@ and 1 kOhm gives 0.5 V at the middle, over 1 kOhm and 3 kOhm 0.75 V. The CPU tim
 CPU is known: a Python child that spins until its own CPU time reaches a second, and one that sleeps as long."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -172,3 +173,16 @@ def test_a_runs_cpu_record_is_its_simulators_cpu_time(tmp_path, monkeypatch):
     fake.write_text(f"#!{sys.executable}\nimport time\ntime.sleep({SPIN})\nprint('vout_v = 0.5')\n")
     blocks.run_bench(deck, tmp_path / "two", header, cells, ["vout_v"])
     assert 0 <= blocks.cpu_seconds(tmp_path / "two") < 0.5
+
+
+def test_the_childrens_cpu_time_counts_a_child_that_spins_a_known_time():
+    """children_cpu_s rises by a waited-for child's own CPU time: a child that spins until its process clock
+    reads 0.6 s (a sleeping child adds about none)."""
+    spin = "import time\nwhile time.process_time() < 0.6:\n    pass\n"
+    before = blocks.children_cpu_s()
+    subprocess.run([sys.executable, "-c", spin], check=True)
+    spun = blocks.children_cpu_s() - before
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.6)"], check=True)
+    slept = blocks.children_cpu_s() - before - spun
+    assert 0.6 <= spun <= 0.9
+    assert 0 <= slept < 0.2
