@@ -14,10 +14,11 @@
 *     charge, C) and wave.txt (columns time, p1, p6, p0, p5: those phases' voltages over the kick section, from
 *     the last nominal window's start); model/isf.py turns them into the ISF (its docstring has the equations).
 * The circuit is the ring bench's (benches/ring.sp, its loads section says what each phase drives and why): bias,
-*   v2i_int and v2i_prop into ictl through a 0 V meter (Vmctl), the ring, the ten enabled cml_buf on their 50 fF
-*   lanes, the ten mpd_samplers on ref2cml's held clock with their logic inputs, cml_div2 on p0/p5 driving a
-*   second, div_dummy on the other four pairs. vint and vprop - vcm are bench sources, as there; a 0 V source
-*   (Vsw) sits in series between the bias block's vrefsw output and the ring's vrefsw pin.
+*   v2i_int and v2i_prop into ictl through a 0 V meter (Vmctl), the ring, the ten output buffers' and the ten
+*   samplers' input loads as their load cells (buf_load, an enabled cml_buf's input; sampler_load, mpd_sampler's
+*   master latch, on ref2cml's held clock; each held to its cell's input load by its load bench), cml_div2 on
+*   p0/p5 driving a second, div_dummy on the other four pairs. vint and vprop - vcm are bench sources, as there; a
+*   0 V source (Vsw) sits in series between the bias block's vrefsw output and the ring's vrefsw pin.
 * Start: a 1 ns ramp of both supplies from 0 V with no operating point, a 20 uA 100 ps pulse into p0 at 1.5 ns
 *   (the ring bench's start); the band bits rise with the supplies to their levels from the parameter band and
 *   stay there.
@@ -99,8 +100,8 @@
 *   (13.4 s/ns). At the rates of the costs above (4.0 and 10.1 s/ns, fewer runs on the machine) the same
 *   timeline takes about 1,320 s (22 minutes).
 *---- models
-* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
-* mpd_sampler, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)
+* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, buf_load,
+* sampler_load, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)
 .model step_bound_m step_bound tmax=2.5p
 *---- parameters
 * band: 0..7 (code 4*b2 + 2*b1 + b0); vint0: the search's start; nkick, qkick (C), kgap (periods between
@@ -119,14 +120,13 @@
 * both supplies and the preset logic levels ramp from 0 V in 1 ns
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
 Vd12 vdd12 0 pwl(0 0 1n {vdd})
-* preset logic levels: bias on, ladder off, outputs enabled, the samplers' reference low; the band bits
+* preset logic levels: bias on, ladder off, the samplers' reference low; the band bits
 Ven  en 0 pwl(0 0 1n {vdd})
 Vfor force 0 0
 Vtap0 tap0 0 0
 Vtap1 tap1 0 0
 Vtap2 tap2 0 0
 Vtap3 tap3 0 0
-Vbe  ben 0 pwl(0 0 1n {vdd})
 Vref refl 0 0
 Vb0  b0 0 pwl(0 0 1n {vdd*(band - 2*floor(band/2))})
 Vb1  b1 0 pwl(0 0 1n {vdd*(floor(band/2) - 2*floor(band/4))})
@@ -154,31 +154,17 @@ Xvp  vprop vcm ictl_s ib_v2i v25d 0 v2i_prop
 Vmctl ictl_s ictl 0
 Xr   ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefsw_r ib_ring v25d 0 ring
 *---- loads
-* the output buffers, enabled; each output on a lane's clock input, 50 fF a side
-Xbf0 p0 p5 ben ck0p ck0n vbcs vdd25 vdd12 0 cml_buf
-Xbf1 p1 p6 ben ck1p ck1n vbcs vdd25 vdd12 0 cml_buf
-Xbf2 p2 p7 ben ck2p ck2n vbcs vdd25 vdd12 0 cml_buf
-Xbf3 p3 p8 ben ck3p ck3n vbcs vdd25 vdd12 0 cml_buf
-Xbf4 p4 p9 ben ck4p ck4n vbcs vdd25 vdd12 0 cml_buf
-Xbf5 p5 p0 ben ck5p ck5n vbcs vdd25 vdd12 0 cml_buf
-Xbf6 p6 p1 ben ck6p ck6n vbcs vdd25 vdd12 0 cml_buf
-Xbf7 p7 p2 ben ck7p ck7n vbcs vdd25 vdd12 0 cml_buf
-Xbf8 p8 p3 ben ck8p ck8n vbcs vdd25 vdd12 0 cml_buf
-Xbf9 p9 p4 ben ck9p ck9n vbcs vdd25 vdd12 0 cml_buf
-.subckt lane a b vss
-XCa a vss cap_cmim w=5.72u l=5.72u
-XCb b vss cap_cmim w=5.72u l=5.72u
-.ends lane
-Xln0 ck0p ck0n 0 lane
-Xln1 ck1p ck1n 0 lane
-Xln2 ck2p ck2n 0 lane
-Xln3 ck3p ck3n 0 lane
-Xln4 ck4p ck4n 0 lane
-Xln5 ck5p ck5n 0 lane
-Xln6 ck6p ck6n 0 lane
-Xln7 ck7p ck7n 0 lane
-Xln8 ck8p ck8n 0 lane
-Xln9 ck9p ck9n 0 lane
+* the output buffers' input loads (buf_load: an enabled cml_buf's followers and the pairs they drive)
+Xbf0 p0 p5 vbcs vdd25 0 buf_load
+Xbf1 p1 p6 vbcs vdd25 0 buf_load
+Xbf2 p2 p7 vbcs vdd25 0 buf_load
+Xbf3 p3 p8 vbcs vdd25 0 buf_load
+Xbf4 p4 p9 vbcs vdd25 0 buf_load
+Xbf5 p5 p0 vbcs vdd25 0 buf_load
+Xbf6 p6 p1 vbcs vdd25 0 buf_load
+Xbf7 p7 p2 vbcs vdd25 0 buf_load
+Xbf8 p8 p3 vbcs vdd25 0 buf_load
+Xbf9 p9 p4 vbcs vdd25 0 buf_load
 * the feedback divider's first two stages on p0/p5, the dummy dividers' loads (div_dummy) on the other pairs
 Xd1  p0 p5 d1p d1n vbcs vdd25 0 cml_div2
 Xd2  d1p d1n d2p d2n vbcs vdd25 0 cml_div2
@@ -186,34 +172,19 @@ Xdd1 p1 p6 vbcs vdd25 0 div_dummy
 Xdd2 p2 p7 vbcs vdd25 0 div_dummy
 Xdd3 p3 p8 vbcs vdd25 0 div_dummy
 Xdd4 p4 p9 vbcs vdd25 0 div_dummy
-* the multiphase phase detector's samplers on ref2cml's clock, held (ref low: masters transparent)
+* the multiphase phase detector's samplers' input loads (sampler_load: the master latch) on ref2cml's clock, held
+* (ref low: masters tracking)
 Xr2c refl ckp ckn vbcs vdd25 vdd12 0 ref2cml
-Xs0  p0 p5 ckp ckn q0 vbcs vdd25 vdd12 0 mpd_sampler
-Xs1  p1 p6 ckp ckn q1 vbcs vdd25 vdd12 0 mpd_sampler
-Xs2  p2 p7 ckp ckn q2 vbcs vdd25 vdd12 0 mpd_sampler
-Xs3  p3 p8 ckp ckn q3 vbcs vdd25 vdd12 0 mpd_sampler
-Xs4  p4 p9 ckp ckn q4 vbcs vdd25 vdd12 0 mpd_sampler
-Xs5  p5 p0 ckp ckn q5 vbcs vdd25 vdd12 0 mpd_sampler
-Xs6  p6 p1 ckp ckn q6 vbcs vdd25 vdd12 0 mpd_sampler
-Xs7  p7 p2 ckp ckn q7 vbcs vdd25 vdd12 0 mpd_sampler
-Xs8  p8 p3 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
-Xs9  p9 p4 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
-* the logic's inputs: each q on a standard-cell-sized inverter input plus 10 fF of wire
-.subckt logic_in a vdd vss
-XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw a vss 10f
-.ends logic_in
-Xq0 q0 vdd12 0 logic_in
-Xq1 q1 vdd12 0 logic_in
-Xq2 q2 vdd12 0 logic_in
-Xq3 q3 vdd12 0 logic_in
-Xq4 q4 vdd12 0 logic_in
-Xq5 q5 vdd12 0 logic_in
-Xq6 q6 vdd12 0 logic_in
-Xq7 q7 vdd12 0 logic_in
-Xq8 q8 vdd12 0 logic_in
-Xq9 q9 vdd12 0 logic_in
+Xs0  p0 p5 ckp ckn vbcs vdd25 0 sampler_load
+Xs1  p1 p6 ckp ckn vbcs vdd25 0 sampler_load
+Xs2  p2 p7 ckp ckn vbcs vdd25 0 sampler_load
+Xs3  p3 p8 ckp ckn vbcs vdd25 0 sampler_load
+Xs4  p4 p9 ckp ckn vbcs vdd25 0 sampler_load
+Xs5  p5 p0 ckp ckn vbcs vdd25 0 sampler_load
+Xs6  p6 p1 ckp ckn vbcs vdd25 0 sampler_load
+Xs7  p7 p2 ckp ckn vbcs vdd25 0 sampler_load
+Xs8  p8 p3 ckp ckn vbcs vdd25 0 sampler_load
+Xs9  p9 p4 ckp ckn vbcs vdd25 0 sampler_load
 * the pumps' bias sinks, into sources at their lv pmos diodes' voltage (as the bias bench takes them), rising
 * with the supplies
 Vi   vi 0 pwl(0 0 1n {vdd-0.5})

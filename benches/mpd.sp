@@ -8,12 +8,17 @@
 * The ring's other loads, so that every phase sees what it drives in the top:
 *   - the first cml_div2 on p0/p5 and a div_dummy (cml_div2's clock input alone) on each other pair, the blocks
 *     themselves (the first divider's next stage is left off: a few fF on its outputs, not on the phases);
-*   - the ten cml_buf, the blocks themselves, enabled, each output pair on a lane's clock input (50 fF a side,
-*     cap_cmim 5.72u x 5.72u, beside the block's own 30 fF of route), as the ring bench and the top load them.
-*     An earlier form loaded the ring with a stand-in of each buffer's input stage (its followers, sinks and
-*     clock pairs on a bench supply), for time: every fast run of it stopped on a NaN in a stand-in's HBT
-*     (the failure note "MPD bench: the search read the ring before it had settled", its section on the
-*     fast corner), and the whole buffers ran the fast corner through (below).
+*   - the ten output buffers' input loads: buf_load, the load cell of an enabled cml_buf's input (its followers
+*     and the three pairs they drive, as transistors; its header, and its load bench, which holds its load to
+*     the buffer's within the project's row buf_load_match), on each pair as the top wires cml_buf k (pk,
+*     p(k+5)). The ring is not this bench's subject, the samplers are, and they stay whole. An earlier
+*     stand-in of the buffers' input stages (their followers, sinks and clock pairs on a bench supply) stopped
+*     every fast run on a NaN 0.345 ns after a reference edge (the failure note "MPD bench: the search read
+*     the ring before it had settled", its section on the fast corner), and the whole buffers took its place;
+*     the failure note "MPD bench: the fast run stopped on a time step at the samplers' clock edge" later found
+*     such stops to be a divergence of the solver on two samplers' latches regenerating from balance within
+*     one step, fixed in mpd_sampler (degenerated latches) since. This bench's fast corner on buf_load ran
+*     through its whole run (the runs below).
 * Start: no operating point. The supplies ramp from 0 in 1 ns and the run starts with uic (the circuit's
 *   power-up; the operating point of ten samplers and the ring did not converge, gmin and source stepping
 *   included); an .ic of 0.2 V on p5 starts the ring in its first periods, and vcm starts at its level.
@@ -30,8 +35,9 @@
 *   reference periods from 10 to 60 ns and 1934.3 MHz +- 0.2 from 60 to 200 ns.
 *   Search: from a table by corner (the parameters band and vstart), the first window ending at 70 ns; each
 *   window not within 0.25 MHz of 2.02 GHz takes a secant step (the slope from the last two points of the
-*   band more than 10 mV apart, kept within 0.3 .. 3 GHz/V; at first 0.9 GHz/V, the architecture's gain at
-*   2.0 GHz), kept inside 0.30 .. 0.90 V, and the next window ends 19 ns after the step (6 ns of settling).
+*   band more than 10 mV apart, kept within 0.3 .. 3 GHz/V; at first kstart, the ring bench's gain there by
+*   corner, and after a band move 0.9 GHz/V, the architecture's gain at 2.0 GHz), kept inside 0.30 .. 0.90 V,
+*   and the next window ends 19 ns after the step (6 ns of settling).
 *   A window at 0.30 V still above 2.02 GHz moves the band up one (a higher band code is slower), one at
 *   0.90 V still below moves it down one, and vint goes to 0.60 V; at most three moves, one way. A window
 *   within 0.25 MHz is followed by one with nothing changed, and the search ends on the second of two such
@@ -62,12 +68,15 @@
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters
-* the search's start, a table by corner (slow, typical, fast by vdd), near where this deck's search ended
-* (signoff sim, schematic, 2026-12-20: typical ended at band 4, 0.5738 V; slow from band 3, 0.69 V ended at
-* band 2, 0.5700 V in 7 windows and 43.6 minutes; fast read 2024.06 MHz at band 6, 0.5197 V, and 2020.21 MHz
-* at 0.5155 V); the search moves from there, so a stale table costs windows, not the reading
+* the search's start, a table by corner (slow, typical, fast by vdd), where this deck's search ended on the whole
+* buffers (signoff sim, schematic, 2026-12-21, the sampler with degenerated latches: typical band 4, 0.6543 V;
+* slow band 2, 0.6889 V; fast band 6, 0.5437 V, each in 5 windows from the former table's 0.5731, 0.5700 and
+* 0.5155 V); the search moves from there, so a stale table costs windows, not the reading. kstart: the
+* secant's first slope, the ring bench's gain at 2.0 GHz (signoff sim, schematic, 2026-12-21, commit 0bbd6f7:
+* 789.3 MHz/V in band 4 at typical, 685.7 in band 2 at slow; fast: band 6's mean gain over vint 0.3 to 0.9 V, 839.9)
 .csparam band={vdd < 1.17 ? 2 : (vdd < 1.23 ? 4 : 6)}
-.csparam vstart={vdd < 1.17 ? 0.5700 : (vdd < 1.23 ? 0.5731 : 0.5155)}
+.csparam vstart={vdd < 1.17 ? 0.6889 : (vdd < 1.23 ? 0.6543 : 0.5437)}
+.csparam kstart={vdd < 1.17 ? 0.686e9 : (vdd < 1.23 ? 0.789e9 : 0.840e9)}
 .csparam ftarget=2.02e9
 .csparam vddc={vdd}
 * reference: 10 ns period, 200 ps edges, first rising edge at 2 ns
@@ -121,32 +130,17 @@ Xs7 p7 p2 ckp ckn q7 vbcs vdd25 vdd12 0 mpd_sampler
 Xs8 p8 p3 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
 Xs9 p9 p4 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
 *---- loads
-* the output buffers, the blocks themselves, enabled; each output on a lane's clock input, 50 fF a side
-Vben ben 0 pwl(0 0 1n {vdd})
-Xbf0 p0 p5 ben ck0p ck0n vbcs vdd25 vdd12 0 cml_buf
-Xbf1 p1 p6 ben ck1p ck1n vbcs vdd25 vdd12 0 cml_buf
-Xbf2 p2 p7 ben ck2p ck2n vbcs vdd25 vdd12 0 cml_buf
-Xbf3 p3 p8 ben ck3p ck3n vbcs vdd25 vdd12 0 cml_buf
-Xbf4 p4 p9 ben ck4p ck4n vbcs vdd25 vdd12 0 cml_buf
-Xbf5 p5 p0 ben ck5p ck5n vbcs vdd25 vdd12 0 cml_buf
-Xbf6 p6 p1 ben ck6p ck6n vbcs vdd25 vdd12 0 cml_buf
-Xbf7 p7 p2 ben ck7p ck7n vbcs vdd25 vdd12 0 cml_buf
-Xbf8 p8 p3 ben ck8p ck8n vbcs vdd25 vdd12 0 cml_buf
-Xbf9 p9 p4 ben ck9p ck9n vbcs vdd25 vdd12 0 cml_buf
-.subckt lane a b vss
-XCa a vss cap_cmim w=5.72u l=5.72u
-XCb b vss cap_cmim w=5.72u l=5.72u
-.ends lane
-Xln0 ck0p ck0n 0 lane
-Xln1 ck1p ck1n 0 lane
-Xln2 ck2p ck2n 0 lane
-Xln3 ck3p ck3n 0 lane
-Xln4 ck4p ck4n 0 lane
-Xln5 ck5p ck5n 0 lane
-Xln6 ck6p ck6n 0 lane
-Xln7 ck7p ck7n 0 lane
-Xln8 ck8p ck8n 0 lane
-Xln9 ck9p ck9n 0 lane
+* the output buffers' input loads (buf_load: an enabled cml_buf's followers and the pairs they drive)
+Xbf0 p0 p5 vbcs vdd25 0 buf_load
+Xbf1 p1 p6 vbcs vdd25 0 buf_load
+Xbf2 p2 p7 vbcs vdd25 0 buf_load
+Xbf3 p3 p8 vbcs vdd25 0 buf_load
+Xbf4 p4 p9 vbcs vdd25 0 buf_load
+Xbf5 p5 p0 vbcs vdd25 0 buf_load
+Xbf6 p6 p1 vbcs vdd25 0 buf_load
+Xbf7 p7 p2 vbcs vdd25 0 buf_load
+Xbf8 p8 p3 vbcs vdd25 0 buf_load
+Xbf9 p9 p4 vbcs vdd25 0 buf_load
 * the logic's inputs: q0..q9 and (at the pfd) ref, each a standard-cell-sized inverter input plus 10 fF of wire
 .subckt logic_in a vdd vss
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -195,7 +189,7 @@ set havea = 0
 set va = 0
 set fa = 0
 set vb = "$&vstart"
-set k0 = 0.9e9
+set k0 = "$&kstart"
 set k = $k0
 set tendv = 70e-9
 let tmin = 70n
@@ -308,7 +302,7 @@ while $done eq 0
       set moves = "$&n"
       set havea = 0
       set vb = $v0
-      set k = $k0
+      set k = 0.9e9
     end
     let bit0 = $bd - 2*floor($bd/2)
     let bit1 = floor($bd/2) - 2*floor($bd/4)

@@ -44,19 +44,24 @@
 * A band's curve rises with vint (ictl does, and the ring's frequency with it), so its 0.30 V and 0.90 V points
 * are its lowest and highest frequencies; the post checks that every band's points rise.
 * Loads: as the top wires them, every phase pk drives
-*   - the inp of cml_buf k and the inn of cml_buf k+5 (mod 10): ten buffers, enabled (en at vdd), each output
-*     on a lane's clock input, 50 fF a side (cap_cmim 5.72u x 5.72u; the 30 fF a side of route is in the
-*     cell);
-*   - the inp of mpd_sampler k and the inn of mpd_sampler k+5 (mod 10): ten samplers on ref2cml's clock, its
-*     ref held low (a preset level): ckp low, ckn high, every master latch tracking. The sampler's data pair
-*     has a tail of its own, so its load on the phase is the same with the clock low or high (the ring's
-*     frequency moved by 0.008% between the two at typical: mpd_sampler's header); each q on a logic input
-*     (sg13_lv inverter 0.5u/1u and 10 fF of wire);
+*   - the inp of output buffer k and the inn of buffer k+5 (mod 10): ten buf_load, the load cell of an enabled
+*     cml_buf's input (its followers and the three pairs they drive, as transistors; never in the top), which
+*     its load bench (benches/buf_load.sp) holds within 1 fF of the buffer's input load on its lane at every
+*     corner (the project's row buf_load_match; the runs in its header);
+*   - the inp of sampler k and the inn of sampler k+5 (mod 10): ten sampler_load, the load cell of mpd_sampler's
+*     input (its master latch whole, as transistors), held within 1 fF of the sampler's by its load bench
+*     (benches/sampler_load.sp, row sampler_load_match), on ref2cml's clock, its ref held low (a preset level):
+*     ckp low, ckn high, every master tracking. The sampler's data pair has a tail of its own, so its load on
+*     the phase is nearly the same with the clock low or high (the ring's frequency moved by 0.008% between the
+*     two at typical: mpd_sampler's header);
 *   - one cml_div2 clock input: p0/p5 the first divider, which drives the second; p1/p6 .. p4/p9 a div_dummy
 *     each (cml_div2's clock input alone: its input stage, its latches' clock pairs and tails, the latches in a
 *     fixed state; no outputs), as in the top.
 *   The route from the ring to these blocks is in the ring's own wire load. All the loads, bias and ref2cml
-*   take vbcs from the bias block, so its base-current load is the top's (less cml2cmos, which draws none).
+*   take vbcs from the bias block, and the load cells take their blocks' tails (13 units for a buffer, the
+*   sampler's 1.5 and 1), so vbcs's base-current load is the top's (less cml2cmos, which draws none). The
+*   whole buffers and samplers cost more than half the bench's time (the runs below); the loop bench, whose
+*   subject is the whole top, keeps them.
 * Time step: at most 10 ps (.option method=trap), 1/50 of the 2.0 GHz period, the step of the loop bench's
 *   transistor run, so that the band of 2.0 GHz and its gain are timed as the loop runs them; the faster bands
 *   get fewer steps a period (22 at 4.6 GHz). Against a step of 1/50 of the fastest period (4.7 ps at typical,
@@ -87,8 +92,8 @@
 * point whose crossings can't be timed is written as "fail", which the post refuses, and counted in
 * ring_failed_points.
 *---- models
-* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
-* mpd_sampler, ref2cml, cml_div2, div_dummy)
+* supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, buf_load,
+* sampler_load, ref2cml, cml_div2, div_dummy)
 *---- parameters
 * guesses (they set only the windows' lengths): band 0
 * at vint 0.30 V, from the corner's 2.5 V supply (2.36, 2.98 and 3.65 GHz at slow, typical and fast, whose
@@ -103,14 +108,13 @@
 * both supplies and the preset logic levels ramp from 0 V in 1 ns
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
 Vd12 vdd12 0 pwl(0 0 1n {vdd})
-* preset logic levels: bias on, ladder off, outputs enabled, the samplers' reference low
+* preset logic levels: bias on, ladder off, the samplers' reference low
 Ven  en 0 pwl(0 0 1n {vdd})
 Vfor force 0 0
 Vtap0 tap0 0 0
 Vtap1 tap1 0 0
 Vtap2 tap2 0 0
 Vtap3 tap3 0 0
-Vbe  ben 0 pwl(0 0 1n {vdd})
 Vref refl 0 0
 * the band bits, the integral node and vprop = vcm + dv: placeholders, each set window by window by the deck
 * (alter of the pwl); window 0 is band 0 (every bit low) at vint 0.30 V
@@ -130,31 +134,17 @@ Xvi  vint ictl v25d v12d 0 v2i_int
 Xvp  vprop vcm ictl ib_v2i v25d 0 v2i_prop
 Xr   ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefsw ib_ring v25d 0 ring
 *---- loads
-* the output buffers, enabled; each output on a lane's clock input, 50 fF a side
-Xbf0 p0 p5 ben ck0p ck0n vbcs vdd25 vdd12 0 cml_buf
-Xbf1 p1 p6 ben ck1p ck1n vbcs vdd25 vdd12 0 cml_buf
-Xbf2 p2 p7 ben ck2p ck2n vbcs vdd25 vdd12 0 cml_buf
-Xbf3 p3 p8 ben ck3p ck3n vbcs vdd25 vdd12 0 cml_buf
-Xbf4 p4 p9 ben ck4p ck4n vbcs vdd25 vdd12 0 cml_buf
-Xbf5 p5 p0 ben ck5p ck5n vbcs vdd25 vdd12 0 cml_buf
-Xbf6 p6 p1 ben ck6p ck6n vbcs vdd25 vdd12 0 cml_buf
-Xbf7 p7 p2 ben ck7p ck7n vbcs vdd25 vdd12 0 cml_buf
-Xbf8 p8 p3 ben ck8p ck8n vbcs vdd25 vdd12 0 cml_buf
-Xbf9 p9 p4 ben ck9p ck9n vbcs vdd25 vdd12 0 cml_buf
-.subckt lane a b vss
-XCa a vss cap_cmim w=5.72u l=5.72u
-XCb b vss cap_cmim w=5.72u l=5.72u
-.ends lane
-Xln0 ck0p ck0n 0 lane
-Xln1 ck1p ck1n 0 lane
-Xln2 ck2p ck2n 0 lane
-Xln3 ck3p ck3n 0 lane
-Xln4 ck4p ck4n 0 lane
-Xln5 ck5p ck5n 0 lane
-Xln6 ck6p ck6n 0 lane
-Xln7 ck7p ck7n 0 lane
-Xln8 ck8p ck8n 0 lane
-Xln9 ck9p ck9n 0 lane
+* the output buffers' input loads (buf_load: an enabled cml_buf's followers and the pairs they drive)
+Xbf0 p0 p5 vbcs vdd25 0 buf_load
+Xbf1 p1 p6 vbcs vdd25 0 buf_load
+Xbf2 p2 p7 vbcs vdd25 0 buf_load
+Xbf3 p3 p8 vbcs vdd25 0 buf_load
+Xbf4 p4 p9 vbcs vdd25 0 buf_load
+Xbf5 p5 p0 vbcs vdd25 0 buf_load
+Xbf6 p6 p1 vbcs vdd25 0 buf_load
+Xbf7 p7 p2 vbcs vdd25 0 buf_load
+Xbf8 p8 p3 vbcs vdd25 0 buf_load
+Xbf9 p9 p4 vbcs vdd25 0 buf_load
 * the feedback divider's first two stages on p0/p5, the dummy dividers' loads (div_dummy) on the other pairs
 Xd1  p0 p5 d1p d1n vbcs vdd25 0 cml_div2
 Xd2  d1p d1n d2p d2n vbcs vdd25 0 cml_div2
@@ -162,34 +152,19 @@ Xdd1 p1 p6 vbcs vdd25 0 div_dummy
 Xdd2 p2 p7 vbcs vdd25 0 div_dummy
 Xdd3 p3 p8 vbcs vdd25 0 div_dummy
 Xdd4 p4 p9 vbcs vdd25 0 div_dummy
-* the multiphase phase detector's samplers on ref2cml's clock, held (ref low: masters transparent)
+* the multiphase phase detector's samplers' input loads (sampler_load: the master latch) on ref2cml's clock, held
+* (ref low: masters tracking)
 Xr2c refl ckp ckn vbcs vdd25 vdd12 0 ref2cml
-Xs0  p0 p5 ckp ckn q0 vbcs vdd25 vdd12 0 mpd_sampler
-Xs1  p1 p6 ckp ckn q1 vbcs vdd25 vdd12 0 mpd_sampler
-Xs2  p2 p7 ckp ckn q2 vbcs vdd25 vdd12 0 mpd_sampler
-Xs3  p3 p8 ckp ckn q3 vbcs vdd25 vdd12 0 mpd_sampler
-Xs4  p4 p9 ckp ckn q4 vbcs vdd25 vdd12 0 mpd_sampler
-Xs5  p5 p0 ckp ckn q5 vbcs vdd25 vdd12 0 mpd_sampler
-Xs6  p6 p1 ckp ckn q6 vbcs vdd25 vdd12 0 mpd_sampler
-Xs7  p7 p2 ckp ckn q7 vbcs vdd25 vdd12 0 mpd_sampler
-Xs8  p8 p3 ckp ckn q8 vbcs vdd25 vdd12 0 mpd_sampler
-Xs9  p9 p4 ckp ckn q9 vbcs vdd25 vdd12 0 mpd_sampler
-* the logic's inputs: each q on a standard-cell-sized inverter input plus 10 fF of wire
-.subckt logic_in a vdd vss
-XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Cw a vss 10f
-.ends logic_in
-Xq0 q0 vdd12 0 logic_in
-Xq1 q1 vdd12 0 logic_in
-Xq2 q2 vdd12 0 logic_in
-Xq3 q3 vdd12 0 logic_in
-Xq4 q4 vdd12 0 logic_in
-Xq5 q5 vdd12 0 logic_in
-Xq6 q6 vdd12 0 logic_in
-Xq7 q7 vdd12 0 logic_in
-Xq8 q8 vdd12 0 logic_in
-Xq9 q9 vdd12 0 logic_in
+Xs0  p0 p5 ckp ckn vbcs vdd25 0 sampler_load
+Xs1  p1 p6 ckp ckn vbcs vdd25 0 sampler_load
+Xs2  p2 p7 ckp ckn vbcs vdd25 0 sampler_load
+Xs3  p3 p8 ckp ckn vbcs vdd25 0 sampler_load
+Xs4  p4 p9 ckp ckn vbcs vdd25 0 sampler_load
+Xs5  p5 p0 ckp ckn vbcs vdd25 0 sampler_load
+Xs6  p6 p1 ckp ckn vbcs vdd25 0 sampler_load
+Xs7  p7 p2 ckp ckn vbcs vdd25 0 sampler_load
+Xs8  p8 p3 ckp ckn vbcs vdd25 0 sampler_load
+Xs9  p9 p4 ckp ckn vbcs vdd25 0 sampler_load
 * the pumps' bias sinks, into sources at their lv pmos diodes' voltage (as the bias bench takes them), rising
 * with the supplies
 Vi   vi 0 pwl(0 0 1n {vdd-0.5})
