@@ -59,7 +59,7 @@ bench:  ## one bench: make bench BENCH=pfd [CORNER=slow]
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 benches:  ## every block bench at CORNER (they are not rows, so signoff run leaves them out)
-	@set -e; for b in bias refbuf pfd pump v2i div2 div_dummy cml2cmos div5 buf ref2cml sampler; do \
+	@set -e; for b in bias refbuf pfd pump v2i div2 div_dummy buf_load sampler_load cml2cmos div5 buf ref2cml sampler; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER); done
 
 behavioural:  ## the loop's behavioural phase-domain deck (bandwidth, peaking, step response)

@@ -22,7 +22,12 @@
 *                         point is the operating point) and an idle run (the stand-ins' tails stopped at 0.5 ns, to
 *                         4 ns: both inputs at vdd25, as when the ring stops); vce_max_v the largest of the
 *                         npn13G2, vce_hv_max_v of the npn13G2v
-* Run time and figures: see the runs recorded below the models section.
+* Runs (signoff sim signoff/opphase.toml buf_load at each corner, commit 630e6c3, 2026-12-21, transistor schematic,
+*   one core beside up to eight other runs on the machine's eight cores): 24.1, 25.8 and 22.9 s of CPU at typical,
+*   slow and fast (the whole signoff sim, user and system). Figures of those runs: load_diff_max_ff 0.011, 0.050,
+*   0.016; edge_diff_max_ff 0.046, 0.098, 0.041; power_mw 3.203, 2.742, 3.750 (buf_power25_mw 3.206, 2.739,
+*   3.754); vce_max_v 1.01, 0.92, 1.07; vce_hv_max_v 1.52, 1.46, 1.60; ring_swing_mv 412, 415, 413; low_swing_mv
+*   313, 315, 314 (typical, slow, fast); each load figure is in buf_load's header.
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, cml_buf, buf_load)
 *------------------------------------------------------------ parameters

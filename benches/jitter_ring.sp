@@ -98,7 +98,20 @@
 *   whole signoff sim (1,578 s user, 9 s system), 26.4 minutes of wall time; the 10 ps part (0 to 189.3 ns) 829
 *   s (4.4 s/ns), the 2.5 ps part (189.3 to 243.6 ns: the last nominal window 52 s, the 24 kicks 678 s) 730 s
 *   (13.4 s/ns). At the rates of the costs above (4.0 and 10.1 s/ns, fewer runs on the machine) the same
-*   timeline takes about 1,320 s (22 minutes).
+*   timeline takes about 1,320 s (22 minutes). Those figures and times are of the deck on the whole cml_buf and
+*   mpd_sampler.
+* On the load cells (signoff sim signoff/opphase.toml jitter --corner typ, commit 630e6c3, 2026-12-21, schematic,
+*   the machine's 8 cores carrying 6 to 10 runs), the whole cells' (the same bench at commit 0bbd6f7, the same
+*   day) in brackets: the search's 2 windows (0.6 V: 1.976041 GHz (1.976490); 0.63033 V: 2.000329 GHz (0.62976 V:
+*   2.000373)); ictl_a 75.09e-6 (75.07e-6); kint_hz_per_v 799.0e6 (800.8e6), kictl_hz_per_a 2.467e13 (2.476e13),
+*   kprop_hz_per_v 272.1e6 (273.0e6), ksw_hz_per_v 4.041e9 (4.050e9); f_nominal_hz 2.000311e9 (2.000267e9),
+*   op_drift_hz -17.8e3 (-106.7e3), f_kick_hz 2.004651e9 (the same). The ISF (model/isf.py through the jitter
+*   bench): <h> 7.865e11 (7.834e11) rad/C, <h^2> 1.3889e26 (1.3823e26) (rad/C)^2, <h_d^2> 5.483e26 (5.456e26),
+*   h from +2.219e13 (+2.155e13) to -2.567e13 (-2.554e13) rad/C, each fit's residual at most 5.7 fs (5.3). The
+*   gains move by 0.2 to 0.3% and the ISF's means by 0.4 to 0.5%, the jitter bench's rj_ps stays 22.37 (ring
+*   7.57 (7.54), swing 19.73 (19.75) ps). The deck took 548 s of the simulator's CPU (919 s; sim/blocks.py's
+*   record), the jitter bench's six decks 675 s (1,046 s), its whole signoff sim 695 s (1,067 s) of user and
+*   system time.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, buf_load,
 * sampler_load, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)

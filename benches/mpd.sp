@@ -64,7 +64,17 @@
 *   sampler's degenerated latches (signoff sim, schematic, 2026-12-21, 7 to 11 runs on eight cores; that note):
 *   typical 2,135 s of CPU, 35.8 minutes (band 4, 0.6543 V, 5 windows, from 147 ns; 0.0411 MHz), slow 1,711 s,
 *   28.6 minutes (band 2, 0.6889 V, 5 windows, from 147 ns; 0.1494 MHz), fast 2,955 s, 50.2 minutes (band 6,
-*   0.5437 V, 5 windows, from 147 ns; 0.00055 MHz).
+*   0.5437 V, 5 windows, from 147 ns; 0.00055 MHz): 6,801 s, 113 minutes of CPU for the three.
+*   On buf_load in place of the whole buffers and with this table (signoff sim signoff/opphase.toml mpd at each
+*   corner, commit 630e6c3, 2026-12-21, schematic, 6 to 10 runs on eight cores; CPU of the whole signoff sim, user
+*   and system): typical 809 s of CPU, 14.2 minutes (band 4, 0.6546 V, 5 windows: 2019.50 MHz at the table's
+*   0.6543 V, then 2020.20, 2020.26, 2020.06, 2020.10; reading from 137 ns; freq_err_mhz 0.0377, mpd_freq_mhz
+*   2020, no bubble), slow 776 s, 13.1 minutes (band 2, 0.6894 V, 5 windows from 2019.38 MHz; from 137 ns;
+*   0.0091 MHz, mpd_freq_mhz 2020.3125), fast 1,043 s, 17.7 minutes (band 6, 0.5432 V, 3 windows from 2020.38 MHz;
+*   from 107 ns; 0.0430 MHz, mpd_freq_mhz 2020): 2,628 s, 43.8 minutes for the three. The fast run passed every
+*   reference edge to its end at 427 ns. At typical and slow the third window (nothing changed after the second,
+*   within 0.25 MHz) read 0.06 and 0.16 MHz higher than the second: the ring still drifts 100 ns after the
+*   supplies' ramp, and two more windows followed.
 *---- models
 * supplied by signoff: the kit's models at the corner and the cells
 *---- parameters

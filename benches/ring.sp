@@ -70,24 +70,40 @@
 *   least overlap 5.185 against 5.327%, the 2.0 GHz point at vint 0.5664 against 0.5618 V (0.18% of
 *   frequency) and K_int there 777.5 against 786.1 MHz/V, and took 25 minutes of wall time against 44 on the
 *   same loaded machine.
-* Run time on one thread (2026-12-20, 10 ps step): with these settles 17, 17 and 22 minutes of wall time at
-*   typical, slow and fast (signoff sim, 6 to 9 runs on the machine's 8 cores); the transient is about 260 ns
-*   long. With the settles of 15 and 8 ns (about 190 ns): 25 minutes at typical, 27 at slow (in the model
-*   bench), 32 at fast with 8 to 14 runs on the machine, and 11.9, 11.7 and 14.3 minutes with 6 to 9.
-* Figures (this bench with the 10 ps step and these settles, the ring with its bottom-plate resistors,
-*   2026-12-20, schematic; signoff sim of the bench at each corner; typical / slow / fast): fmin 1.3612 / 1.0692
-*   / 1.7013 GHz, fmax 3.4495 / 2.6629 / 4.2721 GHz, least overlap 8.406 / 5.215 / 10.43 % (bands 1 and 2 at
-*   each), 2.0 GHz in band 4 / 2 / 7 at vint 0.6287 / 0.6594 / 0.6973 V, K_int there 790.6 / 683.4 / 856
-*   MHz/V, K_prop 262.6 / 226.8 / 281.1 MHz/V, power 8.608 / 7.165 / 10.57 mW; ring_settle_drift_pct -0.001 /
-*   -11.3 / -0.009 (slow: see the note "Ring bench: no operating point at the slow and fast corners"),
-*   ring_2g_bend_mhz -0.45 / -0.30 / +0.04. Room for extraction: the bands reach 2.2 GHz down to 0.638 / 0.826
-*   / 0.515 of this schematic's speed (2.2 GHz over fmax). With the settles of 15 and 8 ns (the same ring, the
-*   runs in the loop bench's block measurements of commit 74744b1) the bench read fmax 3.5032 / 2.6674 /
-*   4.2804 GHz, the least overlap 8.633 / 5.798 / 10.36 %, the 2.0 GHz point at 0.6265 / 0.658 / 0.697 V and
-*   K_prop 229.3 / 203.5 / 276.6 MHz/V: the vprop point, 8 ns after its step, had read K_prop 13% (typical) and
-*   10% (slow) low. Before the resistors (the same bench, 2026-12-20) the off capacitors' plates held the state
-*   their bits had reached them by, and the windows read 0.57% (typical) to 1.07% (slow) below a ring held in
-*   its band from the ramp (the note "Ring: the band capacitors' floating bottom plates").
+* Run time on one thread (signoff sim of the bench at each corner, 2026-12-21, 10 ps step, these settles, the
+*   machine's 8 cores carrying 6 to 10 runs; CPU of the whole signoff sim, user and system): on the load cells
+*   (commit 630e6c3) 378, 371 and 536 s at typical, slow and fast (6.5, 6.4 and 9.2 minutes of wall); on the whole
+*   cml_buf and mpd_sampler (commit 0bbd6f7, the same bench otherwise) 821, 617 and 962 s (14.2, 10.5 and 16.4
+*   minutes). The transient is about 260 ns long. Earlier (2026-12-20, the whole cells): 17, 17 and 22 minutes
+*   of wall time with 6 to 9 runs on the machine; with settles of 15 and 8 ns (about 190 ns) 25 minutes at
+*   typical, 27 at slow (in the model bench) and 32 at fast with 8 to 14 runs, and 11.9, 11.7 and 14.3 minutes
+*   with 6 to 9.
+* Figures on the load cells (the runs above; typical / slow / fast), the whole cells' of the same day in brackets:
+*   fmin 1.3611 / 1.0691 / 1.7014 GHz (1.3611 / 1.0691 / 1.7013), fmax 3.4518 / 2.665 / 4.273 GHz (3.451 / 2.6636
+*   / 4.273), least overlap 8.381 / 5.212 / 10.45 % (8.38 / 5.223 / 10.44), 2.0 GHz in band 4 / 2 / 7 (the same)
+*   at vint 0.6294 / 0.6601 / 0.6974 V (0.629 / 0.6591 / 0.6973), K_int there 790.9 / 684.3 / 854.7 MHz/V (789.3 /
+*   685.7 / 854.7), K_prop 264.9 / 227.6 / 280.4 MHz/V (263.1 / 224.9 / 278.4), power 8.61 / 7.166 / 10.57 mW
+*   (8.609 / 7.164 / 10.57); ring_settle_drift_pct 0.066 / -1.91 / 0.0075 (0.0092 / -1.94 / 0.011),
+*   ring_2g_bend_mhz -0.61 / -0.02 / -0.02 (-0.48 / -0.39 / -0.21). Point by point the sixteen band ends read
+*   -570 to +261 ppm from the whole cells' at typical, -391 to +533 ppm at slow and -560 to +41 ppm at fast, of
+*   both signs at every corner and with no trend along the bands (cells that loaded the phases more or less would
+*   move every point one way); their cause is not traced. The load cells' own difference from their blocks' input
+*   load is at most 0.05 fF (buf_load) and 0.09 fF (sampler_load) per input (their headers), against some 100 fF
+*   on each phase.
+* Earlier figures (this bench on the whole cells, with the 10 ps step and these settles, the ring with its
+*   bottom-plate resistors, 2026-12-20, schematic; signoff sim of the bench at each corner; typical / slow / fast):
+*   fmin 1.3612 / 1.0692 / 1.7013 GHz, fmax 3.4495 / 2.6629 / 4.2721 GHz, least overlap 8.406 / 5.215 / 10.43 % (bands
+*   1 and 2 at each), 2.0 GHz in band 4 / 2 / 7 at vint 0.6287 / 0.6594 / 0.6973 V, K_int there 790.6 / 683.4 / 856
+*   MHz/V, K_prop 262.6 / 226.8 / 281.1 MHz/V, power 8.608 / 7.165 / 10.57 mW; ring_settle_drift_pct -0.001 / -11.3 /
+*   -0.009 (slow: see the note "Ring bench: no operating point at the slow and fast corners"), ring_2g_bend_mhz -0.45
+*   / -0.30 / +0.04. Room for extraction: the bands reach 2.2 GHz down to 0.638 / 0.826 / 0.515 of this schematic's
+*   speed (2.2 GHz over fmax). With the settles of 15 and 8 ns (the same ring, the runs in the loop bench's block
+*   measurements of commit 74744b1) the bench read fmax 3.5032 / 2.6674 / 4.2804 GHz, the least overlap 8.633 / 5.798
+*   / 10.36 %, the 2.0 GHz point at 0.6265 / 0.658 / 0.697 V and K_prop 229.3 / 203.5 / 276.6 MHz/V: the vprop point,
+*   8 ns after its step, had read K_prop 13% (typical) and 10% (slow) low. Before the resistors (the same bench,
+*   2026-12-20) the off capacitors' plates held the state their bits had reached them by, and the windows read 0.57%
+*   (typical) to 1.07% (slow) below a ring held in its band from the ramp (the note "Ring: the band capacitors'
+*   floating bottom plates").
 * KLU solves the matrix; rshunt (see measures) is kept from the form that started from operating points. A
 * point whose crossings can't be timed is written as "fail", which the post refuses, and counted in
 * ring_failed_points.

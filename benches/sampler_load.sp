@@ -45,7 +45,13 @@
 *                         both cells, the windows and an idle end (the stand-ins' tails stopped at 49.1 ns, to 51.5 ns:
 *                         both inputs at vdd25, as when the ring stops); vce_max_v the largest of the npn13G2,
 *                         vce_hv_max_v of the npn13G2v
-* Run time and figures: see the runs recorded below.
+* Runs (signoff sim signoff/opphase.toml sampler_load at each corner, commit 630e6c3, 2026-12-21, transistor
+*   schematic, one core beside up to eight other runs on the machine's eight cores): 52.9, 52.7 and 52.8 s of CPU
+*   at typical, slow and fast (the whole signoff sim, user and system). Figures of those runs: load_diff_max_ff
+*   0.024, 0.090, 0.029; edge_diff_max_ff 0.030, 0.126, 0.076; ck_margin_ps 94, 74, 41; ring_held_smp_mv -265.9,
+*   -264.4, -266.9 against ring_held_sl_mv -266.2, -265.0, -267.0; power_mw 0.654, 0.564, 0.761; vce_max_v 1.14,
+*   1.16, 1.13; vce_hv_max_v 1.54, 1.49, 1.62; ring_swing_mv 405, 407, 406; low_swing_mv 308, 310, 308 (typical,
+*   slow, fast); each load figure is in sampler_load's header.
 *------------------------------------------------------------ models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, refbuf, ref2cml, mpd_sampler,
 * sampler_load); step_bound from benches/step_bound.va (compiled at the start)

@@ -42,7 +42,8 @@
 *   output loads and lanes, all of which reach the phase only through the pairs' collectors and the followers.
 *   The buffer in its enabled state is what the cell stands for (every bench that uses it has the buffers
 *   enabled); disabled, cml_buf's pairs carry the same currents and its q is held.
-* HBT instances: 12 (cml_buf: 29, and 5 MOS). CPU: the ring bench's runs on this cell (its header).
+* HBT instances: 12 (cml_buf: 29, and 5 MOS). The ring bench on ten of these and ten sampler_load in place of the
+*   whole cells took 378 / 371 / 536 s of CPU at typical / slow / fast against 821 / 617 / 962 s (its header).
 * Self-heating: kept (selft not set), as in cml_buf.
 *
 * Sizes. Every size is cml_buf's (its header gives the reasons), or the sum of the devices merged:
@@ -53,12 +54,31 @@
 *   XRb rhigh w=0.5u l=1.74u (5.71 kOhm): XRbm, XRbs and XRbo in parallel (w=0.5u, l=6.1u, 3.05u, 12.2u).
 *   XRt rppd w=8u l=3.64u (0.125 kOhm), XCt cap_cmim 14.1u x 14.1u (300 fF): vt for the ten units.
 *   XQe npn13G2v Nx=1, XRee rppd w=1u l=8.3u, XRce rppd w=1u l=37u (10 kOhm).
-* Ring-side load (the buf_load bench: signoff sim signoff/opphase.toml buf_load --corner typ, slow, fast):
-*   see the bench's header for the figures of each run; the largest |this cell - cml_buf| over every
-*   half-cycle figure (load_diff_max_ff) is in that header, against the 1 fF that the project's row
-*   buf_load_match allows.
-* Power: 13 units from vdd25, as cml_buf (the bench's power_mw).
-* Breakdown: worst Vce of each HBT over the bench's runs (the bench's vce figures; its header).
+* Ring-side load (the buf_load bench: signoff sim signoff/opphase.toml buf_load --corner typ, slow, fast; 2026-12-21;
+*   transistor schematic; commit 630e6c3). The bench drives an enabled cml_buf on its lane and this cell from two
+*   copies of the div_dummy bench's stand-in at 2.0 GHz and takes the charge into an input over a half-cycle over
+*   its swing, over both halves of two successive periods. cml_buf / this cell, fF, first period, at the ring's
+*   swing (412, 415, 413 mV at typical, slow, fast):
+*     typical  inp rise 3.118 / 3.108, fall 2.968 / 2.959; inn rise 3.105 / 3.101, fall 2.955 / 2.953
+*     slow     inp rise 4.005 / 4.013, fall 3.635 / 3.643; inn rise 4.008 / 4.010, fall 3.638 / 3.640
+*     fast     inp rise 2.419 / 2.410, fall 2.365 / 2.353; inn rise 2.398 / 2.391, fall 2.343 / 2.339
+*   and at the low swing (313, 315, 314 mV): inp rise 3.056 / 3.050, 4.076 / 4.039, 2.322 / 2.315; inn rise
+*   3.043 / 3.039, 4.087 / 4.037, 2.360 / 2.355 (typical, slow, fast). The two periods agree within 0.014 fF. The
+*   largest |this cell - cml_buf| over every figure of both swings (load_diff_max_ff): 0.011, 0.050 and 0.016 fF
+*   at typical, slow and fast, against the 1 fF of the row buf_load_match; over the edge figures (the charge to
+*   the half-cycle's mid-level only, edge_diff_max_ff): 0.046, 0.098 and 0.041 fF. The largest difference is at
+*   slow and the low swing, where this cell reads up to 1.2% under the buffer. The buf bench's load_inp_ff (cml_buf
+*   of commit f8108da on the buf bench's stand-in, its header) is 3.113, 3.947 and 2.437 fF.
+* Power: 13 units from vdd25, 3.203 / 2.742 / 3.750 mW at typical / slow / fast (the bench's power_mw, the runs
+*   above), the buffer's from vdd25 3.206 / 2.739 / 3.754 mW in the same runs.
+* Breakdown: worst Vce of each HBT over the bench's runs (both swings from the operating point, and an idle run with
+*   the stand-ins stopped: both inputs at vdd25), typical / slow / fast, the runs above; (v): npn13G2v:
+*     XQi1 1.01 / 0.92 / 1.07 V, XQi2 1.01 / 0.92 / 1.07 V, XQsi1 (v) 1.52 / 1.46 / 1.60 V,
+*     XQsi2 (v) 1.52 / 1.46 / 1.60 V, XQa1 0.86 / 0.78 / 0.90 V, XQa2 0.86 / 0.78 / 0.91 V,
+*     XQt1, XQt2, XQt3 (v) 0.71 / 0.71 / 0.75 V, XQu1 0.83 / 0.77 / 0.87 V, XQu2 0.84 / 0.78 / 0.87 V,
+*     XQe (v) 1.43 / 1.30 / 1.56 V.
+*   The largest npn13G2 is 1.07 V (XQi1, fast), under the architecture's 1.4 V; the largest npn13G2v 1.60 V
+*   (XQsi1, fast), under its card's 2.2 V.
 * Wire loads (estimate): Cwa1, Cwa2 as cml_buf's (the cell must load like it); dropped once both are drawn.
 .subckt buf_load inp inn vbcs vdd25 vss
 * --- input followers: cml_buf's

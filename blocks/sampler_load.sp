@@ -27,15 +27,42 @@
 *     sampler the slave's clock pair holds it a Vbe below the clock).
 *   - Held clock (the ring bench and the jitter ring deck: ref low, ckp low, ckn high): the master tracks, as
 *     in the sampler.
-* HBT instances: 12 (mpd_sampler: 18, and 8 MOS and 4 rhigh). CPU: the ring bench's runs on this cell (its
+* HBT instances: 12 (mpd_sampler: 18, and 8 MOS and 4 rhigh). The ring bench on ten of these and ten buf_load in
+*   place of the whole cells took 378 / 371 / 536 s of CPU at typical / slow / fast against 821 / 617 / 962 s (its
 *   header).
 * Self-heating: kept (selft not set), as in mpd_sampler.
 * Sizes: every size is mpd_sampler's (its header gives the reasons); XRcs rppd w=1u l=37u (10 kOhm).
-* Ring-side load (the sampler_load bench: signoff sim signoff/opphase.toml sampler_load --corner typ, slow,
-*   fast): see the bench's header for the figures of each run; the largest |this cell - mpd_sampler| over every
-*   half-cycle figure (load_diff_max_ff) is in that header, against the 1 fF that the project's row
-*   sampler_load_match allows.
-* Breakdown: worst Vce of each HBT over the bench's runs (the bench's vce figures; its header).
+* Ring-side load (the sampler_load bench: signoff sim signoff/opphase.toml sampler_load --corner typ, slow, fast;
+*   2026-12-21; transistor schematic; commit 630e6c3). The bench drives mpd_sampler (q on a logic input) and this
+*   cell from copies of the div_dummy bench's stand-in at 2.0 GHz, both on ref2cml's clock from refbuf, and takes
+*   the charge into an input over a half-cycle over its swing, both halves of two periods, in four windows: the
+*   clock low (track), high (hold) and at its rising and falling edges. mpd_sampler / this cell, fF, first
+*   period, at the ring's swing (405, 407, 406 mV at typical, slow, fast):
+*     typical  track: inp rise 4.558 / 4.561, fall 4.516 / 4.519; hold: inp rise 4.554 / 4.555, inn rise
+*              4.570 / 4.576
+*     slow     track: inp rise 5.162 / 5.165, fall 5.059 / 5.062; hold: inp rise 5.154 / 5.155, inn rise
+*              5.176 / 5.184
+*     fast     track: inp rise 3.977 / 3.979, fall 3.961 / 3.964; hold: inp rise 3.975 / 3.976, inn rise
+*              3.986 / 3.991
+*   At the clock's rising edge (the masters regenerate; the sampler's half-cycles read 4.44 to 4.69 fF at
+*   typical, 4.97 to 5.17 at slow, 3.89 to 4.09 at fast) the cell reads within 0.018, 0.061 and 0.029 fF of the
+*   sampler; at the low swing (308, 310, 308 mV) within 0.024, 0.090 and 0.006 fF: the sampler's slave, left
+*   out, loads its master's latch nodes, and this cell's master regenerates a little differently. The largest
+*   |this cell - mpd_sampler| over every figure of both swings and every window (load_diff_max_ff): 0.024,
+*   0.090 and 0.029 fF at typical, slow and fast, against the 1 fF of the row sampler_load_match; over the edge
+*   figures (edge_diff_max_ff): 0.030, 0.126 and 0.076 fF. Both masters decide alike at the edge (mp - mn at
+*   44 ns: -265.9 / -266.2, -264.4 / -265.0, -266.9 / -267.0 mV). The sampler bench's load_q_hold_fc (its
+*   header) is 1.441, 1.650 and 1.249 fC on its 0.3 V stand-in.
+* Power: 0.654 / 0.564 / 0.761 mW from vdd25 at typical / slow / fast (the bench's power_mw, the runs above); the
+*   sampler's dividers and comparator are left out with its slave.
+* Breakdown: worst Vce of each HBT over the bench's runs (from 40 ns, the bias settled, to the end, with an idle end
+*   with the stand-ins stopped: both inputs at vdd25), typical / slow / fast, the runs above; (v): npn13G2v:
+*     XQtd (v) 1.54 / 1.49 / 1.62 V, XQm1 0.85 / 0.78 / 0.91 V, XQm2 0.83 / 0.75 / 0.88 V,
+*     XQtm (v) 0.74 / 0.68 / 0.82 V, XQcm1 1.14 / 1.16 / 1.13 V, XQcm2 1.14 / 1.16 / 1.13 V,
+*     XQk1 0.66 / 0.58 / 0.71 V, XQk2 0.78 / 0.68 / 0.83 V, XQcm3 1.03 / 1.05 / 1.02 V,
+*     XQm3 0.85 / 0.77 / 0.89 V, XQm4 0.84 / 0.70 / 0.89 V, XQts (v) 1.36 / 1.24 / 1.49 V.
+*   The largest npn13G2 is 1.16 V (XQcm1/XQcm2, slow), under the architecture's 1.4 V; the largest npn13G2v
+*   1.62 V (XQtd, fast), under its card's 2.2 V (mpd_sampler's header: 1.18 and 1.59 V).
 * Wire loads (estimate): the latch nodes' 2 fF each, as mpd_sampler's; dropped once both are drawn.
 .subckt sampler_load inp inn ckp ckn vbcs vdd25 vss
 * --- master latch: mpd_sampler's

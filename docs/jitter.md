@@ -11,7 +11,7 @@ typical corner).
 
 | part | deck or code | what it gives |
 |---|---|---|
-| the ring at 2.0 GHz | benches/jitter_ring.sp | the ring loaded as in the top (ten buffers, ten samplers, the dividers), a secant search of vint to 2.0 GHz in band 4, the gains there (K_int, K_ictl, K_prop, K_sw), then 24 charge kicks of 0.72 fC into p1 at 2.5 ps steps |
+| the ring at 2.0 GHz | benches/jitter_ring.sp | the ring loaded as in the top (the ten buffers' and ten samplers' load cells, buf_load and sampler_load, and the dividers), a secant search of vint to 2.0 GHz in band 4, the gains there (K_int, K_ictl, K_prop, K_sw), then 24 charge kicks of 0.72 fC into p1 at 2.5 ps steps |
 | the ISF | model/isf.py | each kick's phase in the cycle and the phase shift it made, from fitted crossing lines before and after it: h(tau) in rad/C, its mean and mean square |
 | device noise | benches/jitter_noise.sp | .noise at the operating point: the current at ictl that the tails copy, the swing reference's equivalent noise at the replica amplifier's output, the bias block's vrefsw, stage 1's own differential noise at the ring's balanced point |
 | the pumps | benches/pump_noise.sp | cp_int and cp_prop with up and dn on, at the trim's pc, and their currents |
