@@ -113,8 +113,8 @@ ring's start phase is added outside the integral.
    `lin_peaking_db` are printed with it), or bandwidth and peaking are refused.
 
 The command exits non-zero when a simulation fails or a figure can't be taken. Its time is the ring bench's
-(17 to 32 minutes a corner at its 10 ps step) or the pump bench's (8 to 10 minutes of CPU since its held runs went,
-2026-12-21) and then the others', and
+(17 to 32 minutes a corner at its 10 ps step) or the pump bench's (about 1.8 minutes of CPU a corner since its
+timeline was shortened, 2026-12-21, in a commit not in the project yet; 4.4 to 6.2 before) and then the others', and
 about 4 to 6 minutes of the model: 34 minutes at typical, 33 at slow and 39 at fast on a machine running 8 to 14
 runs on 8 cores (2026-12-20).
 

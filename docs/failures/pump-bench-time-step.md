@@ -27,3 +27,9 @@ a tighter trtol (which makes the steps at the edges finer) both bring the readin
 30 ps within 0.2 points; it costs about 1.6 times the CPU time of 50 ps. The bench pays for part of it with what
 nothing read: its held runs (DC currents into a held vprop) are gone, and the five short runs at vint 0.6 V
 (pc = 1, 2, 4, 0 and 15) run the four current pulses right after their two settling cycles, 61 ns in place of 90.
+
+**Later.** The readings above were taken with ngspice's `meas integ`, whose Simpson's rules made part of that spread
+(the failure note "Pump bench: the charges moved with the time points because meas INTEG is not the solver's
+rule"). The bench now sums the trapezoid of the solver's own points and still steps at most 20 ps in each pulse,
+from 0.25 ns before its earlier edge to 1 ns after its later one; elsewhere it steps at most 200 ps, and 2 ns in
+the hold.
