@@ -290,4 +290,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    # the simulator's CPU time of the whole bench, for the README's table of the benches' time
+    print(f"sim_cpu_s = {blocks.children_cpu_s():.1f}")
+    sys.exit(code)
