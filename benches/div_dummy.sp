@@ -246,5 +246,7 @@ while j le $nh
   let j = j + 1
 end
 print vce_max_v vce_hv_max_v
+* the simulator's CPU time so far, as sim_cpu_s (benches/ngspice_cpu.sh), for the README's table of the benches' time
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

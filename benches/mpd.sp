@@ -380,5 +380,7 @@ let q7 = interpolate({$tplot}.v(q7))
 let q8 = interpolate({$tplot}.v(q8))
 let q9 = interpolate({$tplot}.v(q9))
 wrdata mpd_codes.txt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9
+* the simulator's CPU time so far, as sim_cpu_s (benches/ngspice_cpu.sh), for the README's table of the benches' time
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

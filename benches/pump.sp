@@ -451,5 +451,7 @@ let hold_vprop_mv = $vh*1e3
 let offset_ps = $sv_off
 let iint_ua = $sv_iint
 print iint_ua offset_ps ii_hold_na hold_leak_mv_us hold_vprop_mv
+* the simulator's CPU time so far, as sim_cpu_s (benches/ngspice_cpu.sh), for the README's table of the benches' time
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

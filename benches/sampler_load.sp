@@ -322,5 +322,7 @@ end
 let load_diff_max_ff = $dmax
 let edge_diff_max_ff = $emax
 print load_diff_max_ff edge_diff_max_ff power_mw vce_max_v vce_hv_max_v
+* the simulator's CPU time so far, as sim_cpu_s (benches/ngspice_cpu.sh), for the README's table of the benches' time
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end
