@@ -26,6 +26,7 @@ Nosc vint vprop vcm b0 b1 b2 en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 pherr fghz m_ring
 + c0_2={m_c0_2} c1_2={m_c1_2} c2_2={m_c2_2} c0_3={m_c0_3} c1_3={m_c1_3} c2_3={m_c2_3}
 + c0_4={m_c0_4} c1_4={m_c1_4} c2_4={m_c2_4} c0_5={m_c0_5} c1_5={m_c1_5} c2_5={m_c2_5}
 + c0_6={m_c0_6} c1_6={m_c1_6} c2_6={m_c2_6} c0_7={m_c0_7} c1_7={m_c1_7} c2_7={m_c2_7}
++ known={m_known_band}
 
 Npmp upa dna hold pc0 pc1 pc2 pc3 vint vprop vcm m_pumps
 .model m_pumps pumps_lf vlog={m_vlog} iiu3={m_iiu3} iiu6={m_iiu6} iiu9={m_iiu9}
@@ -33,7 +34,7 @@ Npmp upa dna hold pc0 pc1 pc2 pc3 vint vprop vcm m_pumps
 + iov3={m_iov3} iov6={m_iov6} iov9={m_iov9}
 + ipu0={m_ipu0} ipu1={m_ipu1} ipu2={m_ipu2} ipu4={m_ipu4} ipu8={m_ipu8}
 + ipd0={m_ipd0} ipd1={m_ipd1} ipd2={m_ipd2} ipd4={m_ipd4} ipd8={m_ipd8}
-+ cint={m_cint} rp={m_rp} cp={m_cp}
++ cint={m_cint} rp={m_rp} cp={m_cp} known_pc={m_known_pc} hold_known={m_hold_known}
 
 * vcm's rcm and ccm are design values ("The loop model", Structure): the bias block's divider of two 4.0 kOhm rppd
 * and its 10 pF cap_cmim, as its header gives them. The ring reads vprop - vcm, which cp_prop's current sets
@@ -43,7 +44,7 @@ Nlad frc tap0 tap1 tap2 tap3 vint vcm m_ladder
 .model m_ladder ladder vlog={m_vlog} rth={m_rth} ioff={m_ioff} vcmv={m_vcm} rcm=2e3 ccm=10e-12
 + vt_0={m_vt_0} vt_1={m_vt_1} vt_2={m_vt_2} vt_3={m_vt_3} vt_4={m_vt_4} vt_5={m_vt_5} vt_6={m_vt_6}
 + vt_7={m_vt_7} vt_8={m_vt_8} vt_9={m_vt_9} vt_10={m_vt_10} vt_11={m_vt_11} vt_12={m_vt_12}
-+ vt_13={m_vt_13} vt_14={m_vt_14} vt_15={m_vt_15}
++ vt_13={m_vt_13} vt_14={m_vt_14} vt_15={m_vt_15} known={m_ladder_known}
 
 * ---- pfd: up set by ref, dn by fb, both reset by their AND; overlap = and + buffer + reset delays
 Apfhi pfhi m_pfhi

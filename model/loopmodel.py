@@ -46,6 +46,12 @@ FLAG_NETS = ["lock", "lol", "lor", "calf", "oen_any", "oen_all"]
 HOST_NETS = ["hb%d" % k for k in range(8)] + ["hs%d" % k for k in range(4)]
 
 
+# the model's modules know every band's curve, every pc's currents, the ladder's taps and the hold leakage unless
+# the parameter set says otherwise (model/va: ring_osc's known, pumps_lf's known_pc and hold_known, ladder's
+# known); a set that knows less makes the modules refuse the rest ("refused" in the run's log fails the run)
+KNOWN_DEFAULTS = {"known_band": -1, "known_pc": -1, "hold_known": 1, "ladder_known": 1}
+
+
 class ModelError(RuntimeError):
     """A model run that failed, or an output that a figure can't be taken from."""
 
@@ -216,8 +222,11 @@ def deck(folder, params, controller, t_end, t_print=1e-9, t_max=50e-12, ics=None
     (run_averages reads them back)."""
     osdi = compile_va(folder)
     (Path(folder) / "params.inc").write_text(mparams.spice(params))
-    lines = [f"* {title}", ".control"] + [f"pre_osdi {Path(p).name}" for p in osdi] + [".endc",
-             ".include params.inc", f".param m_ph0 = {ph0:.12g}", f".include {NETLIST}"]
+    lines = [f"* {title}", ".control"] + [f"pre_osdi {Path(p).name}" for p in osdi] + [".endc"]
+    # what the parameters know (a set from benches that measured every band, every pc, the taps and the hold
+    # leakage, unless params.inc says otherwise: ngspice takes a parameter's last definition)
+    lines += [f".param m_{name} = {value}" for name, value in KNOWN_DEFAULTS.items()]
+    lines += [".include params.inc", f".param m_ph0 = {ph0:.12g}", f".include {NETLIST}"]
     lines += controller
     lines += ["* ---- the reference: exact edges from a file", "Aref [refd] m_ref",
               '.model m_ref d_source(input_file="ref.txt")', ".include brk.inc"]
@@ -270,14 +279,16 @@ REVERSAL_MAX = 20e-12
 
 
 def check_log(text, where=""):
-    """Raise ModelError on any error that ngspice reported, but for the co-simulation's small time reversals.
+    """Raise ModelError on any error that ngspice reported, or a refusal of the model's modules (a band, pc, force
+    or hold that the parameters do not know), but for the co-simulation's small time reversals.
 
     A time reversal is the logic having been given a time point that the simulator then stepped back from (a
     rejected analog step just after a logic input's event); one of under REVERSAL_MAX leaves a clocked
     design's order of events as it was, so it is counted (returned), not a failure; a larger one fails."""
     reversals = [float(a) - float(b) for a, b in _REVERSAL.findall(text)]
     rest = _REVERSAL.sub("", text)
-    for bad in ("Error:", "error:", "aborted", "Simulation interrupted", "Timestep too small", "doAnalyses"):
+    for bad in ("Error:", "error:", "aborted", "Simulation interrupted", "Timestep too small", "doAnalyses",
+                "refused"):
         if bad in rest:
             raise ModelError(f"{where}: ngspice reported '{bad}' (see run.log)")
     if reversals and max(reversals) > REVERSAL_MAX:

@@ -21,6 +21,9 @@ ParamError: the model never runs on a guessed value.
     time constants on C_int, which gives the ladder's Thevenin resistance with the force switch) and the
     switch's off leakage (mV over 20 us on C_int).
   divider chain and lf (sim/divchain.sp, sim/lf.sp): each stage's delay and div5's duty; C_int, rp, cp.
+The loop bench's pre-stage (sim/loop_prestage.py) measures less: one band of the ring, both pumps at one vint and
+one pc, vcm and the force switch's leakage; one_band_ring, one_point_pumps and leak_only_ladder give its set, whose
+known_band, known_pc, hold_known and ladder_known make the model refuse what it does not know (model/va).
 """
 
 import math
@@ -127,8 +130,47 @@ def ring_params(table_path, prop_path):
 
 
 def ring_curves(params):
-    """{band: (c0, c1, c2)} back from a parameter dict."""
-    return {b: (params[f"c0_{b}"], params[f"c1_{b}"], params[f"c2_{b}"]) for b in range(BANDS)}
+    """{band: (c0, c1, c2)} back from a parameter dict: every band's, or the one band a set knows (known_band)."""
+    known = int(params.get("known_band", -1))
+    bands = [known] if known >= 0 else range(BANDS)
+    return {b: (params[f"c0_{b}"], params[f"c1_{b}"], params[f"c2_{b}"]) for b in bands}
+
+
+def band_curve(params, band):
+    """(c0, c1, c2) of one band; raises ParamError for a band whose curve the set does not know."""
+    curves = ring_curves(params)
+    if band not in curves:
+        raise ParamError(f"band {band} has no measured curve in this parameter set (it knows band "
+                         f"{int(params.get('known_band', -1))} only)")
+    return curves[band]
+
+
+def one_band_ring(band, points, prop_point, v_prop):
+    """The ring's model values from one band's points alone (the loop bench's pre-stage): c0..c2 of that band, the
+    least-squares parabola through its points (a line through two) about V_CENTRE; every other band's curve 0 and
+    known_band = band, so that the model's ring refuses the others (model/va/ring_osc.va); vlo and vhi the points'
+    vint range (the model's ring holds its end values beyond); rprop = K_prop / K_int at the K_prop point's vint
+    v_prop, K_prop (Hz/V) given as prop_point.
+
+    points: [(vint, Hz)], two or more at distinct vint, the frequency rising with vint."""
+    pts = sorted((float(v), float(f)) for v, f in points)
+    v = np.array([x for x, _ in pts])
+    f = np.array([y for _, y in pts])
+    if len(v) < 2 or np.any(np.diff(v) <= 0):
+        raise ParamError(f"band {band}: fewer than two points at distinct vint")
+    if np.any(np.diff(f) <= 0) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ParamError(f"band {band}: the frequency does not rise with vint ({(f / 1e9).tolist()} GHz)")
+    deg = min(2, len(v) - 1)
+    coef = np.polyfit(v - V_CENTRE, f, deg)[::-1]
+    c0, c1, c2 = (list(coef) + [0.0, 0.0])[:3]
+    k_at = float(slope((c0, c1, c2), v_prop))
+    if not (k_at > 0 and prop_point > 0):
+        raise ParamError(f"band {band}: the gains at vint {v_prop:.4g} V are not positive (K_int {k_at:.4g}, K_prop "
+                         f"{prop_point:.4g} Hz/V)")
+    out = {"rprop": prop_point / k_at, "vlo": float(v[0]), "vhi": float(v[-1]), "known_band": int(band)}
+    for b in range(BANDS):
+        out[f"c0_{b}"], out[f"c1_{b}"], out[f"c2_{b}"] = (float(c0), float(c1), float(c2)) if b == band else (0.0,) * 3
+    return out
 
 
 # ---- pumps, pfd, bias, divider, lf ------------------------------------------------------------------------
@@ -178,6 +220,40 @@ def pump_params(figs, cint, overlap):
     for tag, v in (("3", "0p3"), ("6", "0p6"), ("9", "0p9")):
         offset = need(figs, f"offset_{v}_ps", "pump") * 1e-12
         out[f"iov{tag}"] = overlap_current(out[f"iiu{tag}"], out[f"iid{tag}"], offset, overlap)
+    return out
+
+
+def one_point_pumps(i_int, i_prop, pc, static_err, overlap):
+    """Both pumps' model values from their currents at one vint and one pc (the loop bench's pre-stage, which
+    measures them where the calibration puts the loop): i_int and i_prop (up, dn) in A; cp_int's currents the same
+    at vint 0.3, 0.6 and 0.9 V (the model's parabola is then constant: the set knows cp_int at that vint alone, and
+    the model's runs keep vint within millivolts of it), its overlap current from the static error static_err (s, fb
+    late) over the pfd's overlap (overlap_current); cp_prop's currents at pc as its pc = 0 currents with known_pc =
+    pc (model/va/pumps_lf.va refuses every other code); the hold leakage not measured (hold_known 0: the model
+    refuses hold)."""
+    (iu, idn), (pu, pd) = i_int, i_prop
+    for name, value in (("cp_int up", iu), ("cp_int dn", idn), ("cp_prop up", pu), ("cp_prop dn", pd)):
+        if not (math.isfinite(value) and value > 0):
+            raise ParamError(f"{name} current {value:.4g} A is not positive")
+    if not 0 <= int(pc) <= 15:
+        raise ParamError(f"pc {pc} is out of 0 .. 15")
+    out = {"known_pc": int(pc), "hold_known": 0, "ileak": 0.0, "ipu0": pu, "ipd0": pd}
+    iov = overlap_current(iu, idn, static_err, overlap)
+    for tag in "369":
+        out[f"iiu{tag}"], out[f"iid{tag}"], out[f"iov{tag}"] = iu, idn, iov
+    for bit in (1, 2, 4, 8):
+        out[f"ipu{bit}"] = out[f"ipd{bit}"] = 0.0
+    return out
+
+
+def leak_only_ladder(ioff, vcm):
+    """The bias block's model values where only vcm and the force switch's off leakage were measured (ioff, A into
+    vint): the taps and the ladder's resistance not measured (ladder_known 0: the model refuses force; vt_k and rth
+    are not used)."""
+    if not (math.isfinite(ioff) and math.isfinite(vcm) and 0.2 < vcm < 1.0):
+        raise ParamError(f"vcm {vcm:.4g} V or the leakage {ioff:.4g} A is not a measured value")
+    out = {f"vt_{k}": 0.0 for k in range(TAPS)}
+    out.update({"vcm": float(vcm), "ioff": float(ioff), "rth": 0.0, "ladder_known": 0})
     return out
 
 

@@ -35,9 +35,11 @@ deterministic charges that measure the ring's sensitivity).
    point); a bias device's correlation between its two paths (the bandgap and vbcs reach the ring through ictl
    and through vrefsw: each path is counted alone).
 
-The trim's pc: the logic's rule (4 + pc) = round(TRIM_NUM / GAIN), GAIN = 10 x 64 reference periods x K_int x the
-ladder's tap step (0.025 vdd; blocks/bias.sp), TRIM_NUM at its reset value (docs: "The logic: opphase_ctrl",
-the trim), pc clamped to 0..15 as the logic clamps it.
+The trim's pc: the logic's own rule (model/calibration.py, which mirrors the RTL's trim and is tested against it):
+the gain the logic reads, GAIN = 10 x 64 reference periods x K_int x the ladder's tap step (0.025 vdd; blocks/bias.sp)
+as a whole number of tenths, then (4 + pc) = round(TRIM_NUM / GAIN) at TRIM_NUM's reset value, held to 0 .. 15 where
+the logic holds it (TRIM_NUM / GAIN from 3.2 to 23.75) and a calibration failure beyond (docs: "The logic:
+opphase_ctrl", the trim): a gain the logic would refuse leaves the bench without an operating point, and it stops.
 """
 
 import argparse
@@ -52,7 +54,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import isf, jitter, loop_design, noise_sources, params as mparams, waves  # noqa: E402
+from model import calibration, isf, jitter, loop_design, noise_sources, params as mparams, waves  # noqa: E402
 from sim import blocks  # noqa: E402
 
 ROOT = blocks.ROOT
@@ -61,21 +63,23 @@ ROOT = blocks.ROOT
 # 0.629 V, "Ring" header); the ring deck checks that its search reaches 2.0 GHz inside the band's vint range
 BAND = 4
 VINT_START = 0.6
-TRIM_NUM = 1958                     # the logic's TRIM_NUM reset value (logic/opphase_ctrl.sv)
-GAIN_PER_HZ_V = 10 * 64 * 10e-9     # tenths of a ring period over 64 reference cycles, per Hz
-TAP_STEP = 0.025                    # the ladder's tap step, a share of vdd12 (blocks/bias.sp, 7. Ladder)
 STAGES = 5
 T_REF = 1 / loop_design.F_REF
 WORKERS = 2
 
 
 def trim_pc(k_int, vdd):
-    """pc as the logic's trim chooses it for the ring's gain k_int (Hz/V): round(TRIM_NUM / GAIN) - 4, clamped."""
-    gain = GAIN_PER_HZ_V * k_int * TAP_STEP * vdd
-    if not gain > 0:
-        raise mparams.ParamError(f"the ring's gain {k_int:.4g} Hz/V gives no positive trim gain")
-    n = math.floor((2 * TRIM_NUM + gain) / (2 * gain))      # round half up, as the logic's subtraction does
-    return min(15, max(0, n - 4))
+    """pc as the logic's trim chooses it for the ring's gain k_int (Hz/V) over one ladder tap at the corner's vdd
+    (model/calibration.py's rule, the RTL's); raises ParamError where the logic would fail its calibration."""
+    try:
+        gain, t = calibration.gain_from_slope(k_int, vdd)
+    except calibration.CalibrationError as error:
+        raise mparams.ParamError(str(error)) from None
+    if t.cal_fail:
+        raise mparams.ParamError(f"the ring's gain {k_int:.4g} Hz/V reads {gain} tenths a tap at vdd {vdd:.4g} V: "
+                                 f"TRIM_NUM / gain = {t.quotient:.4g}, which the logic's trim refuses (cal_fail, "
+                                 f"its reason: the {t.reason})")
+    return t.pc
 
 
 def run(deck, folder, header, cells, want, params=None, log=print):

@@ -117,8 +117,32 @@ def pump_int(p, v):
     return 0.5 * (par(p["iiu3"], p["iiu6"], p["iiu9"]) + par(p["iid3"], p["iid6"], p["iid9"]))
 
 
+def band_curve(p, band):
+    """The model ring's curve in band (c0, c1, c2); raises LoopError for a band the parameter set does not know."""
+    try:
+        return mparams.band_curve(p, band)
+    except mparams.ParamError as error:
+        raise LoopError(str(error)) from None
+
+
+def check_pc(p, pc):
+    """Raise LoopError unless the parameter set knows cp_prop at pc (a set that measured one pc knows that alone)."""
+    known = int(p.get("known_pc", -1))
+    if known >= 0 and pc != known:
+        raise LoopError(f"pc {pc} has no measured currents in this parameter set (it knows pc {known} only)")
+
+
+def check_known(p, band, pc):
+    """Raise LoopError unless the parameter set knows band and pc (a set that measured one band and one pc, the
+    loop bench's pre-stage's, knows those alone)."""
+    band_curve(p, band)
+    check_pc(p, pc)
+
+
 def pump_prop(p, pc):
-    """cp_prop's mean up and dn current (A) at code pc: pc = 0 and each bit's weight (the pump bench)."""
+    """cp_prop's mean up and dn current (A) at code pc: pc = 0 and each bit's weight (the pump bench), or the one
+    code's currents of a set that knows that code alone (known_pc)."""
+    check_pc(p, pc)
     total = 0.0
     for side in "ud":
         total += p[f"ip{side}0"] + sum(p[f"ip{side}{bit}"] for k, bit in enumerate((1, 2, 4, 8)) if pc >> k & 1)
@@ -127,7 +151,7 @@ def pump_prop(p, pc):
 
 def ring_point(p, band, f_target):
     """vint (V) at which the model ring's curve in `band` gives f_target (Hz) with vprop on vcm."""
-    coef = mparams.ring_curves(p)[band]
+    coef = band_curve(p, band)
     v = np.linspace(p["vlo"], p["vhi"], 6001)
     f = mparams.curve(coef, v)
     if not (f[0] <= f_target <= f[-1]) or np.any(np.diff(f) <= 0):
@@ -143,7 +167,7 @@ def ring_point(p, band, f_target):
 
 def loop_values(p, band, pc, vint):
     """The loop's linear values at the corner (loop_design's names) at the preset's band, pc and vint."""
-    k_int = float(mparams.slope(mparams.ring_curves(p)[band], vint))
+    k_int = float(mparams.slope(band_curve(p, band), vint))
     return {"n": loop_design.N, "k_int": k_int, "k_prop": p["rprop"] * k_int, "i_int": pump_int(p, vint),
             "i_prop": pump_prop(p, pc), "r": p["rp"], "c_int": p["cint"], "c_p": p["cp"]}
 
@@ -175,6 +199,7 @@ def plan(p, band, pc, vint_cal, folder, log):
     calibration's own state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still
     settles (at slow its vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to
     -96 ps before it turned: the model at slow, 2026-12-21)."""
+    check_known(p, band, pc)
     values = loop_values(p, band, pc, vint_cal)
     r1, r2, tau_fast, taus = fast_start(values)
     a = {"e0t": E0_PLAN, "fofft": r1 * E0_PLAN, "dvt": r2 * E0_PLAN}
@@ -187,7 +212,7 @@ def plan(p, band, pc, vint_cal, folder, log):
     e_s = float(np.mean(err[-SETTLED_TAIL:]))
     dv_s = float(np.mean(data["vprop"][tail])) - p["vcm"]
     vint_s = float(np.mean(data["vint"][tail]))
-    f_s = float(mparams.curve(mparams.ring_curves(p)[band], vint_s)) - loop_design.F_REF * loop_design.N
+    f_s = float(mparams.curve(band_curve(p, band), vint_s)) - loop_design.F_REF * loop_design.N
     b = {"e0t": e_s, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
     edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
     return {"A": a, "B": b, "vcm0": p["vcm"], "e_s": e_s, "tau_fast": tau_fast, "taus": taus, "values": values,
@@ -329,6 +354,7 @@ def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge):
     divider's bridge takes a high input at t = 0 as an edge, which would set dn at once); a first short run (no
     reference) finds its fb's first rising edge, and the reference's first edge is placed e0 before it."""
     folder = Path(folder)
+    check_known(p, band, pc)
     vlog = p["vlog"]
     vint0 = ring_point(p, band, loop_design.F_REF * loop_design.N + start["f_off"])
     ics = {"vint": vint0, "vprop": p["vcm"] + start["dv"], "vcm": p["vcm"]}

@@ -1,7 +1,8 @@
 """sim/jitter_bench.py: the trim's pc from the ring's gain, and the budget built from run folders of known content.
 
 The trim's known answers are worked from the logic's page ("The logic: opphase_ctrl", the trim): at the nominal
-gain of 0.85 GHz/V over a 30 mV tap step the logic reads GAIN = 163.2 and takes 4 + pc = 12. The budget runs on
+gain of 0.85 GHz/V over a 30 mV tap step the logic reads GAIN = 163.2 and takes 4 + pc = 12; it holds pc at 15 or 0
+while TRIM_NUM / GAIN lies within 3.2 .. 23.75 and fails its calibration beyond (half or four times the gain). The budget runs on
 the synthetic run folders of tests/cases/isf_known and tests/cases/noise_sources_known (written for the readers'
 own tests), with loop values written here; what it is checked against is how each source's jitter must scale."""
 
@@ -22,20 +23,26 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.mark.parametrize("k_int, vdd, pc", [
-    (0.85e9, 1.2, 8),       # the nominal gain: 4 + pc = 12
-    (0.85e9 * 12 / 13, 1.2, 9),
-    (0.85e9 * 2, 1.2, 2),   # twice the gain: 4 + pc = 6
-    (0.85e9 / 2, 1.2, 15),  # half the gain: 4 + pc = 24, clamped to 15
-    (0.85e9 * 4, 1.2, 0),   # four times: 4 + pc = 3, clamped to 0
+    (0.85e9, 1.2, 8),       # the nominal gain: 163.2 read as 163, 1958 / 163 = 12.0, 4 + pc = 12
+    (0.85e9 * 12 / 13, 1.2, 9),   # 150.6 read as 151: 12.97, 4 + pc = 13
+    (0.85e9 * 2, 1.2, 2),   # twice the gain: 326, 6.01
     (0.85e9, 1.2 * 12 / 13, 9),   # a lower supply steps the ladder's taps less
+    (91 / 192e-9, 1.2, 15),       # a gain of 91 tenths: 21.5, held at pc 15 (the logic holds it up to 23.75)
+    (600 / 192e-9, 1.2, 0),       # 600 tenths: 3.26, held at pc 0 (down to 3.2)
 ])
 def test_the_trims_pc_follows_the_logics_rule(k_int, vdd, pc):
+    # 10 x 64 x 10 ns x 0.025 x 1.2 V = 192e-9 tenths a Hz/V of slope at vdd 1.2 V
     assert jitter_bench.trim_pc(k_int, vdd) == pc
 
 
-def test_a_gain_that_is_not_positive_has_no_trim():
+@pytest.mark.parametrize("k_int", [
+    0.85e9 / 2,     # half the gain: 81.6 tenths, 1958 / 81.6 = 24.0 > 23.75: the logic fails its calibration
+    0.85e9 * 4,     # four times: 652.8, 1958 / 652.8 = 3.0 < 3.2
+    -0.85e9,        # a gain that is not positive
+])
+def test_a_gain_the_logic_refuses_has_no_trim(k_int):
     with pytest.raises(mparams.ParamError):
-        jitter_bench.trim_pc(-0.85e9, 1.2)
+        jitter_bench.trim_pc(k_int, 1.2)
 
 
 def _measurements(tmp_path, k_ictl=3.0e13, k_sw=4.0e9, overlap=150e-12):

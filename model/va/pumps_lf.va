@@ -17,6 +17,12 @@
 //            pumps are the bench's. The fall acts only on a node outside its measured range: vint in the cold
 //            start's start from 0 V, before the logic forces a tap, or a node run to a rail
 //   lf:      cint from vint to ground; rp parallel cp from vprop to vcm
+//   known_pc: -1 (cp_prop's pc = 0 current and each bit's weight given) or the one code whose currents were
+//            measured (the loop bench's pre-stage measures cp_prop at the calibration's pc alone): then ipu0 and
+//            ipd0 are that code's currents, the bits' weights are not used, and any other code is refused (while
+//            the pc bits are clearly at their levels the module prints "pumps_lf: refused", which the model's runs
+//            fail on). hold_known: 1, or 0 when the hold leakage was not measured: then hold is refused (printed
+//            while hold is above 0.9 vlog) and ileak is not used
 `include "disciplines.vams"
 
 module pumps_lf(up, dn, hold, pc0, pc1, pc2, pc3, vint, vprop, vcm);
@@ -50,8 +56,10 @@ parameter real cp = 1.52e-12;
 parameter real vomin = 0.25;
 parameter real vomax = 0.95;
 parameter real vsat = 0.01;
+parameter integer known_pc = -1;
+parameter integer hold_known = 1;
 
-real vi, x, iiu, iid, iov, u, d, h, run, b0, b1, b2, b3, ipu, ipd, su, sd, spu, spd;
+real vi, x, iiu, iid, iov, u, d, h, run, b0, b1, b2, b3, ipu, ipd, su, sd, spu, spd, code, clear;
 
 analog begin
   vi = V(vint);
@@ -71,6 +79,18 @@ analog begin
   b3 = 0.5 + 0.5*tanh(20*(V(pc3)/vlog - 0.5));
   ipu = ipu0 + b0*ipu1 + b1*ipu2 + b2*ipu4 + b3*ipu8;
   ipd = ipd0 + b0*ipd1 + b1*ipd2 + b2*ipd4 + b3*ipd8;
+  if (known_pc >= 0) begin
+    ipu = ipu0;
+    ipd = ipd0;
+    code = (V(pc0) > 0.5*vlog ? 1 : 0) + (V(pc1) > 0.5*vlog ? 2 : 0) + (V(pc2) > 0.5*vlog ? 4 : 0)
+         + (V(pc3) > 0.5*vlog ? 8 : 0);
+    clear = (abs(V(pc0) - 0.5*vlog) > 0.4*vlog) && (abs(V(pc1) - 0.5*vlog) > 0.4*vlog)
+            && (abs(V(pc2) - 0.5*vlog) > 0.4*vlog) && (abs(V(pc3) - 0.5*vlog) > 0.4*vlog);
+    if ($abstime > 1e-9 && clear && abs(code - known_pc) > 0.5)
+      $strobe("pumps_lf: refused: pc %g has no measured currents (only pc %d was measured)", code, known_pc);
+  end
+  if ($abstime > 1e-9 && hold_known == 0 && V(hold) > 0.9*vlog)
+    $strobe("pumps_lf: refused: hold, whose leakage was not measured");
   su = 0.5 + 0.5*tanh((vomax - V(vint))/vsat);
   sd = 0.5 + 0.5*tanh((V(vint) - vomin)/vsat);
   spu = 0.5 + 0.5*tanh((vomax - V(vprop))/vsat);

@@ -16,6 +16,12 @@
 //           then resolves), soft for the others (only their sign at a reference edge counts)
 //   pherr = ph0 + idt(f - fnom): the ring's phase less fnom t, in cycles (for measurement); ph0 its start
 //   fghz  = f / 1e9
+//   known: -1 (every band's curve given) or the one band whose curve was measured (a set of parameters from a
+//           bench that measured that band alone: the loop bench's pre-stage). With known >= 0 every other band's
+//           curve is no curve (its parameters are 0, and the ring stops there), and the module refuses it: while
+//           the band bits and bias_en are clearly at their levels (within 0.1 vlog of a rail) and the band read is
+//           another from 1 ns on (the first steps iterate from every node at 0 V), it prints "ring_osc: refused" at each evaluation, which the model's runs fail on
+//           (model/loopmodel.py, check_log). Nothing of a band that was not measured is made up
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -34,6 +40,7 @@ parameter real vmid = 0.6;
 parameter real vamp = 0.6;
 parameter real sharp = 8;
 parameter real soft = 1;
+parameter integer known = -1;
 parameter real c0_0 = 3.0e9;  parameter real c1_0 = 0.9e9;  parameter real c2_0 = 0;
 parameter real c0_1 = 2.7e9;  parameter real c1_1 = 0.9e9;  parameter real c2_1 = 0;
 parameter real c0_2 = 2.4e9;  parameter real c1_2 = 0.9e9;  parameter real c2_2 = 0;
@@ -43,7 +50,7 @@ parameter real c0_5 = 1.8e9;  parameter real c1_5 = 0.9e9;  parameter real c2_5 
 parameter real c0_6 = 1.6e9;  parameter real c1_6 = 0.9e9;  parameter real c2_6 = 0;
 parameter real c0_7 = 1.4e9;  parameter real c1_7 = 0.9e9;  parameter real c2_7 = 0;
 
-real band, c0, c1, c2, veff, vv, f, fb, enr, ph, th;
+real band, c0, c1, c2, veff, vv, f, fb, enr, ph, th, clear;
 
 analog begin
   band = (V(b0) > 0.5*vlog ? 1 : 0) + (V(b1) > 0.5*vlog ? 2 : 0) + (V(b2) > 0.5*vlog ? 4 : 0);
@@ -55,6 +62,12 @@ analog begin
   if (band > 4.5) begin c0 = c0_5; c1 = c1_5; c2 = c2_5; end
   if (band > 5.5) begin c0 = c0_6; c1 = c1_6; c2 = c2_6; end
   if (band > 6.5) begin c0 = c0_7; c1 = c1_7; c2 = c2_7; end
+  if (known >= 0) begin
+    clear = (abs(V(b0) - 0.5*vlog) > 0.4*vlog) && (abs(V(b1) - 0.5*vlog) > 0.4*vlog)
+            && (abs(V(b2) - 0.5*vlog) > 0.4*vlog) && (V(en) > 0.9*vlog);
+    if ($abstime > 1e-9 && clear && abs(band - known) > 0.5)
+      $strobe("ring_osc: refused: band %g has no measured curve (only band %d was measured)", band, known);
+  end
   veff = V(vint) + rprop*(V(vprop) - V(vcm));
   vv = veff;
   if (vv < vlo) vv = vlo;

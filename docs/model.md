@@ -20,6 +20,18 @@ after the trim; the trim's tap offsets; the holdover stretch row) and the logic'
 | opphase_ctrl | d_cosim (Icarus, `simulation="ivlng"`) of `model/ctrl_wrap.sv`: the logic with a register host, one 13-bit input and one 32-bit output vector; its outputs through dac_bridges | the logic's own defaults |
 | reference | an XSPICE d_source of exact edge times (100 MHz; tones, an offset step or a stop as a run needs) | the run |
 
+**A parameter set that knows less: the loop bench's pre-stage.** The loop bench plans its pieces from the short
+measurements of `sim/loop_prestage.py`, not from the block benches above: the ring in the one band the logic's
+calibration chooses (its search point and the taps about 2.0 GHz, `benches/loop_ring.sp`), both pumps and the pfd at
+the calibration's vint and pc driven as the top drives them (`benches/loop_pump.sp`: refbuf's and div5's edges, where
+the pump and pfd benches use 60 ps sources), vcm and the force switch's leakage. Its set (`model/params.py`:
+one_band_ring, one_point_pumps, leak_only_ladder) gives the measured band's curve and no other (`known_band`),
+cp_prop's currents at the measured pc (`known_pc`), cp_int's currents and its overlap current from the static error
+the deck measured (constant over vint: the model's runs stay within millivolts of it), and neither the ladder's
+taps (`ladder_known` 0) nor the hold leakage (`hold_known` 0). The modules refuse what the set does not know: a
+band, a pc, force or hold seen at its level from 1 ns on prints "refused", on which a model run fails
+(`model/loopmodel.py`, check_log); every set from the block benches knows all of it (the run deck's defaults).
+
 **The pfd and cp_int's static offset.** The model's pfd and integral pump settle where the pump bench's real pfd
 and cp_int put no net charge on vint: the pump bench's `offset_0p3_ps`, `offset_0p6_ps` and `offset_0p9_ps` (fb
 late positive, at vint 0.3, 0.6 and 0.9 V). Its up and dn currents alone, over the pfd's overlap, do not give that
