@@ -33,10 +33,11 @@
 *   ends for |e| < 2.5 ns), as the loop bench's reference is made.
 * Prints pump_end_ns, pump_cycles and pump_pc (the code read from the pc pins at the run's end).
 * Table loop_pump.txt (the bench's script, sim/loop_prestage.py, computes every figure from it), one row a cycle:
-*   cycle, e_nom_ps (the planned offset), the vdd/2 rising crossings of ref_in, ref and fb, up's and dn's rising and
-*   falling vdd/2 crossings (ns), cp_int's and cp_prop's charge over the cycle (fC: from 3 ns before fb's edge to 7 ns
-*   after it), the ladder's mean current into vint (nA), vcm's, vint's and vprop's means (V). A crossing not found
-*   is written as -1 (the script refuses it).
+*   cycle, e_nom_ps (the planned offset), tk_ns (fb's nominal edge: fb's first edge plus 10 ns a cycle), the vdd/2
+*   rising crossings of ref_in, ref and fb and up's and dn's rising and falling vdd/2 crossings, each in ps from tk
+*   (echo writes six digits), cp_int's and cp_prop's charge over the cycle (fC: from 3 ns before tk to 7 ns after it),
+*   the ladder's mean current into vint (nA), vcm's, vint's and vprop's means (V). A crossing not found is written
+*   as fail (the script refuses the table).
 * Time step: at most 10 ps, trap, reltol 1e-4 (the pump bench's tolerance; its note on the time step: the pulse
 *   pairs' mismatch moved with the time points at 50 ps).
 *---- models
@@ -243,7 +244,7 @@ delete all
 stop when time > $&tend
 resume
 * ---- each cycle's crossings and charges
-echo "cycle e_nom_ps t_refin_ns t_ref_ns t_fb_ns t_up_rise_ns t_up_fall_ns t_dn_rise_ns t_dn_fall_ns q_int_fc q_prop_fc i_ladder_na vcm_v vint_v vprop_v" > $tabfile
+echo "cycle e_nom_ps tk_ns t_refin_ps t_ref_ps t_fb_ps t_up_rise_ps t_up_fall_ps t_dn_rise_ps t_dn_fall_ps q_int_fc q_prop_fc i_ladder_na vcm_v vint_v vprop_v" > $tabfile
 let k = 0
 while k < ncyc
   let tk = tfb0 + k*10e-9
@@ -251,26 +252,40 @@ while k < ncyc
   let wb = tk + 3e-9
   let wc = tk + 5e-9
   let wd = tk + 7e-9
-  let x1 = -1
-  let x2 = -1
-  let x3 = -1
-  let x4 = -1
-  let x5 = -1
-  let x6 = -1
-  let x7 = -1
+  let xs = vector(7)
   let q1 = 0
   let q2 = 0
   let il = 0
   let vc = 0
   let vi = 0
   let vp = 0
-  meas tran x1 when v(ref_in)=$&vhalf rise=1 from=$&wa to=$&wb > /dev/null
-  meas tran x2 when v(ref)=$&vhalf rise=1 from=$&wa to=$&wb > /dev/null
-  meas tran x3 when v(fb)=$&vhalf rise=1 from=$&wa to=$&wb > /dev/null
-  meas tran x4 when v(up)=$&vhalf rise=1 from=$&wa to=$&wc > /dev/null
-  meas tran x5 when v(up)=$&vhalf fall=1 from=$&wa to=$&wc > /dev/null
-  meas tran x6 when v(dn)=$&vhalf rise=1 from=$&wa to=$&wc > /dev/null
-  meas tran x7 when v(dn)=$&vhalf fall=1 from=$&wa to=$&wc > /dev/null
+  let j = 0
+  while j < 7
+    let xj = -1
+    if j eq 0
+      meas tran xj when v(ref_in)=$&vhalf rise=1 from=$&wa to=$&wb > /dev/null
+    end
+    if j eq 1
+      meas tran xj when v(ref)=$&vhalf rise=1 from=$&wa to=$&wb > /dev/null
+    end
+    if j eq 2
+      meas tran xj when v(fb)=$&vhalf rise=1 from=$&wa to=$&wb > /dev/null
+    end
+    if j eq 3
+      meas tran xj when v(up)=$&vhalf rise=1 from=$&wa to=$&wc > /dev/null
+    end
+    if j eq 4
+      meas tran xj when v(up)=$&vhalf fall=1 from=$&wa to=$&wc > /dev/null
+    end
+    if j eq 5
+      meas tran xj when v(dn)=$&vhalf rise=1 from=$&wa to=$&wc > /dev/null
+    end
+    if j eq 6
+      meas tran xj when v(dn)=$&vhalf fall=1 from=$&wa to=$&wc > /dev/null
+    end
+    let xs[j] = xj
+    let j = j + 1
+  end
   meas tran q1 integ i(vmi) from=$&wa to=$&wd > /dev/null
   meas tran q2 integ i(vmp) from=$&wa to=$&wd > /dev/null
   meas tran il avg i(vml) from=$&wa to=$&wd > /dev/null
@@ -278,38 +293,23 @@ while k < ncyc
   meas tran vi avg v(vint) from=$&wa to=$&wd > /dev/null
   meas tran vp avg v(vprop) from=$&wa to=$&wd > /dev/null
   let en = offs[k]
-  let x1n = x1*1e9
-  let x2n = x2*1e9
-  let x3n = x3*1e9
-  let x4n = x4*1e9
-  let x5n = x5*1e9
-  let x6n = x6*1e9
-  let x7n = x7*1e9
-  if x1 < 0
-    let x1n = -1
-  end
-  if x2 < 0
-    let x2n = -1
-  end
-  if x3 < 0
-    let x3n = -1
-  end
-  if x4 < 0
-    let x4n = -1
-  end
-  if x5 < 0
-    let x5n = -1
-  end
-  if x6 < 0
-    let x6n = -1
-  end
-  if x7 < 0
-    let x7n = -1
+  let tkn = tk*1e9
+* each crossing in ps from fb's nominal edge (six digits: 0.001 ps); one not found is written as fail
+  set row = "$&k $&en $&tkn"
+  let j = 0
+  while j < 7
+    if xs[j] < 0
+      set row = "$row fail"
+    else
+      let xp = (xs[j] - tk)*1e12
+      set row = "$row $&xp"
+    end
+    let j = j + 1
   end
   let q1f = q1*1e15
   let q2f = q2*1e15
   let iln = il*1e9
-  echo "$&k $&en $&x1n $&x2n $&x3n $&x4n $&x5n $&x6n $&x7n $&q1f $&q2f $&iln $&vc $&vi $&vp" >> $tabfile
+  echo "$row $&q1f $&q2f $&iln $&vc $&vi $&vp" >> $tabfile
   let k = k + 1
 end
 let tendrun = time[length(time)-1]

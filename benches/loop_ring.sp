@@ -31,17 +31,22 @@
 *     final frequency 8 ns after the step and within 0.01% from 12 ns at typical (16 ns at slow); after 0 to 0.6 V
 *     1.1% at 16 ns; a vprop step alone read K_prop 1% low 8 ns after it (the note "Ring bench: its points after a
 *     step of vint read the replica loop's overshoot"). The pair's second tap and the K_prop point each follow a step
-*     of about the same size and sign in ictl (one tap, 23 to 27 MHz of ring, against +0.1 V of vprop - vcm, 23 to 28
-*     MHz), so that what the replica loop leaves of them is common to the gain's two points and to K_prop's two;
+*     of about the same size and sign in ictl (one tap, 20 to 27 MHz of ring, against +0.1 V of vprop - vcm, 22 to 28
+*     MHz: the runs below), so that what the replica loop leaves of them is common to the gain's two points and to
+*     K_prop's two;
 *   - each tap and K_prop window holds 7.5 periods of 1.9 GHz (at least six whole periods).
 * Time step: method=trap, at most 10 ps (50 a 2.0 GHz period, the ring bench's and the loop bench's step) over every
 *   window and the 1 ns before it; at most 20 ps over the first 58 ns and over each settle after a step of vint or
 *   vprop but its last 1 ns. tran runs at 20 ps and a bench element, step_bound (benches/step_bound.va, the jitter
 *   ring deck's), bounds the step to 10 ps while its enable is high: nothing of the IP is touched, and trap's order
-*   is kept. What the coarser step leaves in a window 1 ns later is in the deck's development record below.
+*   is kept. Against a run at 10 ps throughout (a copy of this deck, typical, 2026-12-21, schematic) the windows read
+*   -139 to +62 ppm apart in the band search (bands 7 to 3 at 60 to 76 ns: the ring's start still moves at that level
+*   there, and the two starts differ), +10 and +60 ppm at taps 8 and 9 (0.25% of the gain), K_prop 269.70 MHz/V in
+*   both; 239 against 309 s of CPU.
 * Table (in the run folder, read by the bench's script, sim/loop_prestage.py): loop_ring.txt, one row a window:
 *   kind (0 a band search point at the search tap, 1 a tap point of the chosen band, 2 the K_prop point), band, tap,
-*   vint_v, dvprop_v (vprop - vcm), freq_ghz, t_ns (the window's start). A window without three whole periods ends
+*   vint_v, dvprop_v (vprop - vcm), df_khz (the frequency less 2.0 GHz, in kHz: echo writes six digits, which
+*   leaves 1 kHz at the band search's points and 0.1 kHz about 2.0 GHz), t_ns (the window's start). A window without three whole periods ends
 *   the run (exit 1).
 * Prints: ring_band_chosen (the deck's choice), ring_tap_lo (the pair's lower tap), ring_windows, ring_end_ns, and
 *   the simulator's CPU at each window's end (rusage).
@@ -179,7 +184,7 @@ set num_threads=1
 set numdgt=12
 save v(p0) v(p5)
 set tabfile = loop_ring.txt
-echo "kind band tap vint_v dvprop_v freq_ghz t_ns" > $tabfile
+echo "kind band tap vint_v dvprop_v df_khz t_ns" > $tabfile
 * ---- constants: the target, the settles, the windows' spans
 let ft = 2.0e9
 let ct = 128
@@ -263,9 +268,9 @@ while done eq 0
     quit 1
   end
   let fw = np/(tl - ta)
-  let fg = fw/1e9
+  let fk = (fw - ft)/1e3
   let tns = wst*1e9
-  echo "$&kind $&band $&tap $&vb $&dv $&fg $&tns" >> $tabfile
+  echo "$&kind $&band $&tap $&vb $&dv $&fk $&tns" >> $tabfile
   echo "loop ring: window $&nw (kind $&kind): band $&band tap $&tap vint $&vb V dv $&dv V: $&np periods, $&fw Hz"
   let nw = nw + 1
   let tnow = wen

@@ -11,8 +11,10 @@ and cells: sim/blocks.py's run_bench), on two cores:
          and div5 as the top feeds it, both pumps into the loop filter; the static phase error, each pump's up and dn
          current, the pfd's overlap and delays, refbuf's rising delay, the ladder's leakage and vcm.
 From the ring's table, model/calibration.py chooses the band and pc by the logic's own rules (the band search's
-counts, the trim's start tap, walk and gain reading), and the run is refused where the deck's own choice differs,
-where the walk would end on a pair the deck did not read, or where the logic's calibration would fail.
+counts, the trim's start tap, walk and gain reading), with the odds of each choice that the counts' and readings'
+quantization leaves: the most probable band (the deck's own choice, refused where its odds are under MIN_ODDS) and
+in it the most probable pc; the run is refused where the walk would more probably end on a pair the deck did not
+read, or where the logic's calibration fails on every path.
 Returns {"p": the model's parameter dict (every key that model/loopmodel.py's deck and sim/loop_run.py's plan and
 model_run read; one band, one pc, no taps and no hold leakage known: model/params.py's one_band_ring,
 one_point_pumps and leak_only_ladder, which make the model refuse the rest), "band", "pc", "vint_cal" (V), "dref"
@@ -22,7 +24,8 @@ run that failed, a table that is missing, short or garbled, a choice that is not
 
 The figures from the tables (ring_figures, pump_figures; the decks measure crossings and charges, the arithmetic is
 here):
-  ring   counts: 64 f / 1 GHz rounded (model/calibration.py's count) for every searched band; the chosen band's
+  ring   counts: each searched band's count odds (model/calibration.py's count_odds; count() the nearer whole
+         number of 64 f / 1 GHz, for the table's figures); the chosen band's
          points (its search point at tap 7 and its tap points), the least-squares parabola through them (a line
          through two); vint_cal, where that curve crosses 2.0 GHz between the pair's taps; K_int, its slope there;
          K_prop = (f(vprop - vcm = +0.1 V) - f(0)) / 0.1 V at the K_prop tap; the trim's readings from the measured
@@ -55,9 +58,10 @@ RING_DECK = ROOT / "benches" / "loop_ring.sp"
 PUMP_DECK = ROOT / "benches" / "loop_pump.sp"
 LF_DECK = ROOT / "sim" / "lf.sp"
 CHAIN_DECK = ROOT / "sim" / "divchain.sp"
-RING_COLUMNS = ["kind", "band", "tap", "vint_v", "dvprop_v", "freq_ghz", "t_ns"]
-PUMP_COLUMNS = ["cycle", "e_nom_ps", "t_refin_ns", "t_ref_ns", "t_fb_ns", "t_up_rise_ns", "t_up_fall_ns",
-                "t_dn_rise_ns", "t_dn_fall_ns", "q_int_fc", "q_prop_fc", "i_ladder_na", "vcm_v", "vint_v", "vprop_v"]
+RING_COLUMNS = ["kind", "band", "tap", "vint_v", "dvprop_v", "df_khz", "t_ns"]
+PUMP_TIMES = ["t_refin_ps", "t_ref_ps", "t_fb_ps", "t_up_rise_ps", "t_up_fall_ps", "t_dn_rise_ps", "t_dn_fall_ps"]
+PUMP_COLUMNS = (["cycle", "e_nom_ps", "tk_ns"] + PUMP_TIMES
+                + ["q_int_fc", "q_prop_fc", "i_ladder_na", "vcm_v", "vint_v", "vprop_v"])
 SEARCH, TAP, PROP = 0, 1, 2
 DV_PROP = 0.1                  # benches/loop_ring.sp's vprop - vcm step (V)
 VINT_TOL = 2e-5                # the decks print vint to 6 digits or more
@@ -101,7 +105,7 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
         if abs(r[3] - calibration.tap_voltage(tap, vdd)) > VINT_TOL:
             raise PrestageError(f"{path}: vint {r[3]:.6g} V is not tap {tap}'s {calibration.tap_voltage(tap, vdd):.6g} V "
                                 f"at vdd {vdd:.4g} V")
-        if not r[5] > 0:
+        if not calibration.F_OUT + r[5] * 1e3 > 0:
             raise PrestageError(f"{path}: a frequency is not positive")
     search = rows[kinds == SEARCH]
     bands = [int(b) for b in search[:, 1]]
@@ -109,7 +113,7 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
         raise PrestageError(f"{path}: the band search's bands are {bands}, not 7 and down in turn")
     if np.any(search[:, 2] != calibration.MID_TAP) or np.any(search[:, 4] != 0):
         raise PrestageError(f"{path}: a band search point is not at the search tap with vprop on vcm")
-    f_search = {int(r[1]): r[5] * 1e9 for r in search}
+    f_search = {int(r[1]): calibration.F_OUT + r[5] * 1e3 for r in search}
     below = [b for b in bands[:-1] if f_search[b] >= calibration.F_OUT]
     if below or not (f_search[bands[-1]] >= calibration.F_OUT or bands[-1] == 0):
         raise PrestageError(f"{path}: the band search does not end at the first band at or above 2.0 GHz")
@@ -129,7 +133,7 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
     for r in taps:
         if int(r[2]) in points:
             raise PrestageError(f"{path}: tap {int(r[2])} is read twice")
-        points[int(r[2])] = r[5] * 1e9
+        points[int(r[2])] = calibration.F_OUT + r[5] * 1e3
     pair = [k for k in points if k + 1 in points and points[k] < calibration.F_OUT <= points[k + 1]]
     if len(pair) != 1:
         raise PrestageError(f"{path}: no two adjacent taps of band {band} bracket 2.0 GHz (read: "
@@ -144,7 +148,7 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
     if kp not in points or abs(prop[0, 4] - DV_PROP) > 1e-9:
         raise PrestageError(f"{path}: the K_prop point is not at a read tap of band {band} with vprop - vcm "
                             f"{DV_PROP} V")
-    k_prop = (prop[0, 5] * 1e9 - points[kp]) / DV_PROP
+    k_prop = (calibration.F_OUT + prop[0, 5] * 1e3 - points[kp]) / DV_PROP
     v_prop = calibration.tap_voltage(kp, vdd)
     pts = [(calibration.tap_voltage(k, vdd), f) for k, f in points.items()]
     try:
@@ -212,13 +216,11 @@ def pump_figures(path):
     need = sorted(set(STATIC_CYCLES) | {c for pair in CURRENT_CYCLES.values() for c in pair} | {FIRST_SETTLED})
     if cycles != list(range(len(cycles))) or cycles[-1] < need[-1]:
         raise PrestageError(f"{path}: the cycles are {cycles}, not 0 .. {need[-1]} or more in turn")
-    times = ["t_refin_ns", "t_ref_ns", "t_fb_ns", "t_up_rise_ns", "t_up_fall_ns", "t_dn_rise_ns", "t_dn_fall_ns"]
-    for k in range(FIRST_SETTLED, len(cycles)):
-        missing = [name for name in times if not col[name][k] > 0]
-        if missing:
-            raise PrestageError(f"{path}: cycle {k} has no crossing of {' '.join(missing)}")
-    t = {name: col[name] * 1e-9 for name in times}
-    e = t["t_fb_ns"] - t["t_ref_ns"]
+    if np.any(np.abs(np.diff(col["tk_ns"]) - 10.0) > 2e-3):
+        raise PrestageError(f"{path}: the cycles' nominal fb edges are not 10 ns apart")
+    # every crossing in s from its cycle's nominal fb edge: only differences within a cycle are used
+    t = {name.replace("_ps", ""): col[name] * 1e-12 for name in PUMP_TIMES}
+    e = t["t_fb"] - t["t_ref"]
     e_nom = col["e_nom_ps"] * 1e-12
     off = np.abs(e - e_nom)[FIRST_SETTLED:]
     if np.max(off) > E_TOL:
@@ -239,13 +241,13 @@ def pump_figures(path):
     out["i_int"] = (current(q_int, "up"), current(q_int, "dn"))
     out["i_prop"] = (current(q_prop, "up"), current(q_prop, "dn"))
     z = ZERO_CYCLE
-    out["overlap_s"] = float(min(t["t_up_fall_ns"][z], t["t_dn_fall_ns"][z]) - max(t["t_up_rise_ns"][z],
-                                                                                   t["t_dn_rise_ns"][z]))
-    out["ref_up_s"] = float(t["t_up_rise_ns"][z] - t["t_ref_ns"][z])
-    out["fb_dn_s"] = float(t["t_dn_rise_ns"][z] - t["t_fb_ns"][z])
+    out["overlap_s"] = float(min(t["t_up_fall"][z], t["t_dn_fall"][z]) - max(t["t_up_rise"][z],
+                                                                                   t["t_dn_rise"][z]))
+    out["ref_up_s"] = float(t["t_up_rise"][z] - t["t_ref"][z])
+    out["fb_dn_s"] = float(t["t_dn_rise"][z] - t["t_fb"][z])
     if not (out["overlap_s"] > 0 and out["ref_up_s"] > 0 and out["fb_dn_s"] > 0):
         raise PrestageError(f"{path}: the pfd's overlap or delays at the zero cycle are not positive")
-    out["dref_s"] = float(np.mean((t["t_ref_ns"] - t["t_refin_ns"])[FIRST_SETTLED:]))
+    out["dref_s"] = float(np.mean((t["t_ref"] - t["t_refin"])[FIRST_SETTLED:]))
     il = col["i_ladder_na"][FIRST_SETTLED:] * 1e-9
     share, leak = np.polyfit(q_int[FIRST_SETTLED:], il, 1)
     out["ioff_a"] = float(leak)

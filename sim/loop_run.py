@@ -176,16 +176,19 @@ def fast_start(values):
     """(r1 in Hz/s, r2 in V/s, the fast mode's time constant in s, every mode's time constant in s, slowest
     last): the start (e0, r1 e0, r2 e0) lies on the loop's fastest mode's eigenvector, so that the two slower
     modes get no share of it (e0 the phase error at the PFD, fb late; r1 e0 the ring's offset from vint alone;
-    r2 e0 = vprop - vcm)."""
+    r2 e0 = vprop - vcm). The fastest mode must be real; the two slower may be a decaying complex pair (a loop
+    less damped: at fast, the logic's own pc 7 in the pre-stage's run of 2026-12-21 gave -3.9e6 +- 1.28e6j /s), whose
+    time constant is that of its envelope."""
     a = loop_design._state_matrix(values)
     lam, right = np.linalg.eig(a)
-    if np.any(np.abs(lam.imag) > 1e-6 * np.abs(lam.real)) or np.any(lam.real >= 0):
-        raise LoopError(f"the loop's modes are not three decaying real ones ({', '.join(f'{x:.4g}' for x in lam)} /s)")
     k = int(np.argmax(np.abs(lam.real)))
+    if np.any(lam.real >= 0) or abs(lam[k].imag) > 1e-6 * abs(lam[k].real):
+        raise LoopError(f"the loop's modes are not decaying, or its fastest is not real "
+                        f"({', '.join(f'{x:.4g}' for x in lam)} /s)")
     r = right[:, k].real
     if r[0] == 0:
         raise LoopError("the loop's fastest mode does not move the phase error")
-    return r[1] / r[0], r[2] / r[0], -1 / lam[k].real, sorted(-1 / lam.real)
+    return r[1] / r[0], r[2] / r[0], -1 / lam[k].real, sorted(float(x) for x in -1 / lam.real)
 
 
 def plan(p, band, pc, vint_cal, folder, log):

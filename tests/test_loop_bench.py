@@ -102,6 +102,20 @@ def test_fast_start_gives_the_two_slower_modes_no_share():
     assert np.max(np.abs(bare)) > 12e-12
 
 
+def test_fast_start_takes_the_fast_real_mode_beside_a_complex_pair():
+    # the design values with 0.45 of their I_prop: a loop less damped, whose slower two modes are a complex pair (as
+    # the pre-stage's values at fast with the logic's pc 7 gave); the start must lie on the real one's eigenvector
+    v = dict(design_values(), i_prop=design_values()["i_prop"] * 0.45)
+    lam = np.linalg.eigvals(L._state_matrix(v))
+    assert np.sum(np.abs(lam.imag) > 1e-3 * np.abs(lam.real)) == 2           # the case is the one it is meant to be
+    r1, r2, tau, taus = R.fast_start(v)
+    a = L._state_matrix(v)
+    x = np.array([1.0, r1, r2])
+    fast = lam[int(np.argmax(np.abs(lam.real)))].real
+    assert a @ x == pytest.approx(fast * x, rel=1e-9, abs=1e-9 * abs(fast) * np.abs(x).max())
+    assert tau == pytest.approx(-1 / fast) and tau == pytest.approx(taus[0])
+
+
 def test_fast_start_refuses_a_loop_with_a_growing_mode():
     v = dict(design_values(), k_int=-1.0e9)
     with pytest.raises(R.LoopError):

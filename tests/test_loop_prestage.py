@@ -60,17 +60,17 @@ def test_the_ring_table_gives_the_known_band_pair_gains_and_pc():
 
 def test_a_doubled_kprop_step_is_seen(tmp_path):
     rows = (CASE / "loop_ring.txt").read_text().splitlines()
-    rows[-1] = rows[-1].replace("2.041080000", "2.068080000")
+    rows[-1] = rows[-1].replace(" 41080.000000 ", " 68080.000000 ")
     r = lp.ring_figures(write(tmp_path, "loop_ring.txt", rows), 1.2, 4, 8)
     assert r["k_prop"] == pytest.approx(540e6, rel=1e-6)
 
 
 def test_the_faster_band_is_chosen_when_it_is_nearer(tmp_path):
     # band 3 at 2.01 GHz (128.64) against band 4 at 1.965 GHz (125.76): band 3; its taps 6 and 7 bracket 2.0 GHz
-    rows = ["kind band tap vint_v dvprop_v freq_ghz t_ns"]
+    rows = ["kind band tap vint_v dvprop_v df_khz t_ns"]
     for b, f in ((7, 1.5), (6, 1.65), (5, 1.8), (4, 1.965), (3, 2.01)):
-        rows.append(f"0 {b} 7 0.585000 0 {f:.9f} 60")
-    rows += ["1 3 6 0.555000 0 1.986000000 80", "2 3 6 0.555000 0.1 2.013000000 95"]
+        rows.append(f"0 {b} 7 0.585000 0 {(f - 2.0) * 1e6:.3f} 60")
+    rows += ["1 3 6 0.555000 0 -14000 80", "2 3 6 0.555000 0.1 13000 95"]
     r = lp.ring_figures(write(tmp_path, "loop_ring.txt", rows), 1.2, 3, 6)
     assert r["band"] == 3 and r["band_odds"] == pytest.approx(1.0) and r["k_lo"] == 6
 
@@ -78,9 +78,9 @@ def test_the_faster_band_is_chosen_when_it_is_nearer(tmp_path):
 def test_a_band_choice_on_a_knife_edge_takes_the_more_probable(tmp_path):
     # band 7 at 1.9291 GHz (123.46) and band 6 at 2.08275 GHz (133.30): whole counts 123 or 124, 133 or 134; the logic
     # takes band 6 only at (123, 133), a tie (0.54 x 0.70 = 0.378), band 7 otherwise (0.622)
-    rows = ["kind band tap vint_v dvprop_v freq_ghz t_ns", "0 7 7 0.614250 0 1.929100000 60",
-            "0 6 7 0.614250 0 2.082750000 64", "1 7 9 0.677250 0 1.983000000 80", "1 7 10 0.708750 0 2.009000000 96",
-            "2 7 10 0.708750 0.1 2.038000000 112"]
+    rows = ["kind band tap vint_v dvprop_v df_khz t_ns", "0 7 7 0.614250 0 -70900 60",
+            "0 6 7 0.614250 0 82750 64", "1 7 9 0.677250 0 -17000 80", "1 7 10 0.708750 0 9000 96",
+            "2 7 10 0.708750 0.1 38000 112"]
     r = lp.ring_figures(write(tmp_path, "loop_ring.txt", rows), 1.26, 7, 9)
     assert r["band"] == 7 and r["band_odds"] == pytest.approx(0.622, abs=1e-3)
     assert r["odds"]["band"][6] == pytest.approx(0.378, abs=1e-3)
@@ -92,10 +92,10 @@ def test_a_band_choice_on_a_knife_edge_takes_the_more_probable(tmp_path):
     lambda rows: rows[:3] + rows[4:],                                  # a band of the search missing
     lambda rows: rows[:5] + rows[6:],                                  # tap 8 missing: no pair
     lambda rows: rows[:-1],                                            # no K_prop point
-    lambda rows: [rows[0].replace("freq_ghz", "f_ghz")] + rows[1:],     # a garbled header
-    lambda rows: rows[:2] + [rows[2].replace("1.650000000", "x")] + rows[3:],   # a value that is not a number
+    lambda rows: [rows[0].replace("df_khz", "f_ghz")] + rows[1:],       # a garbled header
+    lambda rows: rows[:2] + [rows[2].replace("-350000.000000", "x")] + rows[3:],   # a value that is not a number
     lambda rows: rows[:7] + [rows[7].replace("0.645000", "0.655000")] + rows[8:],   # vint off its tap
-    lambda rows: rows[:4] + [rows[4].replace("1.965000000", "2.005000000")] + rows[5:],  # the search goes past 2 GHz
+    lambda rows: rows[:4] + [rows[4].replace("-35000.000000", "5000.000000")] + rows[5:],  # the search goes past 2 GHz
 ])
 def test_a_garbled_ring_table_is_refused(tmp_path, change):
     rows = (CASE / "loop_ring.txt").read_text().splitlines()
@@ -140,12 +140,20 @@ def test_a_static_error_outside_the_static_cycles_is_refused(tmp_path):
         lp.pump_figures(write(tmp_path, "loop_pump.txt", generator().pump_rows(-80e-12)))
 
 
+def field(row, name, value):
+    """The row with one column's value replaced (loop_pump.txt's columns)."""
+    words = row.split()
+    words[lp.PUMP_COLUMNS.index(name)] = value
+    return " ".join(words)
+
+
 @pytest.mark.parametrize("change", [
     lambda rows: rows[:-1],                                                   # the last cycle missing
-    lambda rows: rows[:4] + [rows[4].replace(" 44.0000000 44.1230000", " -1 44.1230000")] + rows[5:],  # no fb edge
+    lambda rows: rows[:4] + [field(rows[4], "t_fb_ps", "fail")] + rows[5:],   # a crossing not found
     lambda rows: [rows[0].replace("q_int_fc", "q_fc")] + rows[1:],            # a garbled header
-    lambda rows: rows[:5] + [rows[5].replace("53.9500000", "53.9000000")] + rows[6:],   # a cycle off its offset
-    lambda rows: rows[:7] + [rows[7].replace(" 20.2 ", " 60.2 ")] + rows[8:],  # an up current that is negative
+    lambda rows: rows[:5] + [field(rows[5], "t_ref_ps", "-100")] + rows[6:],  # a cycle off its offset (100, not 50)
+    lambda rows: rows[:7] + [field(rows[7], "q_int_fc", "60.2")] + rows[8:],  # an up current that is negative
+    lambda rows: rows[:6] + [field(rows[6], "tk_ns", "64.5")] + rows[7:],     # the cycles not 10 ns apart
 ])
 def test_a_garbled_pump_table_is_refused(tmp_path, change):
     rows = (CASE / "loop_pump.txt").read_text().splitlines()
