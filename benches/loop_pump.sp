@@ -35,8 +35,9 @@
 * Table loop_pump.txt (the bench's script, sim/loop_prestage.py, computes every figure from it), one row a cycle:
 *   cycle, e_nom_ps (the planned offset), tk_ns (fb's nominal edge: fb's first edge plus 10 ns a cycle), the vdd/2
 *   rising crossings of ref_in, ref and fb and up's and dn's rising and falling vdd/2 crossings, each in ps from tk
-*   (echo writes six digits), cp_int's and cp_prop's charge over the cycle (fC: from 3 ns before tk to 7 ns after it),
-*   the ladder's mean current into vint (nA), vcm's, vint's and vprop's means (V). A crossing not found is written
+*   (echo writes six digits), cp_int's and cp_prop's charge over the cycle (fC: from 3 ns before tk to 7 ns after it,
+*   from the running integrals: see measures), the ladder's mean current into vint (nA), vcm's, vint's and vprop's
+*   means (V). A crossing not found is written
 *   as fail (the script refuses the table).
 * Time step: at most 10 ps, trap, reltol 1e-4 (the pump bench's tolerance; its note on the time step: the pulse
 *   pairs' mismatch moved with the time points at 50 ps).
@@ -243,7 +244,17 @@ let tend = tfb0 + (ncyc - 1)*10e-9 + 7.5e-9
 delete all
 stop when time > $&tend
 resume
-* ---- each cycle's crossings and charges
+* ---- each cycle's crossings and charges. The meters' currents ring from time point to time point (trap: +-2.8 uA
+* every 10 ps in cp_int's between its pulses, typical), so a window's ends read off a point's current move its
+* charge (meas integ between ends that fall between points read 0.26 fC where the points' own trapezoid gave 0.22);
+* the running integrals (integ, the trapezoid over every time point) are smooth, and each window's charge is their
+* difference at its ends, each mean the same over its span
+let cqi = integ(i(vmi))
+let cqp = integ(i(vmp))
+let cql = integ(i(vml))
+let cvc = integ(v(vcm))
+let cvi = integ(v(vint))
+let cvp = integ(v(vprop))
 echo "cycle e_nom_ps tk_ns t_refin_ps t_ref_ps t_fb_ps t_up_rise_ps t_up_fall_ps t_dn_rise_ps t_dn_fall_ps q_int_fc q_prop_fc i_ladder_na vcm_v vint_v vprop_v" > $tabfile
 let k = 0
 while k < ncyc
@@ -286,12 +297,52 @@ while k < ncyc
     let xs[j] = xj
     let j = j + 1
   end
-  meas tran q1 integ i(vmi) from=$&wa to=$&wd > /dev/null
-  meas tran q2 integ i(vmp) from=$&wa to=$&wd > /dev/null
-  meas tran il avg i(vml) from=$&wa to=$&wd > /dev/null
-  meas tran vc avg v(vcm) from=$&wa to=$&wd > /dev/null
-  meas tran vi avg v(vint) from=$&wa to=$&wd > /dev/null
-  meas tran vp avg v(vprop) from=$&wa to=$&wd > /dev/null
+* the charges and means from the running integrals, read at the window's ends
+  let j = 0
+  let ends = vector(6)
+  let bad = 0
+  while j < 6
+    let ya = 1e30
+    let yd = 1e30
+    if j eq 0
+      meas tran ya find cqi at=$&wa > /dev/null
+      meas tran yd find cqi at=$&wd > /dev/null
+    end
+    if j eq 1
+      meas tran ya find cqp at=$&wa > /dev/null
+      meas tran yd find cqp at=$&wd > /dev/null
+    end
+    if j eq 2
+      meas tran ya find cql at=$&wa > /dev/null
+      meas tran yd find cql at=$&wd > /dev/null
+    end
+    if j eq 3
+      meas tran ya find cvc at=$&wa > /dev/null
+      meas tran yd find cvc at=$&wd > /dev/null
+    end
+    if j eq 4
+      meas tran ya find cvi at=$&wa > /dev/null
+      meas tran yd find cvi at=$&wd > /dev/null
+    end
+    if j eq 5
+      meas tran ya find cvp at=$&wa > /dev/null
+      meas tran yd find cvp at=$&wd > /dev/null
+    end
+    if ya > 1e29
+      let bad = 1
+    end
+    if yd > 1e29
+      let bad = 1
+    end
+    let ends[j] = yd - ya
+    let j = j + 1
+  end
+  let q1 = ends[0]
+  let q2 = ends[1]
+  let il = ends[2]/(wd - wa)
+  let vc = ends[3]/(wd - wa)
+  let vi = ends[4]/(wd - wa)
+  let vp = ends[5]/(wd - wa)
   let en = offs[k]
   let tkn = tk*1e9
 * each crossing in ps from fb's nominal edge (six digits: 0.001 ps); one not found is written as fail
@@ -309,7 +360,11 @@ while k < ncyc
   let q1f = q1*1e15
   let q2f = q2*1e15
   let iln = il*1e9
-  echo "$row $&q1f $&q2f $&iln $&vc $&vi $&vp" >> $tabfile
+  if bad eq 1
+    echo "$row fail fail fail fail fail fail" >> $tabfile
+  else
+    echo "$row $&q1f $&q2f $&iln $&vc $&vi $&vp" >> $tabfile
+  end
   let k = k + 1
 end
 let tendrun = time[length(time)-1]
