@@ -40,7 +40,18 @@
 *   means (V). A crossing not found is written
 *   as fail (the script refuses the table).
 * Time step: at most 10 ps, trap, reltol 1e-4 (the pump bench's tolerance; its note on the time step: the pulse
-*   pairs' mismatch moved with the time points at 50 ps).
+*   pairs' mismatch moved with the time points at 50 ps). At typical (vint 0.6296 V, pc 9) the static error read
+*   -11.50 ps at 10 ps and -11.49 ps at 2 ps (copies of the run deck, 2026-12-21; the 2 ps run 596 s of CPU).
+* Figures (the bench loop_pre at commit 0721a24, a commit of the pre-stage's branch not in the project's main yet,
+*   `signoff sim` at each corner, 2026-12-21, schematic; typical / slow / fast, at vint 0.6296 / 0.6595 / 0.6975 V and
+*   pc 9 / 11 / 7): the static error -11.50 / -13.35 / -6.54 ps, cp_int's charge slope there 19.9 / 18.4 / 21.9 uA;
+*   cp_int up 19.87 / 18.26 / 21.82 uA, dn 20.00 / 18.21 / 21.93 uA; cp_prop up 49.96 / 54.38 / 45.48 uA, dn 49.41 /
+*   54.24 / 44.83 uA; the pfd's overlap 212.2 / 293.1 / 156.3 ps, ref to up 123.4 / 172.5 / 91.2 ps, fb to dn 135.2 /
+*   189.5 / 99.3 ps; refbuf's rising delay 153.5 / 197.9 / 120.9 ps; the ladder's leakage into vint 0.066 / 3.07 /
+*   0.137 nA (0.47 / 0.44 / 0.52% of cp_int's charge into the force switch's capacitance besides); vcm 0.5999 /
+*   0.5698 / 0.6299 V; 172 / 138 / 182 s of CPU. The pump bench, with 60 ps sources on both inputs, put cp_int's
+*   static offset at +1.88 ps at vint 0.6 V and +8.72 ps at 0.9 V at typical (the note "The model's static phase error
+*   was not its benches'"): driven as the top drives it, the pfd moves it by some 13 to 14 ps.
 *---- models
 * supplied by the command: the kit's models at the corner, and the cells
 *---- parameters

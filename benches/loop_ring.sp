@@ -50,8 +50,14 @@
 *   the run (exit 1).
 * Prints: ring_band_chosen (the deck's choice), ring_tap_lo (the pair's lower tap), ring_windows, ring_end_ns, and
 *   the simulator's CPU at each window's end (rusage).
-* Cost: about 4 s of one core a simulated ns at 10 ps with these loads at typical (the ring bench's and the jitter
-*   ring deck's), more at fast; the run is some 120 to 140 ns long.
+* Figures (the bench loop_pre at commit 0721a24, a commit of the pre-stage's branch not in the project's main yet,
+*   `signoff sim` at each corner, 2026-12-21, schematic, one corner at a time with two of its runs on the machine's 8
+*   cores and up to 7 others'; typical / slow / fast): bands counted 7 to 3 / 7 to 1 / 7 and 6; the chosen band 4 / 2
+*   / 7 (at fast with odds 0.62: band 7 at 1.9291 GHz and band 6 at 2.0827 GHz are 4.54 and 5.30 counts from 128);
+*   the pair taps 8, 9 / 10, 11 / 9, 10 at 1.98838, 2.01236 / 1.98717, 2.00728 / 1.98271, 2.00966 GHz; 2.0 GHz at
+*   vint 0.6296 / 0.6595 / 0.6975 V with K_int 799.1 / 708.8 / 855.9 MHz/V there; K_prop 269.7 / 223.5 / 281.9 MHz/V;
+*   the run 125.7 / 139.1 / 119.4 ns long, 221 / 218 / 273 s of CPU (the ring bench's 698 / 696 / 872 s in the model
+*   bench's runs of 0bbd6f7 the same day).
 *---- models
 * supplied by the command: the kit's models at the corner, and the cells (bias, v2i_int, v2i_prop, ring, cml_buf,
 * mpd_sampler, ref2cml, cml_div2, div_dummy); step_bound from benches/step_bound.va (compiled at the start)

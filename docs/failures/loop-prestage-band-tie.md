@@ -2,8 +2,8 @@
 
 **Seen.** The first form of the pre-stage's band search (`benches/loop_ring.sp` and `model/calibration.py` of the
 same tree, before the odds) took each band's count as the nearer whole number of its mean, 64 x f / 1 GHz, and
-applied the logic's rule to those. At the fast corner (the ring deck alone, `signoff sim` at fast, 2026-12-21,
-schematic) band 7 read 1.9291 GHz at the search tap (a mean count of 123.46) and band 6 2.08275 GHz (133.30): the
+applied the logic's rule to those. At the fast corner (a development run of the ring deck's first form alone,
+`signoff sim` at fast, 2026-12-21, schematic; that form is not in the project) band 7 read 1.9291 GHz at the search tap (a mean count of 123.46) and band 6 2.08275 GHz (133.30): the
 rounded counts 123 and 133 are 5 and 5 from 128, a tie, which the logic gives to the faster band, so the deck went
 on in band 6. The means are 4.54 and 5.30 from 128: band 7 is the nearer.
 

@@ -5,7 +5,8 @@ cycle's window. Two runs of the same circuit at typical whose fb edges fell 2 ns
 released one c500 period later; every part of the circuit in the same relation to fb) read the zero-error cycle at
 0.256 and 0.259 fC, the +50 ps cycle at 1.211 and 1.376 fC and the -50 ps cycle at -0.825 and -0.793 fC; a third
 run, its fb 0.5 ns apart, read 0.170, 1.301 and -0.818 fC. The static error from them: -11.9, -12.5 and -8.8 ps
-(2026-12-21, schematic, vint 0.6296 V, pc 9). A largest step of 5 ps and of 2 ps, at the first run's place, read
+(2026-12-21, schematic, vint 0.6296 V, pc 9; the deck of commit dad6123, a commit of the pre-stage's branch that is
+not in the project's main yet, run in the bench loop_pre and, for the others, copies of its run deck). A largest step of 5 ps and of 2 ps, at the first run's place, read
 -11.75 and -11.49 ps.
 
 **Cause.** Between its pulses the meter's current rings from time point to time point (trap: +-2.8 uA every 10 ps in

@@ -3,7 +3,7 @@
 **Seen.** The loop bench's pre-stage deck of the pfd and both pumps driven as the top drives them
 (`benches/loop_pump.sp`: bias, refbuf, pfd, cp_int, cp_prop, lf, the divider chain with its CML stand-in, ref2cml and
 the top's vbcs load) started from its operating point with vint held by `.ic`. At vint 0.6 V and pc 8 it converged
-(typical, 2026-12-21, schematic); at the calibration's 0.6296 V and pc 9 the transient's operating point failed:
+(typical, 2026-12-21, schematic; development runs of the deck's first form, which is not in the project); at the calibration's 0.6296 V and pc 9 the transient's operating point failed:
 "The temperature limiting function received NaN" in an HBT's self-heating, then dynamic and true gmin stepping and
 source stepping failed, and the run ended with no waveform. The same circuit's operating point without the `.ic`
 (the `op` command) converged by dynamic gmin stepping.

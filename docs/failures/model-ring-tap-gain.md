@@ -5,7 +5,9 @@
 rule (`model/calibration.py`). The model bench takes pc from its cold start with the logic on the model's ring,
 whose curve in that band is model/params.py's least-squares parabola through the ring bench's points at 0.30 V,
 v2g - 0.05 V, v2g + 0.05 V and 0.90 V. In runs of the same day (`signoff sim` of the bench loop_pre at commit
-2cd4b8b's parent tree and of the bench model at 0bbd6f7, 2026-12-21, schematic), typical / slow / fast:
+0721a24, a commit of the pre-stage's branch that is not in the project's main yet, and of the bench model at
+0bbd6f7, 2026-12-21, schematic; the model's pair from its cold start's trim taps and its curve's parameters),
+typical / slow / fast:
 
 | | typical | slow | fast |
 |---|---|---|---|
