@@ -41,10 +41,8 @@ signoff:  ## signoff run, whole, on every configuration in signoff/ (its last li
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-loop:  ## the transistor loop bench (its pieces side by side) at CORNER (not in signoff run yet: signoff/loop.bench)
-	@mkdir -p build
-	cat $(CONFIG) signoff/loop.bench > build/loop.toml
-	$(SIGNOFF) sim build/loop.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+loop:  ## the transistor loop bench (its pre-stage, then its three pieces side by side) at CORNER
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 ring:  ## the ring's tuning bench at CORNER (default typ)
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

@@ -2,7 +2,7 @@
 * pieces run side by side, each from the supply ramp and a state of the loop planned from the logic's
 * calibration in the model
 *
-* Run by the bench loop (sim/model_bench.py --loop, through sim/loop_run.py), which puts the corner's header and
+* Run by the bench loop (sim/loop_bench.py, through sim/loop_run.py), which puts the corner's header and
 * cells after the title line and writes into each piece's run folder what this deck includes from there:
 *   loop_preset.inc   .param lines: the .ic preset (vint0, vprop0, vcm0 and the pumps' replica nodes), the
 *                     piece's planned start state at its first reference edge (e0t, fofft, dvt: the phase

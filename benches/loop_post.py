@@ -4,11 +4,12 @@ loop_wave.txt it writes.
 A piece's timeline is the bench's (sim/loop_run.py, PIECES): `edges` reference edges at the PFD, T_REF apart,
 DSTEP late from edge `step_at` on, none after them to the run's end 1 ns after the place of edge `end_edge`; its
 lock window is edges `lock_from` .. `step_at` - 1. The first edge's time is the piece's own (the start it chose a
-few ns in). Figures (each piece's; the bench prints piece A's with the prefix a_ and B's with b_):
+few ns in). Figures (each piece's; the bench prints them with the piece's prefix, a_, b_ or c_):
   start_err_ps      |fb - ref| at the first reference edge (the start state's error)
-  lock_err_ps       the largest |fb - ref| over the lock window (in piece B: its edges before the step)
-  lock_drift_ps     the error's least-squares trend over the lock window, its change from the window's first
-                    edge to its last (a settled loop has none)
+  lock_err_ps       the largest |fb - ref| over the lock window (A: its ten edges after the pull-in; B: its
+                    edges before the step; C: its edges before the reference stops)
+  lock_drift_ps     the change of the error across the lock window: its least-squares line's change from the
+                    window's first edge to its last (a settled loop has none)
   lock_flag_edge    the logic's lock flag's first rise, in reference periods from the first edge (printed when
                     it rose: the flag is not a row)
   step_err_ps       the largest |fb - ref| over the step's edges (a piece with a step)
@@ -16,8 +17,8 @@ few ns in). Figures (each piece's; the bench prints piece A's with the prefix a_
                     reference stops)
   min_pulse_pct     the narrowest high or low pulse of any output from the first reference edge to the end, as %
                     of 500 ps (the outputs are on from the preset's start: the logic's CTRL[2])
-  power_mw          both supplies of the top over the lock window (its first edge to its last) (locked, the ten outputs and the monitor on;
-                    the logic's buffers have a supply of their own)
+  power_mw          both supplies of the top over the lock window, its first edge to its last (locked, the ten
+                    outputs and the monitor on; the logic's buffers have a supply of their own)
   power_outputs_on_pct  the share of that window with the outputs enabled
   spur_dbc          the larger reference sideband (2.0 GHz +- 100 MHz) of output 0 over the lock window's
                     reference periods (first edge to last) that begin a period or more after its enable rose; printed only when there
@@ -158,15 +159,19 @@ def main(folder, piece):
     vdd = signoff_vdd()
     figs, gaps, t_pair, errors, data = measure(folder, vdd, piece)
     np.savetxt(Path(folder) / "loop_errors.txt", np.column_stack([t_pair, errors]), header="t_ref_s err_s")
-    plot(Path(folder) / "loop_lock.png", data, t_pair, errors)
+    line = piece_line(piece)
+    plot(Path(folder) / "loop_lock.png", data, t_pair, errors,
+         window=(t_pair[line["lock_from"]], t_pair[line["step_at"] - 1]))
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
     return 1 if report_gaps(gaps) else 0
 
 
-def plot(path, data, t_pair, errors, model=None, title="opphase loop run (transistors, schematic, with the logic)"):
+def plot(path, data, t_pair, errors, model=None, title="opphase loop run (transistors, schematic, with the logic)",
+         window=None):
     """The error at each edge (and the model's, when given as (times, errors)), vint and vprop - vcm, and the
-    logic's flags (lock, lor, hold) with output 0's enable, each offset so that they do not overlap."""
+    logic's flags (lock, lor, hold) with output 0's enable, each offset so that they do not overlap; window
+    (t0, t1), the lock window's first and last edge, shaded."""
     os.environ.setdefault("MPLCONFIGDIR", "/tmp/opphase-mpl")
     import matplotlib
     matplotlib.use("Agg")
@@ -175,8 +180,11 @@ def plot(path, data, t_pair, errors, model=None, title="opphase loop run (transi
     fig, (top, mid, bottom) = plt.subplots(3, 1, figsize=(6, 5), dpi=80, sharex=True,
                                            gridspec_kw={"height_ratios": [3, 2, 1.4]})
     top.plot(t_pair * 1e6, errors * 1e12, ".-", ms=2, lw=0.8, label="transistors")
+    if window is not None:
+        top.axvspan(window[0] * 1e6, window[1] * 1e6, color="tab:green", alpha=0.15, label="lock window")
     if model is not None:
         top.plot(model[0] * 1e6, model[1] * 1e12, "-", lw=0.8, label="model")
+    if model is not None or window is not None:
         top.legend(fontsize=7)
     top.set_ylabel("fb - ref (ps)")
     top.axhline(0, color="grey", lw=0.5)

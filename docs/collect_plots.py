@@ -13,8 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 # each plot: (the bench, its place inside that bench's run folder). The tuning curves are drawn in the ring bench
 # run that the model bench makes for its tuning curves (sim/model_bench.py, band_figures), or by the ring bench
-# itself (make ring); the model's cold start is drawn by docs/plot_coldstart.py from the model bench's waveforms
-PLOTS = {"ring_tuning.png": [("model", "blocks/ring/ring_tuning.png"), ("ring", "ring_tuning.png")]}
+# itself (make ring); the model's cold start is drawn by docs/plot_coldstart.py from the model bench's waveforms.
+# The loop bench's pieces are drawn by sim/loop_bench.py (benches/loop_post.py's plot, each lock window shaded)
+PLOTS = {"ring_tuning.png": [("model", "blocks/ring/ring_tuning.png"), ("ring", "ring_tuning.png")],
+         "loop_piece_a.png": [("loop", "loop_A.png")], "loop_piece_b.png": [("loop", "loop_B.png")],
+         "loop_piece_c.png": [("loop", "loop_C.png")]}
 
 
 def main():

@@ -15,23 +15,25 @@ The preset is a state of the loop, from the model's calibration at the corner (i
              model's curve by tens to some thousand ppm: loop-ring-offset in signoff/pending).
 The linear model (model/loop_design.py's state matrix, at the corner's values: K_int the model ring's slope at
 the calibration's vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean up and dn currents at that
-vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 105 and 707 ns at
-typical, the model bench's blocks of 2026-12-21). Piece A's start lies on the fastest one's eigenvector: with
-E0_PLAN of start error the other two get no share, and the error falls as that mode does, under 12 ps within
-7 edges in the linear model and within 15 with the gains 10% off (so A_SETTLE edges hold the rest of the
-transistors' differences); a start with vprop on vcm needs 27 edges whatever the ring's offset. Piece B starts
-at the model's settled state: the error e_s, vprop - vcm and vint that a long run of the model from piece A's
-start settles to, and the model ring's offset at that vint (plan).
+vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 127 and 602 ns at
+typical, the logic bench's typical parameter file). Piece A's start lies E0_PLAN from the settled state on the
+fastest mode's eigenvector: with the plan's values the other two get no share and the error falls as that mode
+does; with the plan a few per cent off they get some (start_envelope), and A_PULL edges of pull-in are what the
+window needs then. Pieces B and C start at the settled state: the error the transistors' PFD and pumps settle
+to when the pre-stage measured it, else the model's, with vprop - vcm and vint from a long run of the model and
+the model ring's offset at that vint (plan).
 Each piece is one run of benches/loop.sp from the supply ramp (PIECES, reference edges at the PFD T_REF apart,
-edge 0 each piece's start):
-  A  the start error pulled in: A_SETTLE edges, then A_WINDOW edges under 20 ps (lock_err_ps's part), then the
-     reference stopped for STOP_EDGES edges with the outputs on (lor_flag);
-  B  the settled state to the step: B_PRE edges locked (lock_err_ps's part: the row's ten cycles before the
-     step; the power and the spur over them, the outputs on since the preset's start), then the 50 ps step for
-     STEP_EDGES edges (model_agreement's 20 cycles).
+edge 0 each piece's start), the three side by side:
+  A  the start error pulled in: A_PULL edges, then A_WINDOW edges (lock_err_ps's part: the row's ten cycles);
+  B  the settled state to the step: B_PRE edges locked (lock_err_ps's other part, the agreement's reference),
+     then the 50 ps step for STEP_EDGES edges (model_agreement's 20 cycles, with the model on B's timeline);
+  C  the settled state with the outputs on: C_LOCK edges locked (the power and the spur over them), then the
+     reference stopped for STOP_EDGES edges (lor_flag).
+The pieces are segments of one timeline: the start, the pull-in, the lock window, the step and its 20 cycles,
+the reference stopped.
 """
 
-import concurrent.futures
+import itertools
 import math
 import os
 import re
@@ -50,39 +52,57 @@ WRAPPER = ROOT / "sim" / "loop_wrap.sv"
 OP_DECK = ROOT / "sim" / "loop_op.sp"
 T_REF = 10e-9
 DSTEP = 50e-12
-# the pieces' timelines (reference edges at the PFD from each piece's edge 0). A: the fast mode's start, A_SETTLE
-# edges of pull-in (the linear model's 7 to 15 edges to 12 ps, with the gains as the model has them or 10% off;
-# the transistors' development runs of 2026-12-21 from 344 and 332 ps of start error: under 20 ps from edge 7 at
-# typical and edge 9 at slow, 5.1 and 8.1 ps at edge 11), then A_WINDOW edges under 20 ps, then the reference
-# stopped for STOP_EDGES edges (lor_flag's 8 cycles); B: B_PRE edges from the settled state (the row's ten cycles
-# before the step), the step's STEP_EDGES edges
-A_SETTLE, A_WINDOW, STOP_EDGES = 11, 4, 8
-B_PRE, STEP_EDGES = 10, 20
+# ---- the pieces' timelines: reference edges at the PFD from each piece's edge 0 (the rows' needs; the start
+# error's pull-in length from the plan's errors, A_PULL below)
+# A: A_PULL edges of pull-in from the start error, then A_WINDOW edges (lock_err's ten cycles after the pull-in)
+# B: B_PRE edges of the settled loop (lock_err's other part, and the agreement's reference: its last edge), then
+#    the 50 ps step's STEP_EDGES edges (model_agreement's 20 cycles)
+# C: C_LOCK edges of the settled loop with the outputs on (power and the spur over them: C_LOCK - 1 whole
+#    periods, the spur's SPUR_MIN_PERIODS of benches/loop_post.py and one more), then the reference stopped for
+#    STOP_EDGES edges (lor_flag's 8 cycles)
+# A_PULL: the linear model at each corner (start_envelope, docs "The transistor loop bench", The start's pull-in)
+# with K_prop, K_int, I_int, I_prop and the start's kick each 5% off and the ring RING_MISS_HZ off, every sign
+# and combination: the deviation from the settled error at A's window's edges stays within XXX
+# ps (typical / slow / fast) at 16 edges, within XXX ps at 14; 16 leaves the static error of
+# the transistors' PFD and pumps (within 5 ps at the three corners) under the row's 20 ps
+A_PULL, A_WINDOW = 16, 10
+B_PRE, STEP_EDGES = 4, 20
+C_LOCK, STOP_EDGES = 6, 8
 PIECES = {
-    "A": {"edges": A_SETTLE + A_WINDOW, "step_at": A_SETTLE + A_WINDOW,
-          "end_edge": A_SETTLE + A_WINDOW + STOP_EDGES - 1, "lock_from": A_SETTLE},
+    "A": {"edges": A_PULL + A_WINDOW, "step_at": A_PULL + A_WINDOW, "end_edge": A_PULL + A_WINDOW - 1,
+          "lock_from": A_PULL},
     "B": {"edges": B_PRE + STEP_EDGES, "step_at": B_PRE, "end_edge": B_PRE + STEP_EDGES - 1, "lock_from": 0},
+    "C": {"edges": C_LOCK, "step_at": C_LOCK, "end_edge": C_LOCK + STOP_EDGES - 1, "lock_from": 0},
 }
-E0_PLAN = 300e-12           # piece A's planned start error (the row: 250 ps or more)
+E0_PLAN = 300e-12           # piece A's planned start error from the settled error (the row: 250 ps or more)
+# the plan's errors for A's pull-in (start_envelope): each gain and the kick this share off, the ring's offset
+# from vint alone this far off (the trim's K_int error on a trim of up to 1000 ppm, 5%: 50 ppm, 100 kHz; and the
+# ring's timing over its window, within some 25 ppm)
+PLAN_TOL = 0.05
+RING_MISS_HZ = 50e3
 SETTLED_EDGES, SETTLED_TAIL = 300, 100     # the model's long run to its settled error: edges, and the last edges
                                            # whose mean is the settled error
 # the source's start to ref_in's half-supply crossing: half the 200 ps edge, and the 50 Ohm into the pad's
 # 100 fF and refbuf's input (105.3 ps in the loop runs of 2026-12-19); the reference's PFD arrival also takes
 # refbuf's rising delay, from the refbuf bench at the corner
 DSRC = 105e-12
-# the start (benches/loop.sp, through loop_preset.inc): the ring timed over T_RING0 .. T_MEAS, div5 released
-# after T_REL_MIN (the trim's pulse ends 1.2 ns after T_MEAS, the kick needs the 1 ns before the release). From
-# the ramp (the deck's circuit to 160 ns with the divider held, typical, 2026-12-21, schematic) vbcs is within
-# 0.1% of its value from 30 ns and vint holds within 0.1 mV; vprop - vcm, which the pumps' start leaves at 10 mV
-# near 50 ns, relaxes over rp x cp (2.3, 1.3 and 0.8 mV at 80, 90 and 100 ns), and the ring's offset from vint
-# alone (the ring less K_prop x (vprop - vcm), 10 ns windows) read +700, +330, +205, +145, -45 and -5 ppm in the
-# windows from 50, 60, 70, 80, 90 and 100 ns, then within +-100 ppm (the end crossings' interpolation): the
-# ring is timed from 72 ns, after the settling that the windows resolve
-T_MEAS, T_RING0 = 90e-9, 72e-9
-# vprop - vcm is set to 0 at T_DZ (after the pumps' start, before the ring is timed): piece B at slow, whose ring
-# was timed with 4.8 mV of vprop - vcm still relaxing (its K_prop share 545 ppm, taken out by the model's K_prop),
-# drifted 7.3 ps over its ten edges before the step (development run, 2026-12-21, schematic)
+# ---- the start of every piece, from the supply ramp (benches/loop.sp, through loop_preset.inc). These times are
+# set by how long the top takes to settle from its ramp: they shorten with a faster power-up of the bias block,
+# and are kept here alone.
+# T_DZ: vprop - vcm set to 0 (after the pumps' start, before the ring is timed): piece B at slow, whose ring was
+#   timed with 4.8 mV of vprop - vcm still relaxing (its K_prop share 545 ppm, taken out by the model's K_prop),
+#   drifted 7.3 ps over its ten edges before the step (development run, 2026-12-21, schematic).
+# T_RING0 .. T_MEAS: the ring timed (its offset from vint alone) and vint trimmed at T_MEAS. From the ramp (the
+#   deck's circuit to 160 ns with the divider held, typical, 2026-12-21, schematic) vbcs is within 0.1% of its
+#   value from 30 ns and vint holds within 0.1 mV; vprop - vcm, which the pumps' start leaves at 10 mV near 50
+#   ns, relaxes over rp x cp (2.3, 1.3 and 0.8 mV at 80, 90 and 100 ns), and the ring's offset from vint alone
+#   (the ring less K_prop x (vprop - vcm), 10 ns windows) read +700, +330, +205, +145, -45 and -5 ppm in the
+#   windows from 50, 60, 70, 80, 90 and 100 ns, then within +-100 ppm (the end crossings' interpolation): the
+#   ring is timed from 72 ns, after the settling that the windows resolve.
+# T_REL_MIN: div5 released after it (the trim's pulse ends 1.2 ns after T_MEAS, the kick needs the 1 ns before
+#   the release); the first reference edge comes some 4 ns after the release.
 T_DZ = 60e-9
+T_MEAS, T_RING0 = 90e-9, 72e-9
 T_REL_MIN = T_MEAS + 4e-9
 PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # the model's largest time step on the timeline: its divider's bridge puts fb's edges on the analog time points,
@@ -90,9 +110,11 @@ PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # PFD's error, and a settled error 20 ps off the ring's phase); at 5 ps it is within +-3 ps
 MODEL_TMAX = 5e-12
 RUN_TIMEOUT = 4 * 3600     # a stop for a hung simulator, far past a piece's own time
-# the bench's simulator runs at once: signoff runs the three corners of a bench side by side, each with up to
-# this many ngspice runs of its own (the pieces)
-WORKERS = int(os.environ.get("LOOP_WORKERS", "0")) or max(1, min(len(PIECES), (os.cpu_count() or 1) // 3))
+# the bench's ngspice runs at once, one a piece (the pieces side by side, so that the bench's longest chain is its
+# pre-stage and its longest piece), at most one a core (nproc); LOOP_WORKERS overrides it. signoff starts the
+# bench's three corners side by side, so that on 8 cores the loop holds 9 ngspice runs at once while its pieces run
+WORKERS = int(os.environ.get("LOOP_WORKERS", "0")) or max(1, min(len(PIECES), os.cpu_count() or 1))
+
 
 class LoopError(RuntimeError):
     """A loop run that failed, or a preset or comparison that can't be made."""
@@ -164,23 +186,60 @@ def fast_start(values):
     return r[1] / r[0], r[2] / r[0], -1 / lam[k].real, sorted(-1 / lam.real)
 
 
-def plan(p, band, pc, vint_cal, folder, log):
-    """The pieces' planned start states (dict): for each piece its e0t, fofft, dvt and its .ic point vint0, and
-    the loop's values at the calibration's vint.
+def deviations(values, x0, edges):
+    """The linear model's phase error (s) at reference edges 0 .. edges-1 from the state x0 (the phase error at
+    the PFD in s, the ring's offset from vint alone in Hz, vprop - vcm in V; each a deviation from the settled
+    state), through the state matrix's modes."""
+    lam, vec = np.linalg.eig(loop_design._state_matrix(values))
+    c = np.linalg.solve(vec, np.asarray(x0, complex))
+    t = np.arange(edges) * T_REF
+    return (vec[0, :] * c * np.exp(np.outer(t, lam))).sum(axis=1).real
 
-    A: E0_PLAN on the fast mode's eigenvector (fast_start), vint0 the model ring's point for its offset. B: the
-    model's settled state, from a long run of the model (SETTLED_EDGES reference edges, no step) from A's start:
-    over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's overlap set
-    it), vprop - vcm (dv_s) and vint (vint_s, B's vint0), and the model ring's offset at vint_s. The
-    calibration's own state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still
-    settles (at slow its vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to
-    -96 ps before it turned: the model at slow, 2026-12-21)."""
+
+PLAN_ERRORS = ("k_prop", "k_int", "i_int", "i_prop")
+
+
+def start_envelope(values, e0, pull, window, tol=PLAN_TOL, ring_hz=RING_MISS_HZ):
+    """How A's start holds when the plan is off: the start planned on the fast mode's eigenvector of `values`
+    (fast_start) with e0 of error, run by a loop whose K_prop, K_int, I_int and I_prop are each off by -tol, 0 or
+    +tol, from a start whose vprop - vcm (the kick) is off by -tol, 0 or +tol and whose ring offset is off by
+    -ring_hz, 0 or +ring_hz: every one of the 3^6 cases. Returns {"worst_s": the largest |deviation| at the
+    window's edges (pull .. pull + window - 1), "drift_s": the largest change of the deviation across the window
+    (its first edge to its last), "nominal_s": the largest |deviation| there with no error, "cases": the
+    number of cases}."""
+    r1, r2, _, _ = fast_start(values)
+    worst = drift = 0.0
+    cases = 0
+    for signs in itertools.product((-1, 0, 1), repeat=len(PLAN_ERRORS) + 2):
+        v = dict(values)
+        for name, sign in zip(PLAN_ERRORS, signs):
+            v[name] = values[name] * (1 + sign * tol)
+        x0 = [e0, r1 * e0 + signs[-2] * ring_hz, r2 * e0 * (1 + signs[-1] * tol)]
+        e = deviations(v, x0, pull + window)[pull:]
+        worst, drift = max(worst, float(np.max(np.abs(e)))), max(drift, abs(float(e[-1] - e[0])))
+        cases += 1
+    nominal = float(np.max(np.abs(deviations(values, [e0, r1 * e0, r2 * e0], pull + window)[pull:])))
+    return {"worst_s": worst, "drift_s": drift, "nominal_s": nominal, "cases": cases}
+
+
+def plan(p, band, pc, vint_cal, folder, log, static_err=None):
+    """The pieces' planned start states (dict): for each piece its e0t, fofft, dvt and its .ic point vint0, the
+    loop's values at the calibration's vint, and A's envelope (start_envelope).
+
+    The settled state: a long run of the model (SETTLED_EDGES reference edges, no step) from a start on the fast
+    mode; over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's
+    overlap set it), vprop - vcm (dv_s) and vint (vint_s), and the model ring's offset from vint alone at vint_s
+    (f_s). The settled error e_set is the transistors' static error when the pre-stage measured it
+    (static_err, s), else the model's e_s. B and C start at the settled state (e_set, f_s, dv_s), vint0 = vint_s.
+    A starts E0_PLAN from it on the fast mode's eigenvector (fast_start): error e_set + E0_PLAN, offset f_s + r1
+    E0_PLAN, vprop - vcm dv_s + r2 E0_PLAN, vint0 the model ring's point for that offset. The calibration's own
+    state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still settles (at slow its
+    vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to -96 ps before it
+    turned: the model at slow, 2026-12-21)."""
     values = loop_values(p, band, pc, vint_cal)
     r1, r2, tau_fast, taus = fast_start(values)
-    a = {"e0t": E0_PLAN, "fofft": r1 * E0_PLAN, "dvt": r2 * E0_PLAN}
-    a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
     rises, err, data = model_run(Path(folder) / "settled", p, band, pc,
-                                 {"e0": a["e0t"], "f_off": a["fofft"], "dv": a["dvt"]}, log,
+                                 {"e0": E0_PLAN, "f_off": r1 * E0_PLAN, "dv": r2 * E0_PLAN}, log,
                                  edges=SETTLED_EDGES, step_at=SETTLED_EDGES, end_edge=SETTLED_EDGES - 1)
     t = data["time"]
     tail = (t >= rises[-SETTLED_TAIL]) & (t <= rises[-1])
@@ -188,10 +247,16 @@ def plan(p, band, pc, vint_cal, folder, log):
     dv_s = float(np.mean(data["vprop"][tail])) - p["vcm"]
     vint_s = float(np.mean(data["vint"][tail]))
     f_s = float(mparams.curve(mparams.ring_curves(p)[band], vint_s)) - loop_design.F_REF * loop_design.N
-    b = {"e0t": e_s, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
+    e_set = e_s if static_err is None else float(static_err)
+    settled = {"e0t": e_set, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
+    a = {"e0t": e_set + E0_PLAN, "fofft": f_s + r1 * E0_PLAN, "dvt": dv_s + r2 * E0_PLAN}
+    a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
+    envelope = start_envelope(values, E0_PLAN, A_PULL, A_WINDOW)
     edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
-    return {"A": a, "B": b, "vcm0": p["vcm"], "e_s": e_s, "tau_fast": tau_fast, "taus": taus, "values": values,
-            "cint": p["cint"], "cp": p["cp"], "taup": p["rp"] * p["cp"], "model_a_edges": edge_20}
+    return {"A": a, "B": dict(settled), "C": dict(settled), "vcm0": p["vcm"], "e_s": e_s, "e_set": e_set,
+            "model_a_edges": edge_20,
+            "pfd_shift": e_set - e_s, "tau_fast": tau_fast, "taus": taus, "values": values, "cint": p["cint"],
+            "cp": p["cp"], "taup": p["rp"] * p["cp"], "envelope": envelope}
 
 
 # ---- the transistor runs -------------------------------------------------------------------------------------
@@ -321,13 +386,17 @@ def model_edges(t0, edges, step_at):
     return rises, rises + T_REF / 2
 
 
-def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge):
-    """The model from the transistor run's start state; returns (ref edges, the model's errors at them in s).
+def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge, pfd_shift=0.0):
+    """The model from the transistor run's start state; returns (ref edges, the model's errors at them in s, its
+    waveforms).
 
     start: {"e0": the start error (s), "f_off": the ring's offset from vint alone (Hz), "dv": vprop - vcm (V)}.
     The model's ring is preset to the same offset on its own curve and starts at phase PH0 (p0 low: the
     divider's bridge takes a high input at t = 0 as an edge, which would set dn at once); a first short run (no
-    reference) finds its fb's first rising edge, and the reference's first edge is placed e0 before it."""
+    reference) finds its fb's first rising edge, and the reference's first edge is placed e0 before it.
+    pfd_shift (s): the model's PFD takes every reference edge this much later than the timeline's, while the
+    errors are read against the timeline's edges: a model that settles to its own error e_s then reads e_s +
+    pfd_shift (the plan's pfd_shift puts it on the transistors' static error)."""
     folder = Path(folder)
     vlog = p["vlog"]
     vint0 = ring_point(p, band, loop_design.F_REF * loop_design.N + start["f_off"])
@@ -345,16 +414,16 @@ def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge):
     # the reference's first edge comes e0 before fb's first edge (an fb edge with no reference before it would
     # set dn until the next reference edge: another start)
     t0 = float(t_fb[0]) - start["e0"]
-    if t0 < 20e-12:
+    if t0 + min(pfd_shift, 0.0) < 20e-12:
         raise LoopError(f"the model's first fb edge at {t_fb[0] * 1e12:.4g} ps leaves no room for a start "
                         f"error of {start['e0'] * 1e12:.4g} ps")
     rises, falls = model_edges(t0, edges, step_at)
-    t_end = math.ceil((t0 + end_edge * T_REF + DSTEP + 1e-9) * 1e9) * 1e-9   # a whole number of print steps
+    t_end = math.ceil((t0 + pfd_shift + end_edge * T_REF + DSTEP + 1e-9) * 1e9) * 1e-9  # whole print steps
     image = compile_logic(folder / "run", ctrl_reset(band, pc))
     text = loopmodel.deck(folder / "run", p, model_lines(image, vlog), t_end, t_print=20e-12, t_max=MODEL_TMAX,
                           ics=ics, ph0=PH0,
                           title="loop bench: the model on the transistor run's timeline")
-    data, sec, _ = loopmodel.run(folder / "run", text, t_end, rises, falls)
+    data, sec, _ = loopmodel.run(folder / "run", text, t_end, rises + pfd_shift, falls + pfd_shift)
     log(f"model on the timeline: {sec:.0f} s wall")
     phi = np.interp(rises, data["time"], data["pherr"]) + loop_design.F_REF * loop_design.N * rises
     k = np.arange(edges)

@@ -30,7 +30,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -39,8 +38,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import chain, closedloop, figures, lockmeas, loopmodel, params as mparams, waves  # noqa: E402
-from sim import blocks, loop_run  # noqa: E402
+from model import chain, closedloop, figures, loopmodel, params as mparams, waves  # noqa: E402
+from sim import blocks  # noqa: E402
 
 ROOT = blocks.ROOT
 RST_RELEASE = 100e-9
@@ -234,34 +233,6 @@ def cpu_at(progress, t_sim):
     return cs[k - 1] + (cs[k] - cs[k - 1]) * (t_sim - ts[k - 1]) / (ts[k] - ts[k - 1])
 
 
-# ---- the bench loop ------------------------------------------------------------------------------------------
-
-CAL_STOP = 14.3e-6          # the calibration's cold start: the reference runs to here (lock by about 12 us)
-# the bench loop's block benches on two cores: the ring bench (about 19 CPU minutes at typical) on one, the others
-# in turn (about 16 together) on the other, so that its two pieces then take the same two cores
-LOOP_BLOCK_WORKERS = int(os.environ.get("LOOP_BLOCK_WORKERS", "2"))
-REFBUF = [("refbuf", "benches/refbuf.sp", ["delay_rise_ps"])]
-
-
-def loop_post_module():
-    """benches/loop_post.py as a module."""
-    return blocks.script("benches/loop_post.py")
-
-
-def calibrate(folder, p, log):
-    """The model's cold start with the logic, to its lock and 2 us beyond: (band, pc, tap pair, locked state)."""
-    data, _, _ = cold_start(folder, p, log, t_stop=CAL_STOP, hold_s=0.0)
-    vlog = p["vlog"]
-    t_lock = figures.lock_time(data, RST_RELEASE, vlog) + RST_RELEASE
-    if t_lock > CAL_STOP - 2.2e-6:
-        raise figures.FigureError(f"the calibration locked at {t_lock * 1e6:.3g} us, too late to read its state")
-    band = code(data, ["b0", "b1", "b2"], t_lock, vlog)
-    pc = code(data, ["pc0", "pc1", "pc2", "pc3"], t_lock, vlog)
-    _, pair, _ = figures.trim_taps(figures.tap_readings(data, vlog), band)
-    state = figures.locked_state(data, t_lock + 0.1e-6, CAL_STOP - 0.1e-6, FIRST_EDGE)
-    return t_lock, band, pc, pair, state
-
-
 def signoff_vdd():
     """The corner's 1.2 V supply (SIGNOFF_VDD, which signoff sets); raises ParamError when it is unset or unparsed."""
     text = os.environ.get("SIGNOFF_VDD")
@@ -276,174 +247,14 @@ def signoff_vdd():
     return vdd
 
 
-def loop_figures(a, b):
-    """The bench's figures from piece A's and piece B's (loop_post's names; {} for a piece without figures): the
-    rows' own and each piece's.
-
-    start_err_ps and lor_periods are piece A's (the pull-in, then the stopped reference); the power and the spur
-    are piece B's, over its edges before the step (locked, the outputs on); lock_err_ps the larger of A's window
-    after its pull-in and B's edges before its step (the row's ten cycles); min_pulse_pct the narrower of the two
-    pieces'. A figure that needs a piece it lacks is left out."""
-    out = {}
-    for tag, figs in (("a", a), ("b", b)):
-        out.update({f"{tag}_{name}": value for name, value in figs.items()})
-    for name in ("start_err_ps", "lor_periods"):
-        if name in a:
-            out[name] = a[name]
-    for name in ("power_mw", "power_outputs_on_pct", "spur_dbc", "spur_periods"):
-        if name in b:
-            out[name] = b[name]
-    if "lock_err_ps" in a and "lock_err_ps" in b:
-        out["lock_err_ps"] = max(a["lock_err_ps"], b["lock_err_ps"])
-    if "min_pulse_pct" in a and "min_pulse_pct" in b:
-        out["min_pulse_pct"] = min(a["min_pulse_pct"], b["min_pulse_pct"])
-    return out
-
-
-def loop_main(args, log):
-    """The bench loop: blocks, the model's calibration and the pieces' plan, the pieces side by side with the
-    logic (each trims its own vint at its start), the model on piece B's timeline, the comparison. Prints the
-    loop's figures; exits non-zero when a run fails or a figure can't be taken (printing what it could first)."""
-    t0 = time.monotonic()
-    times = {}
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/bench"))
-    folder.mkdir(parents=True, exist_ok=True)
-    failed = False
-    try:
-        vlog = signoff_vdd()
-        _, header, cells = blocks.environment()
-        if args.params:
-            p = mparams.read_spice(Path(args.params).read_text())
-            bfigs, _, _ = blocks.run_bench(ROOT / REFBUF[0][1], folder / "blocks" / "refbuf", header, cells,
-                                           REFBUF[0][2])
-            figs = {"refbuf": bfigs}
-        else:
-            p, figs = measure_blocks(folder, header, cells, vlog, log, extra=REFBUF, workers=LOOP_BLOCK_WORKERS)
-        (folder / "params.inc").write_text(mparams.spice(p))
-        dref = mparams.need(figs["refbuf"], "delay_rise_ps", "refbuf") * 1e-12
-    except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, OSError) as error:
-        print(f"loop: the blocks: {error}", file=sys.stderr)
-        return 1
-    times["blocks"] = (time.monotonic() - t0, None)
-    post = loop_post_module()
-    try:
-        t1 = time.monotonic()
-        t_lock, band, pc, pair, state = calibrate(folder / "calibration", p, log)
-        dv_cal = state["vprop"] - p["vcm"]
-        print(f"cal_lock_us = {(t_lock - RST_RELEASE) * 1e6:.4g}")
-        print(f"cal_band = {band}")
-        print(f"cal_pc = {pc}")
-        print(f"cal_tap_lo = {pair[0]}")
-        print(f"cal_vint_v = {state['vint']:.6g}")
-        print(f"cal_dvprop_mv = {dv_cal * 1e3:.4g}")
-        pre = loop_run.plan(p, band, pc, state["vint"], folder / "plan", log)
-        print(f"settled_err_ps = {pre['e_s'] * 1e12:.4g}")
-        if pre["model_a_edges"] is not None:
-            print(f"model_pull_in_edges = {pre['model_a_edges']}")
-        print(f"modes_ns = {' '.join(f'{x * 1e9:.4g}' for x in pre['taus'])}")
-        for name in loop_run.PIECES:
-            tag = name.lower()
-            print(f"{tag}_plan_e0_ps = {pre[name]['e0t'] * 1e12:.4g}")
-            print(f"{tag}_plan_offset_ppm = {pre[name]['fofft'] / 2e3:.4g}")
-            print(f"{tag}_plan_dvprop_mv = {pre[name]['dvt'] * 1e3:.4g}")
-            print(f"{tag}_vint_model_v = {pre[name]['vint0']:.6g}")
-        ics = loop_run.replica_ics(folder / "op", header, cells, pre["A"]["vint0"])
-        times["calibration"] = (time.monotonic() - t1, None)
-        ctrl = loop_run.ctrl_reset(band, pc)
-        delays = {"dly5": p["dly_d5"], "dref": dref}
-
-        def piece(name):
-            figs_, wall_, cpu_ = loop_run.piece_run(folder / name, header, cells, pre, ics, delays, ctrl, name)
-            log(f"piece {name}: {wall_ / 60:.1f} minutes wall, {cpu_ / 60:.1f} minutes CPU")
-            return figs_, wall_, cpu_
-        log(f"the pieces {' '.join(loop_run.PIECES)} on {loop_run.WORKERS} cores")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=loop_run.WORKERS) as pool:
-            futures = {name: pool.submit(piece, name) for name in loop_run.PIECES}
-            runs, errors_ = {}, []
-            for name, fut in futures.items():
-                try:
-                    runs[name] = fut.result()
-                except loop_run.LoopError as error:
-                    errors_.append(str(error))
-            for name, (_, wall_, cpu_) in runs.items():
-                times[f"piece_{name}"] = (wall_, cpu_)
-        for error in errors_:
-            print(f"loop: {error}", file=sys.stderr)
-            failed = True
-        measured = {}
-        for name, (rfigs, _, _) in runs.items():
-            tag = name.lower()
-            print(f"{tag}_preset_ring_ppm = {(rfigs['preset_ring_hz'] / 2e9 - 1) * 1e6:.4g}")
-            print(f"{tag}_preset_offset_ppm = {rfigs['preset_offset_hz'] / 2e3:.4g}")
-            print(f"{tag}_miss_ppm = {(rfigs['preset_offset_hz'] - pre[name]['fofft']) / 2e3:.4g}")
-            print(f"{tag}_preset_dvprop_mv = {rfigs['preset_dvprop_v'] * 1e3:.4g}")
-            print(f"{tag}_trim_mv = {rfigs['preset_trim_v'] * 1e3:.4g}")
-            print(f"{tag}_kick_mv = {rfigs['preset_kick_v'] * 1e3:.4g}")
-            try:
-                pf, gaps, t_pair, errs, data = post.measure(folder / name, vlog, name)
-            except waves.WaveError as error:
-                print(f"loop: piece {name}: {error}", file=sys.stderr)
-                failed = True
-                continue
-            t_fb = waves.crossings(data["time"], data["fbv"], vlog / 2, "rise")
-            print(f"{tag}_fb_prediction_ps = {(float(t_fb[0]) - rfigs['preset_fb_predicted_s']) * 1e12:.4g}")
-            dv_first = float(np.interp(t_pair[0], data["time"], data["vprop"] - data["vcm"]))
-            print(f"{tag}_first_dvprop_mv = {dv_first * 1e3:.4g}")
-            failed = post.report_gaps(gaps, f"loop: piece {name}") or failed
-            measured[name] = (pf, t_pair, errs, data, dv_first)
-        for name, value in loop_figures(*(measured[n][0] if n in measured else {} for n in ("A", "B"))).items():
-            print(f"{name} = {value:.6g}")
-        m_err = None
-        if "B" in measured:
-            _, _, err_b, _, dv_b = measured["B"]
-            t3 = time.monotonic()
-            # the transistors' start: the error read at B's first edge, the ring's offset as trimmed (its timed
-            # offset plus the trim's planned move) and vprop - vcm as kicked, read at that edge
-            start = {"e0": float(err_b[0]), "f_off": pre["B"]["fofft"], "dv": dv_b}
-            line = loop_run.PIECES["B"]
-            _, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log, line["edges"],
-                                             line["step_at"], line["end_edge"])
-            times["model"] = (time.monotonic() - t3, None)
-            agree = lockmeas.step_agreement(m_err, err_b, line["step_at"] - 1, loop_run.STEP_EDGES, loop_run.DSTEP)
-            print(f"model_pre_err_ps = {np.max(np.abs(m_err[:line['step_at']])) * 1e12:.4g}")
-            print(f"agree_pct = {agree:.4g}")
-        for name, (pf, t_pair, errs, data, _) in measured.items():
-            with_model = name == "B" and m_err is not None
-            cols = [t_pair, errs] + ([m_err] if with_model else [])
-            np.savetxt(folder / name / "loop_errors.txt", np.column_stack(cols),
-                       header="t_ref_s err_s" + (" model_err_s" if with_model else ""))
-            post.plot(folder / f"loop_{name}.png", data, t_pair, errs, model=(t_pair, m_err) if with_model else None,
-                      title=f"opphase loop, piece {name} (transistors, schematic, with the logic)")
-        if set(measured) != set(loop_run.PIECES):
-            failed = True
-    except (loop_run.LoopError, loopmodel.ModelError, figures.FigureError, waves.WaveError, blocks.BlockError,
-            mparams.ParamError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        failed = True
-    finally:
-        times["total"] = (time.monotonic() - t0, None)
-        for name, (wall, cpu) in times.items():
-            print(f"time_{name}_min = {wall / 60:.3g}")
-            if cpu is not None:
-                print(f"cpu_{name}_min = {cpu / 60:.3g}")
-        child = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_all_min = {(child.ru_utime + child.ru_stime) / 60:.3g}")
-    return 1 if failed else 0
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params", help="a parameter file (.param m_* lines) in place of the block benches")
-    ap.add_argument("--loop", action="store_true",
-                    help="the bench loop: the model's calibration, then the transistor loop run with the logic")
     args = ap.parse_args(argv)
     failed = []
 
     def log(msg):
-        print(f"{'loop' if args.loop else 'model'}: {msg}", flush=True)
-
-    if args.loop:
-        return loop_main(args, log)
+        print(f"model: {msg}", flush=True)
 
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model/bench"))

@@ -120,14 +120,15 @@ def deck_params():
 
 def preset():
     a = {"vint0": 0.55, "e0t": 3e-10, "fofft": -0.15e6, "dvt": 96e-3}
-    return {"A": a, "B": {"vint0": 0.5503, "e0t": 2e-12, "fofft": -0.45e6, "dvt": 1.3e-3}, "vcm0": 0.6,
+    return {"A": a, "B": {"vint0": 0.5503, "e0t": 2e-12, "fofft": -0.45e6, "dvt": 1.3e-3},
+            "C": {"vint0": 0.5504, "e0t": 3e-12, "fofft": -0.46e6, "dvt": 1.4e-3}, "vcm0": 0.6,
             "values": {"k_prop": 3.5e8, "k_int": 8.0e8}, "cint": 69.6e-12, "cp": 1.53e-12, "taup": 18.7e-9}
 
 
 ICS, DELAYS = {"vbnp": 0.4, "vbni": 0.41}, {"dly5": 240e-12, "dref": 150e-12}
 
 
-@pytest.mark.parametrize("piece", ["A", "B"])
+@pytest.mark.parametrize("piece", ["A", "B", "C"])
 def test_the_preset_file_gives_every_parameter_the_deck_reads(piece):
     text = R.preset_lines(preset(), ICS, DELAYS, piece)
     given = set(re.findall(r"^\.param (\w+)=", text, re.M))
@@ -138,21 +139,26 @@ def test_the_preset_file_gives_every_parameter_the_deck_reads(piece):
 def test_the_preset_file_holds_each_pieces_start_and_timeline():
     vals = {piece: {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)$",
                                                        R.preset_lines(preset(), ICS, DELAYS, piece), re.M)}
-            for piece in ("A", "B")}
-    # A: 15 edges, no step, 8 missing after them (ends after edge 22); B: the step at edge 10, 20 edges after it
-    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (15, 15, 22)
-    assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (30, 10, 29)
+            for piece in ("A", "B", "C")}
+    # A: 16 edges of pull-in and a ten-edge window, no step, no stop (ends after edge 25); B: four edges before
+    # the step and its 20 (ends after edge 23); C: six locked edges, then 8 missing (ends after edge 13)
+    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (26, 26, 25)
+    assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (24, 4, 23)
+    assert (vals["C"]["nedge"], vals["C"]["stepat"], vals["C"]["lastedge"]) == (6, 6, 13)
+    assert (R.PIECES["A"]["lock_from"], R.PIECES["B"]["lock_from"], R.PIECES["C"]["lock_from"]) == (16, 0, 0)
     assert (vals["A"]["e0t"], vals["A"]["fofft"], vals["A"]["dvt"]) == (3e-10, -0.15e6, 0.096)
     assert (vals["B"]["e0t"], vals["B"]["fofft"], vals["B"]["dvt"]) == (2e-12, -0.45e6, 0.0013)
-    assert vals["A"]["vint0"] == 0.55 and vals["B"]["vint0"] == 0.5503
+    assert (vals["C"]["e0t"], vals["C"]["fofft"], vals["C"]["dvt"]) == (3e-12, -0.46e6, 0.0014)
+    assert vals["A"]["vint0"] == 0.55 and vals["B"]["vint0"] == 0.5503 and vals["C"]["vint0"] == 0.5504
     assert vals["A"]["vprop0"] == 0.6 and vals["B"]["vprop0"] == 0.6      # vprop - vcm comes from the kick
     assert (vals["A"]["kint"], vals["A"]["kprop"]) == (8.0e8, 3.5e8)
     assert (vals["B"]["cint"], vals["B"]["cpf"], vals["B"]["taup"]) == (69.6e-12, 1.53e-12, 18.7e-9)
     assert (vals["A"]["vbnp"], vals["A"]["vbni"]) == (0.4, 0.41)
     assert vals["A"]["tmeas"] == R.T_MEAS and vals["A"]["trelmin"] == pytest.approx(R.T_REL_MIN, rel=1e-9)
-    assert R.T_REL_MIN > R.T_MEAS > vals["A"]["tring0"]
-    assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 31 * 10e-9)
-    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 24 * 10e-9)
+    assert R.T_REL_MIN > R.T_MEAS > vals["A"]["tring0"] > vals["A"]["tdz"]
+    assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 25 * 10e-9)
+    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 27 * 10e-9)
+    assert vals["C"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 15 * 10e-9)
 
 
 def bit_list(line):
@@ -227,19 +233,101 @@ def test_signoff_vdd_is_required_and_parsed(monkeypatch):
 
 
 def test_the_bench_figures_take_each_row_from_its_piece_and_the_worse_of_both():
-    from sim import model_bench as M
-    a = {"start_err_ps": 291.0, "lock_err_ps": 7.5, "min_pulse_pct": 49.2, "power_mw": 60.0, "lor_periods": 3.05}
-    b = {"start_err_ps": 11.0, "lock_err_ps": 12.5, "min_pulse_pct": 48.7, "power_mw": 68.1, "spur_dbc": -52.0,
-         "spur_periods": 9, "power_outputs_on_pct": 100.0}
-    got = M.loop_figures(a, b)
+    from sim import loop_bench as M
+    a = {"start_err_ps": 291.0, "lock_err_ps": 7.5, "lock_drift_ps": -1.5, "min_pulse_pct": 49.2, "power_mw": 60.0}
+    b = {"start_err_ps": 11.0, "lock_err_ps": 12.5, "lock_drift_ps": 0.8, "min_pulse_pct": 48.7, "power_mw": 61.0}
+    c = {"start_err_ps": 4.0, "lock_err_ps": 6.0, "lock_drift_ps": 3.5, "min_pulse_pct": 49.5, "power_mw": 68.1,
+         "spur_dbc": -52.0, "spur_periods": 5, "power_outputs_on_pct": 100.0, "lor_periods": 3.05}
+    got = M.loop_figures(a, b, c)
     assert (got["start_err_ps"], got["power_mw"], got["spur_dbc"], got["lor_periods"]) == (291.0, 68.1, -52.0, 3.05)
     assert got["lock_err_ps"] == 12.5 and got["min_pulse_pct"] == 48.7
-    assert got["a_lock_err_ps"] == 7.5 and got["b_start_err_ps"] == 11.0 and got["a_power_mw"] == 60.0
-    # the other way round: A the worse of both
-    swapped = M.loop_figures(dict(a, lock_err_ps=14.0, min_pulse_pct=47.9), dict(b, lock_err_ps=3.0,
-                                                                                min_pulse_pct=49.9))
-    assert swapped["lock_err_ps"] == 14.0 and swapped["min_pulse_pct"] == 47.9
+    # the drift: the larger magnitude of A's and B's windows (C's is not a lock window of the row)
+    assert got["drift_ps"] == 1.5
+    assert got["a_lock_err_ps"] == 7.5 and got["b_start_err_ps"] == 11.0 and got["c_power_mw"] == 68.1
+    assert got["a_power_mw"] == 60.0 and got["c_lock_drift_ps"] == 3.5
+    # the other way round: A the worse of both, B's drift the larger, C's pulse the narrowest
+    swapped = M.loop_figures(dict(a, lock_err_ps=14.0, min_pulse_pct=49.9, lock_drift_ps=0.4),
+                             dict(b, lock_err_ps=3.0, min_pulse_pct=49.9, lock_drift_ps=-2.25),
+                             dict(c, min_pulse_pct=47.9))
+    assert swapped["lock_err_ps"] == 14.0 and swapped["min_pulse_pct"] == 47.9 and swapped["drift_ps"] == 2.25
+    assert M.loop_figures(a, dict(b, min_pulse_pct=46.0), c)["min_pulse_pct"] == 46.0
     # a piece without figures: the rows that need it are left out
-    alone = M.loop_figures(a, {})
-    assert "lock_err_ps" not in alone and "power_mw" not in alone and alone["lor_periods"] == 3.05
-    assert "start_err_ps" not in M.loop_figures({}, b) and M.loop_figures({}, b)["power_mw"] == 68.1
+    alone = M.loop_figures(a, b, {})
+    assert "lor_periods" not in alone and "power_mw" not in alone and "min_pulse_pct" not in alone
+    assert alone["lock_err_ps"] == 12.5
+    no_b = M.loop_figures(a, {}, c)
+    assert "lock_err_ps" not in no_b and "drift_ps" not in no_b and no_b["power_mw"] == 68.1
+    assert "start_err_ps" not in M.loop_figures({}, b, c)
+
+
+# ---- the start's plan against an independent integration of the loop's equations ---------------------------
+
+def loop_rhs(v):
+    """The averaged loop written from its parts (an integration independent of loop_design's state matrix and
+    of its eigenvectors): the phase error at the PFD e (s, fb late) falls as the ring runs fast, by (f_int +
+    K_prop vp) / f_out a second; the integral pump puts I_int e f_ref on C_int a second, which moves the ring
+    by K_int a volt; the proportional pump puts I_prop e f_ref on C_p, which leaks through R."""
+    f_out = 2.0e9
+
+    def rhs(_, x):
+        e, f_int, vp = x
+        return [-(f_int + v["k_prop"] * vp) / f_out,
+                v["k_int"] * v["i_int"] * e * 100e6 / v["c_int"],
+                (v["i_prop"] * e * 100e6 - vp / v["r"]) / v["c_p"]]
+    return rhs
+
+
+def integrate(v, x0, edges):
+    from scipy.integrate import solve_ivp
+    t = np.arange(edges) * 10e-9
+    sol = solve_ivp(loop_rhs(v), (0, t[-1]), x0, t_eval=t, method="LSODA", rtol=1e-10, atol=[1e-18, 1e-4, 1e-12])
+    assert sol.success
+    return sol.y[0]
+
+
+def test_the_start_on_the_fast_mode_falls_with_it_alone_in_an_independent_integration():
+    v = design_values()
+    r1, r2, tau, _ = R.fast_start(v)
+    e = integrate(v, [300e-12, r1 * 300e-12, r2 * 300e-12], 30)
+    assert e == pytest.approx(300e-12 * np.exp(-np.arange(30) * 10e-9 / tau), abs=2e-15)
+    # the bench's own trajectory gives the same
+    assert R.deviations(v, [300e-12, r1 * 300e-12, r2 * 300e-12], 30) == pytest.approx(e, abs=2e-15)
+    # a start with the kick 5% short: the slower modes get a share, and it still shows at edge 16 (over 2 ps, over five times the nominal)
+    short = integrate(v, [300e-12, r1 * 300e-12, 0.95 * r2 * 300e-12], 30)
+    assert abs(short[16]) > 2e-12 and abs(short[16]) > 5 * 300e-12 * np.exp(-16 * 10e-9 / tau)
+
+
+def test_the_start_envelope_is_the_worst_of_every_case_of_the_plans_errors():
+    v = design_values()
+    r1, r2, _, _ = R.fast_start(v)
+    e0, pull, window, tol, ring = 300e-12, 12, 10, 0.05, 50e3
+    got = R.start_envelope(v, e0, pull, window, tol=tol, ring_hz=ring)
+    worst = drift = 0.0
+    import itertools
+    for s in itertools.product((-1, 0, 1), repeat=6):
+        vt = dict(v, k_prop=v["k_prop"] * (1 + tol * s[0]), k_int=v["k_int"] * (1 + tol * s[1]),
+                  i_int=v["i_int"] * (1 + tol * s[2]), i_prop=v["i_prop"] * (1 + tol * s[3]))
+        e = integrate(vt, [e0, r1 * e0 + ring * s[4], r2 * e0 * (1 + tol * s[5])], pull + window)[pull:]
+        worst, drift = max(worst, np.max(np.abs(e))), max(drift, abs(e[-1] - e[0]))
+    assert got["cases"] == 729
+    assert got["worst_s"] == pytest.approx(worst, rel=1e-5) and got["drift_s"] == pytest.approx(drift, rel=1e-5)
+    assert got["nominal_s"] == pytest.approx(e0 * np.exp(-pull * 10e-9 / R.fast_start(v)[2]), rel=1e-6)
+    # with no error the envelope is the nominal decay; a longer pull-in narrows it
+    none = R.start_envelope(v, e0, pull, window, tol=0.0, ring_hz=0.0)
+    assert none["worst_s"] == pytest.approx(none["nominal_s"], rel=1e-9)
+    assert R.start_envelope(v, e0, pull + 6, window, tol=tol, ring_hz=ring)["worst_s"] < 0.8 * got["worst_s"]
+
+
+def test_the_rings_offset_is_read_from_the_errors_slope_less_the_proportional_share():
+    from sim import loop_bench as M
+    # the ring 40 ppm slow of 2.0 GHz over four edges (80 kHz): fb falls 0.4 ps later each 10 ns period; vprop -
+    # vcm 2 mV with K_prop 300 MHz/V is 600 kHz of it, so that vint alone leaves the ring 680 kHz slow
+    t_pair = 100e-9 + np.arange(4) * 10e-9
+    errors = 3e-12 + 0.4e-12 * np.arange(4)
+    t = np.linspace(90e-9, 150e-9, 6001)
+    data = {"time": t, "vprop": 0.602 + 0 * t, "vcm": 0.6 + 0 * t}
+    assert M.vint_offset(t_pair, errors, data, 3e8, 4) == pytest.approx(-680e3, rel=1e-6)
+    # fb early by the same: the ring fast, +80 kHz, less the same 600 kHz
+    assert M.vint_offset(t_pair, -errors, data, 3e8, 4) == pytest.approx(-520e3, rel=1e-6)
+    with pytest.raises(M.waves.WaveError):
+        M.vint_offset(t_pair[:1], errors[:1], data, 3e8, 2)

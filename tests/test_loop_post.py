@@ -25,8 +25,11 @@ PS = 1e-12
 LOR_AFTER = 3.1                    # the lor flag rises this many periods after the last reference edge
 BETA = 0.02                        # output 0's phase modulation at 100 MHz, rad: a spur of 20 log10(BETA/2)
 MPLCONFIG = tempfile.mkdtemp(prefix="opphase-mpl-")     # one font cache for all the runs here
-A, B = PIECES["A"], PIECES["B"]
-WINDOW = np.array([9, 2, 3, -4], float)       # piece A's window after its pull-in: 9 ps at its first edge
+A, B, C = PIECES["A"], PIECES["B"], PIECES["C"]
+WINDOW = np.array([9, 2, 3, -4, 1, 0, 2, -1, 3, 1], float)  # piece A's window after its pull-in: 9 ps at its
+                                                            # first edge
+B_PRE_ERR = np.array([-12, -8, -7, -6], float)             # piece B's edges before the step: 12 ps at the first
+C_LOCKED = np.array([-5, -4, -6, -5, -3, -4], float)       # piece C's edges before the reference stops
 
 
 def t_end(line):
@@ -41,22 +44,35 @@ def known_errors(piece):
         e[0] = 300 * PS                                   # the start
         e[A["lock_from"] - 1] = 25 * PS                   # the edge before the lock window
         e[A["lock_from"]:A["step_at"]] = WINDOW * PS      # the window: 9 ps at its first edge
+    elif piece == "C":
+        e[:C["edges"]] = C_LOCKED * PS                    # the settled loop, then the reference stops
     else:
-        e[0] = -12 * PS                                   # the start, from the settled state
-        e[1:B["step_at"]] = np.array([-8, -7, -6, -5, -5, -5, -5, -5, -4])[:B["step_at"] - 1] * PS
+        e[:B["step_at"]] = B_PRE_ERR * PS                 # from the settled state: 12 ps at the start
         e[B["step_at"]] = -30 * PS                        # the step's first edge: 30 ps
         e[B["step_at"] + 1:B["edges"] - 1] = -15 * PS
         e[B["edges"] - 1] = -45 * PS                      # the step's last edge: 45 ps, the step's largest
     return e
 
 
+# each window's drift: the least-squares line's change over its edges, worked here from the line's slope in closed
+# form (sum of (k - mean k)(e - mean e) over sum of (k - mean k)^2)
+
+
+def line_change(e):
+    k = np.arange(len(e), dtype=float)
+    return float(np.sum((k - k.mean()) * (e - e.mean())) / np.sum((k - k.mean()) ** 2) * (len(e) - 1))
+
+
 KNOWN = {
-    "A": {"start_err_ps": 300, "lock_err_ps": 9, "lock_drift_ps": 3 * np.polyfit(np.arange(4), WINDOW, 1)[0],
-          "lor_periods": LOR_AFTER, "min_pulse_pct": 48, "power_mw": 82, "power_outputs_on_pct": 100,
-          "spur_periods": 3, "lock_flag_edge": 16.6},
+    "A": {"start_err_ps": 300, "lock_err_ps": 9, "lock_drift_ps": line_change(WINDOW), "min_pulse_pct": 48,
+          "power_mw": 82, "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2), "spur_periods": 9,
+          "lock_flag_edge": 16.6},
     "B": {"start_err_ps": 12, "lock_err_ps": 12, "step_err_ps": 45, "min_pulse_pct": 48, "power_mw": 82,
-          "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2), "spur_periods": 9, "lock_flag_edge": 16.6,
-          "lock_drift_ps": 9 * np.polyfit(np.arange(10), [-12, -8, -7, -6, -5, -5, -5, -5, -5, -4], 1)[0]},
+          "power_outputs_on_pct": 100, "spur_periods": 3, "lock_flag_edge": 16.6,
+          "lock_drift_ps": line_change(B_PRE_ERR)},
+    "C": {"start_err_ps": 5, "lock_err_ps": 6, "lock_drift_ps": line_change(C_LOCKED), "lor_periods": LOR_AFTER,
+          "min_pulse_pct": 48, "power_mw": 82, "power_outputs_on_pct": 100, "spur_dbc": 20 * np.log10(BETA / 2),
+          "spur_periods": 5},
 }
 
 
@@ -159,10 +175,13 @@ def test_known_piece(known, piece, name):
 
 
 def test_each_piece_prints_only_its_own_figures(known):
-    assert "step_err_ps" not in known["A"][0] and "lor_periods" in known["A"][0]
+    assert "step_err_ps" not in known["A"][0] and "lor_periods" not in known["A"][0]
     assert "step_err_ps" in known["B"][0] and "lor_periods" not in known["B"][0]
-    # piece A's window is too short for the spur (a stretch row: a gap, not a failure); B's gives it
-    assert "spur_dbc" not in known["A"][0] and "spur_dbc" in known["B"][0]
+    assert "step_err_ps" not in known["C"][0] and "lor_periods" in known["C"][0]
+    # piece B's edges before the step are too few for the spur (a stretch row: a gap, not a failure)
+    assert "spur_dbc" in known["A"][0] and "spur_dbc" not in known["B"][0] and "spur_dbc" in known["C"][0]
+    # C's lock flag would rise after its run's end
+    assert "lock_flag_edge" not in known["C"][0]
 
 
 def test_known_run_draws_its_plot(known):
@@ -188,25 +207,31 @@ def test_the_windows_follow_the_errors_edge_by_edge(tmp_path):
 def test_the_trend_has_its_sign(tmp_path):
     e = known_errors("A")
     w = slice(A["lock_from"], A["step_at"])
-    e[w] = (-10 + 2 * np.arange(4)) * PS        # rising 2 ps a period: +6 ps over the window's four edges
-    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(6, abs=0.05)
-    e[w] = (10 - 1 * np.arange(4)) * PS
-    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(-3, abs=0.05)
+    e[w] = (-10 + 2 * np.arange(10)) * PS       # rising 2 ps a period: +18 ps over the window's ten edges
+    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(18, abs=0.05)
+    e[w] = (10 - 1 * np.arange(10)) * PS
+    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(-9, abs=0.05)
+    # a flat window with one edge off at its end: the line through ten edges, not the end points (a step of 10
+    # ps at the last edge moves the line's change by 10 x 4.5 / 82.5 x 9 = 4.909 ps)
+    e[w] = 5 * PS
+    e[A["step_at"] - 1] = 15 * PS
+    assert figures(post(write_run(tmp_path, "A", errors=e), "A"))["lock_drift_ps"] == pytest.approx(4.909, abs=0.01)
 
 
 def test_pulses_count_from_the_first_reference_edge(tmp_path):
     # a runt 2 ns before the first edge is the snapshot's start, not the timeline: it does not count
     assert figures(post(write_run(tmp_path, "A", runts=[TD0 - 2e-9]), "A"))["min_pulse_pct"] == pytest.approx(48, abs=0.5)
-    for piece, at in (("A", TD0 + 0.5e-9), ("A", TD0 + (A["end_edge"] - 3) * TREF), ("B", TD0 + 25 * TREF)):
+    for piece, at in (("A", TD0 + 0.5e-9), ("A", TD0 + (A["end_edge"] - 3) * TREF), ("B", TD0 + 20 * TREF),
+                      ("C", TD0 + (C["end_edge"] - 3) * TREF)):
         got = figures(post(write_run(tmp_path, piece, runts=[at]), piece))
         assert 12 < got["min_pulse_pct"] < 22, (piece, at)
 
 
 def test_a_run_cut_before_its_end_is_refused(tmp_path):
     # whole, a runt in the stopped-reference cycles gives about 17%; cut after the last edge, the file lacks it
-    at = TD0 + (A["end_edge"] - 3) * TREF
-    assert figures(post(write_run(tmp_path, "A", runts=[at]), "A"))["min_pulse_pct"] < 22
-    assert refused(post(write_run(tmp_path, "A", runts=[at], cut=TD0 + A["edges"] * TREF), "A"))
+    at = TD0 + (C["end_edge"] - 3) * TREF
+    assert figures(post(write_run(tmp_path, "C", runts=[at]), "C"))["min_pulse_pct"] < 22
+    assert refused(post(write_run(tmp_path, "C", runts=[at], cut=TD0 + C["edges"] * TREF), "C"))
     assert refused(post(write_run(tmp_path, "B", cut=t_end(B) - 2e-9), "B"))
 
 
@@ -229,9 +254,9 @@ def test_a_piece_whose_outputs_never_run_gives_its_other_figures_and_fails(tmp_p
 
 
 def test_a_run_with_no_lor_flag_fails_and_names_it(tmp_path):
-    run = post(write_run(tmp_path, "A", lor_after=None), "A")
+    run = post(write_run(tmp_path, "C", lor_after=None), "C")
     assert run.returncode == 1 and "lor_periods" not in figures(run) and "no lor_periods" in run.stderr
-    assert figures(run)["lock_err_ps"] == pytest.approx(9, abs=0.1)
+    assert figures(run)["lock_err_ps"] == pytest.approx(6, abs=0.1)
 
 
 @pytest.mark.parametrize("column", ["d7", "d0", "p12", "fbv", "vcm", "lockv", "lorv", "en0v"])
@@ -240,7 +265,7 @@ def test_a_missing_column_is_refused(tmp_path, column):
 
 
 def test_a_reference_that_never_stops_is_refused(tmp_path):
-    assert refused(post(write_run(tmp_path, "A", edges=A["end_edge"] + 1), "A"))
+    assert refused(post(write_run(tmp_path, "C", edges=C["end_edge"] + 1), "C"))
 
 
 def test_a_reference_off_the_timeline_is_refused(tmp_path):
@@ -259,18 +284,18 @@ def test_a_garbled_run_is_refused(tmp_path):
 
 def test_an_unknown_piece_or_no_supply_is_refused(tmp_path):
     write_run(tmp_path, "A")
-    assert refused(post(tmp_path, "C"))
+    assert refused(post(tmp_path, "D"))
     assert refused(post(tmp_path, "A", vdd=None))
     assert refused(post(tmp_path, "A", vdd="1,2"))
 
 
 def test_the_spur_counts_only_periods_with_the_outputs_on(tmp_path):
-    # the enable rises 2.5 periods into the lock window: the spur is taken from the first edge a whole period
+    # the enable rises 2.5 periods into A's lock window: the spur is taken from the first edge a whole period
     # after it, 5 periods (edges lock_from + 4 .. step_at - 1), and still reads output 0's modulation
-    got = figures(post(write_run(tmp_path, "B", on_at=B["lock_from"] + 2.5), "B"))
+    got = figures(post(write_run(tmp_path, "A", on_at=A["lock_from"] + 2.5), "A"))
     assert got["spur_periods"] == 5
     assert got["spur_dbc"] == pytest.approx(20 * np.log10(BETA / 2), abs=0.5)
     # the enable rises 1.5 periods before the window's last edge: no period is left, and no spur figure
-    run = post(write_run(tmp_path, "B", on_at=B["step_at"] - 2.5), "B")
+    run = post(write_run(tmp_path, "A", on_at=A["step_at"] - 2.5), "A")
     got = figures(run)
     assert got["spur_periods"] == 0 and "spur_dbc" not in got
