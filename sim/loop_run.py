@@ -60,12 +60,14 @@ DSTEP = 50e-12
 # C: C_LOCK edges of the settled loop with the outputs on (power and the spur over them: C_LOCK - 1 whole
 #    periods, the spur's SPUR_MIN_PERIODS of benches/loop_post.py and one more), then the reference stopped for
 #    STOP_EDGES edges (lor_flag's 8 cycles)
-# A_PULL: the linear model at each corner (start_envelope, docs "The transistor loop bench", The start's pull-in)
-# with K_prop, K_int, I_int, I_prop and the start's kick each 5% off and the ring RING_MISS_HZ off, every sign
-# and combination: the deviation from the settled error at A's window's edges stays within XXX
-# ps (typical / slow / fast) at 16 edges, within XXX ps at 14; 16 leaves the static error of
-# the transistors' PFD and pumps (within 5 ps at the three corners) under the row's 20 ps
-A_PULL, A_WINDOW = 16, 10
+# A_PULL: the linear model at each corner (start_envelope; `python3 sim/loop_bench.py --params P --envelope BAND
+# PC VINT` prints it; docs "The transistor loop bench", The start's pull-in) with K_prop, K_int, I_int, I_prop
+# and the start's kick each 5% off and the ring RING_MISS_HZ off, every sign and combination: the deviation from
+# the settled error over A's window stays within 9.95 / 11.8 / 10.3 ps (typical / slow / fast) with 18 edges of
+# pull-in, 12.1 / 15.2 / 12.2 ps with 16 (the model bench's block benches on commit 0bbd6f7's blocks, signoff sim at each
+# corner, 2026-12-21, schematic); 18 keeps the worst case and the transistors' static error (3.6 to 4.1 ps in
+# their development runs of 2026-12-21) some 4 ps under the row's 20 ps at every corner
+A_PULL, A_WINDOW = 18, 10
 B_PRE, STEP_EDGES = 4, 20
 C_LOCK, STOP_EDGES = 6, 8
 PIECES = {

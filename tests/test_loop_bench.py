@@ -140,12 +140,12 @@ def test_the_preset_file_holds_each_pieces_start_and_timeline():
     vals = {piece: {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)$",
                                                        R.preset_lines(preset(), ICS, DELAYS, piece), re.M)}
             for piece in ("A", "B", "C")}
-    # A: 16 edges of pull-in and a ten-edge window, no step, no stop (ends after edge 25); B: four edges before
+    # A: 18 edges of pull-in and a ten-edge window, no step, no stop (ends after edge 27); B: four edges before
     # the step and its 20 (ends after edge 23); C: six locked edges, then 8 missing (ends after edge 13)
-    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (26, 26, 25)
+    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (28, 28, 27)
     assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (24, 4, 23)
     assert (vals["C"]["nedge"], vals["C"]["stepat"], vals["C"]["lastedge"]) == (6, 6, 13)
-    assert (R.PIECES["A"]["lock_from"], R.PIECES["B"]["lock_from"], R.PIECES["C"]["lock_from"]) == (16, 0, 0)
+    assert (R.PIECES["A"]["lock_from"], R.PIECES["B"]["lock_from"], R.PIECES["C"]["lock_from"]) == (18, 0, 0)
     assert (vals["A"]["e0t"], vals["A"]["fofft"], vals["A"]["dvt"]) == (3e-10, -0.15e6, 0.096)
     assert (vals["B"]["e0t"], vals["B"]["fofft"], vals["B"]["dvt"]) == (2e-12, -0.45e6, 0.0013)
     assert (vals["C"]["e0t"], vals["C"]["fofft"], vals["C"]["dvt"]) == (3e-12, -0.46e6, 0.0014)
@@ -157,7 +157,7 @@ def test_the_preset_file_holds_each_pieces_start_and_timeline():
     assert vals["A"]["tmeas"] == R.T_MEAS and vals["A"]["trelmin"] == pytest.approx(R.T_REL_MIN, rel=1e-9)
     assert R.T_REL_MIN > R.T_MEAS > vals["A"]["tring0"] > vals["A"]["tdz"]
     assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 25 * 10e-9)
-    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 27 * 10e-9)
+    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 29 * 10e-9)
     assert vals["C"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 15 * 10e-9)
 
 
