@@ -142,19 +142,34 @@ def vint_offset(t_pair, errors, data, k_prop, edges):
     return float(f_ring - k_prop * dv)
 
 
+def model_comparison(folder, p, band, pc, plan, err_b, log):
+    """The model on piece B's timeline from B's own start, and the agreement: (the model's errors at B's edges,
+    agree_pct). The model starts settled at the error that B's first edge read: its settled vprop - vcm and
+    ring offset (the plan's), its PFD taking every reference edge later by that error less its own settled error
+    (model_run's pfd_shift), so that it too sits where B sits and the two differ by what their loops do."""
+    line = loop_run.PIECES["B"]
+    start = {"e0": float(err_b[0]), "f_off": plan["B"]["fofft"], "dv": plan["B"]["dvt"]}
+    _, m_err, _ = loop_run.model_run(folder, p, band, pc, start, log, line["edges"], line["step_at"],
+                                     line["end_edge"], pfd_shift=float(err_b[0]) - plan["e_s"])
+    agree = lockmeas.step_agreement(m_err, err_b, line["step_at"] - 1, loop_run.STEP_EDGES, loop_run.DSTEP)
+    return m_err, agree
+
+
 def envelope_table(p, band, pc, vint, pulls=range(10, 23, 2)):
     """Lines of A's envelope (sim/loop_run.py, start_envelope) at each pull-in length, from a parameter dict at a
     band, pc and vint: the analysis that sets A_PULL."""
     values = loop_run.loop_values(p, band, pc, vint)
-    _, _, _, taus = loop_run.fast_start(values)
+    lag = p.get("prop_lag", loop_run.PROP_LAG)
+    _, taus = loop_run.lag_start(values, loop_run.E0_PLAN, lag, loop_run.KICK_LEAD)
     lines = [f"band {band}, pc {pc}, vint {vint:.4f} V: K_int {values['k_int'] / 1e6:.4g} MHz/V, K_prop "
              f"{values['k_prop'] / 1e6:.4g} MHz/V, I_int {values['i_int'] * 1e6:.4g} uA, I_prop "
              f"{values['i_prop'] * 1e6:.4g} uA; modes {', '.join(f'{x * 1e9:.4g}' for x in taus)} ns",
-             f"start {loop_run.E0_PLAN * 1e12:.0f} ps on the fast mode; the plan's errors: each gain and the kick "
-             f"{loop_run.PLAN_TOL * 100:g}%, the ring {loop_run.RING_MISS_HZ / 1e3:g} kHz",
+             f"start {loop_run.E0_PLAN * 1e12:.0f} ps, the slow modes without a share, the proportional path's lag "
+             f"{lag * 1e9:.3g} ns; the plan's errors: each gain and the kick {loop_run.PLAN_TOL * 100:g}%, the ring "
+             f"{loop_run.RING_MISS_HZ / 1e3:g} kHz, the lag {loop_run.PROP_LAG_TOL * 1e9:.3g} ns",
              "pull-in edges | worst |deviation| in the window, ps | worst drift across it, ps | with no error, ps"]
     for pull in pulls:
-        env = loop_run.start_envelope(values, loop_run.E0_PLAN, pull, loop_run.A_WINDOW)
+        env = loop_run.start_envelope(values, loop_run.E0_PLAN, pull, loop_run.A_WINDOW, lag=lag)
         lines.append(f"{pull} | {env['worst_s'] * 1e12:.3g} | {env['drift_s'] * 1e12:.3g} | "
                      f"{env['nominal_s'] * 1e12:.3g}")
     return lines
@@ -270,15 +285,11 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
         m_err = None
         if "B" in measured:
-            _, _, err_b, _, dv_b, f_b = measured["B"]
+            err_b = measured["B"][2]
             t3 = time.monotonic()
-            start = {"e0": float(err_b[0]), "f_off": f_b, "dv": dv_b}
-            line = loop_run.PIECES["B"]
-            _, m_err, _ = loop_run.model_run(folder / "model", p, band, pc, start, log, line["edges"],
-                                             line["step_at"], line["end_edge"], pfd_shift=plan["pfd_shift"])
+            m_err, agree = model_comparison(folder / "model", p, band, pc, plan, err_b, log)
             times["model"] = (time.monotonic() - t3, None)
-            agree = lockmeas.step_agreement(m_err, err_b, line["step_at"] - 1, loop_run.STEP_EDGES, loop_run.DSTEP)
-            print(f"model_pre_err_ps = {np.max(np.abs(m_err[:line['step_at']])) * 1e12:.4g}")
+            print(f"model_pre_err_ps = {np.max(np.abs(m_err[:loop_run.PIECES['B']['step_at']])) * 1e12:.4g}")
             print(f"agree_pct = {agree:.4g}")
         for name, (pf, t_pair, errs, data, _, _) in measured.items():
             with_model = name == "B" and m_err is not None

@@ -60,14 +60,16 @@ DSTEP = 50e-12
 # C: C_LOCK edges of the settled loop with the outputs on (power and the spur over them: C_LOCK - 1 whole
 #    periods, the spur's SPUR_MIN_PERIODS of benches/loop_post.py and one more), then the reference stopped for
 #    STOP_EDGES edges (lor_flag's 8 cycles)
-# A_PULL: the linear model at each corner (start_envelope; `python3 sim/loop_bench.py --params P --envelope BAND
-# PC VINT` prints it; docs "The transistor loop bench", The start's pull-in) with K_prop, K_int, I_int, I_prop
-# and the start's kick each 5% off and the ring RING_MISS_HZ off, every sign and combination: the deviation from
-# the settled error over A's window stays within 9.95 / 11.8 / 10.3 ps (typical / slow / fast) with 18 edges of
-# pull-in, 12.1 / 15.2 / 12.2 ps with 16 (the model bench's block benches on commit 0bbd6f7's blocks, signoff sim at each
-# corner, 2026-12-21, schematic); 18 keeps the worst case and the transistors' static error (3.6 to 4.1 ps in
-# their development runs of 2026-12-21) some 4 ps under the row's 20 ps at every corner
-A_PULL, A_WINDOW = 18, 10
+# A_PULL: the linear model at each corner with the proportional path's lag (start_envelope; `python3
+# sim/loop_bench.py --params P --envelope BAND PC VINT` prints it; docs "The transistor loop bench", The start's
+# pull-in) with K_prop, K_int, I_int, I_prop and the start's kick each 5% off, the ring RING_MISS_HZ off and the
+# lag PROP_LAG_TOL off, every sign and combination: the deviation from the settled error over A's window stays
+# within 9.70 / 12.7 / 10.3 ps (typical / slow / fast) with 20 edges of pull-in, 11.9 / 16.3 / 12.4 ps with 18
+# (the model bench's block benches on commit 0bbd6f7's blocks, signoff sim at each corner, 2026-12-21,
+# schematic); 20 keeps the worst case and the transistors' static error (3.6 to 4.1 ps in their development
+# runs of 2026-12-21) some 3 ps under the row's 20 ps at every corner. The slow corner sets it: its fastest
+# mode that the start keeps is 41.8 ns (the proportional path at pc 14), 2.6 ps left of 300 at edge 20
+A_PULL, A_WINDOW = 20, 10
 B_PRE, STEP_EDGES = 4, 20
 C_LOCK, STOP_EDGES = 6, 8
 PIECES = {
@@ -82,6 +84,19 @@ E0_PLAN = 300e-12           # piece A's planned start error from the settled err
 # ring's timing over its window, within some 25 ppm)
 PLAN_TOL = 0.05
 RING_MISS_HZ = 50e3
+# the proportional path's lag (s): the ring's frequency follows vprop - vcm through v2i_prop and the ring's tail
+# some 3 ns late (a kick of 114 mV at typical moved fb's first edge by 3.5 ps where its share at once would have
+# been 48.6 ps: piece A's development run at typical, 2026-12-21, schematic). Piece A's pull-in at fast (the
+# bench's development run of commit 5eb3624, 2026-12-21, schematic) fits a first-order lag of 3.4 ns with the
+# plan's gains (4.4 ps rms over its 28 edges, against 26.8 ps with none) and 3.6 ns with I_prop free. No block
+# bench measures it; the pre-stage's "prop_lag" (in its parameter dict) takes its place when it gives one.
+# start_envelope takes it PROP_LAG_TOL either way.
+PROP_LAG = 3.5e-9
+PROP_LAG_TOL = 1.0e-9
+# the kick's lead on A's first reference edge (benches/loop.sp): the kick's middle 0.5 ns before div5's release,
+# fb's first edge 1.5 c500 periods (3 ns) and div5's delay (about 0.24 ns) after it, the reference's edge e0 (0.3
+# ns) before fb's
+KICK_LEAD = 3.45e-9
 SETTLED_EDGES, SETTLED_TAIL = 300, 100     # the model's long run to its settled error: edges, and the last edges
                                            # whose mean is the settled error
 # the source's start to ref_in's half-supply crossing: half the 200 ps edge, and the 50 Ohm into the pad's
@@ -188,11 +203,57 @@ def fast_start(values):
     return r[1] / r[0], r[2] / r[0], -1 / lam[k].real, sorted(-1 / lam.real)
 
 
-def deviations(values, x0, edges):
-    """The linear model's phase error (s) at reference edges 0 .. edges-1 from the state x0 (the phase error at
-    the PFD in s, the ring's offset from vint alone in Hz, vprop - vcm in V; each a deviation from the settled
-    state), through the state matrix's modes."""
-    lam, vec = np.linalg.eig(loop_design._state_matrix(values))
+def lag_matrix(values, lag):
+    """A of x' = A x for the loop with its proportional path's lag: x = (the phase error at the PFD in s, fb late;
+    the ring's offset from vint alone in Hz; vprop - vcm in V; the ring's offset from vprop - vcm in Hz, which
+    follows K_prop (vprop - vcm) over `lag` s: v2i_prop and the ring's tail). With lag -> 0 it is
+    model/loop_design.py's state matrix with the fourth state K_prop (vprop - vcm)."""
+    if not lag > 0:
+        raise LoopError(f"the proportional path's lag {lag:.4g} s is not positive")
+    a = np.zeros((4, 4))
+    a[:3, :3] = loop_design._state_matrix(values)
+    a[0, 2] = 0.0
+    a[0, 3] = -1.0 / (loop_design.F_REF * loop_design.N)
+    a[3, 2], a[3, 3] = values["k_prop"] / lag, -1.0 / lag
+    return a
+
+
+def kick_share(values, lag, lead):
+    """The share of K_prop (vprop - vcm) that the ring's offset from vprop - vcm has reached at the first
+    reference edge, `lead` s after the kick (a charge pulse that sets vprop - vcm, which then relaxes over rp cp
+    with no pump pulse until that edge): its first-order lag's response to a decaying exponential."""
+    taup = values["r"] * values["c_p"]
+    if abs(taup - lag) < 1e-15:
+        return lead / taup
+    return (1 - math.exp(-lead * (1 / lag - 1 / taup))) * taup / (taup - lag)
+
+
+def lag_start(values, e0, lag, lead):
+    """A start of e0 (s) whose two slowest modes get no share (the loop with its proportional path's lag,
+    lag_matrix): (x0, every mode's time constant in s, slowest last). x0 = (e0, the ring's offset from vint alone,
+    vprop - vcm, the ring's offset from vprop - vcm), the last kick_share(values, lag, lead) K_prop (vprop - vcm)
+    as the deck's kick leaves it. With no lag it is the fastest mode's eigenvector of the three-state loop
+    (fast_start)."""
+    lam, vec = np.linalg.eig(lag_matrix(values, lag))
+    if np.any(lam.real >= 0):
+        raise LoopError(f"the loop has a growing mode ({', '.join(f'{x:.4g}' for x in lam)} /s)")
+    left = np.linalg.inv(vec)
+    slow = np.argsort(np.abs(lam.real))[:2]
+    share = kick_share(values, lag, lead) * values["k_prop"]
+    m = np.array([[left[k, 1], left[k, 2] + left[k, 3] * share] for k in slow])
+    f0, v0 = np.linalg.solve(m, -np.array([left[k, 0] * e0 for k in slow]))
+    if abs(f0.imag) > 1e-6 * abs(f0) + 1e-9 or abs(v0.imag) > 1e-6 * abs(v0) + 1e-15:
+        raise LoopError("the start that leaves the slow modes no share is not real")
+    x0 = np.array([e0, f0.real, v0.real, share * v0.real])
+    return x0, sorted(-1 / lam.real)
+
+
+def deviations(values, x0, edges, lag=None):
+    """The linear model's phase error (s) at reference edges 0 .. edges-1 from the state x0, each a deviation
+    from the settled state: (the phase error at the PFD in s, the ring's offset from vint alone in Hz, vprop - vcm
+    in V) through model/loop_design.py's state matrix, or with lag (s) the four states of lag_matrix."""
+    a = loop_design._state_matrix(values) if lag is None else lag_matrix(values, lag)
+    lam, vec = np.linalg.eig(a)
     c = np.linalg.solve(vec, np.asarray(x0, complex))
     t = np.arange(edges) * T_REF
     return (vec[0, :] * c * np.exp(np.outer(t, lam))).sum(axis=1).real
@@ -201,26 +262,30 @@ def deviations(values, x0, edges):
 PLAN_ERRORS = ("k_prop", "k_int", "i_int", "i_prop")
 
 
-def start_envelope(values, e0, pull, window, tol=PLAN_TOL, ring_hz=RING_MISS_HZ):
-    """How A's start holds when the plan is off: the start planned on the fast mode's eigenvector of `values`
-    (fast_start) with e0 of error, run by a loop whose K_prop, K_int, I_int and I_prop are each off by -tol, 0 or
-    +tol, from a start whose vprop - vcm (the kick) is off by -tol, 0 or +tol and whose ring offset is off by
-    -ring_hz, 0 or +ring_hz: every one of the 3^6 cases. Returns {"worst_s": the largest |deviation| at the
-    window's edges (pull .. pull + window - 1), "drift_s": the largest change of the deviation across the window
-    (its first edge to its last), "nominal_s": the largest |deviation| there with no error, "cases": the
-    number of cases}."""
-    r1, r2, _, _ = fast_start(values)
+def start_envelope(values, e0, pull, window, lag=PROP_LAG, lead=None, tol=PLAN_TOL, ring_hz=RING_MISS_HZ,
+                   lag_tol=PROP_LAG_TOL):
+    """How A's start holds when the plan is off: the start planned by lag_start at `values` and `lag` (lead: the
+    kick's lead on the first edge, KICK_LEAD unless given), run by a loop whose K_prop, K_int, I_int and I_prop
+    are each off by -tol, 0 or +tol and whose lag is off by -lag_tol, 0 or +lag_tol, from a start whose vprop -
+    vcm (the kick) is off by -tol, 0 or +tol and whose ring offset is off by -ring_hz, 0 or +ring_hz: every one of
+    the 3^7 cases. Returns {"worst_s": the largest |deviation| at the window's edges (pull .. pull + window - 1),
+    "drift_s": the largest change of the deviation across the window (its first edge to its last), "nominal_s":
+    the largest |deviation| there with no error, "cases": the number of cases}."""
+    lead = KICK_LEAD if lead is None else lead
+    x0, _ = lag_start(values, e0, lag, lead)
     worst = drift = 0.0
     cases = 0
-    for signs in itertools.product((-1, 0, 1), repeat=len(PLAN_ERRORS) + 2):
+    for signs in itertools.product((-1, 0, 1), repeat=len(PLAN_ERRORS) + 3):
         v = dict(values)
         for name, sign in zip(PLAN_ERRORS, signs):
             v[name] = values[name] * (1 + sign * tol)
-        x0 = [e0, r1 * e0 + signs[-2] * ring_hz, r2 * e0 * (1 + signs[-1] * tol)]
-        e = deviations(v, x0, pull + window)[pull:]
+        lag_t = lag + signs[-1] * lag_tol
+        v0 = x0[2] * (1 + signs[-2] * tol)
+        x = [e0, x0[1] + signs[-3] * ring_hz, v0, kick_share(v, lag_t, lead) * v["k_prop"] * v0]
+        e = deviations(v, x, pull + window, lag_t)[pull:]
         worst, drift = max(worst, float(np.max(np.abs(e)))), max(drift, abs(float(e[-1] - e[0])))
         cases += 1
-    nominal = float(np.max(np.abs(deviations(values, [e0, r1 * e0, r2 * e0], pull + window)[pull:])))
+    nominal = float(np.max(np.abs(deviations(values, x0, pull + window, lag)[pull:])))
     return {"worst_s": worst, "drift_s": drift, "nominal_s": nominal, "cases": cases}
 
 
@@ -233,13 +298,17 @@ def plan(p, band, pc, vint_cal, folder, log, static_err=None):
     overlap set it), vprop - vcm (dv_s) and vint (vint_s), and the model ring's offset from vint alone at vint_s
     (f_s). The settled error e_set is the transistors' static error when the pre-stage measured it
     (static_err, s), else the model's e_s. B and C start at the settled state (e_set, f_s, dv_s), vint0 = vint_s.
-    A starts E0_PLAN from it on the fast mode's eigenvector (fast_start): error e_set + E0_PLAN, offset f_s + r1
-    E0_PLAN, vprop - vcm dv_s + r2 E0_PLAN, vint0 the model ring's point for that offset. The calibration's own
+    A starts E0_PLAN from it where the loop's two slowest modes get no share (lag_start: the loop with its
+    proportional path's lag, the kick's share at the first edge as the deck leaves it): error e_set + E0_PLAN,
+    the ring's offset from vint alone f_s plus the start's, vprop - vcm dv_s plus the start's, vint0 the model
+    ring's point for that offset. The calibration's own
     state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still settles (at slow its
     vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to -96 ps before it
     turned: the model at slow, 2026-12-21)."""
     values = loop_values(p, band, pc, vint_cal)
-    r1, r2, tau_fast, taus = fast_start(values)
+    r1, r2, tau_fast, _ = fast_start(values)
+    lag = p.get("prop_lag", PROP_LAG)
+    x0, taus = lag_start(values, E0_PLAN, lag, KICK_LEAD)
     rises, err, data = model_run(Path(folder) / "settled", p, band, pc,
                                  {"e0": E0_PLAN, "f_off": r1 * E0_PLAN, "dv": r2 * E0_PLAN}, log,
                                  edges=SETTLED_EDGES, step_at=SETTLED_EDGES, end_edge=SETTLED_EDGES - 1)
@@ -251,12 +320,12 @@ def plan(p, band, pc, vint_cal, folder, log, static_err=None):
     f_s = float(mparams.curve(mparams.ring_curves(p)[band], vint_s)) - loop_design.F_REF * loop_design.N
     e_set = e_s if static_err is None else float(static_err)
     settled = {"e0t": e_set, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
-    a = {"e0t": e_set + E0_PLAN, "fofft": f_s + r1 * E0_PLAN, "dvt": dv_s + r2 * E0_PLAN}
+    a = {"e0t": e_set + E0_PLAN, "fofft": f_s + x0[1], "dvt": dv_s + x0[2]}
     a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
-    envelope = start_envelope(values, E0_PLAN, A_PULL, A_WINDOW)
+    envelope = start_envelope(values, E0_PLAN, A_PULL, A_WINDOW, lag=lag)
     edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
     return {"A": a, "B": dict(settled), "C": dict(settled), "vcm0": p["vcm"], "e_s": e_s, "e_set": e_set,
-            "model_a_edges": edge_20,
+            "model_a_edges": edge_20, "lag": lag,
             "pfd_shift": e_set - e_s, "tau_fast": tau_fast, "taus": taus, "values": values, "cint": p["cint"],
             "cp": p["cp"], "taup": p["rp"] * p["cp"], "envelope": envelope}
 

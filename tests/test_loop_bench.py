@@ -140,12 +140,12 @@ def test_the_preset_file_holds_each_pieces_start_and_timeline():
     vals = {piece: {k: float(v) for k, v in re.findall(r"^\.param (\w+)=(\S+)$",
                                                        R.preset_lines(preset(), ICS, DELAYS, piece), re.M)}
             for piece in ("A", "B", "C")}
-    # A: 18 edges of pull-in and a ten-edge window, no step, no stop (ends after edge 27); B: four edges before
+    # A: 20 edges of pull-in and a ten-edge window, no step, no stop (ends after edge 29); B: four edges before
     # the step and its 20 (ends after edge 23); C: six locked edges, then 8 missing (ends after edge 13)
-    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (28, 28, 27)
+    assert (vals["A"]["nedge"], vals["A"]["stepat"], vals["A"]["lastedge"]) == (30, 30, 29)
     assert (vals["B"]["nedge"], vals["B"]["stepat"], vals["B"]["lastedge"]) == (24, 4, 23)
     assert (vals["C"]["nedge"], vals["C"]["stepat"], vals["C"]["lastedge"]) == (6, 6, 13)
-    assert (R.PIECES["A"]["lock_from"], R.PIECES["B"]["lock_from"], R.PIECES["C"]["lock_from"]) == (18, 0, 0)
+    assert (R.PIECES["A"]["lock_from"], R.PIECES["B"]["lock_from"], R.PIECES["C"]["lock_from"]) == (20, 0, 0)
     assert (vals["A"]["e0t"], vals["A"]["fofft"], vals["A"]["dvt"]) == (3e-10, -0.15e6, 0.096)
     assert (vals["B"]["e0t"], vals["B"]["fofft"], vals["B"]["dvt"]) == (2e-12, -0.45e6, 0.0013)
     assert (vals["C"]["e0t"], vals["C"]["fofft"], vals["C"]["dvt"]) == (3e-12, -0.46e6, 0.0014)
@@ -157,7 +157,7 @@ def test_the_preset_file_holds_each_pieces_start_and_timeline():
     assert vals["A"]["tmeas"] == R.T_MEAS and vals["A"]["trelmin"] == pytest.approx(R.T_REL_MIN, rel=1e-9)
     assert R.T_REL_MIN > R.T_MEAS > vals["A"]["tring0"] > vals["A"]["tdz"]
     assert vals["B"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 25 * 10e-9)
-    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 29 * 10e-9)
+    assert vals["A"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 31 * 10e-9)
     assert vals["C"]["tlast"] == pytest.approx(R.T_REL_MIN + 6e-9 + 15 * 10e-9)
 
 
@@ -262,60 +262,108 @@ def test_the_bench_figures_take_each_row_from_its_piece_and_the_worse_of_both():
 
 # ---- the start's plan against an independent integration of the loop's equations ---------------------------
 
-def loop_rhs(v):
-    """The averaged loop written from its parts (an integration independent of loop_design's state matrix and
-    of its eigenvectors): the phase error at the PFD e (s, fb late) falls as the ring runs fast, by (f_int +
-    K_prop vp) / f_out a second; the integral pump puts I_int e f_ref on C_int a second, which moves the ring
-    by K_int a volt; the proportional pump puts I_prop e f_ref on C_p, which leaks through R."""
-    f_out = 2.0e9
+F_OUT = 2.0e9
+
+
+def loop_rhs(v, lag):
+    """The averaged loop written from its parts (an integration independent of loop_design's state matrix, of
+    loop_run's lag_matrix and of their eigenvectors): the phase error at the PFD e (s, fb late) falls as the ring
+    runs fast, by (f_int + f_p) / f_out a second; the integral pump puts I_int e f_ref on C_int a second, which
+    moves the ring by K_int a volt (f_int); the proportional pump puts I_prop e f_ref on C_p, which leaks through
+    R (vp); the ring's offset from the proportional path, f_p, follows K_prop vp over the lag."""
 
     def rhs(_, x):
-        e, f_int, vp = x
-        return [-(f_int + v["k_prop"] * vp) / f_out,
+        e, f_int, vp, f_p = x
+        return [-(f_int + f_p) / F_OUT,
                 v["k_int"] * v["i_int"] * e * 100e6 / v["c_int"],
-                (v["i_prop"] * e * 100e6 - vp / v["r"]) / v["c_p"]]
+                (v["i_prop"] * e * 100e6 - vp / v["r"]) / v["c_p"],
+                (v["k_prop"] * vp - f_p) / lag]
     return rhs
 
 
-def integrate(v, x0, edges):
+def integrate(v, x0, edges, lag):
     from scipy.integrate import solve_ivp
     t = np.arange(edges) * 10e-9
-    sol = solve_ivp(loop_rhs(v), (0, t[-1]), x0, t_eval=t, method="LSODA", rtol=1e-10, atol=[1e-18, 1e-4, 1e-12])
+    sol = solve_ivp(loop_rhs(v, lag), (0, t[-1]), x0, t_eval=t, method="LSODA", rtol=1e-10,
+                    atol=[1e-18, 1e-4, 1e-12, 1e-4])
     assert sol.success
     return sol.y[0]
 
 
-def test_the_start_on_the_fast_mode_falls_with_it_alone_in_an_independent_integration():
+def kick(v, lag, lead, v0):
+    """The proportional path's share at the first edge after a kick to v0 `lead` before it, by integrating
+    vp = v0 exp((lead - t) / (R C_p)) through the lag (a quadrature, not kick_share's closed form)."""
+    from scipy.integrate import quad
+    taup = v["r"] * v["c_p"]
+    return quad(lambda s: v["k_prop"] * v0 * np.exp((lead - s) / taup) * np.exp(-(lead - s) / lag) / lag,
+                0, lead)[0]
+
+
+def test_the_start_leaves_the_slow_modes_no_share_in_an_independent_integration():
     v = design_values()
-    r1, r2, tau, _ = R.fast_start(v)
-    e = integrate(v, [300e-12, r1 * 300e-12, r2 * 300e-12], 30)
-    assert e == pytest.approx(300e-12 * np.exp(-np.arange(30) * 10e-9 / tau), abs=2e-15)
-    # the bench's own trajectory gives the same
-    assert R.deviations(v, [300e-12, r1 * 300e-12, r2 * 300e-12], 30) == pytest.approx(e, abs=2e-15)
-    # a start with the kick 5% short: the slower modes get a share, and it still shows at edge 16 (over 2 ps, over five times the nominal)
-    short = integrate(v, [300e-12, r1 * 300e-12, 0.95 * r2 * 300e-12], 30)
-    assert abs(short[16]) > 2e-12 and abs(short[16]) > 5 * 300e-12 * np.exp(-16 * 10e-9 / tau)
+    lag, lead = 3.5e-9, 3.45e-9
+    x0, taus = R.lag_start(v, 300e-12, lag, lead)
+    assert len(taus) == 4 and taus[0] < taus[1] < taus[2] < taus[3]
+    # the start's last state is what the kick leaves: the lag's response to the decaying vprop - vcm
+    assert x0[3] == pytest.approx(kick(v, lag, lead, x0[2]), rel=1e-6)
+    e = integrate(v, list(x0), 40, lag)
+    assert R.deviations(v, x0, 40, lag) == pytest.approx(e, abs=2e-15)
+    # only the two fast modes (3.5 ns and the loop's fastest) carry it: from edge 10 on it falls by their ratio
+    # an edge, exp(-10 ns / taus[1]), to within 1%
+    ratio = e[11:30] / e[10:29]
+    assert ratio == pytest.approx(np.exp(-10e-9 / taus[1]), rel=1e-2)
+    # the three-state fast-mode start (no lag in its plan) run with the lag overshoots (to -14 ps by edge 10)
+    # and keeps a slow tail (still over 1 ps from edge 12 to 22, and again past edge 28)
+    r1, r2, _, _ = R.fast_start(v)
+    bare = [300e-12, r1 * 300e-12, r2 * 300e-12, kick(v, lag, lead, r2 * 300e-12)]
+    tail = integrate(v, bare, 40, lag)
+    assert np.min(tail) < -12e-12 and np.all(np.abs(tail[12:23]) > 1e-12) and abs(tail[35]) > 100 * abs(e[35])
+    # with a lag a thousand times shorter the start is the three-state fast mode's eigenvector
+    x_short, _ = R.lag_start(v, 300e-12, 3.5e-12, lead)
+    assert x_short[1] == pytest.approx(r1 * 300e-12, rel=1e-3) and x_short[2] == pytest.approx(r2 * 300e-12, rel=1e-3)
+    e3 = integrate(v, [300e-12, r1 * 300e-12, r2 * 300e-12, v["k_prop"] * r2 * 300e-12], 20, 3.5e-12)
+    assert e3[5:] == pytest.approx(300e-12 * np.exp(-np.arange(5, 20) * 10e-9 / R.fast_start(v)[2]), rel=2e-2)
+
+
+def expm_run(v, lag, x0, edges):
+    """The same equations stepped from edge to edge by scipy's matrix exponential of their matrix, written here."""
+    from scipy.linalg import expm
+    m = np.array([[0, -1 / F_OUT, 0, -1 / F_OUT], [v["k_int"] * v["i_int"] * 100e6 / v["c_int"], 0, 0, 0],
+                  [v["i_prop"] * 100e6 / v["c_p"], 0, -1 / (v["r"] * v["c_p"]), 0], [0, 0, v["k_prop"] / lag, -1 / lag]])
+    step = expm(m * 10e-9)
+    x, out = np.array(x0, float), []
+    for _ in range(edges):
+        out.append(x[0])
+        x = step @ x
+    return np.array(out)
 
 
 def test_the_start_envelope_is_the_worst_of_every_case_of_the_plans_errors():
-    v = design_values()
-    r1, r2, _, _ = R.fast_start(v)
-    e0, pull, window, tol, ring = 300e-12, 12, 10, 0.05, 50e3
-    got = R.start_envelope(v, e0, pull, window, tol=tol, ring_hz=ring)
-    worst = drift = 0.0
     import itertools
-    for s in itertools.product((-1, 0, 1), repeat=6):
+    v = design_values()
+    e0, pull, window, tol, ring, lag, dlag, lead = 300e-12, 12, 10, 0.05, 50e3, 3.5e-9, 1e-9, 3.45e-9
+    got = R.start_envelope(v, e0, pull, window, lag=lag, lead=lead, tol=tol, ring_hz=ring, lag_tol=dlag)
+    x0, _ = R.lag_start(v, e0, lag, lead)
+    worst = drift = 0.0
+    for s in itertools.product((-1, 0, 1), repeat=7):
         vt = dict(v, k_prop=v["k_prop"] * (1 + tol * s[0]), k_int=v["k_int"] * (1 + tol * s[1]),
                   i_int=v["i_int"] * (1 + tol * s[2]), i_prop=v["i_prop"] * (1 + tol * s[3]))
-        e = integrate(vt, [e0, r1 * e0 + ring * s[4], r2 * e0 * (1 + tol * s[5])], pull + window)[pull:]
+        lag_t, v0 = lag + dlag * s[6], x0[2] * (1 + tol * s[5])
+        e = expm_run(vt, lag_t, [e0, x0[1] + ring * s[4], v0, kick(vt, lag_t, lead, v0)], pull + window)[pull:]
         worst, drift = max(worst, np.max(np.abs(e))), max(drift, abs(e[-1] - e[0]))
-    assert got["cases"] == 729
+    assert got["cases"] == 3 ** 7
     assert got["worst_s"] == pytest.approx(worst, rel=1e-5) and got["drift_s"] == pytest.approx(drift, rel=1e-5)
-    assert got["nominal_s"] == pytest.approx(e0 * np.exp(-pull * 10e-9 / R.fast_start(v)[2]), rel=1e-6)
+    assert got["nominal_s"] == pytest.approx(np.max(np.abs(expm_run(v, lag, x0, pull + window)[pull:])), rel=1e-6)
     # with no error the envelope is the nominal decay; a longer pull-in narrows it
-    none = R.start_envelope(v, e0, pull, window, tol=0.0, ring_hz=0.0)
+    none = R.start_envelope(v, e0, pull, window, lag=lag, lead=lead, tol=0.0, ring_hz=0.0, lag_tol=0.0)
     assert none["worst_s"] == pytest.approx(none["nominal_s"], rel=1e-9)
-    assert R.start_envelope(v, e0, pull + 6, window, tol=tol, ring_hz=ring)["worst_s"] < 0.8 * got["worst_s"]
+    assert R.start_envelope(v, e0, pull + 6, window, lag=lag, lead=lead, tol=tol, ring_hz=ring,
+                            lag_tol=dlag)["worst_s"] < 0.8 * got["worst_s"]
+
+
+def test_the_start_refuses_no_lag():
+    with pytest.raises(R.LoopError):
+        R.lag_start(design_values(), 300e-12, 0.0, 3.45e-9)
 
 
 def test_the_rings_offset_is_read_from_the_errors_slope_less_the_proportional_share():

@@ -1,11 +1,90 @@
 # The transistor loop bench: its development runs
 
-The bench `loop` (`sim/model_bench.py --loop`, `signoff/loop.bench`, `make loop CORNER=typ`) runs the whole
-analog top `opphase` as transistors with the logic `opphase_ctrl` acting through d_cosim (Icarus). This page
+The bench `loop` (`sim/loop_bench.py`, its entry in `signoff/opphase.toml`, `make loop CORNER=typ`) runs the
+whole analog top `opphase` as transistors with the logic `opphase_ctrl` acting through d_cosim (Icarus). This page
 keeps the record of its development runs, newest first; each figure names its run, and all are from the
 transistor schematic (and the loop model, for the comparison), none from an extracted layout.
 
-## The bench today: a start on the fast mode, set in each piece (commits 68cb24c on)
+## The bench today: a pre-stage and three pieces of one timeline (commits b6e2fe1 on)
+
+**What runs.** The pre-stage measures what plans the pieces at the corner and calibrates the model with the logic
+(sim/loop_bench.py, prestage: today the model bench's block benches on two cores, refbuf, and the model's cold
+start with the logic to 16.005 us, which gives the band and pc). The plan (sim/loop_run.py, plan) sets each
+piece's state at its first reference edge from the loop's linear model and a 300-edge run of the model. Then three
+pieces run side by side, each one ngspice run of `benches/loop.sp` from the supply ramp (three ngspice runs at once;
+two during the pre-stage), and the model runs on piece B's timeline. The pieces are segments of one timeline: the
+start, the pull-in, the lock window, the step and its 20 cycles, the reference stopped.
+
+| piece | its edges at the PFD | what it gives |
+|---|---|---|
+| A | the start error (300 ps from the settled error, on the fast mode's eigenvector), 18 edges of pull-in, then a ten-edge lock window | start_err_ps (its first edge), its part of lock_err_ps and of drift_ps (the window) |
+| B | the settled state, 4 edges, the 50 ps reference step and its 20 edges | its part of lock_err_ps and of drift_ps (the 4 edges before the step), the agreement (the step's 20 edges against the model's from B's own start) |
+| C | the settled state with the outputs on, 6 edges, then the reference stopped for 8 cycles | power_mw and spur_dbc (its 6 locked edges: 5 whole periods), lor_periods |
+
+**What each figure is taken over.**
+- start_err_ps: |fb - ref| at piece A's first reference edge.
+- lock_err_ps: the largest |fb - ref| over A's ten-edge lock window after its pull-in and over B's four edges
+  before its step, the larger of the two.
+- drift_ps: the change of the error across each of those two windows (the least-squares line through the
+  window's errors, its change from the first edge to the last), the larger magnitude of the two. A settled loop
+  has none; the aim is 2 ps or less at every corner.
+- lor_periods: reference periods from C's last reference edge to the logic's lor flag.
+- min_pulse_pct: the narrowest high or low pulse of any output, from each piece's first reference edge to its
+  end, the narrowest of the three pieces.
+- power_mw: both supplies of the top, averaged from C's first edge to its last locked edge (the ten outputs and
+  the monitor on from the preset; the logic's buffers on a supply of their own).
+- spur_dbc: the larger 100 MHz sideband of output 0 over C's locked edges (5 whole reference periods).
+- agree_pct: the largest difference of the model's error from the transistors' over B's 20 edges after the
+  step, each from its own value at the last edge before it, as a share of the 50 ps step. The model starts from
+  B's own start: the error at its first edge, vprop - vcm there, and the ring's offset from vint alone over its
+  four edges before the step (the error's slope gives the ring's mean frequency; K_prop times the mean vprop -
+  vcm is taken out), so that a miss of the trim is in both runs.
+Each piece's own figures are printed too, with its prefix (a_, b_, c_), and its plan, its preset and its ring's
+offset as read (b_start_offset_ppm, b_miss_ppm: the offset less the plan's).
+
+**The settled state.** B and C start where the loop settles: the phase error (the transistors' static error when
+the pre-stage measures it, else the model's), vprop - vcm and vint from the last 100 edges of the model's 300-edge
+run, and the model ring's offset at that vint. When the transistors' static error is given, the model's PFD takes
+every reference edge later by the difference from the model's own settled error (sim/loop_run.py, model_run's
+pfd_shift), so that the model too settles on it and its comparison with B starts settled.
+
+**The start's pull-in.** A starts 300 ps from the settled state on the fast mode's eigenvector of the loop's
+linear model at the corner (model/loop_design.py's state matrix): with the plan's values the two slower modes get
+no share, and the error falls with the fast mode alone. The plan is a few per cent off the transistors (K_prop,
+K_int, the pumps, the kick that sets vprop - vcm, the ring's trim), and each error gives the slower modes a share.
+sim/loop_run.py's start_envelope takes every combination of K_prop, K_int, I_int, I_prop and the kick each -5%, 0
+or +5% off and the ring's offset -50, 0 or +50 kHz off (729 cases) and gives the largest deviation from the
+settled error over the window and its largest drift; `python3 sim/loop_bench.py --params P --envelope BAND PC
+VINT` prints it by pull-in length, and tests/test_loop_bench.py checks it against an integration of the loop's
+equations (scipy's LSODA) over the same cases. On the model bench's block benches at each corner (commit
+0bbd6f7's blocks, `signoff sim` of the bench model, 2026-12-21, schematic; band, pc and vint of 2.0 GHz from that
+bench's cold start):
+
+| pull-in edges | typical (band 4, pc 10; modes 23.5, 105, 704 ns) | slow (band 2, pc 14; 35.3, 68.6, 1329 ns) | fast (band 7, pc 8; 17.3, 176, 343 ns) |
+|---|---|---|---|
+| 10 | 23.3 (drift 16.2, no error 4.25) | 36.6 (27.8, 17.6) | 20.2 (13.0, 0.93) |
+| 14 | 14.7 (9.73, 0.77) | 19.9 (14.2, 5.68) | 14.4 (9.37, 0.09) |
+| 16 | 12.1 (7.87, 0.33) | 15.2 (10.5, 3.22) | 12.2 (8.06, 0.03) |
+| 18 | 9.95 (6.42, 0.14) | 11.8 (7.82, 1.83) | 10.3 (6.91, 0.01) |
+| 20 | 8.22 (5.24, 0.06) | 9.30 (5.89, 1.04) | 8.60 (5.89, 0.003) |
+
+(ps: the worst |deviation| over the ten-edge window, with the worst drift across it and the deviation with no
+error in brackets.) 18 edges keep the worst case some 8 ps under the row's 20 ps at every corner, room for the
+transistors' static error (3.6 to 4.1 ps in the development runs of 2026-12-21) with margin. The worst-case drift
+(6.4 to 7.8 ps) is over the 2 ps aimed at: a window that is flat in every case needs 30 (slow) to 34 (fast)
+edges of pull-in (2.1 ps at 30 edges at typical, 1.65 at slow, 2.82 at fast), and the ring's 50 kHz alone holds
+the worst deviation near 5 to 7 ps however long the pull-in; the runs below give the drift that the transistors
+have. The slow corner's fast mode is the slowest (35 ns: the proportional path at pc 14), so that its error with
+no plan error is 1.8 ps at the window's first edge. A start that minimises the worst |deviation| instead (a
+numerical search over the start's ring offset and vprop - vcm at slow) brings it from 15.2 to 9.9 ps at 16 edges
+by letting the error cross zero inside the window (its drift 13 ps): a transient, not lock, and not taken.
+
+**The start of each piece** (sim/loop_run.py, T_DZ, T_RING0, T_MEAS, T_REL_MIN, with their reasons there): vprop -
+vcm zeroed at 60 ns, the ring timed over 72 to 90 ns and vint trimmed at 90 ns, div5 released after 94 ns, the
+first reference edge some 4 ns later. These are set by how long the top takes to settle from its supply ramp, and
+shorten with a faster power-up of the bias block.
+
+## Two pieces, a start on the fast mode set in each piece (commits 68cb24c to 0bbd6f7)
 
 After the block benches (on two cores) and the model's calibration with the logic (band, pc), the bench plans
 each piece's state at its first reference edge from the loop's linear model and the model at the corner
