@@ -1,9 +1,13 @@
-"""The loop bench's preset and plumbing (sim/loop_run.py, benches/loop.sp, sim/loop_wrap.sv) on known answers.
+"""The loop bench's preset, plan and plumbing (sim/loop_run.py, sim/loop_bench.py, benches/loop.sp, sim/loop_wrap.sv)
+on known answers.
 
 Pump currents, the ring's inverse and the control register's value are checked against numbers worked in closed
 form with unequal parts (a swapped bit or side gives another answer); the fast-mode start against the loop's
-linear model (model/loop_design.py), whose two slower modes it must leave without a share; the deck's parameters
-and the logic's bit lists against each other.
+linear model (model/loop_design.py), whose two slower modes it must leave without a share; A's start with the
+proportional path's lag and its envelope under the plan's errors against an integration of the loop's
+equations written here (scipy's LSODA, and their matrix exponential), not the bench's eigenvectors; the pieces'
+timelines and the deck's parameters against each other and the numbers the bench plans; the bench's figures from
+its three pieces with the worse picked in both orders; the ring's offset read from a known slope.
 """
 
 import re

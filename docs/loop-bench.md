@@ -17,7 +17,7 @@ start, the pull-in, the lock window, the step and its 20 cycles, the reference s
 
 | piece | its edges at the PFD | what it gives |
 |---|---|---|
-| A | the start error (300 ps from the settled error, on the fast mode's eigenvector), 18 edges of pull-in, then a ten-edge lock window | start_err_ps (its first edge), its part of lock_err_ps and of drift_ps (the window) |
+| A | the start error (300 ps from the settled error, the slow modes without a share), 20 edges of pull-in, then a ten-edge lock window | start_err_ps (its first edge), its part of lock_err_ps and of drift_ps (the window) |
 | B | the settled state, 4 edges, the 50 ps reference step and its 20 edges | its part of lock_err_ps and of drift_ps (the 4 edges before the step), the agreement (the step's 20 edges against the model's from B's own start) |
 | C | the settled state with the outputs on, 6 edges, then the reference stopped for 8 cycles | power_mw and spur_dbc (its 6 locked edges: 5 whole periods), lor_periods |
 
@@ -48,36 +48,40 @@ run, and the model ring's offset at that vint. When the transistors' static erro
 every reference edge later by the difference from the model's own settled error (sim/loop_run.py, model_run's
 pfd_shift), so that the model too settles on it and its comparison with B starts settled.
 
-**The start's pull-in.** A starts 300 ps from the settled state on the fast mode's eigenvector of the loop's
-linear model at the corner (model/loop_design.py's state matrix): with the plan's values the two slower modes get
-no share, and the error falls with the fast mode alone. The plan is a few per cent off the transistors (K_prop,
-K_int, the pumps, the kick that sets vprop - vcm, the ring's trim), and each error gives the slower modes a share.
-sim/loop_run.py's start_envelope takes every combination of K_prop, K_int, I_int, I_prop and the kick each -5%, 0
-or +5% off and the ring's offset -50, 0 or +50 kHz off (729 cases) and gives the largest deviation from the
-settled error over the window and its largest drift; `python3 sim/loop_bench.py --params P --envelope BAND PC
-VINT` prints it by pull-in length, and tests/test_loop_bench.py checks it against an integration of the loop's
-equations (scipy's LSODA) over the same cases. On the model bench's block benches at each corner (commit
-0bbd6f7's blocks, `signoff sim` of the bench model, 2026-12-21, schematic; band, pc and vint of 2.0 GHz from that
-bench's cold start):
+**The start's pull-in.** A starts 300 ps from the settled state where the loop's two slowest modes get no share,
+so that its error falls with the two fast ones alone. The loop's linear model here (sim/loop_run.py, lag_matrix)
+is model/loop_design.py's state matrix with one state more: the ring follows vprop - vcm through v2i_prop and the
+ring's tail over a first-order lag (PROP_LAG, 3.5 ns; its source below), and the kick's share at the first edge is
+what that lag has passed of the decaying vprop - vcm (kick_share). The plan is a few per cent off the transistors
+(K_prop, K_int, the pumps, the kick that sets vprop - vcm, the ring's trim, the lag), and each error gives the
+slow modes a share. sim/loop_run.py's start_envelope takes every combination of K_prop, K_int, I_int, I_prop and
+the kick each -5%, 0 or +5% off, the ring's offset -50, 0 or +50 kHz off and the lag -1, 0 or +1 ns off (2187
+cases) and gives the largest deviation from the settled error over the ten-edge window and its largest drift;
+`python3 sim/loop_bench.py --params P --envelope BAND PC VINT` prints it by pull-in length, and
+tests/test_loop_bench.py checks the start against an integration of the loop's equations (scipy's LSODA) and the
+envelope against their matrix exponential over the same cases. On the model bench's block benches at each corner
+(commit 0bbd6f7's blocks, `signoff sim` of the bench model, 2026-12-21, schematic; band, pc and vint of 2.0 GHz
+from that bench's cold start):
 
-| pull-in edges | typical (band 4, pc 10; modes 23.5, 105, 704 ns) | slow (band 2, pc 14; 35.3, 68.6, 1329 ns) | fast (band 7, pc 8; 17.3, 176, 343 ns) |
+| pull-in edges | typical (band 4, pc 10; modes 3.5, 25.0, 98.7, 709 ns) | slow (band 2, pc 14; 3.5, 41.8, 58.0, 1333 ns) | fast (band 7, pc 8; 3.5, 18.1, 164, 354 ns) |
 |---|---|---|---|
-| 10 | 23.3 (drift 16.2, no error 4.25) | 36.6 (27.8, 17.6) | 20.2 (13.0, 0.93) |
-| 14 | 14.7 (9.73, 0.77) | 19.9 (14.2, 5.68) | 14.4 (9.37, 0.09) |
-| 16 | 12.1 (7.87, 0.33) | 15.2 (10.5, 3.22) | 12.2 (8.06, 0.03) |
-| 18 | 9.95 (6.42, 0.14) | 11.8 (7.82, 1.83) | 10.3 (6.91, 0.01) |
-| 20 | 8.22 (5.24, 0.06) | 9.30 (5.89, 1.04) | 8.60 (5.89, 0.003) |
+| 10 | 28.6 (drift 19.9, no error 5.84) | 49.6 (37.1, 28.4) | 25.0 (16.1, 1.31) |
+| 14 | 17.9 (12.0, 1.18) | 27.7 (20.0, 10.9) | 17.7 (11.6, 0.14) |
+| 18 | 11.9 (7.91, 0.24) | 16.3 (11.2, 4.20) | 12.4 (8.60, 0.02) |
+| 20 | 9.70 (6.44, 0.11) | 12.7 (8.42, 2.60) | 10.3 (7.33, 0.005) |
+| 22 | 7.89 (5.34, 0.05) | 9.94 (6.44, 1.61) | 8.39 (6.35, 0.002) |
 
 (ps: the worst |deviation| over the ten-edge window, with the worst drift across it and the deviation with no
-error in brackets.) 18 edges keep the worst case some 8 ps under the row's 20 ps at every corner, room for the
-transistors' static error (3.6 to 4.1 ps in the development runs of 2026-12-21) with margin. The worst-case drift
-(6.4 to 7.8 ps) is over the 2 ps aimed at: a window that is flat in every case needs 30 (slow) to 34 (fast)
-edges of pull-in (2.1 ps at 30 edges at typical, 1.65 at slow, 2.82 at fast), and the ring's 50 kHz alone holds
-the worst deviation near 5 to 7 ps however long the pull-in; the runs below give the drift that the transistors
-have. The slow corner's fast mode is the slowest (35 ns: the proportional path at pc 14), so that its error with
-no plan error is 1.8 ps at the window's first edge. A start that minimises the worst |deviation| instead (a
-numerical search over the start's ring offset and vprop - vcm at slow) brings it from 15.2 to 9.9 ps at 16 edges
-by letting the error cross zero inside the window (its drift 13 ps): a transient, not lock, and not taken.
+error in brackets.) 20 edges keep the worst case 7 ps or more under the row's 20 ps at every corner, room for the
+transistors' static error (3.6 to 4.1 ps in the development runs of 2026-12-21). The slow corner sets it: the
+faster of the two modes that its start keeps is 41.8 ns (the proportional path at pc 14), so that 2.6 ps of the
+300 are left at the window's first edge with no plan error at all. The worst-case drift (6.4 to 8.4 ps) is over
+the 2 ps aimed at: the runs below give the drift that the transistors have. Without the lag in its plan
+(the three-state fast mode, commit 5eb3624) the worst cases at 18 edges read 9.95 / 11.8 / 10.3 ps, but the
+transistors' pull-in at fast (below) overshot to -39.7 ps, which no case of that box reached. A start that
+minimises the worst |deviation| instead (a numerical search over the start's ring offset and vprop - vcm, in the
+three-state model at slow) brought it from 15.2 to 9.9 ps at 16 edges by letting the error cross zero inside the
+window (its drift 13 ps): a transient, not lock, and not taken.
 
 **The start of each piece** (sim/loop_run.py, T_DZ, T_RING0, T_MEAS, T_REL_MIN, with their reasons there): vprop -
 vcm zeroed at 60 ns, the ring timed over 72 to 90 ns and vint trimmed at 90 ns, div5 released after 94 ns, the
