@@ -54,11 +54,13 @@
 *   edges nedge .. lastedge   missing: the reference is stopped, low (none when lastedge = nedge - 1); the run
 *                             ends 1 ns after the place of edge lastedge (tlast from the stop).
 * The run writes loop_wave.txt (benches/loop_post.py measures it) and prints its preset check.
-* Time: 10 ps steps (50 a ring period), trap; 34 to 42 (A) and 38 to 59 (B) CPU minutes a corner in the
-* development runs of 2026-12-21 (8 to 10 simulations on the machine). At 20 ps (a 30 ns run of this circuit took
-* 103 s against 176 s) two of four pieces stopped on "Timestep too small" in the bias block's reference HBTs
-* (xbias.xq0, xbias.xq1) just after the reference's first edges (the clean-clone .ci/run of d7d7f33, 2026-12-21),
-* so the step stays at 10 ps.
+* Time: 10 ps steps (50 a ring period), trap; the three pieces of the bench of commit 64e03f2 (A 30 edges, B 24, C
+* 6 and 8 missing) took 24.9 / 21.4 / 14.9 CPU minutes at typical and 23.2 / 19.4 / 13.2 at slow, and those of
+* 5eb3624 (A 28 edges) 32.3 / 28.1 / 19.5 at fast (development runs of 2026-12-21, 5 to 9 simulations on the
+* machine: docs "The transistor loop bench"), about 4 s of one core a simulated ns at typical and 5 at fast. At
+* 20 ps (a 30 ns run of this circuit took 103 s against 176 s) two of four pieces stopped on "Timestep too
+* small" in the bias block's reference HBTs (xbias.xq0, xbias.xq1) just after the reference's first edges (the
+* clean-clone .ci/run of d7d7f33, 2026-12-21), so the step stays at 10 ps.
 *---- models
 * supplied by the bench's command: the kit's models at the corner and the cells; the top, the kit's standard
 * cells (sg13g2_buf_1), and the run's preset

@@ -325,9 +325,8 @@ def plan(p, band, pc, vint_cal, folder, log, static_err=None):
     envelope = start_envelope(values, E0_PLAN, A_PULL, A_WINDOW, lag=lag)
     edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
     return {"A": a, "B": dict(settled), "C": dict(settled), "vcm0": p["vcm"], "e_s": e_s, "e_set": e_set,
-            "model_a_edges": edge_20, "lag": lag,
-            "pfd_shift": e_set - e_s, "tau_fast": tau_fast, "taus": taus, "values": values, "cint": p["cint"],
-            "cp": p["cp"], "taup": p["rp"] * p["cp"], "envelope": envelope}
+            "model_a_edges": edge_20, "lag": lag, "tau_fast": tau_fast, "taus": taus, "values": values,
+            "cint": p["cint"], "cp": p["cp"], "taup": p["rp"] * p["cp"], "envelope": envelope}
 
 
 # ---- the transistor runs -------------------------------------------------------------------------------------
@@ -467,7 +466,7 @@ def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge, pfd_shi
     reference) finds its fb's first rising edge, and the reference's first edge is placed e0 before it.
     pfd_shift (s): the model's PFD takes every reference edge this much later than the timeline's, while the
     errors are read against the timeline's edges: a model that settles to its own error e_s then reads e_s +
-    pfd_shift (the plan's pfd_shift puts it on the transistors' static error)."""
+    pfd_shift (sim/loop_bench.py's model_comparison puts it on the error that B's first edge read)."""
     folder = Path(folder)
     vlog = p["vlog"]
     vint0 = ring_point(p, band, loop_design.F_REF * loop_design.N + start["f_off"])

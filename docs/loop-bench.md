@@ -35,28 +35,29 @@ start, the pull-in, the lock window, the step and its 20 cycles, the reference s
   the monitor on from the preset; the logic's buffers on a supply of their own).
 - spur_dbc: the larger 100 MHz sideband of output 0 over C's locked edges (5 whole reference periods).
 - agree_pct: the largest difference of the model's error from the transistors' over B's 20 edges after the
-  step, each from its own value at the last edge before it, as a share of the 50 ps step. The model starts from
-  B's own start: the error at its first edge, vprop - vcm there, and the ring's offset from vint alone over its
-  four edges before the step (the error's slope gives the ring's mean frequency; K_prop times the mean vprop -
-  vcm is taken out), so that a miss of the trim is in both runs.
-Each piece's own figures are printed too, with its prefix (a_, b_, c_), and its plan, its preset and its ring's
-offset as read (b_start_offset_ppm, b_miss_ppm: the offset less the plan's).
+  step, each from its own value at the last edge before it, as a share of the 50 ps step. The model starts
+  settled at the error that B's first edge read (sim/loop_bench.py, model_comparison): its own settled vprop -
+  vcm and ring offset, its PFD taking every reference edge later by that error less its own settled error
+  (sim/loop_run.py, model_run's pfd_shift), so that the two differ by what their loops do.
+Each piece's own figures are printed too, with its prefix (a_, b_, c_), and its plan, its preset and, for B and C,
+the ring's offset from vint alone as read over their locked edges (b_start_offset_ppm: the error's slope gives the
+ring's mean frequency, K_prop times the mean vprop - vcm is taken out; b_miss_ppm: that less the plan's).
 
 **The settled state.** B and C start where the loop settles: the phase error (the transistors' static error when
 the pre-stage measures it, else the model's), vprop - vcm and vint from the last 100 edges of the model's 300-edge
-run, and the model ring's offset at that vint. When the transistors' static error is given, the model's PFD takes
-every reference edge later by the difference from the model's own settled error (sim/loop_run.py, model_run's
-pfd_shift), so that the model too settles on it and its comparison with B starts settled.
+run, and the model ring's offset at that vint. A starts 300 ps from that error.
 
-**The start's pull-in.** A starts 300 ps from the settled state where the loop's two slowest modes get no share,
-so that its error falls with the two fast ones alone. The loop's linear model here (sim/loop_run.py, lag_matrix)
-is model/loop_design.py's state matrix with one state more: the ring follows vprop - vcm through v2i_prop and the
-ring's tail over a first-order lag (PROP_LAG, 3.5 ns; its source below), and the kick's share at the first edge is
-what that lag has passed of the decaying vprop - vcm (kick_share). The plan is a few per cent off the transistors
-(K_prop, K_int, the pumps, the kick that sets vprop - vcm, the ring's trim, the lag), and each error gives the
-slow modes a share. sim/loop_run.py's start_envelope takes every combination of K_prop, K_int, I_int, I_prop and
-the kick each -5%, 0 or +5% off, the ring's offset -50, 0 or +50 kHz off and the lag -1, 0 or +1 ns off (2187
-cases) and gives the largest deviation from the settled error over the ten-edge window and its largest drift;
+**The start's pull-in.** A starts 300 ps from the settled state where the loop's two slowest modes get no share, so
+that its error falls with the two fast ones alone. The loop's linear model here (sim/loop_run.py, lag_matrix) is
+model/loop_design.py's state matrix with one state more: the ring follows vprop - vcm through v2i_prop and the
+ring's tail over a first-order lag (PROP_LAG, 3.5 ns, from piece A's pull-in at fast:
+`docs/failures/loop-start-fast-mode.md`; the pre-stage's "prop_lag" takes its place when it gives one), and the
+kick's share at the first edge is what that lag has passed of the decaying vprop - vcm (kick_share). The plan is a
+few per cent off the transistors (K_prop, K_int, the pumps, the kick that sets vprop - vcm, the ring's trim, the
+lag), and each error gives the slow modes a share. sim/loop_run.py's start_envelope takes every combination of
+K_prop, K_int, I_int, I_prop and the kick each -5%, 0 or +5% off, the ring's offset -50, 0 or +50 kHz off and the
+lag -1, 0 or +1 ns off (2187 cases) and gives the largest deviation from the settled error over the ten-edge window
+and its largest drift;
 `python3 sim/loop_bench.py --params P --envelope BAND PC VINT` prints it by pull-in length, and
 tests/test_loop_bench.py checks the start against an integration of the loop's equations (scipy's LSODA) and the
 envelope against their matrix exponential over the same cases. On the model bench's block benches at each corner
@@ -87,6 +88,66 @@ window (its drift 13 ps): a transient, not lock, and not taken.
 vcm zeroed at 60 ns, the ring timed over 72 to 90 ns and vint trimmed at 90 ns, div5 released after 94 ns, the
 first reference edge some 4 ns later. These are set by how long the top takes to settle from its supply ramp, and
 shorten with a faster power-up of the bias block.
+
+**Development runs** (`signoff sim signoff/opphase.toml loop --corner C`, each with the bench's own pre-stage,
+transistor schematic and model, 2026-12-21, a machine carrying 5 to 9 simulations on its 8 cores): typical and
+slow on commit 64e03f2, fast on commit 5821c1e (the same bench; that commit changed only its record and tests).
+A run of the same blocks' parameters through the model bench (`--params`) gives the same pre-stage figures: the
+fast corner's calibration read the same lock time, band, pc and vint both ways.
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| start_err_ps (A) | 295.15 | 302.87 | 293.52 | lock_start, >= 250 |
+| lock_err_ps (A's window / B's four edges) | 6.20 (5.75 / 6.20) | 8.75 (3.81 / 8.75) | 10.59 (2.26 / 10.59) | lock_typ, lock_corners, <= 20 |
+| drift_ps (A's window / B's edges) | 3.00 (0.23 / 3.00) | 3.21 (-0.04 / 3.21) | 0.78 (0.78 / 0.06) | aimed at 2 |
+| lor_periods (C) | 2.017 | 3.050 | 2.019 | lor_flag, <= 4 |
+| min_pulse_pct (the narrowest piece) | 49.16 | 49.21 | 48.87 | min_pulse, >= 45 |
+| power_mw (C) | 68.24 | 58.10 | 80.65 | power, <= 120 at typical |
+| agree_pct (B) | 16.38 | 4.736 | 14.22 | model_agreement, <= 20 |
+| spur_dbc (C) | -51.08 | -49.27 | -53.72 | ref_spur (stretch), <= -35 |
+| A's plan: worst / drift / no error, ps | 9.70 / 6.44 / 0.11 | 12.7 / 8.43 / 2.61 | 10.3 / 7.33 / 0.005 | |
+| B's ring at its edges less its trim (b_miss_ppm) | -184.8 | -205.4 | -69.1 | |
+| CPU minutes: pre-stage / A / B / C (all the run's children) | 18.9 / 24.9 / 21.4 / 14.9 (80.8) | 19.3 / 23.2 / 19.4 / 13.2 (75.8) | 21.0 / 30.9 / 26.1 / 18.0 (96.7) | |
+| wall minutes: pre-stage / A / B / C (the whole command) | 11.5 / 26.5 / 23.2 / 16.4 (38.8) | 11.5 / 24.4 / 20.5 / 14.4 (36.7) | 13.7 / 31.0 / 26.2 / 18.0 (45.4) | |
+
+**Time.** The three corners took 253 CPU minutes (80.8 + 75.8 + 96.7, every child of the command: the block
+benches, the model's runs, the pieces), within the loop's 330; the longest chain, the fast corner's pre-stage and
+its piece A, took 45.4 minutes of wall, within the 60, on a machine carrying 5 to 9 simulations. The sign-off run
+carries more at its start (the loop's three corners with their pools and five more runs: 14 simulations on 8
+cores), which stretches each run by 10 to 50% (the CI budget page). The pre-stage here is the model bench's block
+benches (its ring bench 11 to 13 minutes of one core); the pieces spend their first 98 ns settling from the supply
+ramp, about 30% of their simulated time (25% of A's, 41% of C's).
+
+What the runs show (each read from its pieces' errors, `loop_errors.txt`, and waveforms):
+- A's window is flat at every corner (0.23, -0.04 and 0.78 ps across its ten edges, at 5.5, 3.7 and 1.9 ps): the
+  start with the lag fell with its fast modes alone (slow: 302.9, 242.3, 187.4, ... 6.8 ps at edge 14, 4.2 at
+  edge 17; fast: 293.5, 166.6, 91.2, 48.4, 25.2, 11.4, 4.4, 0.3, -1.2, -2.3 ps at edge 9, then within 2.3 ps). The
+  bench of commit 5eb3624, without the lag in its plan (18 edges of pull-in; `--params` at fast, 2026-12-21),
+  overshot at fast to -39.7 ps and came back over the 176 ns mode: lock_err_ps 14.27, its window's drift 14.58
+  ps, agree_pct 17.26 (`docs/failures/loop-start-fast-mode.md`).
+- B is not settled where it starts: its error walks 3.0 ps (typical) and 3.2 ps (slow) across its four edges
+  before the step. Two differences from the transistors' settled state, which A's settled window shows: vprop -
+  vcm settles at 1.1 mV (typical) and 1.75 mV (slow) in A's window, where the model's settled state, B's start,
+  holds 0.08 and 0.05 mV; and the ring's offset from vint alone reads 175 to 205 ppm below its trim at B's first
+  edges (b_miss_ppm -184.8 typical, -205.4 slow, -69.1 fast), as the ring still settles through its timing
+  window (72 to 90 ns; the windows of the same deck's start read some 200 ppm lower from 90 ns than over 70 to 90
+  ns, `sim/loop_run.py`, T_RING0). The two partly cancel: the vint that the settled loop holds is 135 to 185 ppm
+  below the model's point. A start on the transistors' settled state needs both, and a ring timed after it has
+  settled: the pre-stage's static error of the PFD and pumps as the top drives them, with their settled vprop -
+  vcm, and a faster start of the top.
+- The agreement follows B's walk: the model starts settled at B's first error, the transistors walk, and the
+  model's step differs from theirs by up to 8.2 ps (typical, at the step's 13th edge). The same transistor runs
+  compared with the model started otherwise (the model alone, 2 to 3 s each, run after the bench): settled at B's
+  first error 16.38 / 4.74 / 14.00% (typical / slow / fast, the last on the run of 5eb3624; the bench's way since
+  64e03f2, 14.22% in the fast run above), from B's measured
+  ring offset and vprop - vcm 12.89 / 21.33 / 17.26%, from the plan's ring offset and the measured vprop - vcm
+  (the way of the bench before) 14.94 / 5.30 / 7.73%: the figure moves by up to 16 points with the model's start
+  alone, so that it measures the start more than the two loops' steps. The bench keeps the settled start, chosen
+  before these comparisons for its reason (the model then differs from the transistors by their loops alone);
+  the row is met at every corner, the typical one with 3.6 points to spare.
+- At fast the step (B) fits the linear model with the proportional path's gain (I_prop, K_prop or rp) at 0.65
+  of the plan's (`docs/failures/loop-start-fast-mode.md`); at typical the transistors' step comes back faster
+  than the model's, at slow the two agree within 2.4 ps.
 
 ## Two pieces, a start on the fast mode set in each piece (commits 68cb24c to 0bbd6f7)
 

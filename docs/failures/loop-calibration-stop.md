@@ -13,8 +13,8 @@ corner's lock (about 9 us) and left the slow corner 0.4 us short.
 
 **Fix (commit b6e2fe1).** The calibration's reference runs to the model bench's own stop, 16.005 us
 (sim/loop_bench.py, CAL_STOP = model_bench.T_STOP), so that a lock up to 13.8 us leaves its 2.2 us to read: 1.3
-us of margin at slow. The cold start to 16.3 us took 31 s of CPU at fast (the bench's development run at fast,
-below); the refusal stays, now naming the stop.
+us of margin at slow. The cold start to 16.3 us took 31 to 35 s of CPU (the bench's development runs of
+2026-12-21); the refusal stays, now naming the stop.
 
-**After.** The bench's calibration at slow (sim/loop_bench.py on commit 5eb3624, `signoff sim` at slow, 2026-12-21):
-see `docs/loop-bench.md`, The bench today.
+**After.** The bench's calibration at slow (commit 64e03f2, `signoff sim` at slow with its own pre-stage,
+2026-12-21, model) locked at 12.40 us and the three pieces ran (`docs/loop-bench.md`, The bench today).

@@ -34,4 +34,8 @@ settled at B's first error (sim/loop_bench.py, model_comparison), so that the ag
 steps, not the model's walk from a state that is not its own (17.26% in the run of 5eb3624, 14.00% for the same
 transistor run with the model so started).
 
-**After.** See `docs/loop-bench.md`, The bench today, for the runs of the fixed bench.
+**After.** The bench of commit 5821c1e at fast with its own pre-stage (`signoff sim`, 2026-12-21, schematic):
+piece A's error 293.5, 166.6, 91.2, 48.4, 25.2, 11.4, 4.4, 0.3, -1.2, -2.3 ps (edge 9), then within 2.3 ps; its
+window 1.1 to 2.3 ps (lock_err_ps 10.59, B's; A's drift 0.78 ps); agree_pct 14.22. At typical and slow (commit
+64e03f2) A's window drifted 0.23 and -0.04 ps (`docs/loop-bench.md`, The bench today). The proportional path's
+low gain at fast is not explained (open).
