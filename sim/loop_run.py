@@ -15,23 +15,25 @@ The preset is a state of the loop, from the model's calibration at the corner (i
              model's curve by tens to some thousand ppm: loop-ring-offset in signoff/pending).
 The linear model (model/loop_design.py's state matrix, at the corner's values: K_int the model ring's slope at
 the calibration's vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean up and dn currents at that
-vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 105 and 707 ns at
-typical, the model bench's blocks of 2026-12-21). Piece A's start lies on the fastest one's eigenvector: with
-E0_PLAN of start error the other two get no share, and the error falls as that mode does, under 12 ps within
-7 edges in the linear model and within 15 with the gains 10% off (so A_SETTLE edges hold the rest of the
-transistors' differences); a start with vprop on vcm needs 27 edges whatever the ring's offset. Piece B starts
-at the model's settled state: the error e_s, vprop - vcm and vint that a long run of the model from piece A's
-start settles to, and the model ring's offset at that vint (plan).
+vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 127 and 602 ns at
+typical, the logic bench's typical parameter file). Piece A's start lies E0_PLAN from the settled state on the
+fastest mode's eigenvector: with the plan's values the other two get no share and the error falls as that mode
+does; with the plan a few per cent off they get some (start_envelope), and A_PULL edges of pull-in are what the
+window needs then. Pieces B and C start at the settled state: the error the transistors' PFD and pumps settle
+to when the pre-stage measured it, else the model's, with vprop - vcm and vint from a long run of the model and
+the model ring's offset at that vint (plan).
 Each piece is one run of benches/loop.sp from the supply ramp (PIECES, reference edges at the PFD T_REF apart,
-edge 0 each piece's start):
-  A  the start error pulled in: A_SETTLE edges, then A_WINDOW edges under 20 ps (lock_err_ps's part), then the
-     reference stopped for STOP_EDGES edges with the outputs on (lor_flag);
-  B  the settled state to the step: B_PRE edges locked (lock_err_ps's part: the row's ten cycles before the
-     step; the power and the spur over them, the outputs on since the preset's start), then the 50 ps step for
-     STEP_EDGES edges (model_agreement's 20 cycles).
+edge 0 each piece's start), the three side by side:
+  A  the start error pulled in: A_PULL edges, then A_WINDOW edges (lock_err_ps's part: the row's ten cycles);
+  B  the settled state to the step: B_PRE edges locked (lock_err_ps's other part, the agreement's reference),
+     then the 50 ps step for STEP_EDGES edges (model_agreement's 20 cycles, with the model on B's timeline);
+  C  the settled state with the outputs on: C_LOCK edges locked (the power and the spur over them), then the
+     reference stopped for STOP_EDGES edges (lor_flag).
+The pieces are segments of one timeline: the start, the pull-in, the lock window, the step and its 20 cycles,
+the reference stopped.
 """
 
-import concurrent.futures
+import itertools
 import math
 import os
 import re
@@ -50,39 +52,74 @@ WRAPPER = ROOT / "sim" / "loop_wrap.sv"
 OP_DECK = ROOT / "sim" / "loop_op.sp"
 T_REF = 10e-9
 DSTEP = 50e-12
-# the pieces' timelines (reference edges at the PFD from each piece's edge 0). A: the fast mode's start, A_SETTLE
-# edges of pull-in (the linear model's 7 to 15 edges to 12 ps, with the gains as the model has them or 10% off;
-# the transistors' development runs of 2026-12-21 from 344 and 332 ps of start error: under 20 ps from edge 7 at
-# typical and edge 9 at slow, 5.1 and 8.1 ps at edge 11), then A_WINDOW edges under 20 ps, then the reference
-# stopped for STOP_EDGES edges (lor_flag's 8 cycles); B: B_PRE edges from the settled state (the row's ten cycles
-# before the step), the step's STEP_EDGES edges
-A_SETTLE, A_WINDOW, STOP_EDGES = 11, 4, 8
-B_PRE, STEP_EDGES = 10, 20
+# ---- the pieces' timelines: reference edges at the PFD from each piece's edge 0 (the rows' needs; the start
+# error's pull-in length from the plan's errors, A_PULL below)
+# A: A_PULL edges of pull-in from the start error, then A_WINDOW edges (lock_err's ten cycles after the pull-in)
+# B: B_PRE edges of the settled loop (lock_err's other part, and the agreement's reference: its last edge), then
+#    the 50 ps step's STEP_EDGES edges (model_agreement's 20 cycles)
+# C: C_LOCK edges of the settled loop with the outputs on (power and the spur over them: C_LOCK - 1 whole
+#    periods, the spur's SPUR_MIN_PERIODS of benches/loop_post.py and one more), then the reference stopped for
+#    STOP_EDGES edges (lor_flag's 8 cycles)
+# A_PULL: the linear model at each corner with the proportional path's lag (start_envelope; `python3
+# sim/loop_bench.py --params P --envelope BAND PC VINT` prints it; docs "The transistor loop bench", The start's
+# pull-in) with K_prop, K_int, I_int, I_prop and the start's kick each 5% off, the ring RING_MISS_HZ off and the
+# lag PROP_LAG_TOL off, every sign and combination: the deviation from the settled error over A's window stays
+# within 9.70 / 12.7 / 10.3 ps (typical / slow / fast) with 20 edges of pull-in, 11.9 / 16.3 / 12.4 ps with 18
+# (the model bench's block benches on commit 0bbd6f7's blocks, signoff sim at each corner, 2026-12-21,
+# schematic); 20 keeps the worst case and the transistors' static error (3.6 to 4.1 ps in their development
+# runs of 2026-12-21) some 3 ps under the row's 20 ps at every corner. The slow corner sets it: its fastest
+# mode that the start keeps is 41.8 ns (the proportional path at pc 14), 2.6 ps left of 300 at edge 20
+A_PULL, A_WINDOW = 20, 10
+B_PRE, STEP_EDGES = 4, 20
+C_LOCK, STOP_EDGES = 6, 8
 PIECES = {
-    "A": {"edges": A_SETTLE + A_WINDOW, "step_at": A_SETTLE + A_WINDOW,
-          "end_edge": A_SETTLE + A_WINDOW + STOP_EDGES - 1, "lock_from": A_SETTLE},
+    "A": {"edges": A_PULL + A_WINDOW, "step_at": A_PULL + A_WINDOW, "end_edge": A_PULL + A_WINDOW - 1,
+          "lock_from": A_PULL},
     "B": {"edges": B_PRE + STEP_EDGES, "step_at": B_PRE, "end_edge": B_PRE + STEP_EDGES - 1, "lock_from": 0},
+    "C": {"edges": C_LOCK, "step_at": C_LOCK, "end_edge": C_LOCK + STOP_EDGES - 1, "lock_from": 0},
 }
-E0_PLAN = 300e-12           # piece A's planned start error (the row: 250 ps or more)
+E0_PLAN = 300e-12           # piece A's planned start error from the settled error (the row: 250 ps or more)
+# the plan's errors for A's pull-in (start_envelope): each gain and the kick this share off, the ring's offset
+# from vint alone this far off (the trim's K_int error on a trim of up to 1000 ppm, 5%: 50 ppm, 100 kHz; and the
+# ring's timing over its window, within some 25 ppm)
+PLAN_TOL = 0.05
+RING_MISS_HZ = 50e3
+# the proportional path's lag (s): the ring's frequency follows vprop - vcm through v2i_prop and the ring's tail
+# some 3 ns late (a kick of 114 mV at typical moved fb's first edge by 3.5 ps where its share at once would have
+# been 48.6 ps: piece A's development run at typical, 2026-12-21, schematic). Piece A's pull-in at fast (the
+# bench's development run of commit 5eb3624, 2026-12-21, schematic) fits a first-order lag of 3.4 ns with the
+# plan's gains (4.4 ps rms over its 28 edges, against 26.8 ps with none) and 3.6 ns with I_prop free. No block
+# bench measures it; the pre-stage's "prop_lag" (in its parameter dict) takes its place when it gives one.
+# start_envelope takes it PROP_LAG_TOL either way.
+PROP_LAG = 3.5e-9
+PROP_LAG_TOL = 1.0e-9
+# the kick's lead on A's first reference edge (benches/loop.sp): the kick's middle 0.5 ns before div5's release,
+# fb's first edge 1.5 c500 periods (3 ns) and div5's delay (about 0.24 ns) after it, the reference's edge e0 (0.3
+# ns) before fb's
+KICK_LEAD = 3.45e-9
 SETTLED_EDGES, SETTLED_TAIL = 300, 100     # the model's long run to its settled error: edges, and the last edges
                                            # whose mean is the settled error
 # the source's start to ref_in's half-supply crossing: half the 200 ps edge, and the 50 Ohm into the pad's
 # 100 fF and refbuf's input (105.3 ps in the loop runs of 2026-12-19); the reference's PFD arrival also takes
 # refbuf's rising delay, from the refbuf bench at the corner
 DSRC = 105e-12
-# the start (benches/loop.sp, through loop_preset.inc): the ring timed over T_RING0 .. T_MEAS, div5 released
-# after T_REL_MIN (the trim's pulse ends 1.2 ns after T_MEAS, the kick needs the 1 ns before the release). From
-# the ramp (the deck's circuit to 160 ns with the divider held, typical, 2026-12-21, schematic) vbcs is within
-# 0.1% of its value from 30 ns and vint holds within 0.1 mV; vprop - vcm, which the pumps' start leaves at 10 mV
-# near 50 ns, relaxes over rp x cp (2.3, 1.3 and 0.8 mV at 80, 90 and 100 ns), and the ring's offset from vint
-# alone (the ring less K_prop x (vprop - vcm), 10 ns windows) read +700, +330, +205, +145, -45 and -5 ppm in the
-# windows from 50, 60, 70, 80, 90 and 100 ns, then within +-100 ppm (the end crossings' interpolation): the
-# ring is timed from 72 ns, after the settling that the windows resolve
-T_MEAS, T_RING0 = 90e-9, 72e-9
-# vprop - vcm is set to 0 at T_DZ (after the pumps' start, before the ring is timed): piece B at slow, whose ring
-# was timed with 4.8 mV of vprop - vcm still relaxing (its K_prop share 545 ppm, taken out by the model's K_prop),
-# drifted 7.3 ps over its ten edges before the step (development run, 2026-12-21, schematic)
+# ---- the start of every piece, from the supply ramp (benches/loop.sp, through loop_preset.inc). These times are
+# set by how long the top takes to settle from its ramp: they shorten with a faster power-up of the bias block,
+# and are kept here alone.
+# T_DZ: vprop - vcm set to 0 (after the pumps' start, before the ring is timed): piece B at slow, whose ring was
+#   timed with 4.8 mV of vprop - vcm still relaxing (its K_prop share 545 ppm, taken out by the model's K_prop),
+#   drifted 7.3 ps over its ten edges before the step (development run, 2026-12-21, schematic).
+# T_RING0 .. T_MEAS: the ring timed (its offset from vint alone) and vint trimmed at T_MEAS. From the ramp (the
+#   deck's circuit to 160 ns with the divider held, typical, 2026-12-21, schematic) vbcs is within 0.1% of its
+#   value from 30 ns and vint holds within 0.1 mV; vprop - vcm, which the pumps' start leaves at 10 mV near 50
+#   ns, relaxes over rp x cp (2.3, 1.3 and 0.8 mV at 80, 90 and 100 ns), and the ring's offset from vint alone
+#   (the ring less K_prop x (vprop - vcm), 10 ns windows) read +700, +330, +205, +145, -45 and -5 ppm in the
+#   windows from 50, 60, 70, 80, 90 and 100 ns, then within +-100 ppm (the end crossings' interpolation): the
+#   ring is timed from 72 ns, after the settling that the windows resolve.
+# T_REL_MIN: div5 released after it (the trim's pulse ends 1.2 ns after T_MEAS, the kick needs the 1 ns before
+#   the release); the first reference edge comes some 4 ns after the release.
 T_DZ = 60e-9
+T_MEAS, T_RING0 = 90e-9, 72e-9
 T_REL_MIN = T_MEAS + 4e-9
 PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # the model's largest time step on the timeline: its divider's bridge puts fb's edges on the analog time points,
@@ -90,9 +127,11 @@ PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # PFD's error, and a settled error 20 ps off the ring's phase); at 5 ps it is within +-3 ps
 MODEL_TMAX = 5e-12
 RUN_TIMEOUT = 4 * 3600     # a stop for a hung simulator, far past a piece's own time
-# the bench's simulator runs at once: signoff runs the three corners of a bench side by side, each with up to
-# this many ngspice runs of its own (the pieces)
-WORKERS = int(os.environ.get("LOOP_WORKERS", "0")) or max(1, min(len(PIECES), (os.cpu_count() or 1) // 3))
+# the bench's ngspice runs at once, one a piece (the pieces side by side, so that the bench's longest chain is its
+# pre-stage and its longest piece), at most one a core (nproc); LOOP_WORKERS overrides it. signoff starts the
+# bench's three corners side by side, so that on 8 cores the loop holds 9 ngspice runs at once while its pieces run
+WORKERS = int(os.environ.get("LOOP_WORKERS", "0")) or max(1, min(len(PIECES), os.cpu_count() or 1))
+
 
 class LoopError(RuntimeError):
     """A loop run that failed, or a preset or comparison that can't be made."""
@@ -191,24 +230,115 @@ def fast_start(values):
     return r[1] / r[0], r[2] / r[0], -1 / lam[k].real, sorted(float(x) for x in -1 / lam.real)
 
 
-def plan(p, band, pc, vint_cal, folder, log):
-    """The pieces' planned start states (dict): for each piece its e0t, fofft, dvt and its .ic point vint0, and
-    the loop's values at the calibration's vint.
+def lag_matrix(values, lag):
+    """A of x' = A x for the loop with its proportional path's lag: x = (the phase error at the PFD in s, fb late;
+    the ring's offset from vint alone in Hz; vprop - vcm in V; the ring's offset from vprop - vcm in Hz, which
+    follows K_prop (vprop - vcm) over `lag` s: v2i_prop and the ring's tail). With lag -> 0 it is
+    model/loop_design.py's state matrix with the fourth state K_prop (vprop - vcm)."""
+    if not lag > 0:
+        raise LoopError(f"the proportional path's lag {lag:.4g} s is not positive")
+    a = np.zeros((4, 4))
+    a[:3, :3] = loop_design._state_matrix(values)
+    a[0, 2] = 0.0
+    a[0, 3] = -1.0 / (loop_design.F_REF * loop_design.N)
+    a[3, 2], a[3, 3] = values["k_prop"] / lag, -1.0 / lag
+    return a
 
-    A: E0_PLAN on the fast mode's eigenvector (fast_start), vint0 the model ring's point for its offset. B: the
-    model's settled state, from a long run of the model (SETTLED_EDGES reference edges, no step) from A's start:
-    over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's overlap set
-    it), vprop - vcm (dv_s) and vint (vint_s, B's vint0), and the model ring's offset at vint_s. The
-    calibration's own state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still
-    settles (at slow its vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to
-    -96 ps before it turned: the model at slow, 2026-12-21)."""
+
+def kick_share(values, lag, lead):
+    """The share of K_prop (vprop - vcm) that the ring's offset from vprop - vcm has reached at the first
+    reference edge, `lead` s after the kick (a charge pulse that sets vprop - vcm, which then relaxes over rp cp
+    with no pump pulse until that edge): its first-order lag's response to a decaying exponential."""
+    taup = values["r"] * values["c_p"]
+    if abs(taup - lag) < 1e-15:
+        return lead / taup
+    return (1 - math.exp(-lead * (1 / lag - 1 / taup))) * taup / (taup - lag)
+
+
+def lag_start(values, e0, lag, lead):
+    """A start of e0 (s) whose two slowest modes get no share (the loop with its proportional path's lag,
+    lag_matrix): (x0, every mode's time constant in s, slowest last). x0 = (e0, the ring's offset from vint alone,
+    vprop - vcm, the ring's offset from vprop - vcm), the last kick_share(values, lag, lead) K_prop (vprop - vcm)
+    as the deck's kick leaves it. With no lag it is the fastest mode's eigenvector of the three-state loop
+    (fast_start)."""
+    lam, vec = np.linalg.eig(lag_matrix(values, lag))
+    if np.any(lam.real >= 0):
+        raise LoopError(f"the loop has a growing mode ({', '.join(f'{x:.4g}' for x in lam)} /s)")
+    left = np.linalg.inv(vec)
+    slow = np.argsort(np.abs(lam.real))[:2]
+    share = kick_share(values, lag, lead) * values["k_prop"]
+    m = np.array([[left[k, 1], left[k, 2] + left[k, 3] * share] for k in slow])
+    f0, v0 = np.linalg.solve(m, -np.array([left[k, 0] * e0 for k in slow]))
+    if abs(f0.imag) > 1e-6 * abs(f0) + 1e-9 or abs(v0.imag) > 1e-6 * abs(v0) + 1e-15:
+        raise LoopError("the start that leaves the slow modes no share is not real")
+    x0 = np.array([e0, f0.real, v0.real, share * v0.real])
+    return x0, sorted(-1 / lam.real)
+
+
+def deviations(values, x0, edges, lag=None):
+    """The linear model's phase error (s) at reference edges 0 .. edges-1 from the state x0, each a deviation
+    from the settled state: (the phase error at the PFD in s, the ring's offset from vint alone in Hz, vprop - vcm
+    in V) through model/loop_design.py's state matrix, or with lag (s) the four states of lag_matrix."""
+    a = loop_design._state_matrix(values) if lag is None else lag_matrix(values, lag)
+    lam, vec = np.linalg.eig(a)
+    c = np.linalg.solve(vec, np.asarray(x0, complex))
+    t = np.arange(edges) * T_REF
+    return (vec[0, :] * c * np.exp(np.outer(t, lam))).sum(axis=1).real
+
+
+PLAN_ERRORS = ("k_prop", "k_int", "i_int", "i_prop")
+
+
+def start_envelope(values, e0, pull, window, lag=PROP_LAG, lead=None, tol=PLAN_TOL, ring_hz=RING_MISS_HZ,
+                   lag_tol=PROP_LAG_TOL):
+    """How A's start holds when the plan is off: the start planned by lag_start at `values` and `lag` (lead: the
+    kick's lead on the first edge, KICK_LEAD unless given), run by a loop whose K_prop, K_int, I_int and I_prop
+    are each off by -tol, 0 or +tol and whose lag is off by -lag_tol, 0 or +lag_tol, from a start whose vprop -
+    vcm (the kick) is off by -tol, 0 or +tol and whose ring offset is off by -ring_hz, 0 or +ring_hz: every one of
+    the 3^7 cases. Returns {"worst_s": the largest |deviation| at the window's edges (pull .. pull + window - 1),
+    "drift_s": the largest change of the deviation across the window (its first edge to its last), "nominal_s":
+    the largest |deviation| there with no error, "cases": the number of cases}."""
+    lead = KICK_LEAD if lead is None else lead
+    x0, _ = lag_start(values, e0, lag, lead)
+    worst = drift = 0.0
+    cases = 0
+    for signs in itertools.product((-1, 0, 1), repeat=len(PLAN_ERRORS) + 3):
+        v = dict(values)
+        for name, sign in zip(PLAN_ERRORS, signs):
+            v[name] = values[name] * (1 + sign * tol)
+        lag_t = lag + signs[-1] * lag_tol
+        v0 = x0[2] * (1 + signs[-2] * tol)
+        x = [e0, x0[1] + signs[-3] * ring_hz, v0, kick_share(v, lag_t, lead) * v["k_prop"] * v0]
+        e = deviations(v, x, pull + window, lag_t)[pull:]
+        worst, drift = max(worst, float(np.max(np.abs(e)))), max(drift, abs(float(e[-1] - e[0])))
+        cases += 1
+    nominal = float(np.max(np.abs(deviations(values, x0, pull + window, lag)[pull:])))
+    return {"worst_s": worst, "drift_s": drift, "nominal_s": nominal, "cases": cases}
+
+
+def plan(p, band, pc, vint_cal, folder, log, static_err=None):
+    """The pieces' planned start states (dict): for each piece its e0t, fofft, dvt and its .ic point vint0, the
+    loop's values at the calibration's vint, and A's envelope (start_envelope).
+
+    The settled state: a long run of the model (SETTLED_EDGES reference edges, no step) from a start on the fast
+    mode; over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's
+    overlap set it), vprop - vcm (dv_s) and vint (vint_s), and the model ring's offset from vint alone at vint_s
+    (f_s). The settled error e_set is the transistors' static error when the pre-stage measured it
+    (static_err, s), else the model's e_s. B and C start at the settled state (e_set, f_s, dv_s), vint0 = vint_s.
+    A starts E0_PLAN from it where the loop's two slowest modes get no share (lag_start: the loop with its
+    proportional path's lag, the kick's share at the first edge as the deck leaves it): error e_set + E0_PLAN,
+    the ring's offset from vint alone f_s plus the start's, vprop - vcm dv_s plus the start's, vint0 the model
+    ring's point for that offset. The calibration's own
+    state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still settles (at slow its
+    vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to -96 ps before it
+    turned: the model at slow, 2026-12-21)."""
     check_known(p, band, pc)
     values = loop_values(p, band, pc, vint_cal)
-    r1, r2, tau_fast, taus = fast_start(values)
-    a = {"e0t": E0_PLAN, "fofft": r1 * E0_PLAN, "dvt": r2 * E0_PLAN}
-    a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
+    r1, r2, tau_fast, _ = fast_start(values)
+    lag = p.get("prop_lag", PROP_LAG)
+    x0, taus = lag_start(values, E0_PLAN, lag, KICK_LEAD)
     rises, err, data = model_run(Path(folder) / "settled", p, band, pc,
-                                 {"e0": a["e0t"], "f_off": a["fofft"], "dv": a["dvt"]}, log,
+                                 {"e0": E0_PLAN, "f_off": r1 * E0_PLAN, "dv": r2 * E0_PLAN}, log,
                                  edges=SETTLED_EDGES, step_at=SETTLED_EDGES, end_edge=SETTLED_EDGES - 1)
     t = data["time"]
     tail = (t >= rises[-SETTLED_TAIL]) & (t <= rises[-1])
@@ -216,10 +346,15 @@ def plan(p, band, pc, vint_cal, folder, log):
     dv_s = float(np.mean(data["vprop"][tail])) - p["vcm"]
     vint_s = float(np.mean(data["vint"][tail]))
     f_s = float(mparams.curve(band_curve(p, band), vint_s)) - loop_design.F_REF * loop_design.N
-    b = {"e0t": e_s, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
+    e_set = e_s if static_err is None else float(static_err)
+    settled = {"e0t": e_set, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
+    a = {"e0t": e_set + E0_PLAN, "fofft": f_s + x0[1], "dvt": dv_s + x0[2]}
+    a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
+    envelope = start_envelope(values, E0_PLAN, A_PULL, A_WINDOW, lag=lag)
     edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
-    return {"A": a, "B": b, "vcm0": p["vcm"], "e_s": e_s, "tau_fast": tau_fast, "taus": taus, "values": values,
-            "cint": p["cint"], "cp": p["cp"], "taup": p["rp"] * p["cp"], "model_a_edges": edge_20}
+    return {"A": a, "B": dict(settled), "C": dict(settled), "vcm0": p["vcm"], "e_s": e_s, "e_set": e_set,
+            "model_a_edges": edge_20, "lag": lag, "tau_fast": tau_fast, "taus": taus, "values": values,
+            "cint": p["cint"], "cp": p["cp"], "taup": p["rp"] * p["cp"], "envelope": envelope}
 
 
 # ---- the transistor runs -------------------------------------------------------------------------------------
@@ -349,13 +484,17 @@ def model_edges(t0, edges, step_at):
     return rises, rises + T_REF / 2
 
 
-def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge):
-    """The model from the transistor run's start state; returns (ref edges, the model's errors at them in s).
+def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge, pfd_shift=0.0):
+    """The model from the transistor run's start state; returns (ref edges, the model's errors at them in s, its
+    waveforms).
 
     start: {"e0": the start error (s), "f_off": the ring's offset from vint alone (Hz), "dv": vprop - vcm (V)}.
     The model's ring is preset to the same offset on its own curve and starts at phase PH0 (p0 low: the
     divider's bridge takes a high input at t = 0 as an edge, which would set dn at once); a first short run (no
-    reference) finds its fb's first rising edge, and the reference's first edge is placed e0 before it."""
+    reference) finds its fb's first rising edge, and the reference's first edge is placed e0 before it.
+    pfd_shift (s): the model's PFD takes every reference edge this much later than the timeline's, while the
+    errors are read against the timeline's edges: a model that settles to its own error e_s then reads e_s +
+    pfd_shift (sim/loop_bench.py's model_comparison puts it on the error that B's first edge read)."""
     folder = Path(folder)
     check_known(p, band, pc)
     vlog = p["vlog"]
@@ -374,16 +513,16 @@ def model_run(folder, p, band, pc, start, log, edges, step_at, end_edge):
     # the reference's first edge comes e0 before fb's first edge (an fb edge with no reference before it would
     # set dn until the next reference edge: another start)
     t0 = float(t_fb[0]) - start["e0"]
-    if t0 < 20e-12:
+    if t0 + min(pfd_shift, 0.0) < 20e-12:
         raise LoopError(f"the model's first fb edge at {t_fb[0] * 1e12:.4g} ps leaves no room for a start "
                         f"error of {start['e0'] * 1e12:.4g} ps")
     rises, falls = model_edges(t0, edges, step_at)
-    t_end = math.ceil((t0 + end_edge * T_REF + DSTEP + 1e-9) * 1e9) * 1e-9   # a whole number of print steps
+    t_end = math.ceil((t0 + pfd_shift + end_edge * T_REF + DSTEP + 1e-9) * 1e9) * 1e-9  # whole print steps
     image = compile_logic(folder / "run", ctrl_reset(band, pc))
     text = loopmodel.deck(folder / "run", p, model_lines(image, vlog), t_end, t_print=20e-12, t_max=MODEL_TMAX,
                           ics=ics, ph0=PH0,
                           title="loop bench: the model on the transistor run's timeline")
-    data, sec, _ = loopmodel.run(folder / "run", text, t_end, rises, falls)
+    data, sec, _ = loopmodel.run(folder / "run", text, t_end, rises + pfd_shift, falls + pfd_shift)
     log(f"model on the timeline: {sec:.0f} s wall")
     phi = np.interp(rises, data["time"], data["pherr"]) + loop_design.F_REF * loop_design.N * rises
     k = np.arange(edges)
