@@ -4,20 +4,23 @@ timeline side by side, and the loop model on the step piece's timeline; prints t
 Run by signoff (`signoff sim signoff/opphase.toml loop --corner typ`, `make loop CORNER=typ`) from the project's
 root, with the corner's header and cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR.
 
-1. The pre-stage (prestage): the blocks' measurements that plan the pieces, and the model's calibration with the
-   logic at the corner: a dict with the model's parameters ("p", the keys that model/loopmodel.py's deck and
-   sim/loop_run.py's plan and model_run read), the band and pc that the logic chose ("band", "pc"), vint of
-   2.0 GHz in that band ("vint_cal", V), refbuf's rising delay ("dref", s), figures to print ("figures") and
-   the simulator's CPU seconds ("cpu_s"); "static_err_s", the transistors' static phase error (their PFD and
-   pumps driven as the top drives them), when it measures it.
+1. The pre-stage (sim/loop_prestage.py, measure): the short block runs that plan the pieces at the corner (the ring
+   loaded as in the top at the taps about 2.0 GHz, the pfd and both pumps driven as the top drives them, the loop
+   filter, the divider chain): a one-band, one-pc parameter set for the model ("p"), the band and pc that the
+   logic's own rules take on the transistor ring ("band", "pc"), vint of 2.0 GHz ("vint_cal", V), refbuf's rising
+   delay ("dref", s), the transistors' static error and the state they settle to ("static_err_s", "settled_err_s",
+   "settled_dv_v"), figures to print ("figures") and the simulator's CPU seconds ("cpu_s"); prestage_inputs takes
+   and checks what the bench uses of it.
 2. The plan (sim/loop_run.py, plan): each piece's start state from the loop's linear model and the model at the
    corner, and A's envelope under the plan's errors (start_envelope).
 3. The pieces (sim/loop_run.py, PIECES), each one ngspice run of benches/loop.sp from the supply ramp, side by
    side on loop_run.WORKERS cores: A, the start error pulled in and a ten-edge lock window; B, the settled loop,
    its edges before the 50 ps step, the step and its 20 edges; C, the settled loop with the outputs on, its
    locked edges and the reference stopped for 8 cycles. Each is measured by benches/loop_post.py.
-4. The model on B's timeline from B's own start (the error at its first edge, the ring's offset from vint alone
-   over its edges before the step, vprop - vcm at its first edge), and the agreement over the step's 20 edges.
+4. The model on B's timeline, started settled at the error of B's first edge (model_comparison), and the
+   agreement over the step's 20 edges.
+At its end it prints sim_cpu_s, the CPU seconds of every simulator run it made (sim/blocks.py, children_cpu_s), and
+each part's CPU and wall minutes (cpu_*_min, time_*_min: the pre-stage, each piece, the whole command).
 Figures (loop_figures): start_err_ps (A's first edge), lock_err_ps (the larger of A's ten-edge lock window after
 its pull-in and B's edges before its step), drift_ps (the larger change of the error across those two windows),
 lor_periods (C), min_pulse_pct (the narrowest over the three pieces), power_mw and spur_dbc (C's locked edges),
@@ -28,7 +31,6 @@ Exits non-zero when a simulation fails or a figure can't be taken (printing what
 import argparse
 import concurrent.futures
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -37,18 +39,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import chain, figures, lockmeas, loop_design, loopmodel, params as mparams, waves  # noqa: E402
-from sim import blocks, loop_run, model_bench  # noqa: E402
+from model import figures, lockmeas, loop_design, loopmodel, params as mparams, waves  # noqa: E402
+from sim import blocks, loop_prestage, loop_run, model_bench  # noqa: E402
 
 ROOT = blocks.ROOT
-# the calibration's cold start (the model with the logic): the reference runs to here, the model bench's own stop
-# (its lock time at slow is 12.4 us, the whole run of e46b08e, and the state is read over the 2 us after lock)
-CAL_STOP = model_bench.T_STOP
-CAL_READ = 2.2e-6
-# the pre-stage's block benches on two cores: the ring bench (about 19 CPU minutes at typical) on one, the others
-# in turn (about 16 together) on the other
-LOOP_BLOCK_WORKERS = int(os.environ.get("LOOP_BLOCK_WORKERS", "2"))
-REFBUF = [("refbuf", "benches/refbuf.sp", ["delay_rise_ps"])]
+# what the bench takes from the pre-stage's dict (sim/loop_prestage.py, measure), and from its parameter set
+PRESTAGE_KEYS = ("p", "band", "pc", "vint_cal", "dref", "static_err_s", "settled_err_s", "settled_dv_v", "figures",
+                 "cpu_s")
+PARAM_KEYS = ("dly_d5", "vcm", "rp", "cp", "cint", "rprop", "vlog")
 
 
 def loop_post_module():
@@ -56,47 +54,34 @@ def loop_post_module():
     return blocks.script("benches/loop_post.py")
 
 
-def calibrate(folder, p, log):
-    """The model's cold start with the logic, to its lock and CAL_READ beyond: (lock time, band, pc, tap pair,
-    locked state, CPU s)."""
-    data, progress, _ = model_bench.cold_start(folder, p, log, t_stop=CAL_STOP, hold_s=0.0)
-    vlog = p["vlog"]
-    t_lock = figures.lock_time(data, model_bench.RST_RELEASE, vlog) + model_bench.RST_RELEASE
-    if t_lock > CAL_STOP - CAL_READ:
-        raise figures.FigureError(f"the calibration locked at {t_lock * 1e6:.3g} us, too late to read its state "
-                                  f"before {CAL_STOP * 1e6:.4g} us")
-    band = model_bench.code(data, ["b0", "b1", "b2"], t_lock, vlog)
-    pc = model_bench.code(data, ["pc0", "pc1", "pc2", "pc3"], t_lock, vlog)
-    _, pair, _ = figures.trim_taps(figures.tap_readings(data, vlog), band)
-    state = figures.locked_state(data, t_lock + 0.1e-6, CAL_STOP - 0.1e-6, model_bench.FIRST_EDGE)
-    cpu = progress[-1][1] if progress else 0.0
-    return t_lock, band, pc, pair, state, cpu
+def prestage_inputs(pre):
+    """What the bench takes from the pre-stage's dict (sim/loop_prestage.py, measure), checked: {"p", "band", "pc",
+    "vint_cal" (V), "dref" (s), "static_err_s", "settled_err_s" (s, fb late positive), "settled_dv_v" (V), "figures",
+    "cpu_s"}. Raises LoopError when a key, or a parameter the pieces' preset reads (PARAM_KEYS), is missing, or a
+    value is not a finite number (band and pc whole)."""
+    missing = [k for k in PRESTAGE_KEYS if k not in pre]
+    if missing:
+        raise loop_run.LoopError(f"the pre-stage gave no {' '.join(missing)}")
+    p = pre["p"]
+    missing = [k for k in PARAM_KEYS if k not in p]
+    if missing:
+        raise loop_run.LoopError(f"the pre-stage's parameter set has no {' '.join(missing)}")
+    out = {"p": dict(p), "figures": dict(pre["figures"])}
 
-
-def prestage(folder, header, cells, vlog, log, params=None):
-    """The pre-stage (the module docstring's item 1): the block benches (sim/model_bench.py's BLOCK_PLAN and
-    refbuf) and the model's calibration. params: a parameter dict in place of the block benches (a development
-    run's; refbuf is simulated all the same). Raises on a failed run."""
-    folder = Path(folder)
-    cpu = 0.0
-    if params is not None:
-        p = dict(params)
-        figs = {}
-        bfigs, _, _ = blocks.run_bench(ROOT / REFBUF[0][1], folder / "blocks" / "refbuf", header, cells,
-                                       REFBUF[0][2])
-        figs["refbuf"] = bfigs
-    else:
-        p, figs = model_bench.measure_blocks(folder, header, cells, vlog, log, extra=REFBUF,
-                                             workers=LOOP_BLOCK_WORKERS)
-    for run in sorted((folder / "blocks").iterdir()):
-        cpu += blocks.cpu_seconds(run)
-    dref = mparams.need(figs["refbuf"], "delay_rise_ps", "refbuf") * 1e-12
-    t_lock, band, pc, pair, state, cal_cpu = calibrate(folder / "calibration", p, log)
-    cpu += cal_cpu
-    shown = {"cal_lock_us": (t_lock - model_bench.RST_RELEASE) * 1e6, "cal_band": band, "cal_pc": pc,
-             "cal_tap_lo": pair[0], "cal_vint_v": state["vint"], "cal_dvprop_mv": (state["vprop"] - p["vcm"]) * 1e3,
-             "refbuf_delay_rise_ps": dref * 1e12}
-    return {"p": p, "band": band, "pc": pc, "vint_cal": state["vint"], "dref": dref, "figures": shown, "cpu_s": cpu}
+    def number(key):
+        value = pre[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not np.isfinite(value):
+            raise loop_run.LoopError(f"the pre-stage's {key} is {value!r}, not a finite number")
+        return value
+    for key in ("band", "pc"):
+        value = number(key)
+        if int(value) != value:
+            raise loop_run.LoopError(f"the pre-stage's {key} {value!r} is not a whole number")
+        out[key] = int(value)
+    for key in ("vint_cal", "dref", "static_err_s", "settled_err_s", "settled_dv_v", "cpu_s"):
+        out[key] = float(number(key))
+    return out
 
 
 def loop_figures(a, b, c):
@@ -144,11 +129,12 @@ def vint_offset(t_pair, errors, data, k_prop, edges):
 
 def model_comparison(folder, p, band, pc, plan, err_b, log):
     """The model on piece B's timeline from B's own start, and the agreement: (the model's errors at B's edges,
-    agree_pct). The model starts settled at the error that B's first edge read: its settled vprop - vcm and
-    ring offset (the plan's), its PFD taking every reference edge later by that error less its own settled error
-    (model_run's pfd_shift), so that it too sits where B sits and the two differ by what their loops do."""
+    agree_pct). The model starts settled at the error that B's first edge read: its own settled vprop - vcm and
+    ring offset (the plan's model run, dv_s and f_s), its PFD taking every reference edge later by that error less
+    its own settled error (model_run's pfd_shift), so that it too sits where B sits and the two differ by what
+    their loops do."""
     line = loop_run.PIECES["B"]
-    start = {"e0": float(err_b[0]), "f_off": plan["B"]["fofft"], "dv": plan["B"]["dvt"]}
+    start = {"e0": float(err_b[0]), "f_off": plan["f_s"], "dv": plan["dv_s"]}
     _, m_err, _ = loop_run.model_run(folder, p, band, pc, start, log, line["edges"], line["step_at"],
                                      line["end_edge"], pfd_shift=float(err_b[0]) - plan["e_s"])
     agree = lockmeas.step_agreement(m_err, err_b, line["step_at"] - 1, loop_run.STEP_EDGES, loop_run.DSTEP)
@@ -177,15 +163,15 @@ def envelope_table(p, band, pc, vint, pulls=range(10, 23, 2)):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--params", help="a parameter file (.param m_* lines) in place of the pre-stage's block "
-                                     "benches: development runs only")
+    ap.add_argument("--params", help="with --envelope: a parameter file (.param m_* lines, as the bench writes its "
+                                     "pre-stage's into its run folder, params.inc)")
     ap.add_argument("--envelope", nargs=3, metavar=("BAND", "PC", "VINT"),
                     help="print A's envelope at each pull-in length from --params at BAND, PC and VINT (V), and "
                          "run nothing")
     args = ap.parse_args(argv)
-    if args.envelope:
-        if not args.params:
-            ap.error("--envelope needs --params")
+    if args.envelope or args.params:
+        if not (args.params and args.envelope):
+            ap.error("--envelope and --params go together")
         p = mparams.read_spice(Path(args.params).read_text())
         print("\n".join(envelope_table(p, int(args.envelope[0]), int(args.envelope[1]), float(args.envelope[2]))))
         return 0
@@ -201,26 +187,26 @@ def main(argv=None):
     try:
         vlog = model_bench.signoff_vdd()
         _, header, cells = blocks.environment()
-        params = mparams.read_spice(Path(args.params).read_text()) if args.params else None
-        pre = prestage(folder / "pre", header, cells, vlog, log, params=params)
+        pre = prestage_inputs(loop_prestage.measure(folder / "pre", header, cells, vlog, log))
         p, band, pc = pre["p"], pre["band"], pre["pc"]
         (folder / "params.inc").write_text(mparams.spice(p))
         for name, value in pre["figures"].items():
             print(f"{name} = {value:.6g}")
-        if "static_err_s" in pre:
-            print(f"static_err_ps = {pre['static_err_s'] * 1e12:.4g}")
-    except (blocks.BlockError, mparams.ParamError, chain.ChainError, waves.WaveError, loopmodel.ModelError,
-            figures.FigureError, OSError) as error:
+    except (loop_prestage.PrestageError, loop_run.LoopError, blocks.BlockError, mparams.ParamError,
+            OSError) as error:
         print(f"loop: the pre-stage: {error}", file=sys.stderr)
         return 1
     times["prestage"] = (time.monotonic() - t0, pre["cpu_s"])
     post = loop_post_module()
     try:
         t1 = time.monotonic()
-        plan = loop_run.plan(p, band, pc, pre["vint_cal"], folder / "plan", log, static_err=pre.get("static_err_s"))
+        plan = loop_run.plan(p, band, pc, pre["vint_cal"], folder / "plan", log, static_err=pre["settled_err_s"],
+                             static_dv=pre["settled_dv_v"])
         env = plan["envelope"]
         print(f"settled_err_ps = {plan['e_s'] * 1e12:.4g}")
+        print(f"settled_dvprop_mv = {plan['dv_s'] * 1e3:.4g}")
         print(f"plan_settled_err_ps = {plan['e_set'] * 1e12:.4g}")
+        print(f"plan_settled_dvprop_mv = {plan['dv_set'] * 1e3:.4g}")
         if plan["model_a_edges"] is not None:
             print(f"model_pull_in_edges = {plan['model_a_edges']}")
         print(f"modes_ns = {' '.join(f'{x * 1e9:.4g}' for x in plan['taus'])}")
@@ -312,10 +298,12 @@ def main(argv=None):
             print(f"time_{name}_min = {wall / 60:.3g}")
             if cpu is not None:
                 print(f"cpu_{name}_min = {cpu / 60:.3g}")
-        child = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_all_min = {(child.ru_utime + child.ru_stime) / 60:.3g}")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    # the simulator's CPU time of the whole bench (every child: the pre-stage's runs, the pieces, the model's runs,
+    # Icarus), for the README's table of the benches' time
+    print(f"sim_cpu_s = {blocks.children_cpu_s():.1f}")
+    sys.exit(code)

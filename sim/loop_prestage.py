@@ -18,8 +18,9 @@ read, or where the logic's calibration fails on every path.
 Returns {"p": the model's parameter dict (every key that model/loopmodel.py's deck and sim/loop_run.py's plan and
 model_run read; one band, one pc, no taps and no hold leakage known: model/params.py's one_band_ring,
 one_point_pumps and leak_only_ladder, which make the model refuse the rest), "band", "pc", "vint_cal" (V), "dref"
-(s), "static_err_s" (fb late positive), "figures" ({name: value} to print), "cpu_s" (the simulator runs' CPU
-seconds, sim/blocks.py's cpu_seconds), "ring", "pump" (every figure of the two tables)}. Raises PrestageError (a
+(s), "static_err_s" (fb late positive), "settled_err_s" and "settled_dv_v" (the state the transistor loop settles
+to: settled_state), "figures" ({name: value} to print), "cpu_s" (the simulator runs' CPU seconds, sim/blocks.py's
+cpu_seconds), "ring", "pump" (every figure of the two tables)}. Raises PrestageError (a
 run that failed, a table that is missing, short or garbled, a choice that is not the logic's).
 
 The figures from the tables (ring_figures, pump_figures; the decks measure crossings and charges, the arithmetic is
@@ -38,6 +39,9 @@ here):
          mean over the cycles from 2. The ladder's leakage into vint: the intercept of the line of its meter's mean
          current against cp_int's charge over the cycles from 2 (its slope is the share of cp_int's charge that the
          force switch's capacitance takes: a displacement current, not a leak). vcm: its mean over the static cycles.
+  settled (settled_state)  the error where cp_int's charge and the ladder's leakage a cycle sum to zero (vint holds),
+         and vprop - vcm there: rp times cp_prop's charge a cycle at that error (the least-squares line through the
+         static cycles) over the reference period.
 """
 
 import concurrent.futures
@@ -70,6 +74,7 @@ STATIC_CYCLES = (3, 4, 5)      # e = 0, +50, -50 ps
 ZERO_CYCLE = 3
 CURRENT_CYCLES = {"up": (6, 7), "dn": (8, 9)}    # e = +1, +2 ns; -1, -2 ns
 FIRST_SETTLED = 2              # the cycles from here on follow the deck's correction of the reference's place
+T_REF = 10e-9                  # the reference's period (s)
 MIN_ODDS = 0.25                # the deck's band is refused when the logic chooses it less probably than this
 # the samplers' clock-to-q, the model's design value (sim/model_bench.py, MPD_Q, with its reasons)
 MPD_Q = 0.7e-9
@@ -230,7 +235,9 @@ def pump_figures(path):
     static = _bracket_zero([(e[k], q_int[k]) for k in STATIC_CYCLES])
     s_e = np.array([e[k] for k in STATIC_CYCLES])
     slope = float(np.polyfit(s_e, [q_int[k] for k in STATIC_CYCLES], 1)[0])
-    out = {"static_err_s": float(static), "static_slope_a": slope, "e_s": e, "q_int_c": q_int}
+    prop_slope, prop_zero = np.polyfit(s_e, [q_prop[k] for k in STATIC_CYCLES], 1)
+    out = {"static_err_s": float(static), "static_slope_a": slope, "e_s": e, "q_int_c": q_int, "q_prop_c": q_prop,
+           "prop_slope_a": float(prop_slope), "prop_at_zero_c": float(prop_zero)}
 
     def current(q, side):
         a, b = CURRENT_CYCLES[side]
@@ -255,6 +262,24 @@ def pump_figures(path):
     out["vcm_v"] = float(np.mean([col["vcm_v"][k] for k in STATIC_CYCLES]))
     out["vint_v"] = float(np.mean([col["vint_v"][k] for k in STATIC_CYCLES]))
     return out
+
+
+def settled_state(pump, rp, t_ref=T_REF):
+    """The state the transistor loop settles to, from pump_figures' dict and the loop filter's rp (Ohm): (the phase
+    error at the pfd's pins in s, fb late positive; vprop - vcm in V).
+
+    Settled, vint holds: cp_int's charge a cycle and the ladder's leakage into vint over it sum to zero, so the error
+    lies off the static error (cp_int's zero) by -ioff T_REF over cp_int's charge slope. vprop - vcm is then rp times
+    cp_prop's mean current, its charge a cycle (the least-squares line through the static cycles, at that error) over
+    T_REF: the current that cp_prop's mismatch and switching leave at the settled error, through rp into vcm."""
+    slope = pump["static_slope_a"]
+    if not slope > 0:
+        raise PrestageError(f"cp_int's charge slope at the static error is {slope:.4g} A, not positive")
+    if not rp > 0:
+        raise PrestageError(f"the loop filter's rp {rp:.4g} Ohm is not positive")
+    err = pump["static_err_s"] - pump["ioff_a"] * t_ref / slope
+    q_prop = pump["prop_at_zero_c"] + pump["prop_slope_a"] * err
+    return float(err), float(rp * q_prop / t_ref)
 
 
 # ---- the runs ------------------------------------------------------------------------------------------------
@@ -305,6 +330,7 @@ def measure(folder, header, cells, vlog, log):
         mparams.spice(p)
     except (mparams.ParamError, chain.ChainError, waves.WaveError) as error:
         raise PrestageError(f"the model's parameters: {error}") from None
+    settled_err, settled_dv = settled_state(pump, p["rp"])
     figures = {"pre_band": band, "pre_band_odds": ring["band_odds"], "pre_band_margin_counts": ring["count_margin"],
                "pre_tap_lo": ring["k_lo"], "pre_f_lo_ghz": ring["points"][ring["k_lo"]] / 1e9,
                "pre_f_hi_ghz": ring["points"][ring["k_lo"] + 1] / 1e9, "pre_gain_tenths": ring["gain_exact"],
@@ -313,6 +339,8 @@ def measure(folder, header, cells, vlog, log):
                "pre_vint_cal_v": ring["vint_cal"], "pre_kint_mhz_v": ring["k_int"] / 1e6,
                "pre_kprop_mhz_v": ring["k_prop"] / 1e6, "pre_rprop": p["rprop"],
                "pre_static_err_ps": pump["static_err_s"] * 1e12, "pre_static_slope_ua": pump["static_slope_a"] * 1e6,
+               "pre_settled_err_ps": settled_err * 1e12, "pre_settled_dvprop_mv": settled_dv * 1e3,
+               "pre_prop_slope_ua": pump["prop_slope_a"] * 1e6,
                "pre_iint_up_ua": pump["i_int"][0] * 1e6, "pre_iint_dn_ua": pump["i_int"][1] * 1e6,
                "pre_iprop_up_ua": pump["i_prop"][0] * 1e6, "pre_iprop_dn_ua": pump["i_prop"][1] * 1e6,
                "pre_pfd_overlap_ps": pump["overlap_s"] * 1e12, "pre_ref_up_ps": pump["ref_up_s"] * 1e12,
@@ -323,15 +351,17 @@ def measure(folder, header, cells, vlog, log):
     figures.update({"pre_cpu_ring_s": cpu_ring, "pre_cpu_pump_s": cpu_pump, "pre_cpu_lf_divchain_s": cpu_lf + cpu_dc,
                     "pre_cpu_s": cpu, "pre_wall_s": time.monotonic() - start})
     return {"p": p, "band": band, "pc": pc, "vint_cal": ring["vint_cal"], "dref": pump["dref_s"],
-            "static_err_s": pump["static_err_s"], "figures": figures, "cpu_s": cpu, "ring": ring, "pump": pump}
+            "static_err_s": pump["static_err_s"], "settled_err_s": settled_err, "settled_dv_v": settled_dv,
+            "figures": figures, "cpu_s": cpu, "ring": ring, "pump": pump}
 
 
 # ---- a command of its own, for development runs --------------------------------------------------------------
 
 def main(argv=None):
     """Run the pre-stage alone at signoff's corner (a development bench: `signoff sim ... loop_pre`), print its
-    figures and the model's parameters; with --plan also the pieces' plan on them (sim/loop_run.py's plan: the
-    model's settled error against the transistors' static error). Exits 1 when a run or a figure fails."""
+    figures and the model's parameters; with --plan also the pieces' plan on them (sim/loop_run.py's plan on the
+    transistors' settled state: the model's settled error against the transistors' static error and settled error,
+    and the model's settled vprop - vcm). Exits 1 when a run or a figure fails."""
     import argparse
     from sim import loop_run
     from model import loopmodel, figures as mfigures
@@ -354,9 +384,12 @@ def main(argv=None):
     if args.plan:
         try:
             start = time.monotonic()
-            pre = loop_run.plan(out["p"], out["band"], out["pc"], out["vint_cal"], folder / "plan", log)
+            pre = loop_run.plan(out["p"], out["band"], out["pc"], out["vint_cal"], folder / "plan", log,
+                                static_err=out["settled_err_s"], static_dv=out["settled_dv_v"])
             print(f"plan_settled_err_ps = {pre['e_s'] * 1e12:.4g}")
             print(f"plan_settled_less_static_ps = {(pre['e_s'] - out['static_err_s']) * 1e12:.4g}")
+            print(f"plan_settled_less_transistors_ps = {(pre['e_s'] - out['settled_err_s']) * 1e12:.4g}")
+            print(f"plan_settled_dvprop_mv = {pre['dv_s'] * 1e3:.4g}")
             print(f"plan_modes_ns = {' '.join(f'{x * 1e9:.4g}' for x in pre['taus'])}")
             print(f"plan_wall_s = {time.monotonic() - start:.4g}")
         except (loop_run.LoopError, loopmodel.ModelError, mfigures.FigureError, waves.WaveError) as error:

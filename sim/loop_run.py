@@ -2,26 +2,24 @@
 side by side, and the loop model on the step piece's timeline from the same start state; the start state that
 they are planned to and the comparison of the two.
 
-The preset is a state of the loop, from the model's calibration at the corner (its cold start with the logic):
-  band, pc   the logic's choice (the band search and the bandwidth trim), into the logic's control register
-             as its reset value (CTRL_RESET, preset bit and outputs-on bit set: sim/loop_wrap.sv), so that the
-             logic leaves reset with the loop closed and the ten outputs enabled;
+The preset is a state of the loop, from the bench's pre-stage at the corner (sim/loop_prestage.py):
+  band, pc   the logic's choice by its own rules on the transistor ring (the band search and the bandwidth trim),
+             into the logic's control register as its reset value (CTRL_RESET, preset bit and outputs-on bit set:
+             sim/loop_wrap.sv), so that the logic leaves reset with the loop closed and the ten outputs enabled;
   the start  each piece's planned state at its first reference edge: (e0t, fofft, dvt), the phase error at the
              PFD (fb late), the ring's offset from 2.0 GHz that vint alone gives, and vprop - vcm. The deck
              sets it at tmeas: it times the ring there and trims vint to fofft (a charge of C_int x (fofft -
              the offset) / K_int), kicks vprop so that vprop - vcm is dvt at the first edge (it relaxes over rp x
              cp, taup), and places the reference's first edge e0t before fb's. vint0 and vprop0 (the .ic values)
-             are the model ring's points for the plan, so the trim is small (the top's ring runs off the
-             model's curve by tens to some thousand ppm: loop-ring-offset in signoff/pending).
+             are the model ring's points for the plan, so the trim is small.
 The linear model (model/loop_design.py's state matrix, at the corner's values: K_int the model ring's slope at
-the calibration's vint, K_prop = rprop K_int, I_int and I_prop the pump bench's mean up and dn currents at that
-vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) has three real modes (23, 127 and 602 ns at
-typical, the logic bench's typical parameter file). Piece A's start lies E0_PLAN from the settled state on the
-fastest mode's eigenvector: with the plan's values the other two get no share and the error falls as that mode
-does; with the plan a few per cent off they get some (start_envelope), and A_PULL edges of pull-in are what the
-window needs then. Pieces B and C start at the settled state: the error the transistors' PFD and pumps settle
-to when the pre-stage measured it, else the model's, with vprop - vcm and vint from a long run of the model and
-the model ring's offset at that vint (plan).
+the pre-stage's vint of 2.0 GHz, K_prop = rprop K_int, I_int and I_prop the pumps' mean up and dn currents at that
+vint and pc, C_int, rp and cp the loop filter's from sim/lf.sp) with the proportional path's lag as a fourth state
+(lag_matrix). Piece A's start lies E0_PLAN from the settled state where the loop's two slowest modes get no share,
+so that the error falls with the two fast ones; with the plan a few per cent off they get some (start_envelope),
+and A_PULL edges of pull-in are what the window needs then. Pieces B and C start at the settled state: the error
+and vprop - vcm at which the transistors' PFD and pumps, driven as the top drives them, hold vint (the pre-stage's
+settled state), and the ring's offset from vint alone that puts the ring on 2.0 GHz there (plan).
 Each piece is one run of benches/loop.sp from the supply ramp (PIECES, reference edges at the PFD T_REF apart,
 edge 0 each piece's start), the three side by side:
   A  the start error pulled in: A_PULL edges, then A_WINDOW edges (lock_err_ps's part: the row's ten cycles);
@@ -109,17 +107,25 @@ DSRC = 105e-12
 # T_DZ: vprop - vcm set to 0 (after the pumps' start, before the ring is timed): piece B at slow, whose ring was
 #   timed with 4.8 mV of vprop - vcm still relaxing (its K_prop share 545 ppm, taken out by the model's K_prop),
 #   drifted 7.3 ps over its ten edges before the step (development run, 2026-12-21, schematic).
-# T_RING0 .. T_MEAS: the ring timed (its offset from vint alone) and vint trimmed at T_MEAS. From the ramp (the
-#   deck's circuit to 160 ns with the divider held, typical, 2026-12-21, schematic) vbcs is within 0.1% of its
-#   value from 30 ns and vint holds within 0.1 mV; vprop - vcm, which the pumps' start leaves at 10 mV near 50
-#   ns, relaxes over rp x cp (2.3, 1.3 and 0.8 mV at 80, 90 and 100 ns), and the ring's offset from vint alone
-#   (the ring less K_prop x (vprop - vcm), 10 ns windows) read +700, +330, +205, +145, -45 and -5 ppm in the
-#   windows from 50, 60, 70, 80, 90 and 100 ns, then within +-100 ppm (the end crossings' interpolation): the
-#   ring is timed from 72 ns, after the settling that the windows resolve.
+# T_RING0 .. T_MEAS: the ring timed (its offset from vint alone) and vint trimmed at T_MEAS. The deck's circuit
+#   from the ramp with the divider held and the reference off, vprop - vcm zeroed at T_DZ, to 230 ns (a copy of
+#   benches/loop.sp's circuit and start, not in the project, at each corner's pre-stage band, pc and vint:
+#   2026-12-22, schematic): the ring's offset from vint alone (the least-squares period of p0 - p5's crossings,
+#   less K_prop x the mean of vprop - vcm), against its mean over 140 to 230 ns, read +169 / +153 / +122 ppm over
+#   72 to 90 ns (typical / slow / fast: the former window, which left piece B's ring 69 to 205 ppm under its trim
+#   in the development runs of 2026-12-21), +30 / +71 / +21 over 80 to 110, +24 / +30 / +2 over 100 to 130 and
+#   -5 / -2 / +7 over 110 to 140. What settles there is vcm (the bias block's 2 kOhm and 10 pF, from the 27 mV
+#   that the pumps' start leaves on it at 40 ns at typical): at slow 7.5, 2.3 and 1.4 mV above its settled value
+#   at 80, 100 and 110 ns, and the ring's offset from vint alone follows it at some 20 to 40 ppm a mV. On top, vcm
+#   carries a ringing of cp_prop's replica loop (its node r swings 0.36 V peak to peak at 35 MHz, its vbn 12 mV,
+#   and the sinks' current with it into vcm: about 1.2 mV of vcm at 40 / 32 / 50 MHz, decaying over some hundreds
+#   of ns), which moves the ring by up to +-60 ppm from one 10 ns window to the next (docs/failures/
+#   cp_prop-replica-ringing.md): a 30 ns window holds about one period of it and averages it to some 10 ppm. The
+#   ring is timed over 100 to 130 ns.
 # T_REL_MIN: div5 released after it (the trim's pulse ends 1.2 ns after T_MEAS, the kick needs the 1 ns before
 #   the release); the first reference edge comes some 4 ns after the release.
 T_DZ = 60e-9
-T_MEAS, T_RING0 = 90e-9, 72e-9
+T_MEAS, T_RING0 = 130e-9, 100e-9
 T_REL_MIN = T_MEAS + 4e-9
 PH0 = 0.75                 # the model ring's phase at t = 0 (cycles): p0 low
 # the model's largest time step on the timeline: its divider's bridge puts fb's edges on the analog time points,
@@ -316,22 +322,26 @@ def start_envelope(values, e0, pull, window, lag=PROP_LAG, lead=None, tol=PLAN_T
     return {"worst_s": worst, "drift_s": drift, "nominal_s": nominal, "cases": cases}
 
 
-def plan(p, band, pc, vint_cal, folder, log, static_err=None):
+def plan(p, band, pc, vint_cal, folder, log, static_err=None, static_dv=None):
     """The pieces' planned start states (dict): for each piece its e0t, fofft, dvt and its .ic point vint0, the
-    loop's values at the calibration's vint, and A's envelope (start_envelope).
+    loop's values at the pre-stage's vint of 2.0 GHz (vint_cal), and A's envelope (start_envelope).
 
-    The settled state: a long run of the model (SETTLED_EDGES reference edges, no step) from a start on the fast
-    mode; over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's
+    The model's settled state: a long run of the model (SETTLED_EDGES reference edges, no step) from a start on the
+    fast mode; over its last SETTLED_TAIL edges the error it settles to, e_s (the pumps' mismatch and the PFD's
     overlap set it), vprop - vcm (dv_s) and vint (vint_s), and the model ring's offset from vint alone at vint_s
-    (f_s). The settled error e_set is the transistors' static error when the pre-stage measured it
-    (static_err, s), else the model's e_s. B and C start at the settled state (e_set, f_s, dv_s), vint0 = vint_s.
-    A starts E0_PLAN from it where the loop's two slowest modes get no share (lag_start: the loop with its
-    proportional path's lag, the kick's share at the first edge as the deck leaves it): error e_set + E0_PLAN,
-    the ring's offset from vint alone f_s plus the start's, vprop - vcm dv_s plus the start's, vint0 the model
-    ring's point for that offset. The calibration's own
-    state is no start: its cold start locks while its slowest mode (0.7 to 1.3 us) still settles (at slow its
-    vprop - vcm read -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to -96 ps before it
-    turned: the model at slow, 2026-12-21)."""
+    (f_s). The pieces' settled state is the transistors' when the pre-stage measured it: the error e_set =
+    static_err (s) and vprop - vcm dv_set = static_dv (V) at which their pfd and pumps, driven as the top drives
+    them, hold vint (sim/loop_prestage.py, settled_state), and the ring's offset from vint alone f_set = -K_prop
+    dv_set, with which the ring runs at 2.0 GHz; else the model's (e_s, f_s, dv_s). B and C start at (e_set, f_set,
+    dv_set), vint0 the model ring's point for f_set. A starts E0_PLAN from it where the loop's two slowest modes
+    get no share (lag_start: the loop with its proportional path's lag, the kick's share at the first edge as the
+    deck leaves it): error e_set + E0_PLAN, the ring's offset from vint alone f_set plus the start's, vprop - vcm
+    dv_set plus the start's, vint0 the model ring's point for that offset. The calibration's own state is no
+    start: its cold start locks while its slowest mode (0.7 to 1.3 us) still settles (at slow its vprop - vcm read
+    -9.4 mV where the settled loop holds +0.05 mV, and a run from it went to -96 ps before it turned: the model at
+    slow, 2026-12-21)."""
+    if (static_err is None) != (static_dv is None):
+        raise LoopError("the transistors' settled state needs both its error and its vprop - vcm")
     check_known(p, band, pc)
     values = loop_values(p, band, pc, vint_cal)
     r1, r2, tau_fast, _ = fast_start(values)
@@ -346,15 +356,21 @@ def plan(p, band, pc, vint_cal, folder, log, static_err=None):
     dv_s = float(np.mean(data["vprop"][tail])) - p["vcm"]
     vint_s = float(np.mean(data["vint"][tail]))
     f_s = float(mparams.curve(band_curve(p, band), vint_s)) - loop_design.F_REF * loop_design.N
-    e_set = e_s if static_err is None else float(static_err)
-    settled = {"e0t": e_set, "fofft": f_s, "dvt": dv_s, "vint0": vint_s}
-    a = {"e0t": e_set + E0_PLAN, "fofft": f_s + x0[1], "dvt": dv_s + x0[2]}
+    if static_err is None:
+        e_set, dv_set, f_set = e_s, dv_s, f_s
+    else:
+        e_set, dv_set = float(static_err), float(static_dv)
+        f_set = -values["k_prop"] * dv_set
+    settled = {"e0t": e_set, "fofft": f_set, "dvt": dv_set,
+               "vint0": ring_point(p, band, loop_design.F_REF * loop_design.N + f_set)}
+    a = {"e0t": e_set + E0_PLAN, "fofft": f_set + x0[1], "dvt": dv_set + x0[2]}
     a["vint0"] = ring_point(p, band, loop_design.F_REF * loop_design.N + a["fofft"])
     envelope = start_envelope(values, E0_PLAN, A_PULL, A_WINDOW, lag=lag)
     edge_20 = next((k for k in range(len(err)) if np.all(np.abs(err[k:]) < 20e-12)), None)
-    return {"A": a, "B": dict(settled), "C": dict(settled), "vcm0": p["vcm"], "e_s": e_s, "e_set": e_set,
-            "model_a_edges": edge_20, "lag": lag, "tau_fast": tau_fast, "taus": taus, "values": values,
-            "cint": p["cint"], "cp": p["cp"], "taup": p["rp"] * p["cp"], "envelope": envelope}
+    return {"A": a, "B": dict(settled), "C": dict(settled), "vcm0": p["vcm"], "e_s": e_s, "dv_s": dv_s,
+            "f_s": f_s, "e_set": e_set, "dv_set": dv_set, "model_a_edges": edge_20, "lag": lag,
+            "tau_fast": tau_fast, "taus": taus, "values": values, "cint": p["cint"], "cp": p["cp"],
+            "taup": p["rp"] * p["cp"], "envelope": envelope}
 
 
 # ---- the transistor runs -------------------------------------------------------------------------------------

@@ -71,12 +71,12 @@ BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
               ("divchain", "sim/divchain.sp", [])]
 
 
-def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WORKERS):
-    """Run the block benches (BLOCK_PLAN and `extra`, on `workers` cores: the ring bench, the longest, on one and
-    the others in turn on the rest); returns (the model's parameter dict, every bench's figures)."""
+def measure_blocks(folder, header, cells, vlog, log, workers=BLOCK_WORKERS):
+    """Run the block benches (BLOCK_PLAN, on `workers` cores: the ring bench, the longest, on one and the others in
+    turn on the rest); returns (the model's parameter dict, every bench's figures)."""
     b = Path(folder) / "blocks"
     start = time.monotonic()
-    plan = [(name, ROOT / deck, want) for name, deck, want in BLOCK_PLAN + list(extra)]
+    plan = [(name, ROOT / deck, want) for name, deck, want in BLOCK_PLAN]
 
     def one(item):
         name, deck, want = item
@@ -158,10 +158,10 @@ def cold_edges(t_stop=T_STOP, hold_s=HOLD_S):
     return (t_end,) + loopmodel.reference_edges(t_end, first=FIRST_EDGE, t_stop=t_stop)
 
 
-def cold_start(folder, p, log, t_stop=T_STOP, hold_s=HOLD_S, host_ops=()):
+def cold_start(folder, p, log, host_ops=()):
     """Run the cold start with the logic; returns (data, cpu seconds to each simulated time, the last edge). The
     run also prints its pfd outputs' and vint's means over static_span (cold_static reads them)."""
-    t_end, rises, falls = cold_edges(t_stop, hold_s)
+    t_end, rises, falls = cold_edges()
     t0, t1 = static_span(rises)
     ctl = loopmodel.logic_section(folder, p["vlog"], RST_RELEASE, host_ops)
     text = loopmodel.deck(folder, p, ctl, t_end, ics={"vint": 0.0, "vprop": p["vcm"], "vcm": p["vcm"]},

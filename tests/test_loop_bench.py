@@ -52,14 +52,22 @@ def test_integral_pump_is_the_mean_of_up_and_dn_on_their_parabolas():
     assert R.pump_int(p, 0.1) == pytest.approx(R.pump_int(p, 0.3), abs=1e-15)
 
 
-@pytest.mark.parametrize("pc", [0, 1, 6, 9, 15])
-def test_proportional_pump_sums_each_set_bit_on_both_sides(pc):
-    p = pumps()
-    want = 0.0
-    for side in "ud":
-        want += p[f"ip{side}0"] + sum(p[f"ip{side}{1 << k}"] for k in range(4) if pc >> k & 1)
-    assert R.pump_prop(p, pc) == pytest.approx(want / 2, abs=1e-15)
-    assert R.pump_prop(p, 9) != pytest.approx(R.pump_prop(p, 6), abs=1e-9)
+@pytest.mark.parametrize("pc,want_ua", [(0, 16.8), (1, 21.042), (6, 42.84), (9, 57.33), (15, 83.37)])
+def test_proportional_pump_sums_each_set_bit_on_both_sides(pc, want_ua):
+    # pumps(): up 16 uA at pc 0, bit weights 1, 2, 4, 8 of 4.04, 8.16, 16.64 and 34.56 uA; dn 1.1 times each. Worked
+    # by hand: pc 1 = 16 + 4.04 = 20.04 uA up, 22.044 dn, mean 21.042; pc 6 (bits 2, 4) = 16 + 8.16 + 16.64 = 40.8 up,
+    # 44.88 dn, 42.84; pc 9 (bits 1, 8) = 16 + 4.04 + 34.56 = 54.6 up, 60.06 dn, 57.33; pc 15 = 79.4 up, 87.34 dn,
+    # 83.37; pc 0 = 16 up, 17.6 dn, 16.8. A swapped bit (pc 1 taking the 8's weight: 52.5 uA) or one side alone (the
+    # up's 20.04, or the sum 42.08) gives another answer.
+    assert R.pump_prop(pumps(), pc) == pytest.approx(want_ua * 1e-6, rel=1e-9)
+
+
+def test_a_one_pc_set_gives_its_own_currents_and_refuses_another_pc():
+    p = {"known_pc": 9, "ipu0": 49.96e-6, "ipd0": 49.41e-6, "ipu1": 0, "ipd1": 0, "ipu2": 0, "ipd2": 0, "ipu4": 0,
+         "ipd4": 0, "ipu8": 0, "ipd8": 0}
+    assert R.pump_prop(p, 9) == pytest.approx(49.685e-6, rel=1e-9)
+    with pytest.raises(R.LoopError):
+        R.pump_prop(p, 8)
 
 
 def ring_params():
@@ -248,6 +256,56 @@ def test_signoff_vdd_is_required_and_parsed(monkeypatch):
             M.signoff_vdd()
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")
     assert M.signoff_vdd() == 1.14
+
+
+def prestage_dict():
+    """A dict of sim/loop_prestage.py's measure() in form (its values made up, unequal)."""
+    p = {"dly_d5": 238.6e-12, "vcm": 0.5999, "rp": 12187.0, "cp": 1.533e-12, "cint": 69.61e-12, "rprop": 0.334,
+         "vlog": 1.2, "known_band": 4, "known_pc": 9}
+    return {"p": p, "band": 4, "pc": 9, "vint_cal": 0.6296, "dref": 153.5e-12, "static_err_s": -11.50e-12,
+            "settled_err_s": -11.53e-12, "settled_dv_v": -0.04e-3, "figures": {"pre_band": 4}, "cpu_s": 425.2,
+            "ring": {}, "pump": {}}
+
+
+def test_the_prestage_dict_gives_what_the_bench_takes():
+    from sim import loop_bench as M
+    got = M.prestage_inputs(prestage_dict())
+    assert (got["band"], got["pc"], got["vint_cal"], got["dref"]) == (4, 9, 0.6296, 153.5e-12)
+    assert (got["static_err_s"], got["settled_err_s"], got["settled_dv_v"]) == (-11.50e-12, -11.53e-12, -0.04e-3)
+    assert got["p"]["dly_d5"] == 238.6e-12 and got["cpu_s"] == 425.2 and got["figures"] == {"pre_band": 4}
+
+
+@pytest.mark.parametrize("key", ["p", "band", "pc", "vint_cal", "dref", "static_err_s", "settled_err_s",
+                                 "settled_dv_v", "figures", "cpu_s"])
+def test_a_prestage_dict_without_a_key_the_bench_takes_fails(key):
+    from sim import loop_bench as M
+    pre = prestage_dict()
+    del pre[key]
+    with pytest.raises(R.LoopError, match=key):
+        M.prestage_inputs(pre)
+
+
+@pytest.mark.parametrize("change", [
+    lambda pre: pre["p"].pop("dly_d5"),             # the divider's delay that places the reference
+    lambda pre: pre["p"].pop("rp"),                 # the filter's rp (the kick's relaxation)
+    lambda pre: pre.update(band=4.5),               # a band that is not a whole number
+    lambda pre: pre.update(pc=True),                # a flag for a code
+    lambda pre: pre.update(settled_dv_v=float("nan")),
+    lambda pre: pre.update(static_err_s="-11.5"),   # a string where a figure is taken
+])
+def test_a_garbled_prestage_dict_fails(change):
+    from sim import loop_bench as M
+    pre = prestage_dict()
+    change(pre)
+    with pytest.raises(R.LoopError):
+        M.prestage_inputs(pre)
+
+
+def test_the_plan_needs_both_parts_of_the_transistors_settled_state():
+    with pytest.raises(R.LoopError):
+        R.plan({}, 4, 9, 0.63, "unused", print, static_err=-11.5e-12)
+    with pytest.raises(R.LoopError):
+        R.plan({}, 4, 9, 0.63, "unused", print, static_dv=1e-3)
 
 
 def test_the_bench_figures_take_each_row_from_its_piece_and_the_worse_of_both():

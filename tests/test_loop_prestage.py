@@ -129,6 +129,30 @@ def test_the_pump_table_gives_the_known_static_error_currents_and_delays():
     assert f["vcm_v"] == pytest.approx(0.6)
 
 
+def test_the_settled_state_holds_vint_against_the_leak_and_puts_cp_props_current_through_rp(tmp_path):
+    g = generator()
+    # the known table: the ladder leaks 0.07 nA into vint, so cp_int must take 0.7 aC a cycle out of it: 0.7 aC / 21 uA
+    # = 0.0333 ps under the static error; cp_prop's charge there is 46 uA x (-11.5333 - (-8.5)) ps = -139.5 aC, 13.95 nA
+    # over 10 ns, -0.1674 mV through 12 kOhm
+    err, dv = lp.settled_state(lp.pump_figures(CASE / "loop_pump.txt"), 12e3)
+    assert err == pytest.approx(-11.5e-12 - 0.07e-9 * 10e-9 / 21e-6, abs=1e-17)
+    assert err == pytest.approx(-11.5333e-12, abs=1e-16)
+    assert dv == pytest.approx(12e3 * 46e-6 * (-11.5333e-12 + 8.5e-12) / 10e-9, rel=1e-4)
+    assert dv == pytest.approx(-0.16744e-3, rel=1e-3)
+    # a leak of 2 nA out of vint (negative into it): cp_int must put 20 aC a cycle in, 0.952 ps over the static error,
+    # and cp_prop's charge there is 46 uA x (-11.5 + 0.952 + 8.5) ps = -94.5 aC: -0.1134 mV through 12 kOhm
+    f = lp.pump_figures(write(tmp_path, "loop_pump.txt", g.pump_rows(leak=-2e-9)))
+    err, dv = lp.settled_state(f, 12e3)
+    assert err == pytest.approx(-11.5e-12 + 2e-9 * 10e-9 / 21e-6, abs=1e-17)
+    assert dv == pytest.approx(12e3 * 46e-6 * (-11.5e-12 + 0.95238e-12 + 8.5e-12) / 10e-9, rel=1e-4)
+    with pytest.raises(lp.PrestageError):
+        lp.settled_state(f, 0.0)
+    with pytest.raises(lp.PrestageError):
+        lp.settled_state(dict(f, static_slope_a=-21e-6), 12e3)
+    with pytest.raises(KeyError):
+        lp.settled_state({k: v for k, v in f.items() if k != "ioff_a"}, 12e3)
+
+
 @pytest.mark.parametrize("static", [-30e-12, 7.5e-12, 42e-12])
 def test_the_static_error_follows_its_sign(tmp_path, static):
     f = lp.pump_figures(write(tmp_path, "loop_pump.txt", generator().pump_rows(static)))

@@ -7,7 +7,8 @@ at tap 9 (its +0.1 V point 27 MHz above tap 9's).
 The pumps and the pfd, cycle k of the deck's timeline at fb's edge tk = 10 k ns + 14 ns (the crossings written in ps
 from it) with the reference e_k before it:
 cp_int's charge a cycle is S (e - E_STATIC) near zero error (S = 21 uA, both sides) and Q1 + I_UP (e - 1 ns) at e of
-+1 and +2 ns, -(Q1 + I_DN (|e| - 1 ns)) at -1 and -2 ns; cp_prop's likewise with its own currents; up rises 123 ps
++1 and +2 ns, -(Q1 + I_DN (|e| - 1 ns)) at -1 and -2 ns; cp_prop's likewise with its own currents, its charge near
+zero error P_S (e - E_STATIC - PROP_LEAD) (zero PROP_LEAD later than cp_int's, as its switching charge leaves it); up rises 123 ps
 after ref, dn 135 ps after fb, both fall 212 ps after the later rise; refbuf's delay 153 ps; the ladder's meter
 LEAK less SHARE of cp_int's charge over the 10 ns cycle; vcm 0.6 V, vint 0.63 V.
 
@@ -24,6 +25,7 @@ E_STATIC = -11.5e-12
 S = 21e-6
 I_UP, I_DN = 20.0e-6, 20.1e-6
 P_UP, P_DN, P_S = 46.2e-6, 45.6e-6, 46.0e-6
+PROP_LEAD = 3e-12
 Q1 = 20.2e-15
 LEAK, SHARE = 0.07e-9, 0.0047
 T_REF_UP, T_FB_DN, T_OV, DREF = 123e-12, 135e-12, 212e-12, 153e-12
@@ -64,7 +66,7 @@ def charge(e, slope, i_up, i_dn, q1, static=E_STATIC):
     return -(q1 + i_dn * (-e - 1e-9))
 
 
-def pump_rows(static=E_STATIC):
+def pump_rows(static=E_STATIC, leak=LEAK):
     rows = ["cycle e_nom_ps tk_ns t_refin_ps t_ref_ps t_fb_ps t_up_rise_ps t_up_fall_ps t_dn_rise_ps t_dn_fall_ps "
             "q_int_fc q_prop_fc i_ladder_na vcm_v vint_v vprop_v"]
     for k, e in enumerate(E_OFFSETS):
@@ -73,8 +75,8 @@ def pump_rows(static=E_STATIC):
         up_rise, dn_rise = t_ref + T_REF_UP, t_fb + T_FB_DN
         fall = max(up_rise, dn_rise) + T_OV
         q_int = charge(e, S, I_UP, I_DN, Q1, static)
-        q_prop = charge(e, P_S, P_UP, P_DN, 2.3 * Q1, static)
-        i_l = LEAK - SHARE * q_int / 10e-9
+        q_prop = charge(e, P_S, P_UP, P_DN, 2.3 * Q1, static + PROP_LEAD)
+        i_l = leak - SHARE * q_int / 10e-9
         ps = [(x - t_fb) * 1e12 for x in (t_ref - DREF, t_ref, t_fb, up_rise, fall, dn_rise, fall)]
         rows.append(f"{k} {e * 1e12:.6g} {t_fb * 1e9:.4f} " + " ".join(f"{x:.4f}" for x in ps)
                     + f" {q_int * 1e15:.9g} {q_prop * 1e15:.9g} {i_l * 1e9:.9g} 0.6 0.63 0.6")
