@@ -32,7 +32,25 @@
 *   tail's collector is a pair's common emitter, a Vbe below the high level). Moving the load's emitter return
 *   to 1.0 V turns it off (no load); its capacitance stays.
 * Loads on the other outputs: vint carries the loop filter (the lf block: C_int 69.6 pF); vcm its resistor.
-* Time: 65 to 80 s a corner on one core (signoff sim, the three corners, 2026-12-19; the transients are most of it).
+* The power-up (benches/bias_post.py prints it): a second circuit in this deck, unpowered (every source of it at 0 V)
+*   in all the analyses above, is the power-up circuit: a bias block of its own with the ring as the top loads it
+*   (as in the ring bench: ten enabled output buffers on their lanes' 50 fF, ten samplers on ref2cml with its
+*   reference held low, the first two dividers and four div_dummy, every load's vbcs from this bias block), both
+*   V-to-Is into ictl, both pumps idle (up and dn low, hold low, pc = 8) with the loop filter on vint and vprop, as
+*   the top wires them. vint is held at 0.6 V (a source), band 4, vprop rests on vcm through the filter. A 20 uA,
+*   100 ps pulse into p0 at 1.5 ns starts the ring the same way at every corner (0 A outside it). The last
+*   transient ramps its supplies from 0 V in 1 ns with en, the outputs' enable and the band bit rising with vdd12,
+*   at 10 ps steps for 110 ns, and writes powerup.txt (p0 - p5, vbcs, vrefsw, vcm, vbg, the unit-tail probe's
+*   current, the four sinks' currents through meters, ictl through a meter, vpg):
+*   powerup_ns    the last time a period of the ring (p0 - p5, between rising zero crossings) runs outside 0.1% of
+*                 its settled frequency (the mean over 100 to 110 ns): the IP's power-up time
+*   pu_freq_ghz   that settled frequency; pu_drift_ppm, the mean over 90 to 100 ns against it
+*   pu_NODE_ns    the end of the last 1 ns window (from t = 0) whose mean of the node lies outside 0.1% of its own
+*                 mean over 100 to 110 ns: vbcs, vrefsw, vcm, vbg, itail (the probe, an npn13G2v Nx=1 over the unit
+*                 rppd on this vbcs, 1/256 of the load), iring, iv2i, iint, iprop (the sinks), ictl, vpg
+*   The post fails the run when the ring has not settled within 0.1% by 100 ns.
+* Time: 65 to 80 s a corner on one core without the power-up (signoff sim, the three corners, 2026-12-19); the
+*   power-up transient adds about 3 to 4 s of one core a simulated ns of the ring deck.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, lf)
 *---- parameters
@@ -52,8 +70,37 @@ Vt1 tap1 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd}
 Vt2 tap2 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
 + 6.5u {vdd} 6.5001u 0)
 Vt3 tap3 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 2.3u {vdd} 2.3001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
+* the power-up circuit's supplies, en, band bits and the pumps' inputs: 0 V in every analysis until the control
+* section gives their pwl a ramp before the power-up transient (alter); vint there is held at 0.6 V
+Vd25p vdd25p 0 dc 0 pwl(0 0 1 0)
+Vd12p vdd12p 0 dc 0 pwl(0 0 1 0)
+Venp  enp 0 dc 0 pwl(0 0 1 0)
+Vb2p  b2p 0 dc 0 pwl(0 0 1 0)
+Vbep  benp 0 dc 0 pwl(0 0 1 0)
+Vupbp upbp 0 dc 0 pwl(0 0 1 0)
+Vdnbp dnbp 0 dc 0 pwl(0 0 1 0)
+Vpc3p pc3p 0 dc 0 pwl(0 0 1 0)
+Vctpp vctp 0 dc 0 pwl(0 0 1 0)
+Vintp vintp 0 dc 0 pwl(0 0 1 0)
+Vlowp lowp 0 0
+* the ring's start: a 20 uA, 100 ps current pulse into p0 at 1.5 ns (0 A outside it), as in the ring bench
+Ikickp 0 p0p pulse(0 20u 1.5n 20p 20p 60p 1)
 *---- DUT
 Xb en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
+* the power-up circuit: a second bias block with the ring as the top loads it (below), both V-to-Is, both pumps
+* and the loop filter, wired as in the top (blocks/opphase.sp)
+Xbp  enp lowp lowp lowp lowp lowp vintp vcmp vbcsp vrefswp ibrp ibvp ibip ibpp vdd25p vdd12p 0 bias
+Vmrp ibrp ibrq 0
+Vmvp ibvp ibvq 0
+Vmip ibip ibiq 0
+Vmpp ibpp ibpq 0
+Xcpip lowp upbp lowp dnbp lowp vintp ibiq vdd12p 0 cp_int
+Xcppp lowp upbp lowp dnbp lowp lowp lowp lowp pc3p vpropp vcmp ibpq vdd12p 0 cp_prop
+Xlfp vintp vpropp vcmp 0 lf
+Xvip vintp ictlv vdd25p vdd12p 0 v2i_int
+Xvpp vpropp vcmp ictlv ibvq vdd25p 0 v2i_prop
+Vmcp ictlv ictlp 0
+Xrp  ictlp lowp lowp b2p p0p p1p p2p p3p p4p p5p p6p p7p p8p p9p vrefswp ibrq vdd25p 0 ring
 *---- loads
 * the sinks, each through a meter into its user's diode voltage
 Vmr  vdd25r ib_ring 0
@@ -131,10 +178,84 @@ Xlf vint vprop vcm 0 lf
 * the leakage meter: vint held through Rlk, 1e15 Ohm (0.9 fA at 0.9 V) except in the leakage runs
 Vlk vlk 0 dc 0.3
 Rlk vint vlk 1e15
+* the power-up circuit's loads, as the top wires them (the ring bench's list): every phase pk drives the inp of
+* cml_buf k and the inn of cml_buf k+5, each buffer enabled with its outputs on a lane's 50 fF a side; the inp of
+* mpd_sampler k and the inn of sampler k+5 on ref2cml's clock, its reference held low, each q on a logic input;
+* p0/p5 the first cml_div2 (which drives the second), the other pairs a div_dummy each. All of them take vbcs
+* from the power-up circuit's bias block, so its base-current load is the top's (less cml2cmos, which draws none).
+* A unit tail (npn13G2v Nx=1 over the unit rppd, collector at vdd25 - 0.9 V) on that vbcs is the bench's probe of
+* the tail current: 1/256 of the load.
+Xbf0p p0p p5p benp c0pp c0np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf1p p1p p6p benp c1pp c1np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf2p p2p p7p benp c2pp c2np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf3p p3p p8p benp c3pp c3np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf4p p4p p9p benp c4pp c4np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf5p p5p p0p benp c5pp c5np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf6p p6p p1p benp c6pp c6np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf7p p7p p2p benp c7pp c7np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf8p p8p p3p benp c8pp c8np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf9p p9p p4p benp c9pp c9np vbcsp vdd25p vdd12p 0 cml_buf
+.subckt lane a b vss
+XCa a vss cap_cmim w=5.72u l=5.72u
+XCb b vss cap_cmim w=5.72u l=5.72u
+.ends lane
+Xln0p c0pp c0np 0 lane
+Xln1p c1pp c1np 0 lane
+Xln2p c2pp c2np 0 lane
+Xln3p c3pp c3np 0 lane
+Xln4p c4pp c4np 0 lane
+Xln5p c5pp c5np 0 lane
+Xln6p c6pp c6np 0 lane
+Xln7p c7pp c7np 0 lane
+Xln8p c8pp c8np 0 lane
+Xln9p c9pp c9np 0 lane
+Xd1p  p0p p5p d1pp d1np vbcsp vdd25p 0 cml_div2
+Xd2p  d1pp d1np d2pp d2np vbcsp vdd25p 0 cml_div2
+Xdd1p p1p p6p vbcsp vdd25p 0 div_dummy
+Xdd2p p2p p7p vbcsp vdd25p 0 div_dummy
+Xdd3p p3p p8p vbcsp vdd25p 0 div_dummy
+Xdd4p p4p p9p vbcsp vdd25p 0 div_dummy
+Xr2cp lowp ckpp cknp vbcsp vdd25p vdd12p 0 ref2cml
+Xs0p  p0p p5p ckpp cknp q0p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs1p  p1p p6p ckpp cknp q1p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs2p  p2p p7p ckpp cknp q2p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs3p  p3p p8p ckpp cknp q3p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs4p  p4p p9p ckpp cknp q4p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs5p  p5p p0p ckpp cknp q5p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs6p  p6p p1p ckpp cknp q6p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs7p  p7p p2p ckpp cknp q7p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs8p  p8p p3p ckpp cknp q8p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xs9p  p9p p4p ckpp cknp q9p vbcsp vdd25p vdd12p 0 mpd_sampler
+.subckt logic_in a vdd vss
+XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cw a vss 10f
+.ends logic_in
+Xq0p q0p vdd12p 0 logic_in
+Xq1p q1p vdd12p 0 logic_in
+Xq2p q2p vdd12p 0 logic_in
+Xq3p q3p vdd12p 0 logic_in
+Xq4p q4p vdd12p 0 logic_in
+Xq5p q5p vdd12p 0 logic_in
+Xq6p q6p vdd12p 0 logic_in
+Xq7p q7p vdd12p 0 logic_in
+Xq8p q8p vdd12p 0 logic_in
+Xq9p q9p vdd12p 0 logic_in
+XQtp ctpp vbcsp etp 0 npn13G2v Nx=1
+XREtp etp 0 0 rppd w=1u l=7.42u
+Vmtp vctp ctpp 0
+* the top's estimated wire on vint, vprop and vcm (10 fF each)
+Cwvip vintp 0 10f
+Cwvpp vpropp 0 10f
+Cwvcp vcmp 0 10f
 *---- measures
 .option method=trap
 .control
 * values that later analyses use are kept in variables (a new analysis makes a new plot)
+* only the stand-in circuit's vectors are kept until the power-up transient (the power-up circuit sits at 0 V)
+save i(vcl) i(vct) i(vd12) i(vd25) i(vlk) i(vmi) i(vmp) i(vmr) i(vmv) v(et) v(ib_int) v(ib_prop) v(ib_ring) v(ib_v2i)
+save v(vbcs) v(vcm) v(vdd12) v(vdd25) v(vint) v(vrefsw) v(xb.c0) v(xb.cb) v(xb.e0) v(xb.e1) v(xb.e2) v(xb.ei) v(xb.ep)
+save v(xb.er) v(xb.esw) v(xb.ev) v(xb.k1) v(xb.k2) v(xb.vbg)
 * --- operating points: the load off (emitter return at 1.0 V) to the whole load (0 V), each from the last
 dc vlret 1.0 0 -0.25
 let n = length(v(vbcs)) - 1
@@ -445,5 +566,34 @@ if (tf_dn - 6.5e-6) > (tf_up - 4.5e-6)
   let settle_full_us = (tf_dn - 6.5e-6)*1e6
 end
 print restart_ns itail_off_ua start_ok settle_step_us settle_full_us
+* --- the power-up of the ring as the top loads it (the power-up circuit), 10 ps steps (50 a ring period), from the
+*     supplies' ramp (0 to vdd in 1 ns) with en, the outputs' enable and band 4 rising with vdd12, vint held at
+*     0.6 V, pc = 8; benches/bias_post.py reads powerup.txt and prints the figures
+let pu_tstop = 110e-9
+let pu_step = 10e-12
+let rmp = vector(4)
+let rmp[0] = 0
+let rmp[1] = 0
+let rmp[2] = 1e-9
+let rmp[3] = $s_vnom
+alter @vd25p[pwl] = rmp
+let rmp[3] = $s_vnom - 0.9
+alter @vctpp[pwl] = rmp
+let rmp[3] = $s_v12
+alter @vd12p[pwl] = rmp
+alter @venp[pwl] = rmp
+alter @vb2p[pwl] = rmp
+alter @vbep[pwl] = rmp
+alter @vupbp[pwl] = rmp
+alter @vdnbp[pwl] = rmp
+alter @vpc3p[pwl] = rmp
+let rmp[1] = 0.6
+let rmp[3] = 0.6
+alter @vintp[pwl] = rmp
+delete all
+save v(p0p) v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
+tran $&pu_step $&pu_tstop 0 $&pu_step
+wrdata powerup.txt v(p0p)-v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
+echo "tstop $&pu_tstop" > powerup_meta.txt
 .endc
 .end
