@@ -72,8 +72,8 @@ Vt2 tap2 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd}
 Vt3 tap3 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 2.3u {vdd} 2.3001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
 * the power-up circuit's supplies, en, band bits and the pumps' inputs: 0 V in every analysis until the control
 * section gives their pwl a ramp before the power-up transient (alter); vint there is held at 0.6 V
-Vd25p vdd25p 0 dc 0 pwl(0 0 1 0)
-Vd12p vdd12p 0 dc 0 pwl(0 0 1 0)
+Vd25p vdd25u 0 dc 0 pwl(0 0 1 0)
+Vd12p vdd12u 0 dc 0 pwl(0 0 1 0)
 Venp  enp 0 dc 0 pwl(0 0 1 0)
 Vb2p  b2p 0 dc 0 pwl(0 0 1 0)
 Vbep  benp 0 dc 0 pwl(0 0 1 0)
@@ -89,18 +89,18 @@ Ikickp 0 p0p pulse(0 20u 1.5n 20p 20p 60p 1)
 Xb en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
 * the power-up circuit: a second bias block with the ring as the top loads it (below), both V-to-Is, both pumps
 * and the loop filter, wired as in the top (blocks/opphase.sp)
-Xbp  enp lowp lowp lowp lowp lowp vintp vcmp vbcsp vrefswp ibrp ibvp ibip ibpp vdd25p vdd12p 0 bias
+Xbp  enp lowp lowp lowp lowp lowp vintp vcmp vbcsp vrefswp ibrp ibvp ibip ibpp vdd25u vdd12u 0 bias
 Vmrp ibrp ibrq 0
 Vmvp ibvp ibvq 0
 Vmip ibip ibiq 0
 Vmpp ibpp ibpq 0
-Xcpip lowp upbp lowp dnbp lowp vintp ibiq vdd12p 0 cp_int
-Xcppp lowp upbp lowp dnbp lowp lowp lowp lowp pc3p vpropp vcmp ibpq vdd12p 0 cp_prop
+Xcpip lowp upbp lowp dnbp lowp vintp ibiq vdd12u 0 cp_int
+Xcppp lowp upbp lowp dnbp lowp lowp lowp lowp pc3p vpropp vcmp ibpq vdd12u 0 cp_prop
 Xlfp vintp vpropp vcmp 0 lf
-Xvip vintp ictlv vdd25p vdd12p 0 v2i_int
-Xvpp vpropp vcmp ictlv ibvq vdd25p 0 v2i_prop
+Xvip vintp ictlv vdd25u vdd12u 0 v2i_int
+Xvpp vpropp vcmp ictlv ibvq vdd25u 0 v2i_prop
 Vmcp ictlv ictlp 0
-Xrp  ictlp lowp lowp b2p p0p p1p p2p p3p p4p p5p p6p p7p p8p p9p vrefswp ibrq vdd25p 0 ring
+Xrp  ictlp lowp lowp b2p p0p p1p p2p p3p p4p p5p p6p p7p p8p p9p vrefswp ibrq vdd25u 0 ring
 *---- loads
 * the sinks, each through a meter into its user's diode voltage
 Vmr  vdd25r ib_ring 0
@@ -185,16 +185,16 @@ Rlk vint vlk 1e15
 * from the power-up circuit's bias block, so its base-current load is the top's (less cml2cmos, which draws none).
 * A unit tail (npn13G2v Nx=1 over the unit rppd, collector at vdd25 - 0.9 V) on that vbcs is the bench's probe of
 * the tail current: 1/256 of the load.
-Xbf0p p0p p5p benp c0pp c0np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf1p p1p p6p benp c1pp c1np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf2p p2p p7p benp c2pp c2np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf3p p3p p8p benp c3pp c3np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf4p p4p p9p benp c4pp c4np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf5p p5p p0p benp c5pp c5np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf6p p6p p1p benp c6pp c6np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf7p p7p p2p benp c7pp c7np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf8p p8p p3p benp c8pp c8np vbcsp vdd25p vdd12p 0 cml_buf
-Xbf9p p9p p4p benp c9pp c9np vbcsp vdd25p vdd12p 0 cml_buf
+Xbf0p p0p p5p benp c0pp c0np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf1p p1p p6p benp c1pp c1np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf2p p2p p7p benp c2pp c2np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf3p p3p p8p benp c3pp c3np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf4p p4p p9p benp c4pp c4np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf5p p5p p0p benp c5pp c5np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf6p p6p p1p benp c6pp c6np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf7p p7p p2p benp c7pp c7np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf8p p8p p3p benp c8pp c8np vbcsp vdd25u vdd12u 0 cml_buf
+Xbf9p p9p p4p benp c9pp c9np vbcsp vdd25u vdd12u 0 cml_buf
 .subckt lane a b vss
 XCa a vss cap_cmim w=5.72u l=5.72u
 XCb b vss cap_cmim w=5.72u l=5.72u
@@ -209,38 +209,38 @@ Xln6p c6pp c6np 0 lane
 Xln7p c7pp c7np 0 lane
 Xln8p c8pp c8np 0 lane
 Xln9p c9pp c9np 0 lane
-Xd1p  p0p p5p d1pp d1np vbcsp vdd25p 0 cml_div2
-Xd2p  d1pp d1np d2pp d2np vbcsp vdd25p 0 cml_div2
-Xdd1p p1p p6p vbcsp vdd25p 0 div_dummy
-Xdd2p p2p p7p vbcsp vdd25p 0 div_dummy
-Xdd3p p3p p8p vbcsp vdd25p 0 div_dummy
-Xdd4p p4p p9p vbcsp vdd25p 0 div_dummy
-Xr2cp lowp ckpp cknp vbcsp vdd25p vdd12p 0 ref2cml
-Xs0p  p0p p5p ckpp cknp q0p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs1p  p1p p6p ckpp cknp q1p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs2p  p2p p7p ckpp cknp q2p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs3p  p3p p8p ckpp cknp q3p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs4p  p4p p9p ckpp cknp q4p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs5p  p5p p0p ckpp cknp q5p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs6p  p6p p1p ckpp cknp q6p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs7p  p7p p2p ckpp cknp q7p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs8p  p8p p3p ckpp cknp q8p vbcsp vdd25p vdd12p 0 mpd_sampler
-Xs9p  p9p p4p ckpp cknp q9p vbcsp vdd25p vdd12p 0 mpd_sampler
+Xd1p  p0p p5p d1pp d1np vbcsp vdd25u 0 cml_div2
+Xd2p  d1pp d1np d2pp d2np vbcsp vdd25u 0 cml_div2
+Xdd1p p1p p6p vbcsp vdd25u 0 div_dummy
+Xdd2p p2p p7p vbcsp vdd25u 0 div_dummy
+Xdd3p p3p p8p vbcsp vdd25u 0 div_dummy
+Xdd4p p4p p9p vbcsp vdd25u 0 div_dummy
+Xr2cp lowp ckpp cknp vbcsp vdd25u vdd12u 0 ref2cml
+Xs0p  p0p p5p ckpp cknp q0p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs1p  p1p p6p ckpp cknp q1p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs2p  p2p p7p ckpp cknp q2p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs3p  p3p p8p ckpp cknp q3p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs4p  p4p p9p ckpp cknp q4p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs5p  p5p p0p ckpp cknp q5p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs6p  p6p p1p ckpp cknp q6p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs7p  p7p p2p ckpp cknp q7p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs8p  p8p p3p ckpp cknp q8p vbcsp vdd25u vdd12u 0 mpd_sampler
+Xs9p  p9p p4p ckpp cknp q9p vbcsp vdd25u vdd12u 0 mpd_sampler
 .subckt logic_in a vdd vss
 XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cw a vss 10f
 .ends logic_in
-Xq0p q0p vdd12p 0 logic_in
-Xq1p q1p vdd12p 0 logic_in
-Xq2p q2p vdd12p 0 logic_in
-Xq3p q3p vdd12p 0 logic_in
-Xq4p q4p vdd12p 0 logic_in
-Xq5p q5p vdd12p 0 logic_in
-Xq6p q6p vdd12p 0 logic_in
-Xq7p q7p vdd12p 0 logic_in
-Xq8p q8p vdd12p 0 logic_in
-Xq9p q9p vdd12p 0 logic_in
+Xq0p q0p vdd12u 0 logic_in
+Xq1p q1p vdd12u 0 logic_in
+Xq2p q2p vdd12u 0 logic_in
+Xq3p q3p vdd12u 0 logic_in
+Xq4p q4p vdd12u 0 logic_in
+Xq5p q5p vdd12u 0 logic_in
+Xq6p q6p vdd12u 0 logic_in
+Xq7p q7p vdd12u 0 logic_in
+Xq8p q8p vdd12u 0 logic_in
+Xq9p q9p vdd12u 0 logic_in
 XQtp ctpp vbcsp etp 0 npn13G2v Nx=1
 XREtp etp 0 0 rppd w=1u l=7.42u
 Vmtp vctp ctpp 0
