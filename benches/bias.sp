@@ -32,16 +32,15 @@
 *   tail's collector is a pair's common emitter, a Vbe below the high level). Moving the load's emitter return
 *   to 1.0 V turns it off (no load); its capacitance stays.
 * Loads on the other outputs: vint carries the loop filter (the lf block: C_int 69.6 pF); vcm its resistor.
-* The power-up (benches/bias_post.py prints it): a second circuit in this deck, unpowered (every source of it at 0 V)
-*   in all the analyses above, is the power-up circuit: a bias block of its own with the ring as the top loads it
-*   (as in the ring bench: ten enabled output buffers on their lanes' 50 fF, ten samplers on ref2cml with its
-*   reference held low, the first two dividers and four div_dummy, every load's vbcs from this bias block), both
-*   V-to-Is into ictl, both pumps idle (up and dn low, hold low, pc = 8) with the loop filter on vint and vprop, as
-*   the top wires them. vint is held at 0.6 V (a source), band 4, vprop rests on vcm through the filter. A 20 uA,
-*   100 ps pulse into p0 at 1.5 ns starts the ring the same way at every corner (0 A outside it). The last
-*   transient ramps its supplies from 0 V in 1 ns with en, the outputs' enable and the band bit rising with vdd12,
-*   at 10 ps steps for 110 ns, and writes powerup.txt (p0 - p5, vbcs, vrefsw, vcm, vbg, the unit-tail probe's
-*   current, the four sinks' currents through meters, ictl through a meter, vpg):
+* The power-up (benches/bias_post.py prints it). This deck's own circuit is the power-up circuit: a bias block with the
+*   ring as the top loads it (as in the ring bench: ten enabled output buffers on their lanes' 50 fF, ten samplers
+*   on ref2cml with its reference held low, the first two dividers and four div_dummy, every load's vbcs from this
+*   bias block), both V-to-Is into ictl, both pumps idle (up and dn low, hold low, pc = 8) with the loop filter on
+*   vint and vprop, wired as in the top. vint is held at 0.6 V (a source), band 4; vprop rests on vcm through the
+*   filter. A 20 uA, 100 ps pulse into p0 at 1.5 ns starts the ring the same way at every corner (0 A outside it).
+*   Its transient ramps both supplies from 0 V in 1 ns with en, the outputs' enable and the band bit rising with
+*   vdd12, at 10 ps steps for 110 ns, and writes powerup.txt (p0 - p5, vbcs, vrefsw, vcm, vbg, the unit-tail
+*   probe's current, the four sinks' currents through meters, ictl through a meter, vpg):
 *   powerup_ns    the last time a period of the ring (p0 - p5, between rising zero crossings) runs outside 0.1% of
 *                 its settled frequency (the mean over 100 to 110 ns): the IP's power-up time
 *   pu_freq_ghz   that settled frequency; pu_drift_ppm, the mean over 90 to 100 ns against it
@@ -49,46 +48,36 @@
 *                 mean over 100 to 110 ns: vbcs, vrefsw, vcm, vbg, itail (the probe, an npn13G2v Nx=1 over the unit
 *                 rppd on this vbcs, 1/256 of the load), iring, iv2i, iint, iprop (the sinks), ictl, vpg
 *   The post fails the run when the ring has not settled within 0.1% by 100 ns.
-* Time: 65 to 80 s a corner on one core without the power-up (signoff sim, the three corners, 2026-12-19); the
-*   power-up transient adds about 3 to 4 s of one core a simulated ns of the ring deck.
+* The stand-in circuit of the measures above is benches/bias_standin.cir, which the control section loads as a
+*   second circuit after the power-up transient (ngspice's source): its models, temperature, parameters, options and
+*   cells are this run's own, the lines of the run's deck (run.sp) that set them, which a shell line copies into
+*   standin_header.inc. Every analysis after that runs on the stand-in circuit alone, so the power-up circuit's
+*   thousand devices do not ride along its operating points and transients.
+* Time: the stand-in's analyses 65 to 80 s a corner on one core (signoff sim, the three corners, 2026-12-19); the
+*   power-up transient about 3 to 4 s of one core a simulated ns (the ring deck, most of it its loads).
 *---- models
-* supplied by signoff: the kit's models at the corner, and the cells (bias, lf)
+* supplied by signoff: the kit's models at the corner, and the cells (bias, cp_int, cp_prop, lf, v2i_int, v2i_prop,
+* ring, cml_buf, cml_div2, div_dummy, ref2cml, mpd_sampler)
 *---- parameters
-.param cint=69.6p
 *---- stimulus
-* supplies ramp from 0 in 1 ns in the transient; their dc values serve the operating points
-Vd25 vdd25 0 dc {vdd25} pwl(0 0 1n {vdd25})
-Vd12 vdd12 0 dc {vdd} pwl(0 0 1n {vdd})
-* en high, low over 8.5 to 9.0 us (100 ps edges)
-Ven  en 0 dc {vdd} pwl(0 {vdd} 8.5u {vdd} 8.5001u 0 9.0u 0 9.0001u {vdd})
-Vfor force 0 dc {vdd}
-* tap code (tap3..tap0): 7, then 8 at 1.5 us, 7 at 2.3 us, 0 at 3.1 us, 15 at 4.5 us, 0 at 6.5 us (100 ps edges)
-Vt0 tap0 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
-+ 6.5u {vdd} 6.5001u 0)
-Vt1 tap1 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
-+ 6.5u {vdd} 6.5001u 0)
-Vt2 tap2 0 dc 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0 2.3u 0 2.3001u {vdd} 3.1u {vdd} 3.1001u 0 4.5u 0 4.5001u {vdd}
-+ 6.5u {vdd} 6.5001u 0)
-Vt3 tap3 0 dc 0 pwl(0 0 1.5u 0 1.5001u {vdd} 2.3u {vdd} 2.3001u 0 4.5u 0 4.5001u {vdd} 6.5u {vdd} 6.5001u 0)
-* the power-up circuit's supplies, en, band bits and the pumps' inputs: 0 V in every analysis until the control
-* section gives their pwl a ramp before the power-up transient (alter); vint there is held at 0.6 V
-Vd25p vdd25u 0 dc 0 pwl(0 0 1 0)
-Vd12p vdd12u 0 dc 0 pwl(0 0 1 0)
-Venp  enp 0 dc 0 pwl(0 0 1 0)
-Vb2p  b2p 0 dc 0 pwl(0 0 1 0)
-Vbep  benp 0 dc 0 pwl(0 0 1 0)
-Vupbp upbp 0 dc 0 pwl(0 0 1 0)
-Vdnbp dnbp 0 dc 0 pwl(0 0 1 0)
-Vpc3p pc3p 0 dc 0 pwl(0 0 1 0)
-Vctpp vctp 0 dc 0 pwl(0 0 1 0)
-Vintp vintp 0 dc 0 pwl(0 0 1 0)
+* both supplies ramp from 0 V in 1 ns; en, the outputs' enable, the band bit b2 (band 4) and the pumps' upb, dnb
+* and pc3 (pc = 8) rise with vdd12; vint is held at 0.6 V, every other logic input low
+Vd25p vdd25u 0 pwl(0 0 1n {vdd25})
+Vd12p vdd12u 0 pwl(0 0 1n {vdd})
+Venp  enp 0 pwl(0 0 1n {vdd})
+Vb2p  b2p 0 pwl(0 0 1n {vdd})
+Vbep  benp 0 pwl(0 0 1n {vdd})
+Vupbp upbp 0 pwl(0 0 1n {vdd})
+Vdnbp dnbp 0 pwl(0 0 1n {vdd})
+Vpc3p pc3p 0 pwl(0 0 1n {vdd})
+Vctpp vctp 0 pwl(0 0 1n {vdd25-0.9})
+Vintp vintp 0 0.6
 Vlowp lowp 0 0
 * the ring's start: a 20 uA, 100 ps current pulse into p0 at 1.5 ns (0 A outside it), as in the ring bench
 Ikickp 0 p0p pulse(0 20u 1.5n 20p 20p 60p 1)
 *---- DUT
-Xb en force tap0 tap1 tap2 tap3 vint vcm vbcs vrefsw ib_ring ib_v2i ib_int ib_prop vdd25 vdd12 0 bias
-* the power-up circuit: a second bias block with the ring as the top loads it (below), both V-to-Is, both pumps
-* and the loop filter, wired as in the top (blocks/opphase.sp)
+* the bias block with the ring as the top loads it (its loads below), both V-to-Is, both pumps and the loop filter,
+* wired as in the top (blocks/opphase.sp)
 Xbp  enp lowp lowp lowp lowp lowp vintp vcmp vbcsp vrefswp ibrp ibvp ibip ibpp vdd25u vdd12u 0 bias
 Vmrp ibrp ibrq 0
 Vmvp ibvp ibvq 0
@@ -102,87 +91,11 @@ Xvpp vpropp vcmp ictlv ibvq vdd25u 0 v2i_prop
 Vmcp ictlv ictlp 0
 Xrp  ictlp lowp lowp b2p p0p p1p p2p p3p p4p p5p p6p p7p p8p p9p vrefswp ibrq vdd25u 0 ring
 *---- loads
-* the sinks, each through a meter into its user's diode voltage
-Vmr  vdd25r ib_ring 0
-Vr   vdd25r 0 dc {vdd25-1.0} pwl(0 0 1n {vdd25-1.0})
-Vmv  vdd25v ib_v2i 0
-Vv   vdd25v 0 dc {vdd25-1.0} pwl(0 0 1n {vdd25-1.0})
-Vmi  vdd12i ib_int 0
-Vi   vdd12i 0 dc {vdd-0.5} pwl(0 0 1n {vdd-0.5})
-Vmp  vdd12p ib_prop 0
-Vp   vdd12p 0 dc {vdd-0.5} pwl(0 0 1n {vdd-0.5})
-* the unit tail
-XQt  ct vbcs et 0 npn13G2v Nx=1
-XREt et 0 0 rppd w=1u l=7.42u
-Vct  vdd25c ct 0
-Vc   vdd25c 0 dc {vdd25-0.9} pwl(0 0 1n {vdd25-0.9})
-* the top's load on vbcs, block by block (areas as counted above); emitters return to lret
-.subckt div2_tails c b r
-XQ1 c b e1 0 npn13G2v Nx=6
-XR1 e1 r 0 rppd w=6u l=7.42u
-.ends div2_tails
-.subckt ref2cml_tails c b r
-XQ1 c b e1 0 npn13G2v Nx=8
-XR1 e1 r 0 rppd w=8u l=7.42u
-XQ2 c b e2 0 npn13G2v Nx=8
-XR2 e2 r 0 rppd w=8u l=7.42u
-XQ3 c b e3 0 npn13G2v Nx=8
-XR3 e3 r 0 rppd w=8u l=7.42u
-XQ4 c b e4 0 npn13G2v Nx=8
-XR4 e4 r 0 rppd w=8u l=7.42u
-XQ5 c b e5 0 npn13G2v Nx=8
-XR5 e5 r 0 rppd w=8u l=7.42u
-.ends ref2cml_tails
-.subckt sampler_tails c b r
-XQ1 c b e1 0 npn13G2v Nx=4
-XR1 e1 r 0 rppd w=4u l=7.42u
-.ends sampler_tails
-.subckt buf_tails c b r
-XQ1 c b e1 0 npn13G2v Nx=8
-XR1 e1 r 0 rppd w=8u l=7.42u
-XQ2 c b e2 0 npn13G2v Nx=6
-XR2 e2 r 0 rppd w=6u l=7.42u
-.ends buf_tails
-Xld1 cl vbcs lret div2_tails
-Xld2 cl vbcs lret div2_tails
-Xld3 cl vbcs lret div2_tails
-Xld4 cl vbcs lret div2_tails
-Xld5 cl vbcs lret div2_tails
-Xld6 cl vbcs lret div2_tails
-Xlr  cl vbcs lret ref2cml_tails
-Xls0 cl vbcs lret sampler_tails
-Xls1 cl vbcs lret sampler_tails
-Xls2 cl vbcs lret sampler_tails
-Xls3 cl vbcs lret sampler_tails
-Xls4 cl vbcs lret sampler_tails
-Xls5 cl vbcs lret sampler_tails
-Xls6 cl vbcs lret sampler_tails
-Xls7 cl vbcs lret sampler_tails
-Xls8 cl vbcs lret sampler_tails
-Xls9 cl vbcs lret sampler_tails
-Xlb0 cl vbcs lret buf_tails
-Xlb1 cl vbcs lret buf_tails
-Xlb2 cl vbcs lret buf_tails
-Xlb3 cl vbcs lret buf_tails
-Xlb4 cl vbcs lret buf_tails
-Xlb5 cl vbcs lret buf_tails
-Xlb6 cl vbcs lret buf_tails
-Xlb7 cl vbcs lret buf_tails
-Xlb8 cl vbcs lret buf_tails
-Xlb9 cl vbcs lret buf_tails
-Vcl  vdd25l cl 0
-Vl   vdd25l 0 dc {vdd25-0.9} pwl(0 0 1n {vdd25-0.9})
-Vlret lret 0 dc 1.0 pwl(0 0 1u 0)
-* the loop filter on vint (its vcm end on the block's vcm)
-Xlf vint vprop vcm 0 lf
-* the leakage meter: vint held through Rlk, 1e15 Ohm (0.9 fA at 0.9 V) except in the leakage runs
-Vlk vlk 0 dc 0.3
-Rlk vint vlk 1e15
-* the power-up circuit's loads, as the top wires them (the ring bench's list): every phase pk drives the inp of
+* the ring's loads, as the top wires them (the ring bench's list): every phase pk drives the inp of
 * cml_buf k and the inn of cml_buf k+5, each buffer enabled with its outputs on a lane's 50 fF a side; the inp of
 * mpd_sampler k and the inn of sampler k+5 on ref2cml's clock, its reference held low, each q on a logic input;
 * p0/p5 the first cml_div2 (which drives the second), the other pairs a div_dummy each. All of them take vbcs
-* from the power-up circuit's bias block, so its base-current load is the top's (less cml2cmos, which draws none).
+* from this bias block, so its base-current load is the top's (less cml2cmos, which draws none).
 * A unit tail (npn13G2v Nx=1 over the unit rppd, collector at vdd25 - 0.9 V) on that vbcs is the bench's probe of
 * the tail current: 1/256 of the load.
 Xbf0p p0p p5p benp c0pp c0np vbcsp vdd25u vdd12u 0 cml_buf
@@ -251,11 +164,20 @@ Cwvcp vcmp 0 10f
 *---- measures
 .option method=trap
 .control
+* --- the power-up of the ring as the top loads it, 10 ps steps (50 a ring period), from the supplies' ramp;
+*     benches/bias_post.py reads powerup.txt and prints the figures
+save v(p0p) v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
+* (shell variables: a vector made before the transient is not in the plot that the transient makes)
+set pu_tstop = 110e-9
+set pu_step = 10e-12
+tran $pu_step $pu_tstop 0 $pu_step
+wrdata powerup.txt v(p0p)-v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
+echo "tstop $pu_tstop" > powerup_meta.txt
+* --- the stand-in circuit (benches/bias_standin.cir), loaded as a second circuit: its models, parameters, options and
+*     cells are this run's own (the lines of run.sp that set them), and the analyses below run on it
+shell sh -c "grep -E '^[.](lib|include|temp|option|param)[ ]' run.sp > standin_header.inc"
+source $ROOT/benches/bias_standin.cir
 * values that later analyses use are kept in variables (a new analysis makes a new plot)
-* only the stand-in circuit's vectors are kept until the power-up transient (the power-up circuit sits at 0 V)
-save i(vcl) i(vct) i(vd12) i(vd25) i(vlk) i(vmi) i(vmp) i(vmr) i(vmv) v(et) v(ib_int) v(ib_prop) v(ib_ring) v(ib_v2i)
-save v(vbcs) v(vcm) v(vdd12) v(vdd25) v(vint) v(vrefsw) v(xb.c0) v(xb.cb) v(xb.e0) v(xb.e1) v(xb.e2) v(xb.ei) v(xb.ep)
-save v(xb.er) v(xb.esw) v(xb.ev) v(xb.k1) v(xb.k2) v(xb.vbg)
 * --- operating points: the load off (emitter return at 1.0 V) to the whole load (0 V), each from the last
 dc vlret 1.0 0 -0.25
 let n = length(v(vbcs)) - 1
@@ -566,34 +488,5 @@ if (tf_dn - 6.5e-6) > (tf_up - 4.5e-6)
   let settle_full_us = (tf_dn - 6.5e-6)*1e6
 end
 print restart_ns itail_off_ua start_ok settle_step_us settle_full_us
-* --- the power-up of the ring as the top loads it (the power-up circuit), 10 ps steps (50 a ring period), from the
-*     supplies' ramp (0 to vdd in 1 ns) with en, the outputs' enable and band 4 rising with vdd12, vint held at
-*     0.6 V, pc = 8; benches/bias_post.py reads powerup.txt and prints the figures
-let pu_tstop = 110e-9
-let pu_step = 10e-12
-let rmp = vector(4)
-let rmp[0] = 0
-let rmp[1] = 0
-let rmp[2] = 1e-9
-let rmp[3] = $s_vnom
-alter @vd25p[pwl] = rmp
-let rmp[3] = $s_vnom - 0.9
-alter @vctpp[pwl] = rmp
-let rmp[3] = $s_v12
-alter @vd12p[pwl] = rmp
-alter @venp[pwl] = rmp
-alter @vb2p[pwl] = rmp
-alter @vbep[pwl] = rmp
-alter @vupbp[pwl] = rmp
-alter @vdnbp[pwl] = rmp
-alter @vpc3p[pwl] = rmp
-let rmp[1] = 0.6
-let rmp[3] = 0.6
-alter @vintp[pwl] = rmp
-delete all
-save v(p0p) v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
-tran $&pu_step $&pu_tstop 0 $&pu_step
-wrdata powerup.txt v(p0p)-v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
-echo "tstop $&pu_tstop" > powerup_meta.txt
 .endc
 .end
