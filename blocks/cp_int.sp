@@ -28,6 +28,11 @@
 *   share vbn (an NMOS-input five-transistor stage cannot put its output near vbn = 0.4 V), 1 uA tails,
 *   compensated by 2 pF (cap_cmim) on vbn: loop unity gain gm_A2*gm_sink*r_out/C, about 20 MHz in closed form,
 *   below the replica node's own pole (about 100 MHz in closed form); the pump bench's steps show it settle.
+*   Start: A2 slews the 2 pF with its 1 uA tails, about 0.5 V/us; Mvh (sg13_hv_nmos 2u/0.45u, drain vdd12, gate r,
+*   source vbn) charges vbn while the replica's node r sits near vdd12 with the sinks off, and stops a threshold
+*   below r, under vbn's value at every corner (cp_prop's header gives the reason); at the operating point
+*   r - vbn is 0.23 V, far under the hv threshold, and no node moves by more than 0.4 uV (an op of the cell with
+*   and without it, the three corners; a deck written for this design, not in the project).
 *
 * Sizes. Current sources L = 0.26u (twice minimum). PMOS unit 2.5u/0.26u (5 uA): diode x2 (10 uA),
 *   source x4 (20 uA), replica x4, A1 PMOS tail x2, A2 tail 0.5u (1 uA), NMOS-tail bias x1.
@@ -87,6 +92,7 @@ XMns ns vbn vss vss sg13_lv_nmos w=5u l=0.26u ng=4 as=1.325p ad=0.95p ps=9.62u p
 XMr1 r vss pr vdd12 sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr2 r vdd12 nr vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnr nr vbn vss vss sg13_lv_nmos w=5u l=0.26u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+XMvh vdd12 r vbn vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- A1: dummy follower, NMOS-input and PMOS-input five-transistor amplifiers, outputs on dum
 XMa1 a1d vint t1n vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMa2 dum dum t1n vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -46,6 +46,16 @@
 *   cascodes the replica's units worked at other drain voltages than the main ones at pc = 0).
 *   A2 is the same complementary amplifier as cp_int's (vcm moves with vdd12 over the corners), 1 uA tails,
 *   2 pF (cap_cmim) on vbn.
+*   Start: A2 slews its 2 pF with 1 uA, about 0.5 V/us, so after ib_prop arrives vbn took about 1 us to reach its
+*   0.43 V, and until then the sources ran with the sinks off and put up to 48 uA (pc = 8) into vcm through the
+*   dummy side. Mvh (sg13_hv_nmos 2u/0.45u, drain vdd12, gate r, source vbn) is a slew helper: with the sinks
+*   off the replica's node r sits near vdd12 and Mvh charges vbn until vbn is within a threshold of r, which is
+*   below vbn's value at every corner (the hv device's threshold with its body at vss), so it never carries vbn
+*   past it and A2 finishes. At the operating point r - vbn is 0.17 to 0.24 V, far under the hv threshold: Mvh's
+*   leakage moves no node by more than 0.1 uV (an op of the cell with and without it, ideal 10 uA into
+*   ib_prop, the three corners; a deck written for this design, not in the project), so it adds no offset and
+*   no noise. vbn then reaches 0.42 V about 50 ns after the bias does at typical (the bias block's start deck
+*   below), against some 400 ns without Mvh.
 *   Hold: the four switch drivers are gates, gpi = NAND(up, holdb), gpdum = NOR(upb, hold), gni =
 *   NOR(dnb, hold), gndum = NAND(dn, holdb), holdb from one inverter. hold high keeps gpi high and gni low
 *   (both vprop switches open) and gpdum low and gndum high (both dummy switches closed), so the source
@@ -199,6 +209,7 @@ XMr1 r vss prc vdd12 sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XMr2 r vdd12 nrc vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMnrc nrc vcn nr vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnr nr vbn vss vss sg13_lv_nmos w=0.5u l=0.26u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvh vdd12 r vbn vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- A2: replica amplifier (r to vcm)
 XMb1 b1d r t2p vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb2 vbn vcm t2p vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
