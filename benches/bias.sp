@@ -48,7 +48,8 @@
 *   pu_freq_ghz   that settled frequency; pu_drift_ppm, the mean over 90 to 100 ns against it
 *   pu_NODE_ns    the end of the last 1 ns window (from t = 0) whose mean of the node lies outside 0.1% of its own
 *                 mean over 100 to 110 ns: vbcs, vrefsw, vcm, vbg, itail (the probe, an npn13G2v Nx=1 over the unit
-*                 rppd on this vbcs, 1/256 of the load), iring, iv2i, iint, iprop (the sinks), ictl, vpg
+*                 rppd on this vbcs, 1/256 of the load), iring, iv2i, iint, iprop (the sinks), ictl, vpg; a node
+*                 still moving by more than 0.1% within its last 10 ns reads 110 (not settled within the run)
 *   The post fails the run when the ring has not settled within 0.1% by 100 ns.
 * The stand-in circuit of the measures above is benches/bias_standin.cir, which the control section loads as a
 *   second circuit after the power-up transient (ngspice's source): its models, temperature, parameters, options and

@@ -11,7 +11,9 @@ Prints, as `name = number`:
                 what is left of the start at the run's end
   pu_NAME_ns    for each node and current of COLUMNS after the ring: the end of the last 1 ns window (windows from
                 t = 0 on) whose mean lies outside 0.1% of the node's own mean over the run's last SETTLE_NS (the ring's
-                switching ripples the nodes by up to 1.6% peak to peak within a period, so a node is read over 1 ns)
+                switching ripples the nodes by up to 1.6% peak to peak within a period, so a node is read over 1 ns);
+                a node still moving by more than 0.1% within that last window reads the run's end (110 ns): not
+                settled within the run
 A missing, garbled or short table (its last time short of tstop by more than a step), a missing column, fewer than
 MIN_PERIODS periods, or a frequency that is not settled at the run's end (a period of the settled window outside
 0.1% of it, or the drift past 0.1%) ends it with a non-zero exit and no figure.
