@@ -22,8 +22,6 @@
 *   settle_full_us  the larger of 0.375 -> 0.825 V (tap 0 -> 15) and back, to 1 mV
 *   itail_off_ua  the unit tail with en low; restart_ns, after en rises again, as start_ns
 *   start_ok      1 when the tail is within 0.5% of its operating point at the end of both starts, else 0
-*   oneshot_ns    the width of the start's one-shot (the block's st25 above half of vdd25) after the ramp;
-*                 reshot_ns, its width after en rises again (reshot_at_us: when it rises, 9.0 us); 2 ns steps
 *
 * The load on vbcs: the emitter area of every npn13G2v whose base is on vbcs, counted in each block file's
 *   netlist (as the files stood on 2026-12-19) times the block's instances in blocks/opphase.sp:
@@ -491,15 +489,5 @@ if (tf_dn - 6.5e-6) > (tf_up - 4.5e-6)
   let settle_full_us = (tf_dn - 6.5e-6)*1e6
 end
 print restart_ns itail_off_ua start_ok settle_step_us settle_full_us
-* the start's one-shot (the block's st25): its width after the ramp and after en rises again (2 ns steps)
-let vhalf25 = $s_vnom/2
-meas tran os_on1 when v(xb.st25)=$&vhalf25 rise=1
-meas tran os_off1 when v(xb.st25)=$&vhalf25 fall=1
-meas tran os_on2 when v(xb.st25)=$&vhalf25 rise=2
-meas tran os_off2 when v(xb.st25)=$&vhalf25 fall=2
-let oneshot_ns = (os_off1 - os_on1)*1e9
-let reshot_ns = (os_off2 - os_on2)*1e9
-let reshot_at_us = os_on2*1e6
-print oneshot_ns reshot_ns reshot_at_us
 .endc
 .end

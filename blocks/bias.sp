@@ -72,35 +72,6 @@
 *   0.3u/2u about ten times; no static current) open Msw; Mkd holds k2, Msh and Msc hold vbcs and c0 at vss:
 *   every tail, sink and the swing reference stop (unit tail 5 to 13 pA). The ladder and vcm run from vdd12
 *   whatever en.
-* 9. Start of vcm: a one-shot st25 (2.5 V levels; stb25 its inverse; st12 and its buffered vga, vgb at 1.2 V) from
-*   en25's rise, which a supply ramp with en high and en rising with the supplies up both give. dl has cap_cmim
-*   Cdl (11.5u x 11.5u, about 0.2 pF) to vdd25, so it rises with the supply, and discharges into lsa (low while en
-*   is high) through Rdl (rhigh w=0.5u l=367.6u, about 1 MOhm); st25 = enp AND dl2, a pass-gate AND (every node
-*   driven), with enp = en25 buffered (an inverter of lsa) and dl2 = dl through two hv inverters; Mdh (hv nmos
-*   0.3u/2u, gate d25) pulls dl down once the first inverter starts to switch, so that dl crosses its threshold
-*   once and quickly. While en is low Mra (hv pmos 1u/0.45u, gate en25) holds dl at vdd25, so every enable starts
-*   a whole pulse. The pulse lasts about 0.7 Rdl (Cdl + dl's parasitics): OSHOT_FIGS (the bias bench's oneshot_ns;
-*   reshot_ns after en rises again), long enough to cover the pumps' replica amplifiers' start (below). The 1.2 V
-*   copy: a cross-coupled level shift down (hv nmos Ms12a, Ms12b 2u/0.45u on st25, stb25; lv pmos Ms12c, Ms12d
-*   0.5u/0.13u; no static current), then two lv inverters, vga (4u/8u) and vgb (0.5u/1u). While st25 is high the
-*   divider Rvp, Rvn (rppd w=4u l=9.2u, about 600 Ohm each) joins vcm to vdd12 through Mvp (lv pmos 36u/0.13u,
-*   ng=4, gate vga) and to vss through Mvn (lv nmos 12u/0.13u, ng=2, gate vgb): vcm's source resistance falls from
-*   2 kOhm to about 0.28 kOhm and its time constant with its 10 pF from about 20 ns to about 3 ns, so vcm is
-*   within 7 mV of vdd12/2 some 20 ns after the ramp (it took about 140 ns to 0.1%), and the low resistance holds
-*   it there while the pumps' replica amplifiers start: their sources run before their sinks, and the difference
-*   flows into vcm through the dummy side, up to 48 uA at pc = 8, which moved vcm by +85 to +96 mV at 150 ns in a
-*   run of the ring deck with both pumps from the ramp (the three corners; a deck written for this design, not in
-*   the project); with the divider on it moves vcm by +12 to +24 mV. Mvp and Mvn are sized so that their on-
-*   resistances balance: vcm within -2.3 / -3.2 / +2.3 mV of vdd12/2 at typical / slow / fast with the divider
-*   alone on (an op of the divider; a deck written for this design, not in the project). The pmos turns off one
-*   inverter after st12 falls and the nmos one small inverter later: the release moves vcm by -7 to -9 mV, which
-*   relaxes with vcm's own 20 ns (a deck of this block with the top's vbcs load, both pumps and the loop filter,
-*   from the ramp, the three corners; written for this design, not in the project). Rvp, Rvn at 600 rather than
-*   300 Ohm: half the release's kick, and 1 mA rather than 2 mA from vdd12 while the pulse runs. With st25 low the
-*   divider draws only its off switches' leakage and no device of the start conducts: no standing current, and the
-*   block's operating point as before (the bias bench: its header and the failure note "Power-up: what sets it and
-*   the start"). The one-shot (st25, stb25, st12) is also where a start bypass of a future filter on vrefsw can
-*   take its pulse: it leaves vbcs and the reference alone.
 *
 * HBTs (npn13G2v only; no npn13G2), worst Vce under the whole load (bias bench): Qsw 2.03 V (fast), Q0 1.61 V
 *   (fast), Qr 1.41 V (fast), Qv 1.39 V (fast), Q1 1.33 V (fast), Qb 1.16 V (fast), Q2 0.96 V (fast), Qi and Qp
@@ -139,35 +110,6 @@ XMc   c0 k2 sc vdd25 sg13_hv_pmos w=40u l=1u ng=40 as=7.9p ad=7.6p ps=57.8u pd=5
 XMsd  k2 k1 vbg vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMtr  k1 e1 vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMkd  k2 enb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* --- start: the one-shot st25 (2.5 V levels, stb25 its inverse; st12, stb12 at 1.2 V) from en25's rise
-XCdl  dl vdd25 cap_cmim w=11.5u l=11.5u
-XRdl  dl lsa vss rhigh w=0.5u l=367.6u
-XMra dl en25 vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdh dl d25 vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMe1n enp lsa vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMe1p enp lsa vdd25 vdd25 sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMd1n d25 dl vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMd1p d25 dl vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd2n dl2 d25 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMd2p dl2 d25 vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMan st25 dl2 enp vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMap st25 d25 enp vdd25 sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMad st25 d25 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsbn stb25 st25 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsbp stb25 st25 vdd25 vdd25 sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs12a stb12 st25 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs12b st12 stb25 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs12c stb12 st12 vdd12 vdd12 sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs12d st12 stb12 vdd12 vdd12 sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* --- vcm's start: a 600 + 600 Ohm divider of vdd12 while the one-shot runs
-XMgan vga st12 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMgap vga st12 vdd12 vdd12 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMgbn vgb vga vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMgbp vgb vga vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMvp nvp vga vdd12 vdd12 sg13_lv_pmos w=36u l=0.13u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
-XRvp  nvp vcm vss rppd w=4u l=9.2u
-XRvn  vcm nvn vss rppd w=4u l=9.2u
-XMvn nvn vgb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * --- vbcs: reference diode Q0 with a beta helper (follower Qb, its bias Rbb), compensated at c0, decoupled
 XQ0   c0 vbcs e0 vss npn13G2v Nx=1
 XRE0  e0 vss vss rppd w=1u l=7.42u
