@@ -54,8 +54,9 @@
 *   past it and A2 finishes. At the operating point r - vbn is 0.17 to 0.24 V, far under the hv threshold: Mvh's
 *   leakage moves no node by more than 0.1 uV (an op of the cell with and without it, ideal 10 uA into
 *   ib_prop, the three corners; a deck written for this design, not in the project), so it adds no offset and
-*   no noise. vbn then reaches 0.42 V about 50 ns after the bias does at typical (the bias block's start deck
-*   below), against some 400 ns without Mvh.
+*   no noise. From a supply ramp vbn then reaches 0.42 V by 80 ns at typical, 50 ns after ib_prop arrives, where it
+*   took 300 ns to 0.41 V without Mvh (the bias block with the top's vbcs load, both pumps and the loop filter;
+*   a deck written for this design, not in the project).
 *   Hold: the four switch drivers are gates, gpi = NAND(up, holdb), gpdum = NOR(upb, hold), gni =
 *   NOR(dnb, hold), gndum = NAND(dn, holdb), holdb from one inverter. hold high keeps gpi high and gni low
 *   (both vprop switches open) and gpdum low and gndum high (both dummy switches closed), so the source
