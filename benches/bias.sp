@@ -60,6 +60,10 @@
 * supplied by signoff: the kit's models at the corner, and the cells (bias, cp_int, cp_prop, lf, v2i_int, v2i_prop,
 * ring, cml_buf, cml_div2, div_dummy, ref2cml, mpd_sampler)
 *---- parameters
+* powerup = 0 leaves the power-up transient out (a block-bench run that needs only the stand-in's figures; the post
+* then fails for want of powerup.txt)
+.param powerup=1
+.csparam pu_on={powerup}
 *---- stimulus
 * both supplies ramp from 0 V in 1 ns; en, the outputs' enable, the band bit b2 (band 4) and the pumps' upb, dnb
 * and pc3 (pc = 8) rise with vdd12; vint is held at 0.6 V, every other logic input low
@@ -171,9 +175,11 @@ save v(p0p) v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp
 * (shell variables: a vector made before the transient is not in the plot that the transient makes)
 set pu_tstop = 110e-9
 set pu_step = 10e-12
-tran $pu_step $pu_tstop 0 $pu_step
-wrdata powerup.txt v(p0p)-v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
-echo "tstop $pu_tstop" > powerup_meta.txt
+if pu_on > 0.5
+  tran $pu_step $pu_tstop 0 $pu_step
+  wrdata powerup.txt v(p0p)-v(p5p) v(vbcsp) v(vrefswp) v(vcmp) v(xbp.vbg) i(vmtp) i(vmrp) i(vmvp) i(vmip) i(vmpp) i(vmcp) v(xrp.vpg)
+  echo "tstop $pu_tstop" > powerup_meta.txt
+end
 * --- the stand-in circuit (benches/bias_standin.cir), loaded as a second circuit: its models, parameters, options and
 *     cells are this run's own (the lines of run.sp that set them), and the analyses below run on it
 shell sh -c "grep -E '^[.](lib|include|temp|option|param)[ ]' run.sp > standin_header.inc"
