@@ -54,8 +54,9 @@
 *   cells are this run's own, the lines of the run's deck (run.sp) that set them, which a shell line copies into
 *   standin_header.inc. Every analysis after that runs on the stand-in circuit alone, so the power-up circuit's
 *   thousand devices do not ride along its operating points and transients.
-* Time: the stand-in's analyses 65 to 80 s a corner on one core (signoff sim, the three corners, 2026-12-19); the
-*   power-up transient about 3 to 4 s of one core a simulated ns (the ring deck, most of it its loads).
+* Time: 376 / 414 / 530 s of CPU at typical / slow / fast (the whole signoff sim of bc4a10b, 2026-12-21, with up to
+*   eight runs on the machine's eight cores), nearly all of it the power-up transient (the stand-in's analyses about
+*   35 s): about 3.4 to 4.8 s of one core a simulated ns, most of it the ring's loads.
 *---- models
 * supplied by signoff: the kit's models at the corner, and the cells (bias, cp_int, cp_prop, lf, v2i_int, v2i_prop,
 * ring, cml_buf, cml_div2, div_dummy, ref2cml, mpd_sampler)

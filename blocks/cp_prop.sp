@@ -56,7 +56,11 @@
 *   ib_prop, the three corners; a deck written for this design, not in the project), so it adds no offset and
 *   no noise. From a supply ramp vbn then reaches 0.42 V by 80 ns at typical, 50 ns after ib_prop arrives, where it
 *   took 300 ns to 0.41 V without Mvh (the bias block with the top's vbcs load, both pumps and the loop filter;
-*   a deck written for this design, not in the project).
+*   a deck written for this design, not in the project). The pump bench's rows moved with Mvh in place
+*   (pump_trim 0.5525 -> 0.6273%, pump_match 1.287 -> 1.177% at typical) and by as much with an Mvh of
+*   0.15u/10u that conducts nothing (0.6443%, 1.419%): the bench's resolution, not the cell's (signoff sim of the
+*   pump bench at typ on 0bbd6f7, on f594a08, and on a copy of f594a08 with the small Mvh that is not in the
+*   project, 2026-12-21, schematic).
 *   Hold: the four switch drivers are gates, gpi = NAND(up, holdb), gpdum = NOR(upb, hold), gni =
 *   NOR(dnb, hold), gndum = NAND(dn, holdb), holdb from one inverter. hold high keeps gpi high and gni low
 *   (both vprop switches open) and gpdum low and gndum high (both dummy switches closed), so the source
