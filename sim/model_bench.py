@@ -60,13 +60,16 @@ MPD_Q = 0.7e-9
 TONE_SETTLE = 3e-6
 
 
-# the block benches run on this many cores at once: the ring bench (the longest, 25 to 32 minutes) on one and
-# the others in turn on the rest, so that the bench takes about the ring bench's time and the model's
+# the block benches run on this many cores at once: the ring bench (the longest: 378 / 371 / 536 s of CPU at typ /
+# slow / fast on the load cells, signoff sim on 630e6c3, 2026-12-21) on one and the others in turn on the rest, so
+# that the bench takes about the ring bench's time and the model's. A bench's entry may carry parameters for its
+# run: the bias bench's powerup = 0 leaves out its power-up transient of the ring as the top loads it (376 to 531 s
+# of CPU a corner: bc4a10b's bias bench, 2026-12-21), of which the model takes nothing
 BLOCK_WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "3"))
 BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
               ("pump", "benches/pump.sp", ["offset_0p3_ps", "offset_0p6_ps", "offset_0p9_ps"]),
               ("pfd", "benches/pfd.sp", ["reset_delay_ps", "ref_up_ps", "fb_dn_ps"]),
-              ("bias", "benches/bias.sp", []),
+              ("bias", "benches/bias.sp", [], {"powerup": 0}),
               ("lf", "sim/lf.sp", ["lf_cint_pf", "lf_rp_kohm", "lf_cp_pf"]),
               ("divchain", "sim/divchain.sp", [])]
 
@@ -76,11 +79,12 @@ def measure_blocks(folder, header, cells, vlog, log, extra=(), workers=BLOCK_WOR
     the others in turn on the rest); returns (the model's parameter dict, every bench's figures)."""
     b = Path(folder) / "blocks"
     start = time.monotonic()
-    plan = [(name, ROOT / deck, want) for name, deck, want in BLOCK_PLAN + list(extra)]
+    plan = [(entry[0], ROOT / entry[1], entry[2], entry[3] if len(entry) > 3 else None)
+            for entry in BLOCK_PLAN + list(extra)]
 
     def one(item):
-        name, deck, want = item
-        figs, _, sec = blocks.run_bench(deck, b / name, header, cells, want)
+        name, deck, want, params = item
+        figs, _, sec = blocks.run_bench(deck, b / name, header, cells, want, params=params)
         log(f"block bench {name}: {sec:.0f} s wall, {blocks.cpu_seconds(b / name):.0f} s CPU")
         return name, figs
 
