@@ -46,6 +46,21 @@
 *   cascodes the replica's units worked at other drain voltages than the main ones at pc = 0).
 *   A2 is the same complementary amplifier as cp_int's (vcm moves with vdd12 over the corners), 1 uA tails,
 *   2 pF (cap_cmim) on vbn.
+*   Start: A2 slews its 2 pF with 1 uA, about 0.5 V/us, so after ib_prop arrives vbn took about 1 us to reach its
+*   0.43 V, and until then the sources ran with the sinks off and put up to 48 uA (pc = 8) into vcm through the
+*   dummy side. Mvh (sg13_hv_nmos 2u/0.45u, drain vdd12, gate r, source vbn) is a slew helper: with the sinks
+*   off the replica's node r sits near vdd12 and Mvh charges vbn until vbn is within a threshold of r, which is
+*   below vbn's value at every corner (the hv device's threshold with its body at vss), so it never carries vbn
+*   past it and A2 finishes. At the operating point r - vbn is 0.17 to 0.24 V, far under the hv threshold: Mvh's
+*   leakage moves no node by more than 0.1 uV (an op of the cell with and without it, ideal 10 uA into
+*   ib_prop, the three corners; a deck written for this design, not in the project), so it adds no offset and
+*   no noise. From a supply ramp vbn then reaches 0.42 V by 80 ns at typical, 50 ns after ib_prop arrives, where it
+*   took 300 ns to 0.41 V without Mvh (the bias block with the top's vbcs load, both pumps and the loop filter;
+*   a deck written for this design, not in the project). The pump bench's rows moved with Mvh in place
+*   (pump_trim 0.5525 -> 0.6273%, pump_match 1.287 -> 1.177% at typical) and by as much with an Mvh of
+*   0.15u/10u that conducts nothing (0.6443%, 1.419%): the bench's resolution, not the cell's (signoff sim of the
+*   pump bench at typ on 0bbd6f7, on f594a08, and on a copy of f594a08 with the small Mvh that is not in the
+*   project, 2026-12-21, schematic).
 *   Hold: the four switch drivers are gates, gpi = NAND(up, holdb), gpdum = NOR(upb, hold), gni =
 *   NOR(dnb, hold), gndum = NAND(dn, holdb), holdb from one inverter. hold high keeps gpi high and gni low
 *   (both vprop switches open) and gpdum low and gndum high (both dummy switches closed), so the source
@@ -199,6 +214,7 @@ XMr1 r vss prc vdd12 sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XMr2 r vdd12 nrc vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMnrc nrc vcn nr vss sg13_lv_nmos w=0.5u l=0.13u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMnr nr vbn vss vss sg13_lv_nmos w=0.5u l=0.26u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvh vdd12 r vbn vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * --- A2: replica amplifier (r to vcm)
 XMb1 b1d r t2p vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb2 vbn vcm t2p vdd12 sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
