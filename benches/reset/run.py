@@ -2,7 +2,7 @@
 
 tb_reset holds rst_n low from power-up with clk running and every input at a known level, releases it, and
 counts the output bits seen unknown (X or Z) from reset through 300 clk periods after the release. This script
-prints `reset_unknown = N` from that run and exits non-zero, printing no figure, when Icarus is missing,
+prints `reset_unknown = N` from that run (then `sim_cpu_s`, Icarus's CPU seconds) and exits non-zero, printing no figure, when Icarus is missing,
 the compile or the run fails, or the run's output is not whole (the figure missing, repeated or garbled, or the
 end line missing). The specification's row reads logic.reset_unknown, the figure `reset_unknown` of the bench
 named logic (a figure is BENCH.NAME): that bench runs this script and passes its line on. It runs in $SIGNOFF_DIR when signoff gives one (else build/work/reset) and takes under a
@@ -14,6 +14,7 @@ second.
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -78,6 +79,10 @@ def main(argv):
         print(f"reset bench: {err}", file=sys.stderr)
         return 1
     print(f"{FIGURE} = {unknown}")
+    # the CPU seconds of Icarus's compile and run (the kernel's account of the children this script waited for),
+    # for the README's table of the benches' time (docs/render_times.py)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sim_cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
     return 0
 
 
