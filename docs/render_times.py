@@ -10,7 +10,9 @@ bench):
   - wall: the log's last change less the time its command line was written (LOG.cmd, which signoff writes as it
     starts the run), so the time from the run's start to its last output.
 Each bench's row gives these a corner, their sum over its corners, and its share of the CI budget (the CI budget
-page's table, typed in below; a bench the page does not name has no share). A run whose log or command line is
+page's table, typed in below; a bench the page does not name has no share). The faults' runs (signoff reruns a
+fault's bench in a patched copy: faults/NAME/run/spec/BENCH/CORNER) are read the same way, a row a fault, and
+share the faults' budget. A run whose log or command line is
 missing, or whose log has no sim_cpu_s or an unreadable one, makes it fail (exit 1) and leaves README.md as it
 was: every bench in the run prints its CPU time.
 
@@ -31,6 +33,7 @@ SHARES = {"loop": (330, 60), "model": (80, 30), "mpd": (70, 30), "jitter": (40, 
           "flow": (15, 15)}
 SHARED = ("pump", "replica", "logic", "reset", "buf_load", "sampler_load", "div_dummy")
 SHARED_SHARE = 30
+FAULTS_SHARE = 25
 CPU_LINE = re.compile(r"^\s*sim_cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -87,8 +90,22 @@ def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
 
+def read_faults(folder):
+    """{fault: {bench: {corner: (cpu s, wall s)}}} of every fault's run under folder/faults (none: {})."""
+    faults = Path(folder) / "faults"
+    if not faults.is_dir():
+        return {}
+    out = {}
+    for fault in sorted(p for p in faults.iterdir() if p.is_dir()):
+        if not (fault / "run").is_dir():
+            raise RenderError(f"{fault}: no run folder (the fault's bench did not run)")
+        out[fault.name] = read_runs(fault / "run")
+    return out
+
+
 def render(folder, run):
     runs = read_runs(folder)
+    faults = read_faults(folder)
     lines = [f"CPU and wall minutes of each bench's runs in {run}, read from each run's log by "
              "`docs/render_times.py` (CPU: the simulator's own count that the bench prints as sim_cpu_s; wall: from "
              "the run's start to its last output, on a machine that carried as many runs as signoff started). "
@@ -109,10 +126,20 @@ def render(folder, run):
         else:
             share, chain = "none named", ""
         lines.append(f"| {bench} | {cpu} | {minutes(total)} | {share} | {wall} | {chain} |")
+    faults_total = 0.0
+    for fault, benches in faults.items():
+        for bench, corners in benches.items():
+            order = sorted(corners, key=corner_key)
+            cpu = "; ".join(f"{c} {minutes(corners[c][0])}" for c in order)
+            wall = "; ".join(f"{c} {minutes(corners[c][1])}" for c in order)
+            total = sum(cpu_s for cpu_s, _ in corners.values())
+            faults_total += total
+            lines.append(f"| fault {fault} ({bench}) | {cpu} | {minutes(total)} | (in the faults' {FAULTS_SHARE}) "
+                         f"| {wall} | |")
+    benches_total = sum(c for corners in runs.values() for c, _ in corners.values())
     lines += ["", f"The benches that share the CI budget's {SHARED_SHARE} CPU minutes ({', '.join(SHARED)}) took "
-              f"{minutes(shared_total)} in all; the whole run's simulator CPU is "
-              f"{minutes(sum(c for corners in runs.values() for c, _ in corners.values()))} minutes "
-              "(faults not included)."]
+              f"{minutes(shared_total)} in all; the faults' runs {minutes(faults_total)} of their {FAULTS_SHARE}; the "
+              f"whole run's simulator CPU is {minutes(benches_total + faults_total)} minutes."]
     return "\n".join(lines)
 
 

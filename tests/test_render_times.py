@@ -45,7 +45,33 @@ def test_the_table_gives_minutes_a_corner_their_sum_and_the_share(tmp_path):
     assert line == "| mpd | typ 10.0; slow 20.0; fast 40.0 | 70.0 | 70 | typ 15.0; slow 30.0; fast 50.0 | 30 |"
     # the shared share: pump 1 + logic 3 minutes
     assert "took 4.0 in all" in table
+    assert "the faults' runs 0.0 of their 25" in table
     assert "the whole run's simulator CPU is 74.0 minutes" in table
+
+
+def test_each_faults_run_is_a_row_of_its_own_and_counts_in_the_total(tmp_path):
+    make_run(tmp_path, "mpd", "typ", "600", 900.0)
+    make_run(tmp_path / "faults" / "pc3" / "run", "pump", "slow", "120", 200.0)
+    make_run(tmp_path / "faults" / "pc3" / "run", "pump", "typ", "60", 100.0)
+    make_run(tmp_path / "faults" / "unwrap" / "run", "logic", "typ", "300", 400.0, log="command.log")
+    table = render_times.render(tmp_path, "a test run")
+    line = next(ln for ln in table.splitlines() if ln.startswith("| fault pc3 (pump) |"))
+    # typ before slow whatever the folders' order: 1 and 2 minutes, 3 in all
+    assert line == "| fault pc3 (pump) | typ 1.0; slow 2.0 | 3.0 | (in the faults' 25) | typ 1.7; slow 3.3 | |"
+    assert "| fault unwrap (logic) | typ 5.0 | 5.0 |" in table
+    # mpd 10 + faults 3 + 5 minutes
+    assert "the faults' runs 8.0 of their 25" in table
+    assert "the whole run's simulator CPU is 18.0 minutes" in table
+
+
+def test_a_fault_whose_bench_did_not_run_fails(tmp_path):
+    make_run(tmp_path, "mpd", "typ", "600", 900.0)
+    (tmp_path / "faults" / "pc3").mkdir(parents=True)
+    with pytest.raises(render_times.RenderError, match="no run folder"):
+        render_times.render(tmp_path, "a test run")
+    make_run(tmp_path / "faults" / "pc3" / "run", "pump", "typ", "", 100.0)
+    with pytest.raises(render_times.RenderError, match="no sim_cpu_s"):
+        render_times.render(tmp_path, "a test run")
 
 
 def test_a_log_without_its_cpu_time_fails(tmp_path):

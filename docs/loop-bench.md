@@ -5,7 +5,109 @@ whole analog top `opphase` as transistors with the logic `opphase_ctrl` acting t
 keeps the record of its development runs, newest first; each figure names its run, and all are from the
 transistor schematic (and the loop model, for the comparison), none from an extracted layout.
 
-## The bench today: a pre-stage and three pieces of one timeline (commits b6e2fe1 on)
+## The bench on its own pre-stage: three pieces of one timeline (commits da5b3ed on)
+
+**What runs.** The pre-stage (sim/loop_prestage.py, measure) measures, at the corner, what plans the pieces: the
+ring loaded as in the top at the ladder's taps about 2.0 GHz and its K_prop (benches/loop_ring.sp), the pfd and
+both pumps driven as the top drives them from the calibration's vint and pc (benches/loop_pump.sp: the static
+error, the pumps' currents, the pfd's overlap, refbuf's delay), the loop filter (sim/lf.sp) and the divider chain
+(sim/divchain.sp), two ngspice runs at once. From the ring's taps it takes the band and pc by the logic's own
+rules (model/calibration.py, which tests/logic/tb_trim.sv checks against the RTL) and a one-band, one-pc
+parameter set for the model. The plan (sim/loop_run.py, plan) sets each piece's state at its first reference
+edge; then three pieces run side by side, each one ngspice run of `benches/loop.sp` from the supply ramp, and the
+model runs on piece B's timeline.
+
+| piece | its edges at the PFD | what it gives |
+|---|---|---|
+| A | the start error (300 ps from the settled error, the slow modes without a share), 20 edges of pull-in, then a ten-edge lock window | start_err_ps (its first edge), its part of lock_err_ps and of drift_ps (the window) |
+| B | the settled state, 4 edges, the 50 ps reference step and its 20 edges | its part of lock_err_ps and of drift_ps (the 4 edges before the step), the agreement (the step's 20 edges against the model's from B's own start) |
+| C | the settled state with the outputs on, 6 edges, then the reference stopped for 8 cycles | power_mw and spur_dbc (its 6 locked edges: 5 whole periods), lor_periods |
+
+**What each figure is taken over.**
+- start_err_ps: |fb - ref| at piece A's first reference edge.
+- lock_err_ps: the largest |fb - ref| over A's ten-edge lock window after its pull-in and over B's four edges
+  before its step, the larger of the two.
+- drift_ps: the change of the error across each of those two windows (the least-squares line through the
+  window's errors, its change from the first edge to the last), the larger magnitude of the two. A settled loop
+  has none; the aim is 2 ps or less at every corner (no row).
+- lor_periods: reference periods from C's last reference edge to the logic's lor flag.
+- min_pulse_pct: the narrowest high or low pulse of any output, from each piece's first reference edge to its
+  end, the narrowest of the three pieces.
+- power_mw: both supplies of the top, averaged from C's first edge to its last locked edge (the ten outputs and
+  the monitor on from the preset; the logic's buffers on a supply of their own).
+- spur_dbc: the larger 100 MHz sideband of output 0 over C's locked edges (5 whole reference periods).
+- agree_pct: the largest difference of the model's error from the transistors' over B's 20 edges after the
+  step, each from its own value at the last edge before it, as a share of the 50 ps step. The model starts
+  settled at the error that B's first edge read (sim/loop_bench.py, model_comparison): its own settled vprop -
+  vcm and ring offset, its PFD taking every reference edge later by that error less its own settled error
+  (sim/loop_run.py, model_run's pfd_shift), so that the two differ by what their loops do.
+Each piece's own figures are printed too, with its prefix (a_, b_, c_), and its plan, its preset and, for B and C,
+the ring's offset from vint alone as read over their locked edges (b_start_offset_ppm: the error's slope gives the
+ring's mean frequency, K_prop times the mean vprop - vcm is taken out; b_miss_ppm: that less the plan's).
+
+**The settled state.** B and C start where the transistors' pfd and pumps hold vint: the pre-stage's static error
+(where cp_int's charge per cycle is zero in the pump deck) less the ladder's leak into vint, with the vprop - vcm
+that cp_prop's charge there gives (sim/loop_prestage.py, settled_state), and the ring's offset from vint alone
+that cancels K_prop times that vprop - vcm. A starts 300 ps from that error where the loop's two slowest modes get
+no share (sim/loop_run.py, lag_start: the loop's state matrix with the proportional path's 3.5 ns lag, PROP_LAG,
+`docs/failures/loop-start-fast-mode.md`). start_envelope gives A's worst deviation and drift over its window when
+K_prop, K_int, I_int, I_prop and the kick are each 5% off, the ring 50 kHz off and the lag 1 ns off (2187 cases;
+`python3 sim/loop_bench.py --params P --envelope BAND PC VINT` prints it by pull-in length; tests/test_loop_bench.py
+checks it against an integration of the loop's equations).
+
+**The start of each piece** (sim/loop_run.py, T_DZ, T_RING0, T_MEAS, T_REL_MIN, with their reasons there): vprop -
+vcm zeroed at 60 ns, the ring timed over 100 to 130 ns (its settling from the ramp and cp_prop's replica ringing
+at 32 to 50 MHz: `docs/failures/cp_prop-replica-ringing.md`) and vint trimmed at 130 ns, div5 released after 134 ns,
+the first reference edge some 4 ns later.
+
+**Runs of 324d2a6** (`signoff sim signoff/opphase.toml loop --corner C`, the three corners at once on the 8 cores,
+2026-12-22, transistor schematic and model; the bench's plots were not drawn in these runs: the shell had no
+matplotlib, and the bench stopped there, after every figure was printed, with exit 1):
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| pre-stage: band, pc, vint of 2.0 GHz | 4, 9, 0.6296 V | 2, 11, 0.6595 V | 7, 7, 0.6976 V | |
+| pre-stage: K_int, K_prop (MHz/V) | 801.2, 269.1 | 708.8, 223.5 | 856.4, 281.4 | |
+| pre-stage: settled error (ps) | -11.74 | -15.02 | -6.68 | |
+| the loop's modes (ns) | 3.48, 24.2, 117, 580 | 3.48, 32.4, 97.9, 860 | 3.48, 17.8, 249, 249 | |
+| A's plan: worst / drift / no error (ps) | 10.62 / 7.00 / 0.08 | 12.53 / 7.76 / 0.66 | 11.27 / 7.94 / 0.004 | |
+| start_err_ps (A) | 282.90 | 284.05 | 283.06 | lock_start, >= 250: met |
+| lock_err_ps (A's window / B's four edges) | 10.47 (10.47 / 9.98) | 12.08 (5.79 / 12.08) | 16.08 (16.08 / 1.06) | lock_typ, lock_corners, <= 20: met |
+| drift_ps (A's window / B's edges) | 1.30 (1.30 / -0.05) | 5.12 (5.12 / 2.88) | 1.14 (0.69 / -1.14) | aimed at 2 |
+| lor_periods (C) | 3.053 | 3.040 | 3.055 | lor_flag, <= 4: met |
+| min_pulse_pct | 49.14 | 49.17 | 48.89 | min_pulse, >= 45: met |
+| power_mw (C) | 68.24 | 58.09 | 80.65 | power, <= 120 at typical: met |
+| agree_pct (B) | 12.25 | 24.29 | 27.16 | model_agreement, <= 20: met at typical only |
+| spur_dbc (C) | -50.45 | -48.74 | -54.13 | ref_spur (stretch), <= -35 |
+| b_miss_ppm | -16.5 | -117.4 | -9.2 | |
+| CPU minutes: pre-stage / A / B / C | 6.7 / 25.3 / 21.3 / 15.1 | 6.8 / 22.2 / 18.8 / 13.3 | 9.7 / 32.9 / 28.4 / 20.4 | |
+| wall minutes: pre-stage / the whole command | 5.6 / 33.0 | 5.7 / 29.9 | 8.5 / 43.3 | |
+
+The whole run of b861090 (`.ci/run` in a clean clone, 2026-12-22, 8 cores carrying up to 15 simulations) read
+the same figures to four digits; there the three corners took 72.6, 65.2 and 92.4 CPU minutes (230.2 of the 330)
+and 44.9, 42.8 and 55.2 minutes of wall, the fast one within the chain's 60, and the plots were drawn
+(`docs/img/loop_piece_a.png`, `_b`, `_c`).
+
+(The whole commands' CPU: 68.8, 61.4 and 91.8 minutes, from /usr/bin/time; 222 for the three, within the loop's
+330; the fast corner's 43.3 minutes of wall, within the chain's 60.)
+
+What the runs show (each read from its pieces' errors, `loop_errors.txt`, and waveforms):
+- A's pull-in follows its plan: 283 ps at the first edge, under 20 ps from its 6th edge (typical), 7th (slow) and 5th
+  (fast). Its window then moves towards where the transistors settle, which is not the pre-stage's settled error:
+  at typical from -15.5 ps (its 12th edge) to -9.4 ps (its last), at slow from -10.6 ps to -0.35 ps and still rising
+  0.5 ps an edge, at fast flat at -16.8 to -15.2 ps where the pre-stage gives -6.68 (`signoff/pending`,
+  loop-static-offset).
+- B starts on the pre-stage's settled state and walks towards the same place: at slow from -10.3 to -7.4 ps across
+  its four edges before the step, the ring 117 ppm below the plan's offset (loop-ring-offset). The model, settled
+  at B's first error, does not walk, and the agreement takes the walk in: 24.29% at slow.
+- At fast the transistors' step comes back 32 ps in its 20 edges, slower than the model's. The model alone on the
+  same pre-stage and the same transistor run, its K_prop (the pre-stage's, from a 0.1 V step of vprop - vcm in
+  the ring deck) scaled by 0.65, reads 6.60% at fast, where it reads 24.69% at typical and 35.38% at slow (runs of
+  the model alone, not of the bench): the proportional path's gain as the loop sees it is about 0.65 of the
+  measured K_prop at fast only (loop-prop-path). v2i_prop's pair is linear over +-0.15 V (its header), so the
+  0.1 V step is not the cause; what is, is not found.
+
+## The bench on the model bench's pre-stage (commits b6e2fe1 to caa6c54)
 
 **What runs.** The pre-stage measures what plans the pieces at the corner and calibrates the model with the logic
 (sim/loop_bench.py, prestage: today the model bench's block benches on two cores, refbuf, and the model's cold
@@ -220,7 +322,7 @@ earlier probe's ring miss, +347 kHz at B's vint; a loaded machine):
 
 Piece B starts at the model's settled error as the model's timeline reads it (+17.6 ps at B's start), which
 takes lock_err to the limit and the agreement past its own: the model run reads fb's first edge through a
-dac_bridge with 20 ps edges, 10 ps late (`signoff/pending`, loop-model-fb). Slow and fast were not run with
+dac_bridge with 20 ps edges, 10 ps late (since read within 0.5 ps: commit 68cb24c). Slow and fast were not run with
 this bench. Its sign-off attempt (`signoff sim` at eee200a, 2026-12-21) ran its block benches and calibration
 (27.2 and 2.8 minutes of wall) and then stopped: its deck was edited in the tree while it ran, and the pieces
 read the edited deck ("Undefined parameter [probe]").
@@ -264,7 +366,7 @@ settled:
 |---|---|---|---|
 | start_err_ps | 292.3 | 312.4 | lock_start, >= 250 |
 | lock_err_ps (its drift over the window) | 4.549 (+0.35) | 8.803 (-0.76) | lock_typ, lock_corners, <= 20 |
-| lock_flag_edge (lock window: edges 77 to 86) | 83.0 | 92.0 (after the window) | the logic's flag, repair 6 |
+| lock_flag_edge (lock window: edges 77 to 86) | 83.0 | 92.0 (after the window) | the logic's flag (no row) |
 | lor_periods | 3.053 | 3.043 | lor_flag, <= 4 |
 | min_pulse_pct | 49.10 | 48.80 | min_pulse, >= 45 |
 | power_mw (outputs on over the step window) | 68.15 (100%) | 58.02 (73.6%) | power, <= 120 at typical |
@@ -273,7 +375,7 @@ settled:
 
 At slow the logic's lock flag rose at edge 92, six edges after the lock window, though the error had settled: its
 64-cycle count began at edge 28, where the accumulator's phase last left its window while the start error was
-pulled in (`signoff/pending`, loop-lock-count). The outputs came on with the flag, so the spur had 2 of the 4
+pulled in (`signoff/pending`, loop-lock-flag). The outputs came on with the flag, so the spur had 2 of the 4
 lock-window periods it needs at typical and none at slow. The fast corner's run had not ended when this was
 written. These runs are not the sign-off run: the loop bench stays out of it while it takes over two hours a
 corner (`signoff/pending`, loop-run-time).
