@@ -95,7 +95,8 @@ The table is from the whole run of commit b861090 (`.ci/run` in a clean clone wi
 2026-12-22 02:31 to 03:32 UTC): 60.4 minutes, exit 0, SIGNOFF OPEN, pytest 702 passed, the spec check 22 of 30
 items, both faults caught, every miss in `signoff/pending`. It is the first whole run with the loop bench in it.
 The commits after b861090 change the README, `docs/` (the loop bench's record, the times table's script, which now
-reads the faults' runs too, and its test), `signoff/pending`'s text and the plots copied from this run.
+reads the faults' runs too, and its test; a failure note on the proportional path at fast), `signoff/pending`'s
+text and the plots copied from this run; none changes a circuit, a bench or the logic.
 
 ## Benches, their time and their share of CI
 
