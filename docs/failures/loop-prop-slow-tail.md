@@ -19,6 +19,13 @@ after it) times the pulse's area (2026-12-22, schematic; 310 to 468 s of CPU a r
 At typical and slow the shift holds the static gain within 6%; at fast it reaches it within 8 ns and then falls by
 a quarter over some 50 ns: after the pulse the ring runs slower than before it for tens of ns.
 
+Two more runs of the same circuit at fast, with steps in place of the pulse (vprop - vcm 0 to 10 mV, and vint
++3 mV, each at 100 ns and held; 2026-12-22, schematic), read the ring's frequency against the run without a step
+over 4 ns windows from 102 to 166 ns: 0.96 to 1.03 of the pre-stage's K_prop times the step (vprop), and 0.95 to
+1.03 of its K_int (vint), from 106 ns on, with no trend beyond the windows' scatter. A tail that takes back 0.2 of
+the pulse's 4 ns of area over 50 ns would be some 1.6% of a step, inside that scatter: the steps neither show nor
+rule it out.
+
 **Cause.** Not found. Some node of the ring, its replica loop or the V-to-Is follows ictl's step over tens of ns
 and takes part of it back at fast; the pre-stage's K_prop, read 12 ns after its step, does not see it, and the
 model has no such path, so the model's proportional gain over the loop's 20 edges is too high at fast.
