@@ -22,9 +22,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches.reset import run as reset_run  # noqa: E402
 from model import calibration as cal  # noqa: E402
 
-LOGIC = [ROOT / "logic" / "opphase_ctrl.sv", ROOT / "logic" / "opphase_mpd_decode.sv"]
+LOGIC = reset_run.SOURCES                     # every file of the logic, one module a file
 S_CLOSE, S_FAIL, S_BSET, S_PRED = 6, 10, 1, 12
 
 # (trim_num, gain, r_lo, r_hi, h_lo, h_hi)

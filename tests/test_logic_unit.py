@@ -13,7 +13,7 @@ from benches.reset import run as reset_run
 from model import mpd
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LOGIC = [ROOT / "logic" / "opphase_ctrl.sv", ROOT / "logic" / "opphase_mpd_decode.sv"]
+LOGIC = reset_run.SOURCES                     # every file of the logic, one module a file
 CASES = ROOT / "tests" / "cases" / "logic_reset"
 
 
@@ -33,7 +33,7 @@ def figures(text):
 # ---- the decoder ------------------------------------------------------------------------------------
 
 def test_decoder_agrees_with_the_model_on_every_code(tmp_path):
-    image = compile_(tmp_path, "tb_decode", ROOT / "tests" / "logic" / "tb_decode.sv", LOGIC[1])
+    image = compile_(tmp_path, "tb_decode", ROOT / "tests" / "logic" / "tb_decode.sv", ROOT / "logic" / "opphase_mpd_decode.sv")
     lines = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True,
                            timeout=60).stdout.split("\n")
     assert "end" in lines

@@ -8,7 +8,7 @@ end line missing). The specification's row reads logic.reset_unknown, the figure
 named logic (a figure is BENCH.NAME): that bench runs this script and passes its line on. It runs in $SIGNOFF_DIR when signoff gives one (else build/work/reset) and takes under a
 second.
 
-    python3 benches/reset/run.py [SOURCE.sv ...]     (default: the logic's two files)
+    python3 benches/reset/run.py [SOURCE.sv ...]     (default: the logic's files, SOURCES)
 """
 
 import os
@@ -21,7 +21,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "reset" / "tb_reset.sv"
-SOURCES = [ROOT / "logic" / "opphase_ctrl.sv", ROOT / "logic" / "opphase_mpd_decode.sv"]
+# the logic's source files, one module a file (the top, opphase_ctrl, last); the unit tests compile these too
+SOURCES = [ROOT / "logic" / f"{name}.sv" for name in ("opphase_mpd_decode", "opphase_mpd_acc", "opphase_lor",
+                                                        "opphase_lock", "opphase_seq", "opphase_regs",
+                                                        "opphase_ctrl")]
 FIGURE = "reset_unknown"   # a bench prints NAME; the figure is BENCH.NAME
 OUTPUT_BITS = 45
 

@@ -104,7 +104,7 @@ module tb_ring;
     rd(4'd7, w);
     $display("cap_busy = %0d", w[14]);
     $display("cap_d_read = %0d", w[5:0] + 1);
-    wait (dut.cap_done);
+    wait (dut.u_regs.cap_done);
     wr(4'd5, 16'd0); rd(4'd5, lo); rd(4'd6, hi); a1 = {hi, lo}; t1 = $rtoi($realtime);
     rd(4'd7, w);
     $display("cap_done = %0d", w[13]);
@@ -192,8 +192,8 @@ module tb_ring;
     $display("pc_clamp = %0d", r[13]);
     $display("fail_tap = %0d", r[14]);
     $display("fail_gain = %0d", r[15]);
-    $display("f_lo_mhz = %0.3f", fring(band, tapv(dut.k_lo)) / 1.0e6);
-    $display("f_hi_mhz = %0.3f", fring(band, tapv(dut.k_lo + 1)) / 1.0e6);
+    $display("f_lo_mhz = %0.3f", fring(band, tapv(dut.u_seq.k_lo)) / 1.0e6);
+    $display("f_hi_mhz = %0.3f", fring(band, tapv(dut.u_seq.k_lo + 1)) / 1.0e6);
     rd(4'd3, r);  $display("gain = %0d", $signed(r));
     rd(4'd13, r); $display("r_lo = %0d", $signed(r));
     rd(4'd14, r); $display("r_hi = %0d", $signed(r));
@@ -221,9 +221,9 @@ module tb_ring;
   end
 
   // state trace
-  always @(posedge clk) if (dut.st !== st_prev) begin
-    st_prev = dut.st;
-    $display("trace %0.1f ns state %0d band %0d tap %0d f %0.2f MHz vint %0.4f", $realtime, dut.st, band, tap,
+  always @(posedge clk) if (dut.u_seq.st !== st_prev) begin
+    st_prev = dut.u_seq.st;
+    $display("trace %0.1f ns state %0d band %0d tap %0d f %0.2f MHz vint %0.4f", $realtime, dut.u_seq.st, band, tap,
              f / 1.0e6, vint);
   end
 endmodule

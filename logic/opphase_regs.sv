@@ -1,0 +1,197 @@
+// opphase_regs: the register port of opphase_ctrl, its sixteen 16-bit registers, the sample counters and the
+// 128-word capture ("The logic: opphase_ctrl", Registers).
+//
+// What it does. It holds CTRL and TRIM_NUM (written by the port), the accumulator's snapshot (ACC_LO/HI), the
+// counters BUBBLES and REFUSED, and the capture: from the write of CAP_CTRL[15] it stores the accumulator's low
+// 16 bits every D-th reference cycle (D = CAP_CTRL[5:0] + 1) until 128 words are stored. It decodes the writes
+// that start the sequence, the preset or the power-down, and the STATUS writes that clear the sticky bits, for
+// opphase_seq; and it gives the read data, registered.
+//
+// Ports.
+//   clk, arst_n            fb and the synchronised reset
+//   reg_we, reg_addr, reg_wdata, reg_rdata   the register port (reg_rdata: the register at the reg_addr of the
+//                          clk period before)
+//   acc                    the accumulator (opphase_mpd_acc), for the snapshot
+//   acc_b16                the accumulator just after this period's sample b (both samples added)
+//   i_a, i_b               the two samples' reference-cycle increments
+//   val_a, val_b, bub_a, bub_b   the two samples' decoding flags (the counters)
+//   st .. preset_on, lor   the sequencer's status (out_on: out_en[0]) and lor, read through STATUS, CAL, GAIN, SEARCH, READ_LO/HI
+//   lock_code, trim_num    CTRL[14:12] (the lock count's code) and TRIM_NUM
+//   start_pd, start_preset, start_seq   this period's CTRL write powers down / starts the preset / the sequence
+//   pre_band, pre_pc, pre_out           that write's preset band [6:4], pc [11:8] and outputs-on bit [2]
+//   clr_lol_seen, clr_lor_seen          this period's STATUS write clears a sticky bit
+//
+// Timing. Rising edge of clk. A write is taken at the rising edge at which reg_we is high; the read data is
+// registered (one period). The capture's words are written at the rising edge that ends the period in which
+// the accumulator's value after the period's two samples (acc_b16) is formed.
+module opphase_regs #(
+  parameter logic [15:0] CTRL_RESET     = 16'h0840,
+  parameter logic [15:0] TRIM_NUM_RESET = 16'd1958
+) (
+  input  logic               clk,
+  input  logic               arst_n,
+  input  logic               reg_we,
+  input  logic [3:0]         reg_addr,
+  input  logic [15:0]        reg_wdata,
+  output logic [15:0]        reg_rdata,
+  input  logic signed [31:0] acc,
+  input  logic [15:0]        acc_b16,
+  input  logic [1:0]         i_a,
+  input  logic [1:0]         i_b,
+  input  logic               val_a,
+  input  logic               val_b,
+  input  logic               bub_a,
+  input  logic               bub_b,
+  input  logic [3:0]         st,
+  input  logic               out_on,
+  input  logic               lock,
+  input  logic               lol,
+  input  logic               lor,
+  input  logic               cal_fail,
+  input  logic               force_o,
+  input  logic               hold,
+  input  logic [2:0]         band,
+  input  logic [3:0]         pc,
+  input  logic [3:0]         k_lo,
+  input  logic signed [15:0] gain,
+  input  logic signed [15:0] r_lo,
+  input  logic signed [15:0] r_hi,
+  input  logic [9:0]         c_sel,
+  input  logic               cal_done,
+  input  logic               pc_clamp,
+  input  logic               fail_tap,
+  input  logic               fail_gain,
+  input  logic               lol_seen,
+  input  logic               lor_seen,
+  input  logic               preset_on,
+  output logic [2:0]         lock_code,
+  output logic [15:0]        trim_num,
+  output logic               start_pd,
+  output logic               start_preset,
+  output logic               start_seq,
+  output logic               clr_lol_seen,
+  output logic               clr_lor_seen,
+  output logic [2:0]         pre_band,
+  output logic [3:0]         pre_pc,
+  output logic               pre_out
+);
+  // ---- registers written by the port ----------------------------------------------------------------------
+  logic [15:0] ctrl;
+  logic        wr_ctrl, wr_status, wr_acclo, wr_capctrl, wr_capptr, wr_capdata;
+  always @* begin
+    wr_ctrl    = reg_we && (reg_addr == 4'd0);
+    wr_status  = reg_we && (reg_addr == 4'd1);
+    wr_acclo   = reg_we && (reg_addr == 4'd5);
+    wr_capctrl = reg_we && (reg_addr == 4'd7);
+    wr_capptr  = reg_we && (reg_addr == 4'd8);
+    wr_capdata = reg_we && (reg_addr == 4'd9);
+  end
+  assign start_pd     = wr_ctrl && reg_wdata[15];
+  assign start_preset = wr_ctrl && !reg_wdata[15] && reg_wdata[0];
+  assign start_seq    = wr_ctrl && !reg_wdata[15] && !reg_wdata[0] && (reg_wdata[1] || ctrl[15]);
+  assign pre_band     = reg_wdata[6:4];
+  assign pre_pc       = reg_wdata[11:8];
+  assign pre_out      = reg_wdata[2];
+  assign lock_code    = ctrl[14:12];
+  assign clr_lol_seen = wr_status && reg_wdata[13];
+  assign clr_lor_seen = wr_status && reg_wdata[14];
+
+  logic [2:0] inc_ab;
+  assign inc_ab = {1'b0, i_a} + {1'b0, i_b};
+
+  // ---- the port's registers, the counters and the capture --------------------------------------------------
+  logic        cap_busy, cap_done;
+  logic [31:0] acc_snap;
+  logic [15:0] n_bubble, n_refused;
+  logic [5:0]  cap_dm1, cap_dec;
+  logic [7:0]  cap_wptr;
+  logic [6:0]  cap_rptr;
+  logic [15:0] cap_mem [128];
+  logic        cap_tick;
+  assign cap_tick = cap_busy && (inc_ab != 3'd0) && ({2'b00, cap_dec} + {5'd0, inc_ab} > {2'b00, cap_dm1});
+
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      ctrl      <= CTRL_RESET & 16'hFF75;
+      trim_num  <= TRIM_NUM_RESET;
+      acc_snap  <= 32'd0;
+      n_bubble  <= 16'd0;
+      n_refused <= 16'd0;
+      cap_busy  <= 1'b0;
+      cap_done  <= 1'b0;
+      cap_dm1   <= 6'd0;
+      cap_dec   <= 6'd0;
+      cap_wptr  <= 8'd0;
+      cap_rptr  <= 7'd0;
+    end else begin
+      if (wr_ctrl)                       ctrl <= reg_wdata & 16'hFF75;
+      if (reg_we && reg_addr == 4'd4)    trim_num <= reg_wdata;
+      if (wr_acclo)                      acc_snap <= acc;
+      if (wr_status && reg_wdata[15]) begin
+        n_bubble  <= 16'd0;
+        n_refused <= 16'd0;
+      end else begin
+        n_bubble  <= n_bubble  + ((n_bubble  >= 16'hFFFE) ? 16'd0 : {15'd0, bub_a} + {15'd0, bub_b});
+        n_refused <= n_refused + ((n_refused >= 16'hFFFE) ? 16'd0 : {15'd0, !val_a} + {15'd0, !val_b});
+      end
+      if (wr_capptr)       cap_rptr <= reg_wdata[6:0];
+      else if (wr_capdata) cap_rptr <= cap_rptr + 7'd1;
+      if (wr_capctrl) begin
+        cap_dm1 <= reg_wdata[5:0];
+        if (reg_wdata[15]) begin
+          cap_busy <= 1'b1;
+          cap_done <= 1'b0;
+          cap_wptr <= 8'd0;
+          cap_dec  <= 6'd0;
+        end
+      end else if (cap_busy && inc_ab != 3'd0) begin
+        if (cap_tick) begin
+          cap_dec  <= 6'd0;
+          cap_wptr <= cap_wptr + 8'd1;
+          if (cap_wptr == 8'd127) begin
+            cap_busy <= 1'b0;
+            cap_done <= 1'b1;
+          end
+        end else begin
+          cap_dec <= cap_dec + {3'd0, inc_ab};
+        end
+      end
+    end
+
+  // the capture's words: the accumulator's low 16 bits at every D-th reference cycle (D = CAP_CTRL[5:0] + 1),
+  // taken with the period's two samples added (acc_b16): the sample that shows the new cycle is in the word
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      for (int i = 0; i < 128; i++) cap_mem[i] <= 16'd0;
+    end else if (cap_tick) begin
+      cap_mem[cap_wptr[6:0]] <= acc_b16;   // the accumulator after this period's two samples: the newest
+    end
+
+  // read data: registered, the register at reg_addr of the cycle before
+  logic [15:0] rd_mux;
+  always @* begin
+    case (reg_addr)
+      4'd0:  rd_mux = ctrl;
+      4'd1:  rd_mux = {preset_on, lor_seen, lol_seen, cap_done, cap_busy, hold, force_o, cal_fail,
+                       lor, lol, lock, out_on, st};
+      4'd2:  rd_mux = {fail_gain, fail_tap, pc_clamp, cal_done, pc, k_lo, 1'b0, band};
+      4'd3:  rd_mux = gain;
+      4'd4:  rd_mux = trim_num;
+      4'd5:  rd_mux = acc_snap[15:0];
+      4'd6:  rd_mux = acc_snap[31:16];
+      4'd7:  rd_mux = {1'b0, cap_busy, cap_done, 7'd0, cap_dm1};
+      4'd8:  rd_mux = {9'd0, cap_rptr};
+      4'd9:  rd_mux = cap_mem[cap_rptr];
+      4'd10: rd_mux = n_bubble;
+      4'd11: rd_mux = n_refused;
+      4'd12: rd_mux = {6'd0, c_sel};
+      4'd13: rd_mux = r_lo;
+      4'd14: rd_mux = r_hi;
+      default: rd_mux = 16'h0A01;   // identity: opphase_ctrl, register map 1
+    endcase
+  end
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) reg_rdata <= 16'd0;
+    else         reg_rdata <= rd_mux;
+
+endmodule

@@ -2,9 +2,21 @@
 
 `opphase_ctrl` is the controller of opphase: the start-up sequencer, the MPD decoder and its phase accumulator,
 the lock, loss-of-lock and loss-of-reference detectors, sixteen 16-bit registers and a 128-word capture. It is
-synthesisable SystemVerilog in `logic/` (two files: `opphase_ctrl.sv`, the top, and `opphase_mpd_decode.sv`,
-the decoder it instantiates twice). Compile both, top `opphase_ctrl`; every parameter has its default for the
-chip, and the loop model uses the defaults.
+synthesisable SystemVerilog in `logic/`, one module a file, each file's header giving what it does, its ports
+and its timing:
+
+| file | module | what it holds |
+|---|---|---|
+| `opphase_mpd_decode.sv` | `opphase_mpd_decode` | the MPD decoder (combinational; instantiated twice) |
+| `opphase_mpd_acc.sv` | `opphase_mpd_acc` | the reference's Gray counter, the samplers of q and of that count, the two decoders, each sample's step and increment, the accumulator |
+| `opphase_lor.sv` | `opphase_lor` | loss of reference |
+| `opphase_lock.sv` | `opphase_lock` | lock and loss of lock |
+| `opphase_seq.sv` | `opphase_seq` | the sequencer: its measurement window, the band search, the trim, the lock states and the outputs |
+| `opphase_regs.sv` | `opphase_regs` | the register port, the registers, the sample counters and the capture |
+| `opphase_ctrl.sv` | `opphase_ctrl` | the top: the reset synchroniser and the wiring |
+
+Compile every file (`benches/reset/run.py` lists them, as SOURCES; the Makefile as LOGIC_SV), top
+`opphase_ctrl`; every parameter has its default for the chip, and the loop model uses the defaults.
 
 ## Ports
 
