@@ -40,6 +40,8 @@ module opphase_ctrl #(
   parameter int unsigned LOCK_WIN  = 2,    // lock window, tenths of a ring period (+-100 ps)
   parameter int unsigned LOCK_STILL = 1,   // lock: the phase at the count's end this near its start, tenths
   parameter int unsigned LOL_WIN   = 5,    // loss of lock: the phase this far from its tracked value, tenths
+  parameter int unsigned LOL_TRACK = 3,    // locked: the tracked value follows the phase this far a count, tenths
+  parameter int unsigned JUMP_STEP = 4,    // loss of lock: a jump of this many tenths between two samples
   parameter int unsigned LOR_SIL   = 3,    // loss of reference: this many clk half-period samples unchanged
   parameter int unsigned LOR_RET   = 8,    // reference back: this many reference cycles without a gap
   parameter int unsigned MID_TAP   = 7,    // the band search's tap (0.585 V at 1.2 V)
@@ -102,7 +104,7 @@ module opphase_ctrl #(
   logic               cal_done, pc_clamp, fail_tap, fail_gain, lol_seen, lor_seen, preset_on;
   opphase_regs #(.CTRL_RESET(CTRL_RESET), .TRIM_NUM_RESET(TRIM_NUM_RESET)) u_regs (
     .clk(clk), .arst_n(arst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-    .reg_rdata(reg_rdata), .acc(acc), .acc_b16(acc_b16), .i_a(i_a), .i_b(i_b),
+    .reg_rdata(reg_rdata), .acc(acc), .acc_a16(acc_a16), .acc_b16(acc_b16), .i_a(i_a), .i_b(i_b),
     .val_a(val_a), .val_b(val_b), .bub_a(bub_a), .bub_b(bub_b), .st(st), .out_on(out_en[0]), .lock(lock),
     .lol(lol), .lor(lor), .cal_fail(cal_fail), .force_o(\force ), .hold(hold), .band(band), .pc(pc),
     .k_lo(k_lo), .gain(gain), .r_lo(r_lo), .r_hi(r_hi), .c_sel(c_sel), .cal_done(cal_done),
@@ -114,9 +116,10 @@ module opphase_ctrl #(
 
   // ---- lock and loss of lock -------------------------------------------------------------------------------
   logic arm, run_wait, run_locked, got_lock, lost;
-  opphase_lock #(.LOCK_CYC(LOCK_CYC), .LOCK_WIN(LOCK_WIN), .LOCK_STILL(LOCK_STILL), .LOL_WIN(LOL_WIN)) u_lock (
-    .clk(clk), .arst_n(arst_n), .acc16(acc[15:0]), .inc_ab(inc_ab), .lock_code(lock_code), .arm(arm),
-    .run_wait(run_wait), .run_locked(run_locked), .got_lock(got_lock), .lost(lost)
+  opphase_lock #(.LOCK_CYC(LOCK_CYC), .LOCK_WIN(LOCK_WIN), .LOCK_STILL(LOCK_STILL), .LOL_WIN(LOL_WIN),
+                 .LOL_TRACK(LOL_TRACK), .JUMP_STEP(JUMP_STEP)) u_lock (
+    .clk(clk), .arst_n(arst_n), .acc16(acc[15:0]), .inc_ab(inc_ab), .s_a(s_a), .s_b(s_b),
+    .lock_code(lock_code), .arm(arm), .run_wait(run_wait), .run_locked(run_locked), .got_lock(got_lock), .lost(lost)
   );
 
   // ---- the sequencer ---------------------------------------------------------------------------------------

@@ -12,7 +12,7 @@
 //   reg_we, reg_addr, reg_wdata, reg_rdata   the register port (reg_rdata: the register at the reg_addr of the
 //                          clk period before)
 //   acc                    the accumulator (opphase_mpd_acc), for the snapshot
-//   acc_b16                the accumulator just after this period's sample b (both samples added)
+//   acc_a16, acc_b16       the accumulator just after this period's sample a, and after sample b
 //   i_a, i_b               the two samples' reference-cycle increments
 //   val_a, val_b, bub_a, bub_b   the two samples' decoding flags (the counters)
 //   st .. preset_on, lor   the sequencer's status (out_on: out_en[0]) and lor, read through STATUS, CAL, GAIN, SEARCH, READ_LO/HI
@@ -22,8 +22,13 @@
 //   clr_lol_seen, clr_lor_seen          this period's STATUS write clears a sticky bit
 //
 // Timing. Rising edge of clk. A write is taken at the rising edge at which reg_we is high; the read data is
-// registered (one period). The capture's words are written at the rising edge that ends the period in which
-// the accumulator's value after the period's two samples (acc_b16) is formed.
+// registered (one period). The capture counts the reference cycles that the samples show from the clk period
+// after the start's write on (the samples of the rising edge three periods before that write, and after).
+// Each reference cycle's word is the accumulator just after the sample that follows the first sample to show
+// that cycle: acc_b16 when sample a showed it first, acc_a16 of the next period when sample b did. It is written
+// at the rising edge that ends the period in which that value is formed: up to two words in one period (two
+// banks, even and odd words), when one period's samples bring two reference cycles (clk below the reference: the ring below
+// 20 times it).
 module opphase_regs #(
   parameter logic [15:0] CTRL_RESET     = 16'h0840,
   parameter logic [15:0] TRIM_NUM_RESET = 16'd1958
@@ -35,6 +40,7 @@ module opphase_regs #(
   input  logic [15:0]        reg_wdata,
   output logic [15:0]        reg_rdata,
   input  logic signed [31:0] acc,
+  input  logic [15:0]        acc_a16,
   input  logic [15:0]        acc_b16,
   input  logic [1:0]         i_a,
   input  logic [1:0]         i_b,
@@ -96,19 +102,32 @@ module opphase_regs #(
   assign clr_lol_seen = wr_status && reg_wdata[13];
   assign clr_lor_seen = wr_status && reg_wdata[14];
 
-  logic [2:0] inc_ab;
-  assign inc_ab = {1'b0, i_a} + {1'b0, i_b};
 
   // ---- the port's registers, the counters and the capture --------------------------------------------------
   logic        cap_busy, cap_done;
   logic [31:0] acc_snap;
   logic [15:0] n_bubble, n_refused;
-  logic [5:0]  cap_dm1, cap_dec;
-  logic [7:0]  cap_wptr;
+  logic [5:0]  cap_dm1, cap_dec, dec_a, dec_b;
+  logic [7:0]  cap_wptr, wptr_b;
   logic [6:0]  cap_rptr;
-  logic [15:0] cap_mem [128];
-  logic        cap_tick;
-  assign cap_tick = cap_busy && (inc_ab != 3'd0) && ({2'b00, cap_dec} + {5'd0, inc_ab} > {2'b00, cap_dm1});
+  logic [15:0] cap_ev [64], cap_od [64];   // the capture's even and odd words
+  logic        cap_pend, due_a, due_b, st_a, st_b;
+  // The capture, sample by sample (the older, a, then b): a sample that shows new reference cycles counts them
+  // in cap_dec; the one at which D of them have been counted is due, and its word is stored just after the
+  // sample that follows it (st_b, from sample a's due: acc_b16; st_a, from the last period's sample b, pending
+  // in cap_pend: acc_a16). The sample that first shows a new count may have been taken before q settled (up to
+  // 0.84 ns after the reference edge, when the count is new and the code not yet); the sample after it is half
+  // a clk period later, with the code settled, and before the next reference edge's code comes (q's delay).
+  // Counted sample by sample, two reference cycles in one clk period are two words.
+  always @* begin
+    st_a   = cap_busy && cap_pend;
+    due_a  = cap_busy && (i_a != 2'd0) && ({2'b00, cap_dec} + {6'd0, i_a} > {2'b00, cap_dm1});
+    dec_a  = due_a ? 6'd0 : (cap_dec + {4'd0, i_a});
+    due_b  = cap_busy && (i_b != 2'd0) && ({2'b00, dec_a} + {6'd0, i_b} > {2'b00, cap_dm1});
+    dec_b  = due_b ? 6'd0 : (dec_a + {4'd0, i_b});
+    wptr_b = cap_wptr + {7'd0, st_a};
+    st_b   = due_a && !(st_a && cap_wptr == 8'd127);
+  end
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
@@ -119,6 +138,7 @@ module opphase_regs #(
       n_refused <= 16'd0;
       cap_busy  <= 1'b0;
       cap_done  <= 1'b0;
+      cap_pend  <= 1'b0;
       cap_dm1   <= 6'd0;
       cap_dec   <= 6'd0;
       cap_wptr  <= 8'd0;
@@ -141,30 +161,45 @@ module opphase_regs #(
         if (reg_wdata[15]) begin
           cap_busy <= 1'b1;
           cap_done <= 1'b0;
+          cap_pend <= 1'b0;
           cap_wptr <= 8'd0;
           cap_dec  <= 6'd0;
         end
-      end else if (cap_busy && inc_ab != 3'd0) begin
-        if (cap_tick) begin
-          cap_dec  <= 6'd0;
-          cap_wptr <= cap_wptr + 8'd1;
-          if (cap_wptr == 8'd127) begin
-            cap_busy <= 1'b0;
-            cap_done <= 1'b1;
-          end
-        end else begin
-          cap_dec <= cap_dec + {3'd0, inc_ab};
+      end else if (cap_busy) begin
+        cap_dec  <= dec_b;
+        cap_pend <= due_b;
+        cap_wptr <= wptr_b + {7'd0, st_b};
+        if ((st_a && cap_wptr == 8'd127) || (st_b && wptr_b == 8'd127)) begin
+          cap_busy <= 1'b0;
+          cap_done <= 1'b1;
+          cap_pend <= 1'b0;
         end
       end
     end
 
   // the capture's words: the accumulator's low 16 bits at every D-th reference cycle (D = CAP_CTRL[5:0] + 1),
-  // taken with the period's two samples added (acc_b16): the sample that shows the new cycle is in the word
+  // each just after the sample that follows the first to show its cycle. The words are kept in two banks, even
+  // and odd: two words stored in one period (st_a and st_b) are consecutive, so each bank takes one of them, and
+  // each bank needs one write port (its data acc_a16 or acc_b16)
+  logic       we_ev, we_od, a_ev, a_od;
+  logic [5:0] ad_ev, ad_od;
+  always @* begin
+    a_ev  = st_a && !cap_wptr[0];                       // sample a's word goes to the even bank
+    a_od  = st_a && cap_wptr[0];
+    we_ev = a_ev || (st_b && !wptr_b[0]);
+    we_od = a_od || (st_b && wptr_b[0]);
+    ad_ev = a_ev ? cap_wptr[6:1] : wptr_b[6:1];
+    ad_od = a_od ? cap_wptr[6:1] : wptr_b[6:1];
+  end
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
-      for (int i = 0; i < 128; i++) cap_mem[i] <= 16'd0;
-    end else if (cap_tick) begin
-      cap_mem[cap_wptr[6:0]] <= acc_b16;   // the accumulator after this period's two samples: the newest
+      for (int i = 0; i < 64; i++) begin
+        cap_ev[i] <= 16'd0;
+        cap_od[i] <= 16'd0;
+      end
+    end else begin
+      if (we_ev) cap_ev[ad_ev] <= a_ev ? acc_a16 : acc_b16;
+      if (we_od) cap_od[ad_od] <= a_od ? acc_a16 : acc_b16;
     end
 
   // read data: registered, the register at reg_addr of the cycle before
@@ -181,7 +216,7 @@ module opphase_regs #(
       4'd6:  rd_mux = acc_snap[31:16];
       4'd7:  rd_mux = {1'b0, cap_busy, cap_done, 7'd0, cap_dm1};
       4'd8:  rd_mux = {9'd0, cap_rptr};
-      4'd9:  rd_mux = cap_mem[cap_rptr];
+      4'd9:  rd_mux = cap_rptr[0] ? cap_od[cap_rptr[6:1]] : cap_ev[cap_rptr[6:1]];
       4'd10: rd_mux = n_bubble;
       4'd11: rd_mux = n_refused;
       4'd12: rd_mux = {6'd0, c_sel};

@@ -1,7 +1,7 @@
 """Unit tests of the logic opphase_ctrl in Icarus: its MPD decoder against the model's reading, the reset bench's
 script, and the start-up sequence around a behavioural ring (tests/logic/tb_ring.sv; not the loop model, and not
-a row of the specification). The sequence's cases take about 0.7 s of Icarus a simulated microsecond, some two
-minutes in all (2026-12-21)."""
+a row of the specification). The sequence's cases take about 0.3 s of Icarus a simulated microsecond, some two
+and a half minutes in all (2026-12-22)."""
 
 import pathlib
 import re
@@ -212,12 +212,31 @@ def test_lock_holds_through_a_slow_drift_of_the_locked_phase(ring):
 
 
 def test_loss_of_lock_on_a_fast_drift_and_no_lock_while_it_lasts(ring):
-    # from 10 us the phase moves 4 tenths a microsecond (2.56 a count): the tracked reference falls behind by
-    # 1.56 a count, so the loss comes within some 3.2 counts, and the moving phase never locks again
-    f = ring("+drift_tpu=4.0", "+drift_us=10", "+end_us=14")
+    # from 10 us the phase moves 6 tenths a microsecond (3.84 a count): beyond the 3 a count that the locked
+    # state follows (LOL_TRACK), the lag grows 0.84 a count, so the loss comes within some 6 counts, and the
+    # moving phase never locks again
+    f = ring("+drift_tpu=6.0", "+drift_us=10", "+end_us=16")
     assert 0 < f["lock_us"] < 10.0
     assert f["lol_count"] == 1 and f["lock_end"] == 0 and f["out_en_end"] == 1023
-    assert 10.0 < f["lol_at_us"] < 10.0 + 5 * 0.64          # within five counts of the drift's start
+    assert 10.0 < f["lol_at_us"] < 10.0 + 8 * 0.64          # within eight counts of the drift's start
+
+
+def test_lock_holds_a_drift_between_acceptance_and_loss(ring):
+    # from 10 us the phase moves 4 tenths a microsecond (2.56 a count, 0.4 MHz): more than lock accepts (under 2
+    # a count) and less than the locked state follows (3 a count), so lock, once there, holds
+    f = ring("+drift_tpu=4.0", "+drift_us=10", "+end_us=20")
+    assert 0 < f["lock_us"] < 10.0
+    assert f["lol_count"] == 0 and f["lock_end"] == 1
+
+
+@pytest.mark.parametrize("tpu", [2.0, 2.5, 3.0])
+def test_lock_does_not_chatter_at_a_small_steady_offset(ring, tpu):
+    # a steady offset of 0.2, 0.25 and 0.3 MHz from the loop's closing on (1.28, 1.6 and 1.92 tenths a count):
+    # accepted by lock, and followed in lock, so the flag rises once and stays (a reference value that followed
+    # one tenth a count lost lock and locked again 7 to 21 times in 80 us at these offsets)
+    f = ring(f"+drift_tpu={tpu}", "+end_us=30")
+    assert 0 < f["lock_us"] < 12.0
+    assert f["lol_count"] == 0 and f["lock_end"] == 1
 
 
 def test_preset_closes_the_loop_at_once(ring):
@@ -246,3 +265,16 @@ def test_loss_of_lock_on_a_phase_jump_and_lock_again(ring):
     f = ring("+kick_us=10", "+end_us=13")      # locked at about 8.5 us; the ring's phase jumps 10 tenths
     assert f["lol_count"] == 1
     assert f["lock_end"] == 1 and f["out_en_end"] == 1023
+
+
+# A jump of the ring's phase against the reference (tenths of a ring period) in lock: loss of lock for a jump of
+# 4 tenths (200 ps) or more. 4 to 6 are read at once as a step of 4 or more (JUMP_STEP); 7 to 10 are read as -3
+# to 0 and flagged as the loop pulls the phase back (the accumulator follows the return and leaves the tracked
+# value by more than 5 tenths); 2 and 3 are not flagged (the loop's own settling moves that much).
+@pytest.mark.parametrize("tenths, lost, within_us", [(2, 0, 0), (3, 0, 0), (4, 1, 0.1), (5, 1, 0.1), (6, 1, 0.1),
+                                                      (-4, 1, 0.1), (7, 1, 0.5), (9, 1, 0.5)])
+def test_loss_of_lock_on_a_phase_jump_of_some_tenths(ring, tenths, lost, within_us):
+    f = ring("+kick_us=10", f"+kick_tenths={tenths}", "+end_us=13")
+    assert f["lol_count"] == lost and f["lock_end"] == 1
+    if lost:
+        assert 10.0 < f["lol_at_us"] <= 10.0 + within_us

@@ -7,14 +7,14 @@
 // integrated every 10 ps; clk is high while phi mod 20 < 8 (the divider's 40% duty); q is the code of
 // floor(10 frac(phi)) at each reference edge, bit k 0.5 + 0.05 k ns after it, with a seeded bubble now and then.
 // Plusargs: +scale=R (all frequencies) +kgain=R (the slope) +open_mhz=X (the ring fixed at 2 GHz + X MHz)
-// +cap_d=D (a capture at 1 us) +kick_us=T (the ring's phase jumps a period) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
+// +cap_d=D (a capture at 1 us) +kick_us=T (the ring's phase jumps a period, or +kick_tenths=X tenths of one) +stop_us=T +resume_us=T +end_us=T +preset=1 +bubble_ppm=N +seed=N +rst_us=T (a second reset)
 // +trim_num=N (TRIM_NUM written after the reset) +lock_code=C (CTRL[14:12], written with the preset or alone)
 // +drift_tpu=X +drift_us=T (from T on, the loop's phase target moves X tenths of a ring period a microsecond:
 // the loop follows it, so that the MPD sees the phase drift as a loop that still settles would show it)
 // Prints `name = number` lines that tests/test_logic_unit.py reads. About 1.3 s of Icarus a simulated microsecond.
 `timescale 1ns/1ps
 module tb_ring;
-  real open_mhz = 0.0, kick_us = 1.0e9, kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
+  real open_mhz = 0.0, kick_us = 1.0e9, kick_tenths = 10.0, kgain = 1.0, scale = 1.0, stop_us = 1.0e9, resume_us = 1.0e9, end_us = 20.0, rst_us = 1.0e9;
   integer preset = 0, bubble_ppm = 0, seed = 1, cap_d = 0, trim_num = -1, lock_code = -1;
   real drift_tpu = 0.0, drift_us = 0.0;
 
@@ -156,6 +156,7 @@ module tb_ring;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("open_mhz=%f", open_mhz));
     void'($value$plusargs("kick_us=%f", kick_us));
+    void'($value$plusargs("kick_tenths=%f", kick_tenths));
     void'($value$plusargs("cap_d=%d", cap_d));
     void'($value$plusargs("trim_num=%d", trim_num));
     void'($value$plusargs("lock_code=%d", lock_code));
@@ -181,7 +182,7 @@ module tb_ring;
     if (cap_d > 0) capture(cap_d);
     if (kick_us < 1.0e8) begin
       if (kick_us * 1000.0 > $realtime) #(kick_us * 1000.0 - $realtime);
-      phi = phi + 1.0;                   // the ring's phase jumps a whole period: 10 tenths
+      phi = phi + 0.1 * kick_tenths;     // the ring's phase jumps kick_tenths tenths (a whole period: 10)
     end
     if (end_us * 1000.0 > $realtime) #(end_us * 1000.0 - $realtime);   // (a negative delay would never end)
     rd(4'd2, r);
