@@ -26,6 +26,16 @@ in `failures`, and a case whose run failed counts as one failure. Cases:
            reference edge, model/figures.py) at every D-th edge within one tenth, at an alignment within
            CAP_SLACK edges of the one its start gives (the start's edge, from the host's cycle count), over a
            course that spans 4 tenths or more
+  capoff   a capture of a ring off 2.0 GHz, where consecutive words differ: a preset band whose top end (the
+           model's ring holds it beyond the vint range) lies above 2.0 GHz, and a reference CAPOFF = 1.5% above
+           1/20 of that end, so that the loop holds vint past the range and the ring runs at its top end, 1.5%
+           below 20 x the reference (about 3 tenths of a ring period a reference cycle at the samplers, clk
+           slower than the reference: some clk periods bring two reference cycles, and the reference's edges
+           slide through both samples' times); the register host starts a 128-word capture at D = 1 and reads it
+           back. The ring held 1.5% (within 0.3%) below 20 x the reference over the capture; CAP_CTRL done; the
+           course moves 2 tenths or more at every edge of the capture (so that a word one cycle old, or a cycle
+           dropped, is 2 tenths or more off); every word within 1 tenth of the course at one alignment within
+           CAP_SLACK edges of its start's
 Prints `cases = N` and `failures = N`, and a line a check, and at its end `sim_cpu_s`, the CPU seconds of its
 simulator and Icarus runs (sim/blocks.py children_cpu_s). It also runs the logic's reset test in Icarus
 (benches/reset/run.py, in its own folder) and passes on its `reset_unknown = N` (the specification's row reads it
@@ -61,7 +71,7 @@ FIRST = 10e-9
 WORKERS = int(os.environ.get("LOGIC_BENCH_WORKERS", "3"))
 OFF_AT = 5e-6
 MOD_AT = 10.5e-6           # the capture case's tone starts here, after the cold start's lock (about 8.5 us)
-CTRL, CAP_CTRL, CAP_PTR, CAP_DATA = 0, 7, 8, 9
+CTRL, STATUS, CAP_CTRL, CAP_PTR, CAP_DATA = 0, 1, 7, 8, 9
 T_CLK = 10e-9              # clk in lock (fb = the reference)
 LOR_STOP, LOR_BACK = 12.005e-6, 15.505e-6   # the lor case: the reference's last edge before its gap, its return
 
@@ -310,8 +320,78 @@ def case_capture(c):
         c.check(f"{name}: the course spans 4 tenths or more (the tone is in it)", span >= 4, f"{span} tenths")
 
 
+# The capoff case: the ring this far below 20 x the reference (1.5%: 3 tenths of a ring period a reference
+# cycle, under the unwrap's 5 with the model's sampling; 2% would put steps of 4 and 5 in), the host's wait
+# from the preset's write to its read of STATUS (clk cycles: vint past the range by then), and the capture's
+# wait for its 128 reference cycles (clk cycles)
+CAPOFF = 0.015
+CAPOFF_SETTLE, CAPOFF_WAIT = 300, 150
+CAPOFF_END = 17e-6
+
+
+def capoff_band(p):
+    """(band, its top end in Hz): the band whose top end, the ring's frequency at vhi, lies least above 2.0 GHz
+    (the model's ring holds it beyond the range, vint + rprop (vprop - vcm) above vhi); None if none does."""
+    cv = mparams.ring_curves(p)
+    tops = [(float(mparams.curve(cv[b], p["vhi"])), b) for b in cv]
+    above = [(f, b) for f, b in tops if f > 2e9]
+    return (min(above)[1], min(above)[0]) if above else None
+
+
+def case_capoff(c):
+    pick = capoff_band(c.p)
+    c.check("some band's top end lies above 2.0 GHz", pick is not None)
+    if pick is None:
+        return
+    band, f_top = pick
+    f_ref = f_top * (1 + CAPOFF) / 20
+    ops = [("w", CTRL, 1 | (band << 4) | (8 << 8), 5), ("r", STATUS, 0, CAPOFF_SETTLE), ("w", CAP_DATA, 0, 0),
+           ("w", CAP_CTRL, 0x8000, 20), ("r", CAP_CTRL, 0, CAPOFF_WAIT), ("w", CAP_PTR, 0, 0)]
+    for _ in range(CAP_WORDS):
+        ops += [("r", CAP_DATA, 0, 0), ("w", CAP_DATA, 0, 0)]
+    data, rises = c.run(CAPOFF_END, host_ops=ops, offset=f_ref / lm.F_REF - 1,
+                        ics={"vint": c.p["vhi"], "vprop": c.p["vcm"], "vcm": c.p["vcm"]})
+    try:
+        w = fg.words(fg.host_bytes(data, c.vlog))
+    except fg.FigureError as error:
+        c.check("the register reads came out whole", False, str(error))
+        return
+    c.check(f"STATUS, CAP_CTRL and {CAP_WORDS} words read back", len(w) == 2 + CAP_WORDS, f"{len(w)} words")
+    if len(w) != 2 + CAP_WORDS:
+        return
+    t_byte = byte_times(data, c.vlog)
+    t_clk = 20 / f_top
+    # the start's write: LEAD_BYTE + its wait clk cycles after the STATUS read's high byte (byte 1), as in the
+    # capture case's second capture (a read, the advance of CAP_PTR, then the start)
+    t_start = t_byte[1] + (LEAD_BYTE + 20) * t_clk
+    t_end = t_start + (CAP_WORDS + 4) / f_ref
+    f = mean_freq(data, t_start, t_end)
+    c.check(f"ring {CAPOFF * 100:.1f}% (within 0.3%) below 20 x the reference over the capture (band {band})",
+            abs(f / (20 * f_ref) - 1 + CAPOFF) < 0.003,
+            f"{f / 1e9:.5f} GHz against {20 * f_ref / 1e9:.5f} GHz ({(f / (20 * f_ref) - 1) * 100:+.3f}%)")
+    c.check("CAP_CTRL done, not busy, D - 1 = 0", w[1] == (1 << 13), f"0x{w[1]:04x}")
+    words = w[2:]
+    course = fg.accumulator_course(data, rises)
+    e_want = int(np.argmin(np.abs(rises - t_start))) - CAP_LAG
+    fits = []
+    for e0 in range(max(0, e_want - CAP_SLACK), e_want + CAP_SLACK + 1):
+        seg = course[e0:e0 + CAP_WORDS]
+        if len(seg) >= CAP_WORDS:
+            _, diff, _ = fg.compare_course(words, seg, max_shift=0)
+            fits.append((diff, e0 - e_want, int(np.min(np.abs(np.diff(seg))))))
+    if not fits:
+        c.check("the course covers the capture", False, f"start at {t_start * 1e6:.3f} us")
+        return
+    diff, shift, least = min(fits)
+    c.check("consecutive words differ: the course moves 2 tenths or more at every edge", least >= 2,
+            f"least step {least} tenths")
+    c.check(f"words follow the accumulator's course at every edge within 1 tenth, within {CAP_SLACK} edges of "
+            "its start's", diff <= 1,
+            f"largest difference {diff} tenths, {shift:+d} edges from edge {e_want} (start at {t_start * 1e6:.3f} us)")
+
+
 CASES = {"cold": case_cold, "lor": case_lor, "off5": case_off5, "calfail": case_calfail, "reset": case_reset,
-         "capture": case_capture}
+         "capture": case_capture, "capoff": case_capoff}
 
 
 def run_case(name, folder, p):

@@ -1,6 +1,7 @@
 """Unit tests of the logic's modules in Icarus, each on a known stream with a known answer (not a row of the
-specification): the capture (opphase_regs fed by opphase_mpd_acc, tests/logic/tb_capture.sv) and the lock
-detector (opphase_lock, tests/logic/tb_lock.sv). Each bench prints `name = number` lines and "end"; a run that
+specification): the capture (opphase_regs fed by opphase_mpd_acc, tests/logic/tb_capture.sv), the lock
+detector (opphase_lock, tests/logic/tb_lock.sv) and the loss-of-reference detector (opphase_lor,
+tests/logic/tb_lor.sv). Each bench prints `name = number` lines and "end"; a run that
 does not reach its end fails. About 0.4 s of Icarus a run (2026-12-22)."""
 
 import pathlib
@@ -112,3 +113,34 @@ def test_lock_is_lost_on_a_phase_jump(lock, jump, split):
 def test_lock_holds_through_a_small_jump(lock, jump):
     f = lock(f"+jump={jump}")
     assert f["lock_count"] == 1 and f["lost_count"] == 0
+
+
+# ---- loss of reference ------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def lor(tmp_path_factory):
+    return bench(tmp_path_factory, "tb_lor", "opphase_lor")
+
+
+# The reference's edges 0.3 ns after clk's rising edge (the rising-edge sample misses the last one, the falling-
+# edge sample 3.7 ns on sees it), 0.3 ns before it, and either side of the falling edge (3.7 and 4.3 ns on): lor
+# within 2 to 3 reference periods of the last edge at 100 MHz (the specification's row allows 4), and low again
+# after LOR_RET = 8 reference cycles back, to within a clk period.
+@pytest.mark.parametrize("off", [0.3, -0.3, 3.7, 4.3, 9.7])
+def test_lor_flags_a_stopped_reference_within_three_periods(lor, off):
+    f = lor(f"+off={off}")
+    assert f["lor_before"] == 0
+    assert 2.0 <= f["lor_periods"] <= 3.0
+    assert 7.0 <= f["clear_cycles"] <= 9.0
+
+
+@pytest.mark.parametrize("tclk", [16.0, 7.2])
+def test_lor_stays_low_with_a_running_reference_from_62_to_139_mhz(lor, tclk):
+    f = lor(f"+tclk={tclk}", "+stop_ns=1e9")
+    assert f["lor_before"] == 0 and f["lor_periods"] == -1
+
+
+@pytest.mark.parametrize("tclk", [16.0, 7.2])
+def test_lor_flags_a_stopped_reference_at_the_band_searchs_clocks(lor, tclk):
+    f = lor(f"+tclk={tclk}")
+    assert f["lor_before"] == 0 and 1.5 <= f["lor_periods"] <= 4.0 and f["clear_cycles"] > 0

@@ -26,6 +26,19 @@ def test_preset_band_holds_2ghz_but_not_5_percent_off():
     assert lb.preset_band(curves([2.0, 1.6, 1.3, 1.2, 1.0, 0.8, 0.7, 0.6])) is None
 
 
+def test_capoff_band_takes_the_top_end_least_above_2ghz():
+    # top ends (at vhi, 0.3 V above the centre): s x (2.0 + 0.27) GHz; scales 0.9, 0.885 and 1.0 give 2.043, 2.009
+    # and 2.27 GHz, the others are under 2.0 GHz or farther above: band 5 (2.009), whichever order the bands hold
+    # them in
+    p = curves([1.6, 1.4, 1.2, 1.0, 0.9, 0.885, 0.7, 0.6])
+    band, f_top = lb.capoff_band(p)
+    assert band == 5 and f_top == pytest.approx(0.885 * 2.27e9)
+    band, f_top = lb.capoff_band(curves([1.6, 1.4, 1.2, 1.0, 0.885, 0.9, 0.7, 0.6]))
+    assert band == 4 and f_top == pytest.approx(0.885 * 2.27e9)
+    # no band reaches 2.0 GHz at vhi: none
+    assert lb.capoff_band(curves([0.88, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55])) is None
+
+
 def test_cpu_at_interpolates_and_refuses_beyond():
     prog = [(1e-6, 2.0), (2e-6, 4.0), (4e-6, 10.0)]
     assert mb.cpu_at(prog, 3e-6) == pytest.approx(7.0)
