@@ -1,7 +1,7 @@
 """The logic's calibration by its own rules: the band search and the bandwidth trim of opphase_ctrl, from the ring's
 frequencies.
 
-This module mirrors logic/opphase_ctrl.sv ("The logic: opphase_ctrl", The sequence, steps 2 and 3), decision by
+This module mirrors logic/opphase_seq.sv ("The logic: opphase_ctrl", The sequence, steps 2 and 3), decision by
 decision, so that a bench that knows the ring's frequencies can say which band and pc the logic would choose
 without running the logic's cold start. Its integer rules are the RTL's (tests/test_calibration.py runs the RTL's
 decisions in Icarus on the same inputs and compares them case by case); what the RTL reads from the ring (a count

@@ -159,13 +159,17 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    the bench model's run (every row of it met), where the whole run of f831946 had shown it rise at 8.99 us,
    fall and rise again. At the slow corner (the bench model at 5b20d80, 2026-12-21, model: every row met) it rose
    once, 12.38 us after the release (11.1 us in the whole run of f831946), 2.28 us after the loop closed.
-   **Loss of lock**, with hysteresis. In lock the reference value follows the phase: at the end of each count
-   of N cycles it steps one tenth towards the accumulator (if it differs). Loss of lock is the accumulator more
-   than `LOL_WIN` = 5 tenths (half a ring period, 250 ps) from that reference: a jump, or a drift faster than a
-   tenth a count (0.16 MHz at N = 64) that has added up to 5 tenths beyond what the reference followed. A slow
-   drift that the loop's own settling leaves (under a tenth a count) is followed and never flags; the flag's
-   entry (2 tenths, still to a tenth over the count) and exit (5 tenths from a tracked value) are apart, so it
-   does not chatter. At the loss `lol` is high, `lock` low, and the logic waits for lock again as above (`lol`
+   **Loss of lock**, with hysteresis (opphase_lock; what it detects and what not: Detectors, below). In lock
+   the reference value follows the phase: at the end of each count of N cycles it steps towards the accumulator
+   by up to `LOL_TRACK` = 3 tenths (all the way when the phase moved less). Loss of lock is the accumulator more
+   than `LOL_WIN` = 5 tenths (half a ring period, 250 ps) from that reference, or a jump: two consecutive
+   samples whose steps, one alone or the two added, reach `JUMP_STEP` = 4 tenths (200 ps). The thresholds lie
+   apart at every offset: lock accepts a phase that moves under 2 tenths a count (0.31 MHz at N = 64), the
+   locked state follows up to 3 tenths a count (0.47 MHz) and loses lock only beyond it, once the lag has added
+   up to 5 tenths; a steady offset between the two holds lock, and one under 2 tenths a count neither chatters
+   nor flags. (With a reference that followed one tenth a count, the third review's steady offsets of 0.2, 0.25
+   and 0.3 MHz locked and lost lock 7, 15 and 21 times in 80 us: the failure note "Logic: lock chattered at small
+   steady offsets".) At the loss `lol` is high, `lock` low, and the logic waits for lock again as above (`lol`
    stays high until then; STATUS[13] keeps it until cleared). A 50 ps reference phase step moves the
    accumulator 1 tenth.
    **The lock count** N = 64 x 2^c for CTRL[14:12] = c read as a two's-complement number (-4..3): codes 4, 5, 6,
@@ -213,7 +217,24 @@ its outputs before its lock flag rises; without it, and always in the sequence, 
   the outputs on (holdover; `lock` goes low). During calibration the reference's loss restarts the sequence
   from bias. The reference is back after `LOR_RET` = 8 reference cycles without a gap: `lor` falls, `hold` falls
   and the logic waits for lock again (the unit bench: lock again 1.055 us after `lor` fell, 2026-12-21).
-- **Loss of lock**: as above (5 tenths from a reference that follows the phase a tenth a count).
+- **Loss of lock** (opphase_lock; the sequence, Lock, above). What it detects, in lock:
+  - a frequency error: the phase at the reference edges drifting more than `LOL_TRACK` = 3 tenths of a ring
+    period a count of N reference cycles (0.47 MHz of the ring, 234 ppm, at N = 64; 0.059 MHz at N = 512),
+    measured over the counts it takes that drift to put the phase 5 tenths beyond the tracked value: for a
+    steady error e tenths a count, about 5 / (e - 3) counts (a 0.6 MHz error: 3.84 tenths a count, lost some 6
+    counts, 4 us, after it starts; 0.8 MHz: some 2.4 counts);
+  - a phase excursion: the phase more than 5 tenths (250 ps) from the tracked value, which a jump of more than
+    5 tenths shows as the loop pulls the phase back (the accumulator follows the return step by step);
+  - a jump: a change of 4 tenths or more (200 ps) between two consecutive samples (one sample, or the two of one
+    clk period, or the falling-edge sample of one and the rising-edge sample of the next), which a locked loop
+    never makes (its phase moves well under a tenth a cycle, and a sampler's bubble is read within 2 tenths).
+    So every jump of the ring against the reference of 4 tenths or more flags it: 4 to 6 tenths (200 to 300
+    ps) at once (45 ns in the unit bench's ring), 7 to 10 as the loop pulls them back (within 0.13 us there),
+    since the MPD reads a jump modulo a ring period, 7 to 9 tenths as -3 to -1 and a whole period as 0.
+  What it does not detect: a drift of up to 3 tenths a count (it is followed: a steady offset of 0.47 MHz or
+  less holds lock); a jump of 3 tenths (150 ps) or less; a jump of a whole number of ring periods (500 ps)
+  without the loop's return, which the MPD can't see (with the loop it is seen as the loop pulls it back); and
+  anything while the flag is low (waiting for lock, holdover) or the reference is lost (that is `lor`).
 - **cal_fail**: as above.
 
 A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1 (restart) restarts the sequence
@@ -242,15 +263,27 @@ A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1
 | 14 | READ_HI (ro) | R(k_lo + 1) |
 | 15 | ID (ro) | 0x0A01 |
 
-The capture stores the accumulator's low 16 bits every D-th reference cycle (counted on the Gray count) from the
-write that starts it until 128 words are stored, and a start clears its write pointer, so that each capture, the
-first or a later one in the same run, fills words 0 to 127 and stops. The word stored is the accumulator with
-the clk period's two samples added, so that it holds the sample that showed the new reference cycle and, when
-that was the earlier one, the later one too (in lock the rising-edge sample may show the new count with the code
-before it; the falling-edge one, 5 ns on, has the new code). The accumulator before them, which the capture
-first stored, left both out: its word was the reference cycle before the one it counted; a host takes
-differences of consecutive words modulo 2^16 (with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With
-D = 32 the 128 words span 40.96 us, more than a 31.5 kHz modulation period (31.7 us).
+The capture (opphase_regs) stores the accumulator's low 16 bits every D-th reference cycle (counted on the Gray
+count) from the write that starts it until 128 words are stored, and a start clears its write pointer, so that
+each capture, the first or a later one in the same run, fills words 0 to 127 and stops. It counts the cycles
+sample by sample (the rising-edge sample, then the falling-edge one), so that a clk period whose two samples
+bring two reference cycles (clk slower than the reference: the ring below 20 times it) gives two words, and
+no cycle is lost while each reference cycle is seen by a sample of its own (consecutive samples closer than a
+reference period: clk above 60 MHz with its 40% duty). A cycle's word is the accumulator just after the
+sample that follows the first sample to show that cycle's count: the first may have been taken before q
+settled (up to 0.84 ns after the reference edge, count new and code not yet), the next is half a clk period
+later, settled, and before the next reference edge's code arrives: it comes at most a clk period after that
+cycle's edge, under 0.26 ns past the next edge while the ring is within 2.5% of 20 times the reference (the
+unwrap's own range, steps under 5 tenths), and q moves 0.3 ns or more after its edge. So the word is acc_b16 (both samples of the
+period added) when the rising-edge sample showed the count first, and acc_a16 of the next period (its
+rising-edge sample added) when the falling-edge sample did. Two words in one period are consecutive and go to
+the two banks of the capture (even and odd words), one write port each. (The word with the period's two samples
+added, which the capture stored before, was a cycle old whenever the falling-edge sample showed the count first
+before q settled, 8.1% of the cycles at 2.02 GHz in the third review; the accumulator before them, stored before
+that, always: the failure notes "Logic: the capture's word a cycle old when the falling-edge sample came first"
+and "Logic: the capture dropped reference cycles below 2.0 GHz".) A host takes differences of consecutive words
+modulo 2^16 (with D = 64 at a 1% offset: 128 tenths, far inside +-32768). With D = 32 the 128 words span 40.96
+us, more than a 31.5 kHz modulation period (31.7 us).
 
 ## Timing
 
@@ -267,7 +300,8 @@ accumulator are one stage each, and the sequencer acts on registered readings.
 
 - `make logic-lint`: Verilator `--lint-only -Wall` (no waiver) and Yosys `read_slang` + `synth -top
   opphase_ctrl`: no latch, no cell but Yosys's own gates and flops, `check -assert`; it prints the cell count
-  (11932 generic cells on 2026-12-21, 2614 of them flops, 2048 of those the capture).
+  (12131 generic cells on 2026-12-22, 2619 of them flops, 2048 of those the capture's words; 11932 and 2614 for
+  the one-module logic before the repairs of 2026-12-22).
 - The reset bench (`reset`, Icarus, under a second): rst_n low from power-up with clk and the reference running
   and every input at a known level, then released; every one of the 45 output bits is checked for X or Z at each
   edge of clk and midway from 5 ns into the reset to 300 clk periods after the release, with `reg_addr` walking
@@ -276,7 +310,7 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   `signoff sim signoff/opphase.toml reset --corner typ` runs it. A figure is BENCH.NAME, so the specification's
   row (logic.reset_unknown) reads `reset_unknown` from the bench named `logic`, the self-checking bench, which
   runs the same script in its own folder and passes its line on.
-- The self-checking bench (`logic`: `sim/logic_bench.py`, six cases of the loop model with the logic through
+- The self-checking bench (`logic`: `sim/logic_bench.py`, seven cases of the loop model with the logic through
   d_cosim, its header lists every check; "The loop model", The bench logic). Its fixed typical-corner parameter
   file `sim/logic_params.inc` is written by `make logic-params FROM=... RUN=... COMMIT=...` (the script's
   `--write-params`), which names in it the run and the commit it came from; the file of commit 5af1b1f comes
@@ -293,6 +327,7 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   throwaway edit in a scratch copy, failed the capture case (1, 4 and 2 failures); the logic's fault
   (`tests/faults/logic_unwrap_sign.patch`, applied with `patch -p1` in a copy) failed the cold case: no lock,
   the loop still open at 1.972243 GHz at the end (4 failures).
+  The bench with the capoff case and the repairs of 2026-12-22: not run yet.
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
@@ -301,7 +336,30 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   too far out for it at both ends (0.45 of the gain, TRIM_NUM 480: cal_fail, CAL[15]), a pair with a tap beyond
   2% on either side (2.17% above, 2.21% below: cal_fail, CAL[14]), the lock count at five codes (an open ring
   1 kHz off: the flag one count after the preset's write, to 20 ns), a locked phase drifting 1 tenth a
-  microsecond for 11 us (no loss of lock) and one drifting 4 tenths a microsecond from 10 us (the loss 2.2 us
-  on, no lock again), the reference lost and back, the preset, a reset in mid-run, a ring phase jump of a period
-  (loss of lock, then lock again), and captures of an open ring 12 MHz above and 17 MHz below 2.0 GHz (D = 8 and
-  3: 9.61 and -5.13 tenths a word against 9.6 and -5.1). It is not a row of the specification (Icarus, RTL).
+  microsecond for 11 us (no loss of lock), one drifting 4 tenths a microsecond from 10 us (0.4 MHz, between lock's
+  acceptance and the locked state's tracking: held) and one drifting 6 from 10 us (the loss 2.5 us on, no lock
+  again), steady offsets of 0.2, 0.25 and 0.3 MHz from the loop's closing (lock once, no loss in 30 us), the reference lost and back, the preset, a reset in mid-run, ring phase jumps of 2 to 10 tenths and of -4
+  (loss of lock for 4 and more, within 0.1 us for 4 to 6 and 0.5 us for 7 and 9; none for 2 and 3), and captures of an open ring 12 MHz above and 17 MHz below 2.0 GHz (D = 8 and
+  3: 9.61 and -5.13 tenths a word against 9.6 and -5.1). Beside it, one bench a module on a known
+  stream with a known answer (tests/test_logic_modules.py): tests/logic/tb_capture.sv (opphase_regs fed by
+  opphase_mpd_acc: a ring 1.5% below and 1% above 2.0 GHz with a modulated phase, D = 1 to 3, every word against
+  the code's course in closed form at the alignment the start's write gives, the reference's edges on both sides
+  of both samples and clk periods with two reference cycles counted), tests/logic/tb_lock.sv (opphase_lock:
+  steady drifts of 0.5 to 5 tenths a count, before and after lock, and jumps of 2 to 8 tenths in one sample or
+  split over two), tests/logic/tb_lor.sv (opphase_lor: the reference's edges 0.3 ns either side of each sample,
+  stopped and back, and running with clk at 62.5 and 139 MHz); tests/logic/tb_trim.sv runs the sequencer's
+  calibration decisions (tests/test_calibration.py). None is a row of the specification (Icarus, RTL).
+
+### Which check caught which slip
+
+Each repair of 2026-12-22 undone by a patch whose first line is "deliberate test bug", applied with `patch -p1`
+to a copy of the tree outside it, and the checks run there (RTL; the logic bench on the model from its fixed
+parameter file). The patches are not in the tree (the logic's `[[fault]]` stays the unwrap's sign, tests/faults/logic_unwrap_sign.patch).
+
+| slip (the repair undone) | caught by | not caught by |
+|---|---|---|
+| capture: the word of a cycle first seen by the falling-edge sample stored just after that sample | tests/test_logic_modules.py (tb_capture: 7 of 127 words wrong at 1% above, 6 of them a cycle old; 123 at 1.5% below) | tests/test_logic_unit.py (its captures check the mean slope) |
+| capture: one store a clk period, the count cleared (a cycle dropped below 2.0 GHz) | tests/test_logic_modules.py (tb_capture at 1.5% below: 126 of 127 words wrong at D = 1, 105 at D = 3) | tb_capture at 1% above (no period with two cycles); tests/test_logic_unit.py |
+| lock: the tracked value one tenth a count | tests/test_logic_modules.py (tb_lock: drifts of 1.5 to 3 tenths a count lose lock, 6 tests) and tests/test_logic_unit.py (steady 0.2, 0.25, 0.3 MHz and a 0.4 MHz drift lose lock, 4 tests) | |
+| lock: no jump detector | tests/test_logic_modules.py (tb_lock: jumps of 4, 5, 6, -4 tenths and split ones held, 6 tests) and tests/test_logic_unit.py (the ring's jumps of 4, 5, -4 tenths held, 3 tests) | the ring's jumps of 6 and more (flagged by the loop's return) |
+

@@ -132,9 +132,10 @@ runs on 8 cores (2026-12-20).
 
 ## The bench `logic` (command, `sim/logic_bench.py`, no corners)
 
-Six cases, up to three at once, each a run of the model with the logic from the fixed parameter file
-`sim/logic_params.inc` (a typical-corner set, its source stated in it): `cold`, `lor`, `off5`, `calfail`,
-`reset` and `capture`, each checked against what the logic must do (the script's header lists every check).
+Seven cases, up to three at once (LOGIC_BENCH_WORKERS), each a run of the model with the logic from the fixed
+parameter file `sim/logic_params.inc` (a typical-corner set, its source stated in it): `cold`, `lor`, `off5`,
+`calfail`, `reset`, `capture` and `capoff` (a capture of a ring off 2.0 GHz, where consecutive words differ),
+each checked against what the logic must do (the script's header lists every check).
 `cases` counts the cases that ran to their end, `failures` every failed check and every case that did not run.
 
 ## Results
