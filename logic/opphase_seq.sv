@@ -25,7 +25,8 @@
 //   state, k_lo, gain, r_lo, r_hi, c_sel, cal_done, pc_clamp, fail_tap, fail_gain, lol_seen, lor_seen, preset_on
 //                               the status that the registers read (STATUS, CAL, GAIN, SEARCH, READ_LO/HI)
 //
-// Timing. Rising edge of clk; every output is a flop's. A window's reading (win_r, win_rc) is formed in the
+// Timing. Rising edge of clk; every output is a flop's but arm, run_wait and run_locked (combinational, taken by
+// opphase_lock at the same edge as the sequencer's own decision). A window's reading (win_r, win_rc) is formed in the
 // period after the window ends and acted on one period later (win_done); the sequencer acts on registered
 // readings and on lor_next, got_lock and lost in the period they are formed.
 module opphase_seq #(
