@@ -27,7 +27,8 @@
 //   run_wait            the sequencer waits for lock this period
 //   run_locked          the sequencer is locked this period
 //   got_lock            (combinational) a count ended still: the sequencer flags lock at this rising edge
-//   lost                (combinational) the phase is more than LOL_WIN from the reference value: loss of lock
+//   lost                (combinational) the phase more than LOL_WIN from the reference value, or a jump: loss
+//                       of lock
 //
 // Timing. Rising edge of clk. got_lock and lost are formed from the registered count and acc in the period
 // and acted on at the rising edge that ends it; the count starts again at that edge.
