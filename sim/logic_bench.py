@@ -35,7 +35,7 @@ in `failures`, and a case whose run failed counts as one failure. Cases:
            back. The ring held 1.5% (within 0.3%) below 20 x the reference over the capture; CAP_CTRL done; the
            course moves 2 tenths or more at every edge of the capture (so that a word one cycle old, or a cycle
            dropped, is 2 tenths or more off); every word within 1 tenth of the course at one alignment within
-           CAP_SLACK edges of its start's
+           CAPOFF_SLACK = 1 edge of its start's (at a steady offset the words can't place themselves)
 Prints `cases = N` and `failures = N`, and a line a check, and at its end `sim_cpu_s`, the CPU seconds of its
 simulator and Icarus runs (sim/blocks.py children_cpu_s). It also runs the logic's reset test in Icarus
 (benches/reset/run.py, in its own folder) and passes on its `reset_unknown = N` (the specification's row reads it
@@ -326,6 +326,11 @@ def case_capture(c):
 # wait for its 128 reference cycles (clk cycles)
 CAPOFF = 0.015
 CAPOFF_SETTLE, CAPOFF_WAIT = 300, 150
+# At a steady offset each word's change from word 0 is the same at every alignment to within a tenth (the steps
+# are all about the same), so the words can't place themselves: the alignment is the one the start gives, or one
+# edge either side of it (the start's clk edge is known to a nanosecond from the host's bytes, and the reference
+# slides past clk's edges). A word a cycle old is then 2 tenths or more off at each of the three.
+CAPOFF_SLACK = 1
 CAPOFF_END = 17e-6
 
 
@@ -374,18 +379,18 @@ def case_capoff(c):
     course = fg.accumulator_course(data, rises)
     e_want = int(np.argmin(np.abs(rises - t_start))) - CAP_LAG
     fits = []
-    for e0 in range(max(0, e_want - CAP_SLACK), e_want + CAP_SLACK + 1):
+    for e0 in range(max(0, e_want - CAPOFF_SLACK), e_want + CAPOFF_SLACK + 1):
         seg = course[e0:e0 + CAP_WORDS]
         if len(seg) >= CAP_WORDS:
             _, diff, _ = fg.compare_course(words, seg, max_shift=0)
-            fits.append((diff, e0 - e_want, int(np.min(np.abs(np.diff(seg))))))
+            fits.append((diff, abs(e0 - e_want), e0 - e_want, int(np.min(np.abs(np.diff(seg))))))
     if not fits:
         c.check("the course covers the capture", False, f"start at {t_start * 1e6:.3f} us")
         return
-    diff, shift, least = min(fits)
+    diff, _, shift, least = min(fits)
     c.check("consecutive words differ: the course moves 2 tenths or more at every edge", least >= 2,
             f"least step {least} tenths")
-    c.check(f"words follow the accumulator's course at every edge within 1 tenth, within {CAP_SLACK} edges of "
+    c.check(f"words follow the accumulator's course at every edge within 1 tenth, within {CAPOFF_SLACK} edge of "
             "its start's", diff <= 1,
             f"largest difference {diff} tenths, {shift:+d} edges from edge {e_want} (start at {t_start * 1e6:.3f} us)")
 
