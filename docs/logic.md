@@ -327,7 +327,16 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   throwaway edit in a scratch copy, failed the capture case (1, 4 and 2 failures); the logic's fault
   (`tests/faults/logic_unwrap_sign.patch`, applied with `patch -p1` in a copy) failed the cold case: no lock,
   the loop still open at 1.972243 GHz at the end (4 failures).
-  The bench with the capoff case and the repairs of 2026-12-22: not run yet.
+  With the repairs of 2026-12-22 and the capoff case, at commit 317cff1 (`signoff sim signoff/opphase.toml logic
+  --out build/h-logic/logic2`, LOGIC_BENCH_WORKERS=1, 2026-12-22, model, the parameter file of commit 732b923):
+  cases 7, failures 0, reset_unknown 0. cold: the lock flag rose once, 8.951 us after the release; lor: lor 2.10
+  reference periods after the last edge with hold in the same nanosecond, the ring held within 0.114%, lor low
+  85 ns after the return and lock again 2.676 us after that; off5: lost lock at 5.100 us, 2.0320 GHz against
+  2.1000; calfail: cal_fail at 9.919 us; reset: lock again 9.641 us after the second release; capture: both
+  captures within 1 tenth of the course (D = 3 at -1 edges, D = 1 at +0), as the logic before the repairs gave
+  on the same file (the capture case at b861090, 2026-12-22); capoff: band 5 at its top end, 2.03202 GHz against
+  20 x 103.125 MHz (-1.478%), the 128 words at 0 tenths from the course at the start's alignment. 282 s of CPU
+  (213 user, 70 system), 4.7 minutes wall.
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
@@ -354,12 +363,15 @@ accumulator are one stage each, and the sequencer acts on registered readings.
 
 Each repair of 2026-12-22 undone by a patch whose first line is "deliberate test bug", applied with `patch -p1`
 to a copy of the tree outside it, and the checks run there (RTL; the logic bench on the model from its fixed
-parameter file). The patches are not in the tree (the logic's `[[fault]]` stays the unwrap's sign, tests/faults/logic_unwrap_sign.patch).
+parameter file, in copies of commit 317cff1, 2026-12-22). The first of them is the logic's `[[fault]]`
+(tests/faults/logic_capture_old_word.patch, in place of the unwrap's sign slip, which the cold case found at
+once): a slip the capture had, which every case but capoff passes. The others are not in the tree. The logic
+bench was not run on the two lock slips.
 
 | slip (the repair undone) | caught by | not caught by |
 |---|---|---|
-| capture: the word of a cycle first seen by the falling-edge sample stored just after that sample | tests/test_logic_modules.py (tb_capture: 7 of 127 words wrong at 1% above, 6 of them a cycle old; 123 at 1.5% below) | tests/test_logic_unit.py (its captures check the mean slope) |
-| capture: one store a clk period, the count cleared (a cycle dropped below 2.0 GHz) | tests/test_logic_modules.py (tb_capture at 1.5% below: 126 of 127 words wrong at D = 1, 105 at D = 3) | tb_capture at 1% above (no period with two cycles); tests/test_logic_unit.py |
+| capture: the word of a cycle first seen by the falling-edge sample taken just after that sample (the `[[fault]]`) | tests/test_logic_modules.py (tb_capture: 9 of 127 words wrong at 1.5% below and 7 at 1% above, at D = 1, most of them a cycle old); the logic bench's capoff case (9 of 128 words a cycle old, 3 tenths off: 1 failure) | tests/test_logic_unit.py (its captures check the mean slope); the logic bench's other cases |
+| capture: one store a clk period, the count cleared (a cycle dropped below 2.0 GHz) | tests/test_logic_modules.py (tb_capture at 1.5% below: 126 of 127 words wrong at D = 1, 105 at D = 3); the logic bench's capoff case (two cycles dropped, 104 words off by up to 6 tenths: 1 failure) | tb_capture at 1% above (no period with two cycles); tests/test_logic_unit.py |
 | lock: the tracked value one tenth a count | tests/test_logic_modules.py (tb_lock: drifts of 1.5 to 3 tenths a count lose lock, 6 tests) and tests/test_logic_unit.py (steady 0.2, 0.25, 0.3 MHz and a 0.4 MHz drift lose lock, 4 tests) | |
 | lock: no jump detector | tests/test_logic_modules.py (tb_lock: jumps of 4, 5, 6, -4 tenths and split ones held, 6 tests) and tests/test_logic_unit.py (the ring's jumps of 4, 5, -4 tenths held, 3 tests) | the ring's jumps of 6 and more (flagged by the loop's return) |
 

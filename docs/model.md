@@ -259,5 +259,8 @@ sim/logic_bench.py`, commit 7391b8e, 2026-12-21, model; its fixed file with no o
 clock delay, as stated there): cases 6, failures 0, reset_unknown 0; lock 8.460 us after reset release (cold),
 lor 2.10 reference periods after the last edge, the frequency held within 0.161%; 309 s of wall time on one core.
 
-**The fault in the logic** (`tests/faults/logic_unwrap_sign.patch`, the unwrap's sign): the cold case in a patched
-copy never locked and ended at 2.003335 GHz with the loop open (4 failures), so spec:logic_bench fails.
+**The fault in the logic** (`tests/faults/logic_unwrap_sign.patch`, the unwrap's sign, the logic's fault until
+2026-12-22): the cold case in a patched copy never locked and ended at 2.003335 GHz with the loop open (4
+failures), so spec:logic_bench fails. Since 2026-12-22 the logic's fault is the capture's word a cycle old
+(`tests/faults/logic_capture_old_word.patch`), which only the capoff case finds ("The logic: opphase_ctrl",
+Checks).

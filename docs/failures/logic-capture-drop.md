@@ -17,4 +17,6 @@ sample of its own (clk above 60 MHz). Checks that fail on the fault: the unit be
 times the reference). With the fault planted (one store a period, the count cleared; a patch whose first line is
 "deliberate test bug", applied with `patch -p1` to a copy of the tree outside it, 2026-12-22, RTL): tb_capture
 126 of 127 words wrong at D = 1 (66 of them the cycle after theirs) and 105 at D = 3, none at 1% above;
-the logic bench's capoff case with it: not run yet.
+the logic bench's capoff case in such a copy of commit 317cff1 (`python3 sim/logic_bench.py capoff`,
+2026-12-22, model; 33 s of CPU) failed: two cycles dropped (after words 24 and 90), 104 of the 128 words off the
+course, by up to 6 tenths.

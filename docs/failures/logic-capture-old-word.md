@@ -24,6 +24,11 @@ fault: the unit bench tests/logic/tb_capture.sv (tests/test_logic_modules.py: a 
 2.0 GHz with a modulated phase, the words against the code's known course in closed form at the alignment the
 start's write gives, no search) and the logic bench's capoff case (a capture of a ring 1.5% below 20 times the
 reference, consecutive words 2 tenths or more apart). With the fault planted (the word of a cycle first seen by
-the falling-edge sample stored just after that sample; a patch whose first line is "deliberate test bug",
-applied with `patch -p1` to a copy of the tree outside it, 2026-12-22, RTL): tb_capture 7 of 127 words wrong at
-1% above (6 of them a cycle old) and 123 at 1.5% below; the logic bench's capoff case with it: not run yet.
+the falling-edge sample taken just after that sample; a patch whose first line is "deliberate test bug",
+applied with `patch -p1` to a copy of the tree outside it, 2026-12-22, RTL): tb_capture at D = 1 9 of 127 words
+wrong at 1.5% below (8 of them a cycle old) and 7 at 1% above (6), every case of it failing; the logic bench's capoff case in
+such a copy of commit 317cff1 (`python3 sim/logic_bench.py capoff`, 2026-12-22, model from the bench's fixed
+parameter file; 33 s of CPU) failed: 9 of the 128 words a cycle old (two runs of 4 and 5, where the
+falling-edge sample slid through the 0.7 ns after the reference edge), 3 tenths off the course at the start's
+alignment. The repaired logic's capture there matched the course at every word (0 tenths). This slip is the
+logic's `[[fault]]` (tests/faults/logic_capture_old_word.patch).

@@ -22,3 +22,8 @@ case, failed it: the decimation ignored 1 failure (the first capture 7 tenths of
 capture wrapping at 256 words 4 (both CAP_CTRL reads busy, the words 4 and 6 tenths off), the pointer not
 cleared 2 (the second capture busy when read, 6 tenths off). None of the slips is kept as a fault: the logic's
 fault stays the unwrap's sign.
+
+**Since.** The word with the period's two samples added was still a cycle old when the falling-edge sample
+showed the new count first, and the capture dropped cycles below 2.0 GHz: the notes "Logic: the capture's word a
+cycle old when the falling-edge sample came first" and "Logic: the capture dropped reference cycles below 2.0
+GHz" (logic/opphase_regs.sv, 2026-12-22); the logic's fault became the first of these.
