@@ -333,10 +333,11 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   reference periods after the last edge with hold in the same nanosecond, the ring held within 0.114%, lor low
   85 ns after the return and lock again 2.676 us after that; off5: lost lock at 5.100 us, 2.0320 GHz against
   2.1000; calfail: cal_fail at 9.919 us; reset: lock again 9.641 us after the second release; capture: both
-  captures within 1 tenth of the course (D = 3 at -1 edges, D = 1 at +0), as the logic before the repairs gave
-  on the same file (the capture case at b861090, 2026-12-22); capoff: band 5 at its top end, 2.03202 GHz against
+  captures within 1 tenth of the course (D = 3 at -1 edges, D = 1 at +0); capoff: band 5 at its top end, 2.03202 GHz against
   20 x 103.125 MHz (-1.478%), the 128 words at 0 tenths from the course at the start's alignment. 282 s of CPU
-  (213 user, 70 system), 4.7 minutes wall.
+  (213 user, 70 system), 4.7 minutes wall. The six cases that were there before printed every line the same as
+  the one-module logic before the repairs (commit b861090, `python3 sim/logic_bench.py` in a copy of it,
+  LOGIC_BENCH_WORKERS=1, 2026-12-22, model: 242 s of CPU).
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
