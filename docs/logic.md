@@ -337,7 +337,11 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   20 x 103.125 MHz (-1.478%), the 128 words at 0 tenths from the course at the start's alignment. 282 s of CPU
   (213 user, 70 system), 4.7 minutes wall. The six cases that were there before printed every line the same as
   the one-module logic before the repairs (commit b861090, `python3 sim/logic_bench.py` in a copy of it,
-  LOGIC_BENCH_WORKERS=1, 2026-12-22, model: 242 s of CPU).
+  LOGIC_BENCH_WORKERS=1, 2026-12-22, model: 242 s of CPU). The bench model at the typical corner (`signoff sim
+  signoff/opphase.toml model --corner typ`, 2026-12-22, its block benches on the schematic) met every row with this
+  logic (commit 317cff1: lock_time 9.651 us, bandwidth 1.94 MHz, trim_taps 0.635 %, peaking 0.8197 dB, holdover
+  0.1132 %; 666 s of CPU, one block bench at a time) and printed every figure the same with the logic of commit
+  b861090 (in a copy of it, two block benches at a time: 668 s of CPU).
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
   source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
