@@ -39,7 +39,7 @@ bias: bandgap-referred currents, CML tail bias vbcs, vcm; its 16-tap ladder forc
 |---|---|
 | `blocks/` | one SPICE subcircuit a block (its header: ports, topology, the reason for each size, its figures with their run); `opphase.sp` is the analog top |
 | `benches/` | one ngspice deck a bench, named by what it measures, with its post script where it has one |
-| `logic/` | `opphase_ctrl` and its MPD decoder (SystemVerilog); `docs/logic.md` |
+| `logic/` | `opphase_ctrl` and its blocks, one module a file (MPD accumulator and decoder, loss of reference, lock, sequencer, registers and capture; SystemVerilog); `docs/logic.md` |
 | `model/` | the loop model (Verilog-A ring, pumps and filter, XSPICE digital, the logic through d_cosim) and the loop's design equations; the jitter estimate's ISF, noise sources and budget (`isf.py`, `noise_sources.py`, `jitter.py`); `docs/model.md`, `docs/jitter.md` |
 | `sim/` | the command benches' scripts: the model bench, the logic bench, the loop bench, the jitter bench |
 | `signoff/` | the sign-off configuration, the locked limits' copies, the open items (`pending`) |
@@ -191,8 +191,9 @@ benches, the ring bench that the model bench runs, and `benches/loop.sp`, the wh
 the model (`sim/model_bench.py`), signoff supplies the corner's models to each, every bench simulates what it
 prints in its own folder (no run is kept or taken from another), and each script (`benches/*_post.py`,
 `sim/*.py`) reads only what its runs wrote in the same run and fails on a missing or garbled input. Two faults are
-planted in copies by the run: a sign slip in the logic's MPD unwrap (`tests/faults/logic_unwrap_sign.patch`,
-caught by the logic bench) and cp_prop's pc3 group at twice its units (`tests/faults/cp_prop_pc3_weight.patch`,
+planted in copies by the run: a slip in the logic's capture, the word of a reference cycle first seen by the
+falling-edge sample taken before q settled (`tests/faults/logic_capture_old_word.patch`, caught by the logic
+bench's capoff case; `docs/logic.md`, Checks, says which check caught each of the logic's four repairs undone) and cp_prop's pc3 group at twice its units (`tests/faults/cp_prop_pc3_weight.patch`,
 caught by the pump bench's trim row). The drawn ring's locked limits, `signoff/ring.limits.toml`, are included by
 no configuration yet.
 
