@@ -79,9 +79,9 @@ readme:  ## render README's results table and jitter table from the last signoff
 	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md
 	$(PYTHON) docs/render_jitter.py build/signoff/opphase README.md --run "$(RUN)"
 
-# the logic's files, one module a file (benches/reset/run.py lists the same, for the reset bench and the unit tests)
-LOGIC_SV := logic/opphase_mpd_decode.sv logic/opphase_mpd_acc.sv logic/opphase_lor.sv logic/opphase_lock.sv \
-            logic/opphase_seq.sv logic/opphase_regs.sv logic/opphase_ctrl.sv
+# the logic's files, one module a file: every file in logic/ (as benches/reset/run.py takes them; logic/lint.ys
+# names them for Yosys)
+LOGIC_SV := $(sort $(wildcard logic/*.sv))
 logic-lint:  ## the logic through Verilator -Wall and Yosys read_slang + synth (no latch); prints the cell count
 	verilator --lint-only -Wall --top-module opphase_ctrl $(LOGIC_SV)
 	@mkdir -p build/work/logic-lint

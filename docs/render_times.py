@@ -90,6 +90,14 @@ def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
 
+def corner_cells(corners):
+    """A bench's CPU and wall minutes a corner (in the corners' order) and its CPU seconds over them all."""
+    order = sorted(corners, key=corner_key)
+    cpu = "; ".join(f"{c} {minutes(corners[c][0])}" for c in order)
+    wall = "; ".join(f"{c} {minutes(corners[c][1])}" for c in order)
+    return cpu, wall, sum(cpu_s for cpu_s, _ in corners.values())
+
+
 def read_faults(folder):
     """{fault: {bench: {corner: (cpu s, wall s)}}} of every fault's run under folder/faults (none: {})."""
     faults = Path(folder) / "faults"
@@ -114,10 +122,7 @@ def render(folder, run):
              "|---|---|---|---|---|---|"]
     shared_total = 0.0
     for bench, corners in runs.items():
-        order = sorted(corners, key=corner_key)
-        cpu = "; ".join(f"{c} {minutes(corners[c][0])}" for c in order)
-        wall = "; ".join(f"{c} {minutes(corners[c][1])}" for c in order)
-        total = sum(cpu_s for cpu_s, _ in corners.values())
+        cpu, wall, total = corner_cells(corners)
         if bench in SHARES:
             share, chain = (f"{SHARES[bench][0]}", f"{SHARES[bench][1]}")
         elif bench in SHARED:
@@ -129,10 +134,7 @@ def render(folder, run):
     faults_total = 0.0
     for fault, benches in faults.items():
         for bench, corners in benches.items():
-            order = sorted(corners, key=corner_key)
-            cpu = "; ".join(f"{c} {minutes(corners[c][0])}" for c in order)
-            wall = "; ".join(f"{c} {minutes(corners[c][1])}" for c in order)
-            total = sum(cpu_s for cpu_s, _ in corners.values())
+            cpu, wall, total = corner_cells(corners)
             faults_total += total
             lines.append(f"| fault {fault} ({bench}) | {cpu} | {minutes(total)} | (in the faults' {FAULTS_SHARE}) "
                          f"| {wall} | |")

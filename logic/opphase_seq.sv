@@ -540,9 +540,9 @@ module opphase_seq #(
             end
           end
           S_LOCKED: begin
-            // loss of lock, with hysteresis: the reference follows the phase by one tenth at most at the end of
-            // each count, and the loss is the phase more than LOL_WIN from it (a jump, or a drift faster than a
-            // tenth a count that has added up to LOL_WIN)
+            // loss of lock (opphase_lock's lost): the tracked value follows the phase by up to LOL_TRACK tenths at
+            // the end of each count, and the loss is the phase more than LOL_WIN from it (a drift faster than
+            // LOL_TRACK a count that has added up to LOL_WIN), or a jump of JUMP_STEP tenths between two samples
             if (lor_next) begin
               st <= S_HOLD; hold <= 1'b1; lock <= 1'b0;
             end else if (lost) begin

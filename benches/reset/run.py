@@ -21,10 +21,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "reset" / "tb_reset.sv"
-# the logic's source files, one module a file (the top, opphase_ctrl, last); the unit tests compile these too
-SOURCES = [ROOT / "logic" / f"{name}.sv" for name in ("opphase_mpd_decode", "opphase_mpd_acc", "opphase_lor",
-                                                        "opphase_lock", "opphase_seq", "opphase_regs",
-                                                        "opphase_ctrl")]
+# the logic's source files, one module a file: every file in logic/, as the loop model and the loop bench take them
+# (model/loopmodel.py, sim/loop_run.py); the unit tests compile these too
+SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 FIGURE = "reset_unknown"   # a bench prints NAME; the figure is BENCH.NAME
 OUTPUT_BITS = 45
 
