@@ -95,7 +95,9 @@ The table is from the whole run of commit d33b233 (`.ci/run` in a clean clone wi
 2026-12-22 05:12 UTC on): 59.6 minutes, exit 0, SIGNOFF OPEN, pytest 755 passed, the spec check 22 of 30
 items, both faults caught, every miss in `signoff/pending`. It is the first whole run with the logic one module a
 file, its four repairs and the logic bench's capoff case. The commits after d33b233 change the README, its plots
-(copied from this run) and the text of `signoff/pending`'s ci-time row, and nothing else.
+(copied from this run), the text of `signoff/pending`'s ci-time row, and (ce5c76e) the logic's file list in the
+reset bench and the Makefile (every file in logic/, the same seven files), a comment in `logic/opphase_seq.sv` and
+the times table's script (the same table from this run); the whole `.ci/run` was not run again after them.
 
 ## Benches, their time and their share of CI
 
