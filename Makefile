@@ -12,12 +12,13 @@ CONFIG := signoff/opphase.toml
 CORNER ?= typ
 # the words that name a run, for the README tables that make readme renders from it
 RUN ?= the last signoff run in build/signoff/opphase
+BANDS_RUN ?= the last signoff run in build/signoff/bands
 export MPLCONFIGDIR ?= /tmp/opphase-mpl
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 .DEFAULT_GOAL := help
-.PHONY: help setup test pytest signoff loop ring replica replica-start mpd jitter phases flow flow-plot bench benches behavioural loop-design loop-values plots readme clean logic-lint logic-params
+.PHONY: help setup test pytest signoff bands loop ring replica replica-start mpd jitter phases flow flow-plot bench benches behavioural loop-design loop-values plots readme clean logic-lint logic-params
 
 help:  ## list the targets
 	@echo "opphase make targets:"
@@ -37,6 +38,9 @@ signoff:  ## signoff run, whole, on every configuration in signoff/ (its last li
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+bands:  ## the band rows at the crossings of the ranges: signoff run signoff/bands.toml (the ring bench at five corners, about 34 CPU minutes)
+	$(SIGNOFF) run signoff/bands.toml
 
 loop:  ## the transistor loop bench (its pre-stage, then its three pieces side by side) at CORNER
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
@@ -91,9 +95,11 @@ plots:  ## copy the ring's tuning curves and draw the model's cold start from th
 	$(PYTHON) docs/collect_plots.py
 	$(PYTHON) docs/plot_coldstart.py build/signoff/opphase/spec/model/typ
 
-readme:  ## render README's results table and jitter table from the last signoff run (RUN="its words" for the jitter table)
+readme:  ## render README's tables from the last signoff runs (RUN="its words" for the jitter table, BANDS_RUN for the bands' tables)
 	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md
 	$(PYTHON) docs/render_jitter.py build/signoff/opphase README.md --run "$(RUN)"
+	$(PYTHON) docs/render_results.py build/signoff/bands README.md --limits signoff/bands.toml --markers bands --run "$(BANDS_RUN)"
+	$(PYTHON) docs/render_times.py build/signoff/bands README.md --markers bands-times --run "$(BANDS_RUN)"
 
 # the logic's files, one module a file: every file in logic/ (as model/logic_files.py gives them to the benches),
 # and the kit's functional model of the capture's SRAM macro (read with FUNCTIONAL defined)

@@ -541,5 +541,7 @@ echo "ring_band_2g_run = $&band2g"
 echo "ring_vint_2g_run_v = $&v2g"
 echo "ring_settle_drift_pct = $&drift"
 echo "ring_2g_bend_mhz = $&bend"
+* the simulator's CPU time so far, as sim_cpu_s (benches/ngspice_cpu.sh), for the README's table of the benches' time
+shell sh $ROOT/benches/ngspice_cpu.sh
 .endc
 .end

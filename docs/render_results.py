@@ -17,7 +17,9 @@ not a number makes it fail (exit 1) and leaves README.md as it was.
 
 Usage: python3 docs/render_results.py RUN README.md [--run "signoff run signoff/opphase.toml"] [--commit REV]
 RUN is the run's folder (build/signoff/opphase) or its spec/values.csv. --commit names the commit that the run
-was made of, when that is not this checkout's HEAD, as for a run in a clean clone; --limits another limits file.
+was made of, when that is not this checkout's HEAD, as for a run in a clean clone; --limits another limits file
+or configuration (its [[spec]] rows); --markers another pair of markers, `<!-- NAME:begin -->` and
+`<!-- NAME:end -->` (the band rows' own run, signoff/bands.toml, renders between the `bands` markers).
 """
 
 import argparse
@@ -32,7 +34,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+def markers(name):
+    """The README's begin and end markers of the table called name."""
+    return f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
 CORNERS = ("typ", "slow", "fast")
 
 
@@ -225,19 +229,21 @@ def main(argv=None):
     parser.add_argument("--run", dest="command", default="signoff run signoff/opphase.toml")
     parser.add_argument("--commit", default=None, help="the commit the run was made of (default: HEAD here)")
     parser.add_argument("--limits", default=None, help="the limits file (default: signoff/opphase.limits.toml)")
+    parser.add_argument("--markers", default="results", help="the name in the README's markers (default: results)")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
+    begin, end = markers(args.markers)
     try:
         text = readme.read_text()
-        if BEGIN not in text or END not in text:
-            raise RenderError(f"{readme}: no results markers")
+        if begin not in text or end not in text:
+            raise RenderError(f"{readme}: no {args.markers} markers")
         table = render(args.run, args.command, args.commit, args.limits)
     except (RenderError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"render_results: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table + "\n" + END + tail)
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    readme.write_text(head + begin + "\n" + table + "\n" + end + tail)
     return 0
 
 

@@ -16,8 +16,9 @@ share the faults' budget. A run whose log or command line is
 missing, or whose log has no sim_cpu_s or an unreadable one, makes it fail (exit 1) and leaves README.md as it
 was: every bench in the run prints its CPU time.
 
-Usage: python3 docs/render_times.py RUN README.md [--run "the words that name the run"]
-RUN is the run's folder (build/signoff/opphase).
+Usage: python3 docs/render_times.py RUN README.md [--run "the words that name the run"] [--markers NAME]
+RUN is the run's folder (build/signoff/opphase). --markers another pair of markers, `<!-- NAME:begin -->` and
+`<!-- NAME:end -->` (the band rows' own run, build/signoff/bands, renders between the `bands-times` markers).
 """
 
 import argparse
@@ -25,13 +26,15 @@ import re
 import sys
 from pathlib import Path
 
-BEGIN, END = "<!-- times:begin -->", "<!-- times:end -->"
 CORNERS = ("typ", "slow", "fast")
 # the CI budget page's shares (CPU minutes for all of a bench's corners and samples) and the longest chain of
 # runs it allows (wall minutes); pump, logic, reset and the load-cell and block benches in the run share one
 SHARES = {"loop": (330, 60), "model": (80, 30), "mpd": (70, 30), "jitter": (40, 30), "phases": (30, 5),
           "flow": (15, 15)}
 SHARED = ("pump", "replica", "logic", "reset", "buf_load", "sampler_load", "div_dummy")
+# benches whose runs count in another bench's share: the ring bench of signoff/bands.toml carries the band rows at
+# the crossings of the ranges, whose share is the model bench's (the band rows at the three sign-off corners)
+SHARED_WITH = {"ring": "model"}
 SHARED_SHARE = 30
 FAULTS_SHARE = 25
 CPU_LINE = re.compile(r"^\s*sim_cpu_s\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -140,6 +143,9 @@ def render(folder, run):
         cpu, wall, total = corner_cells(corners)
         if bench in SHARES:
             share, chain = (f"{SHARES[bench][0]}", f"{SHARES[bench][1]}")
+        elif bench in SHARED_WITH:
+            other = SHARED_WITH[bench]
+            share, chain = f"(in {other}'s {SHARES[other][0]})", ""
         elif bench in SHARED:
             shared_total += total
             share, chain = f"(in the {SHARED_SHARE} shared)", ""
@@ -165,19 +171,21 @@ def main(argv=None):
     parser.add_argument("run", help="the run's folder (build/signoff/opphase)")
     parser.add_argument("readme")
     parser.add_argument("--run", dest="words", default="the last signoff run")
+    parser.add_argument("--markers", default="times", help="the name in the README's markers (default: times)")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
+    begin, end = f"<!-- {args.markers}:begin -->", f"<!-- {args.markers}:end -->"
     try:
         text = readme.read_text()
-        if BEGIN not in text or END not in text:
-            raise RenderError(f"{readme}: no times markers")
+        if begin not in text or end not in text:
+            raise RenderError(f"{readme}: no {args.markers} markers")
         table = render(args.run, args.words)
     except (RenderError, OSError) as error:
         print(f"render_times: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table + "\n" + END + tail)
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    readme.write_text(head + begin + "\n" + table + "\n" + end + tail)
     return 0
 
 

@@ -18,12 +18,13 @@ def copy_case(tmp_path):
     return run
 
 
-def render(run, readme=None, limits=None):
+def render(run, readme=None, limits=None, markers=None):
     """(exit status, the README after, stderr) of the renderer on a run folder."""
     readme = readme or run / "README.md"
     limits = limits or run / "limits.toml"
+    extra = ["--markers", markers] if markers else []
     done = subprocess.run([sys.executable, str(ROOT / "docs/render_results.py"), str(run), str(readme),
-                           "--limits", str(limits), "--commit", "abc1234", "--run", "a test run"],
+                           "--limits", str(limits), "--commit", "abc1234", "--run", "a test run"] + extra,
                           capture_output=True, text=True)
     return done.returncode, readme.read_text(), done.stderr
 
@@ -168,6 +169,25 @@ def test_a_readme_without_markers_fails(tmp_path):
     (run / "README.md").write_text("no markers\n")
     status, after, _ = render(run)
     assert status != 0 and after == "no markers\n"
+
+
+def test_named_markers_take_the_table_and_leave_the_results_markers_alone(tmp_path):
+    run = copy_case(tmp_path)
+    readme = run / "README.md"
+    results = "<!-- results:begin -->\nresults kept\n<!-- results:end -->\n"
+    readme.write_text(results + "<!-- bands:begin -->\nold\n<!-- bands:end -->\nafter\n")
+    status, after, err = render(run, markers="bands")
+    assert status == 0, err
+    assert after.startswith(results) and after.endswith("<!-- bands:end -->\nafter\n")
+    bands = after.split("<!-- bands:begin -->")[1].split("<!-- bands:end -->")[0]
+    assert "old" not in bands and rows(bands)["met_row"][2] == "typ 3.7; slow 2.5; fast 4.5 GHz"
+
+
+def test_a_readme_without_the_named_markers_fails(tmp_path):
+    run = copy_case(tmp_path)
+    before = (run / "README.md").read_text()
+    status, after, err = render(run, markers="bands")
+    assert status != 0 and "no bands markers" in err and after == before
 
 
 def test_the_band_rows_of_the_model_bench_are_the_ring_s_and_the_agreement_is_model_against_transistors(tmp_path):

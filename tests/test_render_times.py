@@ -120,3 +120,25 @@ def test_a_corner_s_samples_are_one_cell_with_their_sum_and_longest(order):
     assert cpu == "slow 10.0; typ, 3 samples 6.0 (the longest 3.0)"
     assert wall == "slow 11.7; typ, 3 samples 0.5 to 0.7 each"
     assert total == pytest.approx(960.0)
+
+
+def test_the_ring_bench_counts_in_the_model_bench_s_share(tmp_path):
+    make_run(tmp_path, "ring", "fast_hot", "300", 320.0)
+    make_run(tmp_path, "ring", "slow_cold", "420", 430.0)
+    table = render_times.render(tmp_path, "a test run")
+    line = next(ln for ln in table.splitlines() if ln.startswith("| ring |"))
+    assert line == "| ring | fast_hot 5.0; slow_cold 7.0 | 12.0 | (in model's 80) | fast_hot 5.3; slow_cold 7.2 |  |"
+    assert "took 0.0 in all" in table and "the whole run's simulator CPU is 12.0 minutes" in table
+
+
+def test_named_markers_take_the_table_and_a_readme_without_them_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("<!-- times:begin -->\nkept\n<!-- times:end -->\n<!-- bands-times:begin -->\nold\n"
+                      "<!-- bands-times:end -->\n")
+    make_run(tmp_path / "run", "ring", "fast_hot", "300", 320.0)
+    assert render_times.main([str(tmp_path / "run"), str(readme), "--markers", "bands-times"]) == 0
+    text = readme.read_text()
+    assert "kept" in text and "old" not in text and "| ring | fast_hot 5.0 |" in text
+    readme.write_text("<!-- times:begin -->\nkept\n<!-- times:end -->\n")
+    assert render_times.main([str(tmp_path / "run"), str(readme), "--markers", "bands-times"]) == 1
+    assert readme.read_text() == "<!-- times:begin -->\nkept\n<!-- times:end -->\n"
