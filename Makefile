@@ -39,7 +39,7 @@ signoff:  ## signoff run, whole, on every configuration in signoff/ (its last li
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-bands:  ## the band rows at the crossings of the ranges: signoff run signoff/bands.toml (the ring bench at five corners, about 34 CPU minutes)
+bands:  ## the band rows at the crossings of the ranges: signoff run signoff/bands.toml (the ring bench without its gain windows at five corners, about 21 CPU minutes)
 	$(SIGNOFF) run signoff/bands.toml
 
 loop:  ## the transistor loop bench (its pre-stage, then its three pieces side by side) at CORNER

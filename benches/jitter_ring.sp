@@ -74,7 +74,7 @@
 *   PWL's corners only at its next breakpoint of the waveform it had (an altered PWL that does not repeat sets
 *   none: a toy run), so Vk starts as a 2 ns PWL repeated (r=0), a breakpoint every 2 ns (0.8% more time points
 *   at 10 ps), and reads the kicks' corners within 2 ns of the alter.
-*   qkick = 0.72 fC: 2% of the phase's charge swing (about 100 fF with band 4's 44.6 fF and the loads, times the
+*   qkick = 0.72 fC: 2% of the phase's charge swing (about 100 fF with band 4's 49.1 fF and the loads, times the
 *   0.36 V swing: 36 fC), in the 1 to 3% that keeps the shift linear (checked at 0.36 and 1.44 fC, below) and large
 *   enough to time: at the ISF's peak it moves the crossings by 1.5 ps, against a fit's residual of 3 to 5 fs.
 *   kgap = 4 periods: a kick's disturbance of the amplitude dies within 2 periods. In a run with kicks 6 periods

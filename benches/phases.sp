@@ -16,12 +16,14 @@
 *   (buf_load, an enabled cml_buf's input; sampler_load, mpd_sampler's master latch, on ref2cml's held clock; each
 *   held to its block's input load by its load bench), cml_div2 on p0/p5 driving a second, div_dummy on the other
 *   four pairs; the pumps' bias sinks into sources at their diodes' voltage.
-* vint: 0.63039 V, held by a bench source straight on v2i_int's input (a gate), as the ring bench, the jitter
+* vint: 0.75 V, held by a bench source straight on v2i_int's input (a gate), as the ring bench, the jitter
 *   bench's ring deck, the loop bench's ring deck and the MPD bench hold it (the top's vint is the loop filter's
 *   integral capacitor: no source impedance of note at the ring's speeds); vprop = vcm. The value is the 2.0 GHz
-*   vint of typical from the whole run of d33b233 (.ci/run in a clean clone, 2026-12-22, typical, schematic): the
-*   jitter bench's ring deck's secant search read 2.000164 GHz there (op_vint_v 0.63039); no block has changed since
-*   that commit. The nominal ring here runs at 2.0012 GHz (the runs below).
+*   vint of typical in band 4 with the band capacitors of the slowest band's placement: the jitter bench's ring
+*   deck read 1.99957 GHz there, within its search's 0.05% at its first window (signoff sim of the jitter bench at
+*   typ, 2026-12-23, schematic), and the ring bench's curve crosses 2.0 GHz at 0.7502 V (blocks/ring.sp's header).
+*   The nominal ring here runs at 2.0000 GHz, period 499.99 ps (signoff sim of this bench with no samples, the
+*   same day).
 * Start: a 1 ns ramp of both supplies from 0 V with no operating point, a 20 uA 100 ps pulse into p0 at 1.5 ns (the
 *   ring bench's start); the band bits rise with the supplies to band 4 and stay there.
 * Timeline and time step (method=trap). tran runs at a largest step of 20 ps; at tset = 42 ns a bench element,
@@ -53,17 +55,16 @@
 * Table: crossings.txt (wrdata: a row a crossing, n = 1..ncyc, a column a phase, p0 .. p9, in s), read by
 *   benches/phases_post.py.
 * Prints: the simulator's time points and CPU time (rusage), and sim_cpu_s at the end.
-* Figures (signoff sim signoff/opphase.toml phases --corner typ at commit 1c01885, 2026-12-22, schematic, the 16
-*   samples of the row, eight side by side on the machine's 8 cores with other work on it): spacing_err_ps 1.403
-*   to 3.000 ps, every sample within the specification's 4 ps; the worst, sample 1, +3.000 ps from p6 to p7; the
-*   samples' periods 471.8 to 524.4 ps (1.907 to 2.120 GHz, untrimmed), each within 0.10% over its window; a pair's
-*   error moved by 0.08 to 0.33 ps from period to period (spacing_wander_ps: the interpolation, phases_post.py's
-*   header). Sample by sample: docs/phases.md. The nominal ring (--samples 0, the same commit and day): 0.0334 ps
-*   (p9 to p0), period 499.69 ps.
-* Run time (the same runs): 37.8 to 40.0 s of the simulator's CPU a sample (sim_cpu_s), 621 s for the 16 (10.4
-*   minutes; the whole signoff sim 623.2 s user and 2.9 s system, its posts and the step bound's compile
-*   included), 48 to 60 s of wall a sample and 1.8 minutes for the 16; 3,170 time points a sample. The nominal run
-*   35.2 s.
+* Figures (signoff sim signoff/opphase.toml phases --corner typ on the tree of the slowest band's placement,
+*   2026-12-23, schematic, the 16 samples of the row, up to eight side by side on the machine's 8 cores with other
+*   work on it): spacing_err_ps 1.418 to 3.057 ps, every sample within the specification's 4 ps; the worst, sample
+*   1, +3.057 ps from p6 to p7; the samples' periods 472.6 to 524.4 ps (1.907 to 2.116 GHz, untrimmed), each within
+*   0.09% over its window; a pair's error moved by up to 0.33 ps from period to period (spacing_wander_ps: the
+*   interpolation, phases_post.py's header). Sample by sample: docs/phases.md. The nominal ring (--samples 0, the
+*   same tree and day): 0.0326 ps (p9 to p0), period 499.99 ps.
+* Run time (the same runs): 47.0 to 51.8 s of the simulator's CPU a sample (sim_cpu_s), 786 s for the 16 (13.1
+*   minutes; the whole signoff sim 788.3 s user and 3.6 s system, its posts and the step bound's compile
+*   included), 2.3 minutes of wall for the 16. The nominal run 50.5 s.
 *---- models
 * supplied by signoff: the kit's models at the corner (its mismatch models and the sample's seed for a row's
 * samples), and the cells (bias, v2i_int, v2i_prop, ring_core, ring_replica, buf_load, sampler_load, ref2cml,
@@ -75,7 +76,7 @@
 * vint0: the integral node, held (the header); band: 0..7 (code 4*b2 + 2*b1 + b0); tset: the settle's end, from
 * which the step is at most 10 ps; tpre: the 10 ps run before the crossings' window; ncyc: the crossings a phase;
 * tmaxs: the largest step of the settle
-.param vint0=0.63039 band=4 tset=42n tpre=3n ncyc=11 tmaxs=20p
+.param vint0=0.75 band=4 tset=42n tpre=3n ncyc=11 tmaxs=20p
 .csparam tsetc={tset}
 .csparam tprec={tpre}
 .csparam ncycc={ncyc}

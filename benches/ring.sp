@@ -36,6 +36,9 @@
 *     them and drops out of the gain (a form that stepped vint both ways with 3 to 5 ns settles read a kinked
 *     curve at the slow corner); the deck prints ring_2g_bend_mhz, the point at v2g less the mean of its two
 *     neighbours (the curve's bend and what the settling leaves).
+*   With the parameter gains = 0 the transient does not resume after window 15: the band rows' sixteen points
+*     alone, on the same timeline, for about 57% of the time (sim/ring_bands.py, signoff/bands.toml); then
+*     ring_table.txt holds those sixteen, ring_prop.txt its header alone, and the deck prints no ring_2g_bend_mhz.
 * Tables (in the run folder, read by benches/ring_post.py, which prints the figures):
 *   ring_table.txt (band vint_v freq_ghz power_mw): windows 0 to 15 and the points at v2g -+ 0.05 V;
 *   ring_prop.txt (band vint_v dvprop_v freq_ghz): at v2g, the mean of the v2g -+ 0.05 V points as the
@@ -70,40 +73,28 @@
 *   least overlap 5.185 against 5.327%, the 2.0 GHz point at vint 0.5664 against 0.5618 V (0.18% of
 *   frequency) and K_int there 777.5 against 786.1 MHz/V, and took 25 minutes of wall time against 44 on the
 *   same loaded machine.
-* Run time on one thread (signoff sim of the bench at each corner, 2026-12-21, 10 ps step, these settles, the
-*   machine's 8 cores carrying 6 to 10 runs; CPU of the whole signoff sim, user and system): on the load cells
-*   (commit 630e6c3) 378, 371 and 536 s at typical, slow and fast (6.5, 6.4 and 9.2 minutes of wall); on the whole
-*   cml_buf and mpd_sampler (commit 0bbd6f7, the same bench otherwise) 821, 617 and 962 s (14.2, 10.5 and 16.4
-*   minutes). The transient is about 260 ns long. Earlier (2026-12-20, the whole cells): 17, 17 and 22 minutes
-*   of wall time with 6 to 9 runs on the machine; with settles of 15 and 8 ns (about 190 ns) 25 minutes at
-*   typical, 27 at slow (in the model bench) and 32 at fast with 8 to 14 runs, and 11.9, 11.7 and 14.3 minutes
-*   with 6 to 9.
-* Figures on the load cells (the runs above; typical / slow / fast), the whole cells' of the same day in brackets:
-*   fmin 1.3611 / 1.0691 / 1.7014 GHz (1.3611 / 1.0691 / 1.7013), fmax 3.4518 / 2.665 / 4.273 GHz (3.451 / 2.6636
-*   / 4.273), least overlap 8.381 / 5.212 / 10.45 % (8.38 / 5.223 / 10.44), 2.0 GHz in band 4 / 2 / 7 (the same)
-*   at vint 0.6294 / 0.6601 / 0.6974 V (0.629 / 0.6591 / 0.6973), K_int there 790.9 / 684.3 / 854.7 MHz/V (789.3 /
-*   685.7 / 854.7), K_prop 264.9 / 227.6 / 280.4 MHz/V (263.1 / 224.9 / 278.4), power 8.61 / 7.166 / 10.57 mW
-*   (8.609 / 7.164 / 10.57); ring_settle_drift_pct 0.066 / -1.91 / 0.0075 (0.0092 / -1.94 / 0.011),
-*   ring_2g_bend_mhz -0.61 / -0.02 / -0.02 (-0.48 / -0.39 / -0.21). Point by point the sixteen band ends read
-*   -570 to +261 ppm from the whole cells' at typical, -391 to +533 ppm at slow and -560 to +41 ppm at fast, of
-*   both signs at every corner and with no trend along the bands (cells that loaded the phases more or less would
-*   move every point one way); their cause is not traced. The load cells' own difference from their blocks' input
-*   load is at most 0.05 fF (buf_load) and 0.09 fF (sampler_load) per input (their headers), against some 100 fF
-*   on each phase.
-* Earlier figures (this bench on the whole cells, with the 10 ps step and these settles, the ring with its
-*   bottom-plate resistors, 2026-12-20, schematic; signoff sim of the bench at each corner; typical / slow / fast):
-*   fmin 1.3612 / 1.0692 / 1.7013 GHz, fmax 3.4495 / 2.6629 / 4.2721 GHz, least overlap 8.406 / 5.215 / 10.43 % (bands
-*   1 and 2 at each), 2.0 GHz in band 4 / 2 / 7 at vint 0.6287 / 0.6594 / 0.6973 V, K_int there 790.6 / 683.4 / 856
-*   MHz/V, K_prop 262.6 / 226.8 / 281.1 MHz/V, power 8.608 / 7.165 / 10.57 mW; ring_settle_drift_pct -0.001 / -11.3 /
-*   -0.009 (slow: see the note "Ring bench: no operating point at the slow and fast corners"), ring_2g_bend_mhz -0.45
-*   / -0.30 / +0.04. Room for extraction: the bands reach 2.2 GHz down to 0.638 / 0.826 / 0.515 of this schematic's
-*   speed (2.2 GHz over fmax). With the settles of 15 and 8 ns (the same ring, the runs in the loop bench's block
-*   measurements of commit 74744b1) the bench read fmax 3.5032 / 2.6674 / 4.2804 GHz, the least overlap 8.633 / 5.798
-*   / 10.36 %, the 2.0 GHz point at 0.6265 / 0.658 / 0.697 V and K_prop 229.3 / 203.5 / 276.6 MHz/V: the vprop point,
-*   8 ns after its step, had read K_prop 13% (typical) and 10% (slow) low. Before the resistors (the same bench,
-*   2026-12-20) the off capacitors' plates held the state their bits had reached them by, and the windows read 0.57%
-*   (typical) to 1.07% (slow) below a ring held in its band from the ramp (the note "Ring: the band capacitors'
-*   floating bottom plates").
+* Run time on one thread (signoff sim of the bench at typical, slow and fast, and `signoff run signoff/bands.toml`
+*   at its five corners, 2026-12-23, schematic, 10 ps step, these settles, the machine's 8 cores carrying 4 to 8
+*   runs; sim_cpu_s, the simulator's CPU): 417, 383 and 495 s at typical, slow and fast (7.0, 6.4 and 8.3 minutes
+*   of wall); 404 (fast_hot), 405 (fast_hot_low), 381 (fast_hot_split), 367 (slow_split) and 494 s (slow_cold),
+*   2,051 s (34.2 minutes) for the five. The transient is about 260 ns long. Without the gain windows (gains = 0,
+*   sim/ring_bands.py in signoff run signoff/bands.toml, the same day) it ends at window 15 and took 228, 256, 237,
+*   246 and 294 s at those five corners (1,261 s, 21.0 minutes), with the same band figures to their printed
+*   digits. The whole cml_buf and mpd_sampler in
+*   place of the load cells took about twice as long (821, 617 and 962 s at typical, slow and fast, commit
+*   0bbd6f7, 2026-12-21).
+* Figures (the same runs; typical / slow / fast): fmin 1.2775 / 1.0026 / 1.5987 GHz, fmax 3.4294 / 2.6478 / 4.2421
+*   GHz, least overlap 7.372 / 4.135 / 9.446 % (bands 1 and 2 at each), 2.0 GHz in band 4 / 2 / 6 at vint 0.7502 /
+*   0.7493 / 0.654 V, K_int there 780.1 / 673.2 / 859.0 MHz/V, K_prop 254.2 / 223.7 / 285.1 MHz/V, power 8.989 /
+*   7.376 / 10.40 mW; ring_settle_drift_pct 0.0021 / -2.39 / 0.16, ring_2g_bend_mhz -0.12 / +0.26 / +0.05. At the
+*   crossings (signoff/bands.toml; blocks/ring.sp's header has their band figures) ring_settle_drift_pct is -0.02
+*   (fast_hot), 0.003 (fast_hot_low), 0.026 (fast_hot_split), -2.32 (slow_split) and -7.74 % (slow_cold): at slow
+*   transistors band 0 is still rising 50 to 55 ns after the ramp, most at -20 C (signoff/pending, ring-slow-start).
+*   The load cells against the whole cells (signoff sim at each corner on commits 630e6c3 and 0bbd6f7, 2026-12-21)
+*   read the sixteen band ends -570 to +533 ppm apart, of both signs at every corner and with no trend along the
+*   bands (cells that loaded the phases more or less would move every point one way); the cause is not traced
+*   (signoff/pending, ring-bench-scatter). The load cells' own difference from their blocks' input load is at most
+*   0.05 fF (buf_load) and 0.09 fF (sampler_load) per input (their headers), against some 100 fF on each phase.
 * KLU solves the matrix; rshunt (see measures) is kept from the form that started from operating points. A
 * point whose crossings can't be timed is written as "fail", which the post refuses, and counted in
 * ring_failed_points.
@@ -113,15 +104,20 @@
 * its own file
 .include $ROOT/blocks/ring.sp
 *---- parameters
-* guesses (they set only the windows' lengths): band 0
-* at vint 0.30 V, from the corner's 2.5 V supply (2.36, 2.98 and 3.65 GHz at slow, typical and fast, whose
-* vdd25 are 2.375, 2.5 and 2.625 V), 10% under it for the windows; a high guess of
-* the ratio of one band to the next slower one there (1.13 to 1.16 for bands 0..3 at every corner)
+* guesses (they set only the windows' lengths): band 0 at vint 0.30 V, from the corner's 2.5 V supply (2.27, 2.86
+* and 3.48 GHz at slow, typical and fast, whose vdd25 are 2.375, 2.5 and 2.625 V), 5 to 7% under it for the
+* windows (fast transistors hot with vdd25 at 2.375 V start band 0 at 3.31 GHz, far above the guess: longer
+* windows, no fewer periods); a high guess of the ratio of one band to the next slower one there (1.08 to 1.16
+* for bands 0..3 at every corner run)
 .csparam fa0lo={0.90*(3.0e9 + 5.2e9*(vdd25 - 2.5))}
 .csparam rbhi=1.17
 * the supplies, for the power figures
 .csparam vddc={vdd}
 .csparam vdd25c={vdd25}
+* gains = 1: every window, the band of 2.0 GHz's (16 to 20, its gains) too; 0: the transient stops after window
+* 15, the band rows' windows alone on the same timeline up to there (sim/ring_bands.py, signoff/bands.toml)
+.param gains=1
+.csparam gainsc={gains}
 *---- stimulus
 * both supplies and the preset logic levels ramp from 0 V in 1 ns
 Vd25 vdd25 0 pwl(0 0 1n {vdd25})
@@ -293,7 +289,8 @@ let tstop = tw[21]
 let tmaxv = 1/(50*2.0e9)
 * ---- the sources' pwl: (0, window 0's level), then at each later window's start its level, a 50 ps edge
 let m = 0
-while m < 2
+let npass = 1 + gainsc
+while m < npass
   let ka = 16*m
   let kb = 16 + 5*m
   let k = 0
@@ -494,6 +491,14 @@ while m < 2
   let m = m + 1
 end
 destroy all
+* without the gain windows, windows 16 to 20 are no points
+if gainsc eq 0
+  let k = 16
+  while k < 21
+    let kw[k] = 0
+    let k = k + 1
+  end
+end
 * ---- the points
 let k = 0
 while k < 21
@@ -540,7 +545,9 @@ echo "ring_failed_points = $&nfail"
 echo "ring_band_2g_run = $&band2g"
 echo "ring_vint_2g_run_v = $&v2g"
 echo "ring_settle_drift_pct = $&drift"
-echo "ring_2g_bend_mhz = $&bend"
+if gainsc > 0
+  echo "ring_2g_bend_mhz = $&bend"
+end
 * the simulator's CPU time so far, as sim_cpu_s (benches/ngspice_cpu.sh), for the README's table of the benches' time
 shell sh $ROOT/benches/ngspice_cpu.sh
 .endc

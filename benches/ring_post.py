@@ -17,7 +17,11 @@ without the rows its figures need: a band without its points at 0.30 and 0.90 V,
 proportional sweep (the deck's band of 2.0 GHz) without a point either side of the sweep's vint between those
 ends (the deck's v2g -+ 0.05 V), or a crossing of 2.0 GHz in another band than the sweep's.
 
-Usage: python3 benches/ring_post.py [RUN_DIR]; by default $SIGNOFF_DIR.
+With --bands, for the deck run without its gain windows (gains = 0: sim/ring_bands.py), it reads ring_table.txt
+alone, which then holds every band's points at 0.30 and 0.90 V and nothing else, and prints the band rows'
+figures (fmin_ghz, fmax_ghz, overlap_pct, kint_bK_mhz_v) and the plot; the same checks fail it.
+
+Usage: python3 benches/ring_post.py [--bands] [RUN_DIR]; by default $SIGNOFF_DIR.
 """
 
 import os
@@ -65,14 +69,19 @@ def plot(cv, path, crossing, corner):
         raise tuning.TuningError(f"{path}: {path.stat().st_size} bytes, more than {PNG_MAX_BYTES}")
 
 
-def check_rows(cv, band, vint):
-    """Raise unless every band has its points at the ends of vint's range and the band of the proportional
-    sweep has a point between the ends on either side of the sweep's vint."""
+def check_ends(cv):
+    """Raise unless every band has its points at the ends of vint's range."""
     for k in sorted(cv):
         v, _ = cv[k]
         if abs(v[0] - VINT_ENDS[0]) > VINT_TOL or abs(v[-1] - VINT_ENDS[1]) > VINT_TOL:
             raise tuning.TuningError(f"band {k}: its points run from {v[0]:.4g} to {v[-1]:.4g} V, not from "
                                      f"{VINT_ENDS[0]} to {VINT_ENDS[1]} V")
+
+
+def check_rows(cv, band, vint):
+    """Raise unless every band has its points at the ends of vint's range and the band of the proportional
+    sweep has a point between the ends on either side of the sweep's vint."""
+    check_ends(cv)
     if band not in cv:
         raise tuning.TuningError(f"the proportional sweep's band {band} is not in ring_table.txt")
     v, _ = cv[band]
@@ -82,16 +91,17 @@ def check_rows(cv, band, vint):
                                  f"either side of vint {vint:.4g} V (it has {', '.join(f'{x:.4g}' for x in v)} V)")
 
 
-def figures(run):
-    """(lines to print, curves, crossing) of one run folder; raises TuningError on any bad input."""
-    run = Path(run)
-    rows = tuning.read_table(run / "ring_table.txt", ["band", "vint_v", "freq_ghz", "power_mw"])
+def read_curves(run):
+    """(rows, curves) of ring_table.txt in one run folder, every band rising with vint."""
+    rows = tuning.read_table(Path(run) / "ring_table.txt", ["band", "vint_v", "freq_ghz", "power_mw"])
     cv = tuning.curves(rows)
     tuning.check_rising(cv)
-    prop = tuning.read_table(run / "ring_prop.txt", ["band", "vint_v", "dvprop_v", "freq_ghz"])
-    kprop = tuning.prop_gain(prop)
-    check_rows(cv, int(prop[0, 0]), float(prop[0, 1]))
+    return rows, cv
 
+
+def band_lines(cv):
+    """The band rows' lines of a run's curves: each band's ends and mean gain, the pair that overlaps least,
+    fmin_ghz, fmax_ghz, overlap_pct and kint_bK_mhz_v."""
     out = ["band   f(0.3 V)  f(0.9 V) GHz  mean gain MHz/V"]
     for band in sorted(cv):
         v, f = cv[band]
@@ -103,6 +113,30 @@ def figures(run):
     out.append(f"overlap_pct = {least:.4g}")
     for band in sorted(cv):
         out.append(f"kint_b{band}_mhz_v = {tuning.mean_gain(cv, band) * 1e3:.5g}")
+    return out
+
+
+def band_figures(run):
+    """(lines to print, curves) of a run without its gain windows: ring_table.txt's sixteen points alone (every
+    band at 0.30 and 0.90 V, nothing between); raises TuningError on any bad input, or on other points."""
+    _, cv = read_curves(run)
+    check_ends(cv)
+    extra = [k for k in sorted(cv) if len(cv[k][0]) != 2]
+    if extra:
+        raise tuning.TuningError(f"band {extra[0]}: points between 0.30 and 0.90 V in a run without its gain "
+                                 "windows (a whole run's table: read it without --bands)")
+    return band_lines(cv), cv
+
+
+def figures(run):
+    """(lines to print, curves, crossing) of one run folder; raises TuningError on any bad input."""
+    run = Path(run)
+    rows, cv = read_curves(run)
+    prop = tuning.read_table(run / "ring_prop.txt", ["band", "vint_v", "dvprop_v", "freq_ghz"])
+    kprop = tuning.prop_gain(prop)
+    check_rows(cv, int(prop[0, 0]), float(prop[0, 1]))
+
+    out = band_lines(cv)
     cross = tuning.crossing(cv, TARGET_GHZ, V_CENTRE)
     prop_band = int(prop[0, 0])
     if cross is None:
@@ -130,10 +164,15 @@ def figures(run):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    bands = "--bands" in argv
+    argv = [a for a in argv if a != "--bands"]
     run = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        out, cv, cross = figures(run)
+        if bands:
+            (out, cv), cross = band_figures(run), None
+        else:
+            out, cv, cross = figures(run)
         plot(cv, run / "ring_tuning.png", cross, os.environ.get("SIGNOFF_CORNER", ""))
     except tuning.TuningError as error:
         print(f"ring_post: {error}", file=sys.stderr)

@@ -30,19 +30,28 @@
 *   balanced DC point), `signoff sim` of a command that runs that deck through sim/blocks.py, and an .op of a
 *   copy of its run deck with a 0 V meter in each tail's emitter resistor and in the ring's vdd25 (ngspice,
 *   1.5 s of CPU); the blocks and deck of commit 0bbd6f7, typical, 2026-12-21, schematic.
-* Bands (the whole ring, loaded as in the top):
-*     In the ring bench at typical (with the resistors; the bench's 10 ps step and its settles of 35 and 16 ns,
-*     signoff sim of it at each corner, 2026-12-20, schematic) band 0 runs 2.876 to 3.450 GHz and band 7 1.361
-*     to 1.714 GHz over vint 0.3 to 0.9 V; adjacent bands differ by 1.08 to 1.14 times at 0.3 V and each band
-*     spans 1.20 (band 0) to 1.26 (band 7) times, so the least overlap is 8.406% at typical, 5.215% at slow and
-*     10.43% at fast (bands 1 and 2 at each). The bands reach 2.663, 3.450 and 4.272 GHz at slow, typical and
-*     fast (band 0, vint 0.9 V), so an extracted ring still reaches 2.2 GHz down to 0.826, 0.638 and 0.515 of
-*     this schematic's speed; the lowest band starts at 1.069, 1.361 and 1.701 GHz. 2.0 GHz lies in band 2 at
-*     slow, band 4 at typical and band 7 at fast, at vint 0.659, 0.629 and 0.697 V.
+* Bands (the whole ring, loaded as in the top; the ring bench with its 10 ps step and its settles of 35 and 16 ns,
+*   signoff sim of it at typical, slow and fast and `signoff run signoff/bands.toml` at the crossings of the
+*   ranges, 2026-12-23, schematic). At typical band 0 runs 2.856 to 3.429 GHz and band 7 1.278 to 1.610 GHz over
+*   vint 0.3 to 0.9 V; adjacent bands differ by 1.09 to 1.15 times at 0.3 V and each band spans 1.20 (band 0) to
+*   1.26 (band 7) times.
+*     | corner                                  | lowest band starts | highest reaches | least overlap    | 2.0 GHz      |
+*     | typical                                 | 1.2775 GHz         | 3.4294 GHz      | 7.372% (1/2)     | b4, 0.750 V  |
+*     | slow (ss, 1.14 / 2.375 V, 100 C)        | 1.0026             | 2.6478          | 4.135% (1/2)     | b2, 0.749 V  |
+*     | fast (ff, 1.26 / 2.625 V, -20 C)        | 1.5987             | 4.2421          | 9.446% (1/2)     | b6, 0.654 V  |
+*     | fast_hot (ff, 1.26 / 2.625 V, 100 C)    | 1.7359             | 4.1097          | 4.995% (3/4)     | b6, 0.505 V  |
+*     | fast_hot_split (ff, 1.14 / 2.625, 100 C)| 1.7521             | 4.1085          | 4.860% (3/4)     | b7, 0.706 V  |
+*     | fast_hot_low (ff, 1.14 / 2.375, 100 C)  | 1.6103             | 3.8231          | 4.362% (3/4)     | b6, 0.680 V  |
+*     | slow_split (ss, 1.26 / 2.375, 100 C)    | 0.9934             | 2.6555          | 4.016% (1/2)     | b2, 0.779 V  |
+*     | slow_cold (ss, 1.14 / 2.375, -20 C)     | 1.0196             | 2.9366          | 7.763% (1/2)     | b2, 0.589 V  |
+*   (vdd12 / vdd25; lowest band: band 7 at vint 0.3 V; highest: band 0 at 0.9 V). The lowest band's start is
+*   highest at fast_hot_split, 2.7% under 1.8 GHz; the least overlap is slow_split's, 4.016%; the least reach is
+*   slow's, 2.6478 GHz, so an extracted ring still reaches 2.2 GHz down to 0.831 (slow), 0.642 (typical) and 0.519
+*   (fast) of this schematic's speed.
 * Power: from vdd25, five tails (2.489 mA, ring_core), the replica's tail (0.143 mA) and the amplifier with
 *   ib_ring's diode (0.522 mA, ring_replica): 3.154 mA and 7.885 mW at typical at vint 0.6 V (the operating point
 *   above); ictl itself is the V-to-Is'. The ring bench's power_mw (ring and both V-to-Is, at 2.0 GHz; the runs
-*   above) is 8.608 mW at typical, 7.165 mW at slow and 10.57 mW at fast.
+*   under Bands) is 8.989 mW at typical, 7.376 mW at slow and 10.40 mW at fast.
 * Wire loads (estimate, Metal1/Metal2 at 0.1 fF/um): vpg 200 um along the ten loads and to ring_replica (20 fF),
 *   a plain capacitor Cwpg between the cells; each cell's own wires are in its file.
 .subckt ring ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 vrefsw ib_ring vdd25 vss

@@ -26,7 +26,7 @@
 * Sizes (the currents: the ring's operating point, blocks/ring.sp's header).
 *   Tails: Nx=7 with rppd w=7u l=7.42u (0.29 kOhm), seven units: about 7 x ictl, 497.8 uA (6.71 x ictl) at
 *   typical at vint 0.6 V.
-*     Seven units put 2.0 GHz in band 4 at vint 0.63 V at typical with the top's loads (the ring bench);
+*     Seven units put 2.0 GHz in band 4 at vint 0.75 V at typical with the top's loads (the ring bench);
 *     each unit more or less moves the frequency by about 13 to 15% (trials at vint 0.6 V, band 4, with
 *     5 fF of wire a phase). The emitter rppd (0.142 V at 497.8 uA) sets the mirror ratio and lowers the
 *     tails' noise.
@@ -38,11 +38,20 @@
 *     (vint 0.3 V), more than the swing, so the pmos always conducts and the replica holds the swing over
 *     vint's whole range; the pmos carries 92 uA of a side's 226 uA at the balanced point (typical).
 *     ring_replica's half stage copies one of these loads scaled by 7/2.
-*   Bands: cap_cmim 2.7u, 3.8u and 5.4u square (11.4, 22.3 and 44.6 fF with their perimeter, 1:2:4 within
-*     2.5%) for b0, b1, b2; switches sg13_lv_nmos 0.75u, 1.5u and 3u (ng=2) at 0.13u, scaled with their
-*     capacitors so that every branch has about the same on-resistance time constant (0.23 kOhm on 44.6 fF,
-*     10 ps), small against the 220 to 960 ps periods. Off, a capacitor hangs on its switch's drain junction
+*   Bands: cap_cmim 2.83u, 3.99u and 5.67u square (12.5, 24.5 and 49.1 fF with their perimeter, 1:2:4 within
+*     1.5%) for b0, b1, b2; switches sg13_lv_nmos 0.83u, 1.65u and 3.3u (ng=2) at 0.13u, scaled with their
+*     capacitors so that every branch has about the same on-resistance time constant (0.21 kOhm on 49.1 fF,
+*     10 ps), small against the 230 to 1010 ps periods. Off, a capacitor hangs on its switch's drain junction
 *     and its bottom-plate resistor.
+*     The size sets the slowest band's reach. Band 7 (every capacitor in) at vint 0.30 V is the lowest
+*     frequency, and it is highest with fast transistors at 100 C, the 2.5 V supply high and the 1.2 V supply
+*     low: ictl rises with temperature at the bottom of vint's range on fast silicon (v2i_int's input device in
+*     weak inversion at 0.30 V, the bias block's VT ln 5 in ib_v2i), and a lower gate on the switches leaves
+*     more of their on-resistance in series with the capacitors. There the capacitors 10% larger than the
+*     first sizes (2.7u, 3.8u, 5.4u) put band 7's bottom at 1.752 GHz, 2.7% under the 1.8 GHz the bands must
+*     reach down to, where the first sizes put it at 1.862 GHz. Larger capacitors widen every step between
+*     bands and so narrow the overlaps (band_overlap's 3%); band 0 has none of them in and keeps its reach.
+*     The ring bench's figures at every corner: blocks/ring.sp's header.
 *   Bottom-plate resistors: rhigh w=0.5u l=36.8u (100 kOhm) from each bottom plate to vss. Without them an
 *     off capacitor's bottom plate floated: a band off from the supply ramp had its plates carried up with
 *     the phases to 2.19 V (the switch's drain-source, above the 1.2 V of an sg13_lv_nmos), a band switched
@@ -50,8 +59,8 @@
 *     ran 0.57% (typical) to 1.07% (slow) faster at the same vint in a fixed band than in the ring bench's
 *     windows, which reach each band by switching (the note "Ring: the band capacitors' floating bottom
 *     plates"). The resistor holds the plate at 0 V in every state, whatever the band's history: the off
-*     switch sees no drain-source voltage, and a plate carried up at power-up falls back with R C = 1.2 to
-*     4.7 ns (11.4 to 44.6 fF). Its own capacitance (about 1.8 fF at the plate's end, the kit's model) and
+*     switch sees no drain-source voltage, and a plate carried up at power-up falls back with R C = 1.3 to
+*     5.2 ns (12.5 to 49.1 fF). Its own capacitance (about 1.8 fF at the plate's end, the kit's model) and
 *     the junction at 0 V add to each off branch, and the branch takes a conductance of about 10 uS at
 *     2 GHz (the phase's load is 0.83 mS): in band 4 at vint 0.574 V the ring ran 3.0% slower than with the
 *     plates floating up (a fixed-band run from the ramp, typical, 2026-12-20, schematic). 100 kOhm: a
@@ -116,95 +125,95 @@ XMLn5 p0 vpg vdd25 vdd25 sg13_hv_pmos w=10.5u l=0.45u ng=2 as=3.57p ad=1.995p ps
 XRLn5 vdd25 p0 vss rppd w=1.75u l=7.8u
 *---- bands: cap_cmim through an sg13_lv_nmos switch on every output, binary weights; each bottom plate
 *     held at 0 V by an rhigh while its switch is off
-XCb0_0 p0 s0_0 cap_cmim w=2.7u l=2.7u
-XMS0_0 s0_0 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_0 p0 s0_0 cap_cmim w=2.83u l=2.83u
+XMS0_0 s0_0 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_0 s0_0 vss vss rhigh w=0.5u l=36.8u
-XCb1_0 p0 s1_0 cap_cmim w=3.8u l=3.8u
-XMS1_0 s1_0 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_0 p0 s1_0 cap_cmim w=3.99u l=3.99u
+XMS1_0 s1_0 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_0 s1_0 vss vss rhigh w=0.5u l=36.8u
-XCb2_0 p0 s2_0 cap_cmim w=5.4u l=5.4u
-XMS2_0 s2_0 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_0 p0 s2_0 cap_cmim w=5.67u l=5.67u
+XMS2_0 s2_0 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_0 s2_0 vss vss rhigh w=0.5u l=36.8u
-XCb0_1 p1 s0_1 cap_cmim w=2.7u l=2.7u
-XMS0_1 s0_1 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_1 p1 s0_1 cap_cmim w=2.83u l=2.83u
+XMS0_1 s0_1 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_1 s0_1 vss vss rhigh w=0.5u l=36.8u
-XCb1_1 p1 s1_1 cap_cmim w=3.8u l=3.8u
-XMS1_1 s1_1 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_1 p1 s1_1 cap_cmim w=3.99u l=3.99u
+XMS1_1 s1_1 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_1 s1_1 vss vss rhigh w=0.5u l=36.8u
-XCb2_1 p1 s2_1 cap_cmim w=5.4u l=5.4u
-XMS2_1 s2_1 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_1 p1 s2_1 cap_cmim w=5.67u l=5.67u
+XMS2_1 s2_1 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_1 s2_1 vss vss rhigh w=0.5u l=36.8u
-XCb0_2 p2 s0_2 cap_cmim w=2.7u l=2.7u
-XMS0_2 s0_2 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_2 p2 s0_2 cap_cmim w=2.83u l=2.83u
+XMS0_2 s0_2 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_2 s0_2 vss vss rhigh w=0.5u l=36.8u
-XCb1_2 p2 s1_2 cap_cmim w=3.8u l=3.8u
-XMS1_2 s1_2 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_2 p2 s1_2 cap_cmim w=3.99u l=3.99u
+XMS1_2 s1_2 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_2 s1_2 vss vss rhigh w=0.5u l=36.8u
-XCb2_2 p2 s2_2 cap_cmim w=5.4u l=5.4u
-XMS2_2 s2_2 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_2 p2 s2_2 cap_cmim w=5.67u l=5.67u
+XMS2_2 s2_2 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_2 s2_2 vss vss rhigh w=0.5u l=36.8u
-XCb0_3 p3 s0_3 cap_cmim w=2.7u l=2.7u
-XMS0_3 s0_3 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_3 p3 s0_3 cap_cmim w=2.83u l=2.83u
+XMS0_3 s0_3 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_3 s0_3 vss vss rhigh w=0.5u l=36.8u
-XCb1_3 p3 s1_3 cap_cmim w=3.8u l=3.8u
-XMS1_3 s1_3 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_3 p3 s1_3 cap_cmim w=3.99u l=3.99u
+XMS1_3 s1_3 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_3 s1_3 vss vss rhigh w=0.5u l=36.8u
-XCb2_3 p3 s2_3 cap_cmim w=5.4u l=5.4u
-XMS2_3 s2_3 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_3 p3 s2_3 cap_cmim w=5.67u l=5.67u
+XMS2_3 s2_3 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_3 s2_3 vss vss rhigh w=0.5u l=36.8u
-XCb0_4 p4 s0_4 cap_cmim w=2.7u l=2.7u
-XMS0_4 s0_4 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_4 p4 s0_4 cap_cmim w=2.83u l=2.83u
+XMS0_4 s0_4 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_4 s0_4 vss vss rhigh w=0.5u l=36.8u
-XCb1_4 p4 s1_4 cap_cmim w=3.8u l=3.8u
-XMS1_4 s1_4 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_4 p4 s1_4 cap_cmim w=3.99u l=3.99u
+XMS1_4 s1_4 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_4 s1_4 vss vss rhigh w=0.5u l=36.8u
-XCb2_4 p4 s2_4 cap_cmim w=5.4u l=5.4u
-XMS2_4 s2_4 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_4 p4 s2_4 cap_cmim w=5.67u l=5.67u
+XMS2_4 s2_4 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_4 s2_4 vss vss rhigh w=0.5u l=36.8u
-XCb0_5 p5 s0_5 cap_cmim w=2.7u l=2.7u
-XMS0_5 s0_5 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_5 p5 s0_5 cap_cmim w=2.83u l=2.83u
+XMS0_5 s0_5 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_5 s0_5 vss vss rhigh w=0.5u l=36.8u
-XCb1_5 p5 s1_5 cap_cmim w=3.8u l=3.8u
-XMS1_5 s1_5 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_5 p5 s1_5 cap_cmim w=3.99u l=3.99u
+XMS1_5 s1_5 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_5 s1_5 vss vss rhigh w=0.5u l=36.8u
-XCb2_5 p5 s2_5 cap_cmim w=5.4u l=5.4u
-XMS2_5 s2_5 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_5 p5 s2_5 cap_cmim w=5.67u l=5.67u
+XMS2_5 s2_5 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_5 s2_5 vss vss rhigh w=0.5u l=36.8u
-XCb0_6 p6 s0_6 cap_cmim w=2.7u l=2.7u
-XMS0_6 s0_6 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_6 p6 s0_6 cap_cmim w=2.83u l=2.83u
+XMS0_6 s0_6 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_6 s0_6 vss vss rhigh w=0.5u l=36.8u
-XCb1_6 p6 s1_6 cap_cmim w=3.8u l=3.8u
-XMS1_6 s1_6 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_6 p6 s1_6 cap_cmim w=3.99u l=3.99u
+XMS1_6 s1_6 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_6 s1_6 vss vss rhigh w=0.5u l=36.8u
-XCb2_6 p6 s2_6 cap_cmim w=5.4u l=5.4u
-XMS2_6 s2_6 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_6 p6 s2_6 cap_cmim w=5.67u l=5.67u
+XMS2_6 s2_6 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_6 s2_6 vss vss rhigh w=0.5u l=36.8u
-XCb0_7 p7 s0_7 cap_cmim w=2.7u l=2.7u
-XMS0_7 s0_7 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_7 p7 s0_7 cap_cmim w=2.83u l=2.83u
+XMS0_7 s0_7 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_7 s0_7 vss vss rhigh w=0.5u l=36.8u
-XCb1_7 p7 s1_7 cap_cmim w=3.8u l=3.8u
-XMS1_7 s1_7 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_7 p7 s1_7 cap_cmim w=3.99u l=3.99u
+XMS1_7 s1_7 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_7 s1_7 vss vss rhigh w=0.5u l=36.8u
-XCb2_7 p7 s2_7 cap_cmim w=5.4u l=5.4u
-XMS2_7 s2_7 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_7 p7 s2_7 cap_cmim w=5.67u l=5.67u
+XMS2_7 s2_7 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_7 s2_7 vss vss rhigh w=0.5u l=36.8u
-XCb0_8 p8 s0_8 cap_cmim w=2.7u l=2.7u
-XMS0_8 s0_8 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_8 p8 s0_8 cap_cmim w=2.83u l=2.83u
+XMS0_8 s0_8 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_8 s0_8 vss vss rhigh w=0.5u l=36.8u
-XCb1_8 p8 s1_8 cap_cmim w=3.8u l=3.8u
-XMS1_8 s1_8 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_8 p8 s1_8 cap_cmim w=3.99u l=3.99u
+XMS1_8 s1_8 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_8 s1_8 vss vss rhigh w=0.5u l=36.8u
-XCb2_8 p8 s2_8 cap_cmim w=5.4u l=5.4u
-XMS2_8 s2_8 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_8 p8 s2_8 cap_cmim w=5.67u l=5.67u
+XMS2_8 s2_8 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_8 s2_8 vss vss rhigh w=0.5u l=36.8u
-XCb0_9 p9 s0_9 cap_cmim w=2.7u l=2.7u
-XMS0_9 s0_9 b0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XCb0_9 p9 s0_9 cap_cmim w=2.83u l=2.83u
+XMS0_9 s0_9 b0 vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 as=0.2822p ad=0.2822p ps=2.34u pd=2.34u
 XRS0_9 s0_9 vss vss rhigh w=0.5u l=36.8u
-XCb1_9 p9 s1_9 cap_cmim w=3.8u l=3.8u
-XMS1_9 s1_9 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XCb1_9 p9 s1_9 cap_cmim w=3.99u l=3.99u
+XMS1_9 s1_9 b1 vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 as=0.561p ad=0.561p ps=3.98u pd=3.98u
 XRS1_9 s1_9 vss vss rhigh w=0.5u l=36.8u
-XCb2_9 p9 s2_9 cap_cmim w=5.4u l=5.4u
-XMS2_9 s2_9 b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XCb2_9 p9 s2_9 cap_cmim w=5.67u l=5.67u
+XMS2_9 s2_9 b2 vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2 as=1.122p ad=0.627p ps=7.96u pd=4.06u
 XRS2_9 s2_9 vss vss rhigh w=0.5u l=36.8u
 *---- estimated wire loads
 Cwp0 p0 vss 20f

@@ -81,9 +81,10 @@ from sim import blocks  # noqa: E402
 ROOT = blocks.ROOT
 # the band of 2.0 GHz at the typical corner, where the row holds: the band the logic's search chooses there (the
 # model bench's calibration at typical, band 4, and the ring bench's tuning curves: 2.0 GHz in band 4 at vint
-# 0.629 V, "Ring" header); the ring deck checks that its search reaches 2.0 GHz inside the band's vint range
+# 0.750 V, blocks/ring.sp's header, Bands); the search starts there, and the ring deck checks that it reaches
+# 2.0 GHz inside the band's vint range
 BAND = 4
-VINT_START = 0.6
+VINT_START = 0.75
 STAGES = 5
 T_REF = 1 / loop_design.F_REF
 WORKERS = 2

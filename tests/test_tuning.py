@@ -205,9 +205,9 @@ KNOWN = ROOT / "tests" / "cases" / "ring_known"
 TABLES = ("ring_table.txt", "ring_prop.txt")
 
 
-def post(run):
+def post(run, *flags):
     """(exit status, {figure: value}, stdout) of benches/ring_post.py on a run folder."""
-    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py"), str(run)],
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py"), *flags, str(run)],
                           capture_output=True, text=True, cwd=ROOT)
     figs = {}
     for line in proc.stdout.splitlines():
@@ -295,4 +295,55 @@ def test_post_fails_when_2g_lies_in_another_band_than_the_deck_s_points(tmp_path
         table.write("5 0.45 1.7 9.6\n5 0.55 1.8 10.0\n")
     (run / "ring_prop.txt").write_text("band vint_v dvprop_v freq_ghz\n5 0.5 0 1.75\n5 0.5 0.1 1.78\n")
     status, figs, out = post(run)
+    assert status != 0 and not figs
+
+
+# ---- the post without the gain windows (--bands: the deck run with gains = 0) ----------------------------------
+
+def bands_case(tmp_path):
+    """ring_known's table without the band of 2.0 GHz's two inner points, and no ring_prop.txt: what the deck
+    writes with gains = 0."""
+    text = (KNOWN / "ring_table.txt").read_text()
+    inner = "4 0.45 1.99 9.6\n4 0.55 2.07 10.0\n"
+    assert inner in text
+    (tmp_path / "ring_table.txt").write_text(text.replace(inner, ""))
+    return tmp_path
+
+
+def test_bands_gives_the_band_rows_of_the_whole_run(tmp_path):
+    (tmp_path / "whole").mkdir()
+    status, whole, out = post(copy_case(tmp_path / "whole"))
+    assert status == 0, out
+    status, figs, out = post(bands_case(tmp_path), "--bands")
+    assert status == 0, out
+    assert figs["fmin_ghz"] == pytest.approx(1.24, abs=1e-6)
+    assert figs["fmax_ghz"] == pytest.approx(4.125, abs=1e-6)
+    assert figs["overlap_pct"] == pytest.approx(100 * (1.97 - 1.85) / 1.85, abs=1e-3)
+    for name in ["fmin_ghz", "fmax_ghz", "overlap_pct"] + [f"kint_b{k}_mhz_v" for k in range(8)]:
+        assert figs[name] == whole[name]
+    assert not {"band_2g", "kprop_mhz_v", "power_mw"} & set(figs)
+    png = tmp_path / "ring_tuning.png"
+    assert png.is_file() and 0 < png.stat().st_size < 100_000
+
+
+def test_bands_fails_on_a_whole_run_s_table_and_the_whole_post_on_a_bands_table(tmp_path):
+    (tmp_path / "whole").mkdir()
+    status, figs, _ = post(copy_case(tmp_path / "whole"), "--bands")
+    assert status != 0 and not figs
+    status, figs, _ = post(bands_case(tmp_path))
+    assert status != 0 and not figs
+
+
+@pytest.mark.parametrize("old, new", [
+    ("7 0.3 1.24 9.0", "7 0.3 fail fail"),
+    ("6 0.9 1.75 11.0\n", "6 0.6 1.6 10.0\n"),
+    ("3 0.9 2.6625", "3 0.9 1.9"),
+    ("band vint_v", "band vint"),
+])
+def test_bands_fails_on_a_garbled_table(tmp_path, old, new):
+    run = bands_case(tmp_path)
+    text = (run / "ring_table.txt").read_text()
+    assert old in text
+    (run / "ring_table.txt").write_text(text.replace(old, new))
+    status, figs, _ = post(run, "--bands")
     assert status != 0 and not figs

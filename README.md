@@ -44,7 +44,7 @@ bias: bandgap-referred currents, CML tail bias vbcs, vcm; its 16-tap ladder forc
 | `model/` | the loop model (Verilog-A ring, pumps and filter, XSPICE digital, the logic through d_cosim) and the loop's design equations; the jitter estimate's ISF, noise sources and budget (`isf.py`, `noise_sources.py`, `jitter.py`); `docs/model.md`, `docs/jitter.md` |
 | `sim/` | the command benches' scripts: the model bench, the logic bench, the loop bench, the jitter bench |
 | `flow/` | the logic through Yosys and the stock OpenROAD flow on sg13g2_stdcell (`flow/run.py`, the bench `flow`; its settings, constraints and runs: `docs/flow.md`) |
-| `signoff/` | the sign-off configuration, the locked limits' copies, the open items (`pending`) |
+| `signoff/` | the sign-off configuration, the locked limits' copies, the band rows at the crossings of the ranges (`bands.toml`), the open items (`pending`) |
 | `tests/` | the measurement code's tests (pytest), their cases, the planted faults |
 | `docs/` | the architecture page, the model and logic pages, the loop bench's record, design-failure notes, the scripts that draw the plots and this table |
 
@@ -110,7 +110,7 @@ for byte); the whole `.ci/run` was not run again after them.
 The three sign-off corners put fast transistors at -20 C and slow ones at 100 C, both supplies at one end. The
 band rows hold at every corner, which takes in the crossings of the supplies and the temperature range, so
 `signoff/bands.toml` (`make bands`) holds the same three rows, with the specification's limits, on the ring bench
-at five more: fast transistors at 100 C with both supplies high (fast_hot), both low (fast_hot_low) and the 1.2 V
+(its deck without the gain windows that only the loop model needs: `sim/ring_bands.py`) at five more: fast transistors at 100 C with both supplies high (fast_hot), both low (fast_hot_low) and the 1.2 V
 supply low with the 2.5 V supply high (fast_hot_split), and slow transistors at 100 C with the 1.2 V supply high and
 the 2.5 V supply low (slow_split) and at -20 C with both low (slow_cold). Its own run's figures:
 
@@ -234,7 +234,9 @@ a row at the typical, slow and fast corners and holds each figure to the locked 
 (`signoff/opphase.limits.toml`, a copy of the specification's lock, which `signoff lock` compares with the shared
 lock; CI runs it when the shared lock lies beside the clone, and says that it skipped it when it does not). Its last line is
 the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending` with its reason.
+`signoff/pending` with its reason. `signoff run signoff/bands.toml`, the project's own configuration, holds the
+band rows, with the specification's limits, on the ring bench at five crossings of the supplies and the
+temperature range that the three corners do not take in (Results, above); CI runs both, `bands` first.
 
 The configuration is of kind `models`, which does not check that the corners are present, that the blocks are
 transistors, or that a script's figure comes from a simulation. The project makes sure of these itself: the

@@ -12,9 +12,9 @@ drawn it simulates the schematic.
   into the ten output buffers' and ten samplers' input loads as their load cells (buf_load, sampler_load on
   ref2cml's held clock), cml_div2 on p0/p5 driving a second, div_dummy on the other four pairs (the ring bench's
   loads section says what each phase drives and why). Nothing is trimmed or searched: every sample holds vint at
-  0.63039 V by a bench source on v2i_int's input, as the other ring benches hold it, with vprop = vcm. 0.63039 V
-  is the 2.0 GHz vint of typical in the whole run of d33b233 (.ci/run in a clean clone, 2026-12-22, typical,
-  schematic: the jitter bench's ring deck read 2.000164 GHz there); no block has changed since.
+  0.75 V by a bench source on v2i_int's input, as the other ring benches hold it, with vprop = vcm, in band 4.
+  0.75 V is the 2.0 GHz vint of typical with the band capacitors of the slowest band's placement (signoff sim of
+  the jitter bench at typ, 2026-12-23, schematic: its ring deck read 1.99957 GHz there).
 - **Samples.** signoff runs the deck once a sample with the kit's mismatch models and the sample's own seed
   (sample n, seed n); the deck has no mismatch of its own. Each sample's ring runs at its own frequency, and its
   spacings are taken against a tenth of its own period.
@@ -51,51 +51,50 @@ drawn it simulates the schematic.
 
 ## The run, sample by sample
 
-`signoff sim signoff/opphase.toml phases --corner typ` at commit 1c01885 (2026-12-22, typical, schematic; 16
-samples, eight side by side on the machine's 8 cores with other work on it). Pair errors in ps, p0 to p1 first,
-p9 to p0 last; the period is the mean of the 8 periods; wander is how far one pair's error moved from period to
-period; CPU is the simulator's (sim_cpu_s).
+`signoff sim signoff/opphase.toml phases --corner typ` on the tree of the slowest band's placement (the band
+capacitors 10% larger; 2026-12-23, typical, schematic; 16 samples, up to eight side by side on the machine's 8
+cores with other work on it). Pair errors in ps, p0 to p1 first, p9 to p0 last; the period is the mean of the 8
+periods; wander is how far one pair's error moved from period to period; CPU is the simulator's (sim_cpu_s).
 
 | sample | seed | spacing_err_ps | worst pair (signed) | pair errors p0p1 .. p9p0 | period, ps | wander, ps | CPU, s |
 |---|---|---|---|---|---|---|---|
-| 1 | 1 | 3.000 | p6 to p7 (+3.000) | -0.30 -2.59 -1.50 +1.80 -0.19 +0.53 +3.00 +1.45 -1.68 -0.52 | 473.53 | 0.322 | 39.3 |
-| 2 | 2 | 1.624 | p3 to p4 (-1.624) | -0.42 +1.40 -0.80 -1.62 -1.25 +1.27 -0.11 -0.84 +1.14 +1.24 | 492.46 | 0.188 | 39.8 |
-| 3 | 3 | 1.403 | p8 to p9 (+1.403) | -0.22 +0.26 -0.93 -1.22 -1.10 +0.76 -0.52 +0.81 +1.40 +0.76 | 471.76 | 0.329 | 39.2 |
-| 4 | 4 | 1.413 | p9 to p0 (-1.413) | +1.31 -0.81 -0.43 +0.25 +0.60 +1.04 +0.25 +0.24 -1.05 -1.41 | 512.03 | 0.221 | 39.0 |
-| 5 | 5 | 1.624 | p1 to p2 (+1.624) | -0.52 +1.62 +1.00 -1.48 +0.41 +0.94 -1.55 -1.48 +1.56 -0.51 | 493.42 | 0.215 | 39.4 |
-| 6 | 6 | 1.717 | p4 to p5 (-1.717) | -1.16 -0.86 -0.69 +0.79 -1.72 +1.03 -0.15 +1.22 -0.16 +1.70 | 500.39 | 0.193 | 39.9 |
-| 7 | 7 | 2.616 | p5 to p6 (+2.616) | -0.90 -0.48 +2.01 -0.36 -1.33 +2.62 +0.72 -2.13 -0.04 -0.11 | 486.42 | 0.297 | 39.2 |
-| 8 | 8 | 2.673 | p0 to p1 (+2.673) | +2.67 -0.10 +0.06 -0.46 -0.19 -1.71 +0.43 -1.04 +0.85 -0.51 | 505.25 | 0.143 | 40.0 |
-| 9 | 9 | 2.412 | p1 to p2 (+2.412) | -0.17 +2.41 -1.37 +0.92 +1.41 +0.07 -2.20 +0.36 -0.31 -1.13 | 524.40 | 0.304 | 37.9 |
-| 10 | 10 | 1.747 | p2 to p3 (-1.747) | +0.69 +1.19 -1.75 +1.18 -0.18 -0.56 -0.49 +1.25 -0.90 -0.43 | 488.87 | 0.235 | 38.9 |
-| 11 | 11 | 2.179 | p4 to p5 (+2.179) | +1.80 +1.36 +1.39 +0.50 +2.18 -1.26 -1.76 -1.54 -0.52 -2.16 | 517.45 | 0.288 | 38.0 |
-| 12 | 12 | 2.286 | p1 to p2 (+2.286) | -0.99 +2.29 -0.75 -1.16 -1.86 +1.27 -2.06 +1.47 +0.60 +1.19 | 499.93 | 0.088 | 38.1 |
-| 13 | 13 | 1.650 | p9 to p0 (-1.650) | +0.44 +1.24 +1.18 -0.89 -0.44 -0.95 +0.27 -0.29 +1.09 -1.65 | 517.64 | 0.291 | 37.9 |
-| 14 | 14 | 2.241 | p9 to p0 (-2.241) | -0.49 -0.11 +2.14 -1.44 +1.98 +0.81 -0.31 -1.61 +1.26 -2.24 | 520.26 | 0.083 | 37.8 |
-| 15 | 15 | 1.570 | p8 to p9 (+1.570) | +0.51 -0.76 -1.26 -1.50 -0.50 -1.20 +1.49 +1.24 +1.57 +0.42 | 491.24 | 0.249 | 38.5 |
-| 16 | 16 | 2.699 | p0 to p1 (-2.699) | -2.70 +0.88 +0.42 +1.58 -2.09 +2.24 -1.44 -0.65 -0.48 +2.25 | 497.00 | 0.249 | 38.0 |
+| 1 | 1 | 3.057 | p6 to p7 (+3.057) | -0.27 -2.64 -1.54 +1.82 -0.19 +0.55 +3.06 +1.45 -1.69 -0.53 | 475.36 | 0.236 | 51.0 |
+| 2 | 2 | 1.648 | p3 to p4 (-1.648) | -0.47 +1.38 -0.76 -1.65 -1.28 +1.30 -0.14 -0.82 +1.19 +1.26 | 492.85 | 0.195 | 49.2 |
+| 3 | 3 | 1.418 | p8 to p9 (+1.418) | -0.19 +0.26 -1.01 -1.22 -1.09 +0.70 -0.53 +0.87 +1.42 +0.77 | 472.63 | 0.326 | 47.0 |
+| 4 | 4 | 1.448 | p9 to p0 (-1.448) | +1.24 -0.80 -0.44 +0.33 +0.64 +1.00 +0.30 +0.23 -1.06 -1.45 | 512.14 | 0.237 | 47.5 |
+| 5 | 5 | 1.656 | p1 to p2 (+1.656) | -0.53 +1.66 +0.99 -1.54 +0.42 +0.94 -1.58 -1.47 +1.57 -0.46 | 494.21 | 0.217 | 49.3 |
+| 6 | 6 | 1.720 | p4 to p5 (-1.720) | -1.17 -0.87 -0.68 +0.78 -1.72 +1.03 -0.12 +1.20 -0.16 +1.72 | 500.26 | 0.174 | 49.0 |
+| 7 | 7 | 2.638 | p5 to p6 (+2.638) | -0.96 -0.51 +2.08 -0.42 -1.30 +2.64 +0.73 -2.13 -0.05 -0.08 | 487.12 | 0.311 | 48.1 |
+| 8 | 8 | 2.717 | p0 to p1 (+2.717) | +2.72 -0.11 +0.06 -0.48 -0.19 -1.77 +0.39 -1.03 +0.90 -0.49 | 505.47 | 0.234 | 47.3 |
+| 9 | 9 | 2.445 | p1 to p2 (+2.445) | -0.12 +2.45 -1.38 +0.90 +1.49 +0.08 -2.26 +0.37 -0.38 -1.15 | 524.38 | 0.270 | 48.8 |
+| 10 | 10 | 1.773 | p2 to p3 (-1.773) | +0.71 +1.17 -1.77 +1.17 -0.15 -0.54 -0.55 +1.27 -0.88 -0.44 | 488.89 | 0.222 | 49.7 |
+| 11 | 11 | 2.201 | p4 to p5 (+2.201) | +1.85 +1.37 +1.44 +0.49 +2.20 -1.30 -1.78 -1.58 -0.51 -2.18 | 517.70 | 0.281 | 49.3 |
+| 12 | 12 | 2.296 | p6 to p7 (-2.296) | -1.01 +2.29 -0.76 -1.12 -2.01 +1.38 -2.30 +1.61 +0.67 +1.24 | 499.76 | 0.107 | 50.4 |
+| 13 | 13 | 1.637 | p9 to p0 (-1.637) | +0.47 +1.26 +1.16 -0.92 -0.43 -0.98 +0.23 -0.32 +1.17 -1.64 | 518.72 | 0.267 | 51.8 |
+| 14 | 14 | 2.293 | p9 to p0 (-2.293) | -0.49 -0.12 +2.17 -1.48 +2.04 +0.84 -0.28 -1.64 +1.27 -2.29 | 519.57 | 0.168 | 48.8 |
+| 15 | 15 | 1.609 | p8 to p9 (+1.609) | +0.51 -0.78 -1.29 -1.54 -0.51 -1.24 +1.56 +1.25 +1.61 +0.43 | 492.01 | 0.273 | 48.9 |
+| 16 | 16 | 2.700 | p0 to p1 (-2.700) | -2.70 +0.89 +0.43 +1.55 -2.08 +2.26 -1.45 -0.68 -0.51 +2.28 | 496.59 | 0.221 | 49.5 |
 
-All 16 samples meet the 4 ps: 1.403 to 3.000 ps, the worst sample 1's p6 to p7 (+3.000 ps). The samples' periods
-run from 471.8 to 524.4 ps (2.120 to 1.907 GHz untrimmed), each within 0.10% across its window. The nominal ring
-(`--samples 0`, the same commit and day) reads 0.0334 ps (p9 to p0), period 499.69 ps.
+All 16 samples meet the 4 ps: 1.418 to 3.057 ps, the worst sample 1's p6 to p7 (+3.057 ps). The samples' periods
+run from 472.6 to 524.4 ps (2.116 to 1.907 GHz untrimmed), each within 0.09% across its window. The nominal ring
+(`--samples 0`, the same tree and day) reads 0.0326 ps (p9 to p0), period 499.99 ps. The same samples on the
+former band capacitors (commit 1c01885, 2026-12-22) read 1.403 to 3.000 ps, the worst the same pair of the same
+sample.
 
 What the errors are: over the 16 samples a pair's error and that of the pair five places on (p0 to p1 and p5 to p6,
-and so on) have a correlation of -0.84; half their difference is 1.21 ps rms and half their sum 0.35 ps rms. So
+and so on) have a correlation of -0.86; half their difference is 1.23 ps rms and half their sum 0.34 ps rms. So
 most of the error moves a phase pair's rising and falling crossings opposite ways, as a differential offset on
 the pair does, rather than a stage's delay, which moves both the same way; which devices set it is not traced.
 
 ## Time
 
-37.8 to 40.0 s of the simulator's CPU a sample, 621 s (10.4 minutes) for the 16 against the bench's 30 minutes of
-the CI budget; the whole signoff sim took 623.2 s of user and 2.9 s of system time and 1.8 minutes of wall (48 to
-60 s a sample). The first 16-sample run (commit ed66884, the same day, before the fix of the failure note above)
-took 627.7 s and 2.4 minutes of wall, and read 1.415 to 2.998 ps.
+47.0 to 51.8 s of the simulator's CPU a sample, 786 s (13.1 minutes) for the 16 against the bench's 30 minutes of
+the CI budget; the whole signoff sim took 788.3 s of user and 3.6 s of system time and 2.3 minutes of wall.
 
 ## What is left
 
 - The extracted ring: the row's item on the extracted ring stays open until the ring is drawn; every figure here is
   the schematic's. Once the drawn ring has its layout in the configuration, this bench simulates its extracted
   netlist.
-- A change of the ring or its bias (the tails' emitter degeneration among those in hand) needs the bench run again;
-  none was made here.
+- A change of the ring or its bias (the tails' emitter degeneration among those in hand) needs the bench run again.
 - What sets the worst pairs (the offsets above) is not traced to devices.
