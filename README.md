@@ -94,6 +94,11 @@ Not covered by these runs (rows with no figure in this run, with signoff's word 
 - none
 <!-- results:end -->
 
+The MPD row's figure is the samplers' codes taken 5 ns after each of 33 reference edges, one window of 32
+cycles, decoded as the logic decodes them (`model/mpd.py`). The logic's own 32-cycle reading can span one code
+step more: its last sample, taken 0.3 to 1 ns after a reference edge, may still hold the code before, up to the
+offset / M more, 0.625 MHz at 1% and M = 32 ("The logic: opphase_ctrl", Sampling q and the accumulator).
+
 The table is from the whole run of commit 358648c (`.ci/run` in a clean clone with an empty HOME, 8 cores,
 2026-12-22 11:08 UTC on): 78.7 minutes, exit 0, SIGNOFF OPEN, pytest 936 passed, the spec check 27 of 30
 items, both faults caught, every miss in `signoff/pending`. It is the first whole run with the capture in the
