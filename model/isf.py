@@ -262,8 +262,39 @@ def isf(kicks_path, wave_path, skip=2.0, lead=None):
 
 # ---- over the cycle -----------------------------------------------------------------------------------------
 
+# kicks closer than this share of a cycle (0.5 ps at 2.0 GHz) are one knot of the spline, at their mean phase and h
+MERGE_PHASE = 1e-3
+
+
+def knots(phase, h, tol=MERGE_PHASE):
+    """(phases, h) sorted, points within tol of a cycle of the first of their run (round the cycle's end too) made
+    one, their means. Two knots so close, each read with the fits' few-fs residual, would bend the spline between
+    them far past the ISF: the pair's window kicks on the ring with the larger band capacitors landed 4e-4 of a
+    cycle from two of the uniform ones, and <h> of the base's entry read 23 times its value with them merged."""
+    order = np.argsort(phase)
+    x, y = list(phase[order]), list(h[order])
+    groups = [[0]]
+    for k in range(1, len(x)):
+        if x[k] - x[groups[-1][0]] < tol:
+            groups[-1].append(k)
+        else:
+            groups.append([k])
+    if len(groups) > 1 and x[groups[0][0]] + 1.0 - x[groups[-1][0]] < tol:
+        last = groups.pop()
+        groups[0] = last + groups[0]
+    px, py = [], []
+    for g in groups:
+        ph = np.array([x[k] for k in g])
+        ph = np.where(ph - ph[0] < -0.5, ph + 1.0, ph)
+        px.append(float(np.mod(np.mean(ph), 1.0)))
+        py.append(float(np.mean([y[k] for k in g])))
+    order = np.argsort(px)
+    return np.asarray(px)[order], np.asarray(py)[order]
+
+
 def spline(phase, h):
-    """h(tau) over the cycle: the periodic cubic spline (period 1) through (phase_k, h_k), phases in [0, 1)."""
+    """h(tau) over the cycle: the periodic cubic spline (period 1) through (phase_k, h_k), phases in [0, 1), points
+    within MERGE_PHASE of each other as one (knots)."""
     phase, h = np.asarray(phase, float), np.asarray(h, float)
     if phase.shape != h.shape or phase.ndim != 1 or len(phase) < 3:
         raise IsfError("an ISF over the cycle needs three points or more, a phase for each")
@@ -271,10 +302,9 @@ def spline(phase, h):
         raise IsfError("an ISF point is not finite")
     if np.any(phase < 0) or np.any(phase >= 1):
         raise IsfError("a phase lies outside 0 .. 1")
-    order = np.argsort(phase)
-    x, y = phase[order], h[order]
-    if np.any(np.diff(x) <= 0):
-        raise IsfError("two ISF points at one phase")
+    x, y = knots(phase, h)
+    if len(x) < 3:
+        raise IsfError("an ISF over the cycle needs three points or more at distinct phases")
     return CubicSpline(np.append(x, x[0] + 1.0), np.append(y, y[0]), bc_type="periodic")
 
 

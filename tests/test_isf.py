@@ -179,6 +179,28 @@ def test_differential_sign():
     assert isf.differential(tau, A * np.sin(2 * np.pi * tau))(0.25) == pytest.approx(2 * A, rel=1e-3)
 
 
+def test_points_closer_than_the_merge_are_one_knot_at_their_means():
+    x, y = isf.knots(np.array([0.5, 0.1, 0.1004, 0.3, 0.3015]), np.array([5.0, 1.0, 2.0, 3.0, 4.0]))
+    # 0.1 and 0.1004 merge (4e-4 apart); 0.3 and 0.3015 (1.5e-3) stay two
+    assert np.allclose(x, [0.1002, 0.3, 0.3015, 0.5]) and np.allclose(y, [1.5, 3.0, 4.0, 5.0])
+    # round the cycle's end: 0.9997 and 0.0001 are 4e-4 apart
+    x, y = isf.knots(np.array([0.0001, 0.4, 0.7, 0.9997]), np.array([2.0, 5.0, 6.0, 4.0]))
+    assert np.allclose(x, [0.4, 0.7, 0.9999]) and np.allclose(y, [5.0, 6.0, 3.0])
+
+
+def test_a_near_duplicate_point_does_not_bend_the_cycle_s_figures():
+    # the known h at 24 phases and one more point 4e-4 of a cycle from one of them, read 5% of A off: its
+    # mean and mean square stay those of the known h; two knots that close would throw the spline far past it
+    tau = phases(False)
+    h = known(tau)
+    tau2 = np.append(tau, tau[9] + 4e-4)
+    h2 = np.append(h, known(tau[9] + 4e-4) + 0.05 * A)
+    assert isf.mean(tau2, h2) == pytest.approx(C, rel=1e-2)
+    assert isf.mean_square(tau2, h2) == pytest.approx(C ** 2 + A ** 2 / 2 + B ** 2 / 2, rel=1e-2)
+    grid = np.linspace(0, 1, 2001)[:-1]
+    assert np.max(np.abs(isf.spline(tau2, h2)(grid) - known(grid))) < 0.05 * A
+
+
 @pytest.mark.parametrize("phase, h", [([0.1, 0.2], [1.0, 2.0]), ([0.1, 0.2, 0.2], [1.0, 2.0, 3.0]),
                                       ([0.1, 0.5, 1.2], [1.0, 2.0, 3.0]), ([0.1, 0.5, 0.7], [1.0, math.nan, 3.0])])
 def test_bad_points_over_the_cycle_fail(phase, h):
