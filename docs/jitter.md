@@ -72,46 +72,51 @@ a ring it can't read. Missing or garbled files, entries, generators and modulati
 
 ## Today's design (baseline)
 
-`signoff sim signoff/opphase.toml jitter --corner typ` at commit c112966 (the method above), 2026-12-22, typical, schematic, the machine carrying other runs: the bench 16.7 minutes of wall time and 1,694 s of simulator CPU (28.2 minutes; the first ring run 725 s, the pair's run 818 s, side by side, the pfd 115 s, the noise deck 19 s, refbuf 9 s, the pumps 8 s), against its share of 40 CPU minutes: **21.7 ps** (21.69 in the bench's own two decimals), an estimate, against the row's 5. The whole run of 358648c (.ci/run in a clean clone, 2026-12-22, typical, schematic) read the same figures to their printed digits, on the ring as its two cells (2,029 s of the simulator's CPU, 34.4 minutes of wall beside the run's other benches). The operating point: 2.0002 GHz at vint 0.6304 V in band 4, pc 9,
-K_int 803.5 MHz/V, K_prop 263.9 MHz/V, I_int 19.96 uA, I_prop 52.01 uA, the loop's bandwidth 1.84 MHz; K_ictl
-24.81 GHz/mA, K_sw 3.99 GHz/V; ictl 75.10 uA, XQa1's collector 251.5 uA at the balanced point; the pumps conduct
-for 2.165 % of each reference period.
+`signoff sim signoff/opphase.toml jitter --corner typ` on the tree of f9225c1 (the ring with the band capacitors
+of the slowest band's placement, the ISF's near knots merged), 2026-12-23, typical, schematic, the machine carrying
+other runs: the bench 18.2 minutes of wall time and 1,840 s of simulator CPU (30.7 minutes), against its share of
+40 CPU minutes: **22.1 ps** (22.11 in the bench's own two decimals), an estimate, against the row's 5. The whole
+run of f9225c1 (.ci/run in a clean clone, 2026-12-23, typical, schematic) read every figure the same (1,978 s of
+the simulator's CPU, 34.7 minutes of wall beside the run's other benches). The
+operating point: 1.99957 GHz at vint 0.75 V in band 4 (the search's first window), pc 9, K_int 785.9 MHz/V, K_prop
+253.2 MHz/V, I_int 19.50 uA, I_prop 52.01 uA, the loop's bandwidth 1.76 MHz; K_ictl 23.62 GHz/mA, K_sw 4.01
+GHz/V; ictl 79.03 uA, XQa1's collector 264.4 uA at the balanced point; the pumps conduct for 2.165 % of each
+reference period.
 
-The ISFs (24 kicks an entry): p1 <h^2> 1.383e26 (rad/C)^2, <h> 8.02e11 rad/C; the tail node t1 <h^2> 1.143e26
-(0.83 of p1's), <h> 3.62e11; XQa1's collector to emitter <h^2> 2.40e26, weighted by its current <h^2 w> 3.81e25
-(0.16 of the unweighted: the pair conducts its current where its collector's ISF is small), <h sqrt(w)> -6.40e11,
-w's mean 1.007; in series with XQa1's base <h^2> 1.12e21 (rad/(V s))^2, <h> -4.76e9. Against the bench's former
-weight of each source (its differential share through p1's ISF at the balanced point, 4 S_d <h_p1^2>, at 100 MHz
-on this run's files): XQa1's base-side resistances 0.171, its collector shot noise 0.276, the stage without its
-tail 0.316 (with the tail, which it counted at about none, 0.72).
+The ISFs (24 kicks an entry, 36 for the pair's two): p1 <h^2> 1.278e26 (rad/C)^2, <h> 7.91e11 rad/C; the tail
+node t1 <h^2> 1.049e26 (0.82 of p1's), <h> 3.90e11; XQa1's collector to emitter <h^2> 2.17e26, weighted by its
+current <h^2 w> 3.53e25 (0.16 of the unweighted), <h sqrt(w)> -6.77e11, w's mean 1.006; in series with XQa1's
+base <h^2> 1.07e21 (rad/(V s))^2, <h> 2.8e9 (its 36 kicks as 33 knots: the failure note "Jitter bench: two kicks
+4e-4 of a cycle apart bent the ISF's spline").
 
-| source | ps rms (estimate), this method | the whole run of b861090 (the former method) |
+| source | ps rms (estimate) | the former ring (c112966, 2026-12-22) |
 |---|---|---|
-| the swing: the bias block's vrefsw (its XR2 8.89, XQ1 5.25, the bandgap mirror's XM1 and XM2 5.08 each, XRso 4.88), the replica amplifier's pair (4.65 each), the replica half stage (XRrt 4.44, XMLr 3.77) | 19.78 | 19.79 |
-| the ring's own stages | **5.17** | 7.69 |
-| of which: the loads and bands (p1) | 2.73 | |
-| the pair's base-side resistances (in series with the base) | 2.50 | |
-| the pair's collector shot noise (collector to emitter, by its current) | 2.07 | |
-| the tails (t1) | 2.79 | (not counted) |
-| the pair's other generators (at the balanced point) | 0.97 | |
-| the ring's tail mirror (its XRd 5.52) | 6.51 | 6.54 |
-| the control current (the V-to-Is, the bias block) | 3.11 | 3.12 |
-| the pumps (white by d, slow by d^2) | **0.49** | 1.82 |
+| the swing: the bias block's vrefsw (its XR2 9.10, XQ1 5.37, the bandgap mirror's XM2 5.21 and XM1 5.20, XRso 5.00), the replica amplifier's pair (4.82 and 4.80), the replica half stage (XRrt 4.39, XMLr 4.09) | 20.28 | 19.78 |
+| the ring's own stages | **5.20** | 5.17 |
+| of which: the loads and bands (p1) | 2.73 | 2.73 |
+| the pair's base-side resistances (in series with the base) | 2.48 | 2.50 |
+| the pair's collector shot noise (collector to emitter, by its current) | 2.06 | 2.07 |
+| the tails (t1) | 2.86 | 2.79 |
+| the pair's other generators (at the balanced point) | 0.97 | 0.97 |
+| the ring's tail mirror (its XRd 5.40) | 6.38 | 6.51 |
+| the control current (the V-to-Is, the bias block) | 3.04 | 3.11 |
+| the pumps (white by d, slow by d^2) | **0.48** | 0.49 |
 | the loop filter's rp | 0.32 | 0.32 |
 | refbuf | 0.07 | 0.07 |
-| all | **21.69** | 22.51 |
+| all | **22.11** | 21.69 |
 
-The whole run of b861090 is `.ci/run` in a clean clone (2026-12-22, typical, schematic). The design review's
-figures on the ring (decks re-run outside the project, within about 20 %): the base's series entry 0.154, the
-collector's 0.17, the tail node's mean square 0.82 of the output's, the stage's white noise 0.37 to 0.39 of the
-former weight, the ring near 4.7 ps, the pumps 0.69 ps; this bench's 0.171, 0.276, 0.83, 0.32 and 5.17 ps (the
-tails' 2.79 in it) and 0.49 ps. The pumps' figure takes the least of each device's density from 10 to 100 MHz as
-its white level; cp_prop's density still falls from 30 to 100 MHz (41 to 14 pA/rtHz), so the white level past
-the analysis' 100 MHz is not known from this run.
+The former ring's figures are this bench's at commit c112966 (the same method, the ISF's knots as they were; the
+whole run of 358648c read them to their digits). At the new operating point, 0.75 V in band 4, K_sw is 4.01 GHz/V
+against 3.99 and the loop's bandwidth 1.76 MHz against 1.84; the swing's rise (19.78 to 20.28 ps) was not split
+between the two.
+
+The pumps' figure takes the least of each device's density from 10 to 100 MHz as its white level; cp_prop's
+density still falls from 30 to 100 MHz (41 to 14 pA/rtHz on the former ring's run), so the white level past the
+analysis' 100 MHz is not known from these runs.
 
 The swing reference is the largest source, as the design review of 6243a57 found: the swing sets the ring's
-delay as directly as the tail current does (K_sw 3.99 GHz/V on a 0.36 V swing), and nothing filters it. The
-ring's own devices leave 5.2 ps at 8.6 mW through a 1.84 MHz loop: alone at the row's 5.
+delay as directly as the tail current does (K_sw 4.01 GHz/V on a 0.36 V swing), and nothing filters it. The
+ring's own devices leave 5.2 ps at 9.0 mW through a 1.76 MHz loop: alone at the row's 5.
 
 ## The kicks' amounts
 
@@ -146,13 +151,13 @@ three corners.
 
 ### The swing filter and the benches' start
 
-A low-pass on vrefsw below the loop's 2 MHz is the largest step (the swing is 19.78 of the 21.7 ps), and its start
+A low-pass on vrefsw below the loop's 2 MHz is the largest step (the swing is 20.28 of the 22.1 ps), and its start
 is what stops it today (worked from the bias block's header and the benches' timelines; no run). An RC of 250 kOhm
 and 40 pF (a 10 us time constant) settles to 1 mV of the 0.40 V swing in six of them, 60 us. A bypass across the
 resistor during a one-shot of en leaves the capacitor charged through the swing resistor Rsw (3.96 kOhm): 158 ns,
 0.95 us to 1 mV. A faster precharge needs a source of a few hundred Ohm for 16 pC and a switch of some hundreds of
 Ohm, whose channel and overlap charge at the handover (tens of fC into 40 pF: 0.5 to 1.5 mV, 0.1 to 0.4% of the
-swing) leaves the ring 2 to 6 MHz (K_sw 3.99 GHz/V), 1,000 to 3,000 ppm, off, decaying over the 10 us, against the -16 ppm that the loop bench
+swing) leaves the ring 2 to 6 MHz (K_sw 4.01 GHz/V), 1,000 to 3,000 ppm, off, decaying over the 10 us, against the -16 ppm that the loop bench
 reads at typical today (loop-ring-offset). Every transistor bench starts the top from a supply ramp and the loop
 bench's pieces close the loop 134 ns after it; the logic waits 50 reference cycles (0.5 us) for the bias before its
 band search. So the filter comes with two other changes: the logic's bias wait long enough for the precharge (the

@@ -60,6 +60,36 @@ vcm zeroed at 60 ns, the ring timed over 100 to 130 ns (its settling from the ra
 at 32 to 50 MHz: `docs/failures/cp_prop-replica-ringing.md`) and vint trimmed at 130 ns, div5 released after 134 ns,
 the first reference edge some 4 ns later.
 
+**The whole run of f9225c1** (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23, transistor
+schematic and model; the ring with the band capacitors of the slowest band's placement, 10% larger than in the
+runs below):
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| pre-stage: band, pc, vint of 2.0 GHz | 4, 9, 0.7499 V | 2, 12, 0.7476 V | 6, 7, 0.6544 V | |
+| pre-stage: K_int, K_prop (MHz/V) | 778.9, 255.9 | 700.9, 214.2 | 870.5, 283.1 | |
+| pre-stage: settled error (ps) | -5.26 | -10.93 | -8.65 | |
+| the loop's modes (ns) | 3.48, 23.8, 125, 584 | 3.48, 33.1, 92.0, 927 | 3.48, 17.7, 256, 256 | |
+| A's plan: worst / drift / no error (ps) | 11.23 / 7.19 / 0.07 | 12.31 / 7.67 / 0.74 | 11.52 / 8.14 / 0.004 | |
+| start_err_ps (A) | 294.92 | 295.18 | 278.47 | lock_start, >= 250: met |
+| lock_err_ps (A's window / B's four edges) | 5.74 (5.74 / 3.87) | 8.17 (8.17 / 2.10) | 19.55 (19.55 / 5.35) | lock_typ, lock_corners, <= 20: met |
+| drift_ps (A's window / B's edges) | 1.86 (1.33 / -1.86) | 4.15 (4.15 / 3.69) | 4.19 (4.19 / -0.85) | aimed at 2 |
+| lor_periods (C) | 3.051 | 2.012 | 3.056 | lor_flag, <= 4: met |
+| min_pulse_pct | 49.14 | 49.19 | 48.88 | min_pulse, >= 45: met |
+| power_mw (C) | 68.62 | 58.30 | 80.48 | power, <= 120 at typical: met |
+| agree_pct (B) | 5.512 | 14.10 | 14.59 | model_agreement, <= 20: met |
+| spur_dbc (C) | -51.37 | -48.59 | -53.63 | ref_spur (stretch), <= -35 |
+| b_miss_ppm | +13.5 | -187.3 | +1.8 | |
+| CPU minutes: pre-stage / A / B / C | 10.2 / 28.8 / 25.0 / 19.1 | 10.8 / 25.7 / 23.1 / 17.5 | 11.7 / 37.7 / 31.9 / 23.7 | |
+| wall minutes: pre-stage / the whole command | 10.8 / 57.8 | 11.5 / 55.3 | 12.2 / 68.1 | |
+
+A's pull-in: under 20 ps from its 7th edge (typical) and 8th (slow); at fast under 20 at its 5th and 6th, then
+past it from the 7th (-21.2 ps) to the 20th, at most -26.3 ps at its 10th and 11th, and under 20 again from its
+21st (signoff/pending, loop-fast-lock). A's last edges read -4.7 (typical), +8.2 and rising (slow) and -15.4 ps
+(fast). The model's agreement, which missed at slow and fast on the former ring (24.29 and 27.16%, below), is met
+at every corner; what changed it was not traced beyond the runs' operating points (2.0 GHz at 0.75 V in band 4 /
+band 2 and 0.65 V in band 6, against 0.63 V in band 4, 0.66 V in band 2 and 0.70 V in band 7).
+
 **Runs of 324d2a6** (`signoff sim signoff/opphase.toml loop --corner C`, the three corners at once on the 8 cores,
 2026-12-22, transistor schematic and model; the bench's plots were not drawn in these runs: the shell had no
 matplotlib, and the bench stopped there, after every figure was printed, with exit 1):

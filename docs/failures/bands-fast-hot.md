@@ -61,3 +61,8 @@ bench (typical / slow / fast): lock_time 11.64 / 13.85 / 8.78 us (9.651 / 12.33 
 than before (the trim's taps 13 and 14 at slow, pc 15); which step of the sequence the longer lock comes from
 was not traced. The loop bench's pre-stage (`loop_pre`) ran through at each corner (its pump deck's operating point at vint0
 0.749882 / 0.747629 / 0.65441 V), and the MPD bench at fast read 0.0254 MHz.
+
+The whole run of f9225c1 (`.ci/run` in a clean clone, 2026-12-23) read the same band, model and MPD figures, and
+the transistor loop: lock_err 5.74 / 8.17 / 19.55 ps (10.47 / 12.08 / 16.08 before; at fast A's pull-in
+overshoots to -26.3 ps and returns slowly: signoff/pending, loop-fast-lock), the model's agreement 5.51 / 14.10 /
+14.59 % (12.25 / 24.29 / 27.16), power 68.62 mW at typical (68.24).
