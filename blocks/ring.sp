@@ -40,7 +40,7 @@
 *     | slow (ss, 1.14 / 2.375 V, 100 C)        | 1.0026             | 2.6478          | 4.135% (1/2)     | b2, 0.749 V  |
 *     | fast (ff, 1.26 / 2.625 V, -20 C)        | 1.5987             | 4.2421          | 9.446% (1/2)     | b6, 0.654 V  |
 *     | fast_hot (ff, 1.26 / 2.625 V, 100 C)    | 1.7359             | 4.1097          | 4.995% (3/4)     | b6, 0.505 V  |
-*     | fast_hot_split (ff, 1.14 / 2.625, 100 C)| 1.7521             | 4.1085          | 4.860% (3/4)     | b7, 0.706 V  |
+*     | fast_hot_split (ff, 1.14 / 2.625, 100 C) | 1.7521             | 4.1085          | 4.860% (3/4)     | b7, 0.706 V  |
 *     | fast_hot_low (ff, 1.14 / 2.375, 100 C)  | 1.6103             | 3.8231          | 4.362% (3/4)     | b6, 0.680 V  |
 *     | slow_split (ss, 1.26 / 2.375, 100 C)    | 0.9934             | 2.6555          | 4.016% (1/2)     | b2, 0.779 V  |
 *     | slow_cold (ss, 1.14 / 2.375, -20 C)     | 1.0196             | 2.9366          | 7.763% (1/2)     | b2, 0.589 V  |

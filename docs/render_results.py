@@ -34,10 +34,12 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("typ", "slow", "fast")
+
+
 def markers(name):
     """The README's begin and end markers of the table called name."""
     return f"<!-- {name}:begin -->", f"<!-- {name}:end -->"
-CORNERS = ("typ", "slow", "fast")
 
 
 class RenderError(ValueError):
