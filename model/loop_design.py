@@ -29,23 +29,30 @@ ALPHA = 6.0       # crossover over zero: sets the peaking (about 1 dB here)
 BETA = 6.0        # ripple pole over crossover: costs about 9 degrees of phase margin
 
 
-def open_loop(s, p):
-    """G(s) for a dict of loop values p (SI units, gains in Hz/V)."""
+def open_loop(s, p, delay=0.0):
+    """G(s) for a dict of loop values p (SI units, gains in Hz/V), with e^(-s delay) round the loop (delay in s)."""
     integral = p["i_int"] * p["k_int"] / (s * p["c_int"])
     proportional = p["i_prop"] * p["r"] * p["k_prop"] / (1 + s * p["r"] * p["c_p"])
-    return (integral + proportional) / (p["n"] * s)
+    return np.exp(-s * delay) * (integral + proportional) / (p["n"] * s)
 
 
-def closed_loop(f, p):
+def closed_loop(f, p, delay=0.0):
     """|H| at the frequencies f (Hz): reference phase to divided phase."""
-    g = open_loop(2j * np.pi * np.asarray(f, float), p)
+    g = open_loop(2j * np.pi * np.asarray(f, float), p, delay)
     return np.abs(g / (1 + g))
 
 
-def response(p, f_lo=1e4, f_hi=1e8, points=4000):
-    """(-3 dB bandwidth in Hz, peaking in dB, phase margin in degrees) of the loop p."""
+def response(p, f_lo=1e4, f_hi=1e8, points=4000, delay=0.0):
+    """(-3 dB bandwidth in Hz, peaking in dB, phase margin in degrees) of the loop p, with e^(-s delay) round the
+    loop: the model bench's loop form (model/closedloop.py) with k_i = I_int K_int / (N C_int), k_p = I_prop R
+    K_prop / N, tau = R C_p and D = delay."""
+    if not (delay >= 0 and math.isfinite(delay)):
+        raise ValueError(f"the loop's delay {delay!r} s is not a finite time of 0 or more")
+    for name in ("n", "k_int", "k_prop", "i_int", "i_prop", "r", "c_int", "c_p"):
+        if not (name in p and math.isfinite(p[name]) and p[name] >= 0):
+            raise ValueError(f"the loop value {name} is missing, negative or not finite")
     f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
-    h = closed_loop(f, p)
+    h = closed_loop(f, p, delay)
     below = np.nonzero(h < 10 ** (-3 / 20))[0]
     if len(below) == 0 or below[0] == 0:
         raise ValueError("the closed loop has no -3 dB point in the range")
@@ -54,10 +61,10 @@ def response(p, f_lo=1e4, f_hi=1e8, points=4000):
     lo, hi = math.log10(f[k - 1]), math.log10(f[k])
     for _ in range(60):
         mid = (lo + hi) / 2
-        lo, hi = (mid, hi) if closed_loop(10 ** mid, p) >= 10 ** (-3 / 20) else (lo, mid)
+        lo, hi = (mid, hi) if closed_loop(10 ** mid, p, delay) >= 10 ** (-3 / 20) else (lo, mid)
     bw = 10 ** ((lo + hi) / 2)
     peaking = max(0.0, 20 * np.log10(h.max()))
-    g = open_loop(2j * np.pi * f, p)
+    g = open_loop(2j * np.pi * f, p, delay)
     unity = np.nonzero(np.abs(g) < 1)[0][0]
     margin = 180 + math.degrees(np.angle(g[unity]))
     return bw, peaking, margin

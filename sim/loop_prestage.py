@@ -42,6 +42,12 @@ here):
   settled (settled_state)  the error where cp_int's charge and the ladder's leakage a cycle sum to zero (vint holds),
          and vprop - vcm there: rp times cp_prop's charge a cycle at that error (the least-squares line through the
          static cycles) over the reference period.
+  trim (trim_response)  the closed loop that the trim leaves at the corner, at the pc that the logic's rule takes on
+         these taps: the linear loop (model/loop_design.py, response) on the ring's K_int and K_prop, both pumps'
+         mean up and dn currents at vint_cal and that pc, and the loop filter's C_int, rp and cp, with the
+         proportional path's lag (sim/loop_run.py, PROP_LAG: 3.5 ns) as a delay round the loop, the loop form whose
+         bandwidth and peaking the model bench reads from its tones; its -3 dB bandwidth, peaking and phase margin.
+         The reference's sampling at the pfd is not in it (the model bench's tones have it).
 """
 
 import concurrent.futures
@@ -54,8 +60,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import calibration, chain, params as mparams, tuning, waves  # noqa: E402
-from sim import blocks  # noqa: E402
+from model import calibration, chain, loop_design, params as mparams, tuning, waves  # noqa: E402
+from sim import blocks, loop_run  # noqa: E402
 
 ROOT = blocks.ROOT
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
@@ -282,6 +288,18 @@ def settled_state(pump, rp, t_ref=T_REF):
     return float(err), float(rp * q_prop / t_ref)
 
 
+def trim_response(p, band, pc, vint_cal):
+    """(-3 dB bandwidth in Hz, peaking in dB, phase margin in degrees, the delay in s) of the loop that the trim
+    leaves (module docstring, trim) from the model's parameter dict p at band, pc and vint_cal (V)."""
+    try:
+        values = loop_run.loop_values(p, band, pc, vint_cal)
+        delay = p.get("prop_lag", loop_run.PROP_LAG)
+        bw, peaking, margin = loop_design.response(values, delay=delay)
+    except (loop_run.LoopError, ValueError) as error:
+        raise PrestageError(f"the trimmed loop's response: {error}") from None
+    return bw, peaking, margin, delay
+
+
 # ---- the runs ------------------------------------------------------------------------------------------------
 
 def _run(deck, folder, header, cells, want, log, params=None):
@@ -331,6 +349,7 @@ def measure(folder, header, cells, vlog, log):
     except (mparams.ParamError, chain.ChainError, waves.WaveError) as error:
         raise PrestageError(f"the model's parameters: {error}") from None
     settled_err, settled_dv = settled_state(pump, p["rp"])
+    trim_bw, trim_peaking, trim_margin, trim_delay = trim_response(p, band, pc, ring["vint_cal"])
     figures = {"pre_band": band, "pre_band_odds": ring["band_odds"], "pre_band_margin_counts": ring["count_margin"],
                "pre_tap_lo": ring["k_lo"], "pre_f_lo_ghz": ring["points"][ring["k_lo"]] / 1e9,
                "pre_f_hi_ghz": ring["points"][ring["k_lo"] + 1] / 1e9, "pre_gain_tenths": ring["gain_exact"],
@@ -346,7 +365,9 @@ def measure(folder, header, cells, vlog, log):
                "pre_pfd_overlap_ps": pump["overlap_s"] * 1e12, "pre_ref_up_ps": pump["ref_up_s"] * 1e12,
                "pre_fb_dn_ps": pump["fb_dn_s"] * 1e12, "pre_dref_ps": pump["dref_s"] * 1e12,
                "pre_ioff_na": pump["ioff_a"] * 1e9, "pre_ladder_share_pct": pump["ladder_share"] * 100,
-               "pre_vcm_v": pump["vcm_v"], "pre_ring_end_ns": rfigs["ring_end_ns"]}
+               "pre_vcm_v": pump["vcm_v"], "pre_ring_end_ns": rfigs["ring_end_ns"],
+               "pre_trim_bw_mhz": trim_bw / 1e6, "pre_trim_peaking_db": trim_peaking,
+               "pre_trim_margin_deg": trim_margin, "pre_trim_delay_ns": trim_delay * 1e9}
     cpu = cpu_ring + cpu_lf + cpu_dc + cpu_pump
     figures.update({"pre_cpu_ring_s": cpu_ring, "pre_cpu_pump_s": cpu_pump, "pre_cpu_lf_divchain_s": cpu_lf + cpu_dc,
                     "pre_cpu_s": cpu, "pre_wall_s": time.monotonic() - start})

@@ -147,3 +147,38 @@ def test_spice_values_without_their_source_are_refused(capsys, source):
         L.main(argv)
     assert stop.value.code != 0
     assert ".param" not in capsys.readouterr().out
+
+
+def test_a_delay_round_a_first_order_loop_takes_its_phase_at_the_crossover():
+    # G = w_c e^(-sD) / s: |G| is 1 at w_c whatever D, and the phase margin is 90 degrees less w_c D
+    w_c, delay = 2 * math.pi * 1e6, 20e-9
+    bw0, peak0, margin0 = L.response(first_order(w_c))
+    bw, peak, margin = L.response(first_order(w_c), delay=delay)
+    assert margin == pytest.approx(90.0 - math.degrees(w_c * delay), abs=0.2)
+    assert margin0 - margin == pytest.approx(7.2, abs=0.2)
+    assert bw > bw0 and peak0 == pytest.approx(0.0, abs=1e-3)
+    # at 45 degrees of margin (D = 125 ns) the same loop peaks: |H| = 1 / |1 - e^(-j pi / 4) j| at w_c, 2.3 dB
+    _, peak45, margin45 = L.response(first_order(w_c), delay=125e-9)
+    assert margin45 == pytest.approx(45.0, abs=0.2)
+    assert peak45 >= 20 * math.log10(1 / abs(1 - 1j * np.exp(-1j * math.pi / 4))) - 1e-3
+    assert L.response(first_order(w_c), delay=0.0) == pytest.approx((bw0, peak0, margin0))
+
+
+def test_a_delay_raises_the_dual_path_loops_peaking():
+    p = L.design(800e6, 350e6)
+    _, base, _ = L.response(p)
+    _, delayed, _ = L.response(p, delay=5e-9)
+    _, longer, _ = L.response(p, delay=10e-9)
+    assert base < delayed < longer
+
+
+@pytest.mark.parametrize("change", [{"delay": -1e-9}, {"delay": math.nan}, {"drop": "c_int"}, {"i_prop": -1e-6},
+                                    {"k_prop": math.inf}])
+def test_the_response_refuses_a_loop_value_or_delay_that_is_not_one(change):
+    p = dict(L.design(800e6, 350e6))
+    delay = change.pop("delay", 0.0)
+    if "drop" in change:
+        del p[change.pop("drop")]
+    p.update(change)
+    with pytest.raises(ValueError):
+        L.response(p, delay=delay)

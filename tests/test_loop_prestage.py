@@ -16,8 +16,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loopmodel, params as mparams  # noqa: E402
-from sim import loop_prestage as lp  # noqa: E402
+from model import loop_design, loopmodel, params as mparams  # noqa: E402
+from sim import loop_prestage as lp, loop_run  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "loop_prestage_known"
 
@@ -257,3 +257,31 @@ def test_the_model_runs_in_the_band_and_pc_it_knows(tmp_path):
 def test_the_model_refuses_a_band_pc_force_or_hold_it_does_not_know(tmp_path, what):
     with pytest.raises(loopmodel.ModelError, match="refused"):
         model_run(tmp_path, **what)
+
+
+# ---- the loop that the trim leaves (trim_response) ------------------------------------------------------------
+
+def test_the_trimmed_loop_is_the_design_equations_loop_at_the_sets_values_and_the_lag():
+    p = one_band_set()
+    bw, peaking, margin, delay = lp.trim_response(p, 4, 8, 0.628)
+    assert delay == loop_run.PROP_LAG
+    # the set's K_int at 0.628 V: 0.8 GHz/V + 2 x 0.3 GHz/V^2 x (0.628 - 0.585) V (one_band_ring's parabola)
+    values = loop_run.loop_values(p, 4, 8, 0.628)
+    assert values["k_int"] == pytest.approx(0.8e9 + 2 * 0.3e9 * 0.043, rel=1e-3)
+    assert values["i_prop"] == pytest.approx(45.8e-6) and values["i_int"] == pytest.approx(20.05e-6)
+    assert (bw, peaking, margin) == pytest.approx(loop_design.response(values, delay=loop_run.PROP_LAG))
+    # the lag's share: without it the same loop peaks less and its bandwidth is lower
+    bw0, peak0, _ = loop_design.response(values)
+    assert peak0 < peaking and bw0 < bw
+    # twice the proportional current: the crossover about twice as high, and the loop better damped
+    p2 = dict(p)
+    p2["ipu0"], p2["ipd0"] = 2 * p["ipu0"], 2 * p["ipd0"]      # the set keeps pc 8's currents as its pc = 0 ones
+    bw2, peak2, _, _ = lp.trim_response(p2, 4, 8, 0.628)
+    assert 1.6 < bw2 / bw < 2.2 and peak2 < peaking
+
+
+def test_the_trimmed_loop_refuses_a_pc_or_band_the_set_does_not_know():
+    with pytest.raises(lp.PrestageError):
+        lp.trim_response(one_band_set(), 4, 9, 0.628)
+    with pytest.raises(lp.PrestageError):
+        lp.trim_response(one_band_set(), 5, 8, 0.628)
