@@ -43,6 +43,8 @@
 *   -139 to +62 ppm apart in the band search (bands 7 to 3 at 60 to 76 ns: the ring's start still moves at that level
 *   there, and the two starts differ), +10 and +60 ppm at taps 8 and 9 (0.25% of the gain), K_prop 269.70 MHz/V in
 *   both; 239 against 309 s of CPU.
+* The taps here are the design's voltages, vdd x (0.3125 + 0.025 k); the bench's script moves the trim's readings to
+*   the bias block's own taps (the bias bench's, run beside this deck) along the curve through these points.
 * Table (in the run folder, read by the bench's script, sim/loop_prestage.py): loop_ring.txt, one row a window:
 *   kind (0 a band search point at the search tap, 1 a tap point of the chosen band, 2 the K_prop point), band, tap,
 *   vint_v, dvprop_v (vprop - vcm), df_khz (the frequency less 2.0 GHz, in kHz: echo writes six digits, which

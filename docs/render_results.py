@@ -146,6 +146,9 @@ def verdict(item):
 # figures that the bench `model` prints from the ring bench run it makes for the model's tuning curves: the
 # ring's own (transistor) figures, not the model's
 RING_IN_MODEL = ("model.fmin_ghz", "model.fmax_ghz", "model.overlap_pct")
+# figures that the loop bench's pre-stage prints of the loop that the bandwidth trim leaves: the linear loop on its
+# transistor blocks' measured gains, currents and filter, not a transistor run of the closed loop
+TRIM_IN_LOOP = ("loop.pre_trim_bw_mhz", "loop.pre_trim_peaking_db")
 
 
 def source(corners, figure=""):
@@ -153,7 +156,7 @@ def source(corners, figure=""):
     figures of the bench `model` are the loop model's, from parameters that its block benches measured on those
     netlists, except the band rows, which are its ring bench run's; those of the bench `logic` are the logic's RTL
     around the model from a fixed parameter file; the loop bench's agreement is the model against the
-    transistors."""
+    transistors, and its trimmed loop's bandwidth and peaking the linear loop on its blocks' figures."""
     kinds = sorted({netlist for _value, _unit, netlist in corners.values() if netlist})
     named = ", ".join(kinds) if kinds else "not named by the run"
     bench = figure.split(".")[0]
@@ -161,6 +164,8 @@ def source(corners, figure=""):
         return f"{named} (the ring bench run by the model bench)"
     if figure == "loop.agree_pct":
         return f"model against transistors ({named})"
+    if figure in TRIM_IN_LOOP:
+        return f"linear loop on the transistor blocks' figures ({named})"
     if bench == "model":
         return f"model (parameters from block benches: {named})"
     if bench == "logic":

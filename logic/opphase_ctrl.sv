@@ -28,7 +28,13 @@ module opphase_ctrl #(
   // with bit 2 too its ten enables are high from there (the buffers retime them), so that a preset loop drives
   // its outputs before its lock flag rises; the default runs the sequence, which turns them on at lock.
   parameter logic [15:0] CTRL_RESET     = 16'h0840,
-  parameter logic [15:0] TRIM_NUM_RESET = 16'd1958,  // 12 x 163.2: (4 + pc) = 12 at the nominal gain
+  // TRIM_NUM's reset value: the trim sets (4 + pc) = round(TRIM_NUM / gain), so that the proportional path's gain
+  // I_prop x K_prop, and with it the bandwidth and the damping, goes with TRIM_NUM. 2300 puts the loop that the
+  // trim leaves on the transistor blocks at 1.86 to 2.29 MHz with 1.32 dB of peaking at most over the three
+  // corners (pc 11 / 15 / 9 at typical / slow / fast), and rounds every gain that the trim can read there, on the
+  // transistors at the ladder's taps and on the loop model, to the same pc ("The logic: opphase_ctrl", The
+  // sequence, step 3, gives the readings and the runs)
+  parameter logic [15:0] TRIM_NUM_RESET = 16'd2300,
   // Times, in reference cycles (10 ns), and windows; "The logic: opphase_ctrl" gives the reason for each.
   parameter int unsigned BIAS_CYC  = 50,   // bias and ring settle after reset release
   parameter int unsigned BSET_CYC  = 16,   // ring settles after a band step (vint stays forced)

@@ -37,7 +37,7 @@
 // capture writes a row: CAP_DATA is read once CAP_CTRL shows the capture done.
 module opphase_regs #(
   parameter logic [15:0] CTRL_RESET     = 16'h0840,
-  parameter logic [15:0] TRIM_NUM_RESET = 16'd1958
+  parameter logic [15:0] TRIM_NUM_RESET = 16'd2300
 ) (
   input  logic               clk,
   input  logic               arst_n,

@@ -5,11 +5,15 @@ model's values for that block, in SI units, under the names of the `.param m_NAM
 netlist (model/loop_model.sp) reads. A figure that a bench did not print, or printed as no number, raises
 ParamError: the model never runs on a guessed value.
 
-  ring (benches/ring.sp tables): every band's curve F_b(v) = c0 + c1 (v - 0.6) + c2 (v - 0.6)^2. A band with three
-    points or more is the least-squares parabola through them; a band with two (the bench's 0.30 and 0.90 V) takes
-    the shape of the band with the most points, scaled to pass through its own two, so that each band keeps the
-    bend that the ring bench measured in the band of 2.0 GHz. rprop = K_prop / K_int at the proportional sweep's
-    point: the proportional path moves the ring as rprop volts of vint per volt of vprop - vcm.
+  ring (benches/ring.sp tables and its printed ring_2g_bend_mhz): every band's curve F_b(v) = c0 + c1 (v - 0.6) +
+    c2 (v - 0.6)^2. The band of 2.0 GHz (the proportional sweep's) is the parabola through the bench's three points
+    about its 2.0 GHz crossing: v2g - 0.05 and v2g + 0.05 V from the table and the point at v2g itself (the sweep's
+    vprop = vcm row, the mean of those two, plus the bend that the deck prints), so that its slope where the loop
+    and the bandwidth trim read it is the ring's own (a least-squares parabola through the band's four points read
+    the trim's tap pair 3 to 17% low: docs/failures/model-ring-tap-gain.md). Every other band has the bench's two
+    points at 0.30 and 0.90 V and takes the shape of the least-squares parabola through the band of 2.0 GHz's four
+    table points, scaled to pass through its own two. rprop = K_prop / K_int at the proportional sweep's point:
+    the proportional path moves the ring as rprop volts of vint per volt of vprop - vcm.
   pump (benches/pump.sp): cp_int's up and dn currents at vint 0.3, 0.6, 0.9 V; cp_prop's up and dn currents at
     pc = 0 and with each bit alone (a bit's weight is its code's current less pc = 0's); the integral pump's
     hold leakage (mV/us on lf's C_int) as a current; and cp_int's static phase offset with the real pfd at vint
@@ -70,18 +74,42 @@ def need(figs, name, bench):
 
 # ---- ring -------------------------------------------------------------------------------------------------
 
-def band_curves(rows):
-    """{band: (c0, c1, c2)} in Hz of every band's curve about V_CENTRE, from rows of (band, vint, freq_ghz)."""
+def centre_parabola(v, f, v_mid, f_mid):
+    """(c0, c1, c2) in Hz about V_CENTRE of the parabola through the points of (v, f) (V, Hz) next below and next
+    above v_mid and the point (v_mid, f_mid) itself; raises ParamError unless v_mid lies between two of them."""
+    v, f = np.asarray(v, float), np.asarray(f, float)
+    below, above = np.nonzero(v < v_mid)[0], np.nonzero(v > v_mid)[0]
+    if not (len(below) and len(above) and math.isfinite(f_mid) and f_mid > 0):
+        raise ParamError(f"ring bench: the point at {v_mid:.4g} V does not lie between two points of its band, or its "
+                         f"frequency {f_mid!r} Hz is not one")
+    xs = np.array([v[below[-1]], v_mid, v[above[0]]]) - V_CENTRE
+    hz = np.array([f[below[-1]], f_mid, f[above[0]]])
+    if not (hz[0] < hz[1] < hz[2]):
+        raise ParamError(f"ring bench: the band's frequency does not rise through {v_mid:.4g} V "
+                         f"({(hz / 1e9).tolist()} GHz)")
+    c2, c1, c0 = np.polyfit(xs, hz, 2)
+    return float(c0), float(c1), float(c2)
+
+
+def band_curves(rows, centre=None):
+    """{band: (c0, c1, c2)} in Hz of every band's curve about V_CENTRE, from rows of (band, vint, freq_ghz) and, as
+    centre, the point (band, vint, Hz) at the 2.0 GHz crossing of the band of 2.0 GHz (module docstring); without
+    centre every band of three points or more is its least-squares parabola."""
     cv = tuning.curves(rows, BANDS)
     tuning.check_rising(cv)
     ref = max(cv, key=lambda b: (len(cv[b][0]), -b))
     v_ref, f_ref = cv[ref]
     if len(v_ref) < 3:
         raise ParamError("ring bench: no band has three points, so no curve's bend is measured")
+    if centre is not None and int(centre[0]) != ref:
+        raise ParamError(f"ring bench: the point at 2.0 GHz is in band {int(centre[0])}, not in band {ref}, the band "
+                         f"with the gain points")
     out = {}
     for band, (v, f) in cv.items():
         x, hz = v - V_CENTRE, f * 1e9
-        if len(v) >= 3:
+        if centre is not None and band == ref:
+            c0, c1, c2 = centre_parabola(v, hz, float(centre[1]), float(centre[2]))
+        elif len(v) >= 3:
             c2, c1, c0 = np.polyfit(x, hz, 2)
         else:
             a2, a1, a0 = np.polyfit(v_ref - V_CENTRE, f_ref * 1e9, 2)
@@ -91,6 +119,10 @@ def band_curves(rows):
             s = (hz[1] - hz[0]) / (shape[1] - shape[0])
             c0, c1, c2 = hz[0] + s * (a0 - shape[0]), s * a1, s * a2
         out[band] = (float(c0), float(c1), float(c2))
+    lo, hi = float(rows[:, 1].min()), float(rows[:, 1].max())
+    for band, coef in out.items():
+        if not (slope(coef, lo) > 0 and slope(coef, hi) > 0):
+            raise ParamError(f"ring bench: band {band}'s curve does not rise over {lo:.3g} .. {hi:.3g} V")
     return out
 
 
@@ -112,13 +144,20 @@ def held(coef, v, vlo, vhi):
     return curve(coef, np.clip(np.asarray(v, float), vlo, vhi))
 
 
-def ring_params(table_path, prop_path):
-    """The ring's model values from the ring bench's two tables: c0_b, c1_b, c2_b, rprop, vlo, vhi."""
+def ring_params(table_path, prop_path, bend_hz):
+    """The ring's model values from the ring bench's two tables and its printed bend at v2g (ring_2g_bend_mhz, in
+    Hz): c0_b, c1_b, c2_b, rprop, vlo, vhi. The band of 2.0 GHz passes through the sweep's vprop = vcm row (the
+    mean of the points either side) plus the bend (module docstring)."""
     rows = tuning.read_table(table_path, ["band", "vint_v", "freq_ghz", "power_mw"])
     prop = tuning.read_table(prop_path, ["band", "vint_v", "dvprop_v", "freq_ghz"])
-    coefs = band_curves(rows[:, :3])
+    if not math.isfinite(bend_hz):
+        raise ParamError("ring bench: the bend at v2g is not a number")
     kprop = tuning.prop_gain(prop) * 1e9
     band, v0 = int(prop[0, 0]), float(prop[0, 1])
+    at_vcm = prop[prop[:, 2] == 0]
+    if len(at_vcm) != 1:
+        raise ParamError(f"ring bench: the proportional sweep has {len(at_vcm)} rows at vprop = vcm, not one")
+    coefs = band_curves(rows[:, :3], (band, v0, float(at_vcm[0, 3]) * 1e9 + bend_hz))
     kint = float(slope(coefs[band], v0))
     if not (kint > 0 and kprop > 0):
         raise ParamError(f"ring bench: the gains at band {band}, vint {v0:.4g} V are not positive "

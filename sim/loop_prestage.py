@@ -5,7 +5,8 @@ and cells: sim/blocks.py's run_bench), on two cores:
   ring   benches/loop_ring.sp: the ring loaded as in the top (bias, both V-to-Is, the ring and every block its phases
          drive, each cell whole), the band search at the search tap, then the chosen band at the taps about 2.0 GHz
          and K_prop at the pair's last-read tap (the deck's header has its windows, its settles and why);
-  lf, divchain   sim/lf.sp (C_int, rp, cp: an ac run) and sim/divchain.sp (each divider stage's delay, div5's duty),
+  lf, divchain, bias   sim/lf.sp (C_int, rp, cp: an ac run), sim/divchain.sp (each divider stage's delay, div5's
+         duty) and benches/bias.sp without its power-up run (the ladder's sixteen taps as the forced node sees them),
          on the other core while the ring runs;
   pump   benches/loop_pump.sp, after the ring (at its vint of 2.0 GHz and the trim's pc): the pfd fed from refbuf
          and div5 as the top feeds it, both pumps into the loop filter; the static phase error, each pump's up and dn
@@ -29,8 +30,15 @@ here):
          number of 64 f / 1 GHz, for the table's figures); the chosen band's
          points (its search point at tap 7 and its tap points), the least-squares parabola through them (a line
          through two); vint_cal, where that curve crosses 2.0 GHz between the pair's taps; K_int, its slope there;
-         K_prop = (f(vprop - vcm = +0.1 V) - f(0)) / 0.1 V at the K_prop tap; the trim's readings from the measured
-         taps (the walk's other taps from the curve: only their readings' signs and trust bear on the walk).
+         K_prop = (f(vprop - vcm = +0.1 V) - f(0)) / 0.1 V at the K_prop tap. The deck puts each tap's design voltage,
+         vdd x (0.3125 + 0.025 k), on vint; the chip's trim reads the ring at the bias block's own taps, which lie a
+         few mV off them and step 1.3% more at fast and 1.4% less at slow (the bias bench: "The loop model", the
+         tuning curves). So the trim's readings (the walk, the pair's gain, the pc) are taken at the bias bench's
+         taps, each measured tap's frequency moved along the curve's slope there by the tap's offset (at_taps; the
+         walk's other taps from the curve at the bias bench's voltage: only their readings' signs and trust bear on
+         the walk). The band search keeps the deck's points at the design's search tap: the other bands' slopes are
+         not measured, and the search tap lies within 0.21 mV of the design's at the three corners (the bias
+         bench's, 2026-12-23), which moves a count by under 0.02.
   pump   e_k = t_fb - t_ref at the pfd's pins (vdd/2 rising crossings). The static error: where cp_int's charge per
          cycle is zero, on the line through the two of the cycles at e = 0, +50, -50 ps whose charges bracket zero.
          Each pump's up current: its charge at e = +2 ns less +1 ns over their e's difference; dn: -2 and -1 ns. The
@@ -67,6 +75,7 @@ ROOT = blocks.ROOT
 RING_DECK = ROOT / "benches" / "loop_ring.sp"
 PUMP_DECK = ROOT / "benches" / "loop_pump.sp"
 LF_DECK = ROOT / "sim" / "lf.sp"
+BIAS_DECK = ROOT / "benches" / "bias.sp"
 CHAIN_DECK = ROOT / "sim" / "divchain.sp"
 RING_COLUMNS = ["kind", "band", "tap", "vint_v", "dvprop_v", "df_khz", "t_ns"]
 PUMP_TIMES = ["t_refin_ps", "t_ref_ps", "t_fb_ps", "t_up_rise_ps", "t_up_fall_ps", "t_dn_rise_ps", "t_dn_fall_ps"]
@@ -102,9 +111,25 @@ def _table(path, columns):
 
 # ---- the ring ------------------------------------------------------------------------------------------------
 
-def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
+def at_taps(points, coef, vdd, taps):
+    """{tap: Hz} of the measured points {tap: Hz} (at the design's tap voltages at vdd) moved to the taps' voltages
+    taps (16 volts, the bias bench's) along the slope of the band's curve coef at each point; taps None: the points
+    as they are."""
+    if taps is None:
+        return dict(points)
+    if len(taps) != calibration.TAPS or not all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
+        raise PrestageError(f"the bias bench's taps are not {calibration.TAPS} rising voltages")
+    out = {}
+    for k, f in points.items():
+        v = calibration.tap_voltage(k, vdd)
+        out[k] = f + float(mparams.slope(coef, v)) * (taps[k] - v)
+    return out
+
+
+def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None, ladder=None):
     """Every figure of benches/loop_ring.sp's table at path, at the corner's 1.2 V supply vdd (module docstring).
-    deck_band, deck_tap_lo: the deck's own choices (it printed them), which must be the logic's."""
+    deck_band, deck_tap_lo: the deck's own choices (it printed them), which must be the logic's. ladder: the bias
+    bench's sixteen tap voltages, at which the trim's readings are taken (None: the design's, the deck's own)."""
     rows = _table(path, RING_COLUMNS)
     kinds = rows[:, 0]
     if np.any(~np.isin(kinds, (SEARCH, TAP, PROP))):
@@ -176,11 +201,14 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
         lo, hi = (mid, hi) if mparams.curve(coef, mid) < calibration.F_OUT else (lo, mid)
     vint_cal = (lo + hi) / 2
     k_int = float(mparams.slope(coef, vint_cal))
+    chip = at_taps(points, coef, vdd, ladder)
 
     def f_tap(b, k):
         if b != band:
             raise calibration.CalibrationError(f"the walk reads band {b}, of which no tap was read")
-        return points[k] if k in points else float(mparams.curve(coef, calibration.tap_voltage(k, vdd)))
+        if k in chip:
+            return chip[k]
+        return float(mparams.curve(coef, calibration.tap_voltage(k, vdd) if ladder is None else ladder[k]))
     try:
         odds = calibration.odds(f_search, f_tap, walk_bands={band})
     except calibration.CalibrationError as error:
@@ -196,12 +224,23 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None):
     if pair_lo != k_lo:
         raise PrestageError(f"{path}: the logic's walk ends more probably on taps {pair_lo} and {pair_lo + 1} than on "
                             f"the pair {k_lo} and {k_lo + 1} the deck read")
-    r_lo, r_hi = (calibration.TRD_CYC * 10 * (points[k] / calibration.F_REF - calibration.N) for k in (k_lo, k_lo + 1))
+    r_lo, r_hi = (calibration.TRD_CYC * 10 * (chip[k] / calibration.F_REF - calibration.N) for k in (k_lo, k_lo + 1))
     return {"band": band, "band_odds": p_band, "odds": odds, "counts": counts, "f_search": f_search,
-            "points": points, "k_lo": k_lo, "pc": pc, "pc_odds": odds["pc"][band][pc],
+            "points": points, "chip": chip, "k_lo": k_lo, "pc": pc, "pc_odds": odds["pc"][band][pc],
             "fail_odds": odds["fail"][band], "gain_exact": r_hi - r_lo,
             "quotient": calibration.TRIM_NUM / (r_hi - r_lo), "vint_cal": vint_cal, "k_int": k_int, "k_prop": k_prop,
             "k_prop_tap": kp, "ring": ring, "count_margin": calibration.band_margin(f_search)}
+
+
+def bias_taps(figs):
+    """The ladder's sixteen tap voltages (V) from the bias bench's figures (tap0_v .. tap15_v), rising with k."""
+    try:
+        taps = [float(mparams.need(figs, f"tap{k}_v", "bias")) for k in range(calibration.TAPS)]
+    except mparams.ParamError as error:
+        raise PrestageError(str(error)) from None
+    if np.any(np.diff(taps) <= 0):
+        raise PrestageError(f"the bias bench's taps do not rise with their index ({taps} V)")
+    return taps
 
 
 # ---- the pumps and the pfd -------------------------------------------------------------------------------------
@@ -323,10 +362,14 @@ def measure(folder, header, cells, vlog, log):
         def small():
             lf = _run(LF_DECK, folder / "lf", header, cells, ["lf_cint_pf", "lf_rp_kohm", "lf_cp_pf"], log)
             dc = _run(CHAIN_DECK, folder / "divchain", header, cells, [], log)
-            return lf, dc
+            bias = _run(BIAS_DECK, folder / "bias", header, cells, [f"tap{k}_v" for k in range(calibration.TAPS)],
+                        log, params={"powerup": 0})
+            return lf, dc, bias
         f_small = pool.submit(small)
-        (rfigs, cpu_ring), ((lfigs, cpu_lf), (_, cpu_dc)) = f_ring.result(), f_small.result()
-    ring = ring_figures(folder / "ring" / "loop_ring.txt", vlog, rfigs["ring_band_chosen"], rfigs["ring_tap_lo"])
+        (rfigs, cpu_ring), ((lfigs, cpu_lf), (_, cpu_dc), (bfigs, cpu_bias)) = f_ring.result(), f_small.result()
+    taps = bias_taps(bfigs)
+    ring = ring_figures(folder / "ring" / "loop_ring.txt", vlog, rfigs["ring_band_chosen"], rfigs["ring_tap_lo"],
+                        taps)
     band, pc = ring["band"], ring["pc"]
     pfigs, cpu_pump = _run(PUMP_DECK, folder / "pump", header, cells, ["pump_end_ns", "pump_cycles", "pump_pc"], log,
                            params={"vint0": ring["vint_cal"], "pc": pc})
@@ -352,7 +395,10 @@ def measure(folder, header, cells, vlog, log):
     trim_bw, trim_peaking, trim_margin, trim_delay = trim_response(p, band, pc, ring["vint_cal"])
     figures = {"pre_band": band, "pre_band_odds": ring["band_odds"], "pre_band_margin_counts": ring["count_margin"],
                "pre_tap_lo": ring["k_lo"], "pre_f_lo_ghz": ring["points"][ring["k_lo"]] / 1e9,
-               "pre_f_hi_ghz": ring["points"][ring["k_lo"] + 1] / 1e9, "pre_gain_tenths": ring["gain_exact"],
+               "pre_f_hi_ghz": ring["points"][ring["k_lo"] + 1] / 1e9,
+               "pre_tap_lo_v": taps[ring["k_lo"]], "pre_tap_hi_v": taps[ring["k_lo"] + 1],
+               "pre_chip_f_lo_ghz": ring["chip"][ring["k_lo"]] / 1e9,
+               "pre_chip_f_hi_ghz": ring["chip"][ring["k_lo"] + 1] / 1e9, "pre_gain_tenths": ring["gain_exact"],
                "pre_trim_quotient": ring["quotient"], "pre_pc": pc, "pre_pc_odds": ring["pc_odds"],
                "pre_cal_fail_odds": ring["fail_odds"],
                "pre_vint_cal_v": ring["vint_cal"], "pre_kint_mhz_v": ring["k_int"] / 1e6,
@@ -368,8 +414,9 @@ def measure(folder, header, cells, vlog, log):
                "pre_vcm_v": pump["vcm_v"], "pre_ring_end_ns": rfigs["ring_end_ns"],
                "pre_trim_bw_mhz": trim_bw / 1e6, "pre_trim_peaking_db": trim_peaking,
                "pre_trim_margin_deg": trim_margin, "pre_trim_delay_ns": trim_delay * 1e9}
-    cpu = cpu_ring + cpu_lf + cpu_dc + cpu_pump
-    figures.update({"pre_cpu_ring_s": cpu_ring, "pre_cpu_pump_s": cpu_pump, "pre_cpu_lf_divchain_s": cpu_lf + cpu_dc,
+    cpu = cpu_ring + cpu_lf + cpu_dc + cpu_bias + cpu_pump
+    figures.update({"pre_cpu_ring_s": cpu_ring, "pre_cpu_pump_s": cpu_pump,
+                    "pre_cpu_lf_divchain_bias_s": cpu_lf + cpu_dc + cpu_bias,
                     "pre_cpu_s": cpu, "pre_wall_s": time.monotonic() - start})
     return {"p": p, "band": band, "pc": pc, "vint_cal": ring["vint_cal"], "dref": pump["dref_s"],
             "static_err_s": pump["static_err_s"], "settled_err_s": settled_err, "settled_dv_v": settled_dv,

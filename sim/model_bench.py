@@ -66,7 +66,7 @@ TONE_SETTLE = 3e-6
 # run: the bias bench's powerup = 0 leaves out its power-up transient of the ring as the top loads it (376 to 531 s
 # of CPU a corner: bc4a10b's bias bench, 2026-12-21), of which the model takes nothing
 BLOCK_WORKERS = int(os.environ.get("MODEL_BENCH_WORKERS", "3"))
-BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points"]),
+BLOCK_PLAN = [("ring", "benches/ring.sp", ["ring_failed_points", "ring_2g_bend_mhz"]),
               ("pump", "benches/pump.sp", ["offset_0p3_ps", "offset_0p6_ps", "offset_0p9_ps"]),
               ("pfd", "benches/pfd.sp", ["reset_delay_ps", "ref_up_ps", "fb_dn_ps"]),
               ("bias", "benches/bias.sp", [], {"powerup": 0}),
@@ -93,7 +93,8 @@ def measure_blocks(folder, header, cells, vlog, log, workers=BLOCK_WORKERS):
         raise mparams.ParamError("ring bench: some points had no whole periods to time")
     p = {"vlog": vlog, "mpd_q": MPD_Q}
     p.update(mparams.lf_params(figs["lf"]))
-    p.update(mparams.ring_params(b / "ring" / "ring_table.txt", b / "ring" / "ring_prop.txt"))
+    p.update(mparams.ring_params(b / "ring" / "ring_table.txt", b / "ring" / "ring_prop.txt",
+                                 figs["ring"]["ring_2g_bend_mhz"] * 1e6))
     p.update(mparams.pfd_params(figs["pfd"]))
     p.update(mparams.pump_params(figs["pump"], p["cint"], p["pfd_overlap"]))
     p.update(mparams.bias_params(figs["bias"], p["cint"]))

@@ -7,12 +7,14 @@
    out, a half-period step, a gain of 0, a count of 127 and 128, a tie of the nearer band, the start tap's
    clamps and its arithmetic shift of a negative difference, a reading 300 tenths from its count.
 2. Known answers, worked by hand from the logic's page ("The logic: opphase_ctrl", The sequence), not from the
-   module's formulas: 1958 / 81.6 = 24.0 and 1958 / 652.8 = 3.0 fail the calibration; 1958 / 163.2 = 12 gives pc 8.
+   module's formulas, at TRIM_NUM's reset value 2300 (the RTL's, which the first case reads from its files):
+   2300 / 96 = 23.96 and 2300 / 719 = 3.199 fail the calibration; 2300 / 163 = 14.11 gives pc 10.
 3. The whole calibration around tests/logic/tb_ring.sv's behavioural ring (its f(band, vint) and taps): the bands
    and pcs that the RTL chose for those rings in tests/test_logic_unit.py's sequence cases.
 """
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -52,6 +54,11 @@ TRIM_CASES = [
     (1958, 163, -80, 83, 0, 1),        # and in the upper
     (540, 162, -80, 82, 0, 0),         # 3.33: held at 0
     (480, 162, -80, 82, 0, 0),         # 2.96: far out
+    (2300, 163, -80, 83, 0, 0),        # the reset value at the nominal gain: 14.11, pc 10
+    (2300, 96, -48, 48, 0, 0),         # 23.96 > 23.75: far out
+    (2300, 97, -48, 49, 0, 0),         # 23.71: held at pc 15
+    (2300, 718, -250, 250, 0, 0),      # 3.203: held at 0
+    (2300, 719, -250, 250, 0, 0),      # 3.199 < 3.2: far out
 ]
 # (band, count, c_prev, have_prev)
 BAND_CASES = [
@@ -125,20 +132,28 @@ def test_a_readings_trust_and_sign_are_the_rtls(rtl):
 
 # ---- known answers (the logic's page) ---------------------------------------------------------------------
 
-def test_the_nominal_gain_gives_pc_8():
-    t = cal.trim(163)                    # 10 x 64 x 10 ns x 25.5 MHz = 163.2, read as 163
-    assert (t.pc, t.clamped, t.cal_fail) == (8, False, False)
+def test_the_reset_trim_num_is_the_rtls():
+    for name in ("opphase_ctrl.sv", "opphase_regs.sv"):
+        text = (ROOT / "logic" / name).read_text()
+        assert re.search(r"TRIM_NUM_RESET\s*=\s*16'd(\d+)", text).group(1) == str(cal.TRIM_NUM), name
 
 
-@pytest.mark.parametrize("gain", [81, 82, 653, 654])   # 1958 / 81.6 = 24.0 > 23.75; 1958 / 652.8 = 3.0 < 3.2
-def test_half_and_four_times_the_gain_fail_the_calibration(gain):
+def test_the_nominal_gain_gives_pc_10():
+    t = cal.trim(163)                    # 10 x 64 x 10 ns x 25.5 MHz = 163.2, read as 163: 2300 / 163 = 14.11
+    assert (t.pc, t.clamped, t.cal_fail) == (10, False, False)
+
+
+@pytest.mark.parametrize("gain", [81, 96, 719, 760])   # 2300 / 96 = 23.96 > 23.75; 2300 / 719 = 3.199 < 3.2
+def test_gains_too_far_out_for_the_clamp_fail_the_calibration(gain):
     t = cal.trim(gain)
     assert t.cal_fail and t.reason == "gain" and t.pc is None
 
 
-@pytest.mark.parametrize("gain, pc, clamped", [(91, 15, True), (163 * 2, 2, False), (600, 0, True)])
+@pytest.mark.parametrize("gain, pc, clamped", [(97, 15, True), (101, 15, True), (163 * 2, 3, False), (680, 0, True),
+                                               (718, 0, True)])
 def test_a_gain_inside_the_clamps_range_is_held(gain, pc, clamped):
-    # 1958 / 91 = 21.5 (held at 15); 1958 / 326 = 6.01 (pc 2); 1958 / 600 = 3.26 (held at 0)
+    # 2300 / 97 = 23.71 and 2300 / 101 = 22.77 (held at 15); 2300 / 326 = 7.06 (pc 3); 2300 / 680 = 3.38 and
+    # 2300 / 718 = 3.203 (held at 0)
     t = cal.trim(gain)
     assert (t.pc, t.clamped, t.cal_fail) == (pc, clamped, False)
 
@@ -192,18 +207,18 @@ def tb_ring(scale=1.0, kgain=1.0):
 
 
 @pytest.mark.parametrize("scale, kgain, trim_num, band, pc, clamped, reason", [
-    (1.0, 1.0, 1958, 4, 8, False, None),
-    (0.92, 1.0, 1958, 3, 8, False, None),
-    (1.1, 1.0, 1958, 5, 8, False, None),
-    (1.0, 0.7, 1958, 4, 13, False, None),
-    (1.0, 1.3, 1958, 4, 5, False, None),
-    (1.0, 0.55, 1958, 4, 15, True, None),
+    (1.0, 1.0, 2300, 4, 10, False, None),
+    (0.92, 1.0, 2300, 3, 10, False, None),
+    (1.1, 1.0, 2300, 5, 10, False, None),
+    (1.0, 0.8, 2300, 4, 14, False, None),
+    (1.0, 1.25, 2300, 4, 7, False, None),
+    (1.0, 0.62, 2300, 4, 15, True, None),
     (1.0, 1.0, 540, 4, 0, True, None),
-    (1.0, 0.45, 1958, 4, None, False, "gain"),
+    (1.0, 0.45, 2300, 4, None, False, "gain"),
     (1.0, 1.0, 480, 4, None, False, "gain"),
-    (0.9875, 2.3, 1958, 4, None, False, "tap"),
-    (1.0, 2.2, 1958, 4, None, False, "tap"),
-    (0.5, 1.0, 1958, 0, None, False, "walk"),
+    (0.9875, 2.3, 2300, 4, None, False, "tap"),
+    (1.0, 2.2, 2300, 4, None, False, "tap"),
+    (0.5, 1.0, 2300, 0, None, False, "walk"),
 ])
 def test_the_calibration_of_tb_rings_rings_is_the_rtls(scale, kgain, trim_num, band, pc, clamped, reason):
     # the bands and pcs that the RTL chose around these rings (tests/test_logic_unit.py's sequence cases)

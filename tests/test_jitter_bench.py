@@ -25,12 +25,12 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.mark.parametrize("k_int, vdd, pc", [
-    (0.85e9, 1.2, 8),       # the nominal gain: 163.2 read as 163, 1958 / 163 = 12.0, 4 + pc = 12
-    (0.85e9 * 12 / 13, 1.2, 9),   # 150.6 read as 151: 12.97, 4 + pc = 13
-    (0.85e9 * 2, 1.2, 2),   # twice the gain: 326, 6.01
-    (0.85e9, 1.2 * 12 / 13, 9),   # a lower supply steps the ladder's taps less
-    (91 / 192e-9, 1.2, 15),       # a gain of 91 tenths: 21.5, held at pc 15 (the logic holds it up to 23.75)
-    (600 / 192e-9, 1.2, 0),       # 600 tenths: 3.26, held at pc 0 (down to 3.2)
+    (0.85e9, 1.2, 10),      # the nominal gain: 163.2 read as 163, 2300 / 163 = 14.11, 4 + pc = 14
+    (0.85e9 * 12 / 13, 1.2, 11),  # 150.6 read as 151: 15.23, 4 + pc = 15
+    (0.85e9 * 2, 1.2, 3),   # twice the gain: 326, 7.06
+    (0.85e9, 1.2 * 12 / 13, 11),  # a lower supply steps the ladder's taps less
+    (101 / 192e-9, 1.2, 15),      # a gain of 101 tenths: 22.8, held at pc 15 (the logic holds it up to 23.75)
+    (680 / 192e-9, 1.2, 0),       # 680 tenths: 3.38, held at pc 0 (down to 3.2)
 ])
 def test_the_trims_pc_follows_the_logics_rule(k_int, vdd, pc):
     # 10 x 64 x 10 ns x 0.025 x 1.2 V = 192e-9 tenths a Hz/V of slope at vdd 1.2 V
@@ -38,8 +38,8 @@ def test_the_trims_pc_follows_the_logics_rule(k_int, vdd, pc):
 
 
 @pytest.mark.parametrize("k_int", [
-    0.85e9 / 2,     # half the gain: 81.6 tenths, 1958 / 81.6 = 24.0 > 23.75: the logic fails its calibration
-    0.85e9 * 4,     # four times: 652.8, 1958 / 652.8 = 3.0 < 3.2
+    0.85e9 / 2,     # half the gain: 81.6 tenths, 2300 / 81.6 = 28.2 > 23.75: the logic fails its calibration
+    0.85e9 * 4.5,   # 4.5 times: 734.4, 2300 / 734.4 = 3.13 < 3.2
     -0.85e9,        # a gain that is not positive
 ])
 def test_a_gain_the_logic_refuses_has_no_trim(k_int):
@@ -241,7 +241,7 @@ def test_measure_runs_each_deck_once_and_hands_on_their_figures(tmp_path, monkey
     m = jitter_bench.measure(tmp_path, "* header", _ring_cells(tmp_path), 1.2, log=lambda *a: None)
     assert sorted(runs) == sorted(["jitter_ring.sp", "jitter_ring.sp", "lf.sp", "pfd.sp", "refbuf_noise.sp",
                                    "jitter_noise.sp", "pump_noise.sp"])
-    assert m["pc"] == 8   # the nominal gain's trim (the first case above)
+    assert m["pc"] == 10  # the nominal gain's trim (the first case above)
     assert m["lf"]["cint"] == pytest.approx(69.6e-12) and m["lf"]["rp"] == pytest.approx(12.2e3)
     assert "ring_probe" in (tmp_path / "cells_probe.spice").read_text()
 

@@ -124,12 +124,12 @@ def calibrated(f, band, pc, clamped=0):
 
 
 @pytest.mark.parametrize("plusargs, band, pc", [
-    (("+scale=1.0",), 4, 8),             # nominal: 0.85 GHz/V, 25.5 MHz a tap, 4 + pc = 12
-    (("+scale=0.92",), 3, 8),            # a slow ring: one band more to search
-    (("+scale=1.1",), 5, 8),             # a fast ring
-    (("+kgain=0.7",), 4, 13),            # a gain of 0.7: 4 + pc = round(12 / 0.7) = 17
-    (("+kgain=1.3",), 4, 5),             # a gain of 1.3: 4 + pc = round(12 / 1.3) = 9
-    (("+bubble_ppm=30000", "+seed=7"), 4, 8),  # a sampler wrong in 3% of the codes
+    (("+scale=1.0",), 4, 10),            # nominal: 0.85 GHz/V, 25.5 MHz a tap, 163 tenths: 4 + pc = round(14.11)
+    (("+scale=0.92",), 3, 10),           # a slow ring: one band more to search (168 tenths there: 13.69)
+    (("+scale=1.1",), 5, 10),            # a fast ring (160 tenths: 14.38)
+    (("+kgain=0.8",), 4, 14),            # a gain of 0.8: 130 tenths, 4 + pc = round(17.69) = 18
+    (("+kgain=1.25",), 4, 7),            # a gain of 1.25: 204 tenths, 4 + pc = round(11.27) = 11
+    (("+bubble_ppm=30000", "+seed=7"), 4, 10),  # a sampler wrong in 3% of the codes
 ])
 def test_sequence_calibrates_and_locks(ring, plusargs, band, pc):
     f = ring(*plusargs, "+end_us=12")
@@ -148,7 +148,7 @@ def test_sequence_fails_calibration_when_no_band_reaches_2ghz(ring):
 # CAL[13], and a quotient below 4 / 1.25 = 3.2 or above 19 x 1.25 = 23.75 fails the calibration with CAL[15].
 # The quotient is worked here from the gain the logic read (GAIN) and the TRIM_NUM written.
 @pytest.mark.parametrize("plusargs, trim, pc, clamped", [
-    (("+kgain=0.55",), 1958, 15, 1),      # 1958 / 91 = 21.5: above 19, held at pc 15
+    (("+kgain=0.62",), 2300, 15, 1),      # 2300 / 101 = 22.8: above 19, held at pc 15
     (("+trim_num=540",), 540, 0, 1),      # 540 / 162 = 3.33: below 4, held at pc 0
 ])
 def test_trim_clamps_pc_with_a_status_bit(ring, plusargs, trim, pc, clamped):
@@ -159,7 +159,7 @@ def test_trim_clamps_pc_with_a_status_bit(ring, plusargs, trim, pc, clamped):
 
 
 @pytest.mark.parametrize("plusargs, trim", [
-    (("+kgain=0.45",), 1958),             # 1958 / 74 = 26.5: the clamp at 15 would leave 19 / 26.5 of the aim
+    (("+kgain=0.45",), 2300),             # 2300 / 73 = 31.5: the clamp at 15 would leave 19 / 31.5 of the aim
     (("+trim_num=480",), 480),            # 480 / 162 = 2.96: at 4, 4 / 2.96 of it
 ])
 def test_trim_fails_a_gain_too_far_out_for_the_clamp(ring, plusargs, trim):
@@ -248,7 +248,7 @@ def test_preset_closes_the_loop_at_once(ring):
 
 def test_reset_in_mid_run_restarts_the_sequence(ring):
     f = ring("+rst_us=6", "+end_us=16")
-    calibrated(f, 4, 8)                  # lock_us counts from the second release
+    calibrated(f, 4, 10)                 # lock_us counts from the second release
 
 
 @pytest.mark.parametrize("offset_mhz, d", [(12.0, 8), (-17.0, 3)])

@@ -45,9 +45,11 @@ def test_the_ring_table_gives_the_known_band_pair_gains_and_pc():
     assert r["vint_cal"] == pytest.approx(0.585 + x, abs=1e-7)
     assert r["k_int"] == pytest.approx((0.8 + 0.6 * x) * 1e9, rel=1e-6)
     assert r["k_prop"] == pytest.approx(270e6, rel=1e-6)
-    # the pair's gain: 6.4e-6 x (2.01408 - 1.98927) GHz = 158.78 tenths; 1958 / 158.78 = 12.33: 4 + pc = 12
+    # the pair's gain: 6.4e-6 x (2.01408 - 1.98927) GHz = 158.78 tenths; 2300 / 158.78 = 14.49. The readings -68.67
+    # and +90.11 tenths come out as -69 or -68 (odds 0.67, 0.33) and 90 or 91 (0.89, 0.11): a gain of 158 (odds
+    # 0.29: 14.56, 4 + pc = 15) or 159 and 160 (14.47, 14.38: 4 + pc = 14)
     assert r["gain_exact"] == pytest.approx(158.784, abs=0.01)
-    assert r["pc"] == 8 and r["pc_odds"] == pytest.approx(1.0) and r["fail_odds"] == 0
+    assert r["pc"] == 10 and r["pc_odds"] == pytest.approx(0.67 * 0.89 + 0.67 * 0.11 + 0.33 * 0.11, abs=0.01) and r["fail_odds"] == 0
     # the model's ring: band 4's curve about 0.6 V (c0 = f(0.6), c1 = f'(0.6), c2 = 0.3 GHz/V^2), the others none
     ring = r["ring"]
     assert ring["known_band"] == 4
@@ -257,6 +259,46 @@ def test_the_model_runs_in_the_band_and_pc_it_knows(tmp_path):
 def test_the_model_refuses_a_band_pc_force_or_hold_it_does_not_know(tmp_path, what):
     with pytest.raises(loopmodel.ModelError, match="refused"):
         model_run(tmp_path, **what)
+
+
+def test_the_trim_reads_the_ring_at_the_bias_blocks_taps():
+    # the ladder's steps 2% longer than the design's about tap 8: tap k at 0.615 + 1.02 x 0.030 (k - 8) V + 1 mV
+    design = [1.2 * (0.3125 + 0.025 * k) for k in range(16)]
+    taps = [0.615 + 1.02 * 0.030 * (k - 8) + 1e-3 for k in range(16)]
+    r0 = lp.ring_figures(CASE / "loop_ring.txt", 1.2, 4, 8)
+    r = lp.ring_figures(CASE / "loop_ring.txt", 1.2, 4, 8, taps)
+    # each measured tap moves along the curve's slope (0.8 + 0.6 (v - 0.585) GHz/V) by its offset from the design's
+    for k in (8, 9):
+        slope = (0.8 + 0.6 * (design[k] - 0.585)) * 1e9
+        assert r["chip"][k] == pytest.approx(r0["points"][k] + slope * (taps[k] - design[k]), rel=1e-12)
+    assert r["points"] == r0["points"] and r0["chip"] == r0["points"]
+    # tap 8 is 1 mV up and tap 9 1.6 mV up: 0.836 GHz/V x 1.6 mV less 0.818 GHz/V x 1.0 mV, 3.33 tenths more than the
+    # design's taps' 158.78: 2.1%
+    extra = 6.4e-6 * ((0.8 + 0.6 * 0.06) * 1.6e-3 - (0.8 + 0.6 * 0.03) * 1.0e-3) * 1e9
+    assert r["gain_exact"] == pytest.approx(r0["gain_exact"] + extra, rel=1e-9)
+    assert r["gain_exact"] / r0["gain_exact"] == pytest.approx(1.021, abs=1e-3)
+    # the walk, the pair and the curve's own figures stay; the quotient follows the gain
+    assert (r["k_lo"], r["band"], r["vint_cal"], r["k_int"]) == (r0["k_lo"], r0["band"], r0["vint_cal"], r0["k_int"])
+    assert r["quotient"] == pytest.approx(r0["quotient"] * r0["gain_exact"] / r["gain_exact"])
+
+
+@pytest.mark.parametrize("taps", [[0.4 + 0.03 * k for k in range(15)],          # fifteen
+                                  [0.4 + 0.03 * k for k in range(15)] + [0.8],  # the last below the one before
+                                  [0.4 + 0.03 * k for k in range(15)] + [math.nan]])
+def test_the_trim_refuses_taps_that_are_not_a_ladders(taps):
+    with pytest.raises(lp.PrestageError):
+        lp.ring_figures(CASE / "loop_ring.txt", 1.2, 4, 8, taps)
+
+
+def test_the_bias_benches_taps_are_read_in_order_and_refused_when_missing_or_falling():
+    figs = {f"tap{k}_v": 0.375 + 0.03 * k for k in range(16)}
+    assert lp.bias_taps(figs) == pytest.approx([0.375 + 0.03 * k for k in range(16)])
+    del figs["tap15_v"]
+    with pytest.raises(lp.PrestageError, match="tap15_v"):
+        lp.bias_taps(figs)
+    figs["tap15_v"] = 0.7
+    with pytest.raises(lp.PrestageError, match="do not rise"):
+        lp.bias_taps(figs)
 
 
 # ---- the loop that the trim leaves (trim_response) ------------------------------------------------------------

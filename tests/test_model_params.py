@@ -1,5 +1,6 @@
 """The loop model's parameters from bench outputs (model/params.py)."""
 
+import math
 import re
 from pathlib import Path
 
@@ -48,18 +49,97 @@ def test_band_curves_refuse_a_table_without_a_bend():
         mp.band_curves(rows)
 
 
-def test_ring_params_rprop_is_kprop_over_kint(tmp_path):
-    rows = ring_rows()
+def cubic_rows(c3=-1.5e9):
+    """Rows (band, vint, GHz): band 4 at 0.30, 0.55, 0.65 and 0.90 V on a cubic about 0.6 V (a curve whose
+    least-squares parabola misses its slope at 0.6 V), the others two points each on scaled copies."""
+    rows = []
+    for band in range(8):
+        scale = 1.15 ** (4 - band)
+        for v in ((0.3, 0.55, 0.65, 0.9) if band == 4 else (0.3, 0.9)):
+            x = v - 0.6
+            rows.append((band, v, scale * (2.0e9 + 0.9e9 * x - 0.2e9 * x * x + c3 * x ** 3) / 1e9))
+    return np.array(rows)
+
+
+def test_the_band_of_two_ghz_passes_through_its_three_points_about_the_crossing():
+    c3 = -1.5e9
+    coefs = mp.band_curves(cubic_rows(c3), centre=(4, 0.6, 2.0e9))
+    c0, c1, c2 = coefs[4]
+    # the parabola through x = -0.05, 0 and +0.05 of the cubic: its value, the secant's slope, the cubic's bend
+    assert c0 == pytest.approx(2.0e9, rel=1e-9)
+    assert c1 == pytest.approx(0.9e9 + c3 * 0.05 ** 2, rel=1e-9)
+    assert c2 == pytest.approx(-0.2e9, rel=1e-6)
+    for v in (0.55, 0.65):
+        assert mp.curve(coefs[4], v) == pytest.approx(2.0e9 + 0.9e9 * (v - 0.6) - 0.2e9 * (v - 0.6) ** 2
+                                                      + c3 * (v - 0.6) ** 3, rel=1e-9)
+    # the least-squares parabola through the four reads a slope some 17 MHz/V off at 0.6 V
+    plain = mp.band_curves(cubic_rows(c3))
+    assert abs(plain[4][1] - c1) > 10e6
+    # band 3 passes through its own two points and takes the four-point shape (its bend and slope in one ratio):
+    # the other bands are those of the plain least-squares curves
+    for v in (0.3, 0.9):
+        x = v - 0.6
+        assert mp.curve(coefs[3], v) == pytest.approx(1.15 * (2.0e9 + 0.9e9 * x - 0.2e9 * x * x + c3 * x ** 3))
+    assert coefs[3][2] / plain[4][2] == pytest.approx(coefs[3][1] / plain[4][1], rel=1e-9)
+    assert all(coefs[b] == pytest.approx(plain[b], rel=1e-12) for b in range(8) if b != 4)
+
+
+@pytest.mark.parametrize("centre", [(3, 0.6, 2.0e9),        # not the band of the gain points
+                                    (4, 0.5, 1.9e9),        # no gain point below it in the band but 0.30 V
+                                    (4, 0.6, 1.95e9),       # the band's frequency would fall through it
+                                    (4, 0.6, math.nan)])
+def test_the_point_at_two_ghz_must_sit_between_the_gain_points_of_its_band(centre):
+    rows = cubic_rows()
+    if centre[1] == 0.5:
+        rows = rows[~((rows[:, 0] == 4) & (rows[:, 1] == 0.55))]
+        centre = (4, 0.29, 1.9e9)
+    with pytest.raises(mp.ParamError):
+        mp.band_curves(rows, centre=centre)
+
+
+def test_band_curves_refuse_a_curve_that_falls_inside_the_range():
+    rows = [(b, v, 2.0 + 0.1 * b + 0.5 * v) for b in range(8) for v in (0.3, 0.9) if b != 4]
+    rows += [(4, 0.3, 1.6), (4, 0.55, 2.00), (4, 0.6, 2.01), (4, 0.65, 2.015), (4, 0.9, 2.02)]
+    # through 0.55, 0.6 and 0.65 V: a bend of -1 GHz/V^2 with 150 MHz/V at 0.6 V falls from 0.675 V on
+    with pytest.raises(mp.ParamError, match="does not rise over"):
+        mp.band_curves(np.array(rows), centre=(4, 0.6, 2.01e9))
+
+
+def write_ring(tmp_path, prop_rows, rows=None):
+    rows = cubic_rows() if rows is None else rows
     table = tmp_path / "ring_table.txt"
     table.write_text("band vint_v freq_ghz power_mw\n" + "\n".join(f"{int(b)} {v} {f} 5.0" for b, v, f in rows))
     prop = tmp_path / "ring_prop.txt"
-    prop.write_text("band vint_v dvprop_v freq_ghz\n4 0.6 0 2.0\n4 0.6 0.1 2.03\n")
-    p = mp.ring_params(table, prop)
-    assert p["rprop"] == pytest.approx(0.3e9 / 0.9e9, rel=1e-6)
+    prop.write_text("band vint_v dvprop_v freq_ghz\n" + "".join(f"{r}\n" for r in prop_rows))
+    return table, prop
+
+
+def test_ring_params_rprop_is_kprop_over_kint(tmp_path):
+    # the sweep's vprop = vcm row is the mean of the points at 0.55 and 0.65 V; the point at 0.6 V lies the bend
+    # above it (2.0 GHz on the cubic, 1.99925 GHz the mean of its two neighbours)
+    x = np.array([-0.05, 0.05])
+    mean = float(np.mean(2.0e9 + 0.9e9 * x - 0.2e9 * x * x - 1.5e9 * x ** 3)) / 1e9
+    table, prop = write_ring(tmp_path, [f"4 0.6 0 {mean:.9f}", f"4 0.6 0.1 {mean + 0.03:.9f}"])
+    bend = 2.0e9 - mean * 1e9
+    assert bend == pytest.approx(0.5e6, rel=1e-6)
+    p = mp.ring_params(table, prop, bend)
+    assert p["c0_4"] == pytest.approx(2.0e9, rel=1e-9)
+    k_int = 0.9e9 - 1.5e9 * 0.05 ** 2
+    assert p["c1_4"] == pytest.approx(k_int, rel=1e-9)
+    assert p["rprop"] == pytest.approx(0.3e9 / k_int, rel=1e-6)
     assert p["vlo"] == 0.3 and p["vhi"] == 0.9
-    prop.write_text("band vint_v dvprop_v freq_ghz\n4 0.6 0 2.0\n4 0.6 0.1 1.97\n")
+    # the bend's sign: taken the other way, the centre would lie 1 MHz lower
+    q = mp.ring_params(table, prop, -bend)
+    assert p["c0_4"] - q["c0_4"] == pytest.approx(2 * bend, rel=1e-6)
+    for bad in (math.nan, math.inf):
+        with pytest.raises(mp.ParamError):
+            mp.ring_params(table, prop, bad)
+    table, prop = write_ring(tmp_path, [f"4 0.6 0 {mean:.9f}", f"4 0.6 0.1 {mean - 0.03:.9f}"])
     with pytest.raises(mp.ParamError):
-        mp.ring_params(table, prop)
+        mp.ring_params(table, prop, bend)
+    table, prop = write_ring(tmp_path, [f"4 0.6 0.1 {mean + 0.03:.9f}", f"4 0.6 0.2 {mean + 0.06:.9f}"])
+    with pytest.raises(mp.ParamError, match="vprop = vcm"):
+        mp.ring_params(table, prop, bend)
 
 
 def pump_figs():

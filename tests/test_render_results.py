@@ -232,3 +232,15 @@ def test_samples_sit_after_the_plain_corners_and_a_non_number_is_shown_whole():
     corners = {"slow": ("2", "ps", "schematic"), "typ": ("1", "ps", "schematic")}
     corners.update(_samples([(2, "nan"), (1, "1.5")]))
     assert R.cell(corners) == "typ 1; slow 2; typ, 2 samples: 1 1.5, 2 nan"
+
+
+def test_the_trimmed_loops_rows_say_linear_loop_and_the_agreement_says_model():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("render_results", ROOT / "docs/render_results.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    corners = {"typ": ("2.02", "MHz", "schematic"), "fast": ("1.86", "MHz", "schematic")}
+    for figure in ("loop.pre_trim_bw_mhz", "loop.pre_trim_peaking_db"):
+        assert mod.source(corners, figure) == "linear loop on the transistor blocks' figures (schematic)"
+    assert mod.source(corners, "loop.lock_err_ps") == "schematic"
+    assert mod.source(corners, "loop.agree_pct") == "model against transistors (schematic)"

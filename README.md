@@ -107,6 +107,19 @@ digits; that run failed only because model_agreement, met at every corner in it,
 which 6db6bda takes out. The commit after 6db6bda renders this README from its run; the whole `.ci/run` was not
 run again after it.
 
+### The project's own rows
+
+`signoff/opphase.toml` holds rows of its own beside the locked ones: each load cell's input load against the block
+it stands for, and the loop that the bandwidth trim leaves at the pc that the logic's rule takes on the transistor
+ring at the bias block's own taps (trim_bandwidth and trim_peaking: the specification's bandwidth row, with its
+limits, on the loop bench's pre-stage: the ring's gains, both pumps pulsed at that pc and the loop filter in the
+linear loop with the proportional path's 3.5 ns lag). The locked rows bandwidth and peaking judge the loop model's
+cold start at the pc that its own trim takes; the two trims take the same pcs at the three corners ("The logic:
+opphase_ctrl", The sequence, step 3).
+
+<!-- own:begin -->
+<!-- own:end -->
+
 ### The band rows at the crossings of the ranges
 
 The three sign-off corners put fast transistors at -20 C and slow ones at 100 C, both supplies at one end. The

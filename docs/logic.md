@@ -123,8 +123,34 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    from the count). The walk moves one tap towards 2.0 GHz until two adjacent taps with trusted readings of
    opposite sign bracket it: k_lo below, k_lo + 1 at or above. The gain is R(k_lo + 1) - R(k_lo), in tenths of
    a ring period over 64 reference cycles: 10 x 64 x 10 ns x 25.5 MHz = 163.2 at the nominal 0.85 GHz/V x
-   30 mV. Then (4 + pc) = round(TRIM_NUM / gain), with TRIM_NUM's reset value 1958 = 12 x 163.2 (4 + pc = 12,
-   pc = 8, at the nominal gain), by repeated subtraction (up to 22 clk cycles).
+   30 mV. Then (4 + pc) = round(TRIM_NUM / gain), by repeated subtraction (up to 22 clk cycles).
+   **TRIM_NUM's reset value, 2300.** The rule holds (4 + pc) x gain near TRIM_NUM, and cp_prop's current goes with 4
+   + pc, so the proportional path's gain I_prop x K_prop, the loop's crossover and its damping go with TRIM_NUM
+   wherever K_prop keeps its ratio to K_int; the reset value sets where the loop that the trim leaves lies. The
+   gains that the trim reads at typical / slow / fast are 149.47 / 122.52 / 179.75 tenths on the transistor ring at
+   the bias block's own taps (the loop bench's pre-stage) and 149.95 / 121.86 / 175.2 on the loop model's ring (the
+   model bench's cold start, at the bias bench's taps). Each of a pair's two readings comes out as the whole number
+   below or above its exact value as the ring's phase falls at the window's first edge, so a gain is read as one of
+   the whole numbers about it: 149 or 150, 122 to 124, 179 or 180 on the transistors and 149 or 150, 121 to 123, 174
+   to 176 on the model. The corners' gains stand in fixed ratios (typical over slow 1.22, fast over typical 1.20),
+   so the three quotients move together with TRIM_NUM. Fast must take 4 + pc = 13 or more, as at 12 (pc 8) the loop
+   peaks 1.48 dB (the bench loop_pre with the reset value at 2232, which took pc 8 at fast: 1.484 dB), too near the
+   1.5 dB; with fast at 13 slow must then take 19 (at 18 its quotient would need to lie under 18.5 while fast's lies
+   at 12.5 or more: 12.5 x 1.467 = 18.34 leaves no room for the readings' whole numbers), and typical 15 or 16.
+   Every reading above rounds to 4 + pc = 15 / 19 / 13 (pc 11 / 15 / 9) on both the transistors and the model for
+   TRIM_NUM from 2294 (18.5 x 124, which rounds up) to 2309 (under 15.5 x 149); 2300 lies in it: the transistors'
+   quotients are 15.39 / 18.77 / 12.80 and the model's 15.34 / 18.87 / 13.13. The loop that the trim leaves on the
+   transistor blocks (the rows trim_bandwidth and trim_peaking: the pre-stage's ring gains, both pumps pulsed at
+   that pc, the loop filter, the proportional path's 3.5 ns lag round the loop) is then 2.02 / 2.29 / 1.86 MHz with
+   0.84 / 0.56 / 1.32 dB of peaking, and the model's cold start at the same pcs 1.97 / 2.35 / 1.86 MHz with 0.81 /
+   0.49 / 1.20 dB (signoff sim of the benches loop and model at each corner, 2026-12-23, schematic). Slow takes pc
+   15, the top code: a ring slower in gain there reads a quotient of 19.5 or more and is held at pc 15 with CAL[13]
+   (the clamp, below), the same loop. Typical's and slow's quotients lie within 0.07 of a rounding edge at the
+   readings' ends (2300 / 149 = 15.44, 2300 / 124 = 18.55), so the transistors' and the model's pc agree at these
+   three corners only while their gains stay within some 0.3% of these (signoff/pending, model-ring-tap-gain). The
+   former reset value, 1958 = 12 x 163.2, aimed 4 + pc = 12 at the design's nominal gain and the loop filter's ratio
+   of K_prop to K_int (0.347), against the ring's 0.31 to 0.33; it left the loop at 1.64 to 1.91 MHz, with 1.69 dB
+   of peaking at fast on pc 7 (failure note "The trim left the loop peaking 1.69 dB at fast").
    **The pair's 2%**: the specification has the trim read the gain at two taps both within 2% of 2.0 GHz, and
    the logic checks it on the pair itself: each reading within 4 x M = 256 tenths (2% of 2.0 GHz is 40 MHz;
    over M cycles that is 10 x M x 10 ns x 40 MHz = 4 M tenths), and no step of half a ring period (+5 tenths
@@ -137,8 +163,8 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    15 above) and CAL[13] is set; the loop closes and locks with it. The trim's own rule makes the bandwidth
    go with (4 + pc) x gain, so a clamped pc leaves it (4 + pc) x gain / TRIM_NUM of its aim; the clamp is kept
    while that is within 25% (the specification's bandwidth row: 2 MHz within 25%), i.e. TRIM_NUM / gain from
-   4 / 1.25 = 3.2 to 19 x 1.25 = 23.75 (gains from 0.51 to 3.75 times the nominal 163.2 at the reset TRIM_NUM;
-   pc is clamped at 15 for gains below 0.62 of it). Farther out the gain is called far out: cal_fail with
+   4 / 1.25 = 3.2 to 19 x 1.25 = 23.75 (gains from 97 to 718 tenths at the reset TRIM_NUM, 0.59 to 4.40 times
+   the nominal 163.2; pc is clamped at 15 for gains of 117 and less, 0.72 of it). Farther out the gain is called far out: cal_fail with
    CAL[15]. The compares are 5 TRIM_NUM < 16 gain and 4 TRIM_NUM > 95 gain, on registered values.
    **cal_fail** (outputs stay off, force and hold high at tap 7): the walk leaves taps 0..15 or takes 16
    readings without a bracket (no band brackets 2.0 GHz within the taps: neither reason bit), a tap of the pair
@@ -250,7 +276,7 @@ A reset in mid-run (`rst_n` low) restarts everything; a write of CTRL with bit 1
 | 1 | STATUS (ro) | [3:0] state; [4] out_en (all); [5] lock; [6] lol; [7] lor; [8] cal_fail; [9] force; [10] hold; [11] capture busy; [12] capture done; [13] lol seen (sticky); [14] lor seen (sticky); [15] preset mode. Write: [13] or [14] set clears that sticky bit, [15] set clears BUBBLES and REFUSED |
 | 2 | CAL (ro) | [2:0] band; [7:4] k_lo (the pair is k_lo, k_lo + 1); [11:8] pc; [12] calibration done; [13] pc clamped (round(TRIM_NUM / GAIN) outside 4..19: pc held at 0 or 15, which says the side); [14] cal_fail: a tap of the pair more than 2% from 2.0 GHz; [15] cal_fail: the gain not positive, or so far out that the clamp would leave the bandwidth more than 25% from its aim (all three cleared at a start of the sequence or the preset) |
 | 3 | GAIN (ro) | R(k_lo + 1) - R(k_lo), signed, tenths of a ring period over 64 reference cycles |
-| 4 | TRIM_NUM (rw, reset 1958) | (4 + pc) = round(TRIM_NUM / GAIN) |
+| 4 | TRIM_NUM (rw, reset 2300) | (4 + pc) = round(TRIM_NUM / GAIN) |
 | 5 | ACC_LO (ro) | the accumulator's snapshot, bits 15:0; a write (any data) takes the snapshot |
 | 6 | ACC_HI (ro) | the snapshot's bits 31:16 |
 | 7 | CAP_CTRL (rw) | [5:0] D - 1 (store every D-th reference cycle's accumulator, D = 1..64); [13] done; [14] busy; write [15] = 1 starts a capture of 128 words |
@@ -360,9 +386,9 @@ accumulator are one stage each, and the sequencer acts on registered readings.
   b861090 (in a copy of it, two block benches at a time: 668 s of CPU).
 - The unit bench (`tests/logic/`, run by pytest): the decoder against the model's reading
   for all 1024 codes, the reset bench's script on a stand-in with an unreset and an undriven output and on a
-  source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 13
-  and 5), sampler bubbles in 3% of the codes, a ring that reaches no 2.0 GHz (cal_fail, neither reason bit),
-  the clamp at both ends (a gain of 0.55: 1958 / 91, pc 15; TRIM_NUM 540: 540 / 162, pc 0; CAL[13] each), a gain
+  source that does not compile, and the sequence around a behavioural ring: three ring speeds, two gains (pc 14
+  and 7), sampler bubbles in 3% of the codes, a ring that reaches no 2.0 GHz (cal_fail, neither reason bit),
+  the clamp at both ends (a gain of 0.62: 2300 / 101, pc 15; TRIM_NUM 540: 540 / 162, pc 0; CAL[13] each), a gain
   too far out for it at both ends (0.45 of the gain, TRIM_NUM 480: cal_fail, CAL[15]), a pair with a tap beyond
   2% on either side (2.17% above, 2.21% below: cal_fail, CAL[14]), the lock count at five codes (an open ring
   1 kHz off: the flag one count after the preset's write, to 20 ns), a locked phase drifting 1 tenth a

@@ -72,10 +72,23 @@ above (the pump bench's pfd has it), so the model keeps one delay for both.
   0.79 ns at typical, 1.09 slow and 0.59 fast, inside the few ps to 4.5 ns above: the model keeps 0.7 ns.
 
 The tuning curves: the ring bench measures each band at vint 0.30 and 0.90 V and the band of 2.0 GHz also at
-two points near its crossing. That band's four points give a least-squares parabola; every other band takes its
-shape (the same bend), scaled to pass through the band's own two points (`model/params.py`). Outside 0.30 to
-0.90 V (of vint + rprop (vprop - vcm)) the model's ring holds the curve's end values: the model knows the ring
-only over the range that the ring bench measured.
+v2g - 0.05, v2g and v2g + 0.05 V about its crossing (v2g: ring_table.txt holds the two outer points, ring_prop.txt
+their mean, and the deck prints ring_2g_bend_mhz, the point at v2g less that mean). The band of 2.0 GHz is the
+parabola through those three points, so that where the loop and the bandwidth trim read it (the ladder's taps
+about 2.0 GHz) its slope is the ring's; every other band takes the shape of the least-squares parabola through
+the band of 2.0 GHz's four table points, scaled to pass through the band's own two (`model/params.py`). The
+least-squares parabola in the band of 2.0 GHz, as the model had it before, read the trim's tap pair 3 to 17%
+under the transistor ring's, so that the model's trim took another pc than the logic's rule takes on the
+transistors (failure note "The model's ring curve misreads the gain at the trim's taps"). Through the three points
+the model's trim reads 149.95 / 121.86 / 175.2 tenths at typical / slow / fast against the transistor ring's
+149.47 / 122.52 / 179.75 at the bias block's taps (+0.3 / -0.5 / -2.5%; the model bench's cold start and the loop
+bench's pre-stage, signoff sim at each corner, 2026-12-23, schematic), and both take pc 11 / 15 / 9. What is left
+is the two decks' difference: the ring bench's load cells against the blocks whole, and their settles (at fast
+the ring bench's secant over v2g -+ 0.05 V, 0.58 to 0.68 V, is 859 MHz/V where the transistor taps at 0.65 and
+0.68 V read 880). Outside 0.30 to 0.90 V (of vint + rprop (vprop - vcm)) the model's ring holds the curve's end
+values: the model knows the ring only over the range that the ring bench measured. The band of 2.0 GHz's
+parabola through its three points passes 36 to 59 MHz under its own 0.30 V point (typical, fast, slow: 35.5,
+42.3, 59.2) and within 20 MHz of its 0.90 V point, where the loop does not run.
 
 Every XSPICE delay is given (their default is 1 ns); the analog time step is at most 50 ps, and a PWL source
 puts a time point at each reference edge, with the samplers clocked 2 ps after it, so that they read the ring

@@ -24,6 +24,10 @@ The ring bench's own secant at 2.0 GHz (its points at v2g -+ 0.05 V) reads 790.6
 at v2g lies 6% (typical) to 16% (slow) under the points either side of it, so the model's trim reads a smaller gain
 and takes a larger pc than the logic would on the transistors.
 
-**Open.** The model bench's rows (bandwidth, peaking, trim_taps, lock_time) are judged with the model's pc, not the
-one the logic would choose on the transistor ring; the loop bench's pre-stage takes the transistors' own. Not
-changed here.
+**Fix.** The band of 2.0 GHz is the parabola through the ring bench's three points about its crossing (v2g - 0.05,
+v2g and v2g + 0.05 V: "The loop model", the tuning curves). On the ring with the band capacitors of the slowest
+band's placement the model's trim then reads 149.95 / 121.86 / 175.2 tenths at typical / slow / fast, against
+the transistor ring's 149.47 / 122.52 / 179.75 at the bias block's taps, and both take pc 11 / 15 / 9 with
+TRIM_NUM's reset value 2300 (the model bench and the loop bench, signoff sim at each corner, 2026-12-23,
+schematic; failure note "The trim left the loop peaking 1.69 dB at fast"). The 2.5% left at fast is the two
+decks' difference (the ring bench's load cells and settles), not the curve's form.
