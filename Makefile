@@ -95,8 +95,10 @@ plots:  ## copy the ring's tuning curves and draw the model's cold start from th
 	$(PYTHON) docs/collect_plots.py
 	$(PYTHON) docs/plot_coldstart.py build/signoff/opphase/spec/model/typ
 
-readme:  ## render README's tables from the last signoff runs (RUN="its words" for the jitter table, BANDS_RUN for the bands' tables)
+readme:  ## render README's tables from the last signoff runs (RUN="its words" for the own rows, times and jitter tables, BANDS_RUN for the bands' tables)
 	$(PYTHON) docs/render_results.py build/signoff/opphase/spec/values.csv README.md
+	$(PYTHON) docs/render_results.py build/signoff/opphase README.md --limits signoff/opphase.toml --markers own --run "$(RUN)"
+	$(PYTHON) docs/render_times.py build/signoff/opphase README.md --run "$(RUN)"
 	$(PYTHON) docs/render_jitter.py build/signoff/opphase README.md --run "$(RUN)"
 	$(PYTHON) docs/render_results.py build/signoff/bands README.md --limits signoff/bands.toml --markers bands --run "$(BANDS_RUN)"
 	$(PYTHON) docs/render_times.py build/signoff/bands README.md --markers bands-times --run "$(BANDS_RUN)"

@@ -72,6 +72,16 @@ a ring it can't read. Missing or garbled files, entries, generators and modulati
 
 ## Today's design (baseline)
 
+The whole run of d5f5f7f (.ci/run in a clean clone with an empty HOME, 2026-12-23, typical, schematic: TRIM_NUM's
+reset value 2300, the ring and every block as in the run of f9225c1 below): **20.69 ps**, an estimate, against the
+row's 5. The ring's operating point, its gains and its ISFs read the same as below; the trim takes pc 11 on its
+K_int (785.86 MHz/V) where it took 9, I_prop is 59.96 uA and the loop's bandwidth 2.008 MHz against 1.76. By
+source: the swing 18.97 ps, the ring's stages 4.88, the tail mirror 5.99, the control current 2.86, the pumps
+0.47, rp 0.30, refbuf 0.07: the wider loop takes out more of the ring's own noise; the swing, the ring's stages,
+the tail mirror, the control current and rp fall by 6 to 7%, the pumps by 2%, and refbuf rises by 1%. The bench took 1,859 s of the simulator's CPU (31.0 minutes) and 33.0 minutes of wall beside the
+run's other benches.
+
+The run before it, on the former reset value 1958:
 `signoff sim signoff/opphase.toml jitter --corner typ` on the tree of f9225c1 (the ring with the band capacitors
 of the slowest band's placement, the ISF's near knots merged), 2026-12-23, typical, schematic, the machine carrying
 other runs: the bench 18.2 minutes of wall time and 1,840 s of simulator CPU (30.7 minutes), against its share of

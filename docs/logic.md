@@ -143,14 +143,13 @@ settle, 4 tap reading, 5 divide, 6 close, 7 wait for lock, 8 locked, 9 holdover,
    transistor blocks (the rows trim_bandwidth and trim_peaking: the pre-stage's ring gains, both pumps pulsed at
    that pc, the loop filter, the proportional path's 3.5 ns lag round the loop) is then 2.02 / 2.29 / 1.86 MHz with
    0.84 / 0.56 / 1.32 dB of peaking, and the model's cold start at the same pcs 1.97 / 2.35 / 1.86 MHz with 0.81 /
-   0.49 / 1.20 dB (signoff sim of the benches loop and model at each corner, 2026-12-23, schematic). Slow takes pc
-   15, the top code: a ring slower in gain there reads a quotient of 19.5 or more and is held at pc 15 with CAL[13]
-   (the clamp, below), the same loop. Typical's and slow's quotients lie within 0.07 of a rounding edge at the
-   readings' ends (2300 / 149 = 15.44, 2300 / 124 = 18.55), so the transistors' and the model's pc agree at these
-   three corners only while their gains stay within some 0.3% of these (signoff/pending, model-ring-tap-gain). The
-   former reset value, 1958 = 12 x 163.2, aimed 4 + pc = 12 at the design's nominal gain and the loop filter's ratio
-   of K_prop to K_int (0.347), against the ring's 0.31 to 0.33; it left the loop at 1.64 to 1.91 MHz, with 1.69 dB
-   of peaking at fast on pc 7 (failure note "The trim left the loop peaking 1.69 dB at fast").
+   0.49 / 1.20 dB (the whole run of d5f5f7f, 2026-12-23, schematic; signoff sim of both benches at each corner the
+   same day read the same). Slow takes pc 15, the top code: a ring slower in gain there reads a quotient of 19.5 or
+   more and is held at pc 15 with CAL[13] (the clamp, below), the same loop. Typical's and slow's quotients lie
+   within 0.07 of a rounding edge at the readings' ends (2300 / 149 = 15.44, 2300 / 124 = 18.55), so the
+   transistors' and the model's pc agree at these three corners only while their gains stay within some 0.3% of
+   these (signoff/pending, model-ring-tap-gain). (The failure note "The trim left the loop peaking 1.69 dB at fast"
+   has the runs before it.)
    **The pair's 2%**: the specification has the trim read the gain at two taps both within 2% of 2.0 GHz, and
    the logic checks it on the pair itself: each reading within 4 x M = 256 tenths (2% of 2.0 GHz is 40 MHz;
    over M cycles that is 10 x M x 10 ns x 40 MHz = 4 M tenths), and no step of half a ring period (+5 tenths

@@ -60,6 +60,36 @@ vcm zeroed at 60 ns, the ring timed over 100 to 130 ns (its settling from the ra
 at 32 to 50 MHz: `docs/failures/cp_prop-replica-ringing.md`) and vint trimmed at 130 ns, div5 released after 134 ns,
 the first reference edge some 4 ns later.
 
+**The whole run of d5f5f7f** (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23, transistor
+schematic and model; TRIM_NUM's reset value 2300 and the pre-stage's trim readings at the bias block's own taps,
+the same ring and blocks as the run of f9225c1 below; the loop bench at each corner by signoff sim the same day
+read every figure the same):
+
+| figure | typical | slow | fast | row |
+|---|---|---|---|---|
+| pre-stage: band, pc, vint of 2.0 GHz | 4, 11, 0.7499 V | 2, 15, 0.7476 V | 6, 9, 0.6544 V | |
+| pre-stage: the trim's gain (tenths), TRIM_NUM / gain | 149.47, 15.39 | 122.52, 18.77 | 179.75, 12.80 | |
+| pre-stage: K_int, K_prop (MHz/V) | 778.9, 255.9 | 700.9, 214.2 | 870.5, 283.1 | |
+| the trimmed loop: bandwidth (MHz), peaking (dB) | 2.023, 0.839 | 2.290, 0.559 | 1.857, 1.316 | trim_bandwidth, trim_peaking: met |
+| the loop's modes (ns) | 3.48, 25.3, 95.2, 722 | 3.48, 40.7, 60.8, 1142 | 3.47, 18.4, 146, 370 | |
+| A's plan: worst / drift / no error (ps) | 9.44 / 6.33 / 0.12 | 12.27 / 8.27 / 2.28 | 9.37 / 7.06 / 0.006 | |
+| start_err_ps (A) | 295.15 | 295.71 | 277.87 | lock_start, >= 250: met |
+| lock_err_ps (A's window / B's four edges) | 5.00 (5.00 / 3.40) | 7.60 (7.60 / 2.22) | 18.50 (18.50 / 7.02) | lock_typ, lock_corners, <= 20: met |
+| drift_ps (A's window / B's edges) | 1.92 (0.94 / -1.92) | 3.71 (2.00 / 3.71) | 4.40 (4.40 / -1.07) | aimed at 2 |
+| lor_periods (C) | 3.057 | 2.013 | 3.063 | lor_flag, <= 4: met |
+| min_pulse_pct | 49.20 | 49.21 | 48.91 | min_pulse, >= 45: met |
+| power_mw (C) | 68.62 | 58.32 | 80.49 | power, <= 120 at typical: met |
+| agree_pct (B) | 5.021 | 11.16 | 11.44 | model_agreement, <= 20: met |
+| spur_dbc (C) | -51.49 | -48.63 | -54.81 | ref_spur (stretch), <= -35 |
+| b_miss_ppm | +11.1 | -196.5 | +7.2 | |
+| CPU minutes: pre-stage / A / B / C | 10.8 / 29.4 / 24.6 / 18.4 | 11.7 / 27.1 / 22.3 / 16.4 | 12.7 / 37.4 / 33.5 / 23.4 | |
+| wall minutes: pre-stage / the whole command | 11.1 / 58.1 | 11.7 / 56.2 | 13.2 / 67.2 | |
+
+A's pull-in: under 20 ps from its 7th edge (typical) and 10th (slow); at fast under 20 at its 5th and 6th, then
+past it from the 7th (-21.3 ps) to the 18th, at most -26.6 ps at its 10th, and under 20 again from its 19th
+(signoff/pending, loop-fast-lock): the overshoot is that of pc 7 (-26.3 ps in the run below), though the plan's
+loop at pc 9 is better damped. A's last edges read -4.2 (typical), +7.6 and rising (slow) and -14.0 ps (fast).
+
 **The whole run of f9225c1** (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23, transistor
 schematic and model; the ring with the band capacitors of the slowest band's placement, 10% larger than in the
 runs below):

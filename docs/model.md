@@ -76,11 +76,9 @@ v2g - 0.05, v2g and v2g + 0.05 V about its crossing (v2g: ring_table.txt holds t
 their mean, and the deck prints ring_2g_bend_mhz, the point at v2g less that mean). The band of 2.0 GHz is the
 parabola through those three points, so that where the loop and the bandwidth trim read it (the ladder's taps
 about 2.0 GHz) its slope is the ring's; every other band takes the shape of the least-squares parabola through
-the band of 2.0 GHz's four table points, scaled to pass through the band's own two (`model/params.py`). The
-least-squares parabola in the band of 2.0 GHz, as the model had it before, read the trim's tap pair 3 to 17%
-under the transistor ring's, so that the model's trim took another pc than the logic's rule takes on the
-transistors (failure note "The model's ring curve misreads the gain at the trim's taps"). Through the three points
-the model's trim reads 149.95 / 121.86 / 175.2 tenths at typical / slow / fast against the transistor ring's
+the band of 2.0 GHz's four table points, scaled to pass through the band's own two (`model/params.py`; a
+least-squares parabola in the band of 2.0 GHz reads the trim's tap pair 3 to 17% low: failure note "The model's
+ring curve misreads the gain at the trim's taps"). Through the three points the model's trim reads 149.95 / 121.86 / 175.2 tenths at typical / slow / fast against the transistor ring's
 149.47 / 122.52 / 179.75 at the bias block's taps (+0.3 / -0.5 / -2.5%; the model bench's cold start and the loop
 bench's pre-stage, signoff sim at each corner, 2026-12-23, schematic), and both take pc 11 / 15 / 9. What is left
 is the two decks' difference: the ring bench's load cells against the blocks whole, and their settles (at fast
@@ -154,6 +152,28 @@ each checked against what the logic must do (the script's header lists every che
 ## Results
 
 Model figures, from the runs named (schematic blocks' benches as parameters; the model itself is no circuit).
+
+**Three corners, the trim at the transistors' pc** (the whole run of d5f5f7f, `.ci/run` in a clean clone with an
+empty HOME, 8 cores, 2026-12-23: the model bench at each corner, every parameter from its block runs, the band of
+2.0 GHz through the ring bench's three points about its crossing, TRIM_NUM's reset value 2300; signoff sim of the
+model bench at each corner the same day printed the same figures). The loop bench's pre-stage takes the same band
+and pc at each corner on the transistor ring at the bias block's taps (docs/loop-bench.md), so these figures hold
+at the pc that the chip's trim takes:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| band, pc chosen | 4, 11 | 2, 15 | 6, 9 |
+| trim taps (their readings, GHz), the pair's gain | 12, 13 (1.98797, 2.01140), 149.95 tenths | 13, 14 (1.98339, 2.00243), 121.86 | 8, 9 (1.99317, 2.02055), 175.2 |
+| lock_time_us | 10.97 | 12.48 | 9.06 |
+| tap_err_pct | 0.6017 | 0.8304 | 1.027 |
+| bw_mhz | 1.966 | 2.347 | 1.859 |
+| peaking_db (peak_mhz) | 0.8072 (0.373) | 0.4909 (0.308) | 1.201 (0.470) |
+| fit_misfit_pct, lin_diff_db | 1.46, 0.052 | 0.983, 0.019 | 1.75, 0.010 |
+| holdover_pct (stretch), hold_after_ns | 0.2317, 30.5 | 0.1646, 30.5 | 0.1576, 20.5 |
+| static_err_ps | 3.905 | 3.54 | -0.377 |
+| coldstart_cpu_s | 24.21 | 30.79 | 17.22 |
+
+Every row the bench prints is met at every corner.
 
 **Static error and peaking, typical corner** (`SIGNOFF_VDD=1.2 python3 sim/model_bench.py --params FILE`,
 2026-12-21, model: the code of commit 466a149, and the former code of commit 1c85982 with its tones). The

@@ -45,9 +45,9 @@ MHz at every corner, less damped with it. At fast the integral path is the corne
 | 2232, the bias block's taps (bench loop_pre) | pc 11: 2.023, 0.839 | pc 14: 2.161, 0.611 | pc 8: 1.745, 1.484 |
 | 2300, the bias block's taps (bench loop) | pc 11: 2.023, 0.839 | pc 15: 2.290, 0.559 | pc 9: 1.857, 1.316 |
 
-**Tried and not taken.** TRIM_NUM 2250 and then 2232 on the design's taps: the model's cold start at 2250 took
-the transistors' pcs (11 / 14 / 9: 1.966 / 2.216 / 1.859 MHz, 0.807 / 0.544 / 1.201 dB), but at slow its reading
-of 121.86 tenths comes out as 121 with odds of about 0.3, which rounds to 19 there (2232 was the middle of the
-values that keep every reading on one pc); on the bias block's taps fast's gain of 179.75 took pc 8 at 2232
-(1.484 dB, the table). Lowering cp_int's current was not tried: at 2300 every corner's loop meets both rows with
-the pcs above; at fast one pc lower would peak 1.48 dB.
+**Tried and not taken.** TRIM_NUM 2250 with the pre-stage's readings at the design's taps: the model's cold
+start took the transistors' pcs (11 / 14 / 9: 1.966 / 2.216 / 1.859 MHz, 0.807 / 0.544 / 1.201 dB), but at slow
+its reading of 121.86 tenths comes out as 121 with odds of about 0.3, which rounds to 19 there. 2232, the middle
+of the values that kept every reading on one pc at the design's taps, with the readings at the bias block's taps:
+fast's gain of 179.75 took pc 8 (1.484 dB, the table). Lowering cp_int's current was not tried: at 2300 every
+corner's loop meets both rows at the pcs above; at fast one pc lower peaks 1.48 dB.
