@@ -321,12 +321,17 @@ def pfd_params(figs):
     return {"pfd_rst": overlap - 10e-12, "pfd_ck": ck, "pfd_overlap": overlap, "pfd_skew": up - dn}
 
 
+def ladder_taps(figs):
+    """The ladder's sixteen tap voltages (V) from the bias bench's figures (tap0_v .. tap15_v), rising with k."""
+    taps = [need(figs, f"tap{k}_v", "bias") for k in range(TAPS)]
+    if np.any(np.diff(taps) <= 0):
+        raise ParamError(f"bias bench: the taps do not rise with their index ({taps} V)")
+    return taps
+
+
 def bias_params(figs, cint):
     """Tap voltages, vcm, the ladder's Thevenin resistance and the force switch's off leakage from the bias bench."""
-    out = {f"vt_{k}": need(figs, f"tap{k}_v", "bias") for k in range(TAPS)}
-    taps = np.array([out[f"vt_{k}"] for k in range(TAPS)])
-    if np.any(np.diff(taps) <= 0):
-        raise ParamError(f"bias bench: the taps do not rise with their index ({taps.tolist()} V)")
+    out = {f"vt_{k}": v for k, v in enumerate(ladder_taps(figs))}
     out["vcm"] = need(figs, "vcm_v", "bias")
     settle = need(figs, "settle_step_us", "bias") * 1e-6
     if settle <= 0:

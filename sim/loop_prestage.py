@@ -233,14 +233,12 @@ def ring_figures(path, vdd, deck_band=None, deck_tap_lo=None, ladder=None):
 
 
 def bias_taps(figs):
-    """The ladder's sixteen tap voltages (V) from the bias bench's figures (tap0_v .. tap15_v), rising with k."""
+    """The ladder's sixteen tap voltages (V) from the bias bench's figures (model/params.py, ladder_taps, as the
+    model bench takes them)."""
     try:
-        taps = [float(mparams.need(figs, f"tap{k}_v", "bias")) for k in range(calibration.TAPS)]
+        return mparams.ladder_taps(figs)
     except mparams.ParamError as error:
         raise PrestageError(str(error)) from None
-    if np.any(np.diff(taps) <= 0):
-        raise PrestageError(f"the bias bench's taps do not rise with their index ({taps} V)")
-    return taps
 
 
 # ---- the pumps and the pfd -------------------------------------------------------------------------------------
